@@ -1,0 +1,47 @@
+# AMBL: the user's interface. Each target does one thing and prints what it found.
+# Corners come from signoff/ambl.limits.toml (tt ss ss_cold ff ff_hot); tt by default.
+CORNER ?= tt
+PYTHON ?= python3
+CORNERS := $(shell $(PYTHON) -c "from ambl import corners; print(' '.join(corners.corners()))")
+
+.PHONY: help lane channel budget train wireload test pytest signoff pending ser2 sizing check-corner
+
+help:
+	@echo "make lane CORNER=tt      PRBS7 through the transistor slice and interposer: bits sent, compared, errors"
+	@echo "make channel CORNER=tt   the interposer bench: loss at 6.4 GHz, crosstalk a neighbour"
+	@echo "make test                pytest, then signoff run signoff/ambl.toml, then the pending list"
+	@echo "make ser2                synthesise rtl/ser2.sv to kit cells (spice/gen/ser2.sp)"
+	@echo "make sizing              regenerate the gm/ID and delay tables (sizing/)"
+	@echo "corners: $(CORNERS)"
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
+
+lane: check-corner
+	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+channel: check-corner
+	$(PYTHON) benches/channel.py --corner $(CORNER)
+
+budget train wireload:
+	@echo "make $@: not built yet; it stands on the pending list (signoff/pending)" >&2; exit 2
+
+ser2:
+	yosys -q -s rtl/ser2.ys
+	$(PYTHON) scripts/gen_ser2.py
+
+sizing:
+	$(PYTHON) sizing/sweep.py
+
+pytest:
+	$(PYTHON) -m pytest
+
+signoff:
+	signoff run signoff/ambl.toml
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+test: pytest signoff pending
