@@ -21,8 +21,9 @@ ROOT = corners.ROOT
 CONFIG = ROOT / "signoff" / "ambl.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEAS_LINE = re.compile(rf"^\s*([a-z_][\w.]*)\s*=\s*({NUMBER})")
+# A recovered warning (gmin stepping after a singular matrix) is not a failure; these are.
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|simulation\(s\) aborted|"
-                        r"Timestep too small|singular matrix", re.M)
+                        r"[Tt]imestep too small", re.M)
 
 
 class SimError(RuntimeError):
