@@ -100,6 +100,62 @@ def kit_cells_for(text):
     return "* kit cells from " + str(KIT_NETLIST) + "\n" + "\n".join(out) + "\n"
 
 
+def _blocks_of_text(text):
+    """Subcircuit name -> (ports, logical body lines) of a netlist text (kit style)."""
+    from . import txclk
+    blocks, body, name, ports, head = {}, [], None, None, False
+    for line in text.splitlines():
+        if line[:8].lower() == ".subckt ":
+            words = line.split()
+            name, ports, body, head = words[1], words[2:], [], True
+            continue
+        if head and line.startswith("+"):
+            ports += line[1:].split()
+            continue
+        head = False
+        if name is not None:
+            if line[:5].lower() == ".ends":
+                # signoff writes the kit's transistors as N<M-name>: read them as M cards again
+                lines = [re.sub(r"^[Nn]([Mm]\S*)", r"\1", ln) for ln in body]
+                blocks[name] = (ports, txclk._logical(lines))
+                name = None
+            else:
+                body.append(line)
+    return blocks
+
+
+def kit_c_only(text):
+    """The netlist with every kit cell replaced by its capacitance-only view.
+
+    The kit's cells are layout extractions whose parasitic resistor networks stall ngspice
+    (docs/design-notes.md); the capacitance-only view of the same extraction keeps every
+    transistor and every extracted capacitor on the joined nets (known-here: extract
+    capacitance only). Applied alike to $SIGNOFF_NETLIST and to the kit file read by hand.
+    """
+    from . import txclk
+    blocks = _blocks_of_text(text)
+    tops = [n for n in blocks if n.endswith("_ASAP7_75t_L") and not n.startswith("PM_")]
+    if not tops:
+        return text
+    kit_names = {n for n in blocks if n.endswith("_ASAP7_75t_L") or "_ASAP7_75t_L%" in n}
+    kept, skip = [], False
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith(".subckt ") and line.split()[1] in kit_names:
+            skip = True
+            continue
+        if skip:
+            if low.startswith(".ends"):
+                skip = False
+            continue
+        kept.append(line)
+    views = []
+    for cell in tops:
+        views += txclk._c_only(cell, blocks)
+    return ("* kit cells: capacitance-only views made at run time (ambl.spice.kit_c_only)\n"
+            + "".join(views) + "\n".join(kept) + "\n")
+
+
 def cells_netlist():
     """Text of every listed leaf cell: $SIGNOFF_NETLIST under signoff, else the files.
 
@@ -108,14 +164,14 @@ def cells_netlist():
     """
     env = os.environ.get("SIGNOFF_NETLIST")
     if env:
-        return pathlib.Path(env).read_text()
+        return kit_c_only(pathlib.Path(env).read_text())
     parts = []
     for name, path in cell_files().items():
         if not path.exists():
             raise SimError(f"cell {name}: schematic {path} is missing")
         parts.append(path.read_text())
     text = "\n".join(parts)
-    return kit_cells_for(text) + text
+    return kit_c_only(kit_cells_for(text) + text)
 
 
 def header_text(corner_name=None, wlf=None):

@@ -60,12 +60,24 @@ def nets(ports, body):
     return {n for n in found if n.lower() not in SUPPLIES}
 
 
+def wire_load_values(body):
+    """Values that mean a wire load: the literal, or a local .param set to it ({cw})."""
+    values = {"{" + WIRE_LOAD + "}"}
+    for line in body:
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+                if value.replace(" ", "").strip("{}") == WIRE_LOAD:
+                    values.add("{" + name + "}")
+    return values
+
+
 def wire_loaded(body):
     """Nets that carry a wire load capacitor (value 0.15f*cfac*wlf) to vss."""
+    values = wire_load_values(body)
     loaded = set()
     for line in body:
         tok = line.split()
-        if tok[0][0].lower() == "c" and WIRE_LOAD in line.replace(" ", ""):
+        if tok[0][0].lower() == "c" and len(tok) > 3 and tok[3].replace(" ", "") in values:
             a, b = tok[1], tok[2]
             if b.lower() in SUPPLIES:
                 loaded.add(a)

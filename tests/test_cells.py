@@ -37,3 +37,15 @@ Cw_y y vss {0.15f*cfac*wlf}
     ports, body = cellcheck.subckt(text, "inv")
     assert cellcheck.transistors(body) == 2
     assert cellcheck.nets(ports, body) - cellcheck.wire_loaded(body) == {"a"}
+
+
+def test_checker_reads_a_wire_load_parameter():
+    text = """.subckt buf a y vdd vss
+.param cw={0.15f*cfac*wlf}
+Np y a vdd vdd pmos_lvt nfin=2 ; pull-up
+Nn y a vss vss nmos_lvt nfin=2 ; pull-down
+Cw_a a vss {cw}
+Cw_y y vss {cw}
+.ends"""
+    ports, body = cellcheck.subckt(text, "buf")
+    assert cellcheck.nets(ports, body) == cellcheck.wire_loaded(body) == {"a", "y"}

@@ -1,0 +1,295 @@
+"""Transmit-side bench sources: the five bench clocks of ser2 and ser8, the word sources d16_k,
+the time at which a word's bit 0 leaves ser8's y, and the run-time include of the kit cells
+that the synthesised ser2 instantiates.
+
+Timing (all times are 50 % crossings, in ps; t0 = t0_ps, the clk800 rising edge that captures
+word 0; word n is captured at t0 + n T800):
+
+    clk800   rises at  t0 + n T800                                   T800 = 1250 ps
+    clk1600  rises at  t0 + T800/4 + m T1600                         T1600 = 625 ps
+             (the edge inside clk800 high loads word bits 7:0 into q, the next bits 15:8)
+    ck1g6    rises at  t0 + T800/4 + T1600/4 + t_cq - t_cb + m T1600
+             (q then changes in the middle of ck1g6's low phase)
+    ck3g2    rises at  ck1g6 rise + UI + t_m                          UI = 78.125 ps
+    ck6g4    rises at  ck3g2 rise + UI/2 + t_m                        (t6 below)
+    word n, bit 0 leaves y at  t6(n) + t_ck_y,  t6(n) = t0 + n T800 + T800/4 + T1600/4
+                                                        + t_cq - t_cb + 3 UI/2 + 2 t_m
+
+with t_cq the clk1600-to-q delay of ser2, t_cb the a-to-y delay of clk_buf and t_m the clock-to-y
+delay of ser_mux2, all at tt (benches/blocks/ser.py), rounded to whole ps. The sources keep these
+phases at every corner: each level's inputs change in the middle of its clock's low phase, so a
+delay that moves by a few ps over the corners stays inside the half-period window (UI/2 at the
+last mux). Every clock has 50 % duty and 15 ps 0-100 % edges, swing 0 to {vdd}.
+
+Bits on the line: word n's bit k leaves y at bit_time_ps(n, k) = t6(n) + t_ck_y + k UI.
+"""
+import os
+import pathlib
+import re
+
+UI_PS = 78.125
+T800_PS = 1250.0
+T1600_PS = 625.0
+EDGE_PS = 15.0
+
+# Delays at tt that place the phases (benches/blocks/ser.py --corner tt; docs/notes/ser.md).
+T_CQ_PS = 45.0       # ser2: clk1600 rising to q_0 at vdd/2 (DFFHQNx1 + INVx1 into ser_mux2): 44.9 ps
+T_CB_PS = 12.0       # clk_buf: ck6g4 to its y at vdd/2 (one ser_mux2 and the 10 um route): 11.7 ps
+T_M_PS = 16.0        # ser_mux2: clock edge at its pins to y at vdd/2 (2 fF load): 16.0 ps
+
+# ck6g4 rising edge to the crossing of y that starts a bit (ser_tck_ps of benches/blocks/ser.py,
+# clk_buf + last mux), by corner, as measured; None until measured at that corner.
+T_CK_Y_PS = {"tt": 27.7, "ss": 38.3, "ss_cold": 35.6, "ff": 21.4, "ff_hot": 23.0}
+
+CLOCK_NODES = ("clk800", "clk1600", "ck1g6", "ck3g2", "ck6g4")
+PERIOD_PS = {"clk800": T800_PS, "clk1600": T1600_PS, "ck1g6": T1600_PS,
+             "ck3g2": T1600_PS / 2, "ck6g4": T1600_PS / 4}
+
+
+def rise_times_ps(t0_ps=0.0):
+    """The reference rising edge (50 % crossing) of each bench clock, at or after t0_ps, ps.
+
+    Each clock repeats it every period. With the tt delays above: clk800 t0, clk1600
+    t0 + 312.5, ck1g6 t0 + 501.75, ck3g2 t0 + 595.875, ck6g4 t0 + 650.9375.
+    """
+    r16 = t0_ps + T800_PS / 4
+    r1g6 = r16 + T1600_PS / 4 + T_CQ_PS - T_CB_PS
+    r3g2 = r1g6 + UI_PS + T_M_PS
+    r6g4 = r3g2 + UI_PS / 2 + T_M_PS
+    return {"clk800": t0_ps, "clk1600": r16, "ck1g6": r1g6, "ck3g2": r3g2, "ck6g4": r6g4}
+
+
+def t6_ps(n, t0_ps=0.0):
+    """The ck6g4 rising edge (50 % crossing) after which word n's bit 0 leaves y, ps."""
+    return rise_times_ps(t0_ps)["ck6g4"] + n * T800_PS
+
+
+def clock_sources(t0_ps=0.0, vdd="{vdd}", nodes=CLOCK_NODES, ref="0"):
+    """SPICE lines of the bench clocks: V<node> <node> <ref> PULSE(...), 50 % duty, 15 ps edges.
+
+    A source's first rising crossing is moved by whole periods to the first one after the
+    start of the simulation (no source has a negative delay), so every clock runs from the
+    start. t0_ps must leave room for clk800's first edge (t0_ps >= 7.5 ps); the benches use
+    t0_ps = 1250 so that the flip-flops see one clk800 period before word 0 is captured.
+    """
+    if t0_ps < EDGE_PS / 2:
+        raise ValueError(f"t0_ps = {t0_ps}: clk800's first rising edge needs t0_ps >= {EDGE_PS / 2}")
+    lines = []
+    for node in nodes:
+        per = PERIOD_PS[node]
+        t_r = rise_times_ps(t0_ps)[node]
+        while t_r - EDGE_PS / 2 > per:
+            t_r -= per
+        while t_r - EDGE_PS / 2 < 0:
+            t_r += per
+        td = t_r - EDGE_PS / 2
+        pw = per / 2 - EDGE_PS
+        lines.append(f"V{node} {node} {ref} PULSE(0 {vdd} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p "
+                     f"{pw:.3f}p {per:.3f}p)")
+    return lines
+
+
+def word_sources(words, t0_ps=0.0, vdd="{vdd}", prefix="d16", ref="0"):
+    """PWL sources for d16_0..d16_15 from a list of 16-bit words (bit 0 = d16_0 = first on the line).
+
+    Word n is driven from the clk800 falling edge before its capture edge (t0 + n T800 - T800/2)
+    to the next falling edge, with 15 ps edges: half a period of setup and of hold at clk800.
+    """
+    lines = []
+    for k in range(16):
+        pts = []
+        level = None
+        for n, w in enumerate(words):
+            if not 0 <= int(w) < 1 << 16:
+                raise ValueError(f"word {n} = {w} is not a 16-bit word")
+            bit = (int(w) >> k) & 1
+            t_ch = t0_ps + n * T800_PS - T800_PS / 2
+            if level is None:
+                pts.append((0.0, bit))
+            elif bit != level:
+                pts.append((t_ch - EDGE_PS / 2, level))
+                pts.append((t_ch + EDGE_PS / 2, bit))
+            level = bit
+        body = " ".join(f"{t:.3f}p {vdd if b else 0}" for t, b in pts)
+        lines.append(f"V{prefix}_{k} {prefix}_{k} {ref} PWL({body})")
+    return lines
+
+
+def bit_time_ps(n, k=0, corner="tt", t0_ps=0.0):
+    """Nominal time at which word n's bit k starts to leave ser8's y (the crossing of y), ps.
+
+    t = t6(n) + t_ck_y(corner) + k UI, with t_ck_y the ck6g4-to-y delay measured at that corner
+    (T_CK_Y_PS); at a corner not measured yet it is taken from the clock phases and the tt
+    delays, t_cb + t_m.
+    """
+    t_ck_y = T_CK_Y_PS.get(corner)
+    if t_ck_y is None:
+        t_ck_y = T_CB_PS + T_M_PS
+    return t6_ps(n, t0_ps) + t_ck_y + k * UI_PS
+
+
+# ---- kit cells of the synthesised ser2 ----------------------------------------------------------
+
+KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_L.sp"
+SER2_NETLIST = pathlib.Path(__file__).resolve().parents[1] / "spice" / "gen" / "ser2.sp"
+
+
+def kit_cells_used(netlist=SER2_NETLIST):
+    """Kit cell names instantiated by the generated ser2 netlist."""
+    cells = []
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        if line[:1] in "Xx":
+            cell = line.split()[-1]
+            if cell not in cells:
+                cells.append(cell)
+    return cells
+
+
+def _logical(lines):
+    """Kit netlist lines with '+' continuations joined and '$' annotations removed."""
+    out = []
+    for line in lines:
+        line = line.split(" $", 1)[0].rstrip()
+        if line.startswith("+"):
+            if out:
+                out[-1] += " " + line[1:].strip()
+            continue
+        if line.strip() and not line.lstrip().startswith("*"):
+            out.append(line.strip())
+    return out
+
+
+def _farad(value):
+    """A kit capacitor value ('0.0887847f', '9.89305e-20') in farads."""
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    v = value.lower()
+    if v[-1] in scale:
+        return float(v[:-1]) * scale[v[-1]]
+    return float(v)
+
+
+def _kit_blocks(kit):
+    """Subcircuit name -> (ports, logical body lines) of the kit's transistor netlist."""
+    blocks, body, name, ports, head = {}, [], None, None, False
+    with open(kit) as f:
+        for line in f:
+            if line[:8].lower() == ".subckt ":
+                words = line.split()
+                name, ports, body, head = words[1], words[2:], [], True
+                continue
+            if head and line.startswith("+"):
+                ports += line[1:].split()
+                continue
+            head = False
+            if name is not None:
+                if line[:5].lower() == ".ends":
+                    blocks[name] = (ports, _logical(body))
+                    name = None
+                else:
+                    body.append(line)
+    return blocks
+
+
+def _c_only(cell, blocks):
+    """One kit cell, flattened, with its parasitic resistors shorted (capacitance only).
+
+    Each PM_ parasitic subcircuit is inlined; every resistor of the cell joins its two nodes
+    (the wire pieces of one net, a few ohms to tens of ohms); the devices and capacitors are
+    kept on the joined nodes, and a capacitor whose ends join is dropped.
+    """
+    ports, body = blocks[cell]
+    devices, caps, res = [], [], []
+
+    def walk(lines, rename):
+        for k, line in enumerate(lines):
+            tok = line.split()
+            kind = tok[0][0].lower()
+            if kind == "x":
+                sub = tok[-1]
+                sub_ports, sub_body = blocks[sub]
+                conns = [rename(n) for n in tok[1:-1]]
+                if len(conns) != len(sub_ports):
+                    raise ValueError(f"{cell}: {tok[0]} has {len(conns)} nets for {sub}")
+                local = dict(zip((p.lower() for p in sub_ports), conns))
+                walk(sub_body, lambda n, local=local, pre=f"{tok[0]}.": local.get(n.lower(), pre + n))
+            elif kind == "m":
+                d, g, s, b, model = (rename(tok[1]), rename(tok[2]), rename(tok[3]),
+                                     rename(tok[4]), tok[5])
+                params = [w for w in tok[6:] if w.split("=")[0].lower() != "w"]
+                devices.append((tok[0], [d, g, s, b], model, params))
+            elif kind == "c":
+                caps.append((rename(tok[1]), rename(tok[2]), tok[3]))
+            elif kind == "r":
+                res.append((rename(tok[1]), rename(tok[2])))
+            else:
+                raise ValueError(f"{cell}: unexpected kit line '{line}'")
+
+    walk(body, lambda n: n.lower())
+    parent = {}
+
+    def find(n):
+        parent.setdefault(n, n)
+        while parent[n] != n:
+            parent[n] = parent[parent[n]]
+            n = parent[n]
+        return n
+
+    port_set = {p.lower() for p in ports}
+    for a, b in res:
+        ra, rb = find(a), find(b)
+        if ra == rb:
+            continue
+        if ra in port_set and rb in port_set:
+            raise ValueError(f"{cell}: resistors join ports {ra} and {rb}")
+        if rb in port_set:
+            ra, rb = rb, ra
+        parent[rb] = ra
+    names = {}
+
+    def node(n):
+        r = find(n)
+        if r in port_set:
+            return r
+        return names.setdefault(r, f"i{len(names)}")
+
+    out = [f".subckt {cell} {' '.join(p.lower() for p in ports)}\n"]
+    for name, nodes, model, params in devices:
+        out.append(f"N{name} {' '.join(node(n) for n in nodes)} {model} {' '.join(params)}\n")
+    total = {}
+    for a, b, value in caps:
+        na, nb = sorted((node(a), node(b)))
+        if na != nb:
+            total[(na, nb)] = total.get((na, nb), 0.0) + _farad(value)
+    for k, ((na, nb), c) in enumerate(total.items()):
+        out.append(f"C{k} {na} {nb} {c:.6e}\n")
+    out.append(f".ends {cell}\n")
+    return out
+
+
+def kit_include(workdir, cells=None, kit=None):
+    """Write the kit cells that ser2 uses into workdir and return the .include line.
+
+    The kit's transistor netlist (a layout extraction of each cell) names its transistors M...
+    with W=; the OSDI BSIM-CMG of this ngspice takes only N... instances and has no W parameter
+    (ngspice: 'incorrect model type', then 'unknown parameter (w)'). Its parasitic resistor
+    networks also stall ngspice's default solver and run at about 0.1 s a simulated ps with KLU
+    (docs/notes/ser.md). The copy made here, in the run folder and never in the repository,
+    keeps each needed cell's transistors (renamed N<name>, W= dropped: nfin= and L= carry the
+    geometry) and its extracted capacitors, with the parasitic resistors shorted: the
+    capacitance-only view of the same extraction, as the project extracts its own nets.
+    Pins keep the kit's order.
+    """
+    kit = pathlib.Path(kit or pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_NETLIST)
+    cells = list(cells or kit_cells_used())
+    blocks = _kit_blocks(kit)
+    missing = [c for c in cells if c not in blocks]
+    if missing:
+        raise ValueError(f"cells {missing} are not in {kit}")
+    out = [f"* kit cells of ser2, made at run time from {kit}: transistors M -> N (W= dropped),\n"
+           f"* parasitic resistors shorted, extracted capacitors kept (ambl/txclk.py kit_include)\n"]
+    for cell in cells:
+        out += _c_only(cell, blocks)
+    path = pathlib.Path(workdir) / "kit_cells_L.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(out))
+    return f".include {path}"

@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""ser bench: the transmit serializer (ser2 + ser8 with its clock buffers) at one corner.
+
+Sends 5 PRBS7 words (fixed seed) through the synthesised ser2 and the ser8 tree into a 2 fF load
+(the driver's input, until the driver exists), with the bench clocks of ambl/txclk.py, and
+checks that the serial bits leave y in order (word bit 0 first). The kit cells of ser2 come from
+ambl.txclk.kit_include (capacitance-only run-time copy); the deck uses KLU and saves only what it
+writes. About 8 to 9 CPU minutes a corner (ser2's 680 kit transistors dominate). Prints
+`name = value`:
+
+  ser_errors          bits of y, sampled at each bit's centre, that differ from the word bits
+  ser_bits            bits compared (every bit of every word after the first)
+  ser_tck_ps          ck6g4 edge (rising or falling, 50 %) to the crossing of y that starts the
+                      next bit, mean over every crossing of y; ser_tck_min_ps, ser_tck_max_ps
+  ser_vmargin_mv      smallest distance of y from vdd/2 at the bit centres
+  ser_tr_ps           mean 20-80 % transition of y
+  ser2_pj_bit         energy a line bit from ser2's supply
+  ser8_pj_bit         energy a line bit from ser8's supply (7 ser_mux2 and 3 clk_buf)
+  ser2_clkpin_pj_bit  energy a line bit that a buffer would draw from vdd to drive ser2's clock
+                      pins (vdd times the charge the ideal sources clk800 and clk1600 push into
+                      them while charging: the kit flip-flops take the bench clocks directly);
+                      reported, not in ser2_pj_bit
+  ser_t_cq_ps         clk1600 rising to the crossing of q_0 (ser2's delay, for ambl/txclk.py)
+  ser_t_cb_ps         ck6g4 to the last clk_buf's y; ser_t_m_ps its y to ser8's y
+
+Named sweeps used to size the cells (their figures are quoted beside the devices):
+  --mux-sweep     one ser_mux2 at 6.4 GHz, PRBS on d0 and d1 from ideal sources changing in
+                  the middle of the low phase, 2 fF load: clock edge to y and 20-80 % of y
+                  for branch fin counts 2, 3, 4
+  --clkbuf-sweep  clk_buf into four ser_mux2 (1.6 GHz) or one ser_mux2 and the 2 fF route
+                  (6.4 GHz): a to y, skew of y against yb, for pass-gate fins 1, 2, 3
+
+Corner: --corner (default tt); under signoff, $SIGNOFF_HEADER when no --corner is given.
+Run folders: /tmp/ambl/ser/<corner>/ (or $SIGNOFF_DIR). Exits non-zero when a simulation fails
+or its output is missing (ambl.spice.SimError), or when a figure can't be computed.
+"""
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from ambl import corners, prbs, spice, txclk  # noqa: E402
+
+SER2 = ROOT / "spice" / "gen" / "ser2.sp"
+MUX = ROOT / "spice" / "cells" / "ser_mux2.sp"
+CLKBUF = ROOT / "spice" / "cells" / "clk_buf.sp"
+SER8 = ROOT / "spice" / "parents" / "ser8.sp"
+UI = txclk.UI_PS
+BIT_RATE = 12.8e9
+LOAD = "2f"                  # the driver's input until the driver exists
+N_WORDS = 5                  # words sent; the first is not compared (the pipeline fills)
+SEED = 0b1011001             # PRBS7 seed, oldest bit first
+T0_PS = 1250.0               # clk800 edge that captures word 0
+TSTEP = "0.5p"
+
+
+def run_dir(corner, name):
+    base = os.environ.get("SIGNOFF_DIR")
+    return pathlib.Path(base) / name if base else pathlib.Path("/tmp/ambl/ser") / corner / name
+
+
+def header(corner):
+    if corner is None:
+        return spice.header_text(None)
+    return corners.header(corner)
+
+
+def cells_text():
+    """ser2, ser_mux2 and clk_buf: from $SIGNOFF_NETLIST under signoff, else the files."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return spice.cells_netlist()
+    return "\n".join(p.read_text() for p in (SER2, MUX, CLKBUF))
+
+
+def vdd_of(hdr):
+    m = re.search(r"^\.param vdd=([0-9.eE+-]+)", hdr, re.M)
+    if not m:
+        raise spice.SimError("no '.param vdd=' in the corner's header")
+    return float(m.group(1))
+
+
+# ---- the serializer run ------------------------------------------------------------------------
+
+def ser_deck(hdr, kit_line, words, t_end_ps, ta_ps, tb_ps):
+    q = " ".join(f"q_{k}" for k in range(8))
+    d = " ".join(f"d16_{k}" for k in range(16))
+    src = txclk.clock_sources(T0_PS) + txclk.word_sources(words, T0_PS)
+    return f"""* ser bench: ser2 + ser8 (clk_buf, ser_mux2) into {LOAD}
+{hdr}
+{kit_line}
+{cells_text()}
+.include {SER8}
+Vtx2 vdd2 0 {{vdd}}
+Vtx8 vdd8 0 {{vdd}}
+Xser2 {d} clk800 clk1600 {q} vdd2 0 ser2
+Xser8 {q} ck1g6 ck3g2 ck6g4 y vdd8 0 ser8
+Cload y 0 {LOAD}
+{chr(10).join(src)}
+.option klu
+.tran {TSTEP} {t_end_ps:.1f}p
+.meas tran i_ser2 avg i(Vtx2) from={ta_ps:.1f}p to={tb_ps:.1f}p
+.meas tran i_ser8 avg i(Vtx8) from={ta_ps:.1f}p to={tb_ps:.1f}p
+.control
+save v(y) v(ck6g4) v(clk800) v(clk1600) v(q_0) v(xser8.c3) vtx2#branch vtx8#branch vclk800#branch vclk1600#branch
+run
+let ich800 = (abs(vclk800#branch) - vclk800#branch) / 2
+let ich1600 = (abs(vclk1600#branch) - vclk1600#branch) / 2
+meas tran q_clk800 avg ich800 from={ta_ps:.1f}p to={tb_ps:.1f}p
+meas tran q_clk1600 avg ich1600 from={ta_ps:.1f}p to={tb_ps:.1f}p
+wrdata ser_wave.txt v(y) v(ck6g4) v(clk1600) v(q_0) v(xser8.c3)
+.endc
+.end
+"""
+
+
+def crossings(t, v, level):
+    """Times at which v crosses level (linear interpolation), and +1/-1 for rising/falling."""
+    s = np.sign(v - level)
+    idx = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    tc = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    return tc, np.where(v[idx + 1] > v[idx], 1, -1)
+
+
+def after(edges, tc, window):
+    """For each time in tc, the delay from the latest edge before it, if within window."""
+    out = []
+    for x in tc:
+        prior = edges[edges <= x]
+        if len(prior) and x - prior[-1] < window:
+            out.append(x - prior[-1])
+    return np.array(out)
+
+
+def run_ser(corner, n_words=N_WORDS):
+    hdr = header(corner)
+    name = corner or os.environ.get("SIGNOFF_CORNER", "signoff")
+    vdd = vdd_of(hdr)
+    wd = run_dir(name, "ser")
+    words = [int(w) for w in prbs.prbs7_words(n_words, seed=SEED)]
+    t_last = txclk.t6_ps(n_words - 1, T0_PS) + txclk.T800_PS
+    t_end = t_last + 100.0
+    ta = T0_PS + txclk.T800_PS
+    tb = ta + (n_words - 2) * txclk.T800_PS
+    kit_line = txclk.kit_include(wd)
+    meas = spice.run(ser_deck(hdr, kit_line, words, t_end, ta, tb), wd,
+                     expect=["i_ser2", "i_ser8", "q_clk800", "q_clk1600"],
+                     outputs=["ser_wave.txt"], name="ser")
+    t, (y, ck6, c16, q0, c3) = spice.read_wrdata(wd / "ser_wave.txt")
+    t = t * 1e12
+    half = vdd / 2
+    # clock to output: every crossing of y against the latest ck6g4 edge
+    ck_edges, _ = crossings(t, ck6, half)
+    y_cross, _ = crossings(t, y, half)
+    y_cross = y_cross[y_cross > txclk.t6_ps(0, T0_PS)]
+    tck = after(ck_edges, y_cross, UI)
+    if len(tck) < 8:
+        raise spice.SimError(f"ser: only {len(tck)} crossings of y follow a ck6g4 edge; see {wd}")
+    t_ck_y = float(np.mean(tck))
+    c3_edges, _ = crossings(t, c3, half)
+    t_cb = after(ck_edges, c3_edges, UI)
+    t_m = after(c3_edges, y_cross, UI)
+    c16_edges, c16_dir = crossings(t, c16, half)
+    q0_cross, _ = crossings(t, q0, half)
+    t_cq = after(c16_edges[c16_dir > 0], q0_cross, txclk.T1600_PS / 2)
+    # bit check at the centres, word 1 onwards
+    errors = compared = 0
+    vmargin = np.inf
+    for n in range(1, n_words):
+        for k in range(16):
+            tc = txclk.t6_ps(n, T0_PS) + t_ck_y + (k + 0.5) * UI
+            if tc > t[-1]:
+                raise spice.SimError(f"ser: the run ends before word {n} bit {k}")
+            v = float(np.interp(tc, t, y))
+            got = int(v > half)
+            errors += int(got != (words[n] >> k) & 1)
+            compared += 1
+            vmargin = min(vmargin, abs(v - half))
+    # 20-80 % transition of y
+    lo_c, lo_d = crossings(t, y, 0.2 * vdd)
+    hi_c, hi_d = crossings(t, y, 0.8 * vdd)
+    tr = []
+    for tl, dl in zip(lo_c, lo_d):
+        if dl > 0:
+            nxt = hi_c[(hi_c > tl) & (hi_d > 0)]
+            if len(nxt) and nxt[0] - tl < UI:
+                tr.append(nxt[0] - tl)
+    for th, dh in zip(hi_c, hi_d):
+        if dh < 0:
+            nxt = lo_c[(lo_c > th) & (lo_d < 0)]
+            if len(nxt) and nxt[0] - th < UI:
+                tr.append(nxt[0] - th)
+    bits_in_window = (tb - ta) * 1e-12 * BIT_RATE
+    e = lambda i: -i * vdd * (tb - ta) * 1e-12 / bits_in_window * 1e12  # noqa: E731
+    out = {
+        "ser_errors": errors,
+        "ser_bits": compared,
+        "ser_tck_ps": t_ck_y,
+        "ser_tck_min_ps": float(tck.min()),
+        "ser_tck_max_ps": float(tck.max()),
+        "ser_vmargin_mv": vmargin * 1e3,
+        "ser_tr_ps": float(np.mean(tr)) if tr else float("nan"),
+        "ser2_pj_bit": e(meas["i_ser2"]),
+        "ser8_pj_bit": e(meas["i_ser8"]),
+        "ser2_clkpin_pj_bit": e(-meas["q_clk800"]) + e(-meas["q_clk1600"]),
+        "ser_t_cq_ps": float(np.mean(t_cq)) if len(t_cq) else float("nan"),
+        "ser_t_cb_ps": float(np.mean(t_cb)) if len(t_cb) else float("nan"),
+        "ser_t_m_ps": float(np.mean(t_m)) if len(t_m) else float("nan"),
+    }
+    bad = [k for k, v in out.items() if not np.isfinite(v)]
+    if bad:
+        raise spice.SimError(f"ser: figures {bad} could not be computed; see {wd}")
+    return out
+
+
+# ---- named sweeps ------------------------------------------------------------------------------
+
+def mux_deck(hdr, mux_text, vdd, n_bits=32):
+    """One ser_mux2 at 6.4 GHz: d0, d1 PRBS7 from ideal PWL sources, 2 fF load."""
+    per = 156.25
+    t_r = 100.0                                   # first rising 50 % crossing of ck
+    bits = prbs.prbs7_bits(2 * n_bits, seed=SEED)
+    lines = []
+    for name, sel in (("d0", bits[0::2]), ("d1", bits[1::2])):
+        pts = [(0.0, sel[0])]
+        for i in range(1, n_bits):
+            t_ch = t_r + i * per - per / 4        # middle of the low phase before edge i
+            if sel[i] != sel[i - 1]:
+                pts += [(t_ch - 7.5, sel[i - 1]), (t_ch + 7.5, sel[i])]
+        lines.append(f"V{name} {name} 0 PWL(" + " ".join(
+            f"{t:.3f}p {'{vdd}' if b else 0}" for t, b in pts) + ")")
+    t_end = t_r + n_bits * per
+    return f"""* ser_mux2 sweep at 6.4 GHz
+{hdr}
+{mux_text}
+Vdd vdd 0 {{vdd}}
+Vck ck 0 PULSE(0 {{vdd}} {t_r - 7.5:.3f}p 15p 15p {per / 2 - 15:.3f}p {per:.3f}p)
+Vckb ckb 0 PULSE({{vdd}} 0 {t_r - 7.5:.3f}p 15p 15p {per / 2 - 15:.3f}p {per:.3f}p)
+{chr(10).join(lines)}
+Xm d0 d1 ck ckb y vdd 0 ser_mux2
+Cload y 0 {LOAD}
+.tran 0.25p {t_end:.1f}p
+.meas tran i_mux avg i(Vdd) from={t_r + per:.1f}p to={t_end - per:.1f}p
+.control
+save v(y) v(ck) vdd#branch
+run
+wrdata mux_wave.txt v(y) v(ck)
+.endc
+.end
+""", bits, t_r, per, n_bits
+
+
+def mux_sweep(corner):
+    hdr = header(corner)
+    vdd = vdd_of(hdr)
+    base = MUX.read_text()
+    for nf in (2, 3, 4):
+        text = re.sub(r"^(N(?:ap|acp|acn|an|bp|bcp|bcn|bn) .*nfin=)\d+", lambda m: m.group(1) + str(nf),
+                      base, flags=re.M)
+        deck, bits, t_r, per, n_bits = mux_deck(hdr, text, vdd)
+        wd = run_dir(corner, f"mux_sweep_{nf}")
+        meas = spice.run(deck, wd, expect=["i_mux"], outputs=["mux_wave.txt"], name="mux")
+        t, (y, ck) = spice.read_wrdata(wd / "mux_wave.txt")
+        t = t * 1e12
+        ck_e, _ = crossings(t, ck, vdd / 2)
+        y_c, _ = crossings(t, y, vdd / 2)
+        d = after(ck_e, y_c, UI)
+        errors = 0
+        for i in range(1, n_bits - 1):
+            for half, b in ((0, bits[2 * i]), (1, bits[2 * i + 1])):
+                tc = t_r + i * per + half * per / 2 + float(np.mean(d)) + UI / 2
+                errors += int((np.interp(tc, t, y) > vdd / 2) != b)
+        lo_c, lo_d = crossings(t, y, 0.2 * vdd)
+        hi_c, _ = crossings(t, y, 0.8 * vdd)
+        tr = [hi_c[hi_c > x][0] - x for x, s in zip(lo_c, lo_d) if s > 0 and np.any(hi_c > x)]
+        tr = [x for x in tr if x < UI]
+        e_fj = -meas["i_mux"] * vdd * per * 1e-12 * 1e15   # a clock period
+        print(f"mux_sweep {corner} branch_nfin={nf}: ck_to_y_ps = {np.mean(d):.2f} "
+              f"(min {d.min():.2f} max {d.max():.2f}) y_tr_2080_ps = {np.mean(tr):.2f} "
+              f"errors = {errors} energy_fj_per_clock = {e_fj:.2f}")
+
+
+def clkbuf_sweep(corner):
+    hdr = header(corner)
+    base = CLKBUF.read_text()
+    mux = MUX.read_text()
+    for ntg in (1, 2, 3):
+        text = re.sub(r"^(Nt[np] .*nfin=)\d+", lambda m: m.group(1) + str(ntg), base, flags=re.M)
+        for nload in (4, 1):
+            loads = "\n".join(f"Xm{i} 0 0 y yb o{i} vdd 0 ser_mux2" for i in range(nload))
+            route = ("Cr1 y 0 {2f*cfac*wlf}\nCr2 yb 0 {2f*cfac*wlf}" if nload == 1 else "")
+            deck = f"""* clk_buf sweep
+{hdr}
+{mux}
+{text}
+Vdd vdd 0 {{vdd}}
+Va a 0 PULSE(0 {{vdd}} 100p 15p 15p 297.5p 625p)
+Xcb a y yb vdd 0 clk_buf
+{loads}
+{route}
+.tran 0.25p 1400p
+.meas tran tyr trig v(a) val={{vdd/2}} rise=2 targ v(y) val={{vdd/2}} rise=2
+.meas tran tybf trig v(a) val={{vdd/2}} rise=2 targ v(yb) val={{vdd/2}} fall=2
+.meas tran tyf trig v(a) val={{vdd/2}} fall=2 targ v(y) val={{vdd/2}} fall=2
+.meas tran tybr trig v(a) val={{vdd/2}} fall=2 targ v(yb) val={{vdd/2}} rise=2
+.end
+"""
+            wd = run_dir(corner, f"clkbuf_sweep_{ntg}_{nload}")
+            m = spice.run(deck, wd, expect=["tyr", "tybf", "tyf", "tybr"], name="clkbuf")
+            print(f"clkbuf_sweep {corner} pass_nfin={ntg} load={'4 mux' if nload == 4 else '1 mux + route'}: "
+                  f"a_to_y_ps = {m['tyr'] * 1e12:.2f}/{m['tyf'] * 1e12:.2f} (rise/fall) "
+                  f"skew_ps = {(m['tyr'] - m['tybf']) * 1e12:.2f}/{(m['tyf'] - m['tybr']) * 1e12:.2f} "
+                  f"(y rise - yb fall / y fall - yb rise)")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=None, help="corner name (default tt, or $SIGNOFF_HEADER)")
+    ap.add_argument("--words", type=int, default=N_WORDS, help="words sent (default %(default)s)")
+    ap.add_argument("--mux-sweep", action="store_true")
+    ap.add_argument("--clkbuf-sweep", action="store_true")
+    args = ap.parse_args(argv)
+    corner = args.corner
+    if corner is None and not os.environ.get("SIGNOFF_HEADER"):
+        corner = "tt"
+    try:
+        if args.mux_sweep:
+            mux_sweep(corner or "tt")
+            return 0
+        if args.clkbuf_sweep:
+            clkbuf_sweep(corner or "tt")
+            return 0
+        out = run_ser(corner, args.words)
+    except spice.SimError as exc:
+        print(f"ser: FAILED: {exc}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
