@@ -28,8 +28,9 @@ budget train wireload:
 	@echo "make $@: not built yet; it stands on the pending list (signoff/pending)" >&2; exit 2
 
 ser2:
-	yosys -q -s rtl/ser2.ys
-	$(PYTHON) scripts/gen_ser2.py
+	mkdir -p build/ser2 && ln -sfn $(FLOW_HOME)/platforms/asap7/lib/NLDM build/ser2/lib
+	yosys -q -l build/ser2/yosys.log -s rtl/ser2.ys
+	$(PYTHON) scripts/gen_ser2.py build/ser2/ser2.spice build/ser2/cells.v -o spice/gen/ser2.sp
 
 sizing:
 	$(PYTHON) sizing/sweep.py
