@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+"""dly bench: the forwarded-strobe path's delay of every one of the 128 codes at one corner.
+
+    python3 benches/blocks/dly.py [--corner tt] [--wlf 2] [--netlist FILE]
+        prints step_max_ps step_min_ps range_ps monotonic dcd_ps t_ck_e_code0_ps
+        t_ck_e_code127_ps, the same figures of the delay line alone (line_*), the strobe periods
+        a code (n_per) and the run's CPU time; writes the delays by code to <run>/delays.csv
+    python3 benches/blocks/dly.py --energy     energy a strobe period at codes 0, 64, 127 (tt)
+    python3 benches/blocks/dly.py --cin        strb_buf input capacitance at tt, ss, ff
+    python3 benches/blocks/dly.py --line-sweep  the sweep that sized dly_cell (codes 0 and 127)
+    python3 benches/blocks/dly.py --rx-sweep    the sweep that sized dqs_rx
+    python3 benches/blocks/dly.py --spine-sweep the sweep that sized spine_drv
+    python3 benches/blocks/dly.py --buf-sweep   the sweep that sized strb_buf
+    python3 benches/blocks/dly.py --plot OUT.png  delay and step by code of the corners run so far
+
+The run (ambl/strobe.py, scan): one transient of the whole path (dqs_rx, dly_line, spine_drv, the
+spine with the 15 other slices' loads, this slice's 20 um branch and strb_buf with 30 fF x cfac on
+each of ck_e and ck_o). A sine pair at the dqs_rx pins (125 mV a side, common mode vdd/2, 6.4 GHz)
+is the bench DQS. The code moves up by one every n_per strobe periods (n_per from a short run at
+code 127, so that the edges read for a code have left the line before the next switch); each code
+is read one settling period after its switch. Figures, over codes c = 0..127:
+
+    t_ck_e(c) = DQS differential rising crossing at the dqs_rx pins -> ck_e rising through vdd/2
+    t_ck_o(c) = DQS differential falling crossing                  -> ck_o rising through vdd/2
+    step_max_ps, step_min_ps = max, min of t(c+1) - t(c) over ck_e and ck_o
+    range_ps  = the smaller of t(127) - t(0) of ck_e and of ck_o
+    monotonic = 1 when every step of both is positive
+    dcd_ps    = max over c of |t_ck_o(c) - t_ck_e(c)|: the odd sampling edge's distance from half
+                a strobe period after the even one (dqs_rx + dly_line + spine + strb_buf)
+    line_*    = the same of dly_line alone (its input rising to its output rising)
+
+Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. The script
+exits non-zero when a simulation fails, an edge is missing or a figure cannot be formed. Mismatch
+seeds are not looped here: a mismatched copy of the cells can be run with --netlist.
+"""
+import argparse
+import csv
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from ambl import corners, spice, strobe  # noqa: E402
+
+RUNS = pathlib.Path("/tmp/ambl/strobe")
+T = strobe.T_PS
+
+
+def cpu_s():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def cells_text(netlist=None):
+    """The strobe path's leaves: --netlist, else $SIGNOFF_NETLIST, else spice/cells/."""
+    if netlist:
+        return pathlib.Path(netlist).read_text()
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return spice.cells_netlist()
+    return strobe.cells_text()
+
+
+def cell(name):
+    return (ROOT / "spice" / "cells" / f"{name}.sp").read_text()
+
+
+def resize(text, device, nfin):
+    """The cell text with one device's fin count changed (a sweep variant, never written back)."""
+    new, n = re.subn(rf"^({device}\s+(?:\S+\s+){{5}}nfin=)\d+", lambda m: m.group(1) + str(nfin),
+                     text, count=1, flags=re.M)
+    if n != 1:
+        raise SystemExit(f"resize: no device {device} in the cell text")
+    return new
+
+
+def edges(t, v, level):
+    return strobe.crossings(t, v, level, True), strobe.crossings(t, v, level, False)
+
+
+# ---------------------------------------------------------------------------------------------
+# the bench
+
+def bench(corner, wlf=None, netlist=None):
+    tag = (corner or os.environ.get("SIGNOFF_CORNER", "env")) + (f"_wl{wlf:g}" if wlf else "")
+    wd = pathlib.Path(os.environ.get("SIGNOFF_DIR", RUNS / "dly" / tag))
+    c0 = cpu_s()
+    d = strobe.strobe_delays(corner, wd, netlist_text=cells_text(netlist))
+    f = strobe.figures(d)
+    line = np.asarray(d["line_ps"])
+    ls = np.diff(line)
+    f.update({"line_step_max_ps": float(ls.max()), "line_step_min_ps": float(ls.min()),
+              "line_range_ps": float(line[-1] - line[0]), "line_monotonic": int(bool(np.all(ls > 0))),
+              "line_dcd_ps": float(np.max(np.abs(np.asarray(d["line_fall_ps"]) - line))),
+              "n_per": int(d["n_per"]), "cpu_s": cpu_s() - c0})
+    with open(wd / "delays.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow([f"# dly bench, corner {tag}: python3 benches/blocks/dly.py"
+                    + (f" --corner {corner}" if corner else "") + (f" --wlf {wlf:g}" if wlf else "")])
+        w.writerow(["code", "t_ck_e_ps", "t_ck_o_ps", "t_line_ps", "t_line_fall_ps"])
+        for c in range(strobe.NCODE):
+            w.writerow([c, f"{d['ck_e_ps'][c]:.3f}", f"{d['ck_o_ps'][c]:.3f}",
+                        f"{d['line_ps'][c]:.3f}", f"{d['line_fall_ps'][c]:.3f}"])
+    for k, v in f.items():
+        print(f"{k} = {v:.3f}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"# delays by code: {wd / 'delays.csv'}")
+    return f
+
+
+def energy(corner):
+    wd = RUNS / "energy" / corner
+    for code in (0, 64, 127):
+        e = strobe.energy_per_period(corner, wd, code, netlist_text=cells_text(), name=f"e{code}")
+        print(f"e_dqs_code{code}_fj = {e['e_dqs_fj']:.2f}")
+        print(f"e_rx_strb_buf_code{code}_fj = {e['e_rx_fj']:.2f}")
+        # per bit of the slice: two bits a strobe period; vdd_dqs shared by 16 slices (DR11)
+        print(f"e_dqs_per_slice_bit_code{code}_pj = {e['e_dqs_fj'] / 16 / 2 / 1000:.5f}")
+        print(f"e_strb_buf_per_bit_code{code}_pj = {e['e_rx_fj'] / 2 / 1000:.5f}")
+
+
+# ---------------------------------------------------------------------------------------------
+# input capacitance of strb_buf
+
+def cin():
+    for corner in ("tt", "ss", "ff"):
+        deck = corners.header(corner) + cell("strb_buf") + """
+Vdd vdd 0 {vdd}
+Vin in 0 pulse(0 {vdd} 20p 20p 20p 58p 156.25p)
+X1 in ck_e ck_o vdd 0 strb_buf
+Ce ck_e 0 {30f*cfac}
+Co ck_o 0 {30f*cfac}
+.tran 0.25p 800p
+.meas tran q integ i(Vin) from=490p to=568p
+.meas tran cin param='-q/vdd'
+.end
+"""
+        m = spice.run(deck, RUNS / "cin", expect=["cin"], name=f"cin_{corner}")
+        print(f"cin_{corner}_ff = {m['cin'] * 1e15:.3f}")
+
+
+# ---------------------------------------------------------------------------------------------
+# sizing sweeps (variants of the cell text in memory; the cell files are not touched)
+
+def line_deck(corner, dly_cell_text, code, route_ff):
+    line = strobe.dly_line_text()
+    if route_ff:
+        line = line.replace(".ends dly_line", "\n".join(
+            f"Cr_n{c} n{c} vss {{{route_ff:g}f*cfac*wlf}}" for c in range(1, strobe.NCELL))
+            + "\n.ends dly_line")
+    bits = strobe.code_bits(code)
+    return (corners.header(corner) + dly_cell_text + line + """
+Vdd vdd 0 {vdd}
+Vdq vdq 0 {vdd}
+Vin in 0 pulse(0 {vdd} 0 15p 15p 63.125p 156.25p)
+Nsp a in vdd vdd pmos_lvt nfin=3
+Nsn a in 0 0 nmos_lvt nfin=3
+""" + "\n".join(f"Vc{k} code_th_{k} 0 {'{vdd}' if b else 0}" for k, b in enumerate(bits)) + "\n"
+            + "\n".join(strobe._wrap(["Xdl", "a", "y"] + strobe.CODE_PORTS + ["vdq", "0", "dly_line"]))
+            + """
+Nlp z y vdd vdd pmos_lvt nfin=3
+Nln z y 0 0 nmos_lvt nfin=2
+.tran 0.5p 2.5n
+.control
+run
+wrdata ls.dat v(a) v(y)
+.endc
+.end
+""")
+
+
+def line_sweep():
+    """dly_line alone (16 cells) at codes 0 and 127: delay, falling-minus-rising, range."""
+    base = cell("dly_cell")
+    for (p1, n1, p2, n2), cu, route in (((3, 2, 3, 2), "0.38f", 0.0), ((2, 2, 2, 2), "0.38f", 0.0),
+                                        ((3, 2, 3, 2), "0.38f", 0.4), ((2, 2, 2, 2), "0.38f", 0.4),
+                                        ((3, 2, 2, 2), "0.38f", 0.0), ((3, 2, 3, 2), "0.33f", 0.0),
+                                        ((3, 2, 3, 2), "0.43f", 0.0)):
+        txt = base
+        for dev, nf in (("Nip1", p1), ("Nin1", n1), ("Nip2", p2), ("Nin2", n2)):
+            txt = resize(txt, dev, nf)
+        txt = txt.replace("{0.38f*cfac}", f"{{{cu}*cfac}}")
+        for corner in ("tt", "ss", "ff"):
+            res = []
+            for code in (0, 127):
+                wd = RUNS / "line_sweep"
+                spice.run(line_deck(corner, txt, code, route), wd, outputs=["ls.dat"], name="ls")
+                t, (a, y) = spice.read_wrdata(wd / "ls.dat")
+                t = t * 1e12
+                vdd = corners.corner(corner)["vdd"]
+                ar, af = edges(t, a, vdd / 2)
+                yr, yf = edges(t, y, vdd / 2)
+                k = 10
+                if len(yr) <= k or len(yf) <= k:
+                    res.append((float("nan"), float("nan")))
+                else:
+                    res.append((yr[k] - ar[k], yf[k] - af[k]))
+            (r0, f0), (r1, f1) = res
+            if not np.all(np.isfinite([r0, f0, r1, f1])):
+                print(f"line inverters p{p1}n{n1}/p{p2}n{n2} cu={cu} route={route:g}fF {corner}: the output"
+                      f" stopped toggling (code 0: {r0:.1f} ps, code 127: {r1:.1f} ps)")
+                continue
+            print(f"line inverters p{p1}n{n1}/p{p2}n{n2} cu={cu} route={route:g}fF {corner}: code0 {r0:.1f} ps (fall-rise "
+                  f"{f0 - r0:+.2f}), code127 {r1:.1f} ps (fall-rise {f1 - r1:+.2f}), range {r1 - r0:.1f} ps,"
+                  f" step {(r1 - r0) / 127:.3f} ps")
+
+
+def rx_sweep():
+    """dqs_rx: sine pair at 6.4 GHz, 100/175 mV a side, common mode vdd/2 and +-50 mV."""
+    base = cell("dqs_rx")
+    for tail in (4, 2):
+        txt = base
+        for dev in ("Natp", "Natn", "Nbtp", "Nbtn"):
+            txt = resize(txt, dev, tail)
+        for corner in ("tt", "ss", "ff"):
+            for amp in (0.100, 0.175):
+                for cm in (0.0, -0.05, 0.05):
+                    deck = corners.header(corner) + txt + f"""
+Vdd vdd 0 {{vdd}}
+Vp inp 0 sin({{vdd/2+{cm}}} {amp} 6.4g 0 0 -90)
+Vn inn 0 sin({{vdd/2+{cm}}} {amp} 6.4g 0 0 90)
+X1 inp inn y yb vdd 0 dqs_rx
+Nlp z y vdd vdd pmos_lvt nfin=3
+Nln z y 0 0 nmos_lvt nfin=2
+.tran 0.25p 2n
+.control
+run
+wrdata rx.dat v(inp)-v(inn) v(y) i(Vdd)
+.endc
+.end
+"""
+                    wd = RUNS / "rx_sweep"
+                    spice.run(deck, wd, outputs=["rx.dat"], name="rx")
+                    t, (vd, y, idd) = spice.read_wrdata(wd / "rx.dat")
+                    t = t * 1e12
+                    vdd = corners.corner(corner)["vdd"]
+                    ir, i_f = edges(t, vd, 0.0)
+                    yr, yf = edges(t, y, vdd / 2)
+                    ir = ir[ir > 1000][:5]
+                    dr = np.mean([yr[yr > x][0] - x for x in ir])
+                    df = np.mean([yf[yf > x + T / 2][0] - (x + T / 2) for x in ir])
+                    sel = (t > 1000) & (t <= 1000 + 5 * T)
+                    e = -np.trapezoid(idd[sel], t[sel] * 1e-12) * vdd / 5 * 1e15
+                    print(f"rx tail={tail} {corner} amp={amp * 1e3:.0f}mV cm{cm * 1e3:+.0f}mV: rise {dr:.2f} ps, "
+                          f"fall-rise {df - dr:+.2f} ps, y {y[t > 1000].min():.2f}..{y[t > 1000].max():.2f} V,"
+                          f" {e:.1f} fJ a period")
+
+
+def spine_deck(corner, spine_text, buf_text):
+    sp = strobe.strobe_path_text()
+    route = [ln for ln in sp.splitlines() if re.match(r"^(R|C)(s|b|i)\d", ln)]
+    return corners.header(corner) + spine_text + buf_text + f"""
+.subckt route sp0 spine vss
+{chr(10).join(route)}
+Cw_sp0 sp0 vss {{0.15f*cfac*wlf}}
+.ends
+Vdd vdd 0 {{vdd}}
+Vin in 0 pulse(0 {{vdd}} 0 20p 20p 58.125p 156.25p)
+Nap a in vdd vdd pmos_lvt nfin=3
+Nan a in 0 0 nmos_lvt nfin=2
+Nbp dl a vdd vdd pmos_lvt nfin=3
+Nbn dl a 0 0 nmos_lvt nfin=2
+Xsd dl sp0 vdd 0 spine_drv
+Xr sp0 spine 0 route
+Cbr spine 0 {{4f*cfac*wlf}}
+Xsb spine ck_e ck_o vdd 0 strb_buf
+Cle ck_e 0 {{30f*cfac}}
+Clo ck_o 0 {{30f*cfac}}
+.tran 0.25p 1.6n
+.control
+run
+wrdata sp.dat v(dl) v(spine) v(ck_e) v(ck_o)
+.endc
+.end
+"""
+
+
+def spine_run(corner, spine_text, buf_text):
+    wd = RUNS / "spine_sweep"
+    spice.run(spine_deck(corner, spine_text, buf_text), wd, outputs=["sp.dat"], name="sp")
+    t, (dl, s, e, o) = spice.read_wrdata(wd / "sp.dat")
+    t = t * 1e12
+    vdd = corners.corner(corner)["vdd"]
+    k = 6
+    dr, df = (x[k] for x in edges(t, dl, vdd / 2))
+    sr, sf = (x[k] for x in edges(t, s, vdd / 2))
+    er, ef = (x[k] for x in edges(t, e, vdd / 2))
+    orr, of = (x[k] for x in edges(t, o, vdd / 2))
+    return {"spine_ps": sr - dr, "spine_fall_minus_rise_ps": (sf - df) - (sr - dr),
+            "ck_e_ps": er - dr, "odd_minus_even_ps": (orr - df) - (er - dr),
+            "skew_at_rise_ps": of - er, "skew_at_fall_ps": orr - ef}
+
+
+def spine_sweep():
+    base = cell("spine_drv")
+    names = (("Nd1p", "Nd1n"), ("Nd2p", "Nd2n"), ("Nd3p", "Nd3n"), ("Nd4p", "Nd4n"))
+    for sizes in (((3, 2), (10, 6), (30, 20), (96, 64)), ((3, 2), (9, 6), (27, 20), (84, 64)),
+                  ((3, 2), (12, 8), (48, 32), (192, 128)), ((3, 2), (15, 10), (60, 40), (240, 160)),
+                  ((2, 2), (8, 8), (32, 32), (128, 128))):
+        txt = base
+        for (pn, nn), (p, n) in zip(names, sizes):
+            txt = resize(resize(txt, pn, p), nn, n)
+        for corner in ("tt", "ss", "ff"):
+            r = spine_run(corner, txt, cell("strb_buf"))
+            print(f"spine {sizes} {corner}: " + ", ".join(f"{k} {v:.2f}" for k, v in r.items()))
+
+
+def buf_sweep():
+    base = cell("strb_buf")
+    for tg, keep, p3 in ((2, 1, 48), (1, 1, 48), (3, 1, 48), (2, 2, 48), (2, 2, 40), (2, 2, 36)):
+        txt = resize(resize(base, "Ntn", tg), "Ntp", tg)
+        for dev in ("Nkpp", "Nkpn", "Nkqp", "Nkqn"):
+            txt = resize(txt, dev, keep)
+        txt = resize(resize(txt, "Ne3p", p3), "No3p", p3)
+        for corner in ("tt", "ss", "ff"):
+            r = spine_run(corner, cell("spine_drv"), txt)
+            print(f"buf tg={tg} keeper={keep} out_p={p3} {corner}: "
+                  + ", ".join(f"{k} {v:.2f}" for k, v in r.items()))
+
+
+def plot(out):
+    """Delay and step of every code at the corners whose bench runs are in RUNS/dly/<corner>/."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    done = []
+    for corner in corners.corners():
+        f = RUNS / "dly" / corner / "delays.csv"
+        if not f.exists():
+            continue
+        rows = [r for r in csv.reader(open(f)) if r and not r[0].startswith("#") and r[0] != "code"]
+        d = np.array(rows, dtype=float)
+        a1.plot(d[:, 0], d[:, 1], label=corner)
+        a2.plot(d[1:, 0], np.diff(d[:, 1]), lw=0.8, label=corner)
+        done.append(corner)
+    if not done:
+        raise SystemExit("plot: no bench runs found under " + str(RUNS / "dly"))
+    a2.axhline(4.0, color="k", ls="--", lw=0.8)
+    a1.set_ylabel("DQS crossing to ck_e rising (ps)")
+    a2.set_ylabel("step (ps)")
+    a2.set_xlabel("delay code")
+    a1.legend(fontsize=8)
+    a1.set_title("strobe path, every code: python3 benches/blocks/dly.py --corner "
+                 + "/".join(done), fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+    print(f"# wrote {out} from the bench runs of {', '.join(done)}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", help="a corner of signoff/ambl.limits.toml (default: $SIGNOFF_HEADER, else tt)")
+    ap.add_argument("--wlf", type=float, help="wire-load factor (default: the corner's)")
+    ap.add_argument("--netlist", help="cells to run instead of spice/cells/ (e.g. a mismatched copy)")
+    ap.add_argument("--plot", metavar="PNG", help="plot the delays of the corners already run")
+    for s in ("energy", "cin", "line-sweep", "rx-sweep", "spine-sweep", "buf-sweep"):
+        ap.add_argument(f"--{s}", action="store_true")
+    a = ap.parse_args()
+    try:
+        if a.plot:
+            plot(a.plot)
+        elif a.energy:
+            energy(a.corner or "tt")
+        elif a.cin:
+            cin()
+        elif a.line_sweep:
+            line_sweep()
+        elif a.rx_sweep:
+            rx_sweep()
+        elif a.spine_sweep:
+            spine_sweep()
+        elif a.buf_sweep:
+            buf_sweep()
+        else:
+            corner = a.corner
+            if corner is None and not os.environ.get("SIGNOFF_HEADER"):
+                corner = "tt"
+            bench(corner, a.wlf, a.netlist)
+    except (spice.SimError, strobe.StrobeError) as exc:
+        print(f"dly: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
