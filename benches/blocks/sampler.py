@@ -1,0 +1,269 @@
+"""sampler bench: resolve time and kickback of the StrongARM sampler at one corner.
+
+    python3 benches/blocks/sampler.py [--corner ss]    prints resolve_pos_ps, resolve_neg_ps,
+                                                       resolve_ps, hold_glitch_mv, kickback_vref_mv,
+                                                       kickback_dq_mv, cin_ck_low_ff, cin_ck_high_ff
+    python3 benches/blocks/sampler.py --pair-sweep     the input-pair sweep that sized the cell
+                                                       (ss): n-input against p-input, and fins
+
+Figures:
+    resolve_pos_ps = clock edge (ck rising through vdd/2) to q rising through vdd/2, inp - inn =
+                     +20 mV, after a decision of the other sign (q must flip)
+    resolve_neg_ps = the same for -20 mV, q falling
+    resolve_ps     = the larger of the two (row sampler_resolve, at most 60 ps at ss and ss_cold)
+    hold_glitch_mv = largest move of a held q (away from its rail) in a cycle that repeats the last
+                     decision: q must not glitch while the StrongARM resets and decides again
+    kickback_vref_mv = largest |v(vref) - its value before the clocks start| while two samplers
+                     (ck_e and ck_o, 6.4 GHz) decide; vref comes from the vref_dac cell at the code
+                     nearest 0.35 V, so the DAC's own output impedance and decap are in the path
+    kickback_dq_mv = the same at dq: a 200 fF pad (x cfac) fed by 50 ohm (x rfac) from a static
+                     source 20 mV above vref (the far end of the 50 ohm line, seen as its Z0)
+    cin_ck_low_ff, cin_ck_high_ff = small-signal capacitance of inp at 1 GHz (ac run), ck held low
+                     (reset) and high (decided); inn has the same by symmetry
+Each decision drives q and qb into 1 fF (x cfac): the first demux flip-flop's d input and its
+5 um route at 0.2 fF/um. Inputs: inn = 0.35 V, inp = 0.35 V +- 20 mV, changed 60 ps before the edge.
+Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. The script
+exits non-zero when a simulation fails or a figure is missing.
+"""
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from ambl import spice  # noqa: E402
+
+RUNS = pathlib.Path("/tmp/ambl/rx/sampler")
+T_PS = 156.25          # 6.4 GHz strobe period
+T0_PS = 40.0           # first rising edge (50 % point at T0 + 7.5 ps)
+EDGE_PS = 15.0
+VCM = 0.35
+DV = 0.020
+
+
+def cells_text(names):
+    """Netlist text of the cells: $SIGNOFF_NETLIST under signoff, else the named cell files."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return spice.cells_netlist()
+    return "\n".join((ROOT / "spice" / "cells" / f"{n}.sp").read_text() for n in names)
+
+
+def header(corner):
+    return spice.header_text(corner) if corner else spice.header_text()
+
+
+SIGNS = (+1, -1, +1, +1, -1, -1, +1, -1, -1, +1)   # sign of inp - inn at each edge
+
+
+def resolve_deck(hdr, cells, subckt="sampler"):
+    """inp = VCM + sign DV at each edge (SIGNS); d<k>: edge k to q crossing vdd/2 where the sign
+    flips; gl<k>: q's extreme over cycle k where the sign repeats (q must hold its rail)."""
+    pw = [f"0 {VCM + SIGNS[0] * DV:g}"]
+    for k in range(1, len(SIGNS)):
+        t = T0_PS + k * T_PS - 60
+        pw.append(f"{t:g}p {VCM + SIGNS[k - 1] * DV:g} {t + 5:g}p {VCM + SIGNS[k] * DV:g}")
+    meas = []
+    for k in range(2, len(SIGNS)):
+        edge = T0_PS + k * T_PS + EDGE_PS / 2
+        if SIGNS[k] != SIGNS[k - 1]:
+            kind = "RISE" if SIGNS[k] > 0 else "FALL"
+            meas.append(f".meas tran d{k} TRIG v(ck) VAL={{vdd/2}} TD={edge - 20:g}p RISE=1 "
+                        f"TARG v(q) VAL={{vdd/2}} TD={edge - 20:g}p {kind}=1")
+        else:
+            kind = "MIN" if SIGNS[k] > 0 else "MAX"
+            meas.append(f".meas tran gl{k} {kind} v(q) FROM={edge - 7.5:g}p TO={edge + T_PS - 7.5:g}p")
+    return f"""* sampler: resolve time and hold, +-20 mV
+{hdr}
+{cells}
+.option rshunt=1e12
+vdd vdd 0 {{vdd}}
+vck ck 0 PULSE(0 {{vdd}} {T0_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p {T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)
+vp inp 0 PWL({' '.join(pw)})
+vn inn 0 {VCM}
+X1 inp inn ck q qb vdd 0 {subckt}
+Cq q 0 {{1f*cfac}}
+Cqb qb 0 {{1f*cfac}}
+.tran 0.25p {T0_PS + (len(SIGNS) + 0.5) * T_PS:g}p
+.meas tran vddm AVG v(vdd) FROM=0 TO=10p
+{chr(10).join(meas)}
+.end
+"""
+
+
+def resolve(hdr, cells, workdir, subckt="sampler"):
+    """(resolve for +DV, resolve for -DV, largest glitch of a held q in mV)."""
+    flips = [k for k in range(2, len(SIGNS)) if SIGNS[k] != SIGNS[k - 1]]
+    holds = [k for k in range(2, len(SIGNS)) if SIGNS[k] == SIGNS[k - 1]]
+    names = [f"d{k}" for k in flips] + [f"gl{k}" for k in holds] + ["vddm"]
+    m = spice.run(resolve_deck(hdr, cells, subckt), workdir, expect=names, name="resolve")
+    pos = max(m[f"d{k}"] for k in flips if SIGNS[k] > 0) * 1e12
+    neg = max(m[f"d{k}"] for k in flips if SIGNS[k] < 0) * 1e12
+    glitch = max((m["vddm"] - m[f"gl{k}"]) if SIGNS[k] > 0 else m[f"gl{k}"] for k in holds) * 1e3
+    return pos, neg, glitch
+
+
+def kickback_deck(hdr, cells):
+    ncyc = 20
+    td = 1000.0
+    tstop = td + ncyc * T_PS
+    code_bits = " ".join(f"c{b}" for b in range(6))
+    return f"""* sampler: kickback on vref (from vref_dac) and on dq (200 fF pad, 50 ohm)
+{hdr}
+{cells}
+.param code={{floor((0.35/vdd - 0.25)*128 + 0.5)}}
+.option rshunt=1e12
+vdd vdd 0 {{vdd}}
+""" + "\n".join(f"Bc{b} c{b} 0 V=v(vdd)*(floor(code/{2 ** b})-2*floor(code/{2 ** (b + 1)}))"
+                for b in range(6)) + f"""
+Xdac {code_bits} vref vdd 0 vref_dac
+* dq: static source 20 mV above the DAC's ideal level, 50 ohm, pad
+vsrc src 0 {{(0.25 + code/128)*vdd + 0.02}}
+Rs src dq {{50*rfac}}
+Cpad dq 0 {{200f*cfac}}
+vcke ck_e 0 PULSE(0 {{vdd}} {td:g}p {EDGE_PS:g}p {EDGE_PS:g}p {T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)
+vcko ck_o 0 PULSE({{vdd}} 0 {td:g}p {EDGE_PS:g}p {EDGE_PS:g}p {T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)
+Xse dq vref ck_e qe qbe vdd 0 sampler
+Xso dq vref ck_o qo qbo vdd 0 sampler
+Cqe qe 0 {{1f*cfac}}
+Cqbe qbe 0 {{1f*cfac}}
+Cqo qo 0 {{1f*cfac}}
+Cqbo qbo 0 {{1f*cfac}}
+.tran 0.25p {tstop:g}p
+.meas tran vref0 FIND v(vref) AT={td - 10:g}p
+.meas tran dq0 FIND v(dq) AT={td - 10:g}p
+.meas tran vref_max MAX v(vref) FROM={td:g}p TO={tstop:g}p
+.meas tran vref_min MIN v(vref) FROM={td:g}p TO={tstop:g}p
+.meas tran dq_max MAX v(dq) FROM={td:g}p TO={tstop:g}p
+.meas tran dq_min MIN v(dq) FROM={td:g}p TO={tstop:g}p
+.meas tran qe_avg AVG v(qe) FROM={td + 2 * T_PS:g}p TO={tstop:g}p
+.end
+"""
+
+
+def kickback(hdr, cells, workdir):
+    m = spice.run(kickback_deck(hdr, cells), workdir, name="kickback",
+                  expect=["vref0", "dq0", "vref_max", "vref_min", "dq_max", "dq_min", "qe_avg"])
+    kv = max(m["vref_max"] - m["vref0"], m["vref0"] - m["vref_min"]) * 1e3
+    kd = max(m["dq_max"] - m["dq0"], m["dq0"] - m["dq_min"]) * 1e3
+    return kv, kd, m
+
+
+def cin_deck(hdr, cells, ck_level):
+    return f"""* sampler: input capacitance of inp at 1 GHz, ck held {ck_level}
+{hdr}
+{cells}
+.option rshunt=1e12
+vdd vdd 0 {{vdd}}
+vck ck 0 {{vdd*{1 if ck_level == 'high' else 0}}}
+vp inp 0 DC {VCM + DV:g} AC 1
+vn inn 0 {VCM}
+X1 inp inn ck q qb vdd 0 sampler
+Cq q 0 {{1f*cfac}}
+Cqb qb 0 {{1f*cfac}}
+.ac lin 1 1e9 1e9
+.control
+run
+let cin_ff = -imag(i(vp))/(2*pi*1e9)*1e15
+print cin_ff
+.endc
+.end
+"""
+
+
+def input_capacitance(hdr, cells, workdir):
+    """inp's small-signal capacitance (fF) with ck low (reset) and ck high (decided, inp > inn)."""
+    out = {}
+    for level in ("low", "high"):
+        m = spice.run(cin_deck(hdr, cells, level), workdir, expect=["cin_ff"], name=f"cin_{level}")
+        out[f"cin_ck_{level}_ff"] = m["cin_ff"]
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# the input-pair sweep: a p-input StrongARM (tail to vdd, evaluating on ck high through a clock
+# inverter, NOR SR latch) against the cell's n-input one, at equal fins; then fins of the cell.
+
+P_INPUT = """
+.subckt sampler_pin inp inn ck q qb vdd vss
+Nci ckb ck vdd vdd pmos_lvt nfin=4
+Ncj ckb ck vss vss nmos_lvt nfin=4
+Ntail tail ckb vdd vdd pmos_lvt nfin={t}
+Nin1 xn inp tail vdd pmos_lvt nfin={i}
+Nin2 xp inn tail vdd pmos_lvt nfin={i}
+Nlp1 on op xn vdd pmos_lvt nfin={l}
+Nlp2 op on xp vdd pmos_lvt nfin={l}
+Nln1 on op vss vss nmos_lvt nfin={l}
+Nln2 op on vss vss nmos_lvt nfin={l}
+Nrs1 on ckb vss vss nmos_lvt nfin=2
+Nrs2 op ckb vss vss nmos_lvt nfin=2
+Nrs3 xn ckb vss vss nmos_lvt nfin=2
+Nrs4 xp ckb vss vss nmos_lvt nfin=2
+Nsp1 qa op vdd vdd pmos_lvt nfin=3
+Nsp2 qb q qa vdd pmos_lvt nfin=3
+Nsn1 qb op vss vss nmos_lvt nfin=3
+Nsn2 qb q vss vss nmos_lvt nfin=3
+Nrp1 qc on vdd vdd pmos_lvt nfin=3
+Nrp2 q qb qc vdd pmos_lvt nfin=3
+Nrn1 q on vss vss nmos_lvt nfin=3
+Nrn2 q qb vss vss nmos_lvt nfin=3
+.ends
+"""
+
+
+def resized(cell, t, i, l):
+    """The cell's text with tail, pair and latch fins replaced (sweep copy, named sampler_sw)."""
+    s = cell.replace(".subckt sampler ", ".subckt sampler_sw ")
+    s = re.sub(r"^(Ntail .*nfin=)\d+", rf"\g<1>{t}", s, flags=re.M)
+    s = re.sub(r"^(Nin[12] .*nfin=)\d+", rf"\g<1>{i}", s, flags=re.M)
+    s = re.sub(r"^(Nl[np][12] .*nfin=)\d+", rf"\g<1>{l}", s, flags=re.M)
+    return s
+
+
+def pair_sweep(corner):
+    hdr = header(corner)
+    cell = (ROOT / "spice" / "cells" / "sampler.sp").read_text()
+    rows = []
+    for (t, i, l) in [(8, 8, 4), (12, 12, 4), (16, 16, 6), (16, 16, 4)]:
+        pos, neg, _ = resolve(hdr, resized(cell, t, i, l), RUNS / f"sweep_n_{corner}", "sampler_sw")
+        rows.append(("n", t, i, l, pos, neg))
+        pin = P_INPUT.format(t=t, i=i, l=l)
+        pos, neg, _ = resolve(hdr, pin, RUNS / f"sweep_p_{corner}", "sampler_pin")
+        rows.append(("p", t, i, l, pos, neg))
+    for kind, t, i, l, pos, neg in rows:
+        tag = f"{kind}_t{t}_i{i}_l{l}"
+        print(f"sweep_{tag}_pos_ps = {pos:.2f}")
+        print(f"sweep_{tag}_neg_ps = {neg:.2f}")
+        print(f"sweep_{tag}_worst_ps = {max(pos, neg):.2f}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", help="a corner of signoff/ambl.limits.toml (default: $SIGNOFF_HEADER, else tt)")
+    ap.add_argument("--pair-sweep", action="store_true", help="the input-pair and fin sweep (ss unless --corner)")
+    ap.add_argument("--no-kickback", action="store_true", help="resolve only")
+    a = ap.parse_args()
+    try:
+        if a.pair_sweep:
+            pair_sweep(a.corner or "ss")
+            return 0
+        hdr = header(a.corner)
+        tag = a.corner or os.environ.get("SIGNOFF_CORNER", "env")
+        pos, neg, glitch = resolve(hdr, cells_text(["sampler"]), RUNS / f"resolve_{tag}")
+        out = {"resolve_pos_ps": pos, "resolve_neg_ps": neg, "resolve_ps": max(pos, neg),
+               "hold_glitch_mv": glitch}
+        if not a.no_kickback:
+            kv, kd, m = kickback(hdr, cells_text(["sampler", "vref_dac"]), RUNS / f"kick_{tag}")
+            out.update({"kickback_vref_mv": kv, "kickback_dq_mv": kd, "vref_v": m["vref0"]})
+            out.update(input_capacitance(hdr, cells_text(["sampler"]), RUNS / f"cin_{tag}"))
+    except (spice.SimError, OSError, ValueError) as exc:
+        print(f"sampler: simulation failed: {exc}", file=sys.stderr)
+        return 1
+    for k, val in out.items():
+        print(f"{k} = {val:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
