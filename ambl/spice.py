@@ -175,9 +175,14 @@ def cells_netlist():
 
 
 def header_text(corner_name=None, wlf=None):
-    """The corner's lines: $SIGNOFF_HEADER under signoff, else made from the limits file."""
+    """The corner's lines: $SIGNOFF_HEADER under signoff, else made from the limits file.
+
+    Under signoff, a block run of the bench's own corner (a short run that sets the lane's
+    codes) takes $SIGNOFF_HEADER too, so that its wire-load factor and seed are the run's.
+    """
     env = os.environ.get("SIGNOFF_HEADER")
-    if env and corner_name is None:
+    own = corner_name is None or corner_name == os.environ.get("SIGNOFF_CORNER")
+    if env and own and wlf is None:
         return pathlib.Path(env).read_text()
     return corners.header(corner_name or os.environ.get("SIGNOFF_CORNER", "tt"), wlf=wlf)
 
