@@ -257,8 +257,10 @@ def col(data, names, name):
     return data[names.index(name)]
 
 
+DECK_LIMIT_S = 4 * 3600            # the whole transistor deck costs about 1.5 to 2.5 CPU hours
+
 def run_deck(deck, wd, name, outfile, saves):
-    spice.run(deck, wd, outputs=[outfile], name=name)
+    spice.run(deck, wd, outputs=[outfile], name=name, timeout_s=DECK_LIMIT_S)
     t, cols = spice.read_wrdata(pathlib.Path(wd) / outfile)
     if len(cols) != len(saves):
         raise LaneError(f"{name}: {len(cols)} columns in {outfile}, expected {len(saves)}")
