@@ -45,7 +45,7 @@ signoff/ambl.toml` in CI. Pre-layout, wlf = 1, no mismatch applied anywhere yet.
 |---|---|---|---|
 | lane, transistors, tt | not run to its end: the whole deck is estimated at 1.2 CPU hours a corner at the 1 ps step | 0 errors in >= 254 bits | all-transistor runs stopped at 90 and 60 minutes (docs/design-notes.md, "Lane integration") |
 | lane, every leaf behavioural, tt | 0 errors in 320 bits compared; eye 394 mV, 0.875 UI at the sampler input; 0.18 pJ/bit | - | own run: `python3 benches/lane.py --corner tt --beh all` |
-| lane swaps, tt (one group in transistors, the rest behavioural) | sampler alone: 0 errors in 320 bits; vref_dac alone: 0 errors in 320 bits (0.5 ps step). The serializer, driver, strobe-path and receiver-flop groups: see docs/design-notes.md, swap log | 0 errors | own runs: `python3 benches/lane.py --corner tt --beh <the rest>` |
+| lane swaps, tt (one group in transistors, the rest behavioural) | 0 errors in 320 bits each: sampler alone and vref_dac alone (0.5 ps step); the strobe path (dqs_rx, dly_cell, spine_drv, strb_buf: eye 389 mV, 0.882 UI) and the serializer (ser2, ser_mux2, clk_buf: 395 mV, 0.837 UI) at 1 ps. The receiver-flop and driver groups had not finished (docs/design-notes.md, swap log) | 0 errors | own runs: `python3 benches/lane.py --corner tt --beh <the rest>` |
 | lane cost | behavioural lane 2.3 CPU s a bit at a 0.5 ps step (729 s, 320 bits); with vref_dac in transistors 3.8; all transistors about 13 CPU s a bit at 1 ps (estimated from a 300 ps slice and the stopped runs) | plan: about 1 | the runs above; /tmp/ambl/lead/klu (`.option acct`) |
 | channel loss, trace alone in 50 ohm, 6.4 GHz, tt | 2.55 dB | 2.5 to 2.6 dB | signoff (channel bench); own run `python3 benches/channel.py --corner tt` |
 | crosstalk a neighbour at the open far end | 33.9 mV at tt, 30.9 mV at ss (Cm/C 0.130, k 0.132) | - (DR8 estimate 50 mV) | own runs `python3 benches/channel.py --corner tt` and `--corner ss` |

@@ -351,6 +351,16 @@ switching, 0.5 ps largest step.
 | all 14 leaves (0.5 ps step) | sw_alltr | - | - | - | block runs done (strobe scan 21 min, transmit run 43 min); the lane deck was stopped by the run's own 90-minute limit after 36 min |
 | all 14 leaves (1 ps step, 18 words) | sw_alltr/lane_tmax1 | - | - | - | the same run folder's block results, lane deck alone: stopped by ambl.spice.run's 3600 s limit (01:25 UTC); no transistor lane figure yet |
 
+Group swaps (lead's runs, 1 ps largest step, 20 words, both aggressors switching; command
+`python3 benches/lane.py --corner tt --beh <every other leaf> --workdir /tmp/ambl/lead/swap_<group>`):
+
+| transistor leaves | run folder | errors / compared | eye height, width | cpu_s (lane deck) | result |
+|---|---|---|---|---|---|
+| dqs_rx, dly_cell, spine_drv, strb_buf | swap_strobe | 0 / 320 | 389 mV, 0.882 UI | 1166 | passed; delay code 79, eye centre 142.2 ps against the sampling instant 142.5 ps |
+| ser2, ser_mux2, clk_buf | swap_ser | 0 / 320 | 395 mV, 0.837 UI | 1990 | passed; delay code 49, eye centre 139.7 ps against the sampling instant 142.2 ps |
+| sampler, vref_dac, dff, dffr | swap_rx | - | - | - | its lane deck was still running when this state was committed (over 22 CPU minutes); no result |
+| boost_dly, predrv, drv_seg | swap_drv | - | - | - | its lane deck was still running when this state was committed (over 31 CPU minutes); no result |
+
 ### Cost of the transistor lane (tt)
 
 The all-transistor slice holds about 4460 transistors (predrv 1792, dff 768, ser2 704, vref_dac
