@@ -14,6 +14,7 @@ LIMITS = ROOT / "signoff" / "ambl.limits.toml"
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODEL_CARD = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+JUNCTION = ROOT / "spice" / "junction.sp"
 
 
 def corners():
@@ -49,4 +50,10 @@ def header(name, wlf=None):
     lines = [f"* corner {name}", f".include {card}", f".temp {c['temp']:g}",
              f".param vdd={c['vdd']:g}"]
     lines += [f".param {k}={v:g}" for k, v in params.items()]
+    lines += [junction_include()]
     return "\n".join(lines) + "\n"
+
+
+def junction_include():
+    """The line that gives every hand-written device its junction geometry a fin."""
+    return f".include {JUNCTION}"

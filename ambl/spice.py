@@ -128,7 +128,7 @@ def kit_c_only(text):
     """The netlist with every kit cell replaced by its capacitance-only view.
 
     The kit's cells are layout extractions whose parasitic resistor networks stall ngspice
-    (docs/design-notes.md); the capacitance-only view of the same extraction keeps every
+    (doc/design-notes.md); the capacitance-only view of the same extraction keeps every
     transistor and every extracted capacitor on the joined nets (known-here: extract
     capacitance only). Applied alike to $SIGNOFF_NETLIST and to the kit file read by hand.
     """
@@ -183,7 +183,7 @@ def header_text(corner_name=None, wlf=None):
     env = os.environ.get("SIGNOFF_HEADER")
     own = corner_name is None or corner_name == os.environ.get("SIGNOFF_CORNER")
     if env and own and wlf is None:
-        return pathlib.Path(env).read_text()
+        return pathlib.Path(env).read_text().rstrip() + "\n" + corners.junction_include() + "\n"
     return corners.header(corner_name or os.environ.get("SIGNOFF_CORNER", "tt"), wlf=wlf)
 
 

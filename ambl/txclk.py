@@ -32,7 +32,7 @@ T800_PS = 1250.0
 T1600_PS = 625.0
 EDGE_PS = 15.0
 
-# Delays at tt that place the phases (benches/blocks/ser.py --corner tt; docs/notes/ser.md).
+# Delays at tt that place the phases (benches/blocks/ser.py --corner tt; doc/notes/ser.md).
 T_CQ_PS = 45.0       # ser2: clk1600 rising to q_0 at vdd/2 (DFFHQNx1 + INVx1 into ser_mux2): 44.9 ps
 T_CB_PS = 12.0       # clk_buf: ck6g4 to its y at vdd/2 (one ser_mux2 and the 10 um route): 11.7 ps
 T_M_PS = 16.0        # ser_mux2: clock edge at its pins to y at vdd/2 (2 fF load): 16.0 ps
@@ -273,7 +273,7 @@ def kit_include(workdir, cells=None, kit=None):
     with W=; the OSDI BSIM-CMG of this ngspice takes only N... instances and has no W parameter
     (ngspice: 'incorrect model type', then 'unknown parameter (w)'). Its parasitic resistor
     networks also stall ngspice's default solver and run at about 0.1 s a simulated ps with KLU
-    (docs/notes/ser.md). The copy made here, in the run folder and never in the repository,
+    (doc/notes/ser.md). The copy made here, in the run folder and never in the repository,
     keeps each needed cell's transistors (renamed N<name>, W= dropped: nfin= and L= carry the
     geometry) and its extracted capacitors, with the parasitic resistors shorted: the
     capacitance-only view of the same extraction, as the project extracts its own nets.

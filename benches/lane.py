@@ -382,7 +382,7 @@ def driver_codes(corner, wd, vdd):
     """(n_pu, n_pd) for 50 ohm at the corner, from ambl.drvcodes.codes_for_50ohm.
 
     A count outside 4..60 (DR7: at least 4 codes of margin at both ends) stops the lane: a
-    pull-up or pull-down count of 0 or 64 is a driver that cannot be set (docs/notes/lane.md).
+    pull-up or pull-down count of 0 or 64 is a driver that cannot be set (doc/notes/lane.md).
     """
     n_pu, n_pd = drvcodes.codes_for_50ohm(corner, wd)
     for half, n in (("pu", n_pu), ("pd", n_pd)):

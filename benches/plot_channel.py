@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw docs/plots/channel_loss.png from what the channel bench wrote (its ac.dat).
+"""Draw doc/plots/channel_loss.png from what the channel bench wrote (its ac.dat).
 
 Usage: python3 benches/plot_channel.py [run folder, default /tmp/ambl/chan/tt]
 The run folder is the one `python3 benches/channel.py --corner tt` wrote; |S21| of the trace

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw docs/plots/eye_<corner>.png from what the lane bench wrote (its lane/lane.dat).
+"""Draw doc/plots/eye_<corner>.png from what the lane bench wrote (its lane/lane.dat).
 
 Usage: python3 benches/plot_eye.py RUN_FOLDER CORNER
 RUN_FOLDER is the folder a lane run worked in (by hand /tmp/ambl/lane/<corner>; under signoff

@@ -61,7 +61,7 @@ def cell_text():
          "* Ports: code_0..code_5 (in, rail CMOS, static during use), vref (out, 0.25 to 0.742 vdd, drives the",
          "*        inn inputs of two samplers), vdd vss (supply vdd_rx).",
          f"* Sized by the settle and kickback runs of benches/blocks/vref.py and benches/blocks/sampler.py at ss",
-         "* (numbers in docs/notes/rx.md); code buffers from delay_inv_ss.csv.",
+         "* (numbers in doc/notes/rx.md); code buffers from delay_inv_ss.csv.",
          ".subckt vref_dac " + " ".join(f"code_{b}" for b in range(NBITS)) + " vref vdd vss"]
     nets = [f"code_{b}" for b in range(NBITS)] + ["vref"]
     L.append("* code buffers: cb_k = not code_k, ct_k = code_k, both driving the tree level k")

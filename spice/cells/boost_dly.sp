@@ -19,69 +19,69 @@
 .subckt boost_dly d s0 s1 y yb vdd vss
 .param cw={0.15f*cfac*wlf}
 * select complements (static)
-Nps0  s0b s0 vdd vdd pmos_lvt nfin=1   ; static select: minimum
-Nns0  s0b s0 vss vss nmos_lvt nfin=1   ; static select: minimum
-Nps1  s1b s1 vdd vdd pmos_lvt nfin=1   ; static select: minimum
-Nns1  s1b s1 vss vss nmos_lvt nfin=1   ; static select: minimum
+Nps0  s0b s0 vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}   ; static select: minimum
+Nns0  s0b s0 vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}   ; static select: minimum
+Nps1  s1b s1 vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}   ; static select: minimum
+Nns1  s1b s1 vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}   ; static select: minimum
 * --- yb path: the fixed inverter (the first unit, against the y path's TG), then the s0 stage (U2)
 *     and the s1 stage (U3 U4)
-Npf   a1 d vdd vdd pmos_lvt nfin=4     ; the fixed inverter, against the TG the first unit: boost bench tt, p3/n2 gave 1.3 units at setting 1, p5/n3 0.8 units at ss; p4/n3 gives 0.9 to 1.1
-Nnf   a1 d vss vss nmos_lvt nfin=3     ; as Npf
-Npu2a u2 a1 vdd vdd pmos_lvt nfin=3    ; unit cell U2: delay_inv_ss.csv nfin=3 fo=1: 4.5 ps, two with tap load about 8 ps at ss (tt 5.6 ps, boost bench), 4 units under 46.9 ps (0.6 UI) at ss
-Nnu2a u2 a1 vss vss nmos_lvt nfin=3    ; as Npu2a
-Npu2b a2 u2 vdd vdd pmos_lvt nfin=3    ; as Npu2a
-Nnu2b a2 u2 vss vss nmos_lvt nfin=3    ; as Npu2a
-Nnb00 a1 s0b m0b vss nmos_lvt nfin=2   ; mux s0, input 0 (no extra unit): TG of 2+2 fins, about 2 kohm into the 6-fin I0 gate
-Npb00 a1 s0 m0b vdd pmos_lvt nfin=2    ; as Nnb00
-Nnb01 a2 s0 m0b vss nmos_lvt nfin=2    ; mux s0, input 1 (one extra unit): as Nnb00
-Npb01 a2 s0b m0b vdd pmos_lvt nfin=2   ; as Nnb00
-Npi0b b0 m0b vdd vdd pmos_lvt nfin=3   ; mux restoring inverter: delay_inv_tt.csv nfin=3 fo=1: 3.4 ps
-Nni0b b0 m0b vss vss nmos_lvt nfin=3   ; as Npi0b
-Npu3a u3 b0 vdd vdd pmos_lvt nfin=3    ; unit cell U3, as U2
-Nnu3a u3 b0 vss vss nmos_lvt nfin=3    ; as Npu2a
-Npu3b b1 u3 vdd vdd pmos_lvt nfin=3    ; as Npu2a
-Nnu3b b1 u3 vss vss nmos_lvt nfin=3    ; as Npu2a
-Npu4a u4 b1 vdd vdd pmos_lvt nfin=3    ; unit cell U4, as U2
-Nnu4a u4 b1 vss vss nmos_lvt nfin=3    ; as Npu2a
-Npu4b b2 u4 vdd vdd pmos_lvt nfin=3    ; as Npu2a
-Nnu4b b2 u4 vss vss nmos_lvt nfin=3    ; as Npu2a
-Nnb10 b0 s1b m1b vss nmos_lvt nfin=2   ; mux s1, input 0 (no extra unit): as Nnb00
-Npb10 b0 s1 m1b vdd pmos_lvt nfin=2    ; as Nnb00
-Nnb11 b2 s1 m1b vss nmos_lvt nfin=2    ; mux s1, input 1 (two extra units): as Nnb00
-Npb11 b2 s1b m1b vdd pmos_lvt nfin=2   ; as Nnb00
-Npi1b c_b m1b vdd vdd pmos_lvt nfin=3  ; mux restoring inverter, as Npi0b
-Nni1b c_b m1b vss vss nmos_lvt nfin=3  ; as Npi0b
-Npt1b t1b c_b vdd vdd pmos_lvt nfin=8  ; taper 3-8-24-64-128, about 2.7 a stage: delay_inv_tt.csv nfin=8 fo=2..4: 4.0 to 6.0 ps a stage
-Nnt1b t1b c_b vss vss nmos_lvt nfin=8  ; as Npt1b
-Npt2b t2b t1b vdd vdd pmos_lvt nfin=24 ; taper
-Nnt2b t2b t1b vss vss nmos_lvt nfin=24 ; taper
-Npt3b t3b t2b vdd vdd pmos_lvt nfin=64 ; taper
-Nnt3b t3b t2b vss vss nmos_lvt nfin=64 ; taper
-Npt4b yb t3b vdd vdd pmos_lvt nfin=128 ; last stage: 90 fF load / 11 fF input = fanout 8.2 (delay_inv_tt.csv nfin=16 fo=8: 9.9 ps)
-Nnt4b yb t3b vss vss nmos_lvt nfin=128 ; as Npt4b
+Npf   a1 d vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}     ; the fixed inverter, against the TG the first unit: boost bench tt, p3/n2 gave 1.3 units at setting 1, p5/n3 0.8 units at ss; p4/n3 gives 0.9 to 1.1
+Nnf   a1 d vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}     ; as Npf
+Npu2a u2 a1 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; unit cell U2: delay_inv_ss.csv nfin=3 fo=1: 4.5 ps, two with tap load about 8 ps at ss (tt 5.6 ps, boost bench), 4 units under 46.9 ps (0.6 UI) at ss
+Nnu2a u2 a1 vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
+Npu2b a2 u2 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
+Nnu2b a2 u2 vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
+Nnb00 a1 s0b m0b vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; mux s0, input 0 (no extra unit): TG of 2+2 fins, about 2 kohm into the 6-fin I0 gate
+Npb00 a1 s0 m0b vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}    ; as Nnb00
+Nnb01 a2 s0 m0b vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}    ; mux s0, input 1 (one extra unit): as Nnb00
+Npb01 a2 s0b m0b vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nnb00
+Npi0b b0 m0b vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; mux restoring inverter: delay_inv_tt.csv nfin=3 fo=1: 3.4 ps
+Nni0b b0 m0b vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; as Npi0b
+Npu3a u3 b0 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; unit cell U3, as U2
+Nnu3a u3 b0 vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
+Npu3b b1 u3 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
+Nnu3b b1 u3 vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
+Npu4a u4 b1 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; unit cell U4, as U2
+Nnu4a u4 b1 vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
+Npu4b b2 u4 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
+Nnu4b b2 u4 vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
+Nnb10 b0 s1b m1b vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; mux s1, input 0 (no extra unit): as Nnb00
+Npb10 b0 s1 m1b vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}    ; as Nnb00
+Nnb11 b2 s1 m1b vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}    ; mux s1, input 1 (two extra units): as Nnb00
+Npb11 b2 s1b m1b vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nnb00
+Npi1b c_b m1b vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}  ; mux restoring inverter, as Npi0b
+Nni1b c_b m1b vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}  ; as Npi0b
+Npt1b t1b c_b vdd vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}  ; taper 3-8-24-64-128, about 2.7 a stage: delay_inv_tt.csv nfin=8 fo=2..4: 4.0 to 6.0 ps a stage
+Nnt1b t1b c_b vss vss nmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}  ; as Npt1b
+Npt2b t2b t1b vdd vdd pmos_lvt nfin=24 asej={24*afin} adej={24*afin} psej={24*pfin} pdej={24*pfin} ; taper
+Nnt2b t2b t1b vss vss nmos_lvt nfin=24 asej={24*afin} adej={24*afin} psej={24*pfin} pdej={24*pfin} ; taper
+Npt3b t3b t2b vdd vdd pmos_lvt nfin=64 asej={64*afin} adej={64*afin} psej={64*pfin} pdej={64*pfin} ; taper
+Nnt3b t3b t2b vss vss nmos_lvt nfin=64 asej={64*afin} adej={64*afin} psej={64*pfin} pdej={64*pfin} ; taper
+Npt4b yb t3b vdd vdd pmos_lvt nfin=128 asej={128*afin} adej={128*afin} psej={128*pfin} pdej={128*pfin} ; last stage: 90 fF load / 11 fF input = fanout 8.2 (delay_inv_tt.csv nfin=16 fo=8: 9.9 ps)
+Nnt4b yb t3b vss vss nmos_lvt nfin=128 asej={128*afin} adej={128*afin} psej={128*pfin} pdej={128*pfin} ; as Npt4b
 * --- y path: always-on transmission gate for the fixed inverter, the same mux stages at select 0
-Nntf  d vdd e0 vss nmos_lvt nfin=3     ; always-on TG in place of the fixed inverter (non-inverting, about its delay into the mux load)
-Nptf  d vss e0 vdd pmos_lvt nfin=3     ; as Nntf
-Nny00 e0 vdd m0y vss nmos_lvt nfin=2   ; mux at fixed select 0, input 0: as Nnb00
-Npy00 e0 vss m0y vdd pmos_lvt nfin=2   ; as Nnb00
-Nny01 e0 vss m0y vss nmos_lvt nfin=2   ; mux input 1, held off, tied to input 0: same diffusion load as Nnb01
-Npy01 e0 vdd m0y vdd pmos_lvt nfin=2   ; as Nny01
-Npi0y f0 m0y vdd vdd pmos_lvt nfin=3   ; as Npi0b
-Nni0y f0 m0y vss vss nmos_lvt nfin=3   ; as Npi0b
-Nny10 f0 vdd m1y vss nmos_lvt nfin=2   ; as Nny00
-Npy10 f0 vss m1y vdd pmos_lvt nfin=2   ; as Nny00
-Nny11 f0 vss m1y vss nmos_lvt nfin=2   ; as Nny01
-Npy11 f0 vdd m1y vdd pmos_lvt nfin=2   ; as Nny01
-Npi1y c_y m1y vdd vdd pmos_lvt nfin=3  ; as Npi1b
-Nni1y c_y m1y vss vss nmos_lvt nfin=3  ; as Npi1b
-Npt1y t1y c_y vdd vdd pmos_lvt nfin=8  ; as Npt1b
-Nnt1y t1y c_y vss vss nmos_lvt nfin=8  ; as Npt1b
-Npt2y t2y t1y vdd vdd pmos_lvt nfin=24 ; as Npt2b
-Nnt2y t2y t1y vss vss nmos_lvt nfin=24 ; as Npt2b
-Npt3y t3y t2y vdd vdd pmos_lvt nfin=64 ; as Npt3b
-Nnt3y t3y t2y vss vss nmos_lvt nfin=64 ; as Npt3b
-Npt4y y t3y vdd vdd pmos_lvt nfin=128  ; as Npt4b
-Nnt4y y t3y vss vss nmos_lvt nfin=128  ; as Npt4b
+Nntf  d vdd e0 vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}     ; always-on TG in place of the fixed inverter (non-inverting, about its delay into the mux load)
+Nptf  d vss e0 vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}     ; as Nntf
+Nny00 e0 vdd m0y vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; mux at fixed select 0, input 0: as Nnb00
+Npy00 e0 vss m0y vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nnb00
+Nny01 e0 vss m0y vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; mux input 1, held off, tied to input 0: same diffusion load as Nnb01
+Npy01 e0 vdd m0y vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nny01
+Npi0y f0 m0y vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; as Npi0b
+Nni0y f0 m0y vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; as Npi0b
+Nny10 f0 vdd m1y vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nny00
+Npy10 f0 vss m1y vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nny00
+Nny11 f0 vss m1y vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nny01
+Npy11 f0 vdd m1y vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nny01
+Npi1y c_y m1y vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}  ; as Npi1b
+Nni1y c_y m1y vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}  ; as Npi1b
+Npt1y t1y c_y vdd vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}  ; as Npt1b
+Nnt1y t1y c_y vss vss nmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}  ; as Npt1b
+Npt2y t2y t1y vdd vdd pmos_lvt nfin=24 asej={24*afin} adej={24*afin} psej={24*pfin} pdej={24*pfin} ; as Npt2b
+Nnt2y t2y t1y vss vss nmos_lvt nfin=24 asej={24*afin} adej={24*afin} psej={24*pfin} pdej={24*pfin} ; as Npt2b
+Npt3y t3y t2y vdd vdd pmos_lvt nfin=64 asej={64*afin} adej={64*afin} psej={64*pfin} pdej={64*pfin} ; as Npt3b
+Nnt3y t3y t2y vss vss nmos_lvt nfin=64 asej={64*afin} adej={64*afin} psej={64*pfin} pdej={64*pfin} ; as Npt3b
+Npt4y y t3y vdd vdd pmos_lvt nfin=128 asej={128*afin} adej={128*afin} psej={128*pfin} pdej={128*pfin}  ; as Npt4b
+Nnt4y y t3y vss vss nmos_lvt nfin=128 asej={128*afin} adej={128*afin} psej={128*pfin} pdej={128*pfin}  ; as Npt4b
 Cw_d   d   vss {cw}
 Cw_s0  s0  vss {cw}
 Cw_s1  s1  vss {cw}

@@ -14,58 +14,58 @@
 * Sized from sizing/delay_inv_tt.csv and sizing/delay_inv_ss.csv and the gate capacitance of
 * drv_seg's gates (0.043 fF a fin: python3 benches/blocks/drv.py cgate). d and db each load
 * their driver with 25 fins (1.1 fF).
-.subckt predrv d db en_pu en_pd bst gp_mid gn_mid gp_out gn_out vdd vss
+.subckt predrv d db en_pu en_pd bst gp_mid gn_mid gp_out gn_out vdd vss mult=1
 .param cw={0.15f*cfac*wlf}
 * static enables (DC during mission mode: minimum size)
-Npenb  en_pd_b en_pd vdd vdd pmos_lvt nfin=1  ; static level only: minimum
-Nnenb  en_pd_b en_pd vss vss nmos_lvt nfin=1  ; static level only: minimum
-Npbp1  bp_b bst vdd vdd pmos_lvt nfin=1       ; NAND2(bst, en_pu), static: minimum
-Npbp2  bp_b en_pu vdd vdd pmos_lvt nfin=1     ; static: minimum
-Nnbp1  bp_b bst sbp vss nmos_lvt nfin=1       ; static: minimum
-Nnbp2  sbp en_pu vss vss nmos_lvt nfin=1      ; static: minimum
-Npbp   bp bp_b vdd vdd pmos_lvt nfin=1        ; bp = bst and en_pu, static: minimum
-Nnbp   bp bp_b vss vss nmos_lvt nfin=1        ; static: minimum
-Npbn1  bn_b bst vdd vdd pmos_lvt nfin=1       ; bn_b = NAND2(bst, en_pd), static: minimum
-Npbn2  bn_b en_pd vdd vdd pmos_lvt nfin=1     ; static: minimum
-Nnbn1  bn_b bst sbn vss nmos_lvt nfin=1       ; static: minimum
-Nnbn2  sbn en_pd vss vss nmos_lvt nfin=1      ; static: minimum
+Npenb  en_pd_b en_pd vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}  ; static level only: minimum
+Nnenb  en_pd_b en_pd vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}  ; static level only: minimum
+Npbp1  bp_b bst vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}       ; NAND2(bst, en_pu), static: minimum
+Npbp2  bp_b en_pu vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}     ; static: minimum
+Nnbp1  bp_b bst sbp vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}       ; static: minimum
+Nnbp2  sbp en_pu vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}      ; static: minimum
+Npbp   bp bp_b vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}        ; bp = bst and en_pu, static: minimum
+Nnbp   bp bp_b vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}        ; static: minimum
+Npbn1  bn_b bst vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}       ; bn_b = NAND2(bst, en_pd), static: minimum
+Npbn2  bn_b en_pd vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}     ; static: minimum
+Nnbn1  bn_b bst sbn vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}       ; static: minimum
+Nnbn2  sbn en_pd vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}      ; static: minimum
 * gp_mid = NAND2(d, en_pu): load Pmid 28 fins (1.2 fF) + 0.3 fF wire = 1.5 fF
-Npm1   gp_mid d vdd vdd pmos_lvt nfin=6       ; boost bench: at 4 fins the rise took 10.5 ps against 7.0 ps for the fall (pmos 29.6 uA a fin, nmos 37.3: gmid_*_tt.csv at vdd); 6 fins balance them
-Npm2   gp_mid en_pu vdd vdd pmos_lvt nfin=6   ; holds gp_mid high when the pull-up is disabled; equal to Npm1 (same output capacitance as gp_out's gate)
-Nnm1   gp_mid d snm vss nmos_lvt nfin=6       ; stack of two: fall 7.0 ps into Pmid (boost bench), delay_inv_tt.csv nfin=4 fo=4: 6.2 ps
-Nnm2   snm en_pu vss vss nmos_lvt nfin=6      ; as Nnm1
+Npm1   gp_mid d vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}       ; boost bench: at 4 fins the rise took 10.5 ps against 7.0 ps for the fall (pmos 29.6 uA a fin, nmos 37.3: gmid_*_tt.csv at vdd); 6 fins balance them
+Npm2   gp_mid en_pu vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}   ; holds gp_mid high when the pull-up is disabled; equal to Npm1 (same output capacitance as gp_out's gate)
+Nnm1   gp_mid d snm vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}       ; stack of two: fall 7.0 ps into Pmid (boost bench), delay_inv_tt.csv nfin=4 fo=4: 6.2 ps
+Nnm2   snm en_pu vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}      ; as Nnm1
 * gn_mid = NOR2(d, en_pd_b): load Nmid 19 fins (0.82 fF) + 0.3 fF wire = 1.1 fF
-Nnn1   gn_mid d vss vss nmos_lvt nfin=5       ; boost bench: at 3 fins the fall took 9.9 ps against 5.5 ps for the stacked rise; 5 fins balance them
-Nnn2   gn_mid en_pd_b vss vss nmos_lvt nfin=5 ; holds gn_mid low when the pull-down is disabled; equal to Nnn1
-Npn1   gn_mid d spn vdd pmos_lvt nfin=8       ; stack of two: rise 5.5 ps into Nmid (boost bench), delay_inv_tt.csv nfin=3 fo=4: 6.4 ps
-Npn2   spn en_pd_b vdd vdd pmos_lvt nfin=8    ; as Npn1
+Nnn1   gn_mid d vss vss nmos_lvt nfin=5 asej={5*afin} adej={5*afin} psej={5*pfin} pdej={5*pfin} m={mult}       ; boost bench: at 3 fins the fall took 9.9 ps against 5.5 ps for the stacked rise; 5 fins balance them
+Nnn2   gn_mid en_pd_b vss vss nmos_lvt nfin=5 asej={5*afin} adej={5*afin} psej={5*pfin} pdej={5*pfin} m={mult} ; holds gn_mid low when the pull-down is disabled; equal to Nnn1
+Npn1   gn_mid d spn vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin} m={mult}       ; stack of two: rise 5.5 ps into Nmid (boost bench), delay_inv_tt.csv nfin=3 fo=4: 6.4 ps
+Npn2   spn en_pd_b vdd vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin} m={mult}    ; as Npn1
 * gp_out = NAND2(db, bp): the same gate as gp_mid, the same load (Pout = Pmid)
-Npo1   gp_out db vdd vdd pmos_lvt nfin=6      ; as Npm1 (matched boost timing)
-Npo2   gp_out bp vdd vdd pmos_lvt nfin=6      ; as Npm2
-Nno1   gp_out db sno vss nmos_lvt nfin=6      ; as Nnm1
-Nno2   sno bp vss vss nmos_lvt nfin=6         ; as Nnm2
+Npo1   gp_out db vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}      ; as Npm1 (matched boost timing)
+Npo2   gp_out bp vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}      ; as Npm2
+Nno1   gp_out db sno vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}      ; as Nnm1
+Nno2   sno bp vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}         ; as Nnm2
 * gn_out = NOR2(db, bn_b): the same gate as gn_mid, the same load (Nout = Nmid)
-Nnq1   gn_out db vss vss nmos_lvt nfin=5      ; as Nnn1 (matched boost timing)
-Nnq2   gn_out bn_b vss vss nmos_lvt nfin=5    ; as Nnn2
-Npq1   gn_out db spq vdd pmos_lvt nfin=8      ; as Npn1
-Npq2   spq bn_b vdd vdd pmos_lvt nfin=8       ; as Npn2
-Cw_d       d       vss {cw}
-Cw_db      db      vss {cw}
-Cw_en_pu   en_pu   vss {cw}
-Cw_en_pd   en_pd   vss {cw}
-Cw_bst     bst     vss {cw}
-Cw_gp_mid  gp_mid  vss {cw}
-Cw_gn_mid  gn_mid  vss {cw}
-Cw_gp_out  gp_out  vss {cw}
-Cw_gn_out  gn_out  vss {cw}
-Cw_en_pd_b en_pd_b vss {cw}
-Cw_bp_b    bp_b    vss {cw}
-Cw_sbp     sbp     vss {cw}
-Cw_bp      bp      vss {cw}
-Cw_bn_b    bn_b    vss {cw}
-Cw_sbn     sbn     vss {cw}
-Cw_snm     snm     vss {cw}
-Cw_spn     spn     vss {cw}
-Cw_sno     sno     vss {cw}
-Cw_spq     spq     vss {cw}
+Nnq1   gn_out db vss vss nmos_lvt nfin=5 asej={5*afin} adej={5*afin} psej={5*pfin} pdej={5*pfin} m={mult}      ; as Nnn1 (matched boost timing)
+Nnq2   gn_out bn_b vss vss nmos_lvt nfin=5 asej={5*afin} adej={5*afin} psej={5*pfin} pdej={5*pfin} m={mult}    ; as Nnn2
+Npq1   gn_out db spq vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin} m={mult}      ; as Npn1
+Npq2   spq bn_b vdd vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin} m={mult}       ; as Npn2
+Cw_d       d       vss {cw} m={mult}
+Cw_db      db      vss {cw} m={mult}
+Cw_en_pu   en_pu   vss {cw} m={mult}
+Cw_en_pd   en_pd   vss {cw} m={mult}
+Cw_bst     bst     vss {cw} m={mult}
+Cw_gp_mid  gp_mid  vss {cw} m={mult}
+Cw_gn_mid  gn_mid  vss {cw} m={mult}
+Cw_gp_out  gp_out  vss {cw} m={mult}
+Cw_gn_out  gn_out  vss {cw} m={mult}
+Cw_en_pd_b en_pd_b vss {cw} m={mult}
+Cw_bp_b    bp_b    vss {cw} m={mult}
+Cw_sbp     sbp     vss {cw} m={mult}
+Cw_bp      bp      vss {cw} m={mult}
+Cw_bn_b    bn_b    vss {cw} m={mult}
+Cw_sbn     sbn     vss {cw} m={mult}
+Cw_snm     snm     vss {cw} m={mult}
+Cw_spn     spn     vss {cw} m={mult}
+Cw_sno     sno     vss {cw} m={mult}
+Cw_spq     spq     vss {cw} m={mult}
 .ends predrv

@@ -6,45 +6,45 @@
 *        q qb (out, rail-to-rail CMOS, 3-fin drivers, loads of about 1 fF), vdd vss (supply vdd_rx).
 * Input pair: nmos_lvt, chosen by the named sweep `python3 benches/blocks/sampler.py --pair-sweep`
 * (n-input against p-input StrongARM at equal fins, ss: worst resolve 31.3 ps n-input, 55.4 ps
-* p-input at 16/16/4 fins; all rows in docs/notes/rx.md): at the 0.35 V common
+* p-input at 16/16/4 fins; all rows in doc/notes/rx.md): at the 0.35 V common
 * mode the nmos sits at vgs 0.35 V (gmid_nmos_lvt_ss.csv vgs=0.350: 4.99 uA/fin, ft 233 GHz) while the
 * pmos gets |vgs| 0.315 V (gmid_pmos_lvt_ss.csv vgs=0.310-0.320: 2.7-3.1 uA/fin, ft 126-132 GHz), and
 * the p-input version also needs an inverted clock. Sizes from the same sweep at ss (resolve of 20 mV,
 * clock edge to q at vdd/2) and from delay_inv_ss.csv for the latch.
 .subckt sampler inp inn ck q qb vdd vss
 * clocked tail and input pair (evaluation phase, ck high)
-Ntail tail ck vss vss nmos_lvt nfin=16   ; as wide as the pair so the pair keeps vgs near 0.35 V: pair sweep at ss, worst resolve 40.8 ps (tail and pair 8), 34.4 ps (12), 31.3 ps (16)
-Nin1 xn inp tail vss nmos_lvt nfin=16    ; gmid_nmos_lvt_ss.csv vgs=0.350: gm/ID 10.9, 4.99 uA/fin, ft 233 GHz; 16 fins: pair sweep above, and 4x the latch pair so the latch's offset is divided by about 4
-Nin2 xp inn tail vss nmos_lvt nfin=16    ; matched to Nin1
+Ntail tail ck vss vss nmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}   ; as wide as the pair so the pair keeps vgs near 0.35 V: pair sweep at ss, worst resolve 40.8 ps (tail and pair 8), 34.4 ps (12), 31.3 ps (16)
+Nin1 xn inp tail vss nmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}    ; gmid_nmos_lvt_ss.csv vgs=0.350: gm/ID 10.9, 4.99 uA/fin, ft 233 GHz; 16 fins: pair sweep above, and 4x the latch pair so the latch's offset is divided by about 4
+Nin2 xp inn tail vss nmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}    ; matched to Nin1
 * regenerative cross-coupled pairs
-Nln1 on op xn vss nmos_lvt nfin=4        ; latch nmos: pair sweep at ss, 4 fins 31.3 ps, 6 fins 31.6 ps: the smaller one, for the offset ratio
-Nln2 op on xp vss nmos_lvt nfin=4        ; matched to Nln1
-Nlp1 on op vdd vdd pmos_lvt nfin=4       ; latch pmos, swept with the nmos: restores the high side to vdd for the SR latch
-Nlp2 op on vdd vdd pmos_lvt nfin=4       ; matched to Nlp1
+Nln1 on op xn vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}        ; latch nmos: pair sweep at ss, 4 fins 31.3 ps, 6 fins 31.6 ps: the smaller one, for the offset ratio
+Nln2 op on xp vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}        ; matched to Nln1
+Nlp1 on op vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}       ; latch pmos, swept with the nmos: restores the high side to vdd for the SR latch
+Nlp2 op on vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}       ; matched to Nlp1
 * reset (precharge) while ck low: outputs and internal nodes to vdd
-Nrs1 on ck vdd vdd pmos_lvt nfin=2       ; precharges on (about 2 fF) within the 63 ps low phase at ss: delay_inv_ss.csv nfin=2 fo=4: 8.8 ps
-Nrs2 op ck vdd vdd pmos_lvt nfin=2       ; matched to Nrs1
-Nrs3 xn ck vdd vdd pmos_lvt nfin=2       ; precharges xn, so no memory of the last decision (hysteresis) is left
-Nrs4 xp ck vdd vdd pmos_lvt nfin=2       ; matched to Nrs3
+Nrs1 on ck vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}       ; precharges on (about 2 fF) within the 63 ps low phase at ss: delay_inv_ss.csv nfin=2 fo=4: 8.8 ps
+Nrs2 op ck vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}       ; matched to Nrs1
+Nrs3 xn ck vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}       ; precharges xn, so no memory of the last decision (hysteresis) is left
+Nrs4 xp ck vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}       ; matched to Nrs3
 * SR latch: two NAND2 (on falls: q set; op falls: q reset; both high in reset: hold) plus a direct
 * pull-down on each output from the opposite StrongARM node through an inverter, so q falls two fast
 * stages after op (not two NAND2 in turn): worst resolve at ss 47.8 ps with the plain NAND2 latch,
 * 31.6 ps with this one (6-fin latch pair; python3 benches/blocks/sampler.py --corner ss on the
 * two versions of this cell, receiver design notes)
-Nsp1 q on vdd vdd pmos_lvt nfin=3        ; q rise one stage after on falls: delay_inv_ss.csv nfin=3 fo=2: 5.8 ps
-Nsp2 q qb vdd vdd pmos_lvt nfin=1        ; feedback: only holds q high through the reset phase; 1 fin so the reset pull-down Nqpd wins at once
-Nsn1 q on sa vss nmos_lvt nfin=3         ; NAND2 stack, fast input (on) next to the output
-Nsn2 sa qb vss vss nmos_lvt nfin=3       ; NAND2 stack
-Nrp1 qb op vdd vdd pmos_lvt nfin=3       ; mirror of the q gate
-Nrp2 qb q vdd vdd pmos_lvt nfin=1        ; mirror of Nsp2
-Nrn1 qb op sb vss nmos_lvt nfin=3        ; NAND2 stack
-Nrn2 sb q vss vss nmos_lvt nfin=3        ; NAND2 stack
-Nrip ri op vdd vdd pmos_lvt nfin=2       ; ri = not op: delay_inv_ss.csv nfin=2 fo=2: 6.3 ps; its threshold sits below the common-mode dip of op (held q moves 15 mV at ss)
-Nrin ri op vss vss nmos_lvt nfin=2       ; as Nrip
-Nsip si on vdd vdd pmos_lvt nfin=2       ; si = not on, mirror of ri
-Nsin si on vss vss nmos_lvt nfin=2       ; as Nsip
-Nqpd q ri vss vss nmos_lvt nfin=4        ; direct reset of q: 4 fins, 31.6 ps worst at ss (3 fins: 32.8 ps)
-Nqbpd qb si vss vss nmos_lvt nfin=4      ; mirror of Nqpd
+Nsp1 q on vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}        ; q rise one stage after on falls: delay_inv_ss.csv nfin=3 fo=2: 5.8 ps
+Nsp2 q qb vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}        ; feedback: only holds q high through the reset phase; 1 fin so the reset pull-down Nqpd wins at once
+Nsn1 q on sa vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}         ; NAND2 stack, fast input (on) next to the output
+Nsn2 sa qb vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}       ; NAND2 stack
+Nrp1 qb op vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}       ; mirror of the q gate
+Nrp2 qb q vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}        ; mirror of Nsp2
+Nrn1 qb op sb vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}        ; NAND2 stack
+Nrn2 sb q vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}        ; NAND2 stack
+Nrip ri op vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}       ; ri = not op: delay_inv_ss.csv nfin=2 fo=2: 6.3 ps; its threshold sits below the common-mode dip of op (held q moves 15 mV at ss)
+Nrin ri op vss vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}       ; as Nrip
+Nsip si on vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}       ; si = not on, mirror of ri
+Nsin si on vss vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}       ; as Nsip
+Nqpd q ri vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}        ; direct reset of q: 4 fins, 31.6 ps worst at ss (3 fins: 32.8 ps)
+Nqbpd qb si vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}      ; mirror of Nqpd
 * wire loads, one a net
 Cw_inp inp vss {0.15f*cfac*wlf}
 Cw_inn inn vss {0.15f*cfac*wlf}

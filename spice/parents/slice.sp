@@ -14,7 +14,7 @@
 *   before an even one, and the 16 loaded bits are contiguous in the order o_0 e_0 o_1 e_1 ...
 *   o_7 e_7. The word is taken in that order, so ck_o samples the word's even bits and ck_e
 *   its odd bits. (Taken the other way round, as e_0 o_0 e_1 o_1 ..., every pair of the word is
-*   swapped: docs/notes/lane.md.)
+*   swapped: doc/notes/lane.md.)
 * The strobe path (dqs_rx, dly_line, spine; vdd_dqs) is outside the slice: strb is the spine.
 * Ports: d16_0..d16_15 (in, word, bit 0 = d16_0 first on the line); clk800 clk1600 ck1g6 ck3g2
 *   ck6g4 (in, rail bench clocks, phases of ambl/txclk.py); pu_en_k pd_en_k bst_en_k bdly_0 bdly_1

@@ -43,9 +43,9 @@ signoff/ambl.toml` in CI. Pre-layout, wlf = 1, no mismatch applied anywhere yet.
 
 | what | figure | limit | run |
 |---|---|---|---|
-| lane, transistors, tt | not run to its end: the whole deck is estimated at 1.2 CPU hours a corner at the 1 ps step | 0 errors in >= 254 bits | all-transistor runs stopped at 90 and 60 minutes (docs/design-notes.md, "Lane integration") |
+| lane, transistors, tt | not run to its end: the whole deck is estimated at 1.2 CPU hours a corner at the 1 ps step | 0 errors in >= 254 bits | all-transistor runs stopped at 90 and 60 minutes (doc/design-notes.md, "Lane integration") |
 | lane, every leaf behavioural, tt | 0 errors in 320 bits compared; eye 394 mV, 0.875 UI at the sampler input; 0.18 pJ/bit | - | own run: `python3 benches/lane.py --corner tt --beh all` |
-| lane swaps, tt (one group in transistors, the rest behavioural) | 0 errors in 320 bits each: sampler alone and vref_dac alone (0.5 ps step); the strobe path (dqs_rx, dly_cell, spine_drv, strb_buf: eye 389 mV, 0.882 UI) and the serializer (ser2, ser_mux2, clk_buf: 395 mV, 0.837 UI) at 1 ps. The receiver-flop and driver groups had not finished (docs/design-notes.md, swap log) | 0 errors | own runs: `python3 benches/lane.py --corner tt --beh <the rest>` |
+| lane swaps, tt (one group in transistors, the rest behavioural) | 0 errors in 320 bits each: sampler alone and vref_dac alone (0.5 ps step); the strobe path (dqs_rx, dly_cell, spine_drv, strb_buf: eye 389 mV, 0.882 UI) and the serializer (ser2, ser_mux2, clk_buf: 395 mV, 0.837 UI) at 1 ps. The receiver-flop and driver groups had not finished (doc/design-notes.md, swap log) | 0 errors | own runs: `python3 benches/lane.py --corner tt --beh <the rest>` |
 | lane cost | behavioural lane 2.3 CPU s a bit at a 0.5 ps step (729 s, 320 bits); with vref_dac in transistors 3.8; all transistors about 13 CPU s a bit at 1 ps (estimated from a 300 ps slice and the stopped runs) | plan: about 1 | the runs above; /tmp/ambl/lead/klu (`.option acct`) |
 | channel loss, trace alone in 50 ohm, 6.4 GHz, tt | 2.55 dB | 2.5 to 2.6 dB | signoff (channel bench); own run `python3 benches/channel.py --corner tt` |
 | crosstalk a neighbour at the open far end | 33.9 mV at tt, 30.9 mV at ss (Cm/C 0.130, k 0.132) | - (DR8 estimate 50 mV) | own runs `python3 benches/channel.py --corner tt` and `--corner ss` |
@@ -55,7 +55,7 @@ signoff/ambl.toml` in CI. Pre-layout, wlf = 1, no mismatch applied anywhere yet.
 | strobe duty-cycle distortion | 4.69 ps tt, 2.24 ps ss, 3.60 ps ff | 3 ps (stretch) | as above |
 | driver: segments on for 50 ohm (pull-up / pull-down) | 43/42 tt, 52/52 ss, 52/51 ss_cold, 35/34 ff, 35/35 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration (calibration: next issue) | own runs `python3 benches/blocks/drv.py --corner C` |
 | driver and route at the pad, high / low | 116 to 121 fF / 96 to 98 fF (tt, ss, ss_cold, ff) | at most 170 fF (DR6) | as above |
-| driver eye at the far pad, quiet aggressors, bst 31, bdly 4 | 684 mV, 0.94 UI at tt; 569 mV, 0.90 UI at ss | - | own runs of the driver bench into chan_dq (docs/notes/drv.md) |
+| driver eye at the far pad, quiet aggressors, bst 31, bdly 4 | 684 mV, 0.94 UI at tt; 569 mV, 0.90 UI at ss | - | own runs of the driver bench into chan_dq (doc/notes/drv.md) |
 | vref DAC step | 5.47 mV at tt (5.20 ss, 5.74 ff), INL under 0.001 LSB; settles in 15.6 ns full scale at ss | about 5.5 mV; 20 ns | own runs `python3 benches/blocks/vref.py --corner C` |
 | sampler-to-demux setup / hold slack (DR9) | 119.8 / 10.6 ps at ss, 133.9 / 5.3 ps at ff | >= 0 | own runs `python3 benches/blocks/demux.py --corner ss` (ff) |
 | serializer alone (ser2 + ser8), bits in order | 0 errors in 64 bits at all five corners; 0.004 pJ/bit each for ser2 and ser8 at tt | - | own runs `python3 benches/blocks/ser.py --corner C` |
@@ -97,4 +97,4 @@ Icarus Verilog, the ASAP7 kit ($PDK_ROOT/asap7) and the OpenROAD-flow-scripts' A
 | ambl/ | corners, ngspice runs, PRBS, comparison, eye, channel equations, bench sources |
 | rtl/ | ser2.sv and its yosys script |
 | signoff/ | ambl.toml (configuration), ambl.limits.toml (locked copy), pending |
-| docs/ | design-notes.md (design failures), review.md (review table), notes/ (one page an area: choices and figures), plots/ |
+| doc/ | design-notes.md (design failures), review.md (review table), notes/ (one page an area: choices and figures), plots/ |

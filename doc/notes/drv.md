@@ -45,4 +45,4 @@ the transistor run gave 594 mV / 0.84 UI).
 | ss | bst 0 | not run | 494 mV, 0.88 UI | |
 | ss | bst 31, bdly 4 | 569 mV, 0.90 UI | 585 mV, 0.92 UI | 0.160 pJ/bit |
 
-Design failures of this area: docs/design-notes.md, section "Driver: boost_dly, predrv, drv_seg, drv".
+Design failures of this area: doc/design-notes.md, section "Driver: boost_dly, predrv, drv_seg, drv".

@@ -76,4 +76,4 @@ delay, 0.15 ps a cell over 32 cells. A balancing 0.15 fF x cfac x wlf on x took 
 from +2.1 to -0.6 ps at tt (a line-only run at codes 0 and 127 written for the check, not kept); not yet applied to the 32-cell line, whose ss
 and ff runs it would change. The stretch (3 ps) is met at ss, not at tt.
 
-Design failures of this area: docs/design-notes.md, section "Strobe path: dqs_rx, dly_cell, dly_line, spine_drv, strb_buf".
+Design failures of this area: doc/design-notes.md, section "Strobe path: dqs_rx, dly_cell, dly_line, spine_drv, strb_buf".

@@ -105,4 +105,4 @@ sees a changing input (estimate from the ss delays: clk800 to word 60 ps, mux 25
 - Mismatch not applied (no row of this block asks for it); wlf = 2 not run; the driver's real
   input load (2 fF assumed) not yet known.
 
-Design failures of this area: docs/design-notes.md, section "Serializer: ser2, ser_mux2, clk_buf, ser8".
+Design failures of this area: doc/design-notes.md, section "Serializer: ser2, ser_mux2, clk_buf, ser8".

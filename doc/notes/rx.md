@@ -108,4 +108,4 @@ about 5 mV for everything else; the 16/4 pair-to-latch ratio is sized for that, 
 - Every deck that holds these cells needs `.option rshunt=1e12` (entry 7) or an operating point
   may print "singular matrix" before it recovers.
 
-Design failures of this area: docs/design-notes.md, section "Receiver: sampler, vref_dac, dff, dffr, div8, demux8".
+Design failures of this area: doc/design-notes.md, section "Receiver: sampler, vref_dac, dff, dffr, div8, demux8".

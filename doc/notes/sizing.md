@@ -1,4 +1,4 @@
 # Sizing tables: notes
 
 The tables and how they are made: sizing/README.md. The design failures met while making them are
-in docs/design-notes.md, section "Sizing tables".
+in doc/design-notes.md, section "Sizing tables".

@@ -11,11 +11,11 @@ bench while designing (run folders outside the repository); "CI run" means the s
 
 | finding | status | shown by |
 |---|---|---|
-| DR1 two word-clock dividers that nothing lines up | built: one div8 of dffr (every state legal, asynchronous reset) on ck_e feeds rck to both demux8 (spice/parents/div8.sp, slice.sp); the delay line changes one load a code (dly_cell). Open: the lane run that restarts the divider mid-run, and the logic test that walks the delay code with the checker locked (the logic is the next issue) | `python3 benches/blocks/demux.py --corner ss` (and ff, ff_hot, tt): 0 of 96 word bits wrong after reset; the behavioural lane and its swaps at tt (docs/design-notes.md, swap log). The transistor lane, the restart run and the logic test are pending (ambl:spec:lane_tt, dr1_restart) |
+| DR1 two word-clock dividers that nothing lines up | built: one div8 of dffr (every state legal, asynchronous reset) on ck_e feeds rck to both demux8 (spice/parents/div8.sp, slice.sp); the delay line changes one load a code (dly_cell). Open: the lane run that restarts the divider mid-run, and the logic test that walks the delay code with the checker locked (the logic is the next issue) | `python3 benches/blocks/demux.py --corner ss` (and ff, ff_hot, tt): 0 of 96 word bits wrong after reset; the behavioural lane and its swaps at tt (doc/design-notes.md, swap log). The transistor lane, the restart run and the logic test are pending (ambl:spec:lane_tt, dr1_restart) |
 | DR2 the pull-down search could not settle | not built yet: zq_replica, zq_cal and the zq bench come in the next issue; until then the lane sets the driver's counts from an impedance sweep (ambl/drvcodes.py) | pending: zq_replica, bench_zq, ambl:spec:zq_pull_up, ambl:spec:zq_pull_down |
-| DR3 no absolute data-to-strobe timing | lane side built: benches/lane.py measures at each corner the bench ck6g4 edge to the data crossing at the sampler input (a short transmit run) and the strobe delay against the code (a short strobe run), then computes the delay and vref codes; it prints the eye centre against the sampling instant. Open: the model's sampling instant against the lane's (no model yet) | the block steps of the all-transistor lane at tt (run sw_alltr, docs/design-notes.md): driver counts 43/42, strobe range 178 ps, data crossing 2661.5 ps, delay code 102 with a predicted miss of 0.17 ps, vref code 32; the behavioural lane at tt: eye centre 142.2 ps against the sampling instant 143.5 ps. The transistor lane's figure and the model are pending (ambl:spec:lane_tt, python_model) |
+| DR3 no absolute data-to-strobe timing | lane side built: benches/lane.py measures at each corner the bench ck6g4 edge to the data crossing at the sampler input (a short transmit run) and the strobe delay against the code (a short strobe run), then computes the delay and vref codes; it prints the eye centre against the sampling instant. Open: the model's sampling instant against the lane's (no model yet) | the block steps of the all-transistor lane at tt (run sw_alltr, doc/design-notes.md): driver counts 43/42, strobe range 178 ps, data crossing 2661.5 ps, delay code 102 with a predicted miss of 0.17 ps, vref code 32; the behavioural lane at tt: eye centre 142.2 ps against the sampling instant 143.5 ps. The transistor lane's figure and the model are pending (ambl:spec:lane_tt, python_model) |
 | DR4 a dead link read as error-free | lane side fixed: the lane compares received bits with the bits it sent, aligned once by correlation, counting only bits matched to a sent bit (ambl/lanecheck.py); a dead stream gives errors. Open: the generator, checker, zq_cal and seq tests (logic, next issue) | `python3 -m pytest tests/test_lane.py` (dead streams of all zeros and all ones give errors). Pending: rtl_core, bench_logic |
-| DR5 the boost delay had the wrong length and sign | built: boost_dly's y through the matched mux path at a fixed select, yb through one fixed inverter and s0 + 2 s1 non-inverting units; predrv holds every outer device off in steady state | `python3 benches/blocks/drv.py --corner tt` (ss, ff): boost windows 0.98/1.94/2.97/3.95 units at tt, sign right at every setting at tt, ss and ff; steady impedance at bst 31 against 0 within 0.007 % (ss), also `pytest tests/test_drv.py`. Short of it: at ss, setting 1, the pull-up window is 0.43 unit (docs/notes/drv.md) |
+| DR5 the boost delay had the wrong length and sign | built: boost_dly's y through the matched mux path at a fixed select, yb through one fixed inverter and s0 + 2 s1 non-inverting units; predrv holds every outer device off in steady state | `python3 benches/blocks/drv.py --corner tt` (ss, ff): boost windows 0.98/1.94/2.97/3.95 units at tt, sign right at every setting at tt, ss and ff; steady impedance at bst 31 against 0 within 0.007 % (ss), also `pytest tests/test_drv.py`. Short of it: at ss, setting 1, the pull-up window is 0.43 unit (doc/notes/drv.md) |
 | DR6 return-loss allowance worked at nominal | driver side built: the driver and its route present 116 to 121 fF (high) and 96 to 98 fF (low) at the pad, under the 170 fF allowance; the zq bench's ac return loss comes with calibration | `python3 benches/blocks/drv.py --corner ss` (tt, ss_cold, ff): cpad_ff. Pending: ambl:spec:return_loss |
 | DR7 calibration too coarse, offset cancellation ran off range | driver side built: 64 segments of about 2.1 kohm, 43/42 on at tt, 52/52 at ss, 35/34 at ff, one code at most 3.03 % (ff), at least 12 codes free at the top at every corner; vref = (0.25 + code/128) vdd with code 32 at vdd/2. The searches come with zq_cal | `python3 benches/blocks/drv.py --corner C` for the five corners; `python3 benches/blocks/vref.py --corner tt`: code 32 is 0.3500 V. Pending: bench_zq |
 | DR8 crosstalk into an open far end under-budgeted | channel built: coupling from a stated stripline cross-section by Cohn's closed forms (Cm/C 0.130, k 0.132); the channel bench prints the crosstalk a neighbour at the open far end: 33.9 mV at tt, 30.9 mV at ss, about two thirds of the review's 50 mV. The model's crosstalk term comes with the model | `python3 benches/channel.py --corner tt` (and ss, ff). Pending: python_model |

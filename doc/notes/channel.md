@@ -14,7 +14,7 @@ a ladder of 40 sections of 0.1 mm, with microbumps and 200 fF of pad and ESD at 
 | spice/chan/chan_sections.sp | one 0.1 mm section of 1, 3 or 2 lines (generated) |
 | spice/chan/trace_alone.sp, chan_dq.sp, chan_dqs.sp | 40 sections in a row, with ends (generated) |
 | benches/channel.py | the channel bench (command bench) |
-| benches/plot_channel.py | draws docs/plots/channel_loss.png from the bench's ac.dat |
+| benches/plot_channel.py | draws doc/plots/channel_loss.png from the bench's ac.dat |
 | tests/test_channel.py | closed forms against hand-solved cases; the files against their generator; transient against the inverse FFT of ac |
 
 Subcircuits (ground is node 0 inside; the deck must define `.param rfac` and `cfac`, as the
@@ -132,4 +132,4 @@ term, and their vdd, rfac and cfac equal those of ss and ff, so they are the sam
   inductors are not scaled), so loss_db moves with them (2.29 to 2.85 dB); the channel_loss row
   is judged at tt only.
 
-Design failures of this area: docs/design-notes.md, section "Channel (the bench's interposer)".
+Design failures of this area: doc/design-notes.md, section "Channel (the bench's interposer)".

@@ -2,7 +2,7 @@
 
 One entry a design failure met while building the slice: what was seen (with the run that
 showed it), its cause, its fix. Grouped by area; each area's choices and figures are on its
-area page in docs/notes/. The runs named here were made while designing, in run folders
+area page in doc/notes/. The runs named here were made while designing, in run folders
 outside the repository (/tmp/ambl/<area>/); the commands are the repository's own scripts.
 
 ## Sizing tables
@@ -287,7 +287,7 @@ showed it, its cause, its fix.
   The lane deck uses vdd_tx, vdd_rx, vdd_dqs, and benches/lane.py stops when a driver count for
   50 ohm is outside 4..60 instead of running a lane on a dead half. ambl/drvcodes.py now names
   its supply vdd_tx, and the strobe parents name theirs vdd_dqs (the strobe helper met the same
-  fault: docs/notes/strobe.md).
+  fault: doc/notes/strobe.md).
 
 ### The received word's pairs came out swapped (demux load before the odd shift)
 
@@ -375,7 +375,7 @@ bit). The lane bench of signoff/ambl.toml (60 minutes) cannot hold it as built.
 ### The kit cells of ser2 stalled the lane under signoff
 - Seen: the kit's cell netlist (its .sp, a layout extraction) as signoff puts it into
   $SIGNOFF_NETLIST keeps every parasitic resistor of each cell; the serializer's own runs with
-  those resistors simulated 0.73 ps in 10 CPU minutes (docs/notes/ser.md), and the lane bench
+  those resistors simulated 0.73 ps in 10 CPU minutes (doc/notes/ser.md), and the lane bench
   under signoff would have taken them while the same bench by hand took the capacitance-only
   copy, so the two paths ran different netlists.
 - Cause: sub-ohm to tens-of-ohm resistors between the wire pieces of each net make a stiff,
