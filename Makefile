@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CORNERS := $(shell $(PYTHON) -c "from ambl import corners; print(' '.join(corners.corners()))")
 
-.PHONY: help lane channel budget train wireload test pytest signoff pending ser2 sizing check-corner
+.PHONY: help deps lane channel budget train wireload test pytest signoff pending ser2 sizing check-corner
 
 help:
 	@echo "make lane CORNER=tt      PRBS7 through the transistor slice and interposer: bits sent, compared, errors"
@@ -14,14 +14,19 @@ help:
 	@echo "make sizing              regenerate the gm/ID and delay tables (sizing/)"
 	@echo "corners: $(CORNERS)"
 
+# Python packages: installed where one is missing, so a first run needs nothing but Python
+deps:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "unknown corner '$(CORNER)': the corners are $(CORNERS)" >&2; exit 2;; esac
 
-lane: check-corner
+lane: deps check-corner
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
-channel: check-corner
+channel: deps check-corner
 	$(PYTHON) benches/channel.py --corner $(CORNER)
 
 budget train wireload:
@@ -32,10 +37,10 @@ ser2:
 	yosys -q -l build/ser2/yosys.log -s rtl/ser2.ys
 	$(PYTHON) scripts/gen_ser2.py build/ser2/ser2.spice build/ser2/cells.v -o spice/gen/ser2.sp
 
-sizing:
+sizing: deps
 	$(PYTHON) sizing/sweep.py
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest
 
 signoff:

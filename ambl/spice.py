@@ -183,7 +183,10 @@ def header_text(corner_name=None, wlf=None):
     env = os.environ.get("SIGNOFF_HEADER")
     own = corner_name is None or corner_name == os.environ.get("SIGNOFF_CORNER")
     if env and own and wlf is None:
-        return pathlib.Path(env).read_text().rstrip() + "\n" + corners.junction_include() + "\n"
+        text = pathlib.Path(env).read_text()
+        if "junction.sp" in text:
+            return text
+        return text.rstrip() + "\n" + corners.junction_include() + "\n"
     return corners.header(corner_name or os.environ.get("SIGNOFF_CORNER", "tt"), wlf=wlf)
 
 

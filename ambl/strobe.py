@@ -8,24 +8,25 @@ The path (architecture, "Driver, calibration, receiver" and "Absolute timing (DR
 Codes. Code c (0..127) sets code_th_0..code_th_(c-1) high (code_bits). Bit k switches load
 k mod 4 of cell k div 4, so every code adds one load to the one before it.
 
-Delays. strobe_delays(corner, workdir) simulates the path at the corner and returns, for every
-code c, the absolute delays (ps)
+Delays, for every code c (ps), from the bench DQS differential crossing at the dqs_rx pins:
 
     t_ck_e(c) = t(ck_e rises through vdd/2) - t(v(inp) - v(inn) rises through 0)
     t_ck_o(c) = t(ck_o rises through vdd/2) - t(v(inp) - v(inn) falls through 0)
 
-measured at the dqs_rx input pins, and the delay line's own t_line(c) (dly_line input rising to
-its output rising, at vdd/2). The odd bits' sampling instant is the even one's plus half a
-strobe period plus dcd(c) = t_ck_o(c) - t_ck_e(c); the step is t(c + 1) - t(c).
+and the delay line's own t_line(c) (dly_line input rising to its output rising, at vdd/2). The odd
+bits' sampling instant is the even one's plus half a strobe period plus t_ck_o(c) - t_ck_e(c).
 
-One transient steps the code while the strobe runs (efficiency): the code moves by one every
-n_per strobe periods, just after a rising crossing of the input pair, and code c is read from the
-first rising and falling input crossings after its switch. n_per is chosen so that both edges
-have left the delay line before the next switch (checked on the run's own waveforms; a run that
-breaks it fails): the measured edges never meet a load switching under them. Edges are matched
-by count: the k-th rising crossing at the input gives the k-th rising edge of ck_e (the path
-starts quiet with ck_e low); a delay that jumps by more than half a period between two codes is
-an extra or a missing edge, and fails the run.
+The bench DQS is a rail pulse pair behind 50 ohm a side through chan_dqs, and strb_buf drives its
+load as in slice (load_lines). Two ways to step the code in one transient:
+
+    scan       the code moves every n_per strobe periods, after both edges of the previous code
+               have left the line (n_per_for); with the whole load, for a few codes (the lane)
+    scan_fast  one code a strobe period, each switch placed while the node it loads is quiet
+               (calibrate, fast_switch_times), timed at the spine tap; the dly bench's scan
+
+Edges are matched by count: the k-th rising crossing at the input gives the k-th rising edge
+downstream (the path starts quiet with ck_e low); a delay that jumps by more than half a period
+between two codes is an extra or a missing edge, and fails the run.
 """
 import math
 import pathlib
@@ -46,6 +47,9 @@ F_HZ = 1e12 / T_PS
 
 CELLS = ("dqs_rx", "dly_cell", "spine_drv", "strb_buf")
 PARENTS = ("dly_line", "strobe_path")
+# strb_buf's own load, as in slice: two samplers, two demux8 and div8
+LOAD_CELLS = ("sampler", "dff", "dffr")
+LOAD_PARENTS = ("demux8", "div8")
 
 # Planned routes and loads (architecture, "Corners, mismatch, wire loads").
 ROUTE_FF_PER_UM = 0.2
@@ -54,17 +58,19 @@ SPINE_OHM_PER_UM = 0.25          # stated here: a wide upper-metal track, pre-la
 SPINE_SECTIONS = 4
 BRANCH_UM = 20.0                 # each slice's branch from the spine to its strb_buf
 OTHER_SLICES = 15
-# strb_buf input capacitance: `python3 benches/blocks/dly.py --cin` (charge into a, one rising
-# edge, both outputs loaded by 30 fF x cfac): 1.53 fF at tt, 1.39 at ss, 1.72 at ff for the first
-# strb_buf (one-fin keepers); the present one measures 2.03, 1.77 and 2.36 fF. Stale: the corner
-# runs of doc/notes/strobe.md used 1.5 fF; raising it to 2.0 (7.5 fF more spine load) is pending.
-STRB_BUF_CIN_FF = 1.5
-CK_LOAD_FF = 30.0                # each of ck_e, ck_o: one sampler, one demux8, div8 (on ck_e)
+# The 15 other slices' strb_buf inputs on the spine: the strobe_path parameter cin_tap. The dly
+# bench measures the input at its corner (strb_buf_cin) and passes that value; the default below
+# serves decks that do not (the lane), and tests/test_strobe.py fails when it is more than 10 %
+# off the value measured at tt.
+STRB_BUF_CIN_FF = 1.04
 LINE_ROUTE_UM = 2.0              # between abutting cells, and dqs_rx/dly_line/spine_drv
 
-# Bench source (not a design value): a sine pair at the dqs_rx pins, the 6.4 GHz strobe after
-# the 4 mm pair has taken its harmonics; amplitude per side, common mode vdd/2.
-SINE_AMP_V = 0.125               # 250 mV a side peak to peak: 500 mV peak-to-peak differential
+# Bench strobe source (not a design value), as the lane drives it: a rail pulse pair, 15 ps edges,
+# 50 ohm a side, through chan_dqs to the dqs_rx pins.
+EDGE_PS = 15.0
+RSRC_OHM = 50.0
+CHAN_DQS = ROOT / "spice" / "chan" / "channel.sp"
+CHAN_DELAY_PS = 51.0             # source to dqs_rx pins at tt: sets only where the edges fall
 QUIET_PS = 300.0                 # inputs held (inp low) before the strobe starts
 RAMP_PS = 10.0                   # a code bit's edge
 SETTLE_PERIODS = 1               # strobe periods after a code switch before its edges are read
@@ -160,19 +166,20 @@ def strobe_path_text():
          f"*   ({SPINE_OHM_PER_UM * SPINE_UM:g} ohm x rfac, stated for a wide upper-metal track, pre-layout),"
          f" as {SPINE_SECTIONS} RC sections",
          f"*   of {r_sec:g} ohm and {c_sec:g} fF. The 15 other slices hang on it as lumped loads: each its",
-         f"*   {BRANCH_UM:g} um branch ({c_branch:g} fF x cfac x wlf) and its strb_buf input, taken as the measured",
-         f"*   input capacitance {STRB_BUF_CIN_FF:g} fF x cfac (benches/blocks/dly.py --cin: 1.53 fF at tt for",
-         "*   the first strb_buf; the present one measures 2.03 fF at tt, 1.77 at ss, 2.36 at ff, so this",
-         "*   value is low by 0.5 fF a slice: pending), 4, 4, 4 and 3 of them at the ends of sections 1 to 4.",
+         f"*   {BRANCH_UM:g} um branch ({c_branch:g} fF x cfac x wlf) and its strb_buf input, the parameter",
+         "*   cin_tap, 4, 4, 4 and 3 of them at the ends of sections 1 to 4. The dly bench passes cin_tap",
+         "*   as measured at its corner (`python3 benches/blocks/dly.py`, cin_ff); the default is the value",
+         "*   measured at tt.",
          "* spine is the far end of the spine, where this slice's branch (in slice) connects: the latest",
          "*   of the 16 taps.",
          "* Ports: inp inn (in, the strobe pair from the interposer), code_th_0..code_th_126 (in, static",
          "*   rail levels, thermometer delay code), spine (out, rail strobe at this slice's tap), vdd_dqs",
-         "*   vss (supply; the place of vdd, named vdd_dqs as in dly_line).",
+         "*   vss (supply; the place of vdd, named vdd_dqs as in dly_line). Parameter: cin_tap (one other",
+         "*   slice's strb_buf input capacitance).",
          "* Leaves: dqs_rx, dly_cell (in dly_line), spine_drv. Routes this parent adds: 2 um from dqs_rx",
          "*   to dly_line and from dly_line to spine_drv; yb of dqs_rx is not used (its wire only)."]
-    L += _wrap([".subckt", "strobe_path", "inp", "inn"] + CODE_PORTS + ["spine", SUPPLY, "vss"],
-               keep_tail=2)
+    L += _wrap([".subckt", "strobe_path", "inp", "inn"] + CODE_PORTS
+               + ["spine", SUPPLY, "vss", f"cin_tap={STRB_BUF_CIN_FF:g}f"], keep_tail=3)
     L.append(f"Xrx inp inn ry ryb {SUPPLY} vss dqs_rx")
     L += _wrap(["Xdl", "ry", "dl"] + CODE_PORTS + [SUPPLY, "vss", "dly_line"])
     L.append(f"Xsd dl sp0 {SUPPLY} vss spine_drv")
@@ -184,8 +191,8 @@ def strobe_path_text():
         L.append(f"Cs{s + 1} {nodes[s + 1]} vss {{{c_sec:g}f*cfac*wlf}}")
         L.append(f"Cb{s + 1} {nodes[s + 1]} vss {{{per[s] * c_branch:g}f*cfac*wlf}}"
                  f"    ; {per[s]} other slices' branches, {BRANCH_UM:g} um each")
-        L.append(f"Ci{s + 1} {nodes[s + 1]} vss {{{per[s] * STRB_BUF_CIN_FF:g}f*cfac}}"
-                 f"    ; {per[s]} other slices' strb_buf inputs, {STRB_BUF_CIN_FF:g} fF each (measured)")
+        L.append(f"Ci{s + 1} {nodes[s + 1]} vss {{{per[s]}*cin_tap}}"
+                 f"    ; {per[s]} other slices' strb_buf inputs")
     L.append("* routes of the other nets this parent adds, one a net")
     L.append(f"Cr_ry ry vss {{{cr:g}f*cfac*wlf}}")
     L.append(f"Cr_ryb ryb vss {{{cr:g}f*cfac*wlf}}")
@@ -218,11 +225,30 @@ def vdd_of(corner, wlf=None):
 
 def cells_text():
     """The leaf cells of the strobe path, read from spice/cells/ (by hand, not under signoff)."""
-    return "\n".join((ROOT / "spice/cells" / f"{c}.sp").read_text() for c in CELLS)
+    return "\n".join((ROOT / "spice/cells" / f"{c}.sp").read_text() for c in CELLS + LOAD_CELLS)
 
 
 def parents_text():
-    return "\n".join((ROOT / "spice/parents" / f"{p}.sp").read_text() for p in PARENTS)
+    return "\n".join((ROOT / "spice/parents" / f"{p}.sp").read_text()
+                     for p in PARENTS + LOAD_PARENTS)
+
+
+def load_lines(ck_e="ck_e", ck_o="ck_o", supply="vdd_rx", tag=""):
+    """strb_buf's load as in slice: the samplers, div8 on ck_e and the two demux8, with the
+    static data and reference levels and the divider's reset that the load needs."""
+    return [
+        f"Vdq{tag} dq{tag} 0 {{vdd/2+0.05}}",
+        f"Vref{tag} vref{tag} 0 {{vdd/2}}",
+        f"Vrn{tag} rn{tag} 0 PWL(0 0 {QUIET_PS / 2:g}p 0 {QUIET_PS / 2 + EDGE_PS:g}p {{vdd}})",
+        f"Xse{tag} dq{tag} vref{tag} {ck_e} se{tag} seb{tag} {supply} 0 sampler",
+        f"Xso{tag} dq{tag} vref{tag} {ck_o} so{tag} sob{tag} {supply} 0 sampler",
+        f"Xdiv{tag} {ck_e} rn{tag} rck{tag} {supply} 0 div8",
+        f"Xde{tag} se{tag} {ck_e} rck{tag} " + " ".join(f"rxe{tag}_{k}" for k in range(8))
+        + f" {supply} 0 demux8",
+        f"Xdo{tag} so{tag} {ck_o} rck{tag} " + " ".join(f"rxo{tag}_{k}" for k in range(8))
+        + f" {supply} 0 demux8",
+        f"Cw_ck_e{tag} {ck_e} 0 {{0.15f*cfac*wlf}}",
+        f"Cw_ck_o{tag} {ck_o} 0 {{0.15f*cfac*wlf}}"]
 
 
 def n_per_for(corner, workdir, netlist_text=None, wlf=None):
@@ -239,25 +265,36 @@ def n_per_for(corner, workdir, netlist_text=None, wlf=None):
     return int(math.ceil(need / T_PS))
 
 
-def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=0.5, save_energy=False,
-         outfile="dly.dat", parents=None):
+def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=1.0, save_energy=False,
+         outfile="dly.dat", parents=None, cin_tap_ff=None, t_sw=None, load=True, extra_vecs=()):
     """One transient: code codes[i] from switch i on; switch i at t_switch(i).
 
-    Sources: a sine pair at the dqs_rx pins (bench DQS, SINE_AMP_V a side, common mode vdd/2),
+    Sources: the bench DQS pair (rail pulses, EDGE_PS edges, RSRC_OHM a side) through chan_dqs,
     held with inp low for QUIET_PS; the code bits as PWL rail levels on vdd_dqs; vdd_dqs and
-    vdd_rx ideal. Loads: 30 fF x cfac on each of ck_e, ck_o; this slice's 20 um branch between
-    spine and strb_buf (as in slice).
+    vdd_rx ideal. Load: this slice's 20 um branch between spine and strb_buf, and strb_buf's own
+    load as in slice (load_lines). cin_tap_ff: the other slices' strb_buf input (fF) on the
+    spine; None keeps strobe_path's default. t_sw: switch times (ps) in place of switch_time_ps,
+    with n_per strobe periods after the last. load False leaves strb_buf's outputs on their own
+    wires (a run measured at the spine tap). extra_vecs: further vectors written after the five.
     """
     codes = [int(c) for c in codes]
     hdr = header(corner, wlf)
     cells = netlist_text if netlist_text is not None else cells_text()
-    t_sw = [switch_time_ps(i, n_per) for i in range(len(codes))]
+    if t_sw is None:
+        t_sw = [switch_time_ps(i, n_per) for i in range(len(codes))]
     t_stop = t_sw[-1] + (n_per + 5) * T_PS      # the last code's edges leave the whole path
+    # the pair crosses at the dqs_rx pins at QUIET_PS + T/4 + k T, as switch_time_ps assumes
+    td = QUIET_PS + T_PS / 4 - CHAN_DELAY_PS - EDGE_PS / 2
+    pw = T_PS / 2 - EDGE_PS
     L = [f"* dly bench: strobe path, codes {codes[0]}..{codes[-1]} ({len(codes)} steps),"
-         f" {n_per} strobe periods a code", hdr, cells, parents or parents_text()]
+         f" {n_per} strobe periods a code", hdr, cells, parents or parents_text(),
+         f".include {CHAN_DQS}"]
     L += ["Vdqs vdd_dqs 0 {vdd}", "Vrx vdd_rx 0 {vdd}",
-          f"Vp inp 0 SIN({{vdd/2}} {SINE_AMP_V:g} {F_HZ:.6g} {QUIET_PS:g}p 0 -90)",
-          f"Vn inn 0 SIN({{vdd/2}} {SINE_AMP_V:g} {F_HZ:.6g} {QUIET_PS:g}p 0 90)"]
+          f"Vsp dqsp_s 0 PULSE(0 {{vdd}} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T_PS:.3f}p)",
+          f"Vsn dqsn_s 0 PULSE({{vdd}} 0 {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T_PS:.3f}p)",
+          f"Rsp dqsp_s dqsp {RSRC_OHM:g}",
+          f"Rsn dqsn_s dqsn {RSRC_OHM:g}",
+          "Xchs dqsp dqsn inp inn chan_dqs"]
     # code bits: bit k is high from the first switch whose code exceeds k
     for k in range(NBITS):
         pts = ["0", "0" if codes[0] <= k else "{vdd}"]
@@ -270,14 +307,18 @@ def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=0.5, save_en
                 pts += [f"{t:.3f}p", a, f"{t + RAMP_PS:.3f}p", b]
                 level = new
         L.append(f"Vc{k} code_th_{k} 0 PWL({' '.join(pts)})")
-    L += _wrap(["Xstb", "inp", "inn"] + CODE_PORTS + ["spine", "vdd_dqs", "0", "strobe_path"])
+    tap = [f"cin_tap={cin_tap_ff:.4g}f"] if cin_tap_ff is not None else []
+    L += _wrap(["Xstb", "inp", "inn"] + CODE_PORTS + ["spine", "vdd_dqs", "0", "strobe_path"] + tap,
+               keep_tail=3 + len(tap))
     L += initial_lines()
-    L += ["* this slice: its 20 um branch (as in slice) and strb_buf with its clock loads",
+    L += ["* this slice: its 20 um branch (as in slice), strb_buf and its load",
           f"Cbr spine 0 {{{ROUTE_FF_PER_UM * BRANCH_UM:g}f*cfac*wlf}}",
-          "Xsb spine ck_e ck_o vdd_rx 0 strb_buf",
-          f"Cle ck_e 0 {{{CK_LOAD_FF:g}f*cfac}}",
-          f"Clo ck_o 0 {{{CK_LOAD_FF:g}f*cfac}}"]
+          "Xsb spine ck_e ck_o vdd_rx 0 strb_buf"]
+    if load:
+        L += load_lines()
     vecs = "v(inp)-v(inn) v(ck_e) v(ck_o) v(xstb.ry) v(xstb.dl)"
+    if extra_vecs:
+        vecs += " " + " ".join(extra_vecs)
     if save_energy:
         vecs += " i(vdqs) i(vrx)"
     L += [f".tran {tmax_ps:g}p {t_stop:.3f}p 0 {tmax_ps:g}p uic",
@@ -398,12 +439,12 @@ def read_run(path, corner, codes, t_sw, n_per, vdd=None):
 
 
 def scan(corner, workdir, codes=None, n_per=None, netlist_text=None, wlf=None, name="dly",
-         parents=None):
+         parents=None, cin_tap_ff=None):
     """Run the path over the given codes (default 0..127 upwards) and return delays by code."""
     codes = list(range(NCODE)) if codes is None else [int(c) for c in codes]
     n_per = n_per or n_per_for(corner, workdir, netlist_text=netlist_text, wlf=wlf)
     text, t_sw, _ = deck(corner, codes, n_per, netlist_text=netlist_text, wlf=wlf,
-                         outfile=f"{name}.dat", parents=parents)
+                         outfile=f"{name}.dat", parents=parents, cin_tap_ff=cin_tap_ff)
     spice.run(text, workdir, outputs=[f"{name}.dat"], name=name)
     vdd = vdd_of(corner, wlf)
     res = read_run(pathlib.Path(workdir) / f"{name}.dat", corner, codes, t_sw, n_per, vdd=vdd)
@@ -434,7 +475,250 @@ def energy_per_period(corner, workdir, code, netlist_text=None, n_per=14, n_avg=
     return out
 
 
-def strobe_delays(corner, workdir, netlist_text=None, wlf=None):
+# ---------------------------------------------------------------------------------------------
+# one code a strobe period (the dly bench's scan)
+
+def bit_node(b, stb="xstb"):
+    """The line node that code bit b loads, as named in the bench deck."""
+    cell, j, node = load_of_bit(b)
+    if node == "x":
+        return f"{stb}.xdl.x{cell}.x"
+    return f"{stb}.dl" if cell == NCELL - 1 else f"{stb}.xdl.n{cell + 1}"
+
+
+def _nearest(times, t):
+    return float(times[np.argmin(np.abs(times - t))]) if len(times) else math.nan
+
+
+def calibrate(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, n_per=10,
+              name="cal"):
+    """Codes 0 and 127 with strb_buf's whole load, n_per periods each.
+
+    Gives the absolute delays of both codes, strb_buf's own delays (spine tap to ck_e rising and
+    to ck_o rising) and, at code 127, the time each loaded line node is crossed after the input
+    crossing that launched the edge (rising and falling), which places the scan's switches.
+    """
+    bits = [bit_node(b) for b in range(NBITS)]
+    text, t_sw, _ = deck(corner, [0, NCODE - 1], n_per, netlist_text=netlist_text, wlf=wlf,
+                         outfile=f"{name}.dat", cin_tap_ff=cin_tap_ff,
+                         extra_vecs=["v(spine)"] + [f"v({n})" for n in bits])
+    spice.run(text, workdir, outputs=[f"{name}.dat"], name=name)
+    return read_calibration(pathlib.Path(workdir) / f"{name}.dat", t_sw, n_per, vdd_of(corner, wlf))
+
+
+def read_calibration(path, t_sw, n_per, vdd):
+    """The figures of calibrate from its waveform file."""
+    bits = [bit_node(b) for b in range(NBITS)]
+    res = read_run(path, None, [0, NCODE - 1], t_sw, n_per, vdd=vdd)
+    t, cols = spice.read_wrdata(path)
+    t = t * 1e12
+    tin_r = crossings(t, cols[0], 0.0, True)
+    tin_f = crossings(t, cols[0], 0.0, False)
+    tin_r, tin_f = tin_r[tin_r > QUIET_PS], tin_f[tin_f > QUIET_PS]
+    sp_r = crossings(t, cols[5], vdd / 2, True)
+    sp_f = crossings(t, cols[5], vdd / 2, False)
+    out = {"tin_r0_ps": float(tin_r[0]), "ck_e_ps": res["ck_e_ps"], "ck_o_ps": res["ck_o_ps"],
+           "line_ps": res["line_ps"], "exit_fall_ps": res["exit_fall_ps"]}
+    tap_r, tap_f = [], []
+    for i, t0 in enumerate(t_sw):
+        kr = int(np.searchsorted(tin_r, t0 + RAMP_PS + SETTLE_PERIODS * T_PS))
+        kf = int(np.searchsorted(tin_f, t0 + RAMP_PS + SETTLE_PERIODS * T_PS))
+        tr = tin_r[kr] + res["ck_e_ps"][i]
+        tf = tin_f[kf] + res["ck_o_ps"][i]
+        # strb_buf: the spine crossing just before each output edge
+        tap_r.append(float(sp_r[sp_r < tr].max() - tin_r[kr]))
+        tap_f.append(float(sp_f[sp_f < tf].max() - tin_f[kf]))
+    out["tap_r_ps"], out["tap_f_ps"] = np.array(tap_r), np.array(tap_f)
+    out["buf_e_ps"] = out["ck_e_ps"] - out["tap_r_ps"]
+    out["buf_o_ps"] = out["ck_o_ps"] - out["tap_f_ps"]
+    # node crossings of the code-127 read edges (count matching, as the outputs)
+    kr = int(np.searchsorted(tin_r, t_sw[1] + RAMP_PS + SETTLE_PERIODS * T_PS))
+    kf = int(np.searchsorted(tin_f, t_sw[1] + RAMP_PS + SETTLE_PERIODS * T_PS))
+    # walk the distinct nodes in path order (x0, y0, x1, ...): each edge crosses a node after
+    # it crossed the one before, within half a period
+    order = list(dict.fromkeys(bits))
+    at_r, at_f = {}, {}
+    prev_r, prev_f = tin_r[kr], tin_f[kf]
+    for n in order:
+        col = cols[6 + bits.index(n)]
+        x = np.sort(np.concatenate([crossings(t, col, vdd / 2, True), crossings(t, col, vdd / 2, False)]))
+        prev_r, prev_f = x[x > prev_r][0], x[x > prev_f][0]
+        at_r[n], at_f[n] = prev_r - tin_r[kr], prev_f - tin_f[kf]
+    pr = np.array([at_r[n] for n in bits])
+    pf = np.array([at_f[n] for n in bits])
+    out["pass_r_ps"], out["pass_f_ps"] = pr, pf
+    return out
+
+
+def fast_switch_times(cal, m0=4):
+    """Switch times (ps) for codes 0..127, one code a strobe period.
+
+    Switch b turns bit b on (code b + 1) midway between the falling edge of one period and the
+    rising edge of the next at the node it loads, so that every node is quiet while its load
+    moves. Code c is then read from the edges launched by input period m0 + c - 1 (the first
+    period, from rest, is 5 ps short at the pins, so m0 leaves it out): they cross the
+    node of bit c - 1 after its switch and the node of bit c before the next one. Entry 0 is a
+    dummy one period before the first switch (code 0 holds from the start).
+    """
+    pr, pf = cal["pass_r_ps"], cal["pass_f_ps"]
+    # whole ps: a switch at a fraction of a ps once ended a run with 'timestep too small'
+    t = [round(cal["tin_r0_ps"] + (m0 + b) * T_PS + (pr[b] + pf[b] - T_PS / 2) / 2 - RAMP_PS / 2)
+         for b in range(NBITS)]
+    return [t[0] - T_PS] + t
+
+
+def scan_fast(corner, workdir, cal, netlist_text=None, wlf=None, cin_tap_ff=None, m0=4,
+              name="scan"):
+    """Every code 0..127 in one transient, one code a strobe period, timed at the spine tap.
+
+    strb_buf's outputs carry only their wires here (its input loads the tap as in the slice);
+    its own delays with its whole load come from calibrate and are added. Every read edge is
+    checked to cross the switched nodes on the right side of their switches.
+    """
+    codes = list(range(NCODE))
+    t_sw = fast_switch_times(cal, m0)
+    flush = int(math.ceil((max(cal["tap_f_ps"].max(), cal["tap_r_ps"].max()) + T_PS) / T_PS))
+    bits = [bit_node(b) for b in range(NBITS)]
+    text, _, _ = deck(corner, codes, flush, netlist_text=netlist_text, wlf=wlf,
+                      outfile=f"{name}.dat", cin_tap_ff=cin_tap_ff, t_sw=t_sw, load=False,
+                      extra_vecs=["v(spine)"] + [f"v({n})" for n in bits])
+    spice.run(text, workdir, outputs=[f"{name}.dat"], name=name)
+    vdd = vdd_of(corner, wlf)
+    t, cols = spice.read_wrdata(pathlib.Path(workdir) / f"{name}.dat")
+    t = t * 1e12
+    tin_r = crossings(t, cols[0], 0.0, True)
+    tin_f = crossings(t, cols[0], 0.0, False)
+    tin_r, tin_f = tin_r[tin_r > QUIET_PS], tin_f[tin_f > QUIET_PS]
+    sp_r = crossings(t, cols[5], vdd / 2, True)
+    sp_f = crossings(t, cols[5], vdd / 2, False)
+    sp_r, sp_f = sp_r[sp_r > tin_r[0]], sp_f[sp_f > tin_r[0]]
+    ry_r = crossings(t, cols[3], vdd / 2, True)
+    dl_r = crossings(t, cols[4], vdd / 2, True)
+    ry_r, dl_r = ry_r[ry_r > tin_r[0]], dl_r[dl_r > tin_r[0]]
+    if abs(tin_r[0] - cal["tin_r0_ps"]) > 1.0:
+        raise StrobeError(f"input phase {tin_r[0]:.1f} ps against {cal['tin_r0_ps']:.1f} in calibration")
+    reads = [m0 - 1 + c for c in codes]
+    need = reads[-1] + 1
+    if min(len(tin_r), len(tin_f), len(sp_r), len(sp_f), len(ry_r), len(dl_r)) < need:
+        raise StrobeError("the scan ended before the last code's edges came out")
+    nodes = [np.sort(np.concatenate([crossings(t, cols[6 + b], vdd / 2, True),
+                                     crossings(t, cols[6 + b], vdd / 2, False)]))
+             for b in range(NBITS)]
+    pr, pf = cal["pass_r_ps"], cal["pass_f_ps"]
+    margin = np.inf
+    for c, m in zip(codes, reads):
+        for b in (c - 1, c):
+            if not 0 <= b < NBITS:
+                continue
+            for t_in, p in ((tin_r[m], pr[b]), (tin_f[m], pf[b])):
+                x = _nearest(nodes[b], t_in + p)
+                # after the switch that made code c, before the one that ends it
+                gap = x - (t_sw[b + 1] + RAMP_PS) if b == c - 1 else t_sw[b + 1] - x
+                margin = min(margin, gap)
+                if not gap > 0:
+                    raise StrobeError(f"code {c}: its edge crossed the node of bit {b} on the wrong"
+                                      f" side of a switch ({gap:.1f} ps)")
+    tap_r = np.array([sp_r[m] - tin_r[m] for m in reads])
+    tap_f = np.array([sp_f[m] - tin_f[m] for m in reads])
+    line = np.array([dl_r[m] - ry_r[m] for m in reads])
+    buf_e, buf_o = float(np.mean(cal["buf_e_ps"])), float(np.mean(cal["buf_o_ps"]))
+    for key, d in (("tap_r_ps", tap_r), ("tap_f_ps", tap_f)):
+        if np.any(np.abs(np.diff(d)) > T_PS / 2):
+            raise StrobeError(f"{key}: a jump of more than half a period: an extra or missing edge")
+    return {"code": np.array(codes), "tap_r_ps": tap_r, "tap_f_ps": tap_f, "line_ps": line,
+            "ck_e_ps": tap_r + buf_e, "ck_o_ps": tap_f + buf_o, "buf_e_ps": buf_e,
+            "buf_o_ps": buf_o, "switch_margin_ps": float(margin)}
+
+
+# ---------------------------------------------------------------------------------------------
+# strb_buf alone: input capacitance and hysteresis
+
+def buf_initial_lines(buf="xsb"):
+    """strb_buf's levels with its input low; the load starts at 0 V and settles in QUIET_PS.
+    The operating point of the load fails at ss_cold (the samplers' tails float with ck low)."""
+    lv = {"p": "{vdd}", "q": "0", "e1": "0", "e2": "{vdd}", "o1": "{vdd}", "o2": "0"}
+    return [".ic " + " ".join(f"v({buf}.{n})={v}" for n, v in lv.items())
+            + " v(ck_e)=0 v(ck_o)={vdd}"]
+
+
+def strb_buf_cin(corner, workdir, netlist_text=None, wlf=None, name="cin"):
+    """strb_buf's input capacitance (fF) with its whole load: the charge drawn from a rail pulse
+    source over one rising edge, divided by vdd."""
+    cells = netlist_text if netlist_text is not None else cells_text()
+    L = [f"* strb_buf input capacitance", header(corner, wlf), cells, parents_text(),
+         "Vrx vdd_rx 0 {vdd}",
+         f"Vin a 0 PULSE(0 {{vdd}} {QUIET_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p {T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)",
+         "Xsb a ck_e ck_o vdd_rx 0 strb_buf"]
+    L += load_lines()
+    L += buf_initial_lines()
+    t0 = QUIET_PS + 2 * T_PS
+    L += [f".tran 1p {t0 + T_PS:g}p 0 1p uic",
+          f".meas tran q integ i(Vin) from={t0 - 10:g}p to={t0 + T_PS / 2 - 10:g}p",
+          ".meas tran cin param='-q/vdd'", ".end"]
+    m = spice.run("\n".join(L) + "\n", workdir, expect=["cin"], name=name)
+    return m["cin"] * 1e15
+
+
+def trip_points(t, vin, vout, level):
+    """Input levels at which vout crosses level: (while vin rises, while vin falls).
+
+    vin is one slow ramp up then down; each output crossing is taken in the half where it falls,
+    in either direction (an inverting or a following output). Missing crossings raise StrobeError.
+    """
+    top = int(np.argmax(vin))
+    out = []
+    for sel in (slice(0, top + 1), slice(top, len(t))):
+        tt, vi, vo = t[sel], vin[sel], vout[sel]
+        x = np.concatenate([crossings(tt, vo, level, True), crossings(tt, vo, level, False)])
+        if len(x) != 1:
+            raise StrobeError(f"{len(x)} output crossings on one ramp, expected 1")
+        out.append(float(np.interp(x[0], tt, vi)))
+    return tuple(out)
+
+
+def hysteresis_mv(t, vin, vout, level):
+    """Trip level while rising less trip level while falling (mV): 0 for a buffer, positive for
+    a latch that holds its state."""
+    up, down = trip_points(t, vin, vout, level)
+    return (up - down) * 1e3
+
+
+def strb_buf_hysteresis(corner, workdir, netlist_text=None, wlf=None, step_mv=0.5, name="hyst"):
+    """strb_buf's trip levels from two DC sweeps of its input, 0 to vdd and back, each point
+    started from the one before, so a latch keeps its state past the other one's trip level.
+    Returns the trip levels and the hysteresis of ck_e and ck_o (mV).
+
+    DC, so strb_buf alone: its load is gates only and draws no current, and an operating point
+    with the samplers fails at ss_cold. A transient ramp would add the chain's delay times the
+    slope to each trip level (about 15 mV on a 10 ns ramp at tt) and hide a small latch.
+    """
+    cells = netlist_text if netlist_text is not None else cells_text()
+    step = step_mv * 1e-3
+    vdd = vdd_of(corner, wlf)
+    L = ["* strb_buf hysteresis", header(corner, wlf), cells,
+         "Vrx vdd_rx 0 {vdd}", "Vin a 0 0",
+         "Xsb a ck_e ck_o vdd_rx 0 strb_buf",
+         ".control",
+         f"dc vin 0 {vdd:g} {step:g}",
+         "wrdata up.dat v(a) v(ck_e) v(ck_o)",
+         f"dc vin {vdd:g} 0 {-step:g}",
+         "wrdata down.dat v(a) v(ck_e) v(ck_o)", ".endc", ".end"]
+    spice.run("\n".join(L) + "\n", workdir, outputs=["up.dat", "down.dat"], name=name)
+    up = spice.read_wrdata(pathlib.Path(workdir) / "up.dat")
+    down = spice.read_wrdata(pathlib.Path(workdir) / "down.dat")
+    a = np.concatenate([up[1][0], down[1][0]])
+    x = np.arange(len(a), dtype=float)
+    out = {}
+    for key, k in (("ck_e", 1), ("ck_o", 2)):
+        v = np.concatenate([up[1][k], down[1][k]])
+        trip_up, trip_down = trip_points(x, a, v, vdd / 2)
+        out[f"{key}_trip_up_mv"], out[f"{key}_trip_down_mv"] = trip_up * 1e3, trip_down * 1e3
+        out[f"{key}_hysteresis_mv"] = (trip_up - trip_down) * 1e3
+    out["hysteresis_mv"] = max(out["ck_e_hysteresis_mv"], out["ck_o_hysteresis_mv"]) + 0.0
+    return out
+
+
+def strobe_delays(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None):
     """Absolute delays (ps) of every code 0..127 at the corner, from simulation (DR3).
 
     Returns a dict of numpy arrays indexed by code: rise_ps and ck_e_ps (bench DQS differential
@@ -443,7 +727,9 @@ def strobe_delays(corner, workdir, netlist_text=None, wlf=None):
     path's (vdd_dqs) and strb_buf's (vdd_rx) energy per strobe period in fJ.
     netlist_text: the leaf cells (as $SIGNOFF_NETLIST); None reads spice/cells/.
     """
-    res = scan(corner, workdir, netlist_text=netlist_text, wlf=wlf)
+    n_per = n_per_for(corner, workdir, netlist_text=netlist_text, wlf=wlf)
+    res = scan(corner, workdir, n_per=n_per, netlist_text=netlist_text, wlf=wlf,
+               cin_tap_ff=cin_tap_ff)
     res["rise_ps"] = res["ck_e_ps"]
     res["dcd_ps"] = res["ck_o_ps"] - res["ck_e_ps"]
     return res

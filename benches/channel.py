@@ -18,10 +18,11 @@ Four ngspice decks, run one after another:
         checks the coupled ladder (mutual C and K) in transient as the pulse checks the trace.
 The ac deck also drives the strobe pair (chan_dqs, pads and bumps included) differentially
 between 2 x 50 ohm for its differential |S21| at 6.4 GHz (dqs_sdd21_db, dB, negative).
-Prints `name = value`: loss_db z0_ohm delay_ps cm_over_c k_l xtalk_a_mv xtalk_b_mv
-pulse_peak_err_pct pulse_rms_err_pct, and beside them pulse_peak_mv, z0_hf_ohm (sqrt(L/C),
-the corner's cfac), tof_ps (sqrt(LC) x 4 mm), s21_dc_db, agg_far_max_mv (aggressor A's open
-far end) and dqs_sdd21_db.
+Prints `name = value`: loss_db z0_ohm delay_ps xtalk_a_mv xtalk_b_mv pulse_peak_err_pct
+pulse_rms_err_pct, and beside them pulse_peak_mv, s21_dc_db, agg_far_max_mv (aggressor A's open
+far end) and dqs_sdd21_db. Figures calculated from the closed forms of ambl/channel.py, not
+simulated, carry the prefix calc_: calc_cm_over_c, calc_k_l, calc_z0_hf_ohm (sqrt(L/C), the
+corner's cfac) and calc_tof_ps (sqrt(LC) x 4 mm).
 Definitions: loss_db = -20 log10 |S21| at 6.4 GHz; z0_ohm = |sqrt(Z_open Z_short)| of the
 trace alone at 6.4 GHz; delay_ps = phase delay -arg(S21)/(2 pi f) at 6.4 GHz, unwrapped from
 50 MHz; xtalk = the largest |v| at the victim's far pad over a rising and a falling step. Exits non-zero when a
@@ -242,6 +243,16 @@ def xtalk_transient(wd):
     return t, cols[0]
 
 
+def calculated(fig, summ, cfac):
+    """Closed-form figures of the cross-section, named apart from the simulated ones."""
+    return {
+        "calc_cm_over_c": fig["cm_over_c"],
+        "calc_k_l": fig["k_l"],
+        "calc_z0_hf_ohm": summ["z0_lossless_ohm"] / np.sqrt(cfac),
+        "calc_tof_ps": summ["tof_ps_per_mm"] * np.sqrt(cfac) * channel.LENGTH_M * 1e3,
+    }
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -278,8 +289,6 @@ def main(argv=None):
         "loss_db": loss,
         "z0_ohm": abs(z0[k64]),
         "delay_ps": delay * 1e12,
-        "cm_over_c": fig["cm_over_c"],
-        "k_l": fig["k_l"],
         "xtalk_a_mv": 1e3 * max(xt["xa_max"], -xt["xa_min"]),
         "xtalk_b_mv": 1e3 * max(xt["xb_max"], -xt["xb_min"]),
         "pulse_peak_err_pct": agree["peak_err_pct"],
@@ -287,12 +296,11 @@ def main(argv=None):
         "pulse_peak_mv": 1e3 * agree["peak_v"],
         "xtalk_fft_peak_err_pct": xagree["peak_err_pct"],
         "xtalk_fft_rms_err_pct": xagree["rms_err_pct"],
-        "z0_hf_ohm": summ["z0_lossless_ohm"] / np.sqrt(cfac),
-        "tof_ps": summ["tof_ps_per_mm"] * np.sqrt(cfac) * channel.LENGTH_M * 1e3,
         "dqs_sdd21_db": ac_meas["dqs_vd_db_6g4"] + 20 * np.log10(2),
         "s21_dc_db": -channel.loss_db(s21_dc),
         "agg_far_max_mv": 1e3 * xt["agg_far_max"],
     }
+    out.update(calculated(fig, summ, cfac))
     for k, v in out.items():
         print(f"{k} = {v:.5g}")
     return 0

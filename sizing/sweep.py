@@ -72,7 +72,7 @@ def gmid_deck(corner, dev):
         src = f"vd 0 d dc {vd0:.6g}\nvg 0 g dc {vdd:.6g} ac 1\n"
     return f"""gm/ID sweep of {dev}, nfin=1, |vds| = vdd/2, corner {corner}
 {corners.header(corner)}.options reltol=1e-6 vntol=1e-9
-{src}N1 d g 0 0 {dev} nfin=1
+{src}N1 d g 0 0 {dev} nfin=1 {junctions(1)}
 .control
 save i(vd) i(vg) @n1[cgg] @n1[gm]
 dc vg {lo:.6g} {hi:.6g} {step:.6g}
@@ -162,9 +162,14 @@ def gmid_table(corner, dev):
     return rows, {"gm_dev": worst_gm, "cgg_op": meas["cgg_op"], "cgg_ac": meas["cgg_ac"]}
 
 
+def junctions(n):
+    """Junction geometry of an n-fin device, written as the cells write it (spice/junction.sp)."""
+    return f"asej={{{n}*afin}} adej={{{n}*afin}} psej={{{n}*pfin}} pdej={{{n}*pfin}}"
+
+
 def inv(name, a, y, n):
-    return (f"N{name}p {y} {a} vdd vdd pmos_lvt nfin={n}\n"
-            f"N{name}n {y} {a} 0 0 nmos_lvt nfin={n}\n")
+    return (f"N{name}p {y} {a} vdd vdd pmos_lvt nfin={n} {junctions(n)}\n"
+            f"N{name}n {y} {a} 0 0 nmos_lvt nfin={n} {junctions(n)}\n")
 
 
 def delay_deck(corner):

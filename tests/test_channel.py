@@ -153,3 +153,18 @@ def test_crosstalk_matches_fft_of_ac():
     assert agree["rms_err_pct"] < 1.0, agree
     assert agree["peak_v"] > 0.005                  # the aggressor did couple
     assert meas["xa_max"] == pytest.approx(meas["xb_max"], rel=1e-3)   # symmetric neighbours
+
+
+def test_closed_form_figures_are_named_as_calculated():
+    bench = _bench()
+    fig = {"cm_over_c": 0.13, "k_l": 0.2}
+    summ = {"z0_lossless_ohm": 50.0, "tof_ps_per_mm": 6.0}
+    out = bench.calculated(fig, summ, 1.21)
+    assert set(out) == {"calc_cm_over_c", "calc_k_l", "calc_z0_hf_ohm", "calc_tof_ps"}
+    assert out["calc_k_l"] == 0.2 and out["calc_cm_over_c"] == 0.13
+    # sqrt(L/C) falls and sqrt(LC) grows with the capacitance factor
+    assert out["calc_z0_hf_ohm"] == pytest.approx(50.0 / 1.1)
+    assert out["calc_tof_ps"] == pytest.approx(6.0 * 1.1 * channel.LENGTH_M * 1e3)
+    src = (ROOT / "benches" / "channel.py").read_text()
+    for name in ("cm_over_c", "k_l", "z0_hf_ohm", "tof_ps"):
+        assert f'"{name}":' not in src, f"{name} printed without calc_"

@@ -41,14 +41,24 @@ def joined_lines(path):
 
 
 def subckt(path):
-    """(name, ports, body lines as (text, comment)) of the one .subckt of a file."""
+    """(name, ports, body lines as (text, comment)) of the one .subckt of a file.
+
+    Parameters on the .subckt line (name=value) are not ports: subckt_params reads them.
+    """
     lines = joined_lines(path)
     heads = [i for i, (t, _) in enumerate(lines) if t.lower().startswith(".subckt")]
     assert len(heads) == 1, f"{path}: {len(heads)} .subckt, expected one"
     i = heads[0]
     ends = [j for j, (t, _) in enumerate(lines) if t.lower().startswith(".ends")]
     words = lines[i][0].split()
-    return words[1], words[2:], [x for x in lines[i + 1:ends[0]] if x[0] and not x[0].startswith("*")]
+    ports = [w for w in words[2:] if "=" not in w]
+    return words[1], ports, [x for x in lines[i + 1:ends[0]] if x[0] and not x[0].startswith("*")]
+
+
+def subckt_params(path):
+    """name -> value text of the parameters on the one .subckt line of a file."""
+    head = next(t for t, _ in joined_lines(path) if t.lower().startswith(".subckt"))
+    return dict(w.split("=", 1) for w in head.split()[2:] if "=" in w)
 
 
 @pytest.mark.parametrize("name", ["boost_dly", "predrv", "drv_seg"])
@@ -80,6 +90,21 @@ def test_cell_ports_and_conventions(name):
         f"{name}: wire loads {sorted(set(loaded) ^ (nets | set(ports) - {'vdd', 'vss'}))}"
     text = path.read_text()
     assert "cw={0.15f*cfac*wlf}" in text.replace(" ", "")
+
+
+@pytest.mark.parametrize("name", ["predrv", "drv_seg"])
+def test_multiplier_on_every_element(name):
+    """mult=1 on the .subckt line and m={mult} on every element line, so one call can stand for
+    several identical segments (an X line's m= does not reach an OSDI device)."""
+    path = CELLS / f"{name}.sp"
+    assert subckt_params(path) == {"mult": "1"}
+    _, ports, body = subckt(path)
+    assert "mult" not in ports and not any("=" in p for p in ports)
+    elements = [t for t, _ in body if t[0].upper() in "NRC"]
+    assert len(elements) > 10
+    for t in elements:
+        assert t.split()[-1] == "m={mult}", f"{name}: no m={{mult}} on '{t}'"
+    assert subckt_params(CELLS / "boost_dly.sp") == {}
 
 
 def test_parent_structure():
@@ -118,3 +143,57 @@ def test_steady_impedance_independent_of_boost(tmp_path):
         z0, z31 = r[f"{h}_ohm_bst0"], r[f"{h}_ohm_bst31"]
         assert 40 < z0 < 70, f"{h}: {z0} ohm at 40 segments is not a working driver"
         assert abs(z31 / z0 - 1) < 0.01, f"{h}: {z0:.2f} ohm at bst 0, {z31:.2f} at bst 31"
+
+
+def segment_sizes():
+    """(R, middle PMOS fins, middle NMOS fins, outer PMOS fins, outer NMOS fins) of drv_seg.sp."""
+    _, _, body = subckt(CELLS / "drv_seg.sp")
+    lines = {t.split()[0]: t for t, _ in body}
+    r = int(re.search(r"\{(\d+)\*rfac\}", lines["Rup"]).group(1))
+    assert lines["Rdn"].split()[3] == lines["Rup"].split()[3]
+    fins = [int(re.search(r"nfin=(\d+)", lines[n]).group(1)) for n in ("Npmid", "Nnmid", "Npout", "Nnout")]
+    return (r, *fins)
+
+
+def test_segment_sweep_is_the_cell(tmp_path):
+    """The segment sweep's defaults are drv_seg's sizes, and at tt one segment reads the figures
+    in drv_seg's comment (2139 / 2129 ohm) within 2 %."""
+    import inspect
+    import drv as bench
+    r, p_fin, n_fin, po_fin, no_fin = segment_sizes()
+    assert (po_fin, no_fin) == (p_fin, n_fin), "outer pair equal to the middle pair"
+    defaults = inspect.signature(bench.segsweep).parameters
+    assert (defaults["r_ohm"].default, defaults["p_fin"].default, defaults["n_fin"].default) == (r, p_fin, n_fin)
+    z = bench.segsweep("tt", tmp_path, r, p_fin, n_fin)
+    assert z["seg_pu_ohm"] == pytest.approx(2139, rel=0.02)
+    assert z["seg_pd_ohm"] == pytest.approx(2129, rel=0.02)
+
+
+def test_segment_pad_capacitance(tmp_path):
+    """One segment at ss: 2.28 / 1.86 / 0.98 fF with its middle PMOS on, middle NMOS on, and off;
+    the on states weigh more than the off one, and the high state more than the low one."""
+    import drv as bench
+    r, p_fin, n_fin, _, _ = segment_sizes()
+    c = bench.segcap("ss", tmp_path, r, p_fin, n_fin)
+    assert c["seg_c_high_ff"] == pytest.approx(2.28, rel=0.05)
+    assert c["seg_c_low_ff"] == pytest.approx(1.86, rel=0.05)
+    assert c["seg_c_off_ff"] == pytest.approx(0.98, rel=0.05)
+    assert c["seg_c_high_ff"] > c["seg_c_low_ff"] > c["seg_c_off_ff"]
+
+
+def test_data_reaches_d_through_its_own_driver():
+    """No ideal source on d: the data source has 50 ohm and drives d through two inverters, every
+    device with its junction geometry; the same feed is in the impedance sweep's deck."""
+    from ambl import drvcodes
+    from tests.test_junction import geometry_errors
+    feed = drvcodes.data_feed("{vdd}")
+    lines = [ln.split() for ln in feed.splitlines()]
+    sources = [w for w in lines if w[0][0] == "V"]
+    assert all(w[1] != "d" for w in sources), "an ideal source drives d"
+    assert ["Rd_src", "d_src", "d_f0", "50"] in lines
+    driving_d = [w for w in lines if w[0][0] == "N" and w[1] == "d"]
+    assert sorted(w[5] for w in driving_d) == ["nmos_lvt", "pmos_lvt"]
+    assert geometry_errors(feed) == []
+    deck = drvcodes.impedance_deck("tt", "pu")
+    assert feed.rstrip() in deck
+    assert not any(ln.split()[:2] == ["Vd", "d"] for ln in deck.splitlines() if ln.strip())

@@ -1,8 +1,8 @@
 """Receiver data blocks: sampler, vref_dac, dff, dffr (leaves) and div8, demux8 (parents).
 
-Structural checks read the files; one short simulation (tt, a few seconds) checks that the sampler
-decides +20 mV and -20 mV the right way round. The full figures come from the benches in
-benches/blocks/ (sampler.py, vref.py, demux.py).
+Structural checks read the files; one short simulation at tt checks that the sampler decides
++20 mV and -20 mV the right way round and in its measured time. The full figures come from the
+benches in benches/blocks/ (sampler.py, vref.py, demux.py).
 """
 import pathlib
 import sys
@@ -53,7 +53,7 @@ def test_leaf_wire_loads_and_passives(name):
 @pytest.mark.parametrize("name", sorted(PORTS))
 def test_every_device_has_a_reason(name):
     for raw in (CELLS / f"{name}.sp").read_text().splitlines():
-        if raw[:1] in "NnRr" or (raw[:1] in "Cc" and not raw.startswith("Cw_")):
+        if raw[:1] and (raw[:1] in "NnRr" or (raw[:1] in "Cc" and not raw.startswith("Cw_"))):
             code, _, reason = raw.partition(" ;")
             assert reason.strip(), f"{name}: no reason beside '{code.strip()}'"
 
@@ -121,11 +121,57 @@ def test_div8_is_a_ripple_counter_of_dffr():
     assert stages[2][4] == "rck"
 
 
-def test_sampler_decides_plus_and_minus_20mv_at_tt():
-    """Short transient at tt: +-20 mV about 0.35 V, each decision within the 60 ps row limit."""
+def test_demux8_flops_are_lean():
+    """The demux's 16 flops hold 16 devices each (24 before), the largest block of the lane."""
+    _, body = cellcheck.subckt((CELLS / "dff.sp").read_text(), "dff")
+    assert cellcheck.transistors(body) == 16
+
+
+def test_sampler_decides_plus_and_minus_20mv_at_tt(tmp_path):
+    """+-20 mV about the DAC's level at tt, into a dff: 26.9 and 28.9 ps measured
+    (python3 benches/blocks/sampler.py --corner tt); the band fails at half and at twice that."""
     import sampler
-    cells = (CELLS / "sampler.sp").read_text()
-    pos, neg, glitch = sampler.resolve(corners.header("tt"), cells, "/tmp/ambl/rx/test_rx_tt")
+    cells = "\n".join((CELLS / f"{n}.sp").read_text() for n in ("sampler", "vref_dac", "dff"))
+    pos, neg, glitch = sampler.resolve(corners.header("tt"), cells, tmp_path)
     # resolve() raises SimError when q does not cross vdd/2 the right way after any flip
-    assert 0 < pos < 60 and 0 < neg < 60
-    assert glitch < 100, "a held q moved"
+    assert 22 < pos < 34 and 24 < neg < 36
+    assert glitch < 30, "a held q moved"
+
+
+def test_sampler_runs_never_share_a_folder(tmp_path, monkeypatch):
+    import sampler
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(sampler, "RUNS", tmp_path / "runs")
+    first, second = sampler.run_folder("ss"), sampler.run_folder("ss")
+    assert first != second and first.is_dir() and second.is_dir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    assert sampler.run_folder("ss") == tmp_path / "signoff"
+    assert sampler.run_folder("ss", tmp_path / "own") == tmp_path / "own"
+
+
+def test_word_is_taken_in_time_order():
+    """rx[2i] = demux8_o q_i, rx[2i+1] = demux8_e q_i; unequal inputs in both orders."""
+    import demux
+    even = [1, 0, 0, 0, 0, 0, 0, 1]
+    odd = [0, 0, 1, 0, 0, 0, 0, 0]
+    assert demux.word_of(even, odd) == [0, 1, 0, 0, 1, 0] + [0] * 8 + [0, 1]
+    assert demux.word_of(odd, even) == [1, 0, 0, 0, 0, 1] + [0] * 8 + [1, 0]
+    assert demux.word_of(even, odd, "e_first") == demux.word_of(odd, even)
+
+
+def test_word_offset_and_errors():
+    import demux
+    bits = demux.prbs7(80)
+    words = [bits[5:21], bits[21:37]]
+    assert demux.best_offset(words, bits) == (5, 0)
+    swapped = [demux.word_of(w[0::2], w[1::2]) for w in words]
+    off, errors = demux.best_offset(swapped, bits)
+    assert errors > 0
+    flipped = [list(words[0]), list(words[1])]
+    flipped[1][3] ^= 1
+    flipped[0][0] ^= 1
+    assert demux.best_offset(flipped, bits) == (5, 2)
+    with pytest.raises(demux.spice.SimError):
+        demux.best_offset([], bits)
+    with pytest.raises(demux.spice.SimError):
+        demux.best_offset([bits[:16]] * 6, bits)

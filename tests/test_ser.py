@@ -15,8 +15,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 import gen_ser2  # noqa: E402
+import ser  # noqa: E402
 from ambl import txclk  # noqa: E402
 from tests import cellcheck  # noqa: E402
 
@@ -114,6 +116,24 @@ def test_bench_sources():
     rise = txclk.rise_times_ps(0.0)
     assert rise["clk1600"] == pytest.approx(txclk.T800_PS / 4)
     assert txclk.bit_time_ps(1, 3) - txclk.bit_time_ps(0, 0) == pytest.approx(1250 + 3 * 78.125)
+
+
+def test_bench_sources_behind_the_bench_impedance():
+    clocks = txclk.clock_sources(1250.0, rsrc=txclk.RSRC_OHM)
+    assert len(clocks) == 2 * len(txclk.CLOCK_NODES)
+    assert clocks[0].startswith("Vclk800 clk800_s 0 PULSE(")
+    assert clocks[1] == "Rclk800 clk800_s clk800 50"
+    words = txclk.word_sources([0x0001, 0x8000], 1250.0, rsrc=75.0)
+    assert words[0].startswith("Vd16_0 d16_0_s 0 PWL(") and words[1] == "Rd16_0 d16_0_s d16_0 75"
+    assert len(words) == 32
+
+
+def test_ser_bench_buffers_ser2_clocks():
+    deck = ser.ser_deck("* header", "* kit", [0x1234, 0x5678], 3000.0, 1250.0, 2500.0)
+    assert "Xcb800 clk800 c800 c800b vdd2 0 clk_buf" in deck
+    assert "Xcb1600 clk1600 c1600 c1600b vdd2 0 clk_buf" in deck
+    assert re.search(r"^Xser2 (\S+ ){16}c800 c1600 ", deck, re.M)
+    assert "Rclk1600 clk1600_s clk1600 50" in deck and "Rd16_15 d16_15_s d16_15 50" in deck
 
 
 TB = r"""

@@ -4,10 +4,12 @@ Fast: reads the committed CSVs only, runs no simulation (regenerate with python3
 """
 import csv
 import pathlib
+import sys
 
 import pytest
 
 from ambl import corners
+from tests.test_junction import geometry_errors
 
 SIZING = pathlib.Path(__file__).resolve().parents[1] / "sizing"
 CORNERS = ("tt", "ss", "ff")
@@ -84,3 +86,23 @@ def test_delay_corner_order():
         _, _, rows = read_table(f"delay_inv_{corner}.csv")
         fo4[corner] = next(r[2] for r in rows if int(r[0]) == 4 and int(r[1]) == 4)
     assert fo4["ss"] > fo4["tt"] > fo4["ff"]
+
+
+def test_sweep_devices_carry_junctions():
+    """Every device the generator writes has the junction geometry of the cells."""
+    sys.path.insert(0, str(SIZING))
+    import sweep
+    decks = [sweep.delay_deck("tt"), sweep.gmid_deck("tt", "nmos_lvt"), sweep.gmid_deck("ss", "pmos_lvt")]
+    for deck in decks:
+        assert deck.count("nmos_lvt nfin=") + deck.count("pmos_lvt nfin=") > 0
+        assert geometry_errors(deck) == []
+    assert geometry_errors(sweep.inv("x", "a", "y", 3)) == []
+    assert geometry_errors("N1 d g 0 0 nmos_lvt nfin=3\n") != []
+
+
+def test_delay_anchor_with_junctions():
+    """FO4 at nfin=4, tt: 6.52 ps with the junction geometry (6.19 ps before it); a table
+    from decks without junctions, or one twice as slow, fails."""
+    _, _, rows = read_table("delay_inv_tt.csv")
+    fo4 = next(r[2] for r in rows if int(r[0]) == 4 and int(r[1]) == 4)
+    assert fo4 == pytest.approx(6.52, abs=0.15)

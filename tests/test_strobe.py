@@ -64,7 +64,7 @@ def test_parent_ports_as_the_shared_definition():
                                      ["spine"])):
         joined = " ".join(ln[1:] if ln.startswith("+") else "\n" + ln for ln in text.splitlines())
         sub = [ln.split() for ln in joined.splitlines() if ln.startswith(".subckt")][0]
-        ports = sub[2:]
+        ports = [w for w in sub[2:] if "=" not in w]
         assert ports == first + strobe.CODE_PORTS + last + [strobe.SUPPLY, "vss"], name
 
 
@@ -77,5 +77,104 @@ def test_code_8_later_than_code_0_at_tt(tmp_path):
         d = np.asarray(r[key])
         assert np.all(np.isfinite(d)), key
         assert d[1] - d[0] > 0, key
-        # 8 steps of about 1.3 to 1.5 ps at tt: between 4 and 24 ps
-        assert 4.0 < d[1] - d[0] < 24.0, key
+        # 8 steps of about 1.3 ps at tt (10.6 ps measured)
+        assert 8.0 < d[1] - d[0] < 14.0, key
+
+
+def test_strobe_path_takes_the_tap_capacitance_as_a_parameter():
+    text = strobe.strobe_path_text()
+    assert f"cin_tap={strobe.STRB_BUF_CIN_FF:g}f" in text
+    taps = [ln for ln in text.splitlines() if ln.startswith("Ci")]
+    assert [ln.split()[3] for ln in taps] == ["{4*cin_tap}", "{4*cin_tap}", "{4*cin_tap}",
+                                              "{3*cin_tap}"]
+
+
+def test_bit_nodes_follow_the_load_order():
+    assert strobe.bit_node(0) == "xstb.xdl.x0.x"
+    assert strobe.bit_node(1) == "xstb.xdl.n1"
+    assert strobe.bit_node(6) == "xstb.xdl.x1.x"
+    assert strobe.bit_node(125) == "xstb.dl"
+    assert strobe.bit_node(126) == "xstb.xdl.x31.x"
+
+
+def test_fast_switches_land_midway_between_edges_at_each_node():
+    b = np.arange(strobe.NBITS)
+    cal = {"tin_r0_ps": 339.0, "pass_r_ps": 60.0 + 10.0 * b, "pass_f_ps": 64.0 + 10.0 * b}
+    t = np.asarray(strobe.fast_switch_times(cal, m0=3))
+    T = strobe.T_PS
+    assert len(t) == strobe.NCODE
+    assert np.all(np.abs(np.diff(t[1:]) - (T + 10.0)) <= 1.0)            # whole ps
+    assert t[1] - t[0] == pytest.approx(T)
+    # bit b's ramp centre: a quarter period (less half the rise/fall difference) before the
+    # rising edge of input period 3 + b reaches its node, and after the previous falling edge
+    centre = t[1:] + strobe.RAMP_PS / 2
+    rising = 339.0 + (3 + b) * T + cal["pass_r_ps"]
+    falling = 339.0 + (3 + b) * T - T / 2 + cal["pass_f_ps"]
+    assert np.all(np.abs(rising - centre - (T / 4 - 2.0)) <= 0.5)
+    assert np.all(np.abs(centre - falling - (T / 4 - 2.0)) <= 0.5)
+
+
+def _triangle(up, down, top=0.7, n=4001, invert=False):
+    t = np.linspace(0.0, 2.0, n)
+    vin = np.where(t <= 1.0, top * t, top * (2.0 - t))
+    high = np.where(t <= 1.0, vin >= up, vin > down)
+    out = np.where(high ^ invert, top, 0.0)
+    return t, vin, out
+
+
+@pytest.mark.parametrize("invert", [False, True])
+def test_hysteresis_of_a_known_trigger(invert):
+    t, vin, out = _triangle(0.40, 0.25, invert=invert)
+    up, down = strobe.trip_points(t, vin, out, 0.35)
+    assert up == pytest.approx(0.40, abs=1e-3)
+    assert down == pytest.approx(0.25, abs=1e-3)
+    assert strobe.hysteresis_mv(t, vin, out, 0.35) == pytest.approx(150.0, abs=1.0)
+    # the other order gives the other sign
+    t, vin, out = _triangle(0.25, 0.40, invert=invert)
+    assert strobe.hysteresis_mv(t, vin, out, 0.35) == pytest.approx(-150.0, abs=1.0)
+
+
+def test_hysteresis_of_a_plain_buffer_is_zero():
+    t, vin, out = _triangle(0.33, 0.33)
+    assert abs(strobe.hysteresis_mv(t, vin, out, 0.35)) < 1.0
+
+
+def test_hysteresis_needs_one_crossing_each_way():
+    t, vin, _ = _triangle(0.40, 0.25)
+    with pytest.raises(strobe.StrobeError):
+        strobe.trip_points(t, vin, np.zeros_like(t), 0.35)
+
+
+def test_figures_of_known_delays():
+    c = np.arange(strobe.NCODE)
+    e = 400.0 + 1.5 * c
+    e[60:] += 1.0                                  # one step of 2.5 ps at code 59 to 60
+    o = e + 1.0
+    o[90] = e[90] - 3.5                            # the worst odd-minus-even, negative
+    f = strobe.figures({"ck_e_ps": e, "ck_o_ps": o})
+    assert f["dcd_ps"] == pytest.approx(3.5)
+    assert f["step_max_ps"] == pytest.approx(6.0)  # o: 3.5 below at 90, 1.0 above at 91
+    assert f["range_ps"] == pytest.approx(1.5 * 127 + 1.0)
+    assert f["monotonic"] == 0
+    o[30] = e[30] + 4.0                            # a larger positive one elsewhere
+    assert strobe.figures({"ck_e_ps": e, "ck_o_ps": o})["dcd_ps"] == pytest.approx(4.0)
+    assert strobe.figures({"ck_e_ps": o, "ck_o_ps": e})["dcd_ps"] == pytest.approx(4.0)
+
+
+def test_tap_capacitance_default_is_the_measured_one(tmp_path):
+    """The default of strobe_path's cin_tap against strb_buf's input measured at tt."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    cin = strobe.strb_buf_cin("tt", tmp_path)
+    assert 0.3 < cin < 5.0
+    assert abs(strobe.STRB_BUF_CIN_FF - cin) <= 0.10 * cin
+
+
+def test_strb_buf_has_no_hysteresis_at_ss_cold(tmp_path):
+    """Two DC sweeps at ss_cold: the trip levels agree to a sweep step (0.5 mV). One-fin keepers
+    gave 35.5 mV here and two-fin keepers 126 mV."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    h = strobe.strb_buf_hysteresis("ss_cold", tmp_path)
+    assert abs(h["hysteresis_mv"]) <= 0.5
+    for key in ("ck_e", "ck_o"):
+        # a trip level near vdd/2 (0.3325 V): a stuck or missing output fails in trip_points
+        assert 300.0 < h[f"{key}_trip_up_mv"] < 370.0

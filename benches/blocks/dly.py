@@ -2,36 +2,42 @@
 """dly bench: the forwarded-strobe path's delay of every one of the 128 codes at one corner.
 
     python3 benches/blocks/dly.py [--corner tt] [--wlf 2] [--netlist FILE]
-        prints step_max_ps step_min_ps range_ps monotonic dcd_ps t_ck_e_code0_ps
-        t_ck_e_code127_ps, the same figures of the delay line alone (line_*), the strobe periods
-        a code (n_per) and the run's CPU time; writes the delays by code to <run>/delays.csv
+        prints step_max_ps step_min_ps range_ps monotonic dcd_ps hysteresis_mv and the figures
+        behind them; writes the delays by code to <run>/delays.csv
     python3 benches/blocks/dly.py --energy     energy a strobe period at codes 0, 64, 127 (tt)
     python3 benches/blocks/dly.py --cin        strb_buf input capacitance at tt, ss, ff
+    python3 benches/blocks/dly.py --hysteresis  strb_buf's hysteresis at every corner (or --corner)
     python3 benches/blocks/dly.py --line-sweep  the sweep that sized dly_cell (codes 0 and 127)
     python3 benches/blocks/dly.py --rx-sweep    the sweep that sized dqs_rx
     python3 benches/blocks/dly.py --spine-sweep the sweep that sized spine_drv
     python3 benches/blocks/dly.py --buf-sweep   the sweep that sized strb_buf
     python3 benches/blocks/dly.py --plot OUT.png  delay and step by code of the corners run so far
 
-The run (ambl/strobe.py, scan): one transient of the whole path (dqs_rx, dly_line, spine_drv, the
-spine with the 15 other slices' loads, this slice's 20 um branch and strb_buf with 30 fF x cfac on
-each of ck_e and ck_o). A sine pair at the dqs_rx pins (125 mV a side, common mode vdd/2, 6.4 GHz)
-is the bench DQS. The code moves up by one every n_per strobe periods (n_per from a short run at
-code 127, so that the edges read for a code have left the line before the next switch); each code
-is read one settling period after its switch. Figures, over codes c = 0..127:
+Four runs a corner (ambl/strobe.py). The bench DQS is a rail pulse pair with 15 ps edges, 50 ohm a
+side, through chan_dqs; strb_buf drives its own load as in slice (two samplers, two demux8, div8).
+
+    cin        strb_buf's input capacitance; the other 15 slices' taps on the spine take it
+    hysteresis strb_buf's trip level rising less its trip level falling, two DC sweeps
+    calibrate  codes 0 and 127, ten strobe periods each, with the whole load: strb_buf's own
+               delays and the time each line node is crossed
+    scan       every code, one a strobe period, timed at the spine tap. Each switch lands while
+               the node it loads is quiet, and every read edge is checked to cross it after the
+               switch and the next node before the next switch (switch_margin_ps)
+
+Figures, over codes c = 0..127:
 
     t_ck_e(c) = DQS differential rising crossing at the dqs_rx pins -> ck_e rising through vdd/2
     t_ck_o(c) = DQS differential falling crossing                  -> ck_o rising through vdd/2
+                (each the tap's delay of the scan plus strb_buf's from calibrate)
     step_max_ps, step_min_ps = max, min of t(c+1) - t(c) over ck_e and ck_o
     range_ps  = the smaller of t(127) - t(0) of ck_e and of ck_o
     monotonic = 1 when every step of both is positive
-    dcd_ps    = max over c of |t_ck_o(c) - t_ck_e(c)|: the odd sampling edge's distance from half
-                a strobe period after the even one (dqs_rx + dly_line + spine + strb_buf)
+    dcd_ps    = max over c of |t_ck_o(c) - t_ck_e(c)|
     line_*    = the same of dly_line alone (its input rising to its output rising)
 
-Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. The script
-exits non-zero when a simulation fails, an edge is missing or a figure cannot be formed. Mismatch
-seeds are not looped here: a mismatched copy of the cells can be run with --netlist.
+Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, and the
+runs go to $SIGNOFF_DIR. The script exits non-zero when a simulation fails, an edge is missing or
+a figure cannot be formed. Mismatch seeds are not looped here.
 """
 import argparse
 import csv
@@ -70,9 +76,12 @@ def cell(name):
 
 
 def resize(text, device, nfin):
-    """The cell text with one device's fin count changed (a sweep variant, never written back)."""
-    new, n = re.subn(rf"^({device}\s+(?:\S+\s+){{5}}nfin=)\d+", lambda m: m.group(1) + str(nfin),
-                     text, count=1, flags=re.M)
+    """The cell text with one device's fin count and junction geometry changed (a sweep variant,
+    never written back)."""
+    def one(m):
+        line = re.sub(r"nfin=\d+", f"nfin={nfin}", m.group(0), count=1)
+        return re.sub(r"\{\d+\*(afin|pfin)\}", lambda g: f"{{{nfin}*{g.group(1)}}}", line)
+    new, n = re.subn(rf"^{device}\s+(?:\S+\s+){{5}}nfin=\d+.*$", one, text, count=1, flags=re.M)
     if n != 1:
         raise SystemExit(f"resize: no device {device} in the cell text")
     return new
@@ -88,23 +97,38 @@ def edges(t, v, level):
 def bench(corner, wlf=None, netlist=None):
     tag = (corner or os.environ.get("SIGNOFF_CORNER", "env")) + (f"_wl{wlf:g}" if wlf else "")
     wd = pathlib.Path(os.environ.get("SIGNOFF_DIR", RUNS / "dly" / tag))
+    cells = cells_text(netlist)
     c0 = cpu_s()
-    d = strobe.strobe_delays(corner, wd, netlist_text=cells_text(netlist))
+
+    # strb_buf alone, with its load
+    cin = strobe.strb_buf_cin(corner, wd, netlist_text=cells, wlf=wlf)
+    hyst = strobe.strb_buf_hysteresis(corner, wd, netlist_text=cells, wlf=wlf)
+
+    # codes 0 and 127 with the whole load, then every code at the spine tap
+    cal = strobe.calibrate(corner, wd, netlist_text=cells, wlf=wlf, cin_tap_ff=cin)
+    d = strobe.scan_fast(corner, wd, cal, netlist_text=cells, wlf=wlf, cin_tap_ff=cin)
+
     f = strobe.figures(d)
+    f["hysteresis_mv"] = hyst["hysteresis_mv"]
     line = np.asarray(d["line_ps"])
     ls = np.diff(line)
     f.update({"line_step_max_ps": float(ls.max()), "line_step_min_ps": float(ls.min()),
               "line_range_ps": float(line[-1] - line[0]), "line_monotonic": int(bool(np.all(ls > 0))),
-              "line_dcd_ps": float(np.max(np.abs(np.asarray(d["line_fall_ps"]) - line))),
-              "n_per": int(d["n_per"]), "cpu_s": cpu_s() - c0})
+              "cin_ff": cin,
+              "ck_e_trip_up_mv": hyst["ck_e_trip_up_mv"], "ck_e_trip_down_mv": hyst["ck_e_trip_down_mv"],
+              "ck_o_trip_up_mv": hyst["ck_o_trip_up_mv"], "ck_o_trip_down_mv": hyst["ck_o_trip_down_mv"],
+              "buf_e_ps": d["buf_e_ps"], "buf_o_ps": d["buf_o_ps"],
+              "buf_spread_ps": float(max(np.ptp(cal["buf_e_ps"]), np.ptp(cal["buf_o_ps"]))),
+              "scan_check_ck_e_ps": float(np.max(np.abs(d["ck_e_ps"][[0, -1]] - cal["ck_e_ps"]))),
+              "switch_margin_ps": d["switch_margin_ps"], "cpu_s": cpu_s() - c0})
     with open(wd / "delays.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow([f"# dly bench, corner {tag}: python3 benches/blocks/dly.py"
                     + (f" --corner {corner}" if corner else "") + (f" --wlf {wlf:g}" if wlf else "")])
-        w.writerow(["code", "t_ck_e_ps", "t_ck_o_ps", "t_line_ps", "t_line_fall_ps"])
+        w.writerow(["code", "t_ck_e_ps", "t_ck_o_ps", "t_line_ps", "t_tap_rise_ps", "t_tap_fall_ps"])
         for c in range(strobe.NCODE):
             w.writerow([c, f"{d['ck_e_ps'][c]:.3f}", f"{d['ck_o_ps'][c]:.3f}",
-                        f"{d['line_ps'][c]:.3f}", f"{d['line_fall_ps'][c]:.3f}"])
+                        f"{d['line_ps'][c]:.3f}", f"{d['tap_r_ps'][c]:.3f}", f"{d['tap_f_ps'][c]:.3f}"])
     for k, v in f.items():
         print(f"{k} = {v:.3f}" if isinstance(v, float) else f"{k} = {v}")
     print(f"# delays by code: {wd / 'delays.csv'}")
@@ -127,19 +151,16 @@ def energy(corner):
 
 def cin():
     for corner in ("tt", "ss", "ff"):
-        deck = corners.header(corner) + cell("strb_buf") + """
-Vdd vdd 0 {vdd}
-Vin in 0 pulse(0 {vdd} 20p 20p 20p 58p 156.25p)
-X1 in ck_e ck_o vdd 0 strb_buf
-Ce ck_e 0 {30f*cfac}
-Co ck_o 0 {30f*cfac}
-.tran 0.25p 800p
-.meas tran q integ i(Vin) from=490p to=568p
-.meas tran cin param='-q/vdd'
-.end
-"""
-        m = spice.run(deck, RUNS / "cin", expect=["cin"], name=f"cin_{corner}")
-        print(f"cin_{corner}_ff = {m['cin'] * 1e15:.3f}")
+        c = strobe.strb_buf_cin(corner, RUNS / "cin", netlist_text=cells_text(), name=f"cin_{corner}")
+        print(f"cin_{corner}_ff = {c:.3f}")
+
+
+def hysteresis(corner=None):
+    for c in [corner] if corner else list(corners.corners()):
+        h = strobe.strb_buf_hysteresis(c, RUNS / "hyst" / c, netlist_text=cells_text())
+        print(f"hysteresis_{c}_mv = {h['hysteresis_mv']:.1f}  (ck_e trips {h['ck_e_trip_up_mv']:.1f}"
+              f" / {h['ck_e_trip_down_mv']:.1f} mV, ck_o {h['ck_o_trip_up_mv']:.1f}"
+              f" / {h['ck_o_trip_down_mv']:.1f} mV)")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -252,7 +273,8 @@ wrdata rx.dat v(inp)-v(inn) v(y) i(Vdd)
 def spine_deck(corner, spine_text, buf_text):
     sp = strobe.strobe_path_text()
     route = [ln for ln in sp.splitlines() if re.match(r"^(R|C)(s|b|i)\d", ln)]
-    return corners.header(corner) + spine_text + buf_text + f"""
+    load_cells = "\n".join(cell(c) for c in strobe.LOAD_CELLS)
+    return corners.header(corner) + spine_text + buf_text + load_cells + strobe.parents_text() + f"""
 .subckt route sp0 spine vss
 {chr(10).join(route)}
 Cw_sp0 sp0 vss {{0.15f*cfac*wlf}}
@@ -267,9 +289,8 @@ Xsd dl sp0 vdd 0 spine_drv
 Xr sp0 spine 0 route
 Cbr spine 0 {{4f*cfac*wlf}}
 Xsb spine ck_e ck_o vdd 0 strb_buf
-Cle ck_e 0 {{30f*cfac}}
-Clo ck_o 0 {{30f*cfac}}
-.tran 0.25p 1.6n
+{chr(10).join(strobe.load_lines(supply="vdd"))}
+.tran 0.5p 1.6n
 .control
 run
 wrdata sp.dat v(dl) v(spine) v(ck_e) v(ck_o)
@@ -310,14 +331,14 @@ def spine_sweep():
 
 def buf_sweep():
     base = cell("strb_buf")
-    for tg, keep, p3 in ((2, 1, 48), (1, 1, 48), (3, 1, 48), (2, 2, 48), (2, 2, 40), (2, 2, 36)):
-        txt = resize(resize(base, "Ntn", tg), "Ntp", tg)
+    for keep, p3 in ((1, 20), (1, 24), (1, 16), (0, 20)):
+        txt = base
         for dev in ("Nkpp", "Nkpn", "Nkqp", "Nkqn"):
-            txt = resize(txt, dev, keep)
+            txt = resize(txt, dev, keep) if keep else re.sub(rf"^{dev} .*\n", "", txt, flags=re.M)
         txt = resize(resize(txt, "Ne3p", p3), "No3p", p3)
         for corner in ("tt", "ss", "ff"):
             r = spine_run(corner, cell("spine_drv"), txt)
-            print(f"buf tg={tg} keeper={keep} out_p={p3} {corner}: "
+            print(f"buf keeper={keep} out_p={p3} {corner}: "
                   + ", ".join(f"{k} {v:.2f}" for k, v in r.items()))
 
 
@@ -357,7 +378,7 @@ def main():
     ap.add_argument("--wlf", type=float, help="wire-load factor (default: the corner's)")
     ap.add_argument("--netlist", help="cells to run instead of spice/cells/ (e.g. a mismatched copy)")
     ap.add_argument("--plot", metavar="PNG", help="plot the delays of the corners already run")
-    for s in ("energy", "cin", "line-sweep", "rx-sweep", "spine-sweep", "buf-sweep"):
+    for s in ("energy", "cin", "hysteresis", "line-sweep", "rx-sweep", "spine-sweep", "buf-sweep"):
         ap.add_argument(f"--{s}", action="store_true")
     a = ap.parse_args()
     try:
@@ -367,6 +388,8 @@ def main():
             energy(a.corner or "tt")
         elif a.cin:
             cin()
+        elif a.hysteresis:
+            hysteresis(a.corner)
         elif a.line_sweep:
             line_sweep()
         elif a.rx_sweep:

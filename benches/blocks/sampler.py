@@ -20,16 +20,21 @@ Figures:
                      source 20 mV above vref (the far end of the 50 ohm line, seen as its Z0)
     cin_ck_low_ff, cin_ck_high_ff = small-signal capacitance of inp at 1 GHz (ac run), ck held low
                      (reset) and high (decided); inn has the same by symmetry
-Each decision drives q and qb into 1 fF (x cfac): the first demux flip-flop's d input and its
-5 um route at 0.2 fF/um. Inputs: inn = 0.35 V, inp = 0.35 V +- 20 mV, changed 60 ps before the edge.
-Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. The script
-exits non-zero when a simulation fails or a figure is missing.
+Each decision drives its next stage: q into a dff on the same clock (the first shift stage of
+demux8) behind 5 um of route at 0.2 fF/um, qb into its local wire. inn is vref from the vref_dac
+cell at the code nearest 0.35 V; inp is that code's ideal level +- 20 mV from a 50 ohm source
+(x rfac) into a 200 fF pad (x cfac), changed 60 ps before the edge. Clocks are 15 ps edges behind
+100 ohm (x rfac). Under signoff the corner comes from $SIGNOFF_HEADER, the cells (sampler, vref_dac,
+dff) from $SIGNOFF_NETLIST, and the runs go to $SIGNOFF_DIR; by hand each run takes a new folder
+under /tmp/ambl/rx/sampler/ (or --workdir). The script exits non-zero when a simulation fails or a
+figure is missing.
 """
 import argparse
 import os
 import pathlib
 import re
 import sys
+import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -41,6 +46,9 @@ T0_PS = 40.0           # first rising edge (50 % point at T0 + 7.5 ps)
 EDGE_PS = 15.0
 VCM = 0.35
 DV = 0.020
+R_CLOCK = 100          # ohm, clock source impedance
+R_DATA = 50            # ohm, dq source impedance (the line's Z0)
+C_PAD = "200f"
 
 
 def cells_text(names):
@@ -54,16 +62,56 @@ def header(corner):
     return spice.header_text(corner) if corner else spice.header_text()
 
 
+def run_folder(tag, workdir=None):
+    """$SIGNOFF_DIR under signoff; by hand a new folder for every run, so two never share one."""
+    if workdir:
+        return pathlib.Path(workdir)
+    if os.environ.get("SIGNOFF_DIR"):
+        return pathlib.Path(os.environ["SIGNOFF_DIR"])
+    RUNS.mkdir(parents=True, exist_ok=True)
+    return pathlib.Path(tempfile.mkdtemp(prefix=f"{tag}_", dir=RUNS))
+
+
+# vref from the DAC: the code nearest VCM and its ideal level
+DAC_CODE = f"{{floor(({VCM}/vdd - 0.25)*128 + 0.5)}}"
+DAC_LEVEL = "(0.25 + code/128)*vdd"
+
+
+def dac_lines():
+    bits = "\n".join(f"Bc{b} c{b} 0 V=v(vdd)*(floor(code/{2 ** b})-2*floor(code/{2 ** (b + 1)}))"
+                     for b in range(6))
+    return f""".param code={DAC_CODE}
+{bits}
+Xdac {' '.join(f'c{b}' for b in range(6))} vref vdd 0 vref_dac"""
+
+
+def clock_source(name, node, start_ps, inverted=False):
+    """A 6.4 GHz clock with 15 ps edges behind R_CLOCK."""
+    lo, hi = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    return (f"v{name} {name}_src 0 PULSE({lo} {hi} {start_ps:g}p {EDGE_PS:g}p {EDGE_PS:g}p "
+            f"{T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)\n"
+            f"R{name} {name}_src {node} {{{R_CLOCK}*rfac}}")
+
+
+def next_stage(q, qb, ck, tag):
+    """The sampler's loads: the first demux8 shift stage on q, the local wire on qb."""
+    return (f"Xnx{tag} {q} {ck} nq{tag} nqb{tag} vdd 0 dff\n"
+            f"Crq{tag} {q} 0 {{1f*cfac}}\n"
+            f"Cnq{tag} nq{tag} 0 {{1f*cfac}}\n"
+            f"Crqb{tag} {qb} 0 {{0.15f*cfac}}")
+
+
 SIGNS = (+1, -1, +1, +1, -1, -1, +1, -1, -1, +1)   # sign of inp - inn at each edge
 
 
 def resolve_deck(hdr, cells, subckt="sampler"):
     """inp = VCM + sign DV at each edge (SIGNS); d<k>: edge k to q crossing vdd/2 where the sign
     flips; gl<k>: q's extreme over cycle k where the sign repeats (q must hold its rail)."""
-    pw = [f"0 {VCM + SIGNS[0] * DV:g}"]
+    pw = [f"0 {{{DAC_LEVEL}{SIGNS[0] * DV:+g}}}"]
     for k in range(1, len(SIGNS)):
         t = T0_PS + k * T_PS - 60
-        pw.append(f"{t:g}p {VCM + SIGNS[k - 1] * DV:g} {t + 5:g}p {VCM + SIGNS[k] * DV:g}")
+        pw.append(f"{t:g}p {{{DAC_LEVEL}{SIGNS[k - 1] * DV:+g}}} "
+                  f"{t + 5:g}p {{{DAC_LEVEL}{SIGNS[k] * DV:+g}}}")
     meas = []
     for k in range(2, len(SIGNS)):
         edge = T0_PS + k * T_PS + EDGE_PS / 2
@@ -74,17 +122,18 @@ def resolve_deck(hdr, cells, subckt="sampler"):
         else:
             kind = "MIN" if SIGNS[k] > 0 else "MAX"
             meas.append(f".meas tran gl{k} {kind} v(q) FROM={edge - 7.5:g}p TO={edge + T_PS - 7.5:g}p")
-    return f"""* sampler: resolve time and hold, +-20 mV
+    return f"""* sampler: resolve time and hold, +-20 mV against vref_dac
 {hdr}
 {cells}
 .option rshunt=1e12
 vdd vdd 0 {{vdd}}
-vck ck 0 PULSE(0 {{vdd}} {T0_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p {T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)
-vp inp 0 PWL({' '.join(pw)})
-vn inn 0 {VCM}
-X1 inp inn ck q qb vdd 0 {subckt}
-Cq q 0 {{1f*cfac}}
-Cqb qb 0 {{1f*cfac}}
+{clock_source("ck", "ck", T0_PS)}
+{dac_lines()}
+vp src 0 PWL({' '.join(pw)})
+Rp src inp {{{R_DATA}*rfac}}
+Cpad inp 0 {{{C_PAD}*cfac}}
+X1 inp vref ck q qb vdd 0 {subckt}
+{next_stage("q", "qb", "ck", "")}
 .tran 0.25p {T0_PS + (len(SIGNS) + 0.5) * T_PS:g}p
 .meas tran vddm AVG v(vdd) FROM=0 TO=10p
 {chr(10).join(meas)}
@@ -108,28 +157,22 @@ def kickback_deck(hdr, cells):
     ncyc = 20
     td = 1000.0
     tstop = td + ncyc * T_PS
-    code_bits = " ".join(f"c{b}" for b in range(6))
     return f"""* sampler: kickback on vref (from vref_dac) and on dq (200 fF pad, 50 ohm)
 {hdr}
 {cells}
-.param code={{floor((0.35/vdd - 0.25)*128 + 0.5)}}
 .option rshunt=1e12
 vdd vdd 0 {{vdd}}
-""" + "\n".join(f"Bc{b} c{b} 0 V=v(vdd)*(floor(code/{2 ** b})-2*floor(code/{2 ** (b + 1)}))"
-                for b in range(6)) + f"""
-Xdac {code_bits} vref vdd 0 vref_dac
+{dac_lines()}
 * dq: static source 20 mV above the DAC's ideal level, 50 ohm, pad
-vsrc src 0 {{(0.25 + code/128)*vdd + 0.02}}
-Rs src dq {{50*rfac}}
-Cpad dq 0 {{200f*cfac}}
-vcke ck_e 0 PULSE(0 {{vdd}} {td:g}p {EDGE_PS:g}p {EDGE_PS:g}p {T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)
-vcko ck_o 0 PULSE({{vdd}} 0 {td:g}p {EDGE_PS:g}p {EDGE_PS:g}p {T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)
+vsrc src 0 {{{DAC_LEVEL} + {DV}}}
+Rs src dq {{{R_DATA}*rfac}}
+Cpad dq 0 {{{C_PAD}*cfac}}
+{clock_source("ck_e", "ck_e", td)}
+{clock_source("ck_o", "ck_o", td, inverted=True)}
 Xse dq vref ck_e qe qbe vdd 0 sampler
 Xso dq vref ck_o qo qbo vdd 0 sampler
-Cqe qe 0 {{1f*cfac}}
-Cqbe qbe 0 {{1f*cfac}}
-Cqo qo 0 {{1f*cfac}}
-Cqbo qbo 0 {{1f*cfac}}
+{next_stage("qe", "qbe", "ck_e", "e")}
+{next_stage("qo", "qbo", "ck_o", "o")}
 .tran 0.25p {tstop:g}p
 .meas tran vref0 FIND v(vref) AT={td - 10:g}p
 .meas tran dq0 FIND v(dq) AT={td - 10:g}p
@@ -187,27 +230,27 @@ def input_capacitance(hdr, cells, workdir):
 
 P_INPUT = """
 .subckt sampler_pin inp inn ck q qb vdd vss
-Nci ckb ck vdd vdd pmos_lvt nfin=4
-Ncj ckb ck vss vss nmos_lvt nfin=4
-Ntail tail ckb vdd vdd pmos_lvt nfin={t}
-Nin1 xn inp tail vdd pmos_lvt nfin={i}
-Nin2 xp inn tail vdd pmos_lvt nfin={i}
-Nlp1 on op xn vdd pmos_lvt nfin={l}
-Nlp2 op on xp vdd pmos_lvt nfin={l}
-Nln1 on op vss vss nmos_lvt nfin={l}
-Nln2 op on vss vss nmos_lvt nfin={l}
-Nrs1 on ckb vss vss nmos_lvt nfin=2
-Nrs2 op ckb vss vss nmos_lvt nfin=2
-Nrs3 xn ckb vss vss nmos_lvt nfin=2
-Nrs4 xp ckb vss vss nmos_lvt nfin=2
-Nsp1 qa op vdd vdd pmos_lvt nfin=3
-Nsp2 qb q qa vdd pmos_lvt nfin=3
-Nsn1 qb op vss vss nmos_lvt nfin=3
-Nsn2 qb q vss vss nmos_lvt nfin=3
-Nrp1 qc on vdd vdd pmos_lvt nfin=3
-Nrp2 q qb qc vdd pmos_lvt nfin=3
-Nrn1 q on vss vss nmos_lvt nfin=3
-Nrn2 q qb vss vss nmos_lvt nfin=3
+Nci ckb ck vdd vdd pmos_lvt nfin=4 asej={{4*afin}} adej={{4*afin}} psej={{4*pfin}} pdej={{4*pfin}}
+Ncj ckb ck vss vss nmos_lvt nfin=4 asej={{4*afin}} adej={{4*afin}} psej={{4*pfin}} pdej={{4*pfin}}
+Ntail tail ckb vdd vdd pmos_lvt nfin={t} asej={{{t}*afin}} adej={{{t}*afin}} psej={{{t}*pfin}} pdej={{{t}*pfin}}
+Nin1 xn inp tail vdd pmos_lvt nfin={i} asej={{{i}*afin}} adej={{{i}*afin}} psej={{{i}*pfin}} pdej={{{i}*pfin}}
+Nin2 xp inn tail vdd pmos_lvt nfin={i} asej={{{i}*afin}} adej={{{i}*afin}} psej={{{i}*pfin}} pdej={{{i}*pfin}}
+Nlp1 on op xn vdd pmos_lvt nfin={l} asej={{{l}*afin}} adej={{{l}*afin}} psej={{{l}*pfin}} pdej={{{l}*pfin}}
+Nlp2 op on xp vdd pmos_lvt nfin={l} asej={{{l}*afin}} adej={{{l}*afin}} psej={{{l}*pfin}} pdej={{{l}*pfin}}
+Nln1 on op vss vss nmos_lvt nfin={l} asej={{{l}*afin}} adej={{{l}*afin}} psej={{{l}*pfin}} pdej={{{l}*pfin}}
+Nln2 op on vss vss nmos_lvt nfin={l} asej={{{l}*afin}} adej={{{l}*afin}} psej={{{l}*pfin}} pdej={{{l}*pfin}}
+Nrs1 on ckb vss vss nmos_lvt nfin=2 asej={{2*afin}} adej={{2*afin}} psej={{2*pfin}} pdej={{2*pfin}}
+Nrs2 op ckb vss vss nmos_lvt nfin=2 asej={{2*afin}} adej={{2*afin}} psej={{2*pfin}} pdej={{2*pfin}}
+Nrs3 xn ckb vss vss nmos_lvt nfin=2 asej={{2*afin}} adej={{2*afin}} psej={{2*pfin}} pdej={{2*pfin}}
+Nrs4 xp ckb vss vss nmos_lvt nfin=2 asej={{2*afin}} adej={{2*afin}} psej={{2*pfin}} pdej={{2*pfin}}
+Nsp1 qa op vdd vdd pmos_lvt nfin=3 asej={{3*afin}} adej={{3*afin}} psej={{3*pfin}} pdej={{3*pfin}}
+Nsp2 qb q qa vdd pmos_lvt nfin=3 asej={{3*afin}} adej={{3*afin}} psej={{3*pfin}} pdej={{3*pfin}}
+Nsn1 qb op vss vss nmos_lvt nfin=3 asej={{3*afin}} adej={{3*afin}} psej={{3*pfin}} pdej={{3*pfin}}
+Nsn2 qb q vss vss nmos_lvt nfin=3 asej={{3*afin}} adej={{3*afin}} psej={{3*pfin}} pdej={{3*pfin}}
+Nrp1 qc on vdd vdd pmos_lvt nfin=3 asej={{3*afin}} adej={{3*afin}} psej={{3*pfin}} pdej={{3*pfin}}
+Nrp2 q qb qc vdd pmos_lvt nfin=3 asej={{3*afin}} adej={{3*afin}} psej={{3*pfin}} pdej={{3*pfin}}
+Nrn1 q on vss vss nmos_lvt nfin=3 asej={{3*afin}} adej={{3*afin}} psej={{3*pfin}} pdej={{3*pfin}}
+Nrn2 q qb vss vss nmos_lvt nfin=3 asej={{3*afin}} adej={{3*afin}} psej={{3*pfin}} pdej={{3*pfin}}
 .ends
 """
 
@@ -224,12 +267,14 @@ def resized(cell, t, i, l):
 def pair_sweep(corner):
     hdr = header(corner)
     cell = (ROOT / "spice" / "cells" / "sampler.sp").read_text()
+    around = cells_text(["vref_dac", "dff"])
+    base = run_folder(f"sweep_{corner}")
     rows = []
     for (t, i, l) in [(8, 8, 4), (12, 12, 4), (16, 16, 6), (16, 16, 4)]:
-        pos, neg, _ = resolve(hdr, resized(cell, t, i, l), RUNS / f"sweep_n_{corner}", "sampler_sw")
+        pos, neg, _ = resolve(hdr, resized(cell, t, i, l) + around, base / "n", "sampler_sw")
         rows.append(("n", t, i, l, pos, neg))
         pin = P_INPUT.format(t=t, i=i, l=l)
-        pos, neg, _ = resolve(hdr, pin, RUNS / f"sweep_p_{corner}", "sampler_pin")
+        pos, neg, _ = resolve(hdr, pin + around, base / "p", "sampler_pin")
         rows.append(("p", t, i, l, pos, neg))
     for kind, t, i, l, pos, neg in rows:
         tag = f"{kind}_t{t}_i{i}_l{l}"
@@ -243,6 +288,7 @@ def main():
     ap.add_argument("--corner", help="a corner of signoff/ambl.limits.toml (default: $SIGNOFF_HEADER, else tt)")
     ap.add_argument("--pair-sweep", action="store_true", help="the input-pair and fin sweep (ss unless --corner)")
     ap.add_argument("--no-kickback", action="store_true", help="resolve only")
+    ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR, else a new one under /tmp/ambl/rx/sampler)")
     a = ap.parse_args()
     try:
         if a.pair_sweep:
@@ -250,13 +296,15 @@ def main():
             return 0
         hdr = header(a.corner)
         tag = a.corner or os.environ.get("SIGNOFF_CORNER", "env")
-        pos, neg, glitch = resolve(hdr, cells_text(["sampler"]), RUNS / f"resolve_{tag}")
+        base = run_folder(tag, a.workdir)
+        cells = cells_text(["sampler", "vref_dac", "dff"])
+        pos, neg, glitch = resolve(hdr, cells, base / "resolve")
         out = {"resolve_pos_ps": pos, "resolve_neg_ps": neg, "resolve_ps": max(pos, neg),
                "hold_glitch_mv": glitch}
         if not a.no_kickback:
-            kv, kd, m = kickback(hdr, cells_text(["sampler", "vref_dac"]), RUNS / f"kick_{tag}")
+            kv, kd, m = kickback(hdr, cells, base / "kick")
             out.update({"kickback_vref_mv": kv, "kickback_dq_mv": kd, "vref_v": m["vref0"]})
-            out.update(input_capacitance(hdr, cells_text(["sampler"]), RUNS / f"cin_{tag}"))
+            out.update(input_capacitance(hdr, cells_text(["sampler"]), base / "cin"))
     except (spice.SimError, OSError, ValueError) as exc:
         print(f"sampler: simulation failed: {exc}", file=sys.stderr)
         return 1

@@ -14,13 +14,11 @@ writes. About 8 to 9 CPU minutes a corner (ser2's 680 kit transistors dominate).
                       next bit, mean over every crossing of y; ser_tck_min_ps, ser_tck_max_ps
   ser_vmargin_mv      smallest distance of y from vdd/2 at the bit centres
   ser_tr_ps           mean 20-80 % transition of y
-  ser2_pj_bit         energy a line bit from ser2's supply
+  ser2_pj_bit         energy a line bit from ser2's supply (ser2 and the clk_buf of each of its
+                      two clocks, as in slice_tx)
   ser8_pj_bit         energy a line bit from ser8's supply (7 ser_mux2 and 3 clk_buf)
-  ser2_clkpin_pj_bit  energy a line bit that a buffer would draw from vdd to drive ser2's clock
-                      pins (vdd times the charge the ideal sources clk800 and clk1600 push into
-                      them while charging: the kit flip-flops take the bench clocks directly);
-                      reported, not in ser2_pj_bit
-  ser_t_cq_ps         clk1600 rising to the crossing of q_0 (ser2's delay, for ambl/txclk.py)
+  ser_t_cq_ps         clk1600 rising at its clk_buf's input to the crossing of q_0 (ser2's
+                      delay with its clock buffer, for ambl/txclk.py)
   ser_t_cb_ps         ck6g4 to the last clk_buf's y; ser_t_m_ps its y to ser8's y
 
 Named sweeps used to size the cells (their figures are quoted beside the devices):
@@ -90,7 +88,8 @@ def vdd_of(hdr):
 def ser_deck(hdr, kit_line, words, t_end_ps, ta_ps, tb_ps):
     q = " ".join(f"q_{k}" for k in range(8))
     d = " ".join(f"d16_{k}" for k in range(16))
-    src = txclk.clock_sources(T0_PS) + txclk.word_sources(words, T0_PS)
+    src = (txclk.clock_sources(T0_PS, rsrc=txclk.RSRC_OHM)
+           + txclk.word_sources(words, T0_PS, rsrc=txclk.RSRC_OHM))
     return f"""* ser bench: ser2 + ser8 (clk_buf, ser_mux2) into {LOAD}
 {hdr}
 {kit_line}
@@ -98,7 +97,11 @@ def ser_deck(hdr, kit_line, words, t_end_ps, ta_ps, tb_ps):
 .include {SER8}
 Vtx2 vdd2 0 {{vdd}}
 Vtx8 vdd8 0 {{vdd}}
-Xser2 {d} clk800 clk1600 {q} vdd2 0 ser2
+Xcb800 clk800 c800 c800b vdd2 0 clk_buf
+Xcb1600 clk1600 c1600 c1600b vdd2 0 clk_buf
+Xser2 {d} c800 c1600 {q} vdd2 0 ser2
+Cw_c800 c800 0 {{0.15f*cfac*wlf}}
+Cw_c1600 c1600 0 {{0.15f*cfac*wlf}}
 Xser8 {q} ck1g6 ck3g2 ck6g4 y vdd8 0 ser8
 Cload y 0 {LOAD}
 {chr(10).join(src)}
@@ -107,12 +110,8 @@ Cload y 0 {LOAD}
 .meas tran i_ser2 avg i(Vtx2) from={ta_ps:.1f}p to={tb_ps:.1f}p
 .meas tran i_ser8 avg i(Vtx8) from={ta_ps:.1f}p to={tb_ps:.1f}p
 .control
-save v(y) v(ck6g4) v(clk800) v(clk1600) v(q_0) v(xser8.c3) vtx2#branch vtx8#branch vclk800#branch vclk1600#branch
+save v(y) v(ck6g4) v(clk800) v(clk1600) v(q_0) v(xser8.c3) vtx2#branch vtx8#branch
 run
-let ich800 = (abs(vclk800#branch) - vclk800#branch) / 2
-let ich1600 = (abs(vclk1600#branch) - vclk1600#branch) / 2
-meas tran q_clk800 avg ich800 from={ta_ps:.1f}p to={tb_ps:.1f}p
-meas tran q_clk1600 avg ich1600 from={ta_ps:.1f}p to={tb_ps:.1f}p
 wrdata ser_wave.txt v(y) v(ck6g4) v(clk1600) v(q_0) v(xser8.c3)
 .endc
 .end
@@ -149,7 +148,7 @@ def run_ser(corner, n_words=N_WORDS):
     tb = ta + (n_words - 2) * txclk.T800_PS
     kit_line = txclk.kit_include(wd)
     meas = spice.run(ser_deck(hdr, kit_line, words, t_end, ta, tb), wd,
-                     expect=["i_ser2", "i_ser8", "q_clk800", "q_clk1600"],
+                     expect=["i_ser2", "i_ser8"],
                      outputs=["ser_wave.txt"], name="ser")
     t, (y, ck6, c16, q0, c3) = spice.read_wrdata(wd / "ser_wave.txt")
     t = t * 1e12
@@ -207,7 +206,6 @@ def run_ser(corner, n_words=N_WORDS):
         "ser_tr_ps": float(np.mean(tr)) if tr else float("nan"),
         "ser2_pj_bit": e(meas["i_ser2"]),
         "ser8_pj_bit": e(meas["i_ser8"]),
-        "ser2_clkpin_pj_bit": e(-meas["q_clk800"]) + e(-meas["q_clk1600"]),
         "ser_t_cq_ps": float(np.mean(t_cq)) if len(t_cq) else float("nan"),
         "ser_t_cb_ps": float(np.mean(t_cb)) if len(t_cb) else float("nan"),
         "ser_t_m_ps": float(np.mean(t_m)) if len(t_m) else float("nan"),

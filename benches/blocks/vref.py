@@ -14,13 +14,15 @@ root), with a decap on vref. Figures:
     settle_ns   = worst time, after a code edge, for vref to stay within half a step of its final
                   value, over the jumps 0 -> 63, 63 -> 0 (full scale) and 31 -> 32 (every bit moves)
     settle_step_ns = the same for the single-code moves 31 -> 32 and 32 -> 31 that training makes
-Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. The script
-exits non-zero when a simulation fails or a figure is missing.
+Under signoff the corner comes from $SIGNOFF_HEADER, the cells from $SIGNOFF_NETLIST and the runs go
+to $SIGNOFF_DIR; by hand each run takes a new folder under /tmp/ambl/rx/vref/. The script exits
+non-zero when a simulation fails or a figure is missing.
 """
 import argparse
 import os
 import pathlib
 import sys
+import tempfile
 
 import numpy as np
 
@@ -37,6 +39,11 @@ SETTLE_WINDOW_NS = 30
 NFIN_TG = {0: 8, 1: 8, 2: 8, 3: 8, 4: 8, 5: 8}     # nfin of each tree level's nmos and pmos
 
 
+def fins(k):
+    """nfin and its junction geometry, written as the hand-written cells write them."""
+    return f"nfin={k} asej={{{k}*afin}} adej={{{k}*afin}} psej={{{k}*pfin}} pdej={{{k}*pfin}}"
+
+
 def cells_text(names):
     """Netlist text of the cells: $SIGNOFF_NETLIST under signoff, else the named cell files."""
     if os.environ.get("SIGNOFF_NETLIST"):
@@ -46,6 +53,14 @@ def cells_text(names):
 
 def header(corner):
     return spice.header_text(corner) if corner else spice.header_text()
+
+
+def run_folder(tag):
+    """$SIGNOFF_DIR under signoff; by hand a new folder for every run, so two never share one."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return pathlib.Path(os.environ["SIGNOFF_DIR"])
+    RUNS.mkdir(parents=True, exist_ok=True)
+    return pathlib.Path(tempfile.mkdtemp(prefix=f"{tag}_", dir=RUNS))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -66,10 +81,10 @@ def cell_text():
     nets = [f"code_{b}" for b in range(NBITS)] + ["vref"]
     L.append("* code buffers: cb_k = not code_k, ct_k = code_k, both driving the tree level k")
     for b in range(NBITS):
-        L.append(f"Ncbp{b} cb_{b} code_{b} vdd vdd pmos_lvt nfin=1 ; one fin: a static code, load {2**(NBITS-b)} gates of level {b}")
-        L.append(f"Ncbn{b} cb_{b} code_{b} vss vss nmos_lvt nfin=1 ; as the pmos")
-        L.append(f"Nctp{b} ct_{b} cb_{b} vdd vdd pmos_lvt nfin=1 ; second inverter: true polarity, same load")
-        L.append(f"Nctn{b} ct_{b} cb_{b} vss vss nmos_lvt nfin=1 ; as the pmos")
+        L.append(f"Ncbp{b} cb_{b} code_{b} vdd vdd pmos_lvt {fins(1)} ; one fin: a static code, load {2**(NBITS-b)} gates of level {b}")
+        L.append(f"Ncbn{b} cb_{b} code_{b} vss vss nmos_lvt {fins(1)} ; as the pmos")
+        L.append(f"Nctp{b} ct_{b} cb_{b} vdd vdd pmos_lvt {fins(1)} ; second inverter: true polarity, same load")
+        L.append(f"Nctn{b} ct_{b} cb_{b} vss vss nmos_lvt {fins(1)} ; as the pmos")
         nets += [f"cb_{b}", f"ct_{b}"]
     L.append(f"* string: tap k is k/128 vdd; the 32 elements below tap 32 and the 33 above tap 95 are lumped")
     L.append(f"Rlo vss t32 {{{32 * R_UNIT}*rfac}} ; 32 units: tap 32 at 0.25 vdd")
@@ -86,10 +101,10 @@ def cell_text():
             out = "vref" if b == NBITS - 1 else f"g{b}_{m}"
             lo, hi = prev[2 * m], prev[2 * m + 1]
             f = NFIN_TG[b]
-            L.append(f"Ng{b}_{m}a {lo} cb_{b} {out} vss nmos_lvt nfin={f} ; level {b} TG, code_{b}=0 side: {f} fin(s), tree resistance for the settle (settle_ns)")
-            L.append(f"Ng{b}_{m}b {lo} ct_{b} {out} vdd pmos_lvt nfin={f} ; its pmos: conducts near 0.5 vdd and above")
-            L.append(f"Ng{b}_{m}c {hi} ct_{b} {out} vss nmos_lvt nfin={f} ; level {b} TG, code_{b}=1 side")
-            L.append(f"Ng{b}_{m}d {hi} cb_{b} {out} vdd pmos_lvt nfin={f} ; its pmos")
+            L.append(f"Ng{b}_{m}a {lo} cb_{b} {out} vss nmos_lvt {fins(f)} ; level {b} TG, code_{b}=0 side: {f} fin(s), tree resistance for the settle (settle_ns)")
+            L.append(f"Ng{b}_{m}b {lo} ct_{b} {out} vdd pmos_lvt {fins(f)} ; its pmos: conducts near 0.5 vdd and above")
+            L.append(f"Ng{b}_{m}c {hi} ct_{b} {out} vss nmos_lvt {fins(f)} ; level {b} TG, code_{b}=1 side")
+            L.append(f"Ng{b}_{m}d {hi} cb_{b} {out} vdd pmos_lvt {fins(f)} ; its pmos")
             cur.append(out)
             if out != "vref":
                 nets.append(out)
@@ -166,7 +181,8 @@ def measure(corner=None):
     hdr = header(corner)
     cells = cells_text(["vref_dac"])
     tag = corner or os.environ.get("SIGNOFF_CORNER", "env")
-    m = spice.run(dc_deck(hdr, cells), RUNS / f"dc_{tag}", name="vref_dc",
+    base = run_folder(tag)
+    m = spice.run(dc_deck(hdr, cells), base / "dc", name="vref_dc",
                   expect=[f"vref_c{c}" for c in range(2 ** NBITS)])
     v = np.array([m[f"vref_c{c}"] for c in range(2 ** NBITS)])
     step = (v[-1] - v[0]) / (2 ** NBITS - 1)
@@ -179,9 +195,9 @@ def measure(corner=None):
            "inl_lsb": inl, "dnl_lsb": dnl}
     # settling: each hold is SETTLE_WINDOW_NS; judge against the value at the end of the hold
     seq = [0, 63, 0, 31, 32, 31]
-    spice.run(tran_deck(hdr, cells, seq, SETTLE_WINDOW_NS), RUNS / f"tran_{tag}", name="vref_tran",
+    spice.run(tran_deck(hdr, cells, seq, SETTLE_WINDOW_NS), base / "tran", name="vref_tran",
               outputs=["vref.txt"])
-    t, (vr,) = spice.read_wrdata(RUNS / f"tran_{tag}" / "vref.txt")
+    t, (vr,) = spice.read_wrdata(base / "tran" / "vref.txt")
     t_ns = t * 1e9
     settle = {}
     for i in range(1, len(seq)):

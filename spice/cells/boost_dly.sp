@@ -7,9 +7,11 @@
 *        3-fin inverters) picked by the two mux stages, then the taper. Every setting is inverted.
 * The fixed inverter against the transmission gate is the first unit: yb trails y by
 * 1 + s0 + 2*s1 units, and the boost window at the segment gates (predrv adds under 2 ps) lasts
-* about 1 to 4 units. Boost bench, tt (unit 5.5 ps): window 4.6/6.5 ps at setting 1 and
-* 21.1/23.6 ps at setting 4 (pull-up/pull-down); ss (unit 7.8 ps): 4.1/8.8 and 27.2/32.9 ps,
-* under 0.6 UI (46.9 ps). The pull-down window is the longer by 2 to 5 ps (predrv's NOR fall).
+* about 1 to 4 units. Boost bench (python3 benches/blocks/drv.py --corner C boost), ss (unit
+* 8.5 ps): window 6.3/8.9 ps at setting 1 and 30.7/35.3 ps at setting 4 (pull-up/pull-down),
+* 0.89 to 3.87 units, under 0.6 UI (46.9 ps); ff (unit 4.7 ps): 6.2/5.4 and 19.5/19.9 ps, 1.25 to
+* 4.22 units. The ss and ff ends differ by about 0.35 unit, so settings 1 and 4 cannot both sit
+* exactly on 1 and 4 units at every corner.
 * Each output taper drives the d (or db) inputs of the 64 predrv (25 fins each, 1.1 fF), their
 * wire loads and the drv spine: about 90 fF.
 * Ports: d (in, rail CMOS data at 12.8 Gb/s); s0, s1 (in, static rail levels, bdly_0 and bdly_1);
@@ -25,9 +27,9 @@ Nps1  s1b s1 vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} p
 Nns1  s1b s1 vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}   ; static select: minimum
 * --- yb path: the fixed inverter (the first unit, against the y path's TG), then the s0 stage (U2)
 *     and the s1 stage (U3 U4)
-Npf   a1 d vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}     ; the fixed inverter, against the TG the first unit: boost bench tt, p3/n2 gave 1.3 units at setting 1, p5/n3 0.8 units at ss; p4/n3 gives 0.9 to 1.1
-Nnf   a1 d vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}     ; as Npf
-Npu2a u2 a1 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; unit cell U2: delay_inv_ss.csv nfin=3 fo=1: 4.5 ps, two with tap load about 8 ps at ss (tt 5.6 ps, boost bench), 4 units under 46.9 ps (0.6 UI) at ss
+Npf   a1 d vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}     ; the fixed inverter, against the TG the first unit: with junctions p4/n3 gave 0.45 unit at setting 1 at ss (0.78 at ff); p3/n2 gives 0.89 at ss, 1.25 at ff (boost bench)
+Nnf   a1 d vss vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}     ; as Npf
+Npu2a u2 a1 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; unit cell U2: delay_inv_ss.csv nfin=3 fo=1: 5.0 ps, two with tap load about 8.5 ps at ss (tt 6.1 ps, boost bench), 4 units under 46.9 ps (0.6 UI) at ss
 Nnu2a u2 a1 vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
 Npu2b a2 u2 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
 Nnu2b a2 u2 vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
@@ -35,7 +37,7 @@ Nnb00 a1 s0b m0b vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} p
 Npb00 a1 s0 m0b vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}    ; as Nnb00
 Nnb01 a2 s0 m0b vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}    ; mux s0, input 1 (one extra unit): as Nnb00
 Npb01 a2 s0b m0b vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nnb00
-Npi0b b0 m0b vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; mux restoring inverter: delay_inv_tt.csv nfin=3 fo=1: 3.4 ps
+Npi0b b0 m0b vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; mux restoring inverter: delay_inv_tt.csv nfin=3 fo=1: 3.8 ps
 Nni0b b0 m0b vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; as Npi0b
 Npu3a u3 b0 vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; unit cell U3, as U2
 Nnu3a u3 b0 vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}    ; as Npu2a
@@ -51,13 +53,13 @@ Nnb11 b2 s1 m1b vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pd
 Npb11 b2 s1b m1b vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}   ; as Nnb00
 Npi1b c_b m1b vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}  ; mux restoring inverter, as Npi0b
 Nni1b c_b m1b vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}  ; as Npi0b
-Npt1b t1b c_b vdd vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}  ; taper 3-8-24-64-128, about 2.7 a stage: delay_inv_tt.csv nfin=8 fo=2..4: 4.0 to 6.0 ps a stage
+Npt1b t1b c_b vdd vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}  ; taper 3-8-24-64-128, about 2.7 a stage: delay_inv_tt.csv nfin=8 fo=2..4: 4.3 to 6.3 ps a stage
 Nnt1b t1b c_b vss vss nmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}  ; as Npt1b
 Npt2b t2b t1b vdd vdd pmos_lvt nfin=24 asej={24*afin} adej={24*afin} psej={24*pfin} pdej={24*pfin} ; taper
 Nnt2b t2b t1b vss vss nmos_lvt nfin=24 asej={24*afin} adej={24*afin} psej={24*pfin} pdej={24*pfin} ; taper
 Npt3b t3b t2b vdd vdd pmos_lvt nfin=64 asej={64*afin} adej={64*afin} psej={64*pfin} pdej={64*pfin} ; taper
 Nnt3b t3b t2b vss vss nmos_lvt nfin=64 asej={64*afin} adej={64*afin} psej={64*pfin} pdej={64*pfin} ; taper
-Npt4b yb t3b vdd vdd pmos_lvt nfin=128 asej={128*afin} adej={128*afin} psej={128*pfin} pdej={128*pfin} ; last stage: 90 fF load / 11 fF input = fanout 8.2 (delay_inv_tt.csv nfin=16 fo=8: 9.9 ps)
+Npt4b yb t3b vdd vdd pmos_lvt nfin=128 asej={128*afin} adej={128*afin} psej={128*pfin} pdej={128*pfin} ; last stage: 90 fF load / 11 fF input = fanout 8.2 (delay_inv_tt.csv nfin=16 fo=8: 10.1 ps)
 Nnt4b yb t3b vss vss nmos_lvt nfin=128 asej={128*afin} adej={128*afin} psej={128*pfin} pdej={128*pfin} ; as Npt4b
 * --- y path: always-on transmission gate for the fixed inverter, the same mux stages at select 0
 Nntf  d vdd e0 vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}     ; always-on TG in place of the fixed inverter (non-inverting, about its delay into the mux load)

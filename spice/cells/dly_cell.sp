@@ -35,6 +35,7 @@ Ns3 m3 ctl_3 vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} p
 Cw_a a vss {0.15f*cfac*wlf}
 Cw_y y vss {0.15f*cfac*wlf}
 Cw_x x vss {0.15f*cfac*wlf}
+Cb_x x vss {0.12f*cfac*wlf}                     ; balance: the net y carries this cell's wire and the next cell's input wire. Without it the line's fall was 4.85 ps behind its rise at tt; 0.10 fF left 3.04 ps at ss_cold, 0.15 fF overshot to -1.90 ps at ss (dly bench, codes 0 and 127), so 0.12
 Cw_ctl_0 ctl_0 vss {0.15f*cfac*wlf}
 Cw_ctl_1 ctl_1 vss {0.15f*cfac*wlf}
 Cw_ctl_2 ctl_2 vss {0.15f*cfac*wlf}

@@ -29,15 +29,15 @@ Npbn1  bn_b bst vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin
 Npbn2  bn_b en_pd vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}     ; static: minimum
 Nnbn1  bn_b bst sbn vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}       ; static: minimum
 Nnbn2  sbn en_pd vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin} m={mult}      ; static: minimum
-* gp_mid = NAND2(d, en_pu): load Pmid 28 fins (1.2 fF) + 0.3 fF wire = 1.5 fF
+* gp_mid = NAND2(d, en_pu): load Pmid 21 fins (0.9 fF) + 0.3 fF wire = 1.2 fF
 Npm1   gp_mid d vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}       ; boost bench: at 4 fins the rise took 10.5 ps against 7.0 ps for the fall (pmos 29.6 uA a fin, nmos 37.3: gmid_*_tt.csv at vdd); 6 fins balance them
 Npm2   gp_mid en_pu vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}   ; holds gp_mid high when the pull-up is disabled; equal to Npm1 (same output capacitance as gp_out's gate)
-Nnm1   gp_mid d snm vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}       ; stack of two: fall 7.0 ps into Pmid (boost bench), delay_inv_tt.csv nfin=4 fo=4: 6.2 ps
+Nnm1   gp_mid d snm vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}       ; stack of two: fall 7.0 ps into Pmid (boost bench), delay_inv_tt.csv nfin=4 fo=4: 6.5 ps
 Nnm2   snm en_pu vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}      ; as Nnm1
-* gn_mid = NOR2(d, en_pd_b): load Nmid 19 fins (0.82 fF) + 0.3 fF wire = 1.1 fF
+* gn_mid = NOR2(d, en_pd_b): load Nmid 14 fins (0.60 fF) + 0.3 fF wire = 0.9 fF
 Nnn1   gn_mid d vss vss nmos_lvt nfin=5 asej={5*afin} adej={5*afin} psej={5*pfin} pdej={5*pfin} m={mult}       ; boost bench: at 3 fins the fall took 9.9 ps against 5.5 ps for the stacked rise; 5 fins balance them
 Nnn2   gn_mid en_pd_b vss vss nmos_lvt nfin=5 asej={5*afin} adej={5*afin} psej={5*pfin} pdej={5*pfin} m={mult} ; holds gn_mid low when the pull-down is disabled; equal to Nnn1
-Npn1   gn_mid d spn vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin} m={mult}       ; stack of two: rise 5.5 ps into Nmid (boost bench), delay_inv_tt.csv nfin=3 fo=4: 6.4 ps
+Npn1   gn_mid d spn vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin} m={mult}       ; stack of two: rise 5.5 ps into Nmid (boost bench), delay_inv_tt.csv nfin=3 fo=4: 6.7 ps
 Npn2   spn en_pd_b vdd vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin} m={mult}    ; as Npn1
 * gp_out = NAND2(db, bp): the same gate as gp_mid, the same load (Pout = Pmid)
 Npo1   gp_out db vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin} m={mult}      ; as Npm1 (matched boost timing)

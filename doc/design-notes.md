@@ -409,3 +409,235 @@ bit). The lane bench of signoff/ambl.toml (60 minutes) cannot hold it as built.
   its time, and every lane row is pending. Next: a lane deck that simulates the driver's identical
   enabled segments once each with a multiplicity (exact while no mismatch is applied), or a
   lighter predriver; then the lane at every corner.
+
+## The collapsed driver
+
+At a static code the driver's 64 segments fall into at most four groups whose members have the
+same pull-up, pull-down and boost enables and the same inputs, so they carry identical waveforms.
+ambl/drvgroups.py writes a drv subcircuit with exactly the ports of spice/parents/drv.sp in which
+each group is one predrv and one drv_seg instance with mult set to the group's size. The group's
+enable inputs are wired to the enable ports of its first segment, so the deck's own static sources
+still set them, and the ports of the other segments are left unconnected inside. The parent's text
+is read at run time: boost_dly, the pad route and the y and yb spines are kept as they stand, and
+a parent line that cannot be multiplied exactly (a segment wired unlike its group, an element that
+joins two segments) is refused.
+
+Wire loads follow the multiplicity. Every per-segment net of the full driver carries its own wire
+load inside predrv and drv_seg, and those capacitors carry m={mult}, so a group of k segments
+carries k of them. The parent has no per-segment capacitor of its own (only Cr_pad, Cr_y and Cr_yb,
+which are shared), and any per-segment R, C or L line added to it later is kept once with m set to
+the group's size. The first segment's static enable nets carry the group's k wire loads, which
+only moves their settling at start-up.
+
+The collapse is exact only while every segment is the same circuit. A run with mismatch
+(delvtrand on each transistor instance) must use the full parent, because a collapsed instance
+gives one draw to k devices.
+
+### Agreement and cost at tt
+
+The full and the collapsed driver were run in the same deck: two PRBS7 words (32 bits at
+12.8 Gb/s, after 300 ps at zero) from a bench source of 50 ohm with 15 ps edges, codes n_pu 43,
+n_pd 42, bst 3 and one boost delay unit (bdly 0 0), into chan_dq with both aggressors behind 50 ohm
+and the far pad open, with a 1 ps largest step as in the lane (drv_seg at R 1400, Pmid 21,
+Nmid 14). The table gives the figures of
+`python3 -m ambl.drvgroups`. CPU seconds are the ngspice child's user and system time.
+
+| figure | full (64 segments) | collapsed (4 groups) |
+|---|---|---|
+| transistors | 2108 | 188 |
+| CPU seconds, 3.1 ns simulated | 296.0 | 38.2 |
+| largest pad difference, every time point of both runs | - | 0.011 mV |
+| largest far-pad difference | - | 0.007 mV |
+
+The collapsed driver is 7.8 times cheaper here. The rest of its run is the channel and boost_dly,
+so the saving on the lane deck is set by how much of the lane the driver was (2048 of about 4460
+transistors). tests/test_collapse.py repeats this run at tt (about 370 CPU seconds, most of it the
+full driver) and checks the 1 mV agreement, that the far pad carries the sent bits, and that a
+collapsed netlist with one segment too many in its largest group differs by more than 2 mV (it
+differed by 8.2 mV at the pad and 9.1 mV at the far pad in that test's own run, where the correct
+one differed by 0.011 mV). Other corners were not run.
+
+## Strobe path, second pass
+
+- **strb_buf's keepers made a latch.** Seen: the hysteresis step of the dly bench (two DC sweeps
+  of strb_buf's input, ambl.strobe.strb_buf_hysteresis) with the cross-coupled keepers between p
+  and q: two fins switched ck_e at 394.7 mV rising and 268.7 mV falling at ss_cold (126.0 mV of
+  hysteresis; 115.5 mV at ff), and one fin still gave 35.5 mV at ss_cold and 26.5 mV at ff. Cause:
+  the pair is positive feedback, and even one fin holds p and q against the 3:2 inverter and the
+  two-fin transmission gate over tens of millivolts. Fix: no keeper. `python3
+  benches/blocks/dly.py --hysteresis` now gives 0.0 mV at all five corners (trip levels 335.7 mV
+  at ss_cold to 375.3 mV at ff_hot, ck_e and ck_o within 0.1 mV of each other).
+- **The delay line stretched the high phase by 4.85 ps at tt.** Seen: the codes-0-and-127 run of
+  `python3 benches/blocks/dly.py --corner tt` with strb_buf on its real load: the line's falling
+  delay exceeded its rising one by 4.85 ps at code 0 and 4.69 ps at code 127, and ck_o rose
+  4.1 ps late at both codes. Cause: the net between two cells carries this cell's output wire and
+  the next cell's input wire, while the inner node x carries one, so the 3:2 inverters no longer
+  cancel in pairs. Fix: a balancing capacitor on x (Cb_x in dly_cell). At 0.15 fF x cfac x wlf,
+  equal to the wire, the same run gave -0.70 ps at tt and -1.90 ps at ss, so it is 0.10 fF:
+  +1.15 and +1.04 ps at tt, -0.26 and -0.02 ps at ss (codes 0 and 127).
+- **ck_o rose 2.9 ps early at ss on the real load.** Seen: the same runs at codes 0 and 127 with
+  strb_buf sized for its real load: strb_buf's delay from the spine tap to ck_o rising was 2.9 ps
+  (ss) and 1.3 ps (tt) shorter than to ck_e rising, and with the spine tap's -0.9 ps the path's
+  ck_o - ck_e reached -5.7 ps at ss (limit 3 ps, stretch). Cause: the two-fin transmission gate
+  pulls q down faster than the inverter pulls p down, and div8 loads ck_e alone. Fix: a one-fin
+  transmission gate. ck_o - ck_e at codes 0 and 127 became +1.69 and +1.93 ps at tt, -1.03 and
+  -0.51 ps at ss, and the bench's dcd_ps over every code 2.00 ps at tt and 0.62 ps at ss.
+- **The odd edge is 3.04 ps late at ss_cold.** Seen: `python3 benches/blocks/dly.py --corner
+  ss_cold`: dcd_ps 3.04 (limit 3 ps, stretch), ck_o - ck_e +2.49 to +3.04 ps over the codes, of
+  which the spine tap gives +1.25 to +1.51 ps and strb_buf +1.5 ps; tt gives +1.67 to +2.00 ps, ss
+  -0.62 to +0.54, ff +1.37 to +1.62. Cause: at 0 C the one-fin transmission gate is slower than
+  the inverter beside it, and the line keeps a small positive residue at the low-voltage corners.
+  Fix: not applied yet. The two Cb_x runs above move the line by about -0.35 ps for each 0.01 fF
+  at tt and ss, so 0.12 fF should centre the corners. A check run at ss_cold only (`python3
+  benches/blocks/dly.py --corner ss_cold --netlist` on a copy of the cells with Cb_x at 0.12 fF)
+  gave ck_o - ck_e of +1.28 and +1.54 ps at codes 0 and 127, against +2.37 and +2.69 ps in the
+  same run with 0.10 fF, and dcd_ps 1.90 over every code (step_max_ps 2.57, range_ps 276.7,
+  monotonic). The value stays 0.10 fF until all five corners have been run with 0.12.
+
+## Junctions and the driver's pad capacitance
+
+### The driver's pad capacitance passed its budget once the junctions were in
+- Seen: with the junction geometry of spice/junction.sp on every device, the driver at ss
+  (`python3 benches/blocks/drv.py --corner ss zsweep cpad`, 52/52 segments on) read 181.8 fF with
+  the pad held high and 152.0 fF held low, and 203.1 / 173.5 fF with every wire load doubled
+  (wlf = 2). The budget is 170 fF in both states at wlf = 2 (DR6, P5). Without junctions the same
+  driver had read 115.7 / 95.7 fF.
+- Cause: the 3008 drain fins on the pad (28 + 19 a segment) and, through each on middle device,
+  its source node (outer drain, middle source and the wire load): one segment at ss carried
+  3.17 fF with its middle PMOS on, 2.57 fF with its middle NMOS on and 1.26 fF off
+  (`python3 benches/blocks/drv.py --corner ss --seg 1550,28,19 segcap`). Shrinking the outer pair
+  alone (28/19 to 14/10 fins) saved only 12 fF at wlf = 2.
+- Fix: fewer fins in all four devices and a smaller resistor for the same segment impedance:
+  R 1400, Pmid = Pout 21, Nmid = Nout 14 (the outer pair stays equal to the middle pair for the
+  matched boost timing). One segment now carries 2.28 / 1.86 / 0.98 fF. The driver at ss reads
+  135.0 / 113.3 fF at wlf = 1 and 155.7 / 134.0 fF at wlf = 2 with 53/53 segments on
+  (`python3 benches/blocks/drv.py --corner ss`), and 160.6 / 136.8 fF at ss_cold, wlf = 2. The
+  counts stay inside the range with margin (ss 53, ff 34 of 64, one code 3.03 % at ff).
+
+### The steady impedance read 4 % apart at bst 0 and 31 at ss after the data feed was added
+- Seen: `python3 benches/blocks/drv.py --corner ss` gave the pull-down at bst 0 as 52.11 ohm
+  against 49.98 ohm at bst 31 and in the linearity run.
+- Cause: the data now comes through its own source resistance and two inverters (R3, R5), about
+  15 ps more, and at ss the 120 ps hold ended before the pad had settled after d fell.
+- Fix: holds of 200 ps in the steady run (and 150 ps in the linearity run).
+
+### The boost window shrank below one unit at setting 1 once the junctions were in
+- Seen: `python3 benches/blocks/drv.py --corner ss` gave windows of 0.45, 1.39, 2.46 and 3.43
+  units for settings 1 to 4 (unit 9.09 ps), and 0.78 to 3.74 units at ff (without junctions:
+  0.75 to 3.72 at ss, 1.21 to 4.18 at ff).
+- Cause: the junctions slowed every unit cell (the unit grew from 7.96 to 9.09 ps at ss) more
+  than the fixed inverter against the always-on transmission gate, so the first unit was about
+  0.4 of the others.
+- Fix: the fixed inverter 3/2 fins in place of 4/3. At the chosen counts
+  (`python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 boost`, and ff at 34/34) the
+  windows are 0.89 to 3.87 units at ss (unit 8.53 ps, longest 35.3 ps) and 1.25 to 4.22 units at
+  ff (unit 4.67 ps), with the right sign at every setting. The first unit's offset still moves by
+  about 0.35 unit between ss and ff, so the ends miss 1 and 4 units by 0.11 and 0.22 unit.
+
+## Receive chain, second pass
+
+Runs of this pass carry the junction geometry of spice/junction.sp on every device.
+
+1. **The demux flip-flops were the largest block left in the lane.** The two demux8 held 32 dff of
+   24 devices each, 768 BSIM-CMG devices, with the flop's own clock buffers (ckb, ckd) and a
+   clocked keeper in both latches. Cause: a fully static master-slave flop was used where only the
+   load stage holds a state longer than a strobe period. Fix: a clocked-CMOS flop of 16 devices
+   (one clock inverter, a dynamic master, a slave kept static by a clocked keeper), 512 devices in
+   the two demuxes. The master holds its node on gate capacitance while ck is high, which is
+   625 ps in the load flops on rck, so every chain run prints the largest move of a held output
+   (load_q_droop_mv): 39 mV at ss, 43 mV at ss_cold, 64 mV at ff_hot, all of it feedthrough at
+   rck's edges, not leakage. Figures before (24 devices, no junctions) and after (16 devices,
+   junctions), from `python3 benches/blocks/demux.py --corner C`:
+
+   | corner | clk-q rise / fall, ps | setup / hold, ps |
+   |---|---|---|
+   | ss, before | 27.6 / 29.4 | 5.2 / 6.1 |
+   | ss, after | 24.0 / 18.6 | 26.3 / -2.9 |
+   | ss_cold, after | 22.1 / 18.0 | 23.8 / -2.5 |
+   | ff, before | 13.9 / 15.2 | 3.0 / 4.5 |
+   | ff, after | 11.6 / 9.8 | 15.0 / -2.5 |
+   | ff_hot, after | 12.5 / 10.1 | 15.7 / -2.5 |
+
+   The setup grows because the master must drive m into seven fins of slave gate before the edge
+   (setup is judged where clk-q grows by 10 %). Every path keeps slack: sampler to demux 93.0 ps
+   setup and 24.6 ps hold at ss, 118.0 and 14.9 ps at ff; the chain reads 0 errors in 96 bits at
+   all five corners. The master's devices went from 2 to 3 fins (setup 31.5 to
+   26.3 ps at ss) and the slave pmos from 3 to 4 fins with a 4-fin clock inverter (clk-q rise 31.3
+   to 24.0 ps at ss), both in flop runs of the same bench on copies of the cell.
+2. **The receive chain read 5 errors in 96 bits at ss_cold.** `python3 benches/blocks/demux.py
+   --corner ss_cold`, first version of the start from initial conditions. Cause: the bench's vref
+   decap (0.2 pF behind 3.2 kohm) started from 0 V, so for the first 1.4 ns both sampler inputs sat
+   near 0 V and every 0 was read as 1. Fix: the decap starts at its settled level, as the DAC's does
+   long before data arrive; the same command then read 0 errors in 96 bits (`--chain-only`).
+3. **The sampler's resolve time moved from 31.3 to 37.0 ps at ss.** `python3
+   benches/blocks/sampler.py --corner ss` (38.5 ps at ss_cold, was 31.4; 28.9 ps at tt, was 24.1).
+   Cause: junction capacitance on every node, and a real next stage (the dff's 6 fins of gate in
+   place of 1 fF), vref from the DAC and a clock behind 100 ohm. No resize: the limit is 60 ps.
+
+## Lane, second pass
+
+### The lane's transmit run simulated the whole slice
+- Seen: the first all-transistor `python3 benches/lane.py --corner tt` spent about 35 of its
+  160 CPU minutes in the transmit run, a whole-slice deck of 8 ns that only measured the data
+  phase and levels at dq, the launch, the aggressor delay and ck_e at one code.
+- Cause: one deck measured the transmit and the strobe timing together.
+- Fix: spice/parents/slice.sp is split into slice_tx and slice_rx, and the bench makes two block
+  runs from them: txrun (slice_tx with the collapsed driver, chan_dq, two samplers' inputs at
+  dq) and stbrun (bench DQS, chan_dqs, strobe_path, slice_rx as strb_buf's load). No lane run
+  but the deck holds the whole slice.
+
+### Bench sources had no source impedance
+- Seen: in the lane deck as written by benches/lane.py, the five clocks, the 16 word bits, the
+  reset and the vref of the old transmit run were ideal sources on slice ports, and clk800 and
+  clk1600 reached ser2's flip-flops with no buffer.
+- Cause: the sources were written for the block benches' first cut.
+- Fix: every bench source of a clock, a word bit, the reset, the strobe or an aggressor drives its
+  node through 50 ohm with 15 ps edges (ambl/txclk.py, RSRC_OHM); static codes stay DC sources.
+  slice_tx and the ser bench put a clk_buf on clk800 and on clk1600. tests/test_lane.py checks
+  the deck as written.
+
+### The transmit block run stopped at 85 ps with an ideal vref
+- Seen: `python3 benches/lane.py --corner tt --solver klu --tmax-ps 1` stopped in txrun with
+  "Timestep too small; time = 8.45276e-11 ... trouble with node vvref#branch" (exit 1).
+- Cause: the two samplers' vref inputs were tied to an ideal DC source while the run starts from
+  0 V (uic) with the samplers clocked.
+- Fix: vref is driven through the bench impedance like every other source.
+
+### A transient that stops short was not caught
+- Seen: ngspice on ASAP7 can abort with exit code 0 after writing part of its output; the lane
+  read whatever it found, so a short run would shrink the eye and energy windows silently.
+- Cause: only the file's presence was checked.
+- Fix: ambl.lanecheck.read_transient fails on a missing, garbled or misshapen output and on one
+  whose last time point is more than 1 ps short of the stop time. Every run of the lane reads its
+  output through it. tests/test_lane.py runs it on tests/cases/lane_truncated.dat.
+
+### Cost: collapse, solver and step
+- Seen: 21.2 CPU s a bit for the first all-transistor lane at tt (the review's figure).
+- Fix, step by step, each at tt:
+  the collapsed driver (ambl.drvgroups) puts the 64 segments at n_pu 43, n_pd 42 and three
+  boost segments into four groups;
+  the solver trial `python3 benches/lane.py --corner tt --solver-trial` ran the first 2000 ps
+  of the deck (collapsed driver, fixed codes) four ways:
+
+  | case | CPU s | time points | dq against default, 1 ps | sampler decisions differing |
+  |---|---|---|---|---|
+  | default solver, 1 ps | 367.9 | 2432 | reference | reference (20) |
+  | KLU, 1 ps | 625.7 | 2460 | 0.21 mV at most | 0 of 20 |
+  | default solver, 2 ps | 220.6 | 1497 | 5.5 mV at most (on an edge at 1946 ps), 1.1 mV rms after 1.3 ns; crossings 0.1 to 0.23 ps apart | 0 of 20 |
+  | KLU, 2 ps | not run: KLU already lost at 1 ps | | | |
+
+  The lane now runs with the default solver and a 2 ps largest step. `.option acct` prints
+  nothing when a .control block runs the analysis, so the time points above are the rows of
+  each output, and the CPU seconds are the ngspice child's own.
+  17 words (272 bits) are sent in place of 20, and the deck stops one word period and a read
+  after the last bit's arrival at dq.
+
+### The serializer's clock phases moved with ser2's clock buffers
+- Seen: `python3 benches/blocks/ser.py --corner tt` with a clk_buf on clk800 and clk1600 and
+  50 ohm sources: ser_t_cq_ps 58.88 against 44.9 before, ser_t_m_ps 17.84 against 16.0,
+  ser_tck_ps 30.2 against 27.7 (0 errors in 64 bits).
+- Cause: the buffer's delay into ser2's flip-flop clock pins, and the junction capacitance of
+  every cell.
+- Fix: ambl/txclk.py takes t_cq 59, t_m 18 and ser_tck 30.2 at tt. The lane run at tt that was
+  started before this change used the old phases (q moved about 14 ps off the middle of ck1g6's
+  low phase, inside its 156 ps half window). The other corners' ser_tck are due again.

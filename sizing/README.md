@@ -42,6 +42,10 @@ id > 1 nA, or the run fails (the last run: at most 0.21 %). The DC decks use
 `.options reltol=1e-6 vntol=1e-9` and the default abstol (1e-12 A): an abstol of 1e-15 A lies below
 that resolution and drove most sweep points into gmin and source stepping.
 
+Every device of every deck carries the junction geometry of the cells (spice/junction.sp:
+asej, adej, psej, pdej of nfin times afin or pfin), so the delays hold the same drain
+capacitance as the blocks sized from them.
+
 Every deck must reach its operating points by plain Newton iteration: the generator fails if the
 log shows gmin stepping, source stepping or a transient operating point. The inverter benches
 start from a .nodeset of every net at its logic level (input low).
@@ -67,18 +71,18 @@ net and each load's output. Transient step 0.25 ps, all 32 benches of a corner i
 | tpd_ps | mean of the rising and falling 50 % delays, its input to its output |
 | tr_ps | mean of the 20-80 % rise and 80-20 % fall times of its output |
 
-## Anchor figures (command `python3 sizing/sweep.py`, run 2026-12-19)
+## Anchor figures (command `python3 sizing/sweep.py`, run 2026-12-20)
 
 | corner | id at vgs=vdd, n / p (uA per fin) | gm/ID at 10 uA/fin, n / p (1/V) | ft peak, n / p (GHz) | FO4 tpd nfin=2 / 4 (ps) |
 |---|---|---|---|---|
-| tt | 37.3 / 29.6 | 9.04 / 7.57 | 311 / 244 | 6.69 / 6.19 |
-| ss | 25.7 / 18.9 | 6.79 / 4.95 | 257 / 172 | 8.75 / 7.92 |
-| ff | 51.8 / 43.3 | 11.08 / 9.71 | 345 / 292 | 5.60 / 5.31 |
+| tt | 37.3 / 29.6 | 9.04 / 7.57 | 311 / 244 | 7.03 / 6.52 |
+| ss | 25.7 / 18.9 | 6.79 / 4.95 | 257 / 172 | 9.27 / 8.40 |
+| ff | 51.8 / 43.3 | 11.08 / 9.71 | 345 / 292 | 5.85 / 5.54 |
 
 100 uA per fin is not reached at any corner with |vds| = vdd/2: size for a current by fins.
 ft peaks near |vgs| = 0.41 to 0.48 V (about 9 to 17 uA per fin).
 
 Not in these tables: the ss_cold and ff_hot corners. A one-off run of the same delay bench
 (`delay_table('ss_cold')` and `delay_table('ff_hot')` of sizing/sweep.py) gave FO4 tpd at nfin=4
-of 7.04 ps and 5.91 ps, so ss (hot) is the slowest of the ss pair and ff (cold) the fastest
+of 7.50 ps and 6.15 ps (with junctions), so ss (hot) is the slowest of the ss pair and ff (cold) the fastest
 of the ff pair for these inverters.

@@ -1,6 +1,56 @@
 # Driver (drv): design notes
 
-## Figures (helper runs of 19 December; run folders under /tmp/ambl/drv/bench_<corner>)
+## 1. Figures with junction geometry (runs of 20 December; run folders under /tmp/ambl/junc/)
+
+Every device carries the junction geometry a fin of spice/junction.sp. The segment was resized
+for the pad capacitance budget (R 1400, middle and outer PMOS 21 fins, middle and outer NMOS 14
+fins; doc/design-notes.md, "Junctions and the driver's pad capacitance"), and boost_dly's fixed
+inverter became 3/2 fins. The data reaches d from a source of 50 ohm and 15 ps edges through two
+inverters (2 and 4 fins, ser8's output inverter), on their own supply; enables, bst and bdly are
+ideal DC levels. The table below gives the figures per corner.
+
+Commands: `python3 benches/blocks/drv.py --corner C` (zsweep lin cpad steady boost) at ss and ff;
+`zsweep cpad` at tt, ss_cold and ff_hot; the boost runs at ss and ff and the steady run at ss
+were repeated at the chosen counts (`--n-pu N --n-pd N boost`, `steady`) after the last change,
+and the boost run was made at tt too.
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| n_pu / n_pd for 50 ohm (of 64) | 43 / 43 | 53 / 53 | 34 / 34 | 52 / 52 | 35 / 36 |
+| pu_ohm / pd_ohm at that count | 49.74 / 49.53 | 50.38 / 50.03 | 50.48 / 50.60 | 50.15 / 49.93 | 50.30 / 49.33 |
+| one code, larger neighbour step | 2.38 % | 1.93 % | 3.03 % | 1.96 % | 2.94 % |
+| pad capacitance high / low, wlf = 1 (6.4 GHz) | 135.0 / 111.7 fF | 135.0 / 113.3 fF | 131.8 / 108.6 fF | 139.5 / 115.8 fF | 129.7 / 108.2 fF |
+| pad capacitance high / low, wlf = 2 | 152.6 / 129.2 fF | 155.7 / 134.0 fF | 146.3 / 122.9 fF | 160.6 / 136.8 fF | 144.0 / 122.5 fF |
+| pull-up at 0.2 / 0.8 vdd against vdd/2 | not run | +34.0 / -15.7 % | +37.2 / -13.0 % | not run | not run |
+| pull-down at 0.2 / 0.8 vdd | not run | -15.9 / +40.8 % | -11.2 / +38.7 % | not run | not run |
+| steady impedance, bst 31 against 0 | not run | 0.0003 % | 0.0007 % | not run | not run |
+| unit (boost_dly step) | 6.09 ps | 8.53 ps | 4.67 ps | not run | not run |
+| boost window, settings 1..4, units | 1.06 1.84 3.19 4.03 | 0.89 1.70 3.01 3.87 | 1.25 2.02 3.39 4.22 | not run | not run |
+| longest window (pull-up/pull-down) | 23.8 / 25.3 ps | 30.7 / 35.3 ps (0.45 UI) | 19.5 / 19.9 ps | not run | not run |
+| sign (DR5) | 1 | 1 | 1 | not run | not run |
+
+The budget of DR6 is 170 fF at ss in both states with every wire load doubled. The driver reads
+155.7 fF there, and 160.6 fF at ss_cold, the highest of the five corners. Before the resize, with
+the junctions in, it read 181.8 / 152.0 fF at wlf = 1 and 203.1 / 173.5 fF at wlf = 2 at ss
+(52/52 segments). The boost window misses its nominal ends by 0.11 unit at ss (setting 1) and
+0.22 unit at ff (setting 4), because the offset of the first unit moves by about 0.35 unit
+between the two corners.
+
+The eye at the far pad was estimated again by the superposition scan only
+(`python3 benches/blocks/drv.py --corner C --n-pu N --n-pd N --prbs none eye`); the transistor
+PRBS7 runs and the energy were not rerun. The table below gives the scan's eyes.
+
+| corner | setting | scan eye |
+|---|---|---|
+| tt | bst 0 | 611 mV, 0.94 UI |
+| tt | bst 31, bdly 4 (best of the scan) | 683 mV, 0.96 UI |
+| ss | bst 0 | 481 mV, 0.88 UI |
+| ss | bst 31, bdly 4 (best of the scan) | 559 mV, 0.91 UI |
+
+## 2. Figures without junctions (runs of 19 December, superseded)
+
+The transistor eye and energy figures below were not rerun after the junctions and the resize.
+Every other row of this section is replaced by section 1.
 
 The tt zsweep, lin, cpad, boost and the first two tt PRBS runs were made before the change to
 Gear integration (trapezoidal); every other figure with Gear. The tt steady figure was rerun with

@@ -2,54 +2,72 @@
 
 Blocks: sampler, vref_dac, dff, dffr (spice/cells/), div8 and demux8 (spice/parents/). Benches:
 benches/blocks/sampler.py, vref.py, demux.py. Every figure below names the command that made it;
-all runs are pre-layout, wlf = 1, one ngspice thread, run folders under /tmp/ambl/rx/.
+all runs are pre-layout, wlf = 1, one ngspice thread.
+
+The dff is a clocked-CMOS flip-flop of 16 devices: a clock inverter, a master that is open while
+ck is low and holds its node dynamically while ck is high, and a slave that is open while ck is
+high and kept static by a clocked keeper while ck is low. The demux's 32 flops hold 512 devices.
 
 ## Figures
 
-Sampler, `python3 benches/blocks/sampler.py --corner <c>` (20 mV about 0.35 V, q into 1 fF; the
-row sampler_resolve is judged at ss and ss_cold, at most 60 ps):
+Every figure below carries the junction geometry of spice/junction.sp. Runs by hand take a new
+folder under /tmp/ambl/rx/ each, and $SIGNOFF_DIR under signoff.
+
+Sampler, `python3 benches/blocks/sampler.py --corner <c>`. The input is 20 mV about the DAC's level
+at the code nearest 0.35 V, through 50 ohm into a 200 fF pad; inn is vref_dac's output; the clock
+has 15 ps edges behind 100 ohm; q drives a dff on the same clock behind 1 fF of route. The row
+sampler_resolve is judged at ss and ss_cold, at most 60 ps.
 
 | corner | resolve +20 mV, ps | resolve -20 mV, ps | resolve_ps | held q moves, mV | kickback vref, mV | kickback dq, mV | cin ck low / high, fF |
 |---|---|---|---|---|---|---|---|
-| ss | 29.25 | 31.30 | 31.30 | 15.1 | 0.26 | 0.24 | 0.47 / 0.94 |
-| ss_cold | 28.02 | 31.41 | 31.41 | 13.9 | 0.25 | 0.22 | 0.47 / 0.96 |
-| tt | 21.71 | 24.09 | 24.09 | 15.6 | 0.33 | 0.31 | 0.46 / 1.05 |
+| ss | 35.76 | 36.95 | 36.95 | 14.0 | 0.23 | 0.19 | 0.49 / 0.94 |
+| ss_cold | 35.10 | 38.52 | 38.52 | 11.7 | 0.23 | 0.17 | 0.49 / 0.96 |
+| tt | 26.94 | 28.94 | 28.94 | 12.4 | not run | not run | not run |
 
-vref_dac, `python3 benches/blocks/vref.py --corner <c>` (all 64 codes by operating point; settling
-by transient, half a step):
+The tt row is from `--no-kickback`. Before the junctions, with a 1 fF load, an ideal vref and an
+ideal clock, the same bench read 31.30 ps at ss, 31.41 ps at ss_cold and 24.09 ps at tt.
+
+vref_dac, `python3 benches/blocks/vref.py --corner <c>` (all 64 codes by operating point, settling
+by transient to half a step):
 
 | corner | step, mV (min to max) | INL, LSB | DNL, LSB | code 32, V | settle full scale, ns | settle one code, ns |
 |---|---|---|---|---|---|---|
-| ss | 5.195 (5.194 to 5.195) | 0.0003 | 0.0002 | 0.3325 | 15.6 | 2.8 |
-| ss_cold | 5.195 | 0.0001 | 0.00004 | 0.3325 | 14.8 | 3.4 |
-| tt | 5.469 | 0.0001 | 0.00003 | 0.3500 | 9.8 | 2.5 |
-| ff | 5.742 | 0.0001 | 0.00004 | 0.3675 | 6.3 | 1.9 |
+| ss | 5.195 (5.194 to 5.195) | 0.0003 | 0.0002 | 0.3325 | 15.7 | 1.7 |
+| ss_cold | 5.195 (5.195 to 5.196) | 0.0001 | 0.00004 | 0.3325 | 15.0 | 2.4 |
+| tt | 5.469 (5.469 to 5.469) | 0.0001 | 0.00003 | 0.3500 | 9.9 | 1.7 |
+
+ff was not rerun with the junctions (before them: 5.742 mV, 6.3 ns full scale).
 
 Flops, from `python3 benches/blocks/demux.py --corner <c>` (6.4 GHz clock, q into 1.5 fF; setup
-and hold where clk-q grows by 10 %, bisection to 0.5 ps):
+and hold where clk-q grows by 10 %, bisection to 0.5 ps). Every row is the bench's own output.
 
 | corner | dff clk-q rise / fall, ps | dff setup / hold, ps | dffr clk-q rise / fall, ps | dffr setup / hold, ps | dffr rn to q, ck high / low, ps |
 |---|---|---|---|---|---|
-| ss | 27.6 / 29.4 | 5.2 / 6.1 | 20.3 / 21.9 | 8.0 / 8.4 | 38.1 / 47.3 |
-| tt | 19.0 / 20.5 | 3.8 / 5.3 | 16.4 / 16.8 | 5.5 / 6.9 | 26.9 / 34.0 |
-| ff | 13.9 / 15.2 | 3.0 / 4.5 | 13.9 / 13.7 | 4.1 / 6.1 | 21.4 / 26.7 |
+| ss | 24.0 / 18.6 | 26.3 / -2.9 | 21.7 / 23.5 | 10.8 / 8.4 | 43.5 / 52.3 |
+| ss_cold | 22.1 / 18.0 | 23.8 / -2.5 | 21.0 / 22.6 | 9.4 / 8.4 | 39.8 / 46.4 |
+| ff | 11.6 / 9.8 | 15.0 / -2.5 | 14.7 / 14.5 | 5.5 / 6.1 | 24.1 / 28.9 |
+| ff_hot | 12.5 / 10.1 | 15.7 / -2.5 | 15.4 / 15.2 | 6.6 / 6.5 | 26.5 / 32.0 |
 
-Receive chain, the same command (two samplers, div8 on ck_o, two demux8, ideal 12.8 Gb/s PRBS7 at
-vref +- 150 mV, ideal ck_e and ck_o; 6 words after reset compared bit by bit):
+Receive chain, the same command: strb_buf makes ck_e and ck_o from one strobe source, div8 on
+ck_e, the word in time order (bit 2i = demux8_o.q_i, bit 2i+1 = demux8_e.q_i), dq at vref +-
+330 mV, started from initial conditions, 6 words after reset compared bit by bit:
 
-| corner | word bit errors | sampler ck to q, ps | sampler-to-demux setup / hold slack, ps (DR9) | rck after ck_o, ps | even load setup / hold slack, ps | odd load setup / hold slack, ps |
-|---|---|---|---|---|---|---|
-| ss | 0 of 96 | 16.7 to 25.0 | 119.8 / 10.6 | 78.3 to 78.8 | 120.2 / 15.8 | 42.1 / 96.0 |
-| tt | 0 of 96 | 12.6 to 20.4 | 128.4 / 7.3 | 59.6 to 59.9 | 111.9 / 30.2 | 33.8 / 108.3 |
-| ff | 0 of 96 | 9.8 to 16.5 | 133.9 / 5.3 | 48.9 to 49.1 | 107.2 / 37.3 | 29.1 / 115.5 |
-| ff_hot | 0 of 96 | 10.4 to 15.6 | 132.7 / 5.9 | 52.9 to 53.3 | 109.4 / 34.0 | 31.3 / 112.1 |
+| corner | word bit errors | ck_e after the bit centre, ps | sampler ck to q, ps | sampler-to-demux setup / hold slack, ps (DR9) | rck after ck_e, ps | even load setup / hold slack, ps | odd load setup / hold slack, ps | held output moves, mV |
+|---|---|---|---|---|---|---|---|---|
+| ss | 0 of 96 | 5.7 to 6.1 | 21.7 to 32.6 | 93.0 / 24.6 | 89.2 to 90.3 | 35.0 / 90.5 | 113.7 / 11.6 | 39 |
+| ss_cold | 0 of 96 | 3.0 to 3.3 | 20.3 to 35.3 | not run | 82.5 to 83.4 | not run | not run | 43 |
+| tt | 0 of 96 | -2.9 to -2.5 | 15.9 to 26.5 | not run | 66.6 to 67.4 | not run | not run | 45 |
+| ff | 0 of 96 | -8.0 to -7.7 | 12.4 to 21.5 | 118.0 / 14.9 | 53.7 to 54.5 | 25.2 / 114.8 | 103.6 / 36.6 | 55 |
+| ff_hot | 0 of 96 | -6.1 to -5.8 | 13.3 to 74.9 | 65.7 / 15.8 | 58.5 to 59.5 | 27.9 / 110.6 | 108.0 / 30.7 | 64 |
 
-ss_cold was not run for the chain; ss_cold flops were not characterised.
+ss_cold and tt ran with `--chain-only` (no slack figures). The ff_hot run came before two changes to the
+bench and one to strb_buf: it stepped at 0.5 ps, its vref decap started from 0 V, its timing
+figures included the decisions before reset (the 74.9 ps sampler figure, and with it the setup
+slack, comes from those), and strb_buf still had its keepers. Its word check stands.
 
-The setup slack of the sampler-to-demux path takes the slower of the chain's own decisions and
-the 20 mV resolve of the sampler bench at the same corner. At ss rck rises 0.3 ps before ck_e
-(78.3 ps after ck_o): the even demux loads the state before its next shift, so its hold slack
-(15.8 ps) is that shift's clk-q less the load flop's hold.
+rck lands between the even shift and the odd shift's output: at ss it comes 12 ps after ck_o, and
+the odd load holds by the odd shift's clk-q (21.5 ps) less that and the flop's hold, 11.6 ps. That
+is the thinnest margin of the chain, and it shrinks as div8 slows.
 
 ## Input pair sweep
 
@@ -86,26 +104,26 @@ about 5 mV for everything else; the 16/4 pair-to-latch ratio is sized for that, 
 ## For the lane
 
 - Clocks: ck_e and ck_o rail to rail at 6.4 GHz, ck_o = not ck_e. sampler_e, demux8_e on ck_e;
-  sampler_o, demux8_o on ck_o; one rck to both demuxes. Either div8 on ck_o with bit 2i =
-  demux8_e.q_i, or div8 on ck_e with bit 2i = demux8_o.q_i (entry 5); never div8 on ck_e with
-  the even-first map.
-- Word: q_0 oldest; the outputs change one dff clk-q after rck rises (27.6 / 13.9 ps at ss / ff
+  sampler_o, demux8_o on ck_o; one rck to both demuxes. div8 runs on ck_e and the word is taken
+  in time order, bit 2i = demux8_o.q_i and bit 2i+1 = demux8_e.q_i.
+- Word: q_0 oldest; the outputs change one dff clk-q after rck rises (24.0 / 11.6 ps at ss / ff
   into 1.5 fF) and hold for 1.25 ns.
-- rn: asynchronous, active low. Hold it low at least 50 ps (rn to q 38 / 47 ps at ss with ck high /
-  low). Release it away from the rising edge of div8's clock (8 ps before to 8.4 ps after at ss,
+- rn: asynchronous, active low. Hold it low at least 60 ps (rn to q 43.5 / 52.3 ps at ss with ck high /
+  low). Release it away from the rising edge of div8's clock (10.8 ps before to 8.4 ps after at ss,
   the dffr setup and hold). A release inside that window can only move the word boundary by one
   strobe period, since every count is legal; the first clock edge after release takes the count
   from 0 to 7 and rck rises then. Clearing makes q fall only, so it never clocks the next stage.
-- Sampler input: inp 0.47 fF with ck low, 0.94 fF with ck high (ac at 1 GHz, ss; 0.46 / 1.05 fF at tt); dq carries two
+- Sampler input: inp 0.49 fF with ck low, 0.94 fF with ck high (ac at 1 GHz, ss); dq carries two
   samplers, vref two. Kickback at ss with a 200 fF pad and 50 ohm on dq and the vref_dac on vref:
-  0.24 mV on dq, 0.26 mV on vref (0.31 / 0.33 mV at tt).
+  0.19 mV on dq, 0.23 mV on vref.
 - vref_dac: codes are static rail levels; after a one-code step the DAC is within half a step in
-  2.8 ns, after a full-scale jump in 15.6 ns (ss; 14.8 ns at ss_cold). The string draws vdd / 12.8 kohm
+  1.7 ns, after a full-scale jump in 15.7 ns (ss; 15.0 ns at ss_cold). The string draws vdd / 12.8 kohm
   (about 52 uA at ss, 38 uW at tt).
 - Loads assumed inside the parents: demux8 routes ck and rck 10 um each (2 fF), each stage's
   output 5 um (1 fF); div8 routes rck 20 um to the two demuxes (4 fF). The sampler bench loads q
-  with 1 fF; in the chain q drives the first demux stage.
+  with a dff on its own clock, as in the chain.
 - Every deck that holds these cells needs `.option rshunt=1e12` (entry 7) or an operating point
   may print "singular matrix" before it recovers.
 
-Design failures of this area: doc/design-notes.md, section "Receiver: sampler, vref_dac, dff, dffr, div8, demux8".
+Design failures of this area: doc/design-notes.md, sections "Receiver: sampler, vref_dac, dff, dffr,
+div8, demux8" and "Receive chain, second pass".

@@ -100,8 +100,14 @@ sees a changing input (estimate from the ss delays: clk800 to word 60 ps, mux 25
 - The lane cost: ser2's 56 kit cells (680 transistors) cost about 0.056 CPU s a simulated ps
   with KLU at tt (about 4 s a line bit), against about 0.01 s a ps for ser8. A 340-bit lane with
   transistor ser2 costs about 25 CPU minutes for ser2 alone.
-- ser2 is fed by the bench's ideal clocks directly (its ports have no buffer); the energy the
-  bench puts into its clock pins is printed (ser2_clkpin_pj_bit), not counted in ser2_pj_bit.
+- clk800 and clk1600 now reach ser2 through a clk_buf each on ser2's supply, in slice_tx
+  (spice/parents/slice.sp) and in the ser bench, and every bench source drives its node through
+  50 ohm (ambl/txclk.py, RSRC_OHM). ser2_clkpin_pj_bit is no longer printed, since the buffers'
+  energy is now in ser2_pj_bit. The table above was measured before that change and before the
+  junction geometry; at tt, `python3 benches/blocks/ser.py --corner tt` now gives 0 errors in 64
+  bits, ser_tck_ps 30.2 (28.49 to 32.25), ser_t_cq_ps 58.88, ser_t_cb_ps 12.36, ser_t_m_ps 17.84,
+  ser_tr_ps 9.71, ser_vmargin_mv 349.9, ser2_pj_bit 0.0052 and ser8_pj_bit 0.0046. ambl/txclk.py
+  takes t_cq 59, t_m 18 and ser_tck 30.2 at tt from that run; the other corners are due again.
 - Mismatch not applied (no row of this block asks for it); wlf = 2 not run; the driver's real
   input load (2 fF assumed) not yet known.
 

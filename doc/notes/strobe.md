@@ -34,46 +34,69 @@ tests/test_strobe.py.
   complementary self-biased CMOS differential amplifiers", section II) on the swapped pair, two
   squaring inverters and a weak cross-coupled pair: the common-mode range reaches both rails and
   no bias is needed.
-- **strb_buf**: inverter (p = not a) and always-on transmission gate (q = a) with a cross-coupled
-  keeper of two fins, then three inverters a side. ck_e and ck_o both rise through the same kinds
-  of stage, so the odd sampling edge keeps half a period from the even one.
+- **strb_buf**: inverter (p = not a) and always-on transmission gate (q = a), then three inverters
+  a side (3:2, 6:4 and 20:16 fins). ck_e and ck_o both rise through the same kinds of stage, so
+  the odd sampling edge keeps half a period from the even one. There is no keeper between p and q:
+  a cross-coupled pair is a latch (design notes, "Strobe path, second pass"). The output stages are
+  sized for the real load, one sampler, one demux8 and (on ck_e) div8, about 8.5 fF at tt.
+- **Balanced line nodes.** The net between two cells carries both cells' wire loads, so each cell's
+  x carries a second 0.15 fF x cfac x wlf (Cb_x) to keep the rising and falling delays equal.
 - **Spine**: 400 um, 0.2 fF/um and 0.25 ohm/um (a wide upper-metal track, stated here,
   pre-layout), four RC sections of 25 ohm x rfac and 20 fF x cfac x wlf. The 15 other slices are
   lumped at the section ends (4, 4, 4, 3): each its 20 um branch (4 fF x cfac x wlf) and its
-  strb_buf input as the measured capacitance, 1.5 fF x cfac (`python3 benches/blocks/dly.py --cin`
-  on the first strb_buf; the present one measures 2.03 fF at tt, 1.77 at ss, 2.36 at ff, so the
-  spine is 7.5 fF light in the runs below: pending).
-  `spine` is the far end: this slice is the latest tap.
+  strb_buf input, the strobe_path parameter cin_tap. The dly bench measures strb_buf's input at its
+  corner and passes it; the default (1.04 fF) is the value at tt, and tests/test_strobe.py fails
+  when the two differ by more than 10 %. `spine` is the far end: this slice is the latest tap.
 - **Parents' supply port** is named vdd_dqs (in the place of vdd in the shared port lists): see
   the ngspice failure below.
 
 ## Figures
 
-`python3 benches/blocks/dly.py --corner <c>` (the whole path, every code, one run a corner; no
-mismatch seeds: see below). Delays are from the bench DQS differential crossing at the dqs_rx pins
-(sine pair, 125 mV a side); dcd is max |t_ck_o - t_ck_e| over the codes.
+`python3 benches/blocks/dly.py --corner <c>` makes four runs a corner. The bench DQS is a rail pulse
+pair with 15 ps edges behind 50 ohm a side, through chan_dqs, as in the lane; delays are from its
+differential crossing at the dqs_rx pins. strb_buf drives its own load as in slice (two samplers,
+two demux8 and div8, ambl.strobe.load_lines), never a capacitor.
 
-| corner | step_min_ps | step_max_ps | range_ps | monotonic | dcd_ps | t_ck_e code 0 / 127 (ps) | n_per | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.114 | 1.758 | 177.5 | 1 | 4.69 | 463.0 / 640.8 | 6 | 1228 |
-| ss | 1.910 | 2.815 | 294.4 | 1 | 2.24 | 671.2 / 965.7 | 8 | 1744 |
-| ff | 0.669 | 1.077 | 107.5 | 1 | 3.60 | 340.6 / 448.3 | 5 | 1424 |
+1. strb_buf's input capacitance with its load (cin_ff), which the run passes to strobe_path as the
+   other 15 slices' taps.
+2. strb_buf's hysteresis from two DC sweeps of its input (hysteresis_mv).
+3. Codes 0 and 127, ten strobe periods each, with the whole load: strb_buf's own delays from the
+   spine tap to ck_e and ck_o (buf_e_ps, buf_o_ps; they differ by buf_spread_ps between the two
+   codes) and the time each line node is crossed.
+4. Every code in one transient, one a strobe period, timed at the spine tap. Each switch lands
+   midway between the falling and the rising edge at the node it loads, and the run checks that
+   every read edge crosses that node after the switch and the next node before the next switch
+   (switch_margin_ps is the smallest distance). strb_buf's outputs carry only their wires in this
+   run; t_ck_e and t_ck_o are the tap's delays plus strb_buf's from run 3 (scan_check_ck_e_ps
+   compares the two at codes 0 and 127).
 
-Not run yet: ss_cold, ff_hot, mismatch seeds, wlf = 2.
+The whole load made a simulated nanosecond about four times as costly, so the former scan (six to
+eight periods a code, strb_buf loaded by capacitors) would have taken about two CPU hours a corner
+with it. A code a period on the line alone keeps the bench within the CI budget.
 
-Energy a strobe period at tt (`python3 benches/blocks/dly.py --energy`, code held, last 8 of 14
-periods): vdd_dqs (dqs_rx, dly_line, spine_drv, spine and its 15 other taps) 135.1 fJ at code 0,
-143.6 at 64, 151.9 at 127, so 0.0042 to 0.0048 pJ a slice bit at a sixteenth (DR11; budget 0.01);
-strb_buf on vdd_rx with its two 30 fF loads 39.3 fJ, 0.0196 pJ a bit (counted whole).
-The delay line alone (its input to its output node): tt 0.62 to 1.68 ps a step, range 176.9 ps,
-falling-minus-rising 5.1 ps; ss 1.07 to 2.67 ps, 293.0 ps, 4.0 ps. Its smallest step is the load on
-the line's own output node (code 125 to 126), which that node's crossing hides; the whole path
-sees 1.3 ps there at tt.
+The table gives the bench's figures at each corner (one run a corner, no mismatch seeds).
+Limits: step at most 4 ps, range at least 94 ps, monotonic, dcd at most 3 ps (stretch). CPU
+seconds are the ngspice children's user and system time of the four runs, on a machine shared
+with other runs.
 
-At tt the odd edge is 4.6 ps late at every code (a constant): each cell's y carries one wire load
-more than its x (the next cell's input wire), and the 3:2 inverters turn that into a longer falling
-delay, 0.15 ps a cell over 32 cells. A balancing 0.15 fF x cfac x wlf on x took the 16-cell line
-from +2.1 to -0.6 ps at tt (a line-only run at codes 0 and 127 written for the check, not kept); not yet applied to the 32-cell line, whose ss
-and ff runs it would change. The stretch (3 ps) is met at ss, not at tt.
+| corner | step_min_ps | step_max_ps | range_ps | monotonic | dcd_ps | t_ck_e code 0 / 127 (ps) | hysteresis_mv | cin_ff | buf_e / buf_o (ps) | scan_check_ck_e_ps | switch_margin_ps | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.12 | 1.61 | 175.2 | 1 | 2.00 | 510.1 / 685.4 | 0.0 | 1.04 | 29.3 / 30.2 | 0.20 | 27.1 | 677 |
+| ss | 1.52 | 3.22 | 290.6 | 1 | 0.62 | 742.1 / 1032.7 | 0.0 | 1.01 | 40.7 / 40.8 | 0.68 | 23.7 | 646 |
+| ss_cold | 1.81 | 2.57 | 276.2 | 1 | 3.04 | 689.4 / 965.6 | 0.0 | 0.99 | 37.5 / 39.0 | 0.29 | 23.4 | 532 |
+| ff | 0.64 | 1.02 | 105.5 | 1 | 1.62 | 372.1 / 477.7 | 0.0 | 1.12 | 22.8 / 23.6 | 0.18 | 30.0 | 615 |
+| ff_hot | 0.74 | 1.07 | 113.6 | 1 | 0.76 | 404.7 / 518.4 | 0.0 | 1.14 | 25.0 / 25.2 | 0.22 | 30.3 | 619 |
 
-Design failures of this area: doc/design-notes.md, section "Strobe path: dqs_rx, dly_cell, dly_line, spine_drv, strb_buf".
+The stretch is missed at ss_cold by 0.04 ps: the odd edge is 2.49 to 3.04 ps late over the codes,
+1.25 to 1.51 ps of it at the spine tap and 1.5 ps in strb_buf, while ss lies at -0.62 to +0.54 ps.
+The largest step at ss, 3.22 ps, is on ck_e near code 115. Not run yet: mismatch seeds, wlf = 2.
+
+The energy figures below were measured on the first strb_buf with 30 fF loads, before the
+junction geometry, and have not been run again. Energy a strobe period at tt (`python3
+benches/blocks/dly.py --energy`, code held, last 8 of 14 periods): vdd_dqs (dqs_rx, dly_line,
+spine_drv, spine and its 15 other taps) 135.1 fJ at code 0, 143.6 at 64, 151.9 at 127, so 0.0042
+to 0.0048 pJ a slice bit at a sixteenth (DR11; budget 0.01); strb_buf on vdd_rx with its two 30 fF
+loads 39.3 fJ, 0.0196 pJ a bit (counted whole).
+
+Design failures of this area: doc/design-notes.md, sections "Strobe path: dqs_rx, dly_cell, dly_line,
+spine_drv, strb_buf" and "Strobe path, second pass".
