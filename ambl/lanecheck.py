@@ -12,6 +12,8 @@ differs. A dead stream (all zeros, all ones) is compared like any other, so it c
 half its bits as errors and never reads clean: PRBS7 has a one and a zero in every 7
 consecutive bits, and the overlap must hold at least MIN_OVERLAP_BITS.
 """
+import pathlib
+
 import numpy as np
 
 from .prbs import WORD_BITS, bits_from_words
@@ -111,3 +113,106 @@ def rising_edges(t, v, vth):
 def falling_edges(t, v, vth):
     """Times where v crosses vth downwards, by linear interpolation."""
     return rising_edges(t, -np.asarray(v), -vth)
+
+
+# ---------------------------------------------------------------------------------------------
+# transient outputs
+# ---------------------------------------------------------------------------------------------
+
+class RunError(RuntimeError):
+    """A transient output that is missing, garbled or stops short of its stop time."""
+
+
+END_TOLERANCE_PS = 1.0
+
+
+def read_transient(path, stop_ps, n_values):
+    """Time (ps) and value columns of a wrdata file that must reach stop_ps.
+
+    ngspice on ASAP7 can abort with exit code 0 after writing part of its output, so the
+    last time point is checked against the stop time as well as the file's shape.
+    """
+    path = pathlib.Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise RunError(f"{path}: missing or empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise RunError(f"{path}: not a wrdata table ({exc})") from exc
+    if data.shape[1] != 2 * n_values or len(data) < 2:
+        raise RunError(f"{path}: {data.shape[1]} columns and {len(data)} rows, "
+                       f"expected {2 * n_values} columns")
+    t = data[:, 0] * 1e12
+    if not np.all(np.isfinite(data)) or np.any(np.diff(t) < 0):
+        raise RunError(f"{path}: non-finite values or time running backwards")
+    if t[-1] < stop_ps - END_TOLERANCE_PS:
+        raise RunError(f"{path}: the transient stops at {t[-1]:.1f} ps, short of its stop "
+                       f"time {stop_ps:.1f} ps")
+    return t, [data[:, 2 * k + 1] for k in range(n_values)]
+
+
+# ---------------------------------------------------------------------------------------------
+# codes and energy
+# ---------------------------------------------------------------------------------------------
+
+class CodeError(ValueError):
+    """A code that the measured levels or delays cannot give."""
+
+
+VREF_BASE = 0.25                 # vref = (VREF_BASE + code / VREF_DIV) vdd
+VREF_DIV = 128
+VREF_CODES = 64
+DQS_SHARE = 16                   # slices sharing the strobe path's supply
+
+
+def vref_code(v_high, v_low, vdd):
+    """The vref code nearest (high + low) / 2."""
+    if not (np.isfinite(v_high) and np.isfinite(v_low)) or not v_high > v_low:
+        raise CodeError(f"levels high {v_high} V and low {v_low} V are not a high over a low")
+    code = int(round((0.5 * (v_high + v_low) / vdd - VREF_BASE) * VREF_DIV))
+    if not 0 <= code < VREF_CODES:
+        raise CodeError(f"vref for levels {v_low:.3f}..{v_high:.3f} V is outside the DAC")
+    return code
+
+
+def delay_code(t_data_even_ps, t_cke_ref_ps, dqs_ref_ps, dly_ps, ui_ps, reach_ps=2.0):
+    """(code, DQS rising time, miss) that put ck_e's rising edge at the even bits' eye centre.
+
+    ck_e(code) = t_cke_ref + dly[code], plus one UI with the DQS source inverted; the target
+    is t_data_even + UI/2 modulo the strobe period (2 UI). The DQS phase of the block runs is
+    kept when some code comes within reach_ps of the target, else the source is inverted.
+    """
+    from . import eye
+    dly = np.asarray(dly_ps, dtype=float)
+    if dly.ndim != 1 or len(dly) < 2 or not np.all(np.isfinite(dly)):
+        raise CodeError("the strobe delays are not a finite list of codes")
+    period = 2 * ui_ps
+    target = t_data_even_ps + ui_ps / 2
+    best = None
+    for flip in (0, 1):
+        miss = np.array([abs(eye.wrap_ps(t_cke_ref_ps + flip * ui_ps + d - target, period))
+                         for d in dly])
+        c = int(np.argmin(miss))
+        key = (miss[c] > reach_ps, flip, miss[c])
+        if best is None or key < best[0]:
+            best = (key, c, flip, float(miss[c]))
+    _, c, flip, miss = best
+    return c, dqs_ref_ps + flip * ui_ps, miss
+
+
+def energy_pj_bit(t_ps, i_drawn_a, vdd, t_from_ps, t_to_ps, ui_ps):
+    """Energy a bit (pJ) of a supply at vdd drawing i_drawn_a, over whole bits of a window."""
+    t = np.asarray(t_ps, dtype=float)
+    i = np.asarray(i_drawn_a, dtype=float)
+    if t.shape != i.shape or not t_to_ps > t_from_ps:
+        raise ValueError("energy: time and current differ in length, or the window is empty")
+    if t[0] > t_from_ps or t[-1] < t_to_ps:
+        raise ValueError(f"energy: the window {t_from_ps:.1f}..{t_to_ps:.1f} ps is outside the run")
+    m = (t >= t_from_ps) & (t <= t_to_ps)
+    charge = float(np.trapezoid(i[m], t[m])) * 1e-12
+    return charge * vdd / ((t_to_ps - t_from_ps) / ui_ps) * 1e12
+
+
+def energy_total(e_tx, e_rx, e_dqs):
+    """The slice's energy a bit: transmit, receive and its share of the strobe path."""
+    return e_tx + e_rx + e_dqs / DQS_SHARE

@@ -453,6 +453,32 @@ def scan(corner, workdir, codes=None, n_per=None, netlist_text=None, wlf=None, n
     return res
 
 
+def scan_unloaded(corner, workdir, codes, netlist_text=None, wlf=None, name="shape"):
+    """Delays of the given codes with strb_buf's outputs on their own wires (deck's load=False).
+
+    strb_buf's own delay does not depend on the code, so the shape d(c) - d(0) is that of the
+    loaded path at about a quarter of the cost. n_per follows n_per_for's rule from an unloaded
+    code-127 run: the line's exit does not see strb_buf's load.
+    """
+    codes = [int(c) for c in codes]
+    vdd = vdd_of(corner, wlf)
+
+    def run(run_codes, n_per, run_name):
+        text, t_sw, _ = deck(corner, run_codes, n_per, netlist_text=netlist_text, wlf=wlf,
+                             outfile=f"{run_name}.dat", load=False)
+        spice.run(text, workdir, outputs=[f"{run_name}.dat"], name=run_name)
+        return read_run(pathlib.Path(workdir) / f"{run_name}.dat", corner, run_codes, t_sw,
+                        n_per, vdd=vdd)
+
+    first = run([NCODE - 1], 8, f"{name}_nper")
+    need = T_PS / 8 + RAMP_PS + SETTLE_PERIODS * T_PS + T_PS / 2 + first["exit_fall_ps"][0] + 25.0
+    n_per = int(math.ceil(need / T_PS))
+    res = run(codes, n_per, name)
+    res["code"] = np.array(codes)
+    res["n_per"] = n_per
+    return res
+
+
 def energy_per_period(corner, workdir, code, netlist_text=None, n_per=14, n_avg=8, name="energy"):
     """Energy (fJ) a strobe period at a fixed code: vdd_dqs (strobe path) and vdd_rx (strb_buf).
 

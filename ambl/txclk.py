@@ -15,11 +15,12 @@ word 0; word n is captured at t0 + n T800):
     word n, bit 0 leaves y at  t6(n) + t_ck_y,  t6(n) = t0 + n T800 + T800/4 + T1600/4
                                                         + t_cq - t_cb + 3 UI/2 + 2 t_m
 
-with t_cq the clk1600-to-q delay of ser2, t_cb the a-to-y delay of clk_buf and t_m the clock-to-y
+with t_cq the clk1600-to-q delay of ser2 (from the bench clock, through ser2's own clk_buf), t_cb the a-to-y delay of clk_buf and t_m the clock-to-y
 delay of ser_mux2, all at tt (benches/blocks/ser.py), rounded to whole ps. The sources keep these
 phases at every corner: each level's inputs change in the middle of its clock's low phase, so a
 delay that moves by a few ps over the corners stays inside the half-period window (UI/2 at the
-last mux). Every clock has 50 % duty and 15 ps 0-100 % edges, swing 0 to {vdd}.
+last mux). Every clock has 50 % duty and 15 ps 0-100 % edges, swing 0 to {vdd}, and with rsrc
+given it drives its node through that resistance (RSRC_OHM in the lane and the ser bench).
 
 Bits on the line: word n's bit k leaves y at bit_time_ps(n, k) = t6(n) + t_ck_y + k UI.
 """
@@ -31,15 +32,20 @@ UI_PS = 78.125
 T800_PS = 1250.0
 T1600_PS = 625.0
 EDGE_PS = 15.0
+# Every bench source of a clock, a word bit, the reset, the strobe or an aggressor drives its node
+# through this resistance (the lane's block runs and deck, the ser bench).
+RSRC_OHM = 50.0
 
 # Delays at tt that place the phases (benches/blocks/ser.py --corner tt; doc/notes/ser.md).
-T_CQ_PS = 45.0       # ser2: clk1600 rising to q_0 at vdd/2 (DFFHQNx1 + INVx1 into ser_mux2): 44.9 ps
+T_CQ_PS = 59.0       # ser2: bench clk1600 through its clk_buf to q_0 at vdd/2 (DFFHQNx1 + INVx1 into ser_mux2): 58.88 ps
 T_CB_PS = 12.0       # clk_buf: ck6g4 to its y at vdd/2 (one ser_mux2 and the 10 um route): 11.7 ps
-T_M_PS = 16.0        # ser_mux2: clock edge at its pins to y at vdd/2 (2 fF load): 16.0 ps
+T_M_PS = 18.0        # ser_mux2: clock edge at its pins to y at vdd/2 (2 fF load): 17.84 ps
 
-# ck6g4 rising edge to the crossing of y that starts a bit (ser_tck_ps of benches/blocks/ser.py,
-# clk_buf + last mux), by corner, as measured; None until measured at that corner.
-T_CK_Y_PS = {"tt": 27.7, "ss": 38.3, "ss_cold": 35.6, "ff": 21.4, "ff_hot": 23.0}
+# ck6g4 rising edge to the crossing of y that starts a bit (ser_tck_ps of
+# `python3 benches/blocks/ser.py --corner C`, clk_buf + last mux), by corner; None until measured.
+# tt, ss, ff and ff_hot are from the bench with ser2's clock buffers and the junction geometry.
+# ss_cold was measured before both and is due again.
+T_CK_Y_PS = {"tt": 30.2, "ss": 41.94, "ss_cold": 35.6, "ff": 23.17, "ff_hot": 24.9}
 
 CLOCK_NODES = ("clk800", "clk1600", "ck1g6", "ck3g2", "ck6g4")
 PERIOD_PS = {"clk800": T800_PS, "clk1600": T1600_PS, "ck1g6": T1600_PS,
@@ -50,7 +56,7 @@ def rise_times_ps(t0_ps=0.0):
     """The reference rising edge (50 % crossing) of each bench clock, at or after t0_ps, ps.
 
     Each clock repeats it every period. With the tt delays above: clk800 t0, clk1600
-    t0 + 312.5, ck1g6 t0 + 501.75, ck3g2 t0 + 595.875, ck6g4 t0 + 650.9375.
+    t0 + 312.5, ck1g6 t0 + 515.75, ck3g2 t0 + 611.875, ck6g4 t0 + 668.9375.
     """
     r16 = t0_ps + T800_PS / 4
     r1g6 = r16 + T1600_PS / 4 + T_CQ_PS - T_CB_PS
@@ -64,7 +70,14 @@ def t6_ps(n, t0_ps=0.0):
     return rise_times_ps(t0_ps)["ck6g4"] + n * T800_PS
 
 
-def clock_sources(t0_ps=0.0, vdd="{vdd}", nodes=CLOCK_NODES, ref="0"):
+def _behind(name, node, ref, wave, rsrc):
+    """A source line, straight onto node or through rsrc from node_s."""
+    if rsrc is None:
+        return [f"{name} {node} {ref} {wave}"]
+    return [f"{name} {node}_s {ref} {wave}", f"R{name[1:]} {node}_s {node} {rsrc:g}"]
+
+
+def clock_sources(t0_ps=0.0, vdd="{vdd}", nodes=CLOCK_NODES, ref="0", rsrc=None):
     """SPICE lines of the bench clocks: V<node> <node> <ref> PULSE(...), 50 % duty, 15 ps edges.
 
     A source's first rising crossing is moved by whole periods to the first one after the
@@ -84,12 +97,12 @@ def clock_sources(t0_ps=0.0, vdd="{vdd}", nodes=CLOCK_NODES, ref="0"):
             t_r += per
         td = t_r - EDGE_PS / 2
         pw = per / 2 - EDGE_PS
-        lines.append(f"V{node} {node} {ref} PULSE(0 {vdd} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p "
-                     f"{pw:.3f}p {per:.3f}p)")
+        wave = f"PULSE(0 {vdd} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {per:.3f}p)"
+        lines += _behind(f"V{node}", node, ref, wave, rsrc)
     return lines
 
 
-def word_sources(words, t0_ps=0.0, vdd="{vdd}", prefix="d16", ref="0"):
+def word_sources(words, t0_ps=0.0, vdd="{vdd}", prefix="d16", ref="0", rsrc=None):
     """PWL sources for d16_0..d16_15 from a list of 16-bit words (bit 0 = d16_0 = first on the line).
 
     Word n is driven from the clk800 falling edge before its capture edge (t0 + n T800 - T800/2)
@@ -111,7 +124,7 @@ def word_sources(words, t0_ps=0.0, vdd="{vdd}", prefix="d16", ref="0"):
                 pts.append((t_ch + EDGE_PS / 2, bit))
             level = bit
         body = " ".join(f"{t:.3f}p {vdd if b else 0}" for t, b in pts)
-        lines.append(f"V{prefix}_{k} {prefix}_{k} {ref} PWL({body})")
+        lines += _behind(f"V{prefix}_{k}", f"{prefix}_{k}", ref, f"PWL({body})", rsrc)
     return lines
 
 

@@ -1,8 +1,10 @@
 """Tests of the lane's bit streams and comparison (no long simulation here)."""
+import pathlib
+
 import numpy as np
 import pytest
 
-from ambl import lanecheck, prbs
+from ambl import lanecheck, prbs, txclk
 
 # PRBS7 x^7 + x^6 + 1 from the all-ones register, solved by hand with b[k] = b[k-7] xor b[k-6]:
 # b0..b5 = 1 xor 1 = 0; b6 = b[-1] xor b0 = 1; b7..b11 = 0; b12 = b5 xor b6 = 1;
@@ -149,3 +151,319 @@ def test_eye_closed_by_inverted_bits_reads_negative():
     p, top, bottom = eye.fold(t, v, starts, wrong, ui)
     assert eye.eye_at(p, top, bottom, ui / 2, ui) < 0
     assert eye.open_run(p, top, bottom, 0.35, ui)[0] == 0.0
+
+
+# ---------------------------------------------------------------------------------------------
+# transient outputs
+# ---------------------------------------------------------------------------------------------
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_full_output_reaches_its_stop_time():
+    t, cols = lanecheck.read_transient(CASES / "lane_full.dat", 2000.0, 3)
+    assert t[-1] == pytest.approx(2000.0) and len(cols) == 3
+    assert cols[2][0] == pytest.approx(-1e-3)
+
+
+def test_truncated_output_fails():
+    with pytest.raises(lanecheck.RunError, match="short of its stop"):
+        lanecheck.read_transient(CASES / "lane_truncated.dat", 2000.0, 3)
+    t, _ = lanecheck.read_transient(CASES / "lane_truncated.dat", 1150.0, 3)
+    assert t[-1] == pytest.approx(1150.0)
+
+
+@pytest.mark.parametrize("name, n_values", [("lane_garbled.dat", 3), ("lane_missing.dat", 3),
+                                            ("lane_full.dat", 2), ("lane_full.dat", 4)])
+def test_garbled_missing_or_misshapen_output_fails(name, n_values):
+    with pytest.raises(lanecheck.RunError):
+        lanecheck.read_transient(CASES / name, 1000.0, n_values)
+
+
+def test_empty_output_fails(tmp_path):
+    (tmp_path / "lane.dat").write_text("")
+    with pytest.raises(lanecheck.RunError):
+        lanecheck.read_transient(tmp_path / "lane.dat", 10.0, 1)
+
+
+# ---------------------------------------------------------------------------------------------
+# codes
+# ---------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("v_high, v_low, vdd, code", [(0.55, 0.05, 0.7, 23), (0.65, 0.25, 0.7, 50),
+                                                      (0.60, 0.20, 0.665, 45)])
+def test_vref_code_nearest_mid_level(v_high, v_low, vdd, code):
+    # (0.25 + code / 128) vdd nearest (high + low) / 2, worked by hand
+    assert lanecheck.vref_code(v_high, v_low, vdd) == code
+
+
+@pytest.mark.parametrize("v_high, v_low", [(0.05, 0.55), (0.70, 0.60), (0.10, 0.0),
+                                           (float("nan"), 0.1), (0.3, 0.3)])
+def test_vref_code_refuses_swapped_or_unreachable_levels(v_high, v_low):
+    with pytest.raises(lanecheck.CodeError):
+        lanecheck.vref_code(v_high, v_low, 0.7)
+
+
+UI = 78.125
+
+
+def test_delay_code_at_the_block_phase():
+    # target 150 + UI/2 = 189.0625; 100 + 0.8 c is nearest at c = 111 (188.8), miss 0.2625
+    dly = 0.8 * np.arange(128)
+    code, rise, miss = lanecheck.delay_code(150.0, 100.0, 37.0, dly, UI)
+    assert (code, rise) == (111, 37.0)
+    assert miss == pytest.approx(0.2625)
+    # doubled steps reach it at c = 56 (189.6), miss 0.5375
+    code, _, miss = lanecheck.delay_code(150.0, 100.0, 37.0, 2 * dly, UI)
+    assert code == 56 and miss == pytest.approx(0.5375)
+
+
+def test_delay_code_wraps_at_the_strobe_period():
+    # target 250 + UI/2 = 289.0625 is 132.8125 a period on: 100 + 0.8 c meets it at c = 41
+    dly = 0.8 * np.arange(128)
+    code, rise, miss = lanecheck.delay_code(250.0, 100.0, 37.0, dly, UI)
+    assert (code, rise) == (41, 37.0)
+    assert miss == pytest.approx(0.0125)
+
+
+def test_delay_code_inverts_the_strobe_when_no_code_reaches():
+    # line range 25.4 ps: at the block phase the nearest miss is 62.7 ps; inverted, 178.125 +
+    # 0.2 c meets 188.125 at c = 50
+    dly = 0.2 * np.arange(128)
+    code, rise, miss = lanecheck.delay_code(149.0625, 100.0, 37.0, dly, UI)
+    assert (code, rise) == (50, 37.0 + UI)
+    assert miss == pytest.approx(0.0, abs=1e-9)
+    # the reference after the target instead: reached at the block phase
+    code, rise, _ = lanecheck.delay_code(149.0625, 180.0, 37.0, dly, UI)
+    assert (code, rise) == (41, 37.0)
+
+
+def test_delay_code_refuses_garbled_delays():
+    with pytest.raises(lanecheck.CodeError):
+        lanecheck.delay_code(150.0, 100.0, 37.0, [0.0, float("nan"), 3.0], UI)
+    with pytest.raises(lanecheck.CodeError):
+        lanecheck.delay_code(150.0, 100.0, 37.0, [], UI)
+
+
+# ---------------------------------------------------------------------------------------------
+# energy
+# ---------------------------------------------------------------------------------------------
+
+def test_energy_of_a_ramp_current_over_whole_bits():
+    # i = 1 mA + 2 uA/ps t over 0..10 UI: 1.3916015625e-12 C, times 0.7 V, over 10 bits
+    t = np.linspace(0.0, 1000.0, 4001)
+    i = 1e-3 + 2e-6 * t
+    e = lanecheck.energy_pj_bit(t, i, 0.7, 0.0, 10 * UI, UI)
+    assert e == pytest.approx(0.097412109375, rel=1e-6)
+    # the later half of the run draws more: window matters
+    e_late = lanecheck.energy_pj_bit(t, i, 0.7, 1000.0 - 10 * UI, 1000.0, UI)
+    assert e_late == pytest.approx(0.7 * (1e-3 * 781.25 + 1e-6 * (1000.0 ** 2 - 218.75 ** 2)) / 10,
+                                   rel=1e-6)
+    assert lanecheck.energy_pj_bit(t, -i, 0.7, 0.0, 10 * UI, UI) == pytest.approx(-e)
+
+
+def test_energy_refuses_a_window_outside_the_run():
+    t = np.linspace(0.0, 500.0, 11)
+    with pytest.raises(ValueError):
+        lanecheck.energy_pj_bit(t, np.ones_like(t), 0.7, 0.0, 10 * UI, UI)
+    with pytest.raises(ValueError):
+        lanecheck.energy_pj_bit(t, np.ones(5), 0.7, 0.0, 100.0, UI)
+
+
+def test_energy_total_counts_the_strobe_path_at_a_sixteenth():
+    assert lanecheck.energy_total(0.3, 0.2, 1.6) == pytest.approx(0.6)
+    assert lanecheck.energy_total(1.6, 0.2, 0.3) == pytest.approx(1.81875)
+    assert lanecheck.energy_total(0.2, 1.6, 0.3) == pytest.approx(1.81875)
+
+
+# ---------------------------------------------------------------------------------------------
+# the lane's decks
+# ---------------------------------------------------------------------------------------------
+
+def _lane_module():
+    import importlib.util
+    root = pathlib.Path(__file__).resolve().parents[1]
+    spec = importlib.util.spec_from_file_location("lane_bench", root / "benches" / "lane.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+CODES = {"n_pu": 43, "n_pd": 42, "bst": 3, "bdly": (0, 1), "vdd": 0.7, "vref": 33, "dly": 5,
+         "dqs_rise_ps": 1300.0}
+
+
+def test_lane_deck_drives_every_bench_source_through_its_impedance():
+    lane = _lane_module()
+    tx = {"t_launch_ps": 1400.0, "agg_delay_ps": 30.0, "t_data_even_ps": 1450.0}
+    deck = lane.lane_deck("t", "* header", "cells.sp", "* parents", prbs.prbs7_words(2), CODES,
+                          lane.aggressors(tx, 4000.0), 4000.0, ["v(dq)"])
+    lines = deck.splitlines()
+    driven = ["clk800", "clk1600", "ck1g6", "ck3g2", "ck6g4", "rn", "dqsp", "dqsn", "agg_a",
+              "agg_b"] + [f"d16_{k}" for k in range(16)]
+    for node in driven:
+        src = [ln for ln in lines if ln[:1] == "V" and ln.split()[1] == f"{node}_s"]
+        res = [ln for ln in lines if ln[:1] == "R" and ln.split()[1:4] == [f"{node}_s", node, "50"]]
+        assert len(src) == 1 and len(res) == 1, node
+        assert not [ln for ln in lines if ln[:1] == "V" and ln.split()[1] == node], node
+    # static codes stay DC sources: 43 pull-up and 3 boost enables high, bdly = 01, vref 33
+    assert "Vpu42 pu_en_42 0 {vdd}" in lines and "Vpu43 pu_en_43 0 0" in lines
+    assert "Vbs2 bst_en_2 0 {vdd}" in lines and "Vbs3 bst_en_3 0 0" in lines
+    assert "Vbd0 bdly_0 0 0" in lines and "Vbd1 bdly_1 0 {vdd}" in lines
+    assert "Vvc0 vref_code_0 0 {vdd}" in lines and "Vvc1 vref_code_1 0 0" in lines
+    assert "Vvc5 vref_code_5 0 {vdd}" in lines
+
+
+def test_lane_uses_the_collapsed_driver(tmp_path):
+    lane = _lane_module()
+    over, n_groups = lane.collapsed_driver(tmp_path, CODES, {})
+    assert pathlib.Path(over["drv"]) == tmp_path / "drv_collapsed.sp"
+    assert n_groups == 4          # segments 0-2, 3-41, 42, 43-63
+    parents = lane.parent_lines(over)
+    assert f".include {tmp_path / 'drv_collapsed.sp'}" in parents
+    assert "spice/parents/drv.sp" not in parents
+    assert (tmp_path / "drv_collapsed.sp").read_text().count("mult=") == 2 * n_groups
+
+
+def test_lane_stop_time_covers_the_last_word():
+    lane = _lane_module()
+    tx = {"t_data_even_ps": 2100.0}
+    flight = 2100.0 - txclk.bit_time_ps(1, 0, "tt", lane.T0_PS)
+    stop = lane.lane_stop_ps(tx, 17)
+    last = txclk.bit_time_ps(16, 16, "tt", lane.T0_PS) + flight
+    assert stop - last == pytest.approx(lane.T800_PS + lane.READ_AFTER_PS + lane.TAIL_PS)
+    assert lane.lane_stop_ps(tx, 18) - stop == pytest.approx(lane.T800_PS)
+
+
+# ---------------------------------------------------------------------------------------------
+# driver counts from one segment on and one off
+# ---------------------------------------------------------------------------------------------
+
+def test_segment_conductances_of_known_currents():
+    from ambl import drvcodes
+    g_on, g_off, v = 1 / 2000.0, 1e-7, 0.35
+    i_off = 64 * g_off * v
+    i_one = (g_on + 63 * g_off) * v
+    got_on, got_off = drvcodes.segment_conductances(i_off, i_one, v)
+    assert got_on == pytest.approx(g_on, rel=1e-9)
+    assert got_off == pytest.approx(g_off, rel=1e-9)
+    # a disabled half that leaks the other way is a negative off conductance
+    got_on, got_off = drvcodes.segment_conductances(-i_off, (g_on - 63 * g_off) * v, v)
+    assert got_on == pytest.approx(g_on, rel=1e-9)
+    assert got_off == pytest.approx(-g_off, rel=1e-9)
+
+
+@pytest.mark.parametrize("i_off, i_one", [(0.0, 0.0), (0.0, -1e-4), (1e-4, 1e-4), (float("nan"), 1e-4)])
+def test_segment_conductances_refuse_currents_with_no_on_segment(i_off, i_one):
+    from ambl import drvcodes, spice
+    with pytest.raises(spice.SimError):
+        drvcodes.segment_conductances(i_off, i_one, 0.35)
+
+
+def test_impedance_from_units_adds_segments_in_parallel():
+    from ambl import drvcodes
+    z = drvcodes.impedance_from_units(1 / 2000.0, 1e-6)
+    assert len(z) == 65
+    assert z[43] == pytest.approx(1 / (43 / 2000.0 + 21e-6), rel=1e-12)    # 46.49 ohm
+    assert z[40] == pytest.approx(1 / (40 / 2000.0 + 24e-6), rel=1e-12)
+    assert z[0] == pytest.approx(1 / 64e-6, rel=1e-12)
+    assert np.all(np.diff(z) < 0)
+    assert drvcodes.nearest_count(z) == 40
+    assert drvcodes.impedance_from_units(1 / 2000.0, 0.0)[0] == np.inf
+
+
+def test_unit_deck_steps_segment_zero_alone(tmp_path):
+    from ambl import drvcodes, drvgroups
+    path = drvgroups.write_collapsed(tmp_path / "drv_unit.sp", 1, 1, 0)
+    for half, level in (("pu", "{vdd}"), ("pd", "0")):
+        deck = drvcodes.unit_deck("tt", half, path)
+        lines = deck.splitlines()
+        assert f".include {path}" in lines
+        assert f"Vd d_src 0 {level}" in lines
+        assert "Vpad pad 0 {vdd/2}" in lines
+        for pattern in ("pu_en_{k}", "pd_en_{k}", "bst_en_{k}"):
+            src = [ln for ln in lines for k in range(64)
+                   if ln.startswith(f"V{pattern.format(k=k)} {pattern.format(k=k)} 0 ")]
+            assert len(src) == 64, pattern
+        assert [ln for ln in lines if ln.startswith("Vpu_en_0 ")][0].split()[3].startswith("pwl(")
+        assert [ln for ln in lines if ln.startswith("Vpd_en_0 ")][0].split()[3].startswith("pwl(")
+        assert "Vpu_en_1 pu_en_1 0 0" in lines and "Vbst_en_0 bst_en_0 0 0" in lines
+        t_on = drvcodes.UNIT_T0_PS
+        assert f".meas tran ipad_off find i(Vpad) at={t_on - 2:g}p" in lines
+        assert f".meas tran ipad_one find i(Vpad) at={t_on + drvcodes.UNIT_HOLD_PS - 2:g}p" in lines
+    # the collapsed driver holds segment 0 alone and the other 63 as one group
+    text = path.read_text()
+    assert text.count("mult=1") == 2 and text.count("mult=63") == 2
+
+
+# ---------------------------------------------------------------------------------------------
+# behavioural driver cells under the collapsed driver
+# ---------------------------------------------------------------------------------------------
+
+BEH = pathlib.Path(__file__).resolve().parents[1] / "spice" / "beh"
+
+
+@pytest.mark.parametrize("name", ["drv_seg", "predrv"])
+def test_behavioural_cell_scales_every_element_with_mult(name):
+    lines = [ln.split(";")[0].strip() for ln in (BEH / f"{name}.sp").read_text().splitlines()]
+    head = [ln for ln in lines if ln.startswith(".subckt ")]
+    assert len(head) == 1 and head[0].split()[-1] == "mult=1"
+    models = [ln for ln in lines if ln.startswith(".model ")]
+    assert models
+    for ln in models:
+        assert "/mult}" in ln.split("ron=")[1].split()[0], ln
+        assert "/mult}" in ln.split("roff=")[1].split()[0], ln
+    elements = [ln for ln in lines if ln[:1].upper() in "RCLS"]
+    assert elements
+    for ln in elements:
+        if ln[0].upper() == "S":
+            assert ln.split()[5] in {m.split()[1] for m in models}, ln
+        else:
+            assert ln.split()[-1] == "m={mult}", ln
+
+
+def test_behavioural_segment_with_mult_carries_mult_times_the_current(tmp_path):
+    from ambl import spice
+    deck = ["* behavioural drv_seg, mult 3 against 1", spice.header_text("tt").rstrip(),
+            f".include {BEH / 'drv_seg.sp'}",
+            "Vdd vdd_tx 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+            "Vp1 pad1 0 {vdd/2}", "Vp3 pad3 0 {vdd/2}",
+            "X1 hi lo lo lo pad1 vdd_tx 0 drv_seg",
+            "X3 hi lo lo lo pad3 vdd_tx 0 drv_seg mult=3",
+            ".tran 1p 20p", ".meas tran i1 find i(Vp1) at=19p",
+            ".meas tran i3 find i(Vp3) at=19p", ".end"]
+    m = spice.run("\n".join(deck) + "\n", tmp_path, expect=["i1", "i3"], name="mult")
+    assert m["i1"] == pytest.approx(0.35 / 2000.0, rel=1e-3)   # Rup 1500 + Pmid 500 at tt
+    assert m["i3"] / m["i1"] == pytest.approx(3.0, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------------------------
+# the lane's strobe scan
+# ---------------------------------------------------------------------------------------------
+
+def _fake_scan(delays):
+    def scan(corner, wd, codes, netlist_text=None):
+        assert list(codes) == [0, 32, 64, 96, 127]
+        return {"ck_e_ps": np.array(delays, dtype=float)}
+    return scan
+
+
+def test_strobe_shape_interpolates_the_scanned_codes(tmp_path, monkeypatch):
+    from ambl import strobe
+    lane = _lane_module()
+    monkeypatch.setattr(strobe, "scan_unloaded", _fake_scan([700.0, 764.0, 830.0, 900.0, 970.0]))
+    d = lane.strobe_delays("tt", tmp_path, "* cells")
+    assert d.shape == (128,) and d[0] == 0.0
+    assert d[32] == pytest.approx(64.0) and d[127] == pytest.approx(270.0)
+    assert d[16] == pytest.approx(32.0) and d[80] == pytest.approx(165.0)
+
+
+@pytest.mark.parametrize("delays", [[700.0, 764.0, 760.0, 900.0, 970.0],
+                                    [970.0, 900.0, 830.0, 764.0, 700.0],
+                                    [700.0, 764.0, float("nan"), 900.0, 970.0]])
+def test_strobe_shape_refuses_a_scan_that_does_not_rise(tmp_path, monkeypatch, delays):
+    from ambl import strobe
+    lane = _lane_module()
+    monkeypatch.setattr(strobe, "scan_unloaded", _fake_scan(delays))
+    with pytest.raises(lane.LaneError):
+        lane.strobe_delays("tt", tmp_path, "* cells")

@@ -178,3 +178,24 @@ def test_strb_buf_has_no_hysteresis_at_ss_cold(tmp_path):
     for key in ("ck_e", "ck_o"):
         # a trip level near vdd/2 (0.3325 V): a stuck or missing output fails in trip_points
         assert 300.0 < h[f"{key}_trip_up_mv"] < 370.0
+
+
+def test_unloaded_scan_leaves_the_load_off_and_sizes_n_per(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_deck(corner, codes, n_per, **kw):
+        calls.append((list(codes), n_per, kw["load"], kw["outfile"]))
+        return "* deck\n", [100.0 * i for i in range(len(codes))], 0.0
+
+    def fake_read(path, corner, codes, t_sw, n_per, vdd=None):
+        return {"exit_fall_ps": np.full(len(codes), 400.0),
+                "ck_e_ps": np.arange(len(codes), dtype=float)}
+
+    monkeypatch.setattr(strobe, "deck", fake_deck)
+    monkeypatch.setattr(strobe, "read_run", fake_read)
+    monkeypatch.setattr(strobe.spice, "run", lambda *a, **k: {})
+    res = strobe.scan_unloaded("tt", tmp_path, [0, 8, 127])
+    # n_per T >= T/8 + ramp + T + T/2 + 400 + 25 = 19.53 + 10 + 156.25 + 78.13 + 425 = 688.9 ps
+    assert res["n_per"] == 5
+    assert calls == [([127], 8, False, "shape_nper.dat"), ([0, 8, 127], 5, False, "shape.dat")]
+    assert list(res["code"]) == [0, 8, 127]

@@ -14,12 +14,13 @@
 * Loads: 0.65 fF on d and db (15 fins at 0.043 fF a fin).
 * Ports: d, db (in, rail CMOS data and inverted delayed data); en_pu, en_pd, bst (in, static rail
 * levels); gp_mid, gn_mid, gp_out, gn_out (out, rail CMOS to drv_seg); vdd, vss (supply, vdd_tx).
-.subckt predrv d db en_pu en_pd bst gp_mid gn_mid gp_out gn_out vdd vss
+.subckt predrv d db en_pu en_pd bst gp_mid gn_mid gp_out gn_out vdd vss mult=1
+* Switches take no m=, so their models divide ron and roff by mult instead.
 .param cn=2f cin=0.65f
-.model s1h sw vt={vdd/2} vh=0.01 ron={5k*rfac} roff=1e10      ; one switch of a path: on while v(ctl+) - v(ctl-) > vdd/2
-.model s2h sw vt={vdd/2} vh=0.01 ron={2.5k*rfac} roff=1e10    ; one of two switches in series
-.model s3h sw vt={vdd/2} vh=0.01 ron={1.667k*rfac} roff=1e10  ; one of three switches in series
-.model so  sw vt={vdd/2} vh=0.01 ron={500*rfac} roff=1e10     ; output inverter switch
+.model s1h sw vt={vdd/2} vh=0.01 ron={5k*rfac/mult} roff={1e10/mult}      ; one switch of a path: on while v(ctl+) - v(ctl-) > vdd/2
+.model s2h sw vt={vdd/2} vh=0.01 ron={2.5k*rfac/mult} roff={1e10/mult}    ; one of two switches in series
+.model s3h sw vt={vdd/2} vh=0.01 ron={1.667k*rfac/mult} roff={1e10/mult}  ; one of three switches in series
+.model so  sw vt={vdd/2} vh=0.01 ron={500*rfac/mult} roff={1e10/mult}     ; output inverter switch
 * m1 = d and en_pu; gp_mid = not m1
 S1a vdd x1 d vss s2h          ; up: d high ...
 S1b x1 m1 en_pu vss s2h       ; ... and en_pu high
@@ -45,10 +46,10 @@ S4d m4 x4 vdd db s3h          ; down: db low ...
 S4e x4 y4 bst vss s3h         ; ... and bst high ...
 S4f y4 vss en_pd vss s3h      ; ... and en_pd high
 * timing nodes: 2 fF each, about 10.7 ps through any 5 kohm path
-Cn1 m1 vss {cn*cfac}
-Cn2 m2 vss {cn*cfac}
-Cn3 m3 vss {cn*cfac}
-Cn4 m4 vss {cn*cfac}
+Cn1 m1 vss {cn*cfac} m={mult}
+Cn2 m2 vss {cn*cfac} m={mult}
+Cn3 m3 vss {cn*cfac} m={mult}
+Cn4 m4 vss {cn*cfac} m={mult}
 * output inverters
 So1u vdd gp_mid vdd m1 so     ; gp_mid high while m1 low
 So1d gp_mid vss m1 vss so     ; gp_mid low while m1 high
@@ -58,25 +59,25 @@ So3u vdd gp_out vdd m3 so
 So3d gp_out vss m3 vss so
 So4u vdd gn_out vdd m4 so
 So4d gn_out vss m4 vss so
-Cin_d  d  vss {cin*cfac}      ; data input gate loads
-Cin_db db vss {cin*cfac}
-Cw_d      d      vss {0.15f*cfac*wlf}
-Cw_db     db     vss {0.15f*cfac*wlf}
-Cw_en_pu  en_pu  vss {0.15f*cfac*wlf}
-Cw_en_pd  en_pd  vss {0.15f*cfac*wlf}
-Cw_bst    bst    vss {0.15f*cfac*wlf}
-Cw_gp_mid gp_mid vss {0.15f*cfac*wlf}
-Cw_gn_mid gn_mid vss {0.15f*cfac*wlf}
-Cw_gp_out gp_out vss {0.15f*cfac*wlf}
-Cw_gn_out gn_out vss {0.15f*cfac*wlf}
-Cw_m1 m1 vss {0.15f*cfac*wlf}
-Cw_m2 m2 vss {0.15f*cfac*wlf}
-Cw_m3 m3 vss {0.15f*cfac*wlf}
-Cw_m4 m4 vss {0.15f*cfac*wlf}
-Cw_x1 x1 vss {0.15f*cfac*wlf}
-Cw_x2 x2 vss {0.15f*cfac*wlf}
-Cw_x3 x3 vss {0.15f*cfac*wlf}
-Cw_y3 y3 vss {0.15f*cfac*wlf}
-Cw_x4 x4 vss {0.15f*cfac*wlf}
-Cw_y4 y4 vss {0.15f*cfac*wlf}
+Cin_d  d  vss {cin*cfac} m={mult} ; data input gate loads
+Cin_db db vss {cin*cfac} m={mult}
+Cw_d      d      vss {0.15f*cfac*wlf} m={mult}
+Cw_db     db     vss {0.15f*cfac*wlf} m={mult}
+Cw_en_pu  en_pu  vss {0.15f*cfac*wlf} m={mult}
+Cw_en_pd  en_pd  vss {0.15f*cfac*wlf} m={mult}
+Cw_bst    bst    vss {0.15f*cfac*wlf} m={mult}
+Cw_gp_mid gp_mid vss {0.15f*cfac*wlf} m={mult}
+Cw_gn_mid gn_mid vss {0.15f*cfac*wlf} m={mult}
+Cw_gp_out gp_out vss {0.15f*cfac*wlf} m={mult}
+Cw_gn_out gn_out vss {0.15f*cfac*wlf} m={mult}
+Cw_m1 m1 vss {0.15f*cfac*wlf} m={mult}
+Cw_m2 m2 vss {0.15f*cfac*wlf} m={mult}
+Cw_m3 m3 vss {0.15f*cfac*wlf} m={mult}
+Cw_m4 m4 vss {0.15f*cfac*wlf} m={mult}
+Cw_x1 x1 vss {0.15f*cfac*wlf} m={mult}
+Cw_x2 x2 vss {0.15f*cfac*wlf} m={mult}
+Cw_x3 x3 vss {0.15f*cfac*wlf} m={mult}
+Cw_y3 y3 vss {0.15f*cfac*wlf} m={mult}
+Cw_x4 x4 vss {0.15f*cfac*wlf} m={mult}
+Cw_y4 y4 vss {0.15f*cfac*wlf} m={mult}
 .ends predrv

@@ -641,3 +641,60 @@ Runs of this pass carry the junction geometry of spice/junction.sp on every devi
 - Fix: ambl/txclk.py takes t_cq 59, t_m 18 and ser_tck 30.2 at tt. The lane run at tt that was
   started before this change used the old phases (q moved about 14 ps off the middle of ck1g6's
   low phase, inside its 156 ps half window). The other corners' ser_tck are due again.
+
+## Lane block runs
+
+### The driver counts cost four CPU minutes a corner
+- Seen: `python3 -m ambl.drvcodes --corner tt --check 43` ran the two count staircases of the
+  whole 64-segment driver in 235.2 CPU s at tt.
+- Cause: the staircase steps every enable while it runs, so the driver cannot be collapsed, and
+  each of its 65 counts is held for 40 ps of a 2620 ps transient with all 2048 driver devices.
+- Fix: with the pad held at vdd/2 by an ideal source the segments' currents add. ambl.drvcodes
+  now runs the collapsed driver with segment 0 alone and the other 63 segments as one group, and
+  steps segment 0's enables once (unit_table). The two pad currents give one enabled and one
+  disabled segment, and Z(n) = 1 / (n G_on + (64 - n) G_off). G_off can be negative, because a
+  disabled pull-down can leak more than a disabled pull-up. The same command gives both ways
+  side by side. At tt both ways found 43 and 43 segments. Z_pu(43) read 49.7417 against
+  49.7403 ohm (+0.003 %) and Z_pd(43) 49.5246 against 49.5281 ohm (-0.007 %), in 1.9 against
+  235.2 CPU s. At ss (`--corner ss --check 43`) both found 53 and 53, Z_pu(43) agreed within
+  +0.012 % and Z_pd(43) within -0.097 %, in 1.9 against 306.4 CPU s. The staircase stays as
+  impedance_table for this check only.
+
+### The lane's strobe scan carried strb_buf's whole load
+- Seen: the lane's scan of 17 codes (ambl.strobe.scan) holds the slice's samplers, demux8 and
+  div8 as strb_buf's load (ambl.strobe.deck), about four times the path's own cost. At
+  ss the scan rule (n_per_for) asks for 8 strobe periods a code, 22.5 ns for 17 codes.
+- Cause: the lane uses only the shape d(code) - d(0), and strb_buf's own delay does not depend on
+  the code. The stbrun block run already measures ck_e at code 0 with the whole load.
+- Fix: ambl.strobe.scan_unloaded runs the same deck with strb_buf on its own wires, and the lane
+  scans codes 0, 32, 64, 96 and 127 only. Linear interpolation between them is off by at most
+  0.40 ps at tt and 0.96 ps at ss on the 128-code scans of `python3 benches/blocks/dly.py
+  --corner C`, against mean steps of 1.38 and 2.29 ps (ss_cold 0.43, ff 0.30, ff_hot 0.30 ps).
+  At ss the unloaded shape at codes 32, 64 and 96 was within 0.23 ps of that scan's, and at
+  code 127 within 0.71 ps. `python3 benches/lane.py --corner ss --blocks-only --jobs 1` then
+  took 147.0 CPU s for the strobe scan (n_per 8), and the block runs together took 606.0 CPU s,
+  of which the transmit run took 339.9 and the strobe run 117.4.
+
+### The behavioural driver cells had no multiplier
+- Seen: the collapsed driver calls predrv and drv_seg with mult=N, while spice/beh/predrv.sp and
+  spice/beh/drv_seg.sp took no parameter, so the behavioural lane (`--beh all`) could not use it.
+- Cause: the multiplier was added to the transistor cells only.
+- Fix: both behavioural cells take mult=1 with m={mult} on every resistor and capacitor. ngspice
+  refuses m= on a switch ("unknown parameter (m)"), so each switch model divides its ron and
+  roff by mult instead. tests/test_lane.py checks that a drv_seg with mult=3 carries three
+  times the pad current of one segment.
+
+### The serializer's clock-to-output delay was stale away from tt
+- Seen: ambl/txclk.py held ser_tck at ss, ss_cold, ff and ff_hot from before ser2's clock buffers
+  and the junction geometry. `python3 benches/blocks/ser.py --corner C` now reads:
+
+  | corner | ser_tck_ps | ser_t_cq_ps | ser_t_cb_ps | ser_t_m_ps | errors in 64 bits | CPU s |
+  |---|---|---|---|---|---|---|
+  | ss | 41.94 (38.3 before) | 80.23 | 16.48 | 25.46 | 0 | 962 |
+  | ff | 23.17 (21.4 before) | 45.79 | 9.80 | 13.37 | 0 | 1081 |
+  | ff_hot | 24.90 (23.0 before) | 49.45 | 10.34 | 14.56 | 0 | 1120 |
+
+- Cause: the buffers and the junctions add delay at every corner, and only tt had been run again.
+- Fix: T_CK_Y_PS takes the ss, ff and ff_hot figures. The clock phases stay those of tt. At ss q moves
+  16.7 ps later against ck1g6 (t_cq - t_cb) and each mux 7.6 ps later, inside their half-period
+  windows of 156 and 39 ps, and the bench reads no error. ss_cold has not been run again.
