@@ -16,7 +16,7 @@ help:
 
 # Python packages: installed where one is missing, so a first run needs nothing but Python
 deps:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, xdist" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 check-corner:
@@ -41,7 +41,7 @@ sizing: deps
 	$(PYTHON) sizing/sweep.py
 
 pytest: deps
-	$(PYTHON) -m pytest
+	$(PYTHON) -m pytest -n 4
 
 signoff:
 	signoff run signoff/ambl.toml

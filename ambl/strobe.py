@@ -532,17 +532,24 @@ def calibrate(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, n_p
     return read_calibration(pathlib.Path(workdir) / f"{name}.dat", t_sw, n_per, vdd_of(corner, wlf))
 
 
+def _input_and_spine_edges(t, cols, vdd):
+    """Rising and falling crossings of the differential input (column 0, after the quiet start)
+    and of the spine (column 5)."""
+    tin_r = crossings(t, cols[0], 0.0, True)
+    tin_f = crossings(t, cols[0], 0.0, False)
+    tin_r, tin_f = tin_r[tin_r > QUIET_PS], tin_f[tin_f > QUIET_PS]
+    sp_r = crossings(t, cols[5], vdd / 2, True)
+    sp_f = crossings(t, cols[5], vdd / 2, False)
+    return tin_r, tin_f, sp_r, sp_f
+
+
 def read_calibration(path, t_sw, n_per, vdd):
     """The figures of calibrate from its waveform file."""
     bits = [bit_node(b) for b in range(NBITS)]
     res = read_run(path, None, [0, NCODE - 1], t_sw, n_per, vdd=vdd)
     t, cols = spice.read_wrdata(path)
     t = t * 1e12
-    tin_r = crossings(t, cols[0], 0.0, True)
-    tin_f = crossings(t, cols[0], 0.0, False)
-    tin_r, tin_f = tin_r[tin_r > QUIET_PS], tin_f[tin_f > QUIET_PS]
-    sp_r = crossings(t, cols[5], vdd / 2, True)
-    sp_f = crossings(t, cols[5], vdd / 2, False)
+    tin_r, tin_f, sp_r, sp_f = _input_and_spine_edges(t, cols, vdd)
     out = {"tin_r0_ps": float(tin_r[0]), "ck_e_ps": res["ck_e_ps"], "ck_o_ps": res["ck_o_ps"],
            "line_ps": res["line_ps"], "exit_fall_ps": res["exit_fall_ps"]}
     tap_r, tap_f = [], []
@@ -612,11 +619,7 @@ def scan_fast(corner, workdir, cal, netlist_text=None, wlf=None, cin_tap_ff=None
     vdd = vdd_of(corner, wlf)
     t, cols = spice.read_wrdata(pathlib.Path(workdir) / f"{name}.dat")
     t = t * 1e12
-    tin_r = crossings(t, cols[0], 0.0, True)
-    tin_f = crossings(t, cols[0], 0.0, False)
-    tin_r, tin_f = tin_r[tin_r > QUIET_PS], tin_f[tin_f > QUIET_PS]
-    sp_r = crossings(t, cols[5], vdd / 2, True)
-    sp_f = crossings(t, cols[5], vdd / 2, False)
+    tin_r, tin_f, sp_r, sp_f = _input_and_spine_edges(t, cols, vdd)
     sp_r, sp_f = sp_r[sp_r > tin_r[0]], sp_f[sp_f > tin_r[0]]
     ry_r = crossings(t, cols[3], vdd / 2, True)
     dl_r = crossings(t, cols[4], vdd / 2, True)

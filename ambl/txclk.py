@@ -43,9 +43,8 @@ T_M_PS = 18.0        # ser_mux2: clock edge at its pins to y at vdd/2 (2 fF load
 
 # ck6g4 rising edge to the crossing of y that starts a bit (ser_tck_ps of
 # `python3 benches/blocks/ser.py --corner C`, clk_buf + last mux), by corner; None until measured.
-# tt, ss, ff and ff_hot are from the bench with ser2's clock buffers and the junction geometry.
-# ss_cold was measured before both and is due again.
-T_CK_Y_PS = {"tt": 30.2, "ss": 41.94, "ss_cold": 35.6, "ff": 23.17, "ff_hot": 24.9}
+# Every corner is from the bench with ser2's clock buffers and the junction geometry.
+T_CK_Y_PS = {"tt": 30.2, "ss": 41.94, "ss_cold": 38.97, "ff": 23.17, "ff_hot": 24.9}
 
 CLOCK_NODES = ("clk800", "clk1600", "ck1g6", "ck3g2", "ck6g4")
 PERIOD_PS = {"clk800": T800_PS, "clk1600": T1600_PS, "ck1g6": T1600_PS,
@@ -89,17 +88,23 @@ def clock_sources(t0_ps=0.0, vdd="{vdd}", nodes=CLOCK_NODES, ref="0", rsrc=None)
         raise ValueError(f"t0_ps = {t0_ps}: clk800's first rising edge needs t0_ps >= {EDGE_PS / 2}")
     lines = []
     for node in nodes:
-        per = PERIOD_PS[node]
-        t_r = rise_times_ps(t0_ps)[node]
-        while t_r - EDGE_PS / 2 > per:
-            t_r -= per
-        while t_r - EDGE_PS / 2 < 0:
-            t_r += per
-        td = t_r - EDGE_PS / 2
-        pw = per / 2 - EDGE_PS
-        wave = f"PULSE(0 {vdd} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {per:.3f}p)"
+        wave = pulse(rise_times_ps(t0_ps)[node], PERIOD_PS[node], "0", vdd)
         lines += _behind(f"V{node}", node, ref, wave, rsrc)
     return lines
+
+
+def pulse(t_rise_ps, period_ps, v_first="0", v_second="{vdd}"):
+    """PULSE of 50 % duty and EDGE_PS edges whose first edge is centred on t_rise_ps, moved by
+    whole periods to the first one after the start of the simulation."""
+    t_r = t_rise_ps
+    while t_r - EDGE_PS / 2 > period_ps:
+        t_r -= period_ps
+    while t_r - EDGE_PS / 2 < 0:
+        t_r += period_ps
+    td = t_r - EDGE_PS / 2
+    pw = period_ps / 2 - EDGE_PS
+    return (f"PULSE({v_first} {v_second} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p "
+            f"{period_ps:.3f}p)")
 
 
 def word_sources(words, t0_ps=0.0, vdd="{vdd}", prefix="d16", ref="0", rsrc=None):

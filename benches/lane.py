@@ -256,15 +256,9 @@ def transmit_sources(words, codes):
 def strobe_sources(codes):
     """Bench DQS pair behind RSRC_OHM a side, chan_dqs, strobe_path at a static code."""
     tr = codes["dqs_rise_ps"]
-    while tr - EDGE_PS / 2 > T6_PS:
-        tr -= T6_PS
-    while tr - EDGE_PS / 2 < 0:
-        tr += T6_PS
-    td = tr - EDGE_PS / 2
-    pw = T6_PS / 2 - EDGE_PS
     L = ["* strobe: bench differential source into chan_dqs and strobe_path"]
-    L += [f"Vdqsp dqsp_s 0 PULSE(0 {{vdd}} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T6_PS:.3f}p)",
-          f"Vdqsn dqsn_s 0 PULSE({{vdd}} 0 {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T6_PS:.3f}p)",
+    L += [f"Vdqsp dqsp_s 0 {txclk.pulse(tr, T6_PS, '0', '{vdd}')}",
+          f"Vdqsn dqsn_s 0 {txclk.pulse(tr, T6_PS, '{vdd}', '0')}",
           f"Rdqsp dqsp_s dqsp {RSRC_OHM:g}", f"Rdqsn dqsn_s dqsn {RSRC_OHM:g}",
           "Xchs dqsp dqsn dqs_rp dqs_rn chan_dqs"]
     L += ["* strobe delay code: static levels on vdd_dqs, DC sources"]

@@ -121,3 +121,140 @@ row of ``signoff/pending`` that holds what is not yet built.
      - high
      - margin_ui is twice the smaller of the left and right margins at the trained code.
      - Comes with the model. Pending: ``review2_case2``.
+
+3 Review of the first lane
+==========================
+
+The first landing was read as a designer would, with short block runs at one corner each. The
+lane figures quoted in this section come from ``make lane CORNER=C``, recorded in the README's
+table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The lane cost 21 CPU s a bit and never ran to its end in CI.
+     - high
+     - Each group of identical enabled segments runs as one predrv and one drv_seg with mult on
+       every element line (``ambl/drvgroups.py``). The demux flop went from 24 to 16 devices.
+       The deck steps at 2 ps with the default solver and sends 17 words. The lane's own runs
+       are block runs.
+     - ``tests/test_collapse.py::test_collapsed_pad_matches_the_full_driver`` (pad within 1 mV
+       over two words at tt). The lane prints cpu_s_bit and cpu_s.
+   * - R2
+     - No hand-written device had junction capacitance, so an off 19-fin nmos showed 0.214 fF on
+       its drain.
+     - high
+     - Junction geometry a fin on every device, stated once in ``spice/junction.sp`` (27 nm by
+       30 nm a fin). The driver segment was resized (R 1400 ohm, 21 and 14 fins) for 170 fF at
+       wlf = 2.
+     - ``tests/test_junction.py`` (0.0239 fF a drain fin against the kit's extracted inverters,
+       and geometry on every device line). ``python3 benches/blocks/drv.py --corner ss``: pad
+       135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2.
+   * - R3
+     - Bench clocks, word bits and reset were ideal sources on slice ports, and clk800 and
+       clk1600 reached ser2 unbuffered.
+     - medium
+     - Every bench source of a clock, word bit, reset, strobe or aggressor drives through 50 ohm
+       with 15 ps edges. clk800 and clk1600 pass through clk_buf on vdd_tx. Static codes stay DC
+       sources, as the benches state.
+     - ``tests/test_lane.py::test_lane_deck_drives_every_bench_source_through_its_impedance``.
+       The block decks as their scripts write them.
+   * - R4
+     - strb_buf's keepers made a latch, 126 mV of hysteresis at ss_cold and 115.5 mV at ff.
+     - high
+     - The keepers are removed. One-fin keepers still showed 35.5 mV.
+     - ``python3 benches/blocks/dly.py --corner C`` prints hysteresis_mv, 0.0 at all five
+       corners. ``tests/test_strobe.py::test_strb_buf_has_no_hysteresis_at_ss_cold``.
+   * - R5
+     - Blocks were loaded by capacitors at 3.5 times the real load.
+     - medium
+     - strb_buf drives two samplers, two demux8 and div8 in the strobe bench. The sampler drives
+       a dff. The demux outputs drive a one-fin inverter as the checker's input.
+     - ``python3 benches/blocks/dly.py --corner C``: dcd_ps 1.28 (tt), 1.43 (ss), 1.90
+       (ss_cold), 1.05 (ff), 0.28 (ff_hot).
+   * - R6
+     - The receive chain never ran at ss_cold, and its hold at ff was measured at 150 mV.
+     - high
+     - The chain bench starts from initial conditions and drives dq with 330 mV of overdrive.
+     - ``python3 benches/blocks/demux.py --corner C``: 0 errors in 96 bits at all five corners.
+       Sampler-to-demux hold slack 14.9 ps at ff, 15.9 ps at ff_hot, 24.6 ps at ss.
+   * - R7
+     - Sign-off runs could overwrite or under-report each other, a truncated transient passed,
+       four pending reasons were untrue, closed-form figures stood unlabelled, and strb_buf's
+       input capacitance was stale.
+     - medium
+     - Every bench works in ``$SIGNOFF_DIR``. The lane checks every transient's last time point
+       against its stop time. Pending reasons were rewritten. The channel bench prints closed
+       forms as ``calc_*``. strobe_path takes the tap capacitance that the dly bench measures.
+     - ``tests/test_lane.py::test_truncated_output_fails``,
+       ``tests/test_rx.py::test_sampler_runs_never_share_a_folder``,
+       ``tests/test_channel.py::test_closed_form_figures_are_named_as_calculated``,
+       ``tests/test_strobe.py::test_tap_capacitance_default_is_the_measured_one``.
+   * - R8
+     - Tests could not catch a factor of two, and the lane's codes and energy sum had no test.
+     - medium
+     - The sampler test holds 22 to 34 ps (rising) and 24 to 36 ps (falling) at tt. Unit tests
+       cover the vref code, delay code and energy sum with unequal values in both orders.
+     - ``tests/test_rx.py::test_sampler_decides_plus_and_minus_20mv_at_tt``,
+       ``tests/test_lane.py::test_vref_code_nearest_mid_level``,
+       ``test_delay_code_wraps_at_the_strobe_period``,
+       ``test_energy_total_counts_the_strobe_path_at_a_sixteenth``.
+   * - R9
+     - With rx[2i] from the even demux every pair of the word was swapped.
+     - high
+     - div8 stays on ck_e and the word is taken in time order, rx[2i] = demux8_o q[i] and
+       rx[2i+1] = demux8_e q[i].
+     - ``python3 benches/blocks/demux.py --corner C`` word check at all five corners.
+       ``tests/test_rx.py::test_word_is_taken_in_time_order``. The lane at every corner in CI.
+
+4 Review of the changed plan
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the word in time order the raw word starts on an odd line bit, so a lane that
+       accepts only whole-word latency without seq's shifter compares a shifted copy.
+     - high
+     - The lane will compare at the shift that seq found on the model and release the reset at
+       the same strobe edge, printing the correlation shift as a cross-check. Comes with the
+       logic and the model.
+     - The lane prints word_shift_bits today. Pending: ``review2_case1``.
+   * - P2
+     - CI budgeted only the lane, about 980 CPU minutes against 720.
+     - high
+     - A CI budget table over every bench run. The dly scan steps at 1 ps on the strobe path and
+       its load. The lane runs at the five corners only.
+     - ``doc/ci-budget.md``, from measured runs.
+   * - P3
+     - A met row could slip back to pending and SIGNOFF OPEN would keep CI green.
+     - high
+     - A row once met stays binding. Nothing met is listed in ``signoff/pending``, so a miss
+       fails CI.
+     - ``signoff run signoff/ambl.toml`` in CI.
+   * - P4
+     - The segment collapse alone cannot reach the cost budget.
+     - medium
+     - The leaner demux flop, the 2 ps step and fewer words close the rest. The zq replica's off
+       legs collapse too when it is built.
+     - The lane's cpu_s_bit at tt (README, table of results).
+   * - P5
+     - The return-loss allowance held only at the specified wire load.
+     - high
+     - The segment is sized for 170 fF at wlf = 2.
+     - ``python3 benches/blocks/drv.py --corner ss`` and ``--corner ss_cold``: 155.7 / 134.0 fF
+       and 160.6 / 136.8 fF at wlf = 2.

@@ -1,7 +1,7 @@
 """The interposer channel: closed forms against hand-solved cases, the ladder's files against
 their generator, and the transient pulse against the inverse FFT of the ac run's S21.
 
-The pulse and crosstalk tests run four ngspice decks at tt (about 30 s) in /tmp/ambl/chan/test_tt.
+The pulse and crosstalk tests run four ngspice decks at tt in pytest's own folders.
 Tolerances: the pulse peak within 3 % and the rms shape error within 1 % of the peak, over
 the first 2 ns (the transient's 0.25 ps steps against a 50 MHz grid to 100 GHz).
 """
@@ -123,10 +123,10 @@ def test_every_r_and_c_scaled():
                 assert f"*{fac}}}" in m.group(2), f"{p.name}: {line}"
 
 
-def test_pulse_matches_fft_of_s21():
+def test_pulse_matches_fft_of_s21(tmp_path):
     """Transient one-UI pulse of the trace in 50 ohm against the inverse FFT of its ac S21, at tt."""
     bench = _bench()
-    wd = pathlib.Path("/tmp/ambl/chan/test_tt")
+    wd = tmp_path
     header = spice.header_text("tt")
     f, s21, s21_dc, _, _ = bench.run_ac(header, wd)
     loss = channel.loss_db(s21[np.argmin(np.abs(f - 6.4e9))])
@@ -139,11 +139,11 @@ def test_pulse_matches_fft_of_s21():
     assert agree["peak_v"] > 0.3          # a real pulse came through, not a flat line
 
 
-def test_crosstalk_matches_fft_of_ac():
+def test_crosstalk_matches_fft_of_ac(tmp_path):
     """The coupled ladder (mutual C, K) in transient against the inverse FFT of its own ac
     transfer, aggressor A rail to rail at tt: peak within 3 %, rms within 1 % of the peak."""
     bench = _bench()
-    wd = pathlib.Path("/tmp/ambl/chan/test_tt")
+    wd = tmp_path
     header = spice.header_text("tt")
     meas = bench.run_xtalk(header, wd)
     t_tr, v_tr = bench.xtalk_transient(wd)

@@ -492,7 +492,10 @@ one differed by 0.011 mV). Other corners were not run.
   benches/blocks/dly.py --corner ss_cold --netlist` on a copy of the cells with Cb_x at 0.12 fF)
   gave ck_o - ck_e of +1.28 and +1.54 ps at codes 0 and 127, against +2.37 and +2.69 ps in the
   same run with 0.10 fF, and dcd_ps 1.90 over every code (step_max_ps 2.57, range_ps 276.7,
-  monotonic). The value stays 0.10 fF until all five corners have been run with 0.12.
+  monotonic). With Cb_x at 0.12 fF, `python3 benches/blocks/dly.py --corner C` at all five
+  corners gave dcd_ps 1.28 (tt), 1.43 (ss), 1.90 (ss_cold), 1.05 (ff) and 0.28 ps (ff_hot), with
+  step_max_ps 1.61, 3.20, 2.57, 1.02 and 1.07 ps, range_ps 175.5, 291.1, 276.7, 105.6 and
+  113.7 ps, and every corner monotonic, so 0.12 fF is the value in dly_cell.
 
 ## Junctions and the driver's pad capacitance
 
@@ -630,7 +633,11 @@ Runs of this pass carry the junction geometry of spice/junction.sp on every devi
   nothing when a .control block runs the analysis, so the time points above are the rows of
   each output, and the CPU seconds are the ngspice child's own.
   17 words (272 bits) are sent in place of 20, and the deck stops one word period and a read
-  after the last bit's arrival at dq.
+  after the last bit's arrival at dq. With the 16-device demux flop as well (receive chain,
+  second pass), `make lane CORNER=C` at the five corners, one run each with the others sharing
+  the machine, took 8.13 (ss) to 9.43 (ff) CPU s a bit in the deck, 9.11 at tt, and 47.7 to
+  54.2 CPU minutes for the whole bench, block runs included, with 0 errors in 272 bits at every
+  corner (README, table of results).
 
 ### The serializer's clock phases moved with ser2's clock buffers
 - Seen: `python3 benches/blocks/ser.py --corner tt` with a clk_buf on clk800 and clk1600 and

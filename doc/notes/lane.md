@@ -68,10 +68,23 @@ of the deck a bit sent) and cpu_s (the whole bench).
 
 ## 5 Figures
 
-The block runs below come from `python3 benches/lane.py --corner tt --jobs 2` with the default
-solver and a 2 ps largest step, the collapsed driver and the junction geometry of every cell.
-The whole deck of that run (24.38 ns) had not ended when this page was written, so its errors,
-eye, energy and cost are not given here.
+The whole lane at each corner comes from `make lane CORNER=C` (`python3 benches/lane.py --corner
+C`), one run a corner, the five sharing the machine, with the default solver, a 2 ps largest step,
+the collapsed driver, the 16-device demux flop and the junction geometry of every cell.
+
+| figure | tt | ss | ss_cold | ff | ff_hot |
+|---|---|---|---|---|---|
+| bits sent, compared, errors | 272, 272, 0 | 272, 272, 0 | 272, 272, 0 | 272, 272, 0 | 272, 272, 0 |
+| word shift (correlation) | 11 | 7 | 7 | 11 | 11 |
+| eye height, width at the sampler input | 380.1 mV, 0.751 UI | 288.7 mV, 0.575 UI | 288.2 mV, 0.588 UI | 482.6 mV, 0.827 UI | 493.1 mV, 0.821 UI |
+| eye centre, sampling instant (after a ck6g4 edge, modulo the strobe period) | 26.0, 26.4 ps | 63.1, 68.5 ps | 54.6, 57.4 ps | 1.1, 1.6 ps | 6.8, 7.8 ps |
+| energy, pJ/bit (tx, rx, dqs whole) | 0.192 (0.161, 0.026, 0.074) | 0.179 (0.151, 0.023, 0.072) | 0.174 (0.148, 0.022, 0.072) | 0.209 (0.174, 0.030, 0.077) | 0.218 (0.181, 0.032, 0.077) |
+| driver's energy and share | 0.151, 79 % | 0.142, 79 % | 0.139, 80 % | 0.163, 78 % | 0.168, 77 % |
+| n_pu, n_pd; delay code (miss); vref code | 43, 43; 64 (0.61 ps); 32 | 53, 53; 89 (0.96 ps); 32 | 52, 52; 113 (0.06 ps); 32 | 34, 34; 61 (0.24 ps); 32 | 35, 36; 27 (0.04 ps); 32 |
+| CPU s: block runs, deck, a bit; whole bench | 674, 2477, 9.11; 3154 | 648, 2213, 8.13; 2864 | 688, 2333, 8.58; 3024 | 686, 2566, 9.43; 3255 | 645, 2474, 9.10; 3122 |
+
+The block runs below come from an earlier `python3 benches/lane.py --corner tt --jobs 2`, with
+17 strobe codes scanned and the driver counts from the whole driver's staircase.
 
 | figure | tt |
 |---|---|
@@ -114,7 +127,6 @@ runs the first 2000 ps of the deck at fixed codes in each case.
 
 ## 6 Not done
 
-- The whole deck has not been run to its end in this state at any corner.
 - The strobe scan (ambl.strobe, five codes at a 1 ps step) does not take the lane's solver
   settings.
 - The comparison still takes the correlation shift it finds; the shift from the model's training

@@ -61,18 +61,17 @@ ngspice run a corner, about 8 to 9 CPU minutes.
 | figure | tt | ss | ss_cold | ff | ff_hot |
 |---|---|---|---|---|---|
 | ser_errors / ser_bits | 0 / 64 | 0 / 64 | 0 / 64 | 0 / 64 | 0 / 64 |
-| ser_tck_ps, ck6g4 edge to y (min, max) | 27.7 (26.3, 29.1) | 38.3 (36.3, 40.5) | 35.6 (33.7, 37.5) | 21.4 (20.4, 22.5) | 23.0 (22.0, 24.3) |
-| ser_tr_ps, 20-80 % of y into 2 fF | 9.1 | 13.3 | 11.5 | 6.7 | 7.8 |
-| ser_vmargin_mv, y from vdd/2 at the bit centres | 350 | 331 | 332 | 368 | 367 |
-| ser2_pj_bit | 0.0043 | 0.0039 | 0.0037 | 0.0050 | 0.0053 |
-| ser8_pj_bit (7 ser_mux2, 3 clk_buf) | 0.0042 | 0.0039 | 0.0038 | 0.0046 | 0.0049 |
-| ser2_clkpin_pj_bit (buffer energy for ser2's clock pins, not in ser2_pj_bit) | 0.0007 | 0.0006 | 0.0006 | 0.0008 | 0.0008 |
-| ser_t_cq_ps, clk1600 to q_0 | 44.9 | 60.7 | 57.2 | 35.1 | 37.6 |
-| ser_t_cb_ps, ck6g4 to its clk_buf's y | 11.7 | 15.5 | 14.6 | 9.3 | 9.8 |
-| ser_t_m_ps, that y to ser8's y | 16.0 | 22.8 | 20.9 | 12.1 | 13.2 |
+| ser_tck_ps, ck6g4 edge to y (min, max) | 30.2 (28.5, 32.2) | 41.9 (39.3, 44.8) | 39.0 (36.7, 41.4) | 23.2 (21.9, 24.7) | 24.9 (23.6, 26.7) |
+| ser_tr_ps, 20-80 % of y into 2 fF | 9.7 | 14.3 | 12.3 | 7.2 | 8.3 |
+| ser_vmargin_mv, y from vdd/2 at the bit centres | 350 | 330 | 332 | 368 | 367 |
+| ser2_pj_bit (with the clock buffers of clk800 and clk1600) | 0.0052 | 0.0047 | 0.0044 | 0.0061 | 0.0067 |
+| ser8_pj_bit (7 ser_mux2, 3 clk_buf) | 0.0046 | 0.0043 | 0.0041 | 0.0051 | 0.0054 |
+| ser_t_cq_ps, bench clk1600 to q_0 | 58.9 | 80.2 | 74.9 | 45.8 | 49.5 |
+| ser_t_cb_ps, ck6g4 to its clk_buf's y | 12.4 | 16.5 | 15.5 | 9.8 | 10.3 |
+| ser_t_m_ps, that y to ser8's y | 17.8 | 25.5 | 23.5 | 13.4 | 14.6 |
 
 Energy budget (architecture, Budgets): ser8 and clocks 0.08 pJ/bit, ser2 0.03 pJ/bit; both
-are met at tt with room (0.0042 and 0.0043 + 0.0007 pJ/bit).
+are met at tt with room (0.0046 and 0.0052 pJ/bit).
 
 Named sweeps:
 

@@ -40,7 +40,7 @@ tests/test_strobe.py.
   a cross-coupled pair is a latch (design notes, "Strobe path, second pass"). The output stages are
   sized for the real load, one sampler, one demux8 and (on ck_e) div8, about 8.5 fF at tt.
 - **Balanced line nodes.** The net between two cells carries both cells' wire loads, so each cell's
-  x carries a second 0.15 fF x cfac x wlf (Cb_x) to keep the rising and falling delays equal.
+  x carries a balancing 0.12 fF x cfac x wlf (Cb_x) to keep the rising and falling delays equal.
 - **Spine**: 400 um, 0.2 fF/um and 0.25 ohm/um (a wide upper-metal track, stated here,
   pre-layout), four RC sections of 25 ohm x rfac and 20 fF x cfac x wlf. The 15 other slices are
   lumped at the section ends (4, 4, 4, 3): each its 20 um branch (4 fF x cfac x wlf) and its
@@ -81,15 +81,14 @@ with other runs.
 
 | corner | step_min_ps | step_max_ps | range_ps | monotonic | dcd_ps | t_ck_e code 0 / 127 (ps) | hysteresis_mv | cin_ff | buf_e / buf_o (ps) | scan_check_ck_e_ps | switch_margin_ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.12 | 1.61 | 175.2 | 1 | 2.00 | 510.1 / 685.4 | 0.0 | 1.04 | 29.3 / 30.2 | 0.20 | 27.1 | 677 |
-| ss | 1.52 | 3.22 | 290.6 | 1 | 0.62 | 742.1 / 1032.7 | 0.0 | 1.01 | 40.7 / 40.8 | 0.68 | 23.7 | 646 |
-| ss_cold | 1.81 | 2.57 | 276.2 | 1 | 3.04 | 689.4 / 965.6 | 0.0 | 0.99 | 37.5 / 39.0 | 0.29 | 23.4 | 532 |
-| ff | 0.64 | 1.02 | 105.5 | 1 | 1.62 | 372.1 / 477.7 | 0.0 | 1.12 | 22.8 / 23.6 | 0.18 | 30.0 | 615 |
-| ff_hot | 0.74 | 1.07 | 113.6 | 1 | 0.76 | 404.7 / 518.4 | 0.0 | 1.14 | 25.0 / 25.2 | 0.22 | 30.3 | 619 |
+| tt | 1.10 | 1.61 | 175.5 | 1 | 1.28 | 514.6 / 690.2 | 0.0 | 1.04 | 29.3 / 30.2 | 0.20 | 27.3 | 571 |
+| ss | 1.51 | 3.20 | 291.1 | 1 | 1.43 | 749.4 / 1040.4 | 0.0 | 1.01 | 40.7 / 40.8 | 0.65 | 24.0 | 553 |
+| ss_cold | 1.80 | 2.57 | 276.7 | 1 | 1.90 | 696.4 / 973.0 | 0.0 | 0.99 | 37.5 / 39.0 | 0.28 | 23.6 | 572 |
+| ff | 0.66 | 1.02 | 105.6 | 1 | 1.05 | 374.9 / 480.7 | 0.0 | 1.12 | 22.8 / 23.6 | 0.20 | 30.5 | 626 |
+| ff_hot | 0.72 | 1.07 | 113.7 | 1 | 0.28 | 407.7 / 521.5 | 0.0 | 1.14 | 25.0 / 25.2 | 0.23 | 30.3 | 581 |
 
-The stretch is missed at ss_cold by 0.04 ps: the odd edge is 2.49 to 3.04 ps late over the codes,
-1.25 to 1.51 ps of it at the spine tap and 1.5 ps in strb_buf, while ss lies at -0.62 to +0.54 ps.
-The largest step at ss, 3.22 ps, is on ck_e near code 115. Not run yet: mismatch seeds, wlf = 2.
+The rows are from `python3 benches/blocks/dly.py --corner C` with Cb_x at 0.12 fF. At 0.10 fF the
+stretch was missed at ss_cold (3.04 ps). Not run yet: mismatch seeds, wlf = 2.
 
 The energy figures below were measured on the first strb_buf with 30 fF loads, before the
 junction geometry, and have not been run again. Energy a strobe period at tt (`python3
