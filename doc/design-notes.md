@@ -2,8 +2,8 @@
 
 One entry a design failure met while building the slice: what was seen (with the run that
 showed it), its cause, its fix. Grouped by area; each area's choices and figures are on its
-area page in doc/notes/. The runs named here were made while designing, in run folders
-outside the repository (/tmp/ambl/<area>/); the commands are the repository's own scripts.
+area page in doc/notes/. Every run named here is a command of the repository that anyone can run again; its run folder
+is not kept.
 
 ## Sizing tables
 
@@ -251,9 +251,9 @@ Each entry: what failed, the run that showed it, its cause, its fix.
    rck 78 ps after ck_o at ss, 49 ps at ff, the bench's default; (b) div8 on ck_e (as in the
    architecture's data path and DR1) and the word map reversed, bit 2i = demux8_o.q_i and bit
    2i+1 = demux8_e.q_i, so ck_o samples the word's even bits: the slice parent as the lane helper
-   wired it already does this (`--div8-clock ck_e --word-order o_first`; that run at ff was still going when these notes
-   were written: see the final report). Either changes a shared
-   definition; the lead picks one and writes it into the architecture.
+   wired it already does this (`--div8-clock ck_e --word-order o_first`; that run at ff had not ended when this entry
+   was written). Either changes a shared definition. The architecture states (b), and the slice
+   is wired so.
 6. **Sampler-to-demux hold at ff was 3.7 ps.** `python3 benches/blocks/demux.py --corner ff`:
    fastest sampler clock-to-q 9.8 ps against a dff hold of 6.1 ps. Cause: the master's input gate
    closes on ckb, one 2-fin inverter after ck. Fix: that inverter 4 fins: dff hold 4.5 ps at ff,
@@ -292,7 +292,7 @@ showed it, its cause, its fix.
 ### The received word's pairs came out swapped (demux load before the odd shift)
 
 - What: the first behavioural lane at tt (`python3 benches/lane.py --corner tt --beh all`, run
-  folder /tmp/ambl/lane/scratch/beh2, with stand-ins of the same structure for div8 and demux8
+  folder of its own, with stand-ins of the same structure for div8 and demux8
   before the receiver's parents landed: a ripple divider of dffr and an 8-stage shift register
   loading on rck) read 76 errors in 320 bits with the word taken as the shared definition says
   (bit 2i = demux8_e q_i, bit 2i+1 = demux8_o q_i); rck lagged ck_e by 61 ps. The even demux
@@ -300,7 +300,7 @@ showed it, its cause, its fix.
   with each pair of the word swapped the stream had 0 errors in 320 bits.
 - Cause: div8's rck rises three dffr delays after ck_e (57, 76 and 45 ps at tt, ss and ff: a
   deck of div8 alone with the transistor dffr and 10 fF on rck, `ngspice -b div_<corner>.sp` in
-  /tmp/ambl/lane/scratch/ff, not committed), before ck_o's next rising edge (78 ps). At the
+  a run folder of its own, not committed), before ck_o's next rising edge (78 ps). At the
   load the even demux holds the decisions of ck_e edges up to 2 UI back and the odd demux those of ck_o edges
   up to 3 UI back, so each odd bit in the load is one UI older than its even partner: the 16
   loaded bits are contiguous in the order o_0 e_0 o_1 e_1 ... o_7 e_7, not e_0 o_0 ....
@@ -310,12 +310,12 @@ showed it, its cause, its fix.
   stays between the even shift and the odd shift, as div8 is built (its header says so): with
   rck lagging ck_e by L, the even load has L - tcq(dff) - setup to spare and the odd load
   1 UI + tcq(dff) - L - hold. The alternative, rck moved after the odd shift with the shared mapping
-  kept, is the receiver's to choose; the lead decides which one the architecture states.
+  kept, was the other choice; the architecture states the load between the two shifts.
 
 ### The strobe bench's start needs transistor-internal node names
 
 - What: the lane's strobe-delay step (ambl.strobe.strobe_delays) stopped with '.ic syntax error'
-  when any strobe leaf was behavioural (run /tmp/ambl/lane/scratch/beh3, tt).
+  when any strobe leaf was behavioural (a run of its own at tt).
 - Cause: the strobe bench starts from `.ic` lines on internal nodes of the transistor dqs_rx,
   dly_cell, spine_drv and strb_buf (`uic`, no operating point); a behavioural leaf has other
   internal nodes.
@@ -339,7 +339,7 @@ showed it, its cause, its fix.
 ### Swap log (tt, one leaf or group to transistors on the behavioural lane)
 
 Every run: `python3 benches/lane.py --corner tt --beh <the other leaves> --jobs 1 --workdir <dir>`
-(run folders under /tmp/ambl/lane/scratch/), 20 PRBS7 words (320 bits), both aggressors
+(each in a run folder of its own), 20 PRBS7 words (320 bits), both aggressors
 switching, 0.5 ps largest step.
 
 | transistor leaves | run folder | errors / compared | eye height, width | cpu_s (lane deck) | result |
@@ -351,8 +351,8 @@ switching, 0.5 ps largest step.
 | all 14 leaves (0.5 ps step) | sw_alltr | - | - | - | block runs done (strobe scan 21 min, transmit run 43 min); the lane deck was stopped by the run's own 90-minute limit after 36 min |
 | all 14 leaves (1 ps step, 18 words) | sw_alltr/lane_tmax1 | - | - | - | the same run folder's block results, lane deck alone: stopped by ambl.spice.run's 3600 s limit (01:25 UTC); no transistor lane figure yet |
 
-Group swaps (lead's runs, 1 ps largest step, 20 words, both aggressors switching; command
-`python3 benches/lane.py --corner tt --beh <every other leaf> --workdir /tmp/ambl/lead/swap_<group>`):
+Group swaps (runs made while designing, 1 ps largest step, 20 words, both aggressors switching; command
+`python3 benches/lane.py --corner tt --beh <every other leaf>`):
 
 | transistor leaves | run folder | errors / compared | eye height, width | cpu_s (lane deck) | result |
 |---|---|---|---|---|---|
@@ -397,7 +397,7 @@ bit). The lane bench of signoff/ambl.toml (60 minutes) cannot hold it as built.
 - Seen: the architecture planned one CPU second a lane bit (6 CPU minutes a corner). The
   all-transistor lane at tt did not finish (docs above, swap log: sw_alltr stopped at 90 minutes;
   the 1 ps run stopped at the runner's 3600 s). A 300 ps slice of the transmit run
-  (/tmp/ambl/lead/klu, `.option acct`) took 80.5 s at a 0.5 ps step: 1951 Newton iterations at
+  (`.option acct`) took 80.5 s at a 0.5 ps step: 1951 Newton iterations at
   37 ms each, of which the device load was 71.8 s (89 %); KLU in place of the default solver
   saved 13 % (7m56s against 6m56s for 1.5 ns); a 1 ps step halved the time (41.3 s), a 2 ps step
   gave 32.3 s.

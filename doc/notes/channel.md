@@ -81,8 +81,8 @@ path, roughness and everything else the 2.5 dB of the specification holds.
 
 ## Results (command bench)
 
-`python3 benches/channel.py --corner tt` (and `--corner ss`, `--corner ff`); raw data in
-/tmp/ambl/chan/<corner>. ss_cold and ff_hot were not run: the channel has no temperature
+`python3 benches/channel.py --corner tt` (and `--corner ss`, `--corner ff`). The raw data stay in
+the run folder. ss_cold and ff_hot were not run: the channel has no temperature
 term, and their vdd, rfac and cfac equal those of ss and ff, so they are the same.
 
 | figure | tt | ss | ff |

@@ -1,6 +1,6 @@
 # Driver (drv): design notes
 
-## 1. Figures with junction geometry (runs of 20 December; run folders under /tmp/ambl/junc/)
+## 1. Figures with junction geometry
 
 Every device carries the junction geometry a fin of spice/junction.sp. The segment was resized
 for the pad capacitance budget (R 1400, middle and outer PMOS 21 fins, middle and outer NMOS 14

@@ -10,7 +10,7 @@ with the one div8 on ck_e) is explained in the header of spice/parents/slice.sp.
 ## 1 Runs of the bench
 
 The bench makes the runs below, in its run folder ($SIGNOFF_DIR under signoff, else
-/tmp/ambl/lane/<corner>). At most two ngspice runs go at once (`--jobs`).
+a folder of its own under the system's temporary folder). At most two ngspice runs go at once (`--jobs`).
 
 | run | what it holds | what it gives |
 |---|---|---|

@@ -11,7 +11,7 @@ high and kept static by a clocked keeper while ck is low. The demux's 32 flops h
 ## Figures
 
 Every figure below carries the junction geometry of spice/junction.sp. Runs by hand take a new
-folder under /tmp/ambl/rx/ each, and $SIGNOFF_DIR under signoff.
+run folder each, and $SIGNOFF_DIR under signoff.
 
 Sampler, `python3 benches/blocks/sampler.py --corner <c>`. The input is 20 mV about the DAC's level
 at the code nearest 0.35 V, through 50 ohm into a 200 fF pad; inn is vref_dac's output; the clock
