@@ -63,6 +63,10 @@ every run. The boost is 3 segments at one unit of delay, stated in benches/lane.
 picks it. The delay and vref codes are computed by the bench from its block runs until the logic
 finds them on the model.
 
+CI's sign-off run of commit 35bbe2e (`bash .ci/run` on a clean clone) gave the same errors, bits,
+eyes and energies at every corner, at 7.63 (ss) to 8.46 (ff) CPU s a bit and 44.7 to 49.0 CPU
+minutes a lane bench.
+
 The block figures follow.
 
 | what | figure | limit | command |

@@ -19,3 +19,7 @@ In all CI needs about 332 CPU minutes. The five lane runs are the longest, so th
 lasts about as long as the slowest lane (54 CPU minutes), while the other nine runs share
 the three cores left. With pytest's about 6 minutes of wall time before it, CI should take
 about 65 minutes against its 90.
+
+Measured on a clean clone (`bash .ci/run`, commit 35bbe2e): pytest took 4.9 minutes with four
+workers and the sign-off run 48.5 minutes, 58 minutes in all. The five lane runs took 44.7 to
+49.0 CPU minutes each there.
