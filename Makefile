@@ -16,7 +16,7 @@ help:
 
 # Python packages: installed where one is missing, so a first run needs nothing but Python
 deps:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, xdist" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, xdist, cocotb, cocotb_tools" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 check-corner:

@@ -24,9 +24,11 @@ load as in slice (load_lines). Two ways to step the code in one transient:
     scan_fast  one code a strobe period, each switch placed while the node it loads is quiet
                (calibrate, fast_switch_times), timed at the spine tap; the dly bench's scan
 
-Edges are matched by count: the k-th rising crossing at the input gives the k-th rising edge
-downstream (the path starts quiet with ck_e low); a delay that jumps by more than half a period
-between two codes is an extra or a missing edge, and fails the run.
+scan and scan_unloaded match edges by count: the k-th rising crossing at the input gives the k-th
+rising edge downstream (the path starts quiet with ck_e low). calibrate and scan_fast follow each
+read edge from its input crossing node by node (PathEdges), so a pulse lost at the start leaves
+them right. In both, a delay that jumps by more than half a period between two codes is an extra
+or a missing edge, and fails the run.
 """
 import math
 import pathlib
@@ -34,7 +36,7 @@ import re
 
 import numpy as np
 
-from . import corners, spice
+from . import corners, mismatch, spice
 
 ROOT = corners.ROOT
 NCODE = 128                      # delay codes 0..127
@@ -266,7 +268,8 @@ def n_per_for(corner, workdir, netlist_text=None, wlf=None):
 
 
 def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=1.0, save_energy=False,
-         outfile="dly.dat", parents=None, cin_tap_ff=None, t_sw=None, load=True, extra_vecs=()):
+         outfile="dly.dat", parents=None, cin_tap_ff=None, t_sw=None, load=True, extra_vecs=(),
+         tail_periods=None, lean=False):
     """One transient: code codes[i] from switch i on; switch i at t_switch(i).
 
     Sources: the bench DQS pair (rail pulses, EDGE_PS edges, RSRC_OHM a side) through chan_dqs,
@@ -276,13 +279,15 @@ def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=1.0, save_en
     spine; None keeps strobe_path's default. t_sw: switch times (ps) in place of switch_time_ps,
     with n_per strobe periods after the last. load False leaves strb_buf's outputs on their own
     wires (a run measured at the spine tap). extra_vecs: further vectors written after the five.
+    tail_periods: strobe periods after the last switch (default n_per + 5). lean: keep only the
+    written vectors and solve with KLU, which cut a scan's CPU time by about a fifth.
     """
     codes = [int(c) for c in codes]
     hdr = header(corner, wlf)
     cells = netlist_text if netlist_text is not None else cells_text()
     if t_sw is None:
         t_sw = [switch_time_ps(i, n_per) for i in range(len(codes))]
-    t_stop = t_sw[-1] + (n_per + 5) * T_PS      # the last code's edges leave the whole path
+    t_stop = t_sw[-1] + (n_per + 5 if tail_periods is None else tail_periods) * T_PS
     # the pair crosses at the dqs_rx pins at QUIET_PS + T/4 + k T, as switch_time_ps assumes
     td = QUIET_PS + T_PS / 4 - CHAN_DELAY_PS - EDGE_PS / 2
     pw = T_PS / 2 - EDGE_PS
@@ -321,6 +326,10 @@ def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=1.0, save_en
         vecs += " " + " ".join(extra_vecs)
     if save_energy:
         vecs += " i(vdqs) i(vrx)"
+    if lean:
+        saved = dict.fromkeys(vecs.replace("v(inp)-v(inn)", "v(inp) v(inn)").split())
+        L += _wrap([".save"] + list(saved), keep_tail=0)
+        L.append(".options klu")
     L += [f".tran {tmax_ps:g}p {t_stop:.3f}p 0 {tmax_ps:g}p uic",
           ".control", "run", f"wrdata {outfile} {vecs}", ".endc", ".end"]
     return "\n".join(L) + "\n", t_sw, t_stop
@@ -371,6 +380,14 @@ def switch_time_ps(i, n_per):
     """Switch i: its bit's ramp ends an eighth of a period before a rising input crossing."""
     # rising differential crossings at QUIET_PS + T/4 + k T (sine with phase -90 degrees)
     return round(QUIET_PS + T_PS / 4 + (1 + i * n_per) * T_PS - T_PS / 8 - RAMP_PS)   # whole ps
+
+
+def run_deck(text, workdir, seed=None, **kwargs):
+    """spice.run on the deck, or on its copy with the mismatch draws of a seed (ambl.mismatch,
+    every included netlist inlined first)."""
+    if seed is not None:
+        text = mismatch.apply(mismatch.inline(text), seed)
+    return spice.run(text, workdir, **kwargs)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -512,24 +529,34 @@ def bit_node(b, stb="xstb"):
     return f"{stb}.dl" if cell == NCELL - 1 else f"{stb}.xdl.n{cell + 1}"
 
 
-def _nearest(times, t):
-    return float(times[np.argmin(np.abs(times - t))]) if len(times) else math.nan
+def calibrate(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, n_per=7,
+              name="cal", seed=None, codes=(0, NCODE - 1), tail_periods=None):
+    """Codes 0 and 127 (or code 127 alone) with strb_buf's whole load, n_per periods each.
 
-
-def calibrate(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, n_per=10,
-              name="cal"):
-    """Codes 0 and 127 with strb_buf's whole load, n_per periods each.
-
-    Gives the absolute delays of both codes, strb_buf's own delays (spine tap to ck_e rising and
+    Gives the absolute delays of the codes, strb_buf's own delays (spine tap to ck_e rising and
     to ck_o rising) and, at code 127, the time each loaded line node is crossed after the input
     crossing that launched the edge (rising and falling), which places the scan's switches.
+    Code 0's edges must leave the line within n_per periods (the reading fails otherwise), and
+    code 127's reach ck_o within n_per + 5 periods (tail_periods). Code 127 alone is held from
+    the start, read from the fourth strobe period, and the run ends n_per + 3 periods after the
+    third.
     """
+    codes = [int(c) for c in codes]
+    if codes[-1] != NCODE - 1 or len(codes) > 2:
+        raise ValueError(f"calibrate takes codes 0 and {NCODE - 1}, or {NCODE - 1} alone")
+    # code 127 alone is read from the fourth period: while the path settled from rest, the
+    # first two periods' delays at ss were up to 4.5 ps (ck_e) and 8.8 ps (ck_o) off, the third 0.1 ps
+    t_sw = None if len(codes) == 2 else [switch_time_ps(0, n_per) + T_PS]
+    if len(codes) == 1 and tail_periods is None:
+        tail_periods = n_per + 3
     bits = [bit_node(b) for b in range(NBITS)]
-    text, t_sw, _ = deck(corner, [0, NCODE - 1], n_per, netlist_text=netlist_text, wlf=wlf,
-                         outfile=f"{name}.dat", cin_tap_ff=cin_tap_ff,
-                         extra_vecs=["v(spine)"] + [f"v({n})" for n in bits])
-    spice.run(text, workdir, outputs=[f"{name}.dat"], name=name)
-    return read_calibration(pathlib.Path(workdir) / f"{name}.dat", t_sw, n_per, vdd_of(corner, wlf))
+    text, t_sw, _ = deck(corner, codes, n_per, netlist_text=netlist_text, wlf=wlf,
+                         outfile=f"{name}.dat", cin_tap_ff=cin_tap_ff, lean=True, t_sw=t_sw,
+                         extra_vecs=["v(spine)"] + [f"v({n})" for n in bits],
+                         tail_periods=tail_periods)
+    run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
+    return read_calibration(pathlib.Path(workdir) / f"{name}.dat", t_sw, n_per,
+                            vdd_of(corner, wlf), codes)
 
 
 def _input_and_spine_edges(t, cols, vdd):
@@ -543,43 +570,79 @@ def _input_and_spine_edges(t, cols, vdd):
     return tin_r, tin_f, sp_r, sp_f
 
 
-def read_calibration(path, t_sw, n_per, vdd):
+class PathEdges:
+    """Crossings of every saved vector of a dly run (columns as deck writes them with the bit
+    nodes as extra vectors), and the walk of one strobe edge along the path.
+
+    An edge is followed from the input crossing that launched it: at each node in path order the
+    first crossing of the right polarity after the one before (dqs_rx and every cell's second
+    inverter keep the polarity, each cell's x node inverts it), then the spine tap, then the
+    first rising ck_e (rising edge) or ck_o (falling edge). A pulse lost on the way, such as a
+    runt first pulse from rest, leaves later edges as they are, which counting edges from the
+    start did not (a run at ss with one seed read every delay a period long).
+    """
+
+    def __init__(self, t, cols, vdd):
+        self.cols = len(cols)
+        levels = [0.0] + [vdd / 2] * (len(cols) - 1)
+        self.rise = [crossings(t, c, lv, True) for c, lv in zip(cols, levels)]
+        self.fall = [crossings(t, c, lv, False) for c, lv in zip(cols, levels)]
+        bits = [bit_node(b) for b in range(NBITS)]
+        self.order = list(dict.fromkeys(bits))
+        self.column = {n: 6 + bits.index(n) for n in self.order}
+
+    def _next(self, col, rising, after):
+        x = self.rise[col] if rising else self.fall[col]
+        k = int(np.searchsorted(x, after, side="right"))
+        if k >= len(x):
+            raise StrobeError(f"an edge launched before {after:.1f} ps never reached column {col}")
+        return float(x[k])
+
+    def walk(self, t0, rising):
+        """Times (ps) at which the edge launched at t0 crosses ry, each line node, dl, the spine
+        tap and the strb_buf output of its phase."""
+        out = {"ry": self._next(3, rising, t0)}
+        t = out["ry"]
+        nodes = {}
+        for n in self.order:
+            t = self._next(self.column[n], rising != n.endswith(".x"), t)
+            nodes[n] = t
+        out["nodes"], out["dl"] = nodes, t
+        out["spine"] = self._next(5, rising, t)
+        out["ck"] = self._next(1 if rising else 2, True, out["spine"])
+        return out
+
+
+def read_calibration(path, t_sw, n_per, vdd, codes=(0, NCODE - 1)):
     """The figures of calibrate from its waveform file."""
     bits = [bit_node(b) for b in range(NBITS)]
-    res = read_run(path, None, [0, NCODE - 1], t_sw, n_per, vdd=vdd)
     t, cols = spice.read_wrdata(path)
     t = t * 1e12
-    tin_r, tin_f, sp_r, sp_f = _input_and_spine_edges(t, cols, vdd)
-    out = {"tin_r0_ps": float(tin_r[0]), "ck_e_ps": res["ck_e_ps"], "ck_o_ps": res["ck_o_ps"],
-           "line_ps": res["line_ps"], "exit_fall_ps": res["exit_fall_ps"]}
-    tap_r, tap_f = [], []
+    tin_r, tin_f, _, _ = _input_and_spine_edges(t, cols, vdd)
+    edges = PathEdges(t, cols, vdd)
+    keys = ("ck_e_ps", "ck_o_ps", "line_ps", "exit_fall_ps", "tap_r_ps", "tap_f_ps")
+    out = {k: [] for k in keys}
     for i, t0 in enumerate(t_sw):
         kr = int(np.searchsorted(tin_r, t0 + RAMP_PS + SETTLE_PERIODS * T_PS))
         kf = int(np.searchsorted(tin_f, t0 + RAMP_PS + SETTLE_PERIODS * T_PS))
-        tr = tin_r[kr] + res["ck_e_ps"][i]
-        tf = tin_f[kf] + res["ck_o_ps"][i]
-        # strb_buf: the spine crossing just before each output edge
-        tap_r.append(float(sp_r[sp_r < tr].max() - tin_r[kr]))
-        tap_f.append(float(sp_f[sp_f < tf].max() - tin_f[kf]))
-    out["tap_r_ps"], out["tap_f_ps"] = np.array(tap_r), np.array(tap_f)
+        if kr >= len(tin_r) or kf >= len(tin_f):
+            raise StrobeError(f"code step {i}: the run ended before its edges came out")
+        wr, wf = edges.walk(tin_r[kr], True), edges.walk(tin_f[kf], False)
+        nxt = t_sw[i + 1] if i + 1 < len(t_sw) else math.inf
+        if max(wr["dl"], wf["dl"]) >= nxt:
+            raise StrobeError(f"code step {i}: its edges were still in the line at the next switch "
+                              f"({max(wr['dl'], wf['dl']):.1f} ps against {nxt:.1f} ps): raise n_per")
+        for key, value in (("ck_e_ps", wr["ck"] - tin_r[kr]), ("ck_o_ps", wf["ck"] - tin_f[kf]),
+                           ("line_ps", wr["dl"] - wr["ry"]), ("exit_fall_ps", wf["dl"] - tin_f[kf]),
+                           ("tap_r_ps", wr["spine"] - tin_r[kr]), ("tap_f_ps", wf["spine"] - tin_f[kf])):
+            out[key].append(value)
+    out = {k: np.array(v) for k, v in out.items()}
+    out["tin_r0_ps"] = float(tin_r[0])
     out["buf_e_ps"] = out["ck_e_ps"] - out["tap_r_ps"]
     out["buf_o_ps"] = out["ck_o_ps"] - out["tap_f_ps"]
-    # node crossings of the code-127 read edges (count matching, as the outputs)
-    kr = int(np.searchsorted(tin_r, t_sw[1] + RAMP_PS + SETTLE_PERIODS * T_PS))
-    kf = int(np.searchsorted(tin_f, t_sw[1] + RAMP_PS + SETTLE_PERIODS * T_PS))
-    # walk the distinct nodes in path order (x0, y0, x1, ...): each edge crosses a node after
-    # it crossed the one before, within half a period
-    order = list(dict.fromkeys(bits))
-    at_r, at_f = {}, {}
-    prev_r, prev_f = tin_r[kr], tin_f[kf]
-    for n in order:
-        col = cols[6 + bits.index(n)]
-        x = np.sort(np.concatenate([crossings(t, col, vdd / 2, True), crossings(t, col, vdd / 2, False)]))
-        prev_r, prev_f = x[x > prev_r][0], x[x > prev_f][0]
-        at_r[n], at_f[n] = prev_r - tin_r[kr], prev_f - tin_f[kf]
-    pr = np.array([at_r[n] for n in bits])
-    pf = np.array([at_f[n] for n in bits])
-    out["pass_r_ps"], out["pass_f_ps"] = pr, pf
+    # every loaded node's crossing by the last code's read edges
+    out["pass_r_ps"] = np.array([wr["nodes"][n] - tin_r[kr] for n in bits])
+    out["pass_f_ps"] = np.array([wf["nodes"][n] - tin_f[kf] for n in bits])
     return out
 
 
@@ -601,7 +664,7 @@ def fast_switch_times(cal, m0=4):
 
 
 def scan_fast(corner, workdir, cal, netlist_text=None, wlf=None, cin_tap_ff=None, m0=4,
-              name="scan"):
+              name="scan", seed=None):
     """Every code 0..127 in one transient, one code a strobe period, timed at the spine tap.
 
     strb_buf's outputs carry only their wires here (its input loads the tap as in the slice);
@@ -610,46 +673,51 @@ def scan_fast(corner, workdir, cal, netlist_text=None, wlf=None, cin_tap_ff=None
     """
     codes = list(range(NCODE))
     t_sw = fast_switch_times(cal, m0)
-    flush = int(math.ceil((max(cal["tap_f_ps"].max(), cal["tap_r_ps"].max()) + T_PS) / T_PS))
+    # the last code's edges cross its node within a period of the last switch, then reach the
+    # spine tap; half a period to spare
+    b = NBITS - 1
+    rest = max(cal["tap_r_ps"].max() - cal["pass_r_ps"][b], cal["tap_f_ps"].max() - cal["pass_f_ps"][b])
+    tail = int(math.ceil((1.5 * T_PS + rest) / T_PS))
     bits = [bit_node(b) for b in range(NBITS)]
-    text, _, _ = deck(corner, codes, flush, netlist_text=netlist_text, wlf=wlf,
+    text, _, _ = deck(corner, codes, tail, netlist_text=netlist_text, wlf=wlf,
                       outfile=f"{name}.dat", cin_tap_ff=cin_tap_ff, t_sw=t_sw, load=False,
-                      extra_vecs=["v(spine)"] + [f"v({n})" for n in bits])
-    spice.run(text, workdir, outputs=[f"{name}.dat"], name=name)
-    vdd = vdd_of(corner, wlf)
-    t, cols = spice.read_wrdata(pathlib.Path(workdir) / f"{name}.dat")
+                      extra_vecs=["v(spine)"] + [f"v({n})" for n in bits], tail_periods=tail,
+                      lean=True)
+    run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
+    return read_scan(pathlib.Path(workdir) / f"{name}.dat", cal, vdd_of(corner, wlf), m0)
+
+
+def read_scan(path, cal, vdd, m0=4):
+    """The figures of scan_fast from its waveform file."""
+    codes = list(range(NCODE))
+    t_sw = fast_switch_times(cal, m0)
+    bits = [bit_node(b) for b in range(NBITS)]
+    t, cols = spice.read_wrdata(path)
     t = t * 1e12
-    tin_r, tin_f, sp_r, sp_f = _input_and_spine_edges(t, cols, vdd)
-    sp_r, sp_f = sp_r[sp_r > tin_r[0]], sp_f[sp_f > tin_r[0]]
-    ry_r = crossings(t, cols[3], vdd / 2, True)
-    dl_r = crossings(t, cols[4], vdd / 2, True)
-    ry_r, dl_r = ry_r[ry_r > tin_r[0]], dl_r[dl_r > tin_r[0]]
+    tin_r, tin_f, _, _ = _input_and_spine_edges(t, cols, vdd)
     if abs(tin_r[0] - cal["tin_r0_ps"]) > 1.0:
         raise StrobeError(f"input phase {tin_r[0]:.1f} ps against {cal['tin_r0_ps']:.1f} in calibration")
     reads = [m0 - 1 + c for c in codes]
-    need = reads[-1] + 1
-    if min(len(tin_r), len(tin_f), len(sp_r), len(sp_f), len(ry_r), len(dl_r)) < need:
+    if min(len(tin_r), len(tin_f)) <= reads[-1]:
         raise StrobeError("the scan ended before the last code's edges came out")
-    nodes = [np.sort(np.concatenate([crossings(t, cols[6 + b], vdd / 2, True),
-                                     crossings(t, cols[6 + b], vdd / 2, False)]))
-             for b in range(NBITS)]
-    pr, pf = cal["pass_r_ps"], cal["pass_f_ps"]
+    edges = PathEdges(t, cols, vdd)
+    walks = [(edges.walk(tin_r[m], True), edges.walk(tin_f[m], False)) for m in reads]
     margin = np.inf
-    for c, m in zip(codes, reads):
+    for c, (wr, wf) in zip(codes, walks):
         for b in (c - 1, c):
             if not 0 <= b < NBITS:
                 continue
-            for t_in, p in ((tin_r[m], pr[b]), (tin_f[m], pf[b])):
-                x = _nearest(nodes[b], t_in + p)
+            for w in (wr, wf):
+                x = w["nodes"][bits[b]]
                 # after the switch that made code c, before the one that ends it
                 gap = x - (t_sw[b + 1] + RAMP_PS) if b == c - 1 else t_sw[b + 1] - x
                 margin = min(margin, gap)
                 if not gap > 0:
                     raise StrobeError(f"code {c}: its edge crossed the node of bit {b} on the wrong"
                                       f" side of a switch ({gap:.1f} ps)")
-    tap_r = np.array([sp_r[m] - tin_r[m] for m in reads])
-    tap_f = np.array([sp_f[m] - tin_f[m] for m in reads])
-    line = np.array([dl_r[m] - ry_r[m] for m in reads])
+    tap_r = np.array([wr["spine"] - tin_r[m] for (wr, _), m in zip(walks, reads)])
+    tap_f = np.array([wf["spine"] - tin_f[m] for (_, wf), m in zip(walks, reads)])
+    line = np.array([wr["dl"] - wr["ry"] for wr, _ in walks])
     buf_e, buf_o = float(np.mean(cal["buf_e_ps"])), float(np.mean(cal["buf_o_ps"]))
     for key, d in (("tap_r_ps", tap_r), ("tap_f_ps", tap_f)):
         if np.any(np.abs(np.diff(d)) > T_PS / 2):
@@ -670,7 +738,7 @@ def buf_initial_lines(buf="xsb"):
             + " v(ck_e)=0 v(ck_o)={vdd}"]
 
 
-def strb_buf_cin(corner, workdir, netlist_text=None, wlf=None, name="cin"):
+def strb_buf_cin(corner, workdir, netlist_text=None, wlf=None, name="cin", seed=None):
     """strb_buf's input capacitance (fF) with its whole load: the charge drawn from a rail pulse
     source over one rising edge, divided by vdd."""
     cells = netlist_text if netlist_text is not None else cells_text()
@@ -684,7 +752,7 @@ def strb_buf_cin(corner, workdir, netlist_text=None, wlf=None, name="cin"):
     L += [f".tran 1p {t0 + T_PS:g}p 0 1p uic",
           f".meas tran q integ i(Vin) from={t0 - 10:g}p to={t0 + T_PS / 2 - 10:g}p",
           ".meas tran cin param='-q/vdd'", ".end"]
-    m = spice.run("\n".join(L) + "\n", workdir, expect=["cin"], name=name)
+    m = run_deck("\n".join(L) + "\n", workdir, seed, expect=["cin"], name=name)
     return m["cin"] * 1e15
 
 
@@ -712,7 +780,8 @@ def hysteresis_mv(t, vin, vout, level):
     return (up - down) * 1e3
 
 
-def strb_buf_hysteresis(corner, workdir, netlist_text=None, wlf=None, step_mv=0.5, name="hyst"):
+def strb_buf_hysteresis(corner, workdir, netlist_text=None, wlf=None, step_mv=0.5, name="hyst",
+                        seed=None):
     """strb_buf's trip levels from two DC sweeps of its input, 0 to vdd and back, each point
     started from the one before, so a latch keeps its state past the other one's trip level.
     Returns the trip levels and the hysteresis of ck_e and ck_o (mV).
@@ -732,7 +801,7 @@ def strb_buf_hysteresis(corner, workdir, netlist_text=None, wlf=None, step_mv=0.
          "wrdata up.dat v(a) v(ck_e) v(ck_o)",
          f"dc vin {vdd:g} 0 {-step:g}",
          "wrdata down.dat v(a) v(ck_e) v(ck_o)", ".endc", ".end"]
-    spice.run("\n".join(L) + "\n", workdir, outputs=["up.dat", "down.dat"], name=name)
+    run_deck("\n".join(L) + "\n", workdir, seed, outputs=["up.dat", "down.dat"], name=name)
     up = spice.read_wrdata(pathlib.Path(workdir) / "up.dat")
     down = spice.read_wrdata(pathlib.Path(workdir) / "down.dat")
     a = np.concatenate([up[1][0], down[1][0]])

@@ -44,8 +44,9 @@ NCODE = 128
 T0_PS = 625.0                      # clk800 edge that captures word 0
 
 LEAVES = ("ser2", "ser_mux2", "clk_buf", "boost_dly", "predrv", "drv_seg", "dqs_rx", "dly_cell",
-          "spine_drv", "strb_buf", "sampler", "vref_dac", "dff", "dffr")
-PARENTS = ("ser8", "drv", "dly_line", "strobe_path", "div8", "demux8", "slice")
+          "spine_drv", "strb_buf", "sampler", "vref_dac", "dff", "dffr", "zq_gate", "zq_mid",
+          "zq_sel", "zq_ckgate")
+PARENTS = ("ser8", "drv", "zq_replica", "dly_line", "strobe_path", "div8", "demux8", "slice")
 CHANNEL_FILES = ("spice/chan/interposer.sp", "spice/chan/channel.sp")
 
 # Driver boost, held here until the model picks it (architecture, "Model")
@@ -175,7 +176,11 @@ def collapsed_driver(wd, codes, overrides):
     path = drvgroups.write_collapsed(pathlib.Path(wd) / "drv_collapsed.sp", codes["n_pu"],
                                      codes["n_pd"], codes["bst"], parent=parent)
     groups = drvgroups.groups(codes["n_pu"], codes["n_pd"], codes["bst"])
-    return dict(overrides, drv=str(path)), len(groups)
+    # the calibration replica, off in mission mode, likewise
+    replica = drvgroups.write_collapsed_replica(
+        pathlib.Path(wd) / "zq_replica_collapsed.sp", codes["n_pu"], codes["n_pd"],
+        parent=overrides.get("zq_replica", drvgroups.REPLICA))
+    return dict(overrides, drv=str(path), zq_replica=str(replica)), len(groups)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -307,9 +312,15 @@ def lane_deck(title, header, cells_path, parents, words, codes, agg, tstop_ps, s
     L += ["* aggressors: bench sources behind the bench impedance, rail swing"]
     L += agg
     L.append("Xch pad dq agg_a agg_b chan_dq")
+    # The synchroniser flop is the logic's, so it sits on a bench supply that no energy counts.
+    L += ["* calibration off: selects low, RZQ on the zq bump, cmp into the logic's first flop"]
+    L += [static("Vcal", "cal_en", False), static("Vspd", "sel_pd", False),
+          static("Vsmid", "sel_mid", False), "Xbzq zq zq_b chan_bump", "Rzq zq_b 0 50",
+          "Vlog vdd_log 0 {vdd}", "Xsy cmp clk800 cmp_s cmp_sb vdd_log 0 dff"]
     L.append("* the slice")
     L.append(ports(["Xs"] + TX_PORTS + ["dq", "spine"] + RX_PORTS[2:]
-                   + ["vdd_tx", "vdd_rx", "0", "slice"]))
+                   + ["cal_en", "sel_pd", "sel_mid", "zq", "cmp", "vdd_tx", "vdd_rx", "0",
+                      "slice"]))
     # No operating point: the evaluating sampler on ck_o is a regenerative latch at t = 0 and
     # Newton failed on the whole slice. Every node starts at 0 V but vref, at its code's level,
     # because its decap settles slowest.

@@ -31,13 +31,19 @@ row of ``signoff/pending`` that holds what is not yet built.
      - One div8 of resettable flip-flops on ck_e feeds rck to both demuxes. Training moves the
        delay code one step at a time.
      - Receive-chain bench at all five corners (``python3 benches/blocks/demux.py --corner C``).
-       The restart run and the logic test that walks the delay code are pending (``dr1_restart``).
+       The logic bench's delay_walk_relocks_every_code walks the delay code from 0 to 127 and
+       back one step at a time with the checker locked again at every code, and
+       restart_during_training checks that a new start walks the code back without a jump
+       (``python3 benches/logic.py``). The lane run that restarts div8 mid-run is pending
+       (``dr1_restart``).
    * - DR2
      - The pull-down search could not settle with one replica node.
      - high
      - Two nodes (zq, zq_int), vmid from two equal resistors, replica off in mission mode.
-     - Not built yet: ``zq_replica``, ``bench_zq``, ``ambl:spec:zq_pull_up``,
-       ``ambl:spec:zq_pull_down``.
+     - The zq bench at every corner and 8 mismatch seeds (``python3 benches/blocks/zq.py
+       --corner C``; rows zq_pull_up and zq_pull_down). The lane holds the replica off and
+       prints the energy by supply (``make lane CORNER=tt``). The logic bench's
+       calibration_pull_down_open and calibration_rzq_open end at a stop and report it.
    * - DR3
      - No absolute data-to-strobe timing, so the trained code could land tens of ps off the eye.
      - high
@@ -52,7 +58,9 @@ row of ``signoff/pending`` that holds what is not yet built.
      - The lane compares received bits with the bits it sent, aligned once, counting only bits
        matched to a sent bit. Generator, checker and seq rules are in the architecture.
      - ``python3 -m pytest tests/test_lane.py`` (dead streams of all zeros and all ones give
-       errors). Logic tests pending (``rtl_core``, ``bench_logic``).
+       errors). The logic bench (``python3 benches/logic.py``): prbs_stuck_low_loses_lock,
+       prbs_stuck_high_loses_lock, prbs_dead_link_never_locks and
+       calibration_comparator_never_flips.
    * - DR5
      - The boost lasted 4 to 7 delays, and settings 2 and 4 had the wrong sign.
      - high
@@ -72,8 +80,9 @@ row of ``signoff/pending`` that holds what is not yet built.
      - high
      - 64 segments of about 2 kohm with 6-bit codes; offset nulled against vmid first; vref =
        (0.25 + code/128) vdd.
-     - Driver counts at every corner (``python3 benches/blocks/drv.py --corner C``). The zq bench
-       with 8 seeds is pending (``bench_zq``).
+     - The zq bench with 8 mismatch seeds at every corner (``python3 benches/blocks/zq.py
+       --corner C``) and the logic bench's calibration_succeeds (an offset and a hysteresis in
+       the comparator model; codes within one step of the ideal ones).
    * - DR8
      - Crosstalk into an open far end budgeted 2.5 times too low.
      - high
@@ -90,8 +99,8 @@ row of ``signoff/pending`` that holds what is not yet built.
      - Delay step and range barely fitted together with 64 codes.
      - high
      - 128 codes of about 1.3 ps at tt.
-     - The dly bench in sign-off at every corner (rows dly_step, dly_range, dly_monotonic). The
-       four mismatch seeds a corner come with mismatch (``mismatch``).
+     - The dly bench in sign-off at every corner and 4 mismatch seeds (rows dly_step, dly_range,
+       dly_monotonic; ``python3 benches/blocks/dly.py --corner C``).
    * - DR11
      - Energy accounting divided the slice's own strobe buffer by 16 and left the replica on.
      - medium
@@ -114,8 +123,10 @@ row of ``signoff/pending`` that holds what is not yet built.
      - Nothing aligns the received word, and a check that accepts any shift hides it.
      - high
      - After training, seq sends a marker word and sets a 16-position bit shifter on rck; the lane
-       compares at the shift that seq found. Comes with the logic and the model.
-     - The lane prints word_shift_bits today. Pending: ``review2_case1``.
+       compares at the shift that seq found.
+     - The logic bench's word_alignment_every_offset aligns from each of the 16 shifts and
+       word_alignment_no_marker ends in its own error (``python3 benches/logic.py``). The lane
+       taking seq's shift comes with the model. Pending: ``review2_case1``.
    * - 2
      - A timing margin summed left plus right can pass with one side closed.
      - high
@@ -233,7 +244,8 @@ table of results.
      - The lane will compare at the shift that seq found on the model and release the reset at
        the same strobe edge, printing the correlation shift as a cross-check. Comes with the
        logic and the model.
-     - The lane prints word_shift_bits today. Pending: ``review2_case1``.
+     - seq's marker and shifter: the logic bench's word_alignment_every_offset. The lane prints
+       word_shift_bits today; its comparison at seq's shift is pending (``review2_case1``).
    * - P2
      - CI budgeted only the lane, about 980 CPU minutes against 720.
      - high

@@ -175,3 +175,83 @@ def test_word_offset_and_errors():
         demux.best_offset([], bits)
     with pytest.raises(demux.spice.SimError):
         demux.best_offset([bits[:16]] * 6, bits)
+
+
+# ---------------------------------------------------------------------------------------------
+# sampler offset under mismatch
+
+def test_trip_is_midway_between_the_highest_0_and_the_lowest_1():
+    import sampler
+    points = [(-7.0, 0), (-3.0, 0), (1.0, 1), (5.0, 1)]
+    assert sampler.trip_mv(points) == pytest.approx((-1.0, 4.0))
+    assert sampler.trip_mv(points[::-1]) == pytest.approx((-1.0, 4.0))
+    assert sampler.trip_mv([(9.0, 1), (-2.0, 0), (6.0, 0)]) == pytest.approx((7.5, 3.0))
+
+
+@pytest.mark.parametrize("points", [[], [(1.0, 0), (2.0, 0)], [(1.0, 1), (2.0, 1)],
+                                    [(1.0, 1), (2.0, 0)], [(1.0, 0), (2.0, 1), (3.0, 0)]],
+                         ids=["none", "all_0", "all_1", "reversed", "unordered"])
+def test_trip_without_one_clean_turn_fails(points):
+    import sampler
+    with pytest.raises(ValueError):
+        sampler.trip_mv(points)
+
+
+def _comparator(offset, hysteresis):
+    """A comparator that trips at offset + h/2 after a 0 and at offset - h/2 after a 1."""
+    def decisions(hdr, cells, workdir, levels_mv, seed, name):
+        out, held = [], 0
+        for level in levels_mv:
+            dv = level - 0.05
+            held = int(dv > offset + (hysteresis / 2 if held == 0 else -hysteresis / 2))
+            out.append((dv, held))
+        return out
+    return decisions
+
+
+@pytest.mark.parametrize("offset, hysteresis", [(21.9, 8.2), (-13.3, 3.0), (0.7, 0.0), (101.0, 6.0)])
+def test_offset_and_hysteresis_of_a_known_comparator(monkeypatch, offset, hysteresis):
+    import sampler
+    monkeypatch.setattr(sampler, "decisions", _comparator(offset, hysteresis))
+    value, h, width = sampler.offset_mv("", "", None, 1)
+    assert value == pytest.approx(offset, abs=sampler.FINE_MV / 2)
+    assert h == pytest.approx(hysteresis, abs=sampler.FINE_MV)
+    assert width <= sampler.FINE_MV + 0.01
+
+
+def test_offset_beyond_the_widest_staircase_fails(monkeypatch):
+    import sampler
+    monkeypatch.setattr(sampler, "decisions", _comparator(250.0, 5.0))
+    with pytest.raises(ValueError):
+        sampler.offset_mv("", "", None, 1)
+
+
+def test_offset_figures_over_seeds(monkeypatch, capsys):
+    import sampler
+    values = {1: (10.0, 8.0, 4.0), 2: (-20.0, 6.0, 4.0), 3: (4.0, 9.0, 4.0)}
+    monkeypatch.setattr(sampler, "offset_mv", lambda hdr, cells, wd, seed: values[seed])
+    f = sampler.offsets("", "", None, seeds=[1, 2, 3])
+    assert f["offset_max_mv"] == pytest.approx(20.0)
+    assert f["offset_sigma_mv"] == pytest.approx(252.0 ** 0.5, abs=1e-6)   # about the mean, n - 1
+    assert f["offset_mean_mv"] == pytest.approx(-2.0)
+    assert f["offset_hysteresis_max_mv"] == pytest.approx(9.0)
+    assert "seed 2: offset -20.00 mV" in capsys.readouterr().out
+
+
+def test_a_planted_pair_mismatch_is_read_back_at_tt(tmp_path, monkeypatch):
+    """+20 mV of delvtrand on the inp device lowers its threshold, so the sampler needs inp
+    about 20 mV below inn to turn: the offset reads -20 mV (within the pair's share of it and
+    the fine step), and the same netlist without the plant reads near 0."""
+    import sampler
+    cell = (CELLS / "sampler.sp").read_text()
+    planted = "\n".join(ln.split(";")[0] + " delvtrand=0.02" if ln.startswith("Nin1 ") else ln
+                        for ln in cell.splitlines())
+    assert planted.count("delvtrand=0.02") == 1
+    rest = "\n".join((CELLS / f"{n}.sp").read_text() for n in ("vref_dac", "dff"))
+    monkeypatch.setattr(sampler.mismatch, "apply", lambda text, seed: text)
+    hdr = corners.header("tt")
+    value, h, _ = sampler.offset_mv(hdr, planted + "\n" + rest, tmp_path / "planted", 0)
+    assert -24.0 < value < -14.0
+    value0, h0, _ = sampler.offset_mv(hdr, cell + "\n" + rest, tmp_path / "nominal", 0)
+    assert abs(value0) < 3.0
+    assert h0 >= 0.0

@@ -199,3 +199,85 @@ def test_unloaded_scan_leaves_the_load_off_and_sizes_n_per(tmp_path, monkeypatch
     assert res["n_per"] == 5
     assert calls == [([127], 8, False, "shape_nper.dat"), ([0, 8, 127], 5, False, "shape.dat")]
     assert list(res["code"]) == [0, 8, 127]
+
+
+def test_lean_deck_saves_what_it_writes_and_stops_after_its_tail():
+    text, t_sw, t_stop = strobe.deck("tt", [0, 127], 7, lean=True, tail_periods=3,
+                                     extra_vecs=["v(spine)"])
+    joined = " ".join(ln[1:] if ln.startswith("+") else "\n" + ln for ln in text.splitlines())
+    saves = [ln.split()[1:] for ln in joined.splitlines() if ln.startswith(".save")]
+    assert saves == [["v(inp)", "v(inn)", "v(ck_e)", "v(ck_o)", "v(xstb.ry)", "v(xstb.dl)",
+                      "v(spine)"]]
+    assert ".options klu" in text
+    assert t_stop == pytest.approx(t_sw[-1] + 3 * strobe.T_PS)
+    plain, _, t_plain = strobe.deck("tt", [0, 127], 7)
+    assert ".save" not in plain and ".options klu" not in plain
+    assert t_plain == pytest.approx(t_sw[-1] + 12 * strobe.T_PS)
+
+
+def test_a_seeded_run_carries_a_draw_on_every_device(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(strobe.spice, "run", lambda text, wd, **kw: seen.setdefault("text", text))
+    text, _, _ = strobe.deck("tt", [127], 7)
+    strobe.run_deck(text, tmp_path, seed=2101)
+    from ambl import mismatch
+    d = mismatch.draws_of(seen["text"])
+    assert len(d) > 900 and all(v is not None for v in d.values())
+    assert "xstb.xdl.x31.ns3" in d and "xsb.ne3p" in {p.lower() for p in d}
+    seen.clear()
+    strobe.run_deck(text, tmp_path)
+    assert "delvtrand" not in seen["text"]
+
+
+def _square(t, rises, falls, vdd):
+    """A rail wave that rises at each time of rises and falls at each of falls (1 ps edges)."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v += np.clip(t - r + 0.5, 0.0, 1.0)
+    for f in falls:
+        v -= np.clip(t - f + 0.5, 0.0, 1.0)
+    return v * vdd
+
+
+def test_an_edge_is_followed_past_a_lost_runt_pulse():
+    """A path whose first pulse is lost before the spine: every delay is read from the edge that
+    was launched, not shifted by a period as counting from the start would."""
+    vdd, T = 0.7, strobe.T_PS
+    t = np.arange(0.0, 3000.0, 0.25)
+    starts = 300.0 + T * np.arange(12)
+    vin = _square(t, starts, starts + T / 2, 1.0) - 0.5
+    cols = [vin]
+    stage, node_delay = 3.0, {}
+    d_ry, d_line, d_spine, d_buf, shrink = 40.0, 0.0, 60.0, 30.0, 12.0
+    bits = [strobe.bit_node(b) for b in range(strobe.NBITS)]
+    order = list(dict.fromkeys(bits))
+    for k, n in enumerate(order):
+        node_delay[n] = d_ry + stage * (k + 1)
+    d_line = node_delay[order[-1]]
+    dl_r, dl_f = starts + d_line, starts + T / 2 + d_line - shrink
+    sp_r, sp_f = (dl_r + d_spine)[1:], (dl_f + d_spine)[1:]       # the first pulse is lost
+    ck_e = _square(t, sp_r + d_buf, sp_r + d_buf + T / 2, vdd)
+    ck_o = _square(t, sp_f + d_buf + 1.0, sp_f + d_buf + 1.0 + T / 2, vdd)
+    cols += [ck_e, ck_o, _square(t, starts + d_ry, starts + T / 2 + d_ry, vdd),
+             _square(t, dl_r, dl_f, vdd), _square(t, sp_r, sp_f, vdd)]
+    for b in range(strobe.NBITS):
+        n, shift = bits[b], node_delay[bits[b]]
+        up, down = starts + shift, starts + T / 2 + shift - shrink * (shift - d_ry) / (d_line - d_ry)
+        wave = _square(t, up, down, vdd)
+        cols.append(vdd - wave if n.endswith(".x") else wave)
+    edges = strobe.PathEdges(t, cols, vdd)
+    for k in (1, 3):
+        w = edges.walk(starts[k], True)
+        assert w["ry"] - starts[k] == pytest.approx(d_ry, abs=0.1)
+        assert w["dl"] - starts[k] == pytest.approx(d_line, abs=0.1)
+        assert w["spine"] - starts[k] == pytest.approx(d_line + d_spine, abs=0.1)
+        assert w["ck"] - starts[k] == pytest.approx(d_line + d_spine + d_buf, abs=0.1)
+        f = edges.walk(starts[k] + T / 2, False)
+        assert f["ck"] - (starts[k] + T / 2) == pytest.approx(d_line - shrink + d_spine + d_buf + 1.0,
+                                                           abs=0.1)
+    w = edges.walk(starts[1], True)
+    assert w["nodes"][order[0]] - starts[1] == pytest.approx(d_ry + stage, abs=0.1)
+    # the lost first pulse: its walk reaches the spine only with the next pulse
+    assert edges.walk(starts[0], True)["spine"] - starts[0] == pytest.approx(d_line + d_spine + T, abs=0.1)
+    with pytest.raises(strobe.StrobeError):
+        edges.walk(starts[-1] + 50.0, True)          # no edge launched after the last one

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """dly bench: the forwarded-strobe path's delay of every one of the 128 codes at one corner.
 
-    python3 benches/blocks/dly.py [--corner tt] [--wlf 2] [--netlist FILE]
+    python3 benches/blocks/dly.py [--corner tt] [--wlf 2] [--netlist FILE] [--seed N] [--nominal]
         prints step_max_ps step_min_ps range_ps monotonic dcd_ps hysteresis_mv and the figures
-        behind them; writes the delays by code to <run>/delays.csv
+        behind them once a mismatch seed (SEEDS["dly"] of ambl/mismatch.py, or each --seed; the
+        netlist as drawn with --nominal); writes the delays by code to <run>/<seed>/delays.csv
     python3 benches/blocks/dly.py --energy     energy a strobe period at codes 0, 64, 127 (tt)
     python3 benches/blocks/dly.py --cin        strb_buf input capacitance at tt, ss, ff
     python3 benches/blocks/dly.py --hysteresis  strb_buf's hysteresis at every corner (or --corner)
@@ -13,13 +14,14 @@
     python3 benches/blocks/dly.py --buf-sweep   the sweep that sized strb_buf
     python3 benches/blocks/dly.py --plot OUT.png  delay and step by code of the corners run so far
 
-Four runs a corner (ambl/strobe.py). The bench DQS is a rail pulse pair with 15 ps edges, 50 ohm a
-side, through chan_dqs; strb_buf drives its own load as in slice (two samplers, two demux8, div8).
+The bench DQS is a rail pulse pair with 15 ps edges, 50 ohm a side, through chan_dqs; strb_buf
+drives its own load as in slice (two samplers, two demux8, div8). One run a corner, then three a
+seed, each on the whole deck with that seed's draws (ambl.mismatch.apply):
 
-    cin        strb_buf's input capacitance; the other 15 slices' taps on the spine take it
+    cin        strb_buf's input capacitance as drawn; the other 15 slices' taps on the spine take it
     hysteresis strb_buf's trip level rising less its trip level falling, two DC sweeps
-    calibrate  codes 0 and 127, ten strobe periods each, with the whole load: strb_buf's own
-               delays and the time each line node is crossed
+    calibrate  code 127 with the whole load: strb_buf's own delays and the time each line node
+               is crossed
     scan       every code, one a strobe period, timed at the spine tap. Each switch lands while
                the node it loads is quiet, and every read edge is checked to cross it after the
                switch and the next node before the next switch (switch_margin_ps)
@@ -37,7 +39,7 @@ Figures, over codes c = 0..127:
 
 Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, and the
 runs go to $SIGNOFF_DIR. The script exits non-zero when a simulation fails, an edge is missing or
-a figure cannot be formed. Mismatch seeds are not looped here.
+a figure cannot be formed.
 """
 import argparse
 import csv
@@ -51,7 +53,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from ambl import corners, spice, strobe  # noqa: E402
+from ambl import corners, mismatch, spice, strobe  # noqa: E402
 
 RUNS = pathlib.Path("/tmp/ambl/strobe")
 T = strobe.T_PS
@@ -94,19 +96,36 @@ def edges(t, v, level):
 # ---------------------------------------------------------------------------------------------
 # the bench
 
-def bench(corner, wlf=None, netlist=None):
+def bench(corner, wlf=None, netlist=None, seeds=mismatch.SEEDS["dly"]):
+    """The bench at one corner, once a mismatch seed (None: the netlist as drawn)."""
     tag = (corner or os.environ.get("SIGNOFF_CORNER", "env")) + (f"_wl{wlf:g}" if wlf else "")
-    wd = pathlib.Path(os.environ.get("SIGNOFF_DIR", RUNS / "dly" / tag))
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", RUNS / "dly" / tag))
     cells = cells_text(netlist)
+
+    # the other 15 slices' strb_buf inputs on the spine, as drawn
+    c0 = cpu_s()
+    cin = strobe.strb_buf_cin(corner, base, netlist_text=cells, wlf=wlf)
+    print(f"cin_ff = {cin:.3f}")
+    print(f"cin_cpu_s = {cpu_s() - c0:.1f}", flush=True)
+
+    out = []
+    for seed in seeds:
+        wd = base / ("nominal" if seed is None else f"seed_{seed}")
+        print("# no mismatch" if seed is None else f"# mismatch seed {seed}", flush=True)
+        out.append(one_run(corner, wlf, cells, wd, tag, seed, cin))
+    return out
+
+
+def one_run(corner, wlf, cells, wd, tag, seed, cin):
     c0 = cpu_s()
 
-    # strb_buf alone, with its load
-    cin = strobe.strb_buf_cin(corner, wd, netlist_text=cells, wlf=wlf)
-    hyst = strobe.strb_buf_hysteresis(corner, wd, netlist_text=cells, wlf=wlf)
+    # this slice's strb_buf alone
+    hyst = strobe.strb_buf_hysteresis(corner, wd, netlist_text=cells, wlf=wlf, seed=seed)
 
-    # codes 0 and 127 with the whole load, then every code at the spine tap
-    cal = strobe.calibrate(corner, wd, netlist_text=cells, wlf=wlf, cin_tap_ff=cin)
-    d = strobe.scan_fast(corner, wd, cal, netlist_text=cells, wlf=wlf, cin_tap_ff=cin)
+    # code 127 with the whole load, then every code at the spine tap
+    cal = strobe.calibrate(corner, wd, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed,
+                           codes=[strobe.NCODE - 1])
+    d = strobe.scan_fast(corner, wd, cal, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed)
 
     f = strobe.figures(d)
     f["hysteresis_mv"] = hyst["hysteresis_mv"]
@@ -114,24 +133,24 @@ def bench(corner, wlf=None, netlist=None):
     ls = np.diff(line)
     f.update({"line_step_max_ps": float(ls.max()), "line_step_min_ps": float(ls.min()),
               "line_range_ps": float(line[-1] - line[0]), "line_monotonic": int(bool(np.all(ls > 0))),
-              "cin_ff": cin,
               "ck_e_trip_up_mv": hyst["ck_e_trip_up_mv"], "ck_e_trip_down_mv": hyst["ck_e_trip_down_mv"],
               "ck_o_trip_up_mv": hyst["ck_o_trip_up_mv"], "ck_o_trip_down_mv": hyst["ck_o_trip_down_mv"],
               "buf_e_ps": d["buf_e_ps"], "buf_o_ps": d["buf_o_ps"],
-              "buf_spread_ps": float(max(np.ptp(cal["buf_e_ps"]), np.ptp(cal["buf_o_ps"]))),
-              "scan_check_ck_e_ps": float(np.max(np.abs(d["ck_e_ps"][[0, -1]] - cal["ck_e_ps"]))),
+              "scan_check_ck_e_ps": float(abs(d["ck_e_ps"][-1] - cal["ck_e_ps"][-1])),
               "switch_margin_ps": d["switch_margin_ps"], "cpu_s": cpu_s() - c0})
     with open(wd / "delays.csv", "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow([f"# dly bench, corner {tag}: python3 benches/blocks/dly.py"
-                    + (f" --corner {corner}" if corner else "") + (f" --wlf {wlf:g}" if wlf else "")])
+        w.writerow([f"# dly bench, corner {tag}, " + ("no mismatch" if seed is None else f"mismatch seed {seed}")
+                    + ": python3 benches/blocks/dly.py" + (f" --corner {corner}" if corner else "")
+                    + (f" --wlf {wlf:g}" if wlf else "")
+                    + (" --nominal" if seed is None else f" --seed {seed}")])
         w.writerow(["code", "t_ck_e_ps", "t_ck_o_ps", "t_line_ps", "t_tap_rise_ps", "t_tap_fall_ps"])
         for c in range(strobe.NCODE):
             w.writerow([c, f"{d['ck_e_ps'][c]:.3f}", f"{d['ck_o_ps'][c]:.3f}",
                         f"{d['line_ps'][c]:.3f}", f"{d['tap_r_ps'][c]:.3f}", f"{d['tap_f_ps'][c]:.3f}"])
     for k, v in f.items():
         print(f"{k} = {v:.3f}" if isinstance(v, float) else f"{k} = {v}")
-    print(f"# delays by code: {wd / 'delays.csv'}")
+    print(f"# delays by code: {wd / 'delays.csv'}", flush=True)
     return f
 
 
@@ -343,14 +362,15 @@ def buf_sweep():
 
 
 def plot(out):
-    """Delay and step of every code at the corners whose bench runs are in RUNS/dly/<corner>/."""
+    """Delay and step of every code at the corners whose runs without mismatch are in
+    RUNS/dly/<corner>/nominal/."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     done = []
     for corner in corners.corners():
-        f = RUNS / "dly" / corner / "delays.csv"
+        f = RUNS / "dly" / corner / "nominal" / "delays.csv"
         if not f.exists():
             continue
         rows = [r for r in csv.reader(open(f)) if r and not r[0].startswith("#") and r[0] != "code"]
@@ -378,6 +398,9 @@ def main():
     ap.add_argument("--wlf", type=float, help="wire-load factor (default: the corner's)")
     ap.add_argument("--netlist", help="cells to run instead of spice/cells/ (e.g. a mismatched copy)")
     ap.add_argument("--plot", metavar="PNG", help="plot the delays of the corners already run")
+    ap.add_argument("--seed", type=int, action="append",
+                    help="one mismatch seed (repeatable; default: every seed of SEEDS['dly'])")
+    ap.add_argument("--nominal", action="store_true", help="the netlist as drawn, no mismatch")
     for s in ("energy", "cin", "hysteresis", "line-sweep", "rx-sweep", "spine-sweep", "buf-sweep"):
         ap.add_argument(f"--{s}", action="store_true")
     a = ap.parse_args()
@@ -402,8 +425,9 @@ def main():
             corner = a.corner
             if corner is None and not os.environ.get("SIGNOFF_HEADER"):
                 corner = "tt"
-            bench(corner, a.wlf, a.netlist)
-    except (spice.SimError, strobe.StrobeError) as exc:
+            seeds = [None] if a.nominal else (a.seed or mismatch.SEEDS["dly"])
+            bench(corner, a.wlf, a.netlist, seeds)
+    except (spice.SimError, strobe.StrobeError, mismatch.MismatchError) as exc:
         print(f"dly: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -5,6 +5,7 @@
                                                        kickback_dq_mv, cin_ck_low_ff, cin_ck_high_ff
     python3 benches/blocks/sampler.py --pair-sweep     the input-pair sweep that sized the cell
                                                        (ss): n-input against p-input, and fins
+    python3 benches/blocks/sampler.py --offset-only    the offset over the mismatch seeds (tt)
 
 Figures:
     resolve_pos_ps = clock edge (ck rising through vdd/2) to q rising through vdd/2, inp - inn =
@@ -20,6 +21,12 @@ Figures:
                      source 20 mV above vref (the far end of the 50 ohm line, seen as its Z0)
     cin_ck_low_ff, cin_ck_high_ff = small-signal capacitance of inp at 1 GHz (ac run), ck held low
                      (reset) and high (decided); inn has the same by symmetry
+    offset_sigma_mv, offset_max_mv = at tt only, over the 30 seeds of SEEDS["sampler"] (ambl/mismatch.py,
+                     10 mV delvtrand sigma on every device of the deck): the standard deviation (about
+                     the mean) and the largest |offset| of the input-referred offset. A seed's offset is
+                     the mean of its two trips, inp - vref at which the decision turns on a staircase
+                     rising after a 0 and on one falling after a 1, each found to 4 mV; their difference
+                     is printed as the hysteresis (offset_hysteresis_mean_mv, offset_hysteresis_max_mv)
 Each decision drives its next stage: q into a dff on the same clock (the first shift stage of
 demux8) behind 5 um of route at 0.2 fF/um, qb into its local wire. inn is vref from the vref_dac
 cell at the code nearest 0.35 V; inp is that code's ideal level +- 20 mV from a 50 ohm source
@@ -36,9 +43,11 @@ import re
 import sys
 import tempfile
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from ambl import spice  # noqa: E402
+from ambl import mismatch, spice  # noqa: E402
 
 RUNS = pathlib.Path("/tmp/ambl/rx/sampler")
 T_PS = 156.25          # 6.4 GHz strobe period
@@ -104,6 +113,21 @@ def next_stage(q, qb, ck, tag):
 SIGNS = (+1, -1, +1, +1, -1, -1, +1, -1, -1, +1)   # sign of inp - inn at each edge
 
 
+def stimulus_lines(pw, subckt):
+    """Supply, clock, vref_dac, inp from PWL points pw behind 50 ohm into the pad, and the sampler
+    with its next stage."""
+    return f"""\
+.option rshunt=1e12
+vdd vdd 0 {{vdd}}
+{clock_source("ck", "ck", T0_PS)}
+{dac_lines()}
+vp src 0 PWL({' '.join(pw)})
+Rp src inp {{{R_DATA}*rfac}}
+Cpad inp 0 {{{C_PAD}*cfac}}
+X1 inp vref ck q qb vdd 0 {subckt}
+{next_stage("q", "qb", "ck", "")}"""
+
+
 def resolve_deck(hdr, cells, subckt="sampler"):
     """inp = VCM + sign DV at each edge (SIGNS); d<k>: edge k to q crossing vdd/2 where the sign
     flips; gl<k>: q's extreme over cycle k where the sign repeats (q must hold its rail)."""
@@ -125,15 +149,7 @@ def resolve_deck(hdr, cells, subckt="sampler"):
     return f"""* sampler: resolve time and hold, +-20 mV against vref_dac
 {hdr}
 {cells}
-.option rshunt=1e12
-vdd vdd 0 {{vdd}}
-{clock_source("ck", "ck", T0_PS)}
-{dac_lines()}
-vp src 0 PWL({' '.join(pw)})
-Rp src inp {{{R_DATA}*rfac}}
-Cpad inp 0 {{{C_PAD}*cfac}}
-X1 inp vref ck q qb vdd 0 {subckt}
-{next_stage("q", "qb", "ck", "")}
+{stimulus_lines(pw, subckt)}
 .tran 0.25p {T0_PS + (len(SIGNS) + 0.5) * T_PS:g}p
 .meas tran vddm AVG v(vdd) FROM=0 TO=10p
 {chr(10).join(meas)}
@@ -225,6 +241,114 @@ def input_capacitance(hdr, cells, workdir):
 
 
 # ------------------------------------------------------------------------------------------------
+# input-referred offset under mismatch
+
+COARSE_MV = [-48 + 16 * k for k in range(7)]       # first pass, rising
+WIDE_MV = [-160 + 16 * k for k in range(21)]       # first pass again, where no trip was inside
+FINE_MV = 4.0                                      # second pass, inside the coarse interval
+HYSTERESIS_MV = 28.0                               # the falling fine run reaches this far below the bracket
+FORCE_MV = 80.0                                    # beyond the bracket: sets the held decision
+OFFSET_TMAX_PS = 5.0                               # 0.5 ps moved no trip by more than 0.02 mV
+
+
+def offset_deck(hdr, cells, levels_mv):
+    """One decision a clock cycle, inp stepping through levels_mv about the DAC's ideal level;
+    vi<k>, vr<k>: inp and vref at edge k, q<k>: q late in its cycle."""
+    pw = [f"0 {{{DAC_LEVEL}{levels_mv[0] * 1e-3:+g}}}"]
+    meas = []
+    for k in range(1, len(levels_mv)):
+        t = T0_PS + k * T_PS - 60
+        pw.append(f"{t:g}p {{{DAC_LEVEL}{levels_mv[k - 1] * 1e-3:+g}}} "
+                  f"{t + 5:g}p {{{DAC_LEVEL}{levels_mv[k] * 1e-3:+g}}}")
+    for k in range(len(levels_mv)):
+        edge = T0_PS + k * T_PS + EDGE_PS / 2
+        meas += [f".meas tran vi{k} FIND v(inp) AT={edge:g}p",
+                 f".meas tran vr{k} FIND v(vref) AT={edge:g}p",
+                 f".meas tran q{k} FIND v(q) AT={edge + T_PS - 20:g}p"]
+    return f"""* sampler: decisions on a staircase about vref, for its input-referred offset
+{hdr}
+{cells}
+{stimulus_lines(pw, "sampler")}
+.tran 1p {T0_PS + len(levels_mv) * T_PS:g}p 0 {OFFSET_TMAX_PS:g}p
+.meas tran vddm AVG v(vdd) FROM=0 TO=10p
+{chr(10).join(meas)}
+.end
+"""
+
+
+def decisions(hdr, cells, workdir, levels_mv, seed, name):
+    """(inp - vref in mV, decision 0 or 1) at each level, with the draws of a seed."""
+    n = len(levels_mv)
+    names = [f"{x}{k}" for k in range(n) for x in ("vi", "vr", "q")] + ["vddm"]
+    text = mismatch.apply(offset_deck(hdr, cells, levels_mv), seed)
+    m = spice.run(text, workdir, expect=names, name=name)
+    return [((m[f"vi{k}"] - m[f"vr{k}"]) * 1e3, int(m[f"q{k}"] > m["vddm"] / 2)) for k in range(n)]
+
+
+def trip_mv(points):
+    """The input difference at which the decisions turn: midway between the highest 0 and the
+    lowest 1, and that interval's width. Decisions not ordered so, or all alike, raise
+    ValueError."""
+    zeros = [dv for dv, q in points if q == 0]
+    ones = [dv for dv, q in points if q == 1]
+    if not points:
+        raise ValueError("no decisions")
+    if not zeros or not ones:
+        raise ValueError(f"no trip between {min(p[0] for p in points):.1f} and "
+                         f"{max(p[0] for p in points):.1f} mV (all decisions {points[0][1]})")
+    if max(zeros) >= min(ones):
+        raise ValueError(f"decisions out of order: a 0 at {max(zeros):.2f} mV above a 1 at "
+                         f"{min(ones):.2f} mV")
+    return (max(zeros) + min(ones)) / 2, min(ones) - max(zeros)
+
+
+def offset_mv(hdr, cells, workdir, seed):
+    """Input-referred offset of the sampler with one seed's draws (mV), its hysteresis (mV) and
+    the larger width of the two trip intervals (mV).
+
+    The decision held in the SR latch moves the next trip, so the trip is found twice: on a
+    rising staircase after a 0 and on a falling one after a 1. The offset is their mean, the
+    hysteresis their difference. A coarse rising pass (16 mV steps) brackets the rising trip;
+    a fine pass, its held decision set first by a FORCE_MV level, narrows it in FINE_MV steps
+    and then falls in FINE_MV steps from the top of that bracket to HYSTERESIS_MV below it.
+    """
+    levels = COARSE_MV
+    coarse = decisions(hdr, cells, workdir, levels, seed, f"offset_{seed}_coarse")
+    if len({q for _, q in coarse}) == 1:
+        levels = WIDE_MV
+        coarse = decisions(hdr, cells, workdir, levels, seed, f"offset_{seed}_wide")
+    trip_mv(coarse)
+    step = levels[1] - levels[0]
+    lo = max(lv for lv, (_, q) in zip(levels, coarse) if q == 0)
+    f_up = list(np.arange(lo + FINE_MV, lo + step - FINE_MV / 2, FINE_MV))
+    f_down = list(np.arange(lo + step, lo + step - HYSTERESIS_MV - FINE_MV / 2, -FINE_MV))
+    fine = decisions(hdr, cells, workdir, [lo - FORCE_MV] + f_up + [lo + step + FORCE_MV] + f_down,
+                     seed, f"offset_{seed}_fine")
+    n = len(f_up)
+    if fine[0][1] != 0 or fine[n + 1][1] != 1:
+        raise ValueError(f"seed {seed}: the forcing levels did not set the held decision")
+    t_up, w_up = trip_mv(coarse + fine[1:n + 1])
+    t_down, w_down = trip_mv(fine[n + 2:])
+    return (t_up + t_down) / 2, t_up - t_down, max(w_up, w_down)
+
+
+def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"]):
+    """offset_sigma_mv (about the mean), offset_max_mv (largest |offset|) and the hysteresis
+    over the seeds."""
+    values, hyst = [], []
+    for seed in seeds:
+        value, h, width = offset_mv(hdr, cells, workdir, seed)
+        print(f"# seed {seed}: offset {value:+.2f} mV, hysteresis {h:.2f} mV, trips within"
+              f" {width:.2f} mV", flush=True)
+        values.append(value)
+        hyst.append(h)
+    v = np.array(values)
+    return {"offset_sigma_mv": float(v.std(ddof=1)), "offset_max_mv": float(np.abs(v).max()),
+            "offset_mean_mv": float(v.mean()), "offset_hysteresis_mean_mv": float(np.mean(hyst)),
+            "offset_hysteresis_max_mv": float(np.max(hyst)), "offset_seeds": len(v)}
+
+
+# ------------------------------------------------------------------------------------------------
 # the input-pair sweep: a p-input StrongARM (tail to vdd, evaluating on ck high through a clock
 # inverter, NOR SR latch) against the cell's n-input one, at equal fins; then fins of the cell.
 
@@ -288,6 +412,7 @@ def main():
     ap.add_argument("--corner", help="a corner of signoff/ambl.limits.toml (default: $SIGNOFF_HEADER, else tt)")
     ap.add_argument("--pair-sweep", action="store_true", help="the input-pair and fin sweep (ss unless --corner)")
     ap.add_argument("--no-kickback", action="store_true", help="resolve only")
+    ap.add_argument("--offset-only", action="store_true", help="the offset over the mismatch seeds alone (tt)")
     ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR, else a new one under /tmp/ambl/rx/sampler)")
     a = ap.parse_args()
     try:
@@ -296,20 +421,28 @@ def main():
             return 0
         hdr = header(a.corner)
         tag = a.corner or os.environ.get("SIGNOFF_CORNER", "env")
+        corner = a.corner or os.environ.get("SIGNOFF_CORNER", "tt")
         base = run_folder(tag, a.workdir)
         cells = cells_text(["sampler", "vref_dac", "dff"])
-        pos, neg, glitch = resolve(hdr, cells, base / "resolve")
-        out = {"resolve_pos_ps": pos, "resolve_neg_ps": neg, "resolve_ps": max(pos, neg),
-               "hold_glitch_mv": glitch}
-        if not a.no_kickback:
-            kv, kd, m = kickback(hdr, cells, base / "kick")
-            out.update({"kickback_vref_mv": kv, "kickback_dq_mv": kd, "vref_v": m["vref0"]})
-            out.update(input_capacitance(hdr, cells_text(["sampler"]), base / "cin"))
+        out = {}
+        if not a.offset_only:
+            pos, neg, glitch = resolve(hdr, cells, base / "resolve")
+            out.update({"resolve_pos_ps": pos, "resolve_neg_ps": neg, "resolve_ps": max(pos, neg),
+                        "hold_glitch_mv": glitch})
+            if not a.no_kickback:
+                kv, kd, m = kickback(hdr, cells, base / "kick")
+                out.update({"kickback_vref_mv": kv, "kickback_dq_mv": kd, "vref_v": m["vref0"]})
+                out.update(input_capacitance(hdr, cells_text(["sampler"]), base / "cin"))
+            for k, val in out.items():
+                print(f"{k} = {val:.6g}", flush=True)
+
+        # offset over the mismatch seeds, at tt only (row sampler_offset)
+        if corner == "tt" and not a.no_kickback:
+            for k, val in offsets(hdr, cells, base / "offset").items():
+                print(f"{k} = {val:.6g}", flush=True)
     except (spice.SimError, OSError, ValueError) as exc:
         print(f"sampler: simulation failed: {exc}", file=sys.stderr)
         return 1
-    for k, val in out.items():
-        print(f"{k} = {val:.6g}")
     return 0
 
 

@@ -1,0 +1,160 @@
+// ---------------------------------------------------------------------------------------------
+// ambl_pkg.sv    Constants, register map and error codes
+// ---------------------------------------------------------------------------------------------
+
+package ambl_pkg;
+
+  // -------------------------------------------------------------------------------------------
+  // Code widths
+  // -------------------------------------------------------------------------------------------
+  localparam int unsigned ZQ_CODE_W   = 6;
+  localparam int unsigned VREF_CODE_W = 6;
+  localparam int unsigned DLY_CODE_W  = 7;
+  localparam int unsigned BST_W       = 5;
+  localparam int unsigned BDLY_W      = 2;
+  localparam int unsigned SHIFT_W     = 4;
+  localparam int unsigned WORD_W      = 16;
+  localparam int unsigned ERR_W       = 4;
+
+  localparam logic [ZQ_CODE_W-1:0]   ZQ_CODE_MAX   = 6'd63;
+  localparam logic [VREF_CODE_W-1:0] VREF_CODE_MAX = 6'd63;
+  localparam logic [DLY_CODE_W-1:0]  DLY_CODE_MAX  = 7'd127;
+
+  // vref code 32 is vdd/2
+  localparam logic [VREF_CODE_W-1:0] VREF_CODE_MID = 6'd32;
+
+  // -------------------------------------------------------------------------------------------
+  // Wait counts (clk800 cycles unless named otherwise)
+  // -------------------------------------------------------------------------------------------
+  // calibration step settling, 40 ns
+  localparam int unsigned ZQ_SETTLE_W       = 6;
+  localparam int unsigned ZQ_SETTLE_CYCLES  = 32;
+
+  // training: settle after a code step, then words compared on rck
+  localparam int unsigned TRAIN_SETTLE_W      = 5;
+  localparam int unsigned TRAIN_SETTLE_CYCLES = 16;
+  localparam int unsigned MEAS_WORDS_W        = 8;
+  localparam int unsigned MEAS_WORDS          = 64;
+
+  // one delay or vref code step at a time, this many cycles apart
+  localparam int unsigned WALK_STEP_W       = 2;
+  localparam int unsigned WALK_STEP_CYCLES  = 4;
+
+  // seq: divider reset and receive-clock check
+  localparam int unsigned DIV_RESET_CYCLES  = 8;
+  localparam int unsigned RCK_ALIVE_EDGES   = 4;
+
+  // seq: time-outs, each above its stage's longest normal run
+  localparam int unsigned TIMEOUT_W              = 15;
+  localparam int unsigned RCK_TIMEOUT_CYCLES     = 64;
+  localparam int unsigned CAL_TIMEOUT_CYCLES     = 8192;
+  localparam int unsigned DLY_TIMEOUT_CYCLES     = 20000;
+  localparam int unsigned VREF_TIMEOUT_CYCLES    = 10000;
+  localparam int unsigned ALIGN_TIMEOUT_CYCLES   = 2400;
+  localparam int unsigned MISSION_TIMEOUT_CYCLES = 256;
+  localparam int unsigned ABORT_TIMEOUT_CYCLES   = 1024;
+
+  // -------------------------------------------------------------------------------------------
+  // PRBS7 and the alignment marker
+  // -------------------------------------------------------------------------------------------
+  localparam logic [6:0]        PRBS_SEED = 7'h7f;
+  localparam logic [WORD_W-1:0] MARKER    = 16'h1e6b;
+
+  // a word with more bit errors than this drops the checker's lock
+  localparam int unsigned LOCK_LOSS_BITS = 4;
+
+  // Next 16 bits of x^7 + x^6 + 1, bit 0 first in time. hist[i] is b[n-7+i], so hist[6] is the
+  // latest bit; the state after the word is its bits 15:9.
+  function automatic logic [WORD_W-1:0] prbs7_word(logic [6:0] hist);
+    logic [6:0]        h;
+    logic [WORD_W-1:0] w;
+    h = hist;
+    w = '0;
+    for (int i = 0; i < WORD_W; i++) begin
+      w[i] = h[0] ^ h[1];
+      h    = {w[i], h[6:1]};
+    end
+    return w;
+  endfunction
+
+  // -------------------------------------------------------------------------------------------
+  // Error codes
+  // -------------------------------------------------------------------------------------------
+  typedef enum logic [ERR_W-1:0] {
+    ERR_NONE            = 4'd0,
+    ERR_ZQ_NULL         = 4'd1,
+    ERR_ZQ_PULL_UP      = 4'd2,
+    ERR_ZQ_PULL_DOWN    = 4'd3,
+    ERR_DLY_WINDOW      = 4'd4,
+    ERR_VREF_WINDOW     = 4'd5,
+    ERR_ALIGN_MARKER    = 4'd6,
+    ERR_RCK_TIMEOUT     = 4'd7,
+    ERR_CAL_TIMEOUT     = 4'd8,
+    ERR_DLY_TIMEOUT     = 4'd9,
+    ERR_VREF_TIMEOUT    = 4'd10,
+    ERR_ALIGN_TIMEOUT   = 4'd11,
+    ERR_MISSION_TIMEOUT = 4'd12,
+    ERR_ABORT_TIMEOUT   = 4'd13
+  } err_e;
+
+  // -------------------------------------------------------------------------------------------
+  // Register map
+  // -------------------------------------------------------------------------------------------
+  localparam int unsigned REG_ADDR_W = 8;
+  localparam int unsigned REG_DATA_W = 16;
+
+  typedef enum logic [REG_ADDR_W-1:0] {
+    REG_CTRL        = 8'h00,
+    REG_STATUS      = 8'h01,
+    REG_ERR_CODE    = 8'h02,
+    REG_PU_CODE     = 8'h03,
+    REG_PD_CODE     = 8'h04,
+    REG_VREF_NULL   = 8'h05,
+    REG_VREF_CODE   = 8'h06,
+    REG_DLY_CODE    = 8'h07,
+    REG_SHIFT       = 8'h08,
+    REG_BOOST       = 8'h09,
+    REG_DLY_WINDOW  = 8'h0a,
+    REG_VREF_WINDOW = 8'h0b,
+    REG_ERR_WORDS   = 8'h0c,
+    REG_ERR_BITS    = 8'h0d
+  } reg_addr_e;
+
+  // CTRL fields; start and clear read as 0
+  localparam int unsigned CTRL_START     = 0;
+  localparam int unsigned CTRL_CAL_EN    = 1;
+  localparam int unsigned CTRL_DLY_EN    = 2;
+  localparam int unsigned CTRL_VREF_EN   = 3;
+  localparam int unsigned CTRL_ALIGN_EN  = 4;
+  localparam int unsigned CTRL_CLEAR     = 5;
+  localparam logic [REG_DATA_W-1:0] CTRL_STORED = 16'h001e;
+  localparam logic [REG_DATA_W-1:0] CTRL_RESET  = 16'h001e;
+
+  // BOOST fields: bst in 4:0, bdly in 9:8
+  localparam logic [REG_DATA_W-1:0] BOOST_STORED = 16'h031f;
+  localparam logic [REG_DATA_W-1:0] BOOST_RESET  = 16'h0003;
+
+  // register port error
+  typedef enum logic [1:0] {
+    REG_OK        = 2'd0,
+    REG_READ_ONLY = 2'd1,
+    REG_NO_ADDR   = 2'd2
+  } reg_err_e;
+
+  // -------------------------------------------------------------------------------------------
+  // Sequencer states (STATUS bits 3:0)
+  // -------------------------------------------------------------------------------------------
+  typedef enum logic [3:0] {
+    SEQ_IDLE       = 4'd0,
+    SEQ_RESET      = 4'd1,
+    SEQ_RCK_WAIT   = 4'd2,
+    SEQ_CAL        = 4'd3,
+    SEQ_DLY_TRAIN  = 4'd4,
+    SEQ_VREF_TRAIN = 4'd5,
+    SEQ_ALIGN      = 4'd6,
+    SEQ_MISSION    = 4'd7,
+    SEQ_ABORT      = 4'd8,
+    SEQ_ERROR      = 4'd9
+  } seq_state_e;
+
+endpackage

@@ -1,0 +1,333 @@
+# ---------------------------------------------------------------------------------------------
+# link.py    Behavioural slice around ambl_core for cocotb
+# ---------------------------------------------------------------------------------------------
+import random
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from ambl import prbs  # noqa: E402
+
+# ---------------------------------------------------------------------------------------------
+# Constants of rtl/ambl_pkg.sv, typed in again so that a slip there shows here
+# ---------------------------------------------------------------------------------------------
+PERIOD_PS = 1250
+RCK_PHASE_PS = 430
+
+REG = {
+    "CTRL": 0x00, "STATUS": 0x01, "ERR_CODE": 0x02, "PU_CODE": 0x03, "PD_CODE": 0x04,
+    "VREF_NULL": 0x05, "VREF_CODE": 0x06, "DLY_CODE": 0x07, "SHIFT": 0x08, "BOOST": 0x09,
+    "DLY_WINDOW": 0x0A, "VREF_WINDOW": 0x0B, "ERR_WORDS": 0x0C, "ERR_BITS": 0x0D,
+}
+REG_OK, REG_READ_ONLY, REG_NO_ADDR = 0, 1, 2
+
+CTRL_START, CTRL_CAL, CTRL_DLY, CTRL_VREF, CTRL_ALIGN, CTRL_CLEAR = 1, 2, 4, 8, 16, 32
+CTRL_ALL = CTRL_CAL | CTRL_DLY | CTRL_VREF | CTRL_ALIGN
+
+ERR = {
+    "NONE": 0, "ZQ_NULL": 1, "ZQ_PULL_UP": 2, "ZQ_PULL_DOWN": 3, "DLY_WINDOW": 4,
+    "VREF_WINDOW": 5, "ALIGN_MARKER": 6, "RCK_TIMEOUT": 7, "CAL_TIMEOUT": 8,
+    "DLY_TIMEOUT": 9, "VREF_TIMEOUT": 10, "ALIGN_TIMEOUT": 11, "MISSION_TIMEOUT": 12,
+    "ABORT_TIMEOUT": 13,
+}
+SEQ_MISSION, SEQ_ERROR, SEQ_IDLE = 7, 9, 0
+STATUS_BUSY, STATUS_LOCK, STATUS_ERROR = 0x10, 0x20, 0x40
+SEQ_RCK_WAIT, SEQ_CAL, SEQ_DLY_TRAIN, SEQ_VREF_TRAIN, SEQ_ALIGN, SEQ_ABORT = 2, 3, 4, 5, 6, 8
+
+# time-outs of seq, clk800 cycles
+TIMEOUT = {
+    "RCK_TIMEOUT": (SEQ_RCK_WAIT, 64), "CAL_TIMEOUT": (SEQ_CAL, 8192),
+    "DLY_TIMEOUT": (SEQ_DLY_TRAIN, 20000), "VREF_TIMEOUT": (SEQ_VREF_TRAIN, 10000),
+    "ALIGN_TIMEOUT": (SEQ_ALIGN, 2400), "MISSION_TIMEOUT": (SEQ_MISSION, 256),
+    "ABORT_TIMEOUT": (SEQ_ABORT, 1024),
+}
+
+MARKER = 0x1E6B
+PRBS_SEED_WORDS = prbs.prbs7_words  # the generator resets to all ones, as the lane's default
+
+# ---------------------------------------------------------------------------------------------
+# Replica and comparator
+# ---------------------------------------------------------------------------------------------
+VDD = 0.7
+RZQ_OHM = 50.0
+
+
+def vref_volts(code):
+    return (0.25 + code / 128.0) * VDD
+
+
+class Replica:
+    """Two-node replica: leg A against RZQ on zq, leg B against the pull-down leg on zq_int.
+
+    seg_pu_ohm, seg_pd_ohm: one segment's resistance (code n enables n + 1 segments).
+    offset_v: added to cmp_in by the comparator. hysteresis_v: the comparator's trip lies
+    hysteresis_v / 2 above vref after a 0 and as far below it after a 1, so a decision holds
+    inside that band. rzq_ohm None is an open RZQ; pd_open a pull-down leg that never conducts;
+    stuck forces the decision.
+    """
+
+    def __init__(self, seg_pu_ohm=2150.0, seg_pd_ohm=2300.0, offset_v=0.0, hysteresis_v=0.0,
+                 rzq_ohm=RZQ_OHM, pd_open=False, stuck=None):
+        self.seg_pu_ohm = seg_pu_ohm
+        self.seg_pd_ohm = seg_pd_ohm
+        self.offset_v = offset_v
+        self.hysteresis_v = hysteresis_v
+        self.rzq_ohm = rzq_ohm
+        self.pd_open = pd_open
+        self.stuck = stuck
+        self.last = 0
+
+    def r_pu(self, code):
+        return self.seg_pu_ohm / (code + 1)
+
+    def r_pd(self, code):
+        return self.seg_pd_ohm / (code + 1)
+
+    def cmp_in(self, sel_mid, sel_pd, pu, pd):
+        if sel_mid:
+            return VDD / 2
+        if sel_pd:
+            if self.pd_open:
+                return VDD
+            return VDD * self.r_pd(pd) / (self.r_pu(pu) + self.r_pd(pd))
+        if self.rzq_ohm is None:
+            return VDD
+        return VDD * self.rzq_ohm / (self.rzq_ohm + self.r_pu(pu))
+
+    def decision(self, sel_mid, sel_pd, pu, pd, vref_code):
+        """One clocked decision; it moves the trip for the next one."""
+        if self.stuck is not None:
+            return self.stuck
+        trip = vref_volts(vref_code) + (-0.5 if self.last else 0.5) * self.hysteresis_v
+        self.last = int(self.cmp_in(sel_mid, sel_pd, pu, pd) + self.offset_v > trip)
+        return self.last
+
+    def ideal_codes(self):
+        """The pull-up and pull-down codes nearest to the nominal RZQ."""
+        pu = min(range(64), key=lambda n: abs(self.r_pu(n) - RZQ_OHM))
+        pd = min(range(64), key=lambda m: abs(self.r_pd(m) - RZQ_OHM))
+        return pu, pd
+
+    def expected_codes(self):
+        """The codes of zq_cal's search worked here, or the failing step: the null and the
+        pull-down count up from code 0, the pull-up down from code 63, each until a 0."""
+        saved, self.last = self.last, 0
+
+        def first_zero(codes, decide):
+            for code in codes:
+                if not decide(code):
+                    return code
+            return None
+
+        try:
+            null = first_zero(range(64), lambda c: self.decision(1, 0, 0, 0, c))
+            if null in (None, 0, 63):
+                return "ZQ_NULL", None
+            pu = first_zero(range(63, -1, -1), lambda n: self.decision(0, 0, n, 0, null))
+            if pu in (None, 0, 63):
+                return "ZQ_PULL_UP", None
+            pd = first_zero(range(64), lambda m: self.decision(0, 1, pu, m, null))
+            if pd in (None, 0, 63):
+                return "ZQ_PULL_DOWN", None
+            return "NONE", (null, pu, pd)
+        finally:
+            self.last = saved
+
+
+# ---------------------------------------------------------------------------------------------
+# Receiver
+# ---------------------------------------------------------------------------------------------
+class Receiver:
+    """The line from tx_word_o to rx_word_i: latency, bit offset, open window, stuck data.
+
+    The raw word j starts at line bit 16 (j - latency) + offset + dly // codes_per_bit, so a
+    sweep of the delay code slips the word by one bit every codes_per_bit codes. Outside the
+    window [dly_lo, dly_hi] x [vref_lo, vref_hi] each bit is flipped with probability p_flip.
+    flip_mask and flip_words set one bit in each of the next flip_words words where it is 0.
+    """
+
+    def __init__(self, offset=0, latency=3, dly_window=(0, 127), vref_window=(0, 63),
+                 codes_per_bit=40, p_flip=0.25, seed=1):
+        self.offset = offset
+        self.latency = latency
+        self.dly_window = dly_window
+        self.vref_window = vref_window
+        self.codes_per_bit = codes_per_bit
+        self.p_flip = p_flip
+        self.rng = random.Random(seed)
+        self.stuck = None
+        self.flip_mask = 0
+        self.flip_words = 0
+        self.bits = []
+
+    def open_at(self, dly, vref):
+        return (self.dly_window[0] <= dly <= self.dly_window[1]
+                and self.vref_window[0] <= vref <= self.vref_window[1])
+
+    def word(self, tx_word, dly, vref):
+        self.bits.extend((tx_word >> k) & 1 for k in range(16))
+        start = 16 * (len(self.bits) // 16 - 1 - self.latency) + self.offset
+        if self.codes_per_bit:
+            start += dly // self.codes_per_bit
+        if start < 0:
+            return 0
+        word = 0
+        for k in range(16):
+            word |= self.bits[start + k] << k
+        if self.stuck is not None:
+            return self.stuck
+        if not self.open_at(dly, vref):
+            for k in range(16):
+                if self.rng.random() < self.p_flip:
+                    word ^= 1 << k
+        # a 0 set to 1, so that no flip can make a run of seven zeros (a loss of lock)
+        if self.flip_words and not word & self.flip_mask:
+            word |= self.flip_mask
+            self.flip_words -= 1
+        # keep the history short
+        if len(self.bits) > 4096:
+            del self.bits[:2048]
+        return word
+
+
+# ---------------------------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------------------------
+class Link:
+    def __init__(self, dut, receiver=None, replica=None):
+        self.dut = dut
+        self.rx = receiver or Receiver()
+        self.replica = replica or Replica()
+        self.rck_clock = None
+        self.rck_running = False
+        self.steps = []
+        self.dly_trace = []
+        self.states = []
+        self.last_done_ps = None
+
+    async def start(self, rck=True, cal=True):
+        dut = self.dut
+        dut.rst_ni.value = 0
+        dut.reg_addr_i.value = 0
+        dut.reg_wdata_i.value = 0
+        dut.reg_write_i.value = 0
+        dut.reg_read_i.value = 0
+        dut.cmp_i.value = 0
+        dut.rx_word_i.value = 0
+        dut.rck_i.value = 0
+        dut.clk800_i.value = 0
+        Clock(dut.clk800_i, PERIOD_PS, unit="ps").start()
+        if rck:
+            await self.start_rck()
+        cocotb.start_soon(self._receive())
+        if cal:
+            cocotb.start_soon(self._compare())
+        for _ in range(4):
+            await FallingEdge(dut.clk800_i)
+        dut.rst_ni.value = 1
+        for _ in range(4):
+            await FallingEdge(dut.clk800_i)
+
+    async def start_rck(self):
+        await Timer(RCK_PHASE_PS, unit="ps")
+        self.rck_clock = Clock(self.dut.rck_i, PERIOD_PS, unit="ps")
+        self.rck_clock.start()
+        self.rck_running = True
+
+    def stop_rck(self):
+        self.rck_clock.stop()
+        self.rck_running = False
+        self.dut.rck_i.value = 0
+
+    async def _receive(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.rck_i)
+            dut.rx_word_i.value = self.rx.word(
+                int(dut.tx_word_o.value), int(dut.dly_code_o.value), int(dut.vref_code_o.value))
+
+    async def _compare(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.clk800_i)
+            if int(dut.cal_en_o.value):
+                dut.cmp_i.value = self.replica.decision(
+                    int(dut.sel_mid_o.value), int(dut.sel_pd_o.value), int(dut.pu_code_o.value),
+                    int(dut.pd_code_o.value), int(dut.vref_code_o.value))
+            else:
+                dut.cmp_i.value = 0
+
+    async def watch_dly(self):
+        """Record every change of the delay code (the DR1 check reads self.steps)."""
+        dut = self.dut
+        last = int(dut.dly_code_o.value)
+        self.dly_trace.append(last)
+        while True:
+            await dut.dly_code_o.value_change
+            now = int(dut.dly_code_o.value)
+            self.steps.append(now - last)
+            self.dly_trace.append(now)
+            last = now
+
+    async def watch_state(self):
+        """Record (time in ps, state) at every change of seq's state."""
+        dut = self.dut
+        while True:
+            await dut.u_seq.state_q.value_change
+            self.states.append((get_sim_time(unit="ps"), int(dut.u_seq.state_q.value)))
+
+    async def watch_done(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.u_meas_req.done_o)
+            self.last_done_ps = get_sim_time(unit="ps")
+
+    def cycles_in(self, state, until):
+        """Cycles from the last entry into state to the first entry into until after it."""
+        entries = [t for t, s in self.states if s == state]
+        assert entries, f"state {state} never entered"
+        ends = [t for t, s in self.states if s == until and t > entries[-1]]
+        assert ends, f"state {until} not entered after {state}"
+        return round((ends[0] - entries[-1]) / PERIOD_PS)
+
+    async def cycles(self, n):
+        for _ in range(n):
+            await FallingEdge(self.dut.clk800_i)
+
+    async def write(self, name, value):
+        dut = self.dut
+        await FallingEdge(dut.clk800_i)
+        dut.reg_addr_i.value = REG[name] if isinstance(name, str) else name
+        dut.reg_wdata_i.value = value
+        dut.reg_write_i.value = 1
+        await FallingEdge(dut.clk800_i)
+        dut.reg_write_i.value = 0
+        return int(dut.reg_error_o.value)
+
+    async def read(self, name):
+        dut = self.dut
+        await FallingEdge(dut.clk800_i)
+        dut.reg_addr_i.value = REG[name] if isinstance(name, str) else name
+        dut.reg_read_i.value = 1
+        await FallingEdge(dut.clk800_i)
+        dut.reg_read_i.value = 0
+        return int(dut.reg_rdata_o.value), int(dut.reg_error_o.value)
+
+    async def value(self, name):
+        data, error = await self.read(name)
+        assert error == REG_OK, f"read of {name} gave register error {error}"
+        return data
+
+    async def run(self, ctrl, limit_cycles, until=(SEQ_MISSION, SEQ_ERROR)):
+        """Start the sequence with the given stage enables and wait for one of the states."""
+        await self.write("CTRL", ctrl | CTRL_START)
+        for _ in range(limit_cycles // 64 + 1):
+            await self.cycles(64)
+            if int(self.dut.u_seq.state_q.value) in until:
+                return int(self.dut.u_seq.state_q.value)
+        raise AssertionError(f"sequence not in {until} after {limit_cycles} cycles")

@@ -12,8 +12,11 @@ $PDK_ROOT, sized from the project's own gm/ID and delay tables (sizing/), and ev
 source and drain junction geometry for its fins (spice/junction.sp).
 
 The transistor lane runs PRBS7 through the slice and the interposer at all five corners in CI. The
-calibration logic, the Python model, training and the other make targets come next. What is not met
-or not built yet stands in signoff/pending, which CI prints.
+impedance is calibrated by a replica of the driver's own segments and a sampler used as comparator,
+searched by the synthesisable SystemVerilog logic (rtl/), which also trains the strobe delay and
+the reference voltage and aligns the received word. The Python model, training on it and the
+logic's layout flow come next. What is not met or not built yet stands in signoff/pending, which
+CI prints.
 
 ## 1 Block diagram
 
@@ -40,8 +43,9 @@ demux8_e.
 ## 2 Results
 
 The tables below give every figure with the command that made it. "CI" is `signoff run
-signoff/ambl.toml` in `make test`. Every figure is from the schematic (pre-layout, wlf = 1) and
-no mismatch is applied anywhere yet.
+signoff/ambl.toml` in `make test`. Every figure is from the schematic (pre-layout, wlf = 1).
+Mismatch (10 mV threshold sigma a transistor, ambl/mismatch.py) is applied in the zq, dly and
+sampler-offset runs only, over named fixed seeds; the lane runs without it.
 
 The transistor lane at each corner is given first. A short run proves no low error rate: the bit
 counts below are all that was simulated. Each run is `make lane CORNER=C` (equal to `python3
@@ -67,6 +71,11 @@ CI's sign-off run of commit 35bbe2e (`bash .ci/run` on a clean clone) gave the s
 eyes and energies at every corner, at 7.63 (ss) to 8.46 (ff) CPU s a bit and 44.7 to 49.0 CPU
 minutes a lane bench.
 
+With the calibration replica placed in the slice (off, its legs collapsed) and the comparator's
+clock held low, `make lane CORNER=tt` gave 0 errors in 272 bits, 380.1 mV and 0.751 UI, 0.192
+pJ/bit and 9.21 CPU s a bit, and `make lane CORNER=ss` 0 errors, 288.7 mV and 0.572 UI, 0.179
+pJ/bit and 8.43 CPU s a bit.
+
 The block figures follow.
 
 | what | figure | limit | command |
@@ -75,10 +84,15 @@ The block figures follow.
 | crosstalk a neighbour at the open far end | 33.9 mV at tt, 30.9 mV at ss (calculated Cm/C 0.130, k 0.132) | none (DR8 estimate 50 mV) | `python3 benches/channel.py --corner tt` and `--corner ss` |
 | sampler, 20 mV resolved (rising / falling) | 35.8 / 37.0 ps at ss, 35.1 / 38.5 ps at ss_cold, 26.9 / 28.9 ps at tt | at most 60 ps | `python3 benches/blocks/sampler.py --corner C` (CI at ss and ss_cold) |
 | sampler kickback (vref, dq) at ss | 0.23 mV, 0.19 mV | 5 mV, 10 mV (architecture) | as above |
-| strobe delay step (largest) | 1.61 ps tt, 3.20 ss, 2.57 ss_cold, 1.02 ff, 1.07 ff_hot | at most 4 ps | `python3 benches/blocks/dly.py --corner C` (CI) |
-| strobe delay range | 175.5 ps tt, 291.1 ss, 276.7 ss_cold, 105.6 ff, 113.7 ff_hot | at least 94 ps | as above |
-| strobe delay monotonic | 1 at every corner | 1 | as above |
-| strobe duty-cycle distortion | 1.28 ps tt, 1.43 ss, 1.90 ss_cold, 1.05 ff, 0.28 ff_hot | 3 ps (stretch) | as above |
+| sampler offset, 30 mismatch seeds at tt (sigma, worst) | 16.47 mV, 40.07 mV; hysteresis 4 to 12 mV | 15 mV (stretch, missed) | `python3 benches/blocks/sampler.py --corner tt` (CI) |
+| calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | `python3 benches/blocks/zq.py --corner C` (CI) |
+| codes found by zq_cal (pull-up, pull-down, offset null) | 41 to 42, 41 to 42, 28 to 36 at tt; 52 to 53, 52, 28 to 37 at ss; 33 to 34, 33 to 34, 29 to 37 at ff | a code 0 or 63 is an error | as above |
+| return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | as above, at ss and ss_cold |
+| logic bench (cocotb on Icarus) | 0 failed of 27 | 0 failed of at least 5 | `python3 benches/logic.py` (CI) |
+| strobe delay step (largest over 4 mismatch seeds) | 1.67 ps tt, 3.94 ss, 3.09 ss_cold, 1.05 ff, 1.09 ff_hot | at most 4 ps | `python3 benches/blocks/dly.py --corner C` (CI) |
+| strobe delay range (smallest over 4 seeds) | 175.4 ps tt, 288.3 ss, 276.0 ss_cold, 105.6 ff, 113.7 ff_hot | at least 94 ps | as above |
+| strobe delay monotonic | 1 at every corner and seed | 1 | as above |
+| strobe duty-cycle distortion (largest over 4 seeds; without mismatch) | 5.97 ps tt, 16.68 ss, 10.22 ss_cold, 3.69 ff, 4.79 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | as above, and `--nominal` |
 | strb_buf hysteresis | 0.0 mV at every corner | none (R4) | as above |
 | driver, segments on for 50 ohm (pull-up / pull-down) | 43/43 tt, 53/53 ss, 52/52 ss_cold, 34/34 ff, 35/36 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration (calibration comes next) | `python3 benches/blocks/drv.py --corner C` |
 | driver and route at the pad, high / low, ss | 135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2 (ss_cold 160.6 / 136.8 fF) | at most 170 fF at wlf = 2 (DR6, P5) | `python3 benches/blocks/drv.py --corner ss` (and ss_cold) |
@@ -122,13 +136,13 @@ budget of every sign-off bench is in doc/ci-budget.md.
 | spice/cells/ | the leaf blocks, one subcircuit a file, reason for each size beside its device |
 | spice/junction.sp | junction geometry a fin, included by every deck |
 | spice/gen/ser2.sp | ser2 synthesised to kit cells (generated by `make ser2`) |
-| spice/parents/ | ser8, drv, dly_line, strobe_path, div8, demux8, slice (wiring of leaves) |
+| spice/parents/ | ser8, drv, zq_replica, dly_line, strobe_path, div8, demux8, slice (wiring of leaves) |
 | spice/beh/ | behavioural stand-ins with the same ports, used to close the lane before each swap |
 | spice/chan/ | the bench's interposer (not part of the IP) |
 | sizing/ | gm/ID and inverter-delay tables at tt, ss, ff, with their generator |
-| benches/ | lane.py and channel.py (sign-off benches), blocks/ (block benches, dly and sampler also sign-off benches) |
-| ambl/ | corners, ngspice runs, PRBS, comparison, eye, channel equations, bench sources, the collapsed driver |
-| rtl/ | ser2.sv and its yosys script |
+| benches/ | lane.py, channel.py and logic.py (sign-off benches), blocks/ (block benches; dly, sampler and zq also sign-off benches) |
+| ambl/ | corners, ngspice runs, PRBS, comparison, eye, channel equations, bench sources, the collapsed driver, mismatch |
+| rtl/ | ambl_pkg, prbs7_gen, prbs7_chk, regs, zq_cal, eye_train, seq, word_align, rx_monitor, meas_req, sync2, rst_sync, ambl_core; ser2.sv and its yosys script |
 | signoff/ | ambl.toml (configuration), ambl.limits.toml (locked copy), pending |
-| tests/ | pytest, with the inputs the project writes for its tests in tests/cases/ |
+| tests/ | pytest, with the inputs the project writes for its tests in tests/cases/; logic/ (the cocotb tests); faults/ (the planted bugs of the sign-off faults) |
 | doc/ | design-notes.md (design failures), design_review.rst (review table), ci-budget.md, notes/ (one page an area), plots/ |

@@ -87,7 +87,7 @@ Each entry: what failed, the run that showed it, its cause, its fix.
   segments' resistors. A wrapper of 90 ports is expanded right, one of 100 wrongly (`listing e`).
 - Fix: decks that instance drv name their supply node `vdd_tx` (ambl/drvcodes.py, SUPPLY), as
   the lane does. Any deck with an instance of 100 ports or more must not name a node like a
-  parameter (lead: worth a line in known-here).
+  parameter.
 
 ### The whole driver's operating point is slow, and a dc sweep of the count fails
 - Seen: one operating point took 1650 to 1750 Newton iterations of dynamic gmin stepping (27 s,
@@ -250,8 +250,8 @@ Each entry: what failed, the run that showed it, its cause, its fix.
    Two fixes, equal in timing (the same window, mirrored): (a) div8 on ck_o, shared map kept:
    rck 78 ps after ck_o at ss, 49 ps at ff, the bench's default; (b) div8 on ck_e (as in the
    architecture's data path and DR1) and the word map reversed, bit 2i = demux8_o.q_i and bit
-   2i+1 = demux8_e.q_i, so ck_o samples the word's even bits: the slice parent as the lane helper
-   wired it already does this (`--div8-clock ck_e --word-order o_first`; that run at ff had not ended when this entry
+   2i+1 = demux8_e.q_i, so ck_o samples the word's even bits: the slice parent as wired for the lane
+   already does this (`--div8-clock ck_e --word-order o_first`; that run at ff had not ended when this entry
    was written). Either changes a shared definition. The architecture states (b), and the slice
    is wired so.
 6. **Sampler-to-demux hold at ff was 3.7 ps.** `python3 benches/blocks/demux.py --corner ff`:
@@ -286,7 +286,7 @@ showed it, its cause, its fix.
 - Fix: never name a node that reaches a long subckt call like a parameter (vdd, rfac, cfac, wlf).
   The lane deck uses vdd_tx, vdd_rx, vdd_dqs, and benches/lane.py stops when a driver count for
   50 ohm is outside 4..60 instead of running a lane on a dead half. ambl/drvcodes.py now names
-  its supply vdd_tx, and the strobe parents name theirs vdd_dqs (the strobe helper met the same
+  its supply vdd_tx, and the strobe parents name theirs vdd_dqs (the strobe path met the same
   fault: doc/notes/strobe.md).
 
 ### The received word's pairs came out swapped (demux load before the odd shift)
@@ -705,3 +705,90 @@ Runs of this pass carry the junction geometry of spice/junction.sp on every devi
 - Fix: T_CK_Y_PS takes the ss, ff and ff_hot figures. The clock phases stay those of tt. At ss q moves
   16.7 ps later against ck1g6 (t_cq - t_cb) and each mux 7.6 ps later, inside their half-period
   windows of 156 and 39 ps, and the bench reads no error. ss_cold has not been run again.
+
+## Logic
+
+The logic's own page (doc/notes/logic.md, section 10) lists the slips met while the bench was
+first brought up. Two of them change what the logic does.
+
+### Mission counts would have skipped the words between two requests
+- Seen: not in a run. The first rx_monitor cleared its counts and reseeded the checker at every
+  request from clk800, so about 8 words in 72 would have gone unchecked in mission mode.
+- Cause: one request type served both training (a fresh count at each code) and mission.
+- Fix: a keep line on the request: mission counts every word. A copy of the tree with the first
+  rx_monitor put back fails prbs_lock_and_bit_flags (`python3 benches/logic.py`: failures = 1).
+
+### A flipped bit counted as lost lock
+- Seen: prbs_lock_and_bit_flags counted 148 errors for 150 words with bit 7 inverted.
+- Cause: an inverted 1 beside a run of zeros made a run of seven, which the checker takes as loss
+  of lock by design, and the word that reseeds it is not compared.
+- Fix: the test sets a 0 to 1, so that a flip never makes a zero run. The checker is unchanged.
+
+## Mismatch
+
+ambl/mismatch.py gives every transistor instance its own delvtrand draw (10 mV sigma) by giving
+each subcircuit instance its own copy of the definition. The zq, dly and sampler benches use it.
+
+### Counting strobe edges from the start read a whole period too long
+- Seen: `python3 benches/blocks/dly.py --corner ss --seed 2102` printed monotonic = 0 and
+  t_ck_e at code 0 of 915.6 ps against 749.5 ps without mismatch.
+- Cause: the first strobe pulse from rest left the line as a 30 ps runt that spine_drv swallowed,
+  so every later edge was matched to the input edge one period before its own.
+- Fix: each edge is followed from its input crossing through every line node (ambl.strobe.
+  PathEdges). Runs without mismatch read the same to 0.001 ps; the seed reads monotonic = 1.
+  The lane's strobe readers (ambl.strobe.read_run, scan_unloaded) still count from the start,
+  which is exact while the lane runs without mismatch.
+
+### The strobe's duty cycle does not survive mismatch
+- Seen: dcd_ps of 1.29 to 16.68 ps over the 20 seed runs of the dly bench, against 0.19 to
+  1.57 ps without mismatch (stretch row strobe_dcd, 3 ps).
+- Cause: each stage's rising and falling delays differ by its own draws, and the 3:2 pairs that
+  cancel the corner's asymmetry do not cancel random differences over about 70 stages.
+- Fix: none yet. A duty-cycle corrector after the spine tap, or a line of fewer and larger
+  stages, would be needed. The row is listed on the pending list.
+
+### The sampler's offset is over its stretch row, and its trip depends on its last decision
+- Seen: offset_sigma_mv = 16.47 over 30 seeds at tt (`python3 benches/blocks/sampler.py
+  --corner tt`), and trips 4 to 12 mV apart after a 0 and after a 1 (12.2 mV as drawn).
+- Cause: the 10 mV sigma is taken a device, so the input pair alone gives 14.1 mV. The
+  hysteresis is the cell's and its cause is not isolated (the SR latch's load on the held side
+  is one candidate).
+- Fix: the bench finds each trip both ways and takes the mean. The cell is unchanged; the
+  hysteresis stands on the pending list, and the model must take it as data-dependent offset.
+
+### The dly bench cost too much for four seeds a corner
+- Seen: 496 CPU s a corner at tt before any seed (cin 15.5, calibrate 168.6, scan 311.2 s).
+- Cause: device evaluation is 84 % of the scan, so tolerances saved at most 3 %.
+- Fix: strb_buf's input capacitance once a corner without mismatch, code 127 alone in the
+  calibration run, saved vectors only and KLU. A seed now costs 378 to 548 CPU s, and the
+  seed-free figures read the same to 0.001 ps (step and range).
+
+## Impedance calibration
+
+The replica (spice/parents/zq_replica.sp) is built from the driver's own segments, and the real
+zq_cal searches on its transistor figures in the zq bench. Its page is doc/notes/zq.md.
+
+### The pull-up search tripped one comparator hysteresis above vmid
+- Seen: `python3 benches/blocks/zq.py --corner ff_hot` read pu_ohm 44.09 to 45.36 ohm over the
+  8 seeds against the 44 ohm limit, and 46.35 to 47.50 ohm at tt, with the pull-down following.
+- Cause: the comparator (a sampler) holds its last decision over 4.5 to 19 mV. The null and the
+  pull-down search ended on a 1 to 0 change of the decision, the pull-up search counting up on a
+  0 to 1 change, so the null's trip point did not hold for the pull-up.
+- Fix: zq_cal counts the pull-up search down from code 63, so every search ends on a 1 to 0 change
+  and the null takes out offset and hysteresis together. pu_ohm and pd_ohm now read 48.8 to
+  50.9 ohm at every corner and seed. The logic bench's calibration_succeeds runs its comparator
+  model with 15 mV of hysteresis and failed on a copy with the old search (pull-up code 47
+  against 42).
+
+### Kickback on the bare comparator input
+- Seen: the first offset transient at tt (seed 1101): cmp_in fell 35 mV at each clock edge behind
+  2-fin select gates with no decap, and the decision stayed 0 with cmp_in 30 mV above vref.
+- Cause: the select gate isolates cmp_in's 2 fF from the replica node while the input pair's
+  gate-drain capacitance pulls it.
+- Fix: 4-fin select gates and 0.1 pF on cmp_in, as vref_dac holds inn.
+
+### The comparator transient stopped on a time step too small at ff
+- Seen: the offset runs of seeds 1102 to 1105 at ff stopped just after a clock edge close to the
+  trip point.
+- Fix: the trapezoidal rule first, then Gear, then a 2 ps largest step, each run only when the one
+  before it stopped. The bench prints offset_retries.

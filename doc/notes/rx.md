@@ -22,9 +22,9 @@ sampler_resolve is judged at ss and ss_cold, at most 60 ps.
 |---|---|---|---|---|---|---|---|
 | ss | 35.76 | 36.95 | 36.95 | 14.0 | 0.23 | 0.19 | 0.49 / 0.94 |
 | ss_cold | 35.10 | 38.52 | 38.52 | 11.7 | 0.23 | 0.17 | 0.49 / 0.96 |
-| tt | 26.94 | 28.94 | 28.94 | 12.4 | not run | not run | not run |
+| tt | 26.94 | 28.94 | 28.94 | 12.4 | 0.29 | 0.23 | 0.49 / 1.05 |
 
-The tt row is from `--no-kickback`. Before the junctions, with a 1 fF load, an ideal vref and an
+Before the junctions, with a 1 fF load, an ideal vref and an
 ideal clock, the same bench read 31.30 ps at ss, 31.41 ps at ss_cold and 24.09 ps at tt.
 
 vref_dac, `python3 benches/blocks/vref.py --corner <c>` (all 64 codes by operating point, settling
@@ -97,9 +97,53 @@ The n-input pair is the faster at every size: at 0.35 V common mode the nmos has
 about 2.9 uA/fin, ft 129 GHz). The latch pair was cut from 6 to 4 fins at no cost in speed, so the
 input pair is four times the latch pair and the latch's own offset is divided by about four.
 
-Offset (the sampler_offset row, a later issue) is not yet run. With 10 mV threshold sigma on each
-instance and no splitting, the input pair alone gives 10 x sqrt(2) = 14.1 mV, so the 15 mV row has
-about 5 mV for everything else; the 16/4 pair-to-latch ratio is sized for that, the seeds will say.
+## Offset under mismatch
+
+`python3 benches/blocks/sampler.py --corner tt` (or `--offset-only`) measures the input-referred
+offset over the 30 seeds of SEEDS["sampler"], with 10 mV of delvtrand sigma on every device of the
+deck (sampler, vref_dac and the dff load: ambl/mismatch.py). The input and vref are those of the
+resolve run: the DAC at the code nearest 0.35 V and 50 ohm into the 200 fF pad. The decision held
+in the SR latch moves the next trip, so each seed's trip is found twice, on a staircase rising
+after a 0 and on one falling after a 1 (16 mV steps to bracket, then 4 mV steps, one decision a
+6.4 GHz cycle, inp - vref read at each edge). The offset is the mean of the two trips and the
+hysteresis their difference. The figures are given below.
+
+| figure | value | limit |
+|---|---|---|
+| offset_sigma_mv (about the mean, 30 seeds) | 16.47 | at most 15 (stretch row sampler_offset) |
+| offset_max_mv (largest \|offset\|, seed 3119) | 40.07 | none |
+| offset_mean_mv | 1.35 | none |
+| hysteresis, mean / largest | 8.16 / 12.18 mV | none |
+| CPU time of the 30 seeds | 376 s (60 runs, machine shared with five other runs) | budget 6 CPU minutes |
+
+The same measurement on the cell as drawn reads an offset of -0.12 mV and a hysteresis of
+12.2 mV, and with +20 mV of delvtrand planted on the inp device alone an offset of -20.13 mV
+(tests/test_rx.py, which holds both).
+
+The stretch row is missed. The input pair alone gives 10 x sqrt(2) = 14.1 mV, since the 10 mV
+sigma is taken a device whatever its fin count, so the rest of the cell adds about 8.5 mV in
+quadrature, more than the 5 mV planned. Each trip is resolved to 4 mV, so a seed's offset is
+good to about 2 mV and the hysteresis comes out in steps of 4 mV. The trip points at 0.5 ps and
+5 ps of largest step agreed within 0.02 mV (seed 3101).
+
+The offset of each seed (mV) and its hysteresis (mV) are listed below.
+
+| seed | offset | hysteresis | seed | offset | hysteresis | seed | offset | hysteresis |
+|---|---|---|---|---|---|---|---|---|
+| 3101 | -2.14 | 8.17 | 3111 | +13.84 | 8.17 | 3121 | -8.12 | 12.14 |
+| 3102 | +21.89 | 8.18 | 3112 | -10.11 | 8.16 | 3122 | +9.89 | 8.10 |
+| 3103 | -10.09 | 8.16 | 3113 | +13.85 | 8.18 | 3123 | +1.88 | 8.19 |
+| 3104 | +13.84 | 8.17 | 3114 | +13.86 | 8.16 | 3124 | +13.85 | 8.17 |
+| 3105 | -6.09 | 8.12 | 3115 | +29.84 | 8.15 | 3125 | +9.89 | 8.10 |
+| 3106 | -14.11 | 8.17 | 3116 | -2.14 | 8.18 | 3126 | +1.90 | 8.18 |
+| 3107 | +11.84 | 12.18 | 3117 | -22.08 | 8.13 | 3127 | -6.11 | 8.12 |
+| 3108 | -14.11 | 8.18 | 3118 | +17.88 | 8.19 | 3128 | +25.87 | 8.08 |
+| 3109 | -18.12 | 8.19 | 3119 | -40.07 | 4.13 | 3129 | -28.08 | 4.15 |
+| 3110 | -2.13 | 8.17 | 3120 | +9.88 | 8.10 | 3130 | +13.85 | 8.17 |
+
+The hysteresis of 4 to 12 mV is a property of the cell (mismatch design notes, section 4): a decision
+of one sign makes the next decision of that sign easier by half the hysteresis, which the eye budget of
+the model has to take as data-dependent offset.
 
 ## For the lane
 

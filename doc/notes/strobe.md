@@ -52,32 +52,76 @@ tests/test_strobe.py.
 
 ## Figures
 
-`python3 benches/blocks/dly.py --corner <c>` makes four runs a corner. The bench DQS is a rail pulse
-pair with 15 ps edges behind 50 ohm a side, through chan_dqs, as in the lane; delays are from its
-differential crossing at the dqs_rx pins. strb_buf drives its own load as in slice (two samplers,
-two demux8 and div8, ambl.strobe.load_lines), never a capacitor.
+`python3 benches/blocks/dly.py --corner <c>` makes one run a corner and three a mismatch seed,
+for the four seeds of SEEDS["dly"] (ambl/mismatch.py), each run on a copy of its whole deck with
+that seed's draws. `--seed N` runs one seed and `--nominal` the netlist as drawn. The bench DQS is
+a rail pulse pair with 15 ps edges behind 50 ohm a side, through chan_dqs, as in the lane; delays
+are from its differential crossing at the dqs_rx pins. strb_buf drives its own load as in slice
+(two samplers, two demux8 and div8, ambl.strobe.load_lines), never a capacitor.
 
-1. strb_buf's input capacitance with its load (cin_ff), which the run passes to strobe_path as the
-   other 15 slices' taps.
+1. strb_buf's input capacitance with its load (cin_ff), once a corner and as drawn, which every
+   run passes to strobe_path as the other 15 slices' taps (those slices carry draws of their own).
 2. strb_buf's hysteresis from two DC sweeps of its input (hysteresis_mv).
-3. Codes 0 and 127, ten strobe periods each, with the whole load: strb_buf's own delays from the
-   spine tap to ck_e and ck_o (buf_e_ps, buf_o_ps; they differ by buf_spread_ps between the two
-   codes) and the time each line node is crossed.
+3. Code 127 held from rest with the whole load, read from the fourth strobe period: strb_buf's
+   own delays from the spine tap to ck_e and ck_o (buf_e_ps, buf_o_ps) and the time each line
+   node is crossed.
 4. Every code in one transient, one a strobe period, timed at the spine tap. Each switch lands
    midway between the falling and the rising edge at the node it loads, and the run checks that
    every read edge crosses that node after the switch and the next node before the next switch
    (switch_margin_ps is the smallest distance). strb_buf's outputs carry only their wires in this
    run; t_ck_e and t_ck_o are the tap's delays plus strb_buf's from run 3 (scan_check_ck_e_ps
-   compares the two at codes 0 and 127).
+   compares the two at code 127).
+
+Runs 3 and 4 follow each read edge from its input crossing through every line node to the spine
+tap and strb_buf's output (ambl.strobe.PathEdges). Counting edges from the start read a whole
+period too long at ss with one seed, whose runt first pulse was lost in spine_drv (mismatch
+design notes, section 4).
 
 The whole load made a simulated nanosecond about four times as costly, so the former scan (six to
 eight periods a code, strb_buf loaded by capacitors) would have taken about two CPU hours a corner
 with it. A code a period on the line alone keeps the bench within the CI budget.
 
-The table gives the bench's figures at each corner (one run a corner, no mismatch seeds).
-Limits: step at most 4 ps, range at least 94 ps, monotonic, dcd at most 3 ps (stretch). CPU
-seconds are the ngspice children's user and system time of the four runs, on a machine shared
-with other runs.
+### Where the time goes
+
+The CPU time of one run without mismatch at tt, before the seeds were added (`python3
+benches/blocks/dly.py --corner tt` of the earlier bench), is given below: the ngspice children's
+user and system time, on a machine shared with two to five other runs.
+
+| run | simulated | devices | CPU s |
+|---|---|---|---|
+| cin | 0.77 ns | about 670 | 15.5 |
+| hysteresis | two DC sweeps | 16 | 0.8 |
+| calibrate, codes 0 and 127, ten periods each | 4.37 ns | about 950 | 168.6 |
+| scan, every code | 22.93 ns | about 320 | 311.2 |
+| all | | | 496.1 |
+
+In a 3 ns section of the scan (its deck cut short and run by hand with `rusage all`; the copies
+were not kept), device evaluation (the matrix load) took 84 % of the analysis time,
+at 3.1 Newton iterations a point and a point about every 0.9 ps: the scan is bound by its 1 ps
+largest step and its devices, which the rows need. Tolerances did not help (reltol 2e-3, vntol
+1e-5 or abstol 1e-10 cut the iterations by 3 % at most). What was cut:
+- cin runs once a corner, not once a seed (it stands for the other slices);
+- calibrate runs code 127 alone, which gives both the node crossings (the loads before a node are
+  on in the scan as at code 127) and strb_buf's delays, in 2.18 ns instead of 4.37 ns of its
+  largest deck. Code 0's whole-load delay and buf_spread_ps are no longer measured;
+- calibrate and the scan keep only the vectors they write (.save) and solve with KLU, about 15 %
+  less time in the 3 ns section;
+- the scan stops a period and a half after the last code's edges could still be in the line,
+  instead of 11 to 13 periods after its last switch (21.53 ns simulated instead of 22.93 at tt).
+
+Every code's step is still read from both strobe phases, in one transient at a 1 ps largest step.
+After the cut a seed took 378 to 548 CPU s (the table of seeds below), of which the scan 300 to
+430 s, with five to six other runs on the machine. The run without mismatch at tt took 386 s
+under that load, against 496 s before on a less loaded machine. The four seeds of a corner thus take 26 to 36 CPU
+minutes, above the 25 that the CI budget allows for them. Cutting more needs a change of what is
+simulated: the scan without the channel and dqs_rx in front of the line (about 10 % of its
+devices and most of its matrix), or strb_buf's delays from a short deck of spine_drv, the spine
+and the load alone in place of the whole path (about half of calibrate).
+
+The table below gives the bench's figures at each corner before the seeds were added (one run a
+corner, no mismatch, codes 0 and 127 in calibrate). Limits: step at most 4 ps, range at least
+94 ps, monotonic, dcd at most 3 ps (stretch). CPU seconds are the ngspice children's user and
+system time of the four runs, on a machine shared with other runs.
 
 | corner | step_min_ps | step_max_ps | range_ps | monotonic | dcd_ps | t_ck_e code 0 / 127 (ps) | hysteresis_mv | cin_ff | buf_e / buf_o (ps) | scan_check_ck_e_ps | switch_margin_ps | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -87,8 +131,59 @@ with other runs.
 | ff | 0.66 | 1.02 | 105.6 | 1 | 1.05 | 374.9 / 480.7 | 0.0 | 1.12 | 22.8 / 23.6 | 0.20 | 30.5 | 626 |
 | ff_hot | 0.72 | 1.07 | 113.7 | 1 | 0.28 | 407.7 / 521.5 | 0.0 | 1.14 | 25.0 / 25.2 | 0.23 | 30.3 | 581 |
 
-The rows are from `python3 benches/blocks/dly.py --corner C` with Cb_x at 0.12 fF. At 0.10 fF the
-stretch was missed at ss_cold (3.04 ps). Not run yet: mismatch seeds, wlf = 2.
+These rows are from `python3 benches/blocks/dly.py --corner C` with Cb_x at 0.12 fF. At 0.10 fF the
+stretch was missed at ss_cold (3.04 ps).
+
+### Without mismatch, before and after
+
+The figures without mismatch before the change (the table above, to three decimals from the
+earlier bench's own output) and after it (`python3
+benches/blocks/dly.py --corner C --nominal`) are given below. Steps and ranges agree within 0.001 ps.
+dcd_ps moves by up to 0.11 ps and the absolute delays by up to 0.12 ps, because strb_buf's delays
+now come from code 127 alone, not from the mean of codes 0 and 127.
+
+| corner | step_max_ps before / after | range_ps before / after | dcd_ps before / after | t_ck_e code 0 before / after (ps) | CPU s a seed after |
+|---|---|---|---|---|---|
+| tt | 1.612 / 1.612 | 175.454 / 175.454 | 1.279 / 1.205 | 514.618 / 514.698 | 386 |
+| ss | 3.203 / 3.203 | 291.051 / 291.051 | 1.453 / 1.567 | 749.393 / 749.508 | 379 |
+| ff_hot | 1.072 / 1.072 | 113.745 / 113.745 | 0.299 / 0.186 | 407.658 / 407.773 | 416 |
+
+### Mismatch seeds
+
+The table below gives every seed at every corner (`python3 benches/blocks/dly.py --corner C
+--seed N`, the figures read again from the same runs with the edge following of run 4). Limits:
+step at most 4 ps, range at least 94 ps, monotonic at every seed, dcd at most 3 ps (stretch).
+CPU s is one seed's three runs; cin adds 13 to 24 s once a corner. The four seeds of a corner
+took 26.0 (tt), 28.0 (ss), 31.2 (ss_cold), 36.0 (ff) and 29.7 (ff_hot) CPU minutes with cin,
+measured while five to six other runs shared the machine's eight cores.
+
+| corner | seed | step_max_ps | step_min_ps | range_ps | monotonic | dcd_ps | t_ck_e code 0 / 127 (ps) | switch_margin_ps | scan_check_ck_e_ps | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2101 | 1.62 | 1.10 | 175.4 | 1 | 2.85 | 514.2 / 689.6 | 27.3 | 0.05 | 392 |
+| tt | 2102 | 1.67 | 1.13 | 175.4 | 1 | 5.97 | 519.8 / 696.9 | 28.8 | 0.03 | 385 |
+| tt | 2103 | 1.66 | 1.12 | 176.0 | 1 | 2.39 | 518.2 / 694.8 | 27.6 | 0.04 | 378 |
+| tt | 2104 | 1.65 | 1.12 | 177.1 | 1 | 3.35 | 516.6 / 693.8 | 25.4 | 0.04 | 385 |
+| ss | 2101 | 3.31 | 1.40 | 291.0 | 1 | 1.68 | 748.9 / 1039.8 | 23.8 | 0.73 | 347 |
+| ss | 2102 | 3.00 | 1.83 | 288.3 | 1 | 16.68 | 757.6 / 1052.4 | 25.5 | 0.42 | 424 |
+| ss | 2103 | 3.34 | 1.53 | 291.4 | 1 | 8.15 | 755.1 / 1048.5 | 24.5 | 0.66 | 411 |
+| ss | 2104 | 3.94 | 0.80 | 293.0 | 1 | 4.70 | 752.5 / 1045.5 | 20.1 | 0.94 | 485 |
+| ss_cold | 2101 | 2.72 | 1.80 | 276.5 | 1 | 4.31 | 695.5 / 971.9 | 23.6 | 0.39 | 464 |
+| ss_cold | 2102 | 2.59 | 1.84 | 276.0 | 1 | 10.22 | 704.1 / 983.8 | 25.8 | 0.25 | 454 |
+| ss_cold | 2103 | 2.70 | 1.86 | 277.5 | 1 | 4.63 | 702.0 / 980.8 | 24.6 | 0.34 | 455 |
+| ss_cold | 2104 | 3.09 | 1.50 | 279.2 | 1 | 5.95 | 699.5 / 978.8 | 20.7 | 0.49 | 478 |
+| ff | 2101 | 1.05 | 0.64 | 105.7 | 1 | 2.02 | 374.7 / 480.4 | 30.2 | 0.01 | 540 |
+| ff | 2102 | 1.03 | 0.65 | 105.6 | 1 | 3.69 | 378.4 / 485.0 | 31.5 | 0.01 | 530 |
+| ff | 2103 | 1.04 | 0.65 | 105.9 | 1 | 1.29 | 377.2 / 483.6 | 30.7 | 0.01 | 548 |
+| ff | 2104 | 1.04 | 0.62 | 106.5 | 1 | 2.26 | 376.2 / 482.8 | 28.8 | 0.01 | 521 |
+| ff_hot | 2101 | 1.06 | 0.72 | 113.8 | 1 | 1.32 | 407.5 / 521.3 | 30.0 | 0.00 | 452 |
+| ff_hot | 2102 | 1.09 | 0.75 | 113.7 | 1 | 4.79 | 411.3 / 526.0 | 31.1 | 0.01 | 449 |
+| ff_hot | 2103 | 1.09 | 0.73 | 114.1 | 1 | 2.15 | 410.0 / 524.4 | 30.8 | 0.01 | 425 |
+| ff_hot | 2104 | 1.09 | 0.72 | 114.7 | 1 | 1.67 | 408.9 / 523.6 | 28.8 | 0.01 | 431 |
+
+Every seed meets dly_step, dly_range and dly_monotonic at every corner. The closest is ss, seed
+2104: a step of 3.94 ps, 0.06 ps under the limit, with the smallest step 0.80 ps. The stretch row
+strobe_dcd is missed in 11 of the 20 runs (up to 16.68 ps at ss, seed 2102). Not run yet: seeds
+at wlf = 2.
 
 The energy figures below were measured on the first strb_buf with 30 fF loads, before the
 junction geometry, and have not been run again. Energy a strobe period at tt (`python3

@@ -1,0 +1,240 @@
+# Logic: design notes
+
+The slice's logic is synthesisable SystemVerilog in rtl/, on two clocks: clk800 (800 MHz, the
+word clock of the transmitter) and rck (the receive word clock from div8, mesochronous with
+clk800). ambl_core is the top. ser2 is not part of it: it stays the separately synthesised stage
+of the transmit path, and ambl_core hands it the 16-bit word (tx_word_o).
+
+## 1 Blocks
+
+The modules are listed below, one a file.
+
+| module | clock | job |
+|---|---|---|
+| ambl_pkg | none | code widths, wait counts, marker word, PRBS7 word function, register map, error codes |
+| zq_cal | clk800 | offset null, pull-up search, pull-down search (the shared definitions' interface) |
+| eye_train | clk800 | delay or vref sweep, one code at a time, longest passing run, walk to its centre |
+| seq | clk800 | bring-up: divider reset, rck check, calibration, delay and vref training, alignment, mission |
+| regs | clk800 | register port and map |
+| prbs7_gen | clk800 | PRBS7 x^7 + x^6 + 1, 16 bits a cycle, bit 0 first, all-ones seed; marker mode |
+| meas_req | clk800 | measurement request and acknowledge, clk800 side |
+| rx_monitor | rck | bit shifter, checker, counts over a measurement, acknowledge |
+| word_align | rck | 16-position bit shifter |
+| prbs7_chk | rck | PRBS7 checker, seeded only from a non-zero state, per-bit error flags |
+| sync2, rst_sync | either | two-flop synchroniser; reset asserted at once and released on the clock |
+
+The comparator decision (cmp_i) enters through a two-flop synchroniser in ambl_core, so zq_cal's
+cmp_i is already synchronous. While zq_cal runs, vref_code_o carries its code; otherwise it
+carries the trained code.
+
+## 2 Clock crossing
+
+Every result of the receive side crosses by request and acknowledge. A request toggles a line
+into the rck domain; rx_monitor counts MEAS_WORDS (64) words, holds its results in registers and
+toggles the acknowledge. meas_req reads the held results after the synchronised acknowledge,
+which arrives at least two cycles after they settled. A request that its requester drops before
+the acknowledge (an abort) gets no done, and the late result is discarded. The shift code is
+quasi-static: it changes only between measurements, a settling time before the next request.
+
+In training and alignment each request reseeds the checker and clears the counts, so the checker
+locks again at every code. In mission mode the first count reseeds and the following ones run on
+through every word (the keep line, synchronised on rck), so no word goes uncounted between
+requests.
+
+## 3 Checker
+
+The checker seeds its own register from the last seven bits of a word, only when they are not
+all zero, and then predicts every following word from that register. A run of seven zeros in the
+received stream (across the word boundary too), which PRBS7 never sends, drops the lock and
+counts the word as an error with all 16 flags set. A word with more than LOCK_LOSS_BITS (4) bit
+errors also drops the lock and the checker reseeds. Lock is reported once a seeded word compares
+clean. A stuck-low input therefore never locks and counts every word, and a stuck-high input
+never locks and counts every other word.
+
+## 4 Sequence and time-outs
+
+A write of CTRL with the start bit set runs the stages whose enable bits are set, in this order:
+divider reset, rck check, calibration, delay sweep, vref sweep, word alignment, mission. A start
+while anything runs aborts it: a running sweep walks the delay code back to 0 one step at a time,
+and the sequence starts again from the divider reset. Each wait is bounded by its own count, set
+above the stage's longest normal run, and ends with its own error code (section 6).
+
+The time-outs and the longest normal run of each stage are given below, in clk800 cycles.
+
+| wait | count | longest normal run | error |
+|---|---|---|---|
+| rck toggles after the divider reset (4 edges of rck/4) | 64 | about 10 | ERR_RCK_TIMEOUT |
+| calibration done | 8192 | 3 x 64 x 32 = 6144 | ERR_CAL_TIMEOUT |
+| delay sweep done | 20000 | about 13 000 (walk to 0, 128 codes at about 92, walk back) | ERR_DLY_TIMEOUT |
+| vref sweep done | 10000 | about 6500 | ERR_VREF_TIMEOUT |
+| alignment done | 2400 | about 1500 (16 shifts) | ERR_ALIGN_TIMEOUT |
+| each mission count | 256 | about 80 | ERR_MISSION_TIMEOUT |
+| aborted sweep walked back | 1024 | 128 x 4 = 512 | ERR_ABORT_TIMEOUT |
+
+## 5 Calibration, training and alignment
+
+Each calibration step waits ZQ_SETTLE_CYCLES (32, 40 ns) and then reads the decision. The null
+search counts the vref code up from 0 against vmid until the decision falls to 0. The pull-up
+search starts at code 63 and counts down until zq reads below that vref code, and the pull-down
+search counts up from 0 until zq_int reads below it. The found code of each search is the first
+code decided 0. All three searches therefore end on a 1 to 0 change of the comparator, so each
+takes the same trip point (the one after a 1), and the comparator's hysteresis cancels with its
+offset. A search that ends on code 0 or 63 is an error with its own code. For the pull-up that is
+a 0 already at code 63 or a 1 still at code 0. The replica is off (cal_en_o low) after every run,
+good or failed.
+
+A sweep walks the code to 0, then steps it up one code every WALK_STEP_CYCLES (4). At each code it
+waits TRAIN_SETTLE_CYCLES (16) and compares 64 words over all 16 bits. A code passes when the
+checker locked and no bit of any word was in error. The longest run of passing codes is kept (the
+first of equal runs), and the code walks back to its centre, first + (length - 1) / 2, rounded
+down. The delay sweep runs at the vref code in use (32 after reset), and the vref sweep at the
+trained delay code. A sweep with no passing code is an error (ERR_DLY_WINDOW, ERR_VREF_WINDOW) and
+walks the code back to 0 (the vref code to 32).
+
+For alignment the generator sends the marker word 16'h1e6b on every word. Its 16 rotations are all
+different and it holds no run of seven zeros. seq steps the shift from 0 and, at each shift, waits
+16 cycles and asks whether all 64 aligned words equal the marker. The first shift that gives the
+marker at bit 0 is kept; none of the 16 is ERR_ALIGN_MARKER. A raw word that starts at line bit o
+of the sent word needs the shift (16 - o) mod 16.
+
+In the full bring-up case of the bench (`python3 benches/logic.py`, case full_bring_up, delay
+window 20 to 70, vref window 24 to 41) calibration took 3330 cycles, both sweeps 18 244 cycles
+(22.8 us) and alignment 783 cycles. The row train_time is judged on the model, not here.
+
+## 6 Registers and error codes
+
+The register port is synchronous: addr, wdata and write or read are sampled on a clk800 edge,
+and rdata and error are valid after it. Error is that of the last access. Addresses are 8 bits
+and data 16 bits. The map is given below.
+
+| address | name | access | fields | reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | read-write | 0 start (pulse, reads 0), 1 calibration, 2 delay sweep, 3 vref sweep, 4 alignment, 5 clear counts (pulse, reads 0) | 0x001e |
+| 0x01 | STATUS | read-only | 3:0 seq state, 4 busy, 5 lock, 6 error | 0 |
+| 0x02 | ERR_CODE | read-only | 3:0 error code | 0 |
+| 0x03 | PU_CODE | read-only | 5:0 pull-up code | 0 |
+| 0x04 | PD_CODE | read-only | 5:0 pull-down code | 0 |
+| 0x05 | VREF_NULL | read-only | 5:0 null code of the comparator | 0 |
+| 0x06 | VREF_CODE | read-only | 5:0 trained vref code | 32 |
+| 0x07 | DLY_CODE | read-only | 6:0 strobe delay code | 0 |
+| 0x08 | SHIFT | read-only | 3:0 word shift | 0 |
+| 0x09 | BOOST | read-write | 4:0 bst (segments), 9:8 bdly (1 to 4 unit delays) | 0x0003 |
+| 0x0a | DLY_WINDOW | read-only | 6:0 first, 14:8 last passing delay code | 0 |
+| 0x0b | VREF_WINDOW | read-only | 6:0 first, 14:8 last passing vref code | 0 |
+| 0x0c | ERR_WORDS | read-only | words in error in mission mode, saturating | 0 |
+| 0x0d | ERR_BITS | read-only | bit k set when word bit k was ever in error in mission mode | 0 |
+
+A write to a read-only address leaves it unchanged and returns error 1; a read or write of any
+other address returns error 2. The seq states are 0 idle, 1 divider reset, 2 rck check,
+3 calibration, 4 delay sweep, 5 vref sweep, 6 alignment, 7 mission, 8 abort, 9 error.
+
+The error codes of ERR_CODE and err_o are these.
+
+| code | name | cause |
+|---|---|---|
+| 0 | ERR_NONE | none |
+| 1 | ERR_ZQ_NULL | offset search ended on vref code 0 or 63 |
+| 2 | ERR_ZQ_PULL_UP | pull-up search ended on code 0 or 63 |
+| 3 | ERR_ZQ_PULL_DOWN | pull-down search ended on code 0 or 63 |
+| 4 | ERR_DLY_WINDOW | no delay code passed |
+| 5 | ERR_VREF_WINDOW | no vref code passed |
+| 6 | ERR_ALIGN_MARKER | no shift gave the marker at bit 0 |
+| 7 | ERR_RCK_TIMEOUT | rck did not toggle after the divider reset |
+| 8 | ERR_CAL_TIMEOUT | calibration did not finish |
+| 9 | ERR_DLY_TIMEOUT | delay sweep did not finish |
+| 10 | ERR_VREF_TIMEOUT | vref sweep did not finish |
+| 11 | ERR_ALIGN_TIMEOUT | alignment did not finish |
+| 12 | ERR_MISSION_TIMEOUT | a mission count was not acknowledged |
+| 13 | ERR_ABORT_TIMEOUT | an aborted sweep did not walk back |
+
+## 7 Bench
+
+`python3 benches/logic.py` builds rtl/ with Icarus (cocotb 2.1.0 from PyPI, Icarus Verilog 13.0) and
+runs tests/logic/core_tests.py on ambl_core, with tests/logic/link.py as the behavioural slice
+around it: a replica of two nodes from the codes (64 segments of 2150 ohm pull-up and 2300 ohm
+pull-down, RZQ 50 ohm, vdd 0.7 V) with a comparator offset and hysteresis (the trip lies half the
+hysteresis above vref after a 0 and as far below it after a 1), and a line from tx_word_o to
+rx_word_i with a latency, a bit offset, a slip of one bit every so many delay codes, an open window
+of delay and vref codes outside which bits are flipped at random (fixed seed), and stuck data. The
+PRBS7 reference is ambl/prbs.py. It prints `failures = N` and `tests = M`, works in $SIGNOFF_DIR
+under signoff, and exits non-zero when a tool is missing, the build fails or the results are
+missing, garbled or short of the declared tests (each case was run: iverilog off PATH, cocotb not
+importable, a broken rtl/regs.sv in a copy).
+
+The last run gave 0 failures in 27 tests, in 112 CPU seconds with the machine at a load of about
+7 (`time python3 benches/logic.py` gave 111.6 s user and 0.3 s system, and the bench's own count
+of the simulator's CPU time was 111.3 s). The cases are listed below.
+
+| case | checks |
+|---|---|
+| reset_outputs_known | every output 0 or 1 in reset before any clock, after it without rck, and with rck |
+| register_access | reset values, read-write, masked bits, write to read-only (unchanged) and missing addresses, read of a missing address |
+| prbs_generator_sequence | words equal ambl/prbs.py's PRBS7 from the all-ones seed, period 127 words |
+| prbs_lock_and_bit_flags | lock on a clean link; one flipped bit at 3, then 12, gives exactly that flag and one word; bit 7 flipped in 150 words running counts exactly 150 |
+| prbs_stuck_low_loses_lock | lock drops, at least 64 words and all 16 flags counted, and counting goes on |
+| prbs_stuck_high_loses_lock | lock drops, errors counted |
+| prbs_dead_link_never_locks | stuck low from the start never locks |
+| calibration_succeeds | offsets +18 and -13 mV with 15 mV of hysteresis: pull-up and pull-down within one code of the codes nearest 50 ohm (42 and 45), all three codes equal the searches worked in Python, 47 to 53 ohm, replica off after |
+| calibration_comparator_never_flips | null search ends at 63, ERR_ZQ_NULL, seq stops, replica off |
+| calibration_rzq_open | pull-up search still 1 at code 0, ERR_ZQ_PULL_UP |
+| calibration_rzq_shorted | pull-up search 0 already at code 63, ERR_ZQ_PULL_UP |
+| calibration_pull_down_open | pull-down search ends at 63, ERR_ZQ_PULL_DOWN |
+| training_known_window | windows 37 to 80 and 19 to 46 found, centres 58 and 32, no delay jump, mission clean |
+| training_window_at_the_top | window 100 to 127 taken whole, centre 113 |
+| training_empty_window | ERR_VREF_WINDOW, then ERR_DLY_WINDOW, code back at 0 |
+| delay_walk_relocks_every_code | DR1: codes 0 to 127 each measured locked and clean across five bit slips, walk back to 63, a new start walks to 0, every change one step |
+| restart_during_training | start again at delay code 50 or above: walk back to 0 one step at a time, then the same centres |
+| full_bring_up | calibration, both sweeps, alignment, mission clean; sweeps under 40 us |
+| word_alignment_every_offset | offsets 0 to 15: shift (16 - o) mod 16, aligned words equal the words sent |
+| word_alignment_no_marker | ERR_ALIGN_MARKER at shift 15 |
+| timeout_rck, timeout_calibration, timeout_delay_training, timeout_vref_training, timeout_alignment, timeout_mission, timeout_abort | each wait of seq: its own error code, raised within 3 cycles after its count; calibration held by forcing zq_cal's done low, the abort by forcing eye_train busy, the others by stopping rck |
+
+## 8 Synthesis and lint
+
+`yosys -p "read_slang <the 13 files of rtl/ but ser2.sv> --top ambl_core; synth -top ambl_core;
+check -assert; stat"` (yosys 0.69, read_slang built in): no error, no latch, no problem found,
+2396 generic cells with 418 flip-flops. zq_cal alone the same way: 186 cells. Every file compiles
+with `iverilog -g2012` (with the package and its children), and `verilator --lint-only -Wall
+-Wno-DECLFILENAME` over the same files, top ambl_core, reports nothing. Icarus prints a note that
+unique case qualities are ignored, and one for each constant part-select in an always_comb.
+
+## 9 Fault
+
+tests/faults/logic_mission_timeout.patch clears seq's timer on every mission cycle instead of only
+while a count settles, so a receive clock that stops in mission mode is never reported. On a copy of
+the repository with the patch applied the bench printed `failures = 1` of 27 tests (timeout_mission:
+seq still in mission), and 0 on the clean tree. `signoff sim signoff/ambl.toml logic` on a copy of
+the tree met logic_failures (0) and logic_tests (27).
+
+## 10 Failures met
+
+- **Icarus rejected enum assignments from a conditional.** Seen: `iverilog -g2012` on the first
+  regs.sv, eye_train.sv and seq.sv ("This assignment requires an explicit cast" on
+  `state_d = cond ? A : B`). Cause: Icarus types the conditional of two enum constants as a plain
+  vector. Fix: an if statement.
+- **cocotb found no test module.** Seen: the first `python3 benches/logic.py` ended with "no
+  results file" and the simulator log with ModuleNotFoundError. Cause: the cocotb runner sets the
+  simulator's PYTHONPATH from its own sys.path and ignores the environment's. Fix: the bench puts
+  tests/logic on sys.path. The bench failed with exit 1, as it should.
+- **Mission counts would miss the words between two requests.** Not seen in a run: the first
+  rx_monitor cleared the counts and reseeded the checker at every request, so about 8 words in 72
+  would have gone unchecked in mission mode, and it was changed before the bench first ran. Fix:
+  the keep line (section 2). A copy of the tree with the first rx_monitor's clearing put back
+  fails prbs_lock_and_bit_flags (`python3 benches/logic.py`: failures = 1).
+- **Seven cases failed on the first full run of `python3 benches/logic.py`, from three slips in
+  the bench.** The lock bit was read at bit 6 (it is bit 5), the comparator model kept the first
+  case's replica when calibration_succeeds changed it, and timeout_alignment stopped rck after
+  alignment had already finished at shift 0 (ERR_MISSION_TIMEOUT came instead). Fix: the STATUS
+  bits named in link.py, the replica read on every cycle, and an offset of 1 so that alignment
+  runs to shift 15.
+- **150 flipped bits counted as 148.** Seen: prbs_lock_and_bit_flags in `python3 benches/logic.py`,
+  with bit 7 inverted in 150 words running. Cause: an inverted 1 next to a run of zeros made a run
+  of seven, which is a loss of lock by design, and the word that reseeds the checker is not
+  compared. Fix: the bench sets a 0 to 1 instead, so that a flip never makes a zero run.
+- **pytest would collect the cocotb module.** Not seen in a run: tests/logic/test_core.py matched
+  pytest's file pattern under its test path, so pytest would have imported it outside cocotb.
+  Fix: the module is core_tests.py; `python3 -m pytest --collect-only` now lists only
+  tests/test_logic.py from this area.
+- **verilator -Wall warned.** Seen: `verilator --lint-only -Wall` as in section 8. A 4-bit index
+  into a 32-bit vector, an unused checker output and an unused constant. Fix: the index widened,
+  both removed.
