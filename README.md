@@ -103,10 +103,15 @@ The block figures follow.
 | sampler-to-demux setup / hold slack (DR9), 330 mV overdrive | 93.0 / 24.6 ps at ss, 118.0 / 14.9 ps at ff, 117.5 / 15.9 ps at ff_hot | at least 0 | as above |
 | serializer alone (ser2 + ser8), bits in order | 0 errors in 64 bits at every corner; 0.0052 and 0.0046 pJ/bit for ser2 and ser8 at tt | none | `python3 benches/blocks/ser.py --corner C` |
 
-The sign-off verdict of this state is SIGNOFF OPEN. The lane rows (lane_tt, lane_errors,
-lane_bits, eye_height, eye_width, energy), channel_loss, sampler_resolve, dly_step, dly_range and
-dly_monotonic are met. Every other row, bench, cell and fault stands in signoff/pending with its
-reason.
+The sign-off verdict of this state is SIGNOFF OPEN (`bash .ci/run` on a clean clone of commit
+8a4d6ff: 16 of 22 rows met, both faults caught, 90.5 minutes). The lane rows (lane_tt,
+lane_errors, lane_bits, eye_height, eye_width, energy), channel_loss, sampler_resolve, dly_step,
+dly_range, dly_monotonic (every seed), zq_pull_up and zq_pull_down (every seed), return_loss,
+logic_failures and logic_tests are met. With the replica in the slice that run gave the errors,
+bits and eye heights of the table above at every corner, energies within 0.001 pJ/bit, eye widths
+of 0.572 UI at ss and 0.585 UI at ss_cold (0.575 and 0.588 before), and 8.19 (ss) to 9.24 (ff)
+CPU s a bit. Every other row, bench, cell and fault stands
+in signoff/pending with its reason.
 
 ## 3 Set-up and use
 

@@ -11,20 +11,24 @@ time, measured on this machine while other runs shared its cores, so they read h
 | pytest | 1 (4 workers) | 12.5 in one process before the logic, zq and mismatch tests (which add about 0.3); its longest test 5.9 | none | 13 | `python3 -m pytest --durations=25` |
 | channel | 1 (tt) | 1.9 | 10 | 1.9 | `python3 benches/channel.py --corner tt` |
 | sampler | 3 (tt, ss, ss_cold) | 4.0 at ss; 10.2 at tt with the 30 offset seeds | 20 | 18 | `python3 benches/blocks/sampler.py --corner C` |
-| dly | 5 (every corner, 4 mismatch seeds each) | 26.0 to 36.0 | 45 | 151 | `python3 benches/blocks/dly.py --corner C` |
-| zq | 5 (every corner, 8 mismatch seeds each) | 6.2 to 9.6 | 20 | 38 | `python3 benches/blocks/zq.py --corner C` |
+| dly | 5 (every corner, 4 mismatch seeds each) | 26.6 to 28.9 (CI run below) | 45 | 138 | `python3 benches/blocks/dly.py --corner C` |
+| zq | 5 (every corner, 8 mismatch seeds each) | 5.8 to 9.2 (CI run below) | 20 | 36 | `python3 benches/blocks/zq.py --corner C` |
 | logic | 1 (no corner) | 1.9 | 10 | 1.9 | `python3 benches/logic.py` |
-| lane | 5 (every corner) | 48 to 54 | 80 | 257 | `make lane CORNER=C` |
-| fault zq_vmid_divider | the zq bench at 5 corners | 6.2 to 9.6 | 20 | 38 | as zq, on a patched copy |
+| lane | 5 (every corner) | 47.6 to 53.1 (CI run below) | 80 | 257 | `make lane CORNER=C` |
+| fault zq_vmid_divider | the zq bench at 5 corners | 5.8 to 9.2 | 20 | 36 | as zq, on a patched copy |
 | fault logic_mission_timeout | the logic bench once | 1.8 | 10 | 1.8 | as logic, on a patched copy |
 
-In all CI needs about 520 CPU minutes. The five lane runs are the longest, so they hold five
-cores for about 50 minutes while the dly, zq, sampler, channel and logic runs (about 210 CPU
-minutes) share the other three. Those end about 70 minutes in, and the two faults follow on two
-cores each for about 10 minutes. With pytest's about 6 minutes before it, CI should take about 85
-minutes against its 90. The dly bench is the run to cut next: device evaluation is 84 % of its
-scan, so only a smaller deck can shorten it.
+In all CI needs about 505 CPU minutes. The sign-off run starts the lane runs first and the other
+benches in the order of the specification's rows (zq, sampler, dly, channel, logic), so the last two
+dly runs start only when the lanes end, about 50 minutes in, and end about 28 minutes later. The
+two faults follow, the zq fault's five runs in two waves on two cores each.
 
-Measured on a clean clone (`bash .ci/run`, commit 35bbe2e, before the logic, the calibration and
-mismatch): pytest took 4.9 minutes with four workers and the sign-off run 48.5 minutes, 58
-minutes in all. The five lane runs took 44.7 to 49.0 CPU minutes each there.
+Measured on a clean clone (`bash .ci/run`, commit 8a4d6ff): pytest took 5.7 minutes with four
+workers, the specification's rows 73.1 minutes and the faults 11.6 minutes, 90.5 minutes in all,
+over the 90 minutes that CI must stay under by half a minute. The cut is in the dly bench: its last
+two runs set the end of the spec rows, and its scan is 84 % device evaluation, so only a smaller
+deck (the scan without the interposer pair and dqs_rx, strb_buf's delays from a short deck) can
+shorten it. The overrun stands on the pending list (ci_budget) until a CI run shows it mended.
+
+Before the logic, the calibration and mismatch (commit 35bbe2e), pytest took 4.9 minutes and the
+sign-off run 48.5 minutes, 58 minutes in all.
