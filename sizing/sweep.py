@@ -1,6 +1,6 @@
 """Sizing tables of the slice: gm/ID tables of nmos_lvt and pmos_lvt, and inverter delays.
 
-Every block helper sizes from these tables and cites them beside its devices. Regenerate with
+Every block is sized from these tables, which are cited beside its devices. Regenerate with
 `python3 sizing/sweep.py` from the repository root; run folders go to /tmp/ambl/sizing/.
 
 gm/ID table (sizing/gmid_<dev>_<p>.csv), one device of nfin=1, source and bulk at 0, |vds| = vdd/2:
