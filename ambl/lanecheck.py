@@ -25,14 +25,20 @@ class CompareError(RuntimeError):
     """No alignment possible: too few received or sent bits."""
 
 
-def align(sent_bits, recv_bits, word_bits=WORD_BITS):
-    """Best shift d (R[i] <-> S[i - d]) by correlation; returns (d, correlation)."""
+def align(sent_bits, recv_bits, word_bits=WORD_BITS, bit_shift=None):
+    """Best shift d (R[i] <-> S[i - d]) by correlation; returns (d, correlation).
+
+    With bit_shift given, only shifts d = bit_shift modulo word_bits are tried: whole-word
+    latency is searched, the bit shift is the one the logic found.
+    """
     s = 2 * np.asarray(sent_bits, dtype=np.int64) - 1
     r = 2 * np.asarray(recv_bits, dtype=np.int64) - 1
     ns, nr = len(s), len(r)
     best = None
     # d from -(ns - MIN) to nr - MIN: every shift that overlaps by MIN_OVERLAP_BITS
     for d in range(-(ns - MIN_OVERLAP_BITS), nr - MIN_OVERLAP_BITS + 1):
+        if bit_shift is not None and d % word_bits != bit_shift % word_bits:
+            continue
         i0, i1 = max(0, d), min(nr, ns + d)
         if i1 - i0 < MIN_OVERLAP_BITS:
             continue
@@ -47,7 +53,7 @@ def align(sent_bits, recv_bits, word_bits=WORD_BITS):
     return best[1], best[2]
 
 
-def compare_bits(sent_bits, recv_bits, word_bits=WORD_BITS):
+def compare_bits(sent_bits, recv_bits, word_bits=WORD_BITS, bit_shift=None):
     """Align once and count errors over the bits matched to a sent bit (DR4).
 
     Returns a dict: bits_sent, bits_received, bits_compared, errors, shift_bits (d),
@@ -58,7 +64,7 @@ def compare_bits(sent_bits, recv_bits, word_bits=WORD_BITS):
     r = np.asarray(recv_bits, dtype=np.uint8)
     if len(s) < MIN_OVERLAP_BITS or len(r) < MIN_OVERLAP_BITS:
         raise CompareError(f"too few bits to compare: {len(s)} sent, {len(r)} received")
-    d, _ = align(s, r, word_bits)
+    d, _ = align(s, r, word_bits, bit_shift)
     i0, i1 = max(0, d), min(len(r), len(s) + d)
     diff = r[i0:i1] != s[i0 - d:i1 - d]
     dead = bool(r.min() == r.max())
@@ -83,6 +89,14 @@ def compare_words(sent_words, recv_words, word_bits=WORD_BITS):
     """compare_bits on 16-bit words, word bit 0 first."""
     return compare_bits(bits_from_words(sent_words, word_bits),
                         bits_from_words(recv_words, word_bits), word_bits)
+
+
+def compare_words_at_shift(sent_words, recv_words, bit_shift, word_bits=WORD_BITS):
+    """compare_bits on 16-bit words at a bit shift found elsewhere (whole-word latency searched)."""
+    if not 0 <= int(bit_shift) < word_bits:
+        raise CompareError(f"bit shift {bit_shift} is outside 0..{word_bits - 1}")
+    return compare_bits(bits_from_words(sent_words, word_bits),
+                        bits_from_words(recv_words, word_bits), word_bits, int(bit_shift))
 
 
 def words_at_instants(t, rails, instants, vth):
@@ -155,49 +169,9 @@ def read_transient(path, stop_ps, n_values):
 # codes and energy
 # ---------------------------------------------------------------------------------------------
 
-class CodeError(ValueError):
-    """A code that the measured levels or delays cannot give."""
-
-
 VREF_BASE = 0.25                 # vref = (VREF_BASE + code / VREF_DIV) vdd
 VREF_DIV = 128
-VREF_CODES = 64
 DQS_SHARE = 16                   # slices sharing the strobe path's supply
-
-
-def vref_code(v_high, v_low, vdd):
-    """The vref code nearest (high + low) / 2."""
-    if not (np.isfinite(v_high) and np.isfinite(v_low)) or not v_high > v_low:
-        raise CodeError(f"levels high {v_high} V and low {v_low} V are not a high over a low")
-    code = int(round((0.5 * (v_high + v_low) / vdd - VREF_BASE) * VREF_DIV))
-    if not 0 <= code < VREF_CODES:
-        raise CodeError(f"vref for levels {v_low:.3f}..{v_high:.3f} V is outside the DAC")
-    return code
-
-
-def delay_code(t_data_even_ps, t_cke_ref_ps, dqs_ref_ps, dly_ps, ui_ps, reach_ps=2.0):
-    """(code, DQS rising time, miss) that put ck_e's rising edge at the even bits' eye centre.
-
-    ck_e(code) = t_cke_ref + dly[code], plus one UI with the DQS source inverted; the target
-    is t_data_even + UI/2 modulo the strobe period (2 UI). The DQS phase of the block runs is
-    kept when some code comes within reach_ps of the target, else the source is inverted.
-    """
-    from . import eye
-    dly = np.asarray(dly_ps, dtype=float)
-    if dly.ndim != 1 or len(dly) < 2 or not np.all(np.isfinite(dly)):
-        raise CodeError("the strobe delays are not a finite list of codes")
-    period = 2 * ui_ps
-    target = t_data_even_ps + ui_ps / 2
-    best = None
-    for flip in (0, 1):
-        miss = np.array([abs(eye.wrap_ps(t_cke_ref_ps + flip * ui_ps + d - target, period))
-                         for d in dly])
-        c = int(np.argmin(miss))
-        key = (miss[c] > reach_ps, flip, miss[c])
-        if best is None or key < best[0]:
-            best = (key, c, flip, float(miss[c]))
-    _, c, flip, miss = best
-    return c, dqs_ref_ps + flip * ui_ps, miss
 
 
 def energy_pj_bit(t_ps, i_drawn_a, vdd, t_from_ps, t_to_ps, ui_ps):

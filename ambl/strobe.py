@@ -282,6 +282,14 @@ def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=1.0, save_en
     tail_periods: strobe periods after the last switch (default n_per + 5). lean: keep only the
     written vectors and solve with KLU, which cut a scan's CPU time by about a fifth.
     """
+    return _deck(corner, codes, n_per, netlist_text, wlf, tmax_ps, save_energy, outfile, parents,
+                 cin_tap_ff, t_sw, load, extra_vecs, tail_periods, lean, pins=False)
+
+
+def _deck(corner, codes, n_per, netlist_text, wlf, tmax_ps, save_energy, outfile, parents,
+          cin_tap_ff, t_sw, load, extra_vecs, tail_periods, lean, pins, options=()):
+    """deck's text; pins True drives the dqs_rx pins from pins_source_lines, without chan_dqs.
+    options: further .options lines."""
     codes = [int(c) for c in codes]
     hdr = header(corner, wlf)
     cells = netlist_text if netlist_text is not None else cells_text()
@@ -292,14 +300,16 @@ def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=1.0, save_en
     td = QUIET_PS + T_PS / 4 - CHAN_DELAY_PS - EDGE_PS / 2
     pw = T_PS / 2 - EDGE_PS
     L = [f"* dly bench: strobe path, codes {codes[0]}..{codes[-1]} ({len(codes)} steps),"
-         f" {n_per} strobe periods a code", hdr, cells, parents or parents_text(),
-         f".include {CHAN_DQS}"]
-    L += ["Vdqs vdd_dqs 0 {vdd}", "Vrx vdd_rx 0 {vdd}",
-          f"Vsp dqsp_s 0 PULSE(0 {{vdd}} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T_PS:.3f}p)",
-          f"Vsn dqsn_s 0 PULSE({{vdd}} 0 {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T_PS:.3f}p)",
-          f"Rsp dqsp_s dqsp {RSRC_OHM:g}",
-          f"Rsn dqsn_s dqsn {RSRC_OHM:g}",
-          "Xchs dqsp dqsn inp inn chan_dqs"]
+         f" {n_per} strobe periods a code", hdr, cells, parents or parents_text()]
+    if pins:
+        L += ["Vdqs vdd_dqs 0 {vdd}", "Vrx vdd_rx 0 {vdd}"] + pins_source_lines()
+    else:
+        L += [f".include {CHAN_DQS}", "Vdqs vdd_dqs 0 {vdd}", "Vrx vdd_rx 0 {vdd}",
+              f"Vsp dqsp_s 0 PULSE(0 {{vdd}} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T_PS:.3f}p)",
+              f"Vsn dqsn_s 0 PULSE({{vdd}} 0 {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T_PS:.3f}p)",
+              f"Rsp dqsp_s dqsp {RSRC_OHM:g}",
+              f"Rsn dqsn_s dqsn {RSRC_OHM:g}",
+              "Xchs dqsp dqsn inp inn chan_dqs"]
     # code bits: bit k is high from the first switch whose code exceeds k
     for k in range(NBITS):
         pts = ["0", "0" if codes[0] <= k else "{vdd}"]
@@ -330,9 +340,30 @@ def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=1.0, save_en
         saved = dict.fromkeys(vecs.replace("v(inp)-v(inn)", "v(inp) v(inn)").split())
         L += _wrap([".save"] + list(saved), keep_tail=0)
         L.append(".options klu")
+    L += list(options)
     L += [f".tran {tmax_ps:g}p {t_stop:.3f}p 0 {tmax_ps:g}p uic",
           ".control", "run", f"wrdata {outfile} {vecs}", ".endc", ".end"]
     return "\n".join(L) + "\n", t_sw, t_stop
+
+
+# Scan source at the dqs_rx pins, in place of chan_dqs: a pulse pair about vdd/2, close to what
+# the channel delivers (a differential amplitude of 0.79 vdd and 30 ps from 20 to 80 % at tt,
+# 0.72 vdd and 32 ps at ss), 50 ohm a side. dqs_rx squares it; its own delay with the channel
+# comes from strb_buf_delays.
+PINS_SWING = 0.8                 # differential amplitude / vdd
+PINS_EDGE_PS = 50.0              # 0 to 100 %, so about 30 ps from 20 to 80 %
+
+
+def pins_source_lines():
+    """The pulse pair at the dqs_rx pins: crossings at QUIET_PS + T/4 + k T, as through chan_dqs."""
+    td = QUIET_PS + T_PS / 4 - PINS_EDGE_PS / 2
+    pw = T_PS / 2 - PINS_EDGE_PS
+    lo, hi = f"{{vdd*{(1 - PINS_SWING) / 2:g}}}", f"{{vdd*{(1 + PINS_SWING) / 2:g}}}"
+    e = f"{PINS_EDGE_PS:g}p"
+    return [f"Vsp dqsp_s 0 PULSE({lo} {hi} {td:.3f}p {e} {e} {pw:.3f}p {T_PS:.3f}p)",
+            f"Vsn dqsn_s 0 PULSE({hi} {lo} {td:.3f}p {e} {e} {pw:.3f}p {T_PS:.3f}p)",
+            f"Rsp dqsp_s inp {RSRC_OHM:g}",
+            f"Rsn dqsn_s inn {RSRC_OHM:g}"]
 
 
 def initial_lines(stb="xstb", buf="xsb", spine="spine", ck_e="ck_e", ck_o="ck_o", card=".ic"):
@@ -530,7 +561,8 @@ def bit_node(b, stb="xstb"):
 
 
 def calibrate(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, n_per=7,
-              name="cal", seed=None, codes=(0, NCODE - 1), tail_periods=None):
+              name="cal", seed=None, codes=(0, NCODE - 1), tail_periods=None, load=True,
+              tmax_ps=1.0, pins=False, options=()):
     """Codes 0 and 127 (or code 127 alone) with strb_buf's whole load, n_per periods each.
 
     Gives the absolute delays of the codes, strb_buf's own delays (spine tap to ck_e rising and
@@ -539,7 +571,8 @@ def calibrate(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, n_p
     Code 0's edges must leave the line within n_per periods (the reading fails otherwise), and
     code 127's reach ck_o within n_per + 5 periods (tail_periods). Code 127 alone is held from
     the start, read from the fourth strobe period, and the run ends n_per + 3 periods after the
-    third.
+    third. load False leaves strb_buf's outputs on their wires, as in scan_fast: its buf_e_ps and
+    buf_o_ps are then not the slice's (strb_buf_delays gives those).
     """
     codes = [int(c) for c in codes]
     if codes[-1] != NCODE - 1 or len(codes) > 2:
@@ -550,10 +583,9 @@ def calibrate(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, n_p
     if len(codes) == 1 and tail_periods is None:
         tail_periods = n_per + 3
     bits = [bit_node(b) for b in range(NBITS)]
-    text, t_sw, _ = deck(corner, codes, n_per, netlist_text=netlist_text, wlf=wlf,
-                         outfile=f"{name}.dat", cin_tap_ff=cin_tap_ff, lean=True, t_sw=t_sw,
-                         extra_vecs=["v(spine)"] + [f"v({n})" for n in bits],
-                         tail_periods=tail_periods)
+    text, t_sw, _ = _deck(corner, codes, n_per, netlist_text, wlf, tmax_ps, False, f"{name}.dat",
+                          None, cin_tap_ff, t_sw, load, ["v(spine)"] + [f"v({n})" for n in bits],
+                          tail_periods, True, pins, options)
     run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
     return read_calibration(pathlib.Path(workdir) / f"{name}.dat", t_sw, n_per,
                             vdd_of(corner, wlf), codes)
@@ -646,7 +678,7 @@ def read_calibration(path, t_sw, n_per, vdd, codes=(0, NCODE - 1)):
     return out
 
 
-def fast_switch_times(cal, m0=4):
+def fast_switch_times(cal, m0=4, at=0.5):
     """Switch times (ps) for codes 0..127, one code a strobe period.
 
     Switch b turns bit b on (code b + 1) midway between the falling edge of one period and the
@@ -658,39 +690,50 @@ def fast_switch_times(cal, m0=4):
     """
     pr, pf = cal["pass_r_ps"], cal["pass_f_ps"]
     # whole ps: a switch at a fraction of a ps once ended a run with 'timestep too small'
-    t = [round(cal["tin_r0_ps"] + (m0 + b) * T_PS + (pr[b] + pf[b] - T_PS / 2) / 2 - RAMP_PS / 2)
-         for b in range(NBITS)]
+    t = [round(cal["tin_r0_ps"] + (m0 + b) * T_PS + pf[b] - T_PS / 2
+               + at * (pr[b] - pf[b] + T_PS / 2) - RAMP_PS / 2) for b in range(NBITS)]
     return [t[0] - T_PS] + t
 
 
 def scan_fast(corner, workdir, cal, netlist_text=None, wlf=None, cin_tap_ff=None, m0=4,
-              name="scan", seed=None):
+              name="scan", seed=None, tmax_ps=1.0, buf=None, pins=False, options=(), at=0.5):
     """Every code 0..127 in one transient, one code a strobe period, timed at the spine tap.
 
     strb_buf's outputs carry only their wires here (its input loads the tap as in the slice);
-    its own delays with its whole load come from calibrate and are added. Every read edge is
-    checked to cross the switched nodes on the right side of their switches.
+    its own delays with its whole load come from calibrate, or from buf (strb_buf_delays), and
+    are added. Every read edge is checked to cross the switched nodes on the right side of their
+    switches. tmax_ps: the largest time step.
     """
     codes = list(range(NCODE))
-    t_sw = fast_switch_times(cal, m0)
+    t_sw = fast_switch_times(cal, m0, at)
     # the last code's edges cross its node within a period of the last switch, then reach the
     # spine tap; half a period to spare
     b = NBITS - 1
     rest = max(cal["tap_r_ps"].max() - cal["pass_r_ps"][b], cal["tap_f_ps"].max() - cal["pass_f_ps"][b])
     tail = int(math.ceil((1.5 * T_PS + rest) / T_PS))
     bits = [bit_node(b) for b in range(NBITS)]
-    text, _, _ = deck(corner, codes, tail, netlist_text=netlist_text, wlf=wlf,
-                      outfile=f"{name}.dat", cin_tap_ff=cin_tap_ff, t_sw=t_sw, load=False,
-                      extra_vecs=["v(spine)"] + [f"v({n})" for n in bits], tail_periods=tail,
-                      lean=True)
+    text, _, _ = _deck(corner, codes, tail, netlist_text, wlf, tmax_ps, False, f"{name}.dat", None,
+                       cin_tap_ff, t_sw, False, ["v(spine)"] + [f"v({n})" for n in bits], tail,
+                       True, pins, options)
     run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
-    return read_scan(pathlib.Path(workdir) / f"{name}.dat", cal, vdd_of(corner, wlf), m0)
+    return read_scan(pathlib.Path(workdir) / f"{name}.dat", cal, vdd_of(corner, wlf), m0, buf, at)
 
 
-def read_scan(path, cal, vdd, m0=4):
-    """The figures of scan_fast from its waveform file."""
+def tap_delays(walks, tin_r, tin_f, reads, buf=None):
+    """Pins to spine tap (ps) of each walked (rising, falling) pair. When buf holds dqs_rx's own
+    delays (rx_r_ps, rx_f_ps: a scan without chan_dqs), they replace the scan's pins to ry."""
+    if buf is not None and "rx_r_ps" in buf:
+        return (np.array([buf["rx_r_ps"] + wr["spine"] - wr["ry"] for wr, _ in walks]),
+                np.array([buf["rx_f_ps"] + wf["spine"] - wf["ry"] for _, wf in walks]))
+    return (np.array([wr["spine"] - tin_r[m] for (wr, _), m in zip(walks, reads)]),
+            np.array([wf["spine"] - tin_f[m] for (_, wf), m in zip(walks, reads)]))
+
+
+def read_scan(path, cal, vdd, m0=4, buf=None, at=0.5):
+    """The figures of scan_fast from its waveform file; strb_buf's delays from buf when given,
+    else from cal."""
     codes = list(range(NCODE))
-    t_sw = fast_switch_times(cal, m0)
+    t_sw = fast_switch_times(cal, m0, at)
     bits = [bit_node(b) for b in range(NBITS)]
     t, cols = spice.read_wrdata(path)
     t = t * 1e12
@@ -715,16 +758,17 @@ def read_scan(path, cal, vdd, m0=4):
                 if not gap > 0:
                     raise StrobeError(f"code {c}: its edge crossed the node of bit {b} on the wrong"
                                       f" side of a switch ({gap:.1f} ps)")
-    tap_r = np.array([wr["spine"] - tin_r[m] for (wr, _), m in zip(walks, reads)])
-    tap_f = np.array([wf["spine"] - tin_f[m] for (_, wf), m in zip(walks, reads)])
+    tap_pins = np.array([wr["spine"] - tin_r[m] for (wr, _), m in zip(walks, reads)])
+    tap_r, tap_f = tap_delays(walks, tin_r, tin_f, reads, buf)
     line = np.array([wr["dl"] - wr["ry"] for wr, _ in walks])
-    buf_e, buf_o = float(np.mean(cal["buf_e_ps"])), float(np.mean(cal["buf_o_ps"]))
+    own = buf if buf is not None else cal
+    buf_e, buf_o = float(np.mean(own["buf_e_ps"])), float(np.mean(own["buf_o_ps"]))
     for key, d in (("tap_r_ps", tap_r), ("tap_f_ps", tap_f)):
         if np.any(np.abs(np.diff(d)) > T_PS / 2):
             raise StrobeError(f"{key}: a jump of more than half a period: an extra or missing edge")
     return {"code": np.array(codes), "tap_r_ps": tap_r, "tap_f_ps": tap_f, "line_ps": line,
             "ck_e_ps": tap_r + buf_e, "ck_o_ps": tap_f + buf_o, "buf_e_ps": buf_e,
-            "buf_o_ps": buf_o, "switch_margin_ps": float(margin)}
+            "buf_o_ps": buf_o, "switch_margin_ps": float(margin), "tap_pins_r_ps": tap_pins}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -814,6 +858,102 @@ def strb_buf_hysteresis(corner, workdir, netlist_text=None, wlf=None, step_mv=0.
         out[f"{key}_hysteresis_mv"] = (trip_up - trip_down) * 1e3
     out["hysteresis_mv"] = max(out["ck_e_hysteresis_mv"], out["ck_o_hysteresis_mv"]) + 0.0
     return out
+
+
+def short_path_text():
+    """strobe_short: strobe_path with one dly_cell at code 127 in place of dly_line, for the deck
+    of dqs_rx's and strb_buf's own delays (instance Xstb, so that the draws of a seed fall on the
+    same dqs_rx and spine_drv as in the bench deck)."""
+    keep = [ln for ln in strobe_path_text().splitlines()
+            if re.match(r"^(Rs|Cs|Cb|Ci)\d|^Cw_sp0 |^Cr_(ry|ryb|dl) ", ln)]
+    if len(keep) != 4 * SPINE_SECTIONS + 4:
+        raise StrobeError("strobe_path's route lines were not found")
+    return "\n".join([
+        f".subckt strobe_short inp inn spine {SUPPLY} vss cin_tap={STRB_BUF_CIN_FF:g}f",
+        f"Xrx inp inn ry ryb {SUPPLY} vss dqs_rx",
+        f"Xd0 ry dl {SUPPLY} {SUPPLY} {SUPPLY} vss {SUPPLY} vss dly_cell",
+        f"Xsd dl sp0 {SUPPLY} vss spine_drv"] + keep + [".ends strobe_short"]) + "\n"
+
+
+def buf_deck(corner, netlist_text=None, wlf=None, cin_tap_ff=None, read=3, tmax_ps=1.0,
+             outfile="buf.dat"):
+    """The bench DQS pair through chan_dqs into strobe_short, and strb_buf with its whole load as
+    in the bench deck. Returns the text and the stop time."""
+    cells = netlist_text if netlist_text is not None else cells_text()
+    td = QUIET_PS + T_PS / 4 - CHAN_DELAY_PS - EDGE_PS / 2
+    pw = T_PS / 2 - EDGE_PS
+    t_stop = QUIET_PS + T_PS / 4 + (read + 2) * T_PS
+    tap = f" cin_tap={cin_tap_ff:.4g}f" if cin_tap_ff is not None else ""
+    L = ["* dly bench: dqs_rx and strb_buf delays, strb_buf with its whole load", header(corner, wlf),
+         cells, parents_text(), short_path_text(), f".include {CHAN_DQS}",
+         "Vdqs vdd_dqs 0 {vdd}", "Vrx vdd_rx 0 {vdd}",
+         f"Vsp dqsp_s 0 PULSE(0 {{vdd}} {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T_PS:.3f}p)",
+         f"Vsn dqsn_s 0 PULSE({{vdd}} 0 {td:.3f}p {EDGE_PS:g}p {EDGE_PS:g}p {pw:.3f}p {T_PS:.3f}p)",
+         f"Rsp dqsp_s dqsp {RSRC_OHM:g}",
+         f"Rsn dqsn_s dqsn {RSRC_OHM:g}",
+         "Xchs dqsp dqsn inp inn chan_dqs",
+         f"Xstb inp inn spine vdd_dqs 0 strobe_short{tap}",
+         f"Cbr spine 0 {{{ROUTE_FF_PER_UM * BRANCH_UM:g}f*cfac*wlf}}",
+         "Xsb spine ck_e ck_o vdd_rx 0 strb_buf"]
+    L += load_lines()
+    lv = {"xstb.ry": 0, "xstb.ryb": "H", "xstb.xrx.oa": 0, "xstb.xrx.na": "H", "xstb.xrx.ob": "H",
+          "xstb.xrx.nb": 0, "xstb.xd0.x": "H", "xstb.dl": 0, "xstb.xsd.d1": "H", "xstb.xsd.d2": 0,
+          "xstb.xsd.d3": "H", "xstb.sp0": 0, "xstb.sp1": 0, "xstb.sp2": 0, "xstb.sp3": 0, "spine": 0}
+    items = [f"v({n})={{vdd}}" if v == "H" else f"v({n})=0" for n, v in lv.items()]
+    L += _wrap([".ic"] + items, keep_tail=0)
+    L += buf_initial_lines()
+    vecs = "v(inp)-v(inn) v(xstb.ry) v(xstb.dl) v(spine) v(ck_e) v(ck_o)"
+    L += [".save v(inp) v(inn) v(xstb.ry) v(xstb.dl) v(spine) v(ck_e) v(ck_o)", ".options klu",
+          f".tran {tmax_ps:g}p {t_stop:.3f}p 0 {tmax_ps:g}p uic",
+          ".control", "run", f"wrdata {outfile} {vecs}", ".endc", ".end"]
+    return "\n".join(L) + "\n", t_stop
+
+
+def read_buf(path, vdd, read=3):
+    """dqs_rx's delays (pins crossing to ry, rx_r_ps and rx_f_ps) and strb_buf's (spine tap to
+    ck_e rising, buf_e_ps, and to ck_o rising, buf_o_ps) of the edges launched by the input
+    crossings of strobe period read (from 0); every period's in *_by_period_ps."""
+    t, cols = spice.read_wrdata(path)
+    t = t * 1e12
+    vin, ry, dl, sp, cke, cko = cols
+    tin_r = crossings(t, vin, 0.0, True)
+    tin_f = crossings(t, vin, 0.0, False)
+    tin_r, tin_f = tin_r[tin_r > QUIET_PS], tin_f[tin_f > QUIET_PS]
+    nodes = [(ry, vdd / 2), (dl, vdd / 2), (sp, vdd / 2)]
+    ck_r = {True: crossings(t, cke, vdd / 2, True), False: crossings(t, cko, vdd / 2, True)}
+    out = {"rx_r_ps": [], "rx_f_ps": [], "buf_e_ps": [], "buf_o_ps": []}
+    for rising, tin, rx, bf in ((True, tin_r, "rx_r_ps", "buf_e_ps"), (False, tin_f, "rx_f_ps", "buf_o_ps")):
+        if len(tin) <= read:
+            raise StrobeError(f"{len(tin)} input crossings, expected more than {read}")
+        for k in range(read + 1):
+            times = [tin[k]]
+            for v, level in nodes:
+                x = crossings(t, v, level, rising)
+                times.append(_first_after(x, times[-1], f"node {len(times)} of input edge {k}"))
+            times.append(_first_after(ck_r[rising], times[-1], f"strb_buf output of input edge {k}"))
+            out[rx].append(times[1] - times[0])
+            out[bf].append(times[4] - times[3])
+    res = {}
+    for key, v in out.items():
+        res[key] = float(v[read])
+        res[key.replace("_ps", "_by_period_ps")] = np.array(v)
+    return res
+
+
+def _first_after(x, t0, what):
+    k = int(np.searchsorted(x, t0, side="right"))
+    if k >= len(x) or x[k] - t0 > T_PS / 2:
+        raise StrobeError(f"{what}: no crossing within half a period after {t0:.1f} ps")
+    return float(x[k])
+
+
+def strb_buf_delays(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, seed=None,
+                    read=3, tmax_ps=1.0, name="buf"):
+    """dqs_rx's delays behind chan_dqs and strb_buf's with its whole load, from a short deck,
+    read from the fourth strobe period as calibrate reads them."""
+    text, _ = buf_deck(corner, netlist_text, wlf, cin_tap_ff, read, tmax_ps, f"{name}.dat")
+    run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
+    return read_buf(pathlib.Path(workdir) / f"{name}.dat", vdd_of(corner, wlf), read)
 
 
 def strobe_delays(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None):

@@ -48,10 +48,13 @@ row of ``signoff/pending`` that holds what is not yet built.
      - No absolute data-to-strobe timing, so the trained code could land tens of ps off the eye.
      - high
      - Block runs record the bench ck6g4 edge to the data crossing at the sampler input and the
-       bench DQS edge to ck_e. The lane uses the same source phases and prints the eye centre
-       against the sampling instant.
-     - ``make lane CORNER=C`` prints eye_centre_ps and sample_instant_ps. The model's sampling
-       instant against the lane's comes with the model (``python_model``).
+       bench DQS edge to ck_e and ck_o, and the model samples at those instants. The lane uses
+       the same source phases and releases div8's reset at the strobe phase the model assumes.
+     - The lane at every corner in CI prints the model's ck_e instant at the trained code
+       (model_instant_ps) beside the transistor lane's (sample_instant_ps), their difference
+       (instant_error_ps) and the mean delay step (instant_step_ps), and the correlation shift
+       beside the model's (shift_model). ``tests/test_model.py`` checks the instants and the word
+       plan at two codes a UI of delay apart, ``tests/test_sims.py`` the strobe run's reader.
    * - DR4
      - A dead link read as error-free: a stuck input seeds a self-seeding checker with zeros.
      - high
@@ -88,8 +91,9 @@ row of ``signoff/pending`` that holds what is not yet built.
      - high
      - Coupling from a stated cross-section by closed forms, never tuned; budgets take crosstalk
        from the ladder's aggressor pulses.
-     - ``python3 benches/channel.py --corner tt`` prints the crosstalk a neighbour. The model's
-       term is pending (``python_model``).
+     - ``python3 benches/channel.py --corner tt`` prints the crosstalk a neighbour. The model
+       takes both aggressors' crosstalk steps from its transmit run and prints their cost in
+       the budgets (``make budget CORNER=ss``: 9.0 ps and 103 mV at ss).
    * - DR9
      - The demux had half a strobe period to capture the decision.
      - high
@@ -126,12 +130,15 @@ row of ``signoff/pending`` that holds what is not yet built.
        compares at the shift that seq found.
      - The logic bench's word_alignment_every_offset aligns from each of the 16 shifts and
        word_alignment_no_marker ends in its own error (``python3 benches/logic.py``). The lane
-       taking seq's shift comes with the model. Pending: ``review2_case1``.
+       compares at seq's shift found on the model (seq_shift_bits) and prints the correlation's
+       shift beside it (word_shift_bits, shift_agrees) at every corner in CI;
+       ``tests/test_lane.py::test_compare_at_the_logic_shift_searches_whole_words_only``.
    * - 2
      - A timing margin summed left plus right can pass with one side closed.
      - high
      - margin_ui is twice the smaller of the left and right margins at the trained code.
-     - Comes with the model. Pending: ``review2_case2``.
+     - ``tests/test_model.py::test_margin_ui_is_twice_the_smaller_side_not_the_sum``; the model
+       bench's margin_ui (row timing_margin) at every corner in CI.
 
 3 Review of the first lane
 ==========================
@@ -241,11 +248,10 @@ table of results.
      - With the word in time order the raw word starts on an odd line bit, so a lane that
        accepts only whole-word latency without seq's shifter compares a shifted copy.
      - high
-     - The lane will compare at the shift that seq found on the model and release the reset at
-       the same strobe edge, printing the correlation shift as a cross-check. Comes with the
-       logic and the model.
-     - seq's marker and shifter: the logic bench's word_alignment_every_offset. The lane prints
-       word_shift_bits today; its comparison at seq's shift is pending (``review2_case1``).
+     - The lane compares at the shift that seq found on the model and releases the reset half a
+       strobe period after a ck_e edge, as the model's word plan assumes, printing the
+       correlation shift as a cross-check.
+     - As the second review's case 1.
    * - P2
      - CI budgeted only the lane, about 980 CPU minutes against 720.
      - high

@@ -96,6 +96,28 @@ def test_compare_words_roundtrip():
     assert res["errors"] == 0 and res["latency_words"] == 2 and res["word_shift_bits"] == 0
 
 
+def test_compare_at_the_logic_shift_searches_whole_words_only():
+    # seven words, shorter than the PRBS7 period: 8 words of latency (128 = 127 + 1 bits) would
+    # otherwise line a wrong bit shift up with the next period
+    sent = prbs.prbs7_bits(7 * 16)
+    recv = _received(sent, 16 * 3 + 5)
+    words_s, words_r = prbs.words_from_bits(sent), prbs.words_from_bits(recv)
+    res = lanecheck.compare_words_at_shift(words_s, words_r, 5)
+    assert res["errors"] == 0 and res["latency_words"] == 3 and res["word_shift_bits"] == 5
+    # one bit off either way compares PRBS7 with a shifted copy of itself: about half wrong
+    for wrong in (4, 6):
+        bad = lanecheck.compare_words_at_shift(words_s, words_r, wrong)
+        assert bad["word_shift_bits"] == wrong
+        assert bad["errors"] > 0.3 * bad["bits_compared"]
+
+
+@pytest.mark.parametrize("shift", [-1, 16])
+def test_compare_at_shift_refuses_a_shift_outside_the_word(shift):
+    words = prbs.prbs7_words(20)
+    with pytest.raises(lanecheck.CompareError):
+        lanecheck.compare_words_at_shift(words, words, shift)
+
+
 def test_compare_refuses_too_short():
     with pytest.raises(lanecheck.CompareError):
         lanecheck.compare_bits(prbs.prbs7_bits(8), prbs.prbs7_bits(8))
@@ -187,67 +209,11 @@ def test_empty_output_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------------------------
-# codes
+# energy
 # ---------------------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("v_high, v_low, vdd, code", [(0.55, 0.05, 0.7, 23), (0.65, 0.25, 0.7, 50),
-                                                      (0.60, 0.20, 0.665, 45)])
-def test_vref_code_nearest_mid_level(v_high, v_low, vdd, code):
-    # (0.25 + code / 128) vdd nearest (high + low) / 2, worked by hand
-    assert lanecheck.vref_code(v_high, v_low, vdd) == code
-
-
-@pytest.mark.parametrize("v_high, v_low", [(0.05, 0.55), (0.70, 0.60), (0.10, 0.0),
-                                           (float("nan"), 0.1), (0.3, 0.3)])
-def test_vref_code_refuses_swapped_or_unreachable_levels(v_high, v_low):
-    with pytest.raises(lanecheck.CodeError):
-        lanecheck.vref_code(v_high, v_low, 0.7)
-
 
 UI = 78.125
 
-
-def test_delay_code_at_the_block_phase():
-    # target 150 + UI/2 = 189.0625; 100 + 0.8 c is nearest at c = 111 (188.8), miss 0.2625
-    dly = 0.8 * np.arange(128)
-    code, rise, miss = lanecheck.delay_code(150.0, 100.0, 37.0, dly, UI)
-    assert (code, rise) == (111, 37.0)
-    assert miss == pytest.approx(0.2625)
-    # doubled steps reach it at c = 56 (189.6), miss 0.5375
-    code, _, miss = lanecheck.delay_code(150.0, 100.0, 37.0, 2 * dly, UI)
-    assert code == 56 and miss == pytest.approx(0.5375)
-
-
-def test_delay_code_wraps_at_the_strobe_period():
-    # target 250 + UI/2 = 289.0625 is 132.8125 a period on: 100 + 0.8 c meets it at c = 41
-    dly = 0.8 * np.arange(128)
-    code, rise, miss = lanecheck.delay_code(250.0, 100.0, 37.0, dly, UI)
-    assert (code, rise) == (41, 37.0)
-    assert miss == pytest.approx(0.0125)
-
-
-def test_delay_code_inverts_the_strobe_when_no_code_reaches():
-    # line range 25.4 ps: at the block phase the nearest miss is 62.7 ps; inverted, 178.125 +
-    # 0.2 c meets 188.125 at c = 50
-    dly = 0.2 * np.arange(128)
-    code, rise, miss = lanecheck.delay_code(149.0625, 100.0, 37.0, dly, UI)
-    assert (code, rise) == (50, 37.0 + UI)
-    assert miss == pytest.approx(0.0, abs=1e-9)
-    # the reference after the target instead: reached at the block phase
-    code, rise, _ = lanecheck.delay_code(149.0625, 180.0, 37.0, dly, UI)
-    assert (code, rise) == (41, 37.0)
-
-
-def test_delay_code_refuses_garbled_delays():
-    with pytest.raises(lanecheck.CodeError):
-        lanecheck.delay_code(150.0, 100.0, 37.0, [0.0, float("nan"), 3.0], UI)
-    with pytest.raises(lanecheck.CodeError):
-        lanecheck.delay_code(150.0, 100.0, 37.0, [], UI)
-
-
-# ---------------------------------------------------------------------------------------------
-# energy
-# ---------------------------------------------------------------------------------------------
 
 def test_energy_of_a_ramp_current_over_whole_bits():
     # i = 1 mA + 2 uA/ps t over 0..10 UI: 1.3916015625e-12 C, times 0.7 V, over 10 bits
@@ -443,7 +409,7 @@ def test_behavioural_segment_with_mult_carries_mult_times_the_current(tmp_path):
 
 def _fake_scan(delays):
     def scan(corner, wd, codes, netlist_text=None):
-        assert list(codes) == [0, 32, 64, 96, 127]
+        assert list(codes) == [0, 64, 127]
         return {"ck_e_ps": np.array(delays, dtype=float)}
     return scan
 
@@ -451,16 +417,16 @@ def _fake_scan(delays):
 def test_strobe_shape_interpolates_the_scanned_codes(tmp_path, monkeypatch):
     from ambl import strobe
     lane = _lane_module()
-    monkeypatch.setattr(strobe, "scan_unloaded", _fake_scan([700.0, 764.0, 830.0, 900.0, 970.0]))
+    monkeypatch.setattr(strobe, "scan_unloaded", _fake_scan([700.0, 830.0, 970.0]))
     d = lane.strobe_delays("tt", tmp_path, "* cells")
     assert d.shape == (128,) and d[0] == 0.0
-    assert d[32] == pytest.approx(64.0) and d[127] == pytest.approx(270.0)
-    assert d[16] == pytest.approx(32.0) and d[80] == pytest.approx(165.0)
+    assert d[64] == pytest.approx(130.0) and d[127] == pytest.approx(270.0)
+    assert d[32] == pytest.approx(65.0) and d[80] == pytest.approx(130.0 + 16 * 140.0 / 63)
 
 
-@pytest.mark.parametrize("delays", [[700.0, 764.0, 760.0, 900.0, 970.0],
-                                    [970.0, 900.0, 830.0, 764.0, 700.0],
-                                    [700.0, 764.0, float("nan"), 900.0, 970.0]])
+@pytest.mark.parametrize("delays", [[700.0, 690.0, 970.0],
+                                    [970.0, 830.0, 700.0],
+                                    [700.0, float("nan"), 970.0]])
 def test_strobe_shape_refuses_a_scan_that_does_not_rise(tmp_path, monkeypatch, delays):
     from ambl import strobe
     lane = _lane_module()

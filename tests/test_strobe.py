@@ -114,6 +114,18 @@ def test_fast_switches_land_midway_between_edges_at_each_node():
     assert np.all(np.abs(centre - falling - (T / 4 - 2.0)) <= 0.5)
 
 
+def test_fast_switches_land_at_a_fraction_of_the_quiet_window():
+    b = np.arange(strobe.NBITS)
+    cal = {"tin_r0_ps": 339.0, "pass_r_ps": 60.0 + 10.0 * b, "pass_f_ps": 64.0 + 10.0 * b}
+    T = strobe.T_PS
+    centre = np.asarray(strobe.fast_switch_times(cal, m0=3, at=0.3))[1:] + strobe.RAMP_PS / 2
+    rising = 339.0 + (3 + b) * T + cal["pass_r_ps"]
+    falling = 339.0 + (3 + b) * T - T / 2 + cal["pass_f_ps"]
+    window = T / 2 - 4.0
+    assert np.all(np.abs(centre - falling - 0.3 * window) <= 0.5)
+    assert np.all(np.abs(rising - centre - 0.7 * window) <= 0.5)
+
+
 def _triangle(up, down, top=0.7, n=4001, invert=False):
     t = np.linspace(0.0, 2.0, n)
     vin = np.where(t <= 1.0, top * t, top * (2.0 - t))
@@ -281,3 +293,82 @@ def test_an_edge_is_followed_past_a_lost_runt_pulse():
     assert edges.walk(starts[0], True)["spine"] - starts[0] == pytest.approx(d_line + d_spine + T, abs=0.1)
     with pytest.raises(strobe.StrobeError):
         edges.walk(starts[-1] + 50.0, True)          # no edge launched after the last one
+
+
+def _buf_waves(t, vdd, rx, tap, buf, drop_ck_o=False):
+    """Input pair, ry, dl, spine, ck_e and ck_o of a path whose delays are rx, tap (ry to spine)
+    and buf, each a (rising, falling) pair."""
+    T = strobe.T_PS
+    rises = strobe.QUIET_PS + T / 4 + T * np.arange(6)
+    falls = rises + T / 2
+    cols = [_square(t, rises, falls, 1.0) - 0.5]
+    ry_r, ry_f = rises + rx[0], falls + rx[1]
+    cols.append(_square(t, ry_r, ry_f, vdd))
+    cols.append(_square(t, ry_r + 0.4 * tap[0], ry_f + 0.4 * tap[1], vdd))
+    sp_r, sp_f = ry_r + tap[0], ry_f + tap[1]
+    cols.append(_square(t, sp_r, sp_f, vdd))
+    cols.append(_square(t, sp_r + buf[0], sp_r + buf[0] + T / 2, vdd))
+    o = _square(t, sp_f + buf[1], sp_f + buf[1] + T / 2, vdd)
+    cols.append(np.zeros_like(t) if drop_ck_o else o)
+    return cols
+
+
+def test_buf_reading_gives_each_delay_of_the_fourth_period(monkeypatch):
+    vdd = 0.7
+    t = np.arange(0.0, 1600.0, 0.25)
+    cols = _buf_waves(t, vdd, rx=(30.0, 33.5), tap=(90.0, 86.0), buf=(29.0, 31.5))
+    monkeypatch.setattr(strobe.spice, "read_wrdata", lambda p: (t * 1e-12, cols))
+    b = strobe.read_buf("buf.dat", vdd)
+    assert b["rx_r_ps"] == pytest.approx(30.0, abs=0.05)
+    assert b["rx_f_ps"] == pytest.approx(33.5, abs=0.05)
+    assert b["buf_e_ps"] == pytest.approx(29.0, abs=0.05)
+    assert b["buf_o_ps"] == pytest.approx(31.5, abs=0.05)
+    assert len(b["buf_e_by_period_ps"]) == 4
+
+
+def test_buf_reading_fails_without_an_output_edge(monkeypatch):
+    vdd = 0.7
+    t = np.arange(0.0, 1600.0, 0.25)
+    cols = _buf_waves(t, vdd, rx=(30.0, 33.5), tap=(90.0, 86.0), buf=(29.0, 31.5), drop_ck_o=True)
+    monkeypatch.setattr(strobe.spice, "read_wrdata", lambda p: (t * 1e-12, cols))
+    with pytest.raises(strobe.StrobeError):
+        strobe.read_buf("buf.dat", vdd)
+
+
+def test_pins_source_crosses_where_the_channel_deck_does():
+    lines = strobe.pins_source_lines()
+    words = lines[0].replace("(", " ").replace(")", " ").split()
+    td, rise, width, period = (float(w.rstrip("p")) for w in (words[6], words[7], words[9], words[10]))
+    assert td + rise / 2 == pytest.approx(strobe.QUIET_PS + strobe.T_PS / 4, abs=0.01)
+    assert 2 * rise + 2 * width == pytest.approx(strobe.T_PS, abs=0.01)
+    assert any(ln.startswith("Rsp dqsp_s inp 50") for ln in lines)
+
+
+def test_scan_deck_without_the_channel_keeps_dqs_rx():
+    args = ("tt", [0, 127], 7, None, None, 2.0, False, "s.dat", None, None, None, False, (), 3, True)
+    pins, _, _ = strobe._deck(*args, pins=True)
+    chan, _, _ = strobe._deck(*args, pins=False)
+    assert "chan_dqs" not in pins and "Xchs" in chan and str(strobe.CHAN_DQS) in chan
+    assert "Xrx inp inn ry ryb vdd_dqs vss dqs_rx" in pins
+    assert ".tran 2p" in pins
+    short = strobe.short_path_text()
+    assert "Xrx inp inn ry ryb" in short and "dly_cell" in short and "Ci4 spine" in short
+
+
+def test_strb_buf_delays_at_tt(tmp_path):
+    """dqs_rx behind the channel and strb_buf with its whole load, as drawn at tt."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    b = strobe.strb_buf_delays("tt", tmp_path)
+    assert 25.0 < b["rx_r_ps"] < 36.0 and 25.0 < b["rx_f_ps"] < 36.0
+    assert 25.0 < b["buf_e_ps"] < 34.0 and 25.0 < b["buf_o_ps"] < 34.0
+
+
+def test_tap_delays_take_dqs_rx_from_the_delays_run():
+    walks = [({"ry": 110.0, "spine": 400.0}, {"ry": 190.0, "spine": 485.0}),
+             ({"ry": 270.0, "spine": 561.5}, {"ry": 348.5, "spine": 642.0})]
+    tin_r, tin_f, reads = np.array([100.0, 256.25]), np.array([178.0, 334.5]), [0, 1]
+    r, f = strobe.tap_delays(walks, tin_r, tin_f, reads)
+    assert r == pytest.approx([300.0, 305.25]) and f == pytest.approx([307.0, 307.5])
+    r, f = strobe.tap_delays(walks, tin_r, tin_f, reads, {"rx_r_ps": 31.0, "rx_f_ps": 29.0})
+    assert r == pytest.approx([321.0, 322.5])       # 31 + (spine - ry)
+    assert f == pytest.approx([324.0, 322.5])       # 29 + (spine - ry)

@@ -15,22 +15,29 @@
     python3 benches/blocks/dly.py --plot OUT.png  delay and step by code of the corners run so far
 
 The bench DQS is a rail pulse pair with 15 ps edges, 50 ohm a side, through chan_dqs; strb_buf
-drives its own load as in slice (two samplers, two demux8, div8). One run a corner, then three a
-seed, each on the whole deck with that seed's draws (ambl.mismatch.apply):
+drives its own load as in slice (two samplers, two demux8, div8). One run a corner, then four a
+seed, each on its deck with that seed's draws (ambl.mismatch.apply):
 
     cin        strb_buf's input capacitance as drawn; the other 15 slices' taps on the spine take it
     hysteresis strb_buf's trip level rising less its trip level falling, two DC sweeps
-    calibrate  code 127 with the whole load: strb_buf's own delays and the time each line node
-               is crossed
-    scan       every code, one a strobe period, timed at the spine tap. Each switch lands while
-               the node it loads is quiet, and every read edge is checked to cross it after the
-               switch and the next node before the next switch (switch_margin_ps)
+    delays     the bench DQS through chan_dqs into dqs_rx, one dly_cell at code 127 in place of
+               dly_line, spine_drv, the spine and strb_buf with its whole load: dqs_rx's delays
+               (pins to ry) and strb_buf's (spine tap to ck_e and ck_o) of the fourth period
+    calibrate  code 127 on the path alone: the time each line node is crossed
+    scan       every code, one a strobe period, timed from ry to the spine tap. Each switch lands
+               while the node it loads is quiet, and every read edge is checked to cross it after
+               the switch and the next node before the next switch (switch_margin_ps)
+
+Calibrate and the scan drive the dqs_rx pins from a pulse pair close to the channel's output
+(ambl.strobe.pins_source_lines) in place of chan_dqs, leave strb_buf's outputs on their wires and
+take a largest step of STEP_PS.
 
 Figures, over codes c = 0..127:
 
     t_ck_e(c) = DQS differential rising crossing at the dqs_rx pins -> ck_e rising through vdd/2
     t_ck_o(c) = DQS differential falling crossing                  -> ck_o rising through vdd/2
-                (each the tap's delay of the scan plus strb_buf's from calibrate)
+                (each dqs_rx's and strb_buf's delays from the delays run plus the scan's from ry
+                to the tap)
     step_max_ps, step_min_ps = max, min of t(c+1) - t(c) over ck_e and ck_o
     range_ps  = the smaller of t(127) - t(0) of ck_e and of ck_o
     monotonic = 1 when every step of both is positive
@@ -57,6 +64,14 @@ from ambl import corners, mismatch, spice, strobe  # noqa: E402
 
 RUNS = pathlib.Path("/tmp/ambl/strobe")
 T = strobe.T_PS
+# Largest time step of calibrate and the scan. At 2 ps instead of 1 ps the scan takes about half
+# the CPU time, and the figures move by the amounts in the strobe notes (section "A cheaper
+# scan").
+STEP_PS = 2.0
+# Each switch lands three tenths of the way from the falling edge at its node to the next rising
+# edge. Midway, the rising edge at ss came 20 to 28 ps after its switch and read part of the next
+# code's step (the strobe notes, section "A cheaper scan").
+SWITCH_AT = 0.3
 
 
 def cpu_s():
@@ -122,10 +137,14 @@ def one_run(corner, wlf, cells, wd, tag, seed, cin):
     # this slice's strb_buf alone
     hyst = strobe.strb_buf_hysteresis(corner, wd, netlist_text=cells, wlf=wlf, seed=seed)
 
-    # code 127 with the whole load, then every code at the spine tap
+    # dqs_rx behind the channel and strb_buf with its whole load
+    buf = strobe.strb_buf_delays(corner, wd, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed)
+
+    # code 127 on the path alone, then every code at the spine tap
     cal = strobe.calibrate(corner, wd, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed,
-                           codes=[strobe.NCODE - 1])
-    d = strobe.scan_fast(corner, wd, cal, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed)
+                           codes=[strobe.NCODE - 1], load=False, tmax_ps=STEP_PS, pins=True)
+    d = strobe.scan_fast(corner, wd, cal, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed,
+                         tmax_ps=STEP_PS, buf=buf, pins=True, at=SWITCH_AT)
 
     f = strobe.figures(d)
     f["hysteresis_mv"] = hyst["hysteresis_mv"]
@@ -135,8 +154,9 @@ def one_run(corner, wlf, cells, wd, tag, seed, cin):
               "line_range_ps": float(line[-1] - line[0]), "line_monotonic": int(bool(np.all(ls > 0))),
               "ck_e_trip_up_mv": hyst["ck_e_trip_up_mv"], "ck_e_trip_down_mv": hyst["ck_e_trip_down_mv"],
               "ck_o_trip_up_mv": hyst["ck_o_trip_up_mv"], "ck_o_trip_down_mv": hyst["ck_o_trip_down_mv"],
+              "rx_r_ps": buf["rx_r_ps"], "rx_f_ps": buf["rx_f_ps"],
               "buf_e_ps": d["buf_e_ps"], "buf_o_ps": d["buf_o_ps"],
-              "scan_check_ck_e_ps": float(abs(d["ck_e_ps"][-1] - cal["ck_e_ps"][-1])),
+              "scan_check_tap_ps": float(abs(d["tap_pins_r_ps"][-1] - cal["tap_r_ps"][-1])),
               "switch_margin_ps": d["switch_margin_ps"], "cpu_s": cpu_s() - c0})
     with open(wd / "delays.csv", "w", newline="") as fh:
         w = csv.writer(fh)

@@ -105,9 +105,9 @@ def clock_source(name, node, start_ps, inverted=False):
 def next_stage(q, qb, ck, tag):
     """The sampler's loads: the first demux8 shift stage on q, the local wire on qb."""
     return (f"Xnx{tag} {q} {ck} nq{tag} nqb{tag} vdd 0 dff\n"
-            f"Crq{tag} {q} 0 {{1f*cfac}}\n"
-            f"Cnq{tag} nq{tag} 0 {{1f*cfac}}\n"
-            f"Crqb{tag} {qb} 0 {{0.15f*cfac}}")
+            f"Crq{tag} {q} 0 {{1f*cfac*wlf}}\n"
+            f"Cnq{tag} nq{tag} 0 {{1f*cfac*wlf}}\n"
+            f"Crqb{tag} {qb} 0 {{0.15f*cfac*wlf}}")
 
 
 SIGNS = (+1, -1, +1, +1, -1, -1, +1, -1, -1, +1)   # sign of inp - inn at each edge

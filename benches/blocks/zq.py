@@ -747,6 +747,8 @@ def main(argv=None):
     ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR, else a new one under "
                                       f"{RUNS})")
     ap.add_argument("--no-ac", action="store_true", help="leave out the return-loss runs")
+    ap.add_argument("--ac", action="store_true",
+                    help=f"the return-loss runs at any corner (default: at {', '.join(AC_CORNERS)})")
     ap.add_argument("--netlist", action="store_true", help=f"write {REPLICA.relative_to(ROOT)}")
     a = ap.parse_args(argv)
     if a.netlist:
@@ -768,7 +770,7 @@ def main(argv=None):
                                 lin=(i == 0))
             first = first or figures
             show(figures)
-        if corner_name in AC_CORNERS and not a.no_ac:
+        if (corner_name in AC_CORNERS or a.ac) and not a.no_ac:
             seed = seeds[0]
             show({"rl_seed": -1 if seed is None else seed,
                   **return_loss(corner_name, base / "ac", seed, first["pu_code"] + 1,

@@ -1,0 +1,567 @@
+# ---------------------------------------------------------------------------------------------
+# model.py    Link model of one corner from its block runs
+# ---------------------------------------------------------------------------------------------
+"""The link model at one corner, built from the block runs of that corner (ambl.sims).
+
+Waveform at the sampler input. The transmit run gives, at dq, the response to a rising and to a
+falling step launched on an even and on an odd bit (s_rise_even, s_fall_even, s_rise_odd,
+s_fall_odd; each 0 before its bit and settling to the swing), and the crosstalk x_a, x_b of each
+aggressor's rising rail step at its source. For line bits b_m launched at T_m = T_0 + m UI and
+aggressor bits a_k with source edges at t_k,
+
+    v(t) = v_low + sum_m [b_m > b_(m-1)] s_rise_p(m)(t - T_m) - [b_m < b_(m-1)] s_fall_p(m)(t - T_m)
+                 + sum over aggressors, sum_k (a_k - a_(k-1)) x(t - t_k)
+
+(p(m) the parity of bit m). Superposing the measured edges keeps the driver's rise and fall
+and its even and odd bits apart.
+
+Sampling. ck_e at code c rises at t_ck_e(0) + d(c) modulo the strobe period, ck_o at
+t_ck_o(0) + d(c) (strobe run at code 0, strobe shape d(c)). A sampler clocked at t_ck decides on
+
+    v_s = integral of v(t_ck + u) dW(u)
+
+with W the sampler's cumulative weight (ambl.samplerfig), taken here at its quantiles. The word
+read at the r-th rck edge holds, in time order, the samples of ck_o and ck_e edges
+E_r - 8 T6 ... E_r - T6, E_r = E_0 + 8 r T6, with E_0 the rn_edges-th ck_e edge after div8's
+reset release (strobe run); word bit 2i is the ck_o sample before ck_e edge E_r - (8 - i) T6, bit
+2i + 1 that ck_e sample (slice, "Received word").
+
+Eyes. The peak-distortion eye takes, at each phase of the sampled bit, the lowest one and the
+highest zero over every pattern of the surrounding bits (a two-state search over the bits, so
+the rise and fall responses stay apart) and every aggressor pattern. The eye over given bit
+streams folds v(t) over those streams as the lane does (ambl.eye).
+
+Margin. At the trained code the eye at each sampler is open between its deterministic edges
+t_L and t_R where the lowest one clears vref + dv and the highest zero stays under vref - dv,
+with dv = 3 sigma_offset + hysteresis / 2 + 7 sigma_noise + half a vref step. Random jitter of
+sigma_rj moves each edge inward by Q sigma_rj, Q(1e-12) = 7.034, so the dual-Dirac bathtub
+reaches 1e-12 at t_L + Q sigma_rj and t_R - Q sigma_rj. margin_ui is twice the smaller of the
+left and right margins from the trained sampling instant, over both samplers, in UI. It is an
+estimate at 1 ps rms random jitter and NOISE_MV_RMS of input noise, both assumed.
+"""
+import json
+import math
+import pathlib
+
+import numpy as np
+
+from . import eye, lanecheck, prbs, sims
+
+UI_PS = sims.UI_PS
+T6_PS = sims.T6_PS
+BER = 1e-12
+Q_BER = 7.034                     # one-sided Gaussian tail of 1e-12
+RJ_PS_RMS = 1.0                   # random jitter, assumed (specification)
+NOISE_MV_RMS = 1.0                # sampler input noise, assumed: ngspice's transient is noiseless
+OFFSET_SIGMAS = 3
+NOISE_SIGMAS = 7
+VREF_DIV = lanecheck.VREF_DIV
+VREF_BASE = lanecheck.VREF_BASE
+N_POST = 12                       # bits before the sampled one that the responses reach
+N_PRE = 3                         # bits after it whose launch precedes the sample
+APERTURE_POINTS = 11
+WORD_BITS = 16
+RZQ_OHM = 50.0
+
+
+class ModelError(RuntimeError):
+    """Figures that do not make a link."""
+
+
+# ---------------------------------------------------------------------------------------------
+# responses
+# ---------------------------------------------------------------------------------------------
+
+def lookup(response, tau0, grid, tau, hold=True):
+    """A sampled response at times tau: 0 before its first sample, and after its end its last
+    value (hold) or 0."""
+    r = np.asarray(response, float)
+    x = (np.asarray(tau, float) - tau0) / grid
+    out = np.interp(x, np.arange(len(r)), r, left=0.0, right=r[-1] if hold else 0.0)
+    return np.where(x < 0, 0.0, out)
+
+
+def quantiles(w_tau_ps, w_value, n=APERTURE_POINTS):
+    """n times u_k with W(u_k) = (k + 1/2) / n, W given at a few points and extended linearly."""
+    tau = np.asarray(w_tau_ps, float)
+    w = np.asarray(w_value, float)
+    order = np.argsort(w)
+    tau, w = tau[order], w[order]
+    if len(w) < 2 or np.any(np.diff(w) <= 0) or np.any(np.diff(tau) <= 0):
+        raise ModelError("the sampler's weight W is not rising in both time and value")
+    q = (np.arange(n) + 0.5) / n
+    inner = np.interp(q, w, tau)
+    lo_slope = (tau[1] - tau[0]) / (w[1] - w[0])
+    hi_slope = (tau[-1] - tau[-2]) / (w[-1] - w[-2])
+    inner = np.where(q < w[0], tau[0] + (q - w[0]) * lo_slope, inner)
+    return np.where(q > w[-1], tau[-1] + (q - w[-1]) * hi_slope, inner)
+
+
+def vref_volts(code, vdd):
+    return (VREF_BASE + code / VREF_DIV) * vdd
+
+
+# ---------------------------------------------------------------------------------------------
+# the link
+# ---------------------------------------------------------------------------------------------
+
+class Link:
+    """The link at one corner. blocks: the dict of ambl.sims.run_blocks (or its saved form)."""
+
+    def __init__(self, blocks, aperture=True):
+        tx, stb, smp = blocks["tx"], blocks["strobe"], blocks["sampler"]
+        self.corner = blocks["corner"]
+        self.vdd = float(blocks["vdd"])
+        self.v_low, self.v_high = float(tx["v_low"]), float(tx["v_high"])
+        self.tau0, self.grid = float(tx["step_tau0_ps"]), float(tx["grid_ps"])
+        self.steps = {k: np.asarray(v, float) for k, v in tx["steps"].items()}
+        self.xt_tau0 = float(tx["xt_tau0_ps"])
+        self.crosstalk = {k: np.asarray(v, float) for k, v in tx["crosstalk"].items()}
+        self.flight = float(tx["flight_ps"])
+        self.t_launch = float(tx["t_launch_ps"])
+        self.agg_delay = float(tx["agg_delay_ps"])
+        self.dly = np.asarray(blocks["dly_ps"], float)
+        self.t_cke0 = float(stb["t_cke_ref_ps"])
+        self.t_cko0 = float(stb["t_cko_ref_ps"])
+        self.rn_phase = float(stb["rn_phase_ps"])
+        self.rn_edges = int(stb["rn_edges"])
+        self.rck_delay = float(stb["rck_delay_ps"])
+        self.instant = float(smp["instant_ps"])
+        self.aperture_ps = float(smp["aperture_ps"])
+        self.u = (quantiles(smp["w_tau_ps"], smp["w_value"]) if aperture
+                  else np.array([self.instant]))
+        self.offset_sigma = 1e-3 * float(smp["offset_sigma_mv"])
+        self.hysteresis = 1e-3 * float(smp["hysteresis_mean_mv"])
+        self.z_pu = np.asarray(blocks["z_pu"], float)
+        self.z_pd = np.asarray(blocks["z_pd"], float)
+        self.t_bit0 = sims.line_bit_time_ps(0)
+        for name in ("rise_even", "fall_even", "rise_odd", "fall_odd"):
+            if name not in self.steps:
+                raise ModelError(f"no {name} step response")
+        pulses = tx.get("pulses", {})
+        if set(pulses) != {"one", "zero"}:
+            raise ModelError("no lone-bit responses (one, zero) in the transmit run")
+        self.pairs = self.pair_corrections({k: np.asarray(v, float) for k, v in pulses.items()})
+
+    # ---- waveform ---------------------------------------------------------------------------
+
+    def step(self, direction, parity, tau):
+        return lookup(self.steps[f"{direction}_{'even' if parity == 0 else 'odd'}"],
+                      self.tau0, self.grid, tau)
+
+    def pair_corrections(self, pulses):
+        """What a lone bit's measured response adds to its two superposed steps.
+
+        A lone one from an even bit and a lone zero from an odd bit are measured; each pair of
+        edges one UI apart takes the correction of its kind, whatever its parity.
+        """
+        tau = self.tau0 + self.grid * np.arange(max(len(p) for p in pulses.values()))
+        one = (self.step("rise", 0, tau) - self.step("fall", 1, tau - UI_PS))
+        zero = (-self.step("fall", 1, tau) + self.step("rise", 0, tau - UI_PS))
+        out = {}
+        for name, model_pair in (("one", one), ("zero", zero)):
+            p = pulses[name]
+            c = p - model_pair[:len(p)]
+            c[-1] = 0.0
+            out[name] = c
+        return out
+
+    def pair(self, kind, tau):
+        """The correction of a pair of edges one UI apart whose first edge was launched tau ago."""
+        return lookup(self.pairs[kind], self.tau0, self.grid, tau, hold=False)
+
+    def victim(self, bits, t, first_bit=0):
+        """v(t) of the victim alone; bits[j] is line bit first_bit + j, and the line is low before."""
+        t = np.asarray(t, float)
+        v = np.full(t.shape, self.v_low)
+        b = [0] + [int(x) for x in bits]
+        for j in range(1, len(b)):
+            if b[j] == b[j - 1]:
+                continue
+            m = first_bit + j - 1
+            tau = t - (self.t_bit0 + m * UI_PS)
+            v = v + (self.step("rise", m % 2, tau) if b[j] else -self.step("fall", m % 2, tau))
+            if j + 1 < len(b) and b[j + 1] != b[j]:
+                v = v + self.pair("one" if b[j] else "zero", tau)
+        return v
+
+    def aggressor(self, name, bits, t_first_ps, t):
+        """Crosstalk at dq of one aggressor whose bit k has its source edge at t_first + k UI."""
+        t = np.asarray(t, float)
+        v = np.zeros(t.shape)
+        prev = 0
+        for k, a in enumerate(bits):
+            if a != prev:
+                v = v + (1 if a else -1) * lookup(self.crosstalk[name], self.xt_tau0, self.grid,
+                                                  t - (t_first_ps + k * UI_PS))
+                prev = a
+        return v
+
+    # ---- strobe and word ----------------------------------------------------------------
+
+    def clock_phase(self, sampler, code):
+        """ck_e or ck_o rising edge at a code, modulo the strobe period (bench time)."""
+        base = self.t_cke0 if sampler == "e" else self.t_cko0
+        return float((base + self.dly[int(code)]) % T6_PS)
+
+    def rn_release(self, code):
+        return sims.rn_release_ps(self.clock_phase("e", code), self.rn_phase)
+
+    def word_plan(self, code):
+        """Where the bits of a received word are sampled at a code.
+
+        Returns (shifts, taus): the word's bit j is line bit 16 r + j - shifts[j] of the r-th
+        word read, sampled taus[j] after that bit's launch (clock time). Near the eye's edge the
+        ck_o and ck_e samples can fall on bits that are not consecutive, so each bit has its own.
+        """
+        e0 = self.rn_release(code) - self.rn_phase + self.rn_edges * T6_PS
+        cko = self.clock_phase("o", code)
+        shifts, taus = [], []
+        for j in range(WORD_BITS):
+            i = j // 2
+            e = e0 - (8 - i) * T6_PS
+            t_ck = e if j % 2 else e - ((e - cko) % T6_PS)
+            t_s = t_ck + self.instant
+            line = math.floor((t_s - self.t_bit0 - self.flight) / UI_PS)
+            shifts.append(j - line)
+            taus.append(t_ck - (self.t_bit0 + line * UI_PS))
+        return np.array(shifts), np.array(taus)
+
+    def word_shift(self, code):
+        """The lane's correlation shift at a code (R[i] <-> S[i - shift]): the word's bits must be
+        16 consecutive line bits there."""
+        shifts, taus = self.word_plan(code)
+        if len(set(shifts.tolist())) != 1:
+            raise ModelError(f"the samples of a word are not 16 consecutive bits at code {code}: "
+                             f"shifts {shifts.tolist()}")
+        return int(shifts[0]), taus
+
+    # ---- peak distortion ----------------------------------------------------------------
+
+    def _filtered(self, fn, tau):
+        """fn averaged over the sampler's weight: tau is the clock's time after the reference."""
+        tau = np.asarray(tau, float)
+        return np.mean([fn(tau + u) for u in self.u], axis=0)
+
+    def pd_levels(self, tau, parity, crosstalk=True, aperture=True):
+        """Lowest one and highest zero (V) at clock times tau after the sampled bit's launch.
+
+        The sampled bit has the given parity; bits N_POST before it and N_PRE after it range over
+        every pattern by a search over the last two bits: v is a sum of terms each set by one
+        edge (two bits) or one pair of edges a UI apart (three bits). The level before the window
+        is settled.
+        """
+        tau = np.atleast_1d(np.asarray(tau, float))
+        filt = self._filtered if aperture else (lambda fn, x: fn(np.asarray(x) + self.instant))
+        span = self.v_high - self.v_low
+        offsets = list(range(-N_POST, N_PRE + 1))           # bit m = sampled + offset
+        terms = {}
+        for off in offsets:
+            par = (parity + off) % 2
+            t_rel = tau - off * UI_PS
+            terms[off] = {
+                "rise": filt(lambda x: self.step("rise", par, x), t_rel),
+                "fall": filt(lambda x: self.step("fall", par, x), t_rel),
+                "one": filt(lambda x: self.pair("one", x), t_rel),
+                "zero": filt(lambda x: self.pair("zero", x), t_rel),
+            }
+        results = {}
+        for target in (0, 1):
+            for sense, pick in (("min", np.minimum), ("max", np.maximum)):
+                acc = {(0, 0): np.full(tau.shape, self.v_low),
+                       (1, 1): np.full(tau.shape, self.v_low + span)}
+                for off in offsets:
+                    new = {}
+                    for (a, b), value in acc.items():
+                        for c in (0, 1):
+                            if off == 0 and c != target:
+                                continue
+                            x = value
+                            if c != b:
+                                x = x + (terms[off]["rise"] if c else -terms[off]["fall"])
+                                if a != b:
+                                    x = x + terms[off - 1]["one" if b else "zero"]
+                            key = (b, c)
+                            new[key] = x if key not in new else pick(new[key], x)
+                    acc = new
+                vals = list(acc.values())
+                out = vals[0]
+                for x in vals[1:]:
+                    out = pick(out, x)
+                results[(target, sense)] = out
+        one, zero = results[(1, "min")], results[(0, "max")]
+        if crosstalk:
+            for name in self.crosstalk:
+                lo, hi = self.pd_crosstalk(name, tau, aperture)
+                one, zero = one + lo, zero + hi
+        return one, zero
+
+    def aggressor_offset_ps(self):
+        """The aggressors' source edges after the victim's launches (as the lane places them)."""
+        t_first = (self.t_launch - self.agg_delay) % UI_PS
+        return float((t_first - self.t_bit0) % UI_PS)
+
+    def pd_crosstalk(self, name, tau, aperture=True):
+        """(most negative, most positive) sum of one aggressor's bit pulses at tau."""
+        filt = self._filtered if aperture else (lambda fn, x: fn(np.asarray(x) + self.instant))
+        x_len = len(self.crosstalk[name]) * self.grid
+        delta = self.aggressor_offset_ps()
+        n = int(math.ceil((x_len + N_PRE * UI_PS) / UI_PS)) + 2
+        lo = np.zeros(np.shape(tau))
+        hi = np.zeros(np.shape(tau))
+        for k in range(-n, N_PRE + 2):
+            t_rel = tau - delta - k * UI_PS
+
+            def pulse(x):
+                return (lookup(self.crosstalk[name], self.xt_tau0, self.grid, x)
+                        - lookup(self.crosstalk[name], self.xt_tau0, self.grid, x - UI_PS))
+            g = filt(pulse, t_rel)
+            lo, hi = lo + np.minimum(g, 0), hi + np.maximum(g, 0)
+        return lo, hi
+
+    # ---- margin -------------------------------------------------------------------------
+
+    def voltage_band(self):
+        """dv (V): offset, hysteresis, noise and half a vref step, added."""
+        terms = {
+            "offset": OFFSET_SIGMAS * self.offset_sigma,
+            "hysteresis": self.hysteresis / 2,
+            "noise": NOISE_SIGMAS * 1e-3 * NOISE_MV_RMS,
+            "vref_step": 0.5 * self.vdd / VREF_DIV,
+        }
+        return sum(terms.values()), terms
+
+    def open_interval(self, tau_s, parity, vref, dv, crosstalk=True, aperture=True, step=0.5):
+        """Deterministic edges (t_L, t_R) of the eye around tau_s, or None when closed there."""
+        tau = np.arange(tau_s - UI_PS, tau_s + UI_PS + step / 2, step)
+        one, zero = self.pd_levels(tau, parity, crosstalk, aperture)
+        ok = (one >= vref + dv) & (zero <= vref - dv)
+        i = int(np.argmin(np.abs(tau - tau_s)))
+        if not ok[i]:
+            return None
+        lo, hi = i, i
+        while lo > 0 and ok[lo - 1]:
+            lo -= 1
+        while hi < len(ok) - 1 and ok[hi + 1]:
+            hi += 1
+        if lo == 0 or hi == len(ok) - 1:
+            raise ModelError("the eye is open over two UI: the responses carry no data")
+        return float(tau[lo]), float(tau[hi])
+
+    def margins(self, code, vref_code):
+        """Left and right margins (ps) at 1e-12 of each sampler at the trained codes."""
+        shifts, taus = self.word_plan(code)
+        vref = vref_volts(vref_code, self.vdd)
+        dv, _ = self.voltage_band()
+        out = {}
+        for name, j in (("e", 1), ("o", 0)):
+            parity = (j - shifts[j]) % 2
+            edges = self.open_interval(taus[j], parity, vref, dv)
+            if edges is None:
+                out[name] = (-UI_PS / 2, -UI_PS / 2)
+                continue
+            left = taus[j] - (edges[0] + Q_BER * RJ_PS_RMS)
+            right = (edges[1] - Q_BER * RJ_PS_RMS) - taus[j]
+            out[name] = (float(left), float(right))
+        return out
+
+    def margin_ui(self, code, vref_code):
+        m = self.margins(code, vref_code)
+        return 2 * min(min(v) for v in m.values()) / UI_PS
+
+    # ---- eye over bit streams ---------------------------------------------------------
+
+    def stream_waveform(self, bits, aggressors, t):
+        """v(t) of the victim's bits (line bit 0 first) and aggressors [(name, bits, t_first)]."""
+        v = self.victim(bits, t)
+        for name, abits, t_first in aggressors:
+            v = v + self.aggressor(name, abits, t_first, t)
+        return v
+
+    def stream_eye_mv(self, bits, aggressors, code, vref, t_lo, t_hi, step=0.5):
+        """Inner eye height (mV) of the streams at the samplers' instants, folded as the lane does."""
+        t = np.arange(t_lo - 2 * UI_PS, t_hi + 2 * UI_PS, step)
+        v = self.stream_waveform(bits, aggressors, t)
+        return 1e3 * eye_height_at_clocks(t, v, vref, bits, self.clock_phase("e", code),
+                                          self.clock_phase("o", code), t_lo, t_hi)
+
+
+def eye_height_at_clocks(t, v, vref, sent_bits, cke_phase, cko_phase, t_lo, t_hi):
+    """The lane's eye height (V): v folded at the UI over the sent bits, at ck_e's and ck_o's
+    phases (modulo the strobe period) relative to the bit boundaries, the smaller of the two."""
+    phase = eye.bit_phase_ps(t, v, vref, UI_PS, t_lo, t_hi)
+    starts, bits, _ = eye.label_bits(t, v, vref, sent_bits, phase, UI_PS, t_lo, t_hi)
+    p, top, bottom = eye.fold(t, v, starts, bits, UI_PS)
+    return min(eye.eye_at(p, top, bottom, cke_phase - phase, UI_PS),
+               eye.eye_at(p, top, bottom, cko_phase - phase, UI_PS))
+
+
+# ---------------------------------------------------------------------------------------------
+# saved form, and the object that cocotb's training sees
+# ---------------------------------------------------------------------------------------------
+
+def save(blocks, path):
+    """The block figures the model needs, as JSON."""
+    def plain(x):
+        if isinstance(x, dict):
+            return {str(k): plain(v) for k, v in x.items()}
+        if isinstance(x, (list, tuple)):
+            return [plain(v) for v in x]
+        if isinstance(x, np.ndarray):
+            return [float(v) for v in x.ravel()]
+        if isinstance(x, (np.floating, np.integer)):
+            return x.item()
+        if isinstance(x, float) and not math.isfinite(x):
+            return None if math.isnan(x) else (1e30 if x > 0 else -1e30)
+        return x
+    keep = {k: blocks[k] for k in ("corner", "vdd", "tx", "strobe", "dly_ps", "sampler",
+                                   "z_pu", "z_pd")}
+    pathlib.Path(path).write_text(json.dumps(plain(keep)))
+
+
+def load(path):
+    data = json.loads(pathlib.Path(path).read_text())
+    for key in ("corner", "vdd", "tx", "strobe", "dly_ps", "sampler", "z_pu", "z_pd"):
+        if key not in data:
+            raise ModelError(f"{path}: no {key}")
+    return data
+
+
+class TrainingLink:
+    """The slice as the logic sees it in training: the calibration comparator on the replica,
+    and the received words at the delay and vref codes (no noise, the nominal sampler)."""
+
+    rck_phase_ps = 430
+
+    def __init__(self, blocks, agg_seeds=(0x1FF, 0x0A5), latency_words=3):
+        self.link = Link(blocks)
+        self.latency = latency_words
+        self.bits = []
+        self.base = 0                       # line index of self.bits[0]
+        self.agg = [prbs.prbs9_bits(511, seed) for seed in agg_seeds]
+        self.last = {"e": 0, "o": 0}
+        self.plans = {}
+        self.delta = self.link.aggressor_offset_ps()
+        self.replica = Replica(self.link.vdd, self.link.hysteresis, self.link.z_pu, self.link.z_pd)
+
+    def decision(self, sel_mid, sel_pd, pu, pd, vref_code):
+        return self.replica.decision(sel_mid, sel_pd, pu, pd, vref_code)
+
+    # received words
+    def _plan(self, code):
+        """Per code: each word bit's line offset, and the aperture-averaged rise, fall and
+        crosstalk responses of the bits around it (bit q before the sampled one at column q)."""
+        if code not in self.plans:
+            lk = self.link
+            shifts, taus = lk.word_plan(code)
+            shifts = shifts - WORD_BITS * (int(shifts.min()) // WORD_BITS)
+            q = np.arange(-N_PRE, N_POST + 1)                   # sampled bit minus bit m
+            t_rel = taus[:, None] + q[None, :] * UI_PS
+            parity = (np.arange(WORD_BITS) - shifts)[:, None] - q[None, :]
+            tables = {}
+            for direction in ("rise", "fall"):
+                even = np.mean([lk.step(direction, 0, t_rel + u) for u in lk.u], axis=0)
+                odd = np.mean([lk.step(direction, 1, t_rel + u) for u in lk.u], axis=0)
+                tables[direction] = np.where(parity % 2 == 0, even, odd)
+            for kind in ("one", "zero"):
+                tables[kind] = np.mean([lk.pair(kind, t_rel + u) for u in lk.u], axis=0)
+            for name in sorted(lk.crosstalk):
+                tables[name] = np.mean([lookup(lk.crosstalk[name], lk.xt_tau0, lk.grid,
+                                               t_rel - self.delta + u) for u in lk.u], axis=0)
+            self.plans[code] = (shifts, q, tables)
+        return self.plans[code]
+
+    def word(self, tx_word, dly_code, vref_code):
+        for k in range(WORD_BITS):
+            self.bits.append((int(tx_word) >> k) & 1)
+        shifts, q, tables = self._plan(int(dly_code))
+        r = (self.base + len(self.bits)) // WORD_BITS - 1
+        start = WORD_BITS * (r - self.latency)
+        if start - int(shifts.max()) - N_POST - 1 < self.base:
+            return 0
+        lk = self.link
+        line = start + np.arange(WORD_BITS) - shifts                # sampled line bit of each
+        m = line[:, None] - q[None, :]                               # bit m at column q
+        hist = np.asarray(self.bits, dtype=np.int8)
+        b = hist[m - self.base]
+        before = hist[m - 1 - self.base]
+        v = lk.v_low + (lk.v_high - lk.v_low) * hist[m[:, -1] - 1 - self.base]
+        v = v + np.sum(np.where(b > before, tables["rise"], 0.0)
+                       - np.where(b < before, tables["fall"], 0.0), axis=1)
+        # pairs of edges a UI apart: an edge at bit m (column q) and at m + 1 (column q - 1)
+        edge = b != before
+        pair = np.zeros_like(edge)
+        pair[:, 1:] = edge[:, 1:] & edge[:, :-1]
+        v = v + np.sum(np.where(pair, np.where(b == 1, tables["one"], tables["zero"]), 0.0), axis=1)
+        for name, stream in zip(sorted(lk.crosstalk), self.agg):
+            a = stream[m % len(stream)].astype(np.int8)
+            a_before = stream[(m - 1) % len(stream)].astype(np.int8)
+            v = v + np.sum((a - a_before) * tables[name], axis=1)
+        vref = vref_volts(int(vref_code), lk.vdd)
+        word = 0
+        for j in range(WORD_BITS):
+            name = "e" if j % 2 else "o"
+            trip = vref + (-0.5 if self.last[name] else 0.5) * lk.hysteresis
+            self.last[name] = int(v[j] > trip)
+            word |= self.last[name] << j
+        if len(self.bits) > 8192:
+            del self.bits[:4096]
+            self.base += 4096
+        return word
+
+
+def save_replica(path, vdd, hysteresis_mv, z_pu, z_pd):
+    """What the calibration alone needs: the unit impedances and the comparator's hysteresis."""
+    pathlib.Path(path).write_text(json.dumps({
+        "vdd": float(vdd), "hysteresis_mean_mv": float(hysteresis_mv),
+        "z_pu": [min(float(z), 1e30) for z in z_pu], "z_pd": [min(float(z), 1e30) for z in z_pd]}))
+
+
+class Replica:
+    """The calibration replica and its comparator, from the driver's unit impedances (index =
+    segments on; code n enables n + 1), with the comparator's hysteresis."""
+
+    def __init__(self, vdd, hysteresis_v, z_pu, z_pd):
+        self.vdd, self.hysteresis = float(vdd), float(hysteresis_v)
+        self.z_pu, self.z_pd = np.asarray(z_pu, float), np.asarray(z_pd, float)
+        self.last = 0
+
+    def cmp_in(self, sel_mid, sel_pd, pu, pd):
+        if sel_mid:
+            return self.vdd / 2
+        z_pu = self.z_pu[min(pu + 1, len(self.z_pu) - 1)]
+        if sel_pd:
+            z_pd = self.z_pd[min(pd + 1, len(self.z_pd) - 1)]
+            return self.vdd * z_pd / (z_pu + z_pd)
+        return self.vdd * RZQ_OHM / (RZQ_OHM + z_pu)
+
+    def decision(self, sel_mid, sel_pd, pu, pd, vref_code):
+        trip = vref_volts(vref_code, self.vdd) + (-0.5 if self.last else 0.5) * self.hysteresis
+        self.last = int(self.cmp_in(sel_mid, sel_pd, pu, pd) > trip)
+        return self.last
+
+
+class CalibrationLink:
+    """The slice during calibration alone: the replica, and a receiver that delivers zeros."""
+
+    rck_phase_ps = 430
+
+    def __init__(self, replica):
+        self.replica = replica
+
+    def decision(self, *args):
+        return self.replica.decision(*args)
+
+    def word(self, tx_word, dly_code, vref_code):
+        return 0
+
+
+def calibration_link(path):
+    """cocotb's factory for the calibration alone."""
+    d = json.loads(pathlib.Path(path).read_text())
+    return CalibrationLink(Replica(d["vdd"], 1e-3 * d["hysteresis_mean_mv"], d["z_pu"], d["z_pd"]))
+
+
+def training_link(path):
+    """cocotb's factory: the training link of a saved model."""
+    return TrainingLink(load(path))

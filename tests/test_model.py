@@ -1,0 +1,275 @@
+# ---------------------------------------------------------------------------------------------
+# test_model.py    Link model equations on cases solved by hand
+# ---------------------------------------------------------------------------------------------
+import json
+import math
+
+import numpy as np
+import pytest
+
+from ambl import model, sims
+
+UI = sims.UI_PS
+T6 = sims.T6_PS
+GRID = 0.25
+TAU0 = -0.5 * UI
+
+
+def ramp(t_cross, width, amplitude, length_ui=13):
+    """A step of the given amplitude whose linear edge is centred t_cross after the launch."""
+    tau = TAU0 + GRID * np.arange(int(length_ui * UI / GRID))
+    return amplitude * np.clip((tau - (t_cross - width / 2)) / width, 0.0, 1.0)
+
+
+def blocks(rise_even=0.6, fall_even=0.6, rise_odd=0.6, fall_odd=0.6, flight=100.0, width=20.0,
+           xt=0.0, hysteresis_mv=0.0, offset_mv=0.0, w=(-1.0, 0.0, 1.0), shrink=0.0):
+    steps = {"rise_even": ramp(flight, width, rise_even), "fall_even": ramp(flight, width, fall_even),
+             "rise_odd": ramp(flight, width, rise_odd), "fall_odd": ramp(flight, width, fall_odd)}
+    # lone bits: the superposition of their two edges, less a dip of `shrink` at 1.5 UI
+    tau_p = TAU0 + GRID * np.arange(int(9 * UI / GRID))
+    base_one = (np.interp(tau_p, TAU0 + GRID * np.arange(len(steps["rise_even"])), steps["rise_even"])
+                - np.interp(tau_p - UI, TAU0 + GRID * np.arange(len(steps["fall_odd"])),
+                            steps["fall_odd"], left=0.0))
+    base_zero = (-np.interp(tau_p, TAU0 + GRID * np.arange(len(steps["fall_odd"])), steps["fall_odd"])
+                 + np.interp(tau_p - UI, TAU0 + GRID * np.arange(len(steps["rise_even"])),
+                             steps["rise_even"], left=0.0))
+    dip = shrink * np.clip(1 - np.abs(tau_p - (flight + UI / 2)) / 20.0, 0, None)
+    pulses = {"one": base_one - dip, "zero": base_zero + dip}
+    tau_x = -10 + GRID * np.arange(int(300 / GRID))
+    pulse = xt * np.clip(1 - np.abs(tau_x - 50) / 10, 0, None)
+    return {
+        "corner": "tt", "vdd": 0.7,
+        "tx": {"v_low": 0.05, "v_high": 0.65, "step_tau0_ps": TAU0, "grid_ps": GRID,
+               "steps": steps, "pulses": pulses, "xt_tau0_ps": -10.0, "crosstalk": {"a": pulse, "b": pulse},
+               "flight_ps": flight, "t_launch_ps": sims.line_bit_time_ps(16) + 20.0,
+               "agg_delay_ps": 5.0},
+        "strobe": {"t_cke_ref_ps": 40.0, "t_cko_ref_ps": 40.0 + UI, "rn_phase_ps": T6 / 2,
+                   "rn_edges": 9, "rck_delay_ps": 30.0},
+        "dly_ps": 1.5 * np.arange(128),
+        "sampler": {"instant_ps": w[1], "aperture_ps": 0.8 * (w[2] - w[0]) / 0.8,
+                    "w_tau_ps": list(w), "w_value": [0.1, 0.5, 0.9],
+                    "offset_sigma_mv": offset_mv, "hysteresis_mean_mv": hysteresis_mv},
+        "z_pu": [math.inf] + [2150.0 / n for n in range(1, 65)],
+        "z_pd": [math.inf] + [2300.0 / n for n in range(1, 65)],
+    }
+
+
+# ---- responses ---------------------------------------------------------------------------
+
+def test_lookup_is_zero_before_and_held_after():
+    r = np.array([0.0, 1.0, 2.0, 3.0])
+    got = model.lookup(r, 10.0, 0.5, [5.0, 10.0, 10.25, 11.0, 50.0])
+    assert got == pytest.approx([0.0, 0.0, 0.5, 2.0, 3.0])
+
+
+def test_quantiles_of_a_uniform_weight():
+    # W rising linearly from -5 ps (0) to +5 ps (1): W^-1(q) = -5 + 10 q
+    u = model.quantiles([-4.0, 0.0, 4.0], [0.1, 0.5, 0.9], n=5)
+    assert u == pytest.approx([-4.0, -2.0, 0.0, 2.0, 4.0])
+    # a weight that lags by 3 ps moves every point by 3 ps, not by -3 or 6
+    assert model.quantiles([-1.0, 3.0, 7.0], [0.1, 0.5, 0.9], n=5) == pytest.approx(u + 3.0)
+
+
+def test_quantiles_refuse_a_falling_weight():
+    with pytest.raises(model.ModelError):
+        model.quantiles([-4.0, 0.0, 4.0], [0.9, 0.5, 0.1])
+
+
+def test_vref_volts():
+    assert model.vref_volts(32, 0.7) == pytest.approx(0.35)
+    assert model.vref_volts(0, 0.7) == pytest.approx(0.175)
+
+
+# ---- waveform ----------------------------------------------------------------------------
+
+def test_victim_superposes_rise_and_fall_of_each_parity():
+    # a rise on bit 0 (even, 0.6 V) and a fall on bit 1 (odd, 0.5 V), edges 100 ps after launch
+    link = model.Link(blocks(fall_odd=0.5), aperture=False)
+    t0 = sims.line_bit_time_ps(0)
+    t = t0 + np.array([50.0, 100.0, 150.0, 100.0 + UI, 400.0])
+    v = link.victim([1, 0], t)
+    assert v == pytest.approx([0.05, 0.35, 0.65, 0.65 - 0.25, 0.15])
+
+
+def test_aggressor_adds_its_rising_and_subtracts_its_falling_crosstalk():
+    link = model.Link(blocks(xt=0.02), aperture=False)
+    # aggressor bits 0 1 0: rising edge at t_first + UI, falling at t_first + 2 UI; x peaks 50 ps after
+    v = link.aggressor("a", [0, 1, 0], 1000.0, np.array([1000.0 + UI + 50, 1000.0 + 2 * UI + 50]))
+    assert v == pytest.approx([0.02, -0.02])
+
+
+# ---- strobe and word ----------------------------------------------------------------------
+
+def test_clock_phase_follows_the_code_modulo_the_period():
+    link = model.Link(blocks(), aperture=False)
+    assert link.clock_phase("e", 0) == pytest.approx(40.0)
+    assert link.clock_phase("e", 100) == pytest.approx((40.0 + 150.0) % T6)
+    assert link.clock_phase("o", 10) == pytest.approx(40.0 + UI + 15.0)
+
+
+def test_word_plan_holds_sixteen_consecutive_bits_in_time_order():
+    link = model.Link(blocks(), aperture=False)
+    shift, taus = link.word_shift(0)
+    # every sample lands inside its bit at dq: launch + flight <= tau + instant < + UI
+    assert np.all(taus + link.instant >= link.flight) and np.all(taus + link.instant < link.flight + UI)
+    # odd samples (ck_o) one UI before even ones: the same phase within the bit
+    assert taus[0] == pytest.approx(taus[1]) and taus[2] == pytest.approx(taus[3])
+    # a UI more of delay moves the reset release and every sample one UI later, so each word
+    # holds the next line bits: the shift falls by one (not by two, and does not grow)
+    codes = 52                                  # 52 x 1.5 ps = 78 ps, within 0.125 ps of a UI
+    shift2, taus2 = link.word_shift(codes)
+    assert shift2 == shift - 1
+    assert np.all(np.abs(((taus2 - taus) % UI) - (codes * 1.5) % UI) < 1e-6)
+
+
+def test_rn_release_is_half_a_period_after_a_ck_e_edge():
+    link = model.Link(blocks(), aperture=False)
+    t = link.rn_release(0)
+    assert (t - 40.0) % T6 == pytest.approx(T6 / 2)
+    assert t >= sims.RN_AFTER_PS
+
+
+# ---- peak distortion and margin -----------------------------------------------------------
+
+def test_pd_levels_of_an_isi_free_channel_are_the_levels():
+    link = model.Link(blocks(), aperture=False)
+    one, zero = link.pd_levels(np.array([100.0 + UI / 2]), 0, crosstalk=False, aperture=False)
+    assert one[0] == pytest.approx(0.65) and zero[0] == pytest.approx(0.05)
+
+
+def test_pd_levels_take_the_worst_neighbour():
+    # 20 ps edges centred 100 ps after launch: 5 ps before the edge the next bit's edge has
+    # not started, 5 ps after this bit's edge it is 0.75 of the way (0.45 V of 0.6)
+    link = model.Link(blocks(), aperture=False)
+    one, zero = link.pd_levels(np.array([105.0]), 0, crosstalk=False, aperture=False)
+    assert one[0] == pytest.approx(0.05 + 0.45)
+    assert zero[0] == pytest.approx(0.65 - 0.45)
+
+
+def test_pd_crosstalk_takes_both_signs():
+    link = model.Link(blocks(xt=0.02), aperture=False)
+    lo, hi = link.pd_crosstalk("a", np.array([100.0 + UI / 2]), aperture=False)
+    assert lo[0] <= 0 <= hi[0]
+    assert hi[0] - lo[0] <= 2 * 0.02 + 1e-12
+
+
+def test_margins_subtract_seven_ps_of_random_jitter_on_each_side():
+    # ideal eye: open from the edge's end (110 ps) to the next edge's start (90 + UI);
+    # half a step of 20 ps edges moves each deterministic edge by 10 ps around the 0.35 V threshold
+    link = model.Link(blocks(), aperture=False)
+    code = 0
+    shift, taus = link.word_shift(code)
+    m = link.margins(code, 32)
+    dv = link.voltage_band()[0]
+    # the eye at 0.35 V +- dv on 20 ps linear edges of 0.6 V
+    edge = 20.0 * (0.3 + dv) / 0.6
+    t_left = 90.0 + edge - link.instant
+    t_right = 90.0 + UI + (20.0 - edge) - link.instant
+    for name, j in (("e", 1), ("o", 0)):
+        left, right = m[name]
+        assert left == pytest.approx(taus[j] - t_left - 7.034, abs=0.6)
+        assert right == pytest.approx(t_right - 7.034 - taus[j], abs=0.6)
+
+
+def test_voltage_band_adds_its_terms():
+    link = model.Link(blocks(offset_mv=10.0, hysteresis_mv=8.0), aperture=False)
+    dv, terms = link.voltage_band()
+    assert terms["offset"] == pytest.approx(0.030)
+    assert terms["hysteresis"] == pytest.approx(0.004)
+    assert terms["noise"] == pytest.approx(7e-3 * model.NOISE_MV_RMS)
+    assert terms["vref_step"] == pytest.approx(0.7 / 256)
+    assert dv == pytest.approx(sum(terms.values()))
+
+
+# ---- what training sees -------------------------------------------------------------------
+
+def test_replica_divides_the_supply():
+    rep = model.Replica(0.7, 0.0, blocks()["z_pu"], blocks()["z_pd"])
+    # pull-up code 42 enables 43 segments: 2150 / 43 = 50 ohm against RZQ 50 ohm
+    assert rep.cmp_in(0, 0, 42, 0) == pytest.approx(0.35)
+    assert rep.cmp_in(1, 0, 0, 0) == pytest.approx(0.35)
+    # pull-down 45 (46 segments, 50 ohm) against pull-up 42 (50 ohm)
+    assert rep.cmp_in(0, 1, 42, 45) == pytest.approx(0.35)
+    assert rep.cmp_in(0, 1, 42, 22) > 0.35 > rep.cmp_in(0, 1, 42, 60)
+
+
+def test_replica_comparator_holds_its_decision_inside_its_hysteresis():
+    rep = model.Replica(0.7, 0.010, blocks()["z_pu"], blocks()["z_pd"])
+    assert rep.decision(1, 0, 0, 0, 31) == 1         # 0.35 V against 0.3445 + 0.005
+    assert rep.decision(1, 0, 0, 0, 32) == 1         # 0.35 against 0.35 - 0.005: held
+    assert rep.decision(1, 0, 0, 0, 33) == 0         # against 0.3555 - 0.005
+
+
+def test_training_link_delivers_the_sent_words_at_its_shift(tmp_path):
+    path = tmp_path / "model.json"
+    model.save(blocks(), path)
+    link = model.training_link(str(path))
+    shift, _ = link.link.word_shift(0)
+    words = [0x1234 + 977 * k & 0xFFFF for k in range(12)]
+    got = [link.word(w, 0, 32) for w in words]
+    bits = np.concatenate([((np.array(words) >> k) & 1)[:, None] for k in range(16)], axis=1).ravel()
+    rx = np.concatenate([((np.array(got) >> k) & 1)[:, None] for k in range(16)], axis=1).ravel()
+    # received bit 16 r + j is line bit 16 (r - latency) + j - (shift mod 16)
+    lag = 16 * link.latency + shift % 16
+    tail = rx[16 * 6:]
+    assert np.array_equal(tail, bits[16 * 6 - lag:len(bits) - lag])
+
+
+def test_load_refuses_a_model_without_its_strobe(tmp_path):
+    path = tmp_path / "model.json"
+    model.save(blocks(), path)
+    data = json.loads(path.read_text())
+    del data["strobe"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.load(path)
+
+
+def test_margin_ui_is_twice_the_smaller_side_not_the_sum():
+    # the instant sits 14.6 ps from the left edge at 1e-12 and 48.3 ps from the right one; moving
+    # it 20 ps later moves 20 ps from one side to the other and keeps the sum
+    link = model.Link(blocks(), aperture=False)
+    m = link.margins(0, 32)
+    assert m["e"][0] < m["e"][1]
+    assert link.margin_ui(0, 32) == pytest.approx(2 * m["e"][0] / UI)
+    assert link.margin_ui(0, 32) < sum(m["e"]) / UI - 0.4
+    late = model.Link(blocks(), aperture=False)
+    late.t_cke0 += 20.0
+    late.t_cko0 += 20.0
+    m_late = late.margins(0, 32)
+    for name in ("e", "o"):
+        assert m_late[name][0] == pytest.approx(m[name][0] + 20.0, abs=0.6)
+        assert m_late[name][1] == pytest.approx(m[name][1] - 20.0, abs=0.6)
+    assert late.margin_ui(0, 32) == pytest.approx(2 * min(min(v) for v in m_late.values()) / UI)
+
+
+def test_lone_bit_correction_reaches_waveform_eye_and_training_alike(tmp_path):
+    # a lone one measured 50 mV under its two superposed edges at its middle
+    plain = model.Link(blocks(), aperture=False)
+    link = model.Link(blocks(shrink=0.05), aperture=False)
+    t0 = sims.line_bit_time_ps(0)
+    mid = t0 + 100.0 + UI / 2
+    assert plain.victim([0, 1, 0], [mid + UI]) == pytest.approx([0.65], abs=1e-3)
+    assert link.victim([0, 1, 0], [mid + UI]) == pytest.approx([0.60], abs=1e-3)
+    # a run of two ones takes no correction at the middle of its first bit
+    assert link.victim([0, 1, 1, 0], [mid + UI]) == pytest.approx([0.65], abs=1e-3)
+    # the lowest one and the highest zero of the eye are the lone bits'
+    one, zero = link.pd_levels(np.array([UI / 2 + 100.0]), 0, crosstalk=False, aperture=False)
+    assert one[0] == pytest.approx(0.60, abs=1e-3) and zero[0] == pytest.approx(0.10, abs=1e-3)
+    # training sees the same lone one
+    path = tmp_path / "model.json"
+    model.save(blocks(shrink=0.05), path)
+    tl = model.training_link(str(path))
+    tl.link.u = np.array([0.0])
+    shift, taus = tl.link.word_shift(0)
+    line = 200
+    tl.bits = [0] * 400
+    tl.bits[line] = 1
+    tl.plans.clear()
+    shifts, q, tables = tl._plan(0)
+    assert tables["one"].shape == tables["rise"].shape
+    # the sampled bit's own column (q = 0) carries the lone one's dip at its sampling instant
+    col = list(q).index(0)
+    want = -0.05 * np.clip(1 - np.abs(taus - (100.0 + UI / 2)) / 20.0, 0, None)
+    assert tables["one"][:, col] == pytest.approx(want, abs=1e-3)
+    assert np.all(want < -0.005)

@@ -1,0 +1,275 @@
+# ---------------------------------------------------------------------------------------------
+# test_samplerfig.py    Sampler window and offset figures for the model
+# ---------------------------------------------------------------------------------------------
+import re
+import resource
+
+import numpy as np
+import pytest
+
+from ambl import corners, samplerfig, spice
+
+# ---------------------------------------------------------------------------------------------
+# a linear sampler with a known window, offset and hysteresis
+
+
+def uniform_window(start_ps, width_ps):
+    return lambda t: float(np.clip((t - start_ps) / width_ps, 0.0, 1.0))
+
+
+class LinearSampler:
+    """Decides 1 when the window-weighted input exceeds its trip: offset + hysteresis / 2
+    after a 0, offset - hysteresis / 2 after a 1. Its clock crosses vdd/2 delay_ps after the
+    source's edge."""
+
+    def __init__(self, window, offsets_mv=(0.0,), hysteresis_mv=0.0, delay_ps=0.0):
+        self.window, self.offsets = window, list(offsets_mv)
+        self.hysteresis, self.delay = hysteresis_mv, delay_ps
+        self.runs = []
+
+    def __call__(self, programs, name, seed=None):
+        self.runs.append((name, seed, len(programs)))
+        rows = []
+        for i, program in enumerate(programs):
+            offset = self.offsets[i % len(self.offsets)]
+            held, row = 0, []
+            for before, after, tau, _, _ in program:
+                w = 0.0 if tau is None else self.window(tau - self.delay)
+                v = before * w + after * (1 - w)
+                trip = offset + (self.hysteresis / 2 if held == 0 else -self.hysteresis / 2)
+                held = int(v > trip)
+                row.append(held)
+            rows.append(row)
+        return rows, self.delay
+
+
+# ---------------------------------------------------------------------------------------------
+# the window from flip times
+
+
+def test_window_of_a_uniform_window_solved_by_hand():
+    """W rises linearly from 3 to 13 ps: tau(p) = 3 + 10 p, aperture 8 ps, instant 8 ps."""
+    levels = [0.1, 0.25, 0.5, 0.75, 0.9]
+    tau = [3 + 10 * p for p in levels]
+    out = samplerfig.window(levels, [t - 0.4 for t in tau], [t + 0.4 for t in tau])
+    assert out["aperture_ps"] == pytest.approx(8.0, abs=1e-9)
+    assert out["instant_ps"] == pytest.approx(8.0, abs=1e-9)
+    assert out["w_tau_ps"] == pytest.approx(tau, abs=1e-9)
+    assert out["w_value"] == levels
+
+
+def test_window_before_the_clock_has_a_negative_instant():
+    out = samplerfig.window([0.1, 0.5, 0.9], [-9.0, -5.0, -1.0], [-9.0, -5.0, -1.0])
+    assert out["instant_ps"] == pytest.approx(-5.0)
+    assert out["aperture_ps"] == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("levels, rise", [
+    ([0.1, 0.5, 0.9], [4.0, 3.0, 12.0]),          # not monotonic
+    ([0.1, 0.4, 0.9], [4.0, 7.0, 12.0]),          # no 0.5
+    ([0.1, 0.9], [4.0, 12.0]),                    # too few levels
+    ([0.5, 0.1, 0.9], [8.0, 4.0, 12.0]),          # levels out of order
+])
+def test_window_that_cannot_be_read_fails(levels, rise):
+    with pytest.raises(ValueError):
+        samplerfig.window(levels, rise, rise)
+
+
+# ---------------------------------------------------------------------------------------------
+# searches on the linear sampler
+
+
+def test_flip_times_of_a_known_window_with_hysteresis():
+    """Window uniform over 2 to 12 ps after the pin's crossing, the pin 2.5 ps after the
+    source, 12 mV of hysteresis and 3 mV of offset: aperture 8, instant 7, tau(p) = 2 + 10 p."""
+    sampler = LinearSampler(uniform_window(2.0, 10.0), [3.0], 12.0, 2.5)
+    ((up, down),) = samplerfig.trips(sampler, 1, samplerfig.TRIP_STEPS_NOMINAL_MV, "trip")
+    assert up == pytest.approx(9.0, abs=0.13)
+    assert down == pytest.approx(-3.0, abs=0.13)
+    rise, fall, width = samplerfig.flips(sampler, up, down, "window")
+    assert width <= samplerfig.TAU_FINE_PS + 1e-9
+    expected = [2 + 10 * p for p in samplerfig.W_LEVELS]
+    assert rise == pytest.approx(expected, abs=0.3)
+    assert fall == pytest.approx(expected, abs=0.3)
+    out = samplerfig.window(samplerfig.W_LEVELS, rise, fall)
+    assert out["aperture_ps"] == pytest.approx(8.0, abs=0.5)
+    assert out["instant_ps"] == pytest.approx(7.0, abs=0.3)
+
+
+def test_a_centring_error_common_to_both_trips_cancels_in_the_mean():
+    """Both centres 2 mV high: rising steps flip 10 x 2 / 30 ps late, falling ones as early."""
+    sampler = LinearSampler(uniform_window(2.0, 10.0), [0.0], 12.0)
+    rise, fall, _ = samplerfig.flips(sampler, 8.0, -4.0, "window", levels=(0.1, 0.5, 0.9))
+    assert rise == pytest.approx([3.0 + 2 / 3, 7.0 + 2 / 3, 11.0 + 2 / 3], abs=0.3)
+    assert fall == pytest.approx([3.0 - 2 / 3, 7.0 - 2 / 3, 11.0 - 2 / 3], abs=0.3)
+    out = samplerfig.window((0.1, 0.5, 0.9), rise, fall)
+    assert out["instant_ps"] == pytest.approx(7.0, abs=0.3)
+
+
+def test_falling_steps_centred_on_the_trip_after_a_0_flip_early():
+    """3 mV of hysteresis left in the falling steps' centre moves them 10 x 3 / 30 ps early."""
+    sampler = LinearSampler(uniform_window(2.0, 10.0), [0.0], 3.0)
+    rise, fall, _ = samplerfig.flips(sampler, 1.5, 1.5, "window", levels=(0.1, 0.5, 0.9))
+    assert rise == pytest.approx([3.0, 7.0, 11.0], abs=0.3)
+    assert fall == pytest.approx([2.0, 6.0, 10.0], abs=0.3)
+
+
+def test_offsets_of_known_draws():
+    offsets = [12.0, -7.5, 0.3, -31.0, 44.0]
+    sampler = LinearSampler(uniform_window(0.0, 10.0), offsets, 8.0)
+    found = samplerfig.trips(sampler, len(offsets), samplerfig.TRIP_STEPS_MV, "offset", 3101)
+    assert all(seed == 3101 for _, seed, _ in sampler.runs)
+    for (up, down), offset in zip(found, offsets):
+        assert up == pytest.approx(offset + 4.0, abs=0.5)
+        assert down == pytest.approx(offset - 4.0, abs=0.5)
+    out = samplerfig.offset_figures(found)
+    assert out["offsets_mv"] == pytest.approx(offsets, abs=0.5)
+    assert out["offset_sigma_mv"] == pytest.approx(np.std(offsets, ddof=1), abs=0.5)
+    assert out["offset_mean_mv"] == pytest.approx(np.mean(offsets), abs=0.5)
+    assert out["hysteresis_mean_mv"] == pytest.approx(8.0, abs=1.0)
+    assert out["n_offset_samples"] == len(offsets)
+
+
+@pytest.mark.parametrize("trips", [[(5.0, 1.0), (3.0, -4.0)], [(3.0, -4.0), (5.0, 1.0)]])
+def test_offset_figures_pick_the_largest_hysteresis_in_either_order(trips):
+    out = samplerfig.offset_figures(trips)
+    assert out["hysteresis_max_mv"] == pytest.approx(7.0)
+    assert out["hysteresis_mean_mv"] == pytest.approx(5.5)
+    assert out["offset_mean_mv"] == pytest.approx(1.25)
+    assert out["offset_sigma_mv"] == pytest.approx(np.std([3.0, -0.5], ddof=1))
+
+
+def test_offset_beyond_the_staircase_fails():
+    sampler = LinearSampler(uniform_window(0.0, 10.0), [0.0, 150.0], 8.0)
+    with pytest.raises(ValueError, match="sampler 1"):
+        samplerfig.trips(sampler, 2, samplerfig.TRIP_STEPS_MV, "offset", 3101)
+
+
+def test_window_outside_the_step_times_fails():
+    sampler = LinearSampler(uniform_window(60.0, 10.0), [0.0], 8.0)
+    with pytest.raises(ValueError, match="steps"):
+        samplerfig.flips(sampler, 4.0, -4.0, "window")
+
+
+def test_decisions_out_of_order_fail():
+    assert samplerfig.flip_ps([(3.0, 0), (1.0, 1)], rising=True) == (2.0, 2.0)
+    with pytest.raises(ValueError):
+        samplerfig.flip_ps([(3.0, 1), (1.0, 0)], rising=True)
+    with pytest.raises(ValueError):
+        samplerfig.flip_ps([(3.0, 0), (1.0, 0)], rising=True)
+
+
+# ---------------------------------------------------------------------------------------------
+# reading ngspice's figures
+
+
+def _measures(rows, vdd=0.7):
+    m = {f"q{i}_{k}": vdd * d for i, row in enumerate(rows) for k, d in enumerate(row)}
+    m["ck_first"] = (samplerfig.edge_ps(0) + 1.2) * 1e-12
+    m["ck_last"] = (samplerfig.edge_ps(len(rows[0]) - 1) + 1.2) * 1e-12
+    return m
+
+
+def test_decisions_and_clock_delay_read_back():
+    m = _measures([[0, 1, 1], [1, 0, 1]])
+    assert samplerfig.decisions(m, 2, 3, 0.7) == [[0, 1, 1], [1, 0, 1]]
+    assert samplerfig.clock_delay_ps(m, 3) == pytest.approx(1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, value", [("q1_2", None), ("q1_2", 0.35), ("q0_0", 0.9),
+                                         ("q0_1", float("nan"))])
+def test_a_missing_or_garbled_decision_fails(name, value):
+    m = _measures([[0, 1, 1], [1, 0, 1]])
+    if value is None:
+        del m[name]
+    else:
+        m[name] = value
+    with pytest.raises(ValueError, match=name):
+        samplerfig.decisions(m, 2, 3, 0.7)
+
+
+def test_a_missing_or_drifting_clock_crossing_fails():
+    m = _measures([[0, 1, 1]])
+    del m["ck_last"]
+    with pytest.raises(ValueError):
+        samplerfig.clock_delay_ps(m, 3)
+    m = _measures([[0, 1, 1]])
+    m["ck_last"] += 0.5e-12
+    with pytest.raises(ValueError):
+        samplerfig.clock_delay_ps(m, 3)
+
+
+def test_trials_after_the_wrong_decision_are_left_out():
+    program = [samplerfig.force(-100), samplerfig.level(-4, "up"), samplerfig.level(4, "up"),
+               samplerfig.level(8, "up")]
+    assert samplerfig.points(program, [0, 0, 1, 1], "up", 0) == [(-4, 0), (4, 1)]
+
+
+# ---------------------------------------------------------------------------------------------
+# the deck
+
+
+def test_step_sits_at_its_time_with_its_levels():
+    program = [samplerfig.force(-100.0), samplerfig.step(-27.0, 3.0, 4.0, "w")]
+    text = samplerfig.pwl(program)
+    pairs = re.findall(r"(\S+)p \{vdd/2([-+][0-9.]+)\}", text)
+    times = [float(t) for t, _ in pairs]
+    volts = [float(v) for _, v in pairs]
+    edge = samplerfig.edge_ps(1)
+    assert times[-2:] == pytest.approx([edge + 3.5, edge + 4.5])
+    assert volts[-2:] == pytest.approx([-0.027, 0.003])
+    assert times[0] == pytest.approx(edge - samplerfig.T_PS / 2)
+    assert volts[0] == pytest.approx(-0.1)
+
+
+def test_deck_has_one_loaded_sampler_a_program():
+    programs = [[samplerfig.force(-100.0), samplerfig.level(1.0, "up")]] * 3
+    text = samplerfig.deck("* corner", "* cells", programs, "test")
+    assert len(re.findall(r"^X\d+ inp\d+ inn\d+ ck\d+ q\d+ qb\d+ vdd 0 sampler$", text, re.M)) == 3
+    assert len(re.findall(r"^Xnx\d+ q\d+ ck\d+ .* dff$", text, re.M)) == 3
+    assert len(re.findall(r"^R[pn]\d+ .* \{50\*rfac\}$", text, re.M)) == 6
+    assert len(re.findall(r"^\.meas tran q\d+_\d+ ", text, re.M)) == 6
+
+
+def test_a_step_outside_its_cycle_fails():
+    with pytest.raises(ValueError):
+        samplerfig.pwl([samplerfig.force(0.0), samplerfig.step(-15.0, 15.0, 80.0, "w")])
+
+
+# ---------------------------------------------------------------------------------------------
+# simulation
+
+
+def test_missing_sampler_cell_fails(tmp_path):
+    cells = (corners.ROOT / "spice" / "cells" / "dff.sp").read_text()
+    run = samplerfig._Runner(spice.header_text("tt"), cells, tmp_path, 0.7)
+    with pytest.raises(spice.SimError):
+        run([[samplerfig.force(-100.0), samplerfig.level(0.0, "up")]], "nosampler")
+
+
+# Measured here with `python3 -m ambl.samplerfig --corner tt` (doc/notes/samplerfig.md).
+TT = {"trip_up_mv": 4.375, "trip_down_mv": -4.125, "tau_ps": (1.817, 6.317, 11.57),
+      "offsets_mv": (3.5, -0.5)}
+
+
+def test_tt_window_and_two_offsets(tmp_path):
+    """The nominal trips, the flip times at W = 0.1, 0.5, 0.9 and the first two draws at tt."""
+    header = spice.header_text("tt")
+    cells = "\n".join((corners.ROOT / "spice" / "cells" / f"{c}.sp").read_text()
+                      for c in ("sampler", "dff"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    run = samplerfig._Runner(header, cells, tmp_path / "nominal", 0.7)
+    ((up, down),) = samplerfig.trips(run, 1, samplerfig.TRIP_STEPS_NOMINAL_MV, "trip")
+    assert up == pytest.approx(TT["trip_up_mv"], abs=0.5)
+    assert down == pytest.approx(TT["trip_down_mv"], abs=0.5)
+    rise, fall, _ = samplerfig.flips(run, up, down, "window", levels=(0.1, 0.5, 0.9))
+    out = samplerfig.window((0.1, 0.5, 0.9), rise, fall)
+    assert out["w_tau_ps"] == pytest.approx(TT["tau_ps"], abs=0.6)
+    assert out["aperture_ps"] == pytest.approx(TT["tau_ps"][2] - TT["tau_ps"][0], abs=1.0)
+
+    mm = samplerfig._Runner(header, cells, tmp_path / "mismatch", 0.7)
+    found = samplerfig.trips(mm, 2, samplerfig.TRIP_STEPS_MV, "offset", samplerfig.OFFSET_SEED)
+    offsets = samplerfig.offset_figures(found)["offsets_mv"]
+    assert offsets == pytest.approx(TT["offsets_mv"], abs=1.0)
+    assert run.cpu_s + mm.cpu_s == pytest.approx(
+        resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, rel=0.2)

@@ -1,0 +1,325 @@
+# ---------------------------------------------------------------------------------------------
+# test_train.py    Bring-up harness on behavioural link objects
+# ---------------------------------------------------------------------------------------------
+import copy
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ambl import train
+from tests.logic.link import Receiver, Replica
+
+ROOT = Path(__file__).resolve().parents[1]
+FACTORY = "tests.test_train:window_link"
+
+# ---------------------------------------------------------------------------------------------
+# Cycle counts of the logic, typed in again from rtl/ambl_pkg.sv
+# ---------------------------------------------------------------------------------------------
+PERIOD_US = 1.25e-3
+WALK_STEP = 4
+TRAIN_SETTLE = 16
+MEAS_WORDS = 64
+ZQ_SETTLE = 32
+
+# Around the 64 words of a measurement: the request flop, two rck synchroniser flops and the
+# start edge, then two clk800 synchroniser flops, done, and the cycle that reads it.
+HANDSHAKE = 7
+CODE_CYCLES = WALK_STEP + 1 + TRAIN_SETTLE + MEAS_WORDS + HANDSHAKE
+
+TOLERANCE_CYCLES = 4
+
+
+def sweep_cycles(start_code, codes, centre):
+    """One sweep: walk from start_code to 0, measure every code, walk back to the centre."""
+    return WALK_STEP * start_code + CODE_CYCLES * codes + WALK_STEP * (codes - 1 - centre)
+
+
+def cal_cycles(null, pu, pd):
+    """One decision a ZQ_SETTLE for each code tried, plus zq_cal's start and seq's done."""
+    return 2 + ZQ_SETTLE * ((null + 1) + (64 - pu) + (pd + 1))
+
+
+# ---------------------------------------------------------------------------------------------
+# Link objects
+# ---------------------------------------------------------------------------------------------
+class WindowLink:
+    """The logic bench's replica and receiver behind the link object interface."""
+
+    def __init__(self, replica, receiver, rck_phase_ps=430, bad_word=None, bad_decision=None):
+        self.replica = replica
+        self.receiver = receiver
+        self.rck_phase_ps = rck_phase_ps
+        self.bad_word = bad_word
+        self.bad_decision = bad_decision
+
+    def decision(self, sel_mid, sel_pd, pu_code, pd_code, vref_code):
+        if self.bad_decision is not None:
+            return self.bad_decision
+        return self.replica.decision(sel_mid, sel_pd, pu_code, pd_code, vref_code)
+
+    def word(self, tx_word, dly_code, vref_code):
+        if self.bad_word is not None:
+            return self.bad_word
+        return self.receiver.word(tx_word, dly_code, vref_code)
+
+
+def window_link(path):
+    spec = json.loads(Path(path).read_text())
+    return WindowLink(Replica(**spec["replica"]), Receiver(**spec["receiver"]),
+                      spec.get("rck_phase_ps", 430), spec.get("bad_word"),
+                      spec.get("bad_decision"))
+
+
+def link_file(folder, replica, receiver, **extra):
+    path = Path(folder) / "link.json"
+    path.write_text(json.dumps({"replica": replica, "receiver": receiver, **extra}))
+    return path
+
+
+BRING_UP = {
+    "replica": {"offset_v": 0.009, "hysteresis_v": 0.009},
+    "receiver": {"offset": 7, "dly_window": [20, 70], "vref_window": [24, 41]},
+}
+OTHER = {
+    "replica": {"offset_v": -0.013, "hysteresis_v": 0.015},
+    "receiver": {"offset": 5, "dly_window": [37, 80], "vref_window": [19, 46]},
+    "rck_phase_ps": 1000,
+}
+
+
+# ---------------------------------------------------------------------------------------------
+# Bring-up on a known window
+# ---------------------------------------------------------------------------------------------
+def check_bring_up(result, spec):
+    replica = Replica(**spec["replica"])
+    outcome, codes = replica.expected_codes()
+    assert outcome == "NONE"
+    dly_lo, dly_hi = spec["receiver"]["dly_window"]
+    vref_lo, vref_hi = spec["receiver"]["vref_window"]
+    dly = dly_lo + (dly_hi - dly_lo) // 2
+    vref = vref_lo + (vref_hi - vref_lo) // 2
+    shift = (16 - (spec["receiver"]["offset"] + dly // 40)) % 16
+
+    assert (result["err_code"], result["state"]) == ("NONE", "MISSION")
+    assert (result["vref_null"], result["pu_code"], result["pd_code"]) == codes
+    assert (result["dly_code"], result["vref_code"], result["shift"]) == (dly, vref, shift)
+    assert (result["dly_first"], result["dly_last"]) == (dly_lo, dly_hi)
+    assert (result["vref_first"], result["vref_last"]) == (vref_lo, vref_hi)
+    assert result["lock"] is True and result["err_words"] == 0
+
+    train_cycles = sweep_cycles(0, 128, dly) + sweep_cycles(32, 64, vref)
+    assert result["train_us"] == pytest.approx(train_cycles * PERIOD_US,
+                                               abs=TOLERANCE_CYCLES * PERIOD_US)
+    assert result["cal_us"] == pytest.approx(cal_cycles(*codes) * PERIOD_US,
+                                             abs=TOLERANCE_CYCLES * PERIOD_US)
+    assert result["train_us"] < 40.0
+
+    trace = result["trace"]
+    assert [(phase, code) for phase, code, _, _ in trace] == (
+        [("dly", c) for c in range(128)] + [("vref", c) for c in range(64)])
+    for phase, code, passed, _ in trace:
+        lo, hi = (dly_lo, dly_hi) if phase == "dly" else (vref_lo, vref_hi)
+        assert passed == (lo <= code <= hi), f"{phase} code {code}"
+    dly_times = [t for phase, _, _, t in trace if phase == "dly"]
+    steps = {round((b - a) / PERIOD_US) for a, b in zip(dly_times, dly_times[1:])}
+    assert steps == {CODE_CYCLES}
+
+
+def test_cycle_counts_solved_by_hand():
+    # the logic bench's full bring-up: both sweeps 18 244 cycles, calibration 3330
+    assert CODE_CYCLES == 92
+    assert sweep_cycles(0, 128, 45) + sweep_cycles(32, 64, 32) == 18244
+    assert cal_cycles(35, 42, 45) == 3330
+
+
+def test_bring_up_on_a_known_window(tmp_path):
+    arg = link_file(tmp_path, **BRING_UP)
+    result = train.run(FACTORY, arg, tmp_path / "run")
+    check_bring_up(result, BRING_UP)
+    assert (result["vref_null"], result["pu_code"], result["pd_code"]) == (35, 42, 45)
+    assert (result["dly_code"], result["vref_code"], result["shift"]) == (45, 32, 8)
+    assert result["train_us"] == pytest.approx(22.805, abs=0.005)
+    assert result["rck_phase_ps"] == 430
+
+    # the results file holds what run() returned
+    written = train.read_results(tmp_path / "run" / train.RESULTS_NAME)
+    assert written["trace"] == result["trace"]
+
+
+def test_bring_up_on_another_window_and_rck_phase(tmp_path):
+    arg = link_file(tmp_path, **OTHER)
+    result = train.run(FACTORY, arg, tmp_path / "run", corner="tt")
+    check_bring_up(result, OTHER)
+    assert (result["vref_null"], result["dly_code"], result["shift"]) == (31, 58, 10)
+    assert result["rck_phase_ps"] == 1000 and result["corner"] == "tt"
+
+
+# ---------------------------------------------------------------------------------------------
+# Failures
+# ---------------------------------------------------------------------------------------------
+def test_comparator_that_never_flips(tmp_path):
+    spec = copy.deepcopy(BRING_UP)
+    spec["replica"] = {"stuck": 1}
+    arg = link_file(tmp_path, **spec)
+    with pytest.raises(train.TrainError, match="ZQ_NULL") as caught:
+        train.run(FACTORY, arg, tmp_path / "all")
+    assert caught.value.result["err_code"] == "ZQ_NULL"
+    assert caught.value.result["state"] == "ERROR"
+
+    result = train.run(FACTORY, arg, tmp_path / "cal", ctrl="cal", allow_error=True)
+    assert (result["err_code"], result["state"], result["vref_null"]) == ("ZQ_NULL", "ERROR", 63)
+    assert result["train_us"] is None and result["trace"] == []
+
+
+@pytest.mark.parametrize("fault, message", [
+    ({"bad_word": 0x10000}, "not a 16-bit word"),
+    ({"bad_decision": 2}, "not 0 or 1"),
+    ({"rck_phase_ps": -1}, "rck_phase_ps"),
+])
+def test_garbled_link_object_fails(tmp_path, fault, message):
+    arg = link_file(tmp_path, **BRING_UP, **fault)
+    with pytest.raises(train.TrainError, match=message):
+        train.run(FACTORY, arg, tmp_path / "run")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("tests.test_train", "module:function"),
+    ("tests.no_such_module:window_link", "does not import"),
+    ("tests.test_train:no_such_factory", "not a callable"),
+])
+def test_factory_that_does_not_resolve(tmp_path, name, message):
+    with pytest.raises(train.TrainError, match=message):
+        train.run(name, None, tmp_path / "run")
+
+
+def test_unknown_ctrl(tmp_path):
+    with pytest.raises(train.TrainError, match="ctrl"):
+        train.run(FACTORY, None, tmp_path / "run", ctrl="dly")
+
+
+# ---------------------------------------------------------------------------------------------
+# Results file
+# ---------------------------------------------------------------------------------------------
+GOOD = {
+    "failure": None, "ctrl": "all", "corner": None, "err_code": "NONE", "state": "MISSION",
+    "vref_null": 35, "pu_code": 42, "pd_code": 45, "dly_code": 45, "vref_code": 32, "shift": 8,
+    "dly_first": 20, "dly_last": 70, "vref_first": 24, "vref_last": 41, "cal_us": 4.1625,
+    "train_us": 22.805, "align_us": 0.97875, "sim_us": 28.3, "lock": True, "err_words": 0,
+    "trace": [["dly", 0, False, 4.31], ["dly", 1, True, 4.425]],
+}
+
+
+def write(tmp_path, data):
+    path = tmp_path / train.RESULTS_NAME
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return path
+
+
+def test_good_results_file_reads(tmp_path):
+    result = train.read_results(write(tmp_path, GOOD))
+    assert result["trace"] == [("dly", 0, False, 4.31), ("dly", 1, True, 4.425)]
+    assert result["train_us"] == 22.805
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "no results file"),
+    ("truncated", "garbled"),
+    ("list", "not an object"),
+    ({"failure": "AssertionError: seq stalled"}, "seq stalled"),
+    ({"dly_code": 128}, "dly_code"),
+    ({"pu_code": "42"}, "pu_code"),
+    ({"err_code": "WHATEVER"}, "err_code"),
+    ({"train_us": -1.0}, "train_us"),
+    ({"cal_us": float("nan")}, "cal_us"),
+    ({"trace": [["dly", 0, 1, 4.31]]}, "trace entry 0"),
+    ({"trace": [["dqs", 0, True, 4.31]]}, "trace entry 0"),
+])
+def test_garbled_results_file_fails(tmp_path, change, message):
+    if change is None:
+        path = tmp_path / train.RESULTS_NAME
+    elif change == "truncated":
+        text = json.dumps(GOOD)
+        path = write(tmp_path, text[: len(text) // 2])
+    elif change == "list":
+        path = write(tmp_path, [GOOD])
+    else:
+        path = write(tmp_path, {**GOOD, **change})
+    with pytest.raises(train.TrainError, match=message):
+        train.read_results(path)
+
+
+@pytest.mark.parametrize("key", ["failure", "state", "sim_us", "trace", "lock", "shift"])
+def test_results_file_without_a_field_fails(tmp_path, key):
+    data = dict(GOOD)
+    del data[key]
+    with pytest.raises(train.TrainError):
+        train.read_results(write(tmp_path, data))
+
+
+def test_judge():
+    train.judge(dict(GOOD), "all")
+    for change in ({"err_code": "DLY_WINDOW", "state": "ERROR"},
+                   {"err_code": "DLY_TIMEOUT", "state": "ERROR"},
+                   {"state": "ALIGN"}, {"train_us": None}):
+        with pytest.raises(train.TrainError):
+            train.judge({**GOOD, **change}, "all")
+    train.judge({**GOOD, "err_code": "DLY_WINDOW", "state": "ERROR"}, "all", allow_error=True)
+    with pytest.raises(train.TrainError, match="DLY_TIMEOUT"):
+        train.judge({**GOOD, "err_code": "DLY_TIMEOUT", "state": "ERROR"}, "all",
+                    allow_error=True)
+    train.judge({**GOOD, "train_us": None, "align_us": None}, "cal")
+
+
+# ---------------------------------------------------------------------------------------------
+# Command line and plot
+# ---------------------------------------------------------------------------------------------
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "ambl.train", *args], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_command_line_calibration(tmp_path):
+    arg = link_file(tmp_path, **BRING_UP)
+    done = run_cli("--factory", FACTORY, "--arg", str(arg), "--ctrl", "cal",
+                   "--workdir", str(tmp_path / "good"))
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ", 1) for line in done.stdout.splitlines() if " = " in line)
+    assert (lines["pu_code"], lines["pd_code"], lines["vref_null"]) == ("42", "45", "35")
+    assert lines["err_code"] == "NONE" and "train_us" not in lines
+    assert float(lines["cal_us"]) == pytest.approx(cal_cycles(35, 42, 45) * PERIOD_US,
+                                                   abs=0.005)
+
+    stuck = link_file(tmp_path, replica={"stuck": 1}, receiver={})
+    done = run_cli("--factory", FACTORY, "--arg", str(stuck), "--ctrl", "cal",
+                   "--workdir", str(tmp_path / "stuck"))
+    assert done.returncode == 1
+    assert "ZQ_NULL" in done.stderr
+
+
+def test_command_line_unknown_corner():
+    done = run_cli("--factory", FACTORY, "--corner", "nokit")
+    assert done.returncode == 2 and "unknown corner" in done.stderr
+
+
+def test_plot_of_a_trace(tmp_path):
+    data = dict(GOOD, corner="tt", trace=(
+        [["dly", c, 20 <= c <= 70, 4.3 + 0.115 * c] for c in range(128)]
+        + [["vref", c, 24 <= c <= 41, 19.6 + 0.115 * c] for c in range(64)]))
+    source = write(tmp_path, data)
+    out = tmp_path / "train.png"
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "plot_train.py"), str(source),
+                           "--out", str(out)], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert out.stat().st_size < 60_000
+
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps(data)[:300])
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "plot_train.py"), str(garbled),
+                           "--out", str(tmp_path / "garbled.png")], capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode != 0
+    assert not (tmp_path / "garbled.png").exists()

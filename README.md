@@ -14,9 +14,10 @@ source and drain junction geometry for its fins (spice/junction.sp).
 The transistor lane runs PRBS7 through the slice and the interposer at all five corners in CI. The
 impedance is calibrated by a replica of the driver's own segments and a sampler used as comparator,
 searched by the synthesisable SystemVerilog logic (rtl/), which also trains the strobe delay and
-the reference voltage and aligns the received word. The Python model, training on it and the
-logic's layout flow come next. What is not met or not built yet stands in signoff/pending, which
-CI prints.
+the reference voltage and aligns the received word. The link model (ambl/) is built at each corner
+from block runs made at that corner, the logic trains against it in cocotb, and the lane runs at
+the codes that training found. The wire-load sweep and the logic's layout flow come next. What is
+not met or not built yet stands in signoff/pending, which CI prints.
 
 ## 1 Block diagram
 
@@ -76,6 +77,24 @@ clock held low, `make lane CORNER=tt` gave 0 errors in 272 bits, 380.1 mV and 0.
 pJ/bit and 9.21 CPU s a bit, and `make lane CORNER=ss` 0 errors, 288.7 mV and 0.572 UI, 0.179
 pJ/bit and 8.43 CPU s a bit.
 
+The link model and training at each corner follow. Each row is `python3 benches/lane.py --corner C
+--stop-before-deck`, the sign-off bench `model`: the block runs of the corner, the model built from
+them, and calibration and eye training of the real logic in cocotb against it. The margin is an
+estimate at 1e-12 that assumes 1 ps rms random jitter and 1 mV rms input noise (doc/notes/model.md).
+
+| corner | codes from the logic: pu / pd, delay, vref, shift | training time | timing margin at 1e-12 | CPU s |
+|---|---|---|---|---|
+| tt | 42 / 42, 58, 30, 3 | 22.75 us | 0.335 UI | 491 |
+| ss | 52 / 52, 50, 30, 3 | 22.79 us | 0.182 UI | 524 |
+| ss_cold | 51 / 50, 35, 32 | 22.86 us | 0.118 UI | 615 |
+| ff | 34 / 34, 53, 31 | 22.77 us | 0.450 UI | 513 |
+| ff_hot | 34 / 34, 27, 31 | 22.90 us | 0.380 UI | 470 |
+
+The limits are 40 us and 0.25 UI at every corner. The margin is missed at ss and ss_cold, where
+intersymbol interference takes 30 ps of the UI: a lone bit leaves the pad about 15 ps narrow, and
+three attempts with more boost lost margin (doc/design-notes.md). `make budget CORNER=ss` prints the
+timing and voltage budgets behind it.
+
 The block figures follow.
 
 | what | figure | limit | command |
@@ -120,14 +139,16 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 item stands on the pending list (signoff/pending), which is not a sign-off.
 
     make lane CORNER=ss     # PRBS7 through the transistor slice and interposer: bits sent, compared, errors
+    make budget CORNER=ss   # the model's eye, its timing and voltage budgets and margin at 1e-12
+    make train CORNER=tt    # calibration and eye training in cocotb against the model: codes, time
     make test               # the test command: pytest, then signoff run signoff/ambl.toml, then the pending list
 
 The corners are tt, ss, ss_cold, ff and ff_hot, read from signoff/ambl.limits.toml. An unknown
 corner is an error that lists them. Other targets are `make channel CORNER=tt` (the interposer
 bench), `make ser2` (resynthesise rtl/ser2.sv and regenerate spice/gen/ser2.sp) and `make sizing`
-(regenerate the tables). `make budget`, `make train` and `make wireload` are not built yet and say
-so. `make lane` and `make test` install the Python packages of requirements.txt first where one is
-missing.
+(regenerate the tables). `make wireload` is not built yet and says so. `make lane`, `make budget`,
+`make train` and `make test` install the Python packages of requirements.txt first where one is
+missing. `ambl.budget(corner="ss", boost=3)` returns what `make budget` prints, as tables.
 
 The tools are used where they lie on this machine: ngspice 45 with the OSDI BSIM-CMG model, yosys,
 Icarus Verilog, the ASAP7 kit ($PDK_ROOT/asap7) and the OpenROAD-flow-scripts' ASAP7 Liberty
@@ -145,8 +166,8 @@ budget of every sign-off bench is in doc/ci-budget.md.
 | spice/beh/ | behavioural stand-ins with the same ports, used to close the lane before each swap |
 | spice/chan/ | the bench's interposer (not part of the IP) |
 | sizing/ | gm/ID and inverter-delay tables at tt, ss, ff, with their generator |
-| benches/ | lane.py, channel.py and logic.py (sign-off benches), blocks/ (block benches; dly, sampler and zq also sign-off benches) |
-| ambl/ | corners, ngspice runs, PRBS, comparison, eye, channel equations, bench sources, the collapsed driver, mismatch |
+| benches/ | lane.py (the lane and model sign-off benches), channel.py and logic.py (sign-off benches), blocks/ (block benches; dly, sampler and zq also sign-off benches), plots |
+| ambl/ | corners, ngspice runs, PRBS, comparison, eye, channel equations, bench sources, the collapsed driver, mismatch, block runs (sims), sampler window (samplerfig), link model (model), budgets (budgets), training in cocotb (train) |
 | rtl/ | ambl_pkg, prbs7_gen, prbs7_chk, regs, zq_cal, eye_train, seq, word_align, rx_monitor, meas_req, sync2, rst_sync, ambl_core; ser2.sv and its yosys script |
 | signoff/ | ambl.toml (configuration), ambl.limits.toml (locked copy), pending |
 | tests/ | pytest, with the inputs the project writes for its tests in tests/cases/; logic/ (the cocotb tests); faults/ (the planted bugs of the sign-off faults) |

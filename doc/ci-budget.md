@@ -8,13 +8,15 @@ time, measured on this machine while other runs shared its cores, so they read h
 
 | bench or step | runs in CI | CPU minutes a run (measured) | limit a run | CPU minutes in all | command that measured it |
 |---|---|---|---|---|---|
-| pytest | 1 (4 workers) | 12.5 in one process before the logic, zq and mismatch tests (which add about 0.3); its longest test 5.9 | none | 13 | `python3 -m pytest --durations=25` |
+| pytest | 1 (4 workers) | about 14 in one process; its longest test 5.9 | none | 14 | `python3 -m pytest --durations=25` |
 | channel | 1 (tt) | 1.9 | 10 | 1.9 | `python3 benches/channel.py --corner tt` |
 | sampler | 3 (tt, ss, ss_cold) | 4.0 at ss; 10.2 at tt with the 30 offset seeds | 20 | 18 | `python3 benches/blocks/sampler.py --corner C` |
-| dly | 5 (every corner, 4 mismatch seeds each) | 26.6 to 28.9 (CI run below) | 45 | 138 | `python3 benches/blocks/dly.py --corner C` |
-| zq | 5 (every corner, 8 mismatch seeds each) | 5.8 to 9.2 (CI run below) | 20 | 36 | `python3 benches/blocks/zq.py --corner C` |
+| dly | 5 (every corner, 4 mismatch seeds each) | 12.1 to 13.3 | 25 | 63 | `python3 benches/blocks/dly.py --corner C` |
+| zq | 5 (every corner, 8 mismatch seeds each) | 5.8 to 9.2 | 20 | 36 | `python3 benches/blocks/zq.py --corner C` |
+| model | 10 (every corner at wlf = 1 and 2) | 7.8 to 10.3 | 20 | 90 | `python3 benches/lane.py --corner C --stop-before-deck` |
 | logic | 1 (no corner) | 1.9 | 10 | 1.9 | `python3 benches/logic.py` |
-| lane | 5 (every corner) | 47.6 to 53.1 (CI run below) | 80 | 257 | `make lane CORNER=C` |
+| lane | 5 (every corner) | 47.6 to 53.1 before the model's runs were added | 80 | 270 | `make lane CORNER=C` |
+| fault strb_buf_ck_o_stage | the model bench at 5 corners | 7.8 to 10.3 | 20 | 45 | as model, on a patched copy |
 | fault zq_vmid_divider | the zq bench at 5 corners | 5.8 to 9.2 | 20 | 36 | as zq, on a patched copy |
 | fault logic_mission_timeout | the logic bench once | 1.8 | 10 | 1.8 | as logic, on a patched copy |
 

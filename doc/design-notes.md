@@ -792,3 +792,80 @@ zq_cal searches on its transistor figures in the zq bench. Its page is doc/notes
   trip point.
 - Fix: the trapezoidal rule first, then Gear, then a 2 ps largest step, each run only when the one
   before it stopped. The bench prints offset_retries.
+
+## Link model and training
+
+The model (ambl/model.py) is built at each corner from the block runs of ambl/sims.py and the
+sampler's window and offset (ambl/samplerfig.py, doc/notes/samplerfig.md). The real zq_cal,
+eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md).
+
+### The aggressors' steps sat inside the last step response
+- Seen: the first transmit run at tt (aggressor A stepping at the launch of the bit after the
+  victim's last window) gave a falling even step ending at 0.671 V of a 0.700 V swing.
+- Cause: a step response runs until the next edge can reach dq, flight included, and the
+  aggressor's crosstalk arrived about 50 ps after its step, inside that window.
+- Fix: both aggressors step while the victim is quiet, after the start-up (1300 ps) and before its
+  first bit reaches dq. All four steps now end within 0.7 mV of the swing.
+
+### div8's reset was released 22 ps after a strobe edge
+- Seen: the first strobe run at tt stopped with the reset released 22.2 ps after a ck_e edge,
+  outside the quarter period around half a period that the run accepts.
+- Cause: the release is placed from a guess of ck_e's phase, the unloaded shape run's delay from
+  the dqs_rx pins, which leaves out chan_dqs and strb_buf's load (55.7 ps at tt).
+- Fix: the guess adds 55 ps. The phase met is read back (71.0 ps at ss, 77.2 ps at tt) and the
+  lane releases its reset at the same phase after its own trained ck_e edge.
+
+### The model required whole words of consecutive bits at every code
+- Seen: training against the model at tt stopped at delay code 36: the ck_o and ck_e samples of
+  a word fell on bits 19 and 20 apart.
+- Cause: near the eye's edge the two samplers sit on either side of a bit boundary.
+- Fix: each word bit carries its own line offset; only the lane's cross-check asks for one shift,
+  at the trained code.
+
+### Training took 421 CPU s against the model
+- Seen: the first bring-up against the model at tt took 421 CPU s, 20 ms a received word.
+- Cause: the model summed each sample's responses one transition at a time in Python.
+- Fix: per delay code the aperture-averaged rise, fall and crosstalk responses of the bits around
+  each word bit are tabulated once, and a word is one array sum: 33 CPU s a bring-up.
+
+### The sampler's mismatch runs refused the lane's netlist
+- Seen: the first model bench stopped with "call of an unknown subcircuit INVx1_ASAP7_75t_L".
+- Cause: the mismatch copy (ambl/mismatch.py) walks every subcircuit of the deck, and ser2 calls
+  kit cells that sit in an included file.
+- Fix: the sampler's decks take the sampler, dff and vref_dac subcircuits alone (sims.subckts).
+
+### The transmit run cost 182 CPU s at ss
+- Seen: `python3 benches/lane.py --corner ss --stop-before-deck` took 534.5 CPU s, the transmit run
+  182 s of it, on a machine shared with six other runs.
+- Cause: the run holds ser2's 56 kit cells, the serializer and the driver for 5.5 ns at a 2 ps
+  largest step, mostly over settled stretches.
+- Fix: a 3 ps largest step for this run. At ss its edges moved by 0.22 ps and its step responses by
+  4.2 mV at most, against 0.74 ps and 10.5 mV at 5 ps. The strobe run reads its settled edges
+  from 1300 ps and stops at 2200 ps, after the first rck.
+
+### Superposed edges missed the lone bits' intersymbol interference
+- Seen: the lane at ss (`python3 benches/lane.py --corner ss`, 0 errors in 272 bits) crossed vref
+  11 to 18 ps earlier than the model after every lone bit, and within 2 ps of it after runs of
+  three or more. The model's waveform over the lane's own bit streams was 54 mV rms from the
+  lane's dq.
+- Cause: the transmit chain does not superpose. A lone one leaves the pad about 15 ps narrower
+  than its two edges would make it (0.40 V for 55 to 60 ps at ss), and at dq it stays 171 mV under
+  the sum of its two measured steps at its middle.
+- Fix: the transmit run measures a lone one and a lone zero, and every pair of edges one UI
+  apart adds the measured difference to the superposed steps, in the waveform, the
+  peak-distortion search (now over the last two bits) and the training link. At ss the model's
+  waveform is now 12 mV rms from the lane's and in step with it, and its eye over the lane's
+  streams is 269.9 mV against the lane's 259.5 mV. The model's margin at ss fell from 0.30 to
+  0.18 UI.
+
+### timing_margin is missed at ss and ss_cold
+- Seen: with the lone-bit correction the model bench gives 0.18 UI at ss and 0.12 UI at ss_cold
+  against 0.25 (`python3 benches/lane.py --corner C --stop-before-deck`, boost 3 segments at one
+  unit of delay, as built). Intersymbol interference takes 30 ps of the 78 ps UI at ss.
+- Attempt 1: boost 6 segments, `python3 -m ambl.budgets --corner ss --boost 6`: 0.143 UI.
+- Attempt 2: boost 12 segments, `--boost 12`: 0.118 UI.
+- Attempt 3: boost 6 segments held two units, `--boost 6 --boost-delay 1`: 0.118 UI.
+- Every attempt lost margin against boost 3, so the shortfall is not the driver's emphasis but
+  the pulse that reaches the driver: the lone bit is already narrow at the pad. The mend belongs to
+  the serializer's last stage and the driver's data fan-out (boost_dly's taper into about 90 fF),
+  and stays open with its best figures (signoff/pending).

@@ -194,3 +194,121 @@ loads 39.3 fJ, 0.0196 pJ a bit (counted whole).
 
 Design failures of this area: doc/design-notes.md, sections "Strobe path: dqs_rx, dly_cell, dly_line,
 spine_drv, strb_buf" and "Strobe path, second pass".
+
+## A cheaper scan
+
+The bench was cut from 26 to 36 CPU minutes a corner to about 13, so that CI fits in 90
+minutes. Each seed now makes four runs in place of three. Every figure keeps its definition, and
+the rows judge the same values.
+
+1. Hysteresis, as before.
+2. Delays: the bench DQS through chan_dqs into dqs_rx, one dly_cell at code 127 in place of
+   dly_line, spine_drv, the spine with its 15 other taps, and strb_buf with its whole load. It
+   gives dqs_rx's delays from the pins crossing to ry (rx_r_ps, rx_f_ps) and strb_buf's (buf_e_ps,
+   buf_o_ps), read from the fourth strobe period as calibrate read them
+   (ambl.strobe.strb_buf_delays).
+3. Calibrate: code 127 on the path alone, strb_buf on its wires, which places the switches.
+4. Scan: every code, one a strobe period, timed from ry to the spine tap.
+
+Calibrate and the scan drive the dqs_rx pins from a pulse pair about vdd/2 (+-0.8 vdd differential,
+50 ps edges, 50 ohm a side) in place of chan_dqs. They use a 2 ps largest step, and each switch
+lands three tenths of the way from the falling edge at its node to the next rising edge. Then
+t_ck_e(c) = rx_r_ps + (ry to tap)(c) + buf_e_ps, and t_ck_o(c) likewise with the falling edges.
+scan_check_tap_ps compares the scan's tap delay at code 127 with calibrate's.
+
+### What each cut saved
+
+The candidate cuts were measured at seed 2104 on scan decks run by hand (the scripts were not
+kept), as the ngspice children's CPU time with four to six other runs on the machine. The table
+below gives the cost of one seed.
+
+| variant | tt (CPU s) | ss (CPU s) |
+|---|---|---|
+| before: calibrate (code 127, whole load, 1 ps) | 88.8 | 81.4 |
+| before: scan (chan_dqs, 1 ps) | 332.0 | 323.4 |
+| scan at 2 ps, chan_dqs kept | 191.3 | 170.3 |
+| scan at 2 ps, pulse pair at the pins, switches midway | 122.5 | 116.5 |
+| as above, switches at three tenths | | 152.7 |
+| as above, switches midway, 1.5 ps | 176.8 | |
+| after: the bench's delays, calibrate and scan (tt seed 2101, wall time of each run; 202 CPU s in all) | 34 + 15 + 153 | |
+
+The channel was the most costly part of the scan deck. A deck of codes 86 to 94 held nine
+periods each (ss, seed 2104, 1 ps, strb_buf on its wires) took 168.6 CPU s behind chan_dqs and
+127.1 s behind the pulse pair, and its steps agreed within 0.06 ps (ck_e) and 0.03 ps (ck_o).
+Replacing dqs_rx by one inverter saved nothing (139 s against 132 s of wall time). The load of
+strb_buf already rode only in calibrate, and it now rides only in the short delays run.
+
+The 2 ps step moves the figures. With chan_dqs kept, the step from 1 ps to 2 ps at seed 2104 moved
+range_ps by -0.80 ps at tt and -0.52 ps at ss, step_max_ps by +0.02 and -0.09 ps, and t_ck_e at code
+0 by +2.1 ps at tt. At 1.5 ps range_ps moved by -0.43 ps at tt, at 1.44 times the scan's CPU time
+of 2 ps, which left the corner above 14 minutes.
+
+### Switch placement at ss
+
+The former scan read the steps of ck_e at ss in pairs of about 1.1 and 3.7 ps (seed 2104, codes
+86 to 94), while the same codes held nine periods each gave 2.0 to 2.7 ps. Each rising read edge
+crossed its node 20 to 28 ps after its switch had ended its ramp, and part of the new load's
+effect fell on the next code. ck_o, read half a period later, was not disturbed. Midway between
+the edges the scan behind the pulse pair still alternated (1.9 and 2.9 ps); at three tenths of
+the window it follows the held codes within 0.2 ps. The table below gives the steps of codes 86 to
+94 at ss, seed 2104.
+
+| run | ck_e steps (ps) | ck_o steps (ps) |
+|---|---|---|
+| codes held nine periods, chan_dqs, 1 ps | 2.52 2.22 2.55 2.22 2.66 2.36 2.44 1.97 | 2.57 2.51 2.14 2.22 2.27 2.33 2.19 2.19 |
+| codes held nine periods, pulse pair, 1 ps | 2.46 2.21 2.56 2.22 2.67 2.35 2.46 1.96 | 2.60 2.50 2.13 2.22 2.27 2.35 2.18 2.19 |
+| former scan (midway, chan_dqs, 1 ps) | 1.10 3.71 1.15 3.60 1.11 3.94 0.99 3.37 | 2.49 2.41 2.21 2.16 2.34 2.26 2.26 2.13 |
+| scan midway, pulse pair, 2 ps | 1.89 2.86 2.05 2.74 1.97 3.04 1.90 2.50 | 2.42 2.48 2.13 2.16 2.27 2.35 2.20 2.13 |
+| bench (three tenths, pulse pair, 2 ps) | 2.41 2.37 2.48 2.29 2.47 2.53 2.40 2.00 | 2.47 2.47 2.10 2.23 2.28 2.30 2.18 2.18 |
+
+The former step_max_ps at ss (3.94 ps at seed 2104, 0.06 ps under the limit) came from this
+split. The smallest switch margin there is now 17.9 ps, where it was 20.1 ps.
+
+### Before and after
+
+The table below gives every seed at every corner, each figure as before / after. Before is the seed
+table above; after is `python3 benches/blocks/dly.py --corner C`, run two at a time with four
+other runs on the machine. CPU s is one seed's four runs after the change.
+
+| corner | seed | step_max_ps | step_min_ps | range_ps | monotonic | dcd_ps | switch_margin_ps | scan_check_tap_ps | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2101 | 1.62 / 1.71 | 1.10 / 1.03 | 175.4 / 174.6 | 1 / 1 | 2.85 / 2.91 | 19.2 | 0.12 | 202 |
+| tt | 2102 | 1.67 / 1.75 | 1.13 / 1.08 | 175.4 / 174.4 | 1 / 1 | 5.97 / 6.00 | 19.8 | 0.10 | 184 |
+| tt | 2103 | 1.66 / 1.73 | 1.12 / 1.07 | 176.0 / 175.0 | 1 / 1 | 2.39 / 2.40 | 19.3 | 0.13 | 198 |
+| tt | 2104 | 1.65 / 1.72 | 1.12 / 0.92 | 177.1 / 176.1 | 1 / 1 | 3.35 / 3.29 | 17.9 | 0.01 | 172 |
+| ss | 2101 | 3.31 / 2.63 | 1.40 / 1.98 | 291.0 / 291.2 | 1 / 1 | 1.68 / 1.35 | 20.1 | 0.00 | 193 |
+| ss | 2102 | 3.00 / 2.71 | 1.83 / 1.93 | 288.3 / 288.2 | 1 / 1 | 16.68 / 16.06 | 20.6 | 0.01 | 166 |
+| ss | 2103 | 3.34 / 2.67 | 1.53 / 1.88 | 291.4 / 290.9 | 1 / 1 | 8.15 / 8.17 | 20.4 | 0.00 | 179 |
+| ss | 2104 | 3.94 / 2.61 | 0.80 / 1.94 | 293.0 / 293.4 | 1 / 1 | 4.70 / 3.36 | 17.9 | 0.02 | 166 |
+| ss_cold | 2101 | 2.72 / 2.63 | 1.80 / 1.61 | 276.5 / 276.3 | 1 / 1 | 4.31 / 4.18 | 19.5 | 0.04 | 176 |
+| ss_cold | 2102 | 2.59 / 2.67 | 1.84 / 1.77 | 276.0 / 275.6 | 1 / 1 | 10.22 / 10.31 | 20.7 | 0.03 | 167 |
+| ss_cold | 2103 | 2.70 / 2.81 | 1.86 / 1.68 | 277.5 / 277.1 | 1 / 1 | 4.63 / 4.77 | 19.6 | 0.03 | 210 |
+| ss_cold | 2104 | 3.09 / 2.65 | 1.50 / 1.70 | 279.2 / 279.3 | 1 / 1 | 5.95 / 5.51 | 17.9 | 0.04 | 188 |
+| ff | 2101 | 1.05 / 1.23 | 0.64 / 0.53 | 105.7 / 104.3 | 1 / 1 | 2.02 / 2.03 | 18.6 | 0.09 | 202 |
+| ff | 2102 | 1.03 / 1.12 | 0.65 / 0.46 | 105.6 / 104.6 | 1 / 1 | 3.69 / 3.93 | 19.3 | 0.08 | 183 |
+| ff | 2103 | 1.04 / 1.14 | 0.65 / 0.48 | 105.9 / 104.9 | 1 / 1 | 1.29 / 1.41 | 19.1 | 0.12 | 198 |
+| ff | 2104 | 1.04 / 1.15 | 0.62 / 0.48 | 106.5 / 105.4 | 1 / 1 | 2.26 / 2.41 | 17.9 | 0.10 | 194 |
+| ff_hot | 2101 | 1.06 / 1.16 | 0.72 / 0.64 | 113.8 / 112.6 | 1 / 1 | 1.32 / 1.32 | 18.6 | 0.06 | 196 |
+| ff_hot | 2102 | 1.09 / 1.17 | 0.75 / 0.65 | 113.7 / 112.5 | 1 / 1 | 4.79 / 4.89 | 19.5 | 0.09 | 213 |
+| ff_hot | 2103 | 1.09 / 1.16 | 0.73 / 0.64 | 114.1 / 112.9 | 1 / 1 | 2.15 / 2.21 | 19.2 | 0.10 | 177 |
+| ff_hot | 2104 | 1.09 / 1.09 | 0.72 / 0.63 | 114.7 / 113.4 | 1 / 1 | 1.67 / 1.75 | 18.0 | 0.05 | 159 |
+
+Against the former bench, step_max_ps rose by 0.07 to 0.09 ps at tt, by 0.09 to 0.18 ps at ff and by
+up to 0.10 ps at ff_hot, and range_ps fell by up to 1.0 ps at tt and 1.4 ps at ff and ff_hot. At ss
+every seed's step_max_ps fell (by up to 1.33 ps), the split read by the former scan; at ss_cold it
+fell at two seeds (by up to 0.44 ps) and rose by up to 0.11 ps at the others, and range_ps moved by
+0.5 ps or less. dcd_ps moved by up to 1.34 ps at ss (seed 2104, where the former scan's ck_e delays
+carried the split) and by 0.62 ps or less elsewhere. Every seed still meets dly_step, dly_range and
+dly_monotonic.
+
+The 2 ps step reads single steps less exactly where the edges are fastest. At ff, seed 2101, codes 6
+to 14 held nine periods each (chan_dqs, 1 ps) gave ck_e steps of 1.02 0.77 0.90 0.67 1.00 0.78 0.88
+0.69 ps, and the bench 1.04 0.78 0.74 0.74 1.23 0.71 0.73 0.64 ps, up to 0.24 ps off in either
+direction. Midway switches gave 0.89 0.73 0.90 0.75 1.11 0.77 0.76 0.62 ps, so the placement is not
+the cause there. The figures are therefore held to 0.25 ps on a step and 1.5 ps on range_ps against
+the former bench at 1 ps, except where the former scan split the ck_e steps (ss, and seed 2104 at
+ss_cold).
+
+The corner's CPU time, with cin, was 12.9 minutes at tt, 12.1 at ss, 12.7 at ss_cold, 13.3 at ff and
+12.7 at ff_hot, with two runs of the bench and four other runs on the machine. The former bench took
+26.0 to 36.0 minutes on this machine and 26.6 to 28.9 in CI.

@@ -1,0 +1,100 @@
+# Link model and training
+
+The link model (ambl/model.py) stands for the slice at one corner. It is built from block runs
+made at that corner (ambl/sims.py, ambl/samplerfig.py, ambl/drvcodes.py) and is what the logic
+trains against in cocotb (ambl/train.py). `make budget CORNER=C` prints its eye and budgets,
+`make train CORNER=C` runs the calibration and training on it, and the sign-off bench `model`
+(`python3 benches/lane.py --stop-before-deck`) prints margin_ui and train_us. The lane bench makes
+the same runs and then the whole deck at the codes the logic found.
+
+## 1 Block runs of a corner
+
+The runs below are made by `ambl.sims.run_blocks` in this order. The sampler, the strobe shape
+and the driver's chain run side by side, then the strobe run.
+
+| run | what it holds | figures taken |
+|---|---|---|
+| unit conductances | one driver segment on and one off, pad held at vdd/2 (ambl.drvcodes) | impedance of n segments, pull-up and pull-down |
+| calibration | zq_cal in cocotb against the replica of those impedances and the comparator's hysteresis | pull-up and pull-down codes (n + 1 segments) |
+| sampler | ambl.samplerfig: flip times of small steps, 16 mismatch draws | aperture, sampling instant, W(tau), offset sigma, hysteresis |
+| strobe shape | the strobe path at codes 0, 64 and 127, strb_buf unloaded (ambl.strobe) | d(c) - d(0), interpolated between the codes |
+| transmit run | slice_tx at the calibrated codes and 3 boost segments into chan_dq, both samplers' inputs at dq with their clocks held | rise and fall step responses of an even and an odd bit, the responses of a lone one and a lone zero, levels, flight, launch, crosstalk of each aggressor's step |
+| strobe run | bench DQS, chan_dqs, strobe_path and slice_rx at code 0, div8's reset released half a strobe period after a ck_e edge | ck_e and ck_o phases, the release phase met, ck_e edges to the first rck, rck's delay |
+
+## 2 Equations
+
+The waveform at the sampler input superposes the measured steps, one a transition, each of its own
+direction and bit parity, a correction for every pair of transitions one UI apart, and the
+aggressors' crosstalk steps:
+
+    v(t) = v_low + sum_m [b_m > b_(m-1)] s_rise,p(m)(t - T_m) - [b_m < b_(m-1)] s_fall,p(m)(t - T_m)
+                 + sum over lone bits m, c_one or c_zero (t - T_m)
+                 + sum over aggressors, sum_k (a_k - a_(k-1)) x(t - t_k)
+
+A lone bit m (b_(m-1) = b_(m+1) differing from b_m) takes c_one = p_one - (s_rise,even -
+s_fall,odd shifted one UI), with p_one the measured response of a lone one, and c_zero likewise.
+The transmit chain does not superpose without it: at ss a lone one's response at dq lies 171 mV
+under the sum of its two steps at its middle.
+
+A sampler clocked at t_ck decides on v averaged over its weight W at eleven quantiles. ck_e at code
+c rises at t_ck_e(0) + d(c) and ck_o at t_ck_o(0) + d(c), modulo 156.25 ps. The word read at the
+r-th rck edge holds the ck_o and ck_e samples of the eight strobe periods before the edge E_r that
+made it, E_0 being the first ck_e edge after div8's reset release.
+
+The peak-distortion eye takes the lowest one and the highest zero at each phase over every pattern
+of the 12 bits before the sampled one and the 3 after it, by a search over the last two bits, and
+every aggressor pattern. The timing
+margin at 1e-12 is measured from the trained instant of each sampler to the eye's edges where the
+lowest one clears vref + dv and the highest zero stays under vref - dv, each moved inward by
+7.034 x 1 ps of random jitter, with
+
+    dv = 3 sigma_offset + hysteresis / 2 + 7 x 1 mV of noise + half a vref step.
+
+margin_ui is twice the smaller of the four margins (left and right of ck_e and ck_o), in UI. The
+random jitter and the noise are assumed, so the margin is an estimate.
+
+## 3 What training sees
+
+`ambl.model.training_link` gives the cocotb harness a comparator on the replica (impedances of
+the unit run, the sampler's hysteresis) and, at each rck edge, the word the samplers would decide
+at the current delay and vref codes from the bits the logic sent and two PRBS9 aggressors. There
+is no noise and no offset in training, and each sampler keeps its last decision over its
+hysteresis.
+
+## 4 Figures
+
+The model bench at each corner, `python3 benches/lane.py --corner C --stop-before-deck` (wlf = 1),
+gave the figures below.
+
+| corner | codes pu / pd, delay, vref | train_us | margin_ui | left / right, ck_e and ck_o, ps | CPU s |
+|---|---|---|---|---|---|
+| tt | 42 / 42, 58, 30 | 22.75 | 0.335 | 13.1 / 17.8, 14.6 / 16.8 | 491 |
+| ss | 52 / 52, 50, 30 | 22.79 | 0.182 | 7.1 / 9.3, 7.6 / 8.8 | 524 |
+| ss_cold | 51 / 50, 35, 32 | 22.86 | 0.118 | 4.6 / 9.3, 5.6 / 8.3 | 615 |
+| ff | 34 / 34, 53, 31 | 22.77 | 0.450 | 17.6 / 21.8, 19.1 / 19.8 | 513 |
+| ff_hot | 34 / 34, 27, 31 | 22.90 | 0.380 | 23.1 / 15.8, 23.6 / 14.8 | 470 |
+
+At ss the model's waveform over the lane's own bit streams lies 12 mV rms from the transistor
+lane's dq, and its eye there is 269.9 mV against the lane's 259.5 mV.
+
+## 5 Known limits
+
+- The offset sigma comes from 16 draws of one seed, 10.4 to 10.9 mV over the corners, while the
+  sampler bench's 30 seeds give 16.47 mV at tt (doc/notes/samplerfig.md). The margin takes the
+  16-draw figure.
+- Step responses are held at their value 8 UI after launch; at tt they are within 0.7 mV of the
+  swing there.
+- The strobe shape is interpolated between three codes, off by at most 1.09 ps (ss_cold) against
+  the dly bench's scan of every code at seed 2101, where the mean step is 2.18 ps.
+
+## 6 The model's fault
+
+The sign-off fault of the model (tests/faults/strb_buf_ck_o_stage.patch) gives strb_buf's ck_o
+output pull-up two fins instead of twenty: ck_o rises 50.7 ps late at tt, training finds a delay
+window of three codes (39 to 41, against 39 to 78), and the model's margin reads -1.0 UI at tt and
+-0.06 UI at ff_hot (`python3 benches/lane.py --corner C --stop-before-deck` on a patched copy). Two
+slips were tried first and left out, because a fault must turn a passing item into a failing one:
+predrv's gp_mid pull-up at one fin (0.34 to 0.27 UI at tt, 0.38 to 0.37 UI at ff_hot: the row
+still passes there, and fails only at ss and ss_cold, where it fails as built) and boost_dly's
+last y stage at 24 fins instead of 128 (0.30 UI at ff; at tt the transmit run stopped on a lone
+zero that did not settle back, and a stop is no catch).
