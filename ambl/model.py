@@ -379,16 +379,19 @@ class Link:
         return v
 
     def stream_eye_mv(self, bits, aggressors, code, vref, t_lo, t_hi, step=0.5):
-        """Inner eye height (mV) of the streams at the samplers' instants, folded as the lane does."""
+        """Inner eye height (mV) of the streams at the samplers' sampling instants (each clock's
+        crossing plus the sampler's instant), folded as the lane does."""
         t = np.arange(t_lo - 2 * UI_PS, t_hi + 2 * UI_PS, step)
         v = self.stream_waveform(bits, aggressors, t)
-        return 1e3 * eye_height_at_clocks(t, v, vref, bits, self.clock_phase("e", code),
-                                          self.clock_phase("o", code), t_lo, t_hi)
+        return 1e3 * eye_height_at_clocks(t, v, vref, bits,
+                                          self.clock_phase("e", code) + self.instant,
+                                          self.clock_phase("o", code) + self.instant, t_lo, t_hi)
 
 
 def eye_height_at_clocks(t, v, vref, sent_bits, cke_phase, cko_phase, t_lo, t_hi):
-    """The lane's eye height (V): v folded at the UI over the sent bits, at ck_e's and ck_o's
-    phases (modulo the strobe period) relative to the bit boundaries, the smaller of the two."""
+    """The lane's eye height (V): v folded at the UI over the sent bits, at the even and the odd
+    sampler's instants (bench time, taken modulo the UI against the bit boundaries), the smaller
+    of the two."""
     phase = eye.bit_phase_ps(t, v, vref, UI_PS, t_lo, t_hi)
     starts, bits, _ = eye.label_bits(t, v, vref, sent_bits, phase, UI_PS, t_lo, t_hi)
     p, top, bottom = eye.fold(t, v, starts, bits, UI_PS)

@@ -164,7 +164,11 @@ def lane_run(wd, header, cells_path, parents, codes, tx, vdd, n_words, step, lin
         raise LaneError("ck_e or ck_o does not toggle in the lane run")
     ph_e = eye.circular_mean_ps(te - phase, UI_PS)
     ph_o = eye.circular_mean_ps(to - phase, UI_PS)
-    h = min(eye.eye_at(p, top, bottom, ph_e, UI_PS), eye.eye_at(p, top, bottom, ph_o, UI_PS))
+    # The samplers decide at their sampling instant, the middle of their weight, which lies the
+    # sampler's instant_ps (samplerfig, this run) after the clock's crossing.
+    h = min(eye.eye_at(p, top, bottom, ph_e + link.instant, UI_PS),
+            eye.eye_at(p, top, bottom, ph_o + link.instant, UI_PS))
+    h_clock = min(eye.eye_at(p, top, bottom, ph_e, UI_PS), eye.eye_at(p, top, bottom, ph_o, UI_PS))
     width, centre = eye.open_run(p, top, bottom, vref, UI_PS)
     ref6 = eye.circular_mean_ps(rising(t, ck6, vdd / 2), T6_PS)
     sample_instant = (eye.circular_mean_ps(te, T6_PS) - ref6) % T6_PS
@@ -195,6 +199,7 @@ def lane_run(wd, header, cells_path, parents, codes, tx, vdd, n_words, step, lin
         "latency_words": cmp["latency_words"],
         "errors_at_correlation": free["errors"],
         "eye_height_mv": 1e3 * h,
+        "eye_height_at_clock_mv": 1e3 * h_clock,
         "model_eye_height_mv": 1e3 * h_model,
         "model_error_pct": 100 * abs(h_model - h) / h if h > 0 else float("inf"),
         "eye_width_ui": width / UI_PS,

@@ -10,7 +10,7 @@ RUN_FOLDER is the folder a lane run worked in (by hand /tmp/ambl/lane/<corner>; 
 build/signoff/ambl/spec/lane/<corner>). It holds model.json (the block figures), train/train.json
 (the logic's codes) and lane/lane.dat (the whole deck). The eye plot draws the transistor lane's
 sampler input and the model's waveform over the same bit streams, each folded at two UI, with
-vref and the ck_e and ck_o instants. The bathtub is the model's estimate at the trained codes.
+vref and the even and odd samplers' sampling instants. The bathtub is the model's estimate at the trained codes.
 No simulation is run here.
 """
 import importlib.util
@@ -87,10 +87,11 @@ def main(argv):
         fold_two_ui(ax, tt, vv, phase, colour, name)
         for s, style in (("e", "-"), ("o", "--")):
             if name == "model":
-                inst = link.clock_phase(s, code)
+                inst = link.clock_phase(s, code) + link.instant
             else:
                 edges = lanecheck.rising_edges(t, cke if s == "e" else cko, link.vdd / 2)
                 inst = eye.circular_mean_ps(edges[(edges > t_lo) & (edges < t_hi)], T6_PS)
+                inst += link.instant
             x = (inst - phase + UI_PS / 2) % (2 * UI_PS)
             ax.axvline(x, color="k", lw=0.7, ls=style, label=f"ck_{s}")
         ax.axhline(1e3 * vref, color="tab:red", lw=0.8, ls=":", label="vref")

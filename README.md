@@ -122,6 +122,11 @@ The block figures follow.
 | sampler-to-demux setup / hold slack (DR9), 330 mV overdrive | 93.0 / 24.6 ps at ss, 118.0 / 14.9 ps at ff, 117.5 / 15.9 ps at ff_hot | at least 0 | as above |
 | serializer alone (ser2 + ser8), bits in order | 0 errors in 64 bits at every corner; 0.0052 and 0.0046 pJ/bit for ser2 and ser8 at tt | none | `python3 benches/blocks/ser.py --corner C` |
 
+Every block's shortest bench was also run once outside CI at five crossed corners (slow process
+at the high supply and cold, fast at the low supply hot and cold, and each process with the
+passives at the other end of their spread): 37 runs of `python3 benches/crossed.py` (`make
+crossed`), all within their rows and checks. The table is in doc/notes/crossed.md.
+
 The sign-off verdict of this state is SIGNOFF OPEN (`bash .ci/run` on a clean clone of commit
 8a4d6ff: 16 of 22 rows met, both faults caught, 90.5 minutes). The lane rows (lane_tt,
 lane_errors, lane_bits, eye_height, eye_width, energy), channel_loss, sampler_resolve, dly_step,

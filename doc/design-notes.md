@@ -869,3 +869,16 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   the pulse that reaches the driver: the lone bit is already narrow at the pad. The mend belongs to
   the serializer's last stage and the driver's data fan-out (boost_dly's taper into about 90 fF),
   and stays open with its best figures (signoff/pending).
+
+### The lane's eye height was read at the clock's crossing, ahead of the sampling instant
+- Seen: CI's lane at ss_cold on the trained codes (0 errors in 272 bits, eye width 0.591 UI) read
+  eye_height 162.6 mV against 180, and 195.0 mV at ss, where the bench's own codes had read
+  288 mV. The trained instants sat 6 to 11 ps ahead of the eye's middle at every corner.
+- Cause: the lane read the eye at ck_e's and ck_o's vdd/2 crossings, while a sampler decides at
+  the middle of its weight, 4.1 (ff_hot) to 10.8 ps (ss_cold) after its clock's crossing
+  (ambl.samplerfig). Training centres that sampling instant in the eye, as it should.
+- Fix: the lane reads the eye at each sampler's sampling instant, its clock's crossing plus the
+  sampler's instant measured in the same run, and prints the height at the crossing beside it
+  (eye_height_at_clock_mv). On CI's lane data of that run the height is 268.9 mV at ss and
+  260.3 mV at ss_cold (195.0 and 162.6 at the crossings), and the model's eye at the same
+  instants is within 1.0 to 4.6 % of it at every corner.

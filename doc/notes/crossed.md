@@ -128,8 +128,10 @@ Serializer, `python3 benches/blocks/ser.py --corner C` (5 PRBS7 words):
 | x_ff_low_hot | 0 / 64 | 27.53 | 332.4 | 9.06 | 0.0053 / 0.0043 | 904 |
 | x_ff_low_cold | 0 / 64 | 25.91 | 332.5 | 7.82 | 0.0049 / 0.0040 | 898 |
 | x_ss_fast_rc | 0 / 64 | 38.79 | 330.8 | 13.87 | 0.0047 / 0.0038 | 942 |
+| x_ff_slow_rc | 0 / 64 | 24.78 | 367.5 | 7.42 | 0.0062 / 0.0057 | 790 |
 
-The serializer at x_ff_slow_rc was not run to its end (section 5).
+The serializer at x_ff_slow_rc was run on its own afterwards (`python3 benches/crossed.py --blocks
+ser --corners x_ff_slow_rc`).
 
 Strobe path, `python3 benches/blocks/dly.py --corner C --nominal` (the netlist as drawn):
 
@@ -142,9 +144,9 @@ Strobe path, `python3 benches/blocks/dly.py --corner C --nominal` (the netlist a
 | x_ff_slow_rc | 1.44 / 0.84 | 140.4 | 1 | 1.74 | 18.91 | 433.9 / 574.3 | 202 |
 
 The step stays under the 4 ps of the specification with a wide margin at every crossing, and the
-range is above 94 ps. Every run is without mismatch. Over four mismatch seeds CI reads a largest
-step of 3.94 ps at ss and 3.09 ps at ss_cold, so these runs do not give the margin under mismatch
-at the crossings.
+range is above 94 ps. Every run is without mismatch. Over four mismatch seeds the dly bench reads a
+largest step of 2.71 ps at ss and 2.81 ps at ss_cold (`python3 benches/blocks/dly.py --corner C`),
+so these runs do not give the margin under mismatch at the crossings.
 
 ## 4. Failures
 
@@ -162,7 +164,6 @@ The table below gives what was left out and why.
 
 | what | reason |
 |---|---|
-| the serializer at x_ff_slow_rc | stopped after a minute to leave time for the strobe path; a serializer run took 15 CPU minutes, not the 8 to 9 of its notes |
 | the sampler's kickback and input capacitance, and the offset seeds | the short mode `--no-kickback` runs the resolve deck alone |
 | the flops' setup and hold and the sampler-to-demux slack (DR9) | the short mode `--chain-only` runs the chain alone |
 | the driver's linearity, pad capacitance and steady impedance | zsweep and boost judge the impedance and the edges |
