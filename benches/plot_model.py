@@ -39,13 +39,25 @@ def lane_module():
     return mod
 
 
+def save_small(fig, path):
+    """The figure as a PNG of 64 colours: the overlaid traces of an eye make a large true-colour
+    file."""
+    import io
+    from PIL import Image
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png")
+    plt.close(fig)
+    buf.seek(0)
+    Image.open(buf).convert("RGB").quantize(64).save(path, optimize=True)
+
+
 def fold_two_ui(ax, t, v, phase, colour, label):
     span = 2 * UI_PS
     k0, k1 = np.floor((t[0] - phase) / span) + 1, np.floor((t[-1] - phase) / span) - 1
     for n, k in enumerate(np.arange(k0, k1)):
         a = phase + k * span - UI_PS / 2
         sel = (t >= a) & (t <= a + span)
-        ax.plot(t[sel] - a, 1e3 * v[sel], lw=0.5, color=colour, alpha=0.35,
+        ax.plot(t[sel][::4] - a, 1e3 * v[sel][::4], lw=0.5, color=colour, alpha=0.35,
                 label=label if n == 0 else None)
 
 
@@ -80,7 +92,7 @@ def main(argv):
     tm = np.arange(t_lo, t_hi, 0.5)
     vm = link.stream_waveform(sent_bits, lane.aggressor_streams(tx, tstop), tm)
 
-    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100, sharey=True)
+    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=72, sharey=True)
     for ax, (tt, vv, colour, name) in zip(axes, ((t[keep], dq[keep], "tab:blue", "transistor lane"),
                                                  (tm, vm, "tab:green", "model"))):
         phase = eye.bit_phase_ps(tt, vv, vref, UI_PS)
@@ -103,8 +115,7 @@ def main(argv):
     axes[0].set_ylabel("sampler input dq (mV)")
     fig.tight_layout()
     out_dir.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out_dir / f"eye_{corner}.png")
-    plt.close(fig)
+    save_small(fig, out_dir / f"eye_{corner}.png")
 
     # bathtub of each sampler at the trained codes
     shifts, taus = link.word_plan(code)
@@ -129,8 +140,7 @@ def main(argv):
     ax.grid(True, lw=0.4)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(out_dir / f"bathtub_{corner}.png")
-    plt.close(fig)
+    save_small(fig, out_dir / f"bathtub_{corner}.png")
     print(f"plot_model: wrote eye_{corner}.png and bathtub_{corner}.png in {out_dir}")
     return 0
 

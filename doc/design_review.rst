@@ -53,7 +53,9 @@ row of ``signoff/pending`` that holds what is not yet built.
      - The lane at every corner in CI prints the model's ck_e instant at the trained code
        (model_instant_ps) beside the transistor lane's (sample_instant_ps), their difference
        (instant_error_ps) and the mean delay step (instant_step_ps), and the correlation shift
-       beside the model's (shift_model). ``tests/test_model.py`` checks the instants and the word
+       beside the model's (shift_model). CI's run of commit a8dc595: 0.04 to 0.78 ps at five
+       trained codes (27 to 58) against mean steps of 0.83 to 2.30 ps, and the model's whole
+       shift (latency and bits) equal to the lane's at every corner. ``tests/test_model.py`` checks the instants and the word
        plan at two codes a UI of delay apart, ``tests/test_sims.py`` the strobe run's reader.
    * - DR4
      - A dead link read as error-free: a stuck input seeds a self-seeding checker with zeros.
@@ -131,7 +133,8 @@ row of ``signoff/pending`` that holds what is not yet built.
      - The logic bench's word_alignment_every_offset aligns from each of the 16 shifts and
        word_alignment_no_marker ends in its own error (``python3 benches/logic.py``). The lane
        compares at seq's shift found on the model (seq_shift_bits) and prints the correlation's
-       shift beside it (word_shift_bits, shift_agrees) at every corner in CI;
+       shift beside it (word_shift_bits, shift_agrees): equal at every corner in CI (commit
+       a8dc595), 0 errors in 272 bits compared;
        ``tests/test_lane.py::test_compare_at_the_logic_shift_searches_whole_words_only``.
    * - 2
      - A timing margin summed left plus right can pass with one side closed.

@@ -50,50 +50,45 @@ sampler-offset runs only, over named fixed seeds; the lane runs without it.
 
 The transistor lane at each corner is given first. A short run proves no low error rate: the bit
 counts below are all that was simulated. Each run is `make lane CORNER=C` (equal to `python3
-benches/lane.py --corner C`), with the collapsed driver, a 2 ps largest step and 17
-words sent.
+benches/lane.py --corner C`), with the collapsed driver, a 2 ps largest step and 17 words sent. The
+driver, delay and vref codes and the word's bit shift are those that the logic found on the model
+in the same run; div8's reset is released half a strobe period after a ck_e edge, as the model
+assumes, and the words are compared at seq's shift (the correlation's own shift agreed at every
+corner). The eye height is read at each sampler's sampling instant, its clock's crossing plus the
+sampler's instant measured in the same run; the height at the crossing is given in brackets.
 
-| corner | bits sent / compared | errors | eye height at the sampler input | eye width | energy (tx, rx, dqs/16) | driver share | CPU s a bit (deck) | CPU min (whole bench) | codes: n_pu/n_pd, delay, vref |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 272 / 272 | 0 | 380.1 mV | 0.751 UI | 0.192 pJ/bit (0.161, 0.026, 0.0046) | 79 % | 9.11 | 52.6 | 43/43, 64, 32 |
-| ss | 272 / 272 | 0 | 288.7 mV | 0.575 UI | 0.179 pJ/bit (0.151, 0.023, 0.0045) | 79 % | 8.13 | 47.7 | 53/53, 89, 32 |
-| ss_cold | 272 / 272 | 0 | 288.2 mV | 0.588 UI | 0.174 pJ/bit (0.148, 0.022, 0.0045) | 80 % | 8.58 | 50.4 | 52/52, 113, 32 |
-| ff | 272 / 272 | 0 | 482.6 mV | 0.827 UI | 0.209 pJ/bit (0.174, 0.030, 0.0048) | 78 % | 9.43 | 54.2 | 34/34, 61, 32 |
-| ff_hot | 272 / 272 | 0 | 493.1 mV | 0.821 UI | 0.218 pJ/bit (0.181, 0.032, 0.0048) | 77 % | 9.10 | 52.0 | 35/36, 27, 32 |
+| corner | bits sent / compared | errors | eye height at the sampling instant (at the clock crossing) | eye width | energy (tx, rx, dqs/16) | driver share | CPU s a bit (deck) | CPU min (whole bench) | codes from the logic: n_pu/n_pd, delay, vref, shift | model eye, error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 272 / 272 | 0 | 364.0 mV (307.8) | 0.764 UI | 0.192 pJ/bit (0.161, 0.026, 0.0046) | 79 % | 7.61 | 42.7 | 43/43, 58, 30, 3 | 374.9 mV, 3.0 % |
+| ss | 272 / 272 | 0 | 268.9 mV (195.0) | 0.604 UI | 0.179 pJ/bit (0.152, 0.023, 0.0043) | 79 % | 7.03 | 39.6 | 53/53, 50, 30, 4 | 281.1 mV, 4.6 % |
+| ss_cold | 272 / 272 | 0 | 260.3 mV (162.6) | 0.591 UI | 0.173 pJ/bit (0.147, 0.022, 0.0042) | 80 % | 7.47 | 42.6 | 52/51, 35, 32, 3 | 269.3 mV, 3.5 % |
+| ff | 272 / 272 | 0 | 484.5 mV (436.2) | 0.847 UI | 0.211 pJ/bit (0.176, 0.030, 0.0048) | 78 % | 7.79 | 43.9 | 35/35, 53, 31, 3 | 494.6 mV, 2.1 % |
+| ff_hot | 272 / 272 | 0 | 517.8 mV (483.2) | 0.837 UI | 0.218 pJ/bit (0.180, 0.032, 0.0048) | 77 % | 7.50 | 41.7 | 35/35, 27, 31, 3 | 523.1 mV, 1.0 % |
 
 The limits are 0 errors in at least 254 bits at every corner, an eye of at least 180 mV and
-0.5 UI at ss and ss_cold, and at most 0.8 pJ/bit at tt (0.5 stretch). The budget is 10 CPU s a
-bit at tt and 60 CPU minutes for the whole bench at any corner. Both aggressors switch (PRBS9) in
-every run. The boost is 3 segments at one unit of delay, stated in benches/lane.py until the model
-picks it. The delay and vref codes are computed by the bench from its block runs until the logic
-finds them on the model.
+0.5 UI at ss and ss_cold, at most 0.8 pJ/bit at tt (0.5 stretch) and the model's eye within 20 %
+of the lane's at every corner. The budget is 10 CPU s a bit at tt and 60 CPU minutes for the
+whole bench at any corner. Both aggressors switch (PRBS9) in every run. The boost is 3 segments
+at one unit of delay (ambl/sims.py).
 
-CI's sign-off run of commit 35bbe2e (`bash .ci/run` on a clean clone) gave the same errors, bits,
-eyes and energies at every corner, at 7.63 (ss) to 8.46 (ff) CPU s a bit and 44.7 to 49.0 CPU
-minutes a lane bench.
-
-With the calibration replica placed in the slice (off, its legs collapsed) and the comparator's
-clock held low, `make lane CORNER=tt` gave 0 errors in 272 bits, 380.1 mV and 0.751 UI, 0.192
-pJ/bit and 9.21 CPU s a bit, and `make lane CORNER=ss` 0 errors, 288.7 mV and 0.572 UI, 0.179
-pJ/bit and 8.43 CPU s a bit.
-
-The link model and training at each corner follow. Each row is `python3 benches/lane.py --corner C
---stop-before-deck`, the sign-off bench `model`: the block runs of the corner, the model built from
+The link model and training at each corner follow, from CI's run of commit a8dc595. Each row is
+`python3 benches/lane.py --corner C --stop-before-deck`, the sign-off bench `model`: the block runs of the corner, the model built from
 them, and calibration and eye training of the real logic in cocotb against it. The margin is an
 estimate at 1e-12 that assumes 1 ps rms random jitter and 1 mV rms input noise (doc/notes/model.md).
 
-| corner | codes from the logic: pu / pd, delay, vref, shift | training time | timing margin at 1e-12 | CPU s |
-|---|---|---|---|---|
-| tt | 42 / 42, 58, 30, 3 | 22.75 us | 0.335 UI | 491 |
-| ss | 52 / 52, 50, 30, 3 | 22.79 us | 0.182 UI | 524 |
-| ss_cold | 51 / 50, 35, 32 | 22.86 us | 0.118 UI | 615 |
-| ff | 34 / 34, 53, 31 | 22.77 us | 0.450 UI | 513 |
-| ff_hot | 34 / 34, 27, 31 | 22.90 us | 0.380 UI | 470 |
+| corner | codes from the logic: pu / pd, delay, vref, shift | training time | timing margin at 1e-12 | at wlf = 2 (stretch) | CPU s |
+|---|---|---|---|---|---|
+| tt | 42 / 42, 58, 30, 3 | 22.75 us | 0.335 UI | 0.284 UI | 473 |
+| ss | 52 / 52, 50, 30, 4 | 22.79 us | 0.182 UI | not measured | 451 |
+| ss_cold | 51 / 50, 35, 32, 3 | 22.86 us | 0.118 UI | 0.054 UI | 511 |
+| ff | 34 / 34, 53, 31, 3 | 22.77 us | 0.450 UI | 0.278 UI | 515 |
+| ff_hot | 34 / 34, 27, 31, 3 | 22.90 us | 0.380 UI | 0.425 UI | 443 |
 
 The limits are 40 us and 0.25 UI at every corner. The margin is missed at ss and ss_cold, where
 intersymbol interference takes 30 ps of the UI: a lone bit leaves the pad about 15 ps narrow, and
-three attempts with more boost lost margin (doc/design-notes.md). `make budget CORNER=ss` prints the
-timing and voltage budgets behind it.
+three attempts with more boost lost margin (doc/design-notes.md). At wlf = 2 the run at ss stopped
+in the sampler's window run on an output still undecided at its read, so that stretch figure is
+missing. `make budget CORNER=ss` prints the timing and voltage budgets behind the margin.
 
 The block figures follow.
 
@@ -103,17 +98,18 @@ The block figures follow.
 | crosstalk a neighbour at the open far end | 33.9 mV at tt, 30.9 mV at ss (calculated Cm/C 0.130, k 0.132) | none (DR8 estimate 50 mV) | `python3 benches/channel.py --corner tt` and `--corner ss` |
 | sampler, 20 mV resolved (rising / falling) | 35.8 / 37.0 ps at ss, 35.1 / 38.5 ps at ss_cold, 26.9 / 28.9 ps at tt | at most 60 ps | `python3 benches/blocks/sampler.py --corner C` (CI at ss and ss_cold) |
 | sampler kickback (vref, dq) at ss | 0.23 mV, 0.19 mV | 5 mV, 10 mV (architecture) | as above |
+| sampler window (10 to 90 %), sampling instant after the clock's crossing | 9.75 / 6.32 ps tt, 11.75 / 8.25 ss, 14.75 / 10.76 ss_cold, 7.50 / 4.86 ff, 6.75 / 4.10 ff_hot | none (the model's input) | `python3 -m ambl.samplerfig --corner C` (in the model bench) |
 | sampler offset, 30 mismatch seeds at tt (sigma, worst) | 16.47 mV, 40.07 mV; hysteresis 4 to 12 mV | 15 mV (stretch, missed) | `python3 benches/blocks/sampler.py --corner tt` (CI) |
 | calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | `python3 benches/blocks/zq.py --corner C` (CI) |
 | codes found by zq_cal (pull-up, pull-down, offset null) | 41 to 42, 41 to 42, 28 to 36 at tt; 52 to 53, 52, 28 to 37 at ss; 33 to 34, 33 to 34, 29 to 37 at ff | a code 0 or 63 is an error | as above |
 | return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | as above, at ss and ss_cold |
 | logic bench (cocotb on Icarus) | 0 failed of 27 | 0 failed of at least 5 | `python3 benches/logic.py` (CI) |
-| strobe delay step (largest over 4 mismatch seeds) | 1.67 ps tt, 3.94 ss, 3.09 ss_cold, 1.05 ff, 1.09 ff_hot | at most 4 ps | `python3 benches/blocks/dly.py --corner C` (CI) |
-| strobe delay range (smallest over 4 seeds) | 175.4 ps tt, 288.3 ss, 276.0 ss_cold, 105.6 ff, 113.7 ff_hot | at least 94 ps | as above |
+| strobe delay step (largest over 4 mismatch seeds) | 1.75 ps tt, 2.71 ss, 2.81 ss_cold, 1.23 ff, 1.17 ff_hot | at most 4 ps | `python3 benches/blocks/dly.py --corner C` (CI) |
+| strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.2 ss, 275.6 ss_cold, 104.3 ff, 112.5 ff_hot | at least 94 ps | as above |
 | strobe delay monotonic | 1 at every corner and seed | 1 | as above |
-| strobe duty-cycle distortion (largest over 4 seeds; without mismatch) | 5.97 ps tt, 16.68 ss, 10.22 ss_cold, 3.69 ff, 4.79 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | as above, and `--nominal` |
+| strobe duty-cycle distortion (largest over 4 seeds; without mismatch) | 6.00 ps tt, 16.06 ss, 10.31 ss_cold, 3.93 ff, 4.89 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | as above, and `--nominal` |
 | strb_buf hysteresis | 0.0 mV at every corner | none (R4) | as above |
-| driver, segments on for 50 ohm (pull-up / pull-down) | 43/43 tt, 53/53 ss, 52/52 ss_cold, 34/34 ff, 35/36 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration (calibration comes next) | `python3 benches/blocks/drv.py --corner C` |
+| driver, segments on for 50 ohm (pull-up / pull-down) | 43/43 tt, 53/53 ss, 52/52 ss_cold, 34/34 ff, 35/36 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration | `python3 benches/blocks/drv.py --corner C` |
 | driver and route at the pad, high / low, ss | 135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2 (ss_cold 160.6 / 136.8 fF) | at most 170 fF at wlf = 2 (DR6, P5) | `python3 benches/blocks/drv.py --corner ss` (and ss_cold) |
 | junction capacitance, off device, drain, a fin | 0.0239 fF at tt | inside the kit's extracted inverters, 0.016 to 0.032 fF | `python3 -m pytest tests/test_junction.py` |
 | collapsed driver against the 64-segment driver, pad, two words at tt | 0.011 mV at most | 1 mV | `python3 -m pytest tests/test_collapse.py` |
@@ -127,15 +123,16 @@ at the high supply and cold, fast at the low supply hot and cold, and each proce
 passives at the other end of their spread): 37 runs of `python3 benches/crossed.py` (`make
 crossed`), all within their rows and checks. The table is in doc/notes/crossed.md.
 
-The sign-off verdict of this state is SIGNOFF OPEN (`bash .ci/run` on a clean clone of commit
-8a4d6ff: 16 of 22 rows met, both faults caught, 90.5 minutes). The lane rows (lane_tt,
-lane_errors, lane_bits, eye_height, eye_width, energy), channel_loss, sampler_resolve, dly_step,
-dly_range, dly_monotonic (every seed), zq_pull_up and zq_pull_down (every seed), return_loss,
-logic_failures and logic_tests are met. With the replica in the slice that run gave the errors,
-bits and eye heights of the table above at every corner, energies within 0.001 pJ/bit, eye widths
-of 0.572 UI at ss and 0.585 UI at ss_cold (0.575 and 0.588 before), and 8.19 (ss) to 9.24 (ff)
-CPU s a bit. Every other row, bench, cell and fault stands
-in signoff/pending with its reason.
+The sign-off run of commit a8dc595 (`bash .ci/run` on a clean clone, 73.2 minutes) met 18 of the
+22 rows: the lane rows at the trained codes (lane_tt, lane_errors, lane_bits, eye_height,
+eye_width, energy), model_agreement and train_time at every corner, channel_loss,
+sampler_resolve, dly_step, dly_range, dly_monotonic and zq_pull_up, zq_pull_down (every seed),
+return_loss, logic_failures and logic_tests. timing_margin is missed at ss and ss_cold, and the
+flow rows are not built. It ended SIGNOFF FAIL on the faults check: the model's fault
+(strb_buf_ck_o_stage) acts on timing_margin, which fails without it at ss and ss_cold, so signoff
+counts no catch. That fault now stands on the pending list as signoff asks, and CI was not run
+again after the change. Every other row, bench, cell and fault not met or not built stands in
+signoff/pending with its reason.
 
 ## 3 Set-up and use
 

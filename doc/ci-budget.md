@@ -20,17 +20,20 @@ time, measured on this machine while other runs shared its cores, so they read h
 | fault zq_vmid_divider | the zq bench at 5 corners | 5.8 to 9.2 | 20 | 36 | as zq, on a patched copy |
 | fault logic_mission_timeout | the logic bench once | 1.8 | 10 | 1.8 | as logic, on a patched copy |
 
-In all CI needs about 505 CPU minutes. The sign-off run starts the lane runs first and the other
-benches in the order of the specification's rows (zq, sampler, dly, channel, logic), so the last two
-dly runs start only when the lanes end, about 50 minutes in, and end about 28 minutes later. The
-two faults follow, the zq fault's five runs in two waves on two cores each.
+In all CI needs about 580 CPU minutes. The sign-off run starts the lane runs first and the other
+benches in the order of the specification's rows (zq, sampler, dly, model, channel, logic); the
+model's ten runs fill the cores as the lanes end. The three faults follow on the free cores.
 
-Measured on a clean clone (`bash .ci/run`, commit 8a4d6ff): pytest took 5.7 minutes with four
-workers, the specification's rows 73.1 minutes and the faults 11.6 minutes, 90.5 minutes in all,
-over the 90 minutes that CI must stay under by half a minute. The cut is in the dly bench: its last
-two runs set the end of the spec rows, and its scan is 84 % device evaluation, so only a smaller
-deck (the scan without the interposer pair and dqs_rx, strb_buf's delays from a short deck) can
-shorten it. The overrun stands on the pending list (ci_budget) until a CI run shows it mended.
+Measured on a clean clone (`bash .ci/run`, commit a8dc595): pytest took 4.8 minutes with four
+workers, the specification's rows 51.4 minutes and the faults 18.2 minutes, 73.2 minutes in all.
+The lanes took 39.6 to 43.9 CPU minutes a run, their model part included, and the model bench 7.4
+to 8.6. That run ended SIGNOFF FAIL on the faults check alone: the model's fault was judged on a
+row that is itself missed, which signoff counts as no catch, and it now stands on the pending
+list as signoff asks. CI was not run again after that change.
+
+The run before it (commit 8a4d6ff, before the model) took 90.5 minutes, with the dly bench at 26.6
+to 28.9 CPU minutes a corner; its scan now runs without the interposer pair at a 2 ps step and
+takes 12.1 to 13.3.
 
 Before the logic, the calibration and mismatch (commit 35bbe2e), pytest took 4.9 minutes and the
 sign-off run 48.5 minutes, 58 minutes in all.

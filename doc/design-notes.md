@@ -882,3 +882,12 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   (eye_height_at_clock_mv). On CI's lane data of that run the height is 268.9 mV at ss and
   260.3 mV at ss_cold (195.0 and 162.6 at the crossings), and the model's eye at the same
   instants is within 1.0 to 4.6 % of it at every corner.
+
+### The model's fault can catch nothing while its row is missed
+- Seen: CI's run of commit a8dc595 ended SIGNOFF FAIL on the faults check alone:
+  "strb_buf_ck_o_stage: spec:timing_margin fails without the fault too, so it can catch nothing".
+- Cause: signoff judges a fault on its whole row, and timing_margin is missed at ss and ss_cold as
+  built. On a patched copy the row reads -1.0 UI at tt and -0.06 UI at ff_hot (0.34 and 0.38 UI
+  without the patch).
+- Fix: none in the design. The fault stands on the pending list (ambl:faults:strb_buf_ck_o_stage)
+  until timing_margin passes at every corner.
