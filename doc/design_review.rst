@@ -95,7 +95,8 @@ row of ``signoff/pending`` that holds what is not yet built.
        from the ladder's aggressor pulses.
      - ``python3 benches/channel.py --corner tt`` prints the crosstalk a neighbour. The model
        takes both aggressors' crosstalk steps from its transmit run and prints their cost in
-       the budgets (``make budget CORNER=ss``: 9.0 ps and 103 mV at ss).
+       the budgets (``make budget CORNER=ss``, run before the lone-bit correction of the model: 9.0 ps
+       and 103 mV at ss; not run again since).
    * - DR9
      - The demux had half a strobe period to capture the decision.
      - high

@@ -855,7 +855,8 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   apart adds the measured difference to the superposed steps, in the waveform, the
   peak-distortion search (now over the last two bits) and the training link. At ss the model's
   waveform is now 12 mV rms from the lane's and in step with it, and its eye over the lane's
-  streams is 269.9 mV against the lane's 259.5 mV. The model's margin at ss fell from 0.30 to
+  streams is 269.9 mV against the lane's 259.5 mV (both read at the clocks' crossings, by a script
+  kept in a run folder, on the by-hand lane at ss before the codes of CI's run). The model's margin at ss fell from 0.30 to
   0.18 UI.
 
 ### timing_margin is missed at ss and ss_cold

@@ -75,7 +75,9 @@ gave the figures below.
 | ff_hot | 34 / 34, 27, 31 | 22.90 | 0.380 | 23.1 / 15.8, 23.6 / 14.8 | 470 |
 
 At ss the model's waveform over the lane's own bit streams lies 12 mV rms from the transistor
-lane's dq, and its eye there is 269.9 mV against the lane's 259.5 mV.
+lane's dq, and its eye there is 269.9 mV against the lane's 259.5 mV (a script kept in a run
+folder, on a by-hand lane at ss, eyes read at the clocks' crossings). In CI's run of commit
+a8dc595 the lane prints model_error_pct of 1.0 to 4.6 % at the five corners.
 
 ## 5 Known limits
 
