@@ -129,3 +129,77 @@ def open_run(p, top, bottom, vth, ui_ps):
             run_start = None
     centre_idx = first_closed + best_start + (best_len - 1) / 2
     return best_len * step, float((p[0] + centre_idx * step) % ui_ps)
+
+
+# ---------------------------------------------------------------------------------------------
+# the eye where a sampler reads it
+
+def rising_crossings_ps(t_ps, v, vth):
+    """Times (ps) where v rises through vth, by linear interpolation."""
+    t_ps, v = np.asarray(t_ps, float), np.asarray(v, float)
+    idx = np.nonzero((v[:-1] < vth) & (v[1:] >= vth))[0]
+    return t_ps[idx] + (vth - v[idx]) * (t_ps[idx + 1] - t_ps[idx]) / (v[idx + 1] - v[idx])
+
+
+def weighted_height(t_ps, v, starts_ps, bits, anchor_ps, u_ps):
+    """Inner height of v_s = integral of v(t + u) dW(u) over the labelled UIs.
+
+    W is given by its quantiles, so every u_k carries the weight 1/n. Each UI is read at its
+    start plus anchor_ps plus u_k, so a window that reaches past the UI's edge still belongs
+    to that UI's bit.
+    """
+    u = np.asarray(u_ps, float)
+    bits = np.asarray(bits)
+    grid = np.asarray(starts_ps, float)[:, None] + anchor_ps + u[None, :]
+    v_s = np.interp(grid, t_ps, v).mean(axis=1)
+    if not bits.any() or bits.all():
+        raise ValueError("the labelled bits hold only one level: no eye to weigh")
+    return float(v_s[bits == 1].min() - v_s[bits == 0].max())
+
+
+def _checked(name, values, length=None):
+    x = np.asarray(values, float)
+    if x.ndim != 1 or len(x) < 2 or (length is not None and len(x) != length):
+        raise ValueError(f"{name}: {x.shape} samples, expected {length or 'at least 2'}")
+    if not np.all(np.isfinite(x)):
+        raise ValueError(f"{name}: non-finite samples")
+    return x
+
+
+def sampler_eye(t_ps, v, vth, sent_bits, ui_ps, t_lo_ps, t_hi_ps, clocks, clock_vth,
+                instant_ps, u_ps):
+    """The eye of v folded over the sent bits and read where each clock's sampler decides.
+
+    A clock's phase is the circular mean of its rising crossings of clock_vth between t_lo and
+    t_hi, taken from the bit boundary. Each clock gets the inner height at that phase, at the
+    phase plus the sampler's instant, and weighted over the sampler's window (u_ps, the
+    quantiles of W after the crossing).
+    """
+    t = _checked("time", t_ps)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not rise")
+    v = _checked("waveform", v, len(t))
+    u = np.asarray(u_ps, float)
+    if u.ndim != 1 or not len(u) or not np.all(np.isfinite(u)) or not np.isfinite(instant_ps):
+        raise ValueError("the sampler's instant or window is missing or not finite")
+    if not clocks:
+        raise ValueError("no clock to read the eye at")
+
+    phase = bit_phase_ps(t, v, vth, ui_ps, t_lo_ps, t_hi_ps)
+    starts, bits, agree = label_bits(t, v, vth, sent_bits, phase, ui_ps, t_lo_ps, t_hi_ps)
+    p, top, bottom = fold(t, v, starts, bits, ui_ps)
+    out = {"bit_phase_ps": phase, "p": p, "top": top, "bottom": bottom, "agreement": agree,
+           "clock_phase_ps": {}, "at_clock": {}, "at_instant": {}, "weighted": {}}
+
+    for name, wave in clocks.items():
+        edges = rising_crossings_ps(t, _checked(name, wave, len(t)), clock_vth)
+        edges = edges[(edges > t_lo_ps) & (edges < t_hi_ps)]
+        if len(edges) < 4:
+            raise ValueError(f"{name} rises {len(edges)} times in the read window")
+        ph = circular_mean_ps(edges - phase, ui_ps)
+        anchor = (ph + instant_ps) % ui_ps
+        out["clock_phase_ps"][name] = ph
+        out["at_clock"][name] = eye_at(p, top, bottom, ph, ui_ps)
+        out["at_instant"][name] = eye_at(p, top, bottom, anchor, ui_ps)
+        out["weighted"][name] = weighted_height(t, v, starts, bits, anchor, u - instant_ps)
+    return out

@@ -18,7 +18,11 @@ after a 1 and follow a 1. The two flip times are averaged, which also takes out 
 to both trips to first order. The aperture is tau(0.9) - tau(0.1), the sampling instant tau(0.5).
 
 The trips come from staircases, one decision a clock cycle: rising after a 0 and falling after a
-1. The offset is the mean of the two trips and the hysteresis their difference.
+1. The offset is the mean of the two trips and the hysteresis their difference. The window runs
+drive both inputs from ideal sources behind 50 ohm, so the steps keep their edges. The draws see
+the lane's source and load instead: inp behind the line's 50 ohm into the far-end pad, inn from
+vref_dac's output (as measured at the corner), and their trips are read in inp - vref at each
+clock edge.
 """
 import argparse
 import importlib.util
@@ -69,8 +73,10 @@ TAU_FINE_PS = 0.5
 TRIP_COARSE_MV = np.arange(-80.0, 80.1, 16.0)
 TRIP_STEPS_MV = (4.0, 1.0)             # refinements of every trip
 TRIP_STEPS_NOMINAL_MV = (4.0, 1.0, 0.25)
-OFFSET_DRAWS = 16
-OFFSET_SEED = mismatch.SEEDS["sampler"][0]
+OFFSET_DRAWS = 32
+DRAWS_PER_SEED = 16
+VREF_CODE = 32                 # vdd/2, the DAC's code nearest the common mode
+VREF_AC_HZ = 100e6
 
 UNRESOLVED = (0.25, 0.75)      # q between these shares of vdd is no decision
 
@@ -117,11 +123,29 @@ def pwl(program):
     return " ".join(points)
 
 
-def deck(header_text, cells_text, programs, title, method="trap", tmax_ps=5.0):
+def draw_plan(draws=OFFSET_DRAWS):
+    """(seed, instances) of each mismatch deck: DRAWS_PER_SEED instances a seed, in the order
+    of the sampler's seeds."""
+    if draws < 2:
+        raise ValueError("need at least two draws")
+    seeds = mismatch.SEEDS["sampler"]
+    plan = []
+    while draws > 0:
+        if len(plan) == len(seeds):
+            raise ValueError(f"more draws than {len(seeds)} seeds of {DRAWS_PER_SEED} give")
+        plan.append((seeds[len(plan)], min(draws, DRAWS_PER_SEED)))
+        draws -= plan[-1][1]
+    return plan
+
+
+def deck(header_text, cells_text, programs, title, method="trap", tmax_ps=5.0, source=None):
     """Independent samplers, each with its own inp program, inn at vdd/2 and next stage.
 
-    q<i>_<k>: q of instance i late in cycle k; ck_first, ck_last: ck0 through vdd/2 at the
-    first and the last edge.
+    source None: both inputs from ideal sources behind R_INPUT. source {"r_ohm", "c_f"}: inp
+    behind the line's impedance into the pad, inn from vdd/2 behind vref_dac's output (r_ohm
+    and c_f as measured at the corner, so not scaled again). q<i>_<k>: q of instance i late in
+    cycle k; vi<i>_<k>, vr<i>_<k> (with a source): inp and inn as ck<i> starts to rise;
+    ck_first, ck_last: ck0 through vdd/2 at the first and the last edge.
     """
     n_cycles = len(programs[0])
     if any(len(p) != n_cycles for p in programs):
@@ -136,13 +160,24 @@ def deck(header_text, cells_text, programs, title, method="trap", tmax_ps=5.0):
         lines += ["", f"* sampler {i}",
                   BENCH.clock_source(f"ck{i}", f"ck{i}", T0_PS),
                   f"Cck{i} ck{i} 0 {{{C_CLOCK_ROUTE}*cfac*wlf}}",
-                  f"vp{i} p{i}_src 0 PWL({pwl(program)})",
-                  f"Rp{i} p{i}_src inp{i} {{{R_INPUT}*rfac}}",
-                  f"Rn{i} vref inn{i} {{{R_INPUT}*rfac}}",
-                  f"X{i} inp{i} inn{i} ck{i} q{i} qb{i} vdd 0 sampler",
+                  f"vp{i} p{i}_src 0 PWL({pwl(program)})"]
+        if source is None:
+            lines += [f"Rp{i} p{i}_src inp{i} {{{R_INPUT}*rfac}}",
+                      f"Rn{i} vref inn{i} {{{R_INPUT}*rfac}}"]
+        else:
+            lines += [f"Rp{i} p{i}_src inp{i} {{{BENCH.R_DATA}*rfac}}",
+                      f"Cpad{i} inp{i} 0 {{{BENCH.C_PAD}*cfac}}",
+                      f"Rn{i} vref inn{i} {source['r_ohm']:.6g}",
+                      f"Cn{i} inn{i} 0 {source['c_f']:.6g}"]
+        lines += [f"X{i} inp{i} inn{i} ck{i} q{i} qb{i} vdd 0 sampler",
                   BENCH.next_stage(f"q{i}", f"qb{i}", f"ck{i}", str(i))]
         meas += [f".meas tran q{i}_{k} FIND v(q{i}) AT={edge_ps(k) + T_PS - READ_PS:.3f}p"
                  for k in range(n_cycles)]
+        if source is not None:
+            for k in range(n_cycles):
+                at = edge_ps(k) - BENCH.EDGE_PS / 2
+                meas += [f".meas tran vi{i}_{k} FIND v(inp{i}) AT={at:.3f}p",
+                         f".meas tran vr{i}_{k} FIND v(inn{i}) AT={at:.3f}p"]
     saves = " ".join(f"v(q{i})" for i in range(len(programs)))
     lines += ["", "* analysis",
               f".options method={method}",
@@ -188,13 +223,40 @@ def clock_delay_ps(measures, n_cycles):
     return first
 
 
-def points(program, row, tag, prior):
-    """(key, decision) of the trials of a search that followed a decision of prior."""
+def inputs_mv(measures, n_instances, n_cycles):
+    """inp - vref (mV) of every instance and cycle as its clock starts to rise."""
+    out = []
+    for i in range(n_instances):
+        row = []
+        for k in range(n_cycles):
+            names = (f"vi{i}_{k}", f"vr{i}_{k}")
+            missing = [n for n in names if n not in measures]
+            if missing:
+                raise ValueError(f"{missing[0]} missing")
+            value = 1e3 * (measures[names[0]] - measures[names[1]])
+            if not np.isfinite(value):
+                raise ValueError(f"{names[0]} - {names[1]} is not a number")
+            row.append(value)
+        out.append(row)
+    return out
+
+
+def points(program, row, tag, prior, inputs=None):
+    """(key, decision) of the trials of a search that followed a decision of prior. With the
+    measured inputs of the instance given, a level's key is inp - vref at its edge."""
     out = []
     for k, cycle in enumerate(program):
         if cycle[3] == tag and k and row[k - 1] == prior:
-            out.append((cycle[4], row[k]))
+            out.append((cycle[4] if inputs is None else inputs[k], row[k]))
     return out
+
+
+def input_shift_mv(program, inputs, tag):
+    """Mean of measured less programmed level over the trials of a search (0 without inputs)."""
+    if inputs is None:
+        return 0.0
+    shift = [inputs[k] - cycle[4] for k, cycle in enumerate(program) if cycle[3] == tag]
+    return float(np.mean(shift)) if shift else 0.0
 
 
 def flip_ps(found, rising):
@@ -235,10 +297,11 @@ def offset_figures(trips):
     down = np.array([t[1] for t in trips], float)
     offset = (up + down) / 2
     hysteresis = up - down
-    return {"offset_sigma_mv": float(offset.std(ddof=1)), "offset_mean_mv": float(offset.mean()),
-            "offsets_mv": [float(v) for v in offset],
-            "hysteresis_mean_mv": float(hysteresis.mean()),
-            "hysteresis_max_mv": float(hysteresis.max()), "n_offset_samples": len(trips)}
+    return {"offset_sigma_mv": float(offset.std(ddof=1)), "offset_draws": len(trips),
+            "offset_mean_mv": float(offset.mean()), "offsets_mv": [float(v) for v in offset],
+            "hysteresis_mean_mv": float(hysteresis.mean()), "hysteresis_draws": len(trips),
+            "hysteresis_max_mv": float(hysteresis.max()),
+            "hysteresis_min_mv": float(hysteresis.min())}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -252,9 +315,10 @@ class _Runner:
     stopped at a 5 ps largest step (trapezoidal or Gear) ran through at 2 ps.
     """
 
-    def __init__(self, header_text, cells_text, workdir, vdd):
+    def __init__(self, header_text, cells_text, workdir, vdd, source=None):
         self.header, self.cells = header_text, cells_text
         self.workdir, self.vdd = pathlib.Path(workdir), vdd
+        self.source = source
         self.cpu_s = 0.0
         self.cpu_by_run = {}
         self.retries = 0
@@ -262,8 +326,11 @@ class _Runner:
     def __call__(self, programs, name, seed=None):
         n = len(programs[0])
         expect = [f"q{i}_{k}" for i in range(len(programs)) for k in range(n)]
+        if self.source is not None:
+            expect += [f"{x}{i}_{k}" for i in range(len(programs)) for k in range(n)
+                       for x in ("vi", "vr")]
         for attempt, (method, tmax) in enumerate(ATTEMPTS):
-            text = deck(self.header, self.cells, programs, name, method, tmax)
+            text = deck(self.header, self.cells, programs, name, method, tmax, self.source)
             if seed is not None:
                 text = mismatch.apply(text, seed)
             run_name = name if attempt == 0 else f"{name}_{method}_{tmax:g}ps"
@@ -283,7 +350,8 @@ class _Runner:
                 used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
                 self.cpu_s += used
                 self.cpu_by_run[run_name] = used
-        return decisions(m, len(programs), n, self.vdd), clock_delay_ps(m, n)
+        inputs = None if self.source is None else inputs_mv(m, len(programs), n)
+        return decisions(m, len(programs), n, self.vdd), clock_delay_ps(m, n), inputs
 
 
 def _refine(lo, hi, step_mv, rising):
@@ -294,35 +362,43 @@ def _refine(lo, hi, step_mv, rising):
 
 def trips(run, n_instances, steps_mv, name, seed=None):
     """(trip after 0, trip after 1) in mV for each instance, by a coarse staircase up and down
-    and one refinement a step of steps_mv. A trip is the midpoint of its closest 0 and 1."""
+    and one refinement a step of steps_mv. A trip is the midpoint of its closest 0 and 1.
+
+    Where the run measures its inputs, trips are in inp - vref at the edge, and each refinement
+    is programmed at its measured levels less the instance's mean shift in the pass before.
+    """
     up_levels = list(TRIP_COARSE_MV)
     down_levels = up_levels[-2::-1]
     program = ([force(up_levels[0] - FORCE_MV)] + [level(v, "up") for v in up_levels]
                + [level(v, "down") for v in down_levels])
     programs = [program] * n_instances
     found = [([], []) for _ in range(n_instances)]
-    brackets = None
+    brackets, shifts = None, None
     for p, step_mv in enumerate((None,) + tuple(steps_mv)):
         if p:
             programs = []
-            for (up, down) in brackets:
-                programs.append([force(up[0] - FORCE_MV)]
-                                + [level(v, "up") for v in _refine(*up, step_mv, True)]
-                                + [force(down[1] + FORCE_MV)]
-                                + [level(v, "down") for v in _refine(*down, step_mv, False)])
+            for (up, down), (s_up, s_down) in zip(brackets, shifts):
+                programs.append([force(up[0] - s_up - FORCE_MV)]
+                                + [level(v - s_up, "up") for v in _refine(*up, step_mv, True)]
+                                + [force(down[1] - s_down + FORCE_MV)]
+                                + [level(v - s_down, "down")
+                                   for v in _refine(*down, step_mv, False)])
             width = max(len(pr) for pr in programs)
             programs = [pr + [force(pr[-1][1])] * (width - len(pr)) for pr in programs]
-        rows, _ = run(programs, f"{name}_{p}", seed)
-        brackets = []
-        for i, (program, row) in enumerate(zip(programs, rows)):
-            found[i][0].extend(points(program, row, "up", 0))
-            found[i][1].extend(points(program, row, "down", 1))
+        rows, _, inputs = run(programs, f"{name}_{p}", seed)
+        inputs = inputs or [None] * len(rows)
+        brackets, shifts = [], []
+        for i, (program, row, measured) in enumerate(zip(programs, rows, inputs)):
+            found[i][0].extend(points(program, row, "up", 0, measured))
+            found[i][1].extend(points(program, row, "down", 1, measured))
             try:
                 u, uw = BENCH.trip_mv(found[i][0])
                 d, dw = BENCH.trip_mv(found[i][1])
             except ValueError as exc:
                 raise ValueError(f"{name}, sampler {i}: {exc}") from exc
             brackets.append(((u - uw / 2, u + uw / 2), (d - dw / 2, d + dw / 2)))
+            shifts.append((input_shift_mv(program, measured, "up"),
+                           input_shift_mv(program, measured, "down")))
     return [((u[0] + u[1]) / 2, (d[0] + d[1]) / 2) for u, d in brackets]
 
 
@@ -342,7 +418,7 @@ def flips(run, trip_up_mv, trip_down_mv, name, levels=W_LEVELS):
         return [force(hold)] + [step(before, after, t, "w") for t in taus]
 
     programs = [program(s, TAU_COARSE_PS) for s in searches]
-    rows, delay = run(programs, f"{name}_0")
+    rows, delay, _ = run(programs, f"{name}_0")
     found = [points(pr, row, "w", s[2]) for pr, row, s in zip(programs, rows, searches)]
     brackets = [_flip_bracket(f, s[2], name) for f, s in zip(found, searches)]
 
@@ -350,7 +426,7 @@ def flips(run, trip_up_mv, trip_down_mv, name, levels=W_LEVELS):
                 for s, (lo, hi) in zip(searches, brackets)]
     width = max(len(pr) for pr in programs)
     programs = [pr + [force(pr[-1][1])] * (width - len(pr)) for pr in programs]
-    rows, delay_fine = run(programs, f"{name}_1")
+    rows, delay_fine, _ = run(programs, f"{name}_1")
     if abs(delay - delay_fine) > 0.05:
         raise ValueError(f"{name}: clock delay {delay:.3f} ps, then {delay_fine:.3f} ps")
     for f, pr, row, s in zip(found, programs, rows, searches):
@@ -369,11 +445,45 @@ def _flip_bracket(found, prior, name):
     return mid - width / 2, mid + width / 2
 
 
-def figures(header_text, cells_text, workdir, vdd, draws=OFFSET_DRAWS):
-    """Aperture, sampling instant, W samples and offsets of the sampler at the header's corner.
+def vref_deck(header_text, cells_text, code=VREF_CODE):
+    """vref_dac at a fixed code, driven at vref by 1 A of ac current."""
+    codes = [f"vc{b} c{b} 0 {{{'vdd' if code >> b & 1 else 0}}}" for b in range(6)]
+    return "\n".join([
+        f"* samplerfig: vref_dac output at code {code}", header_text.rstrip(),
+        cells_text.rstrip(), "",
+        "* supply and code",
+        ".option rshunt=1e12",
+        "vdd vdd 0 {vdd}"] + codes + [
+        f"Xdac {' '.join(f'c{b}' for b in range(6))} vref vdd 0 vref_dac",
+        "iac 0 vref DC 0 AC 1", "",
+        "* analysis",
+        f".ac lin 1 {VREF_AC_HZ:g} {VREF_AC_HZ:g}",
+        ".control",
+        "run",
+        "let vref_r_ohm = 1/real(1/v(vref))",
+        f"let vref_c_ff = imag(1/v(vref))/(2*pi*{VREF_AC_HZ:g})*1e15",
+        "print vref_r_ohm",
+        "print vref_c_ff",
+        ".endc",
+        ".end"]) + "\n"
 
-    Nominal trips to 0.25 mV, then the flip times to TAU_FINE_PS, then the draws of one
-    mismatch seed (one a sampler instance) with their trips to 1 mV.
+
+def vref_source(header_text, cells_text, workdir):
+    """vref_dac's output at VREF_CODE as a parallel R and C, from one ac run."""
+    m = spice.run(vref_deck(header_text, cells_text), pathlib.Path(workdir),
+                  expect=["vref_r_ohm", "vref_c_ff"], name="vref_dac")
+    r, c = m["vref_r_ohm"], m["vref_c_ff"]
+    if not (10.0 < r < 1e5 and 1.0 < c < 1e4):
+        raise ValueError(f"vref_dac reads {r:.4g} ohm and {c:.4g} fF at its output")
+    return {"r_ohm": r, "c_f": c * 1e-15}
+
+
+def figures(header_text, cells_text, workdir, vdd, draws=OFFSET_DRAWS):
+    """Aperture, sampling instant, W samples, offsets and hysteresis of the sampler at the
+    header's corner.
+
+    Nominal trips to 0.25 mV, then the flip times to TAU_FINE_PS, then the draws of the seeds of
+    draw_plan, one a sampler instance, with the lane's source and load and trips to 1 mV.
     """
     workdir = pathlib.Path(workdir)
     run = _Runner(header_text, cells_text, workdir / "nominal", vdd)
@@ -383,12 +493,23 @@ def figures(header_text, cells_text, workdir, vdd, draws=OFFSET_DRAWS):
     out.update({"trip_up_mv": up, "trip_down_mv": down, "tau_rise_ps": rise,
                 "tau_fall_ps": fall, "tau_resolution_ps": resolution})
 
-    mm = _Runner(header_text, cells_text, workdir / "mismatch", vdd)
-    out.update(offset_figures(trips(mm, draws, TRIP_STEPS_MV, "offset", OFFSET_SEED)))
-    out["offset_seed"] = OFFSET_SEED
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    source = vref_source(header_text, cells_text, workdir / "mismatch")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    vref_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    out.update({"vref_r_ohm": source["r_ohm"], "vref_c_ff": source["c_f"] * 1e15})
+
+    mm = _Runner(header_text, cells_text, workdir / "mismatch", vdd, source)
+    found = []
+    plan = draw_plan(draws)
+    for seed, n in plan:
+        found += trips(mm, n, TRIP_STEPS_MV, f"offset_{seed}", seed)
+    out.update(offset_figures(found))
+    out["offset_seeds"] = [seed for seed, _ in plan]
     out["retries"] = run.retries + mm.retries
-    out["cpu_s"] = run.cpu_s + mm.cpu_s
-    out["cpu_by_run_s"] = {**run.cpu_by_run, **mm.cpu_by_run}
+    out["cpu_s"] = run.cpu_s + mm.cpu_s + vref_cpu
+    out["cpu_offset_s"] = mm.cpu_s + vref_cpu
+    out["cpu_by_run_s"] = {**run.cpu_by_run, **mm.cpu_by_run, "vref_dac": vref_cpu}
     return out
 
 
@@ -400,7 +521,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt", help="a corner of signoff/ambl.limits.toml")
     ap.add_argument("--workdir", help="run folder (default: a new one for every run)")
     ap.add_argument("--draws", type=int, default=OFFSET_DRAWS, help="sampler instances of the"
-                    f" mismatch runs (default {OFFSET_DRAWS})")
+                    f" mismatch runs, {DRAWS_PER_SEED} a seed (default {OFFSET_DRAWS})")
     a = ap.parse_args(argv)
     try:
         vdd = corners.corner(a.corner)["vdd"]
@@ -409,7 +530,7 @@ def main(argv=None):
             cells = spice.cells_netlist()
         else:
             cells = "\n".join((ROOT / "spice" / "cells" / f"{c}.sp").read_text()
-                              for c in ("sampler", "dff"))
+                              for c in ("sampler", "dff", "vref_dac"))
         if a.workdir:
             workdir = pathlib.Path(a.workdir)
         else:

@@ -154,24 +154,18 @@ def lane_run(wd, header, cells_path, parents, codes, tx, vdd, n_words, step, lin
     flight = flight_ps(tx)
     t_lo = txclk.bit_time_ps(0, 0, "tt", T0_PS) + flight
     t_hi = txclk.bit_time_ps(n_words - 1, 16, "tt", T0_PS) + flight
-    phase = eye.bit_phase_ps(t, dq, vref, UI_PS, t_lo, t_hi)
-    starts, bits, agree = eye.label_bits(t, dq, vref, sent_bits, phase, UI_PS, t_lo, t_hi)
-    p, top, bottom = eye.fold(t, dq, starts, bits, UI_PS)
-    te = rising(t, cke, vdd / 2)
-    to = rising(t, cko, vdd / 2)
-    te, to = te[(te > t_lo) & (te < t_hi)], to[(to > t_lo) & (to < t_hi)]
-    if len(te) < 4 or len(to) < 4:
-        raise LaneError("ck_e or ck_o does not toggle in the lane run")
-    ph_e = eye.circular_mean_ps(te - phase, UI_PS)
-    ph_o = eye.circular_mean_ps(to - phase, UI_PS)
-    # The samplers decide at their sampling instant, the middle of their weight, which lies the
-    # sampler's instant_ps (samplerfig, this run) after the clock's crossing.
-    h = min(eye.eye_at(p, top, bottom, ph_e + link.instant, UI_PS),
-            eye.eye_at(p, top, bottom, ph_o + link.instant, UI_PS))
-    h_clock = min(eye.eye_at(p, top, bottom, ph_e, UI_PS), eye.eye_at(p, top, bottom, ph_o, UI_PS))
+    clocks = {"ck_e": cke, "ck_o": cko}
+    sampled = eye.sampler_eye(t, dq, vref, sent_bits, UI_PS, t_lo, t_hi, clocks, vdd / 2,
+                              link.instant, link.u)
+    p, top, bottom = sampled["p"], sampled["top"], sampled["bottom"]
+    ph_e, ph_o = sampled["clock_phase_ps"]["ck_e"], sampled["clock_phase_ps"]["ck_o"]
+    h = min(sampled["at_instant"].values())
+    h_clock = min(sampled["at_clock"].values())
+    h_weighted = min(sampled["weighted"].values())
     width, centre = eye.open_run(p, top, bottom, vref, UI_PS)
     ref6 = eye.circular_mean_ps(rising(t, ck6, vdd / 2), T6_PS)
-    sample_instant = (eye.circular_mean_ps(te, T6_PS) - ref6) % T6_PS
+    te = rising(t, cke, vdd / 2)
+    sample_instant = (eye.circular_mean_ps(te[(te > t_lo) & (te < t_hi)], T6_PS) - ref6) % T6_PS
     if np.isfinite(centre):
         eye_centre = sample_instant + eye.wrap_ps(centre - ph_e, UI_PS)
     else:
@@ -200,10 +194,11 @@ def lane_run(wd, header, cells_path, parents, codes, tx, vdd, n_words, step, lin
         "errors_at_correlation": free["errors"],
         "eye_height_mv": 1e3 * h,
         "eye_height_at_clock_mv": 1e3 * h_clock,
+        "eye_height_weighted_mv": 1e3 * h_weighted,
         "model_eye_height_mv": 1e3 * h_model,
         "model_error_pct": 100 * abs(h_model - h) / h if h > 0 else float("inf"),
         "eye_width_ui": width / UI_PS,
-        "eye_label_agreement": agree,
+        "eye_label_agreement": sampled["agreement"],
         "vref_v": vref,
         "energy_pj_bit": e_all,
         "energy_tx_pj_bit": e_tx,

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from ambl import lanecheck, prbs, txclk
+from ambl import eye, lanecheck, prbs, txclk
 
 # PRBS7 x^7 + x^6 + 1 from the all-ones register, solved by hand with b[k] = b[k-7] xor b[k-6]:
 # b0..b5 = 1 xor 1 = 0; b6 = b[-1] xor b0 = 1; b7..b11 = 0; b12 = b5 xor b6 = 1;
@@ -173,6 +173,112 @@ def test_eye_closed_by_inverted_bits_reads_negative():
     p, top, bottom = eye.fold(t, v, starts, wrong, ui)
     assert eye.eye_at(p, top, bottom, ui / 2, ui) < 0
     assert eye.open_run(p, top, bottom, 0.35, ui)[0] == 0.0
+
+
+# ---------------------------------------------------------------------------------------------
+# the eye where each sampler reads it
+
+# NRZ of amplitude 0.5 V with 40 ps linear edges centred on boundaries at 10 ps + k x 80 ps. A
+# UI's inner height at phase p after its boundary is p / 40 V up to 20 ps, 0.5 V in the middle
+# and (80 - p) / 40 V from 60 ps. Every corner of it falls on the 0.25 ps sample grid.
+EYE_UI_PS = 80.0
+EYE_T0_PS = 10.0
+EYE_EDGE_PS = 40.0
+EYE_BITS = prbs.prbs7_bits(160)
+EYE_T_PS = np.arange(0.0, EYE_T0_PS + 161 * EYE_UI_PS, 0.25)
+EYE_WINDOW = (400.0, 12000.0)
+
+
+def _slow_nrz():
+    v = np.full_like(EYE_T_PS, 0.6 if EYE_BITS[0] else 0.1)
+    for k in range(1, len(EYE_BITS)):
+        start = EYE_T0_PS + k * EYE_UI_PS - EYE_EDGE_PS / 2
+        ramp = np.clip((EYE_T_PS - start) / EYE_EDGE_PS, 0.0, 1.0)
+        level = 0.1 + 0.5 * EYE_BITS[k - 1]
+        step = 0.5 * (int(EYE_BITS[k]) - int(EYE_BITS[k - 1]))
+        v = np.where(EYE_T_PS >= start, level + step * ramp, v)
+    return v
+
+
+def _clock(rise_ps, high_ps=96.0, period_ps=2 * EYE_UI_PS, edge_ps=10.0):
+    """0 to 0.7 V, rising through 0.35 V at rise_ps + k period, high for high_ps."""
+    phase = (EYE_T_PS - rise_ps + edge_ps / 2) % period_ps
+    up = np.clip(phase / edge_ps, 0.0, 1.0)
+    down = np.clip((phase - high_ps) / edge_ps, 0.0, 1.0)
+    return 0.7 * (up - down)
+
+
+def _read(clock_phases, instant_ps, u_ps, wave=None, clocks=None):
+    if clocks is None:
+        clocks = {name: _clock(EYE_T0_PS + k * EYE_UI_PS + ph)
+                  for k, (name, ph) in enumerate(clock_phases.items())}
+    return eye.sampler_eye(EYE_T_PS, _slow_nrz() if wave is None else wave, 0.35, EYE_BITS,
+                           EYE_UI_PS, *EYE_WINDOW, clocks, 0.35, instant_ps, u_ps)
+
+
+def test_eye_at_each_sampling_instant_solved_by_hand():
+    """ck_e 4 ps and ck_o 60 ps after the boundary, instant 6 ps: read at 10 ps (0.25 V) and
+    66 ps (0.35 V). A wrong sign of the instant gives 0.05 V, twice it 0.2 V, half of it
+    0.175 V, and falling crossings in place of rising ones 0.5 and 0.05 V."""
+    out = _read({"ck_e": 4.0, "ck_o": 60.0}, 6.0, [6.0])
+    assert out["clock_phase_ps"]["ck_e"] == pytest.approx(4.0, abs=0.01)
+    assert out["clock_phase_ps"]["ck_o"] == pytest.approx(60.0, abs=0.01)
+    assert out["at_instant"]["ck_e"] == pytest.approx(0.25, abs=0.002)
+    assert out["at_instant"]["ck_o"] == pytest.approx(0.35, abs=0.002)
+    assert out["at_clock"]["ck_e"] == pytest.approx(0.10, abs=0.002)
+    assert out["at_clock"]["ck_o"] == pytest.approx(0.50, abs=0.002)
+    assert min(out["at_instant"].values()) == pytest.approx(0.25, abs=0.002)
+    assert out["agreement"] == 1.0
+
+
+def test_weighted_height_over_a_window_across_the_edge_solved_by_hand():
+    """ck_e's window spans 14 to 26 ps after the boundary in four equal weights (u = 0, 4, 8,
+    12 ps, instant 6 ps). The edge ends at 20 ps, so the worst one reads the ramp at 0.85,
+    0.95, 1, 1 of its swing: v_s = 0.95, height 0.5 (2 x 0.95 - 1) = 0.45 V. ck_o's window
+    lies on the flat part (0.5 V); both read 0.5 V at the instant."""
+    out = _read({"ck_e": 14.0, "ck_o": 30.0}, 6.0, [0.0, 4.0, 8.0, 12.0])
+    assert out["weighted"]["ck_e"] == pytest.approx(0.45, abs=0.001)
+    assert out["weighted"]["ck_o"] == pytest.approx(0.50, abs=0.001)
+    assert out["at_instant"]["ck_e"] == pytest.approx(0.50, abs=0.001)
+
+
+def test_weighted_height_of_a_single_point_is_the_height_at_it():
+    out = _read({"ck_e": 4.0, "ck_o": 60.0}, 6.0, [6.0])
+    for name in ("ck_e", "ck_o"):
+        assert out["weighted"][name] == pytest.approx(out["at_instant"][name], abs=0.002)
+
+
+def test_weighted_window_past_the_ui_stays_with_its_bit():
+    """ck_o 64 ps after the boundary, instant 6 ps, u = 2, 10 and 18 ps: the window reads 66, 74
+    and 82 ps, the last past the UI on the same falling edge. The ramp is linear there, so the
+    height is that at 74 ps, 0.15 V; read at 2 ps of the same UI instead it would be 0.183 V."""
+    out = _read({"ck_e": 30.0, "ck_o": 64.0}, 6.0, [2.0, 10.0, 18.0])
+    assert out["at_instant"]["ck_o"] == pytest.approx(0.25, abs=0.002)
+    assert out["weighted"]["ck_o"] == pytest.approx(0.15, abs=0.002)
+
+
+@pytest.mark.parametrize("case", ["nan_wave", "short_wave", "dead_clock", "no_clock",
+                                  "nan_instant", "no_window", "flat_wave"])
+def test_eye_read_with_missing_or_garbled_input_fails(case):
+    wave = _slow_nrz()
+    clocks = {"ck_e": _clock(EYE_T0_PS + 4.0), "ck_o": _clock(EYE_T0_PS + EYE_UI_PS + 60.0)}
+    instant, u = 6.0, [6.0]
+    if case == "nan_wave":
+        wave[5000] = np.nan
+    elif case == "short_wave":
+        wave = wave[:-10]
+    elif case == "dead_clock":
+        clocks["ck_o"] = np.zeros_like(EYE_T_PS)
+    elif case == "no_clock":
+        clocks = {}
+    elif case == "nan_instant":
+        instant = float("nan")
+    elif case == "no_window":
+        u = []
+    elif case == "flat_wave":
+        wave = np.full_like(EYE_T_PS, 0.1)
+    with pytest.raises(ValueError):
+        _read(None, instant, u, wave=wave, clocks=clocks)
 
 
 # ---------------------------------------------------------------------------------------------

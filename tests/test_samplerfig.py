@@ -7,7 +7,7 @@ import resource
 import numpy as np
 import pytest
 
-from ambl import corners, samplerfig, spice
+from ambl import corners, mismatch, samplerfig, spice
 
 # ---------------------------------------------------------------------------------------------
 # a linear sampler with a known window, offset and hysteresis
@@ -22,25 +22,29 @@ class LinearSampler:
     after a 0, offset - hysteresis / 2 after a 1. Its clock crosses vdd/2 delay_ps after the
     source's edge."""
 
-    def __init__(self, window, offsets_mv=(0.0,), hysteresis_mv=0.0, delay_ps=0.0):
+    def __init__(self, window, offsets_mv=(0.0,), hysteresis_mv=0.0, delay_ps=0.0,
+                 input_shift_mv=None):
         self.window, self.offsets = window, list(offsets_mv)
         self.hysteresis, self.delay = hysteresis_mv, delay_ps
+        self.shift = input_shift_mv
         self.runs = []
 
     def __call__(self, programs, name, seed=None):
         self.runs.append((name, seed, len(programs)))
-        rows = []
+        rows, inputs = [], []
         for i, program in enumerate(programs):
             offset = self.offsets[i % len(self.offsets)]
-            held, row = 0, []
+            held, row, seen = 0, [], []
             for before, after, tau, _, _ in program:
                 w = 0.0 if tau is None else self.window(tau - self.delay)
-                v = before * w + after * (1 - w)
+                v = before * w + after * (1 - w) + (self.shift or 0.0)
                 trip = offset + (self.hysteresis / 2 if held == 0 else -self.hysteresis / 2)
                 held = int(v > trip)
                 row.append(held)
+                seen.append(v)
             rows.append(row)
-        return rows, self.delay
+            inputs.append(seen)
+        return rows, self.delay, (None if self.shift is None else inputs)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -127,7 +131,64 @@ def test_offsets_of_known_draws():
     assert out["offset_sigma_mv"] == pytest.approx(np.std(offsets, ddof=1), abs=0.5)
     assert out["offset_mean_mv"] == pytest.approx(np.mean(offsets), abs=0.5)
     assert out["hysteresis_mean_mv"] == pytest.approx(8.0, abs=1.0)
-    assert out["n_offset_samples"] == len(offsets)
+    assert out["offset_draws"] == out["hysteresis_draws"] == len(offsets)
+
+
+def test_trips_read_in_measured_inputs_follow_a_shifted_source():
+    """inp - vref at the edge sits 23.4 mV above the programmed level: the trips are the
+    sampler's own, in measured inputs, to the last step."""
+    offsets = [12.0, -7.5, 0.3]
+    sampler = LinearSampler(uniform_window(0.0, 10.0), offsets, 8.0, input_shift_mv=23.4)
+    found = samplerfig.trips(sampler, len(offsets), samplerfig.TRIP_STEPS_MV, "offset", 3101)
+    for (up, down), offset in zip(found, offsets):
+        assert up == pytest.approx(offset + 4.0, abs=0.5)
+        assert down == pytest.approx(offset - 4.0, abs=0.5)
+
+
+def test_draws_come_from_named_seeds_sixteen_a_deck():
+    assert samplerfig.OFFSET_DRAWS >= 32
+    plan = samplerfig.draw_plan()
+    assert sum(n for _, n in plan) == samplerfig.OFFSET_DRAWS
+    assert [seed for seed, _ in plan] == list(mismatch.SEEDS["sampler"][:len(plan)])
+    assert samplerfig.draw_plan(20) == [(3101, 16), (3102, 4)]
+    with pytest.raises(ValueError):
+        samplerfig.draw_plan(1)
+    with pytest.raises(ValueError):
+        samplerfig.draw_plan(16 * len(mismatch.SEEDS["sampler"]) + 1)
+
+
+# ---------------------------------------------------------------------------------------------
+# the draws' input pairs
+
+PAIR_SIGMA_MV = 2 ** 0.5 * 1e3 * mismatch.SIGMA_V
+
+
+def pair_differences_mv(sigma_v=mismatch.SIGMA_V):
+    """Nin1 - Nin2 of every drawn instance, as the mismatch copies of the draws' decks hold."""
+    cells = "\n".join((corners.ROOT / "spice" / "cells" / f"{c}.sp").read_text()
+                      for c in ("sampler", "dff", "vref_dac"))
+    source = {"r_ohm": 9e3, "c_f": 2e-13}
+    out = []
+    for seed, n in samplerfig.draw_plan():
+        programs = [[samplerfig.force(-100.0), samplerfig.level(0.0, "up")]] * n
+        text = samplerfig.deck(spice.header_text("tt"), cells, programs, "draws", source=source)
+        draws = mismatch.draws_of(mismatch.apply(text, seed, sigma_v))
+        out += [1e3 * (draws[f"x{i}.nin1"] - draws[f"x{i}.nin2"]) for i in range(n)]
+    return np.array(out)
+
+
+def pair_spread_holds(diff_mv):
+    """Sample sigma within 3 standard errors, sigma / sqrt(2 (n - 1)), of the expected one."""
+    n = len(diff_mv)
+    return abs(diff_mv.std(ddof=1) - PAIR_SIGMA_MV) <= 3 * PAIR_SIGMA_MV / np.sqrt(2 * (n - 1))
+
+
+def test_input_pair_spread_of_the_draws_is_that_of_10_mv_a_device():
+    diff = pair_differences_mv()
+    assert len(diff) == samplerfig.OFFSET_DRAWS
+    assert pair_spread_holds(diff)
+    assert not pair_spread_holds(pair_differences_mv(2 * mismatch.SIGMA_V))
+    assert not pair_spread_holds(pair_differences_mv(mismatch.SIGMA_V / 2))
 
 
 @pytest.mark.parametrize("trips", [[(5.0, 1.0), (3.0, -4.0)], [(3.0, -4.0), (5.0, 1.0)]])
@@ -203,6 +264,20 @@ def test_trials_after_the_wrong_decision_are_left_out():
     program = [samplerfig.force(-100), samplerfig.level(-4, "up"), samplerfig.level(4, "up"),
                samplerfig.level(8, "up")]
     assert samplerfig.points(program, [0, 0, 1, 1], "up", 0) == [(-4, 0), (4, 1)]
+    measured = [-99.0, -3.5, 4.5, 8.5]
+    assert samplerfig.points(program, [0, 0, 1, 1], "up", 0, measured) == [(-3.5, 0), (4.5, 1)]
+    assert samplerfig.input_shift_mv(program, measured, "up") == pytest.approx(0.5)
+
+
+def test_measured_inputs_read_back_and_a_missing_one_fails():
+    m = {"vi0_0": 0.352, "vr0_0": 0.350, "vi0_1": 0.341, "vr0_1": 0.351}
+    assert samplerfig.inputs_mv(m, 1, 2)[0] == pytest.approx([2.0, -10.0])
+    m["vi0_0"] = float("nan")
+    with pytest.raises(ValueError, match="vi0_0"):
+        samplerfig.inputs_mv(m, 1, 2)
+    del m["vr0_1"]
+    with pytest.raises(ValueError, match="vr0_1"):
+        samplerfig.inputs_mv(m, 1, 2)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -229,6 +304,18 @@ def test_deck_has_one_loaded_sampler_a_program():
     assert len(re.findall(r"^Xnx\d+ q\d+ ck\d+ .* dff$", text, re.M)) == 3
     assert len(re.findall(r"^R[pn]\d+ .* \{50\*rfac\}$", text, re.M)) == 6
     assert len(re.findall(r"^\.meas tran q\d+_\d+ ", text, re.M)) == 6
+    assert not re.search(r"^\.meas tran v[ir]", text, re.M)
+
+
+def test_draws_deck_has_the_lane_source_and_load():
+    programs = [[samplerfig.force(-100.0), samplerfig.level(1.0, "up")]] * 2
+    text = samplerfig.deck("* corner", "* cells", programs, "test",
+                           source={"r_ohm": 9207.0, "c_f": 2.14e-13})
+    assert len(re.findall(r"^Rp\d+ p\d+_src inp\d+ \{50\*rfac\}$", text, re.M)) == 2
+    assert len(re.findall(r"^Cpad\d+ inp\d+ 0 \{200f\*cfac\}$", text, re.M)) == 2
+    assert len(re.findall(r"^Rn\d+ vref inn\d+ 9207$", text, re.M)) == 2
+    assert len(re.findall(r"^Cn\d+ inn\d+ 0 2.14e-13$", text, re.M)) == 2
+    assert len(re.findall(r"^\.meas tran v[ir]\d+_\d+ FIND v\((inp|inn)\d+\)", text, re.M)) == 8
 
 
 def test_a_step_outside_its_cycle_fails():
@@ -249,14 +336,16 @@ def test_missing_sampler_cell_fails(tmp_path):
 
 # Measured here with `python3 -m ambl.samplerfig --corner tt` (doc/notes/samplerfig.md).
 TT = {"trip_up_mv": 4.375, "trip_down_mv": -4.125, "tau_ps": (1.817, 6.317, 11.57),
-      "offsets_mv": (3.5, -0.5)}
+      "vref_r_ohm": 9207.0, "vref_c_ff": 214.1, "offsets_mv": (3.03, -0.54),
+      "hysteresis_mv": (8.94, 7.91)}
 
 
 def test_tt_window_and_two_offsets(tmp_path):
-    """The nominal trips, the flip times at W = 0.1, 0.5, 0.9 and the first two draws at tt."""
+    """The nominal trips, the flip times at W = 0.1, 0.5, 0.9, vref_dac's output and the first
+    two draws at tt."""
     header = spice.header_text("tt")
     cells = "\n".join((corners.ROOT / "spice" / "cells" / f"{c}.sp").read_text()
-                      for c in ("sampler", "dff"))
+                      for c in ("sampler", "dff", "vref_dac"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run = samplerfig._Runner(header, cells, tmp_path / "nominal", 0.7)
     ((up, down),) = samplerfig.trips(run, 1, samplerfig.TRIP_STEPS_NOMINAL_MV, "trip")
@@ -267,9 +356,13 @@ def test_tt_window_and_two_offsets(tmp_path):
     assert out["w_tau_ps"] == pytest.approx(TT["tau_ps"], abs=0.6)
     assert out["aperture_ps"] == pytest.approx(TT["tau_ps"][2] - TT["tau_ps"][0], abs=1.0)
 
-    mm = samplerfig._Runner(header, cells, tmp_path / "mismatch", 0.7)
-    found = samplerfig.trips(mm, 2, samplerfig.TRIP_STEPS_MV, "offset", samplerfig.OFFSET_SEED)
-    offsets = samplerfig.offset_figures(found)["offsets_mv"]
-    assert offsets == pytest.approx(TT["offsets_mv"], abs=1.0)
+    source = samplerfig.vref_source(header, cells, tmp_path / "mismatch")
+    assert source["r_ohm"] == pytest.approx(TT["vref_r_ohm"], rel=0.02)
+    assert source["c_f"] * 1e15 == pytest.approx(TT["vref_c_ff"], rel=0.02)
+    mm = samplerfig._Runner(header, cells, tmp_path / "mismatch", 0.7, source)
+    seed = samplerfig.draw_plan()[0][0]
+    found = samplerfig.trips(mm, 2, samplerfig.TRIP_STEPS_MV, "offset", seed)
+    assert [u + d for u, d in found] == pytest.approx([2 * v for v in TT["offsets_mv"]], abs=1.0)
+    assert [u - d for u, d in found] == pytest.approx(TT["hysteresis_mv"], abs=1.0)
     assert run.cpu_s + mm.cpu_s == pytest.approx(
         resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, rel=0.2)
