@@ -272,9 +272,8 @@ def test_trials_after_the_wrong_decision_are_left_out():
 def test_measured_inputs_read_back_and_a_missing_one_fails():
     m = {"vi0_0": 0.352, "vr0_0": 0.350, "vi0_1": 0.341, "vr0_1": 0.351}
     assert samplerfig.inputs_mv(m, 1, 2)[0] == pytest.approx([2.0, -10.0])
-    m["vi0_0"] = float("nan")
     with pytest.raises(ValueError, match="vi0_0"):
-        samplerfig.inputs_mv(m, 1, 2)
+        samplerfig.inputs_mv(dict(m, vi0_0=float("nan")), 1, 2)
     del m["vr0_1"]
     with pytest.raises(ValueError, match="vr0_1"):
         samplerfig.inputs_mv(m, 1, 2)
