@@ -280,3 +280,41 @@ table of results.
      - The segment is sized for 170 fF at wlf = 2.
      - ``python3 benches/blocks/drv.py --corner ss`` and ``--corner ss_cold``: 155.7 / 134.0 fF
        and 160.6 / 136.8 fF at wlf = 2.
+
+5 Review of the model and training
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The model took its offset sigma from 16 draws of one seed (10.4 to 10.9 mV), below the
+       14.1 mV of the input pair alone, and its hysteresis from runs behind ideal sources.
+     - high
+     - 32 draws, 16 instances under each of seeds 3101 and 3102, the same at every corner, each
+       behind the line's 50 ohm and the far-end pad on inp and vref_dac's output impedance at
+       the corner on inn, with the trips read in inp - vref at the edge. offset_draws and
+       hysteresis_draws are printed beside the figures: 12.86 mV and 8.57 mV at tt, 13.04 mV
+       and 6.99 mV at ss.
+     - ``tests/test_samplerfig.py::test_input_pair_spread_of_the_draws_is_that_of_10_mv_a_device``
+       and ``test_draws_come_from_named_seeds_sixteen_a_deck``;
+       ``python3 -m ambl.samplerfig --corner C`` at tt and ss (doc/notes/samplerfig.md).
+   * - R21
+     - The lane's eye height at the sampling instant had no test, and model_agreement cannot
+       expose an error in the instant, which the model adds in the same way.
+     - medium
+     - The read is one function, ambl.eye.sampler_eye, which folds the eye over the sent bits
+       and reads it at each clock's rising crossings plus the sampler's instant. The lane also
+       prints the height weighted over the sampler's window (eye_height_weighted_mv, the
+       quantiles of W that the model takes) beside the row's figure, which is unchanged.
+     - ``tests/test_lane.py::test_eye_at_each_sampling_instant_solved_by_hand`` (a wrong sign,
+       twice or half the instant and falling crossings each fail it),
+       ``test_weighted_height_over_a_window_across_the_edge_solved_by_hand``,
+       ``test_weighted_window_past_the_ui_stays_with_its_bit`` and
+       ``test_eye_read_with_missing_or_garbled_input_fails``.

@@ -892,3 +892,27 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   without the patch).
 - Fix: none in the design. The fault stands on the pending list (ambl:faults:strb_buf_ck_o_stage)
   until timing_margin passes at every corner.
+
+### The model's offset came from 16 draws of one seed
+- Seen: offset_sigma_mv read 10.4 to 10.9 mV at the five corners from 16 instances under seed
+  3101 (`python3 -m ambl.samplerfig --corner C`), against the 14.1 mV that the input pair alone
+  gives at 10 mV a device and the 16.47 mV of the sampler bench's 30 seeds at tt.
+- Cause: a low sample. The 16 instances' input pairs (Nin1 - Nin2) spread 10.5 mV, and a sigma
+  from 16 draws has a standard error of 18 %. The same 16 draws served every corner.
+- Fix: 32 draws, 16 instances under each of seeds 3101 and 3102, whose input pairs spread
+  12.25 mV (one standard error below 14.14 mV). offset_sigma_mv reads 12.86 mV at tt and
+  13.04 mV at ss with offset_draws = 32 printed beside it (`python3 -m ambl.samplerfig --corner C
+  --workdir /tmp/model2/C`). The run at ss costs 169.9 CPU s against 108.8 s before.
+
+### The sampler's hysteresis was taken behind ideal sources
+- Seen: the model's hysteresis came from the draws behind 50 ohm ideal sources on both inputs
+  (7.3 mV mean at ss), while the sampler bench, with the 200 fF pad on inp and vref_dac on inn,
+  read 12.2 mV in 4 mV steps.
+- Cause: the bench's staircase brackets each trip to 4 mV, so a difference of two trips carries
+  up to 4 mV of its own error. The source and load change the hysteresis little.
+- Fix: the draws now run behind the line's 50 ohm into the 200 fF pad on inp and behind
+  vref_dac's output at code 32 on inn (9.21 kohm and 214 fF at tt, read by an ac run of the cell
+  at the corner), with trips to 1 mV in inp - vref at the edge. The hysteresis reads 8.57 mV mean
+  (7.17 to 10.00) at tt and 6.99 mV (5.74 to 8.24) at ss over 32 draws, printed with
+  hysteresis_draws. On the first two draws at tt the source and load moved it from 8 and 8 mV to
+  8.94 and 7.91 mV.
