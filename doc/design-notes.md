@@ -908,8 +908,9 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
 - Seen: the model's hysteresis came from the draws behind 50 ohm ideal sources on both inputs
   (7.3 mV mean at ss), while the sampler bench, with the 200 fF pad on inp and vref_dac on inn,
   read 12.2 mV in 4 mV steps.
-- Cause: the bench's staircase brackets each trip to 4 mV, so a difference of two trips carries
-  up to 4 mV of its own error. The source and load change the hysteresis little.
+- Cause: 12.2 mV is a single reading whose two trips are each bracketed to 4 mV, so their
+  difference carries up to 4 mV of its own error. The bench's mean over its 30 seeds at tt is
+  8.2 mV. The source and load change the hysteresis little (below).
 - Fix: the draws now run behind the line's 50 ohm into the 200 fF pad on inp and behind
   vref_dac's output at code 32 on inn (9.21 kohm and 214 fF at tt, read by an ac run of the cell
   at the corner), with trips to 1 mV in inp - vref at the edge. The hysteresis reads 8.57 mV mean
