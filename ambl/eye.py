@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# eye.py    Eye of a waveform folded at the unit interval
+# ---------------------------------------------------------------------------------------------
 """The eye of a waveform over the bits it carries, folded at the unit interval.
 
 A waveform v(t) that carries bits b_k, bit k occupying [t_b + k UI, t_b + (k + 1) UI), is

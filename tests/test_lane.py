@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# test_lane.py    Lane bit streams, comparison and eye read
+# ---------------------------------------------------------------------------------------------
 """Tests of the lane's bit streams and comparison (no long simulation here)."""
 import pathlib
 
