@@ -92,6 +92,15 @@ run a corner, with one ngspice thread at wlf = 1 and the cells from spice/cells/
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 9.75 | 6.32 | 1.82 / 4.07 / 6.32 / 9.07 / 11.57 | 4.375 / -4.125 | 9.21 / 214.1 | 12.86 / 0.55 | 8.57 / 7.17 / 10.00 | 193.4 | 0 |
 | ss | 11.75 | 8.25 | 2.75 / 5.25 / 8.25 / 11.75 / 14.50 | 3.625 / -3.625 | 12.40 / 240.9 | 13.04 / 0.63 | 6.99 / 5.74 / 8.24 | 169.9 | 0 |
+| ss_cold | 14.75 | 10.76 | 4.01 / 6.51 / 10.76 / 14.76 / 18.76 | 2.625 / -2.625 | 12.85 / 240.4 | 12.71 / 0.60 | 5.14 / 3.88 / 6.27 | 197.2 | 0 |
+| ff | 7.50 | 4.86 | 0.86 / 2.36 / 4.86 / 6.61 / 8.36 | 6.125 / -5.875 | 6.86 / 188.4 | 12.88 / 0.65 | 11.90 / 10.18 / 14.06 | 280.5 | 2 |
+| ff_hot | 6.75 | 4.10 | 0.85 / 1.85 / 4.10 / 5.85 / 7.60 | 7.875 / -7.375 | 7.09 / 187.6 | 13.52 / 0.54 | 15.52 / 13.37 / 18.16 | 198.5 | 0 |
+
+The model bench at ss takes these figures and reads margin_ui = 0.1431 UI (left and right
+margins 5.59 and 8.84 ps at ck_e, 6.09 and 8.34 ps at ck_o) at the codes it found before
+(53/53, delay 50, vref 30, shift 4), against 0.18 UI with 16 draws behind ideal sources. It was
+run as the first part of `python3 benches/lane.py --corner ss --jobs 1 --workdir
+/tmp/model2/lane_ss`, whose block runs took 744.1 CPU s.
 
 The window opens after the clock's vdd/2 crossing at every corner and is widest at ss_cold. The
 rising and the falling flip times of one level differ by at most 0.5 ps at tt and ff_hot, 1.0 ps
@@ -156,4 +165,6 @@ against the tt row above).
   damping xmu of 0.4), and the same draws in one instance alone ran through.
 - Fix: each ck carries its 10 um route (2 fF x cfac x wlf, planned in the architecture's section
   "Corners, mismatch, wire loads"), which ended the stop of the nominal run, and a stopped run is
-  repeated at a 2 ps largest step, then under Gear at 2 ps.
+  repeated at a 2 ps largest step, then under Gear at 2 ps. Behind the lane's source and load
+  the ff run repeats two draw runs (offset_3101_1 and offset_3102_2, 43 CPU s of stopped runs),
+  and no other corner repeats any.
