@@ -317,4 +317,7 @@ table of results.
        twice or half the instant and falling crossings each fail it),
        ``test_weighted_height_over_a_window_across_the_edge_solved_by_hand``,
        ``test_weighted_window_past_the_ui_stays_with_its_bit`` and
-       ``test_eye_read_with_missing_or_garbled_input_fails``.
+       ``test_eye_read_with_missing_or_garbled_input_fails``. The lane at ss reads 268.9 mV at
+       the sampling instant, 265.3 mV weighted over the window and 195.0 mV at the crossing,
+       with 0 errors in 272 bits and the model's eye 4.6 % off (``python3 benches/lane.py
+       --corner ss --jobs 1 --workdir /tmp/model2/lane_ss``).
