@@ -904,7 +904,9 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   13.04 mV at ss with offset_draws = 32 printed beside it (`python3 -m ambl.samplerfig --corner C
   --workdir /tmp/model2/C`). The run at ss costs 169.9 CPU s against 108.8 s before.
   With them the model's margin_ui at ss falls from 0.18 to 0.1431 UI at unchanged codes (the
-  first part of `python3 benches/lane.py --corner ss --jobs 1 --workdir /tmp/model2/lane_ss`).
+  first part of `python3 benches/lane.py --corner ss --jobs 1 --workdir /tmp/model2/lane_ss`),
+  and at tt from 0.34 to 0.3095 UI (`python3 benches/lane.py --corner tt --stop-before-deck
+  --jobs 1 --workdir /tmp/model2/model_tt`).
 
 ### The sampler's hysteresis was taken behind ideal sources
 - Seen: the model's hysteresis came from the draws behind 50 ohm ideal sources on both inputs
