@@ -8,7 +8,7 @@
 
 The timing budget is the eye's width at the decision band, taken away one effect at a time:
 intersymbol interference (peak distortion, threshold at the trained vref), crosstalk of both
-aggressors, the sampler's aperture, the voltage band (offset, hysteresis, noise, half a vref
+aggressors at their worst phase, the sampler's aperture, the voltage band (offset, hysteresis, noise, half a vref
 step) and random jitter (2 Q sigma_rj). What is left is split by the trained sampling instant
 into a left and a right margin; the centring row is what the instant's distance from the middle
 costs. The voltage budget is the inner eye at the trained instant, built up the same way from
@@ -87,30 +87,25 @@ def prepare(corner, wd, header, cells_path, cells_text, overrides=None, beh=(), 
 # budgets
 # ---------------------------------------------------------------------------------------------
 
-def _width(link, tau_s, parity, vref, dv, crosstalk, aperture):
-    edges = link.open_interval(tau_s, parity, vref, dv, crosstalk, aperture)
+def _width(link, tau_s, parity, vref, dv, crosstalk, aperture, phase_ps):
+    edges = link.open_interval(tau_s, parity, vref, dv, crosstalk, aperture, phase_ps=phase_ps)
     return (0.0, None) if edges is None else (edges[1] - edges[0], edges)
 
 
-def sampler_budget(link, code, vref_code, sampler):
-    """Timing (ps) and voltage (mV) rows of one sampler ("e" or "o") at the trained codes."""
-    shifts, taus = link.word_plan(code)
-    j = 1 if sampler == "e" else 0
-    tau_s, parity = taus[j], (j - shifts[j]) % 2
-    vref = model.vref_volts(vref_code, link.vdd)
+def sampler_budget(link, code, vref_code, sampler, phase_ps=None):
+    """Timing (ps) and voltage (mV) rows of one sampler ("e" or "o") at the trained codes, the
+    aggressors' edges phase_ps after the victim's launches (the lane's phase when None)."""
+    tau_s, parity = link.sampling_points(code)[sampler]
+    vref = model.vref_volts(vref_code, link.vdd) + link.offsets[sampler]
     dv, terms = link.voltage_band()
     rj = 2 * model.Q_BER * model.RJ_PS_RMS
 
     # timing: one effect at a time
-    w_isi, _ = _width(link, tau_s, parity, vref, 0.0, False, False)
-    w_xt, _ = _width(link, tau_s, parity, vref, 0.0, True, False)
-    w_ap, _ = _width(link, tau_s, parity, vref, 0.0, True, True)
-    w_dv, edges = _width(link, tau_s, parity, vref, dv, True, True)
-    if edges is None:
-        left = right = -UI_PS / 2
-    else:
-        left = tau_s - (edges[0] + rj / 2)
-        right = (edges[1] - rj / 2) - tau_s
+    w_isi, _ = _width(link, tau_s, parity, vref, 0.0, False, False, phase_ps)
+    w_xt, _ = _width(link, tau_s, parity, vref, 0.0, True, False, phase_ps)
+    w_ap, _ = _width(link, tau_s, parity, vref, 0.0, True, True, phase_ps)
+    w_dv, edges = _width(link, tau_s, parity, vref, dv, True, True, phase_ps)
+    left, right = model.sides_ps(tau_s, edges)
     w_rj = max(w_dv - rj, 0.0)
     timing = [
         ("unit interval", UI_PS),
@@ -125,7 +120,7 @@ def sampler_budget(link, code, vref_code, sampler):
 
     # voltage at the trained instant
     def height(crosstalk, aperture):
-        one, zero = link.pd_levels(np.array([tau_s]), parity, crosstalk, aperture)
+        one, zero = link.pd_levels(np.array([tau_s]), parity, crosstalk, aperture, phase_ps)
         return float(one[0] - zero[0])
     lk = link
     main = float(np.mean(lk.step("rise", parity, tau_s + lk.u)
@@ -139,22 +134,26 @@ def sampler_budget(link, code, vref_code, sampler):
         ("intersymbol interference", 1e3 * (h_isi - main_point)),
         ("crosstalk", 1e3 * (h_xt - h_isi)),
         ("sampler aperture", 1e3 * (h_ap - h_xt)),
-        ("offset, 3 sigma, twice", -2e3 * terms["offset"]),
+        ("offset left, 3 sigma / sqrt(2), twice", -2e3 * terms["offset"]),
         ("hysteresis", -2e3 * terms["hysteresis"]),
         ("noise, 7 sigma, twice", -2e3 * terms["noise"]),
         ("vref step", -2e3 * terms["vref_step"]),
         ("inner eye", 1e3 * (h_ap - 2 * dv)),
     ]
-    return {"timing": timing, "voltage": voltage, "left_ps": float(left), "right_ps": float(right),
+    return {"timing": timing, "voltage": voltage, "left_ps": left, "right_ps": right,
             "tau_ps": float(tau_s), "parity": parity, "main_filtered_mv": 1e3 * main}
 
 
 def tables(link, code, vref_code):
-    """Both samplers' budgets and the margin in UI (the smaller)."""
-    e = sampler_budget(link, code, vref_code, "e")
-    o = sampler_budget(link, code, vref_code, "o")
-    margin = 2 * min(e["left_ps"], e["right_ps"], o["left_ps"], o["right_ps"]) / UI_PS
-    return {"e": e, "o": o, "margin_ui": margin}
+    """Both samplers' budgets at the aggressors' worst phase, and the margins in UI there and
+    at the lane's phase."""
+    phase, _ = link.worst_phase(code, vref_code)
+    e = sampler_budget(link, code, vref_code, "e", phase)
+    o = sampler_budget(link, code, vref_code, "o", phase)
+    sides = {"e": (e["left_ps"], e["right_ps"]), "o": (o["left_ps"], o["right_ps"])}
+    return {"e": e, "o": o, "margin_ui": model.margin_ui(sides), "phase_ps": phase,
+            "lane_phase_ps": link.aggressor_offset_ps(),
+            "lane_phase_margin_ui": link.margin_ui(code, vref_code)}
 
 
 def format_table(title, rows_e, rows_o, unit):
@@ -183,8 +182,8 @@ def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST
     blocks, link, res = prepare(corner, wd, header, cells_path, cells_text, boost=boost,
                                 bdly=bdly)
     t = tables(link, int(res["dly_code"]), int(res["vref_code"]))
-    return {"corner": corner, "boost": boost, "codes": res, "train_us": float(res["train_us"]),
-            "margin_ui": t["margin_ui"], "e": t["e"], "o": t["o"], "blocks": blocks}
+    return dict(t, corner=corner, boost=boost, codes=res, train_us=float(res["train_us"]),
+                blocks=blocks)
 
 
 def main(argv=None):
@@ -206,10 +205,14 @@ def main(argv=None):
           f"{args.boost_delay}; codes from the logic on the model:")
     for key in ("pu_code", "pd_code", "vref_null", "dly_code", "vref_code", "shift"):
         print(f"  {key:10s} {c[key]}")
-    print(format_table("Timing budget at 1e-12", b["e"]["timing"], b["o"]["timing"], "ps"))
+    print(format_table(f"Timing budget at 1e-12, aggressors {b['phase_ps']:.2f} ps after the "
+                       "victim's launch", b["e"]["timing"], b["o"]["timing"], "ps"))
     print(format_table("Voltage budget at the trained instant", b["e"]["voltage"],
                        b["o"]["voltage"], "mV"))
     print(f"margin_ui = {b['margin_ui']:.4f}")
+    print(f"xt_phase_worst_ps = {b['phase_ps']:.2f}")
+    print(f"margin_ui_lane_phase = {b['lane_phase_margin_ui']:.4f}")
+    print(f"xt_phase_lane_ps = {b['lane_phase_ps']:.2f}")
     print(f"train_us = {b['train_us']:.3f}")
     print(f"estimate at {model.BER:g} with {model.RJ_PS_RMS:g} ps rms random jitter and "
           f"{model.NOISE_MV_RMS:g} mV rms input noise, both assumed")

@@ -32,12 +32,18 @@ the rise and fall responses stay apart) and every aggressor pattern. The eye ove
 streams folds v(t) over those streams as the lane does (ambl.eye).
 
 Margin. At the trained code the eye at each sampler is open between its deterministic edges
-t_L and t_R where the lowest one clears vref + dv and the highest zero stays under vref - dv,
-with dv = 3 sigma_offset + hysteresis / 2 + 7 sigma_noise + half a vref step. Random jitter of
-sigma_rj moves each edge inward by Q sigma_rj, Q(1e-12) = 7.034, so the dual-Dirac bathtub
-reaches 1e-12 at t_L + Q sigma_rj and t_R - Q sigma_rj. margin_ui is twice the smaller of the
-left and right margins from the trained sampling instant, over both samplers, in UI. It is an
-estimate at 1 ps rms random jitter and NOISE_MV_RMS of input noise, both assumed.
+t_L and t_R where the lowest one clears vref + o + dv and the highest zero stays under
+vref + o - dv, o being that sampler's drawn offset (0 unless drawn), with
+
+    dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + 7 sigma_noise + half a vref step.
+
+The shared vref is trained on both samplers, so it absorbs the mean of their offsets and leaves
+(o_e - o_o) / 2 to each, of sigma sigma_offset / sqrt(2). A drawn pair replaces that term. Random
+jitter of sigma_rj moves each edge inward by Q sigma_rj, Q(1e-12) = 7.034, so the dual-Dirac
+bathtub reaches 1e-12 at t_L + Q sigma_rj and t_R - Q sigma_rj. margin_ui is twice the smaller of
+the left and right margins from the trained sampling instant, over both samplers, in UI, at the
+aggressors' worst phase over one UI (both aggressors moved together). It is an estimate at 1 ps
+rms random jitter and NOISE_MV_RMS of input noise, both assumed.
 """
 import json
 import math
@@ -60,12 +66,53 @@ VREF_BASE = lanecheck.VREF_BASE
 N_POST = 12                       # bits before the sampled one that the responses reach
 N_PRE = 3                         # bits after it whose launch precedes the sample
 APERTURE_POINTS = 11
+PHASE_STEPS = 32                  # aggressor phases over one UI, 2.44 ps apart
 WORD_BITS = 16
 RZQ_OHM = 50.0
 
 
 class ModelError(RuntimeError):
     """Figures that do not make a link."""
+
+
+# ---------------------------------------------------------------------------------------------
+# margin
+# ---------------------------------------------------------------------------------------------
+
+def sides_ps(tau_ps, edges):
+    """Left and right margins (ps) at 1e-12 of an instant tau inside deterministic edges
+    (t_L, t_R): tau - (t_L + Q sigma_rj) and (t_R - Q sigma_rj) - tau. A closed eye (edges None)
+    gives half a UI short on both sides."""
+    if edges is None:
+        return -UI_PS / 2, -UI_PS / 2
+    jitter = Q_BER * RJ_PS_RMS
+    return float(tau_ps - (edges[0] + jitter)), float((edges[1] - jitter) - tau_ps)
+
+
+def margin_ui(sides):
+    """Twice the smallest margin of the samplers' (left, right) pairs, in UI."""
+    return 2 * min(min(pair) for pair in sides.values()) / UI_PS
+
+
+def eye_edges(tau, one, zero, tau_s, low, high):
+    """Deterministic edges (t_L, t_R) around tau_s where one >= high and zero <= low, each
+    interpolated between the grid points around it, or None when the eye is closed at tau_s."""
+    slack = np.minimum(one - high, low - zero)
+    ok = slack >= 0
+    i = int(np.argmin(np.abs(tau - tau_s)))
+    if not ok[i]:
+        return None
+    lo, hi = i, i
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    while hi < len(ok) - 1 and ok[hi + 1]:
+        hi += 1
+    if lo == 0 or hi == len(ok) - 1:
+        raise ModelError("the eye is open over two UI: the responses carry no data")
+
+    def cross(a, b):
+        return tau[a] + (tau[b] - tau[a]) * slack[a] / (slack[a] - slack[b])
+    return float(cross(lo, lo - 1)), float(cross(hi, hi + 1))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -108,7 +155,7 @@ def vref_volts(code, vdd):
 class Link:
     """The link at one corner. blocks: the dict of ambl.sims.run_blocks (or its saved form)."""
 
-    def __init__(self, blocks, aperture=True):
+    def __init__(self, blocks, aperture=True, offsets_mv=None):
         tx, stb, smp = blocks["tx"], blocks["strobe"], blocks["sampler"]
         self.corner = blocks["corner"]
         self.vdd = float(blocks["vdd"])
@@ -132,6 +179,11 @@ class Link:
                   else np.array([self.instant]))
         self.offset_sigma = 1e-3 * float(smp["offset_sigma_mv"])
         self.hysteresis = 1e-3 * float(smp["hysteresis_mean_mv"])
+
+        # drawn offsets of ck_e's and ck_o's samplers, from the caller or the saved model
+        drawn = offsets_mv if offsets_mv is not None else blocks.get("offsets_mv")
+        self.offsets_drawn = drawn is not None
+        self.offsets = {name: 1e-3 * float(drawn[name]) if drawn else 0.0 for name in ("e", "o")}
         self.z_pu = np.asarray(blocks["z_pu"], float)
         self.z_pd = np.asarray(blocks["z_pd"], float)
         self.t_bit0 = sims.line_bit_time_ps(0)
@@ -243,13 +295,14 @@ class Link:
         tau = np.asarray(tau, float)
         return np.mean([fn(tau + u) for u in self.u], axis=0)
 
-    def pd_levels(self, tau, parity, crosstalk=True, aperture=True):
+    def pd_levels(self, tau, parity, crosstalk=True, aperture=True, phase_ps=None):
         """Lowest one and highest zero (V) at clock times tau after the sampled bit's launch.
 
         The sampled bit has the given parity; bits N_POST before it and N_PRE after it range over
         every pattern by a search over the last two bits: v is a sum of terms each set by one
         edge (two bits) or one pair of edges a UI apart (three bits). The level before the window
-        is settled.
+        is settled. The aggressors' edges fall phase_ps after the victim's launches (the lane's
+        phase when None).
         """
         tau = np.atleast_1d(np.asarray(tau, float))
         filt = self._filtered if aperture else (lambda fn, x: fn(np.asarray(x) + self.instant))
@@ -292,7 +345,7 @@ class Link:
         one, zero = results[(1, "min")], results[(0, "max")]
         if crosstalk:
             for name in self.crosstalk:
-                lo, hi = self.pd_crosstalk(name, tau, aperture)
+                lo, hi = self.pd_crosstalk(name, tau, aperture, phase_ps)
                 one, zero = one + lo, zero + hi
         return one, zero
 
@@ -301,11 +354,12 @@ class Link:
         t_first = (self.t_launch - self.agg_delay) % UI_PS
         return float((t_first - self.t_bit0) % UI_PS)
 
-    def pd_crosstalk(self, name, tau, aperture=True):
-        """(most negative, most positive) sum of one aggressor's bit pulses at tau."""
+    def pd_crosstalk(self, name, tau, aperture=True, phase_ps=None):
+        """(most negative, most positive) sum of one aggressor's bit pulses at tau, its edges
+        phase_ps after the victim's launches (the lane's phase when None)."""
         filt = self._filtered if aperture else (lambda fn, x: fn(np.asarray(x) + self.instant))
         x_len = len(self.crosstalk[name]) * self.grid
-        delta = self.aggressor_offset_ps()
+        delta = self.aggressor_offset_ps() if phase_ps is None else float(phase_ps)
         n = int(math.ceil((x_len + N_PRE * UI_PS) / UI_PS)) + 2
         lo = np.zeros(np.shape(tau))
         hi = np.zeros(np.shape(tau))
@@ -322,52 +376,74 @@ class Link:
     # ---- margin -------------------------------------------------------------------------
 
     def voltage_band(self):
-        """dv (V): offset, hysteresis, noise and half a vref step, added."""
+        """dv (V): offset left after training, hysteresis, noise and half a vref step, added."""
         terms = {
-            "offset": OFFSET_SIGMAS * self.offset_sigma,
+            "offset": 0.0 if self.offsets_drawn else
+            OFFSET_SIGMAS * self.offset_sigma / math.sqrt(2),
             "hysteresis": self.hysteresis / 2,
             "noise": NOISE_SIGMAS * 1e-3 * NOISE_MV_RMS,
             "vref_step": 0.5 * self.vdd / VREF_DIV,
         }
         return sum(terms.values()), terms
 
-    def open_interval(self, tau_s, parity, vref, dv, crosstalk=True, aperture=True, step=0.5):
+    def sampling_points(self, code):
+        """Each sampler's clock time after its bit's launch and that bit's parity at a code."""
+        shifts, taus = self.word_plan(code)
+        return {name: (float(taus[j]), int((j - shifts[j]) % 2)) for name, j in (("e", 1), ("o", 0))}
+
+    def open_interval(self, tau_s, parity, vref, dv, crosstalk=True, aperture=True, step=0.5,
+                      phase_ps=None):
         """Deterministic edges (t_L, t_R) of the eye around tau_s, or None when closed there."""
         tau = np.arange(tau_s - UI_PS, tau_s + UI_PS + step / 2, step)
-        one, zero = self.pd_levels(tau, parity, crosstalk, aperture)
-        ok = (one >= vref + dv) & (zero <= vref - dv)
-        i = int(np.argmin(np.abs(tau - tau_s)))
-        if not ok[i]:
-            return None
-        lo, hi = i, i
-        while lo > 0 and ok[lo - 1]:
-            lo -= 1
-        while hi < len(ok) - 1 and ok[hi + 1]:
-            hi += 1
-        if lo == 0 or hi == len(ok) - 1:
-            raise ModelError("the eye is open over two UI: the responses carry no data")
-        return float(tau[lo]), float(tau[hi])
+        one, zero = self.pd_levels(tau, parity, crosstalk, aperture, phase_ps)
+        return eye_edges(tau, one, zero, tau_s, vref - dv, vref + dv)
 
-    def margins(self, code, vref_code):
+    def margins(self, code, vref_code, phase_ps=None):
         """Left and right margins (ps) at 1e-12 of each sampler at the trained codes."""
-        shifts, taus = self.word_plan(code)
         vref = vref_volts(vref_code, self.vdd)
         dv, _ = self.voltage_band()
         out = {}
-        for name, j in (("e", 1), ("o", 0)):
-            parity = (j - shifts[j]) % 2
-            edges = self.open_interval(taus[j], parity, vref, dv)
-            if edges is None:
-                out[name] = (-UI_PS / 2, -UI_PS / 2)
-                continue
-            left = taus[j] - (edges[0] + Q_BER * RJ_PS_RMS)
-            right = (edges[1] - Q_BER * RJ_PS_RMS) - taus[j]
-            out[name] = (float(left), float(right))
+        for name, (tau_s, parity) in self.sampling_points(code).items():
+            edges = self.open_interval(tau_s, parity, vref + self.offsets[name], dv,
+                                       phase_ps=phase_ps)
+            out[name] = sides_ps(tau_s, edges)
         return out
 
-    def margin_ui(self, code, vref_code):
-        m = self.margins(code, vref_code)
-        return 2 * min(min(v) for v in m.values()) / UI_PS
+    def margin_ui(self, code, vref_code, phase_ps=None):
+        return margin_ui(self.margins(code, vref_code, phase_ps))
+
+    def phase_sweep(self, code, vref_code, steps=PHASE_STEPS, step=0.5):
+        """Margins of both samplers with the aggressors' edges at each of `steps` phases over one
+        UI after the victim's launches, both aggressors together: [(phase_ps, margins)].
+
+        The intersymbol part of the eye is found once; only the crosstalk moves with the phase.
+        """
+        vref = vref_volts(vref_code, self.vdd)
+        dv, _ = self.voltage_band()
+        phases = UI_PS * np.arange(steps) / steps
+        grids = {}
+        for name, (tau_s, parity) in self.sampling_points(code).items():
+            tau = np.arange(tau_s - UI_PS, tau_s + UI_PS + step / 2, step)
+            one, zero = self.pd_levels(tau, parity, crosstalk=False)
+            grids[name] = (tau_s, tau, one, zero)
+        out = []
+        for phase in phases:
+            sides = {}
+            for name, (tau_s, tau, one, zero) in grids.items():
+                lo = np.zeros_like(tau)
+                hi = np.zeros_like(tau)
+                for aggressor in self.crosstalk:
+                    a, b = self.pd_crosstalk(aggressor, tau, True, phase)
+                    lo, hi = lo + a, hi + b
+                th = vref + self.offsets[name]
+                edges = eye_edges(tau, one + lo, zero + hi, tau_s, th - dv, th + dv)
+                sides[name] = sides_ps(tau_s, edges)
+            out.append((float(phase), sides))
+        return out
+
+    def worst_phase(self, code, vref_code, steps=PHASE_STEPS):
+        """(phase_ps, margins) of the aggressors' phase with the smallest margin_ui."""
+        return min(self.phase_sweep(code, vref_code, steps), key=lambda pm: margin_ui(pm[1]))
 
     # ---- eye over bit streams ---------------------------------------------------------
 
@@ -403,8 +479,9 @@ def eye_height_at_clocks(t, v, vref, sent_bits, cke_phase, cko_phase, t_lo, t_hi
 # saved form, and the object that cocotb's training sees
 # ---------------------------------------------------------------------------------------------
 
-def save(blocks, path):
-    """The block figures the model needs, as JSON."""
+def save(blocks, path, offsets_mv=None):
+    """The block figures the model needs, as JSON, with the samplers' drawn offsets if given
+    ({"e": mV, "o": mV})."""
     def plain(x):
         if isinstance(x, dict):
             return {str(k): plain(v) for k, v in x.items()}
@@ -419,6 +496,8 @@ def save(blocks, path):
         return x
     keep = {k: blocks[k] for k in ("corner", "vdd", "tx", "strobe", "dly_ps", "sampler",
                                    "z_pu", "z_pd")}
+    if offsets_mv is not None:
+        keep["offsets_mv"] = {name: float(offsets_mv[name]) for name in ("e", "o")}
     pathlib.Path(path).write_text(json.dumps(plain(keep)))
 
 
@@ -432,7 +511,8 @@ def load(path):
 
 class TrainingLink:
     """The slice as the logic sees it in training: the calibration comparator on the replica,
-    and the received words at the delay and vref codes (no noise, the nominal sampler)."""
+    and the received words at the delay and vref codes (no noise; each sampler's drawn offset,
+    0 unless the saved model holds one)."""
 
     rck_phase_ps = 430
 
@@ -504,7 +584,7 @@ class TrainingLink:
         word = 0
         for j in range(WORD_BITS):
             name = "e" if j % 2 else "o"
-            trip = vref + (-0.5 if self.last[name] else 0.5) * lk.hysteresis
+            trip = vref + lk.offsets[name] + (-0.5 if self.last[name] else 0.5) * lk.hysteresis
             self.last[name] = int(v[j] > trip)
             word |= self.last[name] << j
         if len(self.bits) > 8192:

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from ambl import model, sims
+from ambl import budgets, model, sims
 
 UI = sims.UI_PS
 T6 = sims.T6_PS
@@ -22,7 +22,8 @@ def ramp(t_cross, width, amplitude, length_ui=13):
 
 
 def blocks(rise_even=0.6, fall_even=0.6, rise_odd=0.6, fall_odd=0.6, flight=100.0, width=20.0,
-           xt=0.0, hysteresis_mv=0.0, offset_mv=0.0, w=(-1.0, 0.0, 1.0), shrink=0.0):
+           xt=0.0, hysteresis_mv=0.0, offset_mv=0.0, w=(-1.0, 0.0, 1.0), shrink=0.0,
+           xt_at=50.0, xt_width=10.0):
     steps = {"rise_even": ramp(flight, width, rise_even), "fall_even": ramp(flight, width, fall_even),
              "rise_odd": ramp(flight, width, rise_odd), "fall_odd": ramp(flight, width, fall_odd)}
     # lone bits: the superposition of their two edges, less a dip of `shrink` at 1.5 UI
@@ -36,7 +37,7 @@ def blocks(rise_even=0.6, fall_even=0.6, rise_odd=0.6, fall_odd=0.6, flight=100.
     dip = shrink * np.clip(1 - np.abs(tau_p - (flight + UI / 2)) / 20.0, 0, None)
     pulses = {"one": base_one - dip, "zero": base_zero + dip}
     tau_x = -10 + GRID * np.arange(int(300 / GRID))
-    pulse = xt * np.clip(1 - np.abs(tau_x - 50) / 10, 0, None)
+    pulse = xt * np.clip(1 - np.abs(tau_x - xt_at) / xt_width, 0, None)
     return {
         "corner": "tt", "vdd": 0.7,
         "tx": {"v_low": 0.05, "v_high": 0.65, "step_tau0_ps": TAU0, "grid_ps": GRID,
@@ -172,9 +173,10 @@ def test_margins_subtract_seven_ps_of_random_jitter_on_each_side():
 
 
 def test_voltage_band_adds_its_terms():
+    # the shared vref takes the mean of the two offsets: 3 x 10 mV / sqrt(2) is left
     link = model.Link(blocks(offset_mv=10.0, hysteresis_mv=8.0), aperture=False)
     dv, terms = link.voltage_band()
-    assert terms["offset"] == pytest.approx(0.030)
+    assert terms["offset"] == pytest.approx(0.0212132, abs=1e-6)
     assert terms["hysteresis"] == pytest.approx(0.004)
     assert terms["noise"] == pytest.approx(7e-3 * model.NOISE_MV_RMS)
     assert terms["vref_step"] == pytest.approx(0.7 / 256)
@@ -273,3 +275,86 @@ def test_lone_bit_correction_reaches_waveform_eye_and_training_alike(tmp_path):
     want = -0.05 * np.clip(1 - np.abs(taus - (100.0 + UI / 2)) / 20.0, 0, None)
     assert tables["one"][:, col] == pytest.approx(want, abs=1e-3)
     assert np.all(want < -0.005)
+
+
+# ---- drawn offsets -------------------------------------------------------------------------
+
+def test_drawn_offsets_move_each_threshold_and_replace_the_band_term():
+    drawn = model.Link(blocks(offset_mv=10.0), aperture=False, offsets_mv={"e": 30.0, "o": -30.0})
+    assert drawn.voltage_band()[1]["offset"] == 0.0
+    assert drawn.offsets == {"e": pytest.approx(0.030), "o": pytest.approx(-0.030)}
+    # 20 ps edges of 0.6 V: 30 mV off the middle moves each deterministic edge 1 ps inward
+    m_plain = model.Link(blocks(), aperture=False).margins(0, 32)
+    m_drawn = drawn.margins(0, 32)
+    for name in ("e", "o"):
+        for got, want in zip(m_drawn[name], m_plain[name]):
+            assert got == pytest.approx(want - 1.0, abs=0.01)
+
+
+def test_saved_offsets_reach_training():
+    link = model.TrainingLink(dict(blocks(), offsets_mv={"e": 20.0, "o": -5.0}))
+    assert link.link.offsets == {"e": pytest.approx(0.020), "o": pytest.approx(-0.005)}
+    assert model.TrainingLink(blocks()).link.offsets == {"e": 0.0, "o": 0.0}
+
+
+# ---- the printed margin ---------------------------------------------------------------------
+
+def hand_sides(link, vref_code=32):
+    """Left and right margins of the ramp eye at 1e-12, solved by hand: the 20 ps edges of 0.6 V
+    cross vref + dv 20 (0.3 + dv) / 0.6 ps after their start at 90 ps, and the eye closes again
+    as far before the next bit's edges end."""
+    dv = link.voltage_band()[0]
+    edge = 20.0 * (0.3 + dv) / 0.6
+    t_left, t_right = 90.0 + edge, 90.0 + UI + 20.0 - edge
+    out = {}
+    for name, (tau, _) in link.sampling_points(0).items():
+        out[name] = (tau - t_left - 7.034, t_right - 7.034 - tau)
+    return out
+
+
+@pytest.mark.parametrize("move_ps, smaller", [(0.0, 0), (40.0, 1)])
+def test_printed_margin_is_twice_the_smaller_side(move_ps, smaller):
+    data = blocks()
+    data["strobe"]["t_cke_ref_ps"] += move_ps
+    data["strobe"]["t_cko_ref_ps"] += move_ps
+    link = model.Link(data, aperture=False)
+    want = hand_sides(link)
+    left, right = want["e"]
+    assert abs(left - right) > 20.0 and (left > right) == bool(smaller)
+    got = budgets.tables(link, 0, 32)
+    for name in ("e", "o"):
+        assert got[name]["left_ps"] == pytest.approx(want[name][0], abs=0.02)
+        assert got[name]["right_ps"] == pytest.approx(want[name][1], abs=0.02)
+    expected = 2 * min(min(v) for v in want.values()) / UI
+    assert got["margin_ui"] == pytest.approx(expected, abs=0.002)
+    assert got["lane_phase_margin_ui"] == pytest.approx(expected, abs=0.002)
+    assert link.margin_ui(0, 32) == pytest.approx(expected, abs=0.002)
+
+
+# ---- the aggressors' phase ------------------------------------------------------------------
+
+def test_phase_sweep_finds_crosstalk_that_reaches_the_edge_at_another_phase():
+    # 0.1 V a aggressor in a 6 ps wide triangle 50 ps after its edge: at the lane's phase (15 ps)
+    # it lands 65 ps after the launch, where both levels are flat and 0.45 V clears the band;
+    # 40 ps later it lands on the rising edge, where the lowest one meets vref + dv only once
+    # the edge has also climbed 0.2 V (6.7 ps later)
+    clean = model.Link(blocks(), aperture=False)
+    link = model.Link(blocks(xt=0.1, xt_width=3.0), aperture=False)
+    assert link.aggressor_offset_ps() == pytest.approx(15.0)
+    at_lane = link.margins(0, 32)
+    for name, sides in clean.margins(0, 32).items():
+        assert at_lane[name] == pytest.approx(sides, abs=1e-9)
+
+    sweep = link.phase_sweep(0, 32)
+    phases = [p for p, _ in sweep]
+    assert len(phases) == model.PHASE_STEPS and phases[-1] < UI
+    phase, worst = link.worst_phase(0, 32)
+    left_clean = clean.margins(0, 32)["e"][0]
+    assert 40.0 - 3.0 < phase - 15.0 < 40.0 + 3.0
+    assert left_clean - 7.0 < worst["e"][0] < left_clean - 4.5
+    assert model.margin_ui(worst) < model.margin_ui(at_lane) - 0.1
+
+    got = budgets.tables(link, 0, 32)
+    assert got["phase_ps"] == pytest.approx(phase)
+    assert got["margin_ui"] == pytest.approx(model.margin_ui(worst), abs=0.002)
+    assert got["lane_phase_margin_ui"] == pytest.approx(model.margin_ui(at_lane), abs=1e-9)
