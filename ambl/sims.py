@@ -41,16 +41,22 @@ CHANNEL_FILES = ("spice/chan/interposer.sp", "spice/chan/channel.sp")
 BOOST_SEGMENTS = 3
 BOOST_DELAY = (0, 0)
 
-# Transmit run: settled low, the aggressors' steps while the victim is quiet, then from word 1 a
+# Transmit run: settled low, aggressor A's step while the victim is quiet, then from word 1 a
 # rising even bit, a falling odd one, a rising odd one and a falling even one, each held 8 or 9 UI
 # (a step is within 0.7 mV of its end 8 UI after its launch at tt), then a lone one from an even
-# bit and a lone zero from an odd bit, each after 9 UI of the level around it
-TX_WORDS = (0x0000, 0x01FF, 0x03FE, 0xC010, 0xFF7F, 0x0001)
+# bit and a lone zero from an odd bit, each after 9 UI of the level around it, and aggressor B's
+# step once the victim is settled low again
+TX_WORDS = (0x0000, 0x01FF, 0x03FE, 0xC010, 0xFF7F, 0x0001, 0x0000)
 TX_EDGES = (("rise", 16), ("fall", 25), ("rise", 33), ("fall", 42))
 TX_PULSES = (("one", 52, 62), ("zero", 71, 81))   # first edge, next edge after it
 TX_QUIET_BIT = 90                  # line bit from which the victim is settled low
-AGG_STEPS_PS = (1700.0, 2050.0)    # after the start-up at 1300 ps, before the first bit at dq
-AGG_STEP_GAP_PS = 300.0
+
+# Crosstalk records. The model holds a record's last value, so each must have settled: at ss a
+# record cut at 290 ps still moved 3.4 mV in its last UI, one of 700 ps moves 0.05 mV.
+AGG_A_STEP_PS = 1700.0             # after the start-up at 1300 ps
+XT_FROM_PS = -10.0
+XT_RECORD_PS = 700.0
+XT_SETTLED_MV = 0.2                # in the record's last UI
 TX_TMAX_PS = 3.0                   # at ss against 2 ps: edges 0.22 ps later, steps within 4.2 mV
 STEP_FROM_UI = -0.5                # a step response starts half a UI before its bit's launch
 STEP_GRID_PS = 0.25
@@ -388,6 +394,15 @@ def line_bit_time_ps(i):
     return txclk.bit_time_ps(i // 16, i % 16, "tt", T0_PS)
 
 
+def aggressor_steps_ps():
+    """Source steps of aggressors A and B in the transmit run."""
+    return AGG_A_STEP_PS, line_bit_time_ps(TX_QUIET_BIT)
+
+
+def transmit_stop_ps():
+    return aggressor_steps_ps()[1] + XT_FROM_PS + XT_RECORD_PS + 10.0
+
+
 def _on_grid(t, v, t_from, t_to):
     grid = np.arange(t_from, t_to + STEP_GRID_PS / 2, STEP_GRID_PS)
     return np.interp(grid, t, v)
@@ -400,17 +415,17 @@ def transmit_run(wd, header, cells_path, parents, codes, vdd, step):
     held, against a static vref at mid-rail. The vref source sits behind the bench
     impedance too: straight on the samplers' inputs it stopped the run at 85 ps (timestep too
     small at its branch). Each step response runs from half a UI before its bit's launch until
-    the next edge can reach dq; the aggressors step one after the other before the first bit.
+    the next edge can reach dq. Aggressor A steps before the first bit, B after the last.
     """
     words = list(TX_WORDS)
-    t_agg_a, t_agg_b = AGG_STEPS_PS
-    tstop = line_bit_time_ps(TX_QUIET_BIT) + 150.0
+    t_agg_a, t_agg_b = aggressor_steps_ps()
+    tstop = transmit_stop_ps()
     saves = ["v(dq)", "v(pad)", "v(agg_a)", "v(agg_b)"]
     L = ["* AMBL lane: transmit run (DR3)", header.rstrip(), f".include {cells_path}",
          parents.rstrip(), "Vtx vdd_tx 0 {vdd}", "Vrx vdd_rx 0 {vdd}"]
     L += transmit_sources(words, codes)
     L.append(ports(["Xtx"] + TX_PORTS + ["vdd_tx", "0", "slice_tx"]))
-    L += ["* aggressors step one after the other while the victim is quiet"]
+    L += ["* aggressors step while the victim is quiet, A before its first bit and B after"]
     L += step_source("Vaa", "agg_a", t_agg_a)
     L += step_source("Vab", "agg_b", t_agg_b)
     L.append("Xch pad dq agg_a agg_b chan_dq")
@@ -490,11 +505,22 @@ def read_transmit(t, dq, pad, agga, aggb, vdd, t_agg_a, t_agg_b):
     tb_ = tb_[tb_ > t_agg_b - 50]
     if len(ta) == 0 or len(tb_) == 0:
         raise LaneError("transmit run: an aggressor step never reaches its pad")
-    xt0 = -10.0
-    crosstalk = {}
+    # Crosstalk: A's record must end before the first bit reaches dq, and each must settle
+    if t_agg_a + XT_FROM_PS + XT_RECORD_PS > t_first + onset:
+        raise LaneError(f"transmit run: aggressor A's record runs past the first bit at dq "
+                        f"({t_first + onset:.1f} ps)")
+    if t_agg_b + XT_FROM_PS + XT_RECORD_PS > t[-1]:
+        raise LaneError(f"transmit run: the run ends at {t[-1]:.1f} ps, before aggressor B's "
+                        "record")
+    crosstalk, last_ui_mv = {}, {}
     for name, ts in (("a", t_agg_a), ("b", t_agg_b)):
-        v = _on_grid(t, dq, ts + xt0, ts + AGG_STEP_GAP_PS + xt0)
+        v = _on_grid(t, dq, ts + XT_FROM_PS, ts + XT_FROM_PS + XT_RECORD_PS)
         crosstalk[name] = v - v[0]
+        last_ui_mv[name] = 1e3 * float(np.ptp(crosstalk[name][-int(UI_PS / STEP_GRID_PS):]))
+        if not last_ui_mv[name] <= XT_SETTLED_MV:
+            raise LaneError(f"transmit run: aggressor {name.upper()}'s crosstalk moves "
+                            f"{last_ui_mv[name]:.2f} mV in the last UI of its "
+                            f"{XT_RECORD_PS:g} ps record (limit {XT_SETTLED_MV:g} mV)")
     return {
         "t_data_even_ps": float(te[0]),
         "v_high": v_high, "v_low": v_low,
@@ -508,8 +534,9 @@ def read_transmit(t, dq, pad, agga, aggb, vdd, t_agg_a, t_agg_b):
         "grid_ps": STEP_GRID_PS,
         "steps": steps,
         "pulses": pulses,
-        "xt_tau0_ps": xt0,
+        "xt_tau0_ps": XT_FROM_PS,
         "crosstalk": crosstalk,
+        "xt_last_ui_mv": last_ui_mv,
     }
 
 

@@ -305,6 +305,8 @@ def print_figures(blocks, trained, tables):
     for k in ("t_data_even_ps", "v_high", "v_low", "t_launch_ps", "agg_delay_ps", "agg_b_delay_ps",
               "ck6g4_to_dq_ps", "flight_ps"):
         print(f"tx_{k} = {tx[k]:.4f}")
+    for name, moved in tx["xt_last_ui_mv"].items():
+        print(f"tx_xt_{name}_last_ui_mv = {moved:.4f}")
     for k in ("t_cke_ref_ps", "t_cko_ref_ps", "cke_spread_ps", "rn_phase_ps", "rck_delay_ps"):
         print(f"strobe_{k} = {stb[k]:.4f}")
     print(f"strobe_rn_edges = {stb['rn_edges']}")
@@ -317,6 +319,9 @@ def print_figures(blocks, trained, tables):
         print(f"margin_right_{s}_ps = {tables[s]['right_ps']:.3f}")
         print(f"pd_eye_{s}_mv = {tables[s]['voltage'][-1][1]:.3f}")
     print(f"margin_ui = {tables['margin_ui']:.4f}")
+    print(f"xt_phase_worst_ps = {tables['phase_ps']:.2f}")
+    print(f"margin_ui_lane_phase = {tables['lane_phase_margin_ui']:.4f}")
+    print(f"xt_phase_lane_ps = {tables['lane_phase_ps']:.2f}")
     print(f"* estimate at {model.BER:g} with {model.RJ_PS_RMS:g} ps rms random jitter and "
           f"{model.NOISE_MV_RMS:g} mV rms input noise, both assumed")
 

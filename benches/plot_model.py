@@ -10,7 +10,8 @@ RUN_FOLDER is the folder a lane run worked in (by hand /tmp/ambl/lane/<corner>; 
 build/signoff/ambl/spec/lane/<corner>). It holds model.json (the block figures), train/train.json
 (the logic's codes) and lane/lane.dat (the whole deck). The eye plot draws the transistor lane's
 sampler input and the model's waveform over the same bit streams, each folded at two UI, with
-vref and the even and odd samplers' sampling instants. The bathtub is the model's estimate at the trained codes.
+vref and the even and odd samplers' sampling instants. The bathtub is the model's estimate at
+the trained codes, with the aggressors at their worst phase.
 No simulation is run here.
 """
 import importlib.util
@@ -117,20 +118,20 @@ def main(argv):
     out_dir.mkdir(parents=True, exist_ok=True)
     save_small(fig, out_dir / f"eye_{corner}.png")
 
-    # bathtub of each sampler at the trained codes
-    shifts, taus = link.word_plan(code)
+    # bathtub of each sampler at the trained codes, aggressors at their worst phase
     dv, _ = link.voltage_band()
     vth = model.vref_volts(vref_code, link.vdd)
+    phase, _ = link.worst_phase(code, vref_code)
     fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    for s, j in (("e", 1), ("o", 0)):
-        edges = link.open_interval(taus[j], (j - shifts[j]) % 2, vth, dv)
+    for s, (tau_s, parity) in link.sampling_points(code).items():
+        edges = link.open_interval(tau_s, parity, vth + link.offsets[s], dv, phase_ps=phase)
         if edges is None:
             continue
         x = np.arange(edges[0] - 5, edges[1] + 5, 0.25)
         sig = model.RJ_PS_RMS
         ber = 0.5 * erfc((x - edges[0]) / (sig * np.sqrt(2))) + \
             0.5 * erfc((edges[1] - x) / (sig * np.sqrt(2)))
-        ax.semilogy(x - taus[j], np.clip(ber, 1e-18, 1), label=f"ck_{s}")
+        ax.semilogy(x - tau_s, np.clip(ber, 1e-18, 1), label=f"ck_{s}")
     ax.axhline(model.BER, color="tab:red", lw=0.8, ls="--", label="1e-12")
     ax.axvline(0, color="k", lw=0.7, label="trained instant")
     ax.set_ylim(1e-18, 1)

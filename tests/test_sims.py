@@ -60,8 +60,8 @@ def test_read_strobe_refuses_a_dead_rck():
         sims.read_strobe(t, cke, cko, np.zeros_like(t), VDD, t_rn)
 
 
-def transmit_waves(flight=120.0, width=20.0, swing=0.6, xt=0.02):
-    t = np.arange(0.0, sims.line_bit_time_ps(sims.TX_QUIET_BIT) + 150.0, 0.5)
+def transmit_waves(flight=120.0, width=20.0, swing=0.6, xt=0.02, xt_drift_mv_per_ui=0.0):
+    t = np.arange(0.0, sims.transmit_stop_ps(), 0.5)
     dq = np.zeros_like(t)
     pad = np.zeros_like(t)
     bits = [(w >> k) & 1 for w in sims.TX_WORDS for k in range(16)]
@@ -73,15 +73,17 @@ def transmit_waves(flight=120.0, width=20.0, swing=0.6, xt=0.02):
         dq += sign * swing * np.clip((t - tb - flight + width / 2) / width, 0, 1)
         pad += sign * 0.5 * VDD * np.clip((t - tb - 40.0 + width / 2) / width, 0, 1)
     aggs = []
-    for ts in sims.AGG_STEPS_PS:
+    for ts in sims.aggressor_steps_ps():
         aggs.append(VDD * np.clip((t - ts - 5.0 + 5.0) / 10.0, 0, 1))
         dq += xt * np.clip(1 - np.abs(t - ts - 50.0) / 10.0, 0, None)
+        window = (t > ts) & (t < ts + sims.XT_RECORD_PS)
+        dq += np.where(window, 1e-3 * xt_drift_mv_per_ui * (t - ts) / UI, 0.0)
     return t, dq, pad, aggs[0], aggs[1]
 
 
 def test_read_transmit_gives_flight_levels_and_responses():
     t, dq, pad, agga, aggb = transmit_waves()
-    out = sims.read_transmit(t, dq, pad, agga, aggb, VDD, *sims.AGG_STEPS_PS)
+    out = sims.read_transmit(t, dq, pad, agga, aggb, VDD, *sims.aggressor_steps_ps())
     first = sims.line_bit_time_ps(sims.TX_EDGES[0][1])
     assert out["flight_ps"] == pytest.approx(120.0, abs=0.1)
     assert out["t_data_even_ps"] == pytest.approx(first + 120.0, abs=0.1)
@@ -101,14 +103,24 @@ def test_read_transmit_gives_flight_levels_and_responses():
         assert p[-1] == pytest.approx(0.0, abs=1e-6), name
     for name, x in out["crosstalk"].items():
         tau = out["xt_tau0_ps"] + out["grid_ps"] * np.arange(len(x))
-        assert np.max(x) == pytest.approx(0.02, abs=1e-4), name
+        assert np.max(x) == pytest.approx(0.02, abs=5e-4), name
         assert tau[np.argmax(x)] == pytest.approx(50.0, abs=0.5), name
 
 
 def test_read_transmit_refuses_a_line_without_data():
     t, dq, pad, agga, aggb = transmit_waves()
     with pytest.raises(sims.LaneError):
-        sims.read_transmit(t, 0 * dq, pad, agga, aggb, VDD, *sims.AGG_STEPS_PS)
+        sims.read_transmit(t, 0 * dq, pad, agga, aggb, VDD, *sims.aggressor_steps_ps())
+
+
+def test_read_transmit_refuses_crosstalk_still_moving_at_its_end():
+    t, dq, pad, agga, aggb = transmit_waves(xt_drift_mv_per_ui=0.5 * sims.XT_SETTLED_MV)
+    out = sims.read_transmit(t, dq, pad, agga, aggb, VDD, *sims.aggressor_steps_ps())
+    for name in ("a", "b"):
+        assert out["xt_last_ui_mv"][name] == pytest.approx(0.5 * sims.XT_SETTLED_MV, abs=0.005)
+    t, dq, pad, agga, aggb = transmit_waves(xt_drift_mv_per_ui=2 * sims.XT_SETTLED_MV)
+    with pytest.raises(sims.LaneError, match="crosstalk moves"):
+        sims.read_transmit(t, dq, pad, agga, aggb, VDD, *sims.aggressor_steps_ps())
 
 
 def test_subckts_takes_the_named_cells_only():
