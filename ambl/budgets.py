@@ -8,12 +8,12 @@
 
 The timing budget is the eye's width at the decision band, taken away one effect at a time:
 intersymbol interference (peak distortion, threshold at the trained vref), crosstalk of both
-aggressors at their worst phase, the sampler's aperture, the voltage band (offset, hysteresis, noise, half a vref
-step) and random jitter (2 Q sigma_rj). What is left is split by the trained sampling instant
-into a left and a right margin; the centring row is what the instant's distance from the middle
-costs. The voltage budget is the inner eye at the trained instant, built up the same way from
-the pulse's main cursor. Both are estimates of the model at 1e-12 with the random jitter and
-noise that ambl.model assumes.
+aggressors at their worst phase, the sampler's aperture, the voltage band (offset, hysteresis,
+noise, half a vref step) and random jitter (2 Q sigma_rj). What is left is split by the trained
+sampling instant into a left and a right margin; the centring row is what the instant's distance
+from the middle costs. The voltage budget is the inner eye at the trained instant, built up the
+same way from the pulse's main cursor. Both are estimates of the model at 1e-12 with the random
+jitter and noise that ambl.model assumes.
 """
 import argparse
 import json

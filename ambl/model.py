@@ -38,7 +38,7 @@ vref + o - dv, o being that sampler's drawn offset (0 unless drawn), with
     dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + 7 sigma_noise + half a vref step.
 
 The shared vref is trained on both samplers, so it absorbs the mean of their offsets and leaves
-(o_e - o_o) / 2 to each, of sigma sigma_offset / sqrt(2). A drawn pair replaces that term. Random
+(o_e - o_o) / 2 to each, a sigma of sigma_offset / sqrt(2). A drawn pair replaces that term. Random
 jitter of sigma_rj moves each edge inward by Q sigma_rj, Q(1e-12) = 7.034, so the dual-Dirac
 bathtub reaches 1e-12 at t_L + Q sigma_rj and t_R - Q sigma_rj. margin_ui is twice the smaller of
 the left and right margins from the trained sampling instant, over both samplers, in UI, at the
@@ -361,17 +361,14 @@ class Link:
         x_len = len(self.crosstalk[name]) * self.grid
         delta = self.aggressor_offset_ps() if phase_ps is None else float(phase_ps)
         n = int(math.ceil((x_len + N_PRE * UI_PS) / UI_PS)) + 2
-        lo = np.zeros(np.shape(tau))
-        hi = np.zeros(np.shape(tau))
-        for k in range(-n, N_PRE + 2):
-            t_rel = tau - delta - k * UI_PS
+        k = np.arange(-n, N_PRE + 2).reshape((-1,) + (1,) * np.ndim(tau))
+        t_rel = np.asarray(tau, float)[None, ...] - delta - k * UI_PS
 
-            def pulse(x):
-                return (lookup(self.crosstalk[name], self.xt_tau0, self.grid, x)
-                        - lookup(self.crosstalk[name], self.xt_tau0, self.grid, x - UI_PS))
-            g = filt(pulse, t_rel)
-            lo, hi = lo + np.minimum(g, 0), hi + np.maximum(g, 0)
-        return lo, hi
+        def pulse(x):
+            return (lookup(self.crosstalk[name], self.xt_tau0, self.grid, x)
+                    - lookup(self.crosstalk[name], self.xt_tau0, self.grid, x - UI_PS))
+        g = filt(pulse, t_rel)
+        return np.minimum(g, 0).sum(axis=0), np.maximum(g, 0).sum(axis=0)
 
     # ---- margin -------------------------------------------------------------------------
 
@@ -389,7 +386,8 @@ class Link:
     def sampling_points(self, code):
         """Each sampler's clock time after its bit's launch and that bit's parity at a code."""
         shifts, taus = self.word_plan(code)
-        return {name: (float(taus[j]), int((j - shifts[j]) % 2)) for name, j in (("e", 1), ("o", 0))}
+        return {name: (float(taus[j]), int((j - shifts[j]) % 2))
+                for name, j in (("e", 1), ("o", 0))}
 
     def open_interval(self, tau_s, parity, vref, dv, crosstalk=True, aperture=True, step=0.5,
                       phase_ps=None):

@@ -280,3 +280,51 @@ table of results.
      - The segment is sized for 170 fF at wlf = 2.
      - ``python3 benches/blocks/drv.py --corner ss`` and ``--corner ss_cold``: 155.7 / 134.0 fF
        and 160.6 / 136.8 fF at wlf = 2.
+
+5 Review of the model and training
+==================================
+
+The rows below are the findings of the review of the model and training that concern how the
+model computes its margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Training saw no sampler offset, while the margin charged 3 sigma of the whole offset
+       around the codes found. The shared vref absorbs the mean of the two samplers' offsets.
+     - medium
+     - The band's offset term is 3 sigma / sqrt(2), the residual (o_e - o_o) / 2 of each
+       sampler. A model saved with a drawn pair of offsets moves each sampler's threshold in
+       training and in the margin, and the pair then replaces the band's offset term.
+     - ``tests/test_offsets.py::test_common_offset_moves_vref_and_keeps_the_margin`` (+20/+20
+       mV move vref by 4 codes, margin within 0.035 UI of the offset-free one),
+       ``test_opposite_offsets_cost_the_slope_times_the_offset`` (+20/-20 mV cost 20 ps, 0.256
+       UI, at 0.5 ps/mV an edge), ``tests/test_model.py::test_voltage_band_adds_its_terms``.
+   * - R16
+     - The aggressors sat at the lane's phase only, and their crosstalk record ended 290 ps after
+       the step while it still moved 3.4 mV a UI.
+     - high
+     - margin_ui is taken at the worst of 32 aggressor phases over one UI, both aggressors moved
+       together. Each crosstalk record runs 700 ps and the transmit run stops if its last UI moves
+       0.2 mV or more. The model bench prints the worst phase and the margin at the lane's phase.
+     - ``tests/test_model.py::test_phase_sweep_finds_crosstalk_that_reaches_the_edge_at_another_phase``,
+       ``tests/test_sims.py::test_read_transmit_refuses_crosstalk_still_moving_at_its_end``.
+       ``python3 benches/lane.py --corner ss --stop-before-deck``: margin_ui 0.1529 at 70.80 ps,
+       0.2250 at the lane's 24.18 ps, records moving 0.044 and 0.056 mV in their last UI.
+   * - R18
+     - The printed margin_ui came from ambl.budgets, while the tests checked a second copy of the
+       arithmetic in ambl.model.
+     - medium
+     - One function, ``ambl.model.margin_ui``, over the sides of ``ambl.model.sides_ps``, gives
+       the printed figure, the model's own margin and the budget tables. The eye's edges are
+       interpolated between the points of the 0.5 ps grid.
+     - ``tests/test_model.py::test_printed_margin_is_twice_the_smaller_side`` through
+       ``ambl.budgets.tables`` on a hand-solved eye, left side smaller and right side smaller,
+       to 0.002 UI.

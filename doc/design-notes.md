@@ -892,3 +892,18 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   without the patch).
 - Fix: none in the design. The fault stands on the pending list (ambl:faults:strb_buf_ck_o_stage)
   until timing_margin passes at every corner.
+
+### margin_ui now reads the aggressors' worst phase and the offset left after training
+- Seen: the model bench at ss printed margin_ui 0.1815 with the aggressors at the lane's phase
+  alone (24.18 ps after the victim's launches), a crosstalk record cut 290 ps after each step
+  while it still moved 3.4 mV a UI, and 3 sigma of the whole sampler offset in the band
+  (`python3 benches/lane.py --corner ss --stop-before-deck` at commit 7bcfb25).
+- Cause: the phase of the neighbouring lanes is not the lane bench's to choose, and the shared
+  vref is trained on both samplers, so only (o_e - o_o) / 2 of the offset is left to each.
+- Fix: the band takes 3 sigma / sqrt(2) of the offset, each crosstalk record runs 700 ps and must
+  move under 0.2 mV in its last UI, and margin_ui is the worst of 32 phases of both aggressors
+  over one UI. The same command now gives 0.1529 UI at ss (worst phase 70.80 ps, 0.2250 at the
+  lane's phase) and 0.0903 UI at ss_cold (63.48 ps, 0.1581 at the lane's 14.35 ps). At ss the
+  offset credit and the longer record together moved the margin at the lane's phase from 0.1815
+  to 0.2250 UI, and the worst phase takes 0.072 UI of that. Earlier figures of margin_ui are not
+  comparable with these.

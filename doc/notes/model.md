@@ -18,7 +18,7 @@ and the driver's chain run side by side, then the strobe run.
 | calibration | zq_cal in cocotb against the replica of those impedances and the comparator's hysteresis | pull-up and pull-down codes (n + 1 segments) |
 | sampler | ambl.samplerfig: flip times of small steps, 16 mismatch draws | aperture, sampling instant, W(tau), offset sigma, hysteresis |
 | strobe shape | the strobe path at codes 0, 64 and 127, strb_buf unloaded (ambl.strobe) | d(c) - d(0), interpolated between the codes |
-| transmit run | slice_tx at the calibrated codes and 3 boost segments into chan_dq, both samplers' inputs at dq with their clocks held | rise and fall step responses of an even and an odd bit, the responses of a lone one and a lone zero, levels, flight, launch, crosstalk of each aggressor's step |
+| transmit run | slice_tx at the calibrated codes and 3 boost segments into chan_dq, both samplers' inputs at dq with their clocks held | rise and fall step responses of an even and an odd bit, the responses of a lone one and a lone zero, levels, flight, launch, crosstalk of each aggressor's step over 700 ps (A before the victim's first bit, B after its last) |
 | strobe run | bench DQS, chan_dqs, strobe_path and slice_rx at code 0, div8's reset released half a strobe period after a ck_e edge | ck_e and ck_o phases, the release phase met, ck_e edges to the first rck, rck's delay |
 
 ## 2 Equations
@@ -43,23 +43,55 @@ made it, E_0 being the first ck_e edge after div8's reset release.
 
 The peak-distortion eye takes the lowest one and the highest zero at each phase over every pattern
 of the 12 bits before the sampled one and the 3 after it, by a search over the last two bits, and
-every aggressor pattern. The timing
-margin at 1e-12 is measured from the trained instant of each sampler to the eye's edges where the
-lowest one clears vref + dv and the highest zero stays under vref - dv, each moved inward by
-7.034 x 1 ps of random jitter, with
+every aggressor pattern.
 
-    dv = 3 sigma_offset + hysteresis / 2 + 7 x 1 mV of noise + half a vref step.
+The timing margin at 1e-12 is measured from the trained instant of each sampler to the eye's
+edges where the lowest one clears vref + o + dv and the highest zero stays under vref + o - dv,
+each moved inward by 7.034 x 1 ps of random jitter. The edges are interpolated between the points
+of a 0.5 ps grid. The band is
 
-margin_ui is twice the smaller of the four margins (left and right of ck_e and ck_o), in UI. The
-random jitter and the noise are assumed, so the margin is an estimate.
+    dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + 7 x 1 mV of noise + half a vref step.
+
+Training sets one vref for both samplers, so it absorbs the mean of their offsets o_e and o_o and
+leaves (o_e - o_o) / 2 to each, whose sigma is sigma_offset / sqrt(2). The offset o of each
+sampler is 0 unless a pair is drawn. A drawn pair moves each sampler's threshold in training and
+in the margin, and then takes the place of the offset term in dv. margin_ui is twice the smallest
+of the four margins (left and right of ck_e and ck_o), in UI, and is computed by one function
+(`ambl.model.margin_ui`) that the model bench, `make budget` and the tests share. The random
+jitter and the noise are assumed, so the margin is an estimate.
+
+The margin is taken at the aggressors' worst phase. Their source edges are placed 0 to 75.7 ps
+after the victim's launches in 32 steps of 2.44 ps, both aggressors together, and the phase with
+the smallest margin_ui gives the printed margin and the budgets. A and B are not swept apart,
+because they stand for neighbouring lanes launched from the same clock. The lane's own phase is
+printed beside it (margin_ui_lane_phase, xt_phase_lane_ps). Only the crosstalk moves with the
+phase, so the intersymbol part of the eye is found once a sampler.
+
+Each crosstalk record runs 700 ps from its aggressor's step and must move less than 0.2 mV in its
+last UI, or the transmit run stops with an error. The model holds a record's last value, so a
+record cut short drops the tail of every aggressor bit. At ss a record of 290 ps still moved 3.4
+mV in its last UI, one of 400 ps 0.45 mV, and one of 700 ps 0.05 mV (`ngspice -b` on a copy of the
+model bench's transmit deck at ss, with A's step at 1500 ps, B's at 8500 ps and the run to
+10.1 ns).
 
 ## 3 What training sees
 
 `ambl.model.training_link` gives the cocotb harness a comparator on the replica (impedances of
 the unit run, the sampler's hysteresis) and, at each rck edge, the word the samplers would decide
-at the current delay and vref codes from the bits the logic sent and two PRBS9 aggressors. There
-is no noise and no offset in training, and each sampler keeps its last decision over its
-hysteresis.
+at the current delay and vref codes from the bits the logic sent and two PRBS9 aggressors at the
+lane's phase. There is no noise in training, and each sampler keeps its last decision over its
+hysteresis. A model saved with a pair of drawn offsets (`ambl.model.save(blocks, path,
+offsets_mv={"e": ..., "o": ...})`) moves each sampler's threshold by its own offset. The model
+bench trains without offsets, as the lane runs, and the lane takes those codes.
+
+The table below gives what training on a synthetic eye finds with drawn offsets
+(tests/test_offsets.py). The eye is 120 mV high on 60 ps linear edges, so 1 mV off the middle
+moves each edge 0.5 ps, and the middle is vref code 32.
+
+| offsets, ck_e / ck_o | vref code | margin_ui | against no offset at code 32 |
+|---|---|---|---|
+| +20 / +20 mV | 28 | 0.554 | 0.578 (vref step left, 2.1 mV) |
+| +20 / -20 mV | 32 | 0.322 | 0.578 (20 mV at 0.5 ps/mV on each edge) |
 
 ## 4 Figures
 
@@ -86,6 +118,9 @@ a8dc595 the lane prints model_error_pct of 1.0 to 4.6 % at the five corners.
   16-draw figure.
 - Step responses are held at their value 8 UI after launch; at tt they are within 0.7 mV of the
   swing there.
+- The band's offset term of 3 sigma / sqrt(2) assumes that both samplers share one trained vref
+  and have no offset trim. The model bench trains once, without offsets. A second training with
+  a drawn pair and the skew of the dly bench's worst seed is not built yet.
 - The strobe shape is interpolated between three codes, off by at most 1.09 ps (ss_cold) against
   the dly bench's scan of every code at seed 2101, where the mean step is 2.18 ps.
 
