@@ -167,7 +167,7 @@ def format_table(title, rows_e, rows_o, unit):
 # entry points
 # ---------------------------------------------------------------------------------------------
 
-def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST_DELAY):
+def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST_DELAY, jobs=3):
     """Block runs at the corner, calibration and training on the model, and both budgets.
 
     Returns a dict: codes (the logic's), margin_ui, train_us, timing and voltage tables of each
@@ -180,7 +180,7 @@ def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST
     cells_path, cells_text, _ = sims.build_netlist(wd, set(), False, {})
     os.environ.setdefault("SIGNOFF_NETLIST", str(cells_path))
     blocks, link, res = prepare(corner, wd, header, cells_path, cells_text, boost=boost,
-                                bdly=bdly)
+                                jobs=jobs, bdly=bdly)
     t = tables(link, int(res["dly_code"]), int(res["vref_code"]))
     return dict(t, corner=corner, boost=boost, codes=res, train_us=float(res["train_us"]),
                 blocks=blocks)
@@ -193,10 +193,12 @@ def main(argv=None):
     ap.add_argument("--boost-delay", type=int, default=0, choices=(0, 1, 2, 3),
                     help="boost delay setting (bdly_0 + 2 bdly_1): 1 to 4 units")
     ap.add_argument("--workdir")
+    ap.add_argument("--jobs", type=int, default=3, choices=(1, 2, 3),
+                    help="block runs at once")
     args = ap.parse_args(argv)
     try:
         b = budget(args.corner, args.boost, args.workdir,
-                   bdly=(args.boost_delay & 1, args.boost_delay >> 1))
+                   bdly=(args.boost_delay & 1, args.boost_delay >> 1), jobs=args.jobs)
     except (BudgetError, sims.LaneError, spice.SimError, model.ModelError, ValueError) as exc:
         print(f"budget: {exc}", file=sys.stderr)
         return 1

@@ -334,10 +334,10 @@ def test_printed_margin_is_twice_the_smaller_side(move_ps, smaller):
 # ---- the aggressors' phase ------------------------------------------------------------------
 
 def test_phase_sweep_finds_crosstalk_that_reaches_the_edge_at_another_phase():
-    # 0.1 V a aggressor in a 6 ps wide triangle 50 ps after its edge: at the lane's phase (15 ps)
-    # it lands 65 ps after the launch, where both levels are flat and 0.45 V clears the band;
-    # 40 ps later it lands on the rising edge, where the lowest one meets vref + dv only once
-    # the edge has also climbed 0.2 V (6.7 ps later)
+    # 0.1 V from each aggressor in a triangle 6 ps wide, 50 ps after its edge. At the lane's phase
+    # (15 ps) it lands 65 ps after the launch, where both levels are flat and 0.45 V clears the
+    # band. 40 ps later it lands on the rising edge, where the lowest one meets vref + dv only
+    # once the edge has climbed 0.2 V more (up to 6.7 ps later)
     clean = model.Link(blocks(), aperture=False)
     link = model.Link(blocks(xt=0.1, xt_width=3.0), aperture=False)
     assert link.aggressor_offset_ps() == pytest.approx(15.0)
