@@ -95,21 +95,28 @@ moves each edge 0.5 ps, and the middle is vref code 32.
 
 ## 4 Figures
 
-The model bench at each corner, `python3 benches/lane.py --corner C --stop-before-deck` (wlf = 1),
-gave the figures below.
+The model bench at each corner, `python3 benches/lane.py --corner C --stop-before-deck --jobs 1`
+(wlf = 1), gave the figures below. margin_ui is at the aggressors' worst phase, and the margin at
+the lane's own phase is given beside it. Both phases are in ps after the victim's launches.
 
-| corner | codes pu / pd, delay, vref | train_us | margin_ui | left / right, ck_e and ck_o, ps | CPU s |
-|---|---|---|---|---|---|
-| tt | 42 / 42, 58, 30 | 22.75 | 0.335 | 13.1 / 17.8, 14.6 / 16.8 | 491 |
-| ss | 52 / 52, 50, 30 | 22.79 | 0.182 | 7.1 / 9.3, 7.6 / 8.8 | 524 |
-| ss_cold | 51 / 50, 35, 32 | 22.86 | 0.118 | 4.6 / 9.3, 5.6 / 8.3 | 615 |
-| ff | 34 / 34, 53, 31 | 22.77 | 0.450 | 17.6 / 21.8, 19.1 / 19.8 | 513 |
-| ff_hot | 34 / 34, 27, 31 | 22.90 | 0.380 | 23.1 / 15.8, 23.6 / 14.8 | 470 |
+| corner | codes pu / pd, delay, vref | train_us | margin_ui at worst phase | margin at lane's phase | left / right, ck_e and ck_o, ps | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 42 / 42, 58, 30 | 22.75 | 0.291 at 31.74 | 0.375 at 66.77 | 11.4 / 19.5, 12.8 / 18.4 | 681 |
+| ss | 52 / 52, 50, 30 | 22.79 | 0.153 at 70.80 | 0.225 at 24.18 | 6.0 / 12.1, 6.3 / 11.6 | 688 |
+| ss_cold | 51 / 50, 35, 32 | 22.86 | 0.090 at 63.48 | 0.158 at 14.35 | 3.5 / 12.3, 4.9 / 11.2 | 768 |
+| ff | 34 / 34, 53, 31 | 22.77 | 0.392 at 12.21 | 0.481 at 46.40 | 15.3 / 22.5, 16.6 / 20.7 | 696 |
+| ff_hot | 34 / 34, 27, 31 | 22.90 | 0.383 at 68.36 | 0.403 at 52.68 | 23.8 / 15.9, 24.4 / 15.0 | 612 |
+
+The crosstalk records moved 0.022 to 0.056 mV in their last UI at the five corners (limit 0.2).
+Before the phase sweep, the offset credit and the longer records, the same bench read 0.1815 UI
+at ss with 668 CPU s (commit 7bcfb25), and the training's codes and train_us were the same as
+above. The longer transmit run costs about 20 CPU s a run.
 
 At ss the model's waveform over the lane's own bit streams lies 12 mV rms from the transistor
 lane's dq, and its eye there is 269.9 mV against the lane's 259.5 mV (a script kept in a run
 folder, on a by-hand lane at ss, eyes read at the clocks' crossings). In CI's run of commit
-a8dc595 the lane prints model_error_pct of 1.0 to 4.6 % at the five corners.
+a8dc595 the lane prints model_error_pct of 1.0 to 4.6 % at the five corners. The lane has not
+been run since the crosstalk records were lengthened.
 
 ## 5 Known limits
 
