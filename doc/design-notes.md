@@ -905,5 +905,5 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   over one UI. The same command now gives 0.1529 UI at ss (worst phase 70.80 ps, 0.2250 at the
   lane's phase) and 0.0903 UI at ss_cold (63.48 ps, 0.1581 at the lane's 14.35 ps). At ss the
   offset credit and the longer record together moved the margin at the lane's phase from 0.1815
-  to 0.2250 UI, and the worst phase takes 0.072 UI of that. Earlier figures of margin_ui are not
-  comparable with these.
+  to 0.2250 UI, and the worst phase takes 0.072 UI of that. tt, ff and ff_hot read 0.291, 0.392
+  and 0.383 UI. Earlier figures of margin_ui are not comparable with these.
