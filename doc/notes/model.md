@@ -62,10 +62,11 @@ jitter and the noise are assumed, so the margin is an estimate.
 
 The margin is taken at the aggressors' worst phase. Their source edges are placed 0 to 75.7 ps
 after the victim's launches in 32 steps of 2.44 ps, both aggressors together, and the phase with
-the smallest margin_ui gives the printed margin and the budgets. A and B are not swept apart,
-because they stand for neighbouring lanes launched from the same clock. The lane's own phase is
-printed beside it (margin_ui_lane_phase, xt_phase_lane_ps). Only the crosstalk moves with the
-phase, so the intersymbol part of the eye is found once a sampler.
+the smallest margin_ui gives the printed margin and the budgets. The codes stay those that
+training found at the lane's phase. A and B are not swept apart, because they stand for
+neighbouring lanes launched from the same clock. The margin at the lane's own phase is printed
+beside it (margin_ui_lane_phase, xt_phase_lane_ps). Only the crosstalk moves with the phase, so
+the intersymbol part of the eye is found once a sampler.
 
 Each crosstalk record runs 700 ps from its aggressor's step and must move less than 0.2 mV in its
 last UI, or the transmit run stops with an error. The model holds a record's last value, so a
@@ -84,14 +85,12 @@ hysteresis. A model saved with a pair of drawn offsets (`ambl.model.save(blocks,
 offsets_mv={"e": ..., "o": ...})`) moves each sampler's threshold by its own offset. The model
 bench trains without offsets, as the lane runs, and the lane takes those codes.
 
-The table below gives what training on a synthetic eye finds with drawn offsets
-(tests/test_offsets.py). The eye is 120 mV high on 60 ps linear edges, so 1 mV off the middle
-moves each edge 0.5 ps, and the middle is vref code 32.
-
-| offsets, ck_e / ck_o | vref code | margin_ui | against no offset at code 32 |
-|---|---|---|---|
-| +20 / +20 mV | 28 | 0.554 | 0.578 (vref step left, 2.1 mV) |
-| +20 / -20 mV | 32 | 0.322 | 0.578 (20 mV at 0.5 ps/mV on each edge) |
+`python3 -m pytest -q tests/test_offsets.py` trains the logic on a synthetic eye 120 mV high on
+60 ps linear edges, where 1 mV off the middle (vref code 32) moves each edge 0.5 ps. Offsets of
++20 mV on both samplers must move vref down by 3 or 4 codes (20 mV is 3.66 steps) and leave the
+margin within 0.035 UI of the offset-free one, which is what half a vref step can cost. Offsets of
++20 and -20 mV must leave vref within a code of the middle and cost 20 ps (0.256 UI) within
+0.02 UI.
 
 ## 4 Figures
 
