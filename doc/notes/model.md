@@ -111,6 +111,21 @@ Before the phase sweep, the offset credit and the longer records, the same bench
 at ss with 668 CPU s (commit 7bcfb25), and the training's codes and train_us were the same as
 above. The longer transmit run costs about 20 CPU s a run.
 
+The timing budget at ss below was printed by `python3 -m ambl.budgets --corner ss --jobs 1` (the
+command behind `make budget CORNER=ss`), with the aggressors at their worst phase of 70.80 ps. The
+trained instant is the eye's centre at the lane's phase, so the centring row grows at this one.
+
+| term, ps | ck_e | ck_o |
+|---|---|---|
+| unit interval | 78.12 | 78.12 |
+| intersymbol interference | -26.81 | -26.81 |
+| crosstalk | -10.18 | -10.12 |
+| sampler aperture | -0.03 | -0.07 |
+| offset, hysteresis, noise, vref step | -8.96 | -9.10 |
+| random jitter, 2 x 7.03 x 1 ps | -14.07 | -14.07 |
+| centring of the trained instant | -6.14 | -5.28 |
+| margin, twice the smaller side | 11.94 | 12.68 |
+
 At ss the model's waveform over the lane's own bit streams lies 12 mV rms from the transistor
 lane's dq, and its eye there is 269.9 mV against the lane's 259.5 mV (a script kept in a run
 folder, on a by-hand lane at ss, eyes read at the clocks' crossings). In CI's run of commit
