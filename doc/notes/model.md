@@ -113,7 +113,7 @@ above. The longer transmit run costs about 20 CPU s a run.
 
 The timing budget at ss below was printed by `python3 -m ambl.budgets --corner ss --jobs 1` (the
 command behind `make budget CORNER=ss`), with the aggressors at their worst phase of 70.80 ps. The
-trained instant is the eye's centre at the lane's phase, so the centring row grows at this phase.
+trained instant is set by training at the lane's phase, so the centring row grows at the worst one.
 
 | term, ps | ck_e | ck_o |
 |---|---|---|
