@@ -108,8 +108,9 @@ the lane's own phase is given beside it. Both phases are in ps after the victim'
 
 The crosstalk records moved 0.022 to 0.056 mV in their last UI at the five corners (limit 0.2).
 Before the phase sweep, the offset credit and the longer records, the same bench read 0.1815 UI
-at ss with 668 CPU s (commit 7bcfb25), and the training's codes and train_us were the same as
-above. The longer transmit run costs about 20 CPU s a run.
+at ss with 668 CPU s and 0.1175 UI at ss_cold with 700 CPU s (commit 7bcfb25), and the training's
+codes and train_us were the same as above. The longer transmit run adds about 20 CPU s a run at
+ss. The CPU time of these runs varies with the machine's load by more than that.
 
 The timing budget at ss below was printed by `python3 -m ambl.budgets --corner ss --jobs 1` (the
 command behind `make budget CORNER=ss`), with the aggressors at their worst phase of 70.80 ps. The
