@@ -921,3 +921,17 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   (7.17 to 10.00) at tt and 6.99 mV (5.74 to 8.24) at ss over 32 draws, printed with
   hysteresis_draws. On the first two draws at tt the source and load moved it from 8 and 8 mV to
   8.94 and 7.91 mV.
+### margin_ui now reads the aggressors' worst phase and the offset left after training
+- Seen: the model bench at ss printed margin_ui 0.1815 with the aggressors at the lane's phase
+  alone (24.18 ps after the victim's launches), a crosstalk record cut 290 ps after each step
+  while it still moved 3.4 mV a UI, and 3 sigma of the whole sampler offset in the band
+  (`python3 benches/lane.py --corner ss --stop-before-deck` at commit 7bcfb25).
+- Cause: the phase of the neighbouring lanes is not the lane bench's to choose, and the shared
+  vref is trained on both samplers, so only (o_e - o_o) / 2 of the offset is left to each.
+- Fix: the band takes 3 sigma / sqrt(2) of the offset, each crosstalk record runs 700 ps and must
+  move under 0.2 mV in its last UI, and margin_ui is the worst of 32 phases of both aggressors
+  over one UI. The same command now gives 0.1529 UI at ss (worst phase 70.80 ps, 0.2250 at the
+  lane's phase) and 0.0903 UI at ss_cold (63.48 ps, 0.1581 at the lane's 14.35 ps). At ss the
+  offset credit and the longer record together moved the margin at the lane's phase from 0.1815
+  to 0.2250 UI, and the worst phase takes 0.072 UI of that. tt, ff and ff_hot read 0.291, 0.392
+  and 0.383 UI. Earlier figures of margin_ui are not comparable with these.

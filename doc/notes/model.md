@@ -18,7 +18,7 @@ and the driver's chain run side by side, then the strobe run.
 | calibration | zq_cal in cocotb against the replica of those impedances and the comparator's hysteresis | pull-up and pull-down codes (n + 1 segments) |
 | sampler | ambl.samplerfig: flip times of small steps, 16 mismatch draws | aperture, sampling instant, W(tau), offset sigma, hysteresis |
 | strobe shape | the strobe path at codes 0, 64 and 127, strb_buf unloaded (ambl.strobe) | d(c) - d(0), interpolated between the codes |
-| transmit run | slice_tx at the calibrated codes and 3 boost segments into chan_dq, both samplers' inputs at dq with their clocks held | rise and fall step responses of an even and an odd bit, the responses of a lone one and a lone zero, levels, flight, launch, crosstalk of each aggressor's step |
+| transmit run | slice_tx at the calibrated codes and 3 boost segments into chan_dq, both samplers' inputs at dq with their clocks held | rise and fall step responses of an even and an odd bit, the responses of a lone one and a lone zero, levels, flight, launch, crosstalk of each aggressor's step over 700 ps (A before the victim's first bit, B after its last) |
 | strobe run | bench DQS, chan_dqs, strobe_path and slice_rx at code 0, div8's reset released half a strobe period after a ck_e edge | ck_e and ck_o phases, the release phase met, ck_e edges to the first rck, rck's delay |
 
 ## 2 Equations
@@ -43,41 +43,95 @@ made it, E_0 being the first ck_e edge after div8's reset release.
 
 The peak-distortion eye takes the lowest one and the highest zero at each phase over every pattern
 of the 12 bits before the sampled one and the 3 after it, by a search over the last two bits, and
-every aggressor pattern. The timing
-margin at 1e-12 is measured from the trained instant of each sampler to the eye's edges where the
-lowest one clears vref + dv and the highest zero stays under vref - dv, each moved inward by
-7.034 x 1 ps of random jitter, with
+every aggressor pattern.
 
-    dv = 3 sigma_offset + hysteresis / 2 + 7 x 1 mV of noise + half a vref step.
+The timing margin at 1e-12 is measured from the trained instant of each sampler to the eye's
+edges where the lowest one clears vref + o + dv and the highest zero stays under vref + o - dv,
+each moved inward by 7.034 x 1 ps of random jitter. The edges are interpolated between the points
+of a 0.5 ps grid. The band is
 
-margin_ui is twice the smaller of the four margins (left and right of ck_e and ck_o), in UI. The
-random jitter and the noise are assumed, so the margin is an estimate.
+    dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + 7 x 1 mV of noise + half a vref step.
+
+Training sets one vref for both samplers, so it absorbs the mean of their offsets o_e and o_o and
+leaves (o_e - o_o) / 2 to each, whose sigma is sigma_offset / sqrt(2). The offset o of each
+sampler is 0 unless a pair is drawn. A drawn pair moves each sampler's threshold in training and
+in the margin, and then takes the place of the offset term in dv. margin_ui is twice the smallest
+of the four margins (left and right of ck_e and ck_o), in UI, and is computed by one function
+(`ambl.model.margin_ui`) that the model bench, `make budget` and the tests share. The random
+jitter and the noise are assumed, so the margin is an estimate.
+
+The margin is taken at the aggressors' worst phase. Their source edges are placed 0 to 75.7 ps
+after the victim's launches in 32 steps of 2.44 ps, both aggressors together, and the phase with
+the smallest margin_ui gives the printed margin and the budgets. The codes stay those that
+training found at the lane's phase. A and B are not swept apart, because they stand for
+neighbouring lanes launched from the same clock. The margin at the lane's own phase is printed
+beside it (margin_ui_lane_phase, xt_phase_lane_ps). Only the crosstalk moves with the phase, so
+the intersymbol part of the eye is found once a sampler.
+
+Each crosstalk record runs 700 ps from its aggressor's step and must move less than 0.2 mV in its
+last UI, or the transmit run stops with an error. The model holds a record's last value, so a
+record cut short drops the tail of every aggressor bit. At ss a record of 290 ps still moved 3.4
+mV in its last UI, one of 400 ps 0.45 mV, and one of 700 ps 0.05 mV (`ngspice -b` on a copy of the
+model bench's transmit deck at ss, with A's step at 1500 ps, B's at 8500 ps and the run to
+10.1 ns).
 
 ## 3 What training sees
 
 `ambl.model.training_link` gives the cocotb harness a comparator on the replica (impedances of
 the unit run, the sampler's hysteresis) and, at each rck edge, the word the samplers would decide
-at the current delay and vref codes from the bits the logic sent and two PRBS9 aggressors. There
-is no noise and no offset in training, and each sampler keeps its last decision over its
-hysteresis.
+at the current delay and vref codes from the bits the logic sent and two PRBS9 aggressors at the
+lane's phase. There is no noise in training, and each sampler keeps its last decision over its
+hysteresis. A model saved with a pair of drawn offsets (`ambl.model.save(blocks, path,
+offsets_mv={"e": ..., "o": ...})`) moves each sampler's threshold by its own offset. The model
+bench trains without offsets, as the lane runs, and the lane takes those codes.
+
+`python3 -m pytest -q tests/test_offsets.py` trains the logic on a synthetic eye 120 mV high on
+60 ps linear edges, where 1 mV off the middle (vref code 32) moves each edge 0.5 ps. Offsets of
++20 mV on both samplers must move vref down by 3 or 4 codes (20 mV is 3.66 steps) and leave the
+margin within 0.035 UI of the offset-free one, which is what half a vref step can cost. Offsets of
++20 and -20 mV must leave vref within a code of the middle and cost 20 ps (0.256 UI) within
+0.02 UI.
 
 ## 4 Figures
 
-The model bench at each corner, `python3 benches/lane.py --corner C --stop-before-deck` (wlf = 1),
-gave the figures below.
+The model bench at each corner, `python3 benches/lane.py --corner C --stop-before-deck --jobs 1`
+(wlf = 1), gave the figures below. margin_ui is at the aggressors' worst phase, and the margin at
+the lane's own phase is given beside it. Both phases are in ps after the victim's launches.
 
-| corner | codes pu / pd, delay, vref | train_us | margin_ui | left / right, ck_e and ck_o, ps | CPU s |
-|---|---|---|---|---|---|
-| tt | 42 / 42, 58, 30 | 22.75 | 0.335 | 13.1 / 17.8, 14.6 / 16.8 | 491 |
-| ss | 52 / 52, 50, 30 | 22.79 | 0.182 | 7.1 / 9.3, 7.6 / 8.8 | 524 |
-| ss_cold | 51 / 50, 35, 32 | 22.86 | 0.118 | 4.6 / 9.3, 5.6 / 8.3 | 615 |
-| ff | 34 / 34, 53, 31 | 22.77 | 0.450 | 17.6 / 21.8, 19.1 / 19.8 | 513 |
-| ff_hot | 34 / 34, 27, 31 | 22.90 | 0.380 | 23.1 / 15.8, 23.6 / 14.8 | 470 |
+| corner | codes pu / pd, delay, vref | train_us | margin_ui at worst phase | margin at lane's phase | left / right, ck_e and ck_o, ps | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 42 / 42, 58, 30 | 22.75 | 0.291 at 31.74 | 0.375 at 66.77 | 11.4 / 19.5, 12.8 / 18.4 | 681 |
+| ss | 52 / 52, 50, 30 | 22.79 | 0.153 at 70.80 | 0.225 at 24.18 | 6.0 / 12.1, 6.3 / 11.6 | 688 |
+| ss_cold | 51 / 50, 35, 32 | 22.86 | 0.090 at 63.48 | 0.158 at 14.35 | 3.5 / 12.3, 4.9 / 11.2 | 768 |
+| ff | 34 / 34, 53, 31 | 22.77 | 0.392 at 12.21 | 0.481 at 46.40 | 15.3 / 22.5, 16.6 / 20.7 | 696 |
+| ff_hot | 34 / 34, 27, 31 | 22.90 | 0.383 at 68.36 | 0.403 at 52.68 | 23.8 / 15.9, 24.4 / 15.0 | 612 |
+
+The crosstalk records moved 0.022 to 0.056 mV in their last UI at the five corners (limit 0.2).
+Before the phase sweep, the offset credit and the longer records, the same bench read 0.1815 UI
+at ss with 668 CPU s and 0.1175 UI at ss_cold with 700 CPU s (commit 7bcfb25), and the training's
+codes and train_us were the same as above. The longer transmit run adds about 20 CPU s a run at
+ss. The CPU time of these runs varies with the machine's load by more than that.
+
+The timing budget at ss below was printed by `python3 -m ambl.budgets --corner ss --jobs 1` (the
+command behind `make budget CORNER=ss`), with the aggressors at their worst phase of 70.80 ps. The
+trained instant is set by training at the lane's phase, so the centring row grows at the worst one.
+
+| term, ps | ck_e | ck_o |
+|---|---|---|
+| unit interval | 78.12 | 78.12 |
+| intersymbol interference | -26.81 | -26.81 |
+| crosstalk | -10.18 | -10.12 |
+| sampler aperture | -0.03 | -0.07 |
+| offset, hysteresis, noise, vref step | -8.96 | -9.10 |
+| random jitter, 2 x 7.03 x 1 ps | -14.07 | -14.07 |
+| centring of the trained instant | -6.14 | -5.28 |
+| margin, twice the smaller side | 11.94 | 12.68 |
 
 At ss the model's waveform over the lane's own bit streams lies 12 mV rms from the transistor
 lane's dq, and its eye there is 269.9 mV against the lane's 259.5 mV (a script kept in a run
 folder, on a by-hand lane at ss, eyes read at the clocks' crossings). In CI's run of commit
-a8dc595 the lane prints model_error_pct of 1.0 to 4.6 % at the five corners.
+a8dc595 the lane prints model_error_pct of 1.0 to 4.6 % at the five corners. The lane has not
+been run since the crosstalk records were lengthened.
 
 ## 5 Known limits
 
@@ -86,6 +140,9 @@ a8dc595 the lane prints model_error_pct of 1.0 to 4.6 % at the five corners.
   16-draw figure.
 - Step responses are held at their value 8 UI after launch; at tt they are within 0.7 mV of the
   swing there.
+- The band's offset term of 3 sigma / sqrt(2) assumes that both samplers share one trained vref
+  and have no offset trim. The model bench trains once, without offsets. A second training with
+  a drawn pair and the skew of the dly bench's worst seed is not built yet.
 - The strobe shape is interpolated between three codes, off by at most 1.09 ps (ss_cold) against
   the dly bench's scan of every code at seed 2101, where the mean step is 2.18 ps.
 
