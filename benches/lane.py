@@ -307,6 +307,8 @@ def print_figures(blocks, trained, tables):
     print(f"strobe_rn_edges = {stb['rn_edges']}")
     for k in ("aperture_ps", "instant_ps", "offset_sigma_mv", "hysteresis_mean_mv"):
         print(f"sampler_{k} = {float(smp[k]):.4f}")
+    for k in ("offset_draws", "hysteresis_draws"):
+        print(f"sampler_{k} = {int(smp[k])}")
     for k in ("cal_us", "train_us", "align_us"):
         print(f"{k} = {float(trained[k]):.4f}")
     for s in ("e", "o"):
