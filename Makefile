@@ -4,13 +4,14 @@ CORNER ?= tt
 PYTHON ?= python3
 CORNERS := $(shell $(PYTHON) -c "from ambl import corners; print(' '.join(corners.corners()))")
 
-.PHONY: help deps lane channel budget train crossed wireload test pytest signoff pending ser2 sizing check-corner
+.PHONY: help deps lane channel budget train tx crossed wireload test pytest signoff pending ser2 sizing check-corner
 
 help:
 	@echo "make lane CORNER=tt      PRBS7 through the transistor slice and interposer: bits sent, compared, errors"
 	@echo "make channel CORNER=tt   the interposer bench: loss at 6.4 GHz, crosstalk a neighbour"
 	@echo "make budget CORNER=ss    the model's eye with its timing and voltage budgets at 1e-12"
 	@echo "make train CORNER=tt     calibration and eye training in cocotb against the model: codes, time"
+	@echo "make tx CORNER=ss        transmit chain jitter at dq: edge spread, lone bits, ideal-source bound"
 	@echo "make crossed             every block's shortest bench at the crossed corners (outside CI, hours)"
 	@echo "make test                pytest, then signoff run signoff/ambl.toml, then the pending list"
 	@echo "make ser2                synthesise rtl/ser2.sv to kit cells (spice/gen/ser2.sp)"
@@ -37,6 +38,9 @@ budget: deps check-corner
 
 train: deps check-corner
 	$(PYTHON) benches/lane.py --corner $(CORNER) --stop-before-deck
+
+tx: deps check-corner
+	$(PYTHON) benches/blocks/tx.py --corner $(CORNER)
 
 crossed: deps
 	$(PYTHON) benches/crossed.py

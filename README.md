@@ -147,7 +147,8 @@ item stands on the pending list (signoff/pending), which is not a sign-off.
 
 The corners are tt, ss, ss_cold, ff and ff_hot, read from signoff/ambl.limits.toml. An unknown
 corner is an error that lists them. Other targets are `make channel CORNER=tt` (the interposer
-bench), `make ser2` (resynthesise rtl/ser2.sv and regenerate spice/gen/ser2.sp) and `make sizing`
+bench), `make tx CORNER=ss` (the transmit chain's edge spread and lone-bit widths at dq, beside an
+ideal 50 ohm source), `make ser2` (resynthesise rtl/ser2.sv and regenerate spice/gen/ser2.sp) and `make sizing`
 (regenerate the tables). `make wireload` is not built yet and says so. `make lane`, `make budget`,
 `make train` and `make test` install the Python packages of requirements.txt first where one is
 missing. `ambl.budget(corner="ss", boost=3)` returns what `make budget` prints, as tables.
@@ -169,7 +170,7 @@ budget of every sign-off bench is in doc/ci-budget.md.
 | spice/chan/ | the bench's interposer (not part of the IP) |
 | sizing/ | gm/ID and inverter-delay tables at tt, ss, ff, with their generator |
 | benches/ | lane.py (the lane and model sign-off benches), channel.py and logic.py (sign-off benches), blocks/ (block benches; dly, sampler and zq also sign-off benches), plots |
-| ambl/ | corners, ngspice runs, PRBS, comparison, eye, channel equations, bench sources, the collapsed driver, mismatch, block runs (sims), sampler window (samplerfig), link model (model), budgets (budgets), training in cocotb (train) |
+| ambl/ | corners, ngspice runs, PRBS, comparison, eye, channel equations, bench sources, the collapsed driver, mismatch, block runs (sims), sampler window (samplerfig), link model (model), budgets (budgets), training in cocotb (train), transmit jitter at dq (txjitter) |
 | rtl/ | ambl_pkg, prbs7_gen, prbs7_chk, regs, zq_cal, eye_train, seq, word_align, rx_monitor, meas_req, sync2, rst_sync, ambl_core; ser2.sv and its yosys script |
 | signoff/ | ambl.toml (configuration), ambl.limits.toml (locked copy), pending |
 | tests/ | pytest, with the inputs the project writes for its tests in tests/cases/; logic/ (the cocotb tests); faults/ (the planted bugs of the sign-off faults) |
