@@ -93,6 +93,7 @@ def bound_deck(header, cells_path, parents, bits, cpad_ff, tstop_ps, tmax_ps):
          f".include {cells_path}", parents.rstrip(), "Vrx vdd_rx 0 {vdd}"]
     L += ["* bench reference only: the same bits from an ideal source, the driver's capacitance"]
     L += pwl_bits("Vid", "pad", [int(b) for b in bits], line_bit_time_ps(0))
+    # measured at this corner, so cfac is already in it
     L.append(f"Cdrv pad 0 {cpad_ff:.2f}f")
     L += far_end()
     L += tran_lines(tstop_ps, ["v(dq)", "v(pad)"], "tx.dat", tmax_ps, "default")
@@ -116,7 +117,7 @@ def figures(t_ps, dq, vdd, bits, spans):
         raise LaneError("no crossing at dq after the first edge of the pattern")
     delay = float(later[0] - boundary[first])
 
-    out = {"delay_ps": delay}
+    out, crossing = {"delay_ps": delay}, {}
     for name, (lo, hi) in spans.items():
         m = (index >= lo) & (index < hi)
         offsets = txjitter.edge_offsets_ps(t_ps, dq, vdd / 2, boundary[m], rising[m], delay,
@@ -126,9 +127,10 @@ def figures(t_ps, dq, vdd, bits, spans):
         out[f"spread_rise_{name}_ps"] = spread["spread_rise"]
         out[f"spread_fall_{name}_ps"] = spread["spread_fall"]
         out[f"edges_{name}"] = int(m.sum())
-        if name == "lone":
-            widths = txjitter.lone_bit_widths_ps(bits, index[m], boundary[m] + offsets,
-                                                 min(RUN_BITS))
+        crossing[name] = (index[m], boundary[m] + offsets)
+
+    # lone bits between runs of at least 8
+    widths = txjitter.lone_bit_widths_ps(bits, *crossing["lone"], min(RUN_BITS))
     out["lone_one_ps"] = float(widths["one"].min())
     out["lone_zero_ps"] = float(widths["zero"].min())
     out["lone_one_max_ps"] = float(widths["one"].max())
