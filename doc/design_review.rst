@@ -280,3 +280,49 @@ table of results.
      - The segment is sized for 170 fF at wlf = 2.
      - ``python3 benches/blocks/drv.py --corner ss`` and ``--corner ss_cold``: 155.7 / 134.0 fF
        and 160.6 / 136.8 fF at wlf = 2.
+
+5 Review of the model and training
+==================================
+
+Findings R10 to R12 of the review held on the landing of the link model and training concern
+the transmit chain's data-dependent jitter, which takes part of the timing margin at ss and
+ss_cold. The figures quoted in the last column come from ``make tx CORNER=C`` on the design as
+landed (doc/notes/tx.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At ss the segment's pull-up at 0.2 vdd is 34 % above its value at vdd/2 and the
+       pull-down at 0.8 vdd 41 % above. An edge after a long run launches slowly, and the
+       trailing edge of a lone bit launches fast.
+     - high
+     - A segment whose impedance stays near its vdd/2 value from 0.2 to 0.8 vdd, inside the
+       specification's unit cell and the pad budget of 170 fF at wlf = 2. Not mended in this
+       design yet.
+     - The edge spread and lone-bit widths at dq at ss against the ideal-source bound
+       (``make tx CORNER=ss``, also at ss_cold). As landed at ss, the edges at dq spread over
+       24.6 ps on PRBS7 against 7.6 ps behind the ideal source, and a lone one is 53.6 ps and
+       a lone zero 60.5 ps wide against 70.6 ps. At ss_cold the figures are 23.5 ps against
+       7.7 ps, and 54.7 and 60.4 ps against 70.6 and 70.5 ps.
+   * - R11
+     - At ss the last serializer mux takes 23.5 to 25.0 ps from the 6.4 GHz clock to y when its
+       selected input changed about 43 ps before the edge, and 19.5 to 20.3 ps when it was
+       steady. Every lone bit's trailing edge leaves 4 to 5 ps early.
+     - high
+     - A final mux whose delay does not depend on its data's history. Not mended in this
+       design yet.
+     - As R10, the edge spread and lone-bit widths at dq against the ideal-source bound.
+   * - R12
+     - At ss boost_dly's y rises in 21.2 ps (20 to 80 %) and falls in 14.1 ps, with equal p and
+       n fins in its last stages. A lone one at y is 72.2 ps wide and a lone zero 75.6 ps.
+     - medium
+     - Balanced last stages, so that a lone one and a lone zero at y match within 1 ps. Not
+       mended in this design yet.
+     - As R10, the edge spread and lone-bit widths at dq against the ideal-source bound.
