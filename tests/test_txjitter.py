@@ -200,3 +200,23 @@ def test_garbled_bits_and_edges_fail():
     index, _ = txjitter.transitions(BITS)
     with pytest.raises(JitterError, match="not an edge"):
         txjitter.lone_bit_widths_ps(BITS, index + 1, np.arange(len(index), dtype=float), 3)
+
+
+def test_a_waveform_cut_short_fails():
+    bits, spans = tx.pattern()
+    index, _ = txjitter.transitions(bits)
+    t = np.arange(0.0, tx.line_bit_time_ps(200), 0.5)
+    v = np.zeros_like(t)
+    for k in index:
+        centre = tx.line_bit_time_ps(int(k)) + DELAY
+        v = v + VDD * (bits[k] - bits[k - 1]) * np.clip((t - centre) / RAMP + 0.5, 0.0, 1.0)
+    with pytest.raises(JitterError, match="crossings"):
+        tx.figures(t, v, VDD, bits, spans)
+
+
+def test_bench_exits_non_zero_on_a_truncated_run(monkeypatch, capsys, tmp_path):
+    def truncated(*args):
+        raise tx.lanecheck.RunError("tx.dat: the transient stops at 9000.0 ps, short of its stop time")
+    monkeypatch.setattr(tx, "run", truncated)
+    assert tx.main(["--corner", "ss", "--workdir", str(tmp_path)]) == 1
+    assert "FAILED" in capsys.readouterr().err
