@@ -32,7 +32,7 @@ import drv  # noqa: E402
 LEAD_BITS = 16                     # word 0 low, the chain settles
 RUN_BITS = (8, 16)
 ALTERNATING_BITS = 16
-PRBS_SETTLE_BITS = 16              # longer than the pulse's tail at ss
+PRBS_SETTLE_BITS = 16              # twice the 8 UI in which a step settles
 PRBS_PERIOD = 127
 TAIL_PS = 400.0                    # past the last edge measured, for its flight to dq
 
