@@ -48,8 +48,9 @@ def crossings(t_ps, v, vth):
     t_ps, v = _finite("time", t_ps), _finite("waveform", v)
     if len(t_ps) != len(v) or len(t_ps) < 2:
         raise JitterError(f"time and waveform differ in length ({len(t_ps)}, {len(v)})")
-    if np.any(np.diff(t_ps) <= 0):
-        raise JitterError("time does not increase")
+    # ngspice repeats a time point at some breakpoints, which the interpolation takes as it is
+    if np.any(np.diff(t_ps) < 0):
+        raise JitterError("time runs backwards")
     s = v - float(vth)
     idx = np.nonzero(np.signbit(s[:-1]) != np.signbit(s[1:]))[0]
     t = t_ps[idx] - s[idx] * (t_ps[idx + 1] - t_ps[idx]) / (s[idx + 1] - s[idx])

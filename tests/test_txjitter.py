@@ -220,3 +220,16 @@ def test_bench_exits_non_zero_on_a_truncated_run(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(tx, "run", truncated)
     assert tx.main(["--corner", "ss", "--workdir", str(tmp_path)]) == 1
     assert "FAILED" in capsys.readouterr().err
+
+
+def test_a_repeated_time_point_is_taken_and_time_running_backwards_fails():
+    t, v = waveform(BITS, EDGE_SHIFT)
+    index, rising = txjitter.transitions(BITS)
+    b = np.array([boundary(k) for k in index])
+    k = int(np.searchsorted(t, boundary(9) + DELAY + 1.0))
+    t2, v2 = np.insert(t, k, t[k]), np.insert(v, k, v[k])
+    offsets = txjitter.edge_offsets_ps(t2, v2, VDD / 2, b, rising, DELAY, UI)
+    assert offsets == pytest.approx([DELAY + EDGE_SHIFT[int(i)] for i in index], abs=1e-6)
+    t2[k] -= 1.0
+    with pytest.raises(JitterError, match="backwards"):
+        txjitter.edge_offsets_ps(t2, v2, VDD / 2, b, rising, DELAY, UI)
