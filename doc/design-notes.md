@@ -892,3 +892,12 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   without the patch).
 - Fix: none in the design. The fault stands on the pending list (ambl:faults:strb_buf_ck_o_stage)
   until timing_margin passes at every corner.
+
+## Transmit jitter bench
+
+- **The bench stopped on its own output at a 1.5 ps step.** Seen: `python3
+  benches/blocks/tx.py --corner ss --tmax-ps 1.5` ended with "time does not increase" in the
+  ideal-source run, whose output holds 17 repeated time points. Cause: ngspice writes a time
+  point twice at some breakpoints of the PWL source, and the crossing finder refused any time
+  step that was not positive. Fix: a repeated time point is taken as it is, and only time
+  running backwards is refused.
