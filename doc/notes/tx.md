@@ -52,3 +52,17 @@ nearest 50 ohm at the corner (ambl.sims.driver_codes). CPU time is that of ngspi
 | ss | 53 / 53 | 135.0 / 113.3 fF | 124.1 fF | 765 s | 37 s | 868 s |
 | ss_cold | 52 / 52 | 139.5 / 115.8 fF | 127.7 fF | 841 s | 42 s | 1061 s |
 | tt | 43 / 43 | 135.0 / 111.7 fF | 123.4 fF | 773 s | 32 s | 898 s |
+
+## 3 Time step
+
+The transmit run's largest step of 3 ps moves no figure by more than 0.2 ps. The table compares
+the runs at ss with `python3 benches/blocks/tx.py --corner ss` and with `--tmax-ps 1.5` added.
+
+| figure at ss | step 3 ps | step 1.5 ps |
+|---|---|---|
+| edge spread, PRBS7, transmit chain | 24.55 ps | 24.66 ps |
+| edge spread, lone-bit pattern, transmit chain | 24.56 ps | 24.75 ps |
+| lone one / lone zero, transmit chain | 53.58 / 60.47 ps | 53.43 / 60.45 ps |
+| edge spread, PRBS7, ideal source | 7.61 ps | 7.61 ps |
+| lone one / lone zero, ideal source | 70.64 / 70.58 ps | 70.66 / 70.59 ps |
+| CPU, transmit chain run (whole bench) | 765 s (868 s) | 1040 s (1164 s) |
