@@ -53,6 +53,12 @@ nearest 50 ohm at the corner (ambl.sims.driver_codes). CPU time is that of ngspi
 | ss_cold | 52 / 52 | 139.5 / 115.8 fF | 127.7 fF | 841 s | 42 s | 1061 s |
 | tt | 43 / 43 | 135.0 / 111.7 fF | 123.4 fF | 773 s | 32 s | 898 s |
 
+At ss the lane's trained counts are 52 / 52 rather than 53 / 53. With those counts
+(`python3 benches/blocks/tx.py --corner ss --n-pu 52 --n-pd 52`, 857 CPU s) the chain's edges
+spread over 25.4 ps on PRBS7 (21.0 rising, 23.2 falling) and 25.4 ps on the lone-bit pattern,
+and a lone one is 52.8 ps and a lone zero 59.6 ps wide. The ideal source behind 123.1 fF gives
+7.6 ps, 70.7 ps and 70.6 ps.
+
 ## 3 Time step
 
 The transmit run's largest step of 3 ps moves no figure by more than 0.2 ps. The table compares
