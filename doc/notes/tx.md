@@ -45,7 +45,8 @@ from the first edge's ideal boundary at ser8's y to its crossing at dq, so the i
 figure is the channel's alone.
 
 The second table gives the settings of each run and its cost. The driver's counts are those
-nearest 50 ohm at the corner (ambl.sims.driver_codes). CPU time is that of ngspice.
+nearest 50 ohm at the corner (ambl.sims.driver_codes). A run's CPU time is that of ngspice, and
+the whole bench's adds the driver code and pad capacitance runs and Python's own time.
 
 | corner | n_pu / n_pd | driver pad capacitance, high / low | bound's capacitor | CPU, transmit chain | CPU, ideal source | CPU, whole bench |
 |---|---|---|---|---|---|---|
