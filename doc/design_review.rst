@@ -284,8 +284,10 @@ table of results.
 5 Review of the model and training
 ==================================
 
-The rows below are the findings of the review of the model and training that concern how the
-model computes its margin.
+The review held on the landing of the link model and training found the model optimistic and the
+transmit chain slow to launch out of a settled level. Each finding below gives the failing case,
+its severity, the fix and the test or run that covers it. R14 and Q1 to Q4 concern the receiver's
+own trims and stand on the pending list until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +298,34 @@ model computes its margin.
      - Severity
      - Fix
      - Covered by
+   * - R10
+     - At ss the segment's pull-up at 0.2 vdd is 34 % above its value at vdd/2 and the
+       pull-down at 0.8 vdd 41 % above. An edge after a long run launches slowly, and the
+       trailing edge of a lone bit launches fast.
+     - high
+     - A segment whose impedance stays near its vdd/2 value from 0.2 to 0.8 vdd, inside the
+       specification's unit cell and the pad budget of 170 fF at wlf = 2. Not mended in this
+       design yet.
+     - The edge spread and lone-bit widths at dq at ss against the ideal-source bound
+       (``make tx CORNER=ss``, also at ss_cold). As landed at ss, the edges at dq spread over
+       24.6 ps on PRBS7 against 7.6 ps behind the ideal source, and a lone one is 53.6 ps and
+       a lone zero 60.5 ps wide against 70.6 ps. At ss_cold the figures are 23.5 ps against
+       7.7 ps, and 54.7 and 60.4 ps against 70.6 and 70.5 ps.
+   * - R11
+     - At ss the last serializer mux takes 23.5 to 25.0 ps from the 6.4 GHz clock to y when its
+       selected input changed about 43 ps before the edge, and 19.5 to 20.3 ps when it was
+       steady. Every lone bit's trailing edge leaves 4 to 5 ps early.
+     - high
+     - A final mux whose delay does not depend on its data's history. Not mended in this
+       design yet.
+     - As R10, the edge spread and lone-bit widths at dq against the ideal-source bound.
+   * - R12
+     - At ss boost_dly's y rises in 21.2 ps (20 to 80 %) and falls in 14.1 ps, with equal p and
+       n fins in its last stages. A lone one at y is 72.2 ps wide and a lone zero 75.6 ps.
+     - medium
+     - Balanced last stages, so that a lone one and a lone zero at y match within 1 ps. Not
+       mended in this design yet.
+     - As R10, the edge spread and lone-bit widths at dq against the ideal-source bound.
    * - R13
      - The model took its offset sigma from 16 draws of one seed (10.4 to 10.9 mV), below the
        14.1 mV of the input pair alone, and its hysteresis from runs behind ideal sources.
@@ -308,22 +338,6 @@ model computes its margin.
      - ``tests/test_samplerfig.py::test_input_pair_spread_of_the_draws_is_that_of_10_mv_a_device``
        and ``test_draws_come_from_named_seeds_sixteen_a_deck``;
        ``python3 -m ambl.samplerfig --corner C`` at tt and ss (doc/notes/samplerfig.md).
-   * - R21
-     - The lane's eye height at the sampling instant had no test, and model_agreement cannot
-       expose an error in the instant, which the model adds in the same way.
-     - medium
-     - The read is one function, ambl.eye.sampler_eye, which folds the eye over the sent bits
-       and reads it at each clock's rising crossings plus the sampler's instant. The lane also
-       prints the height weighted over the sampler's window (eye_height_weighted_mv, the
-       quantiles of W that the model takes) beside the row's figure, which is unchanged.
-     - ``tests/test_lane.py::test_eye_at_each_sampling_instant_solved_by_hand`` (a wrong sign,
-       twice or half the instant and falling crossings each fail it),
-       ``test_weighted_height_over_a_window_across_the_edge_solved_by_hand``,
-       ``test_weighted_window_past_the_ui_stays_with_its_bit`` and
-       ``test_eye_read_with_missing_or_garbled_input_fails``. The lane at ss reads 268.9 mV at
-       the sampling instant, 265.3 mV weighted over the window and 195.0 mV at the crossing,
-       with 0 errors in 272 bits and the model's eye 4.6 % off (``python3 benches/lane.py
-       --corner ss --jobs 1 --workdir /tmp/model2/lane_ss``).
    * - R15
      - Training saw no sampler offset, while the margin charged 3 sigma of the whole offset
        around the codes found. The shared vref absorbs the mean of the two samplers' offsets.
@@ -356,3 +370,19 @@ model computes its margin.
      - ``tests/test_model.py::test_printed_margin_is_twice_the_smaller_side`` through
        ``ambl.budgets.tables`` on a hand-solved eye, left side smaller and right side smaller,
        to 0.002 UI.
+   * - R21
+     - The lane's eye height at the sampling instant had no test, and model_agreement cannot
+       expose an error in the instant, which the model adds in the same way.
+     - medium
+     - The read is one function, ambl.eye.sampler_eye, which folds the eye over the sent bits
+       and reads it at each clock's rising crossings plus the sampler's instant. The lane also
+       prints the height weighted over the sampler's window (eye_height_weighted_mv, the
+       quantiles of W that the model takes) beside the row's figure, which is unchanged.
+     - ``tests/test_lane.py::test_eye_at_each_sampling_instant_solved_by_hand`` (a wrong sign,
+       twice or half the instant and falling crossings each fail it),
+       ``test_weighted_height_over_a_window_across_the_edge_solved_by_hand``,
+       ``test_weighted_window_past_the_ui_stays_with_its_bit`` and
+       ``test_eye_read_with_missing_or_garbled_input_fails``. The lane at ss reads 268.9 mV at
+       the sampling instant, 265.3 mV weighted over the window and 195.0 mV at the crossing,
+       with 0 errors in 272 bits and the model's eye 4.6 % off (``python3 benches/lane.py
+       --corner ss --jobs 1 --workdir /tmp/model2/lane_ss``).

@@ -935,3 +935,11 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   offset credit and the longer record together moved the margin at the lane's phase from 0.1815
   to 0.2250 UI, and the worst phase takes 0.072 UI of that. tt, ff and ff_hot read 0.291, 0.392
   and 0.383 UI. Earlier figures of margin_ui are not comparable with these.
+## Transmit jitter bench
+
+- **The bench stopped on its own output at a 1.5 ps step.** Seen: `python3
+  benches/blocks/tx.py --corner ss --tmax-ps 1.5` ended with "time does not increase" in the
+  ideal-source run, whose output holds 17 repeated time points. Cause: ngspice writes a time
+  point twice at some breakpoints of the PWL source, and the crossing finder refused any time
+  step that was not positive. Fix: a repeated time point is taken as it is, and only time
+  running backwards is refused.
