@@ -677,6 +677,14 @@ def run_folder(tag, workdir=None):
     return pathlib.Path(tempfile.mkdtemp(prefix=f"{tag}_", dir=RUNS))
 
 
+def header_param(header, name):
+    """A .param value of the corner's header; missing is an error."""
+    m = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", header, re.M)
+    if not m:
+        raise ZqError(f"the corner's header has no .param {name}")
+    return float(m.group(1))
+
+
 def parse_seeds(text):
     if text is None:
         return list(mismatch.SEEDS["zq"])
@@ -757,10 +765,13 @@ def main(argv=None):
 
     corner_name = a.corner or os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        c = corners.corner(corner_name)
+        corners.corner(corner_name)
         seeds = parse_seeds(a.seeds)
         base = run_folder(corner_name, a.workdir)
         hdr = spice.header_text(corner_name)
+        # vdd and rfac come from the header, because signoff sim --at can move them off the
+        # named corner's values
+        c = {"vdd": header_param(hdr, "vdd"), "params": {"rfac": header_param(hdr, "rfac")}}
         cells = cells_text()
         vvp = compile_harness(base)
         start = cpu_s()
