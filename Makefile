@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CORNERS := $(shell $(PYTHON) -c "from ambl import corners; print(' '.join(corners.corners()))")
 
-.PHONY: help deps lane channel budget train crossed wireload test pytest signoff pending ser2 sizing check-corner
+.PHONY: help deps lane channel budget train crossed wireload test pytest signoff pending ser2 ser2-build sizing check-corner
 
 help:
 	@echo "make lane CORNER=tt      PRBS7 through the transistor slice and interposer: bits sent, compared, errors"
@@ -12,7 +12,7 @@ help:
 	@echo "make budget CORNER=ss    the model's eye with its timing and voltage budgets at 1e-12"
 	@echo "make train CORNER=tt     calibration and eye training in cocotb against the model: codes, time"
 	@echo "make crossed             every block's shortest bench at the crossed corners (outside CI, hours)"
-	@echo "make test                pytest, then signoff run signoff/ambl.toml, then the pending list"
+	@echo "make test                pytest, ser2 built from source, signoff run signoff/ambl.toml, the pending list"
 	@echo "make ser2                synthesise rtl/ser2.sv to kit cells (spice/gen/ser2.sp)"
 	@echo "make sizing              regenerate the gm/ID and delay tables (sizing/)"
 	@echo "corners: $(CORNERS)"
@@ -65,10 +65,16 @@ crossed:
 wireload:
 	@echo "make $@: not built yet; it stands on the pending list (signoff/pending)" >&2; exit 2
 
-ser2:
+# ser2 from source into build/ser2; signoff's rebuilt check compares it with spice/gen/ser2.sp
+ser2-build:
+	@test -d "$(FLOW_HOME)/platforms/asap7/lib/NLDM" || \
+	  { echo "make $@: no ASAP7 Liberty under FLOW_HOME ('$(FLOW_HOME)')" >&2; exit 1; }
 	mkdir -p build/ser2 && ln -sfn $(FLOW_HOME)/platforms/asap7/lib/NLDM build/ser2/lib
 	yosys -q -l build/ser2/yosys.log -s rtl/ser2.ys
-	$(PYTHON) scripts/gen_ser2.py build/ser2/ser2.spice build/ser2/cells.v -o spice/gen/ser2.sp
+	$(PYTHON) scripts/gen_ser2.py build/ser2/ser2.spice build/ser2/cells.v -o build/ser2/ser2.sp
+
+ser2: ser2-build
+	cp build/ser2/ser2.sp spice/gen/ser2.sp
 
 sizing: deps
 	$(PYTHON) sizing/sweep.py
@@ -83,4 +89,4 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
-test: pytest signoff pending
+test: pytest ser2-build signoff pending
