@@ -79,7 +79,8 @@ row of ``signoff/pending`` that holds what is not yet built.
      - high
      - The driver and its route get at most 170 fF in both output states at wlf = 2.
      - ``python3 benches/blocks/drv.py --corner ss`` prints the pad capacitance. The zq bench's
-       return loss is pending (``ambl:spec:return_loss``).
+       return loss at ss and ss_cold (row return_loss) was met in CI's run of commit a8dc595,
+       with 9.69 dB at ss and 9.60 dB at ss_cold (``python3 benches/blocks/zq.py --corner C``).
    * - DR7
      - Calibration too coarse, and swapped searches ran off the range.
      - high
@@ -223,11 +224,13 @@ table of results.
      - Tests could not catch a factor of two, and the lane's codes and energy sum had no test.
      - medium
      - The sampler test holds 22 to 34 ps (rising) and 24 to 36 ps (falling) at tt. Unit tests
-       cover the vref code, delay code and energy sum with unequal values in both orders.
+       cover the vref level, the delay code's phase and the energy sum with unequal values. The
+       lane now takes its vref and delay codes from training on the model, so the model's tests
+       cover them.
      - ``tests/test_rx.py::test_sampler_decides_plus_and_minus_20mv_at_tt``,
-       ``tests/test_lane.py::test_vref_code_nearest_mid_level``,
-       ``test_delay_code_wraps_at_the_strobe_period``,
-       ``test_energy_total_counts_the_strobe_path_at_a_sixteenth``.
+       ``tests/test_model.py::test_vref_volts``,
+       ``tests/test_model.py::test_clock_phase_follows_the_code_modulo_the_period``,
+       ``tests/test_lane.py::test_energy_total_counts_the_strobe_path_at_a_sixteenth``.
    * - R9
      - With rx[2i] from the even demux every pair of the word was swapped.
      - high
@@ -259,8 +262,9 @@ table of results.
    * - P2
      - CI budgeted only the lane, about 980 CPU minutes against 720.
      - high
-     - A CI budget table over every bench run. The dly scan steps at 1 ps on the strobe path and
-       its load. The lane runs at the five corners only.
+     - A CI budget table over every bench run. The dly bench's calibration and scan runs take
+       a largest step of 2 ps on the strobe path and its load (STEP_PS in
+       ``benches/blocks/dly.py``). The lane runs at the five corners only.
      - ``doc/ci-budget.md``, from measured runs.
    * - P3
      - A met row could slip back to pending and SIGNOFF OPEN would keep CI green.
