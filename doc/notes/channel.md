@@ -59,7 +59,7 @@ first kind):
   taken pairwise (each shields its side): the victim's ground capacitance is 2 C_even - C1_t.
   The medium is homogeneous, so L = (er/c^2) C^-1 exactly and G = w tan(delta) C.
 
-Per mm (from `python3 -m ambl.channel`): single strip L 0.3376 nH, C 0.1318 pF, Z0 50.6 ohm,
+Per mm (calculated from the closed forms by `python3 -m ambl.channel`): single strip L 0.3376 nH, C 0.1318 pF, Z0 50.6 ohm,
 6.67 ps; victim between two aggressors C 0.1378 pF (0.0179 pF to each neighbour), Z0 49.3 ohm.
 **Cm/C = 0.1297, k = 0.1323** to each neighbour (0.0175 between the two aggressors, across the
 victim). The strobe pair: Cm/C = k = 0.1326, odd-mode Z0 43.7 ohm (87.4 ohm differential).
@@ -82,7 +82,8 @@ path, roughness and everything else the 2.5 dB of the specification holds.
 ## Results (command bench)
 
 `python3 benches/channel.py --corner tt` (and `--corner ss`, `--corner ff`). The raw data stay in
-the run folder. ss_cold and ff_hot were not run: the channel has no temperature
+the run folder. The figures come from ngspice runs of the ladder netlists, except z0_hf_ohm,
+tof_ps, cm_over_c and k_l, which are closed forms of the cross-section (printed as calc_*). ss_cold and ff_hot were not run: the channel has no temperature
 term, and their vdd, rfac and cfac equal those of ss and ff, so they are the same.
 
 | figure | tt | ss | ff |

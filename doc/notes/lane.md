@@ -43,7 +43,8 @@ ser2 through their own clk_buf on vdd_tx, as ck1g6, ck3g2 and ck6g4 reach ser8.
 
 ## 3 Codes
 
-The codes are computed in ambl/lanecheck.py and tested in tests/test_lane.py.
+The rules below are those of the bench whose figures section 5 gives (commit 35bbe2e). The lane now takes its driver, delay and vref codes and the word shift from the logic trained
+on the link model in the same run (doc/notes/train.md).
 
 | code | rule |
 |---|---|
@@ -68,9 +69,12 @@ of the deck a bit sent) and cpu_s (the whole bench).
 
 ## 5 Figures
 
-The whole lane at each corner comes from `make lane CORNER=C` (`python3 benches/lane.py --corner
-C`), one run a corner, the five sharing the machine, with the default solver, a 2 ps largest step,
-the collapsed driver, the 16-device demux flop and the junction geometry of every cell.
+The figures of this section come from the schematic. The whole lane at each corner comes from
+`make lane CORNER=C` (`python3 benches/lane.py --corner C`), recorded with commit 35bbe2e before
+the lane took its codes from training. The README (section 2, Results) gives the lane on trained
+codes from CI's run of commit a8dc595. There was one run a corner, the five sharing the machine,
+with the default solver, a 2 ps largest step, the collapsed driver, the 16-device demux flop and
+the junction geometry of every cell.
 
 | figure | tt | ss | ss_cold | ff | ff_hot |
 |---|---|---|---|---|---|

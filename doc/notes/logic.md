@@ -5,6 +5,10 @@ word clock of the transmitter) and rck (the receive word clock from div8, mesoch
 clk800). ambl_core is the top. ser2 is not part of it: it stays the separately synthesised stage
 of the transmit path, and ambl_core hands it the 16-bit word (tx_word_o).
 
+The figures of this page come from RTL simulation of rtl/ in the logic bench (`python3
+benches/logic.py`, cocotb on Icarus), and those of section 8 from yosys. None comes from the
+schematic or the link model.
+
 ## 1 Blocks
 
 The modules are listed below, one a file.

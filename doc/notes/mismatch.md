@@ -1,5 +1,3 @@
-mismatch.py ready
-
 # Mismatch: design notes
 
 ## 1 The script
@@ -57,7 +55,8 @@ tests/test_mismatch.py runs in about a second. The table below lists what it che
 
 ## 3 Seed loops
 
-The dly bench (`python3 benches/blocks/dly.py --corner C`) runs its four seeds at every corner and
+Every figure of this page comes from the schematic with the seeds' draws applied. The dly bench
+(`python3 benches/blocks/dly.py --corner C`) runs its four seeds at every corner and
 prints step_max_ps, range_ps, monotonic and dcd_ps once a seed; the figures are in the strobe
 path's notes, section "Figures". The sampler bench (`python3 benches/blocks/sampler.py --corner
 tt`) runs the 30 seeds of SEEDS["sampler"] at tt and prints offset_sigma_mv and offset_max_mv; the

@@ -1,8 +1,9 @@
 # Receiver data blocks: design notes
 
 Blocks: sampler, vref_dac, dff, dffr (spice/cells/), div8 and demux8 (spice/parents/). Benches:
-benches/blocks/sampler.py, vref.py, demux.py. Every figure below names the command that made it;
-all runs are pre-layout, wlf = 1, one ngspice thread.
+benches/blocks/sampler.py, vref.py, demux.py. Every figure below comes from the
+schematic and names the command that made it. All runs are pre-layout, wlf = 1, one ngspice
+thread.
 
 The dff is a clocked-CMOS flip-flop of 16 devices: a clock inverter, a master that is open while
 ck is low and holds its node dynamically while ck is high, and a slave that is open while ck is

@@ -1,6 +1,7 @@
 # Sizing tables: notes
 
-The tables and how they are made: sizing/README.md. The design failures met while making them are
+The tables and how they are made: sizing/README.md. They come from ngspice sweeps of single
+devices and inverters on the kit's models (schematic). The design failures met while making them are
 in doc/design-notes.md, section "Sizing tables".
 
 ## 1. Junction geometry in the tables

@@ -52,7 +52,8 @@ tests/test_strobe.py.
 
 ## Figures
 
-`python3 benches/blocks/dly.py --corner <c>` makes one run a corner and three a mismatch seed,
+Every figure of this page comes from the schematic. `python3 benches/blocks/dly.py --corner <c>`
+makes one run a corner and three a mismatch seed,
 for the four seeds of SEEDS["dly"] (ambl/mismatch.py), each run on a copy of its whole deck with
 that seed's draws. `--seed N` runs one seed and `--nominal` the netlist as drawn. The bench DQS is
 a rail pulse pair with 15 ps edges behind 50 ohm a side, through chan_dqs, as in the lane; delays

@@ -3,8 +3,9 @@
 Blocks: zq_gate, zq_mid, zq_sel, zq_ckgate (spice/cells/), zq_replica (spice/parents/, generated
 by `python3 benches/blocks/zq.py --netlist`), the comparator and its clock gate in slice
 (spice/parents/slice.sp). Bench: benches/blocks/zq.py with benches/blocks/zq_harness.sv around
-the logic's rtl/zq_cal.sv. Tests: tests/test_zq.py. Every figure is pre-layout at wlf = 1, one
-ngspice thread.
+the logic's rtl/zq_cal.sv. Tests: tests/test_zq.py. Every figure comes from the schematic,
+pre-layout at wlf = 1 with one ngspice thread, and the codes from zq_cal's RTL in the bench's
+harness.
 
 ## 1. Replica
 
