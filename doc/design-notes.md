@@ -793,6 +793,17 @@ zq_cal searches on its transistor figures in the zq bench. Its page is doc/notes
 - Fix: the trapezoidal rule first, then Gear, then a 2 ps largest step, each run only when the one
   before it stopped. The bench prints offset_retries.
 
+### The zq bench took vdd and rfac from the corner's name
+- Seen: by reading benches/blocks/zq.py before the crossed runs (`make crossed`). Its decks take
+  signoff's header, but the impedance's voltage drop, the legs' sweep range and the bump's
+  resistance took vdd and rfac from the named corner. Under `signoff sim signoff/ambl.toml zq
+  --corner ss --at vdd=0.735` the drop would have been worked at 0.665 V against a pad at
+  0.735/2 V, so pu_ohm and pd_ohm would have read about 10 % low (and 10 % high at ff with
+  vdd 0.665).
+- Cause: the bench looked its corner up by $SIGNOFF_CORNER, which --at does not change.
+- Fix: vdd and rfac are read from the header's .param lines. At the five locked corners they equal
+  the named values, so CI's runs are unchanged.
+
 ## Link model and training
 
 The model (ambl/model.py) is built at each corner from the block runs of ambl/sims.py and the
