@@ -284,3 +284,53 @@ table of results.
      - The segment is sized for 170 fF at wlf = 2.
      - ``python3 benches/blocks/drv.py --corner ss`` and ``--corner ss_cold``: 155.7 / 134.0 fF
        and 160.6 / 136.8 fF at wlf = 2.
+
+5 Review of the model and training
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The crossed-corner sweep judged the specification's limits with its own script, parser and
+       second corner file, and its records disagreed (37 runs in the README, 36 in the notes, no
+       commit named).
+     - medium
+     - The script, its corner file and its tests are removed, and corners are read from the
+       limits file alone. ``make crossed`` runs the channel, sampler, dly and zq benches at five
+       crossings through ``signoff sim`` with ``--corner`` and ``--at`` and keeps what signoff
+       prints, with the commit of each run. The zq bench took vdd and rfac from the corner's
+       name and now reads them from the header, so that ``--at`` reaches it.
+     - ``make crossed``. doc/notes/crossed.md gives every run of the four benches at the five
+       crossings with its command, commit and signoff's verdict lines, and
+       doc/notes/crossed-BENCH.txt keeps what signoff printed. ``tests/test_corners.py`` checks
+       that the corners are the limits file's and that an unknown name fails.
+   * - R19
+     - The review table named two lane tests that were deleted, a return-loss pending row that
+       does not exist (the row is met) and a 1 ps scan step where the dly bench uses 2 ps. The
+       README called every figure a schematic figure above a table of model figures, and its
+       lane table named no run.
+     - medium
+     - DR6, R8 and P2 are corrected. The README and the area notes say of each table whether
+       its figures come from the schematic, the link model or the RTL, and which run made them.
+     - ``tests/test_review_table.py`` parses this table and fails when a test, file, script,
+       make target or pending row that it names is missing, or when it names no test at all.
+   * - R20
+     - spice/gen/ser2.sp was committed and judged, and nothing in ``make test`` rebuilt it from
+       rtl/ser2.sv.
+     - medium
+     - ``make test`` builds ser2 into build/ser2/ser2.sp (``make ser2-build``) before the
+       sign-off run, and a [[rebuilt]] entry of signoff/ambl.toml compares the committed
+       netlist with it. Two builds gave the committed file byte for byte, so the generator
+       needed no change. ``make ser2`` still regenerates the committed file.
+     - ``signoff run signoff/ambl.toml --only rebuilt -v`` after ``make ser2-build`` printed
+       "PASS rebuilt 1 of 1 items passed" at commit 89ea7c1. On a scratch copy of that commit
+       (``git archive``) with one wire load of the committed netlist changed from 0.15 fF to 0.25 fF it printed
+       "FAIL rebuilt ... spice/gen/ser2.sp: differs from build/ser2/ser2.sp", and with the built
+       file missing "ERROR rebuilt ... there is no file build/ser2/ser2.sp".

@@ -44,18 +44,23 @@ demux8_e.
 ## 2 Results
 
 The tables below give every figure with the command that made it. "CI" is `signoff run
-signoff/ambl.toml` in `make test`. Every figure is from the schematic (pre-layout, wlf = 1).
+signoff/ambl.toml` in `make test`. Each table states where its figures come from: the schematic
+(ngspice on the transistor netlists, pre-layout, wlf = 1 unless stated), the link model (built
+from block runs of the schematic at the same corner) or the logic's RTL in simulation.
 Mismatch (10 mV threshold sigma a transistor, ambl/mismatch.py) is applied in the zq, dly and
 sampler-offset runs only, over named fixed seeds; the lane runs without it.
 
-The transistor lane at each corner is given first. A short run proves no low error rate: the bit
-counts below are all that was simulated. Each run is `make lane CORNER=C` (equal to `python3
-benches/lane.py --corner C`), with the collapsed driver, a 2 ps largest step and 17 words sent. The
+The transistor lane at each corner is given first, from the schematic. The figures come from CI's
+run of commit a8dc595, whose sign-off bench lane makes the same run as `make lane CORNER=C` (equal
+to `python3 benches/lane.py --corner C`). A short run proves no low error rate: the bit counts
+below are all that was simulated. Each run is made with the collapsed driver, a 2 ps largest step and 17 words sent. The
 driver, delay and vref codes and the word's bit shift are those that the logic found on the model
 in the same run; div8's reset is released half a strobe period after a ck_e edge, as the model
 assumes, and the words are compared at seq's shift (the correlation's own shift agreed at every
 corner). The eye height is read at each sampler's sampling instant, its clock's crossing plus the
 sampler's instant measured in the same run; the height at the crossing is given in brackets.
+The last column alone comes from the link model: its eye at the same instants and the model's
+difference from the lane (row model_agreement).
 
 | corner | bits sent / compared | errors | eye height at the sampling instant (at the clock crossing) | eye width | energy (tx, rx, dqs/16) | driver share | CPU s a bit (deck) | CPU min (whole bench) | codes from the logic: n_pu/n_pd, delay, vref, shift | model eye, error |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -71,7 +76,9 @@ of the lane's at every corner. The budget is 10 CPU s a bit at tt and 60 CPU min
 whole bench at any corner. Both aggressors switch (PRBS9) in every run. The boost is 3 segments
 at one unit of delay (ambl/sims.py).
 
-The link model and training at each corner follow, from CI's run of commit a8dc595. Each row is
+The link model and training at each corner follow, from CI's run of commit a8dc595. The margins
+come from the model, and the codes and training time from the logic's RTL trained against it.
+Each row is
 `python3 benches/lane.py --corner C --stop-before-deck`, the sign-off bench `model`: the block runs of the corner, the model built from
 them, and calibration and eye training of the real logic in cocotb against it. The margin is an
 estimate at 1e-12 that assumes 1 ps rms random jitter and 1 mV rms input noise (doc/notes/model.md).
@@ -90,38 +97,44 @@ three attempts with more boost lost margin (doc/design-notes.md). At wlf = 2 the
 in the sampler's window run on an output still undecided at its read, so that stretch figure is
 missing. `make budget CORNER=ss` prints the timing and voltage budgets behind the margin.
 
-The block figures follow.
+The block figures follow. They come from the schematic unless the column "from" says
+otherwise, and "calculated" marks a closed form.
 
-| what | figure | limit | command |
-|---|---|---|---|
-| channel loss, trace alone in 50 ohm, 6.4 GHz, tt | 2.55 dB | 2.5 to 2.6 dB | `python3 benches/channel.py --corner tt` (CI) |
-| crosstalk a neighbour at the open far end | 33.9 mV at tt, 30.9 mV at ss (calculated Cm/C 0.130, k 0.132) | none (DR8 estimate 50 mV) | `python3 benches/channel.py --corner tt` and `--corner ss` |
-| sampler, 20 mV resolved (rising / falling) | 35.8 / 37.0 ps at ss, 35.1 / 38.5 ps at ss_cold, 26.9 / 28.9 ps at tt | at most 60 ps | `python3 benches/blocks/sampler.py --corner C` (CI at ss and ss_cold) |
-| sampler kickback (vref, dq) at ss | 0.23 mV, 0.19 mV | 5 mV, 10 mV (architecture) | as above |
-| sampler window (10 to 90 %), sampling instant after the clock's crossing | 9.75 / 6.32 ps tt, 11.75 / 8.25 ss, 14.75 / 10.76 ss_cold, 7.50 / 4.86 ff, 6.75 / 4.10 ff_hot | none (the model's input) | `python3 -m ambl.samplerfig --corner C` (in the model bench) |
-| sampler offset, 30 mismatch seeds at tt (sigma, worst) | 16.47 mV, 40.07 mV; hysteresis 4 to 12 mV | 15 mV (stretch, missed) | `python3 benches/blocks/sampler.py --corner tt` (CI) |
-| calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | `python3 benches/blocks/zq.py --corner C` (CI) |
-| codes found by zq_cal (pull-up, pull-down, offset null) | 41 to 42, 41 to 42, 28 to 36 at tt; 52 to 53, 52, 28 to 37 at ss; 33 to 34, 33 to 34, 29 to 37 at ff | a code 0 or 63 is an error | as above |
-| return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | as above, at ss and ss_cold |
-| logic bench (cocotb on Icarus) | 0 failed of 27 | 0 failed of at least 5 | `python3 benches/logic.py` (CI) |
-| strobe delay step (largest over 4 mismatch seeds) | 1.75 ps tt, 2.71 ss, 2.81 ss_cold, 1.23 ff, 1.17 ff_hot | at most 4 ps | `python3 benches/blocks/dly.py --corner C` (CI) |
-| strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.2 ss, 275.6 ss_cold, 104.3 ff, 112.5 ff_hot | at least 94 ps | as above |
-| strobe delay monotonic | 1 at every corner and seed | 1 | as above |
-| strobe duty-cycle distortion (largest over 4 seeds; without mismatch) | 6.00 ps tt, 16.06 ss, 10.31 ss_cold, 3.93 ff, 4.89 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | as above, and `--nominal` |
-| strb_buf hysteresis | 0.0 mV at every corner | none (R4) | as above |
-| driver, segments on for 50 ohm (pull-up / pull-down) | 43/43 tt, 53/53 ss, 52/52 ss_cold, 34/34 ff, 35/36 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration | `python3 benches/blocks/drv.py --corner C` |
-| driver and route at the pad, high / low, ss | 135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2 (ss_cold 160.6 / 136.8 fF) | at most 170 fF at wlf = 2 (DR6, P5) | `python3 benches/blocks/drv.py --corner ss` (and ss_cold) |
-| junction capacitance, off device, drain, a fin | 0.0239 fF at tt | inside the kit's extracted inverters, 0.016 to 0.032 fF | `python3 -m pytest tests/test_junction.py` |
-| collapsed driver against the 64-segment driver, pad, two words at tt | 0.011 mV at most | 1 mV | `python3 -m pytest tests/test_collapse.py` |
-| vref DAC step | 5.47 mV at tt, 5.20 mV at ss and ss_cold, INL under 0.001 LSB, settles in 15.7 ns full scale at ss | about 5.5 mV, 20 ns | `python3 benches/blocks/vref.py --corner C` |
-| receive chain from initial conditions, word check | 0 errors in 96 bits at every corner | 0 | `python3 benches/blocks/demux.py --corner C` |
-| sampler-to-demux setup / hold slack (DR9), 330 mV overdrive | 93.0 / 24.6 ps at ss, 118.0 / 14.9 ps at ff, 117.5 / 15.9 ps at ff_hot | at least 0 | as above |
-| serializer alone (ser2 + ser8), bits in order | 0 errors in 64 bits at every corner; 0.0052 and 0.0046 pJ/bit for ser2 and ser8 at tt | none | `python3 benches/blocks/ser.py --corner C` |
+| what | figure | limit | from | command |
+|---|---|---|---|---|
+| channel loss, trace alone in 50 ohm, 6.4 GHz, tt | 2.55 dB | 2.5 to 2.6 dB | schematic (interposer ladder) | `python3 benches/channel.py --corner tt` (CI) |
+| crosstalk a neighbour at the open far end | 33.9 mV at tt, 30.9 mV at ss (calculated Cm/C 0.130, k 0.132) | none (DR8 estimate 50 mV) | schematic; Cm/C and k calculated | `python3 benches/channel.py --corner tt` and `--corner ss` |
+| sampler, 20 mV resolved (rising / falling) | 35.8 / 37.0 ps at ss, 35.1 / 38.5 ps at ss_cold, 26.9 / 28.9 ps at tt | at most 60 ps | schematic | `python3 benches/blocks/sampler.py --corner C` (CI at ss and ss_cold) |
+| sampler kickback (vref, dq) at ss | 0.23 mV, 0.19 mV | 5 mV, 10 mV (architecture) | schematic | as above |
+| sampler window (10 to 90 %), sampling instant after the clock's crossing | 9.75 / 6.32 ps tt, 11.75 / 8.25 ss, 14.75 / 10.76 ss_cold, 7.50 / 4.86 ff, 6.75 / 4.10 ff_hot | none (the model's input) | schematic (the model's input) | `python3 -m ambl.samplerfig --corner C` (in the model bench) |
+| sampler offset, 30 mismatch seeds at tt (sigma, worst) | 16.47 mV, 40.07 mV; hysteresis 4 to 12 mV | 15 mV (stretch, missed) | schematic | `python3 benches/blocks/sampler.py --corner tt` (CI) |
+| calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | schematic | `python3 benches/blocks/zq.py --corner C` (CI) |
+| codes found by zq_cal (pull-up, pull-down, offset null) | 41 to 42, 41 to 42, 28 to 36 at tt; 52 to 53, 52, 28 to 37 at ss; 33 to 34, 33 to 34, 29 to 37 at ff | a code 0 or 63 is an error | schematic, searched by the RTL | as above |
+| return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | schematic | as above, at ss and ss_cold |
+| logic bench (cocotb on Icarus) | 0 failed of 27 | 0 failed of at least 5 | RTL | `python3 benches/logic.py` (CI) |
+| strobe delay step (largest over 4 mismatch seeds) | 1.75 ps tt, 2.71 ss, 2.81 ss_cold, 1.23 ff, 1.17 ff_hot | at most 4 ps | schematic | `python3 benches/blocks/dly.py --corner C` (CI) |
+| strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.2 ss, 275.6 ss_cold, 104.3 ff, 112.5 ff_hot | at least 94 ps | schematic | as above |
+| strobe delay monotonic | 1 at every corner and seed | 1 | schematic | as above |
+| strobe duty-cycle distortion (largest over 4 seeds; without mismatch) | 6.00 ps tt, 16.06 ss, 10.31 ss_cold, 3.93 ff, 4.89 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | schematic | as above, and `--nominal` |
+| strb_buf hysteresis | 0.0 mV at every corner | none (R4) | schematic | as above |
+| driver, segments on for 50 ohm (pull-up / pull-down) | 43/43 tt, 53/53 ss, 52/52 ss_cold, 34/34 ff, 35/36 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration | schematic | `python3 benches/blocks/drv.py --corner C` |
+| driver and route at the pad, high / low, ss | 135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2 (ss_cold 160.6 / 136.8 fF) | at most 170 fF at wlf = 2 (DR6, P5) | schematic | `python3 benches/blocks/drv.py --corner ss` (and ss_cold) |
+| junction capacitance, off device, drain, a fin | 0.0239 fF at tt | inside the kit's extracted inverters, 0.016 to 0.032 fF | schematic | `python3 -m pytest tests/test_junction.py` |
+| collapsed driver against the 64-segment driver, pad, two words at tt | 0.011 mV at most | 1 mV | schematic | `python3 -m pytest tests/test_collapse.py` |
+| vref DAC step | 5.47 mV at tt, 5.20 mV at ss and ss_cold, INL under 0.001 LSB, settles in 15.7 ns full scale at ss | about 5.5 mV, 20 ns | schematic | `python3 benches/blocks/vref.py --corner C` |
+| receive chain from initial conditions, word check | 0 errors in 96 bits at every corner | 0 | schematic | `python3 benches/blocks/demux.py --corner C` |
+| sampler-to-demux setup / hold slack (DR9), 330 mV overdrive | 93.0 / 24.6 ps at ss, 118.0 / 14.9 ps at ff, 117.5 / 15.9 ps at ff_hot | at least 0 | schematic | as above |
+| serializer alone (ser2 + ser8), bits in order | 0 errors in 64 bits at every corner; 0.0052 and 0.0046 pJ/bit for ser2 and ser8 at tt | none | schematic | `python3 benches/blocks/ser.py --corner C` |
 
-Every block's shortest bench was also run once outside CI at five crossed corners (slow process
-at the high supply and cold, fast at the low supply hot and cold, and each process with the
-passives at the other end of their spread): 37 runs of `python3 benches/crossed.py` (`make
-crossed`), all within their rows and checks. The table is in doc/notes/crossed.md.
+The shortest sign-off bench of each block (channel, sampler, dly, zq) was also run outside CI at
+five crossings that the locked corners do not pair, slow process at the high supply and fast at
+the low, with the passives at either end of their spread (`make crossed`, through `signoff sim`
+with `--corner` and `--at`). These figures come from the schematic. signoff judged
+sampler_resolve, dly_step, dly_range, dly_monotonic, zq_pull_up and zq_pull_down met at every
+crossing, and return_loss met at both ss crossings. channel_loss, specified at tt, reads 2.29 or
+2.85 dB there as at ff and ss, and the stretch rows strobe_dcd and return_loss_stretch are
+missed as at the locked corners. doc/notes/crossed.md gives every run with its command and
+commit, and doc/notes/crossed-BENCH.txt keeps what signoff printed.
 
 The sign-off run of commit a8dc595 (`bash .ci/run` on a clean clone, 73.2 minutes) met 18 of the
 22 rows: the lane rows at the trained codes (lane_tt, lane_errors, lane_bits, eye_height,
@@ -143,12 +156,26 @@ item stands on the pending list (signoff/pending), which is not a sign-off.
     make lane CORNER=ss     # PRBS7 through the transistor slice and interposer: bits sent, compared, errors
     make budget CORNER=ss   # the model's eye, its timing and voltage budgets and margin at 1e-12
     make train CORNER=tt    # calibration and eye training in cocotb against the model: codes, time
-    make test               # the test command: pytest, then signoff run signoff/ambl.toml, then the pending list
+    make test               # the test command: pytest, ser2 built from source, signoff run signoff/ambl.toml, the pending list
+    make crossed            # the block benches at the crossed corners through signoff sim (outside CI, hours)
 
 The corners are tt, ss, ss_cold, ff and ff_hot, read from signoff/ambl.limits.toml. An unknown
 corner is an error that lists them. Other targets are `make channel CORNER=tt` (the interposer
 bench), `make ser2` (resynthesise rtl/ser2.sv and regenerate spice/gen/ser2.sp) and `make sizing`
-(regenerate the tables). `make wireload` is not built yet and says so. `make lane`, `make budget`,
+(regenerate the tables).
+
+`make test` builds ser2 from rtl/ser2.sv into build/ser2/ser2.sp (`make ser2-build`, yosys and
+scripts/gen_ser2.py) before the sign-off run, and signoff's rebuilt check fails when the committed
+spice/gen/ser2.sp differs from it. After a change to rtl/ser2.sv, rtl/ser2.ys or the generator,
+`make ser2` regenerates the committed netlist.
+
+`make crossed` runs the shortest sign-off bench of each block (channel, sampler, dly, zq) at five
+crossings that the locked corners do not pair, through `signoff sim signoff/ambl.toml BENCH
+--corner C --at vdd=... --at temp=... --at rfac=... --at cfac=...`. The crossings are listed in
+the Makefile (CROSSINGS), and `CROSSED_BENCHES` and `CROSSED_DIR` select the benches and the run
+folder. Everything signoff prints, its verdict lines and "Not a sign-off" included, is kept in
+doc/notes/crossed-BENCH.txt with the commit of each run. signoff judges the rows there, and the
+project adds no judge of its own. `make wireload` is not built yet and says so. `make lane`, `make budget`,
 `make train` and `make test` install the Python packages of requirements.txt first where one is
 missing. `ambl.budget(corner="ss", boost=3)` returns what `make budget` prints, as tables.
 
