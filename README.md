@@ -53,7 +53,8 @@ sampler-offset runs only, over named fixed seeds; the lane runs without it.
 The transistor lane at each corner is given first, from the schematic. The figures come from CI's
 run of commit a8dc595, whose sign-off bench lane makes the same run as `make lane CORNER=C` (equal
 to `python3 benches/lane.py --corner C`). A short run proves no low error rate: the bit counts
-below are all that was simulated. Each run is made with the collapsed driver, a 2 ps largest step and 17 words sent. The
+below are all that was simulated. Each run is made with the collapsed driver, a 2 ps largest
+step and 17 words sent. The
 driver, delay and vref codes and the word's bit shift are those that the logic found on the model
 in the same run; div8's reset is released half a strobe period after a ck_e edge, as the model
 assumes, and the words are compared at seq's shift (the correlation's own shift agreed at every
@@ -162,7 +163,9 @@ item stands on the pending list (signoff/pending), which is not a sign-off.
 The corners are tt, ss, ss_cold, ff and ff_hot, read from signoff/ambl.limits.toml. An unknown
 corner is an error that lists them. Other targets are `make channel CORNER=tt` (the interposer
 bench), `make ser2` (resynthesise rtl/ser2.sv and regenerate spice/gen/ser2.sp) and `make sizing`
-(regenerate the tables).
+(regenerate the tables). `make wireload` is not built yet and says so. `make lane`, `make budget`,
+`make train` and `make test` install the Python packages of requirements.txt first where one is
+missing. `ambl.budget(corner="ss", boost=3)` returns what `make budget` prints, as tables.
 
 `make test` builds ser2 from rtl/ser2.sv into build/ser2/ser2.sp (`make ser2-build`, yosys and
 scripts/gen_ser2.py) before the sign-off run, and signoff's rebuilt check fails when the committed
@@ -175,9 +178,7 @@ crossings that the locked corners do not pair, through `signoff sim signoff/ambl
 the Makefile (CROSSINGS), and `CROSSED_BENCHES` and `CROSSED_DIR` select the benches and the run
 folder. Everything signoff prints, its verdict lines and "Not a sign-off" included, is kept in
 doc/notes/crossed-BENCH.txt with the commit of each run. signoff judges the rows there, and the
-project adds no judge of its own. `make wireload` is not built yet and says so. `make lane`, `make budget`,
-`make train` and `make test` install the Python packages of requirements.txt first where one is
-missing. `ambl.budget(corner="ss", boost=3)` returns what `make budget` prints, as tables.
+project adds no judge of its own.
 
 The tools are used where they lie on this machine: ngspice 45 with the OSDI BSIM-CMG model, yosys,
 Icarus Verilog, the ASAP7 kit ($PDK_ROOT/asap7) and the OpenROAD-flow-scripts' ASAP7 Liberty
