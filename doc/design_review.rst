@@ -79,7 +79,8 @@ row of ``signoff/pending`` that holds what is not yet built.
      - high
      - The driver and its route get at most 170 fF in both output states at wlf = 2.
      - ``python3 benches/blocks/drv.py --corner ss`` prints the pad capacitance. The zq bench's
-       return loss is pending (``ambl:spec:return_loss``).
+       return loss at ss and ss_cold (row return_loss) was met in CI's run of commit a8dc595,
+       with 9.69 dB at ss and 9.60 dB at ss_cold (``python3 benches/blocks/zq.py --corner C``).
    * - DR7
      - Calibration too coarse, and swapped searches ran off the range.
      - high
@@ -223,11 +224,13 @@ table of results.
      - Tests could not catch a factor of two, and the lane's codes and energy sum had no test.
      - medium
      - The sampler test holds 22 to 34 ps (rising) and 24 to 36 ps (falling) at tt. Unit tests
-       cover the vref code, delay code and energy sum with unequal values in both orders.
+       cover the vref level, the delay code's phase and the energy sum with unequal values. The
+       lane now takes its vref and delay codes from training on the model, so the model's tests
+       cover them.
      - ``tests/test_rx.py::test_sampler_decides_plus_and_minus_20mv_at_tt``,
-       ``tests/test_lane.py::test_vref_code_nearest_mid_level``,
-       ``test_delay_code_wraps_at_the_strobe_period``,
-       ``test_energy_total_counts_the_strobe_path_at_a_sixteenth``.
+       ``tests/test_model.py::test_vref_volts``,
+       ``tests/test_model.py::test_clock_phase_follows_the_code_modulo_the_period``,
+       ``tests/test_lane.py::test_energy_total_counts_the_strobe_path_at_a_sixteenth``.
    * - R9
      - With rx[2i] from the even demux every pair of the word was swapped.
      - high
@@ -259,8 +262,9 @@ table of results.
    * - P2
      - CI budgeted only the lane, about 980 CPU minutes against 720.
      - high
-     - A CI budget table over every bench run. The dly scan steps at 1 ps on the strobe path and
-       its load. The lane runs at the five corners only.
+     - A CI budget table over every bench run. The dly bench's calibration and scan runs take
+       a largest step of 2 ps on the strobe path and its load (STEP_PS in
+       ``benches/blocks/dly.py``). The lane runs at the five corners only.
      - ``doc/ci-budget.md``, from measured runs.
    * - P3
      - A met row could slip back to pending and SIGNOFF OPEN would keep CI green.
@@ -360,6 +364,20 @@ own trims and stand on the pending list until they are built.
        ``tests/test_sims.py::test_read_transmit_refuses_crosstalk_still_moving_at_its_end``.
        ``python3 benches/lane.py --corner ss --stop-before-deck``: margin_ui 0.1529 at 70.80 ps,
        0.2250 at the lane's 24.18 ps, records moving 0.044 and 0.056 mV in their last UI.
+   * - R17
+     - The crossed-corner sweep judged the specification's limits with its own script, parser and
+       second corner file, and its records disagreed (37 runs in the README, 36 in the notes, no
+       commit named).
+     - medium
+     - The script, its corner file and its tests are removed, and corners are read from the
+       limits file alone. ``make crossed`` runs the channel, sampler, dly and zq benches at five
+       crossings through ``signoff sim`` with ``--corner`` and ``--at`` and keeps what signoff
+       prints, with the commit of each run. The zq bench took vdd and rfac from the corner's
+       name and now reads them from the header, so that ``--at`` reaches it.
+     - ``make crossed``. doc/notes/crossed.md gives every run of the four benches at the five
+       crossings with its command, commit and signoff's verdict lines, and
+       doc/notes/crossed-BENCH.txt keeps what signoff printed. ``tests/test_corners.py`` checks
+       that the corners are the limits file's and that an unknown name fails.
    * - R18
      - The printed margin_ui came from ambl.budgets, while the tests checked a second copy of the
        arithmetic in ambl.model.
@@ -370,6 +388,29 @@ own trims and stand on the pending list until they are built.
      - ``tests/test_model.py::test_printed_margin_is_twice_the_smaller_side`` through
        ``ambl.budgets.tables`` on a hand-solved eye, left side smaller and right side smaller,
        to 0.002 UI.
+   * - R19
+     - The review table named two lane tests that were deleted, a return-loss pending row that
+       does not exist (the row is met) and a 1 ps scan step where the dly bench uses 2 ps. The
+       README called every figure a schematic figure above a table of model figures, and its
+       lane table named no run.
+     - medium
+     - DR6, R8 and P2 are corrected. The README and the area notes say of each table whether
+       its figures come from the schematic, the link model or the RTL, and which run made them.
+     - ``tests/test_review_table.py`` parses this table and fails when a test, file, script,
+       make target or pending row that it names is missing, or when it names no test at all.
+   * - R20
+     - spice/gen/ser2.sp was committed and judged, and nothing in ``make test`` rebuilt it from
+       rtl/ser2.sv.
+     - medium
+     - ``make test`` builds ser2 into build/ser2/ser2.sp (``make ser2-build``) before the
+       sign-off run, and a [[rebuilt]] entry of signoff/ambl.toml compares the committed
+       netlist with it. Two builds gave the committed file byte for byte, so the generator
+       needed no change. ``make ser2`` still regenerates the committed file.
+     - ``signoff run signoff/ambl.toml --only rebuilt -v`` after ``make ser2-build`` printed
+       "PASS rebuilt 1 of 1 items passed" at commit 89ea7c1. On a scratch copy of that commit
+       (``git archive``) with one wire load of the committed netlist changed from 0.15 fF to 0.25 fF it printed
+       "FAIL rebuilt ... spice/gen/ser2.sp: differs from build/ser2/ser2.sp", and with the built
+       file missing "ERROR rebuilt ... there is no file build/ser2/ser2.sp".
    * - R21
      - The lane's eye height at the sampling instant had no test, and model_agreement cannot
        expose an error in the instant, which the model adds in the same way.
