@@ -11,12 +11,14 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
+import boost  # noqa: E402
 import gen_ser2  # noqa: E402
 import ser  # noqa: E402
 from ambl import txclk  # noqa: E402
@@ -195,3 +197,119 @@ def test_rtl_bit_order(tmp_path):
     assert "rtl_checked" in figs and "rtl_errors" in figs, res.stdout
     assert int(figs["rtl_checked"]) == 11 * 16
     assert int(figs["rtl_errors"]) == 0
+
+
+# ---- history of the final mux ------------------------------------------------------------------
+
+def edges_of(bits, t_first, ui, delay):
+    """Crossings of y for a bit sequence, each delay(j) after its launching clock edge."""
+    times, dirs = [], []
+    for j in range(1, len(bits)):
+        if bits[j] != bits[j - 1]:
+            times.append(t_first + j * ui + delay(bits, j))
+            dirs.append(1 if bits[j] else -1)
+    return times, dirs
+
+
+HISTORY_BITS = [0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0]
+
+
+def known_delay(bits, j):
+    lone = bits[j - 1] != bits[j - 2]
+    return (20.0 if lone else 24.0) + (1.0 if bits[j] else 0.0)
+
+
+def test_history_delays_known_answer():
+    ui, t0 = 78.125, 1000.0
+    clock = t0 + ui * np.arange(len(HISTORY_BITS) + 1)
+    times, dirs = edges_of(HISTORY_BITS, t0, ui, known_delay)
+    groups = ser.history_delays(times, dirs, clock, HISTORY_BITS, t0, ui)
+    assert groups["run_rise"] == pytest.approx([25.0] * len(groups["run_rise"]))
+    assert groups["run_fall"] == pytest.approx([24.0] * len(groups["run_fall"]))
+    assert groups["lone_rise"] == pytest.approx([21.0] * len(groups["lone_rise"]))
+    assert groups["lone_fall"] == pytest.approx([20.0] * len(groups["lone_fall"]))
+    figures = ser.history_figures(groups)
+    assert figures["ser_tck_history_ps"] == pytest.approx(4.0)
+    assert figures["ser_tck_history_worst_ps"] == pytest.approx(4.0)
+    assert figures["ser_tck_rise_fall_ps"] == pytest.approx(1.0)
+    assert figures["ser_tck_run_ps"] == pytest.approx(24.5)
+
+
+def test_history_worst_side_in_both_orders():
+    base = {"run_rise": np.array([25.0]), "lone_rise": np.array([20.0]),
+            "run_fall": np.array([22.0]), "lone_fall": np.array([21.0])}
+    assert ser.history_figures(base)["ser_tck_history_worst_ps"] == pytest.approx(5.0)
+    swapped = {"run_rise": np.array([22.0]), "lone_rise": np.array([21.0]),
+               "run_fall": np.array([25.0]), "lone_fall": np.array([20.0])}
+    assert ser.history_figures(swapped)["ser_tck_history_worst_ps"] == pytest.approx(5.0)
+
+
+def test_history_delays_rejects_bad_input():
+    ui, t0 = 78.125, 1000.0
+    clock = t0 + ui * np.arange(len(HISTORY_BITS) + 1)
+    times, dirs = edges_of(HISTORY_BITS, t0, ui, known_delay)
+    with pytest.raises(ValueError):
+        ser.history_delays(times[:-1], dirs[:-1], clock, HISTORY_BITS, t0, ui)
+    with pytest.raises(ValueError):
+        ser.history_delays(times, [-d for d in dirs], clock, HISTORY_BITS, t0, ui)
+    with pytest.raises(ValueError):
+        ser.history_delays(times + [times[3] + 1.0], dirs + [dirs[3]], clock, HISTORY_BITS, t0, ui)
+    with pytest.raises(ValueError):
+        ser.history_delays(times, dirs, clock + 30.0, HISTORY_BITS, t0, ui)
+    with pytest.raises(ValueError):
+        ser.history_delays(times, dirs[:-1], clock, HISTORY_BITS, t0, ui)
+    with pytest.raises(ValueError):
+        ser.history_delays(times, dirs, clock, [0, 0, 1, 1, 1, 1], t0, ui)
+
+
+# ---- lone bits at boost_dly's outputs ----------------------------------------------------------
+
+def trapezoid(t, rise_at, fall_at, ramp, low=0.0, high=0.7):
+    """A pulse whose 50 % crossings are at rise_at and fall_at, with linear ramps of ramp ps."""
+    up = np.clip((t - rise_at) / ramp + 0.5, 0.0, 1.0)
+    down = np.clip((t - fall_at) / ramp + 0.5, 0.0, 1.0)
+    return low + (high - low) * (up - down)
+
+
+def test_pulse_width_and_transition_known_answer():
+    t = np.arange(0.0, 600.0, 0.25)
+    v = trapezoid(t, 100.0, 172.5, 20.0)
+    assert boost.pulse_width(t, v, 0.35, 50.0, 300.0) == pytest.approx(72.5, abs=0.01)
+    assert boost.transition(t, v, 0.14, 0.56, 50.0, True) == pytest.approx(12.0, abs=0.01)
+    slow_fall = np.minimum(trapezoid(t, 100.0, 1e9, 10.0), trapezoid(t, -1e9, 172.5, 30.0))
+    assert boost.transition(t, slow_fall, 0.14, 0.56, 50.0, False) == pytest.approx(18.0, abs=0.01)
+    assert boost.transition(t, slow_fall, 0.14, 0.56, 50.0, True) == pytest.approx(6.0, abs=0.01)
+
+
+def test_pulse_width_rejects_bad_input():
+    t = np.arange(0.0, 600.0, 0.25)
+    v = trapezoid(t, 100.0, 172.5, 20.0)
+    with pytest.raises(ValueError):
+        boost.pulse_width(t, v, 0.35, 50.0, 150.0)
+    with pytest.raises(ValueError):
+        boost.pulse_width(t, np.full_like(t, 0.1), 0.35, 50.0, 300.0)
+    with pytest.raises(ValueError):
+        boost.transition(t, v, 0.14, 0.56, 200.0, True)
+
+
+def test_lone_figures_both_orders():
+    t = np.arange(0.0, boost.T0_PS + len(boost.PATTERN) * boost.UI_PS, 0.25)
+    ui, t0 = boost.UI_PS, boost.T0_PS
+
+    def wave(one_ps, zero_ps):
+        a = t0 + boost.LONE_ONE * ui + 40.0
+        b = t0 + boost.RUN_RISE * ui + 40.0
+        c = t0 + boost.LONE_ZERO * ui + 40.0
+        d = t0 + boost.RUN_FALL * ui + 40.0
+        return (trapezoid(t, a, a + one_ps, 16.0) + trapezoid(t, b, c, 16.0)
+                + trapezoid(t, c + zero_ps, d, 16.0))
+
+    waves = {"y": wave(72.0, 76.0), "yb": wave(76.0, 72.0), "gpm": wave(78.0, 78.0),
+             "gnm": wave(70.0, 86.0)}
+    figures = boost.lone_figures(t, waves, 0.7)
+    assert figures["y_lone_one_ps"] == pytest.approx(72.0, abs=0.01)
+    assert figures["y_lone_zero_ps"] == pytest.approx(76.0, abs=0.01)
+    assert figures["y_lone_diff_ps"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["yb_lone_diff_ps"] == pytest.approx(4.0, abs=0.01)
+    assert figures["gnm_lone_diff_ps"] == pytest.approx(-16.0, abs=0.01)
+    assert figures["y_rise_ps"] == pytest.approx(9.6, abs=0.01)

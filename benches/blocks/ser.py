@@ -120,8 +120,8 @@ wrdata ser_wave.txt v(y) v(ck6g4) v(clk1600) v(q_0) v(xser8.c3)
 
 def crossings(t, v, level):
     """Times at which v crosses level (linear interpolation), and +1/-1 for rising/falling."""
-    s = np.sign(v - level)
-    idx = np.nonzero(s[:-1] * s[1:] < 0)[0]
+    above = np.asarray(v) >= level
+    idx = np.nonzero(above[:-1] != above[1:])[0]
     tc = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
     return tc, np.where(v[idx + 1] > v[idx], 1, -1)
 
@@ -134,6 +134,65 @@ def after(edges, tc, window):
         if len(prior) and x - prior[-1] < window:
             out.append(x - prior[-1])
     return np.array(out)
+
+
+def history_delays(y_cross_ps, y_dir, ck_edges_ps, bits, t_first_ps, ui_ps=UI, first_bit=2):
+    """Clock edge to each edge of y, grouped as run_rise, run_fall, lone_rise and lone_fall.
+
+    Bit j is launched by the clock edge at t_first_ps + j ui_ps. An edge of y that starts bit j
+    follows a run when bits j-1 and j-2 agree and a lone bit when they differ. The delay is taken
+    from the latest measured clock edge, which must be the launching one. A missing, doubled or
+    wrong-way crossing raises ValueError.
+    """
+    y_cross_ps = np.asarray(y_cross_ps, dtype=float)
+    y_dir = np.asarray(y_dir)
+    ck_edges_ps = np.asarray(ck_edges_ps, dtype=float)
+    if len(y_cross_ps) != len(y_dir):
+        raise ValueError("crossing times and directions differ in length")
+    out = {"run_rise": [], "run_fall": [], "lone_rise": [], "lone_fall": []}
+    for j in range(max(first_bit, 2), len(bits)):
+        if bits[j] == bits[j - 1]:
+            continue
+        start = t_first_ps + j * ui_ps
+        hit = (y_cross_ps >= start) & (y_cross_ps < start + ui_ps)
+        if hit.sum() != 1:
+            raise ValueError(f"bit {j}: {int(hit.sum())} crossings of y in its UI, 1 expected")
+        x = y_cross_ps[hit][0]
+        rising = bool(bits[j])
+        if (y_dir[hit][0] > 0) != rising:
+            raise ValueError(f"bit {j}: y crosses the wrong way")
+        prior = ck_edges_ps[ck_edges_ps <= x]
+        if not len(prior) or abs(prior[-1] - start) > ui_ps / 4:
+            raise ValueError(f"bit {j}: no clock edge near {start:.1f} ps before its crossing")
+        group = "run" if bits[j - 1] == bits[j - 2] else "lone"
+        out[f"{group}_{'rise' if rising else 'fall'}"].append(x - prior[-1])
+    empty = [k for k, v in out.items() if not v]
+    if empty:
+        raise ValueError(f"no edge of y in {empty}")
+    return {k: np.array(v) for k, v in out.items()}
+
+
+def history_figures(groups):
+    """Clock to y after a run and after a lone bit, rise and fall, and their differences.
+
+    Each figure is the mean of its two group means, so unequal counts of rising and falling
+    edges do not tilt it.
+    """
+    mean = {k: float(np.mean(v)) for k, v in groups.items()}
+    run = (mean["run_rise"] + mean["run_fall"]) / 2
+    lone = (mean["lone_rise"] + mean["lone_fall"]) / 2
+    rise = (mean["run_rise"] + mean["lone_rise"]) / 2
+    fall = (mean["run_fall"] + mean["lone_fall"]) / 2
+    return {
+        "ser_tck_run_ps": run,
+        "ser_tck_lone_ps": lone,
+        "ser_tck_history_ps": run - lone,
+        "ser_tck_history_worst_ps": max(abs(mean["run_rise"] - mean["lone_rise"]),
+                                        abs(mean["run_fall"] - mean["lone_fall"])),
+        "ser_tck_rise_ps": rise,
+        "ser_tck_fall_ps": fall,
+        "ser_tck_rise_fall_ps": rise - fall,
+    }
 
 
 def run_ser(corner, n_words=N_WORDS):
@@ -161,6 +220,12 @@ def run_ser(corner, n_words=N_WORDS):
     if len(tck) < 8:
         raise spice.SimError(f"ser: only {len(tck)} crossings of y follow a ck6g4 edge; see {wd}")
     t_ck_y = float(np.mean(tck))
+    line_bits = [(w >> k) & 1 for w in words for k in range(16)]
+    try:
+        groups = history_delays(*crossings(t, y, half), ck_edges, line_bits, txclk.t6_ps(0, T0_PS),
+                                first_bit=18)
+    except ValueError as exc:
+        raise spice.SimError(f"ser: {exc}; see {wd}") from exc
     c3_edges, _ = crossings(t, c3, half)
     t_cb = after(ck_edges, c3_edges, UI)
     t_m = after(c3_edges, y_cross, UI)
@@ -209,6 +274,7 @@ def run_ser(corner, n_words=N_WORDS):
         "ser_t_cq_ps": float(np.mean(t_cq)) if len(t_cq) else float("nan"),
         "ser_t_cb_ps": float(np.mean(t_cb)) if len(t_cb) else float("nan"),
         "ser_t_m_ps": float(np.mean(t_m)) if len(t_m) else float("nan"),
+        **history_figures(groups),
     }
     bad = [k for k, v in out.items() if not np.isfinite(v)]
     if bad:
@@ -218,10 +284,47 @@ def run_ser(corner, n_words=N_WORDS):
 
 # ---- named sweeps ------------------------------------------------------------------------------
 
-def mux_deck(hdr, mux_text, vdd, n_bits=32):
-    """One ser_mux2 at 6.4 GHz: d0, d1 PRBS7 from ideal PWL sources, 2 fF load."""
+# Branch and output fins of the mux sweep, and whether the data devices sit on the rails
+MUX_VARIANTS = {
+    "data_on_rails":  ({"Nacp": 3, "Nap": 3, "Nbcp": 3, "Nbp": 3, "Nop": 4}, True),
+    "p3_n3_out4":     ({"Nacp": 3, "Nap": 3, "Nbcp": 3, "Nbp": 3, "Nop": 4}, False),
+    "p4_n3_out4":     ({"Nop": 4}, False),
+    "p5_n4_out4":     ({"Nacp": 5, "Nap": 5, "Nbcp": 5, "Nbp": 5,
+                        "Nacn": 4, "Nan": 4, "Nbcn": 4, "Nbn": 4, "Nop": 4}, False),
+    "p4_n4_out5":     ({"Nacn": 4, "Nan": 4, "Nbcn": 4, "Nbn": 4}, False),
+    "p4_n3_out5":     ({}, False),
+}
+
+# Stack order of the committed cell and its mirror with the data devices on the rails
+RAIL_CLOCK = {"Nacp": "mapa ckb vdd vdd", "Nap": "m d0 mapa vdd", "Nan": "m d0 mana vss",
+              "Nacn": "mana ck vss vss", "Nbcp": "mbpa ck vdd vdd", "Nbp": "m l1 mbpa vdd",
+              "Nbn": "m l1 mbna vss", "Nbcn": "mbna ckb vss vss"}
+RAIL_DATA = {"Nacp": "m ckb mapa vdd", "Nap": "mapa d0 vdd vdd", "Nan": "mana d0 vss vss",
+             "Nacn": "m ck mana vss", "Nbcp": "m ck mbpa vdd", "Nbp": "mbpa l1 vdd vdd",
+             "Nbn": "mbna l1 vss vss", "Nbcn": "m ckb mbna vss"}
+
+
+def mux_variant(text, fins, data_on_rails):
+    """ser_mux2 text with other fin counts, or with the data devices moved to the rails."""
+    for name, nfin in fins.items():
+        text, count = re.subn(rf"^({name}\s.*?nfin=)\d+(.*)$",
+                              lambda m: m.group(1) + str(nfin) + re.sub(r"\{\d+\*", f"{{{nfin}*", m.group(2)),
+                              text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"mux variant: {name} not found once")
+    if data_on_rails:
+        for name, nodes in RAIL_CLOCK.items():
+            text, count = re.subn(rf"^({name}\s+){re.escape(nodes)}",
+                                  lambda m: m.group(1) + RAIL_DATA[name], text, flags=re.M)
+            if count != 1:
+                raise ValueError(f"mux variant: {name} not found with nodes {nodes}")
+    return text
+
+
+def mux_deck(hdr, mux_text, n_bits=48):
+    """One ser_mux2 at 6.4 GHz behind its clk_buf and the route, data through 3-fin inverters."""
     per = 156.25
-    t_r = 100.0                                   # first rising 50 % crossing of ck
+    t_r = 100.0                                   # first rising 50 % crossing of the bench clock
     bits = prbs.prbs7_bits(2 * n_bits, seed=SEED)
     lines = []
     for name, sel in (("d0", bits[0::2]), ("d1", bits[1::2])):
@@ -230,57 +333,71 @@ def mux_deck(hdr, mux_text, vdd, n_bits=32):
             t_ch = t_r + i * per - per / 4        # middle of the low phase before edge i
             if sel[i] != sel[i - 1]:
                 pts += [(t_ch - 7.5, sel[i - 1]), (t_ch + 7.5, sel[i])]
-        lines.append(f"V{name} {name} 0 PWL(" + " ".join(
-            f"{t:.3f}p {'{vdd}' if b else 0}" for t, b in pts) + ")")
+        lines.append(f"V{name} {name}_s 0 PWL(" + " ".join(
+            f"{t:.3f}p {0 if b else '{vdd}'}" for t, b in pts) + ")")
+        lines.append(f"R{name} {name}_s {name}_i 50")
+        for kind, model in (("p", "pmos_lvt"), ("n", "nmos_lvt")):
+            rail = "vdd" if kind == "p" else "0"
+            lines.append(f"N{name}{kind} {name} {name}_i {rail} {rail} {model} nfin=3 "
+                         "asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}")
+        lines.append(f"Cw_{name} {name}_i 0 {{0.15f*cfac*wlf}}")
     t_end = t_r + n_bits * per
-    return f"""* ser_mux2 sweep at 6.4 GHz
+    deck = f"""* ser_mux2 sweep at 6.4 GHz
 {hdr}
 {mux_text}
+{CLKBUF.read_text()}
 Vdd vdd 0 {{vdd}}
-Vck ck 0 PULSE(0 {{vdd}} {t_r - 7.5:.3f}p 15p 15p {per / 2 - 15:.3f}p {per:.3f}p)
-Vckb ckb 0 PULSE({{vdd}} 0 {t_r - 7.5:.3f}p 15p 15p {per / 2 - 15:.3f}p {per:.3f}p)
+Vck ck_s 0 PULSE(0 {{vdd}} {t_r - 7.5:.3f}p 15p 15p {per / 2 - 15:.3f}p {per:.3f}p)
+Rck ck_s ck_in 50
+Xcb ck_in ck ckb vdd 0 clk_buf
+Cr_ck ck 0 {{2f*cfac*wlf}}
+Cr_ckb ckb 0 {{2f*cfac*wlf}}
 {chr(10).join(lines)}
 Xm d0 d1 ck ckb y vdd 0 ser_mux2
 Cload y 0 {LOAD}
 .tran 0.25p {t_end:.1f}p
 .meas tran i_mux avg i(Vdd) from={t_r + per:.1f}p to={t_end - per:.1f}p
 .control
-save v(y) v(ck) vdd#branch
+save v(y) v(ck_in) vdd#branch
 run
-wrdata mux_wave.txt v(y) v(ck)
+wrdata mux_wave.txt v(y) v(ck_in)
 .endc
 .end
-""", bits, t_r, per, n_bits
+"""
+    return deck, bits, t_r, per, n_bits
 
 
-def mux_sweep(corner):
+def mux_sweep(corner, names=None):
     hdr = header(corner)
     vdd = vdd_of(hdr)
     base = MUX.read_text()
-    for nf in (2, 3, 4):
-        text = re.sub(r"^(N(?:ap|acp|acn|an|bp|bcp|bcn|bn) .*nfin=)\d+", lambda m: m.group(1) + str(nf),
-                      base, flags=re.M)
-        deck, bits, t_r, per, n_bits = mux_deck(hdr, text, vdd)
-        wd = run_dir(corner, f"mux_sweep_{nf}")
+    for name in names or MUX_VARIANTS:
+        fins, data_on_rails = MUX_VARIANTS[name]
+        deck, bits, t_r, per, n_bits = mux_deck(hdr, mux_variant(base, fins, data_on_rails))
+        wd = run_dir(corner, f"mux_sweep_{name}")
         meas = spice.run(deck, wd, expect=["i_mux"], outputs=["mux_wave.txt"], name="mux")
         t, (y, ck) = spice.read_wrdata(wd / "mux_wave.txt")
         t = t * 1e12
-        ck_e, _ = crossings(t, ck, vdd / 2)
-        y_c, _ = crossings(t, y, vdd / 2)
-        d = after(ck_e, y_c, UI)
-        errors = 0
-        for i in range(1, n_bits - 1):
-            for half, b in ((0, bits[2 * i]), (1, bits[2 * i + 1])):
-                tc = t_r + i * per + half * per / 2 + float(np.mean(d)) + UI / 2
-                errors += int((np.interp(tc, t, y) > vdd / 2) != b)
+        ck_edges, _ = crossings(t, ck, vdd / 2)
+        try:
+            groups = history_delays(*crossings(t, y, vdd / 2), ck_edges, bits, t_r, per / 2,
+                                    first_bit=3)
+        except ValueError as exc:
+            raise spice.SimError(f"mux sweep {name}: {exc}; see {wd}") from exc
+        fig = history_figures(groups)
         lo_c, lo_d = crossings(t, y, 0.2 * vdd)
-        hi_c, _ = crossings(t, y, 0.8 * vdd)
-        tr = [hi_c[hi_c > x][0] - x for x, s in zip(lo_c, lo_d) if s > 0 and np.any(hi_c > x)]
-        tr = [x for x in tr if x < UI]
-        e_fj = -meas["i_mux"] * vdd * per * 1e-12 * 1e15   # a clock period
-        print(f"mux_sweep {corner} branch_nfin={nf}: ck_to_y_ps = {np.mean(d):.2f} "
-              f"(min {d.min():.2f} max {d.max():.2f}) y_tr_2080_ps = {np.mean(tr):.2f} "
-              f"errors = {errors} energy_fj_per_clock = {e_fj:.2f}")
+        hi_c, hi_d = crossings(t, y, 0.8 * vdd)
+        tr = [hi_c[(hi_c > x) & (hi_d > 0)][0] - x for x, s in zip(lo_c, lo_d)
+              if s > 0 and np.any((hi_c > x) & (hi_d > 0))]
+        tf = [lo_c[(lo_c > x) & (lo_d < 0)][0] - x for x, s in zip(hi_c, hi_d)
+              if s < 0 and np.any((lo_c > x) & (lo_d < 0))]
+        e_fj = -meas["i_mux"] * vdd * per * 1e-12 * 1e15
+        print(f"mux_sweep {corner} {name}: ck_to_y_run_ps = {fig['ser_tck_run_ps']:.2f} "
+              f"ck_to_y_lone_ps = {fig['ser_tck_lone_ps']:.2f} "
+              f"history_worst_ps = {fig['ser_tck_history_worst_ps']:.2f} "
+              f"rise_fall_ps = {fig['ser_tck_rise_fall_ps']:.2f} "
+              f"y_tr_ps = {np.mean(tr):.2f} y_tf_ps = {np.mean(tf):.2f} "
+              f"energy_fj_per_clock = {e_fj:.2f}", flush=True)
 
 
 def clkbuf_sweep(corner):
