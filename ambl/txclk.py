@@ -1,28 +1,10 @@
-"""Transmit-side bench sources: the five bench clocks of ser2 and ser8, the word sources d16_k,
-the time at which a word's bit 0 leaves ser8's y, and the run-time include of the kit cells
-that the synthesised ser2 instantiates.
+# -----------------------------------------------------------------------------------------------
+# txclk.py    Bench clocks and words of the serializer
+# -----------------------------------------------------------------------------------------------
+"""Bench clocks, word sources and ser2's kit cells for the transmit benches and the lane.
 
-Timing (all times are 50 % crossings, in ps; t0 = t0_ps, the clk800 rising edge that captures
-word 0; word n is captured at t0 + n T800):
-
-    clk800   rises at  t0 + n T800                                   T800 = 1250 ps
-    clk1600  rises at  t0 + T800/4 + m T1600                         T1600 = 625 ps
-             (the edge inside clk800 high loads word bits 7:0 into q, the next bits 15:8)
-    ck1g6    rises at  t0 + T800/4 + T1600/4 + t_cq - t_cb + m T1600
-             (q then changes in the middle of ck1g6's low phase)
-    ck3g2    rises at  ck1g6 rise + UI + t_m                          UI = 78.125 ps
-    ck6g4    rises at  ck3g2 rise + UI/2 + t_m                        (t6 below)
-    word n, bit 0 leaves y at  t6(n) + t_ck_y,  t6(n) = t0 + n T800 + T800/4 + T1600/4
-                                                        + t_cq - t_cb + 3 UI/2 + 2 t_m
-
-with t_cq the clk1600-to-q delay of ser2 (from the bench clock, through ser2's own clk_buf), t_cb the a-to-y delay of clk_buf and t_m the clock-to-y
-delay of ser_mux2, all at tt (benches/blocks/ser.py), rounded to whole ps. The sources keep these
-phases at every corner: each level's inputs change in the middle of its clock's low phase, so a
-delay that moves by a few ps over the corners stays inside the half-period window (UI/2 at the
-last mux). Every clock has 50 % duty and 15 ps 0-100 % edges, swing 0 to {vdd}, and with rsrc
-given it drives its node through that resistance (RSRC_OHM in the lane and the ser bench).
-
-Bits on the line: word n's bit k leaves y at bit_time_ps(n, k) = t6(n) + t_ck_y + k UI.
+Each level's inputs change in the middle of its clock's low phase. The phases are placed once
+from the tt delays below and kept at every corner (doc/notes/ser.md, Clock phases).
 """
 import os
 import pathlib

@@ -280,3 +280,36 @@ table of results.
      - The segment is sized for 170 fF at wlf = 2.
      - ``python3 benches/blocks/drv.py --corner ss`` and ``--corner ss_cold``: 155.7 / 134.0 fF
        and 160.6 / 136.8 fF at wlf = 2.
+
+5 Review of the model and training
+==================================
+
+The rows below are the findings of this review that concern the serializer and boost_dly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ss the clock to ser8's y took 23.5 to 25.0 ps after a run and 19.5 to 20.3 ps after a
+       lone bit, so every lone bit's trailing edge left 4 to 5 ps early.
+     - high
+     - The clock devices of each ser_mux2 stack sit on the rails and the data devices next to m.
+       Branch p fins 4 against 3 n and an output of 5 p against 4 n fins rebalance rise and fall.
+     - ``python3 benches/blocks/ser.py --corner ss``: ser_tck_run_ps 45.74 and ser_tck_lone_ps
+       45.76, rise and fall 0.16 ps apart, 0 errors in 64 bits. The same bench at the other four
+       corners. ``tests/test_ser.py::test_history_delays_known_answer`` and its neighbours.
+   * - R12
+     - At ss a lone one at boost_dly's y was 5.3 ps narrower than a lone zero (75.42 against
+       80.73 ps), and y rose in 21.4 ps against a 14.1 ps fall.
+     - medium
+     - y's last stage takes 142 p and 114 n fins and yb's t3b stage 77 p and 51 n, the fin totals
+       unchanged. The boost window and sign stay right at every setting.
+     - ``python3 benches/blocks/boost.py --corner ss``: 77.96 against 78.20 ps at y, 77.58
+       against 78.53 ps at yb. ``python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53
+       boost``: boost_sign_ok 1. ``tests/test_ser.py::test_lone_figures_both_orders``.

@@ -313,3 +313,21 @@ def test_lone_figures_both_orders():
     assert figures["yb_lone_diff_ps"] == pytest.approx(4.0, abs=0.01)
     assert figures["gnm_lone_diff_ps"] == pytest.approx(-16.0, abs=0.01)
     assert figures["y_rise_ps"] == pytest.approx(9.6, abs=0.01)
+
+
+def test_mux_variants_turn_the_stacks_and_set_fins():
+    text = ser.MUX.read_text()
+    turned = ser.mux_variant(text, {"Nap": 3, "Nop": 4}, True)
+    _, body = cellcheck.subckt(turned, "ser_mux2")
+    cards = {line.split()[0]: line.split() for line in body if line.startswith("N")}
+    assert cards["Nap"][1:5] == ["mapa", "d0", "vdd", "vdd"]
+    assert cards["Nacp"][1:5] == ["m", "ckb", "mapa", "vdd"]
+    assert cards["Nbcn"][1:5] == ["m", "ckb", "mbna", "vss"]
+    assert "nfin=3" in cards["Nap"] and "adej={3*afin}" in cards["Nap"]
+    assert "nfin=4" in cards["Nop"] and "pdej={4*pfin}" in cards["Nop"]
+    _, built = cellcheck.subckt(text, "ser_mux2")
+    assert cellcheck.transistors(body) == cellcheck.transistors(built)
+    with pytest.raises(ValueError):
+        ser.mux_variant(text, {"Nxx": 3}, False)
+    with pytest.raises(ValueError):
+        ser.mux_variant(turned, {}, True)

@@ -314,7 +314,8 @@ def mux_variant(text, fins, data_on_rails):
             raise ValueError(f"mux variant: {name} not found once")
     if data_on_rails:
         for name, nodes in RAIL_CLOCK.items():
-            text, count = re.subn(rf"^({name}\s+){re.escape(nodes)}",
+            pattern = r"\s+".join(re.escape(node) for node in nodes.split())
+            text, count = re.subn(rf"^({name}\s+){pattern}(?=\s)",
                                   lambda m: m.group(1) + RAIL_DATA[name], text, flags=re.M)
             if count != 1:
                 raise ValueError(f"mux variant: {name} not found with nodes {nodes}")

@@ -892,3 +892,58 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   without the patch).
 - Fix: none in the design. The fault stands on the pending list (ambl:faults:strb_buf_ck_o_stage)
   until timing_margin passes at every corner.
+
+## Transmit chain, intersymbol interference
+
+### The final mux's delay followed the data's history
+- Seen: at ss the 6.4 GHz clock to ser8's y took 23.5 to 25.0 ps when the selected input had
+  changed about 43 ps before the edge and 19.5 to 20.3 ps when it had been steady, so every lone
+  bit's trailing edge left 4 to 5 ps early. The mux sweep reproduces it with the old stack order
+  (`python3 benches/blocks/ser.py --mux-sweep --corner ss`, variant data_on_rails).
+- Cause: each clocked stack had its data device on the rail and its clock device next to m. The
+  node between them keeps the last data's level while the clock is off and dumps it on m at the
+  next edge.
+- Fix: the clock devices sit on the rails and the data devices next to m, in every ser_mux2 of
+  the tree. The internal node then follows m through the on data device and holds the same charge
+  at every edge. Turning the stacks made the pull-up 3.3 ps slower than the pull-down at ss, which
+  the branch and output fins were swept to mend (table below).
+- Result: `python3 benches/blocks/ser.py --corner ss` gives clock to y 45.74 ps after a run and
+  45.76 ps after a lone bit (worst edge 0.06 ps apart), rise 0.16 ps faster than fall, and no error
+  in 64 bits. ser_tck_ps is 45.73 ps (44.99 to 46.08) against 41.9 ps (39.3 to 44.8) before.
+
+The fins tried in the turned stacks are listed below (mux sweep at ss, bench clock at clk_buf's
+input to y, 2 fF load). These figures come from a script in a run folder with the sweep's deck
+less the 50 ohm behind each data source. `--mux-sweep` now runs the same variants.
+
+| branch p / n fins, output p / n | after a run, ps | after a lone bit, ps | y fall less y rise, ps |
+|---|---|---|---|
+| data on the rails, 3 / 3, 4 / 4 (as built before) | 43.6 | 39.6 | 1.2 |
+| 3 / 3, 4 / 4 | 47.0 | 47.0 | 3.3 |
+| 4 / 3, 4 / 4 | 45.8 | 45.9 | -2.1 |
+| 5 / 4, 4 / 4 | 44.3 | 44.4 | -1.2 |
+| 4 / 4, 5 / 4 | 44.5 | 44.6 | 5.1 |
+| 4 / 3, 5 / 4 (chosen) | 45.4 | 45.4 | 0.3 |
+
+### boost_dly's lone one at y was 5.3 ps narrower than its lone zero
+- Seen: `python3 benches/blocks/boost.py --corner ss` (a lone one and a lone zero in five-bit
+  runs, into the whole drv at 53/53 segments, boost 3 at one unit) gave a lone one of 75.42 ps
+  and a lone zero of 80.73 ps at y, 74.78 and 81.33 ps at yb, and 73.75 against 82.42 ps at
+  segment 0's middle p gate. d itself differed by 0.48 ps. y rose in 21.4 ps and fell in 14.1 ps.
+- Cause: equal p and n fins in the taper, with the p device weaker at ss. y's rising edge passes
+  three p pull-ups, the last one into about 90 fF.
+- Attempt 1: p fins raised against n in the last stage of both paths (160/112).
+  y came to +3.0 ps but yb went to -13.6 ps, since yb has one inversion more and its last stage
+  speeds the edge that follows a falling d. The y to yb skew split to 10.8 ps at the rise and 2.5
+  ps at the fall.
+- Attempt 2: the same ratio in t3 and t4 of both paths (154/102 and 77/51): y -1.4 ps, yb
+  -9.1 ps. Spreading it over every taper stage gave y -3.9 ps, yb -6.6 ps.
+- Fix: each path is tuned on the stage whose pull-up follows a rising d. y's last stage takes
+  142 p and 114 n fins, yb's t3b 77 p and 51 n, with the fin totals unchanged so both paths keep
+  one load. The lone one and lone zero then read 77.96 and 78.20 ps at y, 77.58 and 78.53 ps at yb
+  and 77.20 and 78.97 ps at the middle p gate. y rises in 18.8 ps and falls in 16.0 ps.
+  The remaining 1.7 ps at the middle gates comes from predrv.
+- Check: `python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 boost` gives
+  boost_sign_ok 1, windows of 6.76 and 8.96 ps at setting 1 and 31.19 and 35.28 ps at setting
+  4, 0.92 to 3.90 units, and y leads yb by 7.57 ps at the rise and 7.58 ps at the fall at setting 1.
+  The attempts ran the same pattern on the lane's collapsed driver from a run folder script, which
+  read the same widths as the full drv for the committed cell.
