@@ -304,6 +304,8 @@ The rows below are the findings of this review that concern the serializer and b
      - ``python3 benches/blocks/ser.py --corner ss``: ser_tck_run_ps 45.74 and ser_tck_lone_ps
        45.76, rise and fall 0.16 ps apart, 0 errors in 64 bits. The same bench at the other four
        corners. ``tests/test_ser.py::test_history_delays_known_answer`` and its neighbours.
+       ``python3 benches/lane.py --corner ss`` with both fixes: 0 errors in 272 bits, eye
+       0.681 UI and 273.2 mV against 0.604 UI and 268.9 mV before.
    * - R12
      - At ss a lone one at boost_dly's y was 5.3 ps narrower than a lone zero (75.42 against
        80.73 ps), and y rose in 21.4 ps against a 14.1 ps fall.

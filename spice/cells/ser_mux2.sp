@@ -20,9 +20,9 @@ Nfcn  l1b  ckb  l1fb vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfi
 Nfn   l1fb l1   vss  vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}   ; as Nfp
 
 * branch A, d0 while ck high
-Nacp  mapa ckb  vdd  vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}   ; 4 p fins against 3 n: rise and fall 0.2 ps apart at ss (ser bench), 3 p fins 3.3 ps (mux sweep)
+Nacp  mapa ckb  vdd  vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}   ; 4 p fins against 3 n: rise and fall 0.31 ps apart at ss (mux sweep)
 Nap   m    d0   mapa vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}   ; as Nacp
-Nan   m    d0   mana vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; 4 n fins put rise and fall 5.1 ps apart at ss (mux sweep)
+Nan   m    d0   mana vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; 4 n fins put rise and fall 5.08 ps apart at ss (mux sweep)
 Nacn  mana ck   vss  vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}   ; as Nan
 
 * branch B, latched d1 while ck low

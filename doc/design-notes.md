@@ -911,18 +911,18 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   45.76 ps after a lone bit (worst edge 0.06 ps apart), rise 0.16 ps faster than fall, and no error
   in 64 bits. ser_tck_ps is 45.73 ps (44.99 to 46.08) against 41.9 ps (39.3 to 44.8) before.
 
-The fins tried in the turned stacks are listed below (mux sweep at ss, bench clock at clk_buf's
-input to y, 2 fF load). These figures come from a script in a run folder with the sweep's deck
-less the 50 ohm behind each data source. `--mux-sweep` now runs the same variants.
+The fins tried in the turned stacks are listed below, from `python3 benches/blocks/ser.py
+--mux-sweep --corner ss` (one ser_mux2 behind its clk_buf and the route, bench clock at clk_buf's
+input to y, 2 fF load). The worst difference is taken over rising and falling edges.
 
-| branch p / n fins, output p / n | after a run, ps | after a lone bit, ps | y fall less y rise, ps |
-|---|---|---|---|
-| data on the rails, 3 / 3, 4 / 4 (as built before) | 43.6 | 39.6 | 1.2 |
-| 3 / 3, 4 / 4 | 47.0 | 47.0 | 3.3 |
-| 4 / 3, 4 / 4 | 45.8 | 45.9 | -2.1 |
-| 5 / 4, 4 / 4 | 44.3 | 44.4 | -1.2 |
-| 4 / 4, 5 / 4 | 44.5 | 44.6 | 5.1 |
-| 4 / 3, 5 / 4 (chosen) | 45.4 | 45.4 | 0.3 |
+| variant: branch p / n, output p / n fins | after a run, ps | after a lone bit, ps | worst difference, ps | rise less fall, ps | y 20-80 % rise / fall, ps |
+|---|---|---|---|---|---|
+| data_on_rails: 3 / 3, 4 / 4 (as built before) | 43.56 | 39.61 | 4.43 | -1.22 | 15.58 / 13.02 |
+| p3_n3_out4 | 46.98 | 47.02 | 0.10 | -3.30 | 15.77 / 13.22 |
+| p4_n3_out4 | 45.84 | 45.89 | 0.12 | 2.14 | 15.96 / 12.49 |
+| p5_n4_out4 | 44.30 | 44.37 | 0.14 | 1.23 | 15.57 / 12.20 |
+| p4_n4_out5 | 44.52 | 44.59 | 0.13 | -5.08 | 13.02 / 12.91 |
+| p4_n3_out5 (chosen) | 45.38 | 45.43 | 0.11 | -0.31 | 13.64 / 12.69 |
 
 ### boost_dly's lone one at y was 5.3 ps narrower than its lone zero
 - Seen: `python3 benches/blocks/boost.py --corner ss` (a lone one and a lone zero in five-bit
@@ -947,3 +947,15 @@ less the 50 ohm behind each data source. `--mux-sweep` now runs the same variant
   4, 0.92 to 3.90 units, and y leads yb by 7.57 ps at the rise and 7.58 ps at the fall at setting 1.
   The attempts ran the same pattern on the lane's collapsed driver from a run folder script, which
   read the same widths as the full drv for the committed cell.
+
+### The transistor lane at ss with both changes
+`python3 benches/lane.py --corner ss --jobs 1 --workdir /tmp/txser/lane_ss` gave 0 errors in 272
+bits, an eye of 273.2 mV at the sampling instant (200.8 mV at the clock crossing) and 0.681 UI
+wide, against 268.9 mV (195.0) and 0.604 UI in CI's run of commit a8dc595. The model's eye read
+288.7 mV, 5.7 % from the lane's. Energy read 0.181 pJ/bit, 0.154 of it from vdd_tx. The run took
+52.0 CPU minutes (41.2 for the deck, 9.09 CPU s a bit) on a machine shared by six such runs,
+against 39.6 in CI.
+
+The model's margin in the same run stayed at 0.1815 UI. Its eye at ck_o is 7.09 ps to the left of
+the trained instant and 14.84 ps to the right, 21.9 ps in all against 16.4 ps before, so the
+wider eye is lost to the trained instant sitting 3.9 ps off its centre.
