@@ -1,36 +1,13 @@
 #!/usr/bin/env python3
-"""ser bench: the transmit serializer (ser2 + ser8 with its clock buffers) at one corner.
+# -----------------------------------------------------------------------------------------------
+# ser.py    Serializer bench: ser2 and ser8 at one corner
+# -----------------------------------------------------------------------------------------------
+"""Serializer bench: ser2 and ser8 with their clock buffers at one corner.
 
-Sends 5 PRBS7 words (fixed seed) through the synthesised ser2 and the ser8 tree into a 2 fF load
-(the driver's input, until the driver exists), with the bench clocks of ambl/txclk.py, and
-checks that the serial bits leave y in order (word bit 0 first). The kit cells of ser2 come from
-ambl.txclk.kit_include (capacitance-only run-time copy); the deck uses KLU and saves only what it
-writes. About 8 to 9 CPU minutes a corner (ser2's 680 kit transistors dominate). Prints
-`name = value`:
+    python3 benches/blocks/ser.py [--corner C] [--words N] [--mux-sweep] [--clkbuf-sweep]
 
-  ser_errors          bits of y, sampled at each bit's centre, that differ from the word bits
-  ser_bits            bits compared (every bit of every word after the first)
-  ser_tck_ps          ck6g4 edge (rising or falling, 50 %) to the crossing of y that starts the
-                      next bit, mean over every crossing of y; ser_tck_min_ps, ser_tck_max_ps
-  ser_vmargin_mv      smallest distance of y from vdd/2 at the bit centres
-  ser_tr_ps           mean 20-80 % transition of y
-  ser2_pj_bit         energy a line bit from ser2's supply (ser2 and the clk_buf of each of its
-                      two clocks, as in slice_tx)
-  ser8_pj_bit         energy a line bit from ser8's supply (7 ser_mux2 and 3 clk_buf)
-  ser_t_cq_ps         clk1600 rising at its clk_buf's input to the crossing of q_0 (ser2's
-                      delay with its clock buffer, for ambl/txclk.py)
-  ser_t_cb_ps         ck6g4 to the last clk_buf's y; ser_t_m_ps its y to ser8's y
-
-Named sweeps used to size the cells (their figures are quoted beside the devices):
-  --mux-sweep     one ser_mux2 at 6.4 GHz, PRBS on d0 and d1 from ideal sources changing in
-                  the middle of the low phase, 2 fF load: clock edge to y and 20-80 % of y
-                  for branch fin counts 2, 3, 4
-  --clkbuf-sweep  clk_buf into four ser_mux2 (1.6 GHz) or one ser_mux2 and the 2 fF route
-                  (6.4 GHz): a to y, skew of y against yb, for pass-gate fins 1, 2, 3
-
-Corner: --corner (default tt); under signoff, $SIGNOFF_HEADER when no --corner is given.
-Run folders: /tmp/ambl/ser/<corner>/ (or $SIGNOFF_DIR). Exits non-zero when a simulation fails
-or its output is missing (ambl.spice.SimError), or when a figure can't be computed.
+Run folders are /tmp/ambl/ser/<corner>/, or $SIGNOFF_DIR when it is set. Figures are printed as
+`name = value` and doc/notes/ser.md explains them.
 """
 import argparse
 import os

@@ -59,8 +59,8 @@ uses, capacitance only (`txclk.kit_include`).
 ## 4 Results
 
 Each corner is `python3 benches/blocks/ser.py --corner C`: 5 PRBS7 words (seed 0b1011001), the
-last 4 compared (64 bits), ser2 and ser8 into 2 fF with the clocks of ambl/txclk.py. The run
-takes 8 to 17 CPU minutes a corner, depending on the machine's load. The table below gives the
+last 4 compared (64 bits), ser2 and ser8 into 2 fF with the clocks of ambl/txclk.py. Each run
+took about 15 minutes on a machine shared with other runs. The table below gives the
 figures with the turned mux. Clock to y is measured from ck6g4 at the bench source.
 
 | figure | tt | ss | ss_cold | ff | ff_hot |
