@@ -28,7 +28,7 @@ T_M_PS = 18.0        # ser_mux2: clock edge at its pins to y at vdd/2 (2 fF load
 # ck6g4 rising edge to the crossing of y that starts a bit (ser_tck_ps of
 # `python3 benches/blocks/ser.py --corner C`, clk_buf + last mux), by corner; None until measured.
 # Every corner is from the bench with the turned ser_mux2.
-T_CK_Y_PS = {"tt": 32.98, "ss": 45.73, "ss_cold": 42.24, "ff": 25.39, "ff_hot": 24.9}
+T_CK_Y_PS = {"tt": 32.98, "ss": 45.73, "ss_cold": 42.24, "ff": 25.39, "ff_hot": 27.47}
 
 CLOCK_NODES = ("clk800", "clk1600", "ck1g6", "ck3g2", "ck6g4")
 PERIOD_PS = {"clk800": T800_PS, "clk1600": T1600_PS, "ck1g6": T1600_PS,

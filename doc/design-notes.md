@@ -959,3 +959,11 @@ against 39.6 in CI.
 The model's margin in the same run stayed at 0.1815 UI. Its eye at ck_o is 7.09 ps to the left of
 the trained instant and 14.84 ps to the right, 21.9 ps in all against 16.4 ps before, so the
 wider eye is lost to the trained instant sitting 3.9 ps off its centre.
+
+The model's budget at ss_cold with both changes
+(`python3 -m ambl.budgets --corner ss_cold`, run with one job) charges 23.62 ps (ck_e) and 23.12 ps
+(ck_o) of intersymbol interference against 29.12 ps before, yet margin_ui stays at 0.1175. The
+centring of the trained instant costs 10.75 ps at ck_e against 4.75 ps before, because the
+delay code trained on the model (72) leaves ck_e well off the middle of the wider eye. The budget
+at ss was not run again. Its margin is the model's figure from the lane run above (0.1815, as
+before), and its table of terms was not printed.

@@ -65,18 +65,18 @@ figures with the turned mux. Clock to y is measured from ck6g4 at the bench sour
 
 | figure | tt | ss | ss_cold | ff | ff_hot |
 |---|---|---|---|---|---|
-| errors / bits compared | 0 / 64 | 0 / 64 | 0 / 64 | 0 / 64 | not run |
-| ck6g4 to y, mean (min, max), ps | 32.98 (32.60, 33.28) | 45.73 (44.99, 46.08) | 42.24 (41.77, 42.66) | 25.39 (24.89, 25.73) | not run |
-| after a run / after a lone bit, ps | 33.01 / 32.96 | 45.74 / 45.76 | 42.23 / 42.28 | 25.43 / 25.35 | not run |
-| worst group difference, ps | 0.14 | 0.06 | 0.06 | 0.20 | not run |
-| rise less fall, ps | 0.16 | -0.16 | 0.17 | 0.33 | not run |
-| y 20-80 % into 2 fF, ps | 8.92 | 13.05 | 11.22 | 6.67 | not run |
-| y from vdd/2 at the bit centres, mV | 350 | 332 | 332 | 367 | not run |
-| ser_t_cq_ps, bench clk1600 to q_0 | 58.72 | 80.06 | 74.78 | 45.61 | not run |
-| ser_t_cb_ps, ck6g4 to its clk_buf's y | 12.52 | 16.66 | 15.67 | 9.95 | not run |
-| ser_t_m_ps, that y to ser8's y | 20.46 | 29.07 | 26.57 | 15.44 | not run |
-| ser2_pj_bit (with the clk800 and clk1600 buffers) | 0.0052 | 0.0047 | 0.0044 | 0.0061 | not run |
-| ser8_pj_bit (7 ser_mux2, 3 clk_buf) | 0.0051 | 0.0047 | 0.0045 | 0.0057 | not run |
+| errors / bits compared | 0 / 64 | 0 / 64 | 0 / 64 | 0 / 64 | 0 / 64 |
+| ck6g4 to y, mean (min, max), ps | 32.98 (32.60, 33.28) | 45.73 (44.99, 46.08) | 42.24 (41.77, 42.66) | 25.39 (24.89, 25.73) | 27.47 (27.00, 27.82) |
+| after a run / after a lone bit, ps | 33.01 / 32.96 | 45.74 / 45.76 | 42.23 / 42.28 | 25.43 / 25.35 | 27.53 / 27.43 |
+| worst group difference, ps | 0.14 | 0.06 | 0.06 | 0.20 | 0.23 |
+| rise less fall, ps | 0.16 | -0.16 | 0.17 | 0.33 | 0.18 |
+| y 20-80 % into 2 fF, ps | 8.92 | 13.05 | 11.22 | 6.67 | 7.72 |
+| y from vdd/2 at the bit centres, mV | 350 | 332 | 332 | 367 | 367 |
+| ser_t_cq_ps, bench clk1600 to q_0 | 58.72 | 80.06 | 74.78 | 45.61 | 49.22 |
+| ser_t_cb_ps, ck6g4 to its clk_buf's y | 12.52 | 16.66 | 15.67 | 9.95 | 10.51 |
+| ser_t_m_ps, that y to ser8's y | 20.46 | 29.07 | 26.57 | 15.44 | 16.96 |
+| ser2_pj_bit (with the clk800 and clk1600 buffers) | 0.0052 | 0.0047 | 0.0044 | 0.0061 | 0.0067 |
+| ser8_pj_bit (7 ser_mux2, 3 clk_buf) | 0.0051 | 0.0047 | 0.0045 | 0.0057 | 0.0060 |
 
 Before the mux was turned, ser_tck_ps read 30.2 (28.5 to 32.2) at tt, 41.9 (39.3 to 44.8) at
 ss, 39.0 (36.7 to 41.4) at ss_cold, 23.2 (21.9 to 24.7) at ff and 24.9 (23.6 to 26.7) at ff_hot.
