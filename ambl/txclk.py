@@ -1,28 +1,10 @@
-"""Transmit-side bench sources: the five bench clocks of ser2 and ser8, the word sources d16_k,
-the time at which a word's bit 0 leaves ser8's y, and the run-time include of the kit cells
-that the synthesised ser2 instantiates.
+# -----------------------------------------------------------------------------------------------
+# txclk.py    Bench clocks and words of the serializer
+# -----------------------------------------------------------------------------------------------
+"""Bench clocks, word sources and ser2's kit cells for the transmit benches and the lane.
 
-Timing (all times are 50 % crossings, in ps; t0 = t0_ps, the clk800 rising edge that captures
-word 0; word n is captured at t0 + n T800):
-
-    clk800   rises at  t0 + n T800                                   T800 = 1250 ps
-    clk1600  rises at  t0 + T800/4 + m T1600                         T1600 = 625 ps
-             (the edge inside clk800 high loads word bits 7:0 into q, the next bits 15:8)
-    ck1g6    rises at  t0 + T800/4 + T1600/4 + t_cq - t_cb + m T1600
-             (q then changes in the middle of ck1g6's low phase)
-    ck3g2    rises at  ck1g6 rise + UI + t_m                          UI = 78.125 ps
-    ck6g4    rises at  ck3g2 rise + UI/2 + t_m                        (t6 below)
-    word n, bit 0 leaves y at  t6(n) + t_ck_y,  t6(n) = t0 + n T800 + T800/4 + T1600/4
-                                                        + t_cq - t_cb + 3 UI/2 + 2 t_m
-
-with t_cq the clk1600-to-q delay of ser2 (from the bench clock, through ser2's own clk_buf), t_cb the a-to-y delay of clk_buf and t_m the clock-to-y
-delay of ser_mux2, all at tt (benches/blocks/ser.py), rounded to whole ps. The sources keep these
-phases at every corner: each level's inputs change in the middle of its clock's low phase, so a
-delay that moves by a few ps over the corners stays inside the half-period window (UI/2 at the
-last mux). Every clock has 50 % duty and 15 ps 0-100 % edges, swing 0 to {vdd}, and with rsrc
-given it drives its node through that resistance (RSRC_OHM in the lane and the ser bench).
-
-Bits on the line: word n's bit k leaves y at bit_time_ps(n, k) = t6(n) + t_ck_y + k UI.
+Each level's inputs change in the middle of its clock's low phase. The phases are placed once
+from the tt delays below and kept at every corner (doc/notes/ser.md, Clock phases).
 """
 import os
 import pathlib
@@ -40,11 +22,13 @@ RSRC_OHM = 50.0
 T_CQ_PS = 59.0       # ser2: bench clk1600 through its clk_buf to q_0 at vdd/2 (DFFHQNx1 + INVx1 into ser_mux2): 58.88 ps
 T_CB_PS = 12.0       # clk_buf: ck6g4 to its y at vdd/2 (one ser_mux2 and the 10 um route): 11.7 ps
 T_M_PS = 18.0        # ser_mux2: clock edge at its pins to y at vdd/2 (2 fF load): 17.84 ps
+# The phases keep the 17.84 ps of the mux before its stacks were turned. The turned mux takes
+# 20.46 ps at tt, which moves each input change 2.6 ps off the middle of its low phase.
 
 # ck6g4 rising edge to the crossing of y that starts a bit (ser_tck_ps of
 # `python3 benches/blocks/ser.py --corner C`, clk_buf + last mux), by corner; None until measured.
-# Every corner is from the bench with ser2's clock buffers and the junction geometry.
-T_CK_Y_PS = {"tt": 30.2, "ss": 41.94, "ss_cold": 38.97, "ff": 23.17, "ff_hot": 24.9}
+# Every corner is from the bench with the turned ser_mux2.
+T_CK_Y_PS = {"tt": 32.98, "ss": 45.73, "ss_cold": 42.24, "ff": 25.39, "ff_hot": 27.47}
 
 CLOCK_NODES = ("clk800", "clk1600", "ck1g6", "ck3g2", "ck6g4")
 PERIOD_PS = {"clk800": T800_PS, "clk1600": T1600_PS, "ck1g6": T1600_PS,

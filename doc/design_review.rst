@@ -316,20 +316,25 @@ own trims and stand on the pending list until they are built.
        a lone zero 60.5 ps wide against 70.6 ps. At ss_cold the figures are 23.5 ps against
        7.7 ps, and 54.7 and 60.4 ps against 70.6 and 70.5 ps.
    * - R11
-     - At ss the last serializer mux takes 23.5 to 25.0 ps from the 6.4 GHz clock to y when its
-       selected input changed about 43 ps before the edge, and 19.5 to 20.3 ps when it was
-       steady. Every lone bit's trailing edge leaves 4 to 5 ps early.
+     - At ss the clock to ser8's y took 23.5 to 25.0 ps after a run and 19.5 to 20.3 ps after a
+       lone bit, so every lone bit's trailing edge left 4 to 5 ps early.
      - high
-     - A final mux whose delay does not depend on its data's history. Not mended in this
-       design yet.
-     - As R10, the edge spread and lone-bit widths at dq against the ideal-source bound.
+     - The clock devices of each ser_mux2 stack sit on the rails and the data devices next to m.
+       Branch p fins 4 against 3 n and an output of 5 p against 4 n fins rebalance rise and fall.
+     - ``python3 benches/blocks/ser.py --corner ss``: ser_tck_run_ps 45.74 and ser_tck_lone_ps
+       45.76, rise and fall 0.16 ps apart, 0 errors in 64 bits. The same bench at the other four
+       corners. ``tests/test_ser.py::test_history_delays_known_answer`` and its neighbours.
+       ``python3 benches/lane.py --corner ss`` with both fixes: 0 errors in 272 bits, eye
+       0.681 UI and 273.2 mV against 0.604 UI and 268.9 mV before.
    * - R12
-     - At ss boost_dly's y rises in 21.2 ps (20 to 80 %) and falls in 14.1 ps, with equal p and
-       n fins in its last stages. A lone one at y is 72.2 ps wide and a lone zero 75.6 ps.
+     - At ss a lone one at boost_dly's y was 5.3 ps narrower than a lone zero (75.42 against
+       80.73 ps), and y rose in 21.4 ps against a 14.1 ps fall.
      - medium
-     - Balanced last stages, so that a lone one and a lone zero at y match within 1 ps. Not
-       mended in this design yet.
-     - As R10, the edge spread and lone-bit widths at dq against the ideal-source bound.
+     - y's last stage takes 142 p and 114 n fins and yb's t3b stage 77 p and 51 n, the fin totals
+       unchanged. The boost window and sign stay right at every setting.
+     - ``python3 benches/blocks/boost.py --corner ss``: 77.96 against 78.20 ps at y, 77.58
+       against 78.53 ps at yb. ``python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53
+       boost``: boost_sign_ok 1. ``tests/test_ser.py::test_lone_figures_both_orders``.
    * - R13
      - The model took its offset sigma from 16 draws of one seed (10.4 to 10.9 mV), below the
        14.1 mV of the input pair alone, and its hysteresis from runs behind ideal sources.
