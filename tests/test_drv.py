@@ -9,6 +9,7 @@ import pathlib
 import re
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -197,3 +198,60 @@ def test_data_reaches_d_through_its_own_driver():
     deck = drvcodes.impedance_deck("tt", "pu")
     assert feed.rstrip() in deck
     assert not any(ln.split()[:2] == ["Vd", "d"] for ln in deck.splitlines() if ln.strip())
+
+
+# ---------------------------------------------------------------- lone-bit widths
+
+def lone_wave(level_edges, t_end=700.0, ramp=4.0, dt=0.5):
+    """A 0/1 wave that changes at each boundary of level_edges with a linear ramp centred on it."""
+    t = np.arange(0.0, t_end, dt)
+    v = np.zeros_like(t)
+    level = 0.0
+    for tb in level_edges:
+        new = 1.0 - level
+        v = np.where(t >= tb - ramp / 2, level + (new - level) * np.clip((t - tb + ramp / 2) / ramp, 0, 1), v)
+        level = new
+    return t, v
+
+
+EDGES = (100.0, 170.0, 400.0, 480.0, 570.0)      # a lone one of 70 ps, later a lone zero of 90 ps
+
+
+def test_pulse_width_of_a_known_wave():
+    import drv as bench
+    t, v = lone_wave(EDGES)
+    assert bench.pulse_width_ps(t, v, 0.5, 0.0, +1) == pytest.approx(70.0, abs=0.01)
+    assert bench.pulse_width_ps(t, v, 0.5, 300.0, -1) == pytest.approx(90.0, abs=0.01)
+    # a low pulse read from the start is the gap after the lone one, not the lone zero
+    assert bench.pulse_width_ps(t, v, 0.5, 0.0, -1) == pytest.approx(230.0, abs=0.01)
+    # off-centre level: each high pulse gains one ramp's share at both edges
+    assert bench.pulse_width_ps(t, v, 0.25, 0.0, +1) == pytest.approx(72.0, abs=0.01)
+    assert bench.pulse_width_ps(t, v, 0.25, 300.0, -1) == pytest.approx(88.0, abs=0.01)
+
+
+def test_pulse_width_refuses_bad_input():
+    import drv as bench
+    from ambl import spice
+    t, v = lone_wave(EDGES)
+    with pytest.raises(ValueError):
+        bench.pulse_width_ps([], [], 0.5, 0.0, +1)
+    with pytest.raises(ValueError):
+        bench.pulse_width_ps(t, v[:-1], 0.5, 0.0, +1)
+    bad = v.copy()
+    bad[300] = np.nan
+    with pytest.raises(ValueError):
+        bench.pulse_width_ps(t, bad, 0.5, 0.0, +1)
+    with pytest.raises(ValueError):
+        bench.pulse_width_ps(t[::-1], v, 0.5, 0.0, +1)
+    with pytest.raises(spice.SimError):
+        bench.pulse_width_ps(t, np.zeros_like(t), 0.5, 0.0, +1)
+    with pytest.raises(spice.SimError):
+        bench.pulse_width_ps(t, v, 0.5, 560.0, +1)       # the last rise never falls again
+
+
+def test_lone_pattern():
+    import drv as bench
+    bits, i_one, i_zero = bench.lone_bits()
+    run = bench.LONE_RUN
+    assert bits[i_one] == 1 and bits[i_one - run:i_one] == [0] * run and bits[i_one + 1:i_one + 1 + run] == [0] * run
+    assert bits[i_zero] == 0 and bits[i_zero - run:i_zero] == [1] * run and bits[i_zero + 1:i_zero + 1 + run] == [1] * run

@@ -10,12 +10,14 @@ what (default: zsweep lin cpad steady boost):
   segcap   one segment's pad capacitance, middle PMOS on, middle NMOS on, and off
   cgate    gate capacitance a fin (predrv loads)
   zsweep   steady pull-up and pull-down impedance at pad = vdd/2 against the segment count
+  units    as zsweep, from one segment on and off (the lane's codes)
   lin      impedance at 0.2 and 0.8 vdd against vdd/2 at the chosen counts
   cpad     pad capacitance (ac) with the driver held high and held low at the chosen counts,
            at the corner's wire load and with every wire load doubled (wlf = 2)
   boost    boost window length and sign at each bdly setting, bst = 0 and 31
   steady   steady impedance at bst = 0 and bst = 31 at the chosen counts (DR5)
   eye      12.8 Gb/s PRBS7 through the channel at the far pad, bst and bdly scanned
+  lone     widths of a lone one and a lone zero at y, yb, the middle gates, pad and dq
 Every figure is printed as 'name = value'. A failed run raises and exits non-zero.
 
 The data reaches d from a 50 ohm source with 15 ps edges through two inverters on their own
@@ -31,7 +33,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from ambl import corners, drvcodes, spice  # noqa: E402
+from ambl import corners, drvcodes, drvgroups, spice  # noqa: E402
 
 NSEG = drvcodes.NSEG
 UI_PS = 78.125
@@ -95,31 +97,39 @@ print rn_fin_ohm rp_fin_ohm
 
 
 def segsweep(corner_name, wd, r_ohm=1400, p_fin=21, n_fin=14):
-    """One segment's steady halves at pad = vdd/2, gates at the rails (the sweep that sized drv_seg)."""
+    """One segment's steady halves at pad = 0.2, 0.5 and 0.8 vdd, gates at the rails.
+
+    The sweep that sizes drv_seg: the vdd/2 value sets the segment count for 50 ohm, the other
+    two the linearity of each half against it.
+    """
     deck = f"* one segment, R {r_ohm} Pmid {p_fin} Nmid {n_fin}, corner {corner_name}\n"
-    deck += spice.header_text(corner_name) + f"""
-Vdd vdd 0 {{vdd}}
-Vpu padu 0 {{vdd/2}}
-Vpd padd 0 {{vdd/2}}
-Rup vdd xp {{{r_ohm}*rfac}}
-Np padu 0 xp vdd pmos_lvt nfin={p_fin}
-Rdn xn 0 {{{r_ohm}*rfac}}
-Nn padd vdd xn 0 nmos_lvt nfin={n_fin}
-.control
-op
-let seg_pu_ohm = (vdd/2)/i(Vpu)
-let seg_pd_ohm = -(vdd/2)/i(Vpd)
-print seg_pu_ohm seg_pd_ohm
-.endc
-.end
+    deck += spice.header_text(corner_name) + "Vdd vdd 0 {vdd}\n"
+    levels = {"20": 0.2, "50": 0.5, "80": 0.8}
+    for tag, f in levels.items():
+        deck += f"""Vpu{tag} padu{tag} 0 {{{f}*vdd}}
+Rup{tag} vdd xp{tag} {{{r_ohm}*rfac}}
+Np{tag} padu{tag} 0 xp{tag} vdd pmos_lvt nfin={p_fin}
+Vpd{tag} padd{tag} 0 {{{f}*vdd}}
+Rdn{tag} xn{tag} 0 {{{r_ohm}*rfac}}
+Nn{tag} padd{tag} vdd xn{tag} 0 nmos_lvt nfin={n_fin}
 """
-    m = spice.run(deck, pathlib.Path(wd) / "segsweep", expect=["seg_pu_ohm", "seg_pd_ohm"],
-                  name="segsweep")
-    return {"seg_pu_ohm": m["seg_pu_ohm"], "seg_pd_ohm": m["seg_pd_ohm"],
-            "seg_n_pu_50": m["seg_pu_ohm"] / 50, "seg_n_pd_50": m["seg_pd_ohm"] / 50}
+    deck += ".control\nop\n"
+    for tag, f in levels.items():
+        deck += f"let seg_pu_ohm_{tag} = ({1 - f:g}*vdd)/i(Vpu{tag})\n"
+        deck += f"let seg_pd_ohm_{tag} = -({f:g}*vdd)/i(Vpd{tag})\n"
+        deck += f"print seg_pu_ohm_{tag} seg_pd_ohm_{tag}\n"
+    deck += ".endc\n.end\n"
+    names = [f"seg_{h}_ohm_{tag}" for tag in levels for h in ("pu", "pd")]
+    m = spice.run(deck, pathlib.Path(wd) / "segsweep", expect=names, name="segsweep")
+    out = {"seg_pu_ohm": m["seg_pu_ohm_50"], "seg_pd_ohm": m["seg_pd_ohm_50"],
+           "seg_n_pu_50": m["seg_pu_ohm_50"] / 50, "seg_n_pd_50": m["seg_pd_ohm_50"] / 50}
+    for h in ("pu", "pd"):
+        for tag in ("20", "80"):
+            out[f"seg_{h}_lin_{tag}_pct"] = 100 * (m[f"seg_{h}_ohm_{tag}"] / m[f"seg_{h}_ohm_50"] - 1)
+    return out
 
 
-def segcap(corner_name, wd, r_ohm=1400, p_fin=21, n_fin=14, po_fin=None, no_fin=None, wlf=None):
+def segcap(corner_name, wd, r_ohm=1400, p_fin=21, n_fin=14, po_fin=21, no_fin=14, wlf=None):
     """One segment's capacitance at the pad (fF), ac at 6.4 GHz, gates at their steady levels.
 
     high: the middle PMOS on (pad at vdd), low: the middle NMOS on (pad at 0), off: every device
@@ -192,21 +202,31 @@ def fixed_deck(corner_name, title, n_pu, n_pd, bst, bdly, sources, analysis, wlf
     return deck
 
 
-def zsweep(corner_name, wd):
-    cnt, zpu, zpd = drvcodes.impedance_table(corner_name, wd)
+def count_figures(zpu, zpd):
+    """Counts nearest 50 ohm, one code's larger neighbour step and the codes left at each end."""
     n_pu, n_pd = drvcodes.nearest_count(zpu), drvcodes.nearest_count(zpd)
     out = {"n_pu": n_pu, "n_pd": n_pd, "pu_ohm": zpu[n_pu], "pd_ohm": zpd[n_pd],
            "pu_seg_ohm": zpu[1], "pd_seg_ohm": zpd[1], "pu_ohm_64": zpu[NSEG], "pd_ohm_64": zpd[NSEG]}
-    # one code: the larger relative step to either neighbour of the chosen count
     for h, z, n in (("pu", zpu, n_pu), ("pd", zpd, n_pd)):
         out[f"code_step_{h}_pct"] = 100 * max(z[n - 1] - z[n], z[n] - z[n + 1]) / z[n]
-        out[f"margin_top_{h}"] = NSEG - n       # codes left above the chosen count
-        out[f"margin_bottom_{h}"] = n           # codes left below it
+        out[f"margin_top_{h}"] = NSEG - 1 - n
+        out[f"margin_bottom_{h}"] = n
         out[f"monotonic_{h}"] = int(bool(np.all(np.diff(z[1:]) < 0)))
     out["code_step_pct"] = max(out["code_step_pu_pct"], out["code_step_pd_pct"])
+    return out
+
+
+def zsweep(corner_name, wd):
+    cnt, zpu, zpd = drvcodes.impedance_table(corner_name, wd)
     np.savetxt(pathlib.Path(wd) / "zsweep.csv", np.column_stack([cnt, zpu, zpd]), delimiter=",",
                header="count,z_pu_ohm,z_pd_ohm", comments="")
-    return out
+    return count_figures(zpu, zpd)
+
+
+def units(corner_name, wd):
+    """count_figures from one segment on and off (drvcodes.unit_table), the lane's own source."""
+    _, zpu, zpd = drvcodes.unit_table(corner_name, wd)
+    return count_figures(zpu, zpd)
 
 
 def pwl(points):
@@ -435,6 +455,89 @@ def boost_all(corner_name, wd, n_pu, n_pd, settings=(0, 1, 2, 3)):
     return out
 
 
+# ---------------------------------------------------------------- lone bits
+LONE_RUN = 6
+
+
+def pulse_width_ps(t_ps, v, level, after_ps, polarity):
+    """Width at level of the first pulse after after_ps: high (polarity +1) or low (-1)."""
+    t_ps, v = np.asarray(t_ps, float), np.asarray(v, float)
+    if t_ps.ndim != 1 or t_ps.shape != v.shape or len(t_ps) < 3:
+        raise ValueError("pulse_width_ps: t and v must be equal 1-D arrays of 3 or more points")
+    if not (np.all(np.isfinite(t_ps)) and np.all(np.isfinite(v)) and np.all(np.diff(t_ps) > 0)):
+        raise ValueError("pulse_width_ps: t must rise and every value must be finite")
+    lead = first_cross_ps(t_ps, v, level, after_ps, polarity)
+    if lead is None:
+        raise spice.SimError(f"no {'rising' if polarity > 0 else 'falling'} edge after {after_ps:g} ps")
+    trail = first_cross_ps(t_ps, v, level, lead, -polarity)
+    if trail is None:
+        raise spice.SimError(f"pulse from {lead:g} ps does not end")
+    return trail - lead
+
+
+def lone_bits():
+    """A lone one inside a run of zeros, then a lone zero inside a run of ones."""
+    run = LONE_RUN
+    bits = [0] * run + [1] + [0] * run + [1] * run + [0] + [1] * run + [0] * 2
+    return bits, run, 3 * run + 1
+
+
+def lone(corner_name, wd, n_pu, n_pd, bst, setting, t0_ps=50.0, edge_ps=15.0):
+    """Widths of a lone one and a lone zero from d to the far pad, segment 0's gates between.
+
+    Each node is read at the middle of its own settled levels. The pad drives the channel with
+    quiet aggressors, as in the edge runs. y, gp_mid and gn_mid carry the data (gp_mid and gn_mid
+    inverted), yb the inverted delayed data.
+    """
+    s0, s1 = setting & 1, (setting >> 1) & 1
+    bits, i_one, i_zero = lone_bits()
+    pts, prev = [(0, "0")], 0
+    for k, b in enumerate(bits):
+        if b != prev:
+            tk = t0_ps + k * UI_PS
+            pts += [(tk, "{vdd}" if prev else "0"), (tk + edge_ps, "{vdd}" if b else "0")]
+            prev = b
+    t_end = t0_ps + len(bits) * UI_PS
+    ch, _ = channel_lines()
+    x = "xdrv"
+    nodes = {"y": (f"v({x}.y)", +1), "yb": (f"v({x}.yb)", -1), "gp_mid": (f"v({x}.gpm_0)", -1),
+             "gn_mid": (f"v({x}.gnm_0)", -1), "pad": ("v(pad)", +1), "dq": ("v(rx)", +1)}
+    vecs = " ".join(v for v, _ in nodes.values())
+    an = (f".control\ntran 0.5p {t_end:g}p 0 0.5p uic\nlinearize {vecs}\nwrdata lone.dat {vecs}\n"
+          ".endc\n")
+    deck = fixed_deck(corner_name, "drv lone one and lone zero", n_pu, n_pd, bst, (s0, s1),
+                      drvcodes.data_feed(pwl(pts)) + ch, an)
+    run_dir = pathlib.Path(wd) / f"lone_s{setting}_b{bst}"
+
+    # The collapsed parent (pad within 1 mV of the full one) keeps segment 0 whole and runs
+    # several times faster.
+    collapsed = drvgroups.write_collapsed(run_dir / "drv_collapsed.sp", n_pu, n_pd, bst)
+    full = f".include {drvcodes.PARENT}\n"
+    if full not in deck:
+        raise spice.SimError("lone: the deck does not include the driver's parent")
+    deck = deck.replace(full, f".include {collapsed}\n")
+    spice.run(deck, run_dir, outputs=["lone.dat"], name="lone")
+    t, cols = spice.read_wrdata(run_dir / "lone.dat")
+    if len(cols) != len(nodes):
+        raise spice.SimError(f"{run_dir}/lone.dat: {len(cols)} columns, {len(nodes)} expected")
+    t = t * 1e12
+    t_one, t_zero = t0_ps + i_one * UI_PS, t0_ps + i_zero * UI_PS
+    out = {}
+    for (name, (_, sense)), v in zip(nodes.items(), cols):
+        low = np.interp(t_one - 5, t, v)                 # settled before the lone one
+        high = np.interp(t_zero - 5, t, v)               # settled before the lone zero
+        if sense < 0:
+            low, high = high, low
+        if high - low < 0.1 * corners.corner(corner_name)["vdd"]:
+            raise spice.SimError(f"lone: {name} does not swing ({low:.3f} to {high:.3f} V)")
+        level = 0.5 * (low + high)
+        one = pulse_width_ps(t, v, level, t_one, sense)
+        zero = pulse_width_ps(t, v, level, t_zero, -sense)
+        out[f"lone_one_{name}_ps"], out[f"lone_zero_{name}_ps"] = one, zero
+        out[f"lone_diff_{name}_ps"] = one - zero
+    return out
+
+
 # ---------------------------------------------------------------- eye through the channel
 CHANNEL = ROOT / "spice" / "chan" / "channel.sp"
 
@@ -580,6 +683,13 @@ def prbs_run(corner_name, wd, n_pu, n_pd, bst, setting, n_lead=8, edge_ps=15.0):
     return out, (t_ps, vrx, starts, lab)
 
 
+def sims_boost():
+    """The lane's boost: segments and bdly setting (ambl.sims)."""
+    from ambl import sims
+    b0, b1 = sims.BOOST_DELAY
+    return sims.BOOST_SEGMENTS, int(b0) + 2 * int(b1)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawTextHelpFormatter)
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -588,8 +698,10 @@ def main(argv=None):
     ap.add_argument("--n-pd", type=int, default=None)
     ap.add_argument("--prbs", choices=["none", "rec", "both"], default="both",
                     help="eye: transistor PRBS7 runs at the recommended setting and at bst = 0")
-    ap.add_argument("--seg", default="1400,21,14",
-                    help="segsweep, segcap: R (ohm), middle PMOS fins, middle NMOS fins")
+    ap.add_argument("--seg", default="1400,21,14,21,14",
+                    help="segsweep, segcap: R (ohm), middle PMOS and NMOS fins, outer PMOS and NMOS fins")
+    ap.add_argument("--bst", type=int, default=sims_boost()[0], help="lone: boosting segments")
+    ap.add_argument("--bdly", type=int, default=sims_boost()[1], help="lone: bdly setting 0..3")
     ap.add_argument("--wlf", type=float, default=None, help="segcap: wire-load factor")
     ap.add_argument("what", nargs="*", default=["zsweep", "lin", "cpad", "steady", "boost"])
     a = ap.parse_args(argv)
@@ -600,18 +712,20 @@ def main(argv=None):
     if "triode" in a.what:
         res.update(triode(a.corner, wd))
     n_pu, n_pd = a.n_pu, a.n_pd
-    if "zsweep" in a.what:
-        z = zsweep(a.corner, wd)
+    for mode, sweep in (("zsweep", zsweep), ("units", units)):
+        if mode not in a.what:
+            continue
+        z = sweep(a.corner, wd)
         res.update(z)
         n_pu, n_pd = n_pu or z["n_pu"], n_pd or z["n_pd"]
     seg = [int(x) for x in a.seg.split(",")]
     if "segsweep" in a.what:
-        res.update(segsweep(a.corner, wd, *seg))
+        res.update(segsweep(a.corner, wd, *seg[:3]))
     if "segcap" in a.what:
         res.update(segcap(a.corner, wd, *seg, wlf=a.wlf))
     if "cgate" in a.what:
         res.update(cgate(a.corner, wd))
-    need = [w for w in a.what if w in ("lin", "cpad", "boost", "steady", "eye")]
+    need = [w for w in a.what if w in ("lin", "cpad", "boost", "steady", "eye", "lone")]
     if need and (n_pu is None or n_pd is None):
         n_pu, n_pd = drvcodes.codes_for_50ohm(a.corner, wd)
     if "lin" in a.what:
@@ -624,6 +738,8 @@ def main(argv=None):
         res.update(steady_boost(a.corner, wd, n_pu, n_pd))
     if "boost" in a.what:
         res.update(boost_all(a.corner, wd, n_pu, n_pd))
+    if "lone" in a.what:
+        res.update(lone(a.corner, wd, n_pu, n_pd, a.bst, a.bdly))
     if "eye" in a.what:
         table, _ = eye_scan(a.corner, wd, n_pu, n_pd)
         for (b, s), e in sorted(table.items()):
