@@ -255,3 +255,44 @@ def test_lone_pattern():
     run = bench.LONE_RUN
     assert bits[i_one] == 1 and bits[i_one - run:i_one] == [0] * run and bits[i_one + 1:i_one + 1 + run] == [0] * run
     assert bits[i_zero] == 0 and bits[i_zero - run:i_zero] == [1] * run and bits[i_zero + 1:i_zero + 1 + run] == [1] * run
+
+
+# ---------------------------------------------------------------- linearity
+
+def test_half_impedance_of_a_resistor():
+    """A 2 kohm half at vdd 0.7: the pull-up pushes (1 - f) vdd / 2k, the pull-down draws f vdd / 2k."""
+    import drv as bench
+    for f in (0.2, 0.5, 0.8):
+        assert bench.half_ohm("pu", f, 0.7, (1 - f) * 0.7 / 2000) == pytest.approx(2000)
+        assert bench.half_ohm("pd", f, 0.7, -f * 0.7 / 2000) == pytest.approx(2000)
+    # the pull-up at 0.2 vdd is not the pull-down at 0.8 vdd with the sign turned
+    assert bench.half_ohm("pu", 0.2, 0.7, 0.56 / 2000) == pytest.approx(2000)
+    assert bench.half_ohm("pd", 0.2, 0.7, -0.56 / 2000) == pytest.approx(500)
+
+
+def test_half_impedance_refuses_a_wrong_sign_or_garbage():
+    import drv as bench
+    from ambl import spice
+    with pytest.raises(spice.SimError):
+        bench.half_ohm("pu", 0.2, 0.7, -1e-4)
+    with pytest.raises(spice.SimError):
+        bench.half_ohm("pd", 0.8, 0.7, 1e-4)
+    with pytest.raises(spice.SimError):
+        bench.half_ohm("pu", 0.5, 0.7, float("nan"))
+    with pytest.raises(ValueError):
+        bench.half_ohm("up", 0.5, 0.7, 1e-4)
+
+
+def test_linearity_against_the_middle_value():
+    import drv as bench
+    z_pu = {0.2: 67.0, 0.5: 50.0, 0.8: 42.0}
+    z_pd = {0.2: 42.0, 0.5: 50.0, 0.8: 70.0}
+    r = bench.linearity(z_pu, z_pd)
+    assert r["pu_lin_20_pct"] == pytest.approx(34.0)
+    assert r["pu_lin_80_pct"] == pytest.approx(-16.0)
+    assert r["pd_lin_20_pct"] == pytest.approx(-16.0)
+    assert r["pd_lin_80_pct"] == pytest.approx(40.0)
+    flat = bench.linearity({f: 50.0 for f in bench.LEVELS}, {f: 50.0 for f in bench.LEVELS})
+    assert all(v == 0 for v in flat.values())
+    with pytest.raises(ValueError):
+        bench.linearity({0.2: 60.0, 0.5: 50.0}, z_pd)

@@ -96,6 +96,34 @@ print rn_fin_ohm rp_fin_ohm
     return {"rn_fin_ohm": m["rn_fin_ohm"], "rp_fin_ohm": m["rp_fin_ohm"]}
 
 
+LEVELS = (0.2, 0.5, 0.8)
+
+
+def half_ohm(half, fraction, vdd, i_pad):
+    """Impedance of one half with the pad at fraction x vdd, from the current into the pad source.
+
+    The pull-up pushes current into the pad (i_pad > 0), the pull-down draws it (i_pad < 0).
+    """
+    if half not in ("pu", "pd"):
+        raise ValueError(f"half_ohm: no half {half!r}")
+    drop = (1 - fraction) * vdd if half == "pu" else fraction * vdd
+    z = drop / (i_pad if half == "pu" else -i_pad)
+    if not np.isfinite(z) or z <= 0:
+        raise spice.SimError(f"half_ohm: {half} at {fraction:g} vdd reads {z} ohm (current {i_pad})")
+    return z
+
+
+def linearity(z_pu, z_pd):
+    """Each half's impedance at 0.2 and 0.8 vdd against its vdd/2 value, in %."""
+    out = {}
+    for h, z in (("pu", z_pu), ("pd", z_pd)):
+        if sorted(z) != list(LEVELS):
+            raise ValueError(f"linearity: {h} levels {sorted(z)}, expected {LEVELS}")
+        for f in (0.2, 0.8):
+            out[f"{h}_lin_{int(round(100 * f))}_pct"] = 100 * (z[f] / z[0.5] - 1)
+    return out
+
+
 def segsweep(corner_name, wd, r_ohm=1400, p_fin=21, n_fin=14):
     """One segment's steady halves at pad = 0.2, 0.5 and 0.8 vdd, gates at the rails.
 
@@ -114,18 +142,17 @@ Rdn{tag} xn{tag} 0 {{{r_ohm}*rfac}}
 Nn{tag} padd{tag} vdd xn{tag} 0 nmos_lvt nfin={n_fin}
 """
     deck += ".control\nop\n"
-    for tag, f in levels.items():
-        deck += f"let seg_pu_ohm_{tag} = ({1 - f:g}*vdd)/i(Vpu{tag})\n"
-        deck += f"let seg_pd_ohm_{tag} = -({f:g}*vdd)/i(Vpd{tag})\n"
-        deck += f"print seg_pu_ohm_{tag} seg_pd_ohm_{tag}\n"
+    for tag in levels:
+        deck += f"let i_pu_{tag} = i(Vpu{tag})\nlet i_pd_{tag} = i(Vpd{tag})\nprint i_pu_{tag} i_pd_{tag}\n"
     deck += ".endc\n.end\n"
-    names = [f"seg_{h}_ohm_{tag}" for tag in levels for h in ("pu", "pd")]
+    names = [f"i_{h}_{tag}" for tag in levels for h in ("pu", "pd")]
     m = spice.run(deck, pathlib.Path(wd) / "segsweep", expect=names, name="segsweep")
-    out = {"seg_pu_ohm": m["seg_pu_ohm_50"], "seg_pd_ohm": m["seg_pd_ohm_50"],
-           "seg_n_pu_50": m["seg_pu_ohm_50"] / 50, "seg_n_pd_50": m["seg_pd_ohm_50"] / 50}
-    for h in ("pu", "pd"):
-        for tag in ("20", "80"):
-            out[f"seg_{h}_lin_{tag}_pct"] = 100 * (m[f"seg_{h}_ohm_{tag}"] / m[f"seg_{h}_ohm_50"] - 1)
+    vdd = corners.corner(corner_name)["vdd"]
+    z_pu = {f: half_ohm("pu", f, vdd, m[f"i_pu_{tag}"]) for tag, f in levels.items()}
+    z_pd = {f: half_ohm("pd", f, vdd, m[f"i_pd_{tag}"]) for tag, f in levels.items()}
+    out = {"seg_pu_ohm": z_pu[0.5], "seg_pd_ohm": z_pd[0.5],
+           "seg_n_pu_50": z_pu[0.5] / 50, "seg_n_pd_50": z_pd[0.5] / 50}
+    out.update({f"seg_{k}": v for k, v in linearity(z_pu, z_pd).items()})
     return out
 
 
@@ -283,14 +310,13 @@ def lin(corner_name, wd, n_pu, n_pd, hold_ps=150.0):
     deck = fixed_deck(corner_name, "drv linearity", n_pu, n_pd, 0, (0, 0), src,
                       f".tran 1p {6 * hold_ps:g}p 0 2p uic\n" + meas)
     m = spice.run(deck, pathlib.Path(wd) / "lin", expect=[f"i_{i}" for i in range(6)], name="lin")
-    zpu = {f: (1 - f) * vdd / m[f"i_{i}"] for i, f in enumerate(fr)}
-    zpd = {f: f * vdd / -m[f"i_{i + 3}"] for i, f in enumerate(fr)}
+    zpu = {f: half_ohm("pu", f, vdd, m[f"i_{i}"]) for i, f in enumerate(fr)}
+    zpd = {f: half_ohm("pd", f, vdd, m[f"i_{i + 3}"]) for i, f in enumerate(fr)}
     out = {}
     for f in (0.2, 0.8):
         tag = int(round(100 * f))
         out[f"pu_ohm_{tag}"], out[f"pd_ohm_{tag}"] = zpu[f], zpd[f]
-        out[f"pu_lin_{tag}_pct"] = 100 * (zpu[f] / zpu[0.5] - 1)
-        out[f"pd_lin_{tag}_pct"] = 100 * (zpd[f] / zpd[0.5] - 1)
+    out.update(linearity(zpu, zpd))
     out["pu_ohm_50_lin"], out["pd_ohm_50_lin"] = zpu[0.5], zpd[0.5]
     return out
 
