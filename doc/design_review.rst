@@ -280,3 +280,39 @@ table of results.
      - The segment is sized for 170 fF at wlf = 2.
      - ``python3 benches/blocks/drv.py --corner ss`` and ``--corner ss_cold``: 155.7 / 134.0 fF
        and 160.6 / 136.8 fF at wlf = 2.
+
+5 Review of the model and training
+==================================
+
+The rows below come from the review held on the landing of the link model, training and the lane
+on trained codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At ss the segment's pull-up is 34 % over its vdd/2 value at 0.2 vdd and the pull-down
+       41 % at 0.8 vdd, so an edge after a long run launches slowly.
+     - high
+     - None within the unit cell. The middle device saturates whenever the pad is below its
+       threshold, at any resistor share, and halving the excess takes about twenty times the
+       fins. The widest middle pair inside 170 fF at wlf = 1 gained one point at ss, none at
+       ss_cold, and made the lone bits narrower, so it was withdrawn (design notes, "Driver
+       linearity and lone bits").
+     - ``python3 benches/blocks/drv.py --corner C lin`` at all five corners and ``segsweep`` at
+       ss (doc/notes/drv.md, section 2).
+       ``tests/test_drv.py::test_segment_sweep_is_the_cell``.
+   * - R12 (middle gates)
+     - predrv added 3.4 ps (gp_mid) and 2.8 ps (gn_mid) to the gap between a lone one and a
+       lone zero at ss.
+     - medium
+     - NAND2 and NOR2 of the middle and outer gates resized at the same input load, so predrv
+       adds 0.5 and 0.3 ps. The 4.7 ps left at y is boost_dly's own.
+     - ``python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 lone`` (doc/notes/drv.md,
+       section 3). ``tests/test_drv.py::test_pulse_width_of_a_known_wave``.

@@ -754,6 +754,7 @@ def main(argv=None):
     need = [w for w in a.what if w in ("lin", "cpad", "boost", "steady", "eye", "lone")]
     if need and (n_pu is None or n_pd is None):
         n_pu, n_pd = drvcodes.codes_for_50ohm(a.corner, wd)
+        res["n_pu"], res["n_pd"] = n_pu, n_pd
     if "lin" in a.what:
         res.update(lin(a.corner, wd, n_pu, n_pd))
     if "cpad" in a.what:

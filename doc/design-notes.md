@@ -892,3 +892,63 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   without the patch).
 - Fix: none in the design. The fault stands on the pending list (ambl:faults:strb_buf_ck_o_stage)
   until timing_margin passes at every corner.
+
+## Driver linearity and lone bits
+
+### The segment's impedance rises near the far rail, and the cell cannot hold it
+- Seen: at ss one segment's pull-up reads +34.0 % over its vdd/2 value with the pad at 0.2 vdd
+  and the pull-down +40.8 % at 0.8 vdd (`python3 benches/blocks/drv.py --corner ss segsweep`,
+  the same figures as the whole driver's `lin` run). At ss_cold they are +40.8 % and +45.2 %.
+- Cause: the middle device sits between its resistor and the pad. For the pull-up, |vgs| is vdd
+  less the resistor's drop and |vds| is vdd less the pad and the same drop, so the device stays in
+  triode only while the pad is above its threshold. At 0.2 vdd (133 mV at ss) the pad is below
+  it, and the device saturates at any resistor share. A wider device only pushes its |vgs| down
+  into weak inversion, which costs a decade of width for each step of about 80 mV.
+- Analysis: the segment sweep at ss over the resistor and the middle fins, each point set near
+  the same vdd/2 impedance, gave the excess at 0.2 vdd (pull-up) and 0.8 vdd (pull-down) below
+  (`python3 benches/blocks/drv.py --corner ss --seg R,P,N segsweep`, pad capacitance of one
+  segment from `segcap`, the driver's estimated from the segments that make 50 ohm).
+
+  | R (ohm) | Pmid / Nmid fins | pull-up at 0.2 vdd | pull-down at 0.8 vdd | driver pad, high (est.) |
+  |---|---|---|---|---|
+  | 1 | 8 / 5 | +33.6 % | +44.1 % | 39.5 fF |
+  | 1400 | 21 / 14 (as built) | +34.0 % | +40.8 % | 136.7 fF |
+  | 1600 | 26 / 17, outer 10 / 7 | +33.1 % | +39.7 % | 161.4 fF |
+  | 2000 | 56 / 38 | +28.4 % | +34.6 % | 397.8 fF |
+  | 2000 | 400 / 280 | +14.3 % | +20.7 % | 2634 fF |
+
+  Halving the excess takes about twenty times the fins, far past the 170 fF that the return-loss
+  row allows at wlf = 1. The kit's slvt devices in the same cell read +27.4 % and +32.9 %, but
+  the specification builds the slice on low-threshold devices.
+- Attempt 1: R 1600, middle 26/17 fins, outer 10/7 fins (the widest middle pair inside 170 fF
+  at ss_cold), predrv scaled to the new gates. `python3 benches/blocks/drv.py --corner C units lin cpad`
+  gave 55/54 segments and 8 codes left at the top at ss, +33.1 % and +39.7 % at ss,
+  +40.8 % and +44.7 % at ss_cold, and 160.1 / 132.4 fF (ss) and 164.3 / 135.9 fF (ss_cold) at
+  the pad, high / low, at wlf = 1. At wlf = 2 it read 181.8 and 186.3 fF, past P5's 170 fF. The
+  lone bits at ss (`drv.py --corner ss --n-pu 55 --n-pd 54 lone`) came out narrower than on the
+  built segment: a lone one 38.8 ps wide at the pad and 56.8 ps at dq, against 39.7 and 57.3 ps
+  (`--n-pu 53 --n-pd 53 lone` on the built design). The model's margin at ss fell from 0.1815 to
+  0.1559 UI, intersymbol interference from 27.1 / 27.6 to 28.6 / 28.1 ps
+  (`python3 -m ambl.budgets --corner ss`). Cause: the 25 fF more at the pad slows every edge by
+  about as much as one point of linearity speeds the launch from a rail.
+- Outcome: the segment stays at R 1400 and 21/14 fins, with P5's 170 fF at wlf = 2 kept. R10 is
+  out of reach within the unit cell and its pad budget.
+
+### predrv narrowed a lone one at the middle gates
+- Seen: at ss, with the driver at 53/53 segments, boost 3 at setting 1 and the pad on the
+  channel, a lone one at y was 75.4 ps wide and a lone zero 80.7 ps (-5.3 ps), and at the middle
+  gates -8.7 ps (gp_mid) and -8.1 ps (gn_mid), so predrv added 3.4 and 2.8 ps of its own
+  (`python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 lone`, on the collapsed
+  parent). At dq the two bits were 57.3 and 66.1 ps wide.
+- Cause: both gates drive their middle device's gate faster one way than the other. A lone one
+  reaches gp_mid and gn_mid as a low pulse, and its width is the input's plus the rise delay less
+  the fall delay, so a gate that rises 1.5 ps early takes 3 ps off every lone one.
+- Attempt 1: NAND2 pmos 5 / nmos 7 fins, NOR2 nmos 7 / pmos 7 (outer gates alike). y read
+  -4.1 ps (its load had changed), gp_mid -2.2 and gn_mid -2.5 ps, and dq -1.1 ps. predrv then
+  cancelled part of boost_dly's own error (+1.9 and +1.6 ps of its own), which would turn into an
+  error of the other sign once boost_dly is balanced.
+- Fix: NAND2 pmos 5 / nmos 6, NOR2 nmos 6 / pmos 8, the outer gates alike, with the load on d
+  and db unchanged at 25 fins. y reads -4.7 ps, gp_mid -5.2 ps and gn_mid -4.9 ps, so predrv
+  adds -0.5 and -0.3 ps. What is left at the middle gates is y's own gap, which belongs to
+  boost_dly's last stages. With boost_dly as it stands the middle gates are 5 ps apart, not
+  within 1 ps.

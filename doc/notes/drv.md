@@ -35,6 +35,7 @@ the junctions in, it read 181.8 / 152.0 fF at wlf = 1 and 203.1 / 173.5 fF at wl
 (52/52 segments). The boost window misses its nominal ends by 0.11 unit at ss (setting 1) and
 0.22 unit at ff (setting 4), because the offset of the first unit moves by about 0.35 unit
 between the two corners.
+The boost and unit rows were run before the predrv resize of section 3.
 
 The eye at the far pad was estimated again by the superposition scan only
 (`python3 benches/blocks/drv.py --corner C --n-pu N --n-pd N --prbs none eye`); the transistor
@@ -47,10 +48,55 @@ PRBS7 runs and the energy were not rerun. The table below gives the scan's eyes.
 | ss | bst 0 | 481 mV, 0.88 UI |
 | ss | bst 31, bdly 4 (best of the scan) | 559 mV, 0.91 UI |
 
-## 2. Figures without junctions (runs of 19 December, superseded)
+## 2. Linearity at every corner
+
+Each half's impedance is read with the pad held at 0.2, 0.5 and 0.8 vdd, the driver at its
+segment count for 50 ohm (unit table) and bst = 0. The table below gives the excess at 0.2 and
+0.8 vdd against the vdd/2 value, from `python3 benches/blocks/drv.py --corner C lin` at each
+corner. One segment alone gives the same figures to 0.2 points
+(`python3 benches/blocks/drv.py --corner C segsweep`).
+
+| corner | segments pu / pd | pull-up at vdd/2 | pull-up at 0.2 / 0.8 vdd | pull-down at vdd/2 | pull-down at 0.2 / 0.8 vdd |
+|---|---|---|---|---|---|
+| tt | 43 / 43 | 49.74 ohm | +37.4 / -15.0 % | 49.52 ohm | -13.8 / +41.0 % |
+| ss | 53 / 53 | 50.38 ohm | +34.0 / -15.7 % | 49.98 ohm | -15.9 / +40.8 % |
+| ss_cold | 52 / 52 | 50.15 ohm | +40.8 / -17.8 % | 49.91 ohm | -17.4 / +45.2 % |
+| ff | 34 / 34 | 50.48 ohm | +37.2 / -13.0 % | 50.60 ohm | -11.2 / +38.7 % |
+| ff_hot | 35 / 36 | 50.30 ohm | +31.1 / -12.2 % | 49.33 ohm | -10.9 / +34.6 % |
+
+The weak end is the pull-up near ground and the pull-down near vdd, where the middle device
+saturates because the pad is below its threshold. A wider middle pair inside the return-loss
+row gains about one point at ss and none at ss_cold (doc/design-notes.md, "Driver linearity and
+lone bits"), so the segment is unchanged. That entry also gives the sweep of the cell and the
+candidate that was withdrawn (R 1600, middle 26/17 fins, outer 10/7 fins). The candidate read
+160.1 / 132.4 fF at the pad at ss and 164.3 / 135.9 fF at ss_cold, wlf = 1, and 181.8 /
+186.3 fF with the pad high at wlf = 2, past P5's 170 fF.
+
+## 3. Lone bits at ss
+
+A lone one inside six zeros and a lone zero inside six ones are sent through boost_dly, predrv
+and the segments into the channel, with the driver at 53/53 segments and the lane's boost of
+3 segments at setting 1. Each node's width is read at the middle of its own settled levels. The
+run uses the collapsed parent, which keeps segment 0 whole. The table below gives the widths
+from `python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 lone` before and after the
+predrv resize (NAND2 pmos 6 to 5 fins, NOR2 nmos 5 to 6 fins, outer gates alike).
+
+| node | lone one / lone zero, before | difference | lone one / lone zero, after | difference |
+|---|---|---|---|---|
+| y | 75.4 / 80.7 ps | -5.3 ps | 75.7 / 80.4 ps | -4.7 ps |
+| gp_mid | 73.3 / 81.9 ps | -8.7 ps | 74.9 / 80.1 ps | -5.2 ps |
+| gn_mid | 73.6 / 81.6 ps | -8.1 ps | 75.2 / 80.1 ps | -4.9 ps |
+| pad | 39.7 / 47.1 ps | -7.4 ps | 41.1 / 45.5 ps | -4.4 ps |
+| dq | 57.3 / 66.1 ps | -8.8 ps | 58.8 / 64.5 ps | -5.7 ps |
+
+predrv now adds 0.5 ps (gp_mid) and 0.3 ps (gn_mid) to the gap at y. The gap at y is boost_dly's
+own, so the middle gates stay about 5 ps apart, not within 1 ps, until boost_dly's last stages
+are balanced.
+
+## 4. Figures without junctions (runs of 19 December, superseded)
 
 The transistor eye and energy figures below were not rerun after the junctions and the resize.
-Every other row of this section is replaced by section 1.
+Every other row of this section is replaced by sections 1 to 3.
 
 The tt zsweep, lin, cpad, boost and the first two tt PRBS runs were made before the change to
 Gear integration (trapezoidal); every other figure with Gear. The tt steady figure was rerun with
