@@ -952,3 +952,23 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   adds -0.5 and -0.3 ps. What is left at the middle gates is y's own gap, which belongs to
   boost_dly's last stages. With boost_dly as it stands the middle gates are 5 ps apart, not
   within 1 ps.
+- Model's budget: `python3 -m ambl.budgets --corner C` with boost 3 at setting 1, before and
+  after, gave the figures below. The two predrv sizings move intersymbol interference by about
+  1 to 2 ps, but training then places the strobe differently (delay code 83 against 50 at ss),
+  and the centring of the trained instant decides the margin.
+
+  | design | ss: margin | ss: ISI e / o | ss: centring e / o | ss_cold: margin | ss_cold: ISI e / o |
+  |---|---|---|---|---|---|
+  | before | 0.1815 UI | 27.1 / 27.6 ps | 2.3 / 1.3 ps | 0.1175 UI | 29.1 / 29.1 ps |
+  | attempt 1 (NAND2 5/7, NOR2 7/7) | 0.2071 UI | 25.6 / 25.1 ps | 0.3 / 2.3 ps | 0.1175 UI | 27.1 / 26.6 ps |
+  | fix (NAND2 5/6, NOR2 6/8) | 0.1047 UI | 26.6 / 26.1 ps | 6.8 / 9.3 ps | 0.1175 UI | 28.1 / 28.1 ps |
+
+  Attempt 1 balances the bits at dq with boost_dly as it stands, and it is the better design
+  until boost_dly's last stages are balanced. Once they are, the fix is the one that keeps dq
+  balanced, and attempt 1 would leave about 2 ps of the other sign at the middle gates.
+- Lane at ss on the fix (`python3 benches/lane.py --corner ss --workdir /tmp/txdrv/lane_ss`, one
+  block run at a time): 0 errors in 272 bits, an eye of 245.5 mV at the sampling instant
+  (170.3 mV at the clock crossing) and 0.604 UI, the model's eye within 5.5 %, and 0.179 pJ/bit
+  at ss. The eye is lower than the 268.9 mV before because the trained instant sits 9.3 ps
+  before the eye's centre, as in the model's budget. The run took 52 CPU minutes on a loaded
+  machine (3121 CPU s, 8.97 CPU s a bit in the deck).
