@@ -313,6 +313,8 @@ on trained codes.
        lone zero at ss.
      - medium
      - NAND2 and NOR2 of the middle and outer gates resized at the same input load, so predrv
-       adds 0.5 and 0.3 ps. The 4.7 ps left at y is boost_dly's own.
+       adds 0.5 and 0.3 ps. The gates stay 5.2 and 4.9 ps apart until boost_dly's own 4.7 ps
+       at y is mended, so the 1 ps is not met yet.
      - ``python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 lone`` (doc/notes/drv.md,
-       section 3). ``tests/test_drv.py::test_pulse_width_of_a_known_wave``.
+       section 3). ``tests/test_drv.py::test_pulse_width_of_a_known_wave``. The boost window
+       and sign at ss (``--n-pu 53 --n-pd 53 boost``).

@@ -35,7 +35,10 @@ the junctions in, it read 181.8 / 152.0 fF at wlf = 1 and 203.1 / 173.5 fF at wl
 (52/52 segments). The boost window misses its nominal ends by 0.11 unit at ss (setting 1) and
 0.22 unit at ff (setting 4), because the offset of the first unit moves by about 0.35 unit
 between the two corners.
-The boost and unit rows were run before the predrv resize of section 3.
+The boost and unit rows were run before the predrv resize of section 3. After it, at ss
+(`python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 boost`), the unit is 8.53 ps,
+the windows are 0.90, 1.70, 3.02 and 3.87 units, the longest 32.4 / 33.7 ps (pull-up /
+pull-down), and the sign is right at every setting.
 
 The eye at the far pad was estimated again by the superposition scan only
 (`python3 benches/blocks/drv.py --corner C --n-pu N --n-pd N --prbs none eye`); the transistor
