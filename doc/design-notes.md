@@ -929,7 +929,7 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   built segment: a lone one 38.8 ps wide at the pad and 56.8 ps at dq, against 39.7 and 57.3 ps
   (`--n-pu 53 --n-pd 53 lone` on the built design). The model's margin at ss fell from 0.1815 to
   0.1559 UI, intersymbol interference from 27.1 / 27.6 to 28.6 / 28.1 ps
-  (`python3 -m ambl.budgets --corner ss`). Cause: the 25 fF more at the pad slows every edge by
+  (`python3 -m ambl.budgets --corner ss`). The likely cause: the 25 fF more at the pad slows every edge by
   about as much as one point of linearity speeds the launch from a rail.
 - Outcome: the segment stays at R 1400 and 21/14 fins, with P5's 170 fF at wlf = 2 kept. R10 is
   out of reach within the unit cell and its pad budget.
@@ -952,8 +952,8 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   adds -0.5 and -0.3 ps. What is left at the middle gates is y's own gap, which belongs to
   boost_dly's last stages. With boost_dly as it stands the middle gates are 5 ps apart, not
   within 1 ps.
-- Model's budget: `python3 -m ambl.budgets --corner C` with boost 3 at setting 1, before and
-  after, gave the figures below. The two predrv sizings move intersymbol interference by about
+- Model's budget: `python3 -m ambl.budgets --corner C` with boost 3 at setting 1 (block runs one
+  at a time), before and after, gave the figures below. The two predrv sizings move intersymbol interference by about
   1 to 2 ps, but training then places the strobe differently (delay code 83 against 50 at ss),
   and the centring of the trained instant decides the margin.
 
@@ -966,8 +966,7 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   Attempt 1 balances the bits at dq with boost_dly as it stands, and it is the better design
   until boost_dly's last stages are balanced. Once they are, the fix is the one that keeps dq
   balanced, and attempt 1 would leave about 2 ps of the other sign at the middle gates.
-- Lane at ss on the fix (`python3 benches/lane.py --corner ss --workdir /tmp/txdrv/lane_ss`, one
-  block run at a time): 0 errors in 272 bits, an eye of 245.5 mV at the sampling instant
+- Lane at ss on the fix (`python3 benches/lane.py --corner ss --jobs 1 --workdir DIR`): 0 errors in 272 bits, an eye of 245.5 mV at the sampling instant
   (170.3 mV at the clock crossing) and 0.604 UI, the model's eye within 5.5 %, and 0.179 pJ/bit
   at ss. The eye is lower than the 268.9 mV before because the trained instant sits 9.3 ps
   before the eye's centre, as in the model's budget. The run took 52 CPU minutes on a loaded
