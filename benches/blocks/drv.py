@@ -156,7 +156,7 @@ Nn{tag} padd{tag} vdd xn{tag} 0 nmos_lvt nfin={n_fin}
     return out
 
 
-def segcap(corner_name, wd, r_ohm=1400, p_fin=21, n_fin=14, po_fin=21, no_fin=14, wlf=None):
+def segcap(corner_name, wd, r_ohm=1400, p_fin=21, n_fin=14, po_fin=None, no_fin=None, wlf=None):
     """One segment's capacitance at the pad (fF), ac at 6.4 GHz, gates at their steady levels.
 
     high: the middle PMOS on (pad at vdd), low: the middle NMOS on (pad at 0), off: every device
@@ -724,8 +724,8 @@ def main(argv=None):
     ap.add_argument("--n-pd", type=int, default=None)
     ap.add_argument("--prbs", choices=["none", "rec", "both"], default="both",
                     help="eye: transistor PRBS7 runs at the recommended setting and at bst = 0")
-    ap.add_argument("--seg", default="1400,21,14,21,14",
-                    help="segsweep, segcap: R (ohm), middle PMOS and NMOS fins, outer PMOS and NMOS fins")
+    ap.add_argument("--seg", default="1400,21,14",
+                    help="segsweep, segcap: R (ohm), middle PMOS and NMOS fins[, outer PMOS and NMOS fins]")
     ap.add_argument("--bst", type=int, default=sims_boost()[0], help="lone: boosting segments")
     ap.add_argument("--bdly", type=int, default=sims_boost()[1], help="lone: bdly setting 0..3")
     ap.add_argument("--wlf", type=float, default=None, help="segcap: wire-load factor")
