@@ -973,8 +973,8 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   machine (3121 CPU s, 8.97 CPU s a bit in the deck).
 
 ### The boost stays at 3 segments on the resized predrv
-- Seen: with the resized predrv, `python3 -m ambl.budgets --corner ss --boost 4` gave 0.1047 UI,
-  the same as boost 3, with the same intersymbol interference (26.6 / 26.1 ps) and the trained
+- Seen: with the resized predrv, `python3 -m ambl.budgets --corner ss --boost 4` and `--boost 2`
+  both gave 0.1047 UI, the same as boost 3, with the same intersymbol interference (26.6 / 26.1 ps) and the trained
   instant again 6.3 / 9.3 ps from the centre. Boost 6 and 12 had lost margin against 3 before
   (timing_margin is missed at ss and ss_cold).
 - Cause: more boost speeds every edge alike and does not mend the gap between a lone one and a
