@@ -303,18 +303,17 @@ own trims and stand on the pending list until they are built.
      - Fix
      - Covered by
    * - R10
-     - At ss the segment's pull-up at 0.2 vdd is 34 % above its value at vdd/2 and the
-       pull-down at 0.8 vdd 41 % above. An edge after a long run launches slowly, and the
-       trailing edge of a lone bit launches fast.
+     - At ss the segment's pull-up is 34 % over its vdd/2 value at 0.2 vdd and the pull-down
+       41 % at 0.8 vdd, so an edge after a long run launches slowly.
      - high
-     - A segment whose impedance stays near its vdd/2 value from 0.2 to 0.8 vdd, inside the
-       specification's unit cell and the pad budget of 170 fF at wlf = 2. Not mended in this
-       design yet.
-     - The edge spread and lone-bit widths at dq at ss against the ideal-source bound
-       (``make tx CORNER=ss``, also at ss_cold). As landed at ss, the edges at dq spread over
-       24.6 ps on PRBS7 against 7.6 ps behind the ideal source, and a lone one is 53.6 ps and
-       a lone zero 60.5 ps wide against 70.6 ps. At ss_cold the figures are 23.5 ps against
-       7.7 ps, and 54.7 and 60.4 ps against 70.6 and 70.5 ps.
+     - None within the unit cell. The middle device saturates whenever the pad is below its
+       threshold, at any resistor share, and halving the excess takes about twenty times the
+       fins. The widest middle pair inside 170 fF at wlf = 1 gained one point at ss, none at
+       ss_cold, and made the lone bits narrower, so it was withdrawn (design notes, "Driver
+       linearity and lone bits").
+     - ``python3 benches/blocks/drv.py --corner C lin`` at all five corners and ``segsweep`` at
+       ss (doc/notes/drv.md, section 2).
+       ``tests/test_drv.py::test_segment_sweep_is_the_cell``.
    * - R11
      - At ss the clock to ser8's y took 23.5 to 25.0 ps after a run and 19.5 to 20.3 ps after a
        lone bit, so every lone bit's trailing edge left 4 to 5 ps early.

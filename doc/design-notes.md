@@ -1028,3 +1028,91 @@ centring of the trained instant costs 10.75 ps at ck_e against 4.75 ps before, b
 delay code trained on the model (72) leaves ck_e well off the middle of the wider eye. The budget
 at ss was not run again. Its margin is the model's figure from the lane run above (0.1815, as
 before), and its table of terms was not printed.
+## Driver linearity and lone bits
+
+### The segment's impedance rises near the far rail, and the cell cannot hold it
+- Seen: at ss one segment's pull-up reads +34.0 % over its vdd/2 value with the pad at 0.2 vdd
+  and the pull-down +40.8 % at 0.8 vdd (`python3 benches/blocks/drv.py --corner ss segsweep`,
+  the same figures as the whole driver's `lin` run). At ss_cold they are +40.8 % and +45.2 %.
+- Cause: the middle device sits between its resistor and the pad. For the pull-up, |vgs| is vdd
+  less the resistor's drop and |vds| is vdd less the pad and the same drop, so the device stays in
+  triode only while the pad is above its threshold. At 0.2 vdd (133 mV at ss) the pad is below
+  it, and the device saturates at any resistor share. A wider device only pushes its |vgs| down
+  into weak inversion, which costs a decade of width for each step of about 80 mV.
+- Analysis: the segment sweep at ss over the resistor and the middle fins, each point set near
+  the same vdd/2 impedance, gave the excess at 0.2 vdd (pull-up) and 0.8 vdd (pull-down) below
+  (`python3 benches/blocks/drv.py --corner ss --seg R,P,N segsweep`, pad capacitance of one
+  segment from `segcap`, the driver's estimated from the segments that make 50 ohm).
+
+  | R (ohm) | Pmid / Nmid fins | pull-up at 0.2 vdd | pull-down at 0.8 vdd | driver pad, high (est.) |
+  |---|---|---|---|---|
+  | 1 | 8 / 5 | +33.6 % | +44.1 % | 39.5 fF |
+  | 1400 | 21 / 14 (as built) | +34.0 % | +40.8 % | 136.7 fF |
+  | 1600 | 26 / 17, outer 10 / 7 | +33.1 % | +39.7 % | 161.4 fF |
+  | 2000 | 56 / 38 | +28.4 % | +34.6 % | 397.8 fF |
+  | 2000 | 400 / 280 | +14.3 % | +20.7 % | 2634 fF |
+
+  Halving the excess takes about twenty times the fins, far past the 170 fF that the return-loss
+  row allows at wlf = 1. The kit's slvt devices in the same cell read +27.4 % and +32.9 %, but
+  the specification builds the slice on low-threshold devices.
+- Attempt 1: R 1600, middle 26/17 fins, outer 10/7 fins (the widest middle pair inside 170 fF
+  at ss_cold), predrv scaled to the new gates. `python3 benches/blocks/drv.py --corner C units lin cpad`
+  gave 55/54 segments and 8 codes left at the top at ss, +33.1 % and +39.7 % at ss,
+  +40.8 % and +44.7 % at ss_cold, and 160.1 / 132.4 fF (ss) and 164.3 / 135.9 fF (ss_cold) at
+  the pad, high / low, at wlf = 1. At wlf = 2 it read 181.8 and 186.3 fF, past P5's 170 fF. The
+  lone bits at ss (`drv.py --corner ss --n-pu 55 --n-pd 54 lone`) came out narrower than on the
+  built segment: a lone one 38.8 ps wide at the pad and 56.8 ps at dq, against 39.7 and 57.3 ps
+  (`--n-pu 53 --n-pd 53 lone` on the built design). The model's margin at ss fell from 0.1815 to
+  0.1559 UI, intersymbol interference from 27.1 / 27.6 to 28.6 / 28.1 ps
+  (`python3 -m ambl.budgets --corner ss`). The likely cause: the 25 fF more at the pad slows every edge by
+  about as much as one point of linearity speeds the launch from a rail.
+- Outcome: the segment stays at R 1400 and 21/14 fins, with P5's 170 fF at wlf = 2 kept. R10 is
+  out of reach within the unit cell and its pad budget.
+
+### predrv narrowed a lone one at the middle gates
+- Seen: at ss, with the driver at 53/53 segments, boost 3 at setting 1 and the pad on the
+  channel, a lone one at y was 75.4 ps wide and a lone zero 80.7 ps (-5.3 ps), and at the middle
+  gates -8.7 ps (gp_mid) and -8.1 ps (gn_mid), so predrv added 3.4 and 2.8 ps of its own
+  (`python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 lone`, on the collapsed
+  parent). At dq the two bits were 57.3 and 66.1 ps wide.
+- Cause: both gates drive their middle device's gate faster one way than the other. A lone one
+  reaches gp_mid and gn_mid as a low pulse, and its width is the input's plus the rise delay less
+  the fall delay, so a gate that rises 1.5 ps early takes 3 ps off every lone one.
+- Attempt 1: NAND2 pmos 5 / nmos 7 fins, NOR2 nmos 7 / pmos 7 (outer gates alike). y read
+  -4.1 ps (its load had changed), gp_mid -2.2 and gn_mid -2.5 ps, and dq -1.1 ps. predrv then
+  cancelled part of boost_dly's own error (+1.9 and +1.6 ps of its own), which would turn into an
+  error of the other sign once boost_dly is balanced.
+- Fix: NAND2 pmos 5 / nmos 6, NOR2 nmos 6 / pmos 8, the outer gates alike, with the load on d
+  and db unchanged at 25 fins. y reads -4.7 ps, gp_mid -5.2 ps and gn_mid -4.9 ps, so predrv
+  adds -0.5 and -0.3 ps. What is left at the middle gates is y's own gap, which belongs to
+  boost_dly's last stages. With boost_dly as it stands the middle gates are 5 ps apart, not
+  within 1 ps.
+- Model's budget: `python3 -m ambl.budgets --corner C` with boost 3 at setting 1 (block runs one
+  at a time), before and after, gave the figures below. The two predrv sizings move intersymbol interference by about
+  1 to 2 ps, but training then places the strobe differently (delay code 83 against 50 at ss),
+  and the centring of the trained instant decides the margin.
+
+  | design | ss: margin | ss: ISI e / o | ss: centring e / o | ss_cold: margin | ss_cold: ISI e / o |
+  |---|---|---|---|---|---|
+  | before | 0.1815 UI | 27.1 / 27.6 ps | 2.3 / 1.3 ps | 0.1175 UI | 29.1 / 29.1 ps |
+  | attempt 1 (NAND2 5/7, NOR2 7/7) | 0.2071 UI | 25.6 / 25.1 ps | 0.3 / 2.3 ps | 0.1175 UI | 27.1 / 26.6 ps |
+  | fix (NAND2 5/6, NOR2 6/8) | 0.1047 UI | 26.6 / 26.1 ps | 6.8 / 9.3 ps | 0.1175 UI | 28.1 / 28.1 ps |
+
+  Attempt 1 balances the bits at dq with boost_dly as it stands, and it is the better design
+  until boost_dly's last stages are balanced. Once they are, the fix is the one that keeps dq
+  balanced, and attempt 1 would leave about 2 ps of the other sign at the middle gates.
+- Lane at ss on the fix (`python3 benches/lane.py --corner ss --jobs 1 --workdir DIR`): 0 errors in 272 bits, an eye of 245.5 mV at the sampling instant
+  (170.3 mV at the clock crossing) and 0.604 UI, the model's eye within 5.5 %, and 0.179 pJ/bit
+  at ss. The eye is lower than the 268.9 mV before because the trained instant sits 9.3 ps
+  before the eye's centre, as in the model's budget. The run took 52 CPU minutes on a loaded
+  machine (3121 CPU s, 8.97 CPU s a bit in the deck).
+
+### The boost stays at 3 segments on the resized predrv
+- Seen: with the resized predrv, `python3 -m ambl.budgets --corner ss --boost 4` and `--boost 2`
+  both gave 0.1047 UI, the same as boost 3, with the same intersymbol interference (26.6 / 26.1 ps) and the trained
+  instant again 6.3 / 9.3 ps from the centre. Boost 6 and 12 had lost margin against 3 before
+  (timing_margin is missed at ss and ss_cold).
+- Cause: more boost speeds every edge alike and does not mend the gap between a lone one and a
+  lone zero, which is what moves the trained instant.
+- Outcome: BOOST_SEGMENTS stays 3 at delay setting 1 (ambl/sims.py). At ss_cold it gives
+  0.1175 UI (`--corner ss_cold`).
