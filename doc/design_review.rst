@@ -304,16 +304,21 @@ own trims and stand on the pending list until they are built.
      - Covered by
    * - R10
      - At ss the segment's pull-up is 34 % over its vdd/2 value at 0.2 vdd and the pull-down
-       41 % at 0.8 vdd, so an edge after a long run launches slowly.
+       41 % at 0.8 vdd, so an edge after a long run launches slowly. The transmit chain spread
+       its edges at dq over 24.6 ps on PRBS7 against 7.6 ps behind an ideal 50 ohm source.
      - high
      - None within the unit cell. The middle device saturates whenever the pad is below its
        threshold, at any resistor share, and halving the excess takes about twenty times the
        fins. The widest middle pair inside 170 fF at wlf = 1 gained one point at ss, none at
        ss_cold, and made the lone bits narrower, so it was withdrawn (design notes, "Driver
-       linearity and lone bits").
+       linearity and lone bits"). Pending: ``r10_segment_linearity``. The spread at dq is taken
+       down by R11 and R12 instead.
      - ``python3 benches/blocks/drv.py --corner C lin`` at all five corners and ``segsweep`` at
-       ss (doc/notes/drv.md, section 2).
-       ``tests/test_drv.py::test_segment_sweep_is_the_cell``.
+       ss (doc/notes/drv.md, section 2). ``tests/test_drv.py::test_linearity_against_the_middle_value``.
+       The transmit jitter bench, ``make tx CORNER=ss`` and ``make tx CORNER=ss_cold``: with the
+       repairs of R11 and R12 the spread at dq reads 18.76 ps at ss and 18.58 ps at ss_cold
+       against 7.61 and 7.66 ps for the ideal-source bound (doc/notes/tx.md).
+       ``tests/test_txjitter.py``.
    * - R11
      - At ss the clock to ser8's y took 23.5 to 25.0 ps after a run and 19.5 to 20.3 ps after a
        lone bit, so every lone bit's trailing edge left 4 to 5 ps early.
@@ -323,17 +328,23 @@ own trims and stand on the pending list until they are built.
      - ``python3 benches/blocks/ser.py --corner ss``: ser_tck_run_ps 45.74 and ser_tck_lone_ps
        45.76, rise and fall 0.16 ps apart, 0 errors in 64 bits. The same bench at the other four
        corners. ``tests/test_ser.py::test_history_delays_known_answer`` and its neighbours.
-       ``python3 benches/lane.py --corner ss`` with both fixes: 0 errors in 272 bits, eye
-       0.681 UI and 273.2 mV against 0.604 UI and 268.9 mV before.
+       ``make tx CORNER=ss`` with R11 and R12 mended: a lone one 63.08 ps and a lone zero
+       60.78 ps wide at dq, against 53.58 and 60.47 ps before.
    * - R12
      - At ss a lone one at boost_dly's y was 5.3 ps narrower than a lone zero (75.42 against
-       80.73 ps), and y rose in 21.4 ps against a 14.1 ps fall.
+       80.73 ps), y rose in 21.4 ps against a 14.1 ps fall, and predrv added 3.4 ps (gp_mid)
+       and 2.8 ps (gn_mid) of its own at the middle gates.
      - medium
      - y's last stage takes 142 p and 114 n fins and yb's t3b stage 77 p and 51 n, the fin totals
-       unchanged. The boost window and sign stay right at every setting.
-     - ``python3 benches/blocks/boost.py --corner ss``: 77.96 against 78.20 ps at y, 77.58
-       against 78.53 ps at yb. ``python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53
-       boost``: boost_sign_ok 1. ``tests/test_ser.py::test_lone_figures_both_orders``.
+       unchanged. predrv's NAND2 takes 5 p against 6 n fins and its NOR2 6 n against 8 p, the
+       load on d unchanged. The boost window and sign stay right at every setting. The middle
+       gates are left 1.79 and 1.41 ps apart, over the 1 ps asked: pending
+       ``r12_middle_gates``.
+     - ``python3 benches/blocks/boost.py --corner ss``: 0.38 ps between a lone one and a lone
+       zero at y, 1.79 ps at gp_mid and 1.41 ps at gn_mid. ``python3 benches/blocks/drv.py
+       --corner ss --n-pu 53 --n-pd 53 lone`` and ``boost`` (boost_sign_ok 1).
+       ``tests/test_ser.py::test_lone_figures_both_orders``,
+       ``tests/test_drv.py::test_pulse_width_of_a_known_wave``.
    * - R13
      - The model took its offset sigma from 16 draws of one seed (10.4 to 10.9 mV), below the
        14.1 mV of the input pair alone, and its hysteresis from runs behind ideal sources.
@@ -430,4 +441,15 @@ own trims and stand on the pending list until they are built.
        ``test_eye_read_with_missing_or_garbled_input_fails``. The lane at ss reads 268.9 mV at
        the sampling instant, 265.3 mV weighted over the window and 195.0 mV at the crossing,
        with 0 errors in 272 bits and the model's eye 4.6 % off (``python3 benches/lane.py
-       --corner ss --jobs 1 --workdir /tmp/model2/lane_ss``).
+       --corner ss --jobs 1``).
+   * - Q5
+     - The timing budget's target missed ss_cold by its own figures, and halving R10's excess by
+       width alone needs about 80 fF more at the pad, past the return-loss row.
+     - medium
+     - The budget is kept at ss and ss_cold alike. R10's target became what the return-loss row
+       at wlf = 1 allows, and the widest segment inside it was tried and withdrawn. The sampler
+       offset trim is planned work (pending ``sampler_offset_trim``).
+     - The model's budget at ss and ss_cold before and after each transmit repair, recorded as
+       attempts (``python3 -m ambl.budgets --corner ss`` and ``--corner ss_cold``; design notes,
+       "The transmit repairs together leave the margin to the trained instant" and "Driver
+       linearity and lone bits"). ``python3 benches/blocks/drv.py --corner C lin cpad``.

@@ -258,9 +258,15 @@ def test_lone_bit_correction_reaches_waveform_eye_and_training_alike(tmp_path):
     # the lowest one and the highest zero of the eye are the lone bits'
     one, zero = link.pd_levels(np.array([UI / 2 + 100.0]), 0, crosstalk=False, aperture=False)
     assert one[0] == pytest.approx(0.60, abs=1e-3) and zero[0] == pytest.approx(0.10, abs=1e-3)
-    # training sees the same lone one
+    # training sees the same lone one, with the strobe placed so that code 0 samples near the
+    # middle of the bit whatever the serializer's clock-to-y at tt
+    data = blocks(shrink=0.05)
+    _, taus = model.Link(data, aperture=False).word_shift(0)
+    move = (100.0 + UI / 2) - float(np.mean(taus))
+    data["strobe"]["t_cke_ref_ps"] += move
+    data["strobe"]["t_cko_ref_ps"] += move
     path = tmp_path / "model.json"
-    model.save(blocks(shrink=0.05), path)
+    model.save(data, path)
     tl = model.training_link(str(path))
     tl.link.u = np.array([0.0])
     shift, taus = tl.link.word_shift(0)

@@ -881,6 +881,12 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   the pulse that reaches the driver: the lone bit is already narrow at the pad. The mend belongs to
   the serializer's last stage and the driver's data fan-out (boost_dly's taper into about 90 fF),
   and stays open with its best figures (signoff/pending).
+- Attempts 4 to 6, on the transmit chain itself, are recorded under "Transmit chain, intersymbol
+  interference" and "Driver linearity and lone bits": the turned final mux with boost_dly's
+  balanced last stages (0.1815 UI at ss, 0.1175 at ss_cold on the old model), a wider segment
+  (0.1559 UI at ss, withdrawn) and the resized predrv. With all three repairs and the model's
+  own changes the margin reads 0.128 UI at ss and 0.189 UI at ss_cold ("The transmit repairs
+  together leave the margin to the trained instant").
 
 ### The lane's eye height was read at the clock's crossing, ahead of the sampling instant
 - Seen: CI's lane at ss_cold on the trained codes (0 errors in 272 bits, eye width 0.591 UI) read
@@ -913,11 +919,11 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
 - Fix: 32 draws, 16 instances under each of seeds 3101 and 3102, whose input pairs spread
   12.25 mV (one standard error below 14.14 mV). offset_sigma_mv reads 12.86 mV at tt and
   13.04 mV at ss with offset_draws = 32 printed beside it (`python3 -m ambl.samplerfig --corner C
-  --workdir /tmp/model2/C`). The run at ss costs 169.9 CPU s against 108.8 s before.
+ `). The run at ss costs 169.9 CPU s against 108.8 s before.
   With them the model's margin_ui at ss falls from 0.18 to 0.1431 UI at unchanged codes (the
-  first part of `python3 benches/lane.py --corner ss --jobs 1 --workdir /tmp/model2/lane_ss`),
+  first part of `python3 benches/lane.py --corner ss --jobs 1`),
   and at tt from 0.34 to 0.3095 UI (`python3 benches/lane.py --corner tt --stop-before-deck
-  --jobs 1 --workdir /tmp/model2/model_tt`).
+  --jobs 1`).
 
 ### The sampler's hysteresis was taken behind ideal sources
 - Seen: the model's hysteresis came from the draws behind 50 ohm ideal sources on both inputs
@@ -954,6 +960,7 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
   point twice at some breakpoints of the PWL source, and the crossing finder refused any time
   step that was not positive. Fix: a repeated time point is taken as it is, and only time
   running backwards is refused.
+
 ## Transmit chain, intersymbol interference
 
 ### The final mux's delay followed the data's history
@@ -1010,7 +1017,7 @@ input to y, 2 fF load). The worst difference is taken over rising and falling ed
   read the same widths as the full drv for the committed cell.
 
 ### The transistor lane at ss with both changes
-`python3 benches/lane.py --corner ss --jobs 1 --workdir /tmp/txser/lane_ss` gave 0 errors in 272
+`python3 benches/lane.py --corner ss --jobs 1` gave 0 errors in 272
 bits, an eye of 273.2 mV at the sampling instant (200.8 mV at the clock crossing) and 0.681 UI
 wide, against 268.9 mV (195.0) and 0.604 UI in CI's run of commit a8dc595. The model's eye read
 288.7 mV, 5.7 % from the lane's. Energy read 0.181 pJ/bit, 0.154 of it from vdd_tx. The run took
@@ -1028,6 +1035,41 @@ centring of the trained instant costs 10.75 ps at ck_e against 4.75 ps before, b
 delay code trained on the model (72) leaves ck_e well off the middle of the wider eye. The budget
 at ss was not run again. Its margin is the model's figure from the lane run above (0.1815, as
 before), and its table of terms was not printed.
+
+### The transmit repairs together leave the margin to the trained instant
+- Seen: with the turned final mux, boost_dly's balanced last stages and the resized predrv in one
+  design, `make tx CORNER=ss` gives an edge spread at dq of 18.76 ps over PRBS7 and 17.86 ps over
+  the lone-bit pattern, and a lone one 63.08 ps wide against a lone zero of 60.78 ps. Before the
+  repairs the same bench read 24.55 ps, 24.56 ps, 53.58 ps and 60.47 ps, and the channel behind an
+  ideal 50 ohm source reads 7.61 ps. At ss_cold the spread fell from 23.50 to 18.58 ps
+  (`make tx CORNER=ss_cold`). `python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53
+  lone` reads 0.40 ps between a lone one and a lone zero at y, 1.68 ps at gp_mid and 1.52 ps at
+  gn_mid (1.79 and 1.41 ps from `python3 benches/blocks/boost.py --corner ss`).
+- Model's budget (`python3 -m ambl.budgets --corner C --jobs 1`). The last two rows carry every
+  change of the model made with them (32 offset draws, the band's sigma / sqrt(2), the
+  aggressors' worst phase):
+
+  | design | ss: margin | ss: ISI e / o | ss: centring e / o | ss_cold: margin | ss_cold: ISI e / o | ss_cold: centring e / o |
+  |---|---|---|---|---|---|---|
+  | before the repairs, old model | 0.1815 UI | 27.1 / 27.6 ps | 2.3 / 1.3 ps | 0.1175 UI | 29.1 / 29.1 ps | 4.8 / 2.8 ps |
+  | before the repairs, phase sweep and sigma / sqrt(2) on 16 draws | 0.1529 UI | as above | | 0.0903 UI | as above | |
+  | the three repairs | 0.1280 UI | 19.7 / 21.3 ps | 10.3 / 11.5 ps | 0.1890 UI | 20.9 / 22.2 ps | 8.7 / 4.8 ps |
+  | attempt: predrv NAND2 n 5 / 6, NOR2 p 9 / 9 | 0.1371 UI | 21.4 / 19.9 ps | 11.2 / 11.1 ps | 0.0541 UI | 23.7 / 23.5 ps | 15.7 / 8.9 ps |
+
+- Cause: the repairs take 6 to 8 ps of intersymbol interference off both slow corners, but the
+  margin is twice the smaller side around the trained instant, and training centres the window
+  of delay codes where the whole word passes. That window is the overlap of both samplers' own
+  windows with the aggressors at the lane's phase, so its centre lands 5 to 12 ps from the middle
+  of either sampler's eye at the worst phase. The per-sampler checkers and the ck_o trim
+  (two_checkers, cko_trim) are the mend, so timing_margin stays pending.
+- Attempt at the middle gates: predrv's NAND2 stack at 5 fins on d and 6 on the enable, and the
+  NOR2's pmos stack at 9 and 9, with the load on d unchanged at 25 fins, brings the middle gates
+  to -0.92 ps (gp_mid) and -0.69 ps (gn_mid) and the spread at dq at ss to 17.36 ps. Training on
+  it then placed ss_cold's strobe a UI later (delay code 72 against 37), at 15.7 ps from the eye's
+  centre, and the margin there fell to 0.054 UI. A stack with 5 and 5 fins overshot to -1.90 ps
+  at gp_mid, since one fin moves that gate's gap by about 3.5 ps. The resized predrv of the fix
+  stays, and the middle gates' 1 ps stands open (r12_middle_gates).
+
 ## Driver linearity and lone bits
 
 ### The segment's impedance rises near the far rail, and the cell cannot hold it

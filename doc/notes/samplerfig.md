@@ -85,7 +85,7 @@ Every run uses the conditions listed below.
 
 ## 3 Figures
 
-Each row below was made by `python3 -m ambl.samplerfig --corner C --workdir /tmp/model2/C`, one
+Each row below was made by `python3 -m ambl.samplerfig --corner C`, one
 run a corner, with one ngspice thread at wlf = 1 and the cells from spice/cells/.
 
 | corner | aperture, ps | instant, ps | tau at W = 0.1 / 0.25 / 0.5 / 0.75 / 0.9, ps | nominal trips after a 0 / a 1, mV | vref_dac output, kohm / fF | offset sigma / mean, mV (32 draws) | hysteresis mean / smallest / largest, mV (32 draws) | CPU s | retries |
@@ -99,11 +99,9 @@ run a corner, with one ngspice thread at wlf = 1 and the cells from spice/cells/
 The model bench at ss takes these figures and reads margin_ui = 0.1431 UI (left and right
 margins 5.59 and 8.84 ps at ck_e, 6.09 and 8.34 ps at ck_o) at the codes it found before
 (53/53, delay 50, vref 30, shift 4), against 0.18 UI with 16 draws behind ideal sources. It was
-run as the first part of `python3 benches/lane.py --corner ss --jobs 1 --workdir
-/tmp/model2/lane_ss`, whose block runs took 744.1 CPU s. At tt the model bench reads 0.3095 UI
+run as the first part of `python3 benches/lane.py --corner ss --jobs 1`, whose block runs took 744.1 CPU s. At tt the model bench reads 0.3095 UI
 against 0.34 UI before, also at its earlier codes (43/43, delay 58, vref 30, shift 3), in
-663.4 CPU s (`python3 benches/lane.py --corner tt --stop-before-deck --jobs 1 --workdir
-/tmp/model2/model_tt`).
+663.4 CPU s (`python3 benches/lane.py --corner tt --stop-before-deck --jobs 1`).
 
 The window opens after the clock's vdd/2 crossing at every corner and is widest at ss_cold. The
 rising and the falling flip times of one level differ by at most 0.5 ps at tt and ff_hot, 1.0 ps

@@ -23,12 +23,32 @@ bit's width is the time between its two crossings, for lone bits with at least 8
 each side. The narrowest is given. A crossing count that differs from the edges sent, an edge of
 the wrong direction or one more than half a UI from the others stops the bench with an error.
 
-Command: `make tx CORNER=C` (equal to `python3 benches/blocks/tx.py --corner C`). The runs below
-were made on the design of commit 7bcfb25 at the transmit run's largest step of 3 ps.
+Command: `make tx CORNER=C` (equal to `python3 benches/blocks/tx.py --corner C`). Every figure
+below comes from the schematic at the transmit run's largest step of 3 ps.
 
 ## 2 Results
 
-The first table gives the figures at dq. Each corner has one row for the transmit chain and one
+The design as it stands has the turned final mux (ser_mux2), boost_dly's balanced last stages and
+the resized predrv. The table below gives its figures at dq at the slow corners, from `make tx
+CORNER=ss` and `make tx CORNER=ss_cold` on the tree of this landing, each beside the ideal source.
+The spreads by direction are given in brackets (rising, falling).
+
+| corner | source | edge spread, PRBS7 | edge spread, lone-bit pattern | lone one | lone zero | delay to dq | CPU, whole bench |
+|---|---|---|---|---|---|---|---|
+| ss | transmit chain | 18.8 ps (17.0, 16.9) | 17.9 ps (16.1, 16.8) | 63.1 ps | 60.8 ps | 159.5 ps | 893 s |
+| ss | ideal 50 ohm | 7.6 ps (7.6, 7.6) | 7.5 ps (7.5, 7.5) | 70.6 ps | 70.6 ps | 61.2 ps | |
+| ss_cold | transmit chain | 18.6 ps (17.4, 16.9) | 17.7 ps (16.5, 16.7) | 62.6 ps | 60.7 ps | 150.3 ps | 1024 s |
+| ss_cold | ideal 50 ohm | 7.7 ps (7.6, 7.7) | 7.6 ps (7.5, 7.6) | 70.6 ps | 70.5 ps | 61.3 ps | |
+
+The driver ran at 53 / 53 segments at ss and 52 / 52 at ss_cold, with 135.0 / 113.3 fF and
+139.5 / 115.8 fF at the pad. The repairs took about 6 ps off the spread at both corners and
+brought the lone one from 9 ps narrower than the lone zero to 2 ps wider. What is left over the
+bound is mostly the segment's rise in impedance near the far rail (R10, doc/notes/drv.md).
+
+## 3 Results before the repairs
+
+The runs below were made on the design of commit 7bcfb25, before the transmit repairs. The first
+table gives the figures at dq. Each corner has one row for the transmit chain and one
 for the ideal source behind it. The spreads by direction are given in brackets (rising, falling).
 
 | corner | source | edge spread, PRBS7 | edge spread, lone-bit pattern | lone one | lone zero | delay to dq |
@@ -60,7 +80,7 @@ spread over 25.4 ps on PRBS7 (21.0 rising, 23.2 falling) and 25.4 ps on the lone
 and a lone one is 52.8 ps and a lone zero 59.6 ps wide. The ideal source behind 123.1 fF gives
 7.6 ps, 70.7 ps and 70.6 ps.
 
-## 3 Time step
+## 4 Time step
 
 The transmit run's largest step of 3 ps moves no figure by more than 0.2 ps. The table compares
 the runs at ss with `python3 benches/blocks/tx.py --corner ss` and with `--tmax-ps 1.5` added.
