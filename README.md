@@ -51,52 +51,61 @@ Mismatch (10 mV threshold sigma a transistor, ambl/mismatch.py) is applied in th
 sampler-offset runs only, over named fixed seeds; the lane runs without it.
 
 The transistor lane at each corner is given first, from the schematic. The figures come from CI's
-run of commit a8dc595, whose sign-off bench lane makes the same run as `make lane CORNER=C` (equal
+run of commit 51dd67f, whose sign-off bench lane makes the same run as `make lane CORNER=C` (equal
 to `python3 benches/lane.py --corner C`). A short run proves no low error rate: the bit counts
 below are all that was simulated. Each run is made with the collapsed driver, a 2 ps largest
-step and 17 words sent. The
-driver, delay and vref codes and the word's bit shift are those that the logic found on the model
-in the same run; div8's reset is released half a strobe period after a ck_e edge, as the model
-assumes, and the words are compared at seq's shift (the correlation's own shift agreed at every
-corner). The eye height is read at each sampler's sampling instant, its clock's crossing plus the
-sampler's instant measured in the same run; the height at the crossing is given in brackets.
-The last column alone comes from the link model: its eye at the same instants and the model's
-difference from the lane (row model_agreement).
+step and 17 words sent. The driver, delay and vref codes and the word's bit shift are those that
+the logic found on the model in the same run. div8's reset is released half a strobe period after
+a ck_e edge, as the model assumes, and the words are compared at seq's shift. The eye height is
+read at each sampler's sampling instant, its clock's crossing plus the sampler's instant measured
+in the same run, and the height weighted over the sampler's window is given in brackets. The last
+column alone comes from the link model: its eye at the same instants and the model's difference
+from the lane (row model_agreement).
 
-| corner | bits sent / compared | errors | eye height at the sampling instant (at the clock crossing) | eye width | energy (tx, rx, dqs/16) | driver share | CPU s a bit (deck) | CPU min (whole bench) | codes from the logic: n_pu/n_pd, delay, vref, shift | model eye, error |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 272 / 272 | 0 | 364.0 mV (307.8) | 0.764 UI | 0.192 pJ/bit (0.161, 0.026, 0.0046) | 79 % | 7.61 | 42.7 | 43/43, 58, 30, 3 | 374.9 mV, 3.0 % |
-| ss | 272 / 272 | 0 | 268.9 mV (195.0) | 0.604 UI | 0.179 pJ/bit (0.152, 0.023, 0.0043) | 79 % | 7.03 | 39.6 | 53/53, 50, 30, 4 | 281.1 mV, 4.6 % |
-| ss_cold | 272 / 272 | 0 | 260.3 mV (162.6) | 0.591 UI | 0.173 pJ/bit (0.147, 0.022, 0.0042) | 80 % | 7.47 | 42.6 | 52/51, 35, 32, 3 | 269.3 mV, 3.5 % |
-| ff | 272 / 272 | 0 | 484.5 mV (436.2) | 0.847 UI | 0.211 pJ/bit (0.176, 0.030, 0.0048) | 78 % | 7.79 | 43.9 | 35/35, 53, 31, 3 | 494.6 mV, 2.1 % |
-| ff_hot | 272 / 272 | 0 | 517.8 mV (483.2) | 0.837 UI | 0.218 pJ/bit (0.180, 0.032, 0.0048) | 77 % | 7.50 | 41.7 | 35/35, 27, 31, 3 | 523.1 mV, 1.0 % |
+| corner | bits sent / compared | errors | eye height at the sampling instant (weighted over the window) | eye width | energy | CPU s a bit (deck) | CPU min (whole bench) | codes from the logic: pu/pd, delay, vref, shift | model's difference |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 272 / 272 | 0 | 373.2 mV (375.2) | 0.764 UI | 0.193 pJ/bit | 9.88 | 57.5 | 42/42, 60, 31, 3 | 2.6 % |
+| ss | 272 / 272 | 0 | 271.2 mV (271.1) | 0.661 UI | 0.181 pJ/bit | 9.29 | 54.2 | 52/52, 17, 32, 3 | 6.2 % |
+| ss_cold | 272 / 272 | 0 | 279.4 mV (274.6) | 0.645 UI | 0.175 pJ/bit | 10.35 | 60.6 | 51/50, 37, 32, 3 | 5.2 % |
+| ff | 272 / 272 | 0 | 483.4 mV (481.2) | 0.834 UI | 0.213 pJ/bit | 10.45 | 61.4 | 34/34, 55, 31, 3 | 2.7 % |
+| ff_hot | 272 / 272 | 0 | 520.8 mV (517.9) | 0.824 UI | 0.219 pJ/bit | 9.93 | 57.0 | 34/34, 30, 31, 3 | 1.5 % |
 
 The limits are 0 errors in at least 254 bits at every corner, an eye of at least 180 mV and
 0.5 UI at ss and ss_cold, at most 0.8 pJ/bit at tt (0.5 stretch) and the model's eye within 20 %
 of the lane's at every corner. The budget is 10 CPU s a bit at tt and 60 CPU minutes for the
-whole bench at any corner. Both aggressors switch (PRBS9) in every run. The boost is 3 segments
-at one unit of delay (ambl/sims.py).
+whole bench at any corner: in this run, with every core of the machine busy, ss_cold and ff took
+60.6 and 61.4 CPU minutes (lane_cpu_budget on the pending list). Both aggressors switch (PRBS9) in
+every run. The boost is 3 segments at one unit of delay (ambl/sims.py). The serializer's final mux,
+boost_dly's last stages and predrv were changed in this landing for the transmit chain's
+intersymbol interference (doc/notes/tx.md), which widened the eye at ss from 0.604 to 0.661 UI.
 
-The link model and training at each corner follow, from CI's run of commit a8dc595. The margins
-come from the model, and the codes and training time from the logic's RTL trained against it.
-Each row is
-`python3 benches/lane.py --corner C --stop-before-deck`, the sign-off bench `model`: the block runs of the corner, the model built from
-them, and calibration and eye training of the real logic in cocotb against it. The margin is an
-estimate at 1e-12 that assumes 1 ps rms random jitter and 1 mV rms input noise (doc/notes/model.md).
+The link model and training at each corner follow, from the lane runs of CI's run of commit
+51dd67f (the model part that the sign-off bench model repeats). The margins come from the model,
+and the codes and training time from the logic's RTL trained against it. Each row is `python3
+benches/lane.py --corner C --stop-before-deck`, the sign-off bench model: the block runs of the
+corner, the model built from them, and calibration and eye training of the real logic in cocotb
+against it. The margin is an estimate at 1e-12 that assumes 1 ps rms random jitter and 1 mV rms
+input noise (doc/notes/model.md). It is the worst over the aggressors' phase across one UI, with
+the sampler offset that the shared vref leaves (3 sigma / sqrt(2), sigma from 32 mismatch draws
+at the corner), and the margin at the lane's own aggressor phase is given beside it.
 
-| corner | codes from the logic: pu / pd, delay, vref, shift | training time | timing margin at 1e-12 | at wlf = 2 (stretch) | CPU s |
-|---|---|---|---|---|---|
-| tt | 42 / 42, 58, 30, 3 | 22.75 us | 0.335 UI | 0.284 UI | 473 |
-| ss | 52 / 52, 50, 30, 4 | 22.79 us | 0.182 UI | not measured | 451 |
-| ss_cold | 51 / 50, 35, 32, 3 | 22.86 us | 0.118 UI | 0.054 UI | 511 |
-| ff | 34 / 34, 53, 31, 3 | 22.77 us | 0.450 UI | 0.278 UI | 515 |
-| ff_hot | 34 / 34, 27, 31, 3 | 22.90 us | 0.380 UI | 0.425 UI | 443 |
+| corner | codes from the logic: pu / pd, delay, vref, shift | training time | offset sigma (32 draws) | timing margin at 1e-12, worst phase | worst phase | at the lane's phase | at wlf = 2 (stretch) |
+|---|---|---|---|---|---|---|---|
+| tt | 42 / 42, 60, 31, 3 | 22.74 us | 12.86 mV | 0.312 UI | 31.7 ps | 0.394 UI | 0.291 UI |
+| ss | 52 / 52, 17, 32, 3 | 22.95 us | 13.04 mV | 0.128 UI | 70.8 ps | 0.194 UI | 0.065 UI |
+| ss_cold | 51 / 50, 37, 32, 3 | 22.85 us | 12.71 mV | 0.189 UI | 61.0 ps | 0.255 UI | 0.017 UI |
+| ff | 34 / 34, 55, 31, 3 | 22.76 us | 12.88 mV | 0.408 UI | 9.8 ps | 0.497 UI | 0.310 UI |
+| ff_hot | 34 / 34, 30, 31, 3 | 22.89 us | 13.52 mV | 0.401 UI | 68.4 ps | 0.429 UI | 0.365 UI |
 
-The limits are 40 us and 0.25 UI at every corner. The margin is missed at ss and ss_cold, where
-intersymbol interference takes 30 ps of the UI: a lone bit leaves the pad about 15 ps narrow, and
-three attempts with more boost lost margin (doc/design-notes.md). At wlf = 2 the run at ss stopped
-in the sampler's window run on an output still undecided at its read, so that stretch figure is
-missing. `make budget CORNER=ss` prints the timing and voltage budgets behind the margin.
+The limits are 40 us and 0.25 UI at every corner. The margin is missed at ss and ss_cold. The
+transmit repairs of this landing took the edge spread at dq at ss from 24.6 to 18.8 ps (`make tx
+CORNER=ss`, against 7.6 ps behind an ideal 50 ohm source) and the model's intersymbol interference
+from 27.1 to 19.7 ps, but training centres the window of delay codes where the whole word passes,
+the overlap of both samplers' windows, and its centre lands 5 to 12 ps from the middle of either
+sampler's eye at the worst phase. Per-sampler checkers and the ck_o trim are the mend and stand on
+the pending list. Six design attempts are recorded in doc/design-notes.md ("timing_margin is
+missed at ss and ss_cold"). `make budget CORNER=ss` prints the timing and voltage budgets behind
+the margin.
 
 The block figures follow. They come from the schematic unless the column "from" says
 otherwise, and "calculated" marks a closed form.
@@ -125,7 +134,12 @@ otherwise, and "calculated" marks a closed form.
 | vref DAC step | 5.47 mV at tt, 5.20 mV at ss and ss_cold, INL under 0.001 LSB, settles in 15.7 ns full scale at ss | about 5.5 mV, 20 ns | schematic | `python3 benches/blocks/vref.py --corner C` |
 | receive chain from initial conditions, word check | 0 errors in 96 bits at every corner | 0 | schematic | `python3 benches/blocks/demux.py --corner C` |
 | sampler-to-demux setup / hold slack (DR9), 330 mV overdrive | 93.0 / 24.6 ps at ss, 118.0 / 14.9 ps at ff, 117.5 / 15.9 ps at ff_hot | at least 0 | schematic | as above |
-| serializer alone (ser2 + ser8), bits in order | 0 errors in 64 bits at every corner; 0.0052 and 0.0046 pJ/bit for ser2 and ser8 at tt | none | schematic | `python3 benches/blocks/ser.py --corner C` |
+| serializer alone (ser2 + ser8), bits in order | 0 errors in 64 bits at every corner; 0.0052 and 0.0051 pJ/bit for ser2 and ser8 at tt | none | schematic | `python3 benches/blocks/ser.py --corner C` |
+| final mux, 6.4 GHz clock to y after a run and after a lone bit (R11) | 45.74 / 45.76 ps at ss, at most 0.23 ps apart at every corner, rise and fall within 0.33 ps | 0.5 ps (R11) | schematic | `python3 benches/blocks/ser.py --corner C` |
+| lone one against lone zero at boost_dly's y and at the middle gates, ss (R12) | 0.38 ps at y, 1.79 ps at gp_mid, 1.41 ps at gn_mid | 1 ps (R12; missed at the middle gates) | schematic | `python3 benches/blocks/boost.py --corner ss` |
+| driver segment at 0.2 / 0.8 vdd against vdd/2, pull-up and pull-down (R10) | +34.0 / -15.7 % and -15.9 / +40.8 % at ss, +40.8 / -17.8 % and -17.4 / +45.2 % at ss_cold | as near as the pad budget allows (out of reach within the unit cell) | schematic | `python3 benches/blocks/drv.py --corner C lin` |
+| transmit chain alone, edge spread at dq over PRBS7 (ideal 50 ohm source behind the same channel) | 18.8 ps at ss (7.6), 18.6 ps at ss_cold (7.7); lone one / zero 63.1 / 60.8 ps at ss (70.6 / 70.6) | none (the timing budget's target 15 ps at ss) | schematic | `make tx CORNER=ss` and `CORNER=ss_cold` |
+| sampler offset and hysteresis for the model, 32 draws behind the lane's source and load | 12.71 to 13.52 mV sigma, hysteresis 5.14 to 15.52 mV mean over the corners | none (the model's input) | schematic | `python3 -m ambl.samplerfig --corner C` (in the model bench) |
 
 The shortest sign-off bench of each block (channel, sampler, dly, zq) was also run outside CI at
 five crossings that the locked corners do not pair, slow process at the high supply and fast at
@@ -137,16 +151,15 @@ crossing, and return_loss met at both ss crossings. channel_loss, specified at t
 missed as at the locked corners. doc/notes/crossed.md gives every run with its command and
 commit, and doc/notes/crossed-BENCH.txt keeps what signoff printed.
 
-The sign-off run of commit a8dc595 (`bash .ci/run` on a clean clone, 73.2 minutes) met 18 of the
+The sign-off run of commit 51dd67f (`bash .ci/run` on a clean clone, 104.0 minutes) met 18 of the
 22 rows: the lane rows at the trained codes (lane_tt, lane_errors, lane_bits, eye_height,
 eye_width, energy), model_agreement and train_time at every corner, channel_loss,
-sampler_resolve, dly_step, dly_range, dly_monotonic and zq_pull_up, zq_pull_down (every seed),
-return_loss, logic_failures and logic_tests. timing_margin is missed at ss and ss_cold, and the
-flow rows are not built. It ended SIGNOFF FAIL on the faults check: the model's fault
-(strb_buf_ck_o_stage) acts on timing_margin, which fails without it at ss and ss_cold, so signoff
-counts no catch. That fault now stands on the pending list as signoff asks, and CI was not run
-again after the change. Every other row, bench, cell and fault not met or not built stands in
-signoff/pending with its reason.
+sampler_resolve, dly_step, dly_range, dly_monotonic, zq_pull_up and zq_pull_down (every seed),
+return_loss, logic_failures and logic_tests. Its rebuilt check passed. timing_margin is missed at
+ss and ss_cold, and the flow rows are not built. The model's fault (strb_buf_ck_o_stage) acts on
+timing_margin, which fails without it at ss and ss_cold, so signoff counts no catch and the fault
+stands on the pending list. It ended SIGNOFF OPEN, exit 0. Every other row, bench, cell and fault not met
+or not built stands in signoff/pending with its reason.
 
 ## 3 Set-up and use
 
