@@ -28,7 +28,7 @@ its 50 ohm in the zq bench.
     signoff sim signoff/ambl.toml BENCH -j 1 --corner C --at vdd=V --at temp=T --at rfac=R --at cfac=R
 
 and writes everything signoff prints to doc/notes/crossed-BENCH.txt, with the commit and start
-time of each run and its exit code. `CROSSED_BENCHES`, `CROSSINGS` and `CROSSED_DIR` select the
+time of each run and its exit code. The run folder is written there as CROSSED_DIR. `CROSSED_BENCHES`, `CROSSINGS` and `CROSSED_DIR` select the
 benches, the crossings and the run folders. The benches are channel, sampler, dly and zq. The
 logic, model and lane benches are not block benches and are not run here.
 
