@@ -103,7 +103,10 @@ CORNER=ss`, against 7.6 ps behind an ideal 50 ohm source) and the model's inters
 from 27.1 to 19.7 ps, but training centres the window of delay codes where the whole word passes,
 the overlap of both samplers' windows, and its centre lands 5 to 12 ps from the middle of either
 sampler's eye at the worst phase. Per-sampler checkers and the ck_o trim are the mend and stand on
-the pending list. Six design attempts are recorded in doc/design-notes.md ("timing_margin is
+the pending list. A first build of them, with the sampler offset trims and the model's two
+trainings, is kept in the history but not applied, because its model runs did not finish at ss
+and ss_cold and its CI would have run past 120 minutes (doc/design-notes.md, "Receiver trims,
+first build"). Six design attempts are recorded in doc/design-notes.md ("timing_margin is
 missed at ss and ss_cold"). `make budget CORNER=ss` prints the timing and voltage budgets behind
 the margin.
 

@@ -1158,3 +1158,68 @@ before), and its table of terms was not printed.
   lone zero, which is what moves the trained instant.
 - Outcome: BOOST_SEGMENTS stays 3 at delay setting 1 (ambl/sims.py). At ss_cold it gives
   0.1175 UI (`--corner ss_cold`).
+
+## Receiver trims, first build (recorded, not applied)
+
+The receiver's own trims (the two checkers, ck_o's trim in strb_buf, an offset trim on each data
+sampler, and the model's two trainings) were built once on a branch. That work stands in the
+history as the second parent of the merge commit "Receiver trims, first build, recorded without
+applying it". The tree on main does not hold it, because its model bench did not finish at ss
+and ss_cold and its CI would have run past the 120 minutes a landing allows. The figures below
+come from the runs named, made on that branch.
+
+### What was built
+- Logic: one PRBS7 checker a sampler (ck_e's on the odd word bits, ck_o's on the even), the ck_o
+  trim set from the edges of ck_e's delay window, the offset trims set at the edges of the vref
+  window, both samplers at once, and the errors CKO_RANGE and OFS_RANGE. `signoff sim
+  signoff/ambl.toml logic --corner tt` passed 34 of 34 cases, and the mission time-out patch
+  failed one of them. train_us read 24.4 us with no skew or offset (22.8 us before) and 28.5 us
+  with ck_o 16.7 ps late and offsets of +12 and -9 mV on the bench's link.
+- ck_o trim: four 6:4 trim inverters on each side of strb_buf, with six binary switched loads of
+  0.3 fF units on ck_o's side and the same loads tied at code 32 on ck_e's. `signoff sim
+  signoff/ambl.toml dly --corner C` gave the figures below.
+
+  | corner | worst skew before | worst skew left | largest step | reach early / late | CPU min |
+  |---|---|---|---|---|---|
+  | tt | 4.77 ps | 0.18 ps | 0.97 ps | 16.8 / 17.3 ps | 19.7 |
+  | ss | 15.25 ps | 7.16 ps | 1.05 ps | 25.7 / 8.1 ps | 18.7 |
+  | ss_cold | 8.37 ps | 0.42 ps | 1.02 ps | 25.9 / 21.6 ps | 19.4 |
+  | ff | 3.23 ps | 0.20 ps | 0.50 ps | 10.3 / 10.6 ps | 20.3 |
+  | ff_hot | 3.98 ps | 0.14 ps | 0.52 ps | 11.0 / 11.4 ps | 19.7 |
+
+- Sampler offset trim: sign and magnitude, current branches of 2 to 16 fins from an integrating
+  node to the tail for bits 1 to 4 and a 2-fin varactor for bit 0. At tt it spans -68.37 to
+  +64.90 mV with a mean step of 2.12 mV, and trimmed at the table's codes the 30 seeds read
+  2.24 mV sigma, largest 8.12 mV, against 16.41 mV untrimmed (`python3
+  benches/blocks/sampler.py --corner tt`).
+- Model: the trim tables in the link, a first training without mismatch for the lane and a
+  second one for the margin with the skew of dly seed 2102 of either sign and a drawn offset
+  pair, and a training that stops on a window error printed as a result with its name.
+
+### What failed
+- ck_o trim, attempt 1. The late reach at ss under seed 2102 is 8.1 ps against 15.25 ps of skew,
+  so 7.16 ps is left. ck_o arrives early there, so the strobe's high phase at strb_buf is about
+  64 ps, and above code 47 the loads squeeze that phase in the trim nodes until ck_o stops at
+  code 62. strb_buf's delay also grew from 29 to 83 ps at tt and from 41 to 124 ps at ss. A trim
+  that slows only ck_o's rising edge, placed at ck_o's own output stage, is the next attempt.
+- Sampler offset trim, attempt 1. Switched capacitance on the integrating nodes reached only
+  about 30 to 36 mV of either sign, because the off devices load both nodes.
+- Sampler offset trim, attempt 2 (the current branches above). Its largest step is 5.96 mV
+  against 3 mV, and 7 of 63 steps go back by up to 1.53 mV. The aperture grew from 9.75 to
+  14.25 ps at tt, resolve from 28.94 to 36.75 ps at tt, and the input capacitance from 1.05 to
+  2.56 fF. The cell also simulates slowly: the 32 offset draws of the model's block runs took
+  420 CPU s at ss against about 80 before, and the sampler bench took 40.7 CPU minutes at tt
+  against its 20-minute limit. ambl.samplerfig's trim table found no decision at ss_cold.
+- Model. The ck_o table under seed 2102 could not be read at ss, because ck_o stops at code 63,
+  and the offset table stopped at ss_cold, so no margin with the trims was measured at either
+  corner. One model run took 25 to 30 CPU minutes against about 10.
+- CI. The sign-off run reruns the model bench at every corner for the model's fault, two corners
+  at a time, after every row. At 25 CPU minutes a run, the fault's five runs alone take about 60
+  minutes. Summed from the run times above (no CI run was made), the whole CI comes to about 140
+  minutes against the 120 that a landing allows.
+
+### Next steps
+The model's block runs must become cheaper before the trims can land, since the model bench runs
+ten times in the rows and five more times in the fault. Then ck_o's trim moves to the rising edge
+at its output stage, and the offset trim gets a bit 0 branch of its own and weights set from a
+code-by-code run. A sampler cell that costs no more to simulate than the present one is required.

@@ -87,21 +87,23 @@ in crossing order. The first checkout's loop was stopped as its crossing 5 start
 was not made twice.
 
 Calibration (`make crossed CROSSED_BENCHES=zq`, doc/notes/crossed-zq.txt), eight mismatch seeds
-a run, all at commit d044710. The impedances and codes are the range over the seeds. zq_err was 0
-and rtl_agrees 1 at every seed. The return-loss decks run only when the corner is ss or ss_cold,
-so they ran at crossings 1 and 4. The CPU time is the bench's cpu_s:
+a run, all at commit 8f1e2fb, after the transmit repairs (the turned final mux, boost_dly and the
+resized predrv). The impedances and codes are the range over the seeds. zq_err was 0 and
+rtl_agrees 1 at every seed. The return-loss decks run only when the corner is ss or ss_cold, so
+they ran at crossings 1 and 4. The CPU time is the bench's cpu_s:
 
 | crossing | verdict | pull-up / pull-down (ohm) | pu / pd code | return loss (dB) | pad high / low (fF) | CPU min | exit |
 |---|---|---|---|---|---|---|---|
-| 1 | zq_pull_up, zq_pull_down, return_loss met; return_loss_stretch missed | 48.74 to 51.07 / 49.77 to 51.02 | 47 to 49 / 47 to 48 | 9.66 | 136.5 / 113.3 | 7.4 | 0 |
-| 2 | zq_pull_up, zq_pull_down met; return_loss not measured | 49.71 to 50.18 / 48.73 to 50.35 | 36 / 36 to 37 | not run | not run | 6.1 | 1 |
-| 3 | zq_pull_up, zq_pull_down met; return_loss not measured | 48.95 to 50.92 / 48.87 to 50.43 | 35 to 36 / 35 to 36 | not run | not run | 6.4 | 1 |
-| 4 | zq_pull_up, zq_pull_down, return_loss met; return_loss_stretch missed | 49.02 to 50.40 / 48.99 to 50.24 | 43 to 44 / 43 to 44 | 11.33 | 112.5 / 96.2 | 7.2 | 0 |
-| 5 | zq_pull_up, zq_pull_down met; return_loss not measured | 49.03 to 50.37 / 48.94 to 50.09 | 42 to 43 / 42 to 43 | not run | not run | 6.7 | 1 |
+| 1 | zq_pull_up, zq_pull_down, return_loss met; return_loss_stretch missed | 48.74 to 51.07 / 49.77 to 51.02 | 47 to 49 / 47 to 48 | 9.66 | 136.5 / 113.2 | 5.8 | 0 |
+| 2 | zq_pull_up, zq_pull_down met; return_loss not measured | 49.71 to 50.18 / 48.73 to 50.35 | 36 / 36 to 37 | not run | not run | 3.9 | 1 |
+| 3 | zq_pull_up, zq_pull_down met; return_loss not measured | 48.95 to 50.92 / 48.87 to 50.43 | 35 to 36 / 35 to 36 | not run | not run | 4.9 | 1 |
+| 4 | zq_pull_up, zq_pull_down, return_loss met; return_loss_stretch missed | 49.02 to 50.40 / 48.99 to 50.24 | 43 to 44 / 43 to 44 | 11.33 | 112.5 / 96.2 | 4.3 | 0 |
+| 5 | zq_pull_up, zq_pull_down met; return_loss not measured | 49.03 to 50.37 / 48.94 to 50.09 | 42 to 43 / 42 to 43 | not run | not run | 4.9 | 1 |
 
-Crossings 1 to 3 ran in one checkout and 4 and 5 in the other, and their two logs were joined in
-crossing order. drv_seg and predrv may change after these runs. The runs hold for the commit
-named and are to be made again on a new driver.
+The five runs were made in three checkouts of the same commit at once, and their three logs were
+joined in crossing order. Every printed figure equals that of the first runs at commit d044710,
+before the transmit repairs, to the digits printed: the repairs did not touch drv_seg, and the
+resized predrv does not enter the segment's impedance.
 
 ## 4. Failures and misses
 
