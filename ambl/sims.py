@@ -11,6 +11,7 @@ reset is released at a known strobe phase). Every run takes its corner from the 
 its cells from the netlist of the caller.
 """
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -36,6 +37,17 @@ LEAVES = ("ser2", "ser_mux2", "clk_buf", "boost_dly", "predrv", "drv_seg", "dqs_
           "zq_sel", "zq_ckgate")
 PARENTS = ("ser8", "drv", "zq_replica", "dly_line", "strobe_path", "div8", "demux8", "slice")
 CHANNEL_FILES = ("spice/chan/interposer.sp", "spice/chan/channel.sp")
+
+# The dly bench's worst seed at each corner by ck_o's distance from its half period (dcd_ps,
+# worst code, python3 benches/blocks/dly.py --corner C, seeds 2101 to 2104):
+#
+#   corner    2101    2102    2103    2104   (ps)
+#   tt        2.91    6.00    2.40    3.29
+#   ss        1.35   16.06    8.17    3.36
+#   ss_cold   4.18   10.31    4.77    5.51
+#   ff        2.03    3.93    1.41    2.41
+#   ff_hot    1.32    4.89    2.21    1.75
+WORST_DLY_SEED = {"tt": 2102, "ss": 2102, "ss_cold": 2102, "ff": 2102, "ff_hot": 2102}
 
 # Driver boost: three segments, one unit of delay (the BOOST register's reset value)
 BOOST_SEGMENTS = 3
@@ -621,12 +633,15 @@ def read_strobe(t, cke, cko, rck, vdd, t_rn):
 # ---------------------------------------------------------------------------------------------
 
 def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step, calibrate,
-               sampler_figures, boost=BOOST_SEGMENTS, jobs=3, bdly=BOOST_DELAY):
-    """Every block run of the corner: the sampler and the strobe shape beside the driver's chain
-    (unit conductances, calibration on them, the transmit run at the calibrated counts), then
-    the strobe run. calibrate(z_pu, z_pd, sampler) returns the logic's codes; sampler_figures(wd)
-    the sampler's. Returns a dict of everything the link model and the lane take.
+               sampler_figures, sampler_cells, boost=BOOST_SEGMENTS, jobs=3, bdly=BOOST_DELAY):
+    """Every block run of the corner: the sampler, the strobe shape and the trims' tables beside
+    the driver's chain (unit conductances, calibration on them, the transmit run at the
+    calibrated counts), then the strobe run. calibrate(z_pu, z_pd, sampler) returns the logic's
+    codes; sampler_figures(wd) the sampler's. ck_o's trim table is taken twice, as drawn and
+    under the draws of the dly bench's worst seed. Returns a dict of everything the link model
+    and the lane take.
     """
+    from . import samplerfig, strobe
     wd = pathlib.Path(wd)
     vdd = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M).group(1))
     cpu, out = {}, {}
@@ -650,9 +665,16 @@ def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step,
         f_smp = pool.submit(sampler_figures, wd / "sampler")
         f_shape = pool.submit(strobe_shape, corner, wd / "strobe", cells_text, beh)
         f_tx = pool.submit(tx_chain, f_smp)
+        f_cko = pool.submit(strobe.cko_trim_table, corner, wd / "cko", netlist_text=cells_text)
+        f_seed = pool.submit(strobe.cko_trim_table, corner, wd / "cko_seed",
+                             netlist_text=cells_text, seed=WORST_DLY_SEED[corner])
+        f_ofs = pool.submit(samplerfig.ofs_trim_table, corner, wd / "ofs",
+                            netlist_text=sampler_cells)
         d_shape, d0 = f_shape.result()
         f_tx.result()
-        smp = f_smp.result()
+        smp = dict(f_smp.result(), **trim_table(f_ofs.result(), "ofs_trim_mv"))
+        cko = trim_table(f_cko.result(), "cko_trim_ps")
+        seeded = dict(trim_table(f_seed.result(), "cko_trim_ps"), seed=WORST_DLY_SEED[corner])
     cpu["parallel"] = child_cpu_s() - start
 
     # ck_e at code 0 predicted from the unloaded shape run (DQS pins to ck_e) and the source
@@ -661,6 +683,24 @@ def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step,
     ck = strobe_run(wd / "stbrun", header, cells_path, out["parents"], out["codes"], vdd, step,
                     guess)
     cpu["stbrun"] = child_cpu_s() - start
-    out.update(corner=corner, vdd=vdd, strobe=ck, dly_ps=d_shape, dly0_unloaded_ps=d0,
-               sampler=smp, cpu_s=cpu)
+    out.update(corner=corner, vdd=vdd, strobe=dict(ck, **cko), strobe_seed=seeded,
+               dly_ps=d_shape, dly0_unloaded_ps=d0, sampler=smp, cpu_s=cpu)
+    return out
+
+
+def trim_table(result, name):
+    """A trim table of the strobe or sampler helpers, checked: 64 finite values, 0 at code 32,
+    with ck_o's skew (ps) at code 32 when it is ck_o's."""
+    values = np.asarray(result.get(name, ()), float)
+    if values.shape != (64,) or not np.all(np.isfinite(values)):
+        raise LaneError(f"{name} holds {values.size} values, not 64 finite ones")
+    if abs(values[32]) > 1e-6:
+        raise LaneError(f"{name} reads {values[32]:g} at code 32, not 0")
+    out = {name: [float(v) for v in values],
+           f"{name.split('_')[0]}_codes_run": [int(c) for c in result.get("codes_run", ())]}
+    if name == "cko_trim_ps":
+        skew = float(result.get("skew_ps", float("nan")))
+        if not math.isfinite(skew):
+            raise LaneError("cko_trim_table gave no finite skew_ps")
+        out["skew_ps"] = skew
     return out
