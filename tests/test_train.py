@@ -27,14 +27,28 @@ ZQ_SETTLE = 32
 # Around the 64 words of a measurement: the request flop, two rck synchroniser flops and the
 # start edge, then two clk800 synchroniser flops, done, and the cycle that reads it.
 HANDSHAKE = 7
-CODE_CYCLES = WALK_STEP + 1 + TRAIN_SETTLE + MEAS_WORDS + HANDSHAKE
+MEASURE_CYCLES = 1 + TRAIN_SETTLE + MEAS_WORDS + HANDSHAKE
+CODE_CYCLES = WALK_STEP + MEASURE_CYCLES
 
 TOLERANCE_CYCLES = 4
 
 
-def sweep_cycles(start_code, codes, centre):
-    """One sweep: walk from start_code to 0, measure every code, walk back to the centre."""
-    return WALK_STEP * start_code + CODE_CYCLES * codes + WALK_STEP * (codes - 1 - centre)
+def stage_cycles(measures, steps):
+    """A training stage: every measurement, and every single code step walked."""
+    return MEASURE_CYCLES * measures + WALK_STEP * steps
+
+
+def train_cycles(dly, vref, dly_start=0, vref_start=32):
+    """The delay stage and the vref stage on a link with no skew and no offset: each edge
+    search measures the nominal trim, steps once to a failing code and walks back."""
+    (dly_lo, dly_hi), (vref_lo, vref_hi) = dly, vref
+    dly_centre = dly_lo + (dly_hi - dly_lo) // 2
+    vref_centre = vref_lo + (vref_hi - vref_lo) // 2
+    delay = stage_cycles(128 + 4, dly_start + 127 + (127 - dly_lo) + (dly_hi - dly_lo)
+                         + (dly_hi - dly_centre) + 4)
+    vref = stage_cycles(64 + 2 + 2, vref_start + 63 + (63 - vref_lo) + (vref_hi - vref_lo)
+                        + (vref_hi - vref_centre) + 8)
+    return delay + vref
 
 
 def cal_cycles(null, pu, pd):
@@ -60,10 +74,11 @@ class WindowLink:
             return self.bad_decision
         return self.replica.decision(sel_mid, sel_pd, pu_code, pd_code, vref_code)
 
-    def word(self, tx_word, dly_code, vref_code):
+    def word(self, tx_word, dly_code, vref_code, cko_code, ofs_e_code, ofs_o_code):
         if self.bad_word is not None:
             return self.bad_word
-        return self.receiver.word(tx_word, dly_code, vref_code)
+        return self.receiver.word(tx_word, dly_code, vref_code, cko_code, ofs_e_code,
+                                  ofs_o_code)
 
 
 def window_link(path):
@@ -109,29 +124,43 @@ def check_bring_up(result, spec):
     assert (result["dly_first"], result["dly_last"]) == (dly_lo, dly_hi)
     assert (result["vref_first"], result["vref_last"]) == (vref_lo, vref_hi)
     assert result["lock"] is True and result["err_words"] == 0
+    assert (result["cko_trim"], result["cko_first"], result["cko_last"]) == (32, 32, 32)
+    for sampler in ("ofs_e", "ofs_o"):
+        assert [result[sampler + end] for end in ("", "_first", "_last")] == [32, 32, 32]
 
-    train_cycles = sweep_cycles(0, 128, dly) + sweep_cycles(32, 64, vref)
-    assert result["train_us"] == pytest.approx(train_cycles * PERIOD_US,
+    cycles = train_cycles((dly_lo, dly_hi), (vref_lo, vref_hi))
+    assert result["train_us"] == pytest.approx(cycles * PERIOD_US,
                                                abs=TOLERANCE_CYCLES * PERIOD_US)
     assert result["cal_us"] == pytest.approx(cal_cycles(*codes) * PERIOD_US,
                                              abs=TOLERANCE_CYCLES * PERIOD_US)
     assert result["train_us"] < 40.0
 
+    # each edge search: the nominal trim passes, one step out fails
     trace = result["trace"]
     assert [(phase, code) for phase, code, _, _ in trace] == (
-        [("dly", c) for c in range(128)] + [("vref", c) for c in range(64)])
+        [("dly", c) for c in range(128)] + [("cko", 32), ("cko", 31), ("cko", 32), ("cko", 33)]
+        + [("vref", c) for c in range(64)] + [("ofs", [32, 32]), ("ofs", [31, 31]),
+                                              ("ofs", [32, 32]), ("ofs", [33, 33])])
     for phase, code, passed, _ in trace:
-        lo, hi = (dly_lo, dly_hi) if phase == "dly" else (vref_lo, vref_hi)
-        assert passed == (lo <= code <= hi), f"{phase} code {code}"
+        if phase in ("dly", "vref"):
+            lo, hi = (dly_lo, dly_hi) if phase == "dly" else (vref_lo, vref_hi)
+            assert passed == (lo <= code <= hi), f"{phase} code {code}"
+        elif phase == "cko":
+            assert passed == (code == 32), f"cko code {code}"
+        else:
+            assert passed == [c == 32 for c in code], f"ofs codes {code}"
     dly_times = [t for phase, _, _, t in trace if phase == "dly"]
     steps = {round((b - a) / PERIOD_US) for a, b in zip(dly_times, dly_times[1:])}
     assert steps == {CODE_CYCLES}
 
 
 def test_cycle_counts_solved_by_hand():
-    # the logic bench's full bring-up: both sweeps 18 244 cycles, calibration 3330
+    # The logic bench's full bring-up: the delay stage 132 measurements and 313 steps
+    # (sweep 127, then 107 down to the window's first code, 50 up to its last, 25 back to the
+    # centre, 4 of the trim), the vref stage 68 and 168 (32 to code 0, 63, 39, 17, 9, 8),
+    # calibration 3330.
     assert CODE_CYCLES == 92
-    assert sweep_cycles(0, 128, 45) + sweep_cycles(32, 64, 32) == 18244
+    assert train_cycles((20, 70), (24, 41)) == 88 * 200 + 4 * 481 == 19524
     assert cal_cycles(35, 42, 45) == 3330
 
 
@@ -141,7 +170,7 @@ def test_bring_up_on_a_known_window(tmp_path):
     check_bring_up(result, BRING_UP)
     assert (result["vref_null"], result["pu_code"], result["pd_code"]) == (35, 42, 45)
     assert (result["dly_code"], result["vref_code"], result["shift"]) == (45, 32, 8)
-    assert result["train_us"] == pytest.approx(22.805, abs=0.005)
+    assert result["train_us"] == pytest.approx(24.9, abs=0.005)
     assert result["rck_phase_ps"] == 430
 
     # the results file holds what run() returned
