@@ -62,7 +62,7 @@ STATES = ["IDLE", "RESET", "RCK_WAIT", "CAL", "DLY_TRAIN", "VREF_TRAIN", "ALIGN"
 PHASES = ["dly", "cko", "cko", "vref", "ofs", "ofs"]
 CK_E, CK_O = 1, 0
 
-# Bounds in clk800 cycles, above the sum of seq's own time-outs (53 656 for a whole bring-up,
+# Bounds in clk800 cycles, above the sum of seq's own time-outs (55 656 for a whole bring-up,
 # 8256 for calibration), so that seq reports a stall before the harness does.
 LIMIT_CYCLES = {"all": 58000, "cal": 9000}
 MISSION_COUNTS = 3

@@ -49,15 +49,16 @@ package ambl_pkg;
   localparam int unsigned DIV_RESET_CYCLES  = 8;
   localparam int unsigned RCK_ALIVE_EDGES   = 4;
 
-  // Seq's time-outs, each above its stage's longest normal run. A code costs at most 92 cycles
-  // (walk step, settle, 64 words, crossing). The delay stage holds 128 codes and two ck_o trim
-  // searches of at most 33 and 64 codes, with its walks 24 200 cycles at most; the vref stage
-  // 64 codes and two offset searches of both samplers, 15 400 at most.
+  // Seq's time-outs, each above its stage's longest normal run. A measurement costs 88 cycles
+  // (settle, 64 words, crossing) and a code step 4. The delay stage measures at most 225 codes
+  // (128 swept, two ck_o trim searches of at most 33 and 64) and walks at most 797 steps, about
+  // 23 000 cycles; the vref stage at most 161 codes (both offset trims searched at once) and
+  // 606 steps, about 16 600.
   localparam int unsigned TIMEOUT_W              = 15;
   localparam int unsigned RCK_TIMEOUT_CYCLES     = 64;
   localparam int unsigned CAL_TIMEOUT_CYCLES     = 8192;
   localparam int unsigned DLY_TIMEOUT_CYCLES     = 26000;
-  localparam int unsigned VREF_TIMEOUT_CYCLES    = 17000;
+  localparam int unsigned VREF_TIMEOUT_CYCLES    = 19000;
   localparam int unsigned ALIGN_TIMEOUT_CYCLES   = 2400;
   localparam int unsigned MISSION_TIMEOUT_CYCLES = 256;
   localparam int unsigned ABORT_TIMEOUT_CYCLES   = 1024;

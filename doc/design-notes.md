@@ -1158,3 +1158,43 @@ before), and its table of terms was not printed.
   lone zero, which is what moves the trained instant.
 - Outcome: BOOST_SEGMENTS stays 3 at delay setting 1 (ambl/sims.py). At ss_cold it gives
   0.1175 UI (`--corner ss_cold`).
+
+## Receiver trims in the logic
+
+Training now runs two PRBS7 checkers, one a sampler, each seeded from and predicting its own 8
+bits a word (ck_e's the odd word bits, ck_o's the even ones). The delay sweep is judged on ck_e's
+checker alone and centres ck_e. At ck_e's first passing delay code the ck_o trim steps from 32 to
+the lowest code at which ck_o's checker passes, at the last passing code to the highest, and the
+trim goes midway (rounded half up) while the delay code walks back to ck_e's centre. The vref
+sweep is judged on both checkers. At the vref window's first and last codes both offset trims are
+searched at once, each on its own checker, by the same edge method, and vref then walks back to
+its centre. A search that would step past code 0 or 63 stops training with ERR_CKO_RANGE (14) or
+ERR_OFS_RANGE (15), with that trim back at 32 and the swept code at its window's centre. Every
+code moves one step at a time, one code a step, and is measured like a delay code.
+
+The measured training time on the logic bench's link (`python3 benches/logic.py`, case
+full_bring_up: ck_o 16.7 ps late, offsets +12 and -9 mV, trim steps 1.5 ps and 2 mV) is 22 808
+cycles, 28.51 us, against 22.8 us before the trims on the same windows without skew. With no skew
+and no offset the harness reads 24.415 us (`python3 -m pytest tests/test_train.py`). The limit is
+40 us.
+
+### The bench saw vref jump during calibration
+- Seen: the first run of full_bring_up with the new code watcher failed with vref_code_o changing
+  by more than one step.
+- Cause: vref_code_o carries the calibration's code while zq_cal runs and the trained code
+  otherwise, so the switch between the two is not a training step.
+- Fix: the bench watches the training's own vref code (train_vref). The logic is unchanged.
+
+### Midway rounded down could leave a trim 1.5 steps off
+- Seen: not in a run. The edge searches return the first passing code above the ideal at one
+  edge and the last below it at the other, so their mean lies within half a step of the ideal.
+  Rounded down, the midway code can sit up to 1.5 steps off.
+- Fix: the midway code is rounded half up, which keeps it strictly within one step. The cases
+  cko_trim_known_skews and offset_trims_both_signs leave at most 1.30 ps (step 1.5 ps) and 1.10 mV
+  (step 2 mV).
+
+### The vref stage's time-out was first set too close
+- Seen: not in a run. VREF_TIMEOUT_CYCLES was first raised from 10 000 to 17 000, while the
+  vref stage's longest normal run (161 measurements of 88 cycles and 606 single steps of 4) is
+  about 16 600 cycles.
+- Fix: 19 000. The delay stage's bound is about 23 000 cycles against 26 000.
