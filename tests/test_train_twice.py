@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 from ambl import budgets, model, sims
-from tests.test_model import blocks
 from tests.test_offsets import narrow_eye
 from tests.test_trims import CKO_STEP_PS, OFS_STEP_MV, with_trims
 
@@ -84,7 +83,7 @@ def test_the_margin_counts_the_worse_sign_and_lines_name_both(skewed):
 def test_a_ck_o_fifty_ps_late_ends_with_a_margin_and_the_error_name(tmp_path):
     # ck_o 50 ps late against a trim of -32 to +31 ps: the second training stops on its own
     # error, which is a result with its margin, while the first trains as the lane runs
-    data = calibrated(tmp_path, with_trims(blocks()))
+    data = calibrated(tmp_path, with_trims(narrow_eye()))
     runs = budgets.trainings(tmp_path, data, 50.0, seed_table(), {"e": 0.0, "o": 0.0})
     assert runs["first"]["error"] == "NONE"
     assert runs["late"]["error"] in WINDOW_ERRORS
