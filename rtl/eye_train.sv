@@ -121,9 +121,7 @@ module eye_train
 
   function automatic logic [TRIM_CODE_W-1:0] midway(logic [TRIM_CODE_W-1:0] a,
                                                     logic [TRIM_CODE_W-1:0] b);
-    logic [TRIM_CODE_W:0] sum;
-    sum = {1'b0, a} + {1'b0, b} + 1'b1;
-    return sum[TRIM_CODE_W:1];
+    return TRIM_CODE_W'(({1'b0, a} + {1'b0, b} + 1'b1) >> 1);
   endfunction
 
   always_comb begin

@@ -22,12 +22,12 @@ module meas_req
   input  logic [MEAS_WORDS_W-1:0] rck_marker_words_i
 );
 
-  logic ack_sync;
-  logic ack_seen_q;
-  logic busy_q;
-  logic req_tgl_q;
-  logic done_q;
-  logic acked;
+  logic       ack_sync;
+  logic       ack_seen_q;
+  logic       busy_q;
+  logic       req_tgl_q;
+  logic       done_q;
+  logic       acked;
   logic [1:0] phase_err;
 
   sync2 u_ack_sync (

@@ -10,7 +10,6 @@ module prbs7_chk
   input  logic               reseed_i,
   input  logic [PHASE_W-1:0] word_i,
   output logic [PHASE_W-1:0] err_bits_o,
-  output logic               err_word_o,
   output logic               locked_o,
   output logic               lost_o
 );
@@ -108,7 +107,6 @@ module prbs7_chk
   end
 
   assign err_bits_o = err_bits_q;
-  assign err_word_o = |err_bits_q;
   assign locked_o   = locked_q;
   assign lost_o     = lost_q;
 

@@ -83,7 +83,6 @@ module rx_monitor
       .reseed_i   (reseed),
       .word_i     (phase_word[p]),
       .err_bits_o (phase_err[p]),
-      .err_word_o (),
       .locked_o   (chk_locked[p]),
       .lost_o     (chk_lost[p])
     );
