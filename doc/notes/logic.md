@@ -243,7 +243,9 @@ tests in 112 CPU seconds. The cases are listed below.
 
 `yosys -p "read_slang <the 13 files of rtl/ but ser2.sv> --top ambl_core; synth -top ambl_core;
 check -assert; stat"` (yosys 0.69, read_slang built in): no error, no latch, no problem found,
-2396 generic cells with 418 flip-flops. zq_cal alone the same way: 186 cells. Every file compiles
+3684 generic cells with 537 flip-flops (2396 and 418 before the second checker and the trims).
+zq_cal alone the same way: 186 cells. `yosys -p "read_slang rtl/ambl_pkg.sv rtl/*.sv --top
+ambl_core; synth -top ambl_core"` also runs without error. Every file compiles
 with `iverilog -g2012` (with the package and its children), and `verilator --lint-only -Wall
 -Wno-DECLFILENAME` over the same files, top ambl_core, reports nothing. Icarus prints a note that
 unique case qualities are ignored, and one for each constant part-select in an always_comb.
@@ -252,9 +254,9 @@ unique case qualities are ignored, and one for each constant part-select in an a
 
 tests/faults/logic_mission_timeout.patch clears seq's timer on every mission cycle instead of only
 while a count settles, so a receive clock that stops in mission mode is never reported. On a copy of
-the repository with the patch applied the bench printed `failures = 1` of 27 tests (timeout_mission:
-seq still in mission), and 0 on the clean tree. `signoff sim signoff/ambl.toml logic` on a copy of
-the tree met logic_failures (0) and logic_tests (27).
+the repository with the patch applied, `signoff sim signoff/ambl.toml logic --corner tt` missed
+logic_failures with 1 failure of 34 tests (timeout_mission), and on the clean tree it met
+logic_failures (0) and logic_tests (34). The patch applies to the changed seq.sv unchanged.
 
 ## 10 Failures met
 

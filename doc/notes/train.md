@@ -99,10 +99,10 @@ handshake takes one cycle more.
 
 A whole run with this link took 10.1 and 12.4 CPU seconds in two runs (`/usr/bin/time` over the
 command, 8.8 and 11.3 CPU s of it in the simulator), and a calibration alone 5.2 and 5.4, at a
-machine load of 5 to 6. tests/test_train.py took 41 to 47 s wall and 48 to 52 CPU s in three
-serial runs (`python3 -m pytest tests/test_train.py -p no:xdist`): 33 tests, of which seven
-simulate, the longest 12 s. Most of a run is cocotb's own work at each rck edge, and a link object adds its own
-cost over about 22 600 word() calls a bring-up.
+machine load of 5 to 6, before the trims. tests/test_train.py and tests/test_logic.py together
+took 118 s wall and 120 CPU s after them (`python3 -m pytest -q -p no:xdist tests/test_train.py
+tests/test_logic.py`, 48 tests). Most of a run is cocotb's own work at each rck edge, and a link
+object adds its own cost over about 24 000 word() calls a bring-up.
 
 ## 4. Failures met
 
