@@ -239,8 +239,9 @@ def ports(names):
 TX_PORTS = ([f"d16_{k}" for k in range(16)] + list(txclk.CLOCK_NODES)
             + [f"pu_en_{k}" for k in range(NSEG)] + [f"pd_en_{k}" for k in range(NSEG)]
             + [f"bst_en_{k}" for k in range(NSEG)] + ["bdly_0", "bdly_1", "pad"])
-RX_PORTS = (["dq", "strb"] + [f"vref_code_{k}" for k in range(6)] + ["rn", "rck"]
-            + [f"rx_{k}" for k in range(16)])
+RX_PORTS = (["dq", "strb"] + [f"vref_code_{k}" for k in range(6)]
+            + [f"cko_trim_{k}" for k in range(6)]
+            + ["rn", "rck"] + [f"rx_{k}" for k in range(16)])
 
 
 def code_th_levels(code):
@@ -286,6 +287,9 @@ def receive_codes(codes, rn_release_ps):
     L = ["* vref code: static levels, DC sources"]
     for k in range(6):
         L.append(static(f"Vvc{k}", f"vref_code_{k}", (codes["vref"] >> k) & 1))
+    L += ["* ck_o trim code: static levels, DC sources (code 32 unless trained)"]
+    for k in range(6):
+        L.append(static(f"Vck{k}", f"cko_trim_{k}", (codes.get("cko", 32) >> k) & 1))
     L += ["* reset of div8, released at the word clock's capture edge"]
     L += step_source("Vrn", "rn", rn_release_ps + EDGE_PS / 2)
     return L

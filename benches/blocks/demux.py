@@ -71,7 +71,7 @@ UI_PS = T_PS / 2
 EDGE_PS = 15.0
 VREF = 0.35
 SWING = 0.33
-STROBE_LEAD_PS = 30.0
+STROBE_LEAD_PS = 83.0            # strb_buf with the ck_o trim at code 32, tt (strobe.strb_buf_delays)
 TCQ_TOL = 1.1
 
 
@@ -286,7 +286,8 @@ vdd vdd 0 PWL(0 0 100p {{vdd}})
 vstrb strb_src 0 PULSE(0 {{vdd}} {T_START:g}p {EDGE_PS:g}p {EDGE_PS:g}p {T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)
 Rstrb strb_src strb {{100*rfac}}
 Cstrb strb 0 {{4f*cfac*wlf}}
-Xsb strb ck_e ck_o vdd 0 strb_buf
+* ck_o trim at code 32 (bit 5 high)
+Xsb strb 0 0 0 0 0 vdd ck_e ck_o vdd 0 strb_buf
 vrn rn 0 PWL(0 0 {RN_RELEASE - 7.5:g}p 0 {RN_RELEASE + 7.5:g}p {{vdd}})
 vdq dq_src 0 PWL({' '.join(pw)})
 Rdq dq_src dq {{50*rfac}}

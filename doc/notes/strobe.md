@@ -34,11 +34,13 @@ tests/test_strobe.py.
   complementary self-biased CMOS differential amplifiers", section II) on the swapped pair, two
   squaring inverters and a weak cross-coupled pair: the common-mode range reaches both rails and
   no bias is needed.
-- **strb_buf**: inverter (p = not a) and always-on transmission gate (q = a), then three inverters
-  a side (3:2, 6:4 and 20:16 fins). ck_e and ck_o both rise through the same kinds of stage, so
-  the odd sampling edge keeps half a period from the even one. There is no keeper between p and q:
-  a cross-coupled pair is a latch (design notes, "Strobe path, second pass"). The output stages are
-  sized for the real load, one sampler, one demux8 and (on ck_e) div8, about 8.5 fF at tt.
+- **strb_buf**: inverter (p = not a) and always-on transmission gate (q = a), then on each side a
+  3:2 inverter, four 6:4 trim inverters, a 6:4 inverter and the 20:16 output stage. ck_e and ck_o
+  both rise through the same kinds of stage, so the odd sampling edge keeps half a period from the
+  even one. There is no keeper between p and q: a cross-coupled pair is a latch (design notes,
+  "Strobe path, second pass"). The output stages are sized for the real load, one sampler, one
+  demux8 and (on ck_e) div8, about 8.5 fF at tt. The trim inverters carry the ck_o trim (section
+  "The ck_o trim").
 - **Balanced line nodes.** The net between two cells carries both cells' wire loads, so each cell's
   x carries a balancing 0.12 fF x cfac x wlf (Cb_x) to keep the rising and falling delays equal.
 - **Spine**: 400 um, 0.2 fF/um and 0.25 ohm/um (a wide upper-metal track, stated here,
