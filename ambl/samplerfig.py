@@ -138,18 +138,23 @@ def draw_plan(draws=OFFSET_DRAWS):
     return plan
 
 
-def deck(header_text, cells_text, programs, title, method="trap", tmax_ps=5.0, source=None):
+def deck(header_text, cells_text, programs, title, method="trap", tmax_ps=5.0, source=None,
+         codes=None):
     """Independent samplers, each with its own inp program, inn at vdd/2 and next stage.
 
     source None: both inputs from ideal sources behind R_INPUT. source {"r_ohm", "c_f"}: inp
     behind the line's impedance into the pad, inn from vdd/2 behind vref_dac's output (r_ohm
     and c_f as measured at the corner, so not scaled again). q<i>_<k>: q of instance i late in
     cycle k; vi<i>_<k>, vr<i>_<k> (with a source): inp and inn as ck<i> starts to rise;
-    ck_first, ck_last: ck0 through vdd/2 at the first and the last edge.
+    ck_first, ck_last: ck0 through vdd/2 at the first and the last edge. codes: each instance's
+    offset trim code, its pins tied to the rails (default the nominal code for every instance).
     """
     n_cycles = len(programs[0])
     if any(len(p) != n_cycles for p in programs):
         raise ValueError("programs of unequal length")
+    codes = [BENCH.OFS_NOMINAL] * len(programs) if codes is None else list(codes)
+    if len(codes) != len(programs) or not all(0 <= c < 64 for c in codes):
+        raise ValueError(f"need a trim code of 0 to 63 for each of {len(programs)} instances")
     lines = [f"* samplerfig: {title}", header_text.rstrip(), cells_text.rstrip(), "",
              "* supply and reference",
              ".option rshunt=1e12",
@@ -169,7 +174,7 @@ def deck(header_text, cells_text, programs, title, method="trap", tmax_ps=5.0, s
                       f"Cpad{i} inp{i} 0 {{{BENCH.C_PAD}*cfac}}",
                       f"Rn{i} vref inn{i} {source['r_ohm']:.6g}",
                       f"Cn{i} inn{i} 0 {source['c_f']:.6g}"]
-        lines += [f"X{i} inp{i} inn{i} ck{i} q{i} qb{i} vdd 0 sampler",
+        lines += [f"X{i} inp{i} inn{i} ck{i} {BENCH.ofs_ties(codes[i])} q{i} qb{i} vdd 0 sampler",
                   BENCH.next_stage(f"q{i}", f"qb{i}", f"ck{i}", str(i))]
         meas += [f".meas tran q{i}_{k} FIND v(q{i}) AT={edge_ps(k) + T_PS - READ_PS:.3f}p"
                  for k in range(n_cycles)]
@@ -315,8 +320,9 @@ class _Runner:
     stopped at a 5 ps largest step (trapezoidal or Gear) ran through at 2 ps.
     """
 
-    def __init__(self, header_text, cells_text, workdir, vdd, source=None):
+    def __init__(self, header_text, cells_text, workdir, vdd, source=None, codes=None):
         self.header, self.cells = header_text, cells_text
+        self.codes = codes
         self.workdir, self.vdd = pathlib.Path(workdir), vdd
         self.source = source
         self.cpu_s = 0.0
@@ -330,7 +336,8 @@ class _Runner:
             expect += [f"{x}{i}_{k}" for i in range(len(programs)) for k in range(n)
                        for x in ("vi", "vr")]
         for attempt, (method, tmax) in enumerate(ATTEMPTS):
-            text = deck(self.header, self.cells, programs, name, method, tmax, self.source)
+            text = deck(self.header, self.cells, programs, name, method, tmax, self.source,
+                        self.codes)
             if seed is not None:
                 text = mismatch.apply(text, seed)
             run_name = name if attempt == 0 else f"{name}_{method}_{tmax:g}ps"
@@ -360,14 +367,14 @@ def _refine(lo, hi, step_mv, rising):
     return levels if rising else levels[::-1]
 
 
-def trips(run, n_instances, steps_mv, name, seed=None):
+def trips(run, n_instances, steps_mv, name, seed=None, coarse_mv=TRIP_COARSE_MV):
     """(trip after 0, trip after 1) in mV for each instance, by a coarse staircase up and down
     and one refinement a step of steps_mv. A trip is the midpoint of its closest 0 and 1.
 
     Where the run measures its inputs, trips are in inp - vref at the edge, and each refinement
     is programmed at its measured levels less the instance's mean shift in the pass before.
     """
-    up_levels = list(TRIP_COARSE_MV)
+    up_levels = list(coarse_mv)
     down_levels = up_levels[-2::-1]
     program = ([force(up_levels[0] - FORCE_MV)] + [level(v, "up") for v in up_levels]
                + [level(v, "down") for v in down_levels])
@@ -511,6 +518,95 @@ def figures(header_text, cells_text, workdir, vdd, draws=OFFSET_DRAWS):
     out["cpu_offset_s"] = mm.cpu_s + vref_cpu
     out["cpu_by_run_s"] = {**run.cpu_by_run, **mm.cpu_by_run, "vref_dac": vref_cpu}
     return out
+
+
+# ---------------------------------------------------------------------------------------------
+# offset trim
+
+# Codes of the trim table's run: 32 and 63 and the code of each positive step alone (33, 34, 36,
+# 40, 48), 0 and 31 and each negative step alone with the extra step of ofs_5 low (30, 29, 27,
+# 23, 15), and the code below each of bits 2 to 4 on either side (35, 39, 47 and 28, 24, 16),
+# where the single steps add up worst. Every other code is interpolated.
+TRIM_CODES = (0, 15, 16, 23, 24, 27, 28, 29, 30, 31, 32, 33, 34, 35, 36, 39, 40, 47, 48, 63)
+TRIM_STEPS_MV = (4.0, 1.0)
+TRIM_COARSE_MV = np.arange(-144.0, 144.1, 16.0)   # the trim's ends reach past 80 mV at ss
+ORDER_MV = 0.5                 # a sum of single steps this far past its measured neighbour counts as on it
+
+
+def trim_sums(steps_mv):
+    """Sum of the measured single steps at every code (mV), from the table's measured trips
+    about code 32 (steps_mv: code to trip less the trip at 32, at TRIM_CODES)."""
+    extra = steps_mv[31]
+    negative = [steps_mv[31 - (1 << k)] - extra for k in range(5)]
+    positive = [steps_mv[32 + (1 << k)] for k in range(5)]
+    sums = []
+    for code in range(64):
+        if code >= 32:
+            sums.append(sum(w for k, w in enumerate(positive) if (code - 32) >> k & 1))
+        else:
+            sums.append(extra + sum(w for k, w in enumerate(negative) if not code >> k & 1))
+    return sums
+
+
+def trim_table(steps_mv):
+    """The 64 trim offsets (mV about code 32) from the measured codes.
+
+    A measured code keeps its figure. A code between two measured codes a and b (in code order)
+    is read off the line from a to b against the sum of the single steps that each code switches
+    on, so each bit keeps its own step and the bending of the whole trim is taken from the
+    measured codes on either side.
+    """
+    missing = [c for c in TRIM_CODES if c not in steps_mv]
+    if missing:
+        raise ValueError(f"no trip at trim codes {missing}")
+    sums = trim_sums(steps_mv)
+    measured = sorted(TRIM_CODES)
+    table = []
+    for code in range(64):
+        if code in steps_mv:
+            table.append(float(steps_mv[code]))
+            continue
+        a = max(c for c in measured if c < code)
+        b = min(c for c in measured if c > code)
+        span = sums[b] - sums[a]
+        share = (sums[code] - sums[a]) / span if span > 0 else -1.0
+        if -ORDER_MV <= sums[code] - sums[a] < 0 or 0 < sums[code] - sums[b] <= ORDER_MV:
+            share = min(max(share, 0.0), 1.0)
+        if not 0.0 <= share <= 1.0:
+            raise ValueError(f"the single trim steps do not order code {code} between codes {a}"
+                             f" and {b}: " + ", ".join(f"{c}: {steps_mv[c]:+.2f}" for c in measured))
+        table.append(float(steps_mv[a] + share * (steps_mv[b] - steps_mv[a])))
+    return table
+
+
+def ofs_trim_table(corner, workdir, netlist_text=None, wlf=None):
+    """Input-referred trip of the sampler at every offset trim code less its trip at code 32 (mV,
+    positive for a higher trip), nominal devices, behind the lane's source and load.
+
+    One instance a code of TRIM_CODES in one deck, each trip the mean of the trips after a 0 and
+    after a 1, refined to the last of TRIM_STEPS_MV; the other codes by trim_table.
+    """
+    from . import sims
+    workdir = pathlib.Path(workdir)
+    if netlist_text is None:
+        if os.environ.get("SIGNOFF_NETLIST"):
+            netlist_text = spice.cells_netlist()
+        else:
+            netlist_text = "\n".join((ROOT / "spice" / "cells" / f"{c}.sp").read_text()
+                                     for c in ("sampler", "dff", "vref_dac"))
+    cells = sims.subckts(netlist_text, ("sampler", "dff", "vref_dac"))
+    header = spice.header_text(corner, wlf=wlf)
+    vdd = corners.corner(corner)["vdd"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    source = vref_source(header, cells, workdir)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = _Runner(header, cells, workdir, vdd, source, codes=TRIM_CODES)
+    found = trips(run, len(TRIM_CODES), TRIM_STEPS_MV, "trim", coarse_mv=TRIM_COARSE_MV)
+    trip = {c: (up + down) / 2 for c, (up, down) in zip(TRIM_CODES, found)}
+    steps = {c: trip[c] - trip[32] for c in TRIM_CODES}
+    vref_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return {"ofs_trim_mv": trim_table(steps), "codes_run": list(TRIM_CODES),
+            "trip_at_32_mv": trip[32], "cpu_s": run.cpu_s + vref_cpu}
 
 
 # ---------------------------------------------------------------------------------------------

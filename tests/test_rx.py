@@ -18,7 +18,7 @@ PARENTS = ROOT / "spice" / "parents"
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 PORTS = {
-    "sampler": ["inp", "inn", "ck", "q", "qb", "vdd", "vss"],
+    "sampler": ["inp", "inn", "ck"] + [f"ofs_{k}" for k in range(6)] + ["q", "qb", "vdd", "vss"],
     "vref_dac": [f"code_{b}" for b in range(6)] + ["vref", "vdd", "vss"],
     "dff": ["d", "ck", "q", "qb", "vdd", "vss"],
     "dffr": ["d", "ck", "rn", "q", "qb", "vdd", "vss"],
@@ -197,13 +197,15 @@ def test_trip_without_one_clean_turn_fails(points):
         sampler.trip_mv(points)
 
 
-def _comparator(offset, hysteresis):
-    """A comparator that trips at offset + h/2 after a 0 and at offset - h/2 after a 1."""
-    def decisions(hdr, cells, workdir, levels_mv, seed, name):
+def _comparator(offset, hysteresis, step_mv=0.0):
+    """A comparator that trips at offset + h/2 after a 0 and at offset - h/2 after a 1, its
+    offset trim adding step_mv a code above 32."""
+    def decisions(hdr, cells, workdir, levels_mv, seed, name, code=32):
         out, held = [], 0
+        trip = offset + step_mv * (code - 32)
         for level in levels_mv:
             dv = level - 0.05
-            held = int(dv > offset + (hysteresis / 2 if held == 0 else -hysteresis / 2))
+            held = int(dv > trip + (hysteresis / 2 if held == 0 else -hysteresis / 2))
             out.append((dv, held))
         return out
     return decisions
@@ -230,12 +232,50 @@ def test_offset_figures_over_seeds(monkeypatch, capsys):
     import sampler
     values = {1: (10.0, 8.0, 4.0), 2: (-20.0, 6.0, 4.0), 3: (4.0, 9.0, 4.0)}
     monkeypatch.setattr(sampler, "offset_mv", lambda hdr, cells, wd, seed: values[seed])
-    f = sampler.offsets("", "", None, seeds=[1, 2, 3])
+    f, per_seed = sampler.offsets("", "", None, seeds=[1, 2, 3])
+    assert per_seed == [(1, 10.0, 8.0), (2, -20.0, 6.0), (3, 4.0, 9.0)]
     assert f["offset_max_mv"] == pytest.approx(20.0)
     assert f["offset_sigma_mv"] == pytest.approx(252.0 ** 0.5, abs=1e-6)   # about the mean, n - 1
     assert f["offset_mean_mv"] == pytest.approx(-2.0)
     assert f["offset_hysteresis_max_mv"] == pytest.approx(9.0)
     assert "seed 2: offset -20.00 mV" in capsys.readouterr().out
+
+
+def test_trim_code_cancels_the_offset():
+    import sampler
+    table = [2.1 * (c - 32) for c in range(64)]
+    assert sampler.trim_code(0.0, table) == 32
+    assert sampler.trim_code(10.0, table) == 27          # -10.5 is the nearest entry to -10
+    assert sampler.trim_code(-200.0, table) == 63        # past the range: its end
+
+
+@pytest.mark.parametrize("offset", [13.7, -21.2, 0.4])
+def test_a_seed_is_measured_again_at_its_trim_code(monkeypatch, capsys, offset):
+    """The trimmed offset is read from decisions at the picked code, not computed: a comparator
+    whose trim steps 2.3 mV a code against a table of 2.1 mV leaves the difference."""
+    import sampler
+    monkeypatch.setattr(sampler, "decisions", _comparator(offset, 8.0, step_mv=2.3))
+    table = [2.1 * (c - 32) for c in range(64)]
+    f = sampler.trimmed_offsets("", "", None, [(7, offset, 8.0)], table)
+    code = sampler.trim_code(offset, table)
+    assert f["offset_trimmed_mean_mv"] == pytest.approx(offset + 2.3 * (code - 32),
+                                                        abs=sampler.TRIM_STEP_MV / 2 + 0.01)
+    assert f"seed 7: code {code}," in capsys.readouterr().out
+
+
+def test_a_trimmed_trip_outside_its_span_is_searched_in_full(monkeypatch):
+    import sampler
+    monkeypatch.setattr(sampler, "decisions", _comparator(30.0, 6.0))
+    value, h, _ = sampler.trimmed_offset_mv("", "", None, 1, 32, 3.0, -3.0)
+    assert value == pytest.approx(30.0, abs=sampler.FINE_MV / 2)
+
+
+def test_trim_figures_of_a_table():
+    import sampler
+    table = [2.0 * (c - 32) + (0.5 if c % 2 else 0.0) for c in range(64)]
+    f = sampler.trim_figures(table)
+    assert f["ofs_range_low_mv"] == -64.0 and f["ofs_range_high_mv"] == pytest.approx(62.5)
+    assert f["ofs_step_max_mv"] == pytest.approx(2.5) and f["ofs_step_min_mv"] == pytest.approx(1.5)
 
 
 def test_a_planted_pair_mismatch_is_read_back_at_tt(tmp_path, monkeypatch):

@@ -299,7 +299,8 @@ def test_step_sits_at_its_time_with_its_levels():
 def test_deck_has_one_loaded_sampler_a_program():
     programs = [[samplerfig.force(-100.0), samplerfig.level(1.0, "up")]] * 3
     text = samplerfig.deck("* corner", "* cells", programs, "test")
-    assert len(re.findall(r"^X\d+ inp\d+ inn\d+ ck\d+ q\d+ qb\d+ vdd 0 sampler$", text, re.M)) == 3
+    assert len(re.findall(r"^X\d+ inp\d+ inn\d+ ck\d+ 0 0 0 0 0 vdd q\d+ qb\d+ vdd 0 sampler$", text,
+                          re.M)) == 3
     assert len(re.findall(r"^Xnx\d+ q\d+ ck\d+ .* dff$", text, re.M)) == 3
     assert len(re.findall(r"^R[pn]\d+ .* \{50\*rfac\}$", text, re.M)) == 6
     assert len(re.findall(r"^\.meas tran q\d+_\d+ ", text, re.M)) == 6
@@ -315,6 +316,60 @@ def test_draws_deck_has_the_lane_source_and_load():
     assert len(re.findall(r"^Rn\d+ vref inn\d+ 9207$", text, re.M)) == 2
     assert len(re.findall(r"^Cn\d+ inn\d+ 0 2.14e-13$", text, re.M)) == 2
     assert len(re.findall(r"^\.meas tran v[ir]\d+_\d+ FIND v\((inp|inn)\d+\)", text, re.M)) == 8
+
+
+def test_each_instance_takes_its_own_trim_code():
+    programs = [[samplerfig.force(-100.0), samplerfig.level(1.0, "up")]] * 3
+    text = samplerfig.deck("* corner", "* cells", programs, "test", codes=[0, 33, 63])
+    ties = re.findall(r"^X\d+ inp\d+ inn\d+ ck\d+ (.*) q\d+ qb\d+ vdd 0 sampler$", text, re.M)
+    assert ties == ["0 0 0 0 0 0", "vdd 0 0 0 0 vdd", "vdd vdd vdd vdd vdd vdd"]
+    with pytest.raises(ValueError):
+        samplerfig.deck("* corner", "* cells", programs, "test", codes=[0, 64, 1])
+
+
+def _trim_steps(step=2.0, bend=0.0):
+    """Steps about code 32 of a trim whose bits add (step a code), the sum bent by bend."""
+    def at(code):
+        d = step * (code - 32)
+        return d - bend * d * abs(d) / 64.0
+    return {c: at(c) for c in samplerfig.TRIM_CODES}
+
+
+def test_trim_table_keeps_the_measured_codes_and_a_linear_trim():
+    steps = _trim_steps()
+    table = samplerfig.trim_table(steps)
+    assert len(table) == 64
+    for c in samplerfig.TRIM_CODES:
+        assert table[c] == steps[c]
+    assert table == pytest.approx([2.0 * (c - 32) for c in range(64)])
+
+
+def test_trim_table_follows_a_bent_trim_between_the_measured_codes():
+    """A trim that compresses at large codes: the codes between the measured ones fall on the
+    line between their neighbours, within half a step of the bent trim."""
+    steps = _trim_steps(bend=0.1)
+    table = samplerfig.trim_table(steps)
+    exact = [2.0 * (c - 32) - 0.1 * 2.0 * (c - 32) * abs(2.0 * (c - 32)) / 64.0 for c in range(64)]
+    assert np.all(np.diff(table) > 0)
+    assert np.max(np.abs(np.array(table) - np.array(exact))) < 1.0
+
+
+def test_trim_sums_take_the_extra_step_below_32():
+    steps = {c: 0.0 for c in samplerfig.TRIM_CODES}
+    steps.update({31: -1.0, 30: -3.0, 29: -5.0, 27: -9.0, 23: -17.0, 15: -33.0,
+                  33: 2.0, 34: 4.0, 36: 8.0, 40: 16.0, 48: 32.0})
+    sums = samplerfig.trim_sums(steps)
+    assert sums[32] == 0 and sums[31] == -1.0 and sums[0] == -1.0 - 2 - 4 - 8 - 16 - 32
+    assert sums[63] == 62.0 and sums[35] == 6.0 and sums[28] == -1.0 - 2 - 4
+
+
+def test_a_trim_table_with_a_missing_code_or_a_backward_step_fails():
+    steps = _trim_steps()
+    with pytest.raises(ValueError):
+        samplerfig.trim_table({c: v for c, v in steps.items() if c != 48})
+    steps[33] = -5.0
+    with pytest.raises(ValueError):
+        samplerfig.trim_table(steps)
 
 
 def test_a_step_outside_its_cycle_fails():

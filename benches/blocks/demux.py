@@ -45,6 +45,11 @@
                 - rck rising - dff hold; the loaded edge is the one of the two before rck that
                 leaves the larger of the two slacks
      rck_delay_{min,max}_ps = rising edge of div8's clock to rck rising (div8's ripple)
+   The chain runs a second time with the samplers' offset trims at the two ends of their range
+   (TRIM_ENDS: code 0 on ck_e's sampler, 63 on ck_o's), where the trim loads them most; its
+   figures carry the prefix trim_ends_, its 20 mV resolve is the slower of the two codes (each about
+   its own trip from the trim table at the corner), and its
+   bit errors count in word_bit_errors. The first run has both trims at code 32.
 Under signoff the corner comes from $SIGNOFF_HEADER, the cells (sampler, vref_dac, dff, dffr,
 strb_buf) from $SIGNOFF_NETLIST and the runs go to $SIGNOFF_DIR; by hand each run takes a new folder
 under /tmp/ambl/rx/demux/. The parents div8 and demux8 are .included from spice/parents/. Exits
@@ -250,9 +255,10 @@ def best_offset(words, bits):
 T_START = 200.0        # ck_e first rising edge starts here (50 % at +7.5)
 RN_RELEASE = T_START + 3.5 * T_PS + EDGE_PS / 2   # near a falling edge of ck_e, away from its rising edges
 NWORDS = 5
+TRIM_ENDS = (0, 63)    # offset trim codes of the second chain run: ck_e's sampler, ck_o's
 
 
-def chain_deck(hdr, cells, div_clock="ck_e"):
+def chain_deck(hdr, cells, div_clock="ck_e", codes=(32, 32)):
     first_edge = T_START + EDGE_PS / 2 + STROBE_LEAD_PS
     # bit k centred on first_edge + k UI (even bits on ck_e rising, odd on ck_o rising)
     t_end = RN_RELEASE + (NWORDS + 2) * 8 * T_PS
@@ -294,8 +300,8 @@ Cpad dq 0 {{200f*cfac}}
 vref vref_src 0 {VREF}
 Rref vref_src vref {{3.2k*rfac}}
 Cref vref 0 {{0.2p*cfac}} IC={VREF}
-Xse dq vref ck_e qe qbe vdd 0 sampler
-Xso dq vref ck_o qo qbo vdd 0 sampler
+Xse dq vref ck_e {sampler_bench.ofs_ties(codes[0])} qe qbe vdd 0 sampler
+Xso dq vref ck_o {sampler_bench.ofs_ties(codes[1])} qo qbo vdd 0 sampler
 Xdiv {div_clock} rn rck vdd 0 div8
 Xde qe ck_e rck {qe} vdd 0 demux8
 Xdo qo ck_o rck {qo} vdd 0 demux8
@@ -313,11 +319,12 @@ wrdata chain.txt {' '.join(saves)}
     return deck, bits, first_edge, t_end
 
 
-def chain_figures(corner, flops, resolve_20mv_ps, base, div_clock="ck_e", word_order="o_first"):
+def chain_figures(corner, flops, resolve_20mv_ps, base, div_clock="ck_e", word_order="o_first",
+                  codes=(32, 32)):
     hdr = header(corner)
     deck, bits, first_edge, t_end = chain_deck(hdr, cells_text(["sampler", "dff", "dffr", "strb_buf"]),
-                                               div_clock)
-    wd = base / "chain"
+                                               div_clock, codes)
+    wd = base / ("chain" if tuple(codes) == (32, 32) else f"chain_{codes[0]}_{codes[1]}")
     m = spice.run(deck, wd, name="chain", expect=["vddm"], outputs=["chain.txt"])
     vdd = m["vddm"]
     t, v = spice.read_wrdata(wd / "chain.txt")
@@ -445,6 +452,22 @@ def main():
                     header(a.corner), cells_text(["sampler", "vref_dac", "dff"]), base / "resolve")
                 resolve = out["sampler_resolve_20mv_ps"] = max(pos, neg)
             out.update(chain_figures(a.corner, out, resolve, base, a.div8_clock, a.word_order))
+            if not a.chain_only:
+                # the offset trim at its two ends, one a sampler: sampler to demux again
+                from ambl import samplerfig
+                cells = cells_text(["sampler", "vref_dac", "dff"])
+                corner = a.corner or os.environ.get("SIGNOFF_CORNER", "tt")
+                table = samplerfig.ofs_trim_table(corner, base / "trim", netlist_text=cells)["ofs_trim_mv"]
+                slowest = max(max(sampler_bench.resolve(header(a.corner), cells, base / "resolve",
+                                                        code=code, centre_mv=table[code])[:2])
+                              for code in TRIM_ENDS)
+                out["trim_ends_resolve_20mv_ps"] = slowest
+                trimmed = chain_figures(a.corner, out, slowest, base, a.div8_clock, a.word_order,
+                                        TRIM_ENDS)
+                for name in ("word_bit_errors", "sampler_ck_q_min_ps", "sampler_ck_q_max_ps",
+                             "sr_setup_slack_ps", "sr_hold_slack_ps"):
+                    out[f"trim_ends_{name}"] = trimmed[name]
+                out["word_bit_errors"] += trimmed["word_bit_errors"]
     except (spice.SimError, OSError, ValueError) as exc:
         for k, val in out.items():
             print(f"{k} = {val:.6g}")

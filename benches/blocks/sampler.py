@@ -11,7 +11,10 @@ Figures:
     resolve_pos_ps = clock edge (ck rising through vdd/2) to q rising through vdd/2, inp - inn =
                      +20 mV, after a decision of the other sign (q must flip)
     resolve_neg_ps = the same for -20 mV, q falling
-    resolve_ps     = the larger of the two (row sampler_resolve, at most 60 ps at ss and ss_cold)
+    resolve_ps     = the larger of the two (row sampler_resolve, at most 60 ps at ss and ss_cold),
+                     worst of code 32 and of the offset trim's two ends (codes 0 and 63, each with
+                     the steps about its own trip from the trim table); resolve_nominal_ps and
+                     resolve_code0_ps, resolve_code63_ps give each
     hold_glitch_mv = largest move of a held q (away from its rail) in a cycle that repeats the last
                      decision: q must not glitch while the StrongARM resets and decides again
     kickback_vref_mv = largest |v(vref) - its value before the clocks start| while two samplers
@@ -19,6 +22,13 @@ Figures:
                      nearest 0.35 V, so the DAC's own output impedance and decap are in the path
     kickback_dq_mv = the same at dq: a 200 fF pad (x cfac) fed by 50 ohm (x rfac) from a static
                      source 20 mV above vref (the far end of the 50 ohm line, seen as its Z0)
+                     Both are the worse of two runs: both trims at code 32 (printed as
+                     kickback_vref_nominal_mv, kickback_dq_nominal_mv) and at the trim's two ends
+                     (ck_e's sampler at code 0, ck_o's at 63)
+    ofs_range_low_mv, ofs_range_high_mv, ofs_step_max_mv, ofs_step_min_mv, ofs_step_mean_mv =
+                     the offset trim's table at this corner (ambl/samplerfig.py ofs_trim_table:
+                     trip at each code less the trip at code 32, nominal devices, behind the lane's
+                     source and load): its ends, and its largest, smallest and mean step
     cin_ck_low_ff, cin_ck_high_ff = small-signal capacitance of inp at 1 GHz (ac run), ck held low
                      (reset) and high (decided); inn has the same by symmetry
     offset_sigma_mv, offset_max_mv = at tt only, over the 30 seeds of SEEDS["sampler"] (ambl/mismatch.py,
@@ -27,6 +37,10 @@ Figures:
                      the mean of its two trips, inp - vref at which the decision turns on a staircase
                      rising after a 0 and on one falling after a 1, each found to 4 mV; their difference
                      is printed as the hysteresis (offset_hysteresis_mean_mv, offset_hysteresis_max_mv)
+    offset_trimmed_sigma_mv, offset_trimmed_max_mv, offset_trimmed_mean_mv = at tt, the same seeds
+                     each measured again at the trim code that the table picks for its offset at
+                     code 32 (the entry nearest minus that offset), its two trips searched in 1 mV
+                     steps within 4 mV of where the table puts them (the full search where not)
 Each decision drives its next stage: q into a dff on the same clock (the first shift stage of
 demux8) behind 5 um of route at 0.2 fF/um, qb into its local wire. inn is vref from the vref_dac
 cell at the code nearest 0.35 V; inp is that code's ideal level +- 20 mV from a 50 ohm source
@@ -55,6 +69,8 @@ T0_PS = 40.0           # first rising edge (50 % point at T0 + 7.5 ps)
 EDGE_PS = 15.0
 VCM = 0.35
 DV = 0.020
+OFS_NOMINAL = 32       # offset trim code that adds no offset
+TRIM_ENDS = (0, 63)    # the trim's two ends, where resolve and kickback are measured again
 R_CLOCK = 100          # ohm, clock source impedance
 R_DATA = 50            # ohm, dq source impedance (the line's Z0)
 C_PAD = "200f"
@@ -94,6 +110,11 @@ def dac_lines():
 Xdac {' '.join(f'c{b}' for b in range(6))} vref vdd 0 vref_dac"""
 
 
+def ofs_ties(code=OFS_NOMINAL, high="vdd", low="0"):
+    """The six offset trim pins at a code, tied to the rails."""
+    return " ".join(high if code >> k & 1 else low for k in range(6))
+
+
 def clock_source(name, node, start_ps, inverted=False):
     """A 6.4 GHz clock with 15 ps edges behind R_CLOCK."""
     lo, hi = ("{vdd}", "0") if inverted else ("0", "{vdd}")
@@ -113,7 +134,7 @@ def next_stage(q, qb, ck, tag):
 SIGNS = (+1, -1, +1, +1, -1, -1, +1, -1, -1, +1)   # sign of inp - inn at each edge
 
 
-def stimulus_lines(pw, subckt):
+def stimulus_lines(pw, subckt, code=OFS_NOMINAL):
     """Supply, clock, vref_dac, inp from PWL points pw behind 50 ohm into the pad, and the sampler
     with its next stage."""
     return f"""\
@@ -124,18 +145,19 @@ vdd vdd 0 {{vdd}}
 vp src 0 PWL({' '.join(pw)})
 Rp src inp {{{R_DATA}*rfac}}
 Cpad inp 0 {{{C_PAD}*cfac}}
-X1 inp vref ck q qb vdd 0 {subckt}
+X1 inp vref ck {ofs_ties(code)} q qb vdd 0 {subckt}
 {next_stage("q", "qb", "ck", "")}"""
 
 
-def resolve_deck(hdr, cells, subckt="sampler"):
-    """inp = VCM + sign DV at each edge (SIGNS); d<k>: edge k to q crossing vdd/2 where the sign
-    flips; gl<k>: q's extreme over cycle k where the sign repeats (q must hold its rail)."""
-    pw = [f"0 {{{DAC_LEVEL}{SIGNS[0] * DV:+g}}}"]
+def resolve_deck(hdr, cells, subckt="sampler", code=OFS_NOMINAL, centre_mv=0.0):
+    """inp = VCM + centre + sign DV at each edge (SIGNS); d<k>: edge k to q crossing vdd/2 where
+    the sign flips; gl<k>: q's extreme over cycle k where the sign repeats (q must hold its rail).
+    centre_mv puts the steps about the trip of a trim code."""
+    pw = [f"0 {{{DAC_LEVEL}{SIGNS[0] * DV + centre_mv * 1e-3:+g}}}"]
     for k in range(1, len(SIGNS)):
         t = T0_PS + k * T_PS - 60
-        pw.append(f"{t:g}p {{{DAC_LEVEL}{SIGNS[k - 1] * DV:+g}}} "
-                  f"{t + 5:g}p {{{DAC_LEVEL}{SIGNS[k] * DV:+g}}}")
+        pw.append(f"{t:g}p {{{DAC_LEVEL}{SIGNS[k - 1] * DV + centre_mv * 1e-3:+g}}} "
+                  f"{t + 5:g}p {{{DAC_LEVEL}{SIGNS[k] * DV + centre_mv * 1e-3:+g}}}")
     meas = []
     for k in range(2, len(SIGNS)):
         edge = T0_PS + k * T_PS + EDGE_PS / 2
@@ -149,7 +171,7 @@ def resolve_deck(hdr, cells, subckt="sampler"):
     return f"""* sampler: resolve time and hold, +-20 mV against vref_dac
 {hdr}
 {cells}
-{stimulus_lines(pw, subckt)}
+{stimulus_lines(pw, subckt, code)}
 .tran 0.25p {T0_PS + (len(SIGNS) + 0.5) * T_PS:g}p
 .meas tran vddm AVG v(vdd) FROM=0 TO=10p
 {chr(10).join(meas)}
@@ -157,19 +179,20 @@ def resolve_deck(hdr, cells, subckt="sampler"):
 """
 
 
-def resolve(hdr, cells, workdir, subckt="sampler"):
+def resolve(hdr, cells, workdir, subckt="sampler", code=OFS_NOMINAL, centre_mv=0.0):
     """(resolve for +DV, resolve for -DV, largest glitch of a held q in mV)."""
     flips = [k for k in range(2, len(SIGNS)) if SIGNS[k] != SIGNS[k - 1]]
     holds = [k for k in range(2, len(SIGNS)) if SIGNS[k] == SIGNS[k - 1]]
     names = [f"d{k}" for k in flips] + [f"gl{k}" for k in holds] + ["vddm"]
-    m = spice.run(resolve_deck(hdr, cells, subckt), workdir, expect=names, name="resolve")
+    m = spice.run(resolve_deck(hdr, cells, subckt, code, centre_mv), workdir, expect=names,
+                  name="resolve" if code == OFS_NOMINAL else f"resolve_{code}")
     pos = max(m[f"d{k}"] for k in flips if SIGNS[k] > 0) * 1e12
     neg = max(m[f"d{k}"] for k in flips if SIGNS[k] < 0) * 1e12
     glitch = max((m["vddm"] - m[f"gl{k}"]) if SIGNS[k] > 0 else m[f"gl{k}"] for k in holds) * 1e3
     return pos, neg, glitch
 
 
-def kickback_deck(hdr, cells):
+def kickback_deck(hdr, cells, codes=(OFS_NOMINAL, OFS_NOMINAL)):
     ncyc = 20
     td = 1000.0
     tstop = td + ncyc * T_PS
@@ -185,8 +208,8 @@ Rs src dq {{{R_DATA}*rfac}}
 Cpad dq 0 {{{C_PAD}*cfac}}
 {clock_source("ck_e", "ck_e", td)}
 {clock_source("ck_o", "ck_o", td, inverted=True)}
-Xse dq vref ck_e qe qbe vdd 0 sampler
-Xso dq vref ck_o qo qbo vdd 0 sampler
+Xse dq vref ck_e {ofs_ties(codes[0])} qe qbe vdd 0 sampler
+Xso dq vref ck_o {ofs_ties(codes[1])} qo qbo vdd 0 sampler
 {next_stage("qe", "qbe", "ck_e", "e")}
 {next_stage("qo", "qbo", "ck_o", "o")}
 .tran 0.25p {tstop:g}p
@@ -201,15 +224,15 @@ Xso dq vref ck_o qo qbo vdd 0 sampler
 """
 
 
-def kickback(hdr, cells, workdir):
-    m = spice.run(kickback_deck(hdr, cells), workdir, name="kickback",
+def kickback(hdr, cells, workdir, codes=(OFS_NOMINAL, OFS_NOMINAL)):
+    m = spice.run(kickback_deck(hdr, cells, codes), workdir, name=f"kickback_{codes[0]}_{codes[1]}",
                   expect=["vref0", "dq0", "vref_max", "vref_min", "dq_max", "dq_min", "qe_avg"])
     kv = max(m["vref_max"] - m["vref0"], m["vref0"] - m["vref_min"]) * 1e3
     kd = max(m["dq_max"] - m["dq0"], m["dq0"] - m["dq_min"]) * 1e3
     return kv, kd, m
 
 
-def cin_deck(hdr, cells, ck_level):
+def cin_deck(hdr, cells, ck_level, code=OFS_NOMINAL):
     return f"""* sampler: input capacitance of inp at 1 GHz, ck held {ck_level}
 {hdr}
 {cells}
@@ -218,7 +241,7 @@ vdd vdd 0 {{vdd}}
 vck ck 0 {{vdd*{1 if ck_level == 'high' else 0}}}
 vp inp 0 DC {VCM + DV:g} AC 1
 vn inn 0 {VCM}
-X1 inp inn ck q qb vdd 0 sampler
+X1 inp inn ck {ofs_ties(code)} q qb vdd 0 sampler
 Cq q 0 {{1f*cfac}}
 Cqb qb 0 {{1f*cfac}}
 .ac lin 1 1e9 1e9
@@ -249,9 +272,11 @@ FINE_MV = 4.0                                      # second pass, inside the coa
 HYSTERESIS_MV = 28.0                               # the falling fine run reaches this far below the bracket
 FORCE_MV = 80.0                                    # beyond the bracket: sets the held decision
 OFFSET_TMAX_PS = 5.0                               # 0.5 ps moved no trip by more than 0.02 mV
+TRIM_STEP_MV = 1.0                                 # trimmed trips: steps about the expected trip
+TRIM_SPAN_MV = 4.0                                 # and how far they reach either side of it
 
 
-def offset_deck(hdr, cells, levels_mv):
+def offset_deck(hdr, cells, levels_mv, code=OFS_NOMINAL):
     """One decision a clock cycle, inp stepping through levels_mv about the DAC's ideal level;
     vi<k>, vr<k>: inp and vref at edge k, q<k>: q late in its cycle."""
     pw = [f"0 {{{DAC_LEVEL}{levels_mv[0] * 1e-3:+g}}}"]
@@ -268,7 +293,7 @@ def offset_deck(hdr, cells, levels_mv):
     return f"""* sampler: decisions on a staircase about vref, for its input-referred offset
 {hdr}
 {cells}
-{stimulus_lines(pw, "sampler")}
+{stimulus_lines(pw, "sampler", code)}
 .tran 1p {T0_PS + len(levels_mv) * T_PS:g}p 0 {OFFSET_TMAX_PS:g}p
 .meas tran vddm AVG v(vdd) FROM=0 TO=10p
 {chr(10).join(meas)}
@@ -276,11 +301,11 @@ def offset_deck(hdr, cells, levels_mv):
 """
 
 
-def decisions(hdr, cells, workdir, levels_mv, seed, name):
+def decisions(hdr, cells, workdir, levels_mv, seed, name, code=OFS_NOMINAL):
     """(inp - vref in mV, decision 0 or 1) at each level, with the draws of a seed."""
     n = len(levels_mv)
     names = [f"{x}{k}" for k in range(n) for x in ("vi", "vr", "q")] + ["vddm"]
-    text = mismatch.apply(offset_deck(hdr, cells, levels_mv), seed)
+    text = mismatch.apply(offset_deck(hdr, cells, levels_mv, code), seed)
     m = spice.run(text, workdir, expect=names, name=name)
     return [((m[f"vi{k}"] - m[f"vr{k}"]) * 1e3, int(m[f"q{k}"] > m["vddm"] / 2)) for k in range(n)]
 
@@ -302,9 +327,9 @@ def trip_mv(points):
     return (max(zeros) + min(ones)) / 2, min(ones) - max(zeros)
 
 
-def offset_mv(hdr, cells, workdir, seed):
+def offset_mv(hdr, cells, workdir, seed, code=OFS_NOMINAL):
     """Input-referred offset of the sampler with one seed's draws (mV), its hysteresis (mV) and
-    the larger width of the two trip intervals (mV).
+    the larger width of the two trip intervals (mV), at an offset trim code.
 
     The decision held in the SR latch moves the next trip, so the trip is found twice: on a
     rising staircase after a 0 and on a falling one after a 1. The offset is their mean, the
@@ -312,18 +337,19 @@ def offset_mv(hdr, cells, workdir, seed):
     a fine pass, its held decision set first by a FORCE_MV level, narrows it in FINE_MV steps
     and then falls in FINE_MV steps from the top of that bracket to HYSTERESIS_MV below it.
     """
+    tag = f"offset_{seed}" if code == OFS_NOMINAL else f"offset_{seed}_code{code}"
     levels = COARSE_MV
-    coarse = decisions(hdr, cells, workdir, levels, seed, f"offset_{seed}_coarse")
+    coarse = decisions(hdr, cells, workdir, levels, seed, f"{tag}_coarse", code)
     if len({q for _, q in coarse}) == 1:
         levels = WIDE_MV
-        coarse = decisions(hdr, cells, workdir, levels, seed, f"offset_{seed}_wide")
+        coarse = decisions(hdr, cells, workdir, levels, seed, f"{tag}_wide", code)
     trip_mv(coarse)
     step = levels[1] - levels[0]
     lo = max(lv for lv, (_, q) in zip(levels, coarse) if q == 0)
     f_up = list(np.arange(lo + FINE_MV, lo + step - FINE_MV / 2, FINE_MV))
     f_down = list(np.arange(lo + step, lo + step - HYSTERESIS_MV - FINE_MV / 2, -FINE_MV))
     fine = decisions(hdr, cells, workdir, [lo - FORCE_MV] + f_up + [lo + step + FORCE_MV] + f_down,
-                     seed, f"offset_{seed}_fine")
+                     seed, f"{tag}_fine", code)
     n = len(f_up)
     if fine[0][1] != 0 or fine[n + 1][1] != 1:
         raise ValueError(f"seed {seed}: the forcing levels did not set the held decision")
@@ -332,9 +358,31 @@ def offset_mv(hdr, cells, workdir, seed):
     return (t_up + t_down) / 2, t_up - t_down, max(w_up, w_down)
 
 
+def trimmed_offset_mv(hdr, cells, workdir, seed, code, up_mv, down_mv):
+    """Offset, hysteresis and trip width (mV) of a seed at its trim code, found in TRIM_STEP_MV
+    steps within TRIM_SPAN_MV of the trips expected there (up_mv after a 0, down_mv after a 1).
+
+    A trip outside that span is searched again over the full range (offset_mv at the code).
+    """
+    up = list(np.arange(up_mv - TRIM_SPAN_MV, up_mv + TRIM_SPAN_MV + TRIM_STEP_MV / 2, TRIM_STEP_MV))
+    down = list(np.arange(down_mv + TRIM_SPAN_MV, down_mv - TRIM_SPAN_MV - TRIM_STEP_MV / 2,
+                          -TRIM_STEP_MV))
+    found = decisions(hdr, cells, workdir, [up[0] - FORCE_MV] + up + [down[0] + FORCE_MV] + down,
+                      seed, f"trimmed_{seed}_code{code}", code)
+    n = len(up)
+    if found[0][1] != 0 or found[n + 1][1] != 1:
+        raise ValueError(f"seed {seed}: the forcing levels did not set the held decision")
+    try:
+        t_up, w_up = trip_mv(found[1:n + 1])
+        t_down, w_down = trip_mv(found[n + 2:])
+    except ValueError:
+        return offset_mv(hdr, cells, workdir, seed, code)
+    return (t_up + t_down) / 2, t_up - t_down, max(w_up, w_down)
+
+
 def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"]):
     """offset_sigma_mv (about the mean), offset_max_mv (largest |offset|) and the hysteresis
-    over the seeds."""
+    over the seeds at code 32, and each seed's (offset, hysteresis)."""
     values, hyst = [], []
     for seed in seeds:
         value, h, width = offset_mv(hdr, cells, workdir, seed)
@@ -343,9 +391,40 @@ def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"]):
         values.append(value)
         hyst.append(h)
     v = np.array(values)
-    return {"offset_sigma_mv": float(v.std(ddof=1)), "offset_max_mv": float(np.abs(v).max()),
-            "offset_mean_mv": float(v.mean()), "offset_hysteresis_mean_mv": float(np.mean(hyst)),
-            "offset_hysteresis_max_mv": float(np.max(hyst)), "offset_seeds": len(v)}
+    figures = {"offset_sigma_mv": float(v.std(ddof=1)), "offset_max_mv": float(np.abs(v).max()),
+               "offset_mean_mv": float(v.mean()), "offset_hysteresis_mean_mv": float(np.mean(hyst)),
+               "offset_hysteresis_max_mv": float(np.max(hyst)), "offset_seeds": len(v)}
+    return figures, list(zip(seeds, values, hyst))
+
+
+def trim_code(offset_mv_, table_mv):
+    """The trim code whose table entry best cancels an offset at code 32."""
+    return int(np.argmin(np.abs(offset_mv_ + np.asarray(table_mv))))
+
+
+def trimmed_offsets(hdr, cells, workdir, per_seed, table_mv):
+    """Each seed's offset measured again at the code the table picks for it."""
+    values = []
+    for seed, offset, hyst in per_seed:
+        code = trim_code(offset, table_mv)
+        shift = table_mv[code]
+        value, h, width = trimmed_offset_mv(hdr, cells, workdir, seed, code,
+                                            offset + shift + hyst / 2, offset + shift - hyst / 2)
+        print(f"# seed {seed}: code {code}, offset {value:+.2f} mV trimmed ({offset:+.2f} mV at 32),"
+              f" hysteresis {h:.2f} mV", flush=True)
+        values.append(value)
+    v = np.array(values)
+    return {"offset_trimmed_sigma_mv": float(v.std(ddof=1)),
+            "offset_trimmed_max_mv": float(np.abs(v).max()),
+            "offset_trimmed_mean_mv": float(v.mean())}
+
+
+def trim_figures(table_mv):
+    """Range and steps of the offset trim table (mV)."""
+    steps = np.diff(table_mv)
+    return {"ofs_range_low_mv": float(table_mv[0]), "ofs_range_high_mv": float(table_mv[-1]),
+            "ofs_step_max_mv": float(steps.max()), "ofs_step_min_mv": float(steps.min()),
+            "ofs_step_mean_mv": float(steps.mean())}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -353,7 +432,8 @@ def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"]):
 # inverter, NOR SR latch) against the cell's n-input one, at equal fins; then fins of the cell.
 
 P_INPUT = """
-.subckt sampler_pin inp inn ck q qb vdd vss
+* offset trim pins are left open: the sweep compares the input pairs at the nominal code
+.subckt sampler_pin inp inn ck ofs_0 ofs_1 ofs_2 ofs_3 ofs_4 ofs_5 q qb vdd vss
 Nci ckb ck vdd vdd pmos_lvt nfin=4 asej={{4*afin}} adej={{4*afin}} psej={{4*pfin}} pdej={{4*pfin}}
 Ncj ckb ck vss vss nmos_lvt nfin=4 asej={{4*afin}} adej={{4*afin}} psej={{4*pfin}} pdej={{4*pfin}}
 Ntail tail ckb vdd vdd pmos_lvt nfin={t} asej={{{t}*afin}} adej={{{t}*afin}} psej={{{t}*pfin}} pdej={{{t}*pfin}}
@@ -424,22 +504,41 @@ def main():
         corner = a.corner or os.environ.get("SIGNOFF_CORNER", "tt")
         base = run_folder(tag, a.workdir)
         cells = cells_text(["sampler", "vref_dac", "dff"])
+        from ambl import samplerfig
         out = {}
+        table = None
         if not a.offset_only:
             pos, neg, glitch = resolve(hdr, cells, base / "resolve")
+            out.update({"resolve_nominal_ps": max(pos, neg), "hold_glitch_mv": glitch})
+            if not a.no_kickback:
+                trim = samplerfig.ofs_trim_table(corner, base / "trim", netlist_text=cells)
+                table = trim["ofs_trim_mv"]
+                out.update(trim_figures(table))
+                out["ofs_trim_cpu_s"] = trim["cpu_s"]
+                for code in TRIM_ENDS:
+                    p, n, g = resolve(hdr, cells, base / "resolve", code=code, centre_mv=table[code])
+                    out[f"resolve_code{code}_ps"] = max(p, n)
+                    pos, neg, glitch = max(pos, p), max(neg, n), max(glitch, g)
             out.update({"resolve_pos_ps": pos, "resolve_neg_ps": neg, "resolve_ps": max(pos, neg),
                         "hold_glitch_mv": glitch})
             if not a.no_kickback:
                 kv, kd, m = kickback(hdr, cells, base / "kick")
-                out.update({"kickback_vref_mv": kv, "kickback_dq_mv": kd, "vref_v": m["vref0"]})
+                out.update({"kickback_vref_nominal_mv": kv, "kickback_dq_nominal_mv": kd})
+                kv_end, kd_end, _ = kickback(hdr, cells, base / "kick", TRIM_ENDS)
+                out.update({"kickback_vref_mv": max(kv, kv_end), "kickback_dq_mv": max(kd, kd_end),
+                            "vref_v": m["vref0"]})
                 out.update(input_capacitance(hdr, cells_text(["sampler"]), base / "cin"))
             for k, val in out.items():
                 print(f"{k} = {val:.6g}", flush=True)
 
-        # offset over the mismatch seeds, at tt only (row sampler_offset)
+        # offset over the mismatch seeds, at tt only (row sampler_offset), then each seed trimmed
         if corner == "tt" and not a.no_kickback:
-            for k, val in offsets(hdr, cells, base / "offset").items():
+            figures, per_seed = offsets(hdr, cells, base / "offset")
+            for k, val in figures.items():
                 print(f"{k} = {val:.6g}", flush=True)
+            if table is not None:
+                for k, val in trimmed_offsets(hdr, cells, base / "offset", per_seed, table).items():
+                    print(f"{k} = {val:.6g}", flush=True)
     except (spice.SimError, OSError, ValueError) as exc:
         print(f"sampler: simulation failed: {exc}", file=sys.stderr)
         return 1

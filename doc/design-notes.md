@@ -1158,3 +1158,38 @@ before), and its table of terms was not printed.
   lone zero, which is what moves the trained instant.
 - Outcome: BOOST_SEGMENTS stays 3 at delay setting 1 (ambl/sims.py). At ss_cold it gives
   0.1175 UI (`--corner ss_cold`).
+
+## Sampler offset trim
+
+### Switched capacitance on the integrating nodes could not reach 4 sigma
+- Seen: the StrongARM reads a capacitive imbalance on xn and xp strongly, 17.9 mV for an ideal
+  0.3 fF on xn at tt and 45.8 mV for 1 fF, but a trim must also carry its off state. A 16-fin nmos
+  varactor on xn read 17.9 mV off and 41.9 mV on, so an off fin costs about 0.6 of what an on fin
+  gives. A sign and magnitude trim of 2-fin varactor units (32 units a side) reached -30.0 and
+  +35.9 mV at codes 0 and 63. A capacitor behind a switch fares worse, because its private net
+  carries 0.15 fF x cfac x wlf of wire. These are the bench's offset search (offset_mv, no
+  mismatch, tt) on copies of the cell; the scripts were not kept.
+- Cause: the off load of every unit stays on both nodes and slows the integration that the trim
+  must unbalance, so the range saturates.
+- Outcome: the trim switches current instead. An ideal 10 uA into xn while ck is high moved the
+  trip by -12.1 mV at tt.
+
+### Current branches gated by vref alone bent the trip
+- Seen: branches of 1, 2, 4 and 8 fins gated by inn with a 1-fin varactor as the least step read
+  -57.3 mV at code 0 and +28.4 mV at code 63 (ambl.samplerfig's trips, 16 codes, tt).
+- Cause: the trip is where the input pair's current, about exponential in its gate voltage here,
+  matches the other side's. Raising the trip by current on xp needs ever more current, lowering
+  it by current on xn ever less.
+- Fix: part of each branch's fins sit on the other input (inp on the raising side, inn on the
+  lowering side), which bends the other way. With 2/0, 3/1, 6/2, 11/5 fins (inn/inp) on xp and the
+  mirror on xn the trim read +65.4 and -59.6 mV. Moving fins towards inn on xn (10/7 for bit 4)
+  reached -69.5 mV but put 7.4 mV into the step from code 16 to 15 and 1.2 mV of offset at code
+  32, from xn's one extra fin. The cell keeps 9/7 on xn: the table reads -68.37 to +64.90 mV at tt
+  with steps of 0 to 3.08 mV and -0.02 mV at code 32 (trim table, doc/notes/offset-trim.md).
+
+### Eight samplers in one deck lost their operating point
+- Seen: the trim table's deck of eight samplers at codes 32 to 63 stopped at its operating
+  point (gmin and source stepping failed, every node NaN); each sampler alone ran, and so did
+  eight at code 0.
+- Cause: behind an off enable the branch node floats between the enable and a gate at 0.35 V.
+- Fix: 1 Gohm (x rfac) from each branch node to vss, 0.3 nA. The same deck then ran through.
