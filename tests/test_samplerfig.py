@@ -388,10 +388,12 @@ def test_missing_sampler_cell_fails(tmp_path):
         run([[samplerfig.force(-100.0), samplerfig.level(0.0, "up")]], "nosampler")
 
 
-# Measured here with `python3 -m ambl.samplerfig --corner tt` (doc/notes/samplerfig.md).
-TT = {"trip_up_mv": 4.375, "trip_down_mv": -4.125, "tau_ps": (1.817, 6.317, 11.57),
-      "vref_r_ohm": 9207.0, "vref_c_ff": 214.1, "offsets_mv": (3.03, -0.54),
-      "hysteresis_mv": (8.94, 7.91)}
+# Measured here with this test's own steps on the cell with its offset trim at code 32
+# (doc/notes/offset-trim.md); before the trim `python3 -m ambl.samplerfig --corner tt` read
+# trips of 4.375 / -4.125 mV and tau of 1.817, 6.317, 11.57 ps (doc/notes/samplerfig.md).
+TT = {"trip_up_mv": 4.125, "trip_down_mv": -2.875, "tau_ps": (3.575, 9.825, 17.82),
+      "vref_r_ohm": 9207.0, "vref_c_ff": 214.1, "offsets_mv": (2.68, -1.05),
+      "hysteresis_mv": (6.04, 4.90)}
 
 
 def test_tt_window_and_two_offsets(tmp_path):

@@ -1193,3 +1193,16 @@ before), and its table of terms was not printed.
   eight at code 0.
 - Cause: behind an off enable the branch node floats between the enable and a gate at 0.35 V.
 - Fix: 1 Gohm (x rfac) from each branch node to vss, 0.3 nA. The same deck then ran through.
+
+### The trim as built, and what its load costs
+- Figures: the trim reads -68.37 to +64.90 mV at tt with a mean step of 2.115 mV, but its
+  largest step is 5.96 mV and 7 of its 63 steps go back (doc/notes/offset-trim.md, full run of
+  every code). Its load took resolve at tt from 28.94 to 36.75 ps at code 32, and at ss from
+  36.95 to 45.56 ps at code 32 and 48.78 ps at code 0, inside the row's 60 ps. Kickback stays
+  under 1 mV.
+- Trimmed offset: each of the 30 seeds at the code the table picks reads 2.24 mV sigma, largest
+  8.12 mV, against 16.41 mV sigma untrimmed (`python3 benches/blocks/sampler.py --corner tt`).
+- Bench time: the sampler bench now measures the trim table, the trimmed offsets and resolve and
+  kickback at the trim's ends. It took 40.7 CPU minutes at tt, and at ss it ran past its
+  20-minute limit during the second kickback run (`signoff sim signoff/ambl.toml sampler --corner
+  ss`). The runs before the limit are read in the notes. Both are open in signoff/pending.

@@ -45,12 +45,16 @@ trips after a 0 and after a 1, found to 1 mV. Every other code is read off the l
 measured neighbours in code order, against the sum of the single steps that each code switches
 on.
 
-The table's figures at each corner are given below (`signoff sim signoff/ambl.toml sampler
---corner C`, rows ofs_range_low_mv, ofs_range_high_mv, ofs_step_max_mv, ofs_step_min_mv).
+The sampler bench prints the table's figures (ofs_range_low_mv, ofs_range_high_mv,
+ofs_step_max_mv, ofs_step_min_mv, ofs_step_mean_mv). At tt (`python3 benches/blocks/sampler.py
+--corner tt --workdir DIR`) they are given below. The table took 276 CPU s there.
 
 | corner | code 0, mV | code 63, mV | largest step, mV | smallest step, mV | mean step, mV | trip at code 32, mV |
 |---|---|---|---|---|---|---|
-FIGURES_TABLE
+| tt | -68.37 | +64.90 | 5.96 | 0.63 | 2.115 | -0.02 |
+
+The smallest step of the table is positive while the trim itself has steps that go back (section
+3), because the table interpolates between its measured codes.
 
 ## 3 Interpolation against a full run
 
@@ -83,15 +87,58 @@ at most that step of residual offset, and a large step costs up to half of it.
 The sampler bench measures the offset of each of its 30 seeds at tt at code 32, picks the code
 whose table entry is nearest minus that offset, and measures the seed again at that code. The
 second search steps 1 mV within 4 mV of the two trips where the table puts them and falls back to
-the full search when a trip lies outside. TRIMMED
+the full search when a trip lies outside. Over the 30 seeds (`python3 benches/blocks/sampler.py --corner tt --workdir DIR`) the offset at code 32 reads 16.41 mV sigma, largest 40.06 mV, and the trimmed offset 2.24 mV sigma, largest 8.12 mV, mean -0.68 mV. The whole bench took 40.7 CPU minutes at tt (16 aimed at, 20 its limit). The largest residual, seed 3115 at code 18, lies where
+the table is 2 to 3 mV off the trim and the trim's steps are uneven (section 3). Each seed's code and
+offsets are listed below.
+
+| seed | code | offset at 32, mV | trimmed, mV | seed | code | offset at 32, mV | trimmed, mV |
+|---|---|---|---|---|---|---|---|
+| 3101 | 32 | -0.21 | -1.16 | 3116 | 34 | -4.11 | +2.03 |
+| 3102 | 21 | +23.85 | +0.75 | 3117 | 43 | -24.08 | +3.86 |
+| 3103 | 35 | -8.10 | -3.32 | 3118 | 24 | +17.81 | +0.97 |
+| 3104 | 27 | +11.82 | -2.41 | 3119 | 50 | -40.06 | +0.27 |
+| 3105 | 35 | -6.14 | +1.17 | 3120 | 27 | +11.83 | +0.53 |
+| 3106 | 38 | -14.16 | -2.30 | 3121 | 35 | -8.14 | -1.99 |
+| 3107 | 27 | +11.84 | -0.42 | 3122 | 29 | +7.87 | -0.01 |
+| 3108 | 37 | -12.14 | -2.35 | 3123 | 30 | +3.84 | -1.61 |
+| 3109 | 39 | -16.16 | +0.22 | 3124 | 26 | +13.73 | +0.74 |
+| 3110 | 32 | -0.20 | -1.12 | 3125 | 27 | +11.84 | -1.41 |
+| 3111 | 25 | +15.73 | +0.03 | 3126 | 31 | +1.84 | -1.47 |
+| 3112 | 37 | -12.15 | +0.03 | 3127 | 35 | -8.14 | -1.01 |
+| 3113 | 27 | +11.83 | +1.51 | 3128 | 21 | +23.85 | +1.20 |
+| 3114 | 26 | +13.74 | -4.09 | 3129 | 45 | -28.08 | -2.44 |
+| 3115 | 18 | +29.70 | -8.12 | 3130 | 27 | +11.84 | +1.52 |
 
 ## 5 Load of the trim
 
-RESOLVE_KICK
+The trim's devices load the integrating nodes and the inputs. The sampler bench measures resolve
+and kickback at code 32 and at the trim's two ends, each end's resolve with the 20 mV steps about
+its own trip. The figures are given below. At tt they come from `python3 benches/blocks/sampler.py
+--corner tt --workdir DIR`. At ss they are read from the runs of `signoff sim signoff/ambl.toml
+sampler --corner ss`, which stopped at its 20-minute limit during the second kickback run, so the
+resolve runs and the first kickback run were complete and the rest is not measured. ss_cold was
+not run. Before the trim the cell read 28.94 ps at tt and 36.95 ps at ss (receiver notes).
 
-The demux bench at ff (`SIGNOFF_DIR=DIR python3 benches/blocks/demux.py --corner ff`) runs the
-receive chain twice, once with both trims at code 32 and once with ck_e's sampler at code 0 and
-ck_o's at 63. DEMUX
+| corner | resolve code 32, ps | resolve code 0, ps | resolve code 63, ps | kickback vref / dq at code 32, mV | kickback vref / dq, ends, mV | cin ck low / high, fF |
+|---|---|---|---|---|---|---|
+| tt | 36.75 | 39.97 | 31.25 | 0.56 / 0.36 | 0.73 / 0.36 (worse of both runs) | 1.08 / 2.56 |
+| ss | 45.56 | 48.78 | 42.70 | 0.52 / 0.20 | not measured | not measured |
+
+resolve stays inside the row's 60 ps at ss with the trim at either end, and kickback inside 5 mV
+on vref and 10 mV on dq. The sampler's window widens as well: at tt, behind ideal 50 ohm sources
+at code 32, W reaches 0.1, 0.5 and 0.9 at 3.57, 9.82 and 17.82 ps (aperture 14.25 ps), against
+1.82, 6.32 and 11.57 ps (9.75 ps) before the trim, with nominal trips of +4.125 and -2.875 mV
+after a 0 and a 1 (ambl.samplerfig's trips and flips, as tests/test_samplerfig.py runs them, 104
+CPU s). The model takes the window from ambl.samplerfig, so its budget moves with it. The inputs carry about 1.5 fF more with the clock high, the fins of the
+branches gated by inp.
+
+The demux bench (`python3 benches/blocks/demux.py --corner C`) runs the receive chain twice, once
+with both trims at code 32 and once with ck_e's sampler at code 0 and ck_o's at 63, and prints the
+second run's sampler-to-demux slacks with the prefix trim_ends_. It was not run for this change:
+its worst corner for the sampler-to-demux hold is ff (14.9 ps of slack before the trim, receiver
+notes), and the run is still to be made.
 
 The zq bench at ss (`signoff sim signoff/ambl.toml zq --corner ss`), whose comparator is the
-sampler with its trim tied to code 32, gave ZQ.
+sampler with its trim tied to code 32, met its rows: pull-up 49.32 to 50.43 ohm and pull-down
+49.07 to 51.00 ohm over the 8 seeds (44 to 56), return loss 9.69 dB (at least 8), no calibration
+error. The return-loss stretch row stays missed at 9.69 dB, as before.
