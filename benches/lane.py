@@ -32,7 +32,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ambl import budgets, corners, drvgroups, eye, lanecheck, model, prbs, spice, txclk  # noqa: E402
+from ambl import (  # noqa: E402
+    budgets, corners, drvgroups, eye, lanecheck, model, prbs, spice, strobe, txclk)
 from ambl.sims import (  # noqa: E402,F401
     BOOST_DELAY, BOOST_SEGMENTS, EDGE_PS, LEAVES, NCODE, NSEG, PARENTS, RSRC_OHM, SOLVER,
     STROBE_SCAN_CODES, T0_PS, T6_PS, T800_PS, TMAX_PS, UI_PS, LaneError, build_netlist,
@@ -457,6 +458,6 @@ if __name__ == "__main__":
         sys.exit(main())
     except (LaneError, spice.SimError, lanecheck.CompareError, lanecheck.RunError,
             drvgroups.CollapseError, ValueError, budgets.BudgetError, model.ModelError,
-            budgets.train_error()) as exc:
+            strobe.StrobeError, budgets.train_error()) as exc:
         print(f"lane: {exc}", file=sys.stderr)
         sys.exit(1)

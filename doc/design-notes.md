@@ -1246,3 +1246,47 @@ and no offset the harness reads 24.415 us (`python3 -m pytest tests/test_train.p
   kickback at the trim's ends. It took 40.7 CPU minutes at tt, and at ss it ran past its
   20-minute limit during the second kickback run (`signoff sim signoff/ambl.toml sampler --corner
   ss`). The runs before the limit are read in the notes. Both are open in signoff/pending.
+
+## Receiver trims in the model
+
+The link model carries the receiver's trims. ck_o's trim code moves ck_o by the strobe path's
+measured table (relative to code 32), and each sampler's offset trim code moves its trip point by
+the sampler's measured table. A saved model without the tables reads them as zero. The model
+bench trains twice. The first training is the link as the lane runs it, with no mismatch, and the
+lane deck ties vref, the delay code and all three trims to its codes. The second training gives
+the margin: ck_o carries the skew of the dly bench's worst seed at the corner (2102 at every
+corner, by the dcd_ps table of the strobe notes), taken from the block runs' own trim run under
+that seed's draws and less the skew of the run without them, once late and once early, with that
+seed's trim table. The samplers carry a drawn pair of offsets, the draws one sigma above (ck_e)
+and below (ck_o) the median of the corner's 32 draws. The worse sign gives margin_ui. The band dv
+then counts no offset sigma, because the pair sits in the trip points, and takes half the offset
+trim's largest step for its quantisation. The trim's own mismatch is not counted, because its
+table comes from nominal devices.
+
+### The margin charged offsets and skew that the trims take out
+- Seen: before the trims the model's budget read 0.1280 UI at ss and 0.1890 UI at ss_cold
+  (`python3 -m ambl.budgets --corner C --jobs 1` on the main branch before the trims), with
+  55.3 and 53.9 mV of offset in the voltage budget (3 sigma / sqrt(2), twice), 10.18 to 10.35 ps
+  (ss) and 9.60 to 9.70 ps (ss_cold) for the whole band in the timing budget, and the trained
+  instant 10.3 / 11.5 ps (ss) and 8.7 / 4.8 ps (ss_cold) off the centre for ck_e / ck_o.
+- Cause: one checker judged the whole word, the shared vref could take out only the mean of the
+  two offsets, and ck_o's skew under mismatch was not in the model.
+- Fix: the trims in the link, the two trainings and the band as above.
+- After: not measured at ss and ss_cold. The model bench (`python3 benches/lane.py --corner C
+  --stop-before-deck --jobs 1`) stops in the trims' own tables at both corners. At ss ck_o's
+  table under seed 2102 cannot read code 63, because ck_o stops toggling there: in that run
+  strb_buf's o2 swings only from 0 to 0.42 V and ck_o stays between 0.45 and 0.67 V. The table
+  without mismatch read -27.24 to +23.14 ps with a skew of -2.33 ps. At ss_cold both of ck_o's
+  tables read (-26.43 to +25.60 ps, skew +1.43 ps, and under seed 2102 -26.48 to +23.09 ps, skew
+  -7.95 ps, so the second training would take 9.38 ps of each sign), but the sampler's offset
+  table stopped on a sampler that made no decision (q5_8 = 0.1723 V). Both are faults of the
+  trims' cells or tables at the slow corners, not of the model, and timing_margin stays pending.
+
+### A window error ended the model bench
+- Seen: a training that stopped on DLY_WINDOW or VREF_WINDOW raised, so the model bench printed
+  no margin, and under the trims a ck_o past the trim's range would do the same (CKO_RANGE).
+- Fix: the model's trainings let the link's own errors through (ambl.train's allow_error) and
+  print the margin at the codes where training stopped, with train_error naming the error. A
+  time-out or a garbled result still raises, and the bench exits non-zero. The test with ck_o
+  50 ps late against a trim of -32 to +31 ps ends with CKO_RANGE on the late sign and a margin
+  below 0.25 UI (tests/test_train_twice.py).
