@@ -706,8 +706,12 @@ class PathEdges:
         out["nodes"], out["dl"] = nodes, t
         out["spine"] = self._next(5, rising, t)
         if self.chain is not None:
-            out["ck"] = self.chain.walk(out["spine"], "e" if rising else "o",
-                                        f"strb_buf output of the edge launched at {t0:.1f} ps")
+            # a trim scan can stop ck_o at its top codes (read_trim); the caller checks
+            try:
+                out["ck"] = self.chain.walk(out["spine"], "e" if rising else "o",
+                                            f"strb_buf output of the edge launched at {t0:.1f} ps")
+            except StrobeError:
+                out["ck"] = math.nan
         else:
             out["ck"] = self._next(1 if rising else 2, True, out["spine"])
         return out
@@ -737,6 +741,8 @@ def read_calibration(path, t_sw, n_per, vdd, codes=(0, NCODE - 1)):
                            ("tap_r_ps", wr["spine"] - tin_r[kr]), ("tap_f_ps", wf["spine"] - tin_f[kf])):
             out[key].append(value)
     out = {k: np.array(v) for k, v in out.items()}
+    if not np.all(np.isfinite(out["ck_e_ps"])) or not np.all(np.isfinite(out["ck_o_ps"])):
+        raise StrobeError("calibrate: a read edge never came out of strb_buf")
     out["tin_r0_ps"] = float(tin_r[0])
     out["buf_e_ps"] = out["ck_e_ps"] - out["tap_r_ps"]
     out["buf_o_ps"] = out["ck_o_ps"] - out["tap_f_ps"]
@@ -861,26 +867,44 @@ def read_scan(path, cal, vdd, m0=4, buf=None, at=0.5, trim_sw=()):
 def read_trim(edges, walks, trim_sw, settle_ps=20.0):
     """The trim's table from the scan's falling walks (spine tap to ck_o rising, strb_buf on its
     wires). Code i is read from the first edge that reaches q settle_ps after its switch's ramp
-    and leaves the last trim node before the next switch."""
+    and leaves the last trim node before the next switch.
+
+    At ss with a seed whose strobe reaches strb_buf with a short high phase, the top codes can
+    squeeze that phase out in the trim nodes so that ck_o stops: such a code reads nan, and
+    "trim_dead_code" is the first one (-1 when ck_o runs at every code). A code read from no edge
+    at all is an error."""
     o = BUF_CHAIN["o"]
-    times = [edges.chain.walk(wf["spine"], "o", f"the falling edge of delay code {c}", nodes=True)
-             for c, (_, wf) in enumerate(walks)]
+    times = []
+    for c, (_, wf) in enumerate(walks):
+        try:
+            times.append(edges.chain.walk(wf["spine"], "o", f"the falling edge of delay code {c}",
+                                          nodes=True))
+        except StrobeError:
+            times.append(None)
     bounds = [-math.inf] + [t for t, _ in trim_sw] + [math.inf]
-    buf_o, margin = [], math.inf
+    buf_o, margin, dead = [], math.inf, -1
     for i in range(NTRIM):
         start, end = bounds[i] + RAMP_PS + settle_ps, bounds[i + 1]
-        clean = [c for c, x in enumerate(times) if x[0] >= start and x[o.index("ot4")] < end]
+        inside = [c for c, (_, wf) in enumerate(walks) if start <= wf["spine"] < end]
+        clean = [c for c, x in enumerate(times)
+                 if x is not None and x[0] >= start and x[o.index("ot4")] < end]
         if not clean:
-            raise StrobeError(f"trim code {i}: no edge met a settled load between its switches")
+            if not inside:
+                raise StrobeError(f"trim code {i}: no edge reached strb_buf between its switches")
+            dead = i if dead < 0 else dead
+            buf_o.append(math.nan)
+            continue
         c = clean[0]
         x = times[c]
         margin = min(margin, x[0] - (bounds[i] + RAMP_PS), end - x[o.index("ot4")])
         buf_o.append(x[-1] - walks[c][1]["spine"])
     buf_o = np.array(buf_o)
     buf_e = np.array([wr["ck"] - wr["spine"] for wr, _ in walks])
+    if not np.all(np.isfinite(buf_e)):
+        raise StrobeError("the trim scan lost a ck_e edge")
     return {"trim_ps": buf_o - buf_o[TRIM_MID], "trim_buf_o_ps": buf_o,
             "trim_buf_e_spread_ps": float(buf_e.max() - buf_e.min()),
-            "trim_switch_margin_ps": float(margin)}
+            "trim_switch_margin_ps": float(margin), "trim_dead_code": dead}
 
 
 # ---------------------------------------------------------------------------------------------

@@ -498,6 +498,11 @@ def test_trim_figures_take_the_worst_delay_code_and_the_nearest_trim_code():
     assert f["cko_step_max_ps"] == pytest.approx(0.8)
     assert f["cko_range_early_ps"] == pytest.approx(25.6)
     assert f["cko_range_late_ps"] == pytest.approx(24.8)
+    assert f["cko_monotonic"] == 1 and f["cko_dead_code"] == -1
+    late = dly.trim_figures({"ck_e_ps": e, "ck_o_ps": o, "trim_ps": np.append(trim[:60], [np.nan] * 4),
+                             "trim_dead_code": 60, "trim_switch_margin_ps": 30.0,
+                             "trim_buf_e_spread_ps": 0.1})
+    assert late["cko_dead_code"] == 60 and late["cko_range_late_ps"] == pytest.approx(0.8 * 27)
 
 
 # every code at tt, whole load, delay code 64: python3 benches/blocks/dly.py --trim-sweep --corner tt
@@ -517,3 +522,20 @@ def test_the_table_codes_interpolate_the_full_sweep_within_a_fifth_of_a_step():
     steps = np.diff(TRIM_TT_PS)
     assert err.max() < 0.2 * steps.min()
     assert steps.min() > 0 and steps.max() < 2.0
+
+
+def test_the_table_deck_carries_a_seeds_draws_on_strb_buf(tmp_path, monkeypatch):
+    from ambl import mismatch
+    seen = {}
+
+    def stop(text, wd, **kw):
+        seen["text"] = text
+        raise strobe.StrobeError("stop before ngspice")
+
+    monkeypatch.setattr(strobe.spice, "run", stop)
+    with pytest.raises(strobe.StrobeError):
+        strobe.cko_trim_table("ss", tmp_path, seed=2102)
+    d = {k.lower() for k in mismatch.draws_of(seen["text"])}
+    assert sum(1 for k in d if k.startswith("xsb.")) == 70
+    assert "xstb.xdl.x31.ns3" in d and "xsb.ns_ot1_0" in d
+    assert "Vtr5 cko_trim_5 0 PWL(0 {vdd}" in seen["text"]

@@ -53,9 +53,12 @@ The ck_o trim, once a seed (suffix _seedN) and then over the corner's seeds:
     cko_skew_ps        = skew at the delay code where it is largest (cko_skew_dly_code)
     cko_skew_left_ps   = cko_skew_ps + trim(k) at the code k nearest zero (cko_code), where
                          trim(k) is ck_o's delay from the tap at code k less at code 32
-    cko_step_max_ps    = the largest one-code step of trim(k); cko_range_early_ps = -trim(0),
-                         cko_range_late_ps = trim(63); cko_left_within_step = 1 when every
-                         seed's skew left is at most the largest step
+    cko_step_max_ps    = the largest one-code step of trim(k); cko_range_early_ps = -min trim(k),
+                         cko_range_late_ps = max trim(k), cko_monotonic = 1 when every step is
+                         positive; cko_left_within_step = 1 when every seed's skew left is at
+                         most the largest step
+    cko_dead_code      = the first trim code at which ck_o stopped (-1: none); the steps and the
+                         late reach are then those of the codes below it
 
 Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, and the
 runs go to $SIGNOFF_DIR. The script exits non-zero when a simulation fails, an edge is missing or
@@ -147,6 +150,9 @@ def bench(corner, wlf=None, netlist=None, seeds=mismatch.SEEDS["dly"]):
     print(f"cko_step_max_ps = {max(f['cko_step_max_ps'] for f in out):.3f}")
     print(f"cko_range_early_ps = {min(f['cko_range_early_ps'] for f in out):.3f}")
     print(f"cko_range_late_ps = {min(f['cko_range_late_ps'] for f in out):.3f}")
+    print(f"cko_monotonic = {min(f['cko_monotonic'] for f in out)}")
+    dead = [f["cko_dead_code"] for f in out if f["cko_dead_code"] >= 0]
+    print(f"cko_dead_code = {min(dead) if dead else -1}")
     print(f"cko_skew_max_ps = {max(abs(f['cko_skew_ps']) for f in out):.3f}")
     print(f"cko_skew_left_max_ps = {max(abs(f['cko_skew_left_ps']) for f in out):.3f}")
     within = all(abs(f["cko_skew_left_ps"]) <= f["cko_step_max_ps"] for f in out)
@@ -219,6 +225,11 @@ def trim_figures(d):
     """
     skew = np.asarray(d["ck_o_ps"]) - np.asarray(d["ck_e_ps"])
     trim = np.asarray(d["trim_ps"])
+    dead = d.get("trim_dead_code", -1)
+    if dead >= 0:
+        if dead <= strobe.TRIM_MID:
+            raise strobe.StrobeError(f"ck_o stopped at trim code {dead}, at or below code 32")
+        trim = trim[:dead]
     worst = int(np.argmax(np.abs(skew)))
     left = skew[worst] + trim
     best = int(np.argmin(np.abs(left)))
@@ -227,7 +238,8 @@ def trim_figures(d):
             "cko_skew_spread_ps": float(skew.max() - skew.min()),
             "cko_code": best, "cko_skew_left_ps": float(left[best]),
             "cko_step_max_ps": float(steps.max()), "cko_step_min_ps": float(steps.min()),
-            "cko_range_early_ps": float(-trim[0]), "cko_range_late_ps": float(trim[-1]),
+            "cko_range_early_ps": float(-trim.min()), "cko_range_late_ps": float(trim.max()),
+            "cko_monotonic": int(bool(np.all(steps > 0))), "cko_dead_code": dead,
             "cko_switch_margin_ps": d["trim_switch_margin_ps"],
             "cko_ck_e_spread_ps": d["trim_buf_e_spread_ps"]}
 

@@ -1158,3 +1158,41 @@ before), and its table of terms was not printed.
   lone zero, which is what moves the trained instant.
 - Outcome: BOOST_SEGMENTS stays 3 at delay setting 1 (ambl/sims.py). At ss_cold it gives
   0.1175 UI (`--corner ss_cold`).
+
+## Strobe path: the ck_o trim
+
+- Design: strb_buf delays ck_o by a six-bit code through switched loads as in dly_cell, on four
+  6:4 trim inverters a side; ck_e's side carries the same loads tied to code 32. Bit k is 2^k unit
+  loads of 0.3 fF, so the weights are exact at every corner (doc/notes/strobe.md, "The ck_o trim").
+- First sizing: a sweep with one node loaded (a capacitor on o1 of the former cell, spine deck of
+  benches/blocks/dly.py) gave 7.3 ps a fF at tt and 10.9 ps at ss on a 3:2 inverter, so the range
+  of +-25 ps at ss needed about 2.5 fF on one node and an edge of well over half a period. The
+  loads went onto four new nodes, each within about 14 ps at ss.
+- Failed: the buf deck read strb_buf's output as the first edge within half a period of the tap.
+  With the trim the buffer takes up to about 130 ps at ss, and the bench stopped at ss with "no
+  crossing within half a period". Fix: every reading walks the edge through strb_buf's inner nodes
+  (ambl.strobe.BufChain), the buf deck runs one period longer, and the scan's tail is a period and a
+  half longer. A first tail of two periods plus the tap's delay still ended the scan at ss, seed
+  2102, before the last falling edge had passed strb_buf.
+- Failed: the DC sweep of strb_buf's trip levels found no solution at the trip level (tt with the
+  trim's capacitors, ss_cold seed 2102 without them; gmin, rshunt, itl2 and a 0.1 mV step did not
+  help). Fix: the sweep runs on strb_buf cut after its first inverter a side and reads e1 and o1,
+  which hold whatever a latch between p and q would do (ambl.strobe.dc_view). Hysteresis reads
+  0.001 mV at tt, seed 2102.
+- Cost: the scan carries the larger strb_buf (70 devices against 16), and a seed's runs took 266
+  to 308 CPU s against 166 to 213 before (tt, ss and ss_cold, seeds 2101 and 2102, with six other
+  runs on the machine). A scan with the trim held at 32 took 226 CPU s against about 248 with the
+  trim stepped (tt, seed 2102), so the stepping costs little and the larger cell most.
+- Failed, not mended: at ss, seed 2102, the skew before the trim is -15.25 ps at delay code 127
+  (ck_o early: the strobe reaches strb_buf with a high phase of about 64 ps). The trim's table for
+  that seed rises 0.8 to 1.0 ps a code up to about code 40, flattens, peaks at +8.1 ps at code 49,
+  then falls, and ck_o stops at code 62, so the best code leaves about 7 ps (the bench's scan,
+  re-read from the run of `signoff sim signoff/ambl.toml dly --corner ss`). Cause: a load on a
+  trim node slows both of its edges, and the phase that ends at ck_o's rising edge is the short
+  one. Once a node's edge takes about as long as that phase, the node no longer reaches its rail
+  before it turns back, and ck_o's rising edge comes earlier with more load rather than later. At
+  ss_cold, seeds 2102 and 2103 (skews -8.4 and -5.5 ps), the top codes already show it, with steps
+  of 0.4 ps and less above code 45 and a late reach of 21.6 and 22.4 ps against 25.3 at seed 2101.
+  The early direction is not affected. A trim that slows only the transitions that lead to ck_o's
+  rising edge (loads that act on one edge direction of each trim node), or a duty-cycle corrector
+  ahead of strb_buf, would reach that seed; neither is built. The row cko_trim stays pending.

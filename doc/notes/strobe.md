@@ -315,3 +315,104 @@ ss_cold).
 The corner's CPU time, with cin, was 12.9 minutes at tt, 12.1 at ss, 12.7 at ss_cold, 13.3 at ff and
 12.7 at ff_hot, with two runs of the bench and four other runs on the machine. The former bench took
 26.0 to 36.0 minutes on this machine and 26.6 to 28.9 in CI.
+
+## The ck_o trim
+
+Random rise and fall differences over the strobe path put ck_o several ps off its half period
+under mismatch (dcd_ps above). strb_buf therefore delays ck_o by a six-bit trim code, which the
+logic trains from the odd bits' window (architecture, "Driver, calibration, receiver", R14).
+
+### 1. Design
+
+Each side of strb_buf runs through four 6:4 trim inverters between its first 3:2 inverter and its
+6:4 predriver. Their outputs (et1 to et4, ot1 to ot4) carry switched loads as in dly_cell: a
+capacitor from the node to a private net and an nmos switch from that net to vss, gate on the code
+bit. The switch at the vss end conducts with its full gate drive on both edges, so a load slows the
+rising and the falling edge alike. A higher code is a later ck_o, and code 32 is nominal. ck_e's
+side carries the same loads with the gates tied to code 32 (bit 5 on, bits 0 to 4 off), so the two
+phases match at code 32 at every corner and wire-load factor.
+
+The code is binary because the registers and the ports are, and a binary bank needs six switches
+a node where a thermometer bank would need 63 and a decoder. Bit k is built from 2^k unit loads
+(0.3 fF, a one-fin switch and one unit wire each), so every bit weighs exactly its share whatever
+the corner and wlf. The units are spread over the four nodes as the table below gives. Each bit
+with four or more units has the same number on every node, and the two smaller bits sit on nodes
+of both edge directions, so the code's weight does not change with the p:n strength of a corner.
+
+| bit | units | et1/ot1 | et2/ot2 | et3/ot3 | et4/ot4 |
+|---|---|---|---|---|---|
+| 5 | 32 | 8 | 8 | 8 | 8 |
+| 4 | 16 | 4 | 4 | 4 | 4 |
+| 3 | 8 | 2 | 2 | 2 | 2 |
+| 2 | 4 | 1 | 1 | 1 | 1 |
+| 1 | 2 | 0 | 0 | 1 | 1 |
+| 0 | 1 | 1 | 0 | 0 | 0 |
+
+The unit is set by the range. The worst skew over the dly bench's seeds before the trim was 16.7 ps
+at ss, and a unit of 0.3 fF on a 6:4 node gives about 0.85 ps a code at ss, so the range is about
+-27 to +25 ps there and each node carries at most 16 units (about 14 ps at ss), which keeps its edge
+well inside half a period. Four nodes rather than two keep every node's edge short. Smaller units
+than 0.3 fF lose their effect to the private net's own capacitance (the unit wire and the switch's
+drain): off, a load still shows the capacitor in series with that net.
+
+The reach toward a later ck_o is not that of the early direction under every seed. The load
+slows both edges of a trim node, and the phase that ends at ck_o's rising edge is the strobe's
+high phase at strb_buf. At ss, seed 2102, that phase is about 64 ps (the seed's skew before the
+trim is -15.25 ps), and above code 47 the trim nodes no longer reach their rails within it. ck_o's
+delay then peaks at +8.1 ps (code 49), falls, and ck_o stops at code 62, so the best code leaves
+about 7 ps (design notes, "Strobe path: the ck_o trim"). The bench reads such a code as a stop
+(cko_dead_code) and takes the reach from the codes below it.
+
+Once a bit turns off, its private net floats. Its level follows the node through the capacitor and
+settles within one strobe period. A deck of strb_buf alone with its whole load, run by hand at tt
+and ss (not kept), stepped the code 0, 63, 32, 0, 32, 63, 0 for six periods each, and every period
+after the first read its final value within 0.05 ps.
+
+The trim costs latency. strb_buf with its whole load takes 82.9 ps (ck_e) and 84.8 ps (ck_o) at
+tt, seed 2102 (`python3 benches/blocks/dly.py --corner tt --seed 2102`), against 29.3 and 30.2 ps
+before, and up to about 130 ps at ss, more than half a strobe period. Every reading of strb_buf's
+delay therefore follows the edge through its inner nodes (ambl.strobe.BufChain), not to the first
+output edge within half a period. The input capacitance is unchanged (cin_ff 1.041 fF at tt).
+
+The trip levels (hysteresis_mv) are now read at e1 and o1 of a view of strb_buf cut after its first
+inverter a side (ambl.strobe.dc_view). A DC sweep of the whole cell found no solution at the trip
+level, at tt with the trim's capacitors in and at ss_cold, seed 2102, even without them, seven
+stages of gain after q. A latch between p and q would show at e1 and o1 as well.
+
+### 2. The table for the model
+
+`ambl.strobe.cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None)` runs the
+whole strobe path behind chan_dqs at delay code 64 with strb_buf's whole load, as in the slice.
+Code 32 is held from the start and read from the fourth strobe period. Codes 0, 16, 48 and 63
+follow, each held two periods, and each is read from the first edge that reaches strb_buf after
+its switch has settled, so the run needs no estimate of the path's delay. The other codes come
+from a monotone cubic (PCHIP) through the five. With seed, the deck carries the dly bench's draws
+of that seed, by instance name. At tt the call took 203 CPU s.
+
+The table below compares it with every code measured in one run (`python3 benches/blocks/dly.py
+--trim-sweep --corner tt`: 64 codes, two periods each, the same deck).
+
+| corner | skew at code 32 | code 0 | code 63 | one-code step | table function against every code |
+|---|---|---|---|---|---|
+| tt | +1.10 ps | -17.17 ps | +17.43 ps | 0.482 to 0.611 ps | +1.10 ps at code 32, within 0.086 ps at every code |
+
+tests/test_strobe.py keeps that run's table and checks that the five codes rebuild it within a
+fifth of the smallest step.
+
+### 3. In the dly bench
+
+The scan steps the trim through its 64 codes while it steps the delay code, one trim code every
+two strobe periods from a switch at a fixed time. Each trim code is read from the first falling
+edge that reaches q at least 20 ps after its switch's ramp and leaves ot4 before the next switch
+(cko_switch_margin_ps is the smallest of those distances). strb_buf carries only its wires in the
+scan, so its table there is that of the unloaded buffer. At tt it gave -16.93 / +17.51 ps at codes
+0 and 63 (seed 2102) against -17.17 / +17.43 ps with the whole load behind the whole path. The
+scan's 2 ps largest step reads single steps less exactly, so its cko_step_max_ps reads up to
+about 0.3 ps above the loaded sweep (0.885 against 0.611 ps at tt).
+
+For every seed the bench takes skew(c) = t_ck_o(c) - t_ck_e(c) at code 32, its value at the delay
+code where it is largest (cko_skew_ps, so |cko_skew_ps| = dcd_ps), and the trim code k that brings
+it nearest zero with the scan's table. cko_skew_left_ps is what that code leaves, and
+cko_skew_spread_ps the spread of the skew over the delay codes, which one trim code cannot take
+out. Over the seeds the bench prints cko_step_max_ps, cko_range_early_ps (-trim(0)),
+cko_range_late_ps (trim(63)), cko_skew_max_ps, cko_skew_left_max_ps and cko_left_within_step.
