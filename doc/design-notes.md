@@ -1179,9 +1179,10 @@ before), and its table of terms was not printed.
   help). Fix: the sweep runs on strb_buf cut after its first inverter a side and reads e1 and o1,
   which hold whatever a latch between p and q would do (ambl.strobe.dc_view). Hysteresis reads
   0.001 mV at tt, seed 2102.
-- Cost: the scan carries the larger strb_buf (70 devices against 16), and a seed's runs took 266
-  to 308 CPU s against 166 to 213 before (tt, ss and ss_cold, seeds 2101 and 2102, with six other
-  runs on the machine). A scan with the trim held at 32 took 226 CPU s against about 248 with the
+- Cost: the scan carries the larger strb_buf (70 devices against 16), and a seed's runs took 259
+  to 319 CPU s against 159 to 213 before, so a corner took 18.7 to 20.3 CPU minutes with cin
+  against 12.1 to 13.3 (`signoff sim signoff/ambl.toml dly --corner C`, three at a time with other
+  runs on the machine), above the 2 minutes more that were aimed at and under the 25 allowed. A scan with the trim held at 32 took 226 CPU s against about 248 with the
   trim stepped (tt, seed 2102), so the stepping costs little and the larger cell most.
 - Failed, not mended: at ss, seed 2102, the skew before the trim is -15.25 ps at delay code 127
   (ck_o early: the strobe reaches strb_buf with a high phase of about 64 ps). The trim's table for

@@ -416,3 +416,64 @@ it nearest zero with the scan's table. cko_skew_left_ps is what that code leaves
 cko_skew_spread_ps the spread of the skew over the delay codes, which one trim code cannot take
 out. Over the seeds the bench prints cko_step_max_ps, cko_range_early_ps (-trim(0)),
 cko_range_late_ps (trim(63)), cko_skew_max_ps, cko_skew_left_max_ps and cko_left_within_step.
+
+### 4. Figures at every corner
+
+`signoff sim signoff/ambl.toml dly --corner C` ran each corner once, three at a time with two to
+four other runs on the machine. The table below gives every seed. The skew before the trim is at
+the delay code where it is largest, and the skew left is what the best trim code leaves of it.
+The trim's step and reach are from the scan's table of that seed.
+
+| corner | seed | step_max_ps | range_ps | monotonic | dcd_ps | skew before (ps) | at delay code | spread over codes (ps) | trim code | skew left (ps) | trim step max (ps) | reach early / late (ps) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2101 | 1.70 | 174.50 | 1 | 4.77 | +4.77 | 126 | 1.79 | 23 | +0.15 | 0.72 | 16.78 / 17.30 | 296 |
+| tt | 2102 | 1.77 | 174.37 | 1 | 4.54 | -4.54 | 105 | 2.14 | 40 | +0.18 | 0.89 | 16.93 / 17.51 | 319 |
+| tt | 2103 | 1.76 | 174.98 | 1 | 2.52 | -2.52 | 79 | 2.19 | 36 | +0.03 | 0.97 | 16.83 / 17.37 | 271 |
+| tt | 2104 | 1.75 | 176.10 | 1 | 4.21 | +4.21 | 78 | 2.16 | 24 | +0.11 | 0.79 | 16.88 / 17.53 | 271 |
+| ss | 2101 | 2.63 | 291.16 | 1 | 3.14 | +3.14 | 126 | 2.31 | 28 | -0.08 | 0.99 | 27.00 / 24.17 | 259 |
+| ss | 2102 | 2.73 | 288.15 | 1 | 15.25 | -15.25 | 127 | 6.73 | 49 | -7.16 | 1.05 | 25.72 / 8.09 | 278 |
+| ss | 2103 | 2.67 | 290.92 | 1 | 10.01 | -10.01 | 77 | 4.37 | 47 | +0.20 | 1.03 | 25.95 / 14.82 | 283 |
+| ss | 2104 | 2.61 | 293.42 | 1 | 4.61 | +4.61 | 79 | 3.64 | 27 | +0.42 | 1.03 | 27.34 / 22.89 | 283 |
+| ss_cold | 2101 | 2.67 | 276.31 | 1 | 7.00 | +7.00 | 126 | 2.83 | 24 | +0.39 | 1.01 | 26.15 / 25.29 | 280 |
+| ss_cold | 2102 | 2.69 | 275.55 | 1 | 8.37 | -8.37 | 115 | 4.32 | 42 | -0.42 | 1.02 | 26.15 / 21.57 | 273 |
+| ss_cold | 2103 | 2.83 | 277.06 | 1 | 5.47 | -5.47 | 79 | 3.69 | 39 | +0.09 | 1.01 | 25.94 / 22.39 | 289 |
+| ss_cold | 2104 | 2.64 | 279.25 | 1 | 6.99 | +6.99 | 78 | 3.74 | 24 | +0.42 | 1.01 | 26.34 / 24.75 | 303 |
+| ff | 2101 | 1.24 | 104.24 | 1 | 3.23 | +3.23 | 126 | 1.35 | 22 | -0.20 | 0.50 | 10.37 / 10.56 | 286 |
+| ff | 2102 | 1.17 | 104.58 | 1 | 2.96 | -2.96 | 105 | 1.31 | 41 | +0.11 | 0.48 | 10.47 / 10.81 | 284 |
+| ff | 2103 | 1.17 | 104.81 | 1 | 1.47 | -1.47 | 71 | 1.27 | 36 | -0.10 | 0.42 | 10.28 / 10.60 | 302 |
+| ff | 2104 | 1.18 | 105.33 | 1 | 2.97 | +2.97 | 76 | 1.58 | 23 | +0.06 | 0.47 | 10.42 / 10.63 | 325 |
+| ff_hot | 2101 | 1.15 | 112.57 | 1 | 2.48 | +2.48 | 126 | 1.09 | 25 | +0.01 | 0.48 | 10.99 / 11.37 | 283 |
+| ff_hot | 2102 | 1.17 | 112.47 | 1 | 3.98 | -3.98 | 105 | 1.29 | 43 | +0.14 | 0.52 | 11.14 / 11.55 | 264 |
+| ff_hot | 2103 | 1.21 | 112.85 | 1 | 2.35 | -2.35 | 77 | 1.32 | 38 | -0.03 | 0.49 | 11.03 / 11.60 | 302 |
+| ff_hot | 2104 | 1.12 | 113.38 | 1 | 2.30 | +2.30 | 76 | 1.39 | 25 | -0.14 | 0.48 | 11.05 / 11.47 | 309 |
+
+The table below sums each corner. CPU is the ngspice children's time of the four seeds and cin,
+against 12.1 to 13.3 minutes for the bench before the trim (section "A cheaper scan") and the 25
+minutes that signoff allows.
+
+| corner | trim step max (ps) | reach early / late (ps) | largest skew before (ps) | largest skew left (ps) | left within a step | CPU min, with cin |
+|---|---|---|---|---|---|---|
+| tt | 0.97 | 16.78 / 17.30 | 4.77 | 0.18 | 1 | 19.7 |
+| ss | 1.05 | 25.72 / 8.09 | 15.25 | 7.16 | 0 | 18.7 |
+| ss_cold | 1.02 | 25.94 / 21.57 | 8.37 | 0.42 | 1 | 19.4 |
+| ff | 0.50 | 10.28 / 10.56 | 3.23 | 0.20 | 1 | 20.3 |
+| ff_hot | 0.52 | 10.99 / 11.37 | 3.98 | 0.14 | 1 | 19.7 |
+
+Every seed but ss 2102 is left within one step, at most 0.42 ps. Against the largest skew of each
+sign the reach leaves a margin of 1.6 to 3.7 times at tt, ss_cold, ff and ff_hot (ss_cold: 25.94 ps
+early against +7.00, 21.57 late against -8.37). At ss the early reach is 25.72 ps against +4.61,
+but the late reach of seed 2102 is 8.09 ps against -15.25 (section 1), so the trim misses there.
+The rows met before stay met at every seed (dly_step, dly_range, dly_monotonic), and strobe_dcd,
+the untrimmed figure, stays a stretch row (1.47 to 15.25 ps over the 20 runs).
+
+The table below gives the runs without mismatch (`python3 benches/blocks/dly.py --corner C
+--nominal`), which hold the strobe rows and dcd without mismatch against the cell before the trim
+(section "Without mismatch, before and after").
+
+| corner | step_max_ps | step_min_ps | range_ps | monotonic | dcd_ps | hysteresis_mv | buf_e / buf_o (ps) | trim reach early / late (ps) | trim step max (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.72 | 1.08 | 174.5 | 1 | 1.40 | 0.000 | 82.9 / 83.8 | 16.95 / 17.41 | 0.97 |
+| ss | 2.61 | 2.04 | 290.9 | 1 | 2.37 | 0.000 | 123.7 / 123.0 | 27.31 / 22.84 | 1.03 |
+| ss_cold | 2.59 | 1.75 | 276.3 | 1 | 1.62 | 0.000 | 115.3 / 116.5 | 26.43 / 24.96 | 1.02 |
+| ff | 1.16 | 0.46 | 104.4 | 1 | 1.17 | 0.000 | 58.5 / 59.2 | 10.46 / 10.64 | 0.50 |
+| ff_hot | 1.09 | 0.67 | 112.5 | 1 | 0.26 | 0.000 | 63.8 / 63.8 | 11.06 / 11.47 | 0.48 |
