@@ -24,7 +24,7 @@ Ntp a vss q vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={
 * ---- ck_e side, loads fixed at code 32 ----
 Ne1p e1 p vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}               ; 3:2, as p and q see on both sides
 Ne1n e1 p vss vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}               ; pull-down
-Net1p et1 e1 vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; 6:4: a unit load adds 0.55 ps at tt and 0.85 ps at ss (trim sweep)
+Net1p et1 e1 vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; 6:4: a unit load adds about 0.55 ps at tt (trim sweep) and 0.8 ps at ss (dly bench)
 Net1n et1 e1 vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}            ; pull-down
 Net2p et2 et1 vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}           ; as Net1p
 Net2n et2 et1 vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}           ; as Net1n
@@ -54,7 +54,7 @@ No3p ck_o o2 vdd vdd pmos_lvt nfin=20 asej={20*afin} adej={20*afin} psej={20*pfi
 No3n ck_o o2 vss vss nmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}       ; as Ne3n
 
 * ---- ck_e's loads: bit 5 on, bits 0 to 4 off ----
-Cl_et1_5 et1 et1_m5 {2.4f*cfac}                                                                         ; unit 0.3 fF: 63 units give ck_o about -27 to +25 ps at ss around code 32, -10 to +10 at ff
+Cl_et1_5 et1 et1_m5 {2.4f*cfac}                                                                         ; unit 0.3 fF: ck_o -27 to +23 ps at ss around code 32, -10.5 to +10.6 at ff (dly bench)
 Ns_et1_5 et1_m5 vdd vss vss nmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}     ; one fin a unit: about 7 kohm and 0.3 fF, 2 ps, inside the node's edge
 Cw_et1_m5 et1_m5 vss {0.15f*cfac*wlf}
 Cu_et1_m5 et1_m5 vss {7*0.15f*cfac*wlf}                                                                 ; the wires of the bit's other unit loads
