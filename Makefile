@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CORNERS := $(shell $(PYTHON) -c "from ambl import corners; print(' '.join(corners.corners()))")
 
-.PHONY: help deps lane channel budget train tx crossed wireload test pytest signoff pending ser2 ser2-build sizing check-corner
+.PHONY: help deps lane channel budget train tx offsets crossed wireload test pytest signoff pending ser2 ser2-build sizing check-corner
 
 help:
 	@echo "make lane CORNER=tt      PRBS7 through the transistor slice and interposer: bits sent, compared, errors"
@@ -12,6 +12,7 @@ help:
 	@echo "make budget CORNER=ss    the model's eye with its timing and voltage budgets at 1e-12"
 	@echo "make train CORNER=tt     calibration and eye training in cocotb against the model: codes, time"
 	@echo "make tx CORNER=ss        transmit chain jitter at dq: edge spread, lone bits, ideal-source bound"
+	@echo "make offsets             the sampler's offset over its 30 seeds at tt, untrimmed and trimmed (outside CI)"
 	@echo "make crossed             every block's shortest bench at the crossed corners (outside CI, hours)"
 	@echo "make test                pytest, ser2 built from source, signoff run signoff/ambl.toml, the pending list"
 	@echo "make ser2                synthesise rtl/ser2.sv to kit cells (spice/gen/ser2.sp)"
@@ -41,6 +42,10 @@ train: deps check-corner
 
 tx: deps check-corner
 	$(PYTHON) benches/blocks/tx.py --corner $(CORNER)
+
+# Each seed measured again at its trim code: about 20 CPU minutes, so outside the sampler bench
+offsets: deps
+	$(PYTHON) benches/blocks/sampler.py --corner tt --trimmed
 
 # Crossings the locked corners do not pair: process, vdd, temp, rfac (cfac moves with it).
 # Each run of the shortest block benches is kept, as printed, in doc/notes/crossed-BENCH.txt,

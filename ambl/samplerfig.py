@@ -367,18 +367,40 @@ def _refine(lo, hi, step_mv, rising):
     return levels if rising else levels[::-1]
 
 
-def trips(run, n_instances, steps_mv, name, seed=None, coarse_mv=TRIP_COARSE_MV):
+class OutsideCoarse(ValueError):
+    """A trip that the coarse staircase did not bracket."""
+
+
+def coarse_program(coarse_mv, centre_mv=0.0):
+    """Force, the coarse staircase up about centre_mv and back down."""
+    up_levels = [v + centre_mv for v in coarse_mv]
+    down_levels = up_levels[-2::-1]
+    return ([force(up_levels[0] - FORCE_MV)] + [level(v, "up") for v in up_levels]
+            + [level(v, "down") for v in down_levels])
+
+
+def trips(run, n_instances, steps_mv, name, seed=None, coarse_mv=TRIP_COARSE_MV,
+          centres_mv=None, window_mv=None):
     """(trip after 0, trip after 1) in mV for each instance, by a coarse staircase up and down
     and one refinement a step of steps_mv. A trip is the midpoint of its closest 0 and 1.
 
     Where the run measures its inputs, trips are in inp - vref at the edge, and each refinement
     is programmed at its measured levels less the instance's mean shift in the pass before.
+    With centres_mv given, the coarse pass first tries window_mv about each instance's centre
+    and falls back to coarse_mv for every instance when a trip lies outside its window.
     """
-    up_levels = list(coarse_mv)
-    down_levels = up_levels[-2::-1]
-    program = ([force(up_levels[0] - FORCE_MV)] + [level(v, "up") for v in up_levels]
-               + [level(v, "down") for v in down_levels])
-    programs = [program] * n_instances
+    if centres_mv is not None:
+        programs = [coarse_program(window_mv, c) for c in centres_mv]
+        try:
+            return _trips(run, programs, steps_mv, f"{name}_near", seed)
+        except OutsideCoarse as exc:
+            print(f"# {name}: {exc}; the coarse pass is run again over the full range",
+                  file=sys.stderr, flush=True)
+    return _trips(run, [coarse_program(coarse_mv)] * n_instances, steps_mv, name, seed)
+
+
+def _trips(run, programs, steps_mv, name, seed):
+    n_instances = len(programs)
     found = [([], []) for _ in range(n_instances)]
     brackets, shifts = None, None
     for p, step_mv in enumerate((None,) + tuple(steps_mv)):
@@ -402,7 +424,8 @@ def trips(run, n_instances, steps_mv, name, seed=None, coarse_mv=TRIP_COARSE_MV)
                 u, uw = BENCH.trip_mv(found[i][0])
                 d, dw = BENCH.trip_mv(found[i][1])
             except ValueError as exc:
-                raise ValueError(f"{name}, sampler {i}: {exc}") from exc
+                kind = OutsideCoarse if p == 0 else ValueError
+                raise kind(f"{name}, sampler {i}: {exc}") from exc
             brackets.append(((u - uw / 2, u + uw / 2), (d - dw / 2, d + dw / 2)))
             shifts.append((input_shift_mv(program, measured, "up"),
                            input_shift_mv(program, measured, "down")))
@@ -475,9 +498,10 @@ def vref_deck(header_text, cells_text, code=VREF_CODE):
         ".end"]) + "\n"
 
 
-def vref_source(header_text, cells_text, workdir):
-    """vref_dac's output at VREF_CODE as a parallel R and C, from one ac run."""
-    m = spice.run(vref_deck(header_text, cells_text), pathlib.Path(workdir),
+def vref_source(header_text, cells_text, workdir, code=VREF_CODE):
+    """vref_dac's output at a code (VREF_CODE unless given) as a parallel R and C, from one ac
+    run."""
+    m = spice.run(vref_deck(header_text, cells_text, code), pathlib.Path(workdir),
                   expect=["vref_r_ohm", "vref_c_ff"], name="vref_dac")
     r, c = m["vref_r_ohm"], m["vref_c_ff"]
     if not (10.0 < r < 1e5 and 1.0 < c < 1e4):
@@ -530,6 +554,8 @@ def figures(header_text, cells_text, workdir, vdd, draws=OFFSET_DRAWS):
 TRIM_CODES = (0, 15, 16, 23, 24, 27, 28, 29, 30, 31, 32, 33, 34, 35, 36, 39, 40, 47, 48, 63)
 TRIM_STEPS_MV = (4.0, 1.0)
 TRIM_COARSE_MV = np.arange(-144.0, 144.1, 16.0)   # the trim's ends reach past 80 mV at ss
+TRIM_GUESS_MV = 2.1            # a code's expected trip about code 32, a code away from it
+TRIM_WINDOW_MV = np.arange(-48.0, 48.1, 16.0)     # coarse levels about that guess
 ORDER_MV = 0.5                 # a sum of single steps this far past its measured neighbour counts as on it
 
 
@@ -601,7 +627,9 @@ def ofs_trim_table(corner, workdir, netlist_text=None, wlf=None):
     source = vref_source(header, cells, workdir)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = _Runner(header, cells, workdir, vdd, source, codes=TRIM_CODES)
-    found = trips(run, len(TRIM_CODES), TRIM_STEPS_MV, "trim", coarse_mv=TRIM_COARSE_MV)
+    found = trips(run, len(TRIM_CODES), TRIM_STEPS_MV, "trim", coarse_mv=TRIM_COARSE_MV,
+                  centres_mv=[TRIM_GUESS_MV * (c - 32) for c in TRIM_CODES],
+                  window_mv=TRIM_WINDOW_MV)
     trip = {c: (up + down) / 2 for c, (up, down) in zip(TRIM_CODES, found)}
     steps = {c: trip[c] - trip[32] for c in TRIM_CODES}
     vref_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

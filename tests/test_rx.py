@@ -201,7 +201,7 @@ def test_trip_without_one_clean_turn_fails(points):
 def _comparator(offset, hysteresis, step_mv=0.0):
     """A comparator that trips at offset + h/2 after a 0 and at offset - h/2 after a 1, its
     offset trim adding step_mv a code above 32."""
-    def decisions(hdr, cells, workdir, levels_mv, seed, name, code=32):
+    def decisions(hdr, cells, workdir, levels_mv, seed, name, code=32, source=None):
         out, held = [], 0
         trip = offset + step_mv * (code - 32)
         for level in levels_mv:
@@ -232,7 +232,7 @@ def test_offset_beyond_the_widest_staircase_fails(monkeypatch):
 def test_offset_figures_over_seeds(monkeypatch, capsys):
     import sampler
     values = {1: (10.0, 8.0, 4.0), 2: (-20.0, 6.0, 4.0), 3: (4.0, 9.0, 4.0)}
-    monkeypatch.setattr(sampler, "offset_mv", lambda hdr, cells, wd, seed: values[seed])
+    monkeypatch.setattr(sampler, "offset_mv", lambda hdr, cells, wd, seed, source=None: values[seed])
     f, per_seed = sampler.offsets("", "", None, seeds=[1, 2, 3])
     assert per_seed == [(1, 10.0, 8.0), (2, -20.0, 6.0), (3, 4.0, 9.0)]
     assert f["offset_max_mv"] == pytest.approx(20.0)

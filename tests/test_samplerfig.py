@@ -134,6 +134,30 @@ def test_offsets_of_known_draws():
     assert out["offset_draws"] == out["hysteresis_draws"] == len(offsets)
 
 
+def test_trips_about_each_centre_take_a_short_coarse_pass():
+    offsets = [-70.0, -3.0, 0.0, 41.0]
+    sampler = LinearSampler(uniform_window(0.0, 10.0), offsets, 6.0)
+    found = samplerfig.trips(sampler, len(offsets), samplerfig.TRIM_STEPS_MV, "trim",
+                             coarse_mv=samplerfig.TRIM_COARSE_MV, centres_mv=[-67.2, 2.1, 0.0, 33.6],
+                             window_mv=samplerfig.TRIM_WINDOW_MV)
+    assert [name for name, _, _ in sampler.runs] == ["trim_near_0", "trim_near_1", "trim_near_2"]
+    for (up, down), offset in zip(found, offsets):
+        assert up == pytest.approx(offset + 3.0, abs=0.5)
+        assert down == pytest.approx(offset - 3.0, abs=0.5)
+
+
+def test_a_trip_outside_its_window_runs_the_full_coarse_pass():
+    offsets = [-3.0, 120.0]
+    sampler = LinearSampler(uniform_window(0.0, 10.0), offsets, 6.0)
+    found = samplerfig.trips(sampler, len(offsets), samplerfig.TRIM_STEPS_MV, "trim",
+                             coarse_mv=samplerfig.TRIM_COARSE_MV, centres_mv=[0.0, 2.1],
+                             window_mv=samplerfig.TRIM_WINDOW_MV)
+    assert [name for name, _, _ in sampler.runs] == ["trim_near_0", "trim_0", "trim_1", "trim_2"]
+    for (up, down), offset in zip(found, offsets):
+        assert up == pytest.approx(offset + 3.0, abs=0.5)
+        assert down == pytest.approx(offset - 3.0, abs=0.5)
+
+
 def test_trips_read_in_measured_inputs_follow_a_shifted_source():
     """inp - vref at the edge sits 23.4 mV above the programmed level: the trips are the
     sampler's own, in measured inputs, to the last step."""

@@ -6,15 +6,18 @@
     python3 benches/blocks/sampler.py --pair-sweep     the input-pair sweep that sized the cell
                                                        (ss): n-input against p-input, and fins
     python3 benches/blocks/sampler.py --offset-only    the offset over the mismatch seeds (tt)
+    python3 benches/blocks/sampler.py --trimmed        the trim table, the seeds' offsets, then each
+                                                       seed again at its trim code (make offsets)
 
 Figures:
     resolve_pos_ps = clock edge (ck rising through vdd/2) to q rising through vdd/2, inp - inn =
                      +20 mV, after a decision of the other sign (q must flip)
     resolve_neg_ps = the same for -20 mV, q falling
     resolve_ps     = the larger of the two (row sampler_resolve, at most 60 ps at ss and ss_cold),
-                     worst of code 32 and of the offset trim's two ends (codes 0 and 63, each with
-                     the steps about its own trip from the trim table); resolve_nominal_ps and
-                     resolve_code0_ps, resolve_code63_ps give each
+                     worse of code 32 and of the offset trim's code 0 (with the steps about its
+                     own trip from the trim table), the end where resolve is slowest; code 63
+                     resolves faster than code 32 (31.25 against 36.75 ps at tt, 42.70 against
+                     45.56 ps at ss). resolve_nominal_ps and resolve_code0_ps give each
     hold_glitch_mv = largest move of a held q (away from its rail) in a cycle that repeats the last
                      decision: q must not glitch while the StrongARM resets and decides again
     kickback_vref_mv = largest |v(vref) - its value before the clocks start| while two samplers
@@ -36,8 +39,10 @@ Figures:
                      the mean) and the largest |offset| of the input-referred offset. A seed's offset is
                      the mean of its two trips, inp - vref at which the decision turns on a staircase
                      rising after a 0 and on one falling after a 1, each found to 4 mV; their difference
-                     is printed as the hysteresis (offset_hysteresis_mean_mv, offset_hysteresis_max_mv)
-    offset_trimmed_sigma_mv, offset_trimmed_max_mv, offset_trimmed_mean_mv = at tt, the same seeds
+                     is printed as the hysteresis (offset_hysteresis_mean_mv, offset_hysteresis_max_mv).
+                     These runs take vref from vref_dac's output as a parallel R and C measured at
+                     the DAC's code (vref_r_ohm, vref_c_ff), as the trim table does
+    offset_trimmed_sigma_mv, offset_trimmed_max_mv, offset_trimmed_mean_mv = with --trimmed, the same seeds
                      each measured again at the trim code that the table picks for its offset at
                      code 32 (the entry nearest minus that offset), its two trips searched in 1 mV
                      steps within 4 mV of where the table puts them (the full search where not)
@@ -61,7 +66,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from ambl import mismatch, spice  # noqa: E402
+from ambl import corners, mismatch, spice  # noqa: E402
 
 RUNS = pathlib.Path("/tmp/ambl/rx/sampler")
 T_PS = 156.25          # 6.4 GHz strobe period
@@ -70,7 +75,8 @@ EDGE_PS = 15.0
 VCM = 0.35
 DV = 0.020
 OFS_NOMINAL = 32       # offset trim code that adds no offset
-TRIM_ENDS = (0, 63)    # the trim's two ends, where resolve and kickback are measured again
+TRIM_ENDS = (0, 63)    # the trim's two ends, where kickback is measured again
+RESOLVE_CODE = 0       # the trim's end that resolves slowest
 R_CLOCK = 100          # ohm, clock source impedance
 R_DATA = 50            # ohm, dq source impedance (the line's Z0)
 C_PAD = "200f"
@@ -110,6 +116,17 @@ def dac_lines():
 Xdac {' '.join(f'c{b}' for b in range(6))} vref vdd 0 vref_dac"""
 
 
+def vref_lines(source=None):
+    """vref from the vref_dac cell, or with source given its output as a parallel R and C (the
+    ideal level behind source["r_ohm"], source["c_f"] to ground)."""
+    if source is None:
+        return dac_lines()
+    return f""".param code={DAC_CODE}
+vth vth 0 {{{DAC_LEVEL}}}
+Rth vth vref {source['r_ohm']:.6g}
+Cth vref 0 {source['c_f']:.6g}"""
+
+
 def ofs_ties(code=OFS_NOMINAL, high="vdd", low="0"):
     """The six offset trim pins at a code, tied to the rails."""
     return " ".join(high if code >> k & 1 else low for k in range(6))
@@ -131,17 +148,22 @@ def next_stage(q, qb, ck, tag):
             f"Crqb{tag} {qb} 0 {{0.15f*cfac*wlf}}")
 
 
+# Largest time steps. At tt a 1 ps step moved resolve by 0.02 ps and cut its run from 112 to
+# 34 CPU s against 0.25 ps; a 2 ps step moved kickback by 0.01 mV (0.55 against 0.56 mV).
+RESOLVE_TMAX_PS = 1.0
+KICKBACK_TMAX_PS = 2.0
+
 SIGNS = (+1, -1, +1, +1, -1, -1, +1, -1, -1, +1)   # sign of inp - inn at each edge
 
 
-def stimulus_lines(pw, subckt, code=OFS_NOMINAL):
-    """Supply, clock, vref_dac, inp from PWL points pw behind 50 ohm into the pad, and the sampler
-    with its next stage."""
+def stimulus_lines(pw, subckt, code=OFS_NOMINAL, source=None):
+    """Supply, clock, vref (vref_lines), inp from PWL points pw behind 50 ohm into the pad, and
+    the sampler with its next stage."""
     return f"""\
 .option rshunt=1e12
 vdd vdd 0 {{vdd}}
 {clock_source("ck", "ck", T0_PS)}
-{dac_lines()}
+{vref_lines(source)}
 vp src 0 PWL({' '.join(pw)})
 Rp src inp {{{R_DATA}*rfac}}
 Cpad inp 0 {{{C_PAD}*cfac}}
@@ -172,7 +194,7 @@ def resolve_deck(hdr, cells, subckt="sampler", code=OFS_NOMINAL, centre_mv=0.0):
 {hdr}
 {cells}
 {stimulus_lines(pw, subckt, code)}
-.tran 0.25p {T0_PS + (len(SIGNS) + 0.5) * T_PS:g}p
+.tran 0.25p {T0_PS + (len(SIGNS) + 0.5) * T_PS:g}p 0 {RESOLVE_TMAX_PS:g}p
 .meas tran vddm AVG v(vdd) FROM=0 TO=10p
 {chr(10).join(meas)}
 .end
@@ -194,7 +216,7 @@ def resolve(hdr, cells, workdir, subckt="sampler", code=OFS_NOMINAL, centre_mv=0
 
 def kickback_deck(hdr, cells, codes=(OFS_NOMINAL, OFS_NOMINAL)):
     ncyc = 20
-    td = 1000.0
+    td = 200.0
     tstop = td + ncyc * T_PS
     return f"""* sampler: kickback on vref (from vref_dac) and on dq (200 fF pad, 50 ohm)
 {hdr}
@@ -212,7 +234,7 @@ Xse dq vref ck_e {ofs_ties(codes[0])} qe qbe vdd 0 sampler
 Xso dq vref ck_o {ofs_ties(codes[1])} qo qbo vdd 0 sampler
 {next_stage("qe", "qbe", "ck_e", "e")}
 {next_stage("qo", "qbo", "ck_o", "o")}
-.tran 0.25p {tstop:g}p
+.tran 0.25p {tstop:g}p 0 {KICKBACK_TMAX_PS:g}p
 .meas tran vref0 FIND v(vref) AT={td - 10:g}p
 .meas tran dq0 FIND v(dq) AT={td - 10:g}p
 .meas tran vref_max MAX v(vref) FROM={td:g}p TO={tstop:g}p
@@ -276,7 +298,7 @@ TRIM_STEP_MV = 1.0                                 # trimmed trips: steps about 
 TRIM_SPAN_MV = 4.0                                 # and how far they reach either side of it
 
 
-def offset_deck(hdr, cells, levels_mv, code=OFS_NOMINAL):
+def offset_deck(hdr, cells, levels_mv, code=OFS_NOMINAL, source=None):
     """One decision a clock cycle, inp stepping through levels_mv about the DAC's ideal level;
     vi<k>, vr<k>: inp and vref at edge k, q<k>: q late in its cycle."""
     pw = [f"0 {{{DAC_LEVEL}{levels_mv[0] * 1e-3:+g}}}"]
@@ -293,7 +315,7 @@ def offset_deck(hdr, cells, levels_mv, code=OFS_NOMINAL):
     return f"""* sampler: decisions on a staircase about vref, for its input-referred offset
 {hdr}
 {cells}
-{stimulus_lines(pw, "sampler", code)}
+{stimulus_lines(pw, "sampler", code, source)}
 .tran 1p {T0_PS + len(levels_mv) * T_PS:g}p 0 {OFFSET_TMAX_PS:g}p
 .meas tran vddm AVG v(vdd) FROM=0 TO=10p
 {chr(10).join(meas)}
@@ -301,11 +323,11 @@ def offset_deck(hdr, cells, levels_mv, code=OFS_NOMINAL):
 """
 
 
-def decisions(hdr, cells, workdir, levels_mv, seed, name, code=OFS_NOMINAL):
+def decisions(hdr, cells, workdir, levels_mv, seed, name, code=OFS_NOMINAL, source=None):
     """(inp - vref in mV, decision 0 or 1) at each level, with the draws of a seed."""
     n = len(levels_mv)
     names = [f"{x}{k}" for k in range(n) for x in ("vi", "vr", "q")] + ["vddm"]
-    text = mismatch.apply(offset_deck(hdr, cells, levels_mv, code), seed)
+    text = mismatch.apply(offset_deck(hdr, cells, levels_mv, code, source), seed)
     m = spice.run(text, workdir, expect=names, name=name)
     return [((m[f"vi{k}"] - m[f"vr{k}"]) * 1e3, int(m[f"q{k}"] > m["vddm"] / 2)) for k in range(n)]
 
@@ -327,7 +349,7 @@ def trip_mv(points):
     return (max(zeros) + min(ones)) / 2, min(ones) - max(zeros)
 
 
-def offset_mv(hdr, cells, workdir, seed, code=OFS_NOMINAL):
+def offset_mv(hdr, cells, workdir, seed, code=OFS_NOMINAL, source=None):
     """Input-referred offset of the sampler with one seed's draws (mV), its hysteresis (mV) and
     the larger width of the two trip intervals (mV), at an offset trim code.
 
@@ -339,17 +361,17 @@ def offset_mv(hdr, cells, workdir, seed, code=OFS_NOMINAL):
     """
     tag = f"offset_{seed}" if code == OFS_NOMINAL else f"offset_{seed}_code{code}"
     levels = COARSE_MV
-    coarse = decisions(hdr, cells, workdir, levels, seed, f"{tag}_coarse", code)
+    coarse = decisions(hdr, cells, workdir, levels, seed, f"{tag}_coarse", code, source=source)
     if len({q for _, q in coarse}) == 1:
         levels = WIDE_MV
-        coarse = decisions(hdr, cells, workdir, levels, seed, f"{tag}_wide", code)
+        coarse = decisions(hdr, cells, workdir, levels, seed, f"{tag}_wide", code, source=source)
     trip_mv(coarse)
     step = levels[1] - levels[0]
     lo = max(lv for lv, (_, q) in zip(levels, coarse) if q == 0)
     f_up = list(np.arange(lo + FINE_MV, lo + step - FINE_MV / 2, FINE_MV))
     f_down = list(np.arange(lo + step, lo + step - HYSTERESIS_MV - FINE_MV / 2, -FINE_MV))
     fine = decisions(hdr, cells, workdir, [lo - FORCE_MV] + f_up + [lo + step + FORCE_MV] + f_down,
-                     seed, f"{tag}_fine", code)
+                     seed, f"{tag}_fine", code, source=source)
     n = len(f_up)
     if fine[0][1] != 0 or fine[n + 1][1] != 1:
         raise ValueError(f"seed {seed}: the forcing levels did not set the held decision")
@@ -358,7 +380,7 @@ def offset_mv(hdr, cells, workdir, seed, code=OFS_NOMINAL):
     return (t_up + t_down) / 2, t_up - t_down, max(w_up, w_down)
 
 
-def trimmed_offset_mv(hdr, cells, workdir, seed, code, up_mv, down_mv):
+def trimmed_offset_mv(hdr, cells, workdir, seed, code, up_mv, down_mv, source=None):
     """Offset, hysteresis and trip width (mV) of a seed at its trim code, found in TRIM_STEP_MV
     steps within TRIM_SPAN_MV of the trips expected there (up_mv after a 0, down_mv after a 1).
 
@@ -368,7 +390,7 @@ def trimmed_offset_mv(hdr, cells, workdir, seed, code, up_mv, down_mv):
     down = list(np.arange(down_mv + TRIM_SPAN_MV, down_mv - TRIM_SPAN_MV - TRIM_STEP_MV / 2,
                           -TRIM_STEP_MV))
     found = decisions(hdr, cells, workdir, [up[0] - FORCE_MV] + up + [down[0] + FORCE_MV] + down,
-                      seed, f"trimmed_{seed}_code{code}", code)
+                      seed, f"trimmed_{seed}_code{code}", code, source=source)
     n = len(up)
     if found[0][1] != 0 or found[n + 1][1] != 1:
         raise ValueError(f"seed {seed}: the forcing levels did not set the held decision")
@@ -376,16 +398,16 @@ def trimmed_offset_mv(hdr, cells, workdir, seed, code, up_mv, down_mv):
         t_up, w_up = trip_mv(found[1:n + 1])
         t_down, w_down = trip_mv(found[n + 2:])
     except ValueError:
-        return offset_mv(hdr, cells, workdir, seed, code)
+        return offset_mv(hdr, cells, workdir, seed, code, source=source)
     return (t_up + t_down) / 2, t_up - t_down, max(w_up, w_down)
 
 
-def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"]):
+def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"], source=None):
     """offset_sigma_mv (about the mean), offset_max_mv (largest |offset|) and the hysteresis
     over the seeds at code 32, and each seed's (offset, hysteresis)."""
     values, hyst = [], []
     for seed in seeds:
-        value, h, width = offset_mv(hdr, cells, workdir, seed)
+        value, h, width = offset_mv(hdr, cells, workdir, seed, source=source)
         print(f"# seed {seed}: offset {value:+.2f} mV, hysteresis {h:.2f} mV, trips within"
               f" {width:.2f} mV", flush=True)
         values.append(value)
@@ -402,14 +424,15 @@ def trim_code(offset_mv_, table_mv):
     return int(np.argmin(np.abs(offset_mv_ + np.asarray(table_mv))))
 
 
-def trimmed_offsets(hdr, cells, workdir, per_seed, table_mv):
+def trimmed_offsets(hdr, cells, workdir, per_seed, table_mv, source=None):
     """Each seed's offset measured again at the code the table picks for it."""
     values = []
     for seed, offset, hyst in per_seed:
         code = trim_code(offset, table_mv)
         shift = table_mv[code]
         value, h, width = trimmed_offset_mv(hdr, cells, workdir, seed, code,
-                                            offset + shift + hyst / 2, offset + shift - hyst / 2)
+                                            offset + shift + hyst / 2, offset + shift - hyst / 2,
+                                            source=source)
         print(f"# seed {seed}: code {code}, offset {value:+.2f} mV trimmed ({offset:+.2f} mV at 32),"
               f" hysteresis {h:.2f} mV", flush=True)
         values.append(value)
@@ -493,6 +516,8 @@ def main():
     ap.add_argument("--pair-sweep", action="store_true", help="the input-pair and fin sweep (ss unless --corner)")
     ap.add_argument("--no-kickback", action="store_true", help="resolve only")
     ap.add_argument("--offset-only", action="store_true", help="the offset over the mismatch seeds alone (tt)")
+    ap.add_argument("--trimmed", action="store_true", help="the trim table, the offset over the seeds and"
+                    " each seed again at its trim code (tt)")
     ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR, else a new one under /tmp/ambl/rx/sampler)")
     a = ap.parse_args()
     try:
@@ -507,18 +532,23 @@ def main():
         from ambl import samplerfig
         out = {}
         table = None
-        if not a.offset_only:
+
+        # trim table
+        if a.trimmed or not (a.offset_only or a.no_kickback):
+            trim = samplerfig.ofs_trim_table(corner, base / "trim", netlist_text=cells)
+            table = trim["ofs_trim_mv"]
+            out.update(trim_figures(table))
+            out["ofs_trim_cpu_s"] = trim["cpu_s"]
+
+        # resolve, kickback and input capacitance
+        if not (a.offset_only or a.trimmed):
             pos, neg, glitch = resolve(hdr, cells, base / "resolve")
             out.update({"resolve_nominal_ps": max(pos, neg), "hold_glitch_mv": glitch})
-            if not a.no_kickback:
-                trim = samplerfig.ofs_trim_table(corner, base / "trim", netlist_text=cells)
-                table = trim["ofs_trim_mv"]
-                out.update(trim_figures(table))
-                out["ofs_trim_cpu_s"] = trim["cpu_s"]
-                for code in TRIM_ENDS:
-                    p, n, g = resolve(hdr, cells, base / "resolve", code=code, centre_mv=table[code])
-                    out[f"resolve_code{code}_ps"] = max(p, n)
-                    pos, neg, glitch = max(pos, p), max(neg, n), max(glitch, g)
+            if table is not None:
+                p, n, g = resolve(hdr, cells, base / "resolve", code=RESOLVE_CODE,
+                                  centre_mv=table[RESOLVE_CODE])
+                out[f"resolve_code{RESOLVE_CODE}_ps"] = max(p, n)
+                pos, neg, glitch = max(pos, p), max(neg, n), max(glitch, g)
             out.update({"resolve_pos_ps": pos, "resolve_neg_ps": neg, "resolve_ps": max(pos, neg),
                         "hold_glitch_mv": glitch})
             if not a.no_kickback:
@@ -528,16 +558,21 @@ def main():
                 out.update({"kickback_vref_mv": max(kv, kv_end), "kickback_dq_mv": max(kd, kd_end),
                             "vref_v": m["vref0"]})
                 out.update(input_capacitance(hdr, cells_text(["sampler"]), base / "cin"))
-            for k, val in out.items():
-                print(f"{k} = {val:.6g}", flush=True)
+        for k, val in out.items():
+            print(f"{k} = {val:.6g}", flush=True)
 
         # offset over the mismatch seeds, at tt only (row sampler_offset), then each seed trimmed
         if corner == "tt" and not a.no_kickback:
-            figures, per_seed = offsets(hdr, cells, base / "offset")
+            code = int(np.floor((VCM / corners.corner(corner)["vdd"] - 0.25) * 128 + 0.5))
+            source = samplerfig.vref_source(hdr, cells, base / "offset", code)
+            print(f"vref_r_ohm = {source['r_ohm']:.6g}\nvref_c_ff = {source['c_f'] * 1e15:.6g}",
+                  flush=True)
+            figures, per_seed = offsets(hdr, cells, base / "offset", source=source)
             for k, val in figures.items():
                 print(f"{k} = {val:.6g}", flush=True)
-            if table is not None:
-                for k, val in trimmed_offsets(hdr, cells, base / "offset", per_seed, table).items():
+            if a.trimmed:
+                for k, val in trimmed_offsets(hdr, cells, base / "offset", per_seed, table,
+                                              source).items():
                     print(f"{k} = {val:.6g}", flush=True)
     except (spice.SimError, OSError, ValueError) as exc:
         print(f"sampler: simulation failed: {exc}", file=sys.stderr)

@@ -11,7 +11,7 @@ time, measured on this machine while other runs shared its cores, so they read h
 | pytest | 1 (4 workers) | 6.2 minutes of wall time with four workers | none | about 20 | `python3 -m pytest -n 4` |
 | ser2 build | 1 | 0.1 | none | 0.1 | `make ser2-build` |
 | channel | 1 (tt) | 1.9 | 10 | 1.9 | `python3 benches/channel.py --corner tt` |
-| sampler | 3 (tt, ss, ss_cold) | 4.0 at ss; 10.2 at tt with the 30 offset seeds | 20 | 18 | `python3 benches/blocks/sampler.py --corner C` |
+| sampler | 3 (tt, ss, ss_cold) | 7.97 at tt with the 30 offset seeds, 4.19 at ss, SSC_CPU at ss_cold | 20 | SAMPLER_SUM | `signoff sim signoff/ambl.toml sampler --corner C` |
 | dly | 5 (every corner, 4 mismatch seeds each) | 14.3 to 17.2 (four seed runs of 3.5 to 4.6 each) | 25 | 78 | `python3 benches/blocks/dly.py --corner C` |
 | zq | 5 (every corner, 8 mismatch seeds each) | 7.0 to 9.3 | 20 | 40 | `python3 benches/blocks/zq.py --corner C` |
 | model | 10 (every corner at wlf = 1 and 2) | 9.6 to 11.5 | 30 | 105 | `python3 benches/lane.py --corner C --stop-before-deck` |

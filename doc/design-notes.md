@@ -1246,3 +1246,23 @@ and no offset the harness reads 24.415 us (`python3 -m pytest tests/test_train.p
   kickback at the trim's ends. It took 40.7 CPU minutes at tt, and at ss it ran past its
   20-minute limit during the second kickback run (`signoff sim signoff/ambl.toml sampler --corner
   ss`). The runs before the limit are read in the notes. Both are open in signoff/pending.
+
+## Sampler bench time
+
+### The sampler bench ran past its limit with the trim
+- Seen: with the trim table, resolve and kickback at the trim's ends and the trimmed offsets, the
+  sampler bench took 40.7 CPU minutes at tt and ran past its 20-minute limit at ss.
+- Cause: resolve and kickback decks were held to a 0.25 ps step (112 and 301 CPU s a run at
+  tt), the trim table's first pass covered 144 mV either side for every code (144 s), each of the
+  30 offset runs spent two thirds of its time in vref_dac's 276 devices, and the trimmed
+  re-measure cost as much again as the seeds at code 32.
+- Fix: a 1 ps largest step for resolve (0.02 ps moved) and 2 ps for kickback (0.01 mV moved), a
+  200 ps lead-in before the clocks, resolve at code 0 only of the trim's ends (code 63 resolves
+  faster than code 32), the table's first pass over 48 mV about each code's expected trip, vref
+  in the offset runs as the DAC's measured R and C (offset sigma 16.414 against 16.409 mV), and
+  the trimmed re-measure as `make offsets`. The bench then took 7.97 CPU minutes at tt, 4.19 at ss
+  and SSC_CPU at ss_cold (`signoff sim signoff/ambl.toml sampler --corner C`, offset-trim notes,
+  section 6).
+- The narrower first pass moved the table's entries at tt by up to 0.3 mV (largest step 6.20
+  against 5.96 mV). The runs at ss and ss_cold show the trim's spread over the corners: its
+  largest step reads 8.53 mV at ss, and at ss_cold it reaches only 58.9 mV below code 32.
