@@ -8,28 +8,36 @@ time, measured on this machine while other runs shared its cores, so they read h
 
 | bench or step | runs in CI | CPU minutes a run (measured) | limit a run | CPU minutes in all | command that measured it |
 |---|---|---|---|---|---|
-| pytest | 1 (4 workers) | 6.2 minutes of wall time with four workers | none | about 20 | `python3 -m pytest -n 4` |
+| pytest | 1 (4 workers) | 6.1 minutes of wall time with four workers | none | about 20 | `python3 -m pytest -n 4` |
 | ser2 build | 1 | 0.1 | none | 0.1 | `make ser2-build` |
 | channel | 1 (tt) | 1.9 | 10 | 1.9 | `python3 benches/channel.py --corner tt` |
 | sampler | 3 (tt, ss, ss_cold) | 4.0 at ss; 10.2 at tt with the 30 offset seeds | 20 | 18 | `python3 benches/blocks/sampler.py --corner C` |
-| dly | 5 (every corner, 4 mismatch seeds each) | 14.3 to 17.2 (four seed runs of 3.5 to 4.6 each) | 25 | 78 | `python3 benches/blocks/dly.py --corner C` |
-| zq | 5 (every corner, 8 mismatch seeds each) | 7.0 to 9.3 | 20 | 40 | `python3 benches/blocks/zq.py --corner C` |
-| model | 10 (every corner at wlf = 1 and 2) | 9.6 to 11.5 | 30 | 105 | `python3 benches/lane.py --corner C --stop-before-deck` |
+| dly | 5 (every corner, 4 mismatch seeds each) | 12.8 to 16.9 (four seed runs of 2.5 to 4.2 each, and 0.3 for the input capacitance) | 25 | 72 | `python3 benches/blocks/dly.py --corner C` |
+| zq | 5 (every corner, 8 mismatch seeds each) | 6.6 to 9.0 | 20 | 39 | `python3 benches/blocks/zq.py --corner C` |
+| model | 10 (every corner at wlf = 1 and 2) | 8.2 to 10.5 | 30 | 94 | `python3 benches/lane.py --corner C --stop-before-deck` |
 | logic | 1 (no corner) | 1.9 | 10 | 1.9 | `python3 benches/logic.py` |
-| lane | 5 (every corner) | 54.2 to 61.4 | 80 | 291 | `make lane CORNER=C` |
-| fault strb_buf_ck_o_stage | the model bench at 5 corners | 9.6 to 11.5 | 30 | 53 | as model, on a patched copy |
-| fault zq_vmid_divider | the zq bench at 5 corners | 7.0 to 9.3 | 20 | 40 | as zq, on a patched copy |
+| lane | 5 (every corner) | 51.0 to 56.6 | 80 | 270 | `make lane CORNER=C` |
+| fault strb_buf_ck_o_stage | the model bench at 5 corners | 8.2 to 10.5 | 30 | 48 | as model, on a patched copy |
+| fault zq_vmid_divider | the zq bench at 5 corners | 6.6 to 9.0 | 20 | 39 | as zq, on a patched copy |
 | fault logic_mission_timeout | the logic bench once | 1.8 | 10 | 1.8 | as logic, on a patched copy |
 
-In all CI needs about 650 CPU minutes. The sign-off run starts the lane runs first and the other
+In all CI needs about 610 CPU minutes. The sign-off run starts the lane runs first and the other
 benches in the order of the specification's rows (zq, sampler, dly, model, channel, logic); the
 model's ten runs fill the cores as the lanes end. The three faults follow on the free cores.
 
-Measured on a clean clone (`bash .ci/run`, commit 51dd67f): pytest took 6.2 minutes with four
-workers, the specification's rows 73.4 minutes and the faults 24.1 minutes, 104.0 minutes in all
+The table's CPU minutes come from CI's run of commit d90638a (`bash .ci/run` on a clean clone,
+with nothing else running on the machine but a few short reads of files): pytest took 6.1 minutes with four workers (472 passed), the
+specification's rows 65.7 minutes and the faults 21.3 minutes, 93.7 minutes in all from the
+start of .ci/run to its end (exit 0, SIGNOFF OPEN). The lanes took 51.0 to 56.6 CPU minutes a run
+(8.58 to 9.52 CPU s a bit in the deck, 9.05 at tt) and the model bench 8.2 to 10.5, read from
+each run's cpu_s in its command log. The sampler, channel and logic rows are those of the run
+before; their logs print no CPU total.
+
+Measured before on a clean clone (`bash .ci/run`, commit 51dd67f, the same code): pytest took
+6.2 minutes with four workers, the specification's rows 73.4 minutes and the faults 24.1 minutes, 104.0 minutes in all
 (exit 0, SIGNOFF OPEN). That is over the 100 minutes aimed at, under the 120 that a landing
-allows, and it stands on the pending list as ci_budget. A lane at ss run by hand shared the
-machine for the first 27 minutes of the sign-off run. The lanes took 54.2 to 61.4 CPU minutes a
+allows. A lane at ss run by hand shared the machine for the first 27 minutes of the sign-off
+run. The lanes took 54.2 to 61.4 CPU minutes a
 run, their model part included (39.6 to 43.9 in the run of a8dc595): the deck itself read 9.3 to
 10.5 CPU s a bit against 7.0 to 7.8, with every core busy, and the 32 offset draws and the longer
 crosstalk records add about 2 CPU minutes of block runs. The model bench took 9.6 to 11.5 CPU
