@@ -74,10 +74,10 @@ The limits are 0 errors in at least 254 bits at every corner, an eye of at least
 0.5 UI at ss and ss_cold, at most 0.8 pJ/bit at tt (0.5 stretch) and the model's eye within 20 %
 of the lane's at every corner. The budget is 10 CPU s a bit at tt and 60 CPU minutes for the
 whole bench at any corner: in this run, with every core of the machine busy, ss_cold and ff took
-60.6 and 61.4 CPU minutes. CI's run of commit d90638a, the same tree but for documents, gave the
-same errors, eyes, energies and codes, and the lanes took 8.58 to 9.52 CPU s a bit in the deck
-(9.05 at tt) and 51.0 to 56.6 CPU minutes a bench, within the budget. Both aggressors switch (PRBS9) in
-every run. The boost is 3 segments at one unit of delay (ambl/sims.py). The serializer's final mux,
+60.6 and 61.4 CPU minutes. CI's run of commit d90638a, whose circuits and benches are those of
+51dd67f (only make crossed and documents changed), gave the same errors, eyes, energies and
+codes, and the lanes took 8.58 to 9.52 CPU s a bit in the deck (9.05 at tt) and 51.0 to 56.6 CPU
+minutes a bench, within the budget. Both aggressors switch (PRBS9) in every run. The boost is 3 segments at one unit of delay (ambl/sims.py). The serializer's final mux,
 boost_dly's last stages and predrv were changed in this landing for the transmit chain's
 intersymbol interference (doc/notes/tx.md), which widened the eye at ss from 0.604 to 0.661 UI.
 
@@ -157,7 +157,7 @@ missed as at the locked corners. doc/notes/crossed.md gives every run with its c
 commit, and doc/notes/crossed-BENCH.txt keeps what signoff printed.
 
 The sign-off run of commit 51dd67f (`bash .ci/run` on a clean clone, 104.0 minutes; 93.7 minutes
-for commit d90638a, whose code is the same, with the same rows met and missed) met 18 of the
+for commit d90638a, whose circuits and benches are the same, with the same rows met and missed) met 18 of the
 22 rows: the lane rows at the trained codes (lane_tt, lane_errors, lane_bits, eye_height,
 eye_width, energy), model_agreement and train_time at every corner, channel_loss,
 sampler_resolve, dly_step, dly_range, dly_monotonic, zq_pull_up and zq_pull_down (every seed),

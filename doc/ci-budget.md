@@ -33,7 +33,7 @@ start of .ci/run to its end (exit 0, SIGNOFF OPEN). The lanes took 51.0 to 56.6 
 each run's cpu_s in its command log. The sampler, channel and logic rows are those of the run
 before; their logs print no CPU total.
 
-Measured before on a clean clone (`bash .ci/run`, commit 51dd67f, the same code): pytest took
+Measured before on a clean clone (`bash .ci/run`, commit 51dd67f, the same circuits and benches): pytest took
 6.2 minutes with four workers, the specification's rows 73.4 minutes and the faults 24.1 minutes, 104.0 minutes in all
 (exit 0, SIGNOFF OPEN). That is over the 100 minutes aimed at, under the 120 that a landing
 allows. A lane at ss run by hand shared the machine for the first 27 minutes of the sign-off
