@@ -1223,3 +1223,81 @@ The model's block runs must become cheaper before the trims can land, since the 
 ten times in the rows and five more times in the fault. Then ck_o's trim moves to the rising edge
 at its output stage, and the offset trim gets a bit 0 branch of its own and weights set from a
 code-by-code run. A sampler cell that costs no more to simulate than the present one is required.
+
+## Receiver trims, second build (recorded, not applied)
+
+The second build of the receiver's trims stands on branch trims2 and is recorded in the history
+as the second parent of the merge commit "Receiver trims, second build, recorded without applying
+it". The tree on main does not hold it: its pytest run failed three tests of strb_buf (below) and
+the ck_o trim's circuit was still changing when the session's CI had to start. The figures below
+come from the runs named, made on that branch.
+
+### What was built
+- Logic: one PRBS7 checker a sampler (the first build's); a coarse delay sweep on ck_e's
+  checker; a height sweep at the coarse centre on both checkers, whose window gives the level c
+  and the guard G, a quarter of its width; a guarded delay window, searched inward from each end
+  of the coarse window, where ck_e's bits pass at c + G and at c - G; ck_o's trim searched at that
+  window's two edges (at one level, then checked at the other) and set midway; the final vref
+  sweep on both checkers. The sampler offset trims of the first build were taken out. `python3
+  benches/logic.py` passed 36 of 36 cases and the mission time-out patch failed one; train_us read
+  33.4 to 36.8 us on CI's saved models of d90638a with a 0.6 ps linear trim table, and 35.3 us at
+  ss with ck_o 15.25 ps late.
+- ck_o trim, attempt 2: the trim moved to the gate of ck_o's output pmos, driven by its own
+  predriver (40:6 fins) with six binary pmos-switched loads of 0.035 fF units on that node and two
+  restoring inverters after it, and the same loads tied at code 32 on ck_e's side. The dly bench
+  on its commit 3a04722 (28:6 fins) read, at ss under seed 2102, ck_o 17.24 ps early, a late
+  reach of 16.46 ps and 0.78 ps left at the best code, with trim steps of at most 1.01 ps and
+  ck_o's high phase at least 66.6 ps under seeds 2101 and 2102 at tt, ss, ss_cold and ff
+  (`python3 benches/blocks/dly.py --corner C`). The model's table (ambl.strobe.cko_trim_table) spans -19.3 to
+  +19.2 ps at ss and -17.9 to +17.3 ps at ss_cold on commit 3ab731e.
+- Model: ck_o's trim table at every corner; the first training (no mismatch) gives the lane's
+  codes and the printed margin; the second training (dly seed 2102's skew of either sign from the
+  model's own strobe run under that seed's draws, and the corner's largest and smallest offset
+  draw on ck_e's and ck_o's samplers) runs with --second-training; a training that stops on a
+  window or range error prints the margin at its codes with the error's name.
+
+### Budget at ss and ss_cold
+From `python3 benches/lane.py --corner C --stop-before-deck --second-training --jobs 2` on the
+branch's commit 93f8c36 (strb_buf of 3ab731e), beside main's figures (CI of d90638a).
+
+| corner | margin_ui on main | first training | delay code, trim | train_us | second training, late / early |
+|---|---|---|---|---|---|
+| ss | 0.128 | 0.241 | 32, 27 | 36.09 | CKO_RANGE, -0.127 / CKO_RANGE, 0.027 |
+| ss_cold | 0.189 | 0.187 | 18, 26 | 34.23 | CKO_RANGE, -0.169 / 0.265 |
+
+### timing_margin, attempt 7: the receiver's trims with the eye centred at half its height
+- Seen: on CI's saved model of d90638a at ss the trained instant sat 4 to 5 ps early of each
+  sampler's inner centre (0.129 UI at delay code 17 and 0.246 at code 19, with 16 aggressor
+  phases). The eye at one vref level
+  is wide on its slow side and closes fast there as the level moves, so the window's middle at
+  one level lies early of its middle at the decision band.
+- Tried: the guarded delay window and ck_o's trim (above). At ss the margin rose from 0.128 to
+  0.241 UI; at ss_cold it stayed at 0.187 UI, since the trim lands on ck_o's own guarded centre,
+  which is not where the aggressors' worst phase leaves it the most room.
+- What is left: the band at ss is 40.7 mV, of which 27.7 mV is 3 sigma / sqrt(2) of the
+  samplers' offset. With the delay code and ck_o's trim both free, a scan of delay codes and even
+  trim codes on CI's saved model of d90638a (strb_buf before the trim, a 0.6 ps linear table,
+  16 aggressor phases) reached 0.246 UI at ss and 0.238 UI at ss_cold, so no training rule reaches 0.25 with that band.
+  The sampler offset trim, which takes the band's offset term to about one trim step, is the mend.
+
+### What failed
+- ck_o trim, attempt 2, against the wire-load rule: the twelve nets between the trim's switches
+  and its unit capacitors carry no wire load (tests/test_cells.py, "every net has a wire load",
+  failed for strb_buf). At 0.15 fF a net, as dly_cell's switched loads carry, bit 0's load would
+  be five times its 0.035 fF unit and the binary weights would not hold; units of at least 0.15 fF
+  need about four times the trimmed predriver, whose pull-up already sets the late reach. Two
+  tests of tests/test_strobe.py also failed on the new cell (strb_buf's delay at tt, 63.0 ps
+  against a range of 70 to 95, and a seeded run's device names).
+- The second training ended on CKO_RANGE for both signs at ss and for the late sign at ss_cold.
+  The trim is found at the guarded window's edges, so each search must reach the skew plus half
+  the difference between the two samplers' guarded windows, and offsets of opposite sign at a
+  shared vref narrow one sampler's window past the trim's 19 ps.
+- Cost: one model run with the second training took 1086 CPU s at ss and 1201 at ss_cold on a
+  shared machine, against 585 s in CI of d90638a; without the second training the estimate is
+  about 900 s, which would take CI from about 90 to about 105 minutes.
+
+### Next steps
+The trim's loads must carry their wire loads: units of 0.15 fF or more on a stronger trimmed
+predriver, or a trim by selectable pull-down legs, which have no switched capacitor node. The
+sampler offset trim must land before the second training can converge and before timing_margin
+can reach 0.25 UI at ss and ss_cold.
