@@ -6,6 +6,13 @@
     python3 -m ambl.budgets --corner ss [--boost 3] [--workdir D]
     ambl.budget(corner="ss", boost=3)
 
+Training runs twice. The first is the link as the lane runs it (no mismatch), and its codes go
+to the lane. The second gives the margin: ck_o carries the skew of the dly bench's worst seed
+at the corner (from the block runs' own strobe run under that seed's draws, with that seed's
+trim table), once late and once early, and the samplers carry a drawn pair of offsets; the
+worse of the two signs counts. A training that stops on a window or trim-range error still
+gives the margin at the codes where it stopped, with the error's name.
+
 The timing budget is the eye's width at the decision band, taken away one effect at a time:
 intersymbol interference (peak distortion, threshold at the trained vref), crosstalk of both
 aggressors at their worst phase, the sampler's aperture, the voltage band (offset, hysteresis,
@@ -47,12 +54,25 @@ def calibrate(wd, vdd, hysteresis_mv, z_pu, z_pd):
     return res
 
 
-def training(wd, blocks):
-    """Calibration, delay and vref training, alignment in cocotb against the link model."""
+# The pair of drawn offsets that the second training sees: ck_e's sampler takes the draw one
+# sigma above the median of the corner's draws and ck_o's the draw one sigma below it.
+OFFSET_PAIR_QUANTILES = {"e": 0.8413, "o": 0.1587}
+TRIM_FIELDS = ("cko_trim", "ofs_e", "ofs_o")
+SEARCH_FIELDS = ("cko_first", "cko_last", "ofs_e_first", "ofs_e_last", "ofs_o_first",
+                 "ofs_o_last")
+
+
+def training(wd, blocks, name="train", offsets_mv=None, cko_skew_ps=None):
+    """Calibration, delay, trim and vref training, alignment in cocotb against the link model.
+
+    A stop on an error of the link's own figures (a window or a trim's range) is returned with
+    its err_code; a time-out or a garbled result raises.
+    """
     from . import train
-    path = pathlib.Path(wd) / "model.json"
-    model.save(blocks, path)
-    res = train.run("ambl.model:training_link", str(path), pathlib.Path(wd) / "train", ctrl="all")
+    path = pathlib.Path(wd) / ("model.json" if name == "train" else f"model_{name}.json")
+    model.save(blocks, path, offsets_mv=offsets_mv, cko_skew_ps=cko_skew_ps)
+    res = train.run("ambl.model:training_link", str(path), pathlib.Path(wd) / name, ctrl="all",
+                    allow_error=True)
     for key in ("pu_code", "pd_code"):
         if int(res[key]) != int(blocks["cal"][key]):
             raise BudgetError(f"training's calibration found {key} {res[key]}, the first "
@@ -60,9 +80,64 @@ def training(wd, blocks):
     return res
 
 
+def trims_of(res):
+    """The trim codes of a training's result."""
+    missing = [key for key in TRIM_FIELDS if key not in res]
+    if missing:
+        raise BudgetError(f"the training's result has no {', '.join(missing)}")
+    return model.Trims(*(int(res[key]) for key in TRIM_FIELDS))
+
+
+def offset_pair(draws_mv):
+    """The drawn offsets (mV) of the second training: OFFSET_PAIR_QUANTILES of the draws."""
+    ranked = np.sort(np.asarray(draws_mv, float))
+    if len(ranked) < 2:
+        raise BudgetError("fewer than two offset draws")
+    return {name: float(ranked[int(round(q * (len(ranked) - 1)))])
+            for name, q in OFFSET_PAIR_QUANTILES.items()}
+
+
+def outcome(link, res):
+    """A training's codes, error and margin tables at the codes where it ended."""
+    trims = trims_of(res)
+    return {"result": res, "trims": trims, "error": res["err_code"], "link": link,
+            "tables": tables(link, int(res["dly_code"]), int(res["vref_code"]), trims)}
+
+
+def second_blocks(blocks, cko_trim_ps):
+    """The blocks with ck_o's trim table of the worst seed."""
+    return dict(blocks, strobe=dict(blocks["strobe"], cko_trim_ps=list(cko_trim_ps)))
+
+
+def trainings(wd, blocks, skew_ps, cko_trim_ps, offsets_mv):
+    """The first training, as the lane runs, and the second with ck_o's skew of each sign
+    (cko_trim_ps the worst seed's trim table) and the drawn offset pair.
+
+    Returns {"first": outcome, "late": outcome, "early": outcome, "margin": the worse of late
+    and early, "skew_ps": the skew's size}.
+    """
+    out = {"first": outcome(model.Link(blocks), training(wd, blocks)),
+           "skew_ps": abs(float(skew_ps)), "offsets_mv": dict(offsets_mv)}
+    seeded = second_blocks(blocks, cko_trim_ps)
+    for name, sign in (("late", 1.0), ("early", -1.0)):
+        skew = sign * abs(float(skew_ps))
+        res = training(wd, seeded, f"train_{name}", offsets_mv, skew)
+        out[name] = outcome(model.Link(seeded, offsets_mv=offsets_mv, cko_skew_ps=skew), res)
+    out["margin"] = min(("late", "early"), key=lambda k: out[k]["tables"]["margin_ui"])
+    return out
+
+
+def trainings_of_blocks(wd, blocks):
+    """trainings() with the block runs' worst seed and the corner's offset draws."""
+    seed = blocks["strobe_seed"]
+    skew = float(seed["skew_ps"]) - float(blocks["strobe"]["skew_ps"])
+    return trainings(wd, blocks, skew, seed["cko_trim_ps"],
+                     offset_pair(blocks["sampler"]["offsets_mv"]))
+
+
 def prepare(corner, wd, header, cells_path, cells_text, overrides=None, beh=(), step=None,
             boost=sims.BOOST_SEGMENTS, jobs=3, bdly=sims.BOOST_DELAY):
-    """Block runs, the model and its training at the corner: (blocks, link, train results)."""
+    """Block runs, the model and both trainings at the corner: (blocks, trainings())."""
     from . import samplerfig
     wd = pathlib.Path(wd)
     step = step or {"tmax_ps": sims.TMAX_PS, "solver": sims.SOLVER}
@@ -78,9 +153,9 @@ def prepare(corner, wd, header, cells_path, cells_text, overrides=None, beh=(), 
         return calibrate(wd / "cal", vdd, smp["hysteresis_mean_mv"], z_pu, z_pd)
 
     blocks = sims.run_blocks(corner, wd, header, cells_path, cells_text, overrides or {}, beh,
-                             step, cal, sampler_figures, boost=boost, jobs=jobs, bdly=bdly)
-    res = training(wd, blocks)
-    return blocks, model.Link(blocks), res
+                             step, cal, sampler_figures, sampler_cells, boost=boost, jobs=jobs,
+                             bdly=bdly)
+    return blocks, trainings_of_blocks(wd, blocks)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -92,11 +167,11 @@ def _width(link, tau_s, parity, vref, dv, crosstalk, aperture, phase_ps):
     return (0.0, None) if edges is None else (edges[1] - edges[0], edges)
 
 
-def sampler_budget(link, code, vref_code, sampler, phase_ps=None):
+def sampler_budget(link, code, vref_code, sampler, phase_ps=None, trims=model.NOMINAL):
     """Timing (ps) and voltage (mV) rows of one sampler ("e" or "o") at the trained codes, the
     aggressors' edges phase_ps after the victim's launches (the lane's phase when None)."""
-    tau_s, parity = link.sampling_points(code)[sampler]
-    vref = model.vref_volts(vref_code, link.vdd) + link.offsets[sampler]
+    tau_s, parity = link.sampling_points(code, trims.cko)[sampler]
+    vref = link.threshold(sampler, model.vref_volts(vref_code, link.vdd), trims)
     dv, terms = link.voltage_band()
     rj = 2 * model.Q_BER * model.RJ_PS_RMS
 
@@ -134,7 +209,7 @@ def sampler_budget(link, code, vref_code, sampler, phase_ps=None):
         ("intersymbol interference", 1e3 * (h_isi - main_point)),
         ("crosstalk", 1e3 * (h_xt - h_isi)),
         ("sampler aperture", 1e3 * (h_ap - h_xt)),
-        ("offset left, 3 sigma / sqrt(2), twice", -2e3 * terms["offset"]),
+        ("offset left after training, twice", -2e3 * terms["offset"]),
         ("hysteresis", -2e3 * terms["hysteresis"]),
         ("noise, 7 sigma, twice", -2e3 * terms["noise"]),
         ("vref step", -2e3 * terms["vref_step"]),
@@ -144,16 +219,16 @@ def sampler_budget(link, code, vref_code, sampler, phase_ps=None):
             "tau_ps": float(tau_s), "parity": parity, "main_filtered_mv": 1e3 * main}
 
 
-def tables(link, code, vref_code):
+def tables(link, code, vref_code, trims=model.NOMINAL):
     """Both samplers' budgets at the aggressors' worst phase, and the margins in UI there and
     at the lane's phase."""
-    phase, _ = link.worst_phase(code, vref_code)
-    e = sampler_budget(link, code, vref_code, "e", phase)
-    o = sampler_budget(link, code, vref_code, "o", phase)
+    phase, _ = link.worst_phase(code, vref_code, trims=trims)
+    e = sampler_budget(link, code, vref_code, "e", phase, trims)
+    o = sampler_budget(link, code, vref_code, "o", phase, trims)
     sides = {"e": (e["left_ps"], e["right_ps"]), "o": (o["left_ps"], o["right_ps"])}
     return {"e": e, "o": o, "margin_ui": model.margin_ui(sides), "phase_ps": phase,
             "lane_phase_ps": link.aggressor_offset_ps(),
-            "lane_phase_margin_ui": link.margin_ui(code, vref_code)}
+            "lane_phase_margin_ui": link.margin_ui(code, vref_code, trims=trims)}
 
 
 def format_table(title, rows_e, rows_o, unit):
@@ -168,10 +243,11 @@ def format_table(title, rows_e, rows_o, unit):
 # ---------------------------------------------------------------------------------------------
 
 def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST_DELAY, jobs=3):
-    """Block runs at the corner, calibration and training on the model, and both budgets.
+    """Block runs at the corner, calibration and both trainings on the model, and both budgets
+    at the second training's worse sign.
 
-    Returns a dict: codes (the logic's), margin_ui, train_us, timing and voltage tables of each
-    sampler, the peak-distortion eye height at the trained instants (mV).
+    Returns a dict: codes (the logic's, of that training), margin_ui, train_us (the first
+    training's), timing and voltage tables of each sampler, the trainings, the blocks.
     """
     corners.corner(corner)
     wd = pathlib.Path(workdir or f"/tmp/ambl/budget/{corner}-b{boost}")
@@ -179,11 +255,54 @@ def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST
     header = spice.header_text(corner)
     cells_path, cells_text, _ = sims.build_netlist(wd, set(), False, {})
     os.environ.setdefault("SIGNOFF_NETLIST", str(cells_path))
-    blocks, link, res = prepare(corner, wd, header, cells_path, cells_text, boost=boost,
-                                jobs=jobs, bdly=bdly)
-    t = tables(link, int(res["dly_code"]), int(res["vref_code"]))
-    return dict(t, corner=corner, boost=boost, codes=res, train_us=float(res["train_us"]),
-                blocks=blocks)
+    blocks, runs = prepare(corner, wd, header, cells_path, cells_text, boost=boost, jobs=jobs,
+                           bdly=bdly)
+    worse = runs[runs["margin"]]
+    return dict(worse["tables"], corner=corner, boost=boost, codes=worse["result"],
+                trainings=runs, train_us=runs["first"]["result"]["train_us"], blocks=blocks)
+
+
+def training_lines(runs):
+    """The printed codes, errors and times of both trainings: first_* is the lane's, second_*
+    the worse sign's, second_late_* and second_early_* each sign's."""
+    lines = [f"second_skew_ps = {runs['skew_ps']:.3f}",
+             f"second_offset_e_mv = {runs['offsets_mv']['e']:.3f}",
+             f"second_offset_o_mv = {runs['offsets_mv']['o']:.3f}",
+             f"second_sign = {runs['margin']}"]
+    keys = ("dly_code", "vref_code") + TRIM_FIELDS + ("shift", "dly_first", "dly_last",
+                                                      "vref_first", "vref_last") + SEARCH_FIELDS
+    for prefix, name in (("first", "first"), ("second_late", "late"),
+                         ("second_early", "early"), ("second", runs["margin"])):
+        run = runs[name]
+        res = run["result"]
+        for key in keys:
+            lines.append(f"{prefix}_{key} = {res[key]}")
+        lines.append(f"{prefix}_train_error = {run['error']}")
+        if res.get("train_us") is not None:
+            lines.append(f"{prefix}_train_us = {float(res['train_us']):.4f}")
+        lines.append(f"{prefix}_margin_ui = {run['tables']['margin_ui']:.4f}")
+    return lines
+
+
+def margin_lines(runs):
+    """The printed margin: the second training's worse sign, at the codes where it ended."""
+    worse = runs[runs["margin"]]
+    t = worse["tables"]
+    lines = []
+    for s in ("e", "o"):
+        lines += [f"margin_left_{s}_ps = {t[s]['left_ps']:.3f}",
+                  f"margin_right_{s}_ps = {t[s]['right_ps']:.3f}",
+                  f"pd_eye_{s}_mv = {t[s]['voltage'][-1][1]:.3f}"]
+    return lines + [f"margin_ui = {t['margin_ui']:.4f}",
+                    f"train_error = {worse['error']}",
+                    f"xt_phase_worst_ps = {t['phase_ps']:.2f}",
+                    f"margin_ui_lane_phase = {t['lane_phase_margin_ui']:.4f}",
+                    f"xt_phase_lane_ps = {t['lane_phase_ps']:.2f}"]
+
+
+def train_error():
+    from . import train
+    return train.TrainError
 
 
 def main(argv=None):
@@ -199,14 +318,18 @@ def main(argv=None):
     try:
         b = budget(args.corner, args.boost, args.workdir,
                    bdly=(args.boost_delay & 1, args.boost_delay >> 1), jobs=args.jobs)
-    except (BudgetError, sims.LaneError, spice.SimError, model.ModelError, ValueError) as exc:
+    except (BudgetError, sims.LaneError, spice.SimError, model.ModelError, ValueError,
+            train_error()) as exc:
         print(f"budget: {exc}", file=sys.stderr)
         return 1
     c = b["codes"]
     print(f"corner {b['corner']}, boost {b['boost']} segments at delay setting "
-          f"{args.boost_delay}; codes from the logic on the model:")
-    for key in ("pu_code", "pd_code", "vref_null", "dly_code", "vref_code", "shift"):
+          f"{args.boost_delay}; codes from the logic on the model, second training "
+          f"({b['trainings']['margin']}):")
+    for key in ("pu_code", "pd_code", "vref_null", "dly_code", "vref_code", "shift") + TRIM_FIELDS:
         print(f"  {key:10s} {c[key]}")
+    for line in training_lines(b["trainings"]):
+        print(line)
     print(format_table(f"Timing budget at 1e-12, aggressors {b['phase_ps']:.2f} ps after the "
                        "victim's launch", b["e"]["timing"], b["o"]["timing"], "ps"))
     print(format_table("Voltage budget at the trained instant", b["e"]["voltage"],
@@ -215,7 +338,9 @@ def main(argv=None):
     print(f"xt_phase_worst_ps = {b['phase_ps']:.2f}")
     print(f"margin_ui_lane_phase = {b['lane_phase_margin_ui']:.4f}")
     print(f"xt_phase_lane_ps = {b['lane_phase_ps']:.2f}")
-    print(f"train_us = {b['train_us']:.3f}")
+    if b["train_us"] is not None:
+        print(f"train_us = {b['train_us']:.3f}")
+    print(f"train_error = {b['trainings'][b['trainings']['margin']]['error']}")
     print(f"estimate at {model.BER:g} with {model.RJ_PS_RMS:g} ps rms random jitter and "
           f"{model.NOISE_MV_RMS:g} mV rms input noise, both assumed")
     return 0

@@ -31,14 +31,22 @@ highest zero over every pattern of the surrounding bits (a two-state search over
 the rise and fall responses stay apart) and every aggressor pattern. The eye over given bit
 streams folds v(t) over those streams as the lane does (ambl.eye).
 
-Margin. At the trained code the eye at each sampler is open between its deterministic edges
-t_L and t_R where the lowest one clears vref + o + dv and the highest zero stays under
-vref + o - dv, o being that sampler's drawn offset (0 unless drawn), with
+Trims. ck_o's trim code k moves ck_o by cko_trim_ps[k] (relative to code 32), and a skew s
+drawn for the margin moves it by s more. Each sampler's offset trim code k moves its trip point
+by ofs_trim_mv[k] (relative to code 32). A model saved without the tables reads them as zero.
 
-    dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + 7 sigma_noise + half a vref step.
+Margin. At the trained codes the eye at each sampler is open between its deterministic edges
+t_L and t_R where the lowest one clears vref + o + f + dv and the highest zero stays under
+vref + o + f - dv, o being that sampler's drawn offset (0 unless drawn) and f its offset trim,
+with
 
-The shared vref is trained on both samplers, so it absorbs the mean of their offsets and leaves
-(o_e - o_o) / 2 to each, a sigma of sigma_offset / sqrt(2). A drawn pair replaces that term. Random
+    dv = offset left + hysteresis / 2 + 7 sigma_noise + half a vref step.
+
+With the offset trims the offset left is half the trim's largest step (its quantisation; the
+trim's own mismatch is not counted, because its table comes from nominal devices). Without them
+the shared vref is trained on both samplers, so it absorbs the mean of their offsets and leaves
+(o_e - o_o) / 2 to each, a sigma of sigma_offset / sqrt(2), 3 sigma counted; a drawn pair
+replaces that term. Random
 jitter of sigma_rj moves each edge inward by Q sigma_rj, Q(1e-12) = 7.034, so the dual-Dirac
 bathtub reaches 1e-12 at t_L + Q sigma_rj and t_R - Q sigma_rj. margin_ui is twice the smaller of
 the left and right margins from the trained sampling instant, over both samplers, in UI, at the
@@ -48,6 +56,7 @@ rms random jitter and NOISE_MV_RMS of input noise, both assumed.
 import json
 import math
 import pathlib
+from typing import NamedTuple
 
 import numpy as np
 
@@ -69,6 +78,20 @@ APERTURE_POINTS = 11
 PHASE_STEPS = 32                  # aggressor phases over one UI, 2.44 ps apart
 WORD_BITS = 16
 RZQ_OHM = 50.0
+TRIM_CODES = 64
+
+
+class Trims(NamedTuple):
+    """The receiver's trim codes: ck_o's delay and each sampler's offset (32 is nominal)."""
+    cko: int = 32
+    ofs_e: int = 32
+    ofs_o: int = 32
+
+    def offset(self, sampler):
+        return self.ofs_e if sampler == "e" else self.ofs_o
+
+
+NOMINAL = Trims()
 
 
 class ModelError(RuntimeError):
@@ -148,6 +171,25 @@ def vref_volts(code, vdd):
     return (VREF_BASE + code / VREF_DIV) * vdd
 
 
+def trim_table(values, name):
+    """A trim's 64 values by code, relative to code 32; zeros when the model has none."""
+    if values is None:
+        return np.zeros(TRIM_CODES)
+    table = np.asarray(values, float)
+    if table.shape != (TRIM_CODES,) or not np.all(np.isfinite(table)):
+        raise ModelError(f"{name} holds {table.size} values, not {TRIM_CODES} finite ones")
+    if abs(table[NOMINAL.cko]) > 1e-6:
+        raise ModelError(f"{name} reads {table[NOMINAL.cko]:g} at code 32, not 0")
+    return table
+
+
+def check_trim(code):
+    code = int(code)
+    if not 0 <= code < TRIM_CODES:
+        raise ModelError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
+    return code
+
+
 # ---------------------------------------------------------------------------------------------
 # the link
 # ---------------------------------------------------------------------------------------------
@@ -155,7 +197,7 @@ def vref_volts(code, vdd):
 class Link:
     """The link at one corner. blocks: the dict of ambl.sims.run_blocks (or its saved form)."""
 
-    def __init__(self, blocks, aperture=True, offsets_mv=None):
+    def __init__(self, blocks, aperture=True, offsets_mv=None, cko_skew_ps=None):
         tx, stb, smp = blocks["tx"], blocks["strobe"], blocks["sampler"]
         self.corner = blocks["corner"]
         self.vdd = float(blocks["vdd"])
@@ -184,6 +226,13 @@ class Link:
         drawn = offsets_mv if offsets_mv is not None else blocks.get("offsets_mv")
         self.offsets_drawn = drawn is not None
         self.offsets = {name: 1e-3 * float(drawn[name]) if drawn else 0.0 for name in ("e", "o")}
+
+        # trims, and ck_o's drawn skew
+        self.cko_trim = trim_table(stb.get("cko_trim_ps"), "cko_trim_ps")
+        self.ofs_trim = 1e-3 * trim_table(smp.get("ofs_trim_mv"), "ofs_trim_mv")
+        self.offset_trimmed = smp.get("ofs_trim_mv") is not None
+        skew = cko_skew_ps if cko_skew_ps is not None else blocks.get("cko_skew_ps", 0.0)
+        self.cko_skew = float(skew)
         self.z_pu = np.asarray(blocks["z_pu"], float)
         self.z_pd = np.asarray(blocks["z_pd"], float)
         self.t_bit0 = sims.line_bit_time_ps(0)
@@ -251,15 +300,23 @@ class Link:
 
     # ---- strobe and word ----------------------------------------------------------------
 
-    def clock_phase(self, sampler, code):
-        """ck_e or ck_o rising edge at a code, modulo the strobe period (bench time)."""
-        base = self.t_cke0 if sampler == "e" else self.t_cko0
+    def clock_phase(self, sampler, code, cko=NOMINAL.cko):
+        """ck_e or ck_o rising edge at a delay code and ck_o's trim code, modulo the strobe
+        period (bench time)."""
+        if sampler == "e":
+            base = self.t_cke0
+        else:
+            base = self.t_cko0 + self.cko_skew + self.cko_trim[check_trim(cko)]
         return float((base + self.dly[int(code)]) % T6_PS)
+
+    def threshold(self, sampler, vref, trims=NOMINAL):
+        """A sampler's trip point (V): vref, its drawn offset and its offset trim."""
+        return vref + self.offsets[sampler] + self.ofs_trim[check_trim(trims.offset(sampler))]
 
     def rn_release(self, code):
         return sims.rn_release_ps(self.clock_phase("e", code), self.rn_phase)
 
-    def word_plan(self, code):
+    def word_plan(self, code, cko=NOMINAL.cko):
         """Where the bits of a received word are sampled at a code.
 
         Returns (shifts, taus): the word's bit j is line bit 16 r + j - shifts[j] of the r-th
@@ -267,22 +324,22 @@ class Link:
         ck_o and ck_e samples can fall on bits that are not consecutive, so each bit has its own.
         """
         e0 = self.rn_release(code) - self.rn_phase + self.rn_edges * T6_PS
-        cko = self.clock_phase("o", code)
+        phase_o = self.clock_phase("o", code, cko)
         shifts, taus = [], []
         for j in range(WORD_BITS):
             i = j // 2
             e = e0 - (8 - i) * T6_PS
-            t_ck = e if j % 2 else e - ((e - cko) % T6_PS)
+            t_ck = e if j % 2 else e - ((e - phase_o) % T6_PS)
             t_s = t_ck + self.instant
             line = math.floor((t_s - self.t_bit0 - self.flight) / UI_PS)
             shifts.append(j - line)
             taus.append(t_ck - (self.t_bit0 + line * UI_PS))
         return np.array(shifts), np.array(taus)
 
-    def word_shift(self, code):
+    def word_shift(self, code, cko=NOMINAL.cko):
         """The lane's correlation shift at a code (R[i] <-> S[i - shift]): the word's bits must be
         16 consecutive line bits there."""
-        shifts, taus = self.word_plan(code)
+        shifts, taus = self.word_plan(code, cko)
         if len(set(shifts.tolist())) != 1:
             raise ModelError(f"the samples of a word are not 16 consecutive bits at code {code}: "
                              f"shifts {shifts.tolist()}")
@@ -372,20 +429,28 @@ class Link:
 
     # ---- margin -------------------------------------------------------------------------
 
+    def offset_left(self):
+        """The band's offset term (V): half the offset trim's largest step with the trims; without
+        them 3 sigma / sqrt(2), or nothing for a drawn pair."""
+        if self.offset_trimmed:
+            return 0.5 * float(np.max(np.abs(np.diff(self.ofs_trim))))
+        if self.offsets_drawn:
+            return 0.0
+        return OFFSET_SIGMAS * self.offset_sigma / math.sqrt(2)
+
     def voltage_band(self):
         """dv (V): offset left after training, hysteresis, noise and half a vref step, added."""
         terms = {
-            "offset": 0.0 if self.offsets_drawn else
-            OFFSET_SIGMAS * self.offset_sigma / math.sqrt(2),
+            "offset": self.offset_left(),
             "hysteresis": self.hysteresis / 2,
             "noise": NOISE_SIGMAS * 1e-3 * NOISE_MV_RMS,
             "vref_step": 0.5 * self.vdd / VREF_DIV,
         }
         return sum(terms.values()), terms
 
-    def sampling_points(self, code):
+    def sampling_points(self, code, cko=NOMINAL.cko):
         """Each sampler's clock time after its bit's launch and that bit's parity at a code."""
-        shifts, taus = self.word_plan(code)
+        shifts, taus = self.word_plan(code, cko)
         return {name: (float(taus[j]), int((j - shifts[j]) % 2))
                 for name, j in (("e", 1), ("o", 0))}
 
@@ -396,21 +461,21 @@ class Link:
         one, zero = self.pd_levels(tau, parity, crosstalk, aperture, phase_ps)
         return eye_edges(tau, one, zero, tau_s, vref - dv, vref + dv)
 
-    def margins(self, code, vref_code, phase_ps=None):
+    def margins(self, code, vref_code, phase_ps=None, trims=NOMINAL):
         """Left and right margins (ps) at 1e-12 of each sampler at the trained codes."""
         vref = vref_volts(vref_code, self.vdd)
         dv, _ = self.voltage_band()
         out = {}
-        for name, (tau_s, parity) in self.sampling_points(code).items():
-            edges = self.open_interval(tau_s, parity, vref + self.offsets[name], dv,
+        for name, (tau_s, parity) in self.sampling_points(code, trims.cko).items():
+            edges = self.open_interval(tau_s, parity, self.threshold(name, vref, trims), dv,
                                        phase_ps=phase_ps)
             out[name] = sides_ps(tau_s, edges)
         return out
 
-    def margin_ui(self, code, vref_code, phase_ps=None):
-        return margin_ui(self.margins(code, vref_code, phase_ps))
+    def margin_ui(self, code, vref_code, phase_ps=None, trims=NOMINAL):
+        return margin_ui(self.margins(code, vref_code, phase_ps, trims))
 
-    def phase_sweep(self, code, vref_code, steps=PHASE_STEPS, step=0.5):
+    def phase_sweep(self, code, vref_code, steps=PHASE_STEPS, step=0.5, trims=NOMINAL):
         """Margins of both samplers with the aggressors' edges at each of `steps` phases over one
         UI after the victim's launches, both aggressors together: [(phase_ps, margins)].
 
@@ -420,7 +485,7 @@ class Link:
         dv, _ = self.voltage_band()
         phases = UI_PS * np.arange(steps) / steps
         grids = {}
-        for name, (tau_s, parity) in self.sampling_points(code).items():
+        for name, (tau_s, parity) in self.sampling_points(code, trims.cko).items():
             tau = np.arange(tau_s - UI_PS, tau_s + UI_PS + step / 2, step)
             one, zero = self.pd_levels(tau, parity, crosstalk=False)
             grids[name] = (tau_s, tau, one, zero)
@@ -433,15 +498,16 @@ class Link:
                 for aggressor in self.crosstalk:
                     a, b = self.pd_crosstalk(aggressor, tau, True, phase)
                     lo, hi = lo + a, hi + b
-                th = vref + self.offsets[name]
+                th = self.threshold(name, vref, trims)
                 edges = eye_edges(tau, one + lo, zero + hi, tau_s, th - dv, th + dv)
                 sides[name] = sides_ps(tau_s, edges)
             out.append((float(phase), sides))
         return out
 
-    def worst_phase(self, code, vref_code, steps=PHASE_STEPS):
+    def worst_phase(self, code, vref_code, steps=PHASE_STEPS, trims=NOMINAL):
         """(phase_ps, margins) of the aggressors' phase with the smallest margin_ui."""
-        return min(self.phase_sweep(code, vref_code, steps), key=lambda pm: margin_ui(pm[1]))
+        return min(self.phase_sweep(code, vref_code, steps, trims=trims),
+                   key=lambda pm: margin_ui(pm[1]))
 
     # ---- eye over bit streams ---------------------------------------------------------
 
@@ -452,14 +518,16 @@ class Link:
             v = v + self.aggressor(name, abits, t_first, t)
         return v
 
-    def stream_eye_mv(self, bits, aggressors, code, vref, t_lo, t_hi, step=0.5):
+    def stream_eye_mv(self, bits, aggressors, code, vref, t_lo, t_hi, step=0.5,
+                      cko=NOMINAL.cko):
         """Inner eye height (mV) of the streams at the samplers' sampling instants (each clock's
         crossing plus the sampler's instant), folded as the lane does."""
         t = np.arange(t_lo - 2 * UI_PS, t_hi + 2 * UI_PS, step)
         v = self.stream_waveform(bits, aggressors, t)
         return 1e3 * eye_height_at_clocks(t, v, vref, bits,
                                           self.clock_phase("e", code) + self.instant,
-                                          self.clock_phase("o", code) + self.instant, t_lo, t_hi)
+                                          self.clock_phase("o", code, cko) + self.instant,
+                                          t_lo, t_hi)
 
 
 def eye_height_at_clocks(t, v, vref, sent_bits, cke_phase, cko_phase, t_lo, t_hi):
@@ -477,9 +545,9 @@ def eye_height_at_clocks(t, v, vref, sent_bits, cke_phase, cko_phase, t_lo, t_hi
 # saved form, and the object that cocotb's training sees
 # ---------------------------------------------------------------------------------------------
 
-def save(blocks, path, offsets_mv=None):
-    """The block figures the model needs, as JSON, with the samplers' drawn offsets if given
-    ({"e": mV, "o": mV})."""
+def save(blocks, path, offsets_mv=None, cko_skew_ps=None):
+    """The block figures the model needs, as JSON, with the samplers' drawn offsets
+    ({"e": mV, "o": mV}) and ck_o's drawn skew (ps) if given."""
     def plain(x):
         if isinstance(x, dict):
             return {str(k): plain(v) for k, v in x.items()}
@@ -496,6 +564,8 @@ def save(blocks, path, offsets_mv=None):
                                    "z_pu", "z_pd")}
     if offsets_mv is not None:
         keep["offsets_mv"] = {name: float(offsets_mv[name]) for name in ("e", "o")}
+    if cko_skew_ps is not None:
+        keep["cko_skew_ps"] = float(cko_skew_ps)
     pathlib.Path(path).write_text(json.dumps(plain(keep)))
 
 
@@ -509,8 +579,8 @@ def load(path):
 
 class TrainingLink:
     """The slice as the logic sees it in training: the calibration comparator on the replica,
-    and the received words at the delay and vref codes (no noise; each sampler's drawn offset,
-    0 unless the saved model holds one)."""
+    and the received words at the delay, vref and trim codes (no noise; each sampler's drawn
+    offset and ck_o's drawn skew, 0 unless the saved model holds them)."""
 
     rck_phase_ps = 430
 
@@ -529,12 +599,13 @@ class TrainingLink:
         return self.replica.decision(sel_mid, sel_pd, pu, pd, vref_code)
 
     # received words
-    def _plan(self, code):
-        """Per code: each word bit's line offset, and the aperture-averaged rise, fall and
-        crosstalk responses of the bits around it (bit q before the sampled one at column q)."""
-        if code not in self.plans:
+    def _plan(self, code, cko):
+        """Per delay and ck_o trim code: each word bit's line offset, and the aperture-averaged
+        rise, fall and crosstalk responses of the bits around it (bit q before the sampled one at
+        column q)."""
+        if (code, cko) not in self.plans:
             lk = self.link
-            shifts, taus = lk.word_plan(code)
+            shifts, taus = lk.word_plan(code, cko)
             shifts = shifts - WORD_BITS * (int(shifts.min()) // WORD_BITS)
             q = np.arange(-N_PRE, N_POST + 1)                   # sampled bit minus bit m
             t_rel = taus[:, None] + q[None, :] * UI_PS
@@ -549,13 +620,15 @@ class TrainingLink:
             for name in sorted(lk.crosstalk):
                 tables[name] = np.mean([lookup(lk.crosstalk[name], lk.xt_tau0, lk.grid,
                                                t_rel - self.delta + u) for u in lk.u], axis=0)
-            self.plans[code] = (shifts, q, tables)
-        return self.plans[code]
+            self.plans[(code, cko)] = (shifts, q, tables)
+        return self.plans[(code, cko)]
 
-    def word(self, tx_word, dly_code, vref_code):
+    def word(self, tx_word, dly_code, vref_code, cko_code=NOMINAL.cko, ofs_e_code=NOMINAL.ofs_e,
+             ofs_o_code=NOMINAL.ofs_o):
+        trims = Trims(check_trim(cko_code), check_trim(ofs_e_code), check_trim(ofs_o_code))
         for k in range(WORD_BITS):
             self.bits.append((int(tx_word) >> k) & 1)
-        shifts, q, tables = self._plan(int(dly_code))
+        shifts, q, tables = self._plan(int(dly_code), trims.cko)
         r = (self.base + len(self.bits)) // WORD_BITS - 1
         start = WORD_BITS * (r - self.latency)
         if start - int(shifts.max()) - N_POST - 1 < self.base:
@@ -579,10 +652,11 @@ class TrainingLink:
             a_before = stream[(m - 1) % len(stream)].astype(np.int8)
             v = v + np.sum((a - a_before) * tables[name], axis=1)
         vref = vref_volts(int(vref_code), lk.vdd)
+        th = {name: lk.threshold(name, vref, trims) for name in ("e", "o")}
         word = 0
         for j in range(WORD_BITS):
             name = "e" if j % 2 else "o"
-            trip = vref + lk.offsets[name] + (-0.5 if self.last[name] else 0.5) * lk.hysteresis
+            trip = th[name] + (-0.5 if self.last[name] else 0.5) * lk.hysteresis
             self.last[name] = int(v[j] > trip)
             word |= self.last[name] << j
         if len(self.bits) > 8192:
@@ -633,7 +707,7 @@ class CalibrationLink:
     def decision(self, *args):
         return self.replica.decision(*args)
 
-    def word(self, tx_word, dly_code, vref_code):
+    def word(self, tx_word, dly_code, vref_code, *trim_codes):
         return 0
 
 

@@ -11,6 +11,7 @@ reset is released at a known strobe phase). Every run takes its corner from the 
 its cells from the netlist of the caller.
 """
 import concurrent.futures
+import math
 import os
 import pathlib
 import re
@@ -36,6 +37,17 @@ LEAVES = ("ser2", "ser_mux2", "clk_buf", "boost_dly", "predrv", "drv_seg", "dqs_
           "zq_sel", "zq_ckgate")
 PARENTS = ("ser8", "drv", "zq_replica", "dly_line", "strobe_path", "div8", "demux8", "slice")
 CHANNEL_FILES = ("spice/chan/interposer.sp", "spice/chan/channel.sp")
+
+# The dly bench's worst seed at each corner by ck_o's distance from its half period (dcd_ps,
+# worst code, python3 benches/blocks/dly.py --corner C, seeds 2101 to 2104):
+#
+#   corner    2101    2102    2103    2104   (ps)
+#   tt        2.91    6.00    2.40    3.29
+#   ss        1.35   16.06    8.17    3.36
+#   ss_cold   4.18   10.31    4.77    5.51
+#   ff        2.03    3.93    1.41    2.41
+#   ff_hot    1.32    4.89    2.21    1.75
+WORST_DLY_SEED = {"tt": 2102, "ss": 2102, "ss_cold": 2102, "ff": 2102, "ff_hot": 2102}
 
 # Driver boost: three segments, one unit of delay (the BOOST register's reset value)
 BOOST_SEGMENTS = 3
@@ -239,8 +251,12 @@ def ports(names):
 TX_PORTS = ([f"d16_{k}" for k in range(16)] + list(txclk.CLOCK_NODES)
             + [f"pu_en_{k}" for k in range(NSEG)] + [f"pd_en_{k}" for k in range(NSEG)]
             + [f"bst_en_{k}" for k in range(NSEG)] + ["bdly_0", "bdly_1", "pad"])
-RX_PORTS = (["dq", "strb"] + [f"vref_code_{k}" for k in range(6)] + ["rn", "rck"]
-            + [f"rx_{k}" for k in range(16)])
+RX_PORTS = (["dq", "strb"] + [f"vref_code_{k}" for k in range(6)]
+            + [f"cko_trim_{k}" for k in range(6)]
+            + [f"ofs_e_{k}" for k in range(6)] + [f"ofs_o_{k}" for k in range(6)]
+            + ["rn", "rck"] + [f"rx_{k}" for k in range(16)])
+OFS_NOMINAL = 32
+OFS_TIES = "0 0 0 0 0 vdd_rx"     # sampler offset trim at code 32, on the rails
 
 
 def code_th_levels(code):
@@ -286,6 +302,13 @@ def receive_codes(codes, rn_release_ps):
     L = ["* vref code: static levels, DC sources"]
     for k in range(6):
         L.append(static(f"Vvc{k}", f"vref_code_{k}", (codes["vref"] >> k) & 1))
+    L += ["* ck_o trim code: static levels, DC sources (code 32 unless trained)"]
+    for k in range(6):
+        L.append(static(f"Vck{k}", f"cko_trim_{k}", (codes.get("cko", 32) >> k) & 1))
+    L += ["* sampler offset trims: static levels, DC sources"]
+    for side in ("e", "o"):
+        code = codes.get(f"ofs_{side}", OFS_NOMINAL)
+        L += [static(f"Vof{side}{k}", f"ofs_{side}_{k}", (code >> k) & 1) for k in range(6)]
     L += ["* reset of div8, released at the word clock's capture edge"]
     L += step_source("Vrn", "rn", rn_release_ps + EDGE_PS / 2)
     return L
@@ -435,8 +458,8 @@ def transmit_run(wd, header, cells_path, parents, codes, vdd, step):
     L += ["Vcke ck_e_s 0 0", "Vcko ck_o_s 0 {vdd}",
           f"Rcke ck_e_s ck_e {RSRC_OHM:g}", f"Rcko ck_o_s ck_o {RSRC_OHM:g}",
           "Vvref vref_s 0 {vdd/2}", f"Rvref vref_s vref {RSRC_OHM:g}",
-          "Xse dq vref ck_e se seb vdd_rx 0 sampler",
-          "Xso dq vref ck_o so sob vdd_rx 0 sampler"]
+          f"Xse dq vref ck_e {OFS_TIES} se seb vdd_rx 0 sampler",
+          f"Xso dq vref ck_o {OFS_TIES} so sob vdd_rx 0 sampler"]
     L += tran_lines(tstop, saves, "tx.dat", TX_TMAX_PS, step["solver"])
     t, (dq, pad, agga, aggb) = run_deck("\n".join(L) + "\n", wd, "txrun", "tx.dat", saves, tstop)
     return read_transmit(t, dq, pad, agga, aggb, vdd, t_agg_a, t_agg_b)
@@ -621,12 +644,15 @@ def read_strobe(t, cke, cko, rck, vdd, t_rn):
 # ---------------------------------------------------------------------------------------------
 
 def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step, calibrate,
-               sampler_figures, boost=BOOST_SEGMENTS, jobs=3, bdly=BOOST_DELAY):
-    """Every block run of the corner: the sampler and the strobe shape beside the driver's chain
-    (unit conductances, calibration on them, the transmit run at the calibrated counts), then
-    the strobe run. calibrate(z_pu, z_pd, sampler) returns the logic's codes; sampler_figures(wd)
-    the sampler's. Returns a dict of everything the link model and the lane take.
+               sampler_figures, sampler_cells, boost=BOOST_SEGMENTS, jobs=3, bdly=BOOST_DELAY):
+    """Every block run of the corner: the sampler, the strobe shape and the trims' tables beside
+    the driver's chain (unit conductances, calibration on them, the transmit run at the
+    calibrated counts), then the strobe run. calibrate(z_pu, z_pd, sampler) returns the logic's
+    codes; sampler_figures(wd) the sampler's. ck_o's trim table is taken twice, as drawn and
+    under the draws of the dly bench's worst seed. Returns a dict of everything the link model
+    and the lane take.
     """
+    from . import samplerfig, strobe
     wd = pathlib.Path(wd)
     vdd = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M).group(1))
     cpu, out = {}, {}
@@ -650,9 +676,16 @@ def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step,
         f_smp = pool.submit(sampler_figures, wd / "sampler")
         f_shape = pool.submit(strobe_shape, corner, wd / "strobe", cells_text, beh)
         f_tx = pool.submit(tx_chain, f_smp)
+        f_cko = pool.submit(strobe.cko_trim_table, corner, wd / "cko", netlist_text=cells_text)
+        f_seed = pool.submit(strobe.cko_trim_table, corner, wd / "cko_seed",
+                             netlist_text=cells_text, seed=WORST_DLY_SEED[corner])
+        f_ofs = pool.submit(samplerfig.ofs_trim_table, corner, wd / "ofs",
+                            netlist_text=sampler_cells)
         d_shape, d0 = f_shape.result()
         f_tx.result()
-        smp = f_smp.result()
+        smp = dict(f_smp.result(), **trim_table(f_ofs.result(), "ofs_trim_mv"))
+        cko = trim_table(f_cko.result(), "cko_trim_ps")
+        seeded = dict(trim_table(f_seed.result(), "cko_trim_ps"), seed=WORST_DLY_SEED[corner])
     cpu["parallel"] = child_cpu_s() - start
 
     # ck_e at code 0 predicted from the unloaded shape run (DQS pins to ck_e) and the source
@@ -661,6 +694,24 @@ def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step,
     ck = strobe_run(wd / "stbrun", header, cells_path, out["parents"], out["codes"], vdd, step,
                     guess)
     cpu["stbrun"] = child_cpu_s() - start
-    out.update(corner=corner, vdd=vdd, strobe=ck, dly_ps=d_shape, dly0_unloaded_ps=d0,
-               sampler=smp, cpu_s=cpu)
+    out.update(corner=corner, vdd=vdd, strobe=dict(ck, **cko), strobe_seed=seeded,
+               dly_ps=d_shape, dly0_unloaded_ps=d0, sampler=smp, cpu_s=cpu)
+    return out
+
+
+def trim_table(result, name):
+    """A trim table of the strobe or sampler helpers, checked: 64 finite values, 0 at code 32,
+    with ck_o's skew (ps) at code 32 when it is ck_o's."""
+    values = np.asarray(result.get(name, ()), float)
+    if values.shape != (64,) or not np.all(np.isfinite(values)):
+        raise LaneError(f"{name} holds {values.size} values, not 64 finite ones")
+    if abs(values[32]) > 1e-6:
+        raise LaneError(f"{name} reads {values[32]:g} at code 32, not 0")
+    out = {name: [float(v) for v in values],
+           f"{name.split('_')[0]}_codes_run": [int(c) for c in result.get("codes_run", ())]}
+    if name == "cko_trim_ps":
+        skew = float(result.get("skew_ps", float("nan")))
+        if not math.isfinite(skew):
+            raise LaneError("cko_trim_table gave no finite skew_ps")
+        out["skew_ps"] = skew
     return out

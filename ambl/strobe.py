@@ -24,6 +24,10 @@ load as in slice (load_lines). Two ways to step the code in one transient:
     scan_fast  one code a strobe period, each switch placed while the node it loads is quiet
                (calibrate, fast_switch_times), timed at the spine tap; the dly bench's scan
 
+strb_buf's ck_o trim (cko_trim_0..5, binary, code 32 nominal) is held at 32 in every deck but
+two: scan_fast with trim=True steps it through its 64 codes alongside the delay codes, and
+cko_trim_table measures a few codes with the whole load behind the whole path for the model.
+
 scan and scan_unloaded match edges by count: the k-th rising crossing at the input gives the k-th
 rising edge downstream (the path starts quiet with ck_e low). calibrate and scan_fast follow each
 read edge from its input crossing node by node (PathEdges), so a pulse lost at the start leaves
@@ -77,6 +81,17 @@ QUIET_PS = 300.0                 # inputs held (inp low) before the strobe start
 RAMP_PS = 10.0                   # a code bit's edge
 SETTLE_PERIODS = 1               # strobe periods after a code switch before its edges are read
 
+# ck_o trim of strb_buf: six binary bits, code 32 nominal (ck_e's side is loaded as at 32)
+NTRIM = 64
+TRIM_MID = 32
+TRIM_BITS = 6
+# strb_buf's inner nodes in the order an edge passes them: ck_e rises after p falls, e1 rises, ...
+BUF_CHAIN = {"e": ("p", "e1", "et1", "et2", "et3", "et4", "e2"),
+             "o": ("q", "o1", "ot1", "ot2", "ot3", "ot4", "o2")}
+# codes measured by cko_trim_table; the rest interpolated
+TABLE_CODES = (0, 16, 32, 48, 63)
+TABLE_DLY_CODE = 64
+
 
 def code_bits(code):
     """The 127 thermometer levels of a delay code: bit k is 1 when k < code (numpy int array)."""
@@ -84,6 +99,47 @@ def code_bits(code):
     if not 0 <= code < NCODE:
         raise ValueError(f"delay code {code} outside 0..{NCODE - 1}")
     return (np.arange(NBITS) < code).astype(int)
+
+
+def trim_bits(code):
+    """The six levels of a ck_o trim code, bit 0 first."""
+    code = int(code)
+    if not 0 <= code < NTRIM:
+        raise ValueError(f"trim code {code} outside 0..{NTRIM - 1}")
+    return [(code >> k) & 1 for k in range(TRIM_BITS)]
+
+
+def trim_ports(prefix="cko_trim"):
+    return [f"{prefix}_{k}" for k in range(TRIM_BITS)]
+
+
+def buf_line(a="spine", ck_e="ck_e", ck_o="ck_o", supply="vdd_rx", inst="Xsb", prefix="cko_trim"):
+    """This slice's strb_buf, its trim pins on the nets trim_lines drives."""
+    return " ".join([inst, a] + trim_ports(prefix) + [ck_e, ck_o, supply, "0", "strb_buf"])
+
+
+def trim_lines(code=TRIM_MID, switches=(), prefix="cko_trim"):
+    """Sources of the trim bits on vdd_rx levels: code held from the start, then each
+    (time ps, code) of switches with a RAMP_PS edge."""
+    out = []
+    for k in range(TRIM_BITS):
+        level = trim_bits(code)[k]
+        if not switches:
+            out.append(f"Vtr{k} {prefix}_{k} 0 {'{vdd}' if level else 0}")
+            continue
+        pts = ["0", "{vdd}" if level else "0"]
+        for t, c in switches:
+            new = trim_bits(c)[k]
+            if new != level:
+                a, b = ("0", "{vdd}") if new else ("{vdd}", "0")
+                pts += [f"{t:.3f}p", a, f"{t + RAMP_PS:.3f}p", b]
+                level = new
+        out.append(f"Vtr{k} {prefix}_{k} 0 PWL({' '.join(pts)})")
+    return out
+
+
+def buf_chain_vectors(buf="xsb"):
+    return [f"v({buf}.{n})" for side in ("e", "o") for n in BUF_CHAIN[side]]
 
 
 def load_of_bit(k):
@@ -242,8 +298,8 @@ def load_lines(ck_e="ck_e", ck_o="ck_o", supply="vdd_rx", tag=""):
         f"Vdq{tag} dq{tag} 0 {{vdd/2+0.05}}",
         f"Vref{tag} vref{tag} 0 {{vdd/2}}",
         f"Vrn{tag} rn{tag} 0 PWL(0 0 {QUIET_PS / 2:g}p 0 {QUIET_PS / 2 + EDGE_PS:g}p {{vdd}})",
-        f"Xse{tag} dq{tag} vref{tag} {ck_e} se{tag} seb{tag} {supply} 0 sampler",
-        f"Xso{tag} dq{tag} vref{tag} {ck_o} so{tag} sob{tag} {supply} 0 sampler",
+        f"Xse{tag} dq{tag} vref{tag} {ck_e} 0 0 0 0 0 {supply} se{tag} seb{tag} {supply} 0 sampler",
+        f"Xso{tag} dq{tag} vref{tag} {ck_o} 0 0 0 0 0 {supply} so{tag} sob{tag} {supply} 0 sampler",
         f"Xdiv{tag} {ck_e} rn{tag} rck{tag} {supply} 0 div8",
         f"Xde{tag} se{tag} {ck_e} rck{tag} " + " ".join(f"rxe{tag}_{k}" for k in range(8))
         + f" {supply} 0 demux8",
@@ -287,9 +343,11 @@ def deck(corner, codes, n_per, netlist_text=None, wlf=None, tmax_ps=1.0, save_en
 
 
 def _deck(corner, codes, n_per, netlist_text, wlf, tmax_ps, save_energy, outfile, parents,
-          cin_tap_ff, t_sw, load, extra_vecs, tail_periods, lean, pins, options=()):
+          cin_tap_ff, t_sw, load, extra_vecs, tail_periods, lean, pins, options=(), trim=TRIM_MID,
+          trim_switches=(), chain=False):
     """deck's text; pins True drives the dqs_rx pins from pins_source_lines, without chan_dqs.
-    options: further .options lines."""
+    options: further .options lines. trim, trim_switches: the ck_o trim code (trim_lines).
+    chain True writes strb_buf's inner nodes after the other vectors (buf_chain_vectors)."""
     codes = [int(c) for c in codes]
     hdr = header(corner, wlf)
     cells = netlist_text if netlist_text is not None else cells_text()
@@ -328,12 +386,15 @@ def _deck(corner, codes, n_per, netlist_text, wlf, tmax_ps, save_energy, outfile
     L += initial_lines()
     L += ["* this slice: its 20 um branch (as in slice), strb_buf and its load",
           f"Cbr spine 0 {{{ROUTE_FF_PER_UM * BRANCH_UM:g}f*cfac*wlf}}",
-          "Xsb spine ck_e ck_o vdd_rx 0 strb_buf"]
+          buf_line()]
+    L += trim_lines(trim, trim_switches)
     if load:
         L += load_lines()
     vecs = "v(inp)-v(inn) v(ck_e) v(ck_o) v(xstb.ry) v(xstb.dl)"
     if extra_vecs:
         vecs += " " + " ".join(extra_vecs)
+    if chain:
+        vecs += " " + " ".join(buf_chain_vectors())
     if save_energy:
         vecs += " i(vdqs) i(vrx)"
     if lean:
@@ -392,7 +453,7 @@ def initial_lines(stb="xstb", buf="xsb", spine="spine", ck_e="ck_e", ck_o="ck_o"
         lv[f"{stb}.{n}"] = 0
     lv[spine] = 0
     if buf:
-        for a, b in (("p", "H"), ("q", 0), ("e1", 0), ("e2", "H"), ("o1", "H"), ("o2", 0)):
+        for a, b in buf_levels().items():
             lv[f"{buf}.{a}"] = b
         lv[ck_e] = 0
         lv[ck_o] = "H"
@@ -622,6 +683,9 @@ class PathEdges:
         bits = [bit_node(b) for b in range(NBITS)]
         self.order = list(dict.fromkeys(bits))
         self.column = {n: 6 + bits.index(n) for n in self.order}
+        first = 6 + NBITS
+        self.chain = (BufChain(t, cols[first:], vdd, cols[1], cols[2]) if len(cols) > first
+                      else None)
 
     def _next(self, col, rising, after):
         x = self.rise[col] if rising else self.fall[col]
@@ -641,7 +705,15 @@ class PathEdges:
             nodes[n] = t
         out["nodes"], out["dl"] = nodes, t
         out["spine"] = self._next(5, rising, t)
-        out["ck"] = self._next(1 if rising else 2, True, out["spine"])
+        if self.chain is not None:
+            # a trim scan can stop ck_o at its top codes (read_trim); the caller checks
+            try:
+                out["ck"] = self.chain.walk(out["spine"], "e" if rising else "o",
+                                            f"strb_buf output of the edge launched at {t0:.1f} ps")
+            except StrobeError:
+                out["ck"] = math.nan
+        else:
+            out["ck"] = self._next(1 if rising else 2, True, out["spine"])
         return out
 
 
@@ -669,6 +741,8 @@ def read_calibration(path, t_sw, n_per, vdd, codes=(0, NCODE - 1)):
                            ("tap_r_ps", wr["spine"] - tin_r[kr]), ("tap_f_ps", wf["spine"] - tin_f[kf])):
             out[key].append(value)
     out = {k: np.array(v) for k, v in out.items()}
+    if not np.all(np.isfinite(out["ck_e_ps"])) or not np.all(np.isfinite(out["ck_o_ps"])):
+        raise StrobeError("calibrate: a read edge never came out of strb_buf")
     out["tin_r0_ps"] = float(tin_r[0])
     out["buf_e_ps"] = out["ck_e_ps"] - out["tap_r_ps"]
     out["buf_o_ps"] = out["ck_o_ps"] - out["tap_f_ps"]
@@ -696,27 +770,42 @@ def fast_switch_times(cal, m0=4, at=0.5):
 
 
 def scan_fast(corner, workdir, cal, netlist_text=None, wlf=None, cin_tap_ff=None, m0=4,
-              name="scan", seed=None, tmax_ps=1.0, buf=None, pins=False, options=(), at=0.5):
+              name="scan", seed=None, tmax_ps=1.0, buf=None, pins=False, options=(), at=0.5,
+              trim=False):
     """Every code 0..127 in one transient, one code a strobe period, timed at the spine tap.
 
     strb_buf's outputs carry only their wires here (its input loads the tap as in the slice);
     its own delays with its whole load come from calibrate, or from buf (strb_buf_delays), and
     are added. Every read edge is checked to cross the switched nodes on the right side of their
-    switches. tmax_ps: the largest time step.
+    switches. tmax_ps: the largest time step. trim True also steps the ck_o trim through every
+    code, two delay codes each (trim_switch_times), and reads its table (read_scan, "trim").
     """
     codes = list(range(NCODE))
     t_sw = fast_switch_times(cal, m0, at)
     # the last code's edges cross its node within a period of the last switch, then reach the
-    # spine tap; half a period to spare
+    # spine tap, half a period later the falling one, and both pass strb_buf (up to 160 ps at ss
+    # with the trim at 63); a period to spare
     b = NBITS - 1
     rest = max(cal["tap_r_ps"].max() - cal["pass_r_ps"][b], cal["tap_f_ps"].max() - cal["pass_f_ps"][b])
-    tail = int(math.ceil((1.5 * T_PS + rest) / T_PS))
+    tail = int(math.ceil((3.0 * T_PS + rest) / T_PS))
     bits = [bit_node(b) for b in range(NBITS)]
+    trim_sw = trim_switch_times(cal, m0) if trim else ()
     text, _, _ = _deck(corner, codes, tail, netlist_text, wlf, tmax_ps, False, f"{name}.dat", None,
                        cin_tap_ff, t_sw, False, ["v(spine)"] + [f"v({n})" for n in bits], tail,
-                       True, pins, options)
+                       True, pins, options, trim=0 if trim else TRIM_MID, trim_switches=trim_sw,
+                       chain=True)
     run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
-    return read_scan(pathlib.Path(workdir) / f"{name}.dat", cal, vdd_of(corner, wlf), m0, buf, at)
+    return read_scan(pathlib.Path(workdir) / f"{name}.dat", cal, vdd_of(corner, wlf), m0, buf, at,
+                     trim_sw)
+
+
+def trim_switch_times(cal, m0=4):
+    """(time ps, trim code) of the scan's trim steps: code i from a switch every two strobe
+    periods, the first two periods after code 127's falling edge of the first read period would
+    reach the tap. Each window then holds two edges at strb_buf, and read_trim takes the first
+    one that met a settled load."""
+    first = cal["tin_r0_ps"] + (m0 - 1) * T_PS + T_PS / 2 + float(cal["tap_f_ps"][-1]) + 2 * T_PS
+    return [(float(round(first + 2 * T_PS * (i - 1))), i) for i in range(1, NTRIM)]
 
 
 def tap_delays(walks, tin_r, tin_f, reads, buf=None):
@@ -729,9 +818,10 @@ def tap_delays(walks, tin_r, tin_f, reads, buf=None):
             np.array([wf["spine"] - tin_f[m] for (_, wf), m in zip(walks, reads)]))
 
 
-def read_scan(path, cal, vdd, m0=4, buf=None, at=0.5):
+def read_scan(path, cal, vdd, m0=4, buf=None, at=0.5, trim_sw=()):
     """The figures of scan_fast from its waveform file; strb_buf's delays from buf when given,
-    else from cal."""
+    else from cal. With trim_sw (trim_switch_times) also the trim's table: "trim_ps", ck_o's delay
+    from the tap at each trim code less at code 32, strb_buf on its wires."""
     codes = list(range(NCODE))
     t_sw = fast_switch_times(cal, m0, at)
     bits = [bit_node(b) for b in range(NBITS)]
@@ -766,20 +856,76 @@ def read_scan(path, cal, vdd, m0=4, buf=None, at=0.5):
     for key, d in (("tap_r_ps", tap_r), ("tap_f_ps", tap_f)):
         if np.any(np.abs(np.diff(d)) > T_PS / 2):
             raise StrobeError(f"{key}: a jump of more than half a period: an extra or missing edge")
-    return {"code": np.array(codes), "tap_r_ps": tap_r, "tap_f_ps": tap_f, "line_ps": line,
-            "ck_e_ps": tap_r + buf_e, "ck_o_ps": tap_f + buf_o, "buf_e_ps": buf_e,
-            "buf_o_ps": buf_o, "switch_margin_ps": float(margin), "tap_pins_r_ps": tap_pins}
+    out = {"code": np.array(codes), "tap_r_ps": tap_r, "tap_f_ps": tap_f, "line_ps": line,
+           "ck_e_ps": tap_r + buf_e, "ck_o_ps": tap_f + buf_o, "buf_e_ps": buf_e,
+           "buf_o_ps": buf_o, "switch_margin_ps": float(margin), "tap_pins_r_ps": tap_pins}
+    if trim_sw:
+        out.update(read_trim(edges, walks, trim_sw))
+    return out
+
+
+def read_trim(edges, walks, trim_sw, settle_ps=20.0):
+    """The trim's table from the scan's falling walks (spine tap to ck_o rising, strb_buf on its
+    wires). Code i is read from the first edge that reaches q settle_ps after its switch's ramp
+    and leaves the last trim node before the next switch.
+
+    At ss with a seed whose strobe reaches strb_buf with a short high phase, the top codes can
+    squeeze that phase out in the trim nodes so that ck_o stops: such a code reads nan, and
+    "trim_dead_code" is the first one (-1 when ck_o runs at every code). A code read from no edge
+    at all is an error."""
+    o = BUF_CHAIN["o"]
+    times = []
+    for c, (_, wf) in enumerate(walks):
+        try:
+            times.append(edges.chain.walk(wf["spine"], "o", f"the falling edge of delay code {c}",
+                                          nodes=True))
+        except StrobeError:
+            times.append(None)
+    bounds = [-math.inf] + [t for t, _ in trim_sw] + [math.inf]
+    buf_o, margin, dead = [], math.inf, -1
+    for i in range(NTRIM):
+        start, end = bounds[i] + RAMP_PS + settle_ps, bounds[i + 1]
+        inside = [c for c, (_, wf) in enumerate(walks) if start <= wf["spine"] < end]
+        clean = [c for c, x in enumerate(times)
+                 if x is not None and x[0] >= start and x[o.index("ot4")] < end]
+        if not clean:
+            if not inside:
+                raise StrobeError(f"trim code {i}: no edge reached strb_buf between its switches")
+            dead = i if dead < 0 else dead
+            buf_o.append(math.nan)
+            continue
+        c = clean[0]
+        x = times[c]
+        margin = min(margin, x[0] - (bounds[i] + RAMP_PS), end - x[o.index("ot4")])
+        buf_o.append(x[-1] - walks[c][1]["spine"])
+    buf_o = np.array(buf_o)
+    buf_e = np.array([wr["ck"] - wr["spine"] for wr, _ in walks])
+    if not np.all(np.isfinite(buf_e)):
+        raise StrobeError("the trim scan lost a ck_e edge")
+    return {"trim_ps": buf_o - buf_o[TRIM_MID], "trim_buf_o_ps": buf_o,
+            "trim_buf_e_spread_ps": float(buf_e.max() - buf_e.min()),
+            "trim_switch_margin_ps": float(margin), "trim_dead_code": dead}
 
 
 # ---------------------------------------------------------------------------------------------
 # strb_buf alone: input capacitance and hysteresis
 
+def buf_levels():
+    """strb_buf's inner nodes with its input low: "H" high, 0 low (the chains alternate)."""
+    lv = {}
+    for side, first in (("e", "H"), ("o", 0)):
+        level = first
+        for n in BUF_CHAIN[side]:
+            lv[n] = level
+            level = 0 if level == "H" else "H"
+    return lv
+
+
 def buf_initial_lines(buf="xsb"):
     """strb_buf's levels with its input low; the load starts at 0 V and settles in QUIET_PS.
     The operating point of the load fails at ss_cold (the samplers' tails float with ck low)."""
-    lv = {"p": "{vdd}", "q": "0", "e1": "0", "e2": "{vdd}", "o1": "{vdd}", "o2": "0"}
-    return [".ic " + " ".join(f"v({buf}.{n})={v}" for n, v in lv.items())
-            + " v(ck_e)=0 v(ck_o)={vdd}"]
+    items = [f"v({buf}.{n})={{vdd}}" if v == "H" else f"v({buf}.{n})=0" for n, v in buf_levels().items()]
+    return _wrap([".ic"] + items + ["v(ck_e)=0", "v(ck_o)={vdd}"], keep_tail=0)
 
 
 def strb_buf_cin(corner, workdir, netlist_text=None, wlf=None, name="cin", seed=None):
@@ -789,7 +935,8 @@ def strb_buf_cin(corner, workdir, netlist_text=None, wlf=None, name="cin", seed=
     L = [f"* strb_buf input capacitance", header(corner, wlf), cells, parents_text(),
          "Vrx vdd_rx 0 {vdd}",
          f"Vin a 0 PULSE(0 {{vdd}} {QUIET_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p {T_PS / 2 - EDGE_PS:g}p {T_PS:g}p)",
-         "Xsb a ck_e ck_o vdd_rx 0 strb_buf"]
+         buf_line("a")]
+    L += trim_lines()
     L += load_lines()
     L += buf_initial_lines()
     t0 = QUIET_PS + 2 * T_PS
@@ -824,6 +971,28 @@ def hysteresis_mv(t, vin, vout, level):
     return (up - down) * 1e3
 
 
+DC_KEEP = ("nip", "nin", "ntn", "ntp", "ne1p", "ne1n", "no1p", "no1n")
+
+
+def dc_view(cells):
+    """The cells with strb_buf cut after its first inverter of each side (e1, o1), for the DC
+    sweep of its trip levels. The sweep of the whole cell found no solution at the trip level at
+    ss_cold with a seed's draws (seven stages of gain after q), while the cut view keeps
+    everything a latch between p and q would need; the stages after e1 and o1 only amplify."""
+    out, inside = [], False
+    for line in cells.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower().startswith("strb_buf"):
+            inside = True
+        elif inside and head == ".ends":
+            inside = False
+        elif inside and head and head[0] in "nc+" and head not in DC_KEEP:
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def strb_buf_hysteresis(corner, workdir, netlist_text=None, wlf=None, step_mv=0.5, name="hyst",
                         seed=None):
     """strb_buf's trip levels from two DC sweeps of its input, 0 to vdd and back, each point
@@ -833,18 +1002,18 @@ def strb_buf_hysteresis(corner, workdir, netlist_text=None, wlf=None, step_mv=0.
     DC, so strb_buf alone: its load is gates only and draws no current, and an operating point
     with the samplers fails at ss_cold. A transient ramp would add the chain's delay times the
     slope to each trip level (about 15 mV on a 10 ns ramp at tt) and hide a small latch.
+    The trip levels are read at e1 and o1 of a cut view of strb_buf (dc_view).
     """
-    cells = netlist_text if netlist_text is not None else cells_text()
+    cells = dc_view(netlist_text if netlist_text is not None else cells_text())
     step = step_mv * 1e-3
     vdd = vdd_of(corner, wlf)
     L = ["* strb_buf hysteresis", header(corner, wlf), cells,
-         "Vrx vdd_rx 0 {vdd}", "Vin a 0 0",
-         "Xsb a ck_e ck_o vdd_rx 0 strb_buf",
+         "Vrx vdd_rx 0 {vdd}", "Vin a 0 0", buf_line("a")] + trim_lines() + [
          ".control",
          f"dc vin 0 {vdd:g} {step:g}",
-         "wrdata up.dat v(a) v(ck_e) v(ck_o)",
+         "wrdata up.dat v(a) v(xsb.e1) v(xsb.o1)",
          f"dc vin {vdd:g} 0 {-step:g}",
-         "wrdata down.dat v(a) v(ck_e) v(ck_o)", ".endc", ".end"]
+         "wrdata down.dat v(a) v(xsb.e1) v(xsb.o1)", ".endc", ".end"]
     run_deck("\n".join(L) + "\n", workdir, seed, outputs=["up.dat", "down.dat"], name=name)
     up = spice.read_wrdata(pathlib.Path(workdir) / "up.dat")
     down = spice.read_wrdata(pathlib.Path(workdir) / "down.dat")
@@ -882,7 +1051,7 @@ def buf_deck(corner, netlist_text=None, wlf=None, cin_tap_ff=None, read=3, tmax_
     cells = netlist_text if netlist_text is not None else cells_text()
     td = QUIET_PS + T_PS / 4 - CHAN_DELAY_PS - EDGE_PS / 2
     pw = T_PS / 2 - EDGE_PS
-    t_stop = QUIET_PS + T_PS / 4 + (read + 2) * T_PS
+    t_stop = QUIET_PS + T_PS / 4 + (read + 3) * T_PS      # strb_buf takes up to 130 ps at ss
     tap = f" cin_tap={cin_tap_ff:.4g}f" if cin_tap_ff is not None else ""
     L = ["* dly bench: dqs_rx and strb_buf delays, strb_buf with its whole load", header(corner, wlf),
          cells, parents_text(), short_path_text(), f".include {CHAN_DQS}",
@@ -894,7 +1063,8 @@ def buf_deck(corner, netlist_text=None, wlf=None, cin_tap_ff=None, read=3, tmax_
          "Xchs dqsp dqsn inp inn chan_dqs",
          f"Xstb inp inn spine vdd_dqs 0 strobe_short{tap}",
          f"Cbr spine 0 {{{ROUTE_FF_PER_UM * BRANCH_UM:g}f*cfac*wlf}}",
-         "Xsb spine ck_e ck_o vdd_rx 0 strb_buf"]
+         buf_line()]
+    L += trim_lines()
     L += load_lines()
     lv = {"xstb.ry": 0, "xstb.ryb": "H", "xstb.xrx.oa": 0, "xstb.xrx.na": "H", "xstb.xrx.ob": "H",
           "xstb.xrx.nb": 0, "xstb.xd0.x": "H", "xstb.dl": 0, "xstb.xsd.d1": "H", "xstb.xsd.d2": 0,
@@ -902,8 +1072,9 @@ def buf_deck(corner, netlist_text=None, wlf=None, cin_tap_ff=None, read=3, tmax_
     items = [f"v({n})={{vdd}}" if v == "H" else f"v({n})=0" for n, v in lv.items()]
     L += _wrap([".ic"] + items, keep_tail=0)
     L += buf_initial_lines()
-    vecs = "v(inp)-v(inn) v(xstb.ry) v(xstb.dl) v(spine) v(ck_e) v(ck_o)"
-    L += [".save v(inp) v(inn) v(xstb.ry) v(xstb.dl) v(spine) v(ck_e) v(ck_o)", ".options klu",
+    chain = " ".join(buf_chain_vectors())
+    vecs = f"v(inp)-v(inn) v(xstb.ry) v(xstb.dl) v(spine) v(ck_e) v(ck_o) {chain}"
+    L += [f".save v(inp) v(inn) v(xstb.ry) v(xstb.dl) v(spine) v(ck_e) v(ck_o) {chain}", ".options klu",
           f".tran {tmax_ps:g}p {t_stop:.3f}p 0 {tmax_ps:g}p uic",
           ".control", "run", f"wrdata {outfile} {vecs}", ".endc", ".end"]
     return "\n".join(L) + "\n", t_stop
@@ -915,7 +1086,8 @@ def read_buf(path, vdd, read=3):
     crossings of strobe period read (from 0); every period's in *_by_period_ps."""
     t, cols = spice.read_wrdata(path)
     t = t * 1e12
-    vin, ry, dl, sp, cke, cko = cols
+    vin, ry, dl, sp, cke, cko = cols[:6]
+    inner = BufChain(t, cols[6:], vdd) if len(cols) > 6 else None
     tin_r = crossings(t, vin, 0.0, True)
     tin_f = crossings(t, vin, 0.0, False)
     tin_r, tin_f = tin_r[tin_r > QUIET_PS], tin_f[tin_f > QUIET_PS]
@@ -930,7 +1102,12 @@ def read_buf(path, vdd, read=3):
             for v, level in nodes:
                 x = crossings(t, v, level, rising)
                 times.append(_first_after(x, times[-1], f"node {len(times)} of input edge {k}"))
-            times.append(_first_after(ck_r[rising], times[-1], f"strb_buf output of input edge {k}"))
+            if inner is not None:
+                times.append(inner.walk(times[-1], "e" if rising else "o",
+                                        f"strb_buf output of input edge {k}", out=ck_r[rising]))
+            else:
+                times.append(_first_after(ck_r[rising], times[-1],
+                                          f"strb_buf output of input edge {k}"))
             out[rx].append(times[1] - times[0])
             out[bf].append(times[4] - times[3])
     res = {}
@@ -938,6 +1115,39 @@ def read_buf(path, vdd, read=3):
         res[key] = float(v[read])
         res[key.replace("_ps", "_by_period_ps")] = np.array(v)
     return res
+
+
+class BufChain:
+    """strb_buf's inner nodes as saved by buf_chain_vectors (ck_e's chain, then ck_o's) and the
+    outputs: the walk of one edge from the spine tap to ck_e or ck_o rising, node by node, since
+    the whole buffer can take more than half a period at ss with the trim's loads."""
+
+    def __init__(self, t, cols, vdd, ck_e=None, ck_o=None):
+        n = len(BUF_CHAIN["e"])
+        if len(cols) < 2 * n:
+            raise StrobeError(f"{len(cols)} strb_buf node vectors, expected {2 * n}")
+        self.rise, self.fall = {}, {}
+        for side, part in (("e", cols[:n]), ("o", cols[n:2 * n])):
+            self.rise[side] = [crossings(t, c, vdd / 2, True) for c in part]
+            self.fall[side] = [crossings(t, c, vdd / 2, False) for c in part]
+        self.out = {}
+        if ck_e is not None:
+            self.out = {"e": crossings(t, ck_e, vdd / 2, True), "o": crossings(t, ck_o, vdd / 2, True)}
+
+    def walk(self, t0, side, what, out=None, nodes=False):
+        """The output's rising crossing of the edge that leaves the tap at t0; each inner node
+        falls and rises in turn (the first falls). nodes True: every node's crossing, the
+        output's last."""
+        t, rising, times = t0, False, []
+        for x_r, x_f in zip(self.rise[side], self.fall[side]):
+            t = _first_after(x_r if rising else x_f, t, what)
+            times.append(t)
+            rising = not rising
+        x = out if out is not None else self.out.get(side)
+        if x is None:
+            raise StrobeError(f"{what}: no output vector to end the walk")
+        times.append(_first_after(x, t, what))
+        return times if nodes else times[-1]
 
 
 def _first_after(x, t0, what):
@@ -971,6 +1181,75 @@ def strobe_delays(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None)
     res["rise_ps"] = res["ck_e_ps"]
     res["dcd_ps"] = res["ck_o_ps"] - res["ck_e_ps"]
     return res
+
+
+def cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None, dly_code=TABLE_DLY_CODE,
+                   codes=TABLE_CODES, tmax_ps=1.0, name="trim"):
+    """The ck_o trim of strb_buf with its whole load, behind the whole strobe path at one delay
+    code (dly_code), from one transient.
+
+    Returns {"cko_trim_ps": 64 floats, ck_o's rising edge at each trim code less at code 32 (ps),
+    "skew_ps": ck_o's rising edge less ck_e's less half a strobe period at code 32 (ps),
+    "codes_run": the codes simulated, "interpolation": how the others were found}. The codes of
+    codes_run are measured; the rest come from a monotone cubic (PCHIP) through them. seed puts
+    the dly bench's draws of that seed on the deck (run_deck), the same devices by instance name.
+
+    Code 32 is held from the start and read from the fourth strobe period on; every further code
+    is held two periods from a switch at a fixed time and read from the first edge that reaches
+    strb_buf after the switch has settled (read_trim's rule), so that no path delay needs to be
+    known beforehand.
+    """
+    run = [TRIM_MID] + [int(c) for c in codes if int(c) != TRIM_MID]
+    reach_ps = 1000.0            # pins to tap, above the path's delay at every corner (860 ps at ss)
+    t_first = QUIET_PS + 3 * T_PS / 4 + 3 * T_PS + reach_ps + 1.5 * T_PS
+    trim_sw = [(float(round(t_first + 2 * T_PS * (i - 1))), c) for i, c in enumerate(run[1:], 1)]
+    t_last = trim_sw[-1][0] if trim_sw else t_first
+    tail = int(math.ceil((t_last + 2 * T_PS + reach_ps + 300.0 - switch_time_ps(0, 1)) / T_PS))
+    bits = [bit_node(b) for b in range(NBITS)]
+    text, _, _ = _deck(corner, [dly_code], 1, netlist_text, wlf, tmax_ps, False, f"{name}.dat", None,
+                       None, None, True, ["v(spine)"] + [f"v({n})" for n in bits], tail, True, False,
+                       trim=TRIM_MID, trim_switches=trim_sw, chain=True)
+    run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
+    return read_trim_table(pathlib.Path(workdir) / f"{name}.dat", vdd_of(corner, wlf), run, trim_sw)
+
+
+def read_trim_table(path, vdd, run, trim_sw, settle_ps=20.0, first_read=3):
+    """cko_trim_table's figures from its waveform file."""
+    from scipy.interpolate import PchipInterpolator
+    t, cols = spice.read_wrdata(path)
+    t = t * 1e12
+    tin_r, tin_f, _, _ = _input_and_spine_edges(t, cols, vdd)
+    edges = PathEdges(t, cols, vdd)
+    if edges.chain is None:
+        raise StrobeError("the trim run saved no strb_buf node vectors")
+    o = BUF_CHAIN["o"]
+    bounds = [-math.inf] + [x for x, _ in trim_sw] + [math.inf]
+    n = min(len(tin_r), len(tin_f))
+    seen, k = {}, first_read
+    for i, code in enumerate(run):
+        start, end = bounds[i] + RAMP_PS + settle_ps, bounds[i + 1]
+        while True:
+            if k >= n:
+                raise StrobeError(f"trim code {code}: the run ended before an edge met its load")
+            wf = edges.walk(tin_f[k], False)
+            x = edges.chain.walk(wf["spine"], "o", f"trim code {code}", nodes=True)
+            if x[0] >= start and x[o.index("ot4")] < end:
+                break
+            if x[0] >= end:
+                raise StrobeError(f"trim code {code}: no edge met a settled load between its switches")
+            k += 1
+        wr = edges.walk(tin_r[k], True)
+        seen[code] = (wf["ck"] - tin_f[k], wr["ck"] - tin_r[k])
+        k += 1
+    o_mid, e_mid = seen[TRIM_MID]
+    measured = sorted(seen)
+    fit = PchipInterpolator(measured, [seen[c][0] - o_mid for c in measured])
+    table = [float(fit(c)) for c in range(NTRIM)]
+    for c in measured:
+        table[c] = float(seen[c][0] - o_mid)
+    return {"cko_trim_ps": table, "skew_ps": float(o_mid - e_mid), "codes_run": measured,
+            "interpolation": "monotone cubic (PCHIP) through codes_run",
+            "ck_e_spread_ps": float(max(v[1] for v in seen.values()) - min(v[1] for v in seen.values()))}
 
 
 def figures(d):

@@ -6,9 +6,12 @@
 
 One script, two command benches (architecture, "Benches"). Both make the corner's block runs
 (ambl.sims), build the link model (ambl.model), and run calibration and eye training of the
-logic in cocotb against it (ambl.train). The model bench (--stop-before-deck) prints margin_ui
-and train_us there. The lane bench goes on to the corner's whole transistor deck at the codes
-the logic found: PRBS7 words are sent, div8's reset is released at the strobe phase the model
+logic in cocotb against it (ambl.train), twice: once as the lane runs, once with the worst
+seed's ck_o skew and a drawn pair of sampler offsets (ambl.budgets). The model bench
+(--stop-before-deck) prints both trainings' codes, margin_ui from the second and train_us from
+the first; a training stopped by a window or trim-range error prints its margin at the codes
+where it stopped and train_error. The lane bench goes on to the corner's whole transistor deck
+at the codes of the first training: PRBS7 words are sent, div8's reset is released at the strobe phase the model
 assumes, and the words read on rck are compared at seq's bit shift (DR4, second review case 1),
 with the correlation's own shift printed beside it. Under signoff the corner comes from
 $SIGNOFF_HEADER, the cells from $SIGNOFF_NETLIST, and the runs go to $SIGNOFF_DIR; by hand it
@@ -29,7 +32,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ambl import budgets, corners, drvgroups, eye, lanecheck, model, prbs, spice, txclk  # noqa: E402
+from ambl import (  # noqa: E402
+    budgets, corners, drvgroups, eye, lanecheck, model, prbs, spice, strobe, txclk)
 from ambl.sims import (  # noqa: E402,F401
     BOOST_DELAY, BOOST_SEGMENTS, EDGE_PS, LEAVES, NCODE, NSEG, PARENTS, RSRC_OHM, SOLVER,
     STROBE_SCAN_CODES, T0_PS, T6_PS, T800_PS, TMAX_PS, UI_PS, LaneError, build_netlist,
@@ -173,7 +177,7 @@ def lane_run(wd, header, cells_path, parents, codes, tx, vdd, n_words, step, lin
 
     # The model over the same bit streams, at its own sampling instants
     h_model = link.stream_eye_mv(sent_bits, aggressor_streams(tx, tstop), codes["dly"], vref,
-                                 t_lo, t_hi) / 1e3
+                                 t_lo, t_hi, cko=codes["cko"]) / 1e3
     model_instant = (link.clock_phase("e", codes["dly"]) - ref6) % T6_PS
 
     # Energy by supply over whole words of the steady part (DR11); the top-level sources
@@ -289,11 +293,13 @@ def run_folder(args):
     return pathlib.Path("/tmp/ambl/lane") / f"{args.corner}{suffix}"
 
 
-def print_figures(blocks, trained, tables):
+def print_figures(blocks, runs):
     codes, tx, stb, smp = blocks["codes"], blocks["tx"], blocks["strobe"], blocks["sampler"]
-    for k in ("pu_code", "pd_code", "vref_null", "dly_code", "vref_code", "shift", "dly_first",
-              "dly_last", "vref_first", "vref_last"):
-        print(f"{k} = {trained[k]}")
+    first = runs["first"]["result"]
+    for k in ("pu_code", "pd_code", "vref_null"):
+        print(f"{k} = {first[k]}")
+    for line in budgets.training_lines(runs):
+        print(line)
     print(f"n_pu = {codes['n_pu']}")
     print(f"n_pd = {codes['n_pd']}")
     print(f"driver_groups = {blocks['n_groups']}")
@@ -302,23 +308,37 @@ def print_figures(blocks, trained, tables):
         print(f"tx_{k} = {tx[k]:.4f}")
     for name, moved in tx["xt_last_ui_mv"].items():
         print(f"tx_xt_{name}_last_ui_mv = {moved:.4f}")
-    for k in ("t_cke_ref_ps", "t_cko_ref_ps", "cke_spread_ps", "rn_phase_ps", "rck_delay_ps"):
+    for k in ("t_cke_ref_ps", "t_cko_ref_ps", "cke_spread_ps", "rn_phase_ps", "rck_delay_ps",
+              "skew_ps"):
         print(f"strobe_{k} = {stb[k]:.4f}")
     print(f"strobe_rn_edges = {stb['rn_edges']}")
+    seed = blocks["strobe_seed"]
+    print(f"strobe_seed = {seed['seed']}")
+    print(f"strobe_seed_skew_ps = {seed['skew_ps']:.4f}")
+    for name, table in (("cko_trim", stb["cko_trim_ps"]), ("cko_trim_seed", seed["cko_trim_ps"])):
+        print(f"{name}_step_max_ps = {np.max(np.abs(np.diff(table))):.4f}")
+        print(f"{name}_code0_ps = {table[0]:.4f}")
+        print(f"{name}_code63_ps = {table[-1]:.4f}")
     for k in ("aperture_ps", "instant_ps", "offset_sigma_mv", "hysteresis_mean_mv"):
         print(f"sampler_{k} = {float(smp[k]):.4f}")
     for k in ("offset_draws", "hysteresis_draws"):
         print(f"sampler_{k} = {int(smp[k])}")
+    print(f"ofs_trim_step_max_mv = {np.max(np.abs(np.diff(smp['ofs_trim_mv']))):.4f}")
+    print(f"ofs_trim_code0_mv = {smp['ofs_trim_mv'][0]:.4f}")
+    print(f"ofs_trim_code63_mv = {smp['ofs_trim_mv'][-1]:.4f}")
     for k in ("cal_us", "train_us", "align_us"):
-        print(f"{k} = {float(trained[k]):.4f}")
-    for s in ("e", "o"):
-        print(f"margin_left_{s}_ps = {tables[s]['left_ps']:.3f}")
-        print(f"margin_right_{s}_ps = {tables[s]['right_ps']:.3f}")
-        print(f"pd_eye_{s}_mv = {tables[s]['voltage'][-1][1]:.3f}")
-    print(f"margin_ui = {tables['margin_ui']:.4f}")
-    print(f"xt_phase_worst_ps = {tables['phase_ps']:.2f}")
-    print(f"margin_ui_lane_phase = {tables['lane_phase_margin_ui']:.4f}")
-    print(f"xt_phase_lane_ps = {tables['lane_phase_ps']:.2f}")
+        if first.get(k) is not None:
+            print(f"{k} = {float(first[k]):.4f}")
+    for line in budgets.margin_lines(runs):
+        print(line)
+    worse = runs[runs["margin"]]["tables"]
+    for title, rows, unit in (("Timing budget at 1e-12", "timing", "ps"),
+                              ("Voltage budget at the trained instant", "voltage", "mV")):
+        text = budgets.format_table(title, worse["e"][rows], worse["o"][rows], unit)
+        print("\n".join(f"* {line}" for line in text.splitlines()))
+    print(f"* margin_ui from the second training ({runs['margin']}): ck_o "
+          f"{runs['skew_ps']:.2f} ps {runs['margin']}, sampler offsets "
+          f"{runs['offsets_mv']['e']:.2f} (ck_e) and {runs['offsets_mv']['o']:.2f} mV (ck_o)")
     print(f"* estimate at {model.BER:g} with {model.RJ_PS_RMS:g} ps rms random jitter and "
           f"{model.NOISE_MV_RMS:g} mV rms input noise, both assumed")
 
@@ -353,20 +373,24 @@ def main(argv=None):
 
     # Block runs, the model, calibration and training on it
     start = child_cpu_s()
-    blocks, link, trained = budgets.prepare(corner, wd, header, cells_path, cells_text,
-                                           args.parents, args.beh_set, step, jobs=args.jobs)
+    blocks, runs = budgets.prepare(corner, wd, header, cells_path, cells_text, args.parents,
+                                   args.beh_set, step, jobs=args.jobs)
     print(f"cpu_s_blocks = {child_cpu_s() - start:.1f}")
-    tables = budgets.tables(link, int(trained["dly_code"]), int(trained["vref_code"]))
-    print_figures(blocks, trained, tables)
+    print_figures(blocks, runs)
     if args.stop_before_deck:
         print(f"cpu_s = {own_cpu_s() + child_cpu_s():.1f}")
         return 0
 
-    # The whole deck at the logic's codes
+    # The whole deck at the first training's codes
+    first = runs["first"]
+    if first["error"] != "NONE":
+        raise LaneError(f"the first training stopped with {first['error']}: the lane has no codes")
+    trained, link, trims = first["result"], first["link"], first["trims"]
     codes = dict(blocks["codes"], dly=int(trained["dly_code"]), vref=int(trained["vref_code"]),
+                 cko=trims.cko, ofs_e=trims.ofs_e, ofs_o=trims.ofs_o,
                  dqs_rise_ps=txclk.t6_ps(0, T0_PS) % T6_PS)
     shift = int(trained["shift"])
-    shift_model, _ = link.word_shift(codes["dly"])
+    shift_model, _ = link.word_shift(codes["dly"], trims.cko)
     print(f"shift_model = {shift_model}")
     if shift_model % 16 != shift:
         raise LaneError(f"seq's shift {shift} is not the model's word plan ({shift_model} mod 16)")
@@ -433,6 +457,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (LaneError, spice.SimError, lanecheck.CompareError, lanecheck.RunError,
-            drvgroups.CollapseError, ValueError) as exc:
+            drvgroups.CollapseError, ValueError, budgets.BudgetError, model.ModelError,
+            strobe.StrobeError, budgets.train_error()) as exc:
         print(f"lane: {exc}", file=sys.stderr)
         sys.exit(1)

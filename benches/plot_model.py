@@ -77,6 +77,7 @@ def main(argv):
     link = model.Link(blocks)
     trained = json.loads((wd / "train" / "train.json").read_text())
     code, vref_code = int(trained["dly_code"]), int(trained["vref_code"])
+    trims = model.Trims(int(trained["cko_trim"]), int(trained["ofs_e"]), int(trained["ofs_o"]))
     tx = blocks["tx"]
 
     # the lane's own streams and its waveform
@@ -100,7 +101,7 @@ def main(argv):
         fold_two_ui(ax, tt, vv, phase, colour, name)
         for s, style in (("e", "-"), ("o", "--")):
             if name == "model":
-                inst = link.clock_phase(s, code) + link.instant
+                inst = link.clock_phase(s, code, trims.cko) + link.instant
             else:
                 edges = lanecheck.rising_edges(t, cke if s == "e" else cko, link.vdd / 2)
                 inst = eye.circular_mean_ps(edges[(edges > t_lo) & (edges < t_hi)], T6_PS)
@@ -121,10 +122,11 @@ def main(argv):
     # bathtub of each sampler at the trained codes, aggressors at their worst phase
     dv, _ = link.voltage_band()
     vth = model.vref_volts(vref_code, link.vdd)
-    phase, _ = link.worst_phase(code, vref_code)
+    phase, _ = link.worst_phase(code, vref_code, trims=trims)
     fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    for s, (tau_s, parity) in link.sampling_points(code).items():
-        edges = link.open_interval(tau_s, parity, vth + link.offsets[s], dv, phase_ps=phase)
+    for s, (tau_s, parity) in link.sampling_points(code, trims.cko).items():
+        edges = link.open_interval(tau_s, parity, link.threshold(s, vth, trims), dv,
+                                   phase_ps=phase)
         if edges is None:
             continue
         x = np.arange(edges[0] - 5, edges[1] + 5, 0.25)

@@ -10,6 +10,7 @@ package ambl_pkg;
   localparam int unsigned ZQ_CODE_W   = 6;
   localparam int unsigned VREF_CODE_W = 6;
   localparam int unsigned DLY_CODE_W  = 7;
+  localparam int unsigned TRIM_CODE_W = 6;
   localparam int unsigned BST_W       = 5;
   localparam int unsigned BDLY_W      = 2;
   localparam int unsigned SHIFT_W     = 4;
@@ -19,9 +20,13 @@ package ambl_pkg;
   localparam logic [ZQ_CODE_W-1:0]   ZQ_CODE_MAX   = 6'd63;
   localparam logic [VREF_CODE_W-1:0] VREF_CODE_MAX = 6'd63;
   localparam logic [DLY_CODE_W-1:0]  DLY_CODE_MAX  = 7'd127;
+  localparam logic [TRIM_CODE_W-1:0] TRIM_CODE_MAX = 6'd63;
 
   // vref code 32 is vdd/2
   localparam logic [VREF_CODE_W-1:0] VREF_CODE_MID = 6'd32;
+
+  // trim code 32 is the nominal ck_o delay and no added sampler offset
+  localparam logic [TRIM_CODE_W-1:0] TRIM_CODE_MID = 6'd32;
 
   // -------------------------------------------------------------------------------------------
   // Wait counts (clk800 cycles unless named otherwise)
@@ -44,12 +49,16 @@ package ambl_pkg;
   localparam int unsigned DIV_RESET_CYCLES  = 8;
   localparam int unsigned RCK_ALIVE_EDGES   = 4;
 
-  // seq: time-outs, each above its stage's longest normal run
+  // Seq's time-outs, each above its stage's longest normal run. A measurement costs 88 cycles
+  // (settle, 64 words, crossing) and a code step 4. The delay stage measures at most 225 codes
+  // (128 swept, two ck_o trim searches of at most 33 and 64) and walks at most 797 steps, about
+  // 23 000 cycles; the vref stage at most 161 codes (both offset trims searched at once) and
+  // 606 steps, about 16 600.
   localparam int unsigned TIMEOUT_W              = 15;
   localparam int unsigned RCK_TIMEOUT_CYCLES     = 64;
   localparam int unsigned CAL_TIMEOUT_CYCLES     = 8192;
-  localparam int unsigned DLY_TIMEOUT_CYCLES     = 20000;
-  localparam int unsigned VREF_TIMEOUT_CYCLES    = 10000;
+  localparam int unsigned DLY_TIMEOUT_CYCLES     = 26000;
+  localparam int unsigned VREF_TIMEOUT_CYCLES    = 19000;
   localparam int unsigned ALIGN_TIMEOUT_CYCLES   = 2400;
   localparam int unsigned MISSION_TIMEOUT_CYCLES = 256;
   localparam int unsigned ABORT_TIMEOUT_CYCLES   = 1024;
@@ -60,8 +69,14 @@ package ambl_pkg;
   localparam logic [6:0]        PRBS_SEED = 7'h7f;
   localparam logic [WORD_W-1:0] MARKER    = 16'h1e6b;
 
-  // a word with more bit errors than this drops the checker's lock
-  localparam int unsigned LOCK_LOSS_BITS = 4;
+  // One checker a sampler, each on its own 8 bits of a word: ck_e's sampler gives the odd word
+  // bits, ck_o's the even ones. A phase of PRBS7 is PRBS7 of the same polynomial (127 is odd).
+  localparam int unsigned PHASE_W = WORD_W / 2;
+  localparam int unsigned CK_O    = 0;
+  localparam int unsigned CK_E    = 1;
+
+  // a phase word with more bit errors than this drops its checker's lock
+  localparam int unsigned LOCK_LOSS_BITS = 2;
 
   // Next 16 bits of x^7 + x^6 + 1, bit 0 first in time. hist[i] is b[n-7+i], so hist[6] is the
   // latest bit; the state after the word is its bits 15:9.
@@ -71,6 +86,19 @@ package ambl_pkg;
     h = hist;
     w = '0;
     for (int i = 0; i < WORD_W; i++) begin
+      w[i] = h[0] ^ h[1];
+      h    = {w[i], h[6:1]};
+    end
+    return w;
+  endfunction
+
+  // next 8 bits of the same polynomial, for one sampler's phase
+  function automatic logic [PHASE_W-1:0] prbs7_phase_word(logic [6:0] hist);
+    logic [6:0]         h;
+    logic [PHASE_W-1:0] w;
+    h = hist;
+    w = '0;
+    for (int i = 0; i < PHASE_W; i++) begin
       w[i] = h[0] ^ h[1];
       h    = {w[i], h[6:1]};
     end
@@ -94,7 +122,9 @@ package ambl_pkg;
     ERR_VREF_TIMEOUT    = 4'd10,
     ERR_ALIGN_TIMEOUT   = 4'd11,
     ERR_MISSION_TIMEOUT = 4'd12,
-    ERR_ABORT_TIMEOUT   = 4'd13
+    ERR_ABORT_TIMEOUT   = 4'd13,
+    ERR_CKO_RANGE       = 4'd14,
+    ERR_OFS_RANGE       = 4'd15
   } err_e;
 
   // -------------------------------------------------------------------------------------------
@@ -117,8 +147,18 @@ package ambl_pkg;
     REG_DLY_WINDOW  = 8'h0a,
     REG_VREF_WINDOW = 8'h0b,
     REG_ERR_WORDS   = 8'h0c,
-    REG_ERR_BITS    = 8'h0d
+    REG_ERR_BITS    = 8'h0d,
+    REG_CKO_TRIM    = 8'h0e,
+    REG_OFS_E_TRIM  = 8'h0f,
+    REG_OFS_O_TRIM  = 8'h10,
+    REG_CKO_EDGES   = 8'h11,
+    REG_OFS_E_EDGES = 8'h12,
+    REG_OFS_O_EDGES = 8'h13
   } reg_addr_e;
+
+  // Trim codes read in bits 5:0 of their registers. An EDGES register holds the code found at
+  // the window's first edge in bits 5:0 and at its last edge in bits 13:8; a search stopped at
+  // an end of the range leaves that end code.
 
   // CTRL fields; start and clear read as 0
   localparam int unsigned CTRL_START     = 0;

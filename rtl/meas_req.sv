@@ -9,25 +9,26 @@ module meas_req
   input  logic                    rst_ni,
   input  logic                    req_i,
   output logic                    done_o,
-  output logic                    pass_o,
+  output logic [1:0]              pass_o,
   output logic [MEAS_WORDS_W-1:0] err_words_o,
   output logic [WORD_W-1:0]       err_bits_o,
-  output logic                    locked_o,
+  output logic [1:0]              locked_o,
   output logic                    marker_o,
   output logic                    req_tgl_o,
   input  logic                    ack_tgl_i,
   input  logic [MEAS_WORDS_W-1:0] rck_err_words_i,
   input  logic [WORD_W-1:0]       rck_err_bits_i,
-  input  logic                    rck_locked_i,
+  input  logic [1:0]              rck_locked_i,
   input  logic [MEAS_WORDS_W-1:0] rck_marker_words_i
 );
 
-  logic ack_sync;
-  logic ack_seen_q;
-  logic busy_q;
-  logic req_tgl_q;
-  logic done_q;
-  logic acked;
+  logic       ack_sync;
+  logic       ack_seen_q;
+  logic       busy_q;
+  logic       req_tgl_q;
+  logic       done_q;
+  logic       acked;
+  logic [1:0] phase_err;
 
   sync2 u_ack_sync (
     .clk_i  (clk_i),
@@ -65,6 +66,15 @@ module meas_req
   assign err_bits_o  = rck_err_bits_i;
   assign locked_o    = rck_locked_i;
   assign marker_o    = (rck_marker_words_i == MEAS_WORDS_W'(MEAS_WORDS));
-  assign pass_o      = rck_locked_i && (rck_err_words_i == '0) && (rck_err_bits_i == '0);
+
+  // each checker passes on its own bits
+  always_comb begin
+    phase_err = '0;
+    for (int k = 0; k < WORD_W; k++) begin
+      phase_err[k % 2] = phase_err[k % 2] | rck_err_bits_i[k];
+    end
+  end
+
+  assign pass_o = rck_locked_i & ~phase_err;
 
 endmodule

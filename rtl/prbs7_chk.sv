@@ -1,31 +1,30 @@
 // ---------------------------------------------------------------------------------------------
-// prbs7_chk.sv    PRBS7 word checker with zero-run lock loss
+// prbs7_chk.sv    PRBS7 checker of one sampler's phase
 // ---------------------------------------------------------------------------------------------
 
 module prbs7_chk
   import ambl_pkg::*;
 (
-  input  logic              clk_i,
-  input  logic              rst_ni,
-  input  logic              reseed_i,
-  input  logic [WORD_W-1:0] word_i,
-  output logic [WORD_W-1:0] err_bits_o,
-  output logic              err_word_o,
-  output logic              locked_o,
-  output logic              lost_o
+  input  logic               clk_i,
+  input  logic               rst_ni,
+  input  logic               reseed_i,
+  input  logic [PHASE_W-1:0] word_i,
+  output logic [PHASE_W-1:0] err_bits_o,
+  output logic               locked_o,
+  output logic               lost_o
 );
 
-  logic [6:0]          hist_q, hist_d;
-  logic [5:0]          tail_q;
-  logic                seeded_q, seeded_d;
-  logic                locked_q, locked_d;
-  logic [WORD_W-1:0]   err_bits_q, err_bits_d;
-  logic                lost_q, lost_d;
-  logic [WORD_W-1:0]   predicted;
-  logic [WORD_W-1:0]   diff;
-  logic [WORD_W+5:0]   window;
-  logic                zero_run;
-  logic [4:0]          diff_count;
+  logic [6:0]           hist_q, hist_d;
+  logic [5:0]           tail_q;
+  logic                 seeded_q, seeded_d;
+  logic                 locked_q, locked_d;
+  logic [PHASE_W-1:0]   err_bits_q, err_bits_d;
+  logic                 lost_q, lost_d;
+  logic [PHASE_W-1:0]   predicted;
+  logic [PHASE_W-1:0]   diff;
+  logic [PHASE_W+5:0]   window;
+  logic                 zero_run;
+  logic [3:0]           diff_count;
 
   // ------------------------------------------------------------------------------------------
   // Zero run and prediction
@@ -36,20 +35,20 @@ module prbs7_chk
 
   always_comb begin
     zero_run = 1'b0;
-    for (int i = 0; i <= WORD_W - 1; i++) begin
+    for (int i = 0; i <= PHASE_W - 1; i++) begin
       if (window[i +: 7] == 7'd0) begin
         zero_run = 1'b1;
       end
     end
   end
 
-  assign predicted = prbs7_word(hist_q);
+  assign predicted = prbs7_phase_word(hist_q);
   assign diff      = predicted ^ word_i;
 
   always_comb begin
     diff_count = '0;
-    for (int i = 0; i < WORD_W; i++) begin
-      diff_count = diff_count + 5'(diff[i]);
+    for (int i = 0; i < PHASE_W; i++) begin
+      diff_count = diff_count + 4'(diff[i]);
     end
   end
 
@@ -72,14 +71,14 @@ module prbs7_chk
       locked_d   = 1'b0;
       lost_d     = locked_q;
     end else if (!seeded_q) begin
-      if (word_i[WORD_W-1:WORD_W-7] != 7'd0) begin
-        hist_d   = word_i[WORD_W-1:WORD_W-7];
+      if (word_i[PHASE_W-1:PHASE_W-7] != 7'd0) begin
+        hist_d   = word_i[PHASE_W-1:PHASE_W-7];
         seeded_d = 1'b1;
       end
     end else begin
       err_bits_d = diff;
-      hist_d     = predicted[WORD_W-1:WORD_W-7];
-      if (diff_count > 5'(LOCK_LOSS_BITS)) begin
+      hist_d     = predicted[PHASE_W-1:PHASE_W-7];
+      if (diff_count > 4'(LOCK_LOSS_BITS)) begin
         seeded_d = 1'b0;
         locked_d = 1'b0;
         lost_d   = locked_q;
@@ -99,7 +98,7 @@ module prbs7_chk
       lost_q     <= 1'b0;
     end else begin
       hist_q     <= hist_d;
-      tail_q     <= word_i[WORD_W-1:WORD_W-6];
+      tail_q     <= word_i[PHASE_W-1:PHASE_W-6];
       seeded_q   <= seeded_d;
       locked_q   <= locked_d;
       err_bits_q <= err_bits_d;
@@ -108,7 +107,6 @@ module prbs7_chk
   end
 
   assign err_bits_o = err_bits_q;
-  assign err_word_o = |err_bits_q;
   assign locked_o   = locked_q;
   assign lost_o     = lost_q;
 

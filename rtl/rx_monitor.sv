@@ -15,7 +15,7 @@ module rx_monitor
   output logic                    alive_o,
   output logic [MEAS_WORDS_W-1:0] err_words_o,
   output logic [WORD_W-1:0]       err_bits_o,
-  output logic                    locked_o,
+  output logic [1:0]              locked_o,
   output logic [MEAS_WORDS_W-1:0] marker_words_o
 );
 
@@ -31,18 +31,20 @@ module rx_monitor
   logic                    reseed;
   logic                    keep_sync;
 
+  logic [1:0][PHASE_W-1:0] phase_word;
+  logic [1:0][PHASE_W-1:0] phase_err;
+  logic [1:0]              chk_locked;
+  logic [1:0]              chk_lost;
   logic [WORD_W-1:0]       chk_err_bits;
   logic                    chk_err_word;
-  logic                    chk_locked;
-  logic                    chk_lost;
 
   logic [MEAS_WORDS_W-1:0] err_words_q;
   logic [WORD_W-1:0]       err_bits_q;
-  logic                    lost_q;
+  logic [1:0]              lost_q;
   logic [MEAS_WORDS_W-1:0] marker_words_q;
   logic [MEAS_WORDS_W-1:0] res_err_words_q;
   logic [WORD_W-1:0]       res_err_bits_q;
-  logic                    res_locked_q;
+  logic [1:0]              res_locked_q;
   logic [MEAS_WORDS_W-1:0] res_marker_words_q;
 
   function automatic logic [MEAS_WORDS_W-1:0] sat_add(logic [MEAS_WORDS_W-1:0] a, logic b);
@@ -68,16 +70,25 @@ module rx_monitor
     .word_o  (aligned)
   );
 
-  prbs7_chk u_prbs7_chk (
-    .clk_i      (rck_i),
-    .rst_ni     (rst_n),
-    .reseed_i   (reseed),
-    .word_i     (aligned),
-    .err_bits_o (chk_err_bits),
-    .err_word_o (chk_err_word),
-    .locked_o   (chk_locked),
-    .lost_o     (chk_lost)
-  );
+  // one checker a sampler: word bit 2k + p comes from phase p, bit k of its phase word
+  for (genvar p = 0; p < 2; p++) begin : g_chk
+    for (genvar k = 0; k < PHASE_W; k++) begin : g_bit
+      assign phase_word[p][k]      = aligned[2*k + p];
+      assign chk_err_bits[2*k + p] = phase_err[p][k];
+    end
+
+    prbs7_chk u_prbs7_chk (
+      .clk_i      (rck_i),
+      .rst_ni     (rst_n),
+      .reseed_i   (reseed),
+      .word_i     (phase_word[p]),
+      .err_bits_o (phase_err[p]),
+      .locked_o   (chk_locked[p]),
+      .lost_o     (chk_lost[p])
+    );
+  end
+
+  assign chk_err_word = |chk_err_bits;
 
   // ------------------------------------------------------------------------------------------
   // Request and acknowledge
@@ -115,11 +126,11 @@ module rx_monitor
       alive_q            <= '0;
       err_words_q        <= '0;
       err_bits_q         <= '0;
-      lost_q             <= 1'b0;
+      lost_q             <= '0;
       marker_words_q     <= '0;
       res_err_words_q    <= '0;
       res_err_bits_q     <= '0;
-      res_locked_q       <= 1'b0;
+      res_locked_q       <= '0;
       res_marker_words_q <= '0;
     end else begin
       alive_q <= alive_q + 1'b1;
@@ -144,7 +155,7 @@ module rx_monitor
       if (reseed || (active_q && count_q == MEAS_WORDS_W'(MEAS_WORDS - 1))) begin
         err_words_q    <= '0;
         err_bits_q     <= '0;
-        lost_q         <= 1'b0;
+        lost_q         <= '0;
         marker_words_q <= '0;
       end
 
@@ -153,7 +164,7 @@ module rx_monitor
         ack_q              <= ~ack_q;
         res_err_words_q    <= sat_add(err_words_q, chk_err_word);
         res_err_bits_q     <= err_bits_q | chk_err_bits;
-        res_locked_q       <= chk_locked && !(lost_q || chk_lost);
+        res_locked_q       <= chk_locked & ~(lost_q | chk_lost);
         res_marker_words_q <= sat_add(marker_words_q, aligned == MARKER);
       end
     end

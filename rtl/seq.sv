@@ -32,7 +32,7 @@ module seq
   input  logic                    meas_marker_i,
   input  logic [MEAS_WORDS_W-1:0] meas_err_words_i,
   input  logic [WORD_W-1:0]       meas_err_bits_i,
-  input  logic                    meas_locked_i,
+  input  logic [1:0]              meas_locked_i,
   output logic                    marker_o,
   output logic [SHIFT_W-1:0]      shift_o,
   output logic [3:0]              state_o,
@@ -235,7 +235,7 @@ module seq
           keep_d      = 1'b1;
           settle_d    = '0;
           settled_d   = keep_q;
-          lock_d      = meas_locked_i;
+          lock_d      = &meas_locked_i;
           err_words_d = err_sum[WORD_W] ? '1 : err_sum[WORD_W-1:0];
           err_bits_d  = err_bits_q | meas_err_bits_i;
         end else if (timer_q == TIMEOUT_W'(MISSION_TIMEOUT_CYCLES)) begin

@@ -389,6 +389,28 @@ def test_lane_deck_drives_every_bench_source_through_its_impedance():
     assert "Vvc5 vref_code_5 0 {vdd}" in lines
 
 
+def test_lane_deck_ties_the_trims_to_the_trained_codes():
+    # ck_o's trim 40 (101000), ck_e's sampler 21 (010101), ck_o's sampler 50 (110010); a deck
+    # without trained trims ties all three to 32
+    lane = _lane_module()
+    tx = {"t_launch_ps": 1400.0, "agg_delay_ps": 30.0, "t_data_even_ps": 1450.0}
+    codes = dict(CODES, cko=40, ofs_e=21, ofs_o=50)
+    for trims, want in ((codes, {"cko_trim": 40, "ofs_e": 21, "ofs_o": 50}),
+                        (CODES, {"cko_trim": 32, "ofs_e": 32, "ofs_o": 32})):
+        deck = lane.lane_deck("t", "* header", "cells.sp", "* parents", prbs.prbs7_words(2),
+                              trims, lane.aggressors(tx, 4000.0), 4000.0, ["v(dq)"])
+        tied = {}
+        for line in deck.splitlines():
+            words = line.split()
+            if line[:1] == "V" and len(words) == 4 and words[1][:-2] in want:
+                bit = int(words[1][-1])
+                tied[words[1][:-2]] = tied.get(words[1][:-2], 0) + ((words[3] == "{vdd}") << bit)
+        assert tied == want
+        for name in want:
+            assert sum(ln.split()[1].startswith(f"{name}_") for ln in deck.splitlines()
+                       if ln[:1] == "V") == 6
+
+
 def test_lane_uses_the_collapsed_driver(tmp_path):
     lane = _lane_module()
     over, n_groups = lane.collapsed_driver(tmp_path, CODES, {})

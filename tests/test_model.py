@@ -274,7 +274,7 @@ def test_lone_bit_correction_reaches_waveform_eye_and_training_alike(tmp_path):
     tl.bits = [0] * 400
     tl.bits[line] = 1
     tl.plans.clear()
-    shifts, q, tables = tl._plan(0)
+    shifts, q, tables = tl._plan(0, 32)
     assert tables["one"].shape == tables["rise"].shape
     # the sampled bit's own column (q = 0) carries the lone one's dip at its sampling instant
     col = list(q).index(0)

@@ -360,7 +360,7 @@ def test_strb_buf_delays_at_tt(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     b = strobe.strb_buf_delays("tt", tmp_path)
     assert 25.0 < b["rx_r_ps"] < 36.0 and 25.0 < b["rx_f_ps"] < 36.0
-    assert 25.0 < b["buf_e_ps"] < 34.0 and 25.0 < b["buf_o_ps"] < 34.0
+    assert 70.0 < b["buf_e_ps"] < 95.0 and 70.0 < b["buf_o_ps"] < 95.0
 
 
 def test_tap_delays_take_dqs_rx_from_the_delays_run():
@@ -372,3 +372,170 @@ def test_tap_delays_take_dqs_rx_from_the_delays_run():
     r, f = strobe.tap_delays(walks, tin_r, tin_f, reads, {"rx_r_ps": 31.0, "rx_f_ps": 29.0})
     assert r == pytest.approx([321.0, 322.5])       # 31 + (spine - ry)
     assert f == pytest.approx([324.0, 322.5])       # 29 + (spine - ry)
+
+
+# ---------------------------------------------------------------------------------------------
+# ck_o trim
+
+def _cards(text, name):
+    """The cards of one subcircuit, continuation lines joined."""
+    joined = " ".join(ln[1:] if ln.startswith("+") else "\n" + ln for ln in text.splitlines())
+    lines = joined.splitlines()
+    start = [i for i, ln in enumerate(lines) if ln.split()[:2] == [".subckt", name]][0]
+    end = [i for i, ln in enumerate(lines) if i > start and ln.startswith(".ends")][0]
+    return [ln.split(";")[0].split() for ln in lines[start:end] if ln.strip()]
+
+
+def test_trim_code_32_is_bit_5_alone():
+    assert strobe.trim_bits(32) == [0, 0, 0, 0, 0, 1]
+    assert strobe.trim_bits(1) == [1, 0, 0, 0, 0, 0]
+    assert strobe.trim_bits(63) == [1] * 6
+    with pytest.raises(ValueError):
+        strobe.trim_bits(64)
+
+
+def test_strb_buf_ports_carry_the_trim_after_its_input():
+    cards = _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
+    assert cards[0][2:] == ["a"] + [f"trim_{k}" for k in range(6)] + ["ck_e", "ck_o", "vdd", "vss"]
+    beh = _cards((ROOT / "spice/beh/strb_buf.sp").read_text(), "strb_buf")
+    assert beh[0][2:] == cards[0][2:]
+
+
+def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
+    """Bit k is 2^k unit loads (0.3 fF, one fin, one unit wire), spread over the same trim nodes
+    as the other bits; ck_e's side carries the same loads with bit 5 on and the rest off."""
+    cards = _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
+    units = {"o": {}, "e": {}}
+    gates = {"o": {}, "e": {}}
+    for c in cards:
+        if c[0].startswith("Ns_"):
+            node, bit = c[0][3:].rsplit("_", 1)
+            n = int(c[6].split("=")[1])
+            assert c[7:] == [f"asej={{{n}*afin}}", f"adej={{{n}*afin}}", f"psej={{{n}*pfin}}",
+                             f"pdej={{{n}*pfin}}"]
+            units[node[0]][(node, int(bit))] = n
+            gates[node[0]][int(bit)] = c[2]
+            cap = [x for x in cards if x[0] == f"Cl_{node}_{bit}"][0]
+            assert cap[1:3] == [node, f"{node}_m{bit}"] and cap[3] == f"{{{0.3 * n:.1f}f*cfac}}"
+            wire = [x for x in cards if x[0] == f"Cw_{node}_m{bit}"][0]
+            assert wire[3] == "{0.15f*cfac*wlf}"
+            more = [x for x in cards if x[0] == f"Cu_{node}_m{bit}"]
+            assert [x[3] for x in more] == ([f"{{{n - 1}*0.15f*cfac*wlf}}"] if n > 1 else [])
+    for k in range(6):
+        assert sum(n for (node, b), n in units["o"].items() if b == k) == 2 ** k
+        assert gates["o"][k] == f"trim_{k}"
+        assert gates["e"][k] == ("vdd" if k == 5 else "vss")
+    assert {(n.replace("et", "ot"), b): v for (n, b), v in units["e"].items()} == units["o"]
+
+
+def test_slice_takes_the_trim_right_after_the_vref_code():
+    from ambl import sims
+    text = (ROOT / "spice/parents/slice.sp").read_text()
+    for name in ("slice_rx", "slice"):
+        ports = _cards(text, name)[0][2:]
+        k = ports.index("vref_code_5")
+        assert ports[k + 1:k + 7] == [f"cko_trim_{j}" for j in range(6)], name
+    k = sims.RX_PORTS.index("vref_code_5")
+    assert sims.RX_PORTS[k + 1:k + 7] == [f"cko_trim_{j}" for j in range(6)]
+    lines = sims.receive_codes({"vref": 20}, 1000.0)
+    assert "Vck5 cko_trim_5 0 {vdd}" in lines and "Vck0 cko_trim_0 0 0" in lines
+
+
+def test_trim_sources_hold_a_code_and_step_with_a_ramp():
+    held = strobe.trim_lines()
+    assert held[5] == "Vtr5 cko_trim_5 0 {vdd}" and held[0] == "Vtr0 cko_trim_0 0 0"
+    lines = strobe.trim_lines(0, [(1000.0, 1), (1312.0, 32)])
+    assert lines[0] == "Vtr0 cko_trim_0 0 PWL(0 0 1000.000p 0 1010.000p {vdd} 1312.000p {vdd} 1322.000p 0)"
+    assert lines[5] == "Vtr5 cko_trim_5 0 PWL(0 0 1312.000p 0 1322.000p {vdd})"
+    assert lines[3] == "Vtr3 cko_trim_3 0 PWL(0 0)"
+
+
+def test_dc_view_keeps_the_split_and_the_first_inverters():
+    cards = _cards(strobe.dc_view((ROOT / "spice/cells/strb_buf.sp").read_text()), "strb_buf")
+    names = sorted(c[0].lower() for c in cards[1:] if not c[0].startswith("*"))
+    assert names == sorted(strobe.DC_KEEP)
+
+
+def _chain_waves(t, vdd, tap_r, tap_f, stage):
+    """ck_e's and ck_o's chains of strb_buf, each node a stage after the one before."""
+    T = strobe.T_PS
+    cols = []
+    for side, tap in (("e", tap_r), ("o", tap_f)):
+        for j, _ in enumerate(strobe.BUF_CHAIN[side]):
+            up = tap + stage * (j + 1)
+            wave = _square(t, up, up + T / 2, vdd)
+            cols.append(vdd - wave if j % 2 == 0 else wave)
+    return cols
+
+
+def test_buf_reading_follows_a_buffer_slower_than_half_a_period(monkeypatch):
+    """strb_buf taking 110 ps (over half a period) is read through its inner nodes."""
+    vdd, T = 0.7, strobe.T_PS
+    t = np.arange(0.0, 1700.0, 0.25)
+    stage = 110.0 / 8
+    cols = _buf_waves(t, vdd, rx=(30.0, 33.5), tap=(90.0, 86.0), buf=(110.0, 110.0))
+    rises = strobe.QUIET_PS + T / 4 + T * np.arange(6)
+    sp_r, sp_f = rises + 30.0 + 90.0, rises + T / 2 + 33.5 + 86.0
+    cols += _chain_waves(t, vdd, sp_r, sp_f, stage)
+    monkeypatch.setattr(strobe.spice, "read_wrdata", lambda p: (t * 1e-12, cols))
+    b = strobe.read_buf("buf.dat", vdd)
+    assert b["buf_e_ps"] == pytest.approx(110.0, abs=0.05)
+    assert b["buf_o_ps"] == pytest.approx(110.0, abs=0.05)
+
+
+def test_trim_figures_take_the_worst_delay_code_and_the_nearest_trim_code():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("dly", ROOT / "benches/blocks/dly.py")
+    dly = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(dly)
+    e = np.linspace(500.0, 700.0, 128)
+    o = e + np.linspace(2.0, -9.0, 128)
+    trim = 0.8 * (np.arange(64) - 32)
+    f = dly.trim_figures({"ck_e_ps": e, "ck_o_ps": o, "trim_ps": trim,
+                          "trim_switch_margin_ps": 30.0, "trim_buf_e_spread_ps": 0.1})
+    assert f["cko_skew_ps"] == pytest.approx(-9.0) and f["cko_skew_dly_code"] == 127
+    assert f["cko_code"] == 43 and f["cko_skew_left_ps"] == pytest.approx(-9.0 + 8.8)
+    assert f["cko_step_max_ps"] == pytest.approx(0.8)
+    assert f["cko_range_early_ps"] == pytest.approx(25.6)
+    assert f["cko_range_late_ps"] == pytest.approx(24.8)
+    assert f["cko_monotonic"] == 1 and f["cko_dead_code"] == -1
+    late = dly.trim_figures({"ck_e_ps": e, "ck_o_ps": o, "trim_ps": np.append(trim[:60], [np.nan] * 4),
+                             "trim_dead_code": 60, "trim_switch_margin_ps": 30.0,
+                             "trim_buf_e_spread_ps": 0.1})
+    assert late["cko_dead_code"] == 60 and late["cko_range_late_ps"] == pytest.approx(0.8 * 27)
+
+
+# every code at tt, whole load, delay code 64: python3 benches/blocks/dly.py --trim-sweep --corner tt
+TRIM_TT_PS = [
+    -17.17, -16.60, -16.12, -15.58, -15.08, -14.54, -14.05, -13.51, -13.00, -12.44, -11.95, -11.39,
+    -10.88, -10.31, -9.82, -9.25, -8.76, -8.17, -7.66, -7.08, -6.56, -5.98, -5.48, -4.90, -4.38,
+    -3.79, -3.28, -2.70, -2.16, -1.58, -1.06, -0.48, 0.00, 0.58, 1.15, 1.75, 2.29, 2.88, 3.39, 3.99,
+    4.51, 5.12, 5.62, 6.22, 6.76, 7.36, 7.87, 8.46, 8.99, 9.60, 10.11, 10.71, 11.25, 11.85, 12.35,
+    12.96, 13.49, 14.10, 14.59, 15.20, 15.74, 16.34, 16.84, 17.43]
+
+
+def test_the_table_codes_interpolate_the_full_sweep_within_a_fifth_of_a_step():
+    from scipy.interpolate import PchipInterpolator
+    codes = list(strobe.TABLE_CODES)
+    fit = PchipInterpolator(codes, [TRIM_TT_PS[c] for c in codes])
+    err = np.abs(fit(np.arange(strobe.NTRIM)) - np.array(TRIM_TT_PS))
+    steps = np.diff(TRIM_TT_PS)
+    assert err.max() < 0.2 * steps.min()
+    assert steps.min() > 0 and steps.max() < 2.0
+
+
+def test_the_table_deck_carries_a_seeds_draws_on_strb_buf(tmp_path, monkeypatch):
+    from ambl import mismatch
+    seen = {}
+
+    def stop(text, wd, **kw):
+        seen["text"] = text
+        raise strobe.StrobeError("stop before ngspice")
+
+    monkeypatch.setattr(strobe.spice, "run", stop)
+    with pytest.raises(strobe.StrobeError):
+        strobe.cko_trim_table("ss", tmp_path, seed=2102)
+    d = {k.lower() for k in mismatch.draws_of(seen["text"])}
+    assert sum(1 for k in d if k.startswith("xsb.")) == 70
+    assert "xstb.xdl.x31.ns3" in d and "xsb.ns_ot1_0" in d
+    assert "Vtr5 cko_trim_5 0 PWL(0 {vdd}" in seen["text"]

@@ -27,14 +27,31 @@ ZQ_SETTLE = 32
 # Around the 64 words of a measurement: the request flop, two rck synchroniser flops and the
 # start edge, then two clk800 synchroniser flops, done, and the cycle that reads it.
 HANDSHAKE = 7
-CODE_CYCLES = WALK_STEP + 1 + TRAIN_SETTLE + MEAS_WORDS + HANDSHAKE
+MEASURE_CYCLES = 1 + TRAIN_SETTLE + MEAS_WORDS + HANDSHAKE
+CODE_CYCLES = WALK_STEP + MEASURE_CYCLES
+
+# a stage's own hand-over: seq's start, the sweep's end and its done
+STAGE_CYCLES = 4
 
 TOLERANCE_CYCLES = 4
 
 
-def sweep_cycles(start_code, codes, centre):
-    """One sweep: walk from start_code to 0, measure every code, walk back to the centre."""
-    return WALK_STEP * start_code + CODE_CYCLES * codes + WALK_STEP * (codes - 1 - centre)
+def stage_cycles(measures, steps):
+    """A training stage: every measurement, and every single code step walked."""
+    return STAGE_CYCLES + MEASURE_CYCLES * measures + WALK_STEP * steps
+
+
+def train_cycles(dly, vref, dly_start=0, vref_start=32):
+    """The delay stage and the vref stage on a link with no skew and no offset: each edge
+    search measures the nominal trim, steps once to a failing code and walks back."""
+    (dly_lo, dly_hi), (vref_lo, vref_hi) = dly, vref
+    dly_centre = dly_lo + (dly_hi - dly_lo) // 2
+    vref_centre = vref_lo + (vref_hi - vref_lo) // 2
+    delay = stage_cycles(128 + 4, dly_start + 127 + (127 - dly_lo) + (dly_hi - dly_lo)
+                         + (dly_hi - dly_centre) + 4)
+    vref = stage_cycles(64 + 2 + 2, vref_start + 63 + (63 - vref_lo) + (vref_hi - vref_lo)
+                        + (vref_hi - vref_centre) + 8)
+    return delay + vref
 
 
 def cal_cycles(null, pu, pd):
@@ -60,10 +77,11 @@ class WindowLink:
             return self.bad_decision
         return self.replica.decision(sel_mid, sel_pd, pu_code, pd_code, vref_code)
 
-    def word(self, tx_word, dly_code, vref_code):
+    def word(self, tx_word, dly_code, vref_code, cko_code, ofs_e_code, ofs_o_code):
         if self.bad_word is not None:
             return self.bad_word
-        return self.receiver.word(tx_word, dly_code, vref_code)
+        return self.receiver.word(tx_word, dly_code, vref_code, cko_code, ofs_e_code,
+                                  ofs_o_code)
 
 
 def window_link(path):
@@ -109,29 +127,43 @@ def check_bring_up(result, spec):
     assert (result["dly_first"], result["dly_last"]) == (dly_lo, dly_hi)
     assert (result["vref_first"], result["vref_last"]) == (vref_lo, vref_hi)
     assert result["lock"] is True and result["err_words"] == 0
+    assert (result["cko_trim"], result["cko_first"], result["cko_last"]) == (32, 32, 32)
+    for sampler in ("ofs_e", "ofs_o"):
+        assert [result[sampler + end] for end in ("", "_first", "_last")] == [32, 32, 32]
 
-    train_cycles = sweep_cycles(0, 128, dly) + sweep_cycles(32, 64, vref)
-    assert result["train_us"] == pytest.approx(train_cycles * PERIOD_US,
+    cycles = train_cycles((dly_lo, dly_hi), (vref_lo, vref_hi))
+    assert result["train_us"] == pytest.approx(cycles * PERIOD_US,
                                                abs=TOLERANCE_CYCLES * PERIOD_US)
     assert result["cal_us"] == pytest.approx(cal_cycles(*codes) * PERIOD_US,
                                              abs=TOLERANCE_CYCLES * PERIOD_US)
     assert result["train_us"] < 40.0
 
+    # each edge search: the nominal trim passes, one step out fails
     trace = result["trace"]
     assert [(phase, code) for phase, code, _, _ in trace] == (
-        [("dly", c) for c in range(128)] + [("vref", c) for c in range(64)])
+        [("dly", c) for c in range(128)] + [("cko", 32), ("cko", 31), ("cko", 32), ("cko", 33)]
+        + [("vref", c) for c in range(64)] + [("ofs", [32, 32]), ("ofs", [31, 31]),
+                                              ("ofs", [32, 32]), ("ofs", [33, 33])])
     for phase, code, passed, _ in trace:
-        lo, hi = (dly_lo, dly_hi) if phase == "dly" else (vref_lo, vref_hi)
-        assert passed == (lo <= code <= hi), f"{phase} code {code}"
+        if phase in ("dly", "vref"):
+            lo, hi = (dly_lo, dly_hi) if phase == "dly" else (vref_lo, vref_hi)
+            assert passed == (lo <= code <= hi), f"{phase} code {code}"
+        elif phase == "cko":
+            assert passed == (code == 32), f"cko code {code}"
+        else:
+            assert passed == [c == 32 for c in code], f"ofs codes {code}"
     dly_times = [t for phase, _, _, t in trace if phase == "dly"]
     steps = {round((b - a) / PERIOD_US) for a, b in zip(dly_times, dly_times[1:])}
     assert steps == {CODE_CYCLES}
 
 
 def test_cycle_counts_solved_by_hand():
-    # the logic bench's full bring-up: both sweeps 18 244 cycles, calibration 3330
+    # The logic bench's full bring-up: the delay stage 132 measurements and 313 steps
+    # (sweep 127, then 107 down to the window's first code, 50 up to its last, 25 back to the
+    # centre, 4 of the trim), the vref stage 68 and 168 (32 to code 0, 63, 39, 17, 9, 8),
+    # calibration 3330.
     assert CODE_CYCLES == 92
-    assert sweep_cycles(0, 128, 45) + sweep_cycles(32, 64, 32) == 18244
+    assert train_cycles((20, 70), (24, 41)) == 2 * 4 + 88 * 200 + 4 * 481 == 19532
     assert cal_cycles(35, 42, 45) == 3330
 
 
@@ -141,7 +173,7 @@ def test_bring_up_on_a_known_window(tmp_path):
     check_bring_up(result, BRING_UP)
     assert (result["vref_null"], result["pu_code"], result["pd_code"]) == (35, 42, 45)
     assert (result["dly_code"], result["vref_code"], result["shift"]) == (45, 32, 8)
-    assert result["train_us"] == pytest.approx(22.805, abs=0.005)
+    assert result["train_us"] == pytest.approx(24.415, abs=0.005)
     assert result["rck_phase_ps"] == 430
 
     # the results file holds what run() returned
@@ -155,6 +187,47 @@ def test_bring_up_on_another_window_and_rck_phase(tmp_path):
     check_bring_up(result, OTHER)
     assert (result["vref_null"], result["dly_code"], result["shift"]) == (31, 58, 10)
     assert result["rck_phase_ps"] == 1000 and result["corner"] == "tt"
+
+
+def test_bring_up_with_skew_and_offsets(tmp_path):
+    spec = copy.deepcopy(BRING_UP)
+    spec["receiver"].update(skew_ps=16.7, offset_e_mv=12.0, offset_o_mv=-9.0)
+    arg = link_file(tmp_path, **spec)
+    result = train.run(FACTORY, arg, tmp_path / "run")
+    assert (result["err_code"], result["state"], result["dly_code"]) == ("NONE", "MISSION", 45)
+    assert (result["dly_first"], result["dly_last"]) == (20, 70)
+    assert (result["vref_first"], result["vref_last"]) == (26, 38)
+
+    # ck_o within one step of ck_e: 32 - 16.7 / 1.5 = 20.87 between the two edges
+    receiver = Receiver(**spec["receiver"])
+    assert (result["cko_first"], result["cko_last"], result["cko_trim"]) == (21, 20, 21)
+    assert abs(receiver.skew_left_ps(result["cko_trim"])) < receiver.cko_step_ps
+    for sampler in ("e", "o"):
+        shared_mv = ((26 + 38) / 2 - (24 + 41) / 2) * 700 / 128
+        left_mv = shared_mv + receiver.offset_left_mv(sampler, result["ofs_" + sampler])
+        assert abs(left_mv) < receiver.ofs_step_mv, f"ck_{sampler}: {left_mv:.2f} mV left"
+    assert result["lock"] is True and result["err_words"] == 0
+    assert result["train_us"] < 40.0
+
+    phases = [entry[0] for entry in result["trace"]]
+    assert phases == sorted(phases, key=["dly", "cko", "vref", "ofs"].index)
+    cko = [(code, passed) for phase, code, passed, _ in result["trace"] if phase == "cko"]
+    assert cko == [(code, True) for code in range(32, 20, -1)] + [(20, False), (21, False),
+                                                                  (20, True)]
+    ofs = [entry for entry in result["trace"] if entry[0] == "ofs"]
+    assert all(len(code) == 2 and len(passed) == 2 for _, code, passed, _ in ofs)
+
+
+def test_ck_o_past_the_trim_range(tmp_path):
+    spec = copy.deepcopy(BRING_UP)
+    spec["receiver"]["skew_ps"] = 50.0
+    arg = link_file(tmp_path, **spec)
+    with pytest.raises(train.TrainError, match="CKO_RANGE"):
+        train.run(FACTORY, arg, tmp_path / "strict")
+    result = train.run(FACTORY, arg, tmp_path / "run", allow_error=True)
+    assert (result["err_code"], result["state"]) == ("CKO_RANGE", "ERROR")
+    assert (result["cko_first"], result["cko_trim"], result["dly_code"]) == (0, 32, 45)
+    assert result["train_us"] is None
 
 
 # ---------------------------------------------------------------------------------------------
@@ -206,9 +279,12 @@ def test_unknown_ctrl(tmp_path):
 GOOD = {
     "failure": None, "ctrl": "all", "corner": None, "err_code": "NONE", "state": "MISSION",
     "vref_null": 35, "pu_code": 42, "pd_code": 45, "dly_code": 45, "vref_code": 32, "shift": 8,
-    "dly_first": 20, "dly_last": 70, "vref_first": 24, "vref_last": 41, "cal_us": 4.1625,
-    "train_us": 22.805, "align_us": 0.97875, "sim_us": 28.3, "lock": True, "err_words": 0,
-    "trace": [["dly", 0, False, 4.31], ["dly", 1, True, 4.425]],
+    "dly_first": 20, "dly_last": 70, "vref_first": 24, "vref_last": 41, "cko_trim": 21,
+    "cko_first": 21, "cko_last": 20, "ofs_e": 28, "ofs_e_first": 27, "ofs_e_last": 29,
+    "ofs_o": 38, "ofs_o_first": 38, "ofs_o_last": 37, "cal_us": 4.1625, "train_us": 28.51,
+    "align_us": 0.97875, "sim_us": 33.7, "lock": True, "err_words": 0,
+    "trace": [["dly", 0, False, 4.31], ["dly", 1, True, 4.425], ["cko", 32, True, 20.1],
+              ["vref", 0, False, 21.3], ["ofs", [32, 32], [True, False], 28.0]],
 }
 
 
@@ -220,8 +296,9 @@ def write(tmp_path, data):
 
 def test_good_results_file_reads(tmp_path):
     result = train.read_results(write(tmp_path, GOOD))
-    assert result["trace"] == [("dly", 0, False, 4.31), ("dly", 1, True, 4.425)]
-    assert result["train_us"] == 22.805
+    assert result["trace"][:2] == [("dly", 0, False, 4.31), ("dly", 1, True, 4.425)]
+    assert result["trace"][4] == ("ofs", [32, 32], [True, False], 28.0)
+    assert (result["train_us"], result["cko_trim"], result["ofs_o_last"]) == (28.51, 21, 37)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -236,6 +313,11 @@ def test_good_results_file_reads(tmp_path):
     ({"cal_us": float("nan")}, "cal_us"),
     ({"trace": [["dly", 0, 1, 4.31]]}, "trace entry 0"),
     ({"trace": [["dqs", 0, True, 4.31]]}, "trace entry 0"),
+    ({"trace": [["ofs", 32, True, 4.31]]}, "trace entry 0"),
+    ({"trace": [["ofs", [32, 31], [True], 4.31]]}, "trace entry 0"),
+    ({"trace": [["cko", [32, 31], [True, True], 4.31]]}, "trace entry 0"),
+    ({"cko_trim": 64}, "cko_trim"),
+    ({"ofs_e_last": -1}, "ofs_e_last"),
 ])
 def test_garbled_results_file_fails(tmp_path, change, message):
     if change is None:
@@ -251,7 +333,8 @@ def test_garbled_results_file_fails(tmp_path, change, message):
         train.read_results(path)
 
 
-@pytest.mark.parametrize("key", ["failure", "state", "sim_us", "trace", "lock", "shift"])
+@pytest.mark.parametrize("key", ["failure", "state", "sim_us", "trace", "lock", "shift",
+                                 "cko_trim", "ofs_o_first"])
 def test_results_file_without_a_field_fails(tmp_path, key):
     data = dict(GOOD)
     del data[key]
@@ -267,6 +350,10 @@ def test_judge():
         with pytest.raises(train.TrainError):
             train.judge({**GOOD, **change}, "all")
     train.judge({**GOOD, "err_code": "DLY_WINDOW", "state": "ERROR"}, "all", allow_error=True)
+    for err in ("CKO_RANGE", "OFS_RANGE"):
+        with pytest.raises(train.TrainError, match=err):
+            train.judge({**GOOD, "err_code": err, "state": "ERROR"}, "all")
+        train.judge({**GOOD, "err_code": err, "state": "ERROR"}, "all", allow_error=True)
     with pytest.raises(train.TrainError, match="DLY_TIMEOUT"):
         train.judge({**GOOD, "err_code": "DLY_TIMEOUT", "state": "ERROR"}, "all",
                     allow_error=True)

@@ -12,6 +12,7 @@
     python3 benches/blocks/dly.py --rx-sweep    the sweep that sized dqs_rx
     python3 benches/blocks/dly.py --spine-sweep the sweep that sized spine_drv
     python3 benches/blocks/dly.py --buf-sweep   the sweep that sized strb_buf
+    python3 benches/blocks/dly.py --trim-sweep  every ck_o trim code at tt, ss, ff (or --corner)
     python3 benches/blocks/dly.py --plot OUT.png  delay and step by code of the corners run so far
 
 The bench DQS is a rail pulse pair with 15 ps edges, 50 ohm a side, through chan_dqs; strb_buf
@@ -26,7 +27,9 @@ seed, each on its deck with that seed's draws (ambl.mismatch.apply):
     calibrate  code 127 on the path alone: the time each line node is crossed
     scan       every code, one a strobe period, timed from ry to the spine tap. Each switch lands
                while the node it loads is quiet, and every read edge is checked to cross it after
-               the switch and the next node before the next switch (switch_margin_ps)
+               the switch and the next node before the next switch (switch_margin_ps). The ck_o
+               trim steps through its 64 codes in the same run, one every two periods, and each
+               is read from an edge that met its settled load (cko_switch_margin_ps)
 
 Calibrate and the scan drive the dqs_rx pins from a pulse pair close to the channel's output
 (ambl.strobe.pins_source_lines) in place of chan_dqs, leave strb_buf's outputs on their wires and
@@ -43,6 +46,19 @@ Figures, over codes c = 0..127:
     monotonic = 1 when every step of both is positive
     dcd_ps    = max over c of |t_ck_o(c) - t_ck_e(c)|
     line_*    = the same of dly_line alone (its input rising to its output rising)
+
+The ck_o trim, once a seed (suffix _seedN) and then over the corner's seeds:
+
+    skew(c)            = t_ck_o(c) - t_ck_e(c) at trim code 32
+    cko_skew_ps        = skew at the delay code where it is largest (cko_skew_dly_code)
+    cko_skew_left_ps   = cko_skew_ps + trim(k) at the code k nearest zero (cko_code), where
+                         trim(k) is ck_o's delay from the tap at code k less at code 32
+    cko_step_max_ps    = the largest one-code step of trim(k); cko_range_early_ps = -min trim(k),
+                         cko_range_late_ps = max trim(k), cko_monotonic = 1 when every step is
+                         positive; cko_left_within_step = 1 when every seed's skew left is at
+                         most the largest step
+    cko_dead_code      = the first trim code at which ck_o stopped (-1: none); the steps and the
+                         late reach are then those of the codes below it
 
 Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, and the
 runs go to $SIGNOFF_DIR. The script exits non-zero when a simulation fails, an edge is missing or
@@ -128,6 +144,19 @@ def bench(corner, wlf=None, netlist=None, seeds=mismatch.SEEDS["dly"]):
         wd = base / ("nominal" if seed is None else f"seed_{seed}")
         print("# no mismatch" if seed is None else f"# mismatch seed {seed}", flush=True)
         out.append(one_run(corner, wlf, cells, wd, tag, seed, cin))
+
+    # the trim at the corner: its largest step and its reach each way over the seeds
+    print("# ck_o trim over the runs of this corner")
+    print(f"cko_step_max_ps = {max(f['cko_step_max_ps'] for f in out):.3f}")
+    print(f"cko_range_early_ps = {min(f['cko_range_early_ps'] for f in out):.3f}")
+    print(f"cko_range_late_ps = {min(f['cko_range_late_ps'] for f in out):.3f}")
+    print(f"cko_monotonic = {min(f['cko_monotonic'] for f in out)}")
+    dead = [f["cko_dead_code"] for f in out if f["cko_dead_code"] >= 0]
+    print(f"cko_dead_code = {min(dead) if dead else -1}")
+    print(f"cko_skew_max_ps = {max(abs(f['cko_skew_ps']) for f in out):.3f}")
+    print(f"cko_skew_left_max_ps = {max(abs(f['cko_skew_left_ps']) for f in out):.3f}")
+    within = all(abs(f["cko_skew_left_ps"]) <= f["cko_step_max_ps"] for f in out)
+    print(f"cko_left_within_step = {int(within)}")
     return out
 
 
@@ -144,7 +173,7 @@ def one_run(corner, wlf, cells, wd, tag, seed, cin):
     cal = strobe.calibrate(corner, wd, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed,
                            codes=[strobe.NCODE - 1], load=False, tmax_ps=STEP_PS, pins=True)
     d = strobe.scan_fast(corner, wd, cal, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed,
-                         tmax_ps=STEP_PS, buf=buf, pins=True, at=SWITCH_AT)
+                         tmax_ps=STEP_PS, buf=buf, pins=True, at=SWITCH_AT, trim=True)
 
     f = strobe.figures(d)
     f["hysteresis_mv"] = hyst["hysteresis_mv"]
@@ -158,6 +187,7 @@ def one_run(corner, wlf, cells, wd, tag, seed, cin):
               "buf_e_ps": d["buf_e_ps"], "buf_o_ps": d["buf_o_ps"],
               "scan_check_tap_ps": float(abs(d["tap_pins_r_ps"][-1] - cal["tap_r_ps"][-1])),
               "switch_margin_ps": d["switch_margin_ps"], "cpu_s": cpu_s() - c0})
+    trim = trim_figures(d)
     with open(wd / "delays.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow([f"# dly bench, corner {tag}, " + ("no mismatch" if seed is None else f"mismatch seed {seed}")
@@ -168,10 +198,50 @@ def one_run(corner, wlf, cells, wd, tag, seed, cin):
         for c in range(strobe.NCODE):
             w.writerow([c, f"{d['ck_e_ps'][c]:.3f}", f"{d['ck_o_ps'][c]:.3f}",
                         f"{d['line_ps'][c]:.3f}", f"{d['tap_r_ps'][c]:.3f}", f"{d['tap_f_ps'][c]:.3f}"])
+    with open(wd / "trim.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow([f"# dly bench, corner {tag}, " + ("no mismatch" if seed is None else f"mismatch seed {seed}")
+                    + ": ck_o's delay from the tap by trim code less at code 32, strb_buf on its wires"])
+        w.writerow(["trim_code", "cko_trim_ps"])
+        for c, v in enumerate(d["trim_ps"]):
+            w.writerow([c, f"{v:.3f}"])
     for k, v in f.items():
         print(f"{k} = {v:.3f}" if isinstance(v, float) else f"{k} = {v}")
+    suffix = "nominal" if seed is None else f"seed{seed}"
+    for k, v in trim.items():
+        print(f"{k}_{suffix} = {v:.3f}" if isinstance(v, float) else f"{k}_{suffix} = {v}")
     print(f"# delays by code: {wd / 'delays.csv'}", flush=True)
+    f.update(trim)
     return f
+
+
+def trim_figures(d):
+    """The skew of ck_o against ck_e before the trim (code 32) at the delay code where it is
+    largest, and what the best trim code leaves of it.
+
+    skew(c) = t_ck_o(c) - t_ck_e(c), ck_o's rising edge less ck_e's less half a period, so
+    dcd_ps is its largest size. The trim moves ck_o by trim_ps[k] (the scan's table, strb_buf on
+    its wires) and leaves skew(c) + trim_ps[k]; the best code k is the one nearest zero.
+    """
+    skew = np.asarray(d["ck_o_ps"]) - np.asarray(d["ck_e_ps"])
+    trim = np.asarray(d["trim_ps"])
+    dead = d.get("trim_dead_code", -1)
+    if dead >= 0:
+        if dead <= strobe.TRIM_MID:
+            raise strobe.StrobeError(f"ck_o stopped at trim code {dead}, at or below code 32")
+        trim = trim[:dead]
+    worst = int(np.argmax(np.abs(skew)))
+    left = skew[worst] + trim
+    best = int(np.argmin(np.abs(left)))
+    steps = np.diff(trim)
+    return {"cko_skew_ps": float(skew[worst]), "cko_skew_dly_code": worst,
+            "cko_skew_spread_ps": float(skew.max() - skew.min()),
+            "cko_code": best, "cko_skew_left_ps": float(left[best]),
+            "cko_step_max_ps": float(steps.max()), "cko_step_min_ps": float(steps.min()),
+            "cko_range_early_ps": float(-trim.min()), "cko_range_late_ps": float(trim.max()),
+            "cko_monotonic": int(bool(np.all(steps > 0))), "cko_dead_code": dead,
+            "cko_switch_margin_ps": d["trim_switch_margin_ps"],
+            "cko_ck_e_spread_ps": d["trim_buf_e_spread_ps"]}
 
 
 def energy(corner):
@@ -314,7 +384,7 @@ def spine_deck(corner, spine_text, buf_text):
     route = [ln for ln in sp.splitlines() if re.match(r"^(R|C)(s|b|i)\d", ln)]
     load_cells = "\n".join(cell(c) for c in strobe.LOAD_CELLS)
     return corners.header(corner) + spine_text + buf_text + load_cells + strobe.parents_text() + f"""
-.subckt route sp0 spine vss
+.subckt route sp0 spine vss cin_tap={strobe.STRB_BUF_CIN_FF:g}f
 {chr(10).join(route)}
 Cw_sp0 sp0 vss {{0.15f*cfac*wlf}}
 .ends
@@ -327,7 +397,8 @@ Nbn dl a 0 0 nmos_lvt nfin=2
 Xsd dl sp0 vdd 0 spine_drv
 Xr sp0 spine 0 route
 Cbr spine 0 {{4f*cfac*wlf}}
-Xsb spine ck_e ck_o vdd 0 strb_buf
+{strobe.buf_line(supply="vdd")}
+{chr(10).join(strobe.trim_lines())}
 {chr(10).join(strobe.load_lines(supply="vdd"))}
 .tran 0.5p 1.6n
 .control
@@ -381,6 +452,23 @@ def buf_sweep():
                   + ", ".join(f"{k} {v:.2f}" for k, v in r.items()))
 
 
+def trim_sweep(corners_run=("tt", "ss", "ff")):
+    """Every trim code with strb_buf's whole load behind the whole path (delay code 64), the
+    sweep that sized the trim, and the table function's five codes against it."""
+    for corner in corners_run:
+        full = strobe.cko_trim_table(corner, RUNS / "trim_sweep" / corner, netlist_text=cells_text(),
+                                     codes=range(strobe.NTRIM), name="full")
+        few = strobe.cko_trim_table(corner, RUNS / "trim_sweep" / corner, netlist_text=cells_text(),
+                                    name="few")
+        table = np.array(full["cko_trim_ps"])
+        err = np.abs(np.array(few["cko_trim_ps"]) - table)
+        steps = np.diff(table)
+        print(f"trim {corner}: skew at code 32 {full['skew_ps']:+.2f} ps, range {table[0]:+.2f} / "
+              f"{table[-1]:+.2f} ps, step {steps.min():.3f} to {steps.max():.3f} ps, table function "
+              f"{few['skew_ps']:+.2f} ps at code 32 and within {err.max():.3f} ps of every code")
+        print("trim " + corner + " by code: " + " ".join(f"{v:.2f}" for v in table), flush=True)
+
+
 def plot(out):
     """Delay and step of every code at the corners whose runs without mismatch are in
     RUNS/dly/<corner>/nominal/."""
@@ -421,7 +509,8 @@ def main():
     ap.add_argument("--seed", type=int, action="append",
                     help="one mismatch seed (repeatable; default: every seed of SEEDS['dly'])")
     ap.add_argument("--nominal", action="store_true", help="the netlist as drawn, no mismatch")
-    for s in ("energy", "cin", "hysteresis", "line-sweep", "rx-sweep", "spine-sweep", "buf-sweep"):
+    for s in ("energy", "cin", "hysteresis", "line-sweep", "rx-sweep", "spine-sweep", "buf-sweep",
+              "trim-sweep"):
         ap.add_argument(f"--{s}", action="store_true")
     a = ap.parse_args()
     try:
@@ -441,6 +530,8 @@ def main():
             spine_sweep()
         elif a.buf_sweep:
             buf_sweep()
+        elif a.trim_sweep:
+            trim_sweep([a.corner] if a.corner else ("tt", "ss", "ff"))
         else:
             corner = a.corner
             if corner is None and not os.environ.get("SIGNOFF_HEADER"):

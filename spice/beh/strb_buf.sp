@@ -4,8 +4,9 @@
 * corner's speed), no duty-cycle distortion. Outputs are switched conductances to vdd and vss
 * (150 ohm: they drive a sampler, a demux8 and, on ck_e, the div8), so the switching energy is drawn
 * from vdd.
-* Ports: a (in, rail strobe from the spine); ck_e, ck_o (out, rail CMOS); vdd, vss (supply, vdd_rx).
-.subckt strb_buf a ck_e ck_o vdd vss
+* Ports: a (in, rail strobe from the spine); trim_0..trim_5 (in, the ck_o trim: ignored here, so
+*   ck_o stays at code 32's timing); ck_e, ck_o (out, rail CMOS); vdd, vss (supply, vdd_rx).
+.subckt strb_buf a trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 ck_e ck_o vdd vss
 .param td=12p gon=6.7m cin=0.5f
 Bc  c vss V=0.5+0.5*tanh(50*(v(a,vss)-0.5*v(vdd,vss)))         ; threshold at vdd/2, normalised 0..1
 Rd  c cd {1k*rfac}                                             ; delay RC: R

@@ -1,19 +1,22 @@
 # ---------------------------------------------------------------------------------------------
 # core_tests.py    Self-checking cocotb tests of ambl_core
 # ---------------------------------------------------------------------------------------------
+import math
+
 import cocotb
 from cocotb.handle import Force, Release
 from cocotb.triggers import RisingEdge, Timer
 
 from link import (CTRL_ALIGN, CTRL_ALL, CTRL_CAL, CTRL_CLEAR, CTRL_DLY, CTRL_VREF, ERR,
-                  MARKER, PERIOD_PS, PRBS_SEED_WORDS, REG_NO_ADDR, REG_OK, REG_READ_ONLY,
+                  MARKER, PERIOD_PS, PH_CKO_FIRST, PH_CKO_LAST, PH_DLY, PH_OFS_FIRST,
+                  PH_OFS_LAST, PH_VREF, PRBS_SEED_WORDS, REG_NO_ADDR, REG_OK, REG_READ_ONLY,
                   SEQ_ALIGN, SEQ_CAL, SEQ_DLY_TRAIN, SEQ_ERROR, SEQ_MISSION, STATUS_ERROR,
-                  STATUS_LOCK, TIMEOUT, Link, Receiver, Replica)
+                  STATUS_LOCK, TIMEOUT, TRIM_MID, VREF_STEP_MV, Link, Receiver, Replica)
 
 OUTPUTS = [
     "reg_rdata_o", "reg_error_o", "tx_word_o", "cal_en_o", "sel_mid_o", "sel_pd_o",
-    "pu_code_o", "pd_code_o", "vref_code_o", "dly_code_o", "bst_o", "bdly_o", "div_rst_no",
-    "mission_o", "lock_o", "err_o",
+    "pu_code_o", "pd_code_o", "vref_code_o", "dly_code_o", "cko_trim_o", "ofs_e_o", "ofs_o_o",
+    "bst_o", "bdly_o", "div_rst_no", "mission_o", "lock_o", "err_o",
 ]
 
 # bounds of the stages in clk800 cycles, with room over the design's own time-outs
@@ -76,6 +79,8 @@ async def reset_outputs_known(dut):
     assert int(dut.div_rst_no.value) == 1
     assert int(dut.vref_code_o.value) == 32
     assert int(dut.dly_code_o.value) == 0
+    assert [int(getattr(dut, name).value) for name in ("cko_trim_o", "ofs_e_o", "ofs_o_o")] == [
+        TRIM_MID] * 3
 
 
 # ---------------------------------------------------------------------------------------------
@@ -104,8 +109,16 @@ async def register_access(dut):
     assert await link.write("STATUS", 0xFFFF) == REG_READ_ONLY
     assert await link.write("ERR_WORDS", 0x0001) == REG_READ_ONLY
 
+    for name in ("CKO_TRIM", "OFS_E_TRIM", "OFS_O_TRIM"):
+        assert await link.value(name) == TRIM_MID
+        assert await link.write(name, 0x0011) == REG_READ_ONLY
+        assert await link.value(name) == TRIM_MID
+    for name in ("CKO_EDGES", "OFS_E_EDGES", "OFS_O_EDGES"):
+        assert await link.value(name) == 0
+        assert await link.write(name, 0x0101) == REG_READ_ONLY
+
     assert await link.write(0x40, 0x1234) == REG_NO_ADDR
-    assert await link.write(0x0E, 0x1234) == REG_NO_ADDR
+    assert await link.write(0x14, 0x1234) == REG_NO_ADDR
     data, error = await link.read(0x40)
     assert error == REG_NO_ADDR
     data, error = await link.read("DLY_CODE")
@@ -350,24 +363,27 @@ async def delay_walk_relocks_every_code(dut):
     async def record():
         while True:
             await RisingEdge(dut.u_meas_req.done_o)
-            if int(dut.u_eye_train.busy_o.value):
+            if int(dut.u_eye_train.phase_q.value) == PH_DLY:
                 results[int(dut.dly_code_o.value)] = (int(dut.u_meas_req.locked_o.value),
                                                       int(dut.u_meas_req.pass_o.value))
 
     cocotb.start_soon(record())
     assert await link.run(CTRL_DLY, TRAIN_LIMIT) == SEQ_MISSION
     assert sorted(results) == list(range(128)), f"codes measured: {sorted(results)[:5]}..."
-    failed = [code for code, (locked, passed) in results.items() if not (locked and passed)]
-    assert not failed, f"no lock at codes {failed}"
+    failed = [code for code, (locked, passed) in results.items() if (locked, passed) != (3, 3)]
+    assert not failed, f"no lock of both checkers at codes {failed}"
     assert await link.value("DLY_CODE") == 63
+
+    # the ck_o trim searches walk to the window's first edge and its last, then to the centre
+    trace = link.dly_trace
+    walks = list(range(128)) + list(range(126, -1, -1)) + list(range(1, 128))
+    assert trace[:len(walks)] == walks
+    assert trace[len(walks):len(walks) + 64] == list(range(126, 62, -1))
 
     # a new start walks it back to 0 before the next sweep
     assert await link.run(CTRL_DLY, TRAIN_LIMIT) == SEQ_MISSION
     assert dr1_ok(link), "delay code jumped"
-    trace = link.dly_trace
-    assert trace[:128] == list(range(128))
-    assert trace[128:128 + 64] == list(range(126, 62, -1))
-    assert 0 in trace[190:], "the second sweep did not start from 0"
+    assert 0 in link.dly_trace[len(walks) + 64:], "the second sweep did not start from 0"
 
 
 @cocotb.test()
@@ -393,12 +409,16 @@ async def restart_during_training(dut):
 
 @cocotb.test()
 async def full_bring_up(dut):
-    """Calibration, both sweeps, alignment and mission on one behavioural slice."""
+    """Calibration, both sweeps with the trim searches, alignment and mission on one
+    behavioural slice with ck_o 16.7 ps late and sampler offsets of either sign; training takes
+    less than 40 us."""
     replica = Replica(offset_v=0.009, hysteresis_v=0.009)
-    rx = Receiver(offset=7, dly_window=(20, 70), vref_window=(24, 41))
+    rx = Receiver(offset=7, dly_window=(20, 70), vref_window=(24, 41), skew_ps=16.7,
+                  offset_e_mv=12.0, offset_o_mv=-9.0)
     link = Link(dut, receiver=rx, replica=replica)
     await link.start()
     cocotb.start_soon(link.watch_state())
+    await link.watch_codes()
     assert await link.run(CTRL_ALL, TRAIN_LIMIT + 12000) == SEQ_MISSION
     train = link.cycles_in(SEQ_DLY_TRAIN, SEQ_ALIGN)
     dut._log.info(f"calibration {link.cycles_in(SEQ_CAL, SEQ_DLY_TRAIN)} cycles, training "
@@ -409,11 +429,196 @@ async def full_bring_up(dut):
     assert [await link.value(name) for name in ("VREF_NULL", "PU_CODE", "PD_CODE")] == [
         null, pu, pd]
     assert await link.value("DLY_CODE") == 45
-    assert await link.value("VREF_CODE") == 32
+    assert await link.value("VREF_WINDOW") == (38 << 8) | 26
+    await check_cko_trim(link)
+    await check_offset_trims(link)
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
     assert await link.value("SHIFT") == (16 - (7 + 45 // rx.codes_per_bit)) % 16
     await measurements(link, 3)
     assert await link.value("STATUS") & STATUS_LOCK
     assert await link.value("ERR_WORDS") == 0
+
+
+# ---------------------------------------------------------------------------------------------
+# Receiver trims
+# ---------------------------------------------------------------------------------------------
+def cko_expected(rx):
+    """The real-valued ck_o trim code that puts ck_o's sampling instant on ck_e's."""
+    return TRIM_MID - rx.skew_ps / rx.cko_step_ps
+
+
+async def check_cko_trim(link):
+    """ck_o trim within one step of ck_e, and its edges where the two searches turn."""
+    rx = link.rx
+    code = await link.value("CKO_TRIM")
+    edges = await link.value("CKO_EDGES")
+    ideal = cko_expected(rx)
+    link.dut._log.info(f"skew {rx.skew_ps:+.2f} ps: trim {code} (ideal {ideal:.2f}), edges "
+                       f"{edges & 0x3F} and {edges >> 8}, {rx.skew_left_ps(code):+.2f} ps left")
+    assert int(link.dut.cko_trim_o.value) == code
+    assert abs(rx.skew_left_ps(code)) < rx.cko_step_ps, f"trim {code}, ideal {ideal:.2f}"
+    assert (edges & 0x3F, edges >> 8) == (math.ceil(ideal), math.floor(ideal))
+
+
+async def check_offset_trims(link):
+    """Each sampler's trip within one trim step of the eye's middle at the middle of the vref
+    window (the vref code itself is one shared step of vdd/128)."""
+    rx = link.rx
+    window = await link.value("VREF_WINDOW")
+    first, last = window & 0x7F, window >> 8
+    shared_mv = ((first + last) / 2 - sum(rx.vref_window) / 2) * VREF_STEP_MV
+    for sampler, name in (("e", "OFS_E_TRIM"), ("o", "OFS_O_TRIM")):
+        code = await link.value(name)
+        left_mv = shared_mv + rx.offset_left_mv(sampler, code)
+        link.dut._log.info(f"ck_{sampler}: offset {rx.offset_mv[sampler]:+.2f} mV, trim {code}, "
+                           f"{left_mv:+.2f} mV left at vref window {first} to {last}")
+        assert abs(left_mv) < rx.ofs_step_mv, f"ck_{sampler}: {left_mv:+.2f} mV left"
+    assert int(link.dut.ofs_e_o.value) == await link.value("OFS_E_TRIM")
+    assert int(link.dut.ofs_o_o.value) == await link.value("OFS_O_TRIM")
+
+
+@cocotb.test()
+async def ck_o_late_delay_on_ck_e_centre(dut):
+    """ck_o 20 ps late: the delay sweep, judged on ck_e's checker alone, lands on ck_e's window
+    centre, and the ck_o trim takes the skew out."""
+    rx = Receiver(offset=5, dly_window=(37, 80), vref_window=(19, 46), skew_ps=20.0)
+    link = Link(dut, receiver=rx)
+    await link.start()
+    await link.watch_codes()
+    assert await link.run(CTRL_DLY | CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_MISSION
+    assert await link.value("DLY_WINDOW") == (80 << 8) | 37
+    assert abs(await link.value("DLY_CODE") - (37 + 80) / 2) <= 1
+    await check_cko_trim(link)
+    assert await link.value("VREF_WINDOW") == (46 << 8) | 19
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+    await measurements(link, 3)
+    assert await link.value("STATUS") & STATUS_LOCK
+    assert await link.value("ERR_WORDS") == 0
+
+
+@cocotb.test()
+async def cko_trim_known_skews(dut):
+    """Known skews of either sign are found within one trim step; a new training walks the trim
+    back to nominal one step at a time before its delay sweep."""
+    rx = Receiver(offset=2, dly_window=(30, 90), vref_window=(10, 50))
+    link = Link(dut, receiver=rx)
+    await link.start()
+    await link.watch_codes()
+    for skew_ps in (13.7, -9.2, 4.5):
+        rx.skew_ps = skew_ps
+        assert await link.run(CTRL_DLY, TRAIN_LIMIT) == SEQ_MISSION, f"skew {skew_ps}"
+        assert await link.value("ERR_CODE") == ERR["NONE"]
+        assert await link.value("DLY_CODE") == 60
+        await check_cko_trim(link)
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+
+
+@cocotb.test()
+async def cko_trim_past_its_range(dut):
+    """A skew past the trim's range of either sign stops training with CKO_RANGE at the end
+    code; the trim goes back to nominal and the delay code to ck_e's centre."""
+    rx = Receiver(offset=2, dly_window=(30, 90), vref_window=(10, 50))
+    link = Link(dut, receiver=rx)
+    await link.start()
+    await link.watch_codes()
+    for skew_ps, end in ((60.0, 0), (-60.0, 63)):
+        rx.skew_ps = skew_ps
+        assert await link.run(CTRL_DLY | CTRL_VREF, TRAIN_LIMIT) == SEQ_ERROR
+        assert await link.value("ERR_CODE") == ERR["CKO_RANGE"]
+        assert int(dut.err_o.value) == ERR["CKO_RANGE"]
+        assert await link.value("CKO_EDGES") & 0x3F == end
+        assert await link.value("CKO_TRIM") == TRIM_MID
+        assert await link.value("DLY_CODE") == 60
+        assert await link.value("DLY_WINDOW") == (90 << 8) | 30
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+
+
+@cocotb.test()
+async def offset_trims_both_signs(dut):
+    """Sampler offsets of either sign, on both samplers at once, trimmed within one step."""
+    rx = Receiver(offset=2, dly_window=(0, 127), vref_window=(19, 46))
+    link = Link(dut, receiver=rx)
+    await link.start()
+    await link.watch_codes()
+    for offset_e_mv, offset_o_mv in ((9.3, -7.1), (-12.6, 5.0), (-3.1, -15.8)):
+        rx.offset_mv = {"e": offset_e_mv, "o": offset_o_mv}
+        assert await link.run(CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_MISSION
+        assert await link.value("ERR_CODE") == ERR["NONE"]
+        await check_offset_trims(link)
+        await measurements(link, 3)
+        assert await link.value("STATUS") & STATUS_LOCK
+        assert await link.value("ERR_WORDS") == 0
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+
+
+@cocotb.test()
+async def offset_trim_past_its_range(dut):
+    """An offset past the trim's range stops training with OFS_RANGE; both offset trims go back
+    to nominal and vref to its window's centre."""
+    rx = Receiver(offset=2, dly_window=(0, 127), vref_window=(19, 46), offset_e_mv=90.0)
+    link = Link(dut, receiver=rx)
+    await link.start()
+    await link.watch_codes()
+    assert await link.run(CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_ERROR
+    assert await link.value("ERR_CODE") == ERR["OFS_RANGE"]
+    assert await link.value("OFS_E_EDGES") & 0x3F == 0
+    assert [await link.value(name) for name in ("OFS_E_TRIM", "OFS_O_TRIM")] == [TRIM_MID] * 2
+    window = await link.value("VREF_WINDOW")
+    assert await link.value("VREF_CODE") == (window & 0x7F) + ((window >> 8) - (window & 0x7F)) // 2
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+
+
+async def restart_in_phase(dut, rx, phases, code):
+    """Start a training, restart it once eye_train is in one of phases with the named trim off
+    nominal, and check that every code walks back one step at a time before the new sweep."""
+    link = Link(dut, receiver=rx)
+    await link.start()
+    await link.watch_codes()
+    await link.write("CTRL", CTRL_DLY | CTRL_VREF | CTRL_ALIGN | 1)
+    for _ in range(TRAIN_LIMIT // 16):
+        await link.cycles(16)
+        if (int(dut.u_eye_train.phase_q.value) in phases
+                and abs(int(getattr(dut, code).value) - TRIM_MID) >= 3):
+            break
+    else:
+        raise AssertionError(f"{code} never left nominal in phases {phases}")
+    away = int(getattr(dut, code).value)
+    await link.write("CTRL", CTRL_DLY | CTRL_VREF | CTRL_ALIGN | 1)
+    for _ in range(4000):
+        await link.cycles(1)
+        if int(dut.u_eye_train.phase_q.value) == PH_DLY and int(dut.dly_code_o.value) == 0:
+            break
+    codes = [int(getattr(dut, name).value) for name in ("cko_trim_o", "ofs_e_o", "ofs_o_o")]
+    assert codes == [TRIM_MID] * 3, f"trims {codes} when the new sweep starts"
+    trace = link.code_trace[code]
+    back = trace[len(trace) - 1 - trace[::-1].index(away):]
+    walk = list(range(away, TRIM_MID, 1 if away < TRIM_MID else -1)) + [TRIM_MID]
+    assert back == walk, f"{code} walked back as {back}"
+
+    assert await link.run(0, TRAIN_LIMIT, start=False) == SEQ_MISSION
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+    return link
+
+
+@cocotb.test()
+async def restart_during_cko_search(dut):
+    """A new start during a ck_o trim search walks the trim and the delay code back cleanly, and
+    the new training finds the same codes."""
+    rx = Receiver(offset=9, dly_window=(37, 80), vref_window=(19, 46), skew_ps=-14.0)
+    link = await restart_in_phase(dut, rx, (PH_CKO_FIRST, PH_CKO_LAST), "cko_trim_o")
+    assert await link.value("DLY_CODE") == 58
+    await check_cko_trim(link)
+
+
+@cocotb.test()
+async def restart_during_offset_search(dut):
+    """A new start during the offset trim searches walks both trims back cleanly, and the new
+    training finds the same codes."""
+    rx = Receiver(offset=9, dly_window=(37, 80), vref_window=(19, 46), offset_e_mv=-11.0,
+                  offset_o_mv=8.0)
+    link = await restart_in_phase(dut, rx, (PH_OFS_FIRST, PH_OFS_LAST), "ofs_e_o")
+    assert await link.value("DLY_CODE") == 58
+    await check_offset_trims(link)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -23,6 +23,8 @@ REG = {
     "CTRL": 0x00, "STATUS": 0x01, "ERR_CODE": 0x02, "PU_CODE": 0x03, "PD_CODE": 0x04,
     "VREF_NULL": 0x05, "VREF_CODE": 0x06, "DLY_CODE": 0x07, "SHIFT": 0x08, "BOOST": 0x09,
     "DLY_WINDOW": 0x0A, "VREF_WINDOW": 0x0B, "ERR_WORDS": 0x0C, "ERR_BITS": 0x0D,
+    "CKO_TRIM": 0x0E, "OFS_E_TRIM": 0x0F, "OFS_O_TRIM": 0x10, "CKO_EDGES": 0x11,
+    "OFS_E_EDGES": 0x12, "OFS_O_EDGES": 0x13,
 }
 REG_OK, REG_READ_ONLY, REG_NO_ADDR = 0, 1, 2
 
@@ -33,7 +35,7 @@ ERR = {
     "NONE": 0, "ZQ_NULL": 1, "ZQ_PULL_UP": 2, "ZQ_PULL_DOWN": 3, "DLY_WINDOW": 4,
     "VREF_WINDOW": 5, "ALIGN_MARKER": 6, "RCK_TIMEOUT": 7, "CAL_TIMEOUT": 8,
     "DLY_TIMEOUT": 9, "VREF_TIMEOUT": 10, "ALIGN_TIMEOUT": 11, "MISSION_TIMEOUT": 12,
-    "ABORT_TIMEOUT": 13,
+    "ABORT_TIMEOUT": 13, "CKO_RANGE": 14, "OFS_RANGE": 15,
 }
 SEQ_MISSION, SEQ_ERROR, SEQ_IDLE = 7, 9, 0
 STATUS_BUSY, STATUS_LOCK, STATUS_ERROR = 0x10, 0x20, 0x40
@@ -42,12 +44,16 @@ SEQ_RCK_WAIT, SEQ_CAL, SEQ_DLY_TRAIN, SEQ_VREF_TRAIN, SEQ_ALIGN, SEQ_ABORT = 2, 
 # time-outs of seq, clk800 cycles
 TIMEOUT = {
     "RCK_TIMEOUT": (SEQ_RCK_WAIT, 64), "CAL_TIMEOUT": (SEQ_CAL, 8192),
-    "DLY_TIMEOUT": (SEQ_DLY_TRAIN, 20000), "VREF_TIMEOUT": (SEQ_VREF_TRAIN, 10000),
+    "DLY_TIMEOUT": (SEQ_DLY_TRAIN, 26000), "VREF_TIMEOUT": (SEQ_VREF_TRAIN, 19000),
     "ALIGN_TIMEOUT": (SEQ_ALIGN, 2400), "MISSION_TIMEOUT": (SEQ_MISSION, 256),
     "ABORT_TIMEOUT": (SEQ_ABORT, 1024),
 }
 
 MARKER = 0x1E6B
+TRIM_MID = 32
+
+# eye_train's phases (phase_q)
+PH_DLY, PH_CKO_FIRST, PH_CKO_LAST, PH_VREF, PH_OFS_FIRST, PH_OFS_LAST, PH_END = range(7)
 PRBS_SEED_WORDS = prbs.prbs7_words  # the generator resets to all ones, as the lane's default
 
 # ---------------------------------------------------------------------------------------------
@@ -142,17 +148,34 @@ class Replica:
 # ---------------------------------------------------------------------------------------------
 # Receiver
 # ---------------------------------------------------------------------------------------------
+VREF_STEP_MV = 1000.0 * VDD / 128
+UI_PS = 78.125
+DLY_STEP_PS = UI_PS / 40
+CKO_STEP_PS = 1.5
+OFS_STEP_MV = 2.0
+
+
+def inside(x, window):
+    return window[0] - 1e-9 <= x <= window[1] + 1e-9
+
+
 class Receiver:
     """The line from tx_word_o to rx_word_i: latency, bit offset, open window, stuck data.
 
     The raw word j starts at line bit 16 (j - latency) + offset + dly // codes_per_bit, so a
-    sweep of the delay code slips the word by one bit every codes_per_bit codes. Outside the
-    window [dly_lo, dly_hi] x [vref_lo, vref_hi] each bit is flipped with probability p_flip.
-    flip_mask and flip_words set one bit in each of the next flip_words words where it is 0.
+    sweep of the delay code slips the word by one bit every codes_per_bit codes. The window
+    [dly_lo, dly_hi] x [vref_lo, vref_hi] is ck_e's sampler's at trim code 32 and no offset;
+    outside its own window each of a sampler's bits is flipped with probability p_flip.
+    ck_o's sampler samples skew_ps late, cko_step_ps later a ck_o trim code (dly_step_ps a
+    delay code). Each sampler's trip lies its offset_*_mv above vref, ofs_step_mv higher an
+    offset trim code (a vref code is vdd/128). flip_mask and flip_words set one bit in each of
+    the next flip_words words where it is 0.
     """
 
     def __init__(self, offset=0, latency=3, dly_window=(0, 127), vref_window=(0, 63),
-                 codes_per_bit=40, p_flip=0.25, seed=1):
+                 codes_per_bit=40, p_flip=0.25, seed=1, skew_ps=0.0, offset_e_mv=0.0,
+                 offset_o_mv=0.0, dly_step_ps=DLY_STEP_PS, cko_step_ps=CKO_STEP_PS,
+                 ofs_step_mv=OFS_STEP_MV):
         self.offset = offset
         self.latency = latency
         self.dly_window = dly_window
@@ -160,16 +183,34 @@ class Receiver:
         self.codes_per_bit = codes_per_bit
         self.p_flip = p_flip
         self.rng = random.Random(seed)
+        self.skew_ps = skew_ps
+        self.offset_mv = {"e": offset_e_mv, "o": offset_o_mv}
+        self.dly_step_ps = dly_step_ps
+        self.cko_step_ps = cko_step_ps
+        self.ofs_step_mv = ofs_step_mv
         self.stuck = None
         self.flip_mask = 0
         self.flip_words = 0
         self.bits = []
 
-    def open_at(self, dly, vref):
-        return (self.dly_window[0] <= dly <= self.dly_window[1]
-                and self.vref_window[0] <= vref <= self.vref_window[1])
+    def skew_left_ps(self, cko):
+        """ck_o's sampling instant minus ck_e's at a trim code."""
+        return self.skew_ps + (cko - TRIM_MID) * self.cko_step_ps
 
-    def word(self, tx_word, dly, vref):
+    def offset_left_mv(self, sampler, ofs):
+        """A sampler's trip above vref at an offset trim code."""
+        return self.offset_mv[sampler] + (ofs - TRIM_MID) * self.ofs_step_mv
+
+    def open_at(self, dly, vref, cko=TRIM_MID, ofs_e=TRIM_MID, ofs_o=TRIM_MID):
+        """Whether ck_e's and ck_o's samplers read clean bits."""
+        open_e = (inside(dly, self.dly_window) and inside(
+            vref + self.offset_left_mv("e", ofs_e) / VREF_STEP_MV, self.vref_window))
+        open_o = (inside(dly + self.skew_left_ps(cko) / self.dly_step_ps, self.dly_window)
+                  and inside(vref + self.offset_left_mv("o", ofs_o) / VREF_STEP_MV,
+                             self.vref_window))
+        return open_e, open_o
+
+    def word(self, tx_word, dly, vref, cko=TRIM_MID, ofs_e=TRIM_MID, ofs_o=TRIM_MID):
         self.bits.extend((tx_word >> k) & 1 for k in range(16))
         start = 16 * (len(self.bits) // 16 - 1 - self.latency) + self.offset
         if self.codes_per_bit:
@@ -181,10 +222,11 @@ class Receiver:
             word |= self.bits[start + k] << k
         if self.stuck is not None:
             return self.stuck
-        if not self.open_at(dly, vref):
-            for k in range(16):
-                if self.rng.random() < self.p_flip:
-                    word ^= 1 << k
+        # odd word bits are ck_e's sampler's, even ones ck_o's
+        open_e, open_o = self.open_at(dly, vref, cko, ofs_e, ofs_o)
+        for k in range(16):
+            if not (open_e if k % 2 else open_o) and self.rng.random() < self.p_flip:
+                word ^= 1 << k
         # a 0 set to 1, so that no flip can make a run of seven zeros (a loss of lock)
         if self.flip_words and not word & self.flip_mask:
             word |= self.flip_mask
@@ -198,6 +240,9 @@ class Receiver:
 # ---------------------------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------------------------
+# the training's vref code, ahead of the calibration's mux
+CODES = ("dly_code_o", "train_vref", "cko_trim_o", "ofs_e_o", "ofs_o_o")
+
 class Link:
     def __init__(self, dut, receiver=None, replica=None):
         self.dut = dut
@@ -207,6 +252,8 @@ class Link:
         self.rck_running = False
         self.steps = []
         self.dly_trace = []
+        self.code_steps = {name: [] for name in CODES}
+        self.code_trace = {name: [] for name in CODES}
         self.states = []
         self.last_done_ps = None
 
@@ -249,7 +296,8 @@ class Link:
         while True:
             await RisingEdge(dut.rck_i)
             dut.rx_word_i.value = self.rx.word(
-                int(dut.tx_word_o.value), int(dut.dly_code_o.value), int(dut.vref_code_o.value))
+                int(dut.tx_word_o.value), int(dut.dly_code_o.value), int(dut.vref_code_o.value),
+                int(dut.cko_trim_o.value), int(dut.ofs_e_o.value), int(dut.ofs_o_o.value))
 
     async def _compare(self):
         dut = self.dut
@@ -273,6 +321,28 @@ class Link:
             self.steps.append(now - last)
             self.dly_trace.append(now)
             last = now
+
+    async def watch_codes(self):
+        """Record every change of each code driven to the slice."""
+        for name in CODES:
+            cocotb.start_soon(self._watch_code(name))
+        await Timer(1, unit="ps")
+
+    async def _watch_code(self, name):
+        signal = getattr(self.dut, name)
+        last = int(signal.value)
+        self.code_trace[name].append(last)
+        while True:
+            await signal.value_change
+            now = int(signal.value)
+            self.code_steps[name].append(now - last)
+            self.code_trace[name].append(now)
+            last = now
+
+    def codes_stepped(self):
+        """The codes whose changes were not all single steps."""
+        return [name for name, steps in self.code_steps.items()
+                if any(abs(step) != 1 for step in steps)]
 
     async def watch_state(self):
         """Record (time in ps, state) at every change of seq's state."""
@@ -323,9 +393,11 @@ class Link:
         assert error == REG_OK, f"read of {name} gave register error {error}"
         return data
 
-    async def run(self, ctrl, limit_cycles, until=(SEQ_MISSION, SEQ_ERROR)):
-        """Start the sequence with the given stage enables and wait for one of the states."""
-        await self.write("CTRL", ctrl | CTRL_START)
+    async def run(self, ctrl, limit_cycles, until=(SEQ_MISSION, SEQ_ERROR), start=True):
+        """Start the sequence with the given stage enables (unless it runs already) and wait for
+        one of the states."""
+        if start:
+            await self.write("CTRL", ctrl | CTRL_START)
         for _ in range(limit_cycles // 64 + 1):
             await self.cycles(64)
             if int(self.dut.u_seq.state_q.value) in until:

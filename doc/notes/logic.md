@@ -17,19 +17,20 @@ The modules are listed below, one a file.
 |---|---|---|
 | ambl_pkg | none | code widths, wait counts, marker word, PRBS7 word function, register map, error codes |
 | zq_cal | clk800 | offset null, pull-up search, pull-down search (the shared definitions' interface) |
-| eye_train | clk800 | delay or vref sweep, one code at a time, longest passing run, walk to its centre |
+| eye_train | clk800 | delay or vref sweep, one code at a time, longest passing run; ck_o trim or both offset trims searched at the window's two edges; walk to the centre |
 | seq | clk800 | bring-up: divider reset, rck check, calibration, delay and vref training, alignment, mission |
 | regs | clk800 | register port and map |
 | prbs7_gen | clk800 | PRBS7 x^7 + x^6 + 1, 16 bits a cycle, bit 0 first, all-ones seed; marker mode |
 | meas_req | clk800 | measurement request and acknowledge, clk800 side |
-| rx_monitor | rck | bit shifter, checker, counts over a measurement, acknowledge |
+| rx_monitor | rck | bit shifter, two checkers (one a sampler), counts over a measurement, acknowledge |
 | word_align | rck | 16-position bit shifter |
-| prbs7_chk | rck | PRBS7 checker, seeded only from a non-zero state, per-bit error flags |
+| prbs7_chk | rck | PRBS7 checker of one sampler's 8 bits a word, seeded only from a non-zero state, per-bit error flags |
 | sync2, rst_sync | either | two-flop synchroniser; reset asserted at once and released on the clock |
 
 The comparator decision (cmp_i) enters through a two-flop synchroniser in ambl_core, so zq_cal's
 cmp_i is already synchronous. While zq_cal runs, vref_code_o carries its code; otherwise it
-carries the trained code.
+carries the trained code. cko_trim_o, ofs_e_o and ofs_o_o are the trained trim codes, static
+between training steps and 32 (nominal) after reset.
 
 ## 2 Clock crossing
 
@@ -45,22 +46,31 @@ locks again at every code. In mission mode the first count reseeds and the follo
 through every word (the keep line, synchronised on rck), so no word goes uncounted between
 requests.
 
-## 3 Checker
+## 3 Checkers
 
-The checker seeds its own register from the last seven bits of a word, only when they are not
-all zero, and then predicts every following word from that register. A run of seven zeros in the
-received stream (across the word boundary too), which PRBS7 never sends, drops the lock and
-counts the word as an error with all 16 flags set. A word with more than LOCK_LOSS_BITS (4) bit
-errors also drops the lock and the checker reseeds. Lock is reported once a seeded word compares
-clean. A stuck-low input therefore never locks and counts every word, and a stuck-high input
-never locks and counts every other word.
+rx_monitor runs one checker a sampler. ck_e's sampler gives the odd bits of the received word
+and ck_o's the even ones, so each checker takes 8 bits a word, bit k of its phase word being
+word bit 2k + 1 (ck_e) or 2k (ck_o). Every other bit of PRBS7 is again PRBS7 of x^7 + x^6 + 1,
+because its period 127 is odd, so each checker predicts its own bits alone. A measurement passes
+for a checker when it locked and none of its own bits was in error; training reads the two
+results apart, and mission counts a word in error when either checker flags a bit, with lock
+reported when both hold it.
+
+A checker seeds its own register from the last seven bits of its phase word, only when they are
+not all zero, and then predicts every following phase word from that register. A run of seven
+zeros in its stream (across the word boundary too), which PRBS7 never sends, drops the lock and
+counts the word as an error with all 8 of its flags set. A phase word with more than
+LOCK_LOSS_BITS (2, a quarter of its bits) bit errors also drops the lock and the checker reseeds.
+Lock is reported once a seeded word compares clean. A stuck-low input therefore never locks and
+counts every word, and a stuck-high input never locks and counts every other word.
 
 ## 4 Sequence and time-outs
 
 A write of CTRL with the start bit set runs the stages whose enable bits are set, in this order:
 divider reset, rck check, calibration, delay sweep, vref sweep, word alignment, mission. A start
-while anything runs aborts it: a running sweep walks the delay code back to 0 one step at a time,
-and the sequence starts again from the divider reset. Each wait is bounded by its own count, set
+while anything runs aborts it: a running sweep or trim search walks the delay code back to 0 and
+every trim to 32, one step of one code at a time, and the sequence starts again from the divider
+reset. vref is left where it is, since the next vref sweep walks it down from there. Each wait is bounded by its own count, set
 above the stage's longest normal run, and ends with its own error code (section 6).
 
 The time-outs and the longest normal run of each stage are given below, in clk800 cycles.
@@ -69,11 +79,11 @@ The time-outs and the longest normal run of each stage are given below, in clk80
 |---|---|---|---|
 | rck toggles after the divider reset (4 edges of rck/4) | 64 | about 10 | ERR_RCK_TIMEOUT |
 | calibration done | 8192 | 3 x 64 x 32 = 6144 | ERR_CAL_TIMEOUT |
-| delay sweep done | 20000 | about 13 000 (walk to 0, 128 codes at about 92, walk back) | ERR_DLY_TIMEOUT |
-| vref sweep done | 10000 | about 6500 | ERR_VREF_TIMEOUT |
+| delay stage done | 26000 | about 23 000 (at most 225 measurements of 88 and 797 steps of 4: 128 codes swept, ck_o trim searches of at most 33 and 64 codes, the walks) | ERR_DLY_TIMEOUT |
+| vref stage done | 19000 | about 16 600 (at most 161 measurements and 606 steps) | ERR_VREF_TIMEOUT |
 | alignment done | 2400 | about 1500 (16 shifts) | ERR_ALIGN_TIMEOUT |
 | each mission count | 256 | about 80 | ERR_MISSION_TIMEOUT |
-| aborted sweep walked back | 1024 | 128 x 4 = 512 | ERR_ABORT_TIMEOUT |
+| aborted training walked back | 1024 | (127 + 3 x 32) x 4 = 892 | ERR_ABORT_TIMEOUT |
 
 ## 5 Calibration, training and alignment
 
@@ -88,12 +98,28 @@ a 0 already at code 63 or a 1 still at code 0. The replica is off (cal_en_o low)
 good or failed.
 
 A sweep walks the code to 0, then steps it up one code every WALK_STEP_CYCLES (4). At each code it
-waits TRAIN_SETTLE_CYCLES (16) and compares 64 words over all 16 bits. A code passes when the
-checker locked and no bit of any word was in error. The longest run of passing codes is kept (the
-first of equal runs), and the code walks back to its centre, first + (length - 1) / 2, rounded
-down. The delay sweep runs at the vref code in use (32 after reset), and the vref sweep at the
-trained delay code. A sweep with no passing code is an error (ERR_DLY_WINDOW, ERR_VREF_WINDOW) and
-walks the code back to 0 (the vref code to 32).
+waits TRAIN_SETTLE_CYCLES (16) and compares 64 words. The delay sweep passes a code on ck_e's
+checker alone, and the vref sweep on both. The longest run of passing codes is kept (the first of
+equal runs) and its centre is first + (length - 1) / 2, rounded down. The delay sweep starts with
+every trim at 32 and runs at the vref code in use (32 after reset); the vref sweep starts with
+the offset trims at 32 and runs at the trained delay code and ck_o trim. A sweep with no passing
+code is an error (ERR_DLY_WINDOW, ERR_VREF_WINDOW) and walks the code back to 0 (the vref code
+to 32).
+
+After the delay sweep the delay code walks to the window's first code and the ck_o trim is
+searched there on ck_o's checker: from a passing code it steps down until a code fails, from a
+failing one up until a code passes, and the lowest passing code is kept. At the window's last
+code the search runs the other way and keeps the highest passing code. The trim then walks to
+the midway code of the two, rounded half up, and the delay code to ck_e's centre. After the vref
+sweep both offset trims are searched at once in the same way, at the vref window's first and
+last codes, each on its own sampler's checker, and vref walks back to its centre. A higher ck_o
+trim code delays ck_o and a higher offset trim code raises a sampler's trip point, so each edge
+code puts that sampler's own window edge on ck_e's (or the shared vref's), and the midway code
+centres it. Every step is measured like a delay code (16 cycles to settle, 64 words). A search
+that would step past code 0 or 63 stops training with ERR_CKO_RANGE or ERR_OFS_RANGE; the trim
+then walks back to 32 and the swept code to its window's centre, and the edge register keeps the
+end code. When several codes must move, one code moves a step at a time (trims, then vref, then
+the delay code).
 
 For alignment the generator sends the marker word 16'h1e6b on every word. Its 16 rotations are all
 different and it holds no run of seven zeros. seq steps the shift from 0 and, at each shift, waits
@@ -102,8 +128,10 @@ marker at bit 0 is kept; none of the 16 is ERR_ALIGN_MARKER. A raw word that sta
 of the sent word needs the shift (16 - o) mod 16.
 
 In the full bring-up case of the bench (`python3 benches/logic.py`, case full_bring_up, delay
-window 20 to 70, vref window 24 to 41) calibration took 3330 cycles, both sweeps 18 244 cycles
-(22.8 us) and alignment 783 cycles. The row train_time is judged on the model, not here.
+window 20 to 70, vref window 24 to 41, ck_o 16.7 ps late, sampler offsets +12 and -9 mV)
+calibration took 3330 cycles, training 22 808 cycles (28.51 us, 22.8 us before the trims on the
+same windows without skew) and alignment 783 cycles. The row train_time is judged on the model,
+not here.
 
 ## 6 Registers and error codes
 
@@ -127,6 +155,12 @@ and data 16 bits. The map is given below.
 | 0x0b | VREF_WINDOW | read-only | 6:0 first, 14:8 last passing vref code | 0 |
 | 0x0c | ERR_WORDS | read-only | words in error in mission mode, saturating | 0 |
 | 0x0d | ERR_BITS | read-only | bit k set when word bit k was ever in error in mission mode | 0 |
+| 0x0e | CKO_TRIM | read-only | 5:0 ck_o trim code | 32 |
+| 0x0f | OFS_E_TRIM | read-only | 5:0 offset trim code of ck_e's sampler | 32 |
+| 0x10 | OFS_O_TRIM | read-only | 5:0 offset trim code of ck_o's sampler | 32 |
+| 0x11 | CKO_EDGES | read-only | 5:0 code found at the delay window's first edge, 13:8 at its last | 0 |
+| 0x12 | OFS_E_EDGES | read-only | as CKO_EDGES, ck_e's offset trim at the vref window's edges | 0 |
+| 0x13 | OFS_O_EDGES | read-only | as CKO_EDGES, ck_o's offset trim | 0 |
 
 A write to a read-only address leaves it unchanged and returns error 1; a read or write of any
 other address returns error 2. The seq states are 0 idle, 1 divider reset, 2 rck check,
@@ -150,6 +184,8 @@ The error codes of ERR_CODE and err_o are these.
 | 11 | ERR_ALIGN_TIMEOUT | alignment did not finish |
 | 12 | ERR_MISSION_TIMEOUT | a mission count was not acknowledged |
 | 13 | ERR_ABORT_TIMEOUT | an aborted sweep did not walk back |
+| 14 | ERR_CKO_RANGE | a ck_o trim search reached code 0 or 63 without its edge |
+| 15 | ERR_OFS_RANGE | an offset trim search reached code 0 or 63 without its edge |
 
 ## 7 Bench
 
@@ -159,15 +195,19 @@ around it: a replica of two nodes from the codes (64 segments of 2150 ohm pull-u
 pull-down, RZQ 50 ohm, vdd 0.7 V) with a comparator offset and hysteresis (the trip lies half the
 hysteresis above vref after a 0 and as far below it after a 1), and a line from tx_word_o to
 rx_word_i with a latency, a bit offset, a slip of one bit every so many delay codes, an open window
-of delay and vref codes outside which bits are flipped at random (fixed seed), and stuck data. The
+of delay and vref codes outside which bits are flipped at random (fixed seed), and stuck data.
+The window is ck_e's sampler's (odd bits). ck_o's sampler (even bits) samples a skew later, 1.5 ps
+later a ck_o trim code (a delay code is 78.125 / 40 ps), and each sampler's trip lies its own
+offset above vref, 2 mV higher an offset trim code (a vref code is vdd/128); each sampler's bits
+are flipped outside its own window. The
 PRBS7 reference is ambl/prbs.py. It prints `failures = N` and `tests = M`, works in $SIGNOFF_DIR
 under signoff, and exits non-zero when a tool is missing, the build fails or the results are
 missing, garbled or short of the declared tests (each case was run: iverilog off PATH, cocotb not
 importable, a broken rtl/regs.sv in a copy).
 
-The last run gave 0 failures in 27 tests, in 112 CPU seconds with the machine at a load of about
-7 (`time python3 benches/logic.py` gave 111.6 s user and 0.3 s system, and the bench's own count
-of the simulator's CPU time was 111.3 s). The cases are listed below.
+The last run gave 0 failures in 34 tests, in 312 CPU seconds (`python3 benches/logic.py`, the
+bench's own count of the simulator's CPU time 312.3 s, 312.8 s wall). Before the trims it gave 27
+tests in 112 CPU seconds. The cases are listed below.
 
 | case | checks |
 |---|---|
@@ -186,9 +226,15 @@ of the simulator's CPU time was 111.3 s). The cases are listed below.
 | training_known_window | windows 37 to 80 and 19 to 46 found, centres 58 and 32, no delay jump, mission clean |
 | training_window_at_the_top | window 100 to 127 taken whole, centre 113 |
 | training_empty_window | ERR_VREF_WINDOW, then ERR_DLY_WINDOW, code back at 0 |
-| delay_walk_relocks_every_code | DR1: codes 0 to 127 each measured locked and clean across five bit slips, walk back to 63, a new start walks to 0, every change one step |
+| delay_walk_relocks_every_code | DR1: codes 0 to 127 each measured with both checkers locked and clean across five bit slips, the ck_o trim searches' walks to 0 and 127, walk back to 63, a new start walks to 0, every change one step |
 | restart_during_training | start again at delay code 50 or above: walk back to 0 one step at a time, then the same centres |
-| full_bring_up | calibration, both sweeps, alignment, mission clean; sweeps under 40 us |
+| full_bring_up | ck_o 16.7 ps late, offsets +12 and -9 mV: calibration, both sweeps, all three trims within one step, alignment, mission clean, every code change one step; training under 40 us |
+| ck_o_late_delay_on_ck_e_centre | ck_o 20 ps late: delay window 37 to 80 is ck_e's, delay code within one code of its centre, ck_o trim within one step (0.50 ps left) |
+| cko_trim_known_skews | skews +13.7, -9.2 and +4.5 ps in turn: trim within one step (at most 1.30 ps left), edges where the searches turn, each new training walks the trim back to 32 one step at a time |
+| cko_trim_past_its_range | skews of +60 and -60 ps: ERR_CKO_RANGE at end codes 0 and 63, trim back at 32, delay code at ck_e's centre |
+| offset_trims_both_signs | offsets (+9.3, -7.1), (-12.6, +5.0) and (-3.1, -15.8) mV on (ck_e, ck_o): each trip within one 2 mV step of the eye's middle at the vref window's middle (at most 1.10 mV), mission clean |
+| offset_trim_past_its_range | +90 mV on ck_e's sampler: ERR_OFS_RANGE at end code 0, both trims back at 32, vref at its centre |
+| restart_during_cko_search, restart_during_offset_search | a new start once the ck_o trim (or ck_e's offset trim) is 3 codes or more from 32: it walks back to 32 one step at a time with the delay code to 0 before the new sweep, and the new training gives the same codes |
 | word_alignment_every_offset | offsets 0 to 15: shift (16 - o) mod 16, aligned words equal the words sent |
 | word_alignment_no_marker | ERR_ALIGN_MARKER at shift 15 |
 | timeout_rck, timeout_calibration, timeout_delay_training, timeout_vref_training, timeout_alignment, timeout_mission, timeout_abort | each wait of seq: its own error code, raised within 3 cycles after its count; calibration held by forcing zq_cal's done low, the abort by forcing eye_train busy, the others by stopping rck |
@@ -197,7 +243,9 @@ of the simulator's CPU time was 111.3 s). The cases are listed below.
 
 `yosys -p "read_slang <the 13 files of rtl/ but ser2.sv> --top ambl_core; synth -top ambl_core;
 check -assert; stat"` (yosys 0.69, read_slang built in): no error, no latch, no problem found,
-2396 generic cells with 418 flip-flops. zq_cal alone the same way: 186 cells. Every file compiles
+3684 generic cells with 537 flip-flops (2396 and 418 before the second checker and the trims).
+zq_cal alone the same way: 186 cells. `yosys -p "read_slang rtl/ambl_pkg.sv rtl/*.sv --top
+ambl_core; synth -top ambl_core"` also runs without error. Every file compiles
 with `iverilog -g2012` (with the package and its children), and `verilator --lint-only -Wall
 -Wno-DECLFILENAME` over the same files, top ambl_core, reports nothing. Icarus prints a note that
 unique case qualities are ignored, and one for each constant part-select in an always_comb.
@@ -206,9 +254,9 @@ unique case qualities are ignored, and one for each constant part-select in an a
 
 tests/faults/logic_mission_timeout.patch clears seq's timer on every mission cycle instead of only
 while a count settles, so a receive clock that stops in mission mode is never reported. On a copy of
-the repository with the patch applied the bench printed `failures = 1` of 27 tests (timeout_mission:
-seq still in mission), and 0 on the clean tree. `signoff sim signoff/ambl.toml logic` on a copy of
-the tree met logic_failures (0) and logic_tests (27).
+the repository with the patch applied, `signoff sim signoff/ambl.toml logic --corner tt` missed
+logic_failures with 1 failure of 34 tests (timeout_mission), and on the clean tree it met
+logic_failures (0) and logic_tests (34). The patch applies to the changed seq.sv unchanged.
 
 ## 10 Failures met
 

@@ -34,11 +34,13 @@ tests/test_strobe.py.
   complementary self-biased CMOS differential amplifiers", section II) on the swapped pair, two
   squaring inverters and a weak cross-coupled pair: the common-mode range reaches both rails and
   no bias is needed.
-- **strb_buf**: inverter (p = not a) and always-on transmission gate (q = a), then three inverters
-  a side (3:2, 6:4 and 20:16 fins). ck_e and ck_o both rise through the same kinds of stage, so
-  the odd sampling edge keeps half a period from the even one. There is no keeper between p and q:
-  a cross-coupled pair is a latch (design notes, "Strobe path, second pass"). The output stages are
-  sized for the real load, one sampler, one demux8 and (on ck_e) div8, about 8.5 fF at tt.
+- **strb_buf**: inverter (p = not a) and always-on transmission gate (q = a), then on each side a
+  3:2 inverter, four 6:4 trim inverters, a 6:4 inverter and the 20:16 output stage. ck_e and ck_o
+  both rise through the same kinds of stage, so the odd sampling edge keeps half a period from the
+  even one. There is no keeper between p and q: a cross-coupled pair is a latch (design notes,
+  "Strobe path, second pass"). The output stages are sized for the real load, one sampler, one
+  demux8 and (on ck_e) div8, about 8.5 fF at tt. The trim inverters carry the ck_o trim (section
+  "The ck_o trim").
 - **Balanced line nodes.** The net between two cells carries both cells' wire loads, so each cell's
   x carries a balancing 0.12 fF x cfac x wlf (Cb_x) to keep the rising and falling delays equal.
 - **Spine**: 400 um, 0.2 fF/um and 0.25 ohm/um (a wide upper-metal track, stated here,
@@ -313,3 +315,165 @@ ss_cold).
 The corner's CPU time, with cin, was 12.9 minutes at tt, 12.1 at ss, 12.7 at ss_cold, 13.3 at ff and
 12.7 at ff_hot, with two runs of the bench and four other runs on the machine. The former bench took
 26.0 to 36.0 minutes on this machine and 26.6 to 28.9 in CI.
+
+## The ck_o trim
+
+Random rise and fall differences over the strobe path put ck_o several ps off its half period
+under mismatch (dcd_ps above). strb_buf therefore delays ck_o by a six-bit trim code, which the
+logic trains from the odd bits' window (architecture, "Driver, calibration, receiver", R14).
+
+### 1. Design
+
+Each side of strb_buf runs through four 6:4 trim inverters between its first 3:2 inverter and its
+6:4 predriver. Their outputs (et1 to et4, ot1 to ot4) carry switched loads as in dly_cell: a
+capacitor from the node to a private net and an nmos switch from that net to vss, gate on the code
+bit. The switch at the vss end conducts with its full gate drive on both edges, so a load slows the
+rising and the falling edge alike. A higher code is a later ck_o, and code 32 is nominal. ck_e's
+side carries the same loads with the gates tied to code 32 (bit 5 on, bits 0 to 4 off), so the two
+phases match at code 32 at every corner and wire-load factor.
+
+The code is binary because the registers and the ports are, and a binary bank needs six switches
+a node where a thermometer bank would need 63 and a decoder. Bit k is built from 2^k unit loads
+(0.3 fF, a one-fin switch and one unit wire each), so every bit weighs exactly its share whatever
+the corner and wlf. The units are spread over the four nodes as the table below gives. Each bit
+with four or more units has the same number on every node, and the two smaller bits sit on nodes
+of both edge directions, so the code's weight does not change with the p:n strength of a corner.
+
+| bit | units | et1/ot1 | et2/ot2 | et3/ot3 | et4/ot4 |
+|---|---|---|---|---|---|
+| 5 | 32 | 8 | 8 | 8 | 8 |
+| 4 | 16 | 4 | 4 | 4 | 4 |
+| 3 | 8 | 2 | 2 | 2 | 2 |
+| 2 | 4 | 1 | 1 | 1 | 1 |
+| 1 | 2 | 0 | 0 | 1 | 1 |
+| 0 | 1 | 1 | 0 | 0 | 0 |
+
+The unit is set by the range. The worst skew over the dly bench's seeds before the trim was 16.7 ps
+at ss, and a unit of 0.3 fF on a 6:4 node gives about 0.85 ps a code at ss, so the range is about
+-27 to +25 ps there and each node carries at most 16 units (about 14 ps at ss), which keeps its edge
+well inside half a period. Four nodes rather than two keep every node's edge short. Smaller units
+than 0.3 fF lose their effect to the private net's own capacitance (the unit wire and the switch's
+drain): off, a load still shows the capacitor in series with that net.
+
+The reach toward a later ck_o is not that of the early direction under every seed. The load
+slows both edges of a trim node, and the phase that ends at ck_o's rising edge is the strobe's
+high phase at strb_buf. At ss, seed 2102, that phase is about 64 ps (the seed's skew before the
+trim is -15.25 ps), and above code 47 the trim nodes no longer reach their rails within it. ck_o's
+delay then peaks at +8.1 ps (code 49), falls, and ck_o stops at code 62, so the best code leaves
+about 7 ps (design notes, "Strobe path: the ck_o trim"). The bench reads such a code as a stop
+(cko_dead_code) and takes the reach from the codes below it.
+
+Once a bit turns off, its private net floats. Its level follows the node through the capacitor and
+settles within one strobe period. A deck of strb_buf alone with its whole load, run by hand at tt
+and ss (not kept), stepped the code 0, 63, 32, 0, 32, 63, 0 for six periods each, and every period
+after the first read its final value within 0.05 ps.
+
+The trim costs latency. strb_buf with its whole load takes 82.9 ps (ck_e) and 84.8 ps (ck_o) at
+tt, seed 2102 (`python3 benches/blocks/dly.py --corner tt --seed 2102`), against 29.3 and 30.2 ps
+before, and up to about 130 ps at ss, more than half a strobe period. Every reading of strb_buf's
+delay therefore follows the edge through its inner nodes (ambl.strobe.BufChain), not to the first
+output edge within half a period. The input capacitance is unchanged (cin_ff 1.041 fF at tt).
+
+The trip levels (hysteresis_mv) are now read at e1 and o1 of a view of strb_buf cut after its first
+inverter a side (ambl.strobe.dc_view). A DC sweep of the whole cell found no solution at the trip
+level, at tt with the trim's capacitors in and at ss_cold, seed 2102, even without them, seven
+stages of gain after q. A latch between p and q would show at e1 and o1 as well.
+
+### 2. The table for the model
+
+`ambl.strobe.cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None)` runs the
+whole strobe path behind chan_dqs at delay code 64 with strb_buf's whole load, as in the slice.
+Code 32 is held from the start and read from the fourth strobe period. Codes 0, 16, 48 and 63
+follow, each held two periods, and each is read from the first edge that reaches strb_buf after
+its switch has settled, so the run needs no estimate of the path's delay. The other codes come
+from a monotone cubic (PCHIP) through the five. With seed, the deck carries the dly bench's draws
+of that seed, by instance name. At tt the call took 203 CPU s.
+
+The table below compares it with every code measured in one run (`python3 benches/blocks/dly.py
+--trim-sweep --corner tt`: 64 codes, two periods each, the same deck).
+
+| corner | skew at code 32 | code 0 | code 63 | one-code step | table function against every code |
+|---|---|---|---|---|---|
+| tt | +1.10 ps | -17.17 ps | +17.43 ps | 0.482 to 0.611 ps | +1.10 ps at code 32, within 0.086 ps at every code |
+
+tests/test_strobe.py keeps that run's table and checks that the five codes rebuild it within a
+fifth of the smallest step.
+
+### 3. In the dly bench
+
+The scan steps the trim through its 64 codes while it steps the delay code, one trim code every
+two strobe periods from a switch at a fixed time. Each trim code is read from the first falling
+edge that reaches q at least 20 ps after its switch's ramp and leaves ot4 before the next switch
+(cko_switch_margin_ps is the smallest of those distances). strb_buf carries only its wires in the
+scan, so its table there is that of the unloaded buffer. At tt it gave -16.93 / +17.51 ps at codes
+0 and 63 (seed 2102) against -17.17 / +17.43 ps with the whole load behind the whole path. The
+scan's 2 ps largest step reads single steps less exactly, so its cko_step_max_ps reads up to
+about 0.3 ps above the loaded sweep (0.885 against 0.611 ps at tt).
+
+For every seed the bench takes skew(c) = t_ck_o(c) - t_ck_e(c) at code 32, its value at the delay
+code where it is largest (cko_skew_ps, so |cko_skew_ps| = dcd_ps), and the trim code k that brings
+it nearest zero with the scan's table. cko_skew_left_ps is what that code leaves, and
+cko_skew_spread_ps the spread of the skew over the delay codes, which one trim code cannot take
+out. Over the seeds the bench prints cko_step_max_ps, cko_range_early_ps (-trim(0)),
+cko_range_late_ps (trim(63)), cko_skew_max_ps, cko_skew_left_max_ps and cko_left_within_step.
+
+### 4. Figures at every corner
+
+`signoff sim signoff/ambl.toml dly --corner C` ran each corner once, three at a time with two to
+four other runs on the machine. The table below gives every seed. The skew before the trim is at
+the delay code where it is largest, and the skew left is what the best trim code leaves of it.
+The trim's step and reach are from the scan's table of that seed.
+
+| corner | seed | step_max_ps | range_ps | monotonic | dcd_ps | skew before (ps) | at delay code | spread over codes (ps) | trim code | skew left (ps) | trim step max (ps) | reach early / late (ps) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2101 | 1.70 | 174.50 | 1 | 4.77 | +4.77 | 126 | 1.79 | 23 | +0.15 | 0.72 | 16.78 / 17.30 | 296 |
+| tt | 2102 | 1.77 | 174.37 | 1 | 4.54 | -4.54 | 105 | 2.14 | 40 | +0.18 | 0.89 | 16.93 / 17.51 | 319 |
+| tt | 2103 | 1.76 | 174.98 | 1 | 2.52 | -2.52 | 79 | 2.19 | 36 | +0.03 | 0.97 | 16.83 / 17.37 | 271 |
+| tt | 2104 | 1.75 | 176.10 | 1 | 4.21 | +4.21 | 78 | 2.16 | 24 | +0.11 | 0.79 | 16.88 / 17.53 | 271 |
+| ss | 2101 | 2.63 | 291.16 | 1 | 3.14 | +3.14 | 126 | 2.31 | 28 | -0.08 | 0.99 | 27.00 / 24.17 | 259 |
+| ss | 2102 | 2.73 | 288.15 | 1 | 15.25 | -15.25 | 127 | 6.73 | 49 | -7.16 | 1.05 | 25.72 / 8.09 | 278 |
+| ss | 2103 | 2.67 | 290.92 | 1 | 10.01 | -10.01 | 77 | 4.37 | 47 | +0.20 | 1.03 | 25.95 / 14.82 | 283 |
+| ss | 2104 | 2.61 | 293.42 | 1 | 4.61 | +4.61 | 79 | 3.64 | 27 | +0.42 | 1.03 | 27.34 / 22.89 | 283 |
+| ss_cold | 2101 | 2.67 | 276.31 | 1 | 7.00 | +7.00 | 126 | 2.83 | 24 | +0.39 | 1.01 | 26.15 / 25.29 | 280 |
+| ss_cold | 2102 | 2.69 | 275.55 | 1 | 8.37 | -8.37 | 115 | 4.32 | 42 | -0.42 | 1.02 | 26.15 / 21.57 | 273 |
+| ss_cold | 2103 | 2.83 | 277.06 | 1 | 5.47 | -5.47 | 79 | 3.69 | 39 | +0.09 | 1.01 | 25.94 / 22.39 | 289 |
+| ss_cold | 2104 | 2.64 | 279.25 | 1 | 6.99 | +6.99 | 78 | 3.74 | 24 | +0.42 | 1.01 | 26.34 / 24.75 | 303 |
+| ff | 2101 | 1.24 | 104.24 | 1 | 3.23 | +3.23 | 126 | 1.35 | 22 | -0.20 | 0.50 | 10.37 / 10.56 | 286 |
+| ff | 2102 | 1.17 | 104.58 | 1 | 2.96 | -2.96 | 105 | 1.31 | 41 | +0.11 | 0.48 | 10.47 / 10.81 | 284 |
+| ff | 2103 | 1.17 | 104.81 | 1 | 1.47 | -1.47 | 71 | 1.27 | 36 | -0.10 | 0.42 | 10.28 / 10.60 | 302 |
+| ff | 2104 | 1.18 | 105.33 | 1 | 2.97 | +2.97 | 76 | 1.58 | 23 | +0.06 | 0.47 | 10.42 / 10.63 | 325 |
+| ff_hot | 2101 | 1.15 | 112.57 | 1 | 2.48 | +2.48 | 126 | 1.09 | 25 | +0.01 | 0.48 | 10.99 / 11.37 | 283 |
+| ff_hot | 2102 | 1.17 | 112.47 | 1 | 3.98 | -3.98 | 105 | 1.29 | 43 | +0.14 | 0.52 | 11.14 / 11.55 | 264 |
+| ff_hot | 2103 | 1.21 | 112.85 | 1 | 2.35 | -2.35 | 77 | 1.32 | 38 | -0.03 | 0.49 | 11.03 / 11.60 | 302 |
+| ff_hot | 2104 | 1.12 | 113.38 | 1 | 2.30 | +2.30 | 76 | 1.39 | 25 | -0.14 | 0.48 | 11.05 / 11.47 | 309 |
+
+The table below sums each corner. CPU is the ngspice children's time of the four seeds and cin,
+against 12.1 to 13.3 minutes for the bench before the trim (section "A cheaper scan") and the 25
+minutes that signoff allows.
+
+| corner | trim step max (ps) | reach early / late (ps) | largest skew before (ps) | largest skew left (ps) | left within a step | CPU min, with cin |
+|---|---|---|---|---|---|---|
+| tt | 0.97 | 16.78 / 17.30 | 4.77 | 0.18 | 1 | 19.7 |
+| ss | 1.05 | 25.72 / 8.09 | 15.25 | 7.16 | 0 | 18.7 |
+| ss_cold | 1.02 | 25.94 / 21.57 | 8.37 | 0.42 | 1 | 19.4 |
+| ff | 0.50 | 10.28 / 10.56 | 3.23 | 0.20 | 1 | 20.3 |
+| ff_hot | 0.52 | 10.99 / 11.37 | 3.98 | 0.14 | 1 | 19.7 |
+
+Every seed but ss 2102 is left within one step, at most 0.42 ps. Against the largest skew of each
+sign the reach leaves a margin of 1.6 to 3.7 times at tt, ss_cold, ff and ff_hot (ss_cold: 25.94 ps
+early against +7.00, 21.57 late against -8.37). At ss the early reach is 25.72 ps against +4.61,
+but the late reach of seed 2102 is 8.09 ps against -15.25 (section 1), so the trim misses there.
+The rows met before stay met at every seed (dly_step, dly_range, dly_monotonic), and strobe_dcd,
+the untrimmed figure, stays a stretch row (1.47 to 15.25 ps over the 20 runs).
+
+The table below gives the runs without mismatch (`python3 benches/blocks/dly.py --corner C
+--nominal`), which hold the strobe rows and dcd without mismatch against the cell before the trim
+(section "Without mismatch, before and after").
+
+| corner | step_max_ps | step_min_ps | range_ps | monotonic | dcd_ps | hysteresis_mv | buf_e / buf_o (ps) | trim reach early / late (ps) | trim step max (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.72 | 1.08 | 174.5 | 1 | 1.40 | 0.000 | 82.9 / 83.8 | 16.95 / 17.41 | 0.97 |
+| ss | 2.61 | 2.04 | 290.9 | 1 | 2.37 | 0.000 | 123.7 / 123.0 | 27.31 / 22.84 | 1.03 |
+| ss_cold | 2.59 | 1.75 | 276.3 | 1 | 1.62 | 0.000 | 115.3 / 116.5 | 26.43 / 24.96 | 1.02 |
+| ff | 1.16 | 0.46 | 104.4 | 1 | 1.17 | 0.000 | 58.5 / 59.2 | 10.46 / 10.64 | 0.50 |
+| ff_hot | 1.09 | 0.67 | 112.5 | 1 | 0.26 | 0.000 | 63.8 / 63.8 | 11.06 / 11.47 | 0.48 |

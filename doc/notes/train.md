@@ -25,7 +25,7 @@ table below.
 | call | when | returns |
 |---|---|---|
 | `decision(sel_mid, sel_pd, pu_code, pd_code, vref_code)` | every clk800 falling edge while cal_en_o is high | the comparator's decision, 0 or 1, driven onto cmp_i |
-| `word(tx_word, dly_code, vref_code)` | every rck rising edge, with tx_word_o at that edge | the raw 16-bit received word, driven onto rx_word_i |
+| `word(tx_word, dly_code, vref_code, cko_code, ofs_e_code, ofs_o_code)` | every rck rising edge, with tx_word_o and the codes at that edge | the raw 16-bit received word, driven onto rx_word_i; its odd bits are ck_e's sampler's, its even bits ck_o's |
 | `rck_phase_ps` (attribute) | once | rck's rising edge after clk800's, 0 to 1250 ps |
 
 After the bring-up reaches mission (or error) the test waits for three mission counts, reads the
@@ -41,12 +41,14 @@ run() returns the results as a dict, and train.json holds the same fields. They 
 | err_code, state | ERR_CODE by name (NONE, ZQ_NULL, ...) and seq's state at the end (MISSION, ERROR, ...) |
 | vref_null, pu_code, pd_code | calibration codes from VREF_NULL, PU_CODE, PD_CODE |
 | dly_code, vref_code, shift | trained strobe delay and vref codes, word shift |
-| dly_first, dly_last, vref_first, vref_last | passing windows from DLY_WINDOW and VREF_WINDOW |
+| dly_first, dly_last, vref_first, vref_last | passing windows from DLY_WINDOW (ck_e's checker) and VREF_WINDOW (both checkers) |
+| cko_trim, ofs_e, ofs_o | trained ck_o trim and offset trims of ck_e's and ck_o's samplers, from CKO_TRIM, OFS_E_TRIM, OFS_O_TRIM |
+| cko_first, cko_last, ofs_e_first, ofs_e_last, ofs_o_first, ofs_o_last | the codes each trim search found at the first and the last edge of its window (CKO_EDGES, OFS_E_EDGES, OFS_O_EDGES), or the end code where a search stopped |
 | cal_us | simulated time in calibration (seq state CAL) |
 | train_us | simulated time from the entry into the delay sweep to the exit from the vref sweep |
 | align_us | simulated time in alignment |
 | lock, err_words | STATUS lock and ERR_WORDS after three mission counts (ctrl "all" only) |
-| trace | every sweep measurement in order as (phase "dly" or "vref", code, pass, time in us) |
+| trace | every training measurement in order as (phase, code, pass, time in us): "dly" on ck_e's checker, "cko" (the ck_o trim code) on ck_o's, "vref" on both, and "ofs" with code and pass as pairs, ck_e's sampler first |
 | states | every seq state change as (time in us, state) |
 | corner, rck_phase_ps, sim_us | the corner named by the caller, rck's phase, the simulated time |
 | cpu_s, wall_s, workdir | simulator CPU seconds, wall seconds and run folder (returned only) |
@@ -60,41 +62,47 @@ code, with the chosen code marked and the corner and training time in the title.
 A run raises TrainError, and the command exits with 1, when the build fails, the results file is
 missing or garbled or reports a failure, the cocotb test did not pass, the link object returns
 anything but 0 or 1 from decision() or a 16-bit word from word() or raises, its rck phase lies
-outside 0 to 1250 ps, or seq reaches neither mission nor error within 44 000 cycles (9000 for
+outside 0 to 1250 ps, or seq reaches neither mission nor error within 58 000 cycles (9000 for
 calibration). These bounds lie above the sum of seq's own time-outs, so a stall in the logic is
-reported by seq first. An error code also raises: a calibration, window or marker error (ZQ_NULL,
-ZQ_PULL_UP, ZQ_PULL_DOWN, DLY_WINDOW, VREF_WINDOW, ALIGN_MARKER) is returned instead with
+reported by seq first. An error code also raises: a calibration, window, trim range or marker
+error (ZQ_NULL, ZQ_PULL_UP, ZQ_PULL_DOWN, DLY_WINDOW, VREF_WINDOW, CKO_RANGE, OFS_RANGE,
+ALIGN_MARKER) is returned instead with
 `allow_error=True`, and a time-out error of seq always raises. The partial results ride on the
 exception (TrainError.result), and the command prints them before the error.
 
 ## 3. Time taken
 
-Each measured code of a sweep takes 92 cycles: 4 for the step, 1 to see the target, 16 to settle,
-64 words, and 7 for the request and acknowledge across the two clocks. A sweep of n codes that
-starts at code s and ends at centre c therefore takes 4 s + 92 n + 4 (n - 1 - c) cycles, and a
-calibration 2 + 32 (null + 1 + 64 - pu + pd + 1) cycles. The figures below come from the window
-link of tests/test_train.py (delay window 20 to 70, vref window 24 to 41, offset 7, comparator
-offset and hysteresis 9 mV), run by `python3 -m ambl.train --factory tests.test_train:window_link
---arg LINK.json`, and they equal the logic bench's full_bring_up case.
+Each measurement of training takes 88 cycles: 1 to see the target, 16 to settle, 64 words, and
+7 for the request and acknowledge across the two clocks. Each single code step walked before it
+adds 4, so a measured code of a sweep takes 92. A training stage of M measurements and S steps
+therefore takes 4 + 88 M + 4 S cycles, and a calibration 2 + 32 (null + 1 + 64 - pu + pd + 1)
+cycles. The figures below come from the window link of tests/test_train.py (delay window 20 to
+70, vref window 24 to 41, offset 7, comparator offset and hysteresis 9 mV, no skew and no sampler
+offset), run by `python3 -m pytest tests/test_train.py`.
 
-| stage | cycles | simulated time |
-|---|---|---|
-| calibration (codes 35, 42, 45) | 3330 | 4.1625 us |
-| delay sweep (centre 45) and vref sweep (from 32, centre 32) | 12 104 + 6140 = 18 244 | 22.805 us |
-| alignment (shift 8) | 783 | 0.97875 us |
+| stage | measurements, steps | cycles | simulated time |
+|---|---|---|---|
+| calibration (codes 35, 42, 45) | | 3330 | 4.1625 us |
+| delay stage: sweep, ck_o trim searches at codes 20 and 70, centre 45 | 132, 313 | 12 872 | 16.09 us |
+| vref stage: sweep from 32, offset trim searches at codes 24 and 41, centre 32 | 68, 168 | 6660 | 8.325 us |
+| alignment (shift 8) | | 783 | 0.97875 us |
 
-The windows change the training time only through the two centres, so a bring-up from reset
-that finds both windows trains in 17 792 to 18 552 cycles (22.24 to 23.19 us), within the
-specification's 40 us. These counts hold for any rck phase strictly between 0 and 1250 ps. At a
-phase of 0 (both clocks rising together) each handshake takes one cycle more, and the same link
-trained in 23.045 us.
+Training (train_us) took 19 532 cycles, 24.415 us, against 22.805 us before the trims. Without
+skew or offset each edge search measures two codes and walks four steps, so the windows alone set
+the steps, and a bring-up from reset that finds both windows trains in 18 544 to 20 448 cycles
+(23.18 to 25.56 us). A skew or an offset adds about one measurement and one step, 92 cycles, for
+each trim code between 32 and its edge (both offset trims move at once), so trims 30 codes off
+their middle add about 7 us, within the specification's 40 us. The logic bench's full_bring_up
+case (ck_o 16.7 ps late, offsets +12 and -9 mV) trained in 28.51 us. These counts hold for any
+rck phase strictly between 0 and 1250 ps. At a phase of 0 (both clocks rising together) each
+handshake takes one cycle more.
 
 A whole run with this link took 10.1 and 12.4 CPU seconds in two runs (`/usr/bin/time` over the
 command, 8.8 and 11.3 CPU s of it in the simulator), and a calibration alone 5.2 and 5.4, at a
-machine load of 5 to 6. tests/test_train.py took 41 to 47 s wall and 48 to 52 CPU s in three
-serial runs (`python3 -m pytest tests/test_train.py -p no:xdist`): 33 tests, of which seven
-simulate, the longest 12 s. Most of a run is cocotb's own work at each rck edge, and a link object adds its own
-cost over about 22 600 word() calls a bring-up.
+machine load of 5 to 6, before the trims. tests/test_train.py and tests/test_logic.py together
+took 118 s wall and 120 CPU s after them (`python3 -m pytest -q -p no:xdist tests/test_train.py
+tests/test_logic.py`, 48 tests). Most of a run is cocotb's own work at each rck edge, and a link
+object adds its own cost over about 24 000 word() calls a bring-up.
 
 ## 4. Failures met
 
