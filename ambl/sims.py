@@ -253,10 +253,7 @@ TX_PORTS = ([f"d16_{k}" for k in range(16)] + list(txclk.CLOCK_NODES)
             + [f"bst_en_{k}" for k in range(NSEG)] + ["bdly_0", "bdly_1", "pad"])
 RX_PORTS = (["dq", "strb"] + [f"vref_code_{k}" for k in range(6)]
             + [f"cko_trim_{k}" for k in range(6)]
-            + [f"ofs_e_{k}" for k in range(6)] + [f"ofs_o_{k}" for k in range(6)]
             + ["rn", "rck"] + [f"rx_{k}" for k in range(16)])
-OFS_NOMINAL = 32
-OFS_TIES = "0 0 0 0 0 vdd_rx"     # sampler offset trim at code 32, on the rails
 
 
 def code_th_levels(code):
@@ -305,10 +302,6 @@ def receive_codes(codes, rn_release_ps):
     L += ["* ck_o trim code: static levels, DC sources (code 32 unless trained)"]
     for k in range(6):
         L.append(static(f"Vck{k}", f"cko_trim_{k}", (codes.get("cko", 32) >> k) & 1))
-    L += ["* sampler offset trims: static levels, DC sources"]
-    for side in ("e", "o"):
-        code = codes.get(f"ofs_{side}", OFS_NOMINAL)
-        L += [static(f"Vof{side}{k}", f"ofs_{side}_{k}", (code >> k) & 1) for k in range(6)]
     L += ["* reset of div8, released at the word clock's capture edge"]
     L += step_source("Vrn", "rn", rn_release_ps + EDGE_PS / 2)
     return L
@@ -458,8 +451,8 @@ def transmit_run(wd, header, cells_path, parents, codes, vdd, step):
     L += ["Vcke ck_e_s 0 0", "Vcko ck_o_s 0 {vdd}",
           f"Rcke ck_e_s ck_e {RSRC_OHM:g}", f"Rcko ck_o_s ck_o {RSRC_OHM:g}",
           "Vvref vref_s 0 {vdd/2}", f"Rvref vref_s vref {RSRC_OHM:g}",
-          f"Xse dq vref ck_e {OFS_TIES} se seb vdd_rx 0 sampler",
-          f"Xso dq vref ck_o {OFS_TIES} so sob vdd_rx 0 sampler"]
+          "Xse dq vref ck_e se seb vdd_rx 0 sampler",
+          "Xso dq vref ck_o so sob vdd_rx 0 sampler"]
     L += tran_lines(tstop, saves, "tx.dat", TX_TMAX_PS, step["solver"])
     t, (dq, pad, agga, aggb) = run_deck("\n".join(L) + "\n", wd, "txrun", "tx.dat", saves, tstop)
     return read_transmit(t, dq, pad, agga, aggb, vdd, t_agg_a, t_agg_b)

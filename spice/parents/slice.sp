@@ -29,8 +29,7 @@
 *   (in, static driver codes, thermometer); pad (inout, the driver's bump node, to the channel);
 *   dq (in, the far pad, from the channel); strb (in, rail strobe from the spine);
 *   vref_code_0..vref_code_5 (in, static); cko_trim_0..cko_trim_5 (in, static, binary: strb_buf's
-*   ck_o trim, 32 nominal, higher is a later ck_o); ofs_e_0..ofs_e_5, ofs_o_0..ofs_o_5 (in, static,
-*   offset trims of the ck_e and ck_o samplers, code 32 nominal); rn (in, rail, low resets div8);
+*   ck_o trim, 32 nominal, higher is a later ck_o); rn (in, rail, low resets div8);
 *   rck (out, word clock);
 *   rx_0..rx_15 (out, the received word on rck); cal_en sel_pd sel_mid (in, static, from zq_cal);
 *   zq (inout, the bump to the off-slice RZQ); cmp (out, the comparator's decision); vdd_tx
@@ -111,14 +110,14 @@ Cw_ser ser vss {cw}
 * receive half (vdd_rx)
 * ---------------------------------------------------------------------------------------------
 .subckt slice_rx dq strb vref_code_0 vref_code_1 vref_code_2 vref_code_3 vref_code_4 vref_code_5
-+ cko_trim_0 cko_trim_1 cko_trim_2 cko_trim_3 cko_trim_4 cko_trim_5 ofs_e_0 ofs_e_1 ofs_e_2 ofs_e_3
-+ ofs_e_4 ofs_e_5 ofs_o_0 ofs_o_1 ofs_o_2 ofs_o_3 ofs_o_4 ofs_o_5 rn rck rx_0 rx_1 rx_2 rx_3 rx_4
++ cko_trim_0 cko_trim_1 cko_trim_2 cko_trim_3 cko_trim_4 cko_trim_5
++ rn rck rx_0 rx_1 rx_2 rx_3 rx_4
 + rx_5 rx_6 rx_7 rx_8 rx_9 rx_10 rx_11 rx_12 rx_13 rx_14 rx_15 ck_e ck_o vref vdd_rx vss
 .param cw={0.15f*cfac*wlf}
 Xsb strb cko_trim_0 cko_trim_1 cko_trim_2 cko_trim_3 cko_trim_4 cko_trim_5 ck_e ck_o vdd_rx vss
 + strb_buf
-Xse dq vref ck_e ofs_e_0 ofs_e_1 ofs_e_2 ofs_e_3 ofs_e_4 ofs_e_5 se seb vdd_rx vss sampler
-Xso dq vref ck_o ofs_o_0 ofs_o_1 ofs_o_2 ofs_o_3 ofs_o_4 ofs_o_5 so sob vdd_rx vss sampler
+Xse dq vref ck_e se seb vdd_rx vss sampler
+Xso dq vref ck_o so sob vdd_rx vss sampler
 Xvr vref_code_0 vref_code_1 vref_code_2 vref_code_3 vref_code_4 vref_code_5 vref vdd_rx vss vref_dac
 Xdiv ck_e rn rck vdd_rx vss div8
 Xde se ck_e rck rx_1 rx_3 rx_5 rx_7 rx_9 rx_11 rx_13 rx_15 vdd_rx vss demux8
@@ -158,8 +157,8 @@ Cw_sob sob vss {cw}
 + bst_en_46 bst_en_47 bst_en_48 bst_en_49 bst_en_50 bst_en_51 bst_en_52 bst_en_53 bst_en_54
 + bst_en_55 bst_en_56 bst_en_57 bst_en_58 bst_en_59 bst_en_60 bst_en_61 bst_en_62 bst_en_63 bdly_0
 + bdly_1 pad dq strb vref_code_0 vref_code_1 vref_code_2 vref_code_3 vref_code_4 vref_code_5
-+ cko_trim_0 cko_trim_1 cko_trim_2 cko_trim_3 cko_trim_4 cko_trim_5 ofs_e_0 ofs_e_1 ofs_e_2 ofs_e_3
-+ ofs_e_4 ofs_e_5 ofs_o_0 ofs_o_1 ofs_o_2 ofs_o_3 ofs_o_4 ofs_o_5 rn rck rx_0 rx_1 rx_2 rx_3 rx_4
++ cko_trim_0 cko_trim_1 cko_trim_2 cko_trim_3 cko_trim_4 cko_trim_5
++ rn rck rx_0 rx_1 rx_2 rx_3 rx_4
 + rx_5 rx_6 rx_7 rx_8 rx_9 rx_10 rx_11 rx_12 rx_13 rx_14 rx_15 cal_en sel_pd sel_mid zq cmp vdd_tx
 + vdd_rx vss
 Xtx d16_0 d16_1 d16_2 d16_3 d16_4 d16_5 d16_6 d16_7 d16_8 d16_9 d16_10 d16_11 d16_12 d16_13 d16_14
@@ -184,8 +183,8 @@ Xtx d16_0 d16_1 d16_2 d16_3 d16_4 d16_5 d16_6 d16_7 d16_8 d16_9 d16_10 d16_11 d1
 + bst_en_56 bst_en_57 bst_en_58 bst_en_59 bst_en_60 bst_en_61 bst_en_62 bst_en_63 bdly_0 bdly_1 pad
 + vdd_tx vss slice_tx
 Xrx dq strb vref_code_0 vref_code_1 vref_code_2 vref_code_3 vref_code_4 vref_code_5 cko_trim_0
-+ cko_trim_1 cko_trim_2 cko_trim_3 cko_trim_4 cko_trim_5 ofs_e_0 ofs_e_1 ofs_e_2 ofs_e_3 ofs_e_4
-+ ofs_e_5 ofs_o_0 ofs_o_1 ofs_o_2 ofs_o_3 ofs_o_4 ofs_o_5 rn rck rx_0 rx_1 rx_2 rx_3 rx_4 rx_5 rx_6
++ cko_trim_1 cko_trim_2 cko_trim_3 cko_trim_4 cko_trim_5
++ rn rck rx_0 rx_1 rx_2 rx_3 rx_4 rx_5 rx_6
 + rx_7 rx_8 rx_9 rx_10 rx_11 rx_12 rx_13 rx_14 rx_15 ck_e ck_o vref vdd_rx vss slice_rx
 * ---------------------------------------------------------------------------------------------
 * calibration
@@ -204,10 +203,9 @@ Xzq pu_en_0 pu_en_1 pu_en_2 pu_en_3 pu_en_4 pu_en_5 pu_en_6 pu_en_7 pu_en_8 pu_e
 + pd_en_46 pd_en_47 pd_en_48 pd_en_49 pd_en_50 pd_en_51 pd_en_52 pd_en_53 pd_en_54 pd_en_55 pd_en_56
 + pd_en_57 pd_en_58 pd_en_59 pd_en_60 pd_en_61 pd_en_62 pd_en_63 cal_en sel_pd sel_mid zq cmp_in
 + vdd_tx vss zq_replica
-* comparator on clk800, clock held low unless cal_en. Its offset trim is tied to code 32 (ofs_5
-* high, the rest low), because calibration nulls the comparator's offset through vref.
+* comparator on clk800, clock held low unless cal_en
 Xckc clk800 cal_en ck_cal vdd_rx vss zq_ckgate
-Xcmp cmp_in vref ck_cal vss vss vss vss vss vdd_rx cmp cmpb vdd_rx vss sampler
+Xcmp cmp_in vref ck_cal cmp cmpb vdd_rx vss sampler
 * wire loads of the nets the calibration adds
 Cw_cmp_in cmp_in vss {0.15f*cfac*wlf}
 Cw_ck_cal ck_cal vss {0.15f*cfac*wlf}
