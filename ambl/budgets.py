@@ -54,12 +54,11 @@ def calibrate(wd, vdd, hysteresis_mv, z_pu, z_pd):
     return res
 
 
-# The pair of drawn offsets that the second training sees: ck_e's sampler takes the draw one
-# sigma above the median of the corner's draws and ck_o's the draw one sigma below it.
-OFFSET_PAIR_QUANTILES = {"e": 0.8413, "o": 0.1587}
-TRIM_FIELDS = ("cko_trim", "ofs_e", "ofs_o")
-SEARCH_FIELDS = ("cko_first", "cko_last", "ofs_e_first", "ofs_e_last", "ofs_o_first",
-                 "ofs_o_last")
+# The second training's offsets: ck_e's sampler takes the largest of the corner's draws and
+# ck_o's the smallest. The shared vref leaves each about 2 sigma of 32 draws, near the 3 sigma /
+# sqrt(2) that the band counts when nothing is drawn.
+TRIM_FIELDS = ("cko_trim",)
+SEARCH_FIELDS = ("cko_first", "cko_last")
 
 
 def training(wd, blocks, name="train", offsets_mv=None, cko_skew_ps=None):
@@ -89,12 +88,12 @@ def trims_of(res):
 
 
 def offset_pair(draws_mv):
-    """The drawn offsets (mV) of the second training: OFFSET_PAIR_QUANTILES of the draws."""
+    """The drawn offsets (mV) of the second training: the largest draw on ck_e's sampler, the
+    smallest on ck_o's."""
     ranked = np.sort(np.asarray(draws_mv, float))
     if len(ranked) < 2:
         raise BudgetError("fewer than two offset draws")
-    return {name: float(ranked[int(round(q * (len(ranked) - 1)))])
-            for name, q in OFFSET_PAIR_QUANTILES.items()}
+    return {"e": float(ranked[-1]), "o": float(ranked[0])}
 
 
 def outcome(link, res):
@@ -136,8 +135,10 @@ def trainings_of_blocks(wd, blocks):
 
 
 def prepare(corner, wd, header, cells_path, cells_text, overrides=None, beh=(), step=None,
-            boost=sims.BOOST_SEGMENTS, jobs=3, bdly=sims.BOOST_DELAY):
-    """Block runs, the model and both trainings at the corner: (blocks, trainings())."""
+            boost=sims.BOOST_SEGMENTS, jobs=3, bdly=sims.BOOST_DELAY, second=True):
+    """Block runs, the model and both trainings at the corner: (blocks, trainings()). Without
+    the second training (the lane takes the first one's codes alone) the worst seed's strobe run
+    is left out too, and the trainings hold "first" alone."""
     from . import samplerfig
     wd = pathlib.Path(wd)
     step = step or {"tmax_ps": sims.TMAX_PS, "solver": sims.SOLVER}
@@ -153,8 +154,10 @@ def prepare(corner, wd, header, cells_path, cells_text, overrides=None, beh=(), 
         return calibrate(wd / "cal", vdd, smp["hysteresis_mean_mv"], z_pu, z_pd)
 
     blocks = sims.run_blocks(corner, wd, header, cells_path, cells_text, overrides or {}, beh,
-                             step, cal, sampler_figures, sampler_cells, boost=boost, jobs=jobs,
-                             bdly=bdly)
+                             step, cal, sampler_figures, boost=boost, jobs=jobs, bdly=bdly,
+                             seeded=second)
+    if not second:
+        return blocks, {"first": outcome(model.Link(blocks), training(wd, blocks))}
     return blocks, trainings_of_blocks(wd, blocks)
 
 
@@ -265,14 +268,17 @@ def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST
 def training_lines(runs):
     """The printed codes, errors and times of both trainings: first_* is the lane's, second_*
     the worse sign's, second_late_* and second_early_* each sign's."""
-    lines = [f"second_skew_ps = {runs['skew_ps']:.3f}",
-             f"second_offset_e_mv = {runs['offsets_mv']['e']:.3f}",
-             f"second_offset_o_mv = {runs['offsets_mv']['o']:.3f}",
-             f"second_sign = {runs['margin']}"]
+    named = [("first", "first")]
+    lines = []
+    if "margin" in runs:
+        lines = [f"second_skew_ps = {runs['skew_ps']:.3f}",
+                 f"second_offset_e_mv = {runs['offsets_mv']['e']:.3f}",
+                 f"second_offset_o_mv = {runs['offsets_mv']['o']:.3f}",
+                 f"second_sign = {runs['margin']}"]
+        named += [("second_late", "late"), ("second_early", "early"), ("second", runs["margin"])]
     keys = ("dly_code", "vref_code") + TRIM_FIELDS + ("shift", "dly_first", "dly_last",
                                                       "vref_first", "vref_last") + SEARCH_FIELDS
-    for prefix, name in (("first", "first"), ("second_late", "late"),
-                         ("second_early", "early"), ("second", runs["margin"])):
+    for prefix, name in named:
         run = runs[name]
         res = run["result"]
         for key in keys:

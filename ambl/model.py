@@ -31,22 +31,17 @@ highest zero over every pattern of the surrounding bits (a two-state search over
 the rise and fall responses stay apart) and every aggressor pattern. The eye over given bit
 streams folds v(t) over those streams as the lane does (ambl.eye).
 
-Trims. ck_o's trim code k moves ck_o by cko_trim_ps[k] (relative to code 32), and a skew s
-drawn for the margin moves it by s more. Each sampler's offset trim code k moves its trip point
-by ofs_trim_mv[k] (relative to code 32). A model saved without the tables reads them as zero.
+Trim. ck_o's trim code k moves ck_o by cko_trim_ps[k] (relative to code 32), and a skew s
+drawn for the margin moves it by s more. A model saved without the table reads it as zero.
 
 Margin. At the trained codes the eye at each sampler is open between its deterministic edges
-t_L and t_R where the lowest one clears vref + o + f + dv and the highest zero stays under
-vref + o + f - dv, o being that sampler's drawn offset (0 unless drawn) and f its offset trim,
-with
+t_L and t_R where the lowest one clears vref + o + dv and the highest zero stays under
+vref + o - dv, o being that sampler's drawn offset (0 unless drawn), with
 
-    dv = offset left + hysteresis / 2 + 7 sigma_noise + half a vref step.
+    dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + 7 sigma_noise + half a vref step.
 
-With the offset trims the offset left is half the trim's largest step (its quantisation; the
-trim's own mismatch is not counted, because its table comes from nominal devices). Without them
-the shared vref is trained on both samplers, so it absorbs the mean of their offsets and leaves
-(o_e - o_o) / 2 to each, a sigma of sigma_offset / sqrt(2), 3 sigma counted; a drawn pair
-replaces that term. Random
+The shared vref is trained on both samplers, so it absorbs the mean of their offsets and leaves
+(o_e - o_o) / 2 to each, a sigma of sigma_offset / sqrt(2). A drawn pair replaces that term. Random
 jitter of sigma_rj moves each edge inward by Q sigma_rj, Q(1e-12) = 7.034, so the dual-Dirac
 bathtub reaches 1e-12 at t_L + Q sigma_rj and t_R - Q sigma_rj. margin_ui is twice the smaller of
 the left and right margins from the trained sampling instant, over both samplers, in UI, at the
@@ -82,13 +77,8 @@ TRIM_CODES = 64
 
 
 class Trims(NamedTuple):
-    """The receiver's trim codes: ck_o's delay and each sampler's offset (32 is nominal)."""
+    """The receiver's trim codes: ck_o's delay (32 is nominal)."""
     cko: int = 32
-    ofs_e: int = 32
-    ofs_o: int = 32
-
-    def offset(self, sampler):
-        return self.ofs_e if sampler == "e" else self.ofs_o
 
 
 NOMINAL = Trims()
@@ -229,8 +219,6 @@ class Link:
 
         # trims, and ck_o's drawn skew
         self.cko_trim = trim_table(stb.get("cko_trim_ps"), "cko_trim_ps")
-        self.ofs_trim = 1e-3 * trim_table(smp.get("ofs_trim_mv"), "ofs_trim_mv")
-        self.offset_trimmed = smp.get("ofs_trim_mv") is not None
         skew = cko_skew_ps if cko_skew_ps is not None else blocks.get("cko_skew_ps", 0.0)
         self.cko_skew = float(skew)
         self.z_pu = np.asarray(blocks["z_pu"], float)
@@ -310,8 +298,8 @@ class Link:
         return float((base + self.dly[int(code)]) % T6_PS)
 
     def threshold(self, sampler, vref, trims=NOMINAL):
-        """A sampler's trip point (V): vref, its drawn offset and its offset trim."""
-        return vref + self.offsets[sampler] + self.ofs_trim[check_trim(trims.offset(sampler))]
+        """A sampler's trip point (V): vref and its drawn offset."""
+        return vref + self.offsets[sampler]
 
     def rn_release(self, code):
         return sims.rn_release_ps(self.clock_phase("e", code), self.rn_phase)
@@ -430,10 +418,7 @@ class Link:
     # ---- margin -------------------------------------------------------------------------
 
     def offset_left(self):
-        """The band's offset term (V): half the offset trim's largest step with the trims; without
-        them 3 sigma / sqrt(2), or nothing for a drawn pair."""
-        if self.offset_trimmed:
-            return 0.5 * float(np.max(np.abs(np.diff(self.ofs_trim))))
+        """The band's offset term (V): 3 sigma / sqrt(2), or nothing for a drawn pair."""
         if self.offsets_drawn:
             return 0.0
         return OFFSET_SIGMAS * self.offset_sigma / math.sqrt(2)
@@ -623,9 +608,8 @@ class TrainingLink:
             self.plans[(code, cko)] = (shifts, q, tables)
         return self.plans[(code, cko)]
 
-    def word(self, tx_word, dly_code, vref_code, cko_code=NOMINAL.cko, ofs_e_code=NOMINAL.ofs_e,
-             ofs_o_code=NOMINAL.ofs_o):
-        trims = Trims(check_trim(cko_code), check_trim(ofs_e_code), check_trim(ofs_o_code))
+    def word(self, tx_word, dly_code, vref_code, cko_code=NOMINAL.cko):
+        trims = Trims(check_trim(cko_code))
         for k in range(WORD_BITS):
             self.bits.append((int(tx_word) >> k) & 1)
         shifts, q, tables = self._plan(int(dly_code), trims.cko)

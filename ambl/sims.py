@@ -637,15 +637,15 @@ def read_strobe(t, cke, cko, rck, vdd, t_rn):
 # ---------------------------------------------------------------------------------------------
 
 def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step, calibrate,
-               sampler_figures, sampler_cells, boost=BOOST_SEGMENTS, jobs=3, bdly=BOOST_DELAY):
-    """Every block run of the corner: the sampler, the strobe shape and the trims' tables beside
+               sampler_figures, boost=BOOST_SEGMENTS, jobs=3, bdly=BOOST_DELAY, seeded=True):
+    """Every block run of the corner: the sampler, the strobe shape and ck_o's trim tables beside
     the driver's chain (unit conductances, calibration on them, the transmit run at the
     calibrated counts), then the strobe run. calibrate(z_pu, z_pd, sampler) returns the logic's
-    codes; sampler_figures(wd) the sampler's. ck_o's trim table is taken twice, as drawn and
-    under the draws of the dly bench's worst seed. Returns a dict of everything the link model
-    and the lane take.
+    codes; sampler_figures(wd) the sampler's. ck_o's trim table is taken as drawn and, when
+    seeded, under the draws of the dly bench's worst seed. Returns a dict of everything the link
+    model and the lane take.
     """
-    from . import samplerfig, strobe
+    from . import strobe
     wd = pathlib.Path(wd)
     vdd = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M).group(1))
     cpu, out = {}, {}
@@ -670,15 +670,14 @@ def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step,
         f_shape = pool.submit(strobe_shape, corner, wd / "strobe", cells_text, beh)
         f_tx = pool.submit(tx_chain, f_smp)
         f_cko = pool.submit(strobe.cko_trim_table, corner, wd / "cko", netlist_text=cells_text)
-        f_seed = pool.submit(strobe.cko_trim_table, corner, wd / "cko_seed",
-                             netlist_text=cells_text, seed=WORST_DLY_SEED[corner])
-        f_ofs = pool.submit(samplerfig.ofs_trim_table, corner, wd / "ofs",
-                            netlist_text=sampler_cells)
+        f_seed = seeded and pool.submit(strobe.cko_trim_table, corner, wd / "cko_seed",
+                                        netlist_text=cells_text, seed=WORST_DLY_SEED[corner])
         d_shape, d0 = f_shape.result()
         f_tx.result()
-        smp = dict(f_smp.result(), **trim_table(f_ofs.result(), "ofs_trim_mv"))
+        smp = f_smp.result()
         cko = trim_table(f_cko.result(), "cko_trim_ps")
-        seeded = dict(trim_table(f_seed.result(), "cko_trim_ps"), seed=WORST_DLY_SEED[corner])
+        seed = f_seed and dict(trim_table(f_seed.result(), "cko_trim_ps"),
+                               seed=WORST_DLY_SEED[corner])
     cpu["parallel"] = child_cpu_s() - start
 
     # ck_e at code 0 predicted from the unloaded shape run (DQS pins to ck_e) and the source
@@ -687,14 +686,14 @@ def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step,
     ck = strobe_run(wd / "stbrun", header, cells_path, out["parents"], out["codes"], vdd, step,
                     guess)
     cpu["stbrun"] = child_cpu_s() - start
-    out.update(corner=corner, vdd=vdd, strobe=dict(ck, **cko), strobe_seed=seeded,
+    out.update(corner=corner, vdd=vdd, strobe=dict(ck, **cko), strobe_seed=seed or None,
                dly_ps=d_shape, dly0_unloaded_ps=d0, sampler=smp, cpu_s=cpu)
     return out
 
 
 def trim_table(result, name):
-    """A trim table of the strobe or sampler helpers, checked: 64 finite values, 0 at code 32,
-    with ck_o's skew (ps) at code 32 when it is ck_o's."""
+    """ck_o's trim table, checked: 64 finite values, 0 at code 32, with ck_o's skew (ps) at code
+    32."""
     values = np.asarray(result.get(name, ()), float)
     if values.shape != (64,) or not np.all(np.isfinite(values)):
         raise LaneError(f"{name} holds {values.size} values, not 64 finite ones")

@@ -313,9 +313,12 @@ def print_figures(blocks, runs):
         print(f"strobe_{k} = {stb[k]:.4f}")
     print(f"strobe_rn_edges = {stb['rn_edges']}")
     seed = blocks["strobe_seed"]
-    print(f"strobe_seed = {seed['seed']}")
-    print(f"strobe_seed_skew_ps = {seed['skew_ps']:.4f}")
-    for name, table in (("cko_trim", stb["cko_trim_ps"]), ("cko_trim_seed", seed["cko_trim_ps"])):
+    tables = [("cko_trim", stb["cko_trim_ps"])]
+    if seed:
+        print(f"strobe_seed = {seed['seed']}")
+        print(f"strobe_seed_skew_ps = {seed['skew_ps']:.4f}")
+        tables.append(("cko_trim_seed", seed["cko_trim_ps"]))
+    for name, table in tables:
         print(f"{name}_step_max_ps = {np.max(np.abs(np.diff(table))):.4f}")
         print(f"{name}_code0_ps = {table[0]:.4f}")
         print(f"{name}_code63_ps = {table[-1]:.4f}")
@@ -323,12 +326,13 @@ def print_figures(blocks, runs):
         print(f"sampler_{k} = {float(smp[k]):.4f}")
     for k in ("offset_draws", "hysteresis_draws"):
         print(f"sampler_{k} = {int(smp[k])}")
-    print(f"ofs_trim_step_max_mv = {np.max(np.abs(np.diff(smp['ofs_trim_mv']))):.4f}")
-    print(f"ofs_trim_code0_mv = {smp['ofs_trim_mv'][0]:.4f}")
-    print(f"ofs_trim_code63_mv = {smp['ofs_trim_mv'][-1]:.4f}")
     for k in ("cal_us", "train_us", "align_us"):
         if first.get(k) is not None:
             print(f"{k} = {float(first[k]):.4f}")
+    if "margin" not in runs:
+        print("* the second training and its margin are the model bench's; the lane runs at the "
+              "first training's codes")
+        return
     for line in budgets.margin_lines(runs):
         print(line)
     worse = runs[runs["margin"]]["tables"]
@@ -374,7 +378,8 @@ def main(argv=None):
     # Block runs, the model, calibration and training on it
     start = child_cpu_s()
     blocks, runs = budgets.prepare(corner, wd, header, cells_path, cells_text, args.parents,
-                                   args.beh_set, step, jobs=args.jobs)
+                                   args.beh_set, step, jobs=args.jobs,
+                                   second=args.stop_before_deck)
     print(f"cpu_s_blocks = {child_cpu_s() - start:.1f}")
     print_figures(blocks, runs)
     if args.stop_before_deck:
@@ -387,7 +392,7 @@ def main(argv=None):
         raise LaneError(f"the first training stopped with {first['error']}: the lane has no codes")
     trained, link, trims = first["result"], first["link"], first["trims"]
     codes = dict(blocks["codes"], dly=int(trained["dly_code"]), vref=int(trained["vref_code"]),
-                 cko=trims.cko, ofs_e=trims.ofs_e, ofs_o=trims.ofs_o,
+                 cko=trims.cko,
                  dqs_rise_ps=txclk.t6_ps(0, T0_PS) % T6_PS)
     shift = int(trained["shift"])
     shift_model, _ = link.word_shift(codes["dly"], trims.cko)

@@ -77,7 +77,7 @@ def main(argv):
     link = model.Link(blocks)
     trained = json.loads((wd / "train" / "train.json").read_text())
     code, vref_code = int(trained["dly_code"]), int(trained["vref_code"])
-    trims = model.Trims(int(trained["cko_trim"]), int(trained["ofs_e"]), int(trained["ofs_o"]))
+    trims = model.Trims(int(trained["cko_trim"]))
     tx = blocks["tx"]
 
     # the lane's own streams and its waveform

@@ -389,14 +389,12 @@ def test_lane_deck_drives_every_bench_source_through_its_impedance():
     assert "Vvc5 vref_code_5 0 {vdd}" in lines
 
 
-def test_lane_deck_ties_the_trims_to_the_trained_codes():
-    # ck_o's trim 40 (101000), ck_e's sampler 21 (010101), ck_o's sampler 50 (110010); a deck
-    # without trained trims ties all three to 32
+def test_lane_deck_ties_the_trim_to_the_trained_code():
+    # ck_o's trim 40 (101000); a deck without a trained trim ties it to 32
     lane = _lane_module()
     tx = {"t_launch_ps": 1400.0, "agg_delay_ps": 30.0, "t_data_even_ps": 1450.0}
-    codes = dict(CODES, cko=40, ofs_e=21, ofs_o=50)
-    for trims, want in ((codes, {"cko_trim": 40, "ofs_e": 21, "ofs_o": 50}),
-                        (CODES, {"cko_trim": 32, "ofs_e": 32, "ofs_o": 32})):
+    codes = dict(CODES, cko=40)
+    for trims, want in ((codes, {"cko_trim": 40}), (CODES, {"cko_trim": 32})):
         deck = lane.lane_deck("t", "* header", "cells.sp", "* parents", prbs.prbs7_words(2),
                               trims, lane.aggressors(tx, 4000.0), 4000.0, ["v(dq)"])
         tied = {}

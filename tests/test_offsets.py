@@ -5,7 +5,7 @@ import pytest
 
 from ambl import model, sims, train
 from tests.test_model import blocks
-from tests.test_trims import OFS_STEP_MV, with_trims
+from tests.test_trims import with_trims
 
 UI = sims.UI_PS
 SWING = 0.12
@@ -26,40 +26,32 @@ def narrow_eye():
 
 
 def trained(tmp_path, offsets_mv):
-    """Training with the samplers' offset trims and ck_o's trim in the model. Without tables
-    every trim code reads alike and training would stop on the trims' range errors."""
+    """Training with ck_o's trim in the model: without its table every trim code reads alike and
+    training would stop on the trim's range error."""
     path = tmp_path / "model.json"
     model.save(with_trims(narrow_eye()), path, offsets_mv=offsets_mv)
     res = train.run("ambl.model:training_link", str(path), tmp_path / "train")
-    trims = model.Trims(int(res["cko_trim"]), int(res["ofs_e"]), int(res["ofs_o"]))
+    trims = model.Trims(int(res["cko_trim"]))
     return int(res["dly_code"]), int(res["vref_code"]), trims, model.Link(model.load(path))
 
 
 def test_common_offset_moves_vref_and_keeps_the_margin(tmp_path):
-    # +20 mV on both samplers is 3.66 vref steps (5.47 mV at 0.7 V): the vref sweep runs with the
-    # offset trims at 32, so vref moves down by 3 or 4 codes, and what is left is at most half a
-    # step, 2.7 mV or 1.4 ps an edge, at the trims' middle codes and at those training found
+    # +20 mV on both samplers is 3.66 vref steps (5.47 mV at 0.7 V): vref moves down by 3 or 4
+    # codes, and what is left is at most half a step, 2.7 mV or 1.4 ps an edge
     code, vref_code, trims, link = trained(tmp_path, {"e": 20.0, "o": 20.0})
     assert 3 <= CENTRE_CODE - vref_code <= 4
     plain = model.Link(with_trims(narrow_eye()))
-    without = plain.margin_ui(code, CENTRE_CODE, trims=model.Trims(trims.cko))
-    tolerance = 2 * SLOPE_PS_PER_MV * 2.74 / UI
-    assert link.margin_ui(code, vref_code, trims=model.Trims(trims.cko)) == pytest.approx(
-        without, abs=tolerance)
-    assert link.margin_ui(code, vref_code, trims=trims) == pytest.approx(without, abs=tolerance)
+    without = plain.margin_ui(code, CENTRE_CODE, trims=trims)
+    with_offsets = link.margin_ui(code, vref_code, trims=trims)
+    assert with_offsets == pytest.approx(without, abs=2 * SLOPE_PS_PER_MV * 2.74 / UI)
 
 
-def test_opposite_offsets_cost_the_slope_times_the_offset_until_trimmed(tmp_path):
-    # vref cannot serve both: it stays at the middle and, with the offset trims at 32, each
-    # sampler decides 20 mV off it, which moves every edge of its eye 10 ps inward, so twice the
-    # smaller side loses 20 ps. The trims found by training take that back to within a step.
+def test_opposite_offsets_cost_the_slope_times_the_offset(tmp_path):
+    # vref cannot serve both: it stays at the middle and each sampler decides 20 mV off it,
+    # which moves every edge of its eye 10 ps inward, so twice the smaller side loses 20 ps
     code, vref_code, trims, link = trained(tmp_path, {"e": 20.0, "o": -20.0})
     assert abs(vref_code - CENTRE_CODE) <= 1
     plain = model.Link(with_trims(narrow_eye()))
-    without = plain.margin_ui(code, CENTRE_CODE, trims=model.Trims(trims.cko))
+    without = plain.margin_ui(code, CENTRE_CODE, trims=trims)
     cost = 2 * SLOPE_PS_PER_MV * 20.0 / UI
-    at_middle = model.Trims(trims.cko, 32, 32)
-    assert without - link.margin_ui(code, vref_code, trims=at_middle) == pytest.approx(cost,
-                                                                                      abs=0.02)
-    step = 2 * SLOPE_PS_PER_MV * OFS_STEP_MV / UI
-    assert without - link.margin_ui(code, vref_code, trims=trims) <= step + 0.02
+    assert without - link.margin_ui(code, vref_code, trims=trims) == pytest.approx(cost, abs=0.02)

@@ -8,12 +8,12 @@ import pytest
 
 from ambl import budgets, model, sims
 from tests.test_offsets import narrow_eye
-from tests.test_trims import CKO_STEP_PS, OFS_STEP_MV, with_trims
+from tests.test_trims import CKO_STEP_PS, with_trims
 
 UI = sims.UI_PS
 SKEW_PS = 10.0
 PAIR_MV = {"e": 20.0, "o": -20.0}
-WINDOW_ERRORS = {"DLY_WINDOW", "VREF_WINDOW", "CKO_RANGE", "OFS_RANGE"}
+WINDOW_ERRORS = {"DLY_WINDOW", "VREF_WINDOW", "CKO_RANGE"}
 
 
 def calibrated(folder, data):
@@ -41,8 +41,6 @@ def test_the_first_training_runs_as_the_lane_without_mismatch(skewed):
     assert first["error"] == "NONE"
     assert first["link"].cko_skew == 0.0 and first["link"].offsets == {"e": 0.0, "o": 0.0}
     assert abs(first["trims"].cko - 32) <= 1
-    for name in ("ofs_e", "ofs_o"):
-        assert abs(getattr(first["trims"], name) - 32) <= 1
 
 
 def test_the_second_training_moves_the_ck_o_trim_by_the_skew_over_the_step(skewed):
@@ -55,9 +53,9 @@ def test_the_second_training_moves_the_ck_o_trim_by_the_skew_over_the_step(skewe
         assert moved == pytest.approx(-sign * SKEW_PS / CKO_STEP_PS, abs=1.5)
 
 
-def test_offsets_of_either_sign_are_trimmed_to_within_a_step_of_each_centre(skewed):
-    # the eye is centred on 0.35 V, so each sampler's trip point after training is vref, its
-    # offset and its trim; vref stays within a code of the middle since the offsets cancel
+def test_opposite_offsets_leave_vref_in_the_middle_and_each_trip_point_off_it(skewed):
+    # the eye is centred on 0.35 V and the offsets cancel in the shared vref, so each sampler's
+    # trip point stays its own offset off the middle, within a vref step
     for name in ("late", "early"):
         run = skewed[name]
         res, link, trims = run["result"], run["link"], run["trims"]
@@ -65,7 +63,7 @@ def test_offsets_of_either_sign_are_trimmed_to_within_a_step_of_each_centre(skew
         vref = model.vref_volts(int(res["vref_code"]), link.vdd)
         for sampler in ("e", "o"):
             left = link.threshold(sampler, vref, trims) - 0.35
-            assert abs(left) <= 1e-3 * OFS_STEP_MV + 1e-9, (name, sampler, left)
+            assert abs(left - 1e-3 * PAIR_MV[sampler]) <= link.vdd / model.VREF_DIV, (name, sampler)
 
 
 def test_the_margin_counts_the_worse_sign_and_lines_name_both(skewed):
@@ -73,7 +71,7 @@ def test_the_margin_counts_the_worse_sign_and_lines_name_both(skewed):
     assert worse == min(skewed[k]["tables"]["margin_ui"] for k in ("late", "early"))
     lines = budgets.training_lines(skewed)
     for prefix in ("first", "second", "second_late", "second_early"):
-        for key in ("dly_code", "vref_code", "cko_trim", "ofs_e", "ofs_o", "train_us",
+        for key in ("dly_code", "vref_code", "cko_trim", "train_us",
                     "train_error", "margin_ui"):
             assert sum(line.startswith(f"{prefix}_{key} = ") for line in lines) == 1
     assert f"second_margin_ui = {worse:.4f}" in lines
