@@ -31,8 +31,6 @@ module ambl_core
   output logic [VREF_CODE_W-1:0] vref_code_o,
   output logic [DLY_CODE_W-1:0]  dly_code_o,
   output logic [TRIM_CODE_W-1:0] cko_trim_o,
-  output logic [TRIM_CODE_W-1:0] ofs_e_o,
-  output logic [TRIM_CODE_W-1:0] ofs_o_o,
   output logic [BST_W-1:0]       bst_o,
   output logic [BDLY_W-1:0]      bdly_o,
   output logic                   div_rst_no,
@@ -61,10 +59,9 @@ module ambl_core
   logic                   train_busy, train_done, train_req;
   logic [ERR_W-1:0]       train_err;
   logic [VREF_CODE_W-1:0] train_vref;
-  logic [DLY_CODE_W-1:0]  train_first, train_last;
-  logic [DLY_CODE_W-1:0]  dly_first_q, dly_last_q, vref_first_q, vref_last_q;
-  logic [TRIM_CODE_W-1:0] cko_first, cko_last, ofs_e_first, ofs_e_last;
-  logic [TRIM_CODE_W-1:0] ofs_o_first, ofs_o_last;
+  logic [DLY_CODE_W-1:0]  dly_first, dly_last, coarse_first, coarse_last;
+  logic [VREF_CODE_W-1:0] vref_first, vref_last, level, guard;
+  logic [TRIM_CODE_W-1:0] cko_first, cko_last;
 
   // measurement crossing
   logic                    seq_req, meas_keep, meas_done, meas_marker;
@@ -87,47 +84,45 @@ module ambl_core
   // Registers
   // ------------------------------------------------------------------------------------------
   regs u_regs (
-    .clk_i         (clk800_i),
-    .rst_ni        (rst_ni),
-    .addr_i        (reg_addr_i),
-    .wdata_i       (reg_wdata_i),
-    .write_i       (reg_write_i),
-    .read_i        (reg_read_i),
-    .rdata_o       (reg_rdata_o),
-    .error_o       (reg_error_o),
-    .start_o       (start),
-    .clear_o       (clear),
-    .cal_en_o      (cal_en),
-    .dly_en_o      (dly_en),
-    .vref_en_o     (vref_en),
-    .align_en_o    (align_en),
-    .bst_o         (bst_o),
-    .bdly_o        (bdly_o),
-    .state_i       (seq_state),
-    .busy_i        (seq_busy),
-    .lock_i        (lock_o),
-    .err_i         (err_o),
-    .pu_code_i     (pu_code_o),
-    .pd_code_i     (pd_code_o),
-    .vref_null_i   (zq_vref),
-    .vref_code_i   (train_vref),
-    .dly_code_i    (dly_code_o),
-    .cko_trim_i    (cko_trim_o),
-    .ofs_e_i       (ofs_e_o),
-    .ofs_o_i       (ofs_o_o),
-    .shift_i       (shift),
-    .dly_first_i   (dly_first_q),
-    .dly_last_i    (dly_last_q),
-    .vref_first_i  (vref_first_q),
-    .vref_last_i   (vref_last_q),
-    .cko_first_i   (cko_first),
-    .cko_last_i    (cko_last),
-    .ofs_e_first_i (ofs_e_first),
-    .ofs_e_last_i  (ofs_e_last),
-    .ofs_o_first_i (ofs_o_first),
-    .ofs_o_last_i  (ofs_o_last),
-    .err_words_i   (err_words),
-    .err_bits_i    (err_bits)
+    .clk_i          (clk800_i),
+    .rst_ni         (rst_ni),
+    .addr_i         (reg_addr_i),
+    .wdata_i        (reg_wdata_i),
+    .write_i        (reg_write_i),
+    .read_i         (reg_read_i),
+    .rdata_o        (reg_rdata_o),
+    .error_o        (reg_error_o),
+    .start_o        (start),
+    .clear_o        (clear),
+    .cal_en_o       (cal_en),
+    .dly_en_o       (dly_en),
+    .vref_en_o      (vref_en),
+    .align_en_o     (align_en),
+    .bst_o          (bst_o),
+    .bdly_o         (bdly_o),
+    .state_i        (seq_state),
+    .busy_i         (seq_busy),
+    .lock_i         (lock_o),
+    .err_i          (err_o),
+    .pu_code_i      (pu_code_o),
+    .pd_code_i      (pd_code_o),
+    .vref_null_i    (zq_vref),
+    .vref_code_i    (train_vref),
+    .dly_code_i     (dly_code_o),
+    .cko_trim_i     (cko_trim_o),
+    .shift_i        (shift),
+    .dly_first_i    (dly_first),
+    .dly_last_i     (dly_last),
+    .coarse_first_i (coarse_first),
+    .coarse_last_i  (coarse_last),
+    .vref_first_i   (vref_first),
+    .vref_last_i    (vref_last),
+    .level_i        (level),
+    .guard_i        (guard),
+    .cko_first_i    (cko_first),
+    .cko_last_i     (cko_last),
+    .err_words_i    (err_words),
+    .err_bits_i     (err_bits)
   );
 
   // ------------------------------------------------------------------------------------------
@@ -161,49 +156,31 @@ module ambl_core
   // Training
   // ------------------------------------------------------------------------------------------
   eye_train u_eye_train (
-    .clk_i         (clk800_i),
-    .rst_ni        (rst_ni),
-    .start_i       (train_start),
-    .vref_mode_i   (train_vref_mode),
-    .abort_i       (train_abort),
-    .meas_req_o    (train_req),
-    .meas_done_i   (meas_done),
-    .meas_pass_i   (meas_pass),
-    .dly_code_o    (dly_code_o),
-    .vref_code_o   (train_vref),
-    .cko_trim_o    (cko_trim_o),
-    .ofs_e_o       (ofs_e_o),
-    .ofs_o_o       (ofs_o_o),
-    .first_o       (train_first),
-    .last_o        (train_last),
-    .cko_first_o   (cko_first),
-    .cko_last_o    (cko_last),
-    .ofs_e_first_o (ofs_e_first),
-    .ofs_e_last_o  (ofs_e_last),
-    .ofs_o_first_o (ofs_o_first),
-    .ofs_o_last_o  (ofs_o_last),
-    .busy_o        (train_busy),
-    .done_o        (train_done),
-    .err_o         (train_err)
+    .clk_i          (clk800_i),
+    .rst_ni         (rst_ni),
+    .start_i        (train_start),
+    .vref_mode_i    (train_vref_mode),
+    .abort_i        (train_abort),
+    .meas_req_o     (train_req),
+    .meas_done_i    (meas_done),
+    .meas_pass_i    (meas_pass),
+    .dly_code_o     (dly_code_o),
+    .vref_code_o    (train_vref),
+    .cko_trim_o     (cko_trim_o),
+    .dly_first_o    (dly_first),
+    .dly_last_o     (dly_last),
+    .coarse_first_o (coarse_first),
+    .coarse_last_o  (coarse_last),
+    .vref_first_o   (vref_first),
+    .vref_last_o    (vref_last),
+    .level_o        (level),
+    .guard_o        (guard),
+    .cko_first_o    (cko_first),
+    .cko_last_o     (cko_last),
+    .busy_o         (train_busy),
+    .done_o         (train_done),
+    .err_o          (train_err)
   );
-
-  // windows kept per sweep for the registers
-  always_ff @(posedge clk800_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      dly_first_q  <= '0;
-      dly_last_q   <= '0;
-      vref_first_q <= '0;
-      vref_last_q  <= '0;
-    end else if (train_done && !train_start) begin
-      if (train_vref_mode) begin
-        vref_first_q <= train_first;
-        vref_last_q  <= train_last;
-      end else begin
-        dly_first_q <= train_first;
-        dly_last_q  <= train_last;
-      end
-    end
-  end
 
   // the comparator's reference comes from the calibration while it runs
   assign vref_code_o = zq_busy ? zq_vref : train_vref;

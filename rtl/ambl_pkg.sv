@@ -25,7 +25,7 @@ package ambl_pkg;
   // vref code 32 is vdd/2
   localparam logic [VREF_CODE_W-1:0] VREF_CODE_MID = 6'd32;
 
-  // trim code 32 is the nominal ck_o delay and no added sampler offset
+  // trim code 32 is the nominal ck_o delay
   localparam logic [TRIM_CODE_W-1:0] TRIM_CODE_MID = 6'd32;
 
   // -------------------------------------------------------------------------------------------
@@ -50,15 +50,15 @@ package ambl_pkg;
   localparam int unsigned RCK_ALIVE_EDGES   = 4;
 
   // Seq's time-outs, each above its stage's longest normal run. A measurement costs 88 cycles
-  // (settle, 64 words, crossing) and a code step 4. The delay stage measures at most 225 codes
-  // (128 swept, two ck_o trim searches of at most 33 and 64) and walks at most 797 steps, about
-  // 23 000 cycles; the vref stage at most 161 codes (both offset trims searched at once) and
-  // 606 steps, about 16 600.
-  localparam int unsigned TIMEOUT_W              = 15;
+  // (settle, 64 words, crossing) and a code step 4. The delay stage measures at most 644 times
+  // (128 coarse codes, 64 vref codes, 129 guarded codes and 97 ck_o trim codes, the last two
+  // at both guard levels) and walks at most about 8400 steps, about 90 000 cycles; the vref
+  // stage measures 64 codes and walks at most 158 steps, about 6300.
+  localparam int unsigned TIMEOUT_W              = 17;
   localparam int unsigned RCK_TIMEOUT_CYCLES     = 64;
   localparam int unsigned CAL_TIMEOUT_CYCLES     = 8192;
-  localparam int unsigned DLY_TIMEOUT_CYCLES     = 26000;
-  localparam int unsigned VREF_TIMEOUT_CYCLES    = 19000;
+  localparam int unsigned DLY_TIMEOUT_CYCLES     = 96000;
+  localparam int unsigned VREF_TIMEOUT_CYCLES    = 8192;
   localparam int unsigned ALIGN_TIMEOUT_CYCLES   = 2400;
   localparam int unsigned MISSION_TIMEOUT_CYCLES = 256;
   localparam int unsigned ABORT_TIMEOUT_CYCLES   = 1024;
@@ -124,7 +124,7 @@ package ambl_pkg;
     ERR_MISSION_TIMEOUT = 4'd12,
     ERR_ABORT_TIMEOUT   = 4'd13,
     ERR_CKO_RANGE       = 4'd14,
-    ERR_OFS_RANGE       = 4'd15
+    ERR_GUARD_WINDOW    = 4'd15
   } err_e;
 
   // -------------------------------------------------------------------------------------------
@@ -149,16 +149,15 @@ package ambl_pkg;
     REG_ERR_WORDS   = 8'h0c,
     REG_ERR_BITS    = 8'h0d,
     REG_CKO_TRIM    = 8'h0e,
-    REG_OFS_E_TRIM  = 8'h0f,
-    REG_OFS_O_TRIM  = 8'h10,
-    REG_CKO_EDGES   = 8'h11,
-    REG_OFS_E_EDGES = 8'h12,
-    REG_OFS_O_EDGES = 8'h13
+    REG_CKO_EDGES   = 8'h0f,
+    REG_DLY_COARSE  = 8'h10,
+    REG_GUARD       = 8'h11
   } reg_addr_e;
 
-  // Trim codes read in bits 5:0 of their registers. An EDGES register holds the code found at
-  // the window's first edge in bits 5:0 and at its last edge in bits 13:8; a search stopped at
-  // an end of the range leaves that end code.
+  // DLY_WINDOW holds the guarded window and DLY_COARSE the window at one vref level. CKO_EDGES
+  // holds the trim code found at the guarded window's first edge in bits 5:0 and at its last
+  // in bits 13:8, or the end code where a search stopped. GUARD holds the guard in bits 5:0
+  // and the vref code midway between the two guard levels in bits 13:8.
 
   // CTRL fields; start and clear read as 0
   localparam int unsigned CTRL_START     = 0;

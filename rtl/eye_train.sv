@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------------------------
-// eye_train.sv    Delay and vref sweeps, ck_o and offset trim searches
+// eye_train.sv    Delay and vref sweeps, guarded window, ck_o trim search
 // ---------------------------------------------------------------------------------------------
 
 module eye_train
@@ -16,16 +16,16 @@ module eye_train
   output logic [DLY_CODE_W-1:0]  dly_code_o,
   output logic [VREF_CODE_W-1:0] vref_code_o,
   output logic [TRIM_CODE_W-1:0] cko_trim_o,
-  output logic [TRIM_CODE_W-1:0] ofs_e_o,
-  output logic [TRIM_CODE_W-1:0] ofs_o_o,
-  output logic [DLY_CODE_W-1:0]  first_o,
-  output logic [DLY_CODE_W-1:0]  last_o,
+  output logic [DLY_CODE_W-1:0]  dly_first_o,
+  output logic [DLY_CODE_W-1:0]  dly_last_o,
+  output logic [DLY_CODE_W-1:0]  coarse_first_o,
+  output logic [DLY_CODE_W-1:0]  coarse_last_o,
+  output logic [VREF_CODE_W-1:0] vref_first_o,
+  output logic [VREF_CODE_W-1:0] vref_last_o,
+  output logic [VREF_CODE_W-1:0] level_o,
+  output logic [VREF_CODE_W-1:0] guard_o,
   output logic [TRIM_CODE_W-1:0] cko_first_o,
   output logic [TRIM_CODE_W-1:0] cko_last_o,
-  output logic [TRIM_CODE_W-1:0] ofs_e_first_o,
-  output logic [TRIM_CODE_W-1:0] ofs_e_last_o,
-  output logic [TRIM_CODE_W-1:0] ofs_o_first_o,
-  output logic [TRIM_CODE_W-1:0] ofs_o_last_o,
   output logic                   busy_o,
   output logic                   done_o,
   output logic [ERR_W-1:0]       err_o
@@ -41,23 +41,14 @@ module eye_train
 
   typedef enum logic [2:0] {
     PH_DLY,
+    PH_HEIGHT,
+    PH_GUARD_FIRST,
+    PH_GUARD_LAST,
     PH_CKO_FIRST,
     PH_CKO_LAST,
     PH_VREF,
-    PH_OFS_FIRST,
-    PH_OFS_LAST,
     PH_END
   } phase_e;
-
-  // trims, and the checker that judges each
-  localparam int unsigned TRIMS     = 3;
-  localparam int unsigned TRIM_CKO  = 0;
-  localparam int unsigned TRIM_OFSE = 1;
-  localparam int unsigned TRIM_OFSO = 2;
-  localparam logic [TRIMS-1:0] CKO_TRIMS = 3'b001;
-  localparam logic [TRIMS-1:0] OFS_TRIMS = 3'b110;
-
-  typedef logic [TRIMS-1:0][TRIM_CODE_W-1:0] trims_t;
 
   state_e                    state_q, state_d;
   phase_e                    phase_q, phase_d;
@@ -66,90 +57,119 @@ module eye_train
   logic [DLY_CODE_W-1:0]     dly_tgt_q, dly_tgt_d;
   logic [VREF_CODE_W-1:0]    vref_q, vref_d;
   logic [VREF_CODE_W-1:0]    vref_tgt_q, vref_tgt_d;
-  trims_t                    trim_q, trim_d;
-  trims_t                    trim_tgt_q, trim_tgt_d;
-  trims_t                    edge_first_q, edge_first_d;
-  trims_t                    edge_last_q, edge_last_d;
-  logic [TRIMS-1:0]          started_q, started_d;
-  logic [TRIMS-1:0]          pass0_q, pass0_d;
-  logic [TRIMS-1:0]          found_q, found_d;
+  logic [TRIM_CODE_W-1:0]    cko_q, cko_d;
+  logic [TRIM_CODE_W-1:0]    cko_tgt_q, cko_tgt_d;
+  logic [TRIM_CODE_W-1:0]    cko_first_q, cko_first_d;
+  logic [TRIM_CODE_W-1:0]    cko_last_q, cko_last_d;
+  logic                      started_q, started_d;
+  logic                      pass0_q, pass0_d;
+  logic                      second_q, second_d;
   logic [WALK_STEP_W-1:0]    step_q, step_d;
   logic [TRAIN_SETTLE_W-1:0] settle_q, settle_d;
   logic                      run_q, run_d;
   logic [DLY_CODE_W-1:0]     run_first_q, run_first_d;
   logic [DLY_CODE_W:0]       best_len_q, best_len_d;
   logic [DLY_CODE_W-1:0]     best_first_q, best_first_d;
+  logic [DLY_CODE_W-1:0]     coarse_first_q, coarse_first_d;
+  logic [DLY_CODE_W-1:0]     coarse_last_q, coarse_last_d;
   logic [DLY_CODE_W-1:0]     first_q, first_d;
   logic [DLY_CODE_W-1:0]     last_q, last_d;
-  logic [DLY_CODE_W-1:0]     centre_q, centre_d;
+  logic [VREF_CODE_W-1:0]    vref_first_q, vref_first_d;
+  logic [VREF_CODE_W-1:0]    vref_last_q, vref_last_d;
+  logic [VREF_CODE_W-1:0]    level_q, level_d;
+  logic [VREF_CODE_W-1:0]    guard_q, guard_d;
   logic                      done_q, done_d;
   err_e                      err_q, err_d;
 
-  logic                      vref_mode;
+  logic                      on_vref;
   logic [DLY_CODE_W-1:0]     code;
   logic [DLY_CODE_W-1:0]     code_max;
   logic [DLY_CODE_W:0]       run_len;
   logic [DLY_CODE_W:0]       cur_len;
-  logic [DLY_CODE_W-1:0]     centre;
+  logic [DLY_CODE_W-1:0]     sweep_first;
+  logic [DLY_CODE_W-1:0]     sweep_last;
+  logic [DLY_CODE_W-1:0]     sweep_centre;
+  logic [VREF_CODE_W-1:0]    sweep_guard;
+  logic                      sweep_pass;
+  logic                      level_pass;
+  logic [VREF_CODE_W-1:0]    level_hi;
+  logic [VREF_CODE_W-1:0]    level_lo;
   logic                      at_target;
   logic                      step_now;
-  logic [TRIMS-1:0]          searched;
-  logic [TRIMS-1:0]          trim_pass;
-  logic [TRIMS-1:0]          ref_pass;
-  logic [TRIMS-1:0]          up;
   logic                      last_edge;
+  logic                      ref_pass;
+  logic                      up;
+  logic [TRIM_CODE_W-1:0]    cko_next;
 
-  assign vref_mode = (phase_q == PH_VREF);
-  assign code      = vref_mode ? DLY_CODE_W'(vref_q) : dly_q;
-  assign code_max  = vref_mode ? DLY_CODE_W'(VREF_CODE_MAX) : DLY_CODE_MAX;
-  assign at_target = (dly_q == dly_tgt_q) && (vref_q == vref_tgt_q) && (trim_q == trim_tgt_q);
-  assign step_now  = (step_q == WALK_STEP_W'(WALK_STEP_CYCLES - 1));
-  assign run_len   = {1'b0, code} - {1'b0, run_first_q} + 1'b1;
-  assign cur_len   = run_q ? run_len : (DLY_CODE_W+1)'(1);
-  assign centre    = best_first_q + DLY_CODE_W'((best_len_q - 1'b1) >> 1);
-
-  assign searched = (phase_q == PH_CKO_FIRST || phase_q == PH_CKO_LAST) ? CKO_TRIMS : OFS_TRIMS;
-  assign last_edge = (phase_q == PH_CKO_LAST || phase_q == PH_OFS_LAST);
-
-  assign trim_pass[TRIM_CKO]  = meas_pass_i[CK_O];
-  assign trim_pass[TRIM_OFSE] = meas_pass_i[CK_E];
-  assign trim_pass[TRIM_OFSO] = meas_pass_i[CK_O];
-
-  // the first result of a search sets its direction: toward the edge from either side
-  assign ref_pass = (started_q & pass0_q) | (~started_q & trim_pass);
-  assign up       = ~(ref_pass ^ {TRIMS{last_edge}});
+  function automatic logic [DLY_CODE_W-1:0] centre_of(logic [DLY_CODE_W-1:0] first,
+                                                      logic [DLY_CODE_W-1:0] last);
+    return first + ((last - first) >> 1);
+  endfunction
 
   function automatic logic [TRIM_CODE_W-1:0] midway(logic [TRIM_CODE_W-1:0] a,
                                                     logic [TRIM_CODE_W-1:0] b);
     return TRIM_CODE_W'(({1'b0, a} + {1'b0, b} + 1'b1) >> 1);
   endfunction
 
+  // sweeps
+  assign on_vref      = (phase_q == PH_HEIGHT || phase_q == PH_VREF);
+  assign code         = on_vref ? DLY_CODE_W'(vref_q) : dly_q;
+  assign code_max     = on_vref ? DLY_CODE_W'(VREF_CODE_MAX) : DLY_CODE_MAX;
+  assign run_len      = {1'b0, code} - {1'b0, run_first_q} + 1'b1;
+  assign cur_len      = run_q ? run_len : (DLY_CODE_W+1)'(1);
+  assign sweep_first  = best_first_q;
+  assign sweep_last   = best_first_q + best_len_q[DLY_CODE_W-1:0] - 1'b1;
+  assign sweep_centre = centre_of(sweep_first, sweep_last);
+  assign sweep_guard  = VREF_CODE_W'((sweep_last - sweep_first) >> 2);
+  assign sweep_pass   = (phase_q == PH_VREF) ? &meas_pass_i : meas_pass_i[CK_E];
+
+  // Two guard levels, each inside the height sweep's window, so neither needs a clamp. The
+  // guarded sweep judges ck_e's checker and the ck_o trim searches ck_o's.
+  assign level_hi   = level_q + guard_q;
+  assign level_lo   = level_q - guard_q;
+  assign level_pass = (phase_q == PH_CKO_FIRST || phase_q == PH_CKO_LAST) ?
+                      meas_pass_i[CK_O] : meas_pass_i[CK_E];
+
+  assign at_target = (dly_q == dly_tgt_q) && (vref_q == vref_tgt_q) && (cko_q == cko_tgt_q);
+  assign step_now  = (step_q == WALK_STEP_W'(WALK_STEP_CYCLES - 1));
+  assign last_edge = (phase_q == PH_GUARD_LAST || phase_q == PH_CKO_LAST);
+
+  // the first result of a trim search sets its direction: toward the edge from either side
+  assign ref_pass = started_q ? pass0_q : level_pass;
+  assign up       = ~(ref_pass ^ last_edge);
+
   always_comb begin
-    state_d      = state_q;
-    phase_d      = phase_q;
-    measure_d    = measure_q;
-    dly_d        = dly_q;
-    dly_tgt_d    = dly_tgt_q;
-    vref_d       = vref_q;
-    vref_tgt_d   = vref_tgt_q;
-    trim_d       = trim_q;
-    trim_tgt_d   = trim_tgt_q;
-    edge_first_d = edge_first_q;
-    edge_last_d  = edge_last_q;
-    started_d    = started_q;
-    pass0_d      = pass0_q;
-    found_d      = found_q;
-    step_d       = step_q;
-    settle_d     = settle_q;
-    run_d        = run_q;
-    run_first_d  = run_first_q;
-    best_len_d   = best_len_q;
-    best_first_d = best_first_q;
-    first_d      = first_q;
-    last_d       = last_q;
-    centre_d     = centre_q;
-    done_d       = done_q;
-    err_d        = err_q;
+    state_d        = state_q;
+    phase_d        = phase_q;
+    measure_d      = measure_q;
+    dly_d          = dly_q;
+    dly_tgt_d      = dly_tgt_q;
+    vref_d         = vref_q;
+    vref_tgt_d     = vref_tgt_q;
+    cko_d          = cko_q;
+    cko_tgt_d      = cko_tgt_q;
+    cko_first_d    = cko_first_q;
+    cko_last_d     = cko_last_q;
+    started_d      = started_q;
+    pass0_d        = pass0_q;
+    second_d       = second_q;
+    step_d         = step_q;
+    settle_d       = settle_q;
+    run_d          = run_q;
+    run_first_d    = run_first_q;
+    best_len_d     = best_len_q;
+    best_first_d   = best_first_q;
+    coarse_first_d = coarse_first_q;
+    coarse_last_d  = coarse_last_q;
+    first_d        = first_q;
+    last_d         = last_q;
+    vref_first_d   = vref_first_q;
+    vref_last_d    = vref_last_q;
+    level_d        = level_q;
+    guard_d        = guard_q;
+    done_d         = done_q;
+    err_d          = err_q;
+    cko_next       = cko_q;
 
     unique case (state_q)
       IDLE: ;
@@ -164,15 +184,8 @@ module eye_train
           if (measure_q) state_d = SETTLE;
         end else if (step_now) begin
           step_d = '0;
-          if (trim_q[TRIM_CKO] != trim_tgt_q[TRIM_CKO]) begin
-            trim_d[TRIM_CKO] = (trim_q[TRIM_CKO] < trim_tgt_q[TRIM_CKO]) ?
-                               trim_q[TRIM_CKO] + 1'b1 : trim_q[TRIM_CKO] - 1'b1;
-          end else if (trim_q[TRIM_OFSE] != trim_tgt_q[TRIM_OFSE]) begin
-            trim_d[TRIM_OFSE] = (trim_q[TRIM_OFSE] < trim_tgt_q[TRIM_OFSE]) ?
-                                trim_q[TRIM_OFSE] + 1'b1 : trim_q[TRIM_OFSE] - 1'b1;
-          end else if (trim_q[TRIM_OFSO] != trim_tgt_q[TRIM_OFSO]) begin
-            trim_d[TRIM_OFSO] = (trim_q[TRIM_OFSO] < trim_tgt_q[TRIM_OFSO]) ?
-                                trim_q[TRIM_OFSO] + 1'b1 : trim_q[TRIM_OFSO] - 1'b1;
+          if (cko_q != cko_tgt_q) begin
+            cko_d = (cko_q < cko_tgt_q) ? cko_q + 1'b1 : cko_q - 1'b1;
           end else if (vref_q != vref_tgt_q) begin
             vref_d = (vref_q < vref_tgt_q) ? vref_q + 1'b1 : vref_q - 1'b1;
           end else begin
@@ -195,10 +208,9 @@ module eye_train
           step_d  = '0;
           state_d = WALK;
 
-          // Sweeps: the delay sweep judges ck_e's checker, the vref sweep both. The longest
-          // run of passing codes is kept.
-          if (phase_q == PH_DLY || phase_q == PH_VREF) begin
-            if (vref_mode ? &meas_pass_i : meas_pass_i[CK_E]) begin
+          // Sweeps: the longest run of passing codes is kept.
+          if (phase_q == PH_DLY || on_vref) begin
+            if (sweep_pass) begin
               run_d       = 1'b1;
               run_first_d = run_q ? run_first_q : code;
               if (cur_len > best_len_q) begin
@@ -211,125 +223,163 @@ module eye_train
 
             if (code == code_max) begin
               state_d = FINISH;
-            end else if (vref_mode) begin
+            end else if (on_vref) begin
               vref_tgt_d = vref_q + 1'b1;
             end else begin
               dly_tgt_d = dly_q + 1'b1;
             end
 
-          // Trim searches, one trim or both offsets at once, each on its own checker. At the
-          // window's first edge a passing code steps down until it fails and a failing one up
-          // until it passes; at the last edge the other way. The edge is the passing code of
-          // the two where the result turned.
+          // A code passes at both guard levels. The level vref stands at is measured first,
+          // and the other only after a pass there, so vref crosses between them once a code.
+          end else if (level_pass && !second_q && guard_q != '0) begin
+            second_d   = 1'b1;
+            vref_tgt_d = (vref_q == level_hi) ? level_lo : level_hi;
+
           end else begin
-            for (int t = 0; t < TRIMS; t++) begin
-              if (searched[t] && !found_q[t]) begin
-                if (!started_q[t]) begin
-                  started_d[t] = 1'b1;
-                  pass0_d[t]   = trim_pass[t];
-                end
+            second_d = 1'b0;
+            unique case (phase_q)
 
-                if (started_q[t] && trim_pass[t] != pass0_q[t]) begin
-                  found_d[t]    = 1'b1;
-                  trim_tgt_d[t] = trim_pass[t] ? trim_q[t] :
-                                  up[t] ? trim_q[t] - 1'b1 : trim_q[t] + 1'b1;
-                end else if (up[t] ? (trim_q[t] == TRIM_CODE_MAX) : (trim_q[t] == '0)) begin
-                  err_d = (t == TRIM_CKO) ? ERR_CKO_RANGE : ERR_OFS_RANGE;
+              // guarded window, searched inward from each end of the coarse one
+              PH_GUARD_FIRST: begin
+                if (level_pass) begin
+                  first_d   = dly_q;
+                  phase_d   = PH_GUARD_LAST;
+                  dly_tgt_d = coarse_last_q;
+                end else if (dly_q == coarse_last_q) begin
+                  err_d = ERR_GUARD_WINDOW;
                 end else begin
-                  trim_tgt_d[t] = up[t] ? trim_q[t] + 1'b1 : trim_q[t] - 1'b1;
+                  dly_tgt_d = dly_q + 1'b1;
+                end
+              end
+
+              PH_GUARD_LAST: begin
+                if (level_pass) begin
+                  last_d    = dly_q;
+                  phase_d   = PH_CKO_FIRST;
+                  dly_tgt_d = first_q;
+                  started_d = 1'b0;
+                end else if (dly_q == first_q) begin
+                  err_d = ERR_GUARD_WINDOW;
+                end else begin
+                  dly_tgt_d = dly_q - 1'b1;
+                end
+              end
+
+              // ck_o trim at each edge of the guarded window. At the first edge a passing code
+              // steps down until it fails and a failing one up until it passes; at the last
+              // edge the other way. The edge is the passing code of the two where it turned.
+              default: begin
+                if (!started_q) begin
+                  started_d = 1'b1;
+                  pass0_d   = level_pass;
                 end
 
-                if (last_edge) edge_last_d[t]  = trim_tgt_d[t];
-                else           edge_first_d[t] = trim_tgt_d[t];
-              end
-            end
+                if (started_q && level_pass != pass0_q) begin
+                  if (!level_pass) cko_next = up ? cko_q - 1'b1 : cko_q + 1'b1;
+                  if (last_edge) begin
+                    phase_d    = PH_END;
+                    measure_d  = 1'b0;
+                    done_d     = 1'b1;
+                    dly_tgt_d  = centre_of(first_q, last_q);
+                    vref_tgt_d = level_q;
+                    cko_tgt_d  = midway(cko_first_q, cko_next);
+                  end else begin
+                    phase_d   = PH_CKO_LAST;
+                    started_d = 1'b0;
+                    dly_tgt_d = last_q;
+                    cko_tgt_d = cko_next;
+                  end
+                end else if (up ? (cko_q == TRIM_CODE_MAX) : (cko_q == '0)) begin
+                  err_d = ERR_CKO_RANGE;
+                end else begin
+                  cko_next  = up ? cko_q + 1'b1 : cko_q - 1'b1;
+                  cko_tgt_d = cko_next;
+                end
 
-            // A search at an end of its range stops training: its trims go back to nominal and
-            // the swept code to the centre of its window, so the link still runs on ck_e.
-            if (err_d != ERR_NONE) begin
-              phase_d   = PH_END;
-              measure_d = 1'b0;
-              done_d    = 1'b1;
-              for (int t = 0; t < TRIMS; t++) begin
-                if (searched[t]) trim_tgt_d[t] = TRIM_CODE_MID;
+                if (last_edge) cko_last_d  = cko_next;
+                else           cko_first_d = cko_next;
               end
-              if (searched == CKO_TRIMS) dly_tgt_d  = centre_q;
-              else                       vref_tgt_d = VREF_CODE_W'(centre_q);
-            end else if ((found_d & searched) == searched) begin
-              started_d = '0;
-              found_d   = '0;
-              unique case (phase_q)
-                PH_CKO_FIRST: begin
-                  phase_d   = PH_CKO_LAST;
-                  dly_tgt_d = last_q;
-                end
-                PH_CKO_LAST: begin
-                  phase_d                = PH_END;
-                  measure_d              = 1'b0;
-                  done_d                 = 1'b1;
-                  dly_tgt_d              = centre_q;
-                  trim_tgt_d[TRIM_CKO]   = midway(edge_first_q[TRIM_CKO],
-                                                  edge_last_d[TRIM_CKO]);
-                end
-                PH_OFS_FIRST: begin
-                  phase_d    = PH_OFS_LAST;
-                  vref_tgt_d = VREF_CODE_W'(last_q);
-                end
-                default: begin
-                  phase_d               = PH_END;
-                  measure_d             = 1'b0;
-                  done_d                = 1'b1;
-                  vref_tgt_d            = VREF_CODE_W'(centre_q);
-                  trim_tgt_d[TRIM_OFSE] = midway(edge_first_q[TRIM_OFSE],
-                                                 edge_last_d[TRIM_OFSE]);
-                  trim_tgt_d[TRIM_OFSO] = midway(edge_first_q[TRIM_OFSO],
-                                                 edge_last_d[TRIM_OFSO]);
-                end
-              endcase
+            endcase
+
+            // Range and window errors stop training. A closed guarded window walks the delay
+            // code back to 0; a trim at an end of its range goes back to nominal with the
+            // delay code on the guarded window's centre, so the link still runs on ck_e.
+            if (err_d == ERR_GUARD_WINDOW) begin
+              phase_d    = PH_END;
+              measure_d  = 1'b0;
+              done_d     = 1'b1;
+              first_d    = '0;
+              last_d     = '0;
+              dly_tgt_d  = '0;
+              vref_tgt_d = level_q;
+            end else if (err_d == ERR_CKO_RANGE) begin
+              phase_d    = PH_END;
+              measure_d  = 1'b0;
+              done_d     = 1'b1;
+              cko_tgt_d  = TRIM_CODE_MID;
+              dly_tgt_d  = centre_of(first_q, last_q);
+              vref_tgt_d = level_q;
             end
           end
         end
       end
 
-      // An empty window is an error and the code walks back (delay to 0, vref to the middle).
-      // Otherwise the searches of the trims start at the window's first edge.
+      // An empty window is an error: the delay code walks back to 0, vref to the middle.
       FINISH: begin
-        step_d  = '0;
-        state_d = WALK;
+        step_d       = '0;
+        state_d      = WALK;
+        run_d        = 1'b0;
+        best_len_d   = '0;
+        best_first_d = '0;
         if (best_len_q == '0) begin
           phase_d   = PH_END;
           measure_d = 1'b0;
           done_d    = 1'b1;
-          first_d   = '0;
-          last_d    = '0;
-          if (vref_mode) begin
-            err_d      = ERR_VREF_WINDOW;
-            vref_tgt_d = VREF_CODE_MID;
-          end else begin
+          if (phase_q == PH_DLY) begin
             err_d     = ERR_DLY_WINDOW;
             dly_tgt_d = '0;
+          end else begin
+            err_d      = ERR_VREF_WINDOW;
+            vref_tgt_d = VREF_CODE_MID;
           end
         end else begin
-          first_d   = best_first_q;
-          last_d    = best_first_q + best_len_q[DLY_CODE_W-1:0] - 1'b1;
-          centre_d  = centre;
-          started_d = '0;
-          found_d   = '0;
-          if (vref_mode) begin
-            phase_d    = PH_OFS_FIRST;
-            vref_tgt_d = VREF_CODE_W'(best_first_q);
-          end else begin
-            phase_d   = PH_CKO_FIRST;
-            dly_tgt_d = best_first_q;
-          end
+          unique case (phase_q)
+            PH_DLY: begin
+              coarse_first_d = sweep_first;
+              coarse_last_d  = sweep_last;
+              phase_d        = PH_HEIGHT;
+              dly_tgt_d      = sweep_centre;
+              vref_tgt_d     = '0;
+            end
+
+            // The guard is a quarter of the eye's height at the coarse centre, so the guarded
+            // sweep judges the middle half of it.
+            PH_HEIGHT: begin
+              level_d    = VREF_CODE_W'(sweep_centre);
+              guard_d    = sweep_guard;
+              phase_d    = PH_GUARD_FIRST;
+              second_d   = 1'b0;
+              vref_tgt_d = VREF_CODE_W'(sweep_centre) + sweep_guard;
+              dly_tgt_d  = coarse_first_q;
+            end
+
+            default: begin
+              vref_first_d = VREF_CODE_W'(sweep_first);
+              vref_last_d  = VREF_CODE_W'(sweep_last);
+              phase_d      = PH_END;
+              measure_d    = 1'b0;
+              done_d       = 1'b1;
+              vref_tgt_d   = VREF_CODE_W'(sweep_centre);
+            end
+          endcase
         end
       end
 
       default: state_d = IDLE;
     endcase
 
-    // A delay sweep starts from delay code 0 with every trim nominal, a vref sweep from vref
-    // code 0 with the offset trims nominal.
+    // A delay stage starts from delay code 0 with the trim nominal and the vref code in use, a
+    // vref stage from vref code 0 at the trained delay code and trim.
     if (start_i) begin
       state_d      = WALK;
       measure_d    = 1'b1;
@@ -337,23 +387,27 @@ module eye_train
       run_d        = 1'b0;
       best_len_d   = '0;
       best_first_d = '0;
-      started_d    = '0;
-      found_d      = '0;
+      started_d    = 1'b0;
+      second_d     = 1'b0;
       done_d       = 1'b0;
       err_d        = ERR_NONE;
-      for (int t = 0; t < TRIMS; t++) begin
-        if (!vref_mode_i || OFS_TRIMS[t]) begin
-          trim_tgt_d[t]   = TRIM_CODE_MID;
-          edge_first_d[t] = '0;
-          edge_last_d[t]  = '0;
-        end
-      end
       if (vref_mode_i) begin
-        phase_d    = PH_VREF;
-        vref_tgt_d = '0;
+        phase_d      = PH_VREF;
+        vref_tgt_d   = '0;
+        vref_first_d = '0;
+        vref_last_d  = '0;
       end else begin
-        phase_d   = PH_DLY;
-        dly_tgt_d = '0;
+        phase_d        = PH_DLY;
+        dly_tgt_d      = '0;
+        cko_tgt_d      = TRIM_CODE_MID;
+        coarse_first_d = '0;
+        coarse_last_d  = '0;
+        first_d        = '0;
+        last_d         = '0;
+        level_d        = '0;
+        guard_d        = '0;
+        cko_first_d    = '0;
+        cko_last_d     = '0;
       end
     end else if (abort_i && state_q != IDLE) begin
       state_d    = WALK;
@@ -363,84 +417,92 @@ module eye_train
       done_d     = 1'b0;
       dly_tgt_d  = '0;
       vref_tgt_d = vref_q;
-      for (int t = 0; t < TRIMS; t++) begin
-        trim_tgt_d[t] = TRIM_CODE_MID;
-      end
+      cko_tgt_d  = TRIM_CODE_MID;
     end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q      <= IDLE;
-      phase_q      <= PH_END;
-      measure_q    <= 1'b0;
-      dly_q        <= '0;
-      dly_tgt_q    <= '0;
-      vref_q       <= VREF_CODE_MID;
-      vref_tgt_q   <= VREF_CODE_MID;
-      trim_q       <= {TRIMS{TRIM_CODE_MID}};
-      trim_tgt_q   <= {TRIMS{TRIM_CODE_MID}};
-      edge_first_q <= '0;
-      edge_last_q  <= '0;
-      started_q    <= '0;
-      pass0_q      <= '0;
-      found_q      <= '0;
-      step_q       <= '0;
-      settle_q     <= '0;
-      run_q        <= 1'b0;
-      run_first_q  <= '0;
-      best_len_q   <= '0;
-      best_first_q <= '0;
-      first_q      <= '0;
-      last_q       <= '0;
-      centre_q     <= '0;
-      done_q       <= 1'b0;
-      err_q        <= ERR_NONE;
+      state_q        <= IDLE;
+      phase_q        <= PH_END;
+      measure_q      <= 1'b0;
+      dly_q          <= '0;
+      dly_tgt_q      <= '0;
+      vref_q         <= VREF_CODE_MID;
+      vref_tgt_q     <= VREF_CODE_MID;
+      cko_q          <= TRIM_CODE_MID;
+      cko_tgt_q      <= TRIM_CODE_MID;
+      cko_first_q    <= '0;
+      cko_last_q     <= '0;
+      started_q      <= 1'b0;
+      pass0_q        <= 1'b0;
+      second_q       <= 1'b0;
+      step_q         <= '0;
+      settle_q       <= '0;
+      run_q          <= 1'b0;
+      run_first_q    <= '0;
+      best_len_q     <= '0;
+      best_first_q   <= '0;
+      coarse_first_q <= '0;
+      coarse_last_q  <= '0;
+      first_q        <= '0;
+      last_q         <= '0;
+      vref_first_q   <= '0;
+      vref_last_q    <= '0;
+      level_q        <= '0;
+      guard_q        <= '0;
+      done_q         <= 1'b0;
+      err_q          <= ERR_NONE;
     end else begin
-      state_q      <= state_d;
-      phase_q      <= phase_d;
-      measure_q    <= measure_d;
-      dly_q        <= dly_d;
-      dly_tgt_q    <= dly_tgt_d;
-      vref_q       <= vref_d;
-      vref_tgt_q   <= vref_tgt_d;
-      trim_q       <= trim_d;
-      trim_tgt_q   <= trim_tgt_d;
-      edge_first_q <= edge_first_d;
-      edge_last_q  <= edge_last_d;
-      started_q    <= started_d;
-      pass0_q      <= pass0_d;
-      found_q      <= found_d;
-      step_q       <= step_d;
-      settle_q     <= settle_d;
-      run_q        <= run_d;
-      run_first_q  <= run_first_d;
-      best_len_q   <= best_len_d;
-      best_first_q <= best_first_d;
-      first_q      <= first_d;
-      last_q       <= last_d;
-      centre_q     <= centre_d;
-      done_q       <= done_d;
-      err_q        <= err_d;
+      state_q        <= state_d;
+      phase_q        <= phase_d;
+      measure_q      <= measure_d;
+      dly_q          <= dly_d;
+      dly_tgt_q      <= dly_tgt_d;
+      vref_q         <= vref_d;
+      vref_tgt_q     <= vref_tgt_d;
+      cko_q          <= cko_d;
+      cko_tgt_q      <= cko_tgt_d;
+      cko_first_q    <= cko_first_d;
+      cko_last_q     <= cko_last_d;
+      started_q      <= started_d;
+      pass0_q        <= pass0_d;
+      second_q       <= second_d;
+      step_q         <= step_d;
+      settle_q       <= settle_d;
+      run_q          <= run_d;
+      run_first_q    <= run_first_d;
+      best_len_q     <= best_len_d;
+      best_first_q   <= best_first_d;
+      coarse_first_q <= coarse_first_d;
+      coarse_last_q  <= coarse_last_d;
+      first_q        <= first_d;
+      last_q         <= last_d;
+      vref_first_q   <= vref_first_d;
+      vref_last_q    <= vref_last_d;
+      level_q        <= level_d;
+      guard_q        <= guard_d;
+      done_q         <= done_d;
+      err_q          <= err_d;
     end
   end
 
-  assign meas_req_o    = (state_q == MEASURE);
-  assign dly_code_o    = dly_q;
-  assign vref_code_o   = vref_q;
-  assign cko_trim_o    = trim_q[TRIM_CKO];
-  assign ofs_e_o       = trim_q[TRIM_OFSE];
-  assign ofs_o_o       = trim_q[TRIM_OFSO];
-  assign first_o       = first_q;
-  assign last_o        = last_q;
-  assign cko_first_o   = edge_first_q[TRIM_CKO];
-  assign cko_last_o    = edge_last_q[TRIM_CKO];
-  assign ofs_e_first_o = edge_first_q[TRIM_OFSE];
-  assign ofs_e_last_o  = edge_last_q[TRIM_OFSE];
-  assign ofs_o_first_o = edge_first_q[TRIM_OFSO];
-  assign ofs_o_last_o  = edge_last_q[TRIM_OFSO];
-  assign busy_o        = (state_q != IDLE);
-  assign done_o        = done_q && (state_q == IDLE);
-  assign err_o         = err_q;
+  assign meas_req_o     = (state_q == MEASURE);
+  assign dly_code_o     = dly_q;
+  assign vref_code_o    = vref_q;
+  assign cko_trim_o     = cko_q;
+  assign dly_first_o    = first_q;
+  assign dly_last_o     = last_q;
+  assign coarse_first_o = coarse_first_q;
+  assign coarse_last_o  = coarse_last_q;
+  assign vref_first_o   = vref_first_q;
+  assign vref_last_o    = vref_last_q;
+  assign level_o        = level_q;
+  assign guard_o        = guard_q;
+  assign cko_first_o    = cko_first_q;
+  assign cko_last_o     = cko_last_q;
+  assign busy_o         = (state_q != IDLE);
+  assign done_o         = done_q && (state_q == IDLE);
+  assign err_o          = err_q;
 
 endmodule

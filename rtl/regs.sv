@@ -37,19 +37,17 @@ module regs
   input  logic [VREF_CODE_W-1:0] vref_code_i,
   input  logic [DLY_CODE_W-1:0]  dly_code_i,
   input  logic [TRIM_CODE_W-1:0] cko_trim_i,
-  input  logic [TRIM_CODE_W-1:0] ofs_e_i,
-  input  logic [TRIM_CODE_W-1:0] ofs_o_i,
   input  logic [SHIFT_W-1:0]     shift_i,
   input  logic [DLY_CODE_W-1:0]  dly_first_i,
   input  logic [DLY_CODE_W-1:0]  dly_last_i,
-  input  logic [DLY_CODE_W-1:0]  vref_first_i,
-  input  logic [DLY_CODE_W-1:0]  vref_last_i,
+  input  logic [DLY_CODE_W-1:0]  coarse_first_i,
+  input  logic [DLY_CODE_W-1:0]  coarse_last_i,
+  input  logic [VREF_CODE_W-1:0] vref_first_i,
+  input  logic [VREF_CODE_W-1:0] vref_last_i,
+  input  logic [VREF_CODE_W-1:0] level_i,
+  input  logic [VREF_CODE_W-1:0] guard_i,
   input  logic [TRIM_CODE_W-1:0] cko_first_i,
   input  logic [TRIM_CODE_W-1:0] cko_last_i,
-  input  logic [TRIM_CODE_W-1:0] ofs_e_first_i,
-  input  logic [TRIM_CODE_W-1:0] ofs_e_last_i,
-  input  logic [TRIM_CODE_W-1:0] ofs_o_first_i,
-  input  logic [TRIM_CODE_W-1:0] ofs_o_last_i,
   input  logic [WORD_W-1:0]      err_words_i,
   input  logic [WORD_W-1:0]      err_bits_i
 );
@@ -89,15 +87,13 @@ module regs
         writable = 1'b1;
       end
       REG_DLY_WINDOW:  value = {1'b0, dly_last_i, 1'b0, dly_first_i};
-      REG_VREF_WINDOW: value = {1'b0, vref_last_i, 1'b0, vref_first_i};
+      REG_VREF_WINDOW: value = {2'b0, vref_last_i, 2'b0, vref_first_i};
       REG_ERR_WORDS:   value = err_words_i;
       REG_ERR_BITS:    value = err_bits_i;
       REG_CKO_TRIM:    value = REG_DATA_W'(cko_trim_i);
-      REG_OFS_E_TRIM:  value = REG_DATA_W'(ofs_e_i);
-      REG_OFS_O_TRIM:  value = REG_DATA_W'(ofs_o_i);
       REG_CKO_EDGES:   value = {2'b0, cko_last_i, 2'b0, cko_first_i};
-      REG_OFS_E_EDGES: value = {2'b0, ofs_e_last_i, 2'b0, ofs_e_first_i};
-      REG_OFS_O_EDGES: value = {2'b0, ofs_o_last_i, 2'b0, ofs_o_first_i};
+      REG_DLY_COARSE:  value = {1'b0, coarse_last_i, 1'b0, coarse_first_i};
+      REG_GUARD:       value = {2'b0, level_i, 2'b0, guard_i};
       default:         found = 1'b0;
     endcase
   end

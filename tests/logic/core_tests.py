@@ -8,20 +8,22 @@ from cocotb.handle import Force, Release
 from cocotb.triggers import RisingEdge, Timer
 
 from link import (CTRL_ALIGN, CTRL_ALL, CTRL_CAL, CTRL_CLEAR, CTRL_DLY, CTRL_VREF, ERR,
-                  MARKER, PERIOD_PS, PH_CKO_FIRST, PH_CKO_LAST, PH_DLY, PH_OFS_FIRST,
-                  PH_OFS_LAST, PH_VREF, PRBS_SEED_WORDS, REG_NO_ADDR, REG_OK, REG_READ_ONLY,
-                  SEQ_ALIGN, SEQ_CAL, SEQ_DLY_TRAIN, SEQ_ERROR, SEQ_MISSION, STATUS_ERROR,
-                  STATUS_LOCK, TIMEOUT, TRIM_MID, VREF_STEP_MV, Link, Receiver, Replica)
+                  MARKER, PERIOD_PS, PH_CKO_FIRST, PH_CKO_LAST, PH_DLY, PH_GUARD_FIRST,
+                  PH_GUARD_LAST, PRBS_SEED_WORDS, REG_NO_ADDR, REG_OK, REG_READ_ONLY, SEQ_ALIGN,
+                  SEQ_CAL, SEQ_DLY_TRAIN, SEQ_ERROR, SEQ_MISSION, STATUS_ERROR, STATUS_LOCK,
+                  TIMEOUT, TRIM_MID, Link, Receiver, Replica)
 
 OUTPUTS = [
     "reg_rdata_o", "reg_error_o", "tx_word_o", "cal_en_o", "sel_mid_o", "sel_pd_o",
-    "pu_code_o", "pd_code_o", "vref_code_o", "dly_code_o", "cko_trim_o", "ofs_e_o", "ofs_o_o",
-    "bst_o", "bdly_o", "div_rst_no", "mission_o", "lock_o", "err_o",
+    "pu_code_o", "pd_code_o", "vref_code_o", "dly_code_o", "cko_trim_o", "bst_o", "bdly_o", "div_rst_no", "mission_o", "lock_o", "err_o",
 ]
 
-# bounds of the stages in clk800 cycles, with room over the design's own time-outs
+# bounds of the stages in clk800 cycles (training within 40 us is 32 000)
 TRAIN_LIMIT = 40000
 ALIGN_LIMIT = 4000
+
+# eye_train's state while it waits for a measurement, when its codes stand still
+EYE_MEASURE = 3
 
 
 def unknown_outputs(dut):
@@ -79,8 +81,7 @@ async def reset_outputs_known(dut):
     assert int(dut.div_rst_no.value) == 1
     assert int(dut.vref_code_o.value) == 32
     assert int(dut.dly_code_o.value) == 0
-    assert [int(getattr(dut, name).value) for name in ("cko_trim_o", "ofs_e_o", "ofs_o_o")] == [
-        TRIM_MID] * 3
+    assert int(dut.cko_trim_o.value) == TRIM_MID
 
 
 # ---------------------------------------------------------------------------------------------
@@ -109,16 +110,16 @@ async def register_access(dut):
     assert await link.write("STATUS", 0xFFFF) == REG_READ_ONLY
     assert await link.write("ERR_WORDS", 0x0001) == REG_READ_ONLY
 
-    for name in ("CKO_TRIM", "OFS_E_TRIM", "OFS_O_TRIM"):
-        assert await link.value(name) == TRIM_MID
-        assert await link.write(name, 0x0011) == REG_READ_ONLY
-        assert await link.value(name) == TRIM_MID
-    for name in ("CKO_EDGES", "OFS_E_EDGES", "OFS_O_EDGES"):
+    assert await link.value("CKO_TRIM") == TRIM_MID
+    assert await link.write("CKO_TRIM", 0x0011) == REG_READ_ONLY
+    assert await link.value("CKO_TRIM") == TRIM_MID
+    for name in ("CKO_EDGES", "DLY_COARSE", "GUARD"):
         assert await link.value(name) == 0
         assert await link.write(name, 0x0101) == REG_READ_ONLY
+        assert await link.value(name) == 0
 
     assert await link.write(0x40, 0x1234) == REG_NO_ADDR
-    assert await link.write(0x14, 0x1234) == REG_NO_ADDR
+    assert await link.write(0x12, 0x1234) == REG_NO_ADDR
     data, error = await link.read(0x40)
     assert error == REG_NO_ADDR
     data, error = await link.read("DLY_CODE")
@@ -312,6 +313,8 @@ async def training_known_window(dut):
     await link.start()
     cocotb.start_soon(link.watch_dly())
     assert await link.run(CTRL_DLY | CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_MISSION
+    assert await link.value("DLY_COARSE") == (80 << 8) | 37
+    assert await link.value("GUARD") == (32 << 8) | 6
     assert await link.value("DLY_WINDOW") == (80 << 8) | 37
     assert await link.value("VREF_WINDOW") == (46 << 8) | 19
     assert await link.value("DLY_CODE") == 58
@@ -331,6 +334,7 @@ async def training_window_at_the_top(dut):
     link = Link(dut, receiver=rx)
     await link.start()
     assert await link.run(CTRL_DLY, TRAIN_LIMIT) == SEQ_MISSION
+    assert await link.value("DLY_COARSE") == (127 << 8) | 100
     assert await link.value("DLY_WINDOW") == (127 << 8) | 100
     assert await link.value("DLY_CODE") == 113
 
@@ -374,16 +378,16 @@ async def delay_walk_relocks_every_code(dut):
     assert not failed, f"no lock of both checkers at codes {failed}"
     assert await link.value("DLY_CODE") == 63
 
-    # the ck_o trim searches walk to the window's first edge and its last, then to the centre
-    trace = link.dly_trace
-    walks = list(range(128)) + list(range(126, -1, -1)) + list(range(1, 128))
-    assert trace[:len(walks)] == walks
-    assert trace[len(walks):len(walks) + 64] == list(range(126, 62, -1))
+    # to the coarse centre, the guarded sweep's ends, the trim searches' edges, the centre
+    down, up = list(range(126, -1, -1)), list(range(1, 128))
+    walks = (list(range(128)) + list(range(126, 62, -1)) + list(range(62, -1, -1)) + up + down
+             + up + list(range(126, 62, -1)))
+    assert link.dly_trace[:len(walks)] == walks
 
     # a new start walks it back to 0 before the next sweep
     assert await link.run(CTRL_DLY, TRAIN_LIMIT) == SEQ_MISSION
     assert dr1_ok(link), "delay code jumped"
-    assert 0 in link.dly_trace[len(walks) + 64:], "the second sweep did not start from 0"
+    assert 0 in link.dly_trace[len(walks):], "the second sweep did not start from 0"
 
 
 @cocotb.test()
@@ -409,9 +413,9 @@ async def restart_during_training(dut):
 
 @cocotb.test()
 async def full_bring_up(dut):
-    """Calibration, both sweeps with the trim searches, alignment and mission on one
-    behavioural slice with ck_o 16.7 ps late and sampler offsets of either sign; training takes
-    less than 40 us."""
+    """Calibration, the sweeps with the guard and the trim searches, alignment and mission on
+    one behavioural slice with ck_o 16.7 ps late and sampler offsets of either sign; training
+    takes less than 40 us."""
     replica = Replica(offset_v=0.009, hysteresis_v=0.009)
     rx = Receiver(offset=7, dly_window=(20, 70), vref_window=(24, 41), skew_ps=16.7,
                   offset_e_mv=12.0, offset_o_mv=-9.0)
@@ -428,10 +432,16 @@ async def full_bring_up(dut):
     null, pu, pd = replica.expected_codes()[1]
     assert [await link.value(name) for name in ("VREF_NULL", "PU_CODE", "PD_CODE")] == [
         null, pu, pd]
+
+    # ck_e's vref window at the coarse centre is 22 to 38 (its offset is 2.19 codes), both
+    # samplers' at the trained codes 26 to 38
+    assert await link.value("DLY_COARSE") == (70 << 8) | 20
+    assert await link.value("GUARD") == (30 << 8) | 4
+    assert await link.value("DLY_WINDOW") == (70 << 8) | 20
     assert await link.value("DLY_CODE") == 45
     assert await link.value("VREF_WINDOW") == (38 << 8) | 26
+    assert await link.value("VREF_CODE") == 32
     await check_cko_trim(link)
-    await check_offset_trims(link)
     assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
     assert await link.value("SHIFT") == (16 - (7 + 45 // rx.codes_per_bit)) % 16
     await measurements(link, 3)
@@ -440,15 +450,94 @@ async def full_bring_up(dut):
 
 
 # ---------------------------------------------------------------------------------------------
-# Receiver trims
+# Guarded window
+# ---------------------------------------------------------------------------------------------
+def asymmetric_eye(**extra):
+    """An eye 30 to 90 codes wide at its middle level that closes five times faster with level
+    on its early side than on its late side."""
+    return Receiver(offset=4, dly_window=(30, 90), vref_window=(19, 46), edge_slopes=(1.0, 0.2),
+                    **extra)
+
+
+def inner_centre(rx):
+    """The eye's centre across the middle half of its height."""
+    quarter = (rx.vref_window[1] - rx.vref_window[0]) / 4
+    middle = sum(rx.vref_window) / 2
+    edges = [rx.delay_edges(middle + sign * quarter) for sign in (-1, 1)]
+    return (max(first for first, _ in edges) + min(last for _, last in edges)) / 2
+
+
+@cocotb.test()
+async def guard_centres_an_asymmetric_eye(dut):
+    """On an eye wide on its early side at one level and closing fast there with level, the
+    guarded sweep moves the delay code from the coarse centre to the eye's inner centre."""
+    rx = asymmetric_eye(skew_ps=7.0)
+    link = Link(dut, receiver=rx)
+    await link.start()
+    await link.watch_codes()
+    assert await link.run(CTRL_DLY | CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_MISSION
+
+    # coarse window at vref 32: edges 30.5 and 89.9; guard levels 26 and 38: 36.5 and 88.7
+    coarse = await link.value("DLY_COARSE")
+    coarse_centre = (coarse & 0x7F) + ((coarse >> 8) - (coarse & 0x7F)) // 2
+    code = await link.value("DLY_CODE")
+    inner = inner_centre(rx)
+    dut._log.info(f"coarse window {coarse & 0x7F} to {coarse >> 8} (centre {coarse_centre}), "
+                  f"delay code {code}, inner centre {inner:.2f}")
+    assert coarse == (89 << 8) | 31
+    assert await link.value("GUARD") == (32 << 8) | 6
+    assert await link.value("DLY_WINDOW") == (88 << 8) | 37
+    assert code == 62
+    assert abs(code - inner) <= 1 < abs(coarse_centre - inner)
+    await check_cko_trim(link, exact_edges=False)
+    assert await link.value("VREF_CODE") == 32
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+    await measurements(link, 3)
+    assert await link.value("STATUS") & STATUS_LOCK
+    assert await link.value("ERR_WORDS") == 0
+
+
+@cocotb.test()
+async def guard_closes_the_window(dut):
+    """An eye that loses height between the vref sweep and the guarded sweep: no code passes
+    at both levels, training stops with GUARD_WINDOW and the delay code walks back to 0."""
+    rx = Receiver(offset=2, dly_window=(30, 90), vref_window=(10, 50))
+    link = Link(dut, receiver=rx)
+    await link.start()
+    await link.watch_codes()
+    await link.write("CTRL", CTRL_DLY | CTRL_VREF | 1)
+    while int(dut.u_eye_train.phase_q.value) != PH_GUARD_FIRST:
+        await link.cycles(16)
+
+    # levels 20 and 40 around 30
+    assert await link.value("GUARD") == (30 << 8) | 10
+    rx.vref_window = (21, 39)
+    assert await link.run(0, TRAIN_LIMIT, start=False) == SEQ_ERROR
+    assert await link.value("ERR_CODE") == ERR["GUARD_WINDOW"]
+    assert int(dut.err_o.value) == ERR["GUARD_WINDOW"]
+    assert await link.value("DLY_COARSE") == (90 << 8) | 30
+    assert await link.value("DLY_WINDOW") == 0
+    await link.cycles(600)
+    assert int(dut.dly_code_o.value) == 0
+    assert int(dut.vref_code_o.value) == 30
+    assert int(dut.cko_trim_o.value) == TRIM_MID
+    trace = link.code_trace["dly_code_o"]
+    back = trace[len(trace) - 1 - trace[::-1].index(90):]
+    assert back == list(range(90, -1, -1)), "no walk back from the coarse window's last code"
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+
+
+# ---------------------------------------------------------------------------------------------
+# ck_o trim
 # ---------------------------------------------------------------------------------------------
 def cko_expected(rx):
     """The real-valued ck_o trim code that puts ck_o's sampling instant on ck_e's."""
     return TRIM_MID - rx.skew_ps / rx.cko_step_ps
 
 
-async def check_cko_trim(link):
-    """ck_o trim within one step of ck_e, and its edges where the two searches turn."""
+async def check_cko_trim(link, exact_edges=True):
+    """ck_o trim within one step of ck_e and, on a window with straight sides, its edges where
+    the two searches turn."""
     rx = link.rx
     code = await link.value("CKO_TRIM")
     edges = await link.value("CKO_EDGES")
@@ -457,35 +546,20 @@ async def check_cko_trim(link):
                        f"{edges & 0x3F} and {edges >> 8}, {rx.skew_left_ps(code):+.2f} ps left")
     assert int(link.dut.cko_trim_o.value) == code
     assert abs(rx.skew_left_ps(code)) < rx.cko_step_ps, f"trim {code}, ideal {ideal:.2f}"
-    assert (edges & 0x3F, edges >> 8) == (math.ceil(ideal), math.floor(ideal))
-
-
-async def check_offset_trims(link):
-    """Each sampler's trip within one trim step of the eye's middle at the middle of the vref
-    window (the vref code itself is one shared step of vdd/128)."""
-    rx = link.rx
-    window = await link.value("VREF_WINDOW")
-    first, last = window & 0x7F, window >> 8
-    shared_mv = ((first + last) / 2 - sum(rx.vref_window) / 2) * VREF_STEP_MV
-    for sampler, name in (("e", "OFS_E_TRIM"), ("o", "OFS_O_TRIM")):
-        code = await link.value(name)
-        left_mv = shared_mv + rx.offset_left_mv(sampler, code)
-        link.dut._log.info(f"ck_{sampler}: offset {rx.offset_mv[sampler]:+.2f} mV, trim {code}, "
-                           f"{left_mv:+.2f} mV left at vref window {first} to {last}")
-        assert abs(left_mv) < rx.ofs_step_mv, f"ck_{sampler}: {left_mv:+.2f} mV left"
-    assert int(link.dut.ofs_e_o.value) == await link.value("OFS_E_TRIM")
-    assert int(link.dut.ofs_o_o.value) == await link.value("OFS_O_TRIM")
+    if exact_edges:
+        assert (edges & 0x3F, edges >> 8) == (math.ceil(ideal), math.floor(ideal))
 
 
 @cocotb.test()
 async def ck_o_late_delay_on_ck_e_centre(dut):
-    """ck_o 20 ps late: the delay sweep, judged on ck_e's checker alone, lands on ck_e's window
+    """ck_o 20 ps late: the delay sweeps, judged on ck_e's checker alone, land on ck_e's window
     centre, and the ck_o trim takes the skew out."""
     rx = Receiver(offset=5, dly_window=(37, 80), vref_window=(19, 46), skew_ps=20.0)
     link = Link(dut, receiver=rx)
     await link.start()
     await link.watch_codes()
     assert await link.run(CTRL_DLY | CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_MISSION
+    assert await link.value("DLY_COARSE") == (80 << 8) | 37
     assert await link.value("DLY_WINDOW") == (80 << 8) | 37
     assert abs(await link.value("DLY_CODE") - (37 + 80) / 2) <= 1
     await check_cko_trim(link)
@@ -533,66 +607,37 @@ async def cko_trim_past_its_range(dut):
     assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
 
 
-@cocotb.test()
-async def offset_trims_both_signs(dut):
-    """Sampler offsets of either sign, on both samplers at once, trimmed within one step."""
-    rx = Receiver(offset=2, dly_window=(0, 127), vref_window=(19, 46))
-    link = Link(dut, receiver=rx)
-    await link.start()
-    await link.watch_codes()
-    for offset_e_mv, offset_o_mv in ((9.3, -7.1), (-12.6, 5.0), (-3.1, -15.8)):
-        rx.offset_mv = {"e": offset_e_mv, "o": offset_o_mv}
-        assert await link.run(CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_MISSION
-        assert await link.value("ERR_CODE") == ERR["NONE"]
-        await check_offset_trims(link)
-        await measurements(link, 3)
-        assert await link.value("STATUS") & STATUS_LOCK
-        assert await link.value("ERR_WORDS") == 0
-    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
-
-
-@cocotb.test()
-async def offset_trim_past_its_range(dut):
-    """An offset past the trim's range stops training with OFS_RANGE; both offset trims go back
-    to nominal and vref to its window's centre."""
-    rx = Receiver(offset=2, dly_window=(0, 127), vref_window=(19, 46), offset_e_mv=90.0)
-    link = Link(dut, receiver=rx)
-    await link.start()
-    await link.watch_codes()
-    assert await link.run(CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_ERROR
-    assert await link.value("ERR_CODE") == ERR["OFS_RANGE"]
-    assert await link.value("OFS_E_EDGES") & 0x3F == 0
-    assert [await link.value(name) for name in ("OFS_E_TRIM", "OFS_O_TRIM")] == [TRIM_MID] * 2
-    window = await link.value("VREF_WINDOW")
-    assert await link.value("VREF_CODE") == (window & 0x7F) + ((window >> 8) - (window & 0x7F)) // 2
-    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
-
-
-async def restart_in_phase(dut, rx, phases, code):
-    """Start a training, restart it once eye_train is in one of phases with the named trim off
-    nominal, and check that every code walks back one step at a time before the new sweep."""
+# ---------------------------------------------------------------------------------------------
+# Restarts
+# ---------------------------------------------------------------------------------------------
+async def restart_in_phase(dut, rx, phase, code, away_from):
+    """Start a training, start it again once eye_train is in phase with the named code at least
+    3 codes from away_from, and check that the code walks back one step at a time and every
+    other code is home before the new sweep; the new training runs to mission."""
     link = Link(dut, receiver=rx)
     await link.start()
     await link.watch_codes()
     await link.write("CTRL", CTRL_DLY | CTRL_VREF | CTRL_ALIGN | 1)
     for _ in range(TRAIN_LIMIT // 16):
         await link.cycles(16)
-        if (int(dut.u_eye_train.phase_q.value) in phases
-                and abs(int(getattr(dut, code).value) - TRIM_MID) >= 3):
+        if (int(dut.u_eye_train.phase_q.value) == phase
+                and int(dut.u_eye_train.state_q.value) == EYE_MEASURE
+                and abs(int(getattr(dut, code).value) - away_from) >= 3):
             break
     else:
-        raise AssertionError(f"{code} never left nominal in phases {phases}")
+        raise AssertionError(f"{code} never left {away_from} in phase {phase}")
     away = int(getattr(dut, code).value)
     await link.write("CTRL", CTRL_DLY | CTRL_VREF | CTRL_ALIGN | 1)
     for _ in range(4000):
         await link.cycles(1)
         if int(dut.u_eye_train.phase_q.value) == PH_DLY and int(dut.dly_code_o.value) == 0:
             break
-    codes = [int(getattr(dut, name).value) for name in ("cko_trim_o", "ofs_e_o", "ofs_o_o")]
-    assert codes == [TRIM_MID] * 3, f"trims {codes} when the new sweep starts"
+    assert (int(dut.cko_trim_o.value), int(dut.dly_code_o.value)) == (TRIM_MID, 0), \
+        "trim or delay code not home when the new sweep starts"
+    home = TRIM_MID if code == "cko_trim_o" else 0
     trace = link.code_trace[code]
     back = trace[len(trace) - 1 - trace[::-1].index(away):]
-    walk = list(range(away, TRIM_MID, 1 if away < TRIM_MID else -1)) + [TRIM_MID]
+    walk = list(range(away, home, 1 if away < home else -1)) + [home]
     assert back == walk, f"{code} walked back as {back}"
 
     assert await link.run(0, TRAIN_LIMIT, start=False) == SEQ_MISSION
@@ -601,24 +646,31 @@ async def restart_in_phase(dut, rx, phases, code):
 
 
 @cocotb.test()
-async def restart_during_cko_search(dut):
-    """A new start during a ck_o trim search walks the trim and the delay code back cleanly, and
-    the new training finds the same codes."""
+async def restart_during_guarded_sweep(dut):
+    """A new start while the guarded sweep steps in from the coarse window's last code walks
+    the delay code back cleanly, and the new training finds the same guarded window."""
+    link = await restart_in_phase(dut, asymmetric_eye(), PH_GUARD_LAST, "dly_code_o", 0)
+    assert await link.value("DLY_WINDOW") == (88 << 8) | 37
+    assert await link.value("DLY_CODE") == 62
+
+
+@cocotb.test()
+async def restart_during_cko_first_edge(dut):
+    """A new start during the ck_o trim search at the guarded window's first edge walks the
+    trim and the delay code back cleanly, and the new training finds the same codes."""
     rx = Receiver(offset=9, dly_window=(37, 80), vref_window=(19, 46), skew_ps=-14.0)
-    link = await restart_in_phase(dut, rx, (PH_CKO_FIRST, PH_CKO_LAST), "cko_trim_o")
+    link = await restart_in_phase(dut, rx, PH_CKO_FIRST, "cko_trim_o", TRIM_MID)
     assert await link.value("DLY_CODE") == 58
     await check_cko_trim(link)
 
 
 @cocotb.test()
-async def restart_during_offset_search(dut):
-    """A new start during the offset trim searches walks both trims back cleanly, and the new
-    training finds the same codes."""
-    rx = Receiver(offset=9, dly_window=(37, 80), vref_window=(19, 46), offset_e_mv=-11.0,
-                  offset_o_mv=8.0)
-    link = await restart_in_phase(dut, rx, (PH_OFS_FIRST, PH_OFS_LAST), "ofs_e_o")
+async def restart_during_cko_last_edge(dut):
+    """The same during the search at the guarded window's last edge."""
+    rx = Receiver(offset=9, dly_window=(37, 80), vref_window=(19, 46), skew_ps=11.0)
+    link = await restart_in_phase(dut, rx, PH_CKO_LAST, "cko_trim_o", TRIM_MID)
     assert await link.value("DLY_CODE") == 58
-    await check_offset_trims(link)
+    await check_cko_trim(link)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -702,7 +754,7 @@ async def timeout_by_stopped_rck(dut, ctrl, wait_cycles, error, receiver=None):
     await link.write("CTRL", ctrl | 1)
     await link.cycles(wait_cycles)
     link.stop_rck()
-    for _ in range(40000 // 64):
+    for _ in range((TIMEOUT[error][1] + 4000) // 64):
         await link.cycles(64)
         if int(dut.u_seq.state_q.value) == SEQ_ERROR:
             break

@@ -23,8 +23,7 @@ REG = {
     "CTRL": 0x00, "STATUS": 0x01, "ERR_CODE": 0x02, "PU_CODE": 0x03, "PD_CODE": 0x04,
     "VREF_NULL": 0x05, "VREF_CODE": 0x06, "DLY_CODE": 0x07, "SHIFT": 0x08, "BOOST": 0x09,
     "DLY_WINDOW": 0x0A, "VREF_WINDOW": 0x0B, "ERR_WORDS": 0x0C, "ERR_BITS": 0x0D,
-    "CKO_TRIM": 0x0E, "OFS_E_TRIM": 0x0F, "OFS_O_TRIM": 0x10, "CKO_EDGES": 0x11,
-    "OFS_E_EDGES": 0x12, "OFS_O_EDGES": 0x13,
+    "CKO_TRIM": 0x0E, "CKO_EDGES": 0x0F, "DLY_COARSE": 0x10, "GUARD": 0x11,
 }
 REG_OK, REG_READ_ONLY, REG_NO_ADDR = 0, 1, 2
 
@@ -35,7 +34,7 @@ ERR = {
     "NONE": 0, "ZQ_NULL": 1, "ZQ_PULL_UP": 2, "ZQ_PULL_DOWN": 3, "DLY_WINDOW": 4,
     "VREF_WINDOW": 5, "ALIGN_MARKER": 6, "RCK_TIMEOUT": 7, "CAL_TIMEOUT": 8,
     "DLY_TIMEOUT": 9, "VREF_TIMEOUT": 10, "ALIGN_TIMEOUT": 11, "MISSION_TIMEOUT": 12,
-    "ABORT_TIMEOUT": 13, "CKO_RANGE": 14, "OFS_RANGE": 15,
+    "ABORT_TIMEOUT": 13, "CKO_RANGE": 14, "GUARD_WINDOW": 15,
 }
 SEQ_MISSION, SEQ_ERROR, SEQ_IDLE = 7, 9, 0
 STATUS_BUSY, STATUS_LOCK, STATUS_ERROR = 0x10, 0x20, 0x40
@@ -44,7 +43,7 @@ SEQ_RCK_WAIT, SEQ_CAL, SEQ_DLY_TRAIN, SEQ_VREF_TRAIN, SEQ_ALIGN, SEQ_ABORT = 2, 
 # time-outs of seq, clk800 cycles
 TIMEOUT = {
     "RCK_TIMEOUT": (SEQ_RCK_WAIT, 64), "CAL_TIMEOUT": (SEQ_CAL, 8192),
-    "DLY_TIMEOUT": (SEQ_DLY_TRAIN, 26000), "VREF_TIMEOUT": (SEQ_VREF_TRAIN, 19000),
+    "DLY_TIMEOUT": (SEQ_DLY_TRAIN, 96000), "VREF_TIMEOUT": (SEQ_VREF_TRAIN, 8192),
     "ALIGN_TIMEOUT": (SEQ_ALIGN, 2400), "MISSION_TIMEOUT": (SEQ_MISSION, 256),
     "ABORT_TIMEOUT": (SEQ_ABORT, 1024),
 }
@@ -53,7 +52,8 @@ MARKER = 0x1E6B
 TRIM_MID = 32
 
 # eye_train's phases (phase_q)
-PH_DLY, PH_CKO_FIRST, PH_CKO_LAST, PH_VREF, PH_OFS_FIRST, PH_OFS_LAST, PH_END = range(7)
+(PH_DLY, PH_HEIGHT, PH_GUARD_FIRST, PH_GUARD_LAST, PH_CKO_FIRST, PH_CKO_LAST, PH_VREF,
+ PH_END) = range(8)
 PRBS_SEED_WORDS = prbs.prbs7_words  # the generator resets to all ones, as the lane's default
 
 # ---------------------------------------------------------------------------------------------
@@ -152,7 +152,6 @@ VREF_STEP_MV = 1000.0 * VDD / 128
 UI_PS = 78.125
 DLY_STEP_PS = UI_PS / 40
 CKO_STEP_PS = 1.5
-OFS_STEP_MV = 2.0
 
 
 def inside(x, window):
@@ -163,19 +162,20 @@ class Receiver:
     """The line from tx_word_o to rx_word_i: latency, bit offset, open window, stuck data.
 
     The raw word j starts at line bit 16 (j - latency) + offset + dly // codes_per_bit, so a
-    sweep of the delay code slips the word by one bit every codes_per_bit codes. The window
-    [dly_lo, dly_hi] x [vref_lo, vref_hi] is ck_e's sampler's at trim code 32 and no offset;
-    outside its own window each of a sampler's bits is flipped with probability p_flip.
-    ck_o's sampler samples skew_ps late, cko_step_ps later a ck_o trim code (dly_step_ps a
-    delay code). Each sampler's trip lies its offset_*_mv above vref, ofs_step_mv higher an
-    offset trim code (a vref code is vdd/128). flip_mask and flip_words set one bit in each of
-    the next flip_words words where it is 0.
+    sweep of the delay code slips the word by one bit every codes_per_bit codes. The eye is ck_e's
+    sampler's at trim code 32: open between vref codes vref_window, and between delay codes
+    dly_window at the middle of vref_window, each delay edge moving inward by its own slope
+    (edge_slopes, delay codes a vref code) as the level leaves the middle. Outside its own eye
+    each of a sampler's bits is flipped with probability p_flip. ck_o's sampler samples skew_ps
+    late, cko_step_ps later a ck_o trim code (dly_step_ps a delay code). Each sampler's trip
+    lies its own offset above vref (a vref code is vdd/128). flip_mask and flip_words set one
+    bit in each of the next flip_words words where it is 0.
     """
 
     def __init__(self, offset=0, latency=3, dly_window=(0, 127), vref_window=(0, 63),
                  codes_per_bit=40, p_flip=0.25, seed=1, skew_ps=0.0, offset_e_mv=0.0,
-                 offset_o_mv=0.0, dly_step_ps=DLY_STEP_PS, cko_step_ps=CKO_STEP_PS,
-                 ofs_step_mv=OFS_STEP_MV):
+                 offset_o_mv=0.0, edge_slopes=(0.0, 0.0), dly_step_ps=DLY_STEP_PS,
+                 cko_step_ps=CKO_STEP_PS):
         self.offset = offset
         self.latency = latency
         self.dly_window = dly_window
@@ -185,9 +185,9 @@ class Receiver:
         self.rng = random.Random(seed)
         self.skew_ps = skew_ps
         self.offset_mv = {"e": offset_e_mv, "o": offset_o_mv}
+        self.edge_slopes = edge_slopes
         self.dly_step_ps = dly_step_ps
         self.cko_step_ps = cko_step_ps
-        self.ofs_step_mv = ofs_step_mv
         self.stuck = None
         self.flip_mask = 0
         self.flip_words = 0
@@ -197,20 +197,24 @@ class Receiver:
         """ck_o's sampling instant minus ck_e's at a trim code."""
         return self.skew_ps + (cko - TRIM_MID) * self.cko_step_ps
 
-    def offset_left_mv(self, sampler, ofs):
-        """A sampler's trip above vref at an offset trim code."""
-        return self.offset_mv[sampler] + (ofs - TRIM_MID) * self.ofs_step_mv
+    def delay_edges(self, level):
+        """The eye's first and last delay edges (real codes) at a real vref level."""
+        away = abs(level - sum(self.vref_window) / 2)
+        return (self.dly_window[0] + self.edge_slopes[0] * away,
+                self.dly_window[1] - self.edge_slopes[1] * away)
 
-    def open_at(self, dly, vref, cko=TRIM_MID, ofs_e=TRIM_MID, ofs_o=TRIM_MID):
+    def eye_open(self, dly, level):
+        first, last = self.delay_edges(level)
+        return inside(level, self.vref_window) and inside(dly, (first, last))
+
+    def open_at(self, dly, vref, cko=TRIM_MID):
         """Whether ck_e's and ck_o's samplers read clean bits."""
-        open_e = (inside(dly, self.dly_window) and inside(
-            vref + self.offset_left_mv("e", ofs_e) / VREF_STEP_MV, self.vref_window))
-        open_o = (inside(dly + self.skew_left_ps(cko) / self.dly_step_ps, self.dly_window)
-                  and inside(vref + self.offset_left_mv("o", ofs_o) / VREF_STEP_MV,
-                             self.vref_window))
+        open_e = self.eye_open(dly, vref + self.offset_mv["e"] / VREF_STEP_MV)
+        open_o = self.eye_open(dly + self.skew_left_ps(cko) / self.dly_step_ps,
+                               vref + self.offset_mv["o"] / VREF_STEP_MV)
         return open_e, open_o
 
-    def word(self, tx_word, dly, vref, cko=TRIM_MID, ofs_e=TRIM_MID, ofs_o=TRIM_MID):
+    def word(self, tx_word, dly, vref, cko=TRIM_MID):
         self.bits.extend((tx_word >> k) & 1 for k in range(16))
         start = 16 * (len(self.bits) // 16 - 1 - self.latency) + self.offset
         if self.codes_per_bit:
@@ -223,7 +227,7 @@ class Receiver:
         if self.stuck is not None:
             return self.stuck
         # odd word bits are ck_e's sampler's, even ones ck_o's
-        open_e, open_o = self.open_at(dly, vref, cko, ofs_e, ofs_o)
+        open_e, open_o = self.open_at(dly, vref, cko)
         for k in range(16):
             if not (open_e if k % 2 else open_o) and self.rng.random() < self.p_flip:
                 word ^= 1 << k
@@ -241,7 +245,8 @@ class Receiver:
 # Bench
 # ---------------------------------------------------------------------------------------------
 # the training's vref code, ahead of the calibration's mux
-CODES = ("dly_code_o", "train_vref", "cko_trim_o", "ofs_e_o", "ofs_o_o")
+CODES = ("dly_code_o", "train_vref", "cko_trim_o")
+
 
 class Link:
     def __init__(self, dut, receiver=None, replica=None):
@@ -297,7 +302,7 @@ class Link:
             await RisingEdge(dut.rck_i)
             dut.rx_word_i.value = self.rx.word(
                 int(dut.tx_word_o.value), int(dut.dly_code_o.value), int(dut.vref_code_o.value),
-                int(dut.cko_trim_o.value), int(dut.ofs_e_o.value), int(dut.ofs_o_o.value))
+                int(dut.cko_trim_o.value))
 
     async def _compare(self):
         dut = self.dut
