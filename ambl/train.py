@@ -37,8 +37,7 @@ REG = {
     "CTRL": 0x00, "STATUS": 0x01, "ERR_CODE": 0x02, "PU_CODE": 0x03, "PD_CODE": 0x04,
     "VREF_NULL": 0x05, "VREF_CODE": 0x06, "DLY_CODE": 0x07, "SHIFT": 0x08,
     "DLY_WINDOW": 0x0A, "VREF_WINDOW": 0x0B, "ERR_WORDS": 0x0C, "CKO_TRIM": 0x0E,
-    "OFS_E_TRIM": 0x0F, "OFS_O_TRIM": 0x10, "CKO_EDGES": 0x11, "OFS_E_EDGES": 0x12,
-    "OFS_O_EDGES": 0x13,
+    "CKO_EDGES": 0x0F, "DLY_COARSE": 0x10, "GUARD": 0x11,
 }
 REG_OK = 0
 STATUS_LOCK = 0x20
@@ -49,31 +48,30 @@ CTRL = {"all": CTRL_CAL | CTRL_DLY | CTRL_VREF | CTRL_ALIGN, "cal": CTRL_CAL}
 ERR_NAMES = [
     "NONE", "ZQ_NULL", "ZQ_PULL_UP", "ZQ_PULL_DOWN", "DLY_WINDOW", "VREF_WINDOW",
     "ALIGN_MARKER", "RCK_TIMEOUT", "CAL_TIMEOUT", "DLY_TIMEOUT", "VREF_TIMEOUT",
-    "ALIGN_TIMEOUT", "MISSION_TIMEOUT", "ABORT_TIMEOUT", "CKO_RANGE", "OFS_RANGE",
+    "ALIGN_TIMEOUT", "MISSION_TIMEOUT", "ABORT_TIMEOUT", "CKO_RANGE", "GUARD_WINDOW",
 ]
 # errors that a link can cause by its own figures; the time-outs mean the bring-up broke down
 LINK_ERRORS = {"ZQ_NULL", "ZQ_PULL_UP", "ZQ_PULL_DOWN", "DLY_WINDOW", "VREF_WINDOW",
-               "ALIGN_MARKER", "CKO_RANGE", "OFS_RANGE"}
+               "ALIGN_MARKER", "CKO_RANGE", "GUARD_WINDOW"}
 
 STATES = ["IDLE", "RESET", "RCK_WAIT", "CAL", "DLY_TRAIN", "VREF_TRAIN", "ALIGN", "MISSION",
           "ABORT", "ERROR"]
 
 # eye_train's phases and the trace's name for each; ck_e's checker is pass bit 1, ck_o's bit 0
-PHASES = ["dly", "cko", "cko", "vref", "ofs", "ofs"]
+PHASES = ["dly", "height", "guard", "guard", "cko", "cko", "vref"]
+LEVEL_PHASES = {"guard", "cko"}
 CK_E, CK_O = 1, 0
 
-# Bounds in clk800 cycles, above the sum of seq's own time-outs (55 656 for a whole bring-up,
+# Bounds in clk800 cycles, above the sum of seq's own time-outs (114 848 for a whole bring-up,
 # 8256 for calibration), so that seq reports a stall before the harness does.
-LIMIT_CYCLES = {"all": 58000, "cal": 9000}
+LIMIT_CYCLES = {"all": 118000, "cal": 9000}
 MISSION_COUNTS = 3
 MISSION_LIMIT_CYCLES = 3 * 256
 
 CODE_MAX = {"vref_null": 63, "pu_code": 63, "pd_code": 63, "dly_code": 127, "vref_code": 63,
-            "shift": 15, "dly_first": 127, "dly_last": 127, "vref_first": 63, "vref_last": 63,
-            "cko_trim": 63, "ofs_e": 63, "ofs_o": 63, "cko_first": 63, "cko_last": 63,
-            "ofs_e_first": 63, "ofs_e_last": 63, "ofs_o_first": 63, "ofs_o_last": 63}
-TRIMS = (("CKO_TRIM", "cko_trim"), ("OFS_E_TRIM", "ofs_e"), ("OFS_O_TRIM", "ofs_o"))
-EDGES = (("CKO_EDGES", "cko"), ("OFS_E_EDGES", "ofs_e"), ("OFS_O_EDGES", "ofs_o"))
+            "shift": 15, "dly_first": 127, "dly_last": 127, "dly_first_coarse": 127,
+            "dly_last_coarse": 127, "vref_first": 63, "vref_last": 63, "vref_coarse": 63,
+            "guard": 15, "cko_trim": 63, "cko_first": 63, "cko_last": 63}
 TIMES = ("cal_us", "train_us", "align_us")
 
 
@@ -166,8 +164,7 @@ class Link:
                 await RisingEdge(dut.rck_i)
                 dut.rx_word_i.value = _word(self.link.word(
                     int(dut.tx_word_o.value), int(dut.dly_code_o.value),
-                    int(dut.vref_code_o.value), int(dut.cko_trim_o.value),
-                    int(dut.ofs_e_o.value), int(dut.ofs_o_o.value)))
+                    int(dut.vref_code_o.value), int(dut.cko_trim_o.value)))
         except Exception as exc:
             self._fail(exc)
 
@@ -197,9 +194,9 @@ class Link:
             await dut.u_seq.state_q.value_change
             self.states.append((get_sim_time(unit="ps"), int(dut.u_seq.state_q.value)))
 
-    # One entry a measurement of training: the delay sweep on ck_e's checker, a ck_o trim
-    # code on ck_o's, a vref code on both, and both offset trim codes each on its own checker
-    # (code and pass are then pairs, ck_e's first).
+    # One entry a measurement of training: the coarse delay sweep and the height sweep on ck_e's
+    # checker, the guarded sweep's delay code on ck_e's and a ck_o trim code on ck_o's, each
+    # paired with the vref code of the guard level, and the last vref sweep on both.
     async def _watch_measure(self):
         dut = self.dut
         while True:
@@ -212,15 +209,17 @@ class Link:
                 continue
             phase = PHASES[index]
             passed = [bool(int(dut.u_meas_req.pass_o.value) >> k & 1) for k in (0, 1)]
+            vref = int(dut.vref_code_o.value)
             if phase == "dly":
                 code, ok = int(dut.dly_code_o.value), passed[CK_E]
+            elif phase == "height":
+                code, ok = vref, passed[CK_E]
+            elif phase == "guard":
+                code, ok = [int(dut.dly_code_o.value), vref], passed[CK_E]
             elif phase == "cko":
-                code, ok = int(dut.cko_trim_o.value), passed[CK_O]
-            elif phase == "vref":
-                code, ok = int(dut.vref_code_o.value), passed[CK_E] and passed[CK_O]
+                code, ok = [int(dut.cko_trim_o.value), vref], passed[CK_O]
             else:
-                code = [int(dut.ofs_e_o.value), int(dut.ofs_o_o.value)]
-                ok = [passed[CK_E], passed[CK_O]]
+                code, ok = vref, passed[CK_E] and passed[CK_O]
             self.trace.append((phase, code, ok, get_sim_time(unit="ps") / 1e6))
 
     # register port
@@ -318,14 +317,16 @@ async def bring_up(dut, request):
         result["state"] = STATES[link.state()]
         for name in ("VREF_NULL", "PU_CODE", "PD_CODE", "DLY_CODE", "VREF_CODE", "SHIFT"):
             result[name.lower()] = await link.value(name)
-        for name, key in (("DLY_WINDOW", "dly"), ("VREF_WINDOW", "vref")):
+        for name, first, last in (("DLY_WINDOW", "dly_first", "dly_last"),
+                                  ("DLY_COARSE", "dly_first_coarse", "dly_last_coarse"),
+                                  ("VREF_WINDOW", "vref_first", "vref_last")):
             window = await link.value(name)
-            result[f"{key}_first"], result[f"{key}_last"] = window & 0x7F, (window >> 8) & 0x7F
-        for name, key in TRIMS:
-            result[key] = await link.value(name)
-        for name, key in EDGES:
-            edges = await link.value(name)
-            result[f"{key}_first"], result[f"{key}_last"] = edges & 0x3F, (edges >> 8) & 0x3F
+            result[first], result[last] = window & 0x7F, (window >> 8) & 0x7F
+        guard = await link.value("GUARD")
+        result["guard"], result["vref_coarse"] = guard & 0x3F, (guard >> 8) & 0x3F
+        result["cko_trim"] = await link.value("CKO_TRIM")
+        edges = await link.value("CKO_EDGES")
+        result["cko_first"], result["cko_last"] = edges & 0x3F, (edges >> 8) & 0x3F
 
         # times and trace
         result["cal_us"] = link.stage_us("CAL")
@@ -358,11 +359,11 @@ def _trace_entry_ok(entry):
             and math.isfinite(entry[3])):
         return False
     code, passed = entry[1], entry[2]
-    if entry[0] == "ofs":
-        return (isinstance(code, list) and len(code) == 2 and all(_is_int(c) for c in code)
-                and isinstance(passed, list) and len(passed) == 2
-                and all(isinstance(p, bool) for p in passed))
-    return _is_int(code) and isinstance(passed, bool)
+    if not isinstance(passed, bool):
+        return False
+    if entry[0] in LEVEL_PHASES:
+        return isinstance(code, list) and len(code) == 2 and all(_is_int(c) for c in code)
+    return _is_int(code)
 
 
 def read_results(path):
@@ -527,9 +528,9 @@ def run(factory, factory_arg, workdir, ctrl="all", allow_error=False, corner=Non
 # ---------------------------------------------------------------------------------------------
 PRINTED = {
     "all": ("err_code", "state", "vref_null", "pu_code", "pd_code", "dly_code", "vref_code",
-            "shift", "dly_first", "dly_last", "vref_first", "vref_last", "cko_trim", "cko_first",
-            "cko_last", "ofs_e", "ofs_e_first", "ofs_e_last", "ofs_o", "ofs_o_first", "ofs_o_last",
-            "cal_us", "train_us", "align_us", "lock", "err_words"),
+            "shift", "dly_first_coarse", "dly_last_coarse", "vref_coarse", "guard", "dly_first",
+            "dly_last", "vref_first", "vref_last", "cko_trim", "cko_first", "cko_last", "cal_us",
+            "train_us", "align_us", "lock", "err_words"),
     "cal": ("err_code", "state", "vref_null", "pu_code", "pd_code", "cal_us"),
 }
 

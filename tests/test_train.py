@@ -41,16 +41,20 @@ def stage_cycles(measures, steps):
     return STAGE_CYCLES + MEASURE_CYCLES * measures + WALK_STEP * steps
 
 
-def train_cycles(dly, vref, dly_start=0, vref_start=32):
-    """The delay stage and the vref stage on a link with no skew and no offset: each edge
-    search measures the nominal trim, steps once to a failing code and walks back."""
+def train_cycles(dly, vref, vref_start=32):
+    """The delay stage and the vref stage on a link whose eye has straight sides, with no skew
+    and no offset. The delay stage sweeps 128 delay codes and 64 vref codes, measures each end
+    of the guarded window at both levels, and at each edge measures the nominal trim at both
+    levels and one step out at one; the vref stage sweeps 64 codes."""
     (dly_lo, dly_hi), (vref_lo, vref_hi) = dly, vref
-    dly_centre = dly_lo + (dly_hi - dly_lo) // 2
-    vref_centre = vref_lo + (vref_hi - vref_lo) // 2
-    delay = stage_cycles(128 + 4, dly_start + 127 + (127 - dly_lo) + (dly_hi - dly_lo)
-                         + (dly_hi - dly_centre) + 4)
-    vref = stage_cycles(64 + 2 + 2, vref_start + 63 + (63 - vref_lo) + (vref_hi - vref_lo)
-                        + (vref_hi - vref_centre) + 8)
+    coarse_centre = dly_lo + (dly_hi - dly_lo) // 2
+    level = vref_lo + (vref_hi - vref_lo) // 2
+    guard = (vref_hi - vref_lo) // 4
+    dly_steps = (127 + (127 - coarse_centre) + (coarse_centre - dly_lo) + 3 * (dly_hi - dly_lo)
+                 + (dly_hi - coarse_centre))
+    vref_steps = vref_start + 63 + (63 - level - guard) + 4 * 2 * guard + guard
+    delay = stage_cycles(128 + 64 + 2 * 2 + 2 * 3, dly_steps + vref_steps + 4)
+    vref = stage_cycles(64, level + 63 + (63 - level))
     return delay + vref
 
 
@@ -77,11 +81,10 @@ class WindowLink:
             return self.bad_decision
         return self.replica.decision(sel_mid, sel_pd, pu_code, pd_code, vref_code)
 
-    def word(self, tx_word, dly_code, vref_code, cko_code, ofs_e_code, ofs_o_code):
+    def word(self, tx_word, dly_code, vref_code, cko_code):
         if self.bad_word is not None:
             return self.bad_word
-        return self.receiver.word(tx_word, dly_code, vref_code, cko_code, ofs_e_code,
-                                  ofs_o_code)
+        return self.receiver.word(tx_word, dly_code, vref_code, cko_code)
 
 
 def window_link(path):
@@ -119,17 +122,18 @@ def check_bring_up(result, spec):
     vref_lo, vref_hi = spec["receiver"]["vref_window"]
     dly = dly_lo + (dly_hi - dly_lo) // 2
     vref = vref_lo + (vref_hi - vref_lo) // 2
+    guard = (vref_hi - vref_lo) // 4
     shift = (16 - (spec["receiver"]["offset"] + dly // 40)) % 16
 
     assert (result["err_code"], result["state"]) == ("NONE", "MISSION")
     assert (result["vref_null"], result["pu_code"], result["pd_code"]) == codes
     assert (result["dly_code"], result["vref_code"], result["shift"]) == (dly, vref, shift)
+    assert (result["dly_first_coarse"], result["dly_last_coarse"]) == (dly_lo, dly_hi)
+    assert (result["vref_coarse"], result["guard"]) == (vref, guard)
     assert (result["dly_first"], result["dly_last"]) == (dly_lo, dly_hi)
     assert (result["vref_first"], result["vref_last"]) == (vref_lo, vref_hi)
     assert result["lock"] is True and result["err_words"] == 0
     assert (result["cko_trim"], result["cko_first"], result["cko_last"]) == (32, 32, 32)
-    for sampler in ("ofs_e", "ofs_o"):
-        assert [result[sampler + end] for end in ("", "_first", "_last")] == [32, 32, 32]
 
     cycles = train_cycles((dly_lo, dly_hi), (vref_lo, vref_hi))
     assert result["train_us"] == pytest.approx(cycles * PERIOD_US,
@@ -138,32 +142,38 @@ def check_bring_up(result, spec):
                                              abs=TOLERANCE_CYCLES * PERIOD_US)
     assert result["train_us"] < 40.0
 
-    # each edge search: the nominal trim passes, one step out fails
+    # The guarded window's ends pass at both levels. At each edge the nominal trim passes at
+    # both and one step out fails at the level vref stands at.
+    high, low = vref + guard, vref - guard
     trace = result["trace"]
     assert [(phase, code) for phase, code, _, _ in trace] == (
-        [("dly", c) for c in range(128)] + [("cko", 32), ("cko", 31), ("cko", 32), ("cko", 33)]
-        + [("vref", c) for c in range(64)] + [("ofs", [32, 32]), ("ofs", [31, 31]),
-                                              ("ofs", [32, 32]), ("ofs", [33, 33])])
+        [("dly", c) for c in range(128)] + [("height", c) for c in range(64)]
+        + [("guard", [dly_lo, high]), ("guard", [dly_lo, low]), ("guard", [dly_hi, low]),
+           ("guard", [dly_hi, high])]
+        + [("cko", [32, high]), ("cko", [32, low]), ("cko", [31, low]), ("cko", [32, low]),
+           ("cko", [32, high]), ("cko", [33, high])]
+        + [("vref", c) for c in range(64)])
     for phase, code, passed, _ in trace:
-        if phase in ("dly", "vref"):
+        if phase in ("dly", "height", "vref"):
             lo, hi = (dly_lo, dly_hi) if phase == "dly" else (vref_lo, vref_hi)
             assert passed == (lo <= code <= hi), f"{phase} code {code}"
-        elif phase == "cko":
-            assert passed == (code == 32), f"cko code {code}"
+        elif phase == "guard":
+            assert passed, f"guard codes {code}"
         else:
-            assert passed == [c == 32 for c in code], f"ofs codes {code}"
+            assert passed == (code[0] == 32), f"cko codes {code}"
     dly_times = [t for phase, _, _, t in trace if phase == "dly"]
     steps = {round((b - a) / PERIOD_US) for a, b in zip(dly_times, dly_times[1:])}
     assert steps == {CODE_CYCLES}
 
 
 def test_cycle_counts_solved_by_hand():
-    # The logic bench's full bring-up: the delay stage 132 measurements and 313 steps
-    # (sweep 127, then 107 down to the window's first code, 50 up to its last, 25 back to the
-    # centre, 4 of the trim), the vref stage 68 and 168 (32 to code 0, 63, 39, 17, 9, 8),
+    # The logic bench's full bring-up windows: the delay stage 202 measurements and 571 steps
+    # (delay 127 up, 82 to the coarse centre, 25 to 20, three times 50 between the guarded
+    # window's ends, 25 to the centre; vref 32 to 0, 63 up, 27 to 36, four level changes of
+    # 8, 4 to 32; the trim 4), the vref stage 64 and 126 (32 to 0, 63 up, 31 to 32),
     # calibration 3330.
     assert CODE_CYCLES == 92
-    assert train_cycles((20, 70), (24, 41)) == 2 * 4 + 88 * 200 + 4 * 481 == 19532
+    assert train_cycles((20, 70), (24, 41)) == 2 * 4 + 88 * 266 + 4 * 697 == 26204
     assert cal_cycles(35, 42, 45) == 3330
 
 
@@ -173,7 +183,7 @@ def test_bring_up_on_a_known_window(tmp_path):
     check_bring_up(result, BRING_UP)
     assert (result["vref_null"], result["pu_code"], result["pd_code"]) == (35, 42, 45)
     assert (result["dly_code"], result["vref_code"], result["shift"]) == (45, 32, 8)
-    assert result["train_us"] == pytest.approx(24.415, abs=0.005)
+    assert result["train_us"] == pytest.approx(32.755, abs=0.005)
     assert result["rck_phase_ps"] == 430
 
     # the results file holds what run() returned
@@ -196,26 +206,31 @@ def test_bring_up_with_skew_and_offsets(tmp_path):
     result = train.run(FACTORY, arg, tmp_path / "run")
     assert (result["err_code"], result["state"], result["dly_code"]) == ("NONE", "MISSION", 45)
     assert (result["dly_first"], result["dly_last"]) == (20, 70)
-    assert (result["vref_first"], result["vref_last"]) == (26, 38)
+
+    # ck_e's vref window is 22 to 38 with its offset of 2.19 codes, so the guard is 4 around
+    # 30; both samplers' window at the trained codes is 26 to 38
+    assert (result["vref_coarse"], result["guard"]) == (30, 4)
+    assert (result["vref_first"], result["vref_last"], result["vref_code"]) == (26, 38, 32)
 
     # ck_o within one step of ck_e: 32 - 16.7 / 1.5 = 20.87 between the two edges
     receiver = Receiver(**spec["receiver"])
     assert (result["cko_first"], result["cko_last"], result["cko_trim"]) == (21, 20, 21)
     assert abs(receiver.skew_left_ps(result["cko_trim"])) < receiver.cko_step_ps
-    for sampler in ("e", "o"):
-        shared_mv = ((26 + 38) / 2 - (24 + 41) / 2) * 700 / 128
-        left_mv = shared_mv + receiver.offset_left_mv(sampler, result["ofs_" + sampler])
-        assert abs(left_mv) < receiver.ofs_step_mv, f"ck_{sampler}: {left_mv:.2f} mV left"
     assert result["lock"] is True and result["err_words"] == 0
     assert result["train_us"] < 40.0
 
     phases = [entry[0] for entry in result["trace"]]
-    assert phases == sorted(phases, key=["dly", "cko", "vref", "ofs"].index)
+    assert phases == sorted(phases, key=["dly", "height", "guard", "cko", "vref"].index)
+
+    # each passing trim code at both levels, vref crossing once a code; the first failing
+    # code at the level it stands at
     cko = [(code, passed) for phase, code, passed, _ in result["trace"] if phase == "cko"]
-    assert cko == [(code, True) for code in range(32, 20, -1)] + [(20, False), (21, False),
-                                                                  (20, True)]
-    ofs = [entry for entry in result["trace"] if entry[0] == "ofs"]
-    assert all(len(code) == 2 and len(passed) == 2 for _, code, passed, _ in ofs)
+    levels = [34, 26]
+    want = []
+    for k, code in enumerate(range(32, 20, -1)):
+        want += [([code, levels[k % 2]], True), ([code, levels[1 - k % 2]], True)]
+    want += [([20, 34], False), ([21, 34], False), ([20, 34], True), ([20, 26], True)]
+    assert cko == want
 
 
 def test_ck_o_past_the_trim_range(tmp_path):
@@ -279,12 +294,13 @@ def test_unknown_ctrl(tmp_path):
 GOOD = {
     "failure": None, "ctrl": "all", "corner": None, "err_code": "NONE", "state": "MISSION",
     "vref_null": 35, "pu_code": 42, "pd_code": 45, "dly_code": 45, "vref_code": 32, "shift": 8,
-    "dly_first": 20, "dly_last": 70, "vref_first": 24, "vref_last": 41, "cko_trim": 21,
-    "cko_first": 21, "cko_last": 20, "ofs_e": 28, "ofs_e_first": 27, "ofs_e_last": 29,
-    "ofs_o": 38, "ofs_o_first": 38, "ofs_o_last": 37, "cal_us": 4.1625, "train_us": 28.51,
-    "align_us": 0.97875, "sim_us": 33.7, "lock": True, "err_words": 0,
-    "trace": [["dly", 0, False, 4.31], ["dly", 1, True, 4.425], ["cko", 32, True, 20.1],
-              ["vref", 0, False, 21.3], ["ofs", [32, 32], [True, False], 28.0]],
+    "dly_first_coarse": 20, "dly_last_coarse": 70, "vref_coarse": 30, "guard": 4,
+    "dly_first": 20, "dly_last": 70, "vref_first": 26, "vref_last": 38, "cko_trim": 21,
+    "cko_first": 21, "cko_last": 20, "cal_us": 4.1625, "train_us": 36.06, "align_us": 0.97875,
+    "sim_us": 41.3, "lock": True, "err_words": 0,
+    "trace": [["dly", 0, False, 4.31], ["dly", 1, True, 4.425], ["height", 30, True, 20.1],
+              ["guard", [20, 34], True, 27.0], ["cko", [32, 26], True, 28.0],
+              ["vref", 0, False, 33.3]],
 }
 
 
@@ -297,8 +313,8 @@ def write(tmp_path, data):
 def test_good_results_file_reads(tmp_path):
     result = train.read_results(write(tmp_path, GOOD))
     assert result["trace"][:2] == [("dly", 0, False, 4.31), ("dly", 1, True, 4.425)]
-    assert result["trace"][4] == ("ofs", [32, 32], [True, False], 28.0)
-    assert (result["train_us"], result["cko_trim"], result["ofs_o_last"]) == (28.51, 21, 37)
+    assert result["trace"][3:5] == [("guard", [20, 34], True, 27.0), ("cko", [32, 26], True, 28.0)]
+    assert (result["train_us"], result["cko_trim"], result["guard"]) == (36.06, 21, 4)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -313,11 +329,14 @@ def test_good_results_file_reads(tmp_path):
     ({"cal_us": float("nan")}, "cal_us"),
     ({"trace": [["dly", 0, 1, 4.31]]}, "trace entry 0"),
     ({"trace": [["dqs", 0, True, 4.31]]}, "trace entry 0"),
-    ({"trace": [["ofs", 32, True, 4.31]]}, "trace entry 0"),
-    ({"trace": [["ofs", [32, 31], [True], 4.31]]}, "trace entry 0"),
+    ({"trace": [["ofs", [32, 32], [True, False], 4.31]]}, "trace entry 0"),
+    ({"trace": [["guard", 32, True, 4.31]]}, "trace entry 0"),
+    ({"trace": [["guard", [32, 31, 30], True, 4.31]]}, "trace entry 0"),
     ({"trace": [["cko", [32, 31], [True, True], 4.31]]}, "trace entry 0"),
+    ({"trace": [["height", [32, 31], True, 4.31]]}, "trace entry 0"),
     ({"cko_trim": 64}, "cko_trim"),
-    ({"ofs_e_last": -1}, "ofs_e_last"),
+    ({"guard": 16}, "guard"),
+    ({"dly_last_coarse": -1}, "dly_last_coarse"),
 ])
 def test_garbled_results_file_fails(tmp_path, change, message):
     if change is None:
@@ -334,7 +353,7 @@ def test_garbled_results_file_fails(tmp_path, change, message):
 
 
 @pytest.mark.parametrize("key", ["failure", "state", "sim_us", "trace", "lock", "shift",
-                                 "cko_trim", "ofs_o_first"])
+                                 "cko_trim", "dly_first_coarse", "vref_coarse", "guard"])
 def test_results_file_without_a_field_fails(tmp_path, key):
     data = dict(GOOD)
     del data[key]
@@ -350,7 +369,7 @@ def test_judge():
         with pytest.raises(train.TrainError):
             train.judge({**GOOD, **change}, "all")
     train.judge({**GOOD, "err_code": "DLY_WINDOW", "state": "ERROR"}, "all", allow_error=True)
-    for err in ("CKO_RANGE", "OFS_RANGE"):
+    for err in ("CKO_RANGE", "GUARD_WINDOW"):
         with pytest.raises(train.TrainError, match=err):
             train.judge({**GOOD, "err_code": err, "state": "ERROR"}, "all")
         train.judge({**GOOD, "err_code": err, "state": "ERROR"}, "all", allow_error=True)
