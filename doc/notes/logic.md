@@ -17,7 +17,7 @@ The modules are listed below, one a file.
 |---|---|---|
 | ambl_pkg | none | code widths, wait counts, marker word, PRBS7 word function, register map, error codes |
 | zq_cal | clk800 | offset null, pull-up search, pull-down search (the shared definitions' interface) |
-| eye_train | clk800 | delay or vref sweep, one code at a time, longest passing run; ck_o trim or both offset trims searched at the window's two edges; walk to the centre |
+| eye_train | clk800 | delay and vref sweeps one code at a time (longest passing run), the guarded delay window at two vref levels, the ck_o trim searched at its two edges, walk to the centre |
 | seq | clk800 | bring-up: divider reset, rck check, calibration, delay and vref training, alignment, mission |
 | regs | clk800 | register port and map |
 | prbs7_gen | clk800 | PRBS7 x^7 + x^6 + 1, 16 bits a cycle, bit 0 first, all-ones seed; marker mode |
@@ -29,8 +29,8 @@ The modules are listed below, one a file.
 
 The comparator decision (cmp_i) enters through a two-flop synchroniser in ambl_core, so zq_cal's
 cmp_i is already synchronous. While zq_cal runs, vref_code_o carries its code; otherwise it
-carries the trained code. cko_trim_o, ofs_e_o and ofs_o_o are the trained trim codes, static
-between training steps and 32 (nominal) after reset.
+carries the trained code. cko_trim_o is the trained ck_o trim code, static between training
+steps and 32 (nominal) after reset. The samplers have no offset trim in this build.
 
 ## 2 Clock crossing
 
@@ -67,11 +67,12 @@ counts every word, and a stuck-high input never locks and counts every other wor
 ## 4 Sequence and time-outs
 
 A write of CTRL with the start bit set runs the stages whose enable bits are set, in this order:
-divider reset, rck check, calibration, delay sweep, vref sweep, word alignment, mission. A start
+divider reset, rck check, calibration, delay stage, vref stage, word alignment, mission. A start
 while anything runs aborts it: a running sweep or trim search walks the delay code back to 0 and
-every trim to 32, one step of one code at a time, and the sequence starts again from the divider
-reset. vref is left where it is, since the next vref sweep walks it down from there. Each wait is bounded by its own count, set
-above the stage's longest normal run, and ends with its own error code (section 6).
+the ck_o trim to 32, one step of one code at a time, and the sequence starts again from the
+divider reset. vref is left where it is, since the next vref sweep walks it down from there. Each
+wait is bounded by its own count, set above the stage's longest normal run, and ends with its own
+error code (section 6).
 
 The time-outs and the longest normal run of each stage are given below, in clk800 cycles.
 
@@ -79,11 +80,11 @@ The time-outs and the longest normal run of each stage are given below, in clk80
 |---|---|---|---|
 | rck toggles after the divider reset (4 edges of rck/4) | 64 | about 10 | ERR_RCK_TIMEOUT |
 | calibration done | 8192 | 3 x 64 x 32 = 6144 | ERR_CAL_TIMEOUT |
-| delay stage done | 26000 | about 23 000 (at most 225 measurements of 88 and 797 steps of 4: 128 codes swept, ck_o trim searches of at most 33 and 64 codes, the walks) | ERR_DLY_TIMEOUT |
-| vref stage done | 19000 | about 16 600 (at most 161 measurements and 606 steps) | ERR_VREF_TIMEOUT |
+| delay stage done | 96000 | about 90 000 (at most 644 measurements of 88 and about 8400 steps of 4: 128 delay and 64 vref codes swept, 129 guarded codes and ck_o trim searches of at most 33 and 64 codes, each of these at both guard levels, and the walks) | ERR_DLY_TIMEOUT |
+| vref stage done | 8192 | about 6300 (64 measurements and at most 158 steps) | ERR_VREF_TIMEOUT |
 | alignment done | 2400 | about 1500 (16 shifts) | ERR_ALIGN_TIMEOUT |
 | each mission count | 256 | about 80 | ERR_MISSION_TIMEOUT |
-| aborted training walked back | 1024 | (127 + 3 x 32) x 4 = 892 | ERR_ABORT_TIMEOUT |
+| aborted training walked back | 1024 | (127 + 32) x 4 = 636 | ERR_ABORT_TIMEOUT |
 
 ## 5 Calibration, training and alignment
 
@@ -98,28 +99,47 @@ a 0 already at code 63 or a 1 still at code 0. The replica is off (cal_en_o low)
 good or failed.
 
 A sweep walks the code to 0, then steps it up one code every WALK_STEP_CYCLES (4). At each code it
-waits TRAIN_SETTLE_CYCLES (16) and compares 64 words. The delay sweep passes a code on ck_e's
-checker alone, and the vref sweep on both. The longest run of passing codes is kept (the first of
-equal runs) and its centre is first + (length - 1) / 2, rounded down. The delay sweep starts with
-every trim at 32 and runs at the vref code in use (32 after reset); the vref sweep starts with
-the offset trims at 32 and runs at the trained delay code and ck_o trim. A sweep with no passing
-code is an error (ERR_DLY_WINDOW, ERR_VREF_WINDOW) and walks the code back to 0 (the vref code
-to 32).
+waits TRAIN_SETTLE_CYCLES (16) and compares 64 words. The longest run of passing codes is kept
+(the first of equal runs) and its centre is first + (length - 1) / 2, rounded down. A sweep with
+no passing code is an error (ERR_DLY_WINDOW, ERR_VREF_WINDOW) and walks the code back to 0 (the
+vref code to 32).
 
-After the delay sweep the delay code walks to the window's first code and the ck_o trim is
-searched there on ck_o's checker: from a passing code it steps down until a code fails, from a
-failing one up until a code passes, and the lowest passing code is kept. At the window's last
-code the search runs the other way and keeps the highest passing code. The trim then walks to
-the midway code of the two, rounded half up, and the delay code to ck_e's centre. After the vref
-sweep both offset trims are searched at once in the same way, at the vref window's first and
-last codes, each on its own sampler's checker, and vref walks back to its centre. A higher ck_o
-trim code delays ck_o and a higher offset trim code raises a sampler's trip point, so each edge
-code puts that sampler's own window edge on ck_e's (or the shared vref's), and the midway code
-centres it. Every step is measured like a delay code (16 cycles to settle, 64 words). A search
-that would step past code 0 or 63 stops training with ERR_CKO_RANGE or ERR_OFS_RANGE; the trim
-then walks back to 32 and the swept code to its window's centre, and the edge register keeps the
-end code. When several codes must move, one code moves a step at a time (trims, then vref, then
+The delay stage centres ck_e on the middle half of its eye's height, in the steps below. A
+window taken at one vref level is wide on the side where the eye closes fast as the level moves,
+so its centre leans toward that side. On the link model it lay 1.5 to 2.5 delay codes early of
+the centre across the middle half of the eye's height.
+
+1. Coarse sweep. The delay code is swept with the trim at 32 and the vref code in use (32 after
+   reset), judged on ck_e's checker. Its window is DLY_COARSE.
+2. Height sweep. vref is swept at the coarse centre, judged on ck_e's checker. Its centre c is
+   the level, and the guard is G = (last - first) / 4, rounded down. Both c + G and c - G lie
+   inside this window, so neither needs a clamp to the DAC's 0 to 63.
+3. Guarded sweep. A delay code passes when ck_e's checker passes both at c + G and at c - G.
+   The level vref stands at is measured first and the other only after a pass there, so vref
+   crosses between the levels at most once a code. The search steps up from the coarse window's
+   first code to the first code that passes, then down from its last code to the last that
+   passes. This is the guarded window (DLY_WINDOW), and its centre becomes the delay code. On a
+   link that holds still the coarse centre passes at both levels, since they lie inside the
+   window measured there, so no code outside the coarse window needs to be measured.
+4. ck_o trim. The delay code walks to the guarded window's first code and the trim is searched
+   there on ck_o's checker, a code passing at both levels as above. From a passing code it steps
+   down until a code fails, from a failing one up until a code passes, and the lowest passing
+   code is kept. At the window's last code the search runs the other way and keeps the highest
+   passing code. The trim then walks to the midway code of the two, rounded half up, the delay
+   code to the guarded centre and vref to c. A higher ck_o trim code delays ck_o, so each edge
+   code puts ck_o's own guarded edge on ck_e's, and the midway code centres it.
+
+The vref stage then sweeps vref at the trained delay code and trim, judged on both checkers, and
+walks vref to the centre of that window (VREF_WINDOW). Every step is measured like a delay code
+(16 cycles to settle, 64 words), and one code moves a step at a time (the trim, then vref, then
 the delay code).
+
+A guarded sweep in which no code passes at both levels stops training with ERR_GUARD_WINDOW. The
+delay code then walks back to 0, vref to c and DLY_WINDOW reads 0. Since the coarse centre always
+passes on a link that holds still, this error means that the eye lost height between the height
+sweep and the guarded sweep. A trim search that would step past code 0 or 63 stops training with
+ERR_CKO_RANGE. The trim then walks back to 32, the delay code to the guarded centre and vref to
+c, and CKO_EDGES keeps the end code. With the delay stage alone enabled, vref is left at c.
 
 For alignment the generator sends the marker word 16'h1e6b on every word. Its 16 rotations are all
 different and it holds no run of seven zeros. seq steps the shift from 0 and, at each shift, waits
@@ -129,9 +149,12 @@ of the sent word needs the shift (16 - o) mod 16.
 
 In the full bring-up case of the bench (`python3 benches/logic.py`, case full_bring_up, delay
 window 20 to 70, vref window 24 to 41, ck_o 16.7 ps late, sampler offsets +12 and -9 mV)
-calibration took 3330 cycles, training 22 808 cycles (28.51 us, 22.8 us before the trims on the
-same windows without skew) and alignment 783 cycles. The row train_time is judged on the model,
-not here.
+calibration took 3330 cycles, training 28 537 cycles (35.67 us) and alignment 783 cycles. The same
+windows without skew or offsets train in 26 204 cycles (32.76 us, tests/test_train.py), against
+19 532 with the first build's offset trims and 18 244 before any trim. The coarse sweep takes
+14.7 us and each vref sweep 7.4 us (128 and 64 measurements of 92 cycles), so the guarded sweep
+and the trim searches add 3.3 us on these windows and 6.3 us with the skew. The row train_time
+is judged on the model ("Training on a link: design notes", section "Time taken").
 
 ## 6 Registers and error codes
 
@@ -151,20 +174,18 @@ and data 16 bits. The map is given below.
 | 0x07 | DLY_CODE | read-only | 6:0 strobe delay code | 0 |
 | 0x08 | SHIFT | read-only | 3:0 word shift | 0 |
 | 0x09 | BOOST | read-write | 4:0 bst (segments), 9:8 bdly (1 to 4 unit delays) | 0x0003 |
-| 0x0a | DLY_WINDOW | read-only | 6:0 first, 14:8 last passing delay code | 0 |
-| 0x0b | VREF_WINDOW | read-only | 6:0 first, 14:8 last passing vref code | 0 |
+| 0x0a | DLY_WINDOW | read-only | 6:0 first, 14:8 last code of the guarded window | 0 |
+| 0x0b | VREF_WINDOW | read-only | 5:0 first, 13:8 last passing vref code of the vref stage | 0 |
 | 0x0c | ERR_WORDS | read-only | words in error in mission mode, saturating | 0 |
 | 0x0d | ERR_BITS | read-only | bit k set when word bit k was ever in error in mission mode | 0 |
 | 0x0e | CKO_TRIM | read-only | 5:0 ck_o trim code | 32 |
-| 0x0f | OFS_E_TRIM | read-only | 5:0 offset trim code of ck_e's sampler | 32 |
-| 0x10 | OFS_O_TRIM | read-only | 5:0 offset trim code of ck_o's sampler | 32 |
-| 0x11 | CKO_EDGES | read-only | 5:0 code found at the delay window's first edge, 13:8 at its last | 0 |
-| 0x12 | OFS_E_EDGES | read-only | as CKO_EDGES, ck_e's offset trim at the vref window's edges | 0 |
-| 0x13 | OFS_O_EDGES | read-only | as CKO_EDGES, ck_o's offset trim | 0 |
+| 0x0f | CKO_EDGES | read-only | 5:0 trim code found at the guarded window's first edge, 13:8 at its last (the end code where a search stopped) | 0 |
+| 0x10 | DLY_COARSE | read-only | 6:0 first, 14:8 last passing delay code of the coarse sweep | 0 |
+| 0x11 | GUARD | read-only | 5:0 guard G, 13:8 level c (the vref code midway between the guard levels) | 0 |
 
 A write to a read-only address leaves it unchanged and returns error 1; a read or write of any
 other address returns error 2. The seq states are 0 idle, 1 divider reset, 2 rck check,
-3 calibration, 4 delay sweep, 5 vref sweep, 6 alignment, 7 mission, 8 abort, 9 error.
+3 calibration, 4 delay stage, 5 vref stage, 6 alignment, 7 mission, 8 abort, 9 error.
 
 The error codes of ERR_CODE and err_o are these.
 
@@ -174,18 +195,18 @@ The error codes of ERR_CODE and err_o are these.
 | 1 | ERR_ZQ_NULL | offset search ended on vref code 0 or 63 |
 | 2 | ERR_ZQ_PULL_UP | pull-up search ended on code 0 or 63 |
 | 3 | ERR_ZQ_PULL_DOWN | pull-down search ended on code 0 or 63 |
-| 4 | ERR_DLY_WINDOW | no delay code passed |
+| 4 | ERR_DLY_WINDOW | no delay code passed in the coarse sweep |
 | 5 | ERR_VREF_WINDOW | no vref code passed |
 | 6 | ERR_ALIGN_MARKER | no shift gave the marker at bit 0 |
 | 7 | ERR_RCK_TIMEOUT | rck did not toggle after the divider reset |
 | 8 | ERR_CAL_TIMEOUT | calibration did not finish |
-| 9 | ERR_DLY_TIMEOUT | delay sweep did not finish |
-| 10 | ERR_VREF_TIMEOUT | vref sweep did not finish |
+| 9 | ERR_DLY_TIMEOUT | delay stage did not finish |
+| 10 | ERR_VREF_TIMEOUT | vref stage did not finish |
 | 11 | ERR_ALIGN_TIMEOUT | alignment did not finish |
 | 12 | ERR_MISSION_TIMEOUT | a mission count was not acknowledged |
 | 13 | ERR_ABORT_TIMEOUT | an aborted sweep did not walk back |
 | 14 | ERR_CKO_RANGE | a ck_o trim search reached code 0 or 63 without its edge |
-| 15 | ERR_OFS_RANGE | an offset trim search reached code 0 or 63 without its edge |
+| 15 | ERR_GUARD_WINDOW | no delay code of the coarse window passed at both guard levels |
 
 ## 7 Bench
 
@@ -194,20 +215,22 @@ runs tests/logic/core_tests.py on ambl_core, with tests/logic/link.py as the beh
 around it: a replica of two nodes from the codes (64 segments of 2150 ohm pull-up and 2300 ohm
 pull-down, RZQ 50 ohm, vdd 0.7 V) with a comparator offset and hysteresis (the trip lies half the
 hysteresis above vref after a 0 and as far below it after a 1), and a line from tx_word_o to
-rx_word_i with a latency, a bit offset, a slip of one bit every so many delay codes, an open window
-of delay and vref codes outside which bits are flipped at random (fixed seed), and stuck data.
-The window is ck_e's sampler's (odd bits). ck_o's sampler (even bits) samples a skew later, 1.5 ps
-later a ck_o trim code (a delay code is 78.125 / 40 ps), and each sampler's trip lies its own
-offset above vref, 2 mV higher an offset trim code (a vref code is vdd/128); each sampler's bits
-are flipped outside its own window. The
-PRBS7 reference is ambl/prbs.py. It prints `failures = N` and `tests = M`, works in $SIGNOFF_DIR
-under signoff, and exits non-zero when a tool is missing, the build fails or the results are
-missing, garbled or short of the declared tests (each case was run: iverilog off PATH, cocotb not
-importable, a broken rtl/regs.sv in a copy).
+rx_word_i with a latency, a bit offset, a slip of one bit every so many delay codes, an eye of
+delay and vref codes outside which bits are flipped at random (fixed seed), and stuck data.
+The eye is ck_e's sampler's (odd bits). It is open between two vref codes and, at the middle of
+them, between two delay codes, and each delay edge can move inward by its own slope as the level
+leaves the middle, which gives an eye wide on one side at one level that closes faster there.
+ck_o's sampler (even bits) samples a skew later, 1.5 ps later a ck_o trim code (a delay code is
+78.125 / 40 ps), and each sampler's trip lies its own offset above vref (a vref code is
+vdd/128); each sampler's bits are flipped outside its own eye. The PRBS7 reference is
+ambl/prbs.py. It prints `failures = N` and `tests = M`, works in $SIGNOFF_DIR under signoff, and
+exits non-zero when a tool is missing, the build fails or the results are missing, garbled or
+short of the declared tests (each case was run: iverilog off PATH, cocotb not importable, a
+broken rtl/regs.sv in a copy).
 
-The last run gave 0 failures in 34 tests, in 312 CPU seconds (`python3 benches/logic.py`, the
-bench's own count of the simulator's CPU time 312.3 s, 312.8 s wall). Before the trims it gave 27
-tests in 112 CPU seconds. The cases are listed below.
+The last run gave 0 failures in 35 tests, in 378 CPU seconds (`python3 benches/logic.py`, the
+bench's own count of the simulator's CPU time 378.2 s, 379.0 s wall). The first build with the
+offset trims gave 34 tests in 312 CPU seconds. The cases are listed below.
 
 | case | checks |
 |---|---|
@@ -223,18 +246,19 @@ tests in 112 CPU seconds. The cases are listed below.
 | calibration_rzq_open | pull-up search still 1 at code 0, ERR_ZQ_PULL_UP |
 | calibration_rzq_shorted | pull-up search 0 already at code 63, ERR_ZQ_PULL_UP |
 | calibration_pull_down_open | pull-down search ends at 63, ERR_ZQ_PULL_DOWN |
-| training_known_window | windows 37 to 80 and 19 to 46 found, centres 58 and 32, no delay jump, mission clean |
+| training_known_window | coarse and guarded windows 37 to 80, guard 6 around 32, vref window 19 to 46, centres 58 and 32, no delay jump, mission clean |
 | training_window_at_the_top | window 100 to 127 taken whole, centre 113 |
 | training_empty_window | ERR_VREF_WINDOW, then ERR_DLY_WINDOW, code back at 0 |
-| delay_walk_relocks_every_code | DR1: codes 0 to 127 each measured with both checkers locked and clean across five bit slips, the ck_o trim searches' walks to 0 and 127, walk back to 63, a new start walks to 0, every change one step |
-| restart_during_training | start again at delay code 50 or above: walk back to 0 one step at a time, then the same centres |
-| full_bring_up | ck_o 16.7 ps late, offsets +12 and -9 mV: calibration, both sweeps, all three trims within one step, alignment, mission clean, every code change one step; training under 40 us |
-| ck_o_late_delay_on_ck_e_centre | ck_o 20 ps late: delay window 37 to 80 is ck_e's, delay code within one code of its centre, ck_o trim within one step (0.50 ps left) |
+| delay_walk_relocks_every_code | DR1: codes 0 to 127 each measured with both checkers locked and clean across five bit slips, the walks to the coarse centre, to the guarded sweep's ends and to the trim searches' edges, walk back to 63, a new start walks to 0, every change one step |
+| restart_during_training | start again at delay code 50 or above in the coarse sweep: walk back to 0 one step at a time, then the same centres |
+| full_bring_up | ck_o 16.7 ps late, offsets +12 and -9 mV: calibration, coarse window 20 to 70, guard 4 around 30, guarded window 20 to 70, trim within one step, vref window 26 to 38, alignment, mission clean, every code change one step; training under 40 us (35.67 us) |
+| guard_centres_an_asymmetric_eye | eye 30 to 90 at its middle level, edges moving in 1.0 and 0.2 codes a vref code, ck_o 7 ps late: coarse window 31 to 89 (centre 60), guard 6 around 32, guarded window 37 to 88, delay code 62 within one code of the inner centre 62.70 and nearer to it than the coarse centre, trim within one step (1.00 ps left), mission clean |
+| guard_closes_the_window | the vref window narrowed from 10 to 50 to 21 to 39 once the guarded sweep starts (levels 20 and 40): ERR_GUARD_WINDOW, DLY_WINDOW 0, delay code walked back from 90 to 0 one step at a time, vref at 30 |
+| ck_o_late_delay_on_ck_e_centre | ck_o 20 ps late: coarse and guarded windows 37 to 80 are ck_e's, delay code within one code of its centre, ck_o trim within one step (0.50 ps left) |
 | cko_trim_known_skews | skews +13.7, -9.2 and +4.5 ps in turn: trim within one step (at most 1.30 ps left), edges where the searches turn, each new training walks the trim back to 32 one step at a time |
-| cko_trim_past_its_range | skews of +60 and -60 ps: ERR_CKO_RANGE at end codes 0 and 63, trim back at 32, delay code at ck_e's centre |
-| offset_trims_both_signs | offsets (+9.3, -7.1), (-12.6, +5.0) and (-3.1, -15.8) mV on (ck_e, ck_o): each trip within one 2 mV step of the eye's middle at the vref window's middle (at most 1.10 mV), mission clean |
-| offset_trim_past_its_range | +90 mV on ck_e's sampler: ERR_OFS_RANGE at end code 0, both trims back at 32, vref at its centre |
-| restart_during_cko_search, restart_during_offset_search | a new start once the ck_o trim (or ck_e's offset trim) is 3 codes or more from 32: it walks back to 32 one step at a time with the delay code to 0 before the new sweep, and the new training gives the same codes |
+| cko_trim_past_its_range | skews of +60 and -60 ps: ERR_CKO_RANGE at end codes 0 and 63, trim back at 32, delay code at the guarded centre |
+| restart_during_guarded_sweep | a new start while the guarded sweep measures at the coarse window's last code (the asymmetric eye): the delay code walks back to 0 one step at a time, the trim is at 32 before the new sweep, and the new training finds the guarded window 37 to 88 again |
+| restart_during_cko_first_edge, restart_during_cko_last_edge | a new start while the trim search at the first (skew -14 ps) or the last (skew +11 ps) edge measures a code 3 or more from 32: the trim walks back to 32 one step at a time with the delay code to 0 before the new sweep, and the new training gives the same codes |
 | word_alignment_every_offset | offsets 0 to 15: shift (16 - o) mod 16, aligned words equal the words sent |
 | word_alignment_no_marker | ERR_ALIGN_MARKER at shift 15 |
 | timeout_rck, timeout_calibration, timeout_delay_training, timeout_vref_training, timeout_alignment, timeout_mission, timeout_abort | each wait of seq: its own error code, raised within 3 cycles after its count; calibration held by forcing zq_cal's done low, the abort by forcing eye_train busy, the others by stopping rck |
@@ -243,20 +267,20 @@ tests in 112 CPU seconds. The cases are listed below.
 
 `yosys -p "read_slang <the 13 files of rtl/ but ser2.sv> --top ambl_core; synth -top ambl_core;
 check -assert; stat"` (yosys 0.69, read_slang built in): no error, no latch, no problem found,
-3684 generic cells with 537 flip-flops (2396 and 418 before the second checker and the trims).
-zq_cal alone the same way: 186 cells. `yosys -p "read_slang rtl/ambl_pkg.sv rtl/*.sv --top
-ambl_core; synth -top ambl_core"` also runs without error. Every file compiles
-with `iverilog -g2012` (with the package and its children), and `verilator --lint-only -Wall
+3780 generic cells with 489 flip-flops (3684 and 537 with the first build's offset trims, 2396 and
+418 before the second checker and the trims). `yosys -p "read_slang rtl/ambl_pkg.sv rtl/*.sv
+--top ambl_core; synth -top ambl_core"` also runs without error. Every file compiles with
+`iverilog -g2012` (with the package and its children), and `verilator --lint-only -Wall
 -Wno-DECLFILENAME` over the same files, top ambl_core, reports nothing. Icarus prints a note that
 unique case qualities are ignored, and one for each constant part-select in an always_comb.
 
 ## 9 Fault
 
 tests/faults/logic_mission_timeout.patch clears seq's timer on every mission cycle instead of only
-while a count settles, so a receive clock that stops in mission mode is never reported. On a copy of
-the repository with the patch applied, `signoff sim signoff/ambl.toml logic --corner tt` missed
-logic_failures with 1 failure of 34 tests (timeout_mission), and on the clean tree it met
-logic_failures (0) and logic_tests (34). The patch applies to the changed seq.sv unchanged.
+while a count settles, so a receive clock that stops in mission mode is never reported. The patch
+applies to seq.sv unchanged. On a copy of this tree with the patch applied, `python3
+benches/logic.py` gave 1 failure of 35 tests (timeout_mission), and on the clean tree 0 of 35.
+`signoff sim signoff/ambl.toml logic --corner tt` was not run on this build.
 
 ## 10 Failures met
 

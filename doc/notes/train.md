@@ -17,7 +17,7 @@ variable, and the results come back in train.json, both in the run folder.
 
 The test drives clk800 at 1250 ps and rck at the link object's own phase after it, holds reset
 for four cycles, and writes CTRL with start and the stage enables. For ctrl "all" these are
-calibration, delay sweep, vref sweep and alignment (as the logic bench's full_bring_up case); for
+calibration, delay stage, vref stage and alignment (as the logic bench's full_bring_up case); for
 ctrl "cal" calibration alone, which gives the driver's codes before the training runs. rck runs
 throughout, and the divider's reset by seq does not stop it. The link object is called as in the
 table below.
@@ -25,7 +25,7 @@ table below.
 | call | when | returns |
 |---|---|---|
 | `decision(sel_mid, sel_pd, pu_code, pd_code, vref_code)` | every clk800 falling edge while cal_en_o is high | the comparator's decision, 0 or 1, driven onto cmp_i |
-| `word(tx_word, dly_code, vref_code, cko_code, ofs_e_code, ofs_o_code)` | every rck rising edge, with tx_word_o and the codes at that edge | the raw 16-bit received word, driven onto rx_word_i; its odd bits are ck_e's sampler's, its even bits ck_o's |
+| `word(tx_word, dly_code, vref_code, cko_code)` | every rck rising edge, with tx_word_o and the codes at that edge | the raw 16-bit received word, driven onto rx_word_i; its odd bits are ck_e's sampler's, its even bits ck_o's |
 | `rck_phase_ps` (attribute) | once | rck's rising edge after clk800's, 0 to 1250 ps |
 
 After the bring-up reaches mission (or error) the test waits for three mission counts, reads the
@@ -41,14 +41,17 @@ run() returns the results as a dict, and train.json holds the same fields. They 
 | err_code, state | ERR_CODE by name (NONE, ZQ_NULL, ...) and seq's state at the end (MISSION, ERROR, ...) |
 | vref_null, pu_code, pd_code | calibration codes from VREF_NULL, PU_CODE, PD_CODE |
 | dly_code, vref_code, shift | trained strobe delay and vref codes, word shift |
-| dly_first, dly_last, vref_first, vref_last | passing windows from DLY_WINDOW (ck_e's checker) and VREF_WINDOW (both checkers) |
-| cko_trim, ofs_e, ofs_o | trained ck_o trim and offset trims of ck_e's and ck_o's samplers, from CKO_TRIM, OFS_E_TRIM, OFS_O_TRIM |
-| cko_first, cko_last, ofs_e_first, ofs_e_last, ofs_o_first, ofs_o_last | the codes each trim search found at the first and the last edge of its window (CKO_EDGES, OFS_E_EDGES, OFS_O_EDGES), or the end code where a search stopped |
+| dly_first_coarse, dly_last_coarse | the coarse sweep's window at one vref level, ck_e's checker (DLY_COARSE) |
+| vref_coarse, guard | the height sweep's centre c and the guard G, the two levels being c + G and c - G (GUARD) |
+| dly_first, dly_last | the guarded window, ck_e's checker at both levels; its centre is dly_code (DLY_WINDOW) |
+| vref_first, vref_last | the vref stage's window, both checkers (VREF_WINDOW) |
+| cko_trim | trained ck_o trim code (CKO_TRIM) |
+| cko_first, cko_last | the trim codes found at the guarded window's first and last edge, or the end code where a search stopped (CKO_EDGES) |
 | cal_us | simulated time in calibration (seq state CAL) |
-| train_us | simulated time from the entry into the delay sweep to the exit from the vref sweep |
+| train_us | simulated time from the entry into the delay stage to the exit from the vref stage |
 | align_us | simulated time in alignment |
 | lock, err_words | STATUS lock and ERR_WORDS after three mission counts (ctrl "all" only) |
-| trace | every training measurement in order as (phase, code, pass, time in us): "dly" on ck_e's checker, "cko" (the ck_o trim code) on ck_o's, "vref" on both, and "ofs" with code and pass as pairs, ck_e's sampler first |
+| trace | every training measurement in order as (phase, code, pass, time in us): "dly" (the coarse sweep's delay code) and "height" (the vref code) on ck_e's checker, "guard" ([delay code, vref code]) on ck_e's, "cko" ([trim code, vref code]) on ck_o's, and "vref" (the vref stage) on both |
 | states | every seq state change as (time in us, state) |
 | corner, rck_phase_ps, sim_us | the corner named by the caller, rck's phase, the simulated time |
 | cpu_s, wall_s, workdir | simulator CPU seconds, wall seconds and run folder (returned only) |
@@ -56,18 +59,19 @@ run() returns the results as a dict, and train.json holds the same fields. They 
 The command `python3 -m ambl.train --factory M:F [--arg PATH] [--ctrl all|cal] [--workdir D]
 [--corner C]` prints these fields as `name = value` lines (for ctrl "cal" only the calibration
 lines). Without --workdir it makes a new run folder. `python3 benches/plot_train.py
-RUN_FOLDER/train.json --out FILE.png` draws the delay and vref sweeps, pass or fail against the
-code, with the chosen code marked and the corner and training time in the title.
+RUN_FOLDER/train.json --out FILE.png` draws the coarse delay sweep and the vref stage's sweep,
+pass or fail against the code, with the trained codes marked (the delay code is the guarded
+window's centre) and the corner and training time in the title.
 
 A run raises TrainError, and the command exits with 1, when the build fails, the results file is
 missing or garbled or reports a failure, the cocotb test did not pass, the link object returns
 anything but 0 or 1 from decision() or a 16-bit word from word() or raises, its rck phase lies
-outside 0 to 1250 ps, or seq reaches neither mission nor error within 58 000 cycles (9000 for
+outside 0 to 1250 ps, or seq reaches neither mission nor error within 118 000 cycles (9000 for
 calibration). These bounds lie above the sum of seq's own time-outs, so a stall in the logic is
 reported by seq first. An error code also raises: a calibration, window, trim range or marker
-error (ZQ_NULL, ZQ_PULL_UP, ZQ_PULL_DOWN, DLY_WINDOW, VREF_WINDOW, CKO_RANGE, OFS_RANGE,
-ALIGN_MARKER) is returned instead with
-`allow_error=True`, and a time-out error of seq always raises. The partial results ride on the
+error (ZQ_NULL, ZQ_PULL_UP, ZQ_PULL_DOWN, DLY_WINDOW, VREF_WINDOW, GUARD_WINDOW, CKO_RANGE,
+ALIGN_MARKER) is returned instead with `allow_error=True`, and a time-out error of seq always
+raises. The partial results ride on the
 exception (TrainError.result), and the command prints them before the error.
 
 ## 3. Time taken
@@ -83,26 +87,47 @@ offset), run by `python3 -m pytest tests/test_train.py`.
 | stage | measurements, steps | cycles | simulated time |
 |---|---|---|---|
 | calibration (codes 35, 42, 45) | | 3330 | 4.1625 us |
-| delay stage: sweep, ck_o trim searches at codes 20 and 70, centre 45 | 132, 313 | 12 872 | 16.09 us |
-| vref stage: sweep from 32, offset trim searches at codes 24 and 41, centre 32 | 68, 168 | 6660 | 8.325 us |
+| delay stage: coarse sweep, height sweep at code 45 (guard 4 around 32), guarded window 20 to 70, ck_o trim searches at codes 20 and 70, centre 45 | 202, 571 | 20 064 | 25.08 us |
+| vref stage: sweep from 32, centre 32 | 64, 126 | 6140 | 7.675 us |
 | alignment (shift 8) | | 783 | 0.97875 us |
 
-Training (train_us) took 19 532 cycles, 24.415 us, against 22.805 us before the trims. Without
-skew or offset each edge search measures two codes and walks four steps, so the windows alone set
-the steps, and a bring-up from reset that finds both windows trains in 18 544 to 20 448 cycles
-(23.18 to 25.56 us). A skew or an offset adds about one measurement and one step, 92 cycles, for
-each trim code between 32 and its edge (both offset trims move at once), so trims 30 codes off
-their middle add about 7 us, within the specification's 40 us. The logic bench's full_bring_up
-case (ck_o 16.7 ps late, offsets +12 and -9 mV) trained in 28.51 us. These counts hold for any
-rck phase strictly between 0 and 1250 ps. At a phase of 0 (both clocks rising together) each
+Training (train_us) took 26 204 cycles, 32.755 us, against 24.415 us with the first build's
+offset trims and 22.805 us before the trims. The coarse sweep (128 codes) and the two vref sweeps
+(64 codes each) take 29.4 us of it on any link. Each code of the guarded sweep or of a trim search
+that passes at the first level is measured again at the second, and vref walks 2G steps between
+them, so such a code takes 2 x 88 + 8 G + 4 cycles (0.37 us at G = 15). A skew adds about one such
+code for each trim code between 32 and its edge. The logic bench's full_bring_up case (ck_o
+16.7 ps late, offsets +12 and -9 mV, 11 trim codes) trained in 35.67 us. These counts hold for
+any rck phase strictly between 0 and 1250 ps. At a phase of 0 (both clocks rising together) each
 handshake takes one cycle more.
+
+On the link model, training was run through ambl.train.run as `python3 -m ambl.train --factory
+ambl.model:training_link --arg MODEL --corner C` runs it, where MODEL is the model.json that CI's run of
+main saved at the corner (the model bench of that run) with a ck_o trim table added, linear at
+0.53, 0.80, 0.80, 0.33 and 0.35 ps a code at tt, ss, ss_cold, ff and ff_hot (the first build's
+reach over 32 codes). Those models carry no trim table of their own, and on them the trim has no
+effect, so the searches run into ERR_CKO_RANGE. The model bench itself was not run. The results
+are given below. Each run took 41 to 57 CPU s in the simulator.
+
+| corner | coarse window (centre) | level, guard | guarded window (delay code) | trim, edges | vref window | train_us |
+|---|---|---|---|---|---|---|
+| tt | 40 to 81 (60) | 31, 15 | 47 to 78 (62) | 30, 31 / 29 | 0 to 63 | 35.21 us |
+| ss | 6 to 28 (17) | 31, 12 | 10 to 26 (18) | 33, 34 / 32 | 4 to 57 | 33.95 us |
+| ss_cold | 26 to 49 (37) | 32, 12 | 31 to 46 (38) | 29, 27 / 30 | 6 to 58 | 36.83 us |
+| ff | 18 to 96 (57) | 31, 15 | 27 to 90 (58) | 31, 32 / 30 | 0 to 63 | 35.83 us |
+| ff_hot | 0 to 60 (30) | 31, 15 | 0 to 55 (27) | 30, 29 / 31 | 0 to 63 | 36.39 us |
+
+Every run reached mission with lock and no word in error. At ss with ck_o 15.25 ps late (the
+first build's worst seed there) the trim settled at 14 and training took 39.46 us, within the
+40 us of the specification by 0.54 us. At ff_hot the coarse window begins at code 0, so its
+first edge is the delay line's and not the eye's.
 
 A whole run with this link took 10.1 and 12.4 CPU seconds in two runs (`/usr/bin/time` over the
 command, 8.8 and 11.3 CPU s of it in the simulator), and a calibration alone 5.2 and 5.4, at a
-machine load of 5 to 6, before the trims. tests/test_train.py and tests/test_logic.py together
-took 118 s wall and 120 CPU s after them (`python3 -m pytest -q -p no:xdist tests/test_train.py
-tests/test_logic.py`, 48 tests). Most of a run is cocotb's own work at each rck edge, and a link
-object adds its own cost over about 24 000 word() calls a bring-up.
+machine load of 5 to 6, before the trims. tests/test_train.py took 119 s wall with the guarded
+window (`python3 -m pytest -q -p no:xdist tests/test_train.py`, 47 tests). Most of a run is
+cocotb's own work at each rck edge, and a link object adds its own cost over about 35 000
+word() calls a bring-up.
 
 ## 4. Failures met
 
