@@ -194,9 +194,9 @@ class Link:
             await dut.u_seq.state_q.value_change
             self.states.append((get_sim_time(unit="ps"), int(dut.u_seq.state_q.value)))
 
-    # One entry a measurement of training: the coarse delay sweep and the height sweep on ck_e's
-    # checker, the guarded sweep's delay code on ck_e's and a ck_o trim code on ck_o's, each
-    # paired with the vref code of the guard level, and the last vref sweep on both.
+    # One entry a measurement of training: the coarse delay sweep on ck_e's checker, the height
+    # sweep on both, the guarded sweep's delay code on ck_e's and a ck_o trim code on ck_o's,
+    # each paired with the vref code of its guard level, and the last vref sweep on both.
     async def _watch_measure(self):
         dut = self.dut
         while True:
@@ -213,7 +213,7 @@ class Link:
             if phase == "dly":
                 code, ok = int(dut.dly_code_o.value), passed[CK_E]
             elif phase == "height":
-                code, ok = vref, passed[CK_E]
+                code, ok = vref, passed[CK_E] and passed[CK_O]
             elif phase == "guard":
                 code, ok = [int(dut.dly_code_o.value), vref], passed[CK_E]
             elif phase == "cko":

@@ -64,6 +64,7 @@ module eye_train
   logic                      started_q, started_d;
   logic                      pass0_q, pass0_d;
   logic                      second_q, second_d;
+  logic                      both_seen_q, both_seen_d;
   logic [WALK_STEP_W-1:0]    step_q, step_d;
   logic [TRAIN_SETTLE_W-1:0] settle_q, settle_d;
   logic                      run_q, run_d;
@@ -91,6 +92,9 @@ module eye_train
   logic [DLY_CODE_W-1:0]     sweep_centre;
   logic [VREF_CODE_W-1:0]    sweep_guard;
   logic                      sweep_pass;
+  logic                      both_pass;
+  logic                      fresh;
+  logic                      on_trim;
   logic                      level_pass;
   logic [VREF_CODE_W-1:0]    level_hi;
   logic [VREF_CODE_W-1:0]    level_lo;
@@ -116,19 +120,34 @@ module eye_train
   assign code         = on_vref ? DLY_CODE_W'(vref_q) : dly_q;
   assign code_max     = on_vref ? DLY_CODE_W'(VREF_CODE_MAX) : DLY_CODE_MAX;
   assign run_len      = {1'b0, code} - {1'b0, run_first_q} + 1'b1;
-  assign cur_len      = run_q ? run_len : (DLY_CODE_W+1)'(1);
+  assign cur_len      = (run_q && !fresh) ? run_len : (DLY_CODE_W+1)'(1);
   assign sweep_first  = best_first_q;
   assign sweep_last   = best_first_q + best_len_q[DLY_CODE_W-1:0] - 1'b1;
   assign sweep_centre = centre_of(sweep_first, sweep_last);
   assign sweep_guard  = VREF_CODE_W'((sweep_last - sweep_first) >> 2);
-  assign sweep_pass   = (phase_q == PH_VREF) ? &meas_pass_i : meas_pass_i[CK_E];
+  assign both_pass    = &meas_pass_i;
+
+  // The height sweep takes the codes where both checkers pass, because one vref serves both
+  // samplers. Until the first such code it keeps ck_e's own window, which stands when ck_o is
+  // so far off at the coarse centre that both never pass together; the trim search then
+  // finds ck_o.
+  always_comb begin
+    sweep_pass = meas_pass_i[CK_E];
+    fresh      = 1'b0;
+    if (phase_q == PH_VREF) begin
+      sweep_pass = both_pass;
+    end else if (phase_q == PH_HEIGHT) begin
+      sweep_pass = both_pass || (!both_seen_q && meas_pass_i[CK_E]);
+      fresh      = both_pass && !both_seen_q;
+    end
+  end
 
   // Two guard levels, each inside the height sweep's window, so neither needs a clamp. The
   // guarded sweep judges ck_e's checker and the ck_o trim searches ck_o's.
   assign level_hi   = level_q + guard_q;
   assign level_lo   = level_q - guard_q;
-  assign level_pass = (phase_q == PH_CKO_FIRST || phase_q == PH_CKO_LAST) ?
-                      meas_pass_i[CK_O] : meas_pass_i[CK_E];
+  assign on_trim    = (phase_q == PH_CKO_FIRST || phase_q == PH_CKO_LAST);
+  assign level_pass = on_trim ? meas_pass_i[CK_O] : meas_pass_i[CK_E];
 
   assign at_target = (dly_q == dly_tgt_q) && (vref_q == vref_tgt_q) && (cko_q == cko_tgt_q);
   assign step_now  = (step_q == WALK_STEP_W'(WALK_STEP_CYCLES - 1));
@@ -153,6 +172,7 @@ module eye_train
     started_d      = started_q;
     pass0_d        = pass0_q;
     second_d       = second_q;
+    both_seen_d    = both_seen_q;
     step_d         = step_q;
     settle_d       = settle_q;
     run_d          = run_q;
@@ -212,14 +232,15 @@ module eye_train
           if (phase_q == PH_DLY || on_vref) begin
             if (sweep_pass) begin
               run_d       = 1'b1;
-              run_first_d = run_q ? run_first_q : code;
-              if (cur_len > best_len_q) begin
+              run_first_d = (run_q && !fresh) ? run_first_q : code;
+              if (cur_len > best_len_q || fresh) begin
                 best_len_d   = cur_len;
-                best_first_d = run_q ? run_first_q : code;
+                best_first_d = (run_q && !fresh) ? run_first_q : code;
               end
             end else begin
               run_d = 1'b0;
             end
+            if (fresh) both_seen_d = 1'b1;
 
             if (code == code_max) begin
               state_d = FINISH;
@@ -229,14 +250,15 @@ module eye_train
               dly_tgt_d = dly_q + 1'b1;
             end
 
-          // A code passes at both guard levels. The level vref stands at is measured first,
-          // and the other only after a pass there, so vref crosses between them once a code.
-          end else if (level_pass && !second_q && guard_q != '0) begin
+          // A delay code passes at both guard levels. The level vref stands at is measured
+          // first, and the other only after a pass there, so vref crosses between them once a
+          // code.
+          end else if (level_pass && !second_q && guard_q != '0 && !on_trim) begin
             second_d   = 1'b1;
             vref_tgt_d = (vref_q == level_hi) ? level_lo : level_hi;
 
           end else begin
-            second_d = 1'b0;
+            if (!on_trim) second_d = 1'b0;
             unique case (phase_q)
 
               // guarded window, searched inward from each end of the coarse one
@@ -265,9 +287,12 @@ module eye_train
                 end
               end
 
-              // ck_o trim at each edge of the guarded window. At the first edge a passing code
-              // steps down until it fails and a failing one up until it passes; at the last
-              // edge the other way. The edge is the passing code of the two where it turned.
+              // ck_o trim at each edge of the guarded window, first at the level vref stands
+              // at. At the first edge a passing code steps down until it fails and a failing
+              // one up until it passes; at the last edge the other way. The passing code of
+              // the two where it turned is then measured at the other level and, while it
+              // fails there, the search steps on inward. Each level's passing codes form a
+              // run from the inner side, so this gives the code where both pass.
               default: begin
                 if (!started_q) begin
                   started_d = 1'b1;
@@ -276,7 +301,12 @@ module eye_train
 
                 if (started_q && level_pass != pass0_q) begin
                   if (!level_pass) cko_next = up ? cko_q - 1'b1 : cko_q + 1'b1;
-                  if (last_edge) begin
+                  if (!second_q && guard_q != '0) begin
+                    second_d   = 1'b1;
+                    pass0_d    = 1'b0;
+                    cko_tgt_d  = cko_next;
+                    vref_tgt_d = (vref_q == level_hi) ? level_lo : level_hi;
+                  end else if (last_edge) begin
                     phase_d    = PH_END;
                     measure_d  = 1'b0;
                     done_d     = 1'b1;
@@ -286,6 +316,7 @@ module eye_train
                   end else begin
                     phase_d   = PH_CKO_LAST;
                     started_d = 1'b0;
+                    second_d  = 1'b0;
                     dly_tgt_d = last_q;
                     cko_tgt_d = cko_next;
                   end
@@ -353,7 +384,8 @@ module eye_train
             end
 
             // The guard is a quarter of the eye's height at the coarse centre, so the guarded
-            // sweep judges the middle half of it.
+            // sweep judges the middle half of it, and both levels lie inside both samplers'
+            // eyes there.
             PH_HEIGHT: begin
               level_d    = VREF_CODE_W'(sweep_centre);
               guard_d    = sweep_guard;
@@ -389,6 +421,7 @@ module eye_train
       best_first_d = '0;
       started_d    = 1'b0;
       second_d     = 1'b0;
+      both_seen_d  = 1'b0;
       done_d       = 1'b0;
       err_d        = ERR_NONE;
       if (vref_mode_i) begin
@@ -437,6 +470,7 @@ module eye_train
       started_q      <= 1'b0;
       pass0_q        <= 1'b0;
       second_q       <= 1'b0;
+      both_seen_q    <= 1'b0;
       step_q         <= '0;
       settle_q       <= '0;
       run_q          <= 1'b0;
@@ -468,6 +502,7 @@ module eye_train
       started_q      <= started_d;
       pass0_q        <= pass0_d;
       second_q       <= second_d;
+      both_seen_q    <= both_seen_d;
       step_q         <= step_d;
       settle_q       <= settle_d;
       run_q          <= run_d;
