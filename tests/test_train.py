@@ -44,8 +44,9 @@ def stage_cycles(measures, steps):
 def train_cycles(dly, vref, vref_start=32):
     """The delay stage and the vref stage on a link whose eye has straight sides, with no skew
     and no offset. The delay stage sweeps 128 delay codes and 64 vref codes, measures each end
-    of the guarded window at both levels, and at each edge measures the nominal trim at both
-    levels and one step out at one; the vref stage sweeps 64 codes."""
+    of the guarded window at both levels, and at each edge measures the nominal trim and one
+    step out at one level and the nominal trim again at the other; the vref stage sweeps 64
+    codes."""
     (dly_lo, dly_hi), (vref_lo, vref_hi) = dly, vref
     coarse_centre = dly_lo + (dly_hi - dly_lo) // 2
     level = vref_lo + (vref_hi - vref_lo) // 2
@@ -142,16 +143,16 @@ def check_bring_up(result, spec):
                                              abs=TOLERANCE_CYCLES * PERIOD_US)
     assert result["train_us"] < 40.0
 
-    # The guarded window's ends pass at both levels. At each edge the nominal trim passes at
-    # both and one step out fails at the level vref stands at.
+    # The guarded window's ends pass at both levels. At each edge the nominal trim passes and
+    # one step out fails at the level vref stands at, and the nominal trim passes at the other.
     high, low = vref + guard, vref - guard
     trace = result["trace"]
     assert [(phase, code) for phase, code, _, _ in trace] == (
         [("dly", c) for c in range(128)] + [("height", c) for c in range(64)]
         + [("guard", [dly_lo, high]), ("guard", [dly_lo, low]), ("guard", [dly_hi, low]),
            ("guard", [dly_hi, high])]
-        + [("cko", [32, high]), ("cko", [32, low]), ("cko", [31, low]), ("cko", [32, low]),
-           ("cko", [32, high]), ("cko", [33, high])]
+        + [("cko", [32, high]), ("cko", [31, high]), ("cko", [32, low]), ("cko", [32, low]),
+           ("cko", [33, low]), ("cko", [32, high])]
         + [("vref", c) for c in range(64)])
     for phase, code, passed, _ in trace:
         if phase in ("dly", "height", "vref"):
@@ -207,9 +208,10 @@ def test_bring_up_with_skew_and_offsets(tmp_path):
     assert (result["err_code"], result["state"], result["dly_code"]) == ("NONE", "MISSION", 45)
     assert (result["dly_first"], result["dly_last"]) == (20, 70)
 
-    # ck_e's vref window is 22 to 38 with its offset of 2.19 codes, so the guard is 4 around
-    # 30; both samplers' window at the trained codes is 26 to 38
-    assert (result["vref_coarse"], result["guard"]) == (30, 4)
+    # at the coarse centre ck_e passes at vref codes 22 to 38 (its offset is 2.19 codes) and
+    # ck_o at 26 to 42, so the guard is 3 around 32; both samplers' window at the trained
+    # codes is 26 to 38
+    assert (result["vref_coarse"], result["guard"]) == (32, 3)
     assert (result["vref_first"], result["vref_last"], result["vref_code"]) == (26, 38, 32)
 
     # ck_o within one step of ck_e: 32 - 16.7 / 1.5 = 20.87 between the two edges
@@ -222,14 +224,12 @@ def test_bring_up_with_skew_and_offsets(tmp_path):
     phases = [entry[0] for entry in result["trace"]]
     assert phases == sorted(phases, key=["dly", "height", "guard", "cko", "vref"].index)
 
-    # each passing trim code at both levels, vref crossing once a code; the first failing
-    # code at the level it stands at
+    # each edge searched at the level vref stands at, and the code found checked once at the
+    # other level
     cko = [(code, passed) for phase, code, passed, _ in result["trace"] if phase == "cko"]
-    levels = [34, 26]
-    want = []
-    for k, code in enumerate(range(32, 20, -1)):
-        want += [([code, levels[k % 2]], True), ([code, levels[1 - k % 2]], True)]
-    want += [([20, 34], False), ([21, 34], False), ([20, 34], True), ([20, 26], True)]
+    want = [([code, 35], True) for code in range(32, 20, -1)]
+    want += [([20, 35], False), ([21, 29], True), ([21, 29], False), ([20, 29], True),
+             ([20, 35], True)]
     assert cko == want
 
 

@@ -433,10 +433,10 @@ async def full_bring_up(dut):
     assert [await link.value(name) for name in ("VREF_NULL", "PU_CODE", "PD_CODE")] == [
         null, pu, pd]
 
-    # ck_e's vref window at the coarse centre is 22 to 38 (its offset is 2.19 codes), both
-    # samplers' at the trained codes 26 to 38
+    # at the coarse centre ck_e passes at vref codes 22 to 38 (its offset is 2.19 codes) and
+    # ck_o at 26 to 42, so the levels are 29 and 35; both pass at 26 to 38 at the trained codes
     assert await link.value("DLY_COARSE") == (70 << 8) | 20
-    assert await link.value("GUARD") == (30 << 8) | 4
+    assert await link.value("GUARD") == (32 << 8) | 3
     assert await link.value("DLY_WINDOW") == (70 << 8) | 20
     assert await link.value("DLY_CODE") == 45
     assert await link.value("VREF_WINDOW") == (38 << 8) | 26
@@ -605,6 +605,39 @@ async def cko_trim_past_its_range(dut):
         assert await link.value("DLY_CODE") == 60
         assert await link.value("DLY_WINDOW") == (90 << 8) | 30
     assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+
+
+@cocotb.test()
+async def opposite_offsets_on_a_narrow_eye(dut):
+    """Offsets of +20 and -20 mV on an eye 18 vref codes high: the guard levels come from the
+    codes where both samplers pass, so both lie inside ck_o's eye and its trim is found."""
+    rx = Receiver(offset=5, dly_window=(37, 80), vref_window=(23, 41), skew_ps=8.0,
+                  offset_e_mv=20.0, offset_o_mv=-20.0)
+    link = Link(dut, receiver=rx)
+    await link.start()
+    cocotb.start_soon(link.watch_state())
+    await link.watch_codes()
+    assert await link.run(CTRL_DLY | CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_MISSION
+    train = link.cycles_in(SEQ_DLY_TRAIN, SEQ_ALIGN)
+    dut._log.info(f"training {train} cycles ({train * PERIOD_PS / 1e6:.2f} us)")
+    assert train * PERIOD_PS / 1e6 < 40.0
+    assert await link.value("ERR_CODE") == ERR["NONE"]
+
+    # ck_e passes at vref codes 20 to 37 (3.66 codes each way), ck_o at 27 to 44; both at 27
+    # to 37 give the levels 30 and 34, where ck_e's own window would give 24 and 32
+    assert await link.value("GUARD") == (32 << 8) | 2
+    for level in (30, 34):
+        assert all(rx.open_at(58, level, round(cko_expected(rx)))), f"level {level}"
+    assert await link.value("DLY_COARSE") == (80 << 8) | 37
+    assert await link.value("DLY_WINDOW") == (80 << 8) | 37
+    assert await link.value("DLY_CODE") == 58
+    await check_cko_trim(link)
+    assert await link.value("VREF_WINDOW") == (37 << 8) | 27
+    assert await link.value("VREF_CODE") == 32
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+    await measurements(link, 3)
+    assert await link.value("STATUS") & STATUS_LOCK
+    assert await link.value("ERR_WORDS") == 0
 
 
 # ---------------------------------------------------------------------------------------------
