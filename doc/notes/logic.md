@@ -80,7 +80,7 @@ The time-outs and the longest normal run of each stage are given below, in clk80
 |---|---|---|---|
 | rck toggles after the divider reset (4 edges of rck/4) | 64 | about 10 | ERR_RCK_TIMEOUT |
 | calibration done | 8192 | 3 x 64 x 32 = 6144 | ERR_CAL_TIMEOUT |
-| delay stage done | 96000 | about 90 000 (at most 644 measurements of 88 and about 8400 steps of 4: 128 delay and 64 vref codes swept, 129 guarded codes and ck_o trim searches of at most 33 and 64 codes, each of these at both guard levels, and the walks) | ERR_DLY_TIMEOUT |
+| delay stage done | 96000 | about 82 000 (at most 676 measurements of 88 and about 5700 steps of 4: 128 delay and 64 vref codes swept, 129 guarded codes at both guard levels, ck_o trim searches of at most 97 and 129 measurements, and the walks) | ERR_DLY_TIMEOUT |
 | vref stage done | 8192 | about 6300 (64 measurements and at most 158 steps) | ERR_VREF_TIMEOUT |
 | alignment done | 2400 | about 1500 (16 shifts) | ERR_ALIGN_TIMEOUT |
 | each mission count | 256 | about 80 | ERR_MISSION_TIMEOUT |
@@ -111,9 +111,11 @@ the centre across the middle half of the eye's height.
 
 1. Coarse sweep. The delay code is swept with the trim at 32 and the vref code in use (32 after
    reset), judged on ck_e's checker. Its window is DLY_COARSE.
-2. Height sweep. vref is swept at the coarse centre, judged on ck_e's checker. Its centre c is
-   the level, and the guard is G = (last - first) / 4, rounded down. Both c + G and c - G lie
-   inside this window, so neither needs a clamp to the DAC's 0 to 63.
+2. Height sweep. vref is swept at the coarse centre, and a code passes when both checkers
+   pass, because one vref serves both samplers. Its centre c is the level, and the guard is
+   G = (last - first) / 4, rounded down. Both c + G and c - G lie inside this window, so they
+   lie inside both samplers' eyes and neither needs a clamp to the DAC's 0 to 63. If no code
+   passes on both checkers, the window is ck_e's alone.
 3. Guarded sweep. A delay code passes when ck_e's checker passes both at c + G and at c - G.
    The level vref stands at is measured first and the other only after a pass there, so vref
    crosses between the levels at most once a code. The search steps up from the coarse window's
@@ -122,17 +124,30 @@ the centre across the middle half of the eye's height.
    link that holds still the coarse centre passes at both levels, since they lie inside the
    window measured there, so no code outside the coarse window needs to be measured.
 4. ck_o trim. The delay code walks to the guarded window's first code and the trim is searched
-   there on ck_o's checker, a code passing at both levels as above. From a passing code it steps
-   down until a code fails, from a failing one up until a code passes, and the lowest passing
-   code is kept. At the window's last code the search runs the other way and keeps the highest
-   passing code. The trim then walks to the midway code of the two, rounded half up, the delay
-   code to the guarded centre and vref to c. A higher ck_o trim code delays ck_o, so each edge
-   code puts ck_o's own guarded edge on ck_e's, and the midway code centres it.
+   there on ck_o's checker at the level vref stands at. From a passing code it steps down until
+   a code fails, from a failing one up until a code passes, and the lowest passing code of the
+   two where it turned is measured at the other level. While it fails there, the trim steps up
+   and is measured at that level again. The first code that passes is the edge, because a
+   code above the edge at one level passes at that level too. At the window's last code the
+   search runs the other way and keeps the highest code that passes at both levels. The trim
+   then walks to the midway code of the two, rounded half up, the delay code to the guarded
+   centre and vref to c. A higher ck_o trim code delays ck_o, so each edge code puts ck_o's own
+   guarded edge on ck_e's, and the midway code centres it. vref crosses between the levels once
+   at each edge, so a trim code takes one measurement.
 
 The vref stage then sweeps vref at the trained delay code and trim, judged on both checkers, and
 walks vref to the centre of that window (VREF_WINDOW). Every step is measured like a delay code
 (16 cycles to settle, 64 words), and one code moves a step at a time (the trim, then vref, then
 the delay code).
+
+A height sweep keeps ck_e's own window until a code passes on both checkers and from then on
+keeps only codes where both pass. ck_e's window therefore stands when ck_o is so far off at the
+coarse centre that both never pass together (a skew of more than about half the eye's width).
+The trim search then finds ck_o from the levels of ck_e's window, as in the first build, and a
+skew past the trim's range still ends on ERR_CKO_RANGE. With ck_o late or early at the coarse
+centre its own eye there is lower than when centred, so the window of both checkers is narrower
+and G smaller than ck_e's alone would give. A height sweep in which ck_e never passes is
+ERR_VREF_WINDOW.
 
 A guarded sweep in which no code passes at both levels stops training with ERR_GUARD_WINDOW. The
 delay code then walks back to 0, vref to c and DLY_WINDOW reads 0. Since the coarse centre always
@@ -149,12 +164,14 @@ of the sent word needs the shift (16 - o) mod 16.
 
 In the full bring-up case of the bench (`python3 benches/logic.py`, case full_bring_up, delay
 window 20 to 70, vref window 24 to 41, ck_o 16.7 ps late, sampler offsets +12 and -9 mV)
-calibration took 3330 cycles, training 28 537 cycles (35.67 us) and alignment 783 cycles. The same
-windows without skew or offsets train in 26 204 cycles (32.76 us, tests/test_train.py), against
-19 532 with the first build's offset trims and 18 244 before any trim. The coarse sweep takes
-14.7 us and each vref sweep 7.4 us (128 and 64 measurements of 92 cycles), so the guarded sweep
-and the trim searches add 3.3 us on these windows and 6.3 us with the skew. The row train_time
-is judged on the model ("Training on a link: design notes", section "Time taken").
+calibration took 3330 cycles, training 27 185 cycles (33.98 us) and alignment 783 cycles, against
+28 537 cycles (35.67 us) when each trim code was measured at both levels. The same windows
+without skew or offsets train in 26 204 cycles (32.76 us, tests/test_train.py), against 19 532
+with the first build's offset trims and 18 244 before any trim. The coarse sweep takes 14.7 us
+and each vref sweep 7.4 us (128 and 64 measurements of 92 cycles), so the guarded sweep and the
+trim searches add 3.3 us on these windows and 4.6 us with the skew. The case
+opposite_offsets_on_a_narrow_eye trained in 26 437 cycles (33.05 us). The row train_time is
+judged on the model ("Training on a link: design notes", section "Time taken").
 
 ## 6 Registers and error codes
 
@@ -228,9 +245,10 @@ exits non-zero when a tool is missing, the build fails or the results are missin
 short of the declared tests (each case was run: iverilog off PATH, cocotb not importable, a
 broken rtl/regs.sv in a copy).
 
-The last run gave 0 failures in 35 tests, in 378 CPU seconds (`python3 benches/logic.py`, the
-bench's own count of the simulator's CPU time 378.2 s, 379.0 s wall). The first build with the
-offset trims gave 34 tests in 312 CPU seconds. The cases are listed below.
+The last run gave 0 failures in 36 tests, in 460 CPU seconds (`python3 benches/logic.py`, the
+bench's own count of the simulator's CPU time 459.9 s, 468.2 s wall, with a pytest run on the
+other core). The run before the last case was added gave 35 tests in 378 CPU seconds, and the
+first build with the offset trims 34 tests in 312. The cases are listed below.
 
 | case | checks |
 |---|---|
@@ -251,12 +269,13 @@ offset trims gave 34 tests in 312 CPU seconds. The cases are listed below.
 | training_empty_window | ERR_VREF_WINDOW, then ERR_DLY_WINDOW, code back at 0 |
 | delay_walk_relocks_every_code | DR1: codes 0 to 127 each measured with both checkers locked and clean across five bit slips, the walks to the coarse centre, to the guarded sweep's ends and to the trim searches' edges, walk back to 63, a new start walks to 0, every change one step |
 | restart_during_training | start again at delay code 50 or above in the coarse sweep: walk back to 0 one step at a time, then the same centres |
-| full_bring_up | ck_o 16.7 ps late, offsets +12 and -9 mV: calibration, coarse window 20 to 70, guard 4 around 30, guarded window 20 to 70, trim within one step, vref window 26 to 38, alignment, mission clean, every code change one step; training under 40 us (35.67 us) |
+| full_bring_up | ck_o 16.7 ps late, offsets +12 and -9 mV: calibration, coarse window 20 to 70, guard 3 around 32 (the codes where both samplers pass), guarded window 20 to 70, trim within one step, vref window 26 to 38, alignment, mission clean, every code change one step; training under 40 us (33.98 us) |
 | guard_centres_an_asymmetric_eye | eye 30 to 90 at its middle level, edges moving in 1.0 and 0.2 codes a vref code, ck_o 7 ps late: coarse window 31 to 89 (centre 60), guard 6 around 32, guarded window 37 to 88, delay code 62 within one code of the inner centre 62.70 and nearer to it than the coarse centre, trim within one step (1.00 ps left), mission clean |
 | guard_closes_the_window | the vref window narrowed from 10 to 50 to 21 to 39 once the guarded sweep starts (levels 20 and 40): ERR_GUARD_WINDOW, DLY_WINDOW 0, delay code walked back from 90 to 0 one step at a time, vref at 30 |
 | ck_o_late_delay_on_ck_e_centre | ck_o 20 ps late: coarse and guarded windows 37 to 80 are ck_e's, delay code within one code of its centre, ck_o trim within one step (0.50 ps left) |
 | cko_trim_known_skews | skews +13.7, -9.2 and +4.5 ps in turn: trim within one step (at most 1.30 ps left), edges where the searches turn, each new training walks the trim back to 32 one step at a time |
 | cko_trim_past_its_range | skews of +60 and -60 ps: ERR_CKO_RANGE at end codes 0 and 63, trim back at 32, delay code at the guarded centre |
+| opposite_offsets_on_a_narrow_eye | vref window 23 to 41, offsets +20 and -20 mV (3.66 codes), ck_o 8 ps late: guard 2 around 32 (ck_e passes at 20 to 37 and ck_o at 27 to 44, and ck_e's window alone would give levels 24 and 32, outside ck_o's eye), both levels inside both eyes, coarse and guarded windows 37 to 80, delay code 58, trim within one step, no error, vref window 27 to 37, mission clean, training under 40 us. With the levels from ck_e's window alone (the previous rtl/eye_train.sv) the case ends in seq's error state (`COCOTB_TEST_FILTER=opposite_offsets python3 benches/logic.py` on a copy of the tree at that rtl/) |
 | restart_during_guarded_sweep | a new start while the guarded sweep measures at the coarse window's last code (the asymmetric eye): the delay code walks back to 0 one step at a time, the trim is at 32 before the new sweep, and the new training finds the guarded window 37 to 88 again |
 | restart_during_cko_first_edge, restart_during_cko_last_edge | a new start while the trim search at the first (skew -14 ps) or the last (skew +11 ps) edge measures a code 3 or more from 32: the trim walks back to 32 one step at a time with the delay code to 0 before the new sweep, and the new training gives the same codes |
 | word_alignment_every_offset | offsets 0 to 15: shift (16 - o) mod 16, aligned words equal the words sent |
@@ -267,8 +286,9 @@ offset trims gave 34 tests in 312 CPU seconds. The cases are listed below.
 
 `yosys -p "read_slang <the 13 files of rtl/ but ser2.sv> --top ambl_core; synth -top ambl_core;
 check -assert; stat"` (yosys 0.69, read_slang built in): no error, no latch, no problem found,
-3780 generic cells with 489 flip-flops (3684 and 537 with the first build's offset trims, 2396 and
-418 before the second checker and the trims). `yosys -p "read_slang rtl/ambl_pkg.sv rtl/*.sv
+3853 generic cells with 490 flip-flops (3780 and 489 before the height sweep judged both
+checkers, 3684 and 537 with the first build's offset trims, 2396 and 418 before the second
+checker and the trims). `yosys -p "read_slang rtl/ambl_pkg.sv rtl/*.sv
 --top ambl_core; synth -top ambl_core"` also runs without error. Every file compiles with
 `iverilog -g2012` (with the package and its children), and `verilator --lint-only -Wall
 -Wno-DECLFILENAME` over the same files, top ambl_core, reports nothing. Icarus prints a note that
@@ -279,7 +299,7 @@ unique case qualities are ignored, and one for each constant part-select in an a
 tests/faults/logic_mission_timeout.patch clears seq's timer on every mission cycle instead of only
 while a count settles, so a receive clock that stops in mission mode is never reported. The patch
 applies to seq.sv unchanged. On a copy of this tree with the patch applied, `python3
-benches/logic.py` gave 1 failure of 35 tests (timeout_mission), and on the clean tree 0 of 35.
+benches/logic.py` gave 1 failure of 36 tests (timeout_mission), and on the clean tree 0 of 36.
 `signoff sim signoff/ambl.toml logic --corner tt` was not run on this build.
 
 ## 10 Failures met

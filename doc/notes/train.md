@@ -42,7 +42,7 @@ run() returns the results as a dict, and train.json holds the same fields. They 
 | vref_null, pu_code, pd_code | calibration codes from VREF_NULL, PU_CODE, PD_CODE |
 | dly_code, vref_code, shift | trained strobe delay and vref codes, word shift |
 | dly_first_coarse, dly_last_coarse | the coarse sweep's window at one vref level, ck_e's checker (DLY_COARSE) |
-| vref_coarse, guard | the height sweep's centre c and the guard G, the two levels being c + G and c - G (GUARD) |
+| vref_coarse, guard | the height sweep's centre c and the guard G, the two levels being c + G and c - G (GUARD); the sweep judges both checkers, or ck_e's alone when both never pass together |
 | dly_first, dly_last | the guarded window, ck_e's checker at both levels; its centre is dly_code (DLY_WINDOW) |
 | vref_first, vref_last | the vref stage's window, both checkers (VREF_WINDOW) |
 | cko_trim | trained ck_o trim code (CKO_TRIM) |
@@ -51,7 +51,7 @@ run() returns the results as a dict, and train.json holds the same fields. They 
 | train_us | simulated time from the entry into the delay stage to the exit from the vref stage |
 | align_us | simulated time in alignment |
 | lock, err_words | STATUS lock and ERR_WORDS after three mission counts (ctrl "all" only) |
-| trace | every training measurement in order as (phase, code, pass, time in us): "dly" (the coarse sweep's delay code) and "height" (the vref code) on ck_e's checker, "guard" ([delay code, vref code]) on ck_e's, "cko" ([trim code, vref code]) on ck_o's, and "vref" (the vref stage) on both |
+| trace | every training measurement in order as (phase, code, pass, time in us): "dly" (the coarse sweep's delay code) on ck_e's checker, "height" (the vref code) on both, "guard" ([delay code, vref code]) on ck_e's, "cko" ([trim code, vref code]) on ck_o's, and "vref" (the vref stage) on both |
 | states | every seq state change as (time in us, state) |
 | corner, rck_phase_ps, sim_us | the corner named by the caller, rck's phase, the simulated time |
 | cpu_s, wall_s, workdir | simulator CPU seconds, wall seconds and run folder (returned only) |
@@ -93,11 +93,14 @@ offset), run by `python3 -m pytest tests/test_train.py`.
 
 Training (train_us) took 26 204 cycles, 32.755 us, against 24.415 us with the first build's
 offset trims and 22.805 us before the trims. The coarse sweep (128 codes) and the two vref sweeps
-(64 codes each) take 29.4 us of it on any link. Each code of the guarded sweep or of a trim search
-that passes at the first level is measured again at the second, and vref walks 2G steps between
-them, so such a code takes 2 x 88 + 8 G + 4 cycles (0.37 us at G = 15). A skew adds about one such
-code for each trim code between 32 and its edge. The logic bench's full_bring_up case (ck_o
-16.7 ps late, offsets +12 and -9 mV, 11 trim codes) trained in 35.67 us. These counts hold for
+(64 codes each) take 29.4 us of it on any link. Each code of the guarded sweep that passes at the
+first level is measured again at the second, and vref walks 2G steps between them, so such a code
+takes 2 x 88 + 8 G + 4 cycles (0.37 us at G = 15). A trim search measures at one level and crosses
+to the other once, at the code where it turned, so a skew adds one code of 92 cycles (0.115 us)
+for each trim code between 32 and its edge, and each edge one crossing of 8 G cycles and one
+measurement. The logic bench's full_bring_up case (ck_o 16.7 ps late, offsets +12 and -9 mV,
+11 trim codes) trained in 33.98 us, against 35.67 us when every passing trim code was measured
+at both levels. These counts hold for
 any rck phase strictly between 0 and 1250 ps. At a phase of 0 (both clocks rising together) each
 handshake takes one cycle more.
 
