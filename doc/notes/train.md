@@ -100,35 +100,46 @@ to the other once, at the code where it turned, so a skew adds one code of 92 cy
 for each trim code between 32 and its edge, and each edge one crossing of 8 G cycles and one
 measurement. The logic bench's full_bring_up case (ck_o 16.7 ps late, offsets +12 and -9 mV,
 11 trim codes) trained in 33.98 us, against 35.67 us when every passing trim code was measured
-at both levels. These counts hold for
-any rck phase strictly between 0 and 1250 ps. At a phase of 0 (both clocks rising together) each
-handshake takes one cycle more.
+at both levels. These counts hold for any rck phase strictly between 0 and 1250 ps. At a phase
+of 0 (both clocks rising together) each handshake takes one cycle more.
 
 On the link model, training was run through ambl.train.run as `python3 -m ambl.train --factory
-ambl.model:training_link --arg MODEL --corner C` runs it, where MODEL is the model.json that CI's run of
-main saved at the corner (the model bench of that run) with a ck_o trim table added, linear at
-0.53, 0.80, 0.80, 0.33 and 0.35 ps a code at tt, ss, ss_cold, ff and ff_hot (the first build's
-reach over 32 codes). Those models carry no trim table of their own, and on them the trim has no
-effect, so the searches run into ERR_CKO_RANGE. The model bench itself was not run. The results
-are given below. Each run took 41 to 57 CPU s in the simulator.
+ambl.model:training_link --arg MODEL --corner C` runs it, where MODEL is the model.json that CI's
+run of main saved at the corner (the model bench of that run) with a ck_o trim table added,
+linear at 0.6 ps a code (0.6 (code - 32) ps) at every corner, and the strobe's skew_ps set to 0.
+Those models carry no trim table of their own, and on them the trim has no effect, so the
+searches run into ERR_CKO_RANGE. The margin is that of the model's tables (ambl.budgets.tables)
+at the trained codes. The model bench itself was not run. The results are given below. Each run
+took 59 to 66 CPU s in the simulator.
 
-| corner | coarse window (centre) | level, guard | guarded window (delay code) | trim, edges | vref window | train_us |
-|---|---|---|---|---|---|---|
-| tt | 40 to 81 (60) | 31, 15 | 47 to 78 (62) | 30, 31 / 29 | 0 to 63 | 35.21 us |
-| ss | 6 to 28 (17) | 31, 12 | 10 to 26 (18) | 33, 34 / 32 | 4 to 57 | 33.95 us |
-| ss_cold | 26 to 49 (37) | 32, 12 | 31 to 46 (38) | 29, 27 / 30 | 6 to 58 | 36.83 us |
-| ff | 18 to 96 (57) | 31, 15 | 27 to 90 (58) | 31, 32 / 30 | 0 to 63 | 35.83 us |
-| ff_hot | 0 to 60 (30) | 31, 15 | 0 to 55 (27) | 30, 29 / 31 | 0 to 63 | 36.39 us |
+| corner | coarse window (centre) | level, guard | guarded window (delay code) | trim, edges | vref window | train_us | margin_ui |
+|---|---|---|---|---|---|---|---|
+| tt | 40 to 81 (60) | 31, 15 | 47 to 78 (62) | 30, 31 / 29 | 0 to 63 | 35.15 us | 0.3795 |
+| ss | 6 to 28 (17) | 32, 12 | 10 to 26 (18) | 33, 33 / 33 | 5 to 59 | 33.37 us | 0.2019 |
+| ss_cold | 26 to 49 (37) | 32, 12 | 31 to 46 (38) | 26, 25 / 27 | 6 to 57 | 35.11 us | 0.1866 |
+| ff | 18 to 96 (57) | 31, 15 | 27 to 90 (58) | 31, 30 / 31 | 0 to 63 | 36.75 us | 0.4715 |
+| ff_hot | 0 to 60 (30) | 31, 15 | 0 to 55 (27) | 32, 31 / 32 | 0 to 63 | 35.37 us | 0.4697 |
 
-Every run reached mission with lock and no word in error. At ss with ck_o 15.25 ps late (the
-first build's worst seed there) the trim settled at 14 and training took 39.46 us, within the
-40 us of the specification by 0.54 us. At ff_hot the coarse window begins at code 0, so its
-first edge is the delay line's and not the eye's.
+Every run reached mission with lock and no word in error. At ff_hot the coarse window begins at
+code 0, so its first edge is the delay line's and not the eye's.
+
+At ss with ck_o 15.25 ps late (the first build's worst seed there, saved in the model as its
+cko_skew_ps) and the table of 0.80 ps a code used before, training took 35.30 us, against
+39.46 us when every passing trim code was measured at both levels (the same run on a copy of the
+tree with the previous rtl/eye_train.sv). ck_o, 15 ps late at the coarse centre, failed the
+lowest codes there (both checkers passed at vref codes 11 to 57, ck_e's alone at 6 to 57), so the
+level and guard became 34 and 11 (31 and 12 before) and the trim 13 with edges 14 and 12 (14, 15
+and 13 before). The guarded window was 10 to 27 with the delay code 18, and margin_ui 0.1878
+(0.2083 before), the one trim code less costing ck_o's early side 0.8 ps. With
+the table of 0.6 ps a code the same skew trained in 35.88 us to trim 8 (edges 9 and 7), level
+34, guard 11, margin_ui 0.2106.
 
 A whole run with this link took 10.1 and 12.4 CPU seconds in two runs (`/usr/bin/time` over the
 command, 8.8 and 11.3 CPU s of it in the simulator), and a calibration alone 5.2 and 5.4, at a
 machine load of 5 to 6, before the trims. tests/test_train.py took 119 s wall with the guarded
-window (`python3 -m pytest -q -p no:xdist tests/test_train.py`, 47 tests). Most of a run is
+window (`python3 -m pytest -q -p no:xdist tests/test_train.py`, 47 tests). With the levels of
+both checkers, `python3 -m pytest -q -p no:xdist tests/test_train.py tests/test_offsets.py
+tests/test_train_twice.py tests/test_trims.py` passed its 67 tests in 632 s wall. Most of a run is
 cocotb's own work at each rck edge, and a link object adds its own cost over about 35 000
 word() calls a bring-up.
 
