@@ -125,8 +125,8 @@ the centre across the middle half of the eye's height.
    window measured there, so no code outside the coarse window needs to be measured.
 4. ck_o trim. The delay code walks to the guarded window's first code and the trim is searched
    there on ck_o's checker at the level vref stands at. From a passing code it steps down until
-   a code fails, from a failing one up until a code passes, and the lowest passing code of the
-   two where it turned is measured at the other level. While it fails there, the trim steps up
+   a code fails, from a failing one up until a code passes, and the passing code of the two
+   where it turned is measured at the other level. While it fails there, the trim steps up
    and is measured at that level again. The first code that passes is the edge, because a
    code above the edge at one level passes at that level too. At the window's last code the
    search runs the other way and keeps the highest code that passes at both levels. The trim
@@ -143,9 +143,9 @@ the delay code).
 A height sweep keeps ck_e's own window until a code passes on both checkers and from then on
 keeps only codes where both pass. ck_e's window therefore stands when ck_o is so far off at the
 coarse centre that both never pass together (a skew of more than about half the eye's width).
-The trim search then finds ck_o from the levels of ck_e's window, as in the first build, and a
-skew past the trim's range still ends on ERR_CKO_RANGE. With ck_o late or early at the coarse
-centre its own eye there is lower than when centred, so the window of both checkers is narrower
+The trim search then finds ck_o from the levels of ck_e's window, and a skew past the trim's
+range still ends on ERR_CKO_RANGE. With ck_o late or early at the coarse
+centre its own eye there is shorter than when centred, so the window of both checkers is narrower
 and G smaller than ck_e's alone would give. A height sweep in which ck_e never passes is
 ERR_VREF_WINDOW.
 
