@@ -86,8 +86,9 @@ NTRIM = 64
 TRIM_MID = 32
 TRIM_BITS = 6
 # strb_buf's inner nodes in the order an edge passes them: ck_e rises after p falls, e1 rises, ...
-BUF_CHAIN = {"e": ("p", "e1", "et1", "et2", "et3", "et4", "e2"),
-             "o": ("q", "o1", "ot1", "ot2", "ot3", "ot4", "o2")}
+BUF_CHAIN = {"e": ("p", "e1", "e2p"), "o": ("q", "o1", "o2p")}
+# the output stages' nmos gates, in phase with the last node of each chain
+BUF_SIDE_NODES = {"e2n": "e2p", "o2n": "o2p"}
 # codes measured by cko_trim_table; the rest interpolated
 TABLE_CODES = (0, 16, 32, 48, 63)
 TABLE_DLY_CODE = 64
@@ -873,7 +874,6 @@ def read_trim(edges, walks, trim_sw, settle_ps=20.0):
     squeeze that phase out in the trim nodes so that ck_o stops: such a code reads nan, and
     "trim_dead_code" is the first one (-1 when ck_o runs at every code). A code read from no edge
     at all is an error."""
-    o = BUF_CHAIN["o"]
     times = []
     for c, (_, wf) in enumerate(walks):
         try:
@@ -887,7 +887,7 @@ def read_trim(edges, walks, trim_sw, settle_ps=20.0):
         start, end = bounds[i] + RAMP_PS + settle_ps, bounds[i + 1]
         inside = [c for c, (_, wf) in enumerate(walks) if start <= wf["spine"] < end]
         clean = [c for c, x in enumerate(times)
-                 if x is not None and x[0] >= start and x[o.index("ot4")] < end]
+                 if x is not None and x[0] >= start and x[-2] < end]
         if not clean:
             if not inside:
                 raise StrobeError(f"trim code {i}: no edge reached strb_buf between its switches")
@@ -896,7 +896,7 @@ def read_trim(edges, walks, trim_sw, settle_ps=20.0):
             continue
         c = clean[0]
         x = times[c]
-        margin = min(margin, x[0] - (bounds[i] + RAMP_PS), end - x[o.index("ot4")])
+        margin = min(margin, x[0] - (bounds[i] + RAMP_PS), end - x[-2])
         buf_o.append(x[-1] - walks[c][1]["spine"])
     buf_o = np.array(buf_o)
     buf_e = np.array([wr["ck"] - wr["spine"] for wr, _ in walks])
@@ -918,6 +918,8 @@ def buf_levels():
         for n in BUF_CHAIN[side]:
             lv[n] = level
             level = 0 if level == "H" else "H"
+    for n, twin in BUF_SIDE_NODES.items():
+        lv[n] = lv[twin]
     return lv
 
 
@@ -1045,13 +1047,17 @@ def short_path_text():
 
 
 def buf_deck(corner, netlist_text=None, wlf=None, cin_tap_ff=None, read=3, tmax_ps=1.0,
-             outfile="buf.dat"):
+             outfile="buf.dat", trim_switches=(), tail_periods=3):
     """The bench DQS pair through chan_dqs into strobe_short, and strb_buf with its whole load as
-    in the bench deck. Returns the text and the stop time."""
+    in the bench deck, the trim at code 32 and then at each (time ps, code) of trim_switches.
+    tail_periods: strobe periods after period read (after the last switch when there are any).
+    Returns the text and the stop time."""
     cells = netlist_text if netlist_text is not None else cells_text()
     td = QUIET_PS + T_PS / 4 - CHAN_DELAY_PS - EDGE_PS / 2
     pw = T_PS / 2 - EDGE_PS
-    t_stop = QUIET_PS + T_PS / 4 + (read + 3) * T_PS      # strb_buf takes up to 130 ps at ss
+    t_stop = QUIET_PS + T_PS / 4 + (read + tail_periods) * T_PS
+    if trim_switches:
+        t_stop = max(t_stop, trim_switches[-1][0] + tail_periods * T_PS)
     tap = f" cin_tap={cin_tap_ff:.4g}f" if cin_tap_ff is not None else ""
     L = ["* dly bench: dqs_rx and strb_buf delays, strb_buf with its whole load", header(corner, wlf),
          cells, parents_text(), short_path_text(), f".include {CHAN_DQS}",
@@ -1064,7 +1070,7 @@ def buf_deck(corner, netlist_text=None, wlf=None, cin_tap_ff=None, read=3, tmax_
          f"Xstb inp inn spine vdd_dqs 0 strobe_short{tap}",
          f"Cbr spine 0 {{{ROUTE_FF_PER_UM * BRANCH_UM:g}f*cfac*wlf}}",
          buf_line()]
-    L += trim_lines()
+    L += trim_lines(TRIM_MID, trim_switches)
     L += load_lines()
     lv = {"xstb.ry": 0, "xstb.ryb": "H", "xstb.xrx.oa": 0, "xstb.xrx.na": "H", "xstb.xrx.ob": "H",
           "xstb.xrx.nb": 0, "xstb.xd0.x": "H", "xstb.dl": 0, "xstb.xsd.d1": "H", "xstb.xsd.d2": 0,
@@ -1183,73 +1189,110 @@ def strobe_delays(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None)
     return res
 
 
-def cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None, dly_code=TABLE_DLY_CODE,
-                   codes=TABLE_CODES, tmax_ps=1.0, name="trim"):
-    """The ck_o trim of strb_buf with its whole load, behind the whole strobe path at one delay
-    code (dly_code), from one transient.
+def path_tap_delays(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, seed=None,
+                    code=TABLE_DLY_CODE, read=4, tmax_ps=2.0, name="path"):
+    """The whole path's delays from ry to the spine tap at one delay code, rising and falling
+    (tap_r_ps, tap_f_ps), strb_buf on its wires and the dqs_rx pins driven as in the scan, read
+    from input period read as calibrate reads code 127."""
+    t_sw = [switch_time_ps(0, 1) + T_PS]
+    bits = [bit_node(b) for b in range(NBITS)]
+    # the read edges reach the tap within 1100 ps of the pins at every corner (about 900 at ss)
+    tail = int(math.ceil((QUIET_PS + T_PS / 4 + (read + 0.5) * T_PS + 1100.0 - t_sw[0]) / T_PS))
+    text, t_sw, _ = _deck(corner, [code], 1, netlist_text, wlf, tmax_ps, False, f"{name}.dat", None,
+                          cin_tap_ff, t_sw, False, ["v(spine)"] + [f"v({n})" for n in bits], tail,
+                          True, True)
+    run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
+    t, cols = spice.read_wrdata(pathlib.Path(workdir) / f"{name}.dat")
+    t = t * 1e12
+    tin_r, tin_f, _, _ = _input_and_spine_edges(t, cols, vdd_of(corner, wlf))
+    if min(len(tin_r), len(tin_f)) <= read:
+        raise StrobeError(f"{name}: the run ended before input period {read}")
+    edges = PathEdges(t, cols, vdd_of(corner, wlf))
+    wr, wf = edges.walk(tin_r[read], True), edges.walk(tin_f[read], False)
+    return {"tap_r_ps": wr["spine"] - wr["ry"], "tap_f_ps": wf["spine"] - wf["ry"]}
+
+
+def cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None, codes=TABLE_CODES,
+                   tmax_ps=1.0, name="trim"):
+    """ck_o's trim with strb_buf's whole load, and ck_o's skew at code 32, from two short runs.
 
     Returns {"cko_trim_ps": 64 floats, ck_o's rising edge at each trim code less at code 32 (ps),
     "skew_ps": ck_o's rising edge less ck_e's less half a strobe period at code 32 (ps),
-    "codes_run": the codes simulated, "interpolation": how the others were found}. The codes of
-    codes_run are measured; the rest come from a monotone cubic (PCHIP) through them. seed puts
-    the dly bench's draws of that seed on the deck (run_deck), the same devices by instance name.
+    "codes_run": the trim codes simulated, "interpolation": how the others were found}.
 
-    Code 32 is held from the start and read from the fourth strobe period on; every further code
-    is held two periods from a switch at a fixed time and read from the first edge that reaches
-    strb_buf after the switch has settled (read_trim's rule), so that no path delay needs to be
-    known beforehand.
+    The table comes from the deck of strb_buf_delays (the bench DQS through chan_dqs, dqs_rx, one
+    dly_cell, spine_drv and the spine into strb_buf with its whole load). Code 32 is held from the
+    start and read from the fourth strobe period; each further code of codes is held two periods
+    and read from the first edge that reaches strb_buf after its switch has settled. The codes in
+    between come from a monotone cubic (PCHIP) through the measured ones. The trim moves one
+    node's capacitance in binary steps, so its delay is close to linear in the code, and the
+    interpolation stays within a fifth of a step of every code measured one by one (the dly
+    bench's --trim-sweep, figures in the strobe notes).
+
+    The skew is the dly bench's: dqs_rx's and strb_buf's own delays from the same run, and the
+    whole path from ry to the spine tap at delay code 64 from a second run (path_tap_delays). With
+    seed both runs carry the dly bench's draws of that seed, on the same devices by instance name,
+    so the skew is that of the seed's whole strobe path.
     """
     run = [TRIM_MID] + [int(c) for c in codes if int(c) != TRIM_MID]
-    reach_ps = 1000.0            # pins to tap, above the path's delay at every corner (860 ps at ss)
-    t_first = QUIET_PS + 3 * T_PS / 4 + 3 * T_PS + reach_ps + 1.5 * T_PS
+    read = 3
+    # the first switch four periods after the read period's input crossing, when its edge has
+    # left strb_buf at every corner (the short path and strb_buf take about 300 ps at ss)
+    t_first = QUIET_PS + T_PS / 4 + (read + 4) * T_PS
     trim_sw = [(float(round(t_first + 2 * T_PS * (i - 1))), c) for i, c in enumerate(run[1:], 1)]
-    t_last = trim_sw[-1][0] if trim_sw else t_first
-    tail = int(math.ceil((t_last + 2 * T_PS + reach_ps + 300.0 - switch_time_ps(0, 1)) / T_PS))
-    bits = [bit_node(b) for b in range(NBITS)]
-    text, _, _ = _deck(corner, [dly_code], 1, netlist_text, wlf, tmax_ps, False, f"{name}.dat", None,
-                       None, None, True, ["v(spine)"] + [f"v({n})" for n in bits], tail, True, False,
-                       trim=TRIM_MID, trim_switches=trim_sw, chain=True)
+    text, _ = buf_deck(corner, netlist_text, wlf, None, read, tmax_ps, f"{name}.dat", trim_sw, 3)
     run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
-    return read_trim_table(pathlib.Path(workdir) / f"{name}.dat", vdd_of(corner, wlf), run, trim_sw)
+    out = read_trim_table(pathlib.Path(workdir) / f"{name}.dat", vdd_of(corner, wlf), run, trim_sw,
+                          read=read)
+    path = path_tap_delays(corner, workdir, netlist_text, wlf, seed=seed, name=f"{name}_path")
+    out["skew_ps"] = float(out.pop("own_skew_ps") + path["tap_f_ps"] - path["tap_r_ps"])
+    return out
 
 
-def read_trim_table(path, vdd, run, trim_sw, settle_ps=20.0, first_read=3):
-    """cko_trim_table's figures from its waveform file."""
+def read_trim_table(path, vdd, run, trim_sw, settle_ps=20.0, read=3):
+    """The table's figures from the short run: ck_o's rising edge by code less at code 32, and
+    dqs_rx's and strb_buf's own part of the skew at code 32 ("own_skew_ps")."""
     from scipy.interpolate import PchipInterpolator
     t, cols = spice.read_wrdata(path)
     t = t * 1e12
-    tin_r, tin_f, _, _ = _input_and_spine_edges(t, cols, vdd)
-    edges = PathEdges(t, cols, vdd)
-    if edges.chain is None:
-        raise StrobeError("the trim run saved no strb_buf node vectors")
-    o = BUF_CHAIN["o"]
+    vin, ry, dl, sp = cols[:4]
+    chain = BufChain(t, cols[6:], vdd, cols[4], cols[5])
+    tin_r = crossings(t, vin, 0.0, True)
+    tin_f = crossings(t, vin, 0.0, False)
+    tin_r, tin_f = tin_r[tin_r > QUIET_PS], tin_f[tin_f > QUIET_PS]
+    ry_r, ry_f = crossings(t, ry, vdd / 2, True), crossings(t, ry, vdd / 2, False)
+    sp_r, sp_f = crossings(t, sp, vdd / 2, True), crossings(t, sp, vdd / 2, False)
     bounds = [-math.inf] + [x for x, _ in trim_sw] + [math.inf]
-    n = min(len(tin_r), len(tin_f))
-    seen, k = {}, first_read
+    seen = {}
+    k = read
     for i, code in enumerate(run):
         start, end = bounds[i] + RAMP_PS + settle_ps, bounds[i + 1]
         while True:
-            if k >= n:
+            if k >= len(tin_f):
                 raise StrobeError(f"trim code {code}: the run ended before an edge met its load")
-            wf = edges.walk(tin_f[k], False)
-            x = edges.chain.walk(wf["spine"], "o", f"trim code {code}", nodes=True)
-            if x[0] >= start and x[o.index("ot4")] < end:
+            tap = _first_after(sp_f, _first_after(ry_f, tin_f[k], "ry"), "the spine tap")
+            x = chain.walk(tap, "o", f"trim code {code}", nodes=True)
+            if x[0] >= start and x[-2] < end:
                 break
             if x[0] >= end:
                 raise StrobeError(f"trim code {code}: no edge met a settled load between its switches")
             k += 1
-        wr = edges.walk(tin_r[k], True)
-        seen[code] = (wf["ck"] - tin_f[k], wr["ck"] - tin_r[k])
+        seen[code] = (k, tap, x[-1])
         k += 1
-    o_mid, e_mid = seen[TRIM_MID]
-    measured = sorted(seen)
-    fit = PchipInterpolator(measured, [seen[c][0] - o_mid for c in measured])
+    k, tap_f, o_mid = seen[TRIM_MID]
+    ry_up = _first_after(ry_r, tin_r[k], "ry")
+    tap_r = _first_after(sp_r, ry_up, "the spine tap")
+    e_mid = chain.walk(tap_r, "e", "ck_e at code 32")
+    ry_down = _first_after(ry_f, tin_f[k], "ry")
+    own = (ry_down - tin_f[k]) - (ry_up - tin_r[k]) + (o_mid - tap_f) - (e_mid - tap_r)
+    trim = {c: (v[2] - v[1]) - (o_mid - tap_f) for c, v in seen.items()}
+    measured = sorted(trim)
+    fit = PchipInterpolator(measured, [trim[c] for c in measured])
     table = [float(fit(c)) for c in range(NTRIM)]
     for c in measured:
-        table[c] = float(seen[c][0] - o_mid)
-    return {"cko_trim_ps": table, "skew_ps": float(o_mid - e_mid), "codes_run": measured,
-            "interpolation": "monotone cubic (PCHIP) through codes_run",
-            "ck_e_spread_ps": float(max(v[1] for v in seen.values()) - min(v[1] for v in seen.values()))}
+        table[c] = float(trim[c])
+    return {"cko_trim_ps": table, "own_skew_ps": float(own), "codes_run": measured,
+            "interpolation": "monotone cubic (PCHIP) through codes_run"}
 
 
 def figures(d):
