@@ -1104,16 +1104,25 @@ def read_buf(path, vdd, read=3):
         if len(tin) <= read:
             raise StrobeError(f"{len(tin)} input crossings, expected more than {read}")
         for k in range(read + 1):
-            times = [tin[k]]
-            for v, level in nodes:
-                x = crossings(t, v, level, rising)
-                times.append(_first_after(x, times[-1], f"node {len(times)} of input edge {k}"))
-            if inner is not None:
-                times.append(inner.walk(times[-1], "e" if rising else "o",
-                                        f"strb_buf output of input edge {k}", out=ck_r[rising]))
-            else:
-                times.append(_first_after(ck_r[rising], times[-1],
-                                          f"strb_buf output of input edge {k}"))
+            try:
+                times = [tin[k]]
+                for v, level in nodes:
+                    x = crossings(t, v, level, rising)
+                    times.append(_first_after(x, times[-1], f"node {len(times)} of input edge {k}"))
+                if inner is not None:
+                    times.append(inner.walk(times[-1], "e" if rising else "o",
+                                            f"strb_buf output of input edge {k}", out=ck_r[rising]))
+                else:
+                    times.append(_first_after(ck_r[rising], times[-1],
+                                              f"strb_buf output of input edge {k}"))
+            except StrobeError:
+                # the first pulse from rest can be a runt that strb_buf does not pass in full
+                # (seen at ss with a seed); only the read period must come through
+                if k == read:
+                    raise
+                out[rx].append(math.nan)
+                out[bf].append(math.nan)
+                continue
             out[rx].append(times[1] - times[0])
             out[bf].append(times[4] - times[3])
     res = {}
@@ -1261,7 +1270,13 @@ def read_trim_table(path, vdd, run, trim_sw, settle_ps=20.0, read=3):
     tin_f = crossings(t, vin, 0.0, False)
     tin_r, tin_f = tin_r[tin_r > QUIET_PS], tin_f[tin_f > QUIET_PS]
     ry_r, ry_f = crossings(t, ry, vdd / 2, True), crossings(t, ry, vdd / 2, False)
+    dl_r, dl_f = crossings(t, dl, vdd / 2, True), crossings(t, dl, vdd / 2, False)
     sp_r, sp_f = crossings(t, sp, vdd / 2, True), crossings(t, sp, vdd / 2, False)
+
+    def to_tap(t0, rising):
+        ry_t = _first_after(ry_r if rising else ry_f, t0, "ry")
+        dl_t = _first_after(dl_r if rising else dl_f, ry_t, "dl")
+        return ry_t, _first_after(sp_r if rising else sp_f, dl_t, "the spine tap")
     bounds = [-math.inf] + [x for x, _ in trim_sw] + [math.inf]
     seen = {}
     k = read
@@ -1270,7 +1285,7 @@ def read_trim_table(path, vdd, run, trim_sw, settle_ps=20.0, read=3):
         while True:
             if k >= len(tin_f):
                 raise StrobeError(f"trim code {code}: the run ended before an edge met its load")
-            tap = _first_after(sp_f, _first_after(ry_f, tin_f[k], "ry"), "the spine tap")
+            _, tap = to_tap(tin_f[k], False)
             x = chain.walk(tap, "o", f"trim code {code}", nodes=True)
             if x[0] >= start and x[-2] < end:
                 break
@@ -1280,10 +1295,9 @@ def read_trim_table(path, vdd, run, trim_sw, settle_ps=20.0, read=3):
         seen[code] = (k, tap, x[-1])
         k += 1
     k, tap_f, o_mid = seen[TRIM_MID]
-    ry_up = _first_after(ry_r, tin_r[k], "ry")
-    tap_r = _first_after(sp_r, ry_up, "the spine tap")
+    ry_up, tap_r = to_tap(tin_r[k], True)
     e_mid = chain.walk(tap_r, "e", "ck_e at code 32")
-    ry_down = _first_after(ry_f, tin_f[k], "ry")
+    ry_down, _ = to_tap(tin_f[k], False)
     own = (ry_down - tin_f[k]) - (ry_up - tin_r[k]) + (o_mid - tap_f) - (e_mid - tap_r)
     trim = {c: (v[2] - v[1]) - (o_mid - tap_f) for c, v in seen.items()}
     measured = sorted(trim)
