@@ -26,7 +26,8 @@ load as in slice (load_lines). Two ways to step the code in one transient:
 
 strb_buf's ck_o trim (cko_trim_0..5, binary, code 32 nominal) is held at 32 in every deck but
 two: scan_fast with trim=True steps it through its 64 codes alongside the delay codes, and
-cko_trim_table measures a few codes with the whole load behind the whole path for the model.
+cko_trim_table measures a few codes with the whole load behind a short path for the model, and
+ck_o's skew from the whole path.
 
 scan and scan_unloaded match edges by count: the k-th rising crossing at the input gives the k-th
 rising edge downstream (the path starts quiet with ck_e low). calibrate and scan_fast follow each
@@ -68,7 +69,7 @@ OTHER_SLICES = 15
 # bench measures the input at its corner (strb_buf_cin) and passes that value; the default below
 # serves decks that do not (the lane), and tests/test_strobe.py fails when it is more than 10 %
 # off the value measured at tt.
-STRB_BUF_CIN_FF = 1.04
+STRB_BUF_CIN_FF = 1.16
 LINE_ROUTE_UM = 2.0              # between abutting cells, and dqs_rx/dly_line/spine_drv
 
 # Bench strobe source (not a design value), as the lane drives it: a rail pulse pair, 15 ps edges,
@@ -865,15 +866,14 @@ def read_scan(path, cal, vdd, m0=4, buf=None, at=0.5, trim_sw=()):
     return out
 
 
-def read_trim(edges, walks, trim_sw, settle_ps=20.0):
+def read_trim(edges, walks, trim_sw, settle_ps=30.0):
     """The trim's table from the scan's falling walks (spine tap to ck_o rising, strb_buf on its
     wires). Code i is read from the first edge that reaches q settle_ps after its switch's ramp
-    and leaves the last trim node before the next switch.
+    and leaves the trimmed node (o2p) before the next switch.
 
-    At ss with a seed whose strobe reaches strb_buf with a short high phase, the top codes can
-    squeeze that phase out in the trim nodes so that ck_o stops: such a code reads nan, and
-    "trim_dead_code" is the first one (-1 when ck_o runs at every code). A code read from no edge
-    at all is an error."""
+    A code at which ck_o stops reads nan, and "trim_dead_code" is the first one (-1 when ck_o runs
+    at every code; the first build's trim stopped at ss with a seed whose strobe reached strb_buf
+    with a short high phase). A code read from no edge at all is an error."""
     times = []
     for c, (_, wf) in enumerate(walks):
         try:
@@ -1161,7 +1161,9 @@ class BufChain:
         x = out if out is not None else self.out.get(side)
         if x is None:
             raise StrobeError(f"{what}: no output vector to end the walk")
-        times.append(_first_after(x, t, what))
+        # the output is sought from the node before the last: an unloaded output stage on a slow
+        # gate crosses vdd/2 before its gate does (seen at ss, about 2 ps ahead)
+        times.append(_first_after(x, times[-2] if len(times) > 1 else t, what))
         return times if nodes else times[-1]
 
 
@@ -1258,7 +1260,7 @@ def cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None, code
     return out
 
 
-def read_trim_table(path, vdd, run, trim_sw, settle_ps=20.0, read=3):
+def read_trim_table(path, vdd, run, trim_sw, settle_ps=30.0, read=3):
     """The table's figures from the short run: ck_o's rising edge by code less at code 32, and
     dqs_rx's and strb_buf's own part of the skew at code 32 ("own_skew_ps")."""
     from scipy.interpolate import PchipInterpolator

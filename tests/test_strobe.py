@@ -402,30 +402,41 @@ def test_strb_buf_ports_carry_the_trim_after_its_input():
 
 
 def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
-    """Bit k is 2^k unit loads (0.3 fF, one fin, one unit wire), spread over the same trim nodes
-    as the other bits; ck_e's side carries the same loads with bit 5 on and the rest off."""
+    """Bit k is 2^k unit loads (a one-fin pmos switch from the output pmos's gate, 0.05 fF and one
+    unit wire); ck_e's side carries the same loads with bit 5 on and the rest off."""
     cards = _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
     units = {"o": {}, "e": {}}
-    gates = {"o": {}, "e": {}}
     for c in cards:
         if c[0].startswith("Ns_"):
             node, bit = c[0][3:].rsplit("_", 1)
+            bit = int(bit)
             n = int(c[6].split("=")[1])
+            assert n == 2 ** bit and c[5] == "pmos_lvt"
             assert c[7:] == [f"asej={{{n}*afin}}", f"adej={{{n}*afin}}", f"psej={{{n}*pfin}}",
                              f"pdej={{{n}*pfin}}"]
-            units[node[0]][(node, int(bit))] = n
-            gates[node[0]][int(bit)] = c[2]
+            assert c[1] == node and c[3] == f"{node}_m{bit}" and c[4] == "vdd"
+            units[node[0]][bit] = c[2]
             cap = [x for x in cards if x[0] == f"Cl_{node}_{bit}"][0]
-            assert cap[1:3] == [node, f"{node}_m{bit}"] and cap[3] == f"{{{0.3 * n:.1f}f*cfac}}"
+            assert cap[1:3] == [f"{node}_m{bit}", "vss"] and cap[3] == f"{{{n}*0.05f*cfac}}"
             wire = [x for x in cards if x[0] == f"Cw_{node}_m{bit}"][0]
-            assert wire[3] == "{0.15f*cfac*wlf}"
-            more = [x for x in cards if x[0] == f"Cu_{node}_m{bit}"]
-            assert [x[3] for x in more] == ([f"{{{n - 1}*0.15f*cfac*wlf}}"] if n > 1 else [])
+            assert wire[1:] == [f"{node}_m{bit}", "vss", f"{{{n}*0.15f*cfac*wlf}}"]
+    assert units["o"] == {k: f"tb_{k}" for k in range(6)}
+    assert units["e"] == {k: ("vss" if k == 5 else "vdd") for k in range(6)}
+    inverters = {c[0]: c[1:3] for c in cards if c[0].startswith("Ntb")}
     for k in range(6):
-        assert sum(n for (node, b), n in units["o"].items() if b == k) == 2 ** k
-        assert gates["o"][k] == f"trim_{k}"
-        assert gates["e"][k] == ("vdd" if k == 5 else "vss")
-    assert {(n.replace("et", "ot"), b): v for (n, b), v in units["e"].items()} == units["o"]
+        assert inverters[f"Ntb{k}p"] == inverters[f"Ntb{k}n"] == [f"tb_{k}", f"trim_{k}"]
+    # both sides are the same circuit but for the switches' gates
+    def side(x, first):
+        out = []
+        for c in cards:
+            if c[0].startswith(("Ns_", "Ntb")) or not (c[0].startswith((f"N{x}", f"Cf_{x}"))):
+                continue
+            words = [w.replace(f"ck_{x}", "ck").replace(f"{x}1", "n1").replace(f"{x}2", "n2")
+                     for w in c]
+            words[0] = words[0][0] + words[0][2:]
+            out.append(" ".join("in" if w == first else w for w in words))
+        return sorted(out)
+    assert side("e", "p") == side("o", "q") and len(side("e", "p")) == 9
 
 
 def test_slice_takes_the_trim_right_after_the_vref_code():
@@ -524,18 +535,24 @@ def test_the_table_codes_interpolate_the_full_sweep_within_a_fifth_of_a_step():
     assert steps.min() > 0 and steps.max() < 2.0
 
 
-def test_the_table_deck_carries_a_seeds_draws_on_strb_buf(tmp_path, monkeypatch):
+def test_the_table_decks_carry_a_seeds_draws_on_the_same_devices(tmp_path, monkeypatch):
     from ambl import mismatch
-    seen = {}
+    seen = []
 
     def stop(text, wd, **kw):
-        seen["text"] = text
+        seen.append(text)
         raise strobe.StrobeError("stop before ngspice")
 
     monkeypatch.setattr(strobe.spice, "run", stop)
     with pytest.raises(strobe.StrobeError):
         strobe.cko_trim_table("ss", tmp_path, seed=2102)
-    d = {k.lower() for k in mismatch.draws_of(seen["text"])}
-    assert sum(1 for k in d if k.startswith("xsb.")) == 70
-    assert "xstb.xdl.x31.ns3" in d and "xsb.ns_ot1_0" in d
-    assert "Vtr5 cko_trim_5 0 PWL(0 {vdd}" in seen["text"]
+    with pytest.raises(strobe.StrobeError):
+        strobe.path_tap_delays("ss", tmp_path, seed=2102)
+    short, path = ({k.lower(): v for k, v in mismatch.draws_of(t).items()} for t in seen)
+    assert sum(1 for k in short if k.startswith("xsb.")) == 44
+    assert "xsb.ns_o2p_0" in short and "xstb.xsd.nd4p" in short
+    assert "xstb.xdl.x31.ns3" in path
+    for k in set(short) & set(path):
+        assert short[k] == path[k]
+    assert {k for k in short if k.startswith("xstb.xrx.")} <= set(path)
+    assert "Vtr5 cko_trim_5 0 PWL(0 {vdd}" in seen[0]

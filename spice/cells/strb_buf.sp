@@ -40,10 +40,10 @@ Ntb2p tb_2 trim_2 vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pf
 Ntb2n tb_2 trim_2 vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
 Ntb3p tb_3 trim_3 vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
 Ntb3n tb_3 trim_3 vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
-Ntb4p tb_4 trim_4 vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
-Ntb4n tb_4 trim_4 vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
-Ntb5p tb_5 trim_5 vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
-Ntb5n tb_5 trim_5 vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
+Ntb4p tb_4 trim_4 vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}
+Ntb4n tb_4 trim_4 vss vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}
+Ntb5p tb_5 trim_5 vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}      ; about a fin for eight switch fins: with one fin on bit 5 the scan read code 32 0.36 ps early against code 31 (tt, seed 2101)
+Ntb5n tb_5 trim_5 vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}
 
 * ---- ck_e's loads: bit 5 on, bits 0 to 4 off ----
 * The switches are pmos on the node side, so an off load leaves only its switch's drain on the node,
