@@ -1174,13 +1174,30 @@ def _first_after(x, t0, what):
     return float(x[k])
 
 
+def table_switches(codes, read=3):
+    """(time ps, code) of the trim steps of a short run: code 32 until four periods after input
+    period read, when its edge has left strb_buf at every corner (the short path and strb_buf
+    take about 300 ps at ss), then each further code of codes for two periods."""
+    t_first = QUIET_PS + T_PS / 4 + (read + 4) * T_PS
+    run = [int(c) for c in codes if int(c) != TRIM_MID]
+    return [(float(round(t_first + 2 * T_PS * i)), c) for i, c in enumerate(run)]
+
+
 def strb_buf_delays(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None, seed=None,
-                    read=3, tmax_ps=1.0, name="buf"):
+                    read=3, tmax_ps=1.0, name="buf", trim_codes=()):
     """dqs_rx's delays behind chan_dqs and strb_buf's with its whole load, from a short deck,
-    read from the fourth strobe period as calibrate reads them."""
-    text, _ = buf_deck(corner, netlist_text, wlf, cin_tap_ff, read, tmax_ps, f"{name}.dat")
+    read from the fourth strobe period as calibrate reads them. With trim_codes the same run
+    goes on through those ck_o trim codes (table_switches), and "trim" holds read_trim_table's
+    figures of them."""
+    trim_sw = table_switches(trim_codes, read) if trim_codes else ()
+    text, _ = buf_deck(corner, netlist_text, wlf, cin_tap_ff, read, tmax_ps, f"{name}.dat", trim_sw)
     run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
-    return read_buf(pathlib.Path(workdir) / f"{name}.dat", vdd_of(corner, wlf), read)
+    path = pathlib.Path(workdir) / f"{name}.dat"
+    out = read_buf(path, vdd_of(corner, wlf), read)
+    if trim_codes:
+        out["trim"] = read_trim_table(path, vdd_of(corner, wlf), [TRIM_MID] + [c for _, c in trim_sw],
+                                      trim_sw, read=read)
+    return out
 
 
 def strobe_delays(corner, workdir, netlist_text=None, wlf=None, cin_tap_ff=None):
@@ -1229,7 +1246,8 @@ def cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None, code
 
     Returns {"cko_trim_ps": 64 floats, ck_o's rising edge at each trim code less at code 32 (ps),
     "skew_ps": ck_o's rising edge less ck_e's less half a strobe period at code 32 (ps),
-    "codes_run": the trim codes simulated, "interpolation": how the others were found}.
+    "codes_run": the trim codes simulated, "interpolation": how the others were found,
+    "cko_high_ps": ck_o's high phase at each code of codes_run}.
 
     The table comes from the deck of strb_buf_delays (the bench DQS through chan_dqs, dqs_rx, one
     dly_cell, spine_drv and the spine into strb_buf with its whole load). Code 32 is held from the
@@ -1245,16 +1263,9 @@ def cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None, code
     seed both runs carry the dly bench's draws of that seed, on the same devices by instance name,
     so the skew is that of the seed's whole strobe path.
     """
-    run = [TRIM_MID] + [int(c) for c in codes if int(c) != TRIM_MID]
-    read = 3
-    # the first switch four periods after the read period's input crossing, when its edge has
-    # left strb_buf at every corner (the short path and strb_buf take about 300 ps at ss)
-    t_first = QUIET_PS + T_PS / 4 + (read + 4) * T_PS
-    trim_sw = [(float(round(t_first + 2 * T_PS * (i - 1))), c) for i, c in enumerate(run[1:], 1)]
-    text, _ = buf_deck(corner, netlist_text, wlf, None, read, tmax_ps, f"{name}.dat", trim_sw, 3)
-    run_deck(text, workdir, seed, outputs=[f"{name}.dat"], name=name)
-    out = read_trim_table(pathlib.Path(workdir) / f"{name}.dat", vdd_of(corner, wlf), run, trim_sw,
-                          read=read)
+    buf = strb_buf_delays(corner, workdir, netlist_text, wlf, seed=seed, tmax_ps=tmax_ps, name=name,
+                          trim_codes=codes)
+    out = buf["trim"]
     path = path_tap_delays(corner, workdir, netlist_text, wlf, seed=seed, name=f"{name}_path")
     out["skew_ps"] = float(out.pop("own_skew_ps") + path["tap_f_ps"] - path["tap_r_ps"])
     return out
@@ -1296,6 +1307,9 @@ def read_trim_table(path, vdd, run, trim_sw, settle_ps=30.0, read=3):
             k += 1
         seen[code] = (k, tap, x[-1])
         k += 1
+    o_fall = crossings(t, cols[5], vdd / 2, False)
+    high = {c: _first_after(o_fall, v[2], f"ck_o's falling edge at trim code {c}") - v[2]
+            for c, v in seen.items()}
     k, tap_f, o_mid = seen[TRIM_MID]
     ry_up, tap_r = to_tap(tin_r[k], True)
     e_mid = chain.walk(tap_r, "e", "ck_e at code 32")
@@ -1308,7 +1322,8 @@ def read_trim_table(path, vdd, run, trim_sw, settle_ps=30.0, read=3):
     for c in measured:
         table[c] = float(trim[c])
     return {"cko_trim_ps": table, "own_skew_ps": float(own), "codes_run": measured,
-            "interpolation": "monotone cubic (PCHIP) through codes_run"}
+            "interpolation": "monotone cubic (PCHIP) through codes_run",
+            "cko_high_ps": [float(high[c]) for c in measured]}
 
 
 def figures(d):

@@ -11,8 +11,9 @@
     python3 benches/blocks/dly.py --line-sweep  the sweep that sized dly_cell (codes 0 and 127)
     python3 benches/blocks/dly.py --rx-sweep    the sweep that sized dqs_rx
     python3 benches/blocks/dly.py --spine-sweep the sweep that sized spine_drv
-    python3 benches/blocks/dly.py --buf-sweep   the sweep that sized strb_buf
-    python3 benches/blocks/dly.py --trim-sweep  every ck_o trim code at tt, ss, ff (or --corner)
+    python3 benches/blocks/dly.py --buf-sweep   strb_buf behind the spine driver at tt, ss, ff
+    python3 benches/blocks/dly.py --trim-sweep  every ck_o trim code at tt, ss, ff (or --corner),
+                                                with strb_buf's whole load, against the model's table
     python3 benches/blocks/dly.py --plot OUT.png  delay and step by code of the corners run so far
 
 The bench DQS is a rail pulse pair with 15 ps edges, 50 ohm a side, through chan_dqs; strb_buf
@@ -59,6 +60,11 @@ The ck_o trim, once a seed (suffix _seedN) and then over the corner's seeds:
                          most the largest step
     cko_dead_code      = the first trim code at which ck_o stopped (-1: none); the steps and the
                          late reach are then those of the codes below it
+    cko_scale_early, cko_scale_late = the delays run's trim at codes 0 and 63 (strb_buf with its
+                         whole load) over the scan's (on its wires); trim(k) is the scan's table
+                         scaled by them on each side of code 32, since the trim sits at the
+                         output stage and its load changes its reach
+    cko_high_min_ps    = ck_o's shortest high phase at codes 0, 32 and 63 in the delays run
 
 Under signoff the corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST, and the
 runs go to $SIGNOFF_DIR. The script exits non-zero when a simulation fails, an edge is missing or
@@ -88,6 +94,8 @@ STEP_PS = 2.0
 # edge. Midway, the rising edge at ss came 20 to 28 ps after its switch and read part of the next
 # code's step (the strobe notes, section "A cheaper scan").
 SWITCH_AT = 0.3
+# trim codes run with strb_buf's whole load after the delays run's code 32
+LOADED_TRIM_CODES = (0, 63)
 
 
 def cpu_s():
@@ -157,6 +165,8 @@ def bench(corner, wlf=None, netlist=None, seeds=mismatch.SEEDS["dly"]):
     print(f"cko_skew_left_max_ps = {max(abs(f['cko_skew_left_ps']) for f in out):.3f}")
     within = all(abs(f["cko_skew_left_ps"]) <= f["cko_step_max_ps"] for f in out)
     print(f"cko_left_within_step = {int(within)}")
+    print(f"cko_high_min_ps = {min(f['cko_high_min_ps'] for f in out):.3f}")
+    print(f"cpu_min = {cpu_s() / 60:.2f}")
     return out
 
 
@@ -166,8 +176,9 @@ def one_run(corner, wlf, cells, wd, tag, seed, cin):
     # this slice's strb_buf alone
     hyst = strobe.strb_buf_hysteresis(corner, wd, netlist_text=cells, wlf=wlf, seed=seed)
 
-    # dqs_rx behind the channel and strb_buf with its whole load
-    buf = strobe.strb_buf_delays(corner, wd, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed)
+    # dqs_rx behind the channel and strb_buf with its whole load, then trim codes 0 and 63
+    buf = strobe.strb_buf_delays(corner, wd, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed,
+                                 trim_codes=LOADED_TRIM_CODES)
 
     # code 127 on the path alone, then every code at the spine tap
     cal = strobe.calibrate(corner, wd, netlist_text=cells, wlf=wlf, cin_tap_ff=cin, seed=seed,
@@ -187,7 +198,7 @@ def one_run(corner, wlf, cells, wd, tag, seed, cin):
               "buf_e_ps": d["buf_e_ps"], "buf_o_ps": d["buf_o_ps"],
               "scan_check_tap_ps": float(abs(d["tap_pins_r_ps"][-1] - cal["tap_r_ps"][-1])),
               "switch_margin_ps": d["switch_margin_ps"], "cpu_s": cpu_s() - c0})
-    trim = trim_figures(d)
+    trim = trim_figures(d, buf["trim"])
     with open(wd / "delays.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow([f"# dly bench, corner {tag}, " + ("no mismatch" if seed is None else f"mismatch seed {seed}")
@@ -215,16 +226,27 @@ def one_run(corner, wlf, cells, wd, tag, seed, cin):
     return f
 
 
-def trim_figures(d):
+def trim_figures(d, loaded=None):
     """The skew of ck_o against ck_e before the trim (code 32) at the delay code where it is
     largest, and what the best trim code leaves of it.
 
     skew(c) = t_ck_o(c) - t_ck_e(c), ck_o's rising edge less ck_e's less half a period, so
-    dcd_ps is its largest size. The trim moves ck_o by trim_ps[k] (the scan's table, strb_buf on
-    its wires) and leaves skew(c) + trim_ps[k]; the best code k is the one nearest zero.
+    dcd_ps is its largest size. The trim moves ck_o by trim(k) and leaves skew(c) + trim(k); the
+    best code k is the one nearest zero. trim(k) is the scan's table (every code, strb_buf on its
+    wires). The trim sits at the output stage, so its load matters: with loaded (read_trim_table
+    of the delays run, strb_buf with its whole load at codes 0 and 63) each side of the scan's
+    table is scaled to the loaded run's value at its end code (cko_scale_early, cko_scale_late).
     """
     skew = np.asarray(d["ck_o_ps"]) - np.asarray(d["ck_e_ps"])
-    trim = np.asarray(d["trim_ps"])
+    unloaded = np.asarray(d["trim_ps"], float)
+    trim = unloaded.copy()
+    scale = {}
+    if loaded is not None:
+        table = loaded["cko_trim_ps"]
+        for key, end, part in (("early", 0, slice(0, strobe.TRIM_MID)),
+                               ("late", strobe.NTRIM - 1, slice(strobe.TRIM_MID + 1, None))):
+            scale[key] = table[end] / unloaded[end]
+            trim[part] = unloaded[part] * scale[key]
     dead = d.get("trim_dead_code", -1)
     if dead >= 0:
         if dead <= strobe.TRIM_MID:
@@ -241,7 +263,12 @@ def trim_figures(d):
             "cko_range_early_ps": float(-trim.min()), "cko_range_late_ps": float(trim.max()),
             "cko_monotonic": int(bool(np.all(steps > 0))), "cko_dead_code": dead,
             "cko_switch_margin_ps": d["trim_switch_margin_ps"],
-            "cko_ck_e_spread_ps": d["trim_buf_e_spread_ps"]}
+            "cko_ck_e_spread_ps": d["trim_buf_e_spread_ps"],
+            "cko_range_early_unloaded_ps": float(-unloaded[:len(trim)].min()),
+            "cko_range_late_unloaded_ps": float(unloaded[:len(trim)].max()),
+            "cko_scale_early": float(scale.get("early", 1.0)),
+            "cko_scale_late": float(scale.get("late", 1.0)),
+            "cko_high_min_ps": float(min(loaded["cko_high_ps"])) if loaded else float("nan")}
 
 
 def energy(corner):
@@ -440,16 +467,12 @@ def spine_sweep():
 
 
 def buf_sweep():
-    base = cell("strb_buf")
-    for keep, p3 in ((1, 20), (1, 24), (1, 16), (0, 20)):
-        txt = base
-        for dev in ("Nkpp", "Nkpn", "Nkqp", "Nkqn"):
-            txt = resize(txt, dev, keep) if keep else re.sub(rf"^{dev} .*\n", "", txt, flags=re.M)
-        txt = resize(resize(txt, "Ne3p", p3), "No3p", p3)
-        for corner in ("tt", "ss", "ff"):
-            r = spine_run(corner, cell("spine_drv"), txt)
-            print(f"buf keeper={keep} out_p={p3} {corner}: "
-                  + ", ".join(f"{k} {v:.2f}" for k, v in r.items()))
+    """strb_buf as drawn behind the spine driver at tt, ss and ff. The keeper and output-stage
+    variants that sized the first cell are gone with the keepers; the trim's predrivers were sized
+    with sizing/cko_trim_sweep.py."""
+    for corner in ("tt", "ss", "ff"):
+        r = spine_run(corner, cell("spine_drv"), cell("strb_buf"))
+        print(f"buf {corner}: " + ", ".join(f"{k} {v:.2f}" for k, v in r.items()))
 
 
 def trim_sweep(corners_run=("tt", "ss", "ff")):
@@ -466,7 +489,10 @@ def trim_sweep(corners_run=("tt", "ss", "ff")):
         print(f"trim {corner}: skew at code 32 {full['skew_ps']:+.2f} ps, range {table[0]:+.2f} / "
               f"{table[-1]:+.2f} ps, step {steps.min():.3f} to {steps.max():.3f} ps, table function "
               f"{few['skew_ps']:+.2f} ps at code 32 and within {err.max():.3f} ps of every code")
-        print("trim " + corner + " by code: " + " ".join(f"{v:.2f}" for v in table), flush=True)
+        print("trim " + corner + " by code: " + " ".join(f"{v:.2f}" for v in table))
+        print(f"trim {corner}: ck_o high phase " + ", ".join(
+            f"{h:.1f} ps at code {c}" for c, h in zip(few["codes_run"], few["cko_high_ps"])),
+            flush=True)
 
 
 def plot(out):
