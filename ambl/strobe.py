@@ -87,9 +87,9 @@ NTRIM = 64
 TRIM_MID = 32
 TRIM_BITS = 6
 # strb_buf's inner nodes in the order an edge passes them: ck_e rises after p falls, e1 rises, ...
-BUF_CHAIN = {"e": ("p", "e1", "e2p"), "o": ("q", "o1", "o2p")}
+BUF_CHAIN = {"e": ("p", "e1", "e2p", "e3p", "e4p"), "o": ("q", "o1", "o2p", "o3p", "o4p")}
 # the output stages' nmos gates, in phase with the last node of each chain
-BUF_SIDE_NODES = {"e2n": "e2p", "o2n": "o2p"}
+BUF_SIDE_NODES = {"e2n": "e4p", "o2n": "o4p"}
 # codes measured by cko_trim_table; the rest interpolated
 TABLE_CODES = (0, 16, 32, 48, 63)
 TABLE_DLY_CODE = 64
@@ -1308,8 +1308,12 @@ def read_trim_table(path, vdd, run, trim_sw, settle_ps=30.0, read=3):
         seen[code] = (k, tap, x[-1])
         k += 1
     o_fall = crossings(t, cols[5], vdd / 2, False)
-    high = {c: _first_after(o_fall, v[2], f"ck_o's falling edge at trim code {c}") - v[2]
-            for c, v in seen.items()}
+    high = {}
+    for c, v in seen.items():
+        later = o_fall[o_fall > v[2]]
+        if not len(later) or later[0] - v[2] > T_PS:
+            raise StrobeError(f"trim code {c}: ck_o did not fall within a period of its rise")
+        high[c] = float(later[0] - v[2])
     k, tap_f, o_mid = seen[TRIM_MID]
     ry_up, tap_r = to_tap(tin_r[k], True)
     e_mid = chain.walk(tap_r, "e", "ck_e at code 32")

@@ -10,25 +10,33 @@ Ntn a vdd q vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={
 Ntp a vss q vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}                 ; pass pmos: the upper half of the swing; one fin as Ntn
 
 * ---- ck_e side, loads fixed at code 32 ----
-Ne1p e1 p vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}               ; 4:3, into the two predrivers' 37 fins: fo 5.3 (3:2 at fo 7.4 was 2 to 3 ps slower at ss)
+Ne1p e1 p vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}               ; 3:2, into the two predrivers' 32 fins: fo 6.4, the price of one stage less
 Ne1n e1 p vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}               ; pull-down
-Ne2pp e2p e1 vdd vdd pmos_lvt nfin=24 asej={24*afin} adej={24*afin} psej={24*pfin} pdej={24*pfin}       ; 24 fins, near five times the pull-down: the rise must end within a 64 ps high phase (ss, seed 2102), where 16 fins left +9.7 ps of late reach
-Ne2pn e2p e1 vss vss nmos_lvt nfin=5 asej={5*afin} adej={5*afin} psej={5*pfin} pdej={5*pfin}            ; sets the trim: 5 fins against 63 units of about 0.25 fF, -22.9 / +19.3 ps at ss, seed 2102 (ambl.strobe.cko_trim_table)
+Ne2pp e2p e1 vdd vdd pmos_lvt nfin=24 asej={24*afin} adej={24*afin} psej={24*pfin} pdej={24*pfin}       ; pull-up of the pmos gate: 16 fins against the loads' 12 fF at code 63, so the rise stays short
+Ne2pn e2p e1 vss vss nmos_lvt nfin=5 asej={5*afin} adej={5*afin} psej={5*pfin} pdej={5*pfin}            ; sets the trim: 6 fins against 63 units of 0.3 fF gave -23.5 / +20.8 ps at ss (sizing/cko_trim_sweep.py)
 Ne2np e2n e1 vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}            ; slow rise of the nmos gate: ck_e and ck_o fall about as late as they rise at code 32
-Ne2nn e2n e1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; fast fall: the output nmos is off before its pmos turns on, at code 0 too
-Cf_e2n e2n vss {2.5f*cfac}                                                                          ; with Ne2np, the fall as late as the rise at code 32 (sizing/cko_trim_sweep.py)
-Ne3p ck_e e2p vdd vdd pmos_lvt nfin=20 asej={20*afin} adej={20*afin} psej={20*pfin} pdej={20*pfin}      ; 36 fins for one sampler, one demux8 and div8 (8.2 to 8.6 fF at tt) and wire: fo about 4
+Ne2nn e2n e1 vss vss nmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}            ; fast fall: the output nmos is off before its pmos turns on, at code 0 too
+Cf_e2n e2n vss {2.5f*cfac}                                                                          ; with Ne2np, the fall as late as the rise at code 32 (ck_e high 89 ps at tt, 95 at ss)
+Ne3pp e3p e2p vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}           ; RESTORE1
+Ne3pn e3p e2p vss vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}           ; pull-down
+Ne4pp e4p e3p vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}           ; RESTORE2
+Ne4pn e4p e3p vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}           ; pull-down
+Ne3p ck_e e4p vdd vdd pmos_lvt nfin=20 asej={20*afin} adej={20*afin} psej={20*pfin} pdej={20*pfin}      ; 36 fins for one sampler, one demux8 and div8 (8.2 to 8.6 fF at tt) and wire: fo about 4
 Ne3n ck_e e2n vss vss nmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}      ; pull-down
 
 * ---- ck_o side, trimmed ----
-No1p o1 q vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}               ; as Ne1p
+No1p o1 q vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}               ; as Ne1p
 No1n o1 q vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}               ; as Ne1n
 No2pp o2p o1 vdd vdd pmos_lvt nfin=24 asej={24*afin} adej={24*afin} psej={24*pfin} pdej={24*pfin}       ; as Ne2pp
 No2pn o2p o1 vss vss nmos_lvt nfin=5 asej={5*afin} adej={5*afin} psej={5*pfin} pdej={5*pfin}            ; as Ne2pn
 No2np o2n o1 vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}            ; as Ne2np
-No2nn o2n o1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; as Ne2nn
+No2nn o2n o1 vss vss nmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}            ; as Ne2nn
 Cf_o2n o2n vss {2.5f*cfac}
-No3p ck_o o2p vdd vdd pmos_lvt nfin=20 asej={20*afin} adej={20*afin} psej={20*pfin} pdej={20*pfin}      ; as Ne3p
+No3pp o3p o2p vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}           ; as Ne3pp
+No3pn o3p o2p vss vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}           ; as Ne3pn
+No4pp o4p o3p vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}           ; as Ne4pp
+No4pn o4p o3p vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}           ; as Ne4pn
+No3p ck_o o4p vdd vdd pmos_lvt nfin=20 asej={20*afin} adej={20*afin} psej={20*pfin} pdej={20*pfin}      ; as Ne3p
 No3n ck_o o2n vss vss nmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}      ; as Ne3n
 
 * ---- trim bits inverted for the pmos switches ----
@@ -42,13 +50,10 @@ Ntb3p tb_3 trim_3 vdd vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pf
 Ntb3n tb_3 trim_3 vss vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
 Ntb4p tb_4 trim_4 vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}
 Ntb4n tb_4 trim_4 vss vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}
-Ntb5p tb_5 trim_5 vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}      ; about a fin for eight switch fins: with one fin on bit 5 the scan read code 32 0.36 ps early against code 31 (tt, seed 2101)
+Ntb5p tb_5 trim_5 vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}       ; TB
 Ntb5n tb_5 trim_5 vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}
 
 * ---- ck_e's loads: bit 5 on, bits 0 to 4 off ----
-* The switches are pmos on the node side, so an off load leaves only its switch's drain on the node,
-* where the vss-end switch left the capacitor in series with its private net. A pmos passes the falling edge down to about its threshold, below the output pmos's trip
-* level. Bit k is 2^k units (one fin, 0.05 fF and one unit wire each), so it weighs exactly its share.
 Ns_e2p_5 e2p vss e2p_m5 vdd pmos_lvt nfin=32 asej={32*afin} adej={32*afin} psej={32*pfin} pdej={32*pfin}
 Cl_e2p_5 e2p_m5 vss {32*0.05f*cfac}
 Cw_e2p_m5 e2p_m5 vss {32*0.15f*cfac*wlf}
@@ -102,9 +107,13 @@ Cw_p p vss {0.15f*cfac*wlf}
 Cw_q q vss {0.15f*cfac*wlf}
 Cw_e1 e1 vss {0.15f*cfac*wlf}
 Cw_e2p e2p vss {0.15f*cfac*wlf}
+Cw_e3p e3p vss {0.15f*cfac*wlf}
+Cw_e4p e4p vss {0.15f*cfac*wlf}
 Cw_e2n e2n vss {0.15f*cfac*wlf}
 Cw_o1 o1 vss {0.15f*cfac*wlf}
 Cw_o2p o2p vss {0.15f*cfac*wlf}
+Cw_o3p o3p vss {0.15f*cfac*wlf}
+Cw_o4p o4p vss {0.15f*cfac*wlf}
 Cw_o2n o2n vss {0.15f*cfac*wlf}
 Cw_tb_0 tb_0 vss {0.15f*cfac*wlf}
 Cw_tb_1 tb_1 vss {0.15f*cfac*wlf}
