@@ -4,6 +4,7 @@ The full figures (every code, every corner) come from benches/blocks/dly.py; the
 quick checks that run with make test.
 """
 import pathlib
+import re
 import shutil
 
 import numpy as np
@@ -402,7 +403,7 @@ def test_strb_buf_ports_carry_the_trim_after_its_input():
 
 
 def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
-    """Bit k is 2^k unit loads (a one-fin pmos switch from the output pmos's gate, 0.05 fF and one
+    """Bit k is 2^k unit loads (a one-fin pmos switch from the trimmed gate node, 0.035 fF and one
     unit wire); ck_e's side carries the same loads with bit 5 on and the rest off."""
     cards = _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
     units = {"o": {}, "e": {}}
@@ -417,7 +418,7 @@ def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
             assert c[1] == node and c[3] == f"{node}_m{bit}" and c[4] == "vdd"
             units[node[0]][bit] = c[2]
             cap = [x for x in cards if x[0] == f"Cl_{node}_{bit}"][0]
-            assert cap[1:3] == [f"{node}_m{bit}", "vss"] and cap[3] == f"{{{n}*0.05f*cfac}}"
+            assert cap[1:3] == [f"{node}_m{bit}", "vss"] and cap[3] == f"{{{n}*0.035f*cfac}}"
             wire = [x for x in cards if x[0] == f"Cw_{node}_m{bit}"][0]
             assert wire[1:] == [f"{node}_m{bit}", "vss", f"{{{n}*0.15f*cfac*wlf}}"]
     assert units["o"] == {k: f"tb_{k}" for k in range(6)}
@@ -431,12 +432,11 @@ def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
         for c in cards:
             if c[0].startswith(("Ns_", "Ntb")) or not (c[0].startswith((f"N{x}", f"Cf_{x}"))):
                 continue
-            words = [w.replace(f"ck_{x}", "ck").replace(f"{x}1", "n1").replace(f"{x}2", "n2")
-                     for w in c]
-            words[0] = words[0][0] + words[0][2:]
+            words = [re.sub(rf"^{x}(\d)", r"n\1", w.replace(f"ck_{x}", "ck")) for w in c]
+            words[0] = re.sub(rf"^(N|Cf_){x}", r"\1", c[0])
             out.append(" ".join("in" if w == first else w for w in words))
         return sorted(out)
-    assert side("e", "p") == side("o", "q") and len(side("e", "p")) == 9
+    assert side("e", "p") == side("o", "q") and len(side("e", "p")) == 13
 
 
 def test_slice_takes_the_trim_right_after_the_vref_code():
