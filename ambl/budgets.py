@@ -245,9 +245,10 @@ def format_table(title, rows_e, rows_o, unit):
 # entry points
 # ---------------------------------------------------------------------------------------------
 
-def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST_DELAY, jobs=3):
-    """Block runs at the corner, calibration and both trainings on the model, and both budgets
-    at the second training's worse sign.
+def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST_DELAY, jobs=3,
+           second=False):
+    """Block runs at the corner, calibration and training on the model, and both budgets at the
+    first training's codes (at the second training's worse sign when second).
 
     Returns a dict: codes (the logic's, of that training), margin_ui, train_us (the first
     training's), timing and voltage tables of each sampler, the trainings, the blocks.
@@ -259,8 +260,8 @@ def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST
     cells_path, cells_text, _ = sims.build_netlist(wd, set(), False, {})
     os.environ.setdefault("SIGNOFF_NETLIST", str(cells_path))
     blocks, runs = prepare(corner, wd, header, cells_path, cells_text, boost=boost, jobs=jobs,
-                           bdly=bdly)
-    worse = runs[runs["margin"]]
+                           bdly=bdly, second=second)
+    worse = counted(runs)
     return dict(worse["tables"], corner=corner, boost=boost, codes=worse["result"],
                 trainings=runs, train_us=runs["first"]["result"]["train_us"], blocks=blocks)
 
@@ -290,9 +291,15 @@ def training_lines(runs):
     return lines
 
 
+def counted(runs):
+    """The training whose margin is printed: the second's worse sign when it ran, else the
+    first."""
+    return runs[runs["margin"]] if "margin" in runs else runs["first"]
+
+
 def margin_lines(runs):
-    """The printed margin: the second training's worse sign, at the codes where it ended."""
-    worse = runs[runs["margin"]]
+    """The printed margin, at the codes where the counted training ended."""
+    worse = counted(runs)
     t = worse["tables"]
     lines = []
     for s in ("e", "o"):
@@ -320,18 +327,22 @@ def main(argv=None):
     ap.add_argument("--workdir")
     ap.add_argument("--jobs", type=int, default=3, choices=(1, 2, 3),
                     help="block runs at once")
+    ap.add_argument("--second-training", action="store_true",
+                    help="train again with the worst dly seed's ck_o skew and a drawn offset "
+                         "pair, and take the margin there")
     args = ap.parse_args(argv)
     try:
         b = budget(args.corner, args.boost, args.workdir,
-                   bdly=(args.boost_delay & 1, args.boost_delay >> 1), jobs=args.jobs)
+                   bdly=(args.boost_delay & 1, args.boost_delay >> 1), jobs=args.jobs,
+                   second=args.second_training)
     except (BudgetError, sims.LaneError, spice.SimError, model.ModelError, ValueError,
             train_error()) as exc:
         print(f"budget: {exc}", file=sys.stderr)
         return 1
     c = b["codes"]
+    counted_name = b["trainings"].get("margin", "first")
     print(f"corner {b['corner']}, boost {b['boost']} segments at delay setting "
-          f"{args.boost_delay}; codes from the logic on the model, second training "
-          f"({b['trainings']['margin']}):")
+          f"{args.boost_delay}; codes from the logic on the model, {counted_name} training:")
     for key in ("pu_code", "pd_code", "vref_null", "dly_code", "vref_code", "shift") + TRIM_FIELDS:
         print(f"  {key:10s} {c[key]}")
     for line in training_lines(b["trainings"]):
@@ -346,7 +357,7 @@ def main(argv=None):
     print(f"xt_phase_lane_ps = {b['lane_phase_ps']:.2f}")
     if b["train_us"] is not None:
         print(f"train_us = {b['train_us']:.3f}")
-    print(f"train_error = {b['trainings'][b['trainings']['margin']]['error']}")
+    print(f"train_error = {counted(b['trainings'])['error']}")
     print(f"estimate at {model.BER:g} with {model.RJ_PS_RMS:g} ps rms random jitter and "
           f"{model.NOISE_MV_RMS:g} mV rms input noise, both assumed")
     return 0

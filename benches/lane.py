@@ -6,19 +6,20 @@
 
 One script, two command benches (architecture, "Benches"). Both make the corner's block runs
 (ambl.sims), build the link model (ambl.model), and run calibration and eye training of the
-logic in cocotb against it (ambl.train), twice: once as the lane runs, once with the worst
-seed's ck_o skew and a drawn pair of sampler offsets (ambl.budgets). The model bench
-(--stop-before-deck) prints both trainings' codes, margin_ui from the second and train_us from
-the first; a training stopped by a window or trim-range error prints its margin at the codes
-where it stopped and train_error. The lane bench goes on to the corner's whole transistor deck
-at the codes of the first training: PRBS7 words are sent, div8's reset is released at the strobe phase the model
-assumes, and the words read on rck are compared at seq's bit shift (DR4, second review case 1),
+logic in cocotb against it (ambl.train) as the lane runs, without mismatch. The model bench
+(--stop-before-deck) prints the codes, margin_ui and train_us of that training; with
+--second-training it trains again with the worst dly seed's ck_o skew and a drawn pair of sampler
+offsets (ambl.budgets) and prints margin_ui from there. A training stopped by a window or
+trim-range error prints its margin at the codes where it stopped and train_error. The lane bench
+goes on to the corner's whole transistor deck at the first training's codes: PRBS7 words are
+sent, div8's reset is released at the strobe phase the model assumes, and the words read on rck are compared at seq's bit shift (DR4, second review case 1),
 with the correlation's own shift printed beside it. Under signoff the corner comes from
 $SIGNOFF_HEADER, the cells from $SIGNOFF_NETLIST, and the runs go to $SIGNOFF_DIR; by hand it
 takes --corner and --beh and works in /tmp/ambl/lane/<corner>.
 
     python3 benches/lane.py --corner tt
     python3 benches/lane.py --corner ss --stop-before-deck
+    python3 benches/lane.py --corner ss --stop-before-deck --second-training
     python3 benches/lane.py --corner tt --solver-trial
 """
 import argparse
@@ -247,6 +248,9 @@ def parse_args(argv):
                     help="ngspice runs at once for the block runs (default 3)")
     ap.add_argument("--stop-before-deck", action="store_true",
                     help="the model bench: block runs, model and training, no whole deck")
+    ap.add_argument("--second-training", action="store_true",
+                    help="with --stop-before-deck: train again with the worst dly seed's ck_o "
+                         "skew and a drawn offset pair, and print the margin from there")
     ap.add_argument("--parent", action="append", default=[], metavar="NAME=PATH",
                     help="take a parent from PATH (integration before it lands in spice/parents)")
     ap.add_argument("--leaf", action="append", default=[], metavar="NAME=PATH",
@@ -329,20 +333,19 @@ def print_figures(blocks, runs):
     for k in ("cal_us", "train_us", "align_us"):
         if first.get(k) is not None:
             print(f"{k} = {float(first[k]):.4f}")
-    if "margin" not in runs:
-        print("* the second training and its margin are the model bench's; the lane runs at the "
-              "first training's codes")
-        return
     for line in budgets.margin_lines(runs):
         print(line)
-    worse = runs[runs["margin"]]["tables"]
+    worse = budgets.counted(runs)["tables"]
     for title, rows, unit in (("Timing budget at 1e-12", "timing", "ps"),
                               ("Voltage budget at the trained instant", "voltage", "mV")):
         text = budgets.format_table(title, worse["e"][rows], worse["o"][rows], unit)
         print("\n".join(f"* {line}" for line in text.splitlines()))
-    print(f"* margin_ui from the second training ({runs['margin']}): ck_o "
-          f"{runs['skew_ps']:.2f} ps {runs['margin']}, sampler offsets "
-          f"{runs['offsets_mv']['e']:.2f} (ck_e) and {runs['offsets_mv']['o']:.2f} mV (ck_o)")
+    if "margin" in runs:
+        print(f"* margin_ui from the second training ({runs['margin']}): ck_o "
+              f"{runs['skew_ps']:.2f} ps {runs['margin']}, sampler offsets "
+              f"{runs['offsets_mv']['e']:.2f} (ck_e) and {runs['offsets_mv']['o']:.2f} mV (ck_o)")
+    else:
+        print("* margin_ui from the first training, without mismatch")
     print(f"* estimate at {model.BER:g} with {model.RJ_PS_RMS:g} ps rms random jitter and "
           f"{model.NOISE_MV_RMS:g} mV rms input noise, both assumed")
 
@@ -379,7 +382,7 @@ def main(argv=None):
     start = child_cpu_s()
     blocks, runs = budgets.prepare(corner, wd, header, cells_path, cells_text, args.parents,
                                    args.beh_set, step, jobs=args.jobs,
-                                   second=args.stop_before_deck)
+                                   second=args.stop_before_deck and args.second_training)
     print(f"cpu_s_blocks = {child_cpu_s() - start:.1f}")
     print_figures(blocks, runs)
     if args.stop_before_deck:
