@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------------------------
 """strb_buf with its whole load behind a spine-like edge, at trim codes 0, 32 and 63.
 
-    python3 sizing/cko_trim_sweep.py [--corner tt,ss,ff] [--high 78.125] [--variant pp,pn,np,nn,cu,cf[,p1,n1]]
+    python3 sizing/cko_trim_sweep.py [--corner tt,ss,ff] [--high 78.125] [--variant pp,pn,np,nn,cu,cf[,p1,n1[,p3,n3]]]
 
 Prints, for each variant and corner: ck_e's and ck_o's rising delays from the input crossing,
 ck_o's delay at codes 0 and 63 less at code 32, the high phases of both clocks at every code and
@@ -30,12 +30,14 @@ EDGE_PS = 20.0
 PERIODS = 6
 
 
-def variant(sizes, cu, cf, first=(3, 2)):
+def variant(sizes, cu, cf, first=(3, 2), restore=None):
     """The cell text with the predrivers' fins (pp, pn, np, nn), the unit capacitor and the
     fixed capacitor on the nmos gate changed."""
     text = (ROOT / "spice/cells/strb_buf.sp").read_text()
     devices = [(f"N{s}2{k}", n) for s in "eo" for k, n in zip(("pp", "pn", "np", "nn"), sizes)]
     devices += [(f"N{s}1{k}", n) for s in "eo" for k, n in zip("pn", first)]
+    if restore:
+        devices += [(f"N{s}3p{k}", n) for s in "eo" for k, n in zip("pn", restore)]
     for dev, nfin in devices:
         text = re.sub(rf"^({dev}\s+(?:\S+\s+){{5}})nfin=\d+ asej=\{{\d+\*afin\}} adej=\{{\d+\*afin\}}"
                       rf" psej=\{{\d+\*pfin\}} pdej=\{{\d+\*pfin\}}",
@@ -90,7 +92,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default="tt,ss,ff")
     ap.add_argument("--high", type=float, default=T / 2)
-    ap.add_argument("--variant", action="append", help="pp,pn,np,nn fins, cu fF, cf fF, first inverter p, n (repeatable)")
+    ap.add_argument("--variant", action="append", help="pp,pn,np,nn fins, cu fF, cf fF, first inverter p, n, restoring inverter p, n (repeatable)")
     ap.add_argument("--jobs", type=int, default=4)
     a = ap.parse_args()
     variants = [tuple(v.split(",")) for v in (a.variant or ["12,6,2,6,0.3,1.2"])]
@@ -98,7 +100,8 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=a.jobs) as pool:
         for v in variants:
             text = variant([int(x) for x in v[:4]], float(v[4]), float(v[5]),
-                           tuple(int(x) for x in v[6:8]) if len(v) > 6 else (3, 2))
+                           tuple(int(x) for x in v[6:8]) if len(v) > 6 else (3, 2),
+                           tuple(int(x) for x in v[8:10]) if len(v) > 8 else None)
             tag = "_".join(v) + f"_h{a.high:g}"
             for corner in a.corner.split(","):
                 for code in (0, 32, 63):

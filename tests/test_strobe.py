@@ -403,7 +403,7 @@ def test_strb_buf_ports_carry_the_trim_after_its_input():
 
 
 def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
-    """Bit k is 2^k unit loads (a one-fin pmos switch from the trimmed gate node, 0.05 fF and one
+    """Bit k is 2^k unit loads (a one-fin pmos switch from the trimmed gate node, 0.035 fF and one
     unit wire); ck_e's side carries the same loads with bit 5 on and the rest off."""
     cards = _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
     units = {"o": {}, "e": {}}
@@ -418,7 +418,7 @@ def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
             assert c[1] == node and c[3] == f"{node}_m{bit}" and c[4] == "vdd"
             units[node[0]][bit] = c[2]
             cap = [x for x in cards if x[0] == f"Cl_{node}_{bit}"][0]
-            assert cap[1:3] == [f"{node}_m{bit}", "vss"] and cap[3] == f"{{{n}*0.05f*cfac}}"
+            assert cap[1:3] == [f"{node}_m{bit}", "vss"] and cap[3] == f"{{{n}*0.035f*cfac}}"
             wire = [x for x in cards if x[0] == f"Cw_{node}_m{bit}"][0]
             assert wire[1:] == [f"{node}_m{bit}", "vss", f"{{{n}*0.15f*cfac*wlf}}"]
     assert units["o"] == {k: f"tb_{k}" for k in range(6)}

@@ -24,7 +24,8 @@ seed, each on its deck with that seed's draws (ambl.mismatch.apply):
     hysteresis strb_buf's trip level rising less its trip level falling, two DC sweeps
     delays     the bench DQS through chan_dqs into dqs_rx, one dly_cell at code 127 in place of
                dly_line, spine_drv, the spine and strb_buf with its whole load: dqs_rx's delays
-               (pins to ry) and strb_buf's (spine tap to ck_e and ck_o) of the fourth period
+               (pins to ry) and strb_buf's (spine tap to ck_e and ck_o) of the fourth period,
+               then ck_o's trim at codes 0 and 63 with the same load
     calibrate  code 127 on the path alone: the time each line node is crossed
     scan       every code, one a strobe period, timed from ry to the spine tap. Each switch lands
                while the node it loads is quiet, and every read edge is checked to cross it after

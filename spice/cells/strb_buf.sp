@@ -10,10 +10,10 @@ Ntn a vdd q vss nmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={
 Ntp a vss q vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}                 ; pass pmos: the upper half of the swing; one fin as Ntn
 
 * ---- ck_e side, loads fixed at code 32 ----
-Ne1p e1 p vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}               ; 4:3, into the two predrivers' 58 fins: fo 8; 3:2 left seed 2102 at ss 19.0 ps early against 18.8 ps of late reach
+Ne1p e1 p vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}               ; 4:3, into the two predrivers' 54 fins: fo 8; 3:2 left seed 2102 at ss 19.0 ps early against 18.8 ps of late reach
 Ne1n e1 p vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}               ; pull-down
-Ne2pp e2p e1 vdd vdd pmos_lvt nfin=44 asej={44*afin} adej={44*afin} psej={44*pfin} pdej={44*pfin}       ; about five times the pull-down in current: the rise must end within the strobe's high phase, about 64 ps at ss under seed 2102; 28 fins left 16.5 ps of late reach there
-Ne2pn e2p e1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; sets the trim: 63 units of about 0.24 fF, -20.3 / +20.1 ps at ss under seed 2102 (ambl.strobe.cko_trim_table)
+Ne2pp e2p e1 vdd vdd pmos_lvt nfin=40 asej={40*afin} adej={40*afin} psej={40*pfin} pdej={40*pfin}       ; about five times the pull-down in current: the rise must end within the strobe's high phase, about 64 ps at ss under seed 2102; 28 fins left 16.5 ps of late reach there, 40 fins 18.6 ps
+Ne2pn e2p e1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; sets the trim: 63 units of about 0.23 fF, -19.3 / +18.6 ps at ss under seed 2102 (ambl.strobe.cko_trim_table); 0.05 fF stopped ck_o at code 63 under seed 2101
 Ne2np e2n e1 vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}            ; slow rise of the nmos gate: ck_e and ck_o fall about as late as they rise at code 32
 Ne2nn e2n e1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; fast fall: the output nmos is off before its pmos turns on, at code 0 too
 Cf_e2n e2n vss {3.0f*cfac}                                                                          ; with Ne2np: ck_e high 83.9 ps at tt, 88.4 at ss (sizing/cko_trim_sweep.py)
@@ -27,7 +27,7 @@ Ne5n ck_e e2n vss vss nmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pf
 * ---- ck_o side, trimmed ----
 No1p o1 q vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}               ; as Ne1p
 No1n o1 q vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}               ; as Ne1n
-No2pp o2p o1 vdd vdd pmos_lvt nfin=44 asej={44*afin} adej={44*afin} psej={44*pfin} pdej={44*pfin}       ; as Ne2pp
+No2pp o2p o1 vdd vdd pmos_lvt nfin=40 asej={40*afin} adej={40*afin} psej={40*pfin} pdej={40*pfin}       ; as Ne2pp
 No2pn o2p o1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; as Ne2pn
 No2np o2n o1 vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}            ; as Ne2np
 No2nn o2n o1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; as Ne2nn
@@ -55,42 +55,42 @@ Ntb5n tb_5 trim_5 vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pf
 
 * ---- ck_e's loads: bit 5 on, bits 0 to 4 off ----
 Ns_e2p_5 e2p vss e2p_m5 vdd pmos_lvt nfin=32 asej={32*afin} adej={32*afin} psej={32*pfin} pdej={32*pfin}
-Cl_e2p_5 e2p_m5 vss {32*0.05f*cfac}
+Cl_e2p_5 e2p_m5 vss {32*0.035f*cfac}
 Cw_e2p_m5 e2p_m5 vss {32*0.15f*cfac*wlf}
 Ns_e2p_4 e2p vdd e2p_m4 vdd pmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}
-Cl_e2p_4 e2p_m4 vss {16*0.05f*cfac}
+Cl_e2p_4 e2p_m4 vss {16*0.035f*cfac}
 Cw_e2p_m4 e2p_m4 vss {16*0.15f*cfac*wlf}
 Ns_e2p_3 e2p vdd e2p_m3 vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}
-Cl_e2p_3 e2p_m3 vss {8*0.05f*cfac}
+Cl_e2p_3 e2p_m3 vss {8*0.035f*cfac}
 Cw_e2p_m3 e2p_m3 vss {8*0.15f*cfac*wlf}
 Ns_e2p_2 e2p vdd e2p_m2 vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}
-Cl_e2p_2 e2p_m2 vss {4*0.05f*cfac}
+Cl_e2p_2 e2p_m2 vss {4*0.035f*cfac}
 Cw_e2p_m2 e2p_m2 vss {4*0.15f*cfac*wlf}
 Ns_e2p_1 e2p vdd e2p_m1 vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}
-Cl_e2p_1 e2p_m1 vss {2*0.05f*cfac}
+Cl_e2p_1 e2p_m1 vss {2*0.035f*cfac}
 Cw_e2p_m1 e2p_m1 vss {2*0.15f*cfac*wlf}
 Ns_e2p_0 e2p vdd e2p_m0 vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
-Cl_e2p_0 e2p_m0 vss {1*0.05f*cfac}
+Cl_e2p_0 e2p_m0 vss {1*0.035f*cfac}
 Cw_e2p_m0 e2p_m0 vss {1*0.15f*cfac*wlf}
 
 * ---- ck_o's switched loads ----
 Ns_o2p_5 o2p tb_5 o2p_m5 vdd pmos_lvt nfin=32 asej={32*afin} adej={32*afin} psej={32*pfin} pdej={32*pfin}
-Cl_o2p_5 o2p_m5 vss {32*0.05f*cfac}
+Cl_o2p_5 o2p_m5 vss {32*0.035f*cfac}
 Cw_o2p_m5 o2p_m5 vss {32*0.15f*cfac*wlf}
 Ns_o2p_4 o2p tb_4 o2p_m4 vdd pmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}
-Cl_o2p_4 o2p_m4 vss {16*0.05f*cfac}
+Cl_o2p_4 o2p_m4 vss {16*0.035f*cfac}
 Cw_o2p_m4 o2p_m4 vss {16*0.15f*cfac*wlf}
 Ns_o2p_3 o2p tb_3 o2p_m3 vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}
-Cl_o2p_3 o2p_m3 vss {8*0.05f*cfac}
+Cl_o2p_3 o2p_m3 vss {8*0.035f*cfac}
 Cw_o2p_m3 o2p_m3 vss {8*0.15f*cfac*wlf}
 Ns_o2p_2 o2p tb_2 o2p_m2 vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}
-Cl_o2p_2 o2p_m2 vss {4*0.05f*cfac}
+Cl_o2p_2 o2p_m2 vss {4*0.035f*cfac}
 Cw_o2p_m2 o2p_m2 vss {4*0.15f*cfac*wlf}
 Ns_o2p_1 o2p tb_1 o2p_m1 vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}
-Cl_o2p_1 o2p_m1 vss {2*0.05f*cfac}
+Cl_o2p_1 o2p_m1 vss {2*0.035f*cfac}
 Cw_o2p_m1 o2p_m1 vss {2*0.15f*cfac*wlf}
 Ns_o2p_0 o2p tb_0 o2p_m0 vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
-Cl_o2p_0 o2p_m0 vss {1*0.05f*cfac}
+Cl_o2p_0 o2p_m0 vss {1*0.035f*cfac}
 Cw_o2p_m0 o2p_m0 vss {1*0.15f*cfac*wlf}
 
 * ---- wire loads, one a net ----
