@@ -549,7 +549,9 @@ def test_the_table_decks_carry_a_seeds_draws_on_the_same_devices(tmp_path, monke
     with pytest.raises(strobe.StrobeError):
         strobe.path_tap_delays("ss", tmp_path, seed=2102)
     short, path = ({k.lower(): v for k, v in mismatch.draws_of(t).items()} for t in seen)
-    assert sum(1 for k in short if k.startswith("xsb.")) == 44
+    devices = [c for c in _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
+               if c[0].startswith("N")]
+    assert sum(1 for k in short if k.startswith("xsb.")) == len(devices) == 52
     assert "xsb.ns_o2p_0" in short and "xstb.xsd.nd4p" in short
     assert "xstb.xdl.x31.ns3" in path
     for k in set(short) & set(path):
