@@ -868,8 +868,9 @@ def read_scan(path, cal, vdd, m0=4, buf=None, at=0.5, trim_sw=()):
 
 def read_trim(edges, walks, trim_sw, settle_ps=30.0):
     """The trim's table from the scan's falling walks (spine tap to ck_o rising, strb_buf on its
-    wires). Code i is read from the first edge that reaches q settle_ps after its switch's ramp
-    and leaves the trimmed node (o2p) before the next switch.
+    wires). Code i is read from the last edge that reaches q settle_ps after its switch's ramp
+    and leaves o4p before the next switch: the first one after a switch can still see the loads'
+    private nets settling.
 
     A code at which ck_o stops reads nan, and "trim_dead_code" is the first one (-1 when ck_o runs
     at every code; the first build's trim stopped at ss with a seed whose strobe reached strb_buf
@@ -894,7 +895,7 @@ def read_trim(edges, walks, trim_sw, settle_ps=30.0):
             dead = i if dead < 0 else dead
             buf_o.append(math.nan)
             continue
-        c = clean[0]
+        c = clean[-1]
         x = times[c]
         margin = min(margin, x[0] - (bounds[i] + RAMP_PS), end - x[-2])
         buf_o.append(x[-1] - walks[c][1]["spine"])
@@ -1290,7 +1291,8 @@ def read_trim_table(path, vdd, run, trim_sw, settle_ps=30.0, read=3):
         ry_t = _first_after(ry_r if rising else ry_f, t0, "ry")
         dl_t = _first_after(dl_r if rising else dl_f, ry_t, "dl")
         return ry_t, _first_after(sp_r if rising else sp_f, dl_t, "the spine tap")
-    bounds = [-math.inf] + [x for x, _ in trim_sw] + [math.inf]
+    # every code is held two periods, the last one too
+    bounds = [-math.inf] + [x for x, _ in trim_sw] + [trim_sw[-1][0] + 2 * T_PS if trim_sw else math.inf]
     seen = {}
     k = read
     for i, code in enumerate(run):
@@ -1305,6 +1307,16 @@ def read_trim_table(path, vdd, run, trim_sw, settle_ps=30.0, read=3):
             if x[0] >= end:
                 raise StrobeError(f"trim code {code}: no edge met a settled load between its switches")
             k += 1
+        # the last such edge: the first after a switch read code 63 up to 3.2 ps early at ss
+        while k + 1 < len(tin_f):
+            try:
+                _, tap2 = to_tap(tin_f[k + 1], False)
+                x2 = chain.walk(tap2, "o", f"trim code {code}", nodes=True)
+            except StrobeError:
+                break
+            if not x2[-2] < end:
+                break
+            k, tap, x = k + 1, tap2, x2
         seen[code] = (k, tap, x[-1])
         k += 1
     o_fall = crossings(t, cols[5], vdd / 2, False)
