@@ -291,7 +291,7 @@ table of results.
 The review held on the landing of the link model and training found the model optimistic and the
 transmit chain slow to launch out of a settled level. Each finding below gives the failing case,
 its severity, the fix and the test or run that covers it. R14 and Q1 to Q4 concern the receiver's
-own trims and stand on the pending list until they are built.
+own trims, built with the second build of the trims; the sampler offset trim of Q5 is not built.
 
 .. list-table::
    :header-rows: 1
@@ -453,3 +453,60 @@ own trims and stand on the pending list until they are built.
        attempts (``python3 -m ambl.budgets --corner ss`` and ``--corner ss_cold``; design notes,
        "The transmit repairs together leave the margin to the trained instant" and "Driver
        linearity and lone bits"). ``python3 benches/blocks/drv.py --corner C lin cpad``.
+   * - R14
+     - ck_o sat 1.68 to 16.68 ps off its half period at ss over the dly bench's four seeds, while
+       the model took both phases from a run without mismatch.
+     - high
+     - strb_buf delays ck_o's rising edge by a six-bit trim at its output stage (pmos switched
+       loads on the output pmos's gate, code 32 nominal, a matching fixed load on ck_e). The dly
+       bench prints, at every corner and seed, the skew before the trim and the skew left at the
+       best code. The model takes the trim's table at every corner, and its second training
+       carries the worst seed's skew (pending ``model_second_training``).
+     - ``python3 benches/blocks/dly.py --corner C`` at the five corners (doc/notes/strobe.md, "The
+       ck_o trim"). ``tests/test_strobe.py::test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32``,
+       ``test_trim_figures_take_the_worst_delay_code_and_the_nearest_trim_code``,
+       ``tests/test_trims.py::test_cko_trim_and_skew_move_ck_o_alone``.
+   * - Q1
+     - One checker passed a delay code only where the whole word was clean, so the window was the
+       overlap of both samplers' windows and ck_e could not be centred on its own bits.
+     - high
+     - One PRBS7 checker a sampler, each seeded from and predicting its own 8 bits a word. The
+       delay sweeps judge ck_e's, the trim searches ck_o's, the vref sweeps both. The delay
+       window is taken at the middle half of the eye's height (the guard), searched inward from
+       the coarse window's ends.
+     - The logic bench, ``python3 benches/logic.py``: 36 of 36 cases, among them
+       ``ck_o_late_delay_on_ck_e_centre`` (ck_o 20 ps off, the delay code on ck_e's centre within
+       one code), ``guard_centres_an_asymmetric_eye`` and ``guard_closes_the_window``.
+       ``tests/test_train.py``.
+   * - Q2
+     - A trim swept for the centre of ck_o's passing run is cut short by its own range.
+     - high
+     - The trim is set from the window's edges: at ck_e's first guarded code it steps to where
+       ck_o's bits begin to pass, at the last to where they stop, and goes midway. A search that
+       reaches either end of the range stops training with CKO_RANGE. Under dly seed 2102's skew
+       and the drawn offset pair the search still reaches the range's end at ss and ss_cold
+       (design notes, "The second training stops on the trim's range").
+     - The logic bench's ``cko_trim_known_skews``, ``cko_trim_past_its_range``,
+       ``opposite_offsets_on_a_narrow_eye`` and the restarts during each edge search.
+       ``python3 benches/lane.py --corner ss --stop-before-deck --second-training``.
+   * - Q3
+     - Training the model with a seed's skew would hand the lane a trim for a skew its transistors
+       do not have.
+     - high
+     - The model trains as the lane runs (no mismatch), and the lane takes those codes. The second
+       training, with the worst seed's skew of either sign from the model's own strobe run under
+       that seed's draws and the corner's largest and smallest offset draw, runs on request and
+       does not yet give the printed margin (pending ``model_second_training``).
+     - ``tests/test_train_twice.py::test_the_first_training_runs_as_the_lane_without_mismatch``,
+       ``test_the_second_training_moves_the_ck_o_trim_by_the_skew_over_the_step``,
+       ``test_the_margin_counts_the_worse_sign_and_lines_name_both``.
+       ``tests/test_lane.py::test_lane_deck_ties_the_trim_to_the_trained_code``.
+   * - Q4
+     - Under the trim the model's fault became a crash, which counts as no catch.
+     - medium
+     - A training that stops on a window or range error returns its codes and error name, and the
+       model bench prints the margin there with train_error and exits 0. A time-out or a garbled
+       result still fails the run.
+     - ``tests/test_train_twice.py::test_a_ck_o_fifty_ps_late_ends_with_a_margin_and_the_error_name``,
+       ``tests/test_train.py::test_garbled_results_file_fails``. The fault stays pending while its
+       row fails without it (pending ``ambl:faults:strb_buf_ck_o_stage``).

@@ -1223,3 +1223,64 @@ The model's block runs must become cheaper before the trims can land, since the 
 ten times in the rows and five more times in the fault. Then ck_o's trim moves to the rising edge
 at its output stage, and the offset trim gets a bit 0 branch of its own and weights set from a
 code-by-code run. A sampler cell that costs no more to simulate than the present one is required.
+
+## Receiver trims, second build
+
+The second build takes back the first build's two checkers, ck_o's trim and the model's two
+trainings, with ck_o's trim rebuilt at its output stage (above, "ck_o trim, attempt 2"), the
+training's delay window centred at the middle half of the eye's height, and the sampler's offset
+trim left out. The sampler keeps the cell of main, so the offset is still left to the shared vref
+and the band takes 3 sigma / sqrt(2) of it.
+
+### What was built
+- Logic: one PRBS7 checker a sampler; the coarse delay sweep on ck_e's checker; a height sweep at
+  the coarse centre on both checkers, whose window gives the level c and the guard G, a quarter
+  of its width; the guarded delay window, searched inward from each end of the coarse one, where
+  ck_e's bits pass at c + G and at c - G; ck_o's trim searched at that window's two edges and set
+  midway; the final vref sweep on both checkers. Errors CKO_RANGE and GUARD_WINDOW. The logic
+  bench passed 36 of 36 cases (`python3 benches/logic.py`), and the mission time-out patch failed
+  one of them (doc/notes/logic.md).
+- Model: ck_o's trim table from ambl.strobe.cko_trim_table at every corner; the first training as
+  the lane runs it (no mismatch) gives the lane's codes and the printed margin. The second
+  training (dly seed 2102's skew from the block runs' own strobe run under that seed's draws, of
+  either sign, and the corner's largest and smallest offset draw on ck_e's and ck_o's samplers) is
+  built and runs on request (`python3 benches/lane.py --corner C --stop-before-deck
+  --second-training`, or `python3 -m ambl.budgets --corner C --second-training`). A training that
+  stops on a window or range error prints the margin at its codes with the error's name and exits
+  0.
+
+### Budget at ss and ss_cold
+The first training's figures below come from `python3 benches/lane.py --corner C
+--stop-before-deck --second-training --jobs 2` on commit 93f8c36 (strb_buf of 3ab731e), the
+second training's from the same runs. The first build's figures of main (CI of commit d90638a) are
+beside them.
+
+| corner | margin_ui before | first training | delay code, trim | train_us | second training, late / early |
+|---|---|---|---|---|---|
+| ss | 0.128 | 0.241 | 32, 27 | 36.09 | CKO_RANGE, -0.127 / CKO_RANGE, 0.027 |
+| ss_cold | 0.189 | 0.187 | 18, 26 | 34.23 | CKO_RANGE, -0.169 / 0.265 |
+
+### timing_margin, attempt 7: the receiver's trims with the eye centred at half height
+- Seen: at ss the trained instant sat 4 to 5 ps early of each sampler's inner centre on CI's
+  saved model of d90638a (margin 0.128 UI at delay code 17, 0.246 at code 19). The eye at one
+  vref level is wide on its slow side and closes fast there as the level moves, so the window's
+  middle at one level is early of the middle at the decision band.
+- Fix tried: the guarded delay window (above) and ck_o's trim. At ss the margin rose from 0.128
+  to 0.241 UI. At ss_cold it stayed at 0.187 UI, since the trim lands on ck_o's own guarded
+  centre, 3 to 4 ps from where the worst aggressor phase leaves it the most room.
+- What is left: the band at ss is 40.7 mV, of which 27.7 mV is 3 sigma / sqrt(2) of the
+  samplers' offset. The ceiling with the delay code and ck_o's trim both free is 0.246 UI at ss
+  and 0.238 UI at ss_cold (a scan of delay codes and even trim codes on CI's saved model of d90638a, with the strb_buf before the trim, and a
+  0.6 ps trim), so no training rule reaches 0.25 with that band. The sampler offset trim, which
+  takes the band's offset term to about one trim step, is the mend, and it stays pending with two
+  recorded attempts.
+
+### The second training stops on the trim's range
+- Seen: with dly seed 2102's skew (16.53 ps at ss, 11.33 ps at ss_cold from the model's own
+  strobe runs) and the largest and smallest of the 32 offset draws (about +-24 mV), the second
+  training ended on CKO_RANGE for both signs at ss and for the late sign at ss_cold.
+- Cause: the trim is found at the guarded window's edges, so each search must reach the skew plus
+  half the difference between the two samplers' guarded windows. Offsets of opposite sign at a
+  shared vref narrow one sampler's window, and the search ran past the trim's 19 ps.
+- Fix: none in this build. The printed margin comes from the first training, and the second runs
+  only on request, until the offset trim takes the drawn offsets out of the windows.
