@@ -33,6 +33,13 @@ start of .ci/run to its end (exit 0, SIGNOFF OPEN). The lanes took 51.0 to 56.6 
 each run's cpu_s in its command log. The sampler, channel and logic rows are those of the run
 before; their logs print no CPU total.
 
+CI's run of commit 70d75dd (`bash .ci/run` on a clean clone; the circuits and benches of
+d90638a, with a design note and pending rows changed) took 114.0 minutes: pytest 5.9 minutes (472
+passed), the specification's rows 76.1 minutes and the faults 31.8 minutes, exit 0, SIGNOFF OPEN
+with the same items met and open. A helper's dly bench runs, two to four ngspice processes,
+shared the machine for about the first 30 minutes of it, and the table above is not taken from
+that run.
+
 Measured before on a clean clone (`bash .ci/run`, commit 51dd67f, the same circuits and benches): pytest took
 6.2 minutes with four workers, the specification's rows 73.4 minutes and the faults 24.1 minutes, 104.0 minutes in all
 (exit 0, SIGNOFF OPEN). That is over the 100 minutes aimed at, under the 120 that a landing
