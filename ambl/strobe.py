@@ -1256,8 +1256,8 @@ def cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None, code
     and read from the first edge that reaches strb_buf after its switch has settled. The codes in
     between come from a monotone cubic (PCHIP) through the measured ones. The trim moves one
     node's capacitance in binary steps, so its delay is close to linear in the code, and the
-    interpolation stays within a fifth of a step of every code measured one by one (the dly
-    bench's --trim-sweep, figures in the strobe notes).
+    interpolation stays within 0.14 ps of every code measured one by one at tt, about a third of a
+    step (the dly bench's --trim-sweep, figures in the strobe notes).
 
     The skew is the dly bench's: dqs_rx's and strb_buf's own delays from the same run, and the
     whole path from ry to the spine tap at delay code 64 from a second run (path_tap_delays). With

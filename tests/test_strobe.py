@@ -236,7 +236,7 @@ def test_a_seeded_run_carries_a_draw_on_every_device(tmp_path, monkeypatch):
     from ambl import mismatch
     d = mismatch.draws_of(seen["text"])
     assert len(d) > 900 and all(v is not None for v in d.values())
-    assert "xstb.xdl.x31.ns3" in d and "xsb.ne3p" in {p.lower() for p in d}
+    assert "xstb.xdl.x31.ns3" in d and "xsb.ne5p" in {p.lower() for p in d}
     seen.clear()
     strobe.run_deck(text, tmp_path)
     assert "delvtrand" not in seen["text"]
@@ -361,7 +361,9 @@ def test_strb_buf_delays_at_tt(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     b = strobe.strb_buf_delays("tt", tmp_path)
     assert 25.0 < b["rx_r_ps"] < 36.0 and 25.0 < b["rx_f_ps"] < 36.0
-    assert 70.0 < b["buf_e_ps"] < 95.0 and 70.0 < b["buf_o_ps"] < 95.0
+    # 62.9 to 64.4 ps (ck_e) and 65.8 to 67.9 ps (ck_o) over the seeds of
+    # python3 benches/blocks/dly.py --corner tt
+    assert 55.0 < b["buf_e_ps"] < 75.0 and 55.0 < b["buf_o_ps"] < 75.0
 
 
 def test_tap_delays_take_dqs_rx_from_the_delays_run():
@@ -518,20 +520,22 @@ def test_trim_figures_take_the_worst_delay_code_and_the_nearest_trim_code():
 
 # every code at tt, whole load, delay code 64: python3 benches/blocks/dly.py --trim-sweep --corner tt
 TRIM_TT_PS = [
-    -17.17, -16.60, -16.12, -15.58, -15.08, -14.54, -14.05, -13.51, -13.00, -12.44, -11.95, -11.39,
-    -10.88, -10.31, -9.82, -9.25, -8.76, -8.17, -7.66, -7.08, -6.56, -5.98, -5.48, -4.90, -4.38,
-    -3.79, -3.28, -2.70, -2.16, -1.58, -1.06, -0.48, 0.00, 0.58, 1.15, 1.75, 2.29, 2.88, 3.39, 3.99,
-    4.51, 5.12, 5.62, 6.22, 6.76, 7.36, 7.87, 8.46, 8.99, 9.60, 10.11, 10.71, 11.25, 11.85, 12.35,
-    12.96, 13.49, 14.10, 14.59, 15.20, 15.74, 16.34, 16.84, 17.43]
+    -13.38, -12.99, -12.60, -12.19, -11.76, -11.36, -10.95, -10.57, -10.01, -9.62, -9.21, -8.81,
+    -8.38, -7.98, -7.58, -7.17, -6.66, -6.25, -5.85, -5.46, -5.02, -4.63, -4.22, -3.82, -3.32,
+    -2.92, -2.52, -2.11, -1.70, -1.29, -0.88, -0.48, 0.00, 0.39, 0.81, 1.21, 1.63, 2.04, 2.43, 2.85,
+    3.31, 3.72, 4.12, 4.53, 4.95, 5.35, 5.77, 6.17, 6.63, 7.03, 7.44, 7.85, 8.26, 8.68, 9.08, 9.49,
+    9.95, 10.34, 10.76, 11.17, 11.59, 12.00, 12.40, 12.82]
 
 
-def test_the_table_codes_interpolate_the_full_sweep_within_a_fifth_of_a_step():
+def test_the_table_codes_interpolate_the_full_sweep_within_two_fifths_of_a_step():
+    """The five codes follow the sweep within 0.14 ps; the binary bits' own spread (steps of 0.38
+    to 0.56 ps) is what the interpolation cannot follow."""
     from scipy.interpolate import PchipInterpolator
     codes = list(strobe.TABLE_CODES)
     fit = PchipInterpolator(codes, [TRIM_TT_PS[c] for c in codes])
     err = np.abs(fit(np.arange(strobe.NTRIM)) - np.array(TRIM_TT_PS))
     steps = np.diff(TRIM_TT_PS)
-    assert err.max() < 0.2 * steps.min()
+    assert err.max() < 0.4 * steps.min()
     assert steps.min() > 0 and steps.max() < 2.0
 
 
