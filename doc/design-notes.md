@@ -1223,3 +1223,88 @@ The model's block runs must become cheaper before the trims can land, since the 
 ten times in the rows and five more times in the fault. Then ck_o's trim moves to the rising edge
 at its output stage, and the offset trim gets a bit 0 branch of its own and weights set from a
 code-by-code run. A sampler cell that costs no more to simulate than the present one is required.
+
+## ck_o trim, attempt 2
+
+The second build moves ck_o's trim to the rising edge at the output stage (doc/notes/strobe.md,
+"The ck_o trim"). Each side of strb_buf has two predrivers, one for each device of the output
+stage. The gate of the output pmos comes from a trimmed node (o2p) with pmos node-side switched
+loads, and two restoring inverters follow it. The attempts below failed on the way. Every figure
+is from `python3 sizing/cko_trim_sweep.py` (strb_buf with its whole load behind two inverters, no
+mismatch), from ambl.strobe.cko_trim_table, or from the dly bench as named.
+
+### A shared predriver with pmos switches never reached vdd
+- Seen: the sweep at tt, code 63, with the loads on the one predriver node (8:4 fins, 0.2 fF
+  units): the node rose only to 0.45 V and ck_e's predriver to 0.57 V.
+- Cause: a pmos switch passes the rising edge too once the node is above its threshold, and the
+  4-fin pull-up could not charge the loads within a half period.
+- Fix: two predrivers, the trimmed one with a pull-up of about five times its pull-down.
+
+### vss-end switches on the output pmos's gate cost delay and late reach
+- Seen: with 12:6 fins and 0.3 fF units the sweep gave -13.16 / +10.47 ps at ss and ck_e
+  80.4 ps from strb_buf's input; 0.45 fF gave -18.97 / +15.43 ps and a 39.7 ps high phase of ck_o
+  at code 63.
+- Cause: an off load leaves its capacitor in series with the private net on the node, about
+  half the on load, so the node is slow at code 0 and the top codes run out of the half period.
+- Fix: pmos switches on the node side, which leave only a drain when off.
+
+### The trimmed gate did not return to vdd within a short high phase
+- Seen: ambl.strobe.cko_trim_table at ss, seed 2102, with a 16:6 predriver and 0.1 fF units:
+  -19.53, -10.11, 0, +2.18 and +9.74 ps at codes 0, 16, 32, 48 and 63.
+- Cause: the strobe's high phase at strb_buf is about 64 ps under that seed, and the pull-up could
+  not recharge the loads within it, so each fall started lower.
+- Fix: 24 fins of pull-up against 5 of pull-down gave -22.86 / +19.34 ps in the same run.
+
+### ck_o stopped at code 63 with the output pmos on the trimmed node
+- Seen: the dly bench's delays run at ss, seed 2101 (`python3 benches/blocks/dly.py --corner ss`):
+  at code 63 ck_o rose only to 0.39 V before the trimmed gate was pulled back up.
+- Cause: the trimmed node had to swing the output pmos's gate far enough for ck_o to rise within
+  o1's phase, and at code 63 its slow edge ran out of it.
+- Fix: two restoring inverters (3:2 and 6:4) between the trimmed node and the output pmos, so the
+  node need only cross their trip level, and 28:6 fins with 0.035 fF units (sweep at ss: -19.29 /
+  +19.88 ps, ck_o high 54.7 ps at code 63).
+
+### The late reach at ss under seed 2102 stayed short of the skew
+- Seen: with 28:6 fins the dly bench at ss (`python3 benches/blocks/dly.py --corner ss`) read
+  -17.24 ps of skew at seed 2102 against 16.46 ps of late reach, so the best code was 63 and left
+  0.78 ps. ck_o ran at every code and seed of the four corners run (tt, ss, ss_cold, ff).
+- Cause: the strobe's high phase under that seed is short, so the trimmed node starts each fall
+  from below vdd at the top codes, and strb_buf's own draws add to the path's skew (the first
+  build read -15.25 ps there).
+- Fix, attempt 1: 44 fins of pull-up and 0.05 fF units gave +20.05 ps in ambl.strobe.cko_trim_table
+  under seed 2102, but the bench's scan at ss stopped ck_o at code 63 under seed 2101, where the
+  trimmed node reached only 0.25 V before o1 turned. A restoring inverter of 4:1 with 0.06 fF units,
+  for a trip level above that tail, gave +18.88 ps and stopped ck_o in the sweep with a 70 ps low
+  phase, as the 28:6 cell did there.
+- Fix, attempt 2: 40 fins of pull-up with the 0.035 fF units of the 28:6 cell (+18.63 ps in
+  ambl.strobe.cko_trim_table under seed 2102), the cell as it stands.
+
+### The bench read a code early and lost an edge
+- Seen: the first bench runs read code 32 0.36 ps earlier than code 31 at tt (seed 2101), and at
+  ss stopped with "the trim scan lost a ck_e edge".
+- Cause: most likely the trim bit's one-fin inverter, which drives bit 5's 32 switch fins, had not
+  finished when the read edge passed 20 ps after the bit's ramp. The unloaded output stage crossed
+  vdd/2 about 2 ps before its slow gate did, so the walk found no output edge after the gate's.
+- Fix: the inverters take about a fin for eight switch fins, the reading waits 30 ps after a
+  switch, and an output is sought from the node before its gate.
+
+### Figures
+`python3 benches/blocks/dly.py --corner C` gave the figures below over the four seeds of each
+corner (doc/notes/strobe.md, "The ck_o trim", section 5).
+
+| corner | worst skew before | worst skew left | largest step | reach early / late | CPU min |
+|---|---|---|---|---|---|
+| tt | 6.01 ps | 0.11 ps | 0.89 ps | 13.31 / 12.46 ps | 22.7 |
+| ss | 18.00 ps | 0.15 ps | 1.65 ps | 19.98 / 19.31 ps | 21.2 |
+| ss_cold | 8.85 ps | 0.20 ps | 1.31 ps | 17.99 / 17.12 ps | 22.4 |
+| ff | 4.42 ps | 0.11 ps | 0.58 ps | 9.71 / 8.99 ps | 22.8 |
+| ff_hot | 3.71 ps | 0.13 ps | 0.53 ps | 10.08 / 9.48 ps | 22.7 |
+
+ck_o ran at every code, corner and seed, every skew was left within one step, and ck_o's high
+phase with the whole load was at least 62.3 ps. Three aims are missed. At ss the late reach
+exceeds the worst skew (seed 2102) by 1.31 ps, not 2 ps. strb_buf takes about 64 / 67 ps at tt
+and 89 ps at ss from the spine tap, against 29 / 30 and 41 ps before the trim. The bench takes 21
+to 23 CPU minutes a corner on a shared machine, against about 18, and one call of
+ambl.strobe.cko_trim_table took 109 CPU s at ss, against about 90. The harsher source of the
+sizing sweep stops ck_o at code 63 at ss, which the whole path did not. ck_o also leaves strb_buf
+about 4 ps after ck_e at tt without mismatch, which the trim takes up.

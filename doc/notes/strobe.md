@@ -35,12 +35,12 @@ tests/test_strobe.py.
   squaring inverters and a weak cross-coupled pair: the common-mode range reaches both rails and
   no bias is needed.
 - **strb_buf**: inverter (p = not a) and always-on transmission gate (q = a), then on each side a
-  3:2 inverter, four 6:4 trim inverters, a 6:4 inverter and the 20:16 output stage. ck_e and ck_o
+  4:3 inverter and two predrivers, one for each device of the 20:16 output stage. ck_e and ck_o
   both rise through the same kinds of stage, so the odd sampling edge keeps half a period from the
   even one. There is no keeper between p and q: a cross-coupled pair is a latch (design notes,
   "Strobe path, second pass"). The output stages are sized for the real load, one sampler, one
-  demux8 and (on ck_e) div8, about 8.5 fF at tt. The trim inverters carry the ck_o trim (section
-  "The ck_o trim").
+  demux8 and (on ck_e) div8, about 8.5 fF at tt. The gate of ck_o's output pmos carries the ck_o
+  trim (section "The ck_o trim").
 - **Balanced line nodes.** The net between two cells carries both cells' wire loads, so each cell's
   x carries a balancing 0.12 fF x cfac x wlf (Cb_x) to keep the rising and falling delays equal.
 - **Spine**: 400 um, 0.2 fF/um and 0.25 ohm/um (a wide upper-metal track, stated here,
@@ -319,161 +319,201 @@ The corner's CPU time, with cin, was 12.9 minutes at tt, 12.1 at ss, 12.7 at ss_
 ## The ck_o trim
 
 Random rise and fall differences over the strobe path put ck_o several ps off its half period
-under mismatch (dcd_ps above). strb_buf therefore delays ck_o by a six-bit trim code, which the
-logic trains from the odd bits' window (architecture, "Driver, calibration, receiver", R14).
+under mismatch (dcd_ps above). strb_buf therefore delays ck_o's rising edge by a six-bit trim code,
+which the logic trains from the odd bits' window (architecture, "Driver, calibration, receiver",
+R14). The samplers and the demultiplexers take ck_o's rising edge only, so the trim moves that edge
+and leaves the falling one.
 
 ### 1. Design
 
-Each side of strb_buf runs through four 6:4 trim inverters between its first 3:2 inverter and its
-6:4 predriver. Their outputs (et1 to et4, ot1 to ot4) carry switched loads as in dly_cell: a
-capacitor from the node to a private net and an nmos switch from that net to vss, gate on the code
-bit. The switch at the vss end conducts with its full gate drive on both edges, so a load slows the
-rising and the falling edge alike. A higher code is a later ck_o, and code 32 is nominal. ck_e's
-side carries the same loads with the gates tied to code 32 (bit 5 on, bits 0 to 4 off), so the two
-phases match at code 32 at every corner and wire-load factor.
+Each side of strb_buf is the same circuit. After the split (p, q) a 4:3 inverter drives two
+predrivers, one for each device of the 20:16 output stage, so that ck_o's rising edge, which the
+output pmos makes, can be moved alone. The table below gives the stages of ck_o's side (ck_e's has
+the same with e in place of o).
 
-The code is binary because the registers and the ports are, and a binary bank needs six switches
-a node where a thermometer bank would need 63 and a decoder. Bit k is built from 2^k unit loads
-(0.3 fF, a one-fin switch and one unit wire each), so every bit weighs exactly its share whatever
-the corner and wlf. The units are spread over the four nodes as the table below gives. Each bit
-with four or more units has the same number on every node, and the two smaller bits sit on nodes
-of both edge directions, so the code's weight does not change with the p:n strength of a corner.
+| node | driven by | p:n fins | role |
+|---|---|---|---|
+| o1 | q | 4:3 | first inverter |
+| o2p | o1 | 40:6 | trimmed node: the weak pull-down sets the trim, the strong pull-up resets the loads |
+| o3p | o2p | 3:2 | restores the trimmed node's slow falling edge |
+| o4p | o3p | 6:4 | drives the output pmos (fan-out 2) |
+| o2n | o1 | 2:6, 3 fF | drives the output nmos: falls fast, rises about as late as o4p falls at code 32 |
+| ck_o | o4p, o2n | 20:16 | output stage, one sampler and one demux8 (and div8 on ck_e) |
 
-| bit | units | et1/ot1 | et2/ot2 | et3/ot3 | et4/ot4 |
+The loads sit on o2p. A load is a pmos switch from o2p to a private net that carries a 0.035 fF
+capacitor and the net's wire, and bit k is 2^k such units (a switch of 2^k fins, 2^k capacitors and
+2^k unit wires), so every bit weighs exactly its share at every corner and wire-load factor. The
+switch's gate is the inverted trim bit (tb_k, about one inverter fin for eight switch fins), so a
+higher code is a later ck_o. ck_e's side carries the same loads with bit 5 on and bits 0 to 4 off,
+so the two phases match at code 32.
+
+The pmos sits on the node side because an off vss-end switch leaves its capacitor in series with
+the private net on the node. In the sizing sweep that overhead set a long delay at code 0 and
+compressed the late reach (section 2). An off pmos leaves only its drain. It passes o2p's falling
+edge down to about its threshold, which is below o3p's trip level, so the whole load counts on the
+edge that makes ck_o rise. It also loads o2p's rise above its threshold, so the pull-up carries about
+five times the pull-down's current. Under seed 2102 at ss the strobe's high phase at strb_buf is about
+64 ps, and o2p must be back at vdd within it.
+
+The restoring stages o3p and o4p set the window the trim works in. o2p need only cross o3p's trip
+level within o1's phase, where, driving the output pmos directly, it also had to swing that gate
+far enough for ck_o to rise. With the output pmos on o2p, ck_o stopped at code 63 at ss under
+seed 2101 (the failures in the design notes, "ck_o trim, attempt 2").
+
+Once a bit turns off, its private net floats at the level it had. The bench switches the code
+while the strobe runs, and each code is read from an edge that meets its load settled for 30 ps.
+
+### 2. Sizing
+
+The trim was sized with `python3 sizing/cko_trim_sweep.py`. It runs strb_buf with its whole load
+behind two 6:4 inverters from a 50 ohm pulse source, at trim codes 0, 32 and 63, and reads ck_e's
+and ck_o's rising delays from strb_buf's input and both high phases. The variants that led to the
+cell are given below, at ss (pull-up : pull-down of the trimmed predriver in fins, unit capacitor).
+
+| variant | ck_e at code 32 | trim at codes 0 / 63 | ck_o high at codes 0 / 32 / 63 |
+|---|---|---|---|
+| vss-end switches on the output pmos's gate, 12:6, 0.3 fF | 80.4 ps | -13.16 / +10.47 ps | 76.7 / 62.4 / 49.2 ps |
+| the same with 0.45 fF | 87.3 ps | -18.97 / +15.43 ps | 90.1 / 68.1 / 39.7 ps |
+| pmos node-side switches on the output pmos's gate, 16:6, 0.1 fF | 72.5 ps | -23.49 / +20.78 ps | 113.3 / 87.4 / 54.3 ps |
+| with o3p and o4p, 24:5, 0.05 fF | 86.4 ps | -24.60 ps / ck_o stopped | 106.2 / 78.7 / - |
+| with o3p and o4p, 28:6, 0.05 fF | 82.2 ps | -20.78 / +22.52 ps | 108.2 / 84.9 / 53.0 ps |
+| with o3p and o4p, 28:6, 0.035 fF | 83.4 ps | -19.29 / +19.88 ps | 101.7 / 80.0 / 54.7 ps |
+| with o3p and o4p, 40:6, 0.035 fF (the cell) | 88.3 ps | -19.59 ps / ck_o stopped | 101.0 / 77.7 / - |
+
+The 28:6 cell left too little late reach at ss under seed 2102 in the dly bench, so the pull-up
+became 40 fins (design notes, "ck_o trim, attempt 2"). The sweep's source is harsher than the
+strobe path: a 6:4 inverter drives strb_buf's input through 8 fF, and its edges are slower than
+the spine's. Under it the cell stops at code 63 at ss, while the dly bench, on the whole path,
+ran every code at every corner and seed (section 5). That is the trim's thinnest margin. The cell
+at every corner under the sweep (`python3 sizing/cko_trim_sweep.py --corner
+tt,ss,ss_cold,ff,ff_hot --variant 40,6,2,6,0.035,3.0,4,3`, no mismatch) is given below.
+
+| corner | ck_e / ck_o at code 32 | trim at codes 0 / 63 | ck_e high | ck_o high at codes 0 / 32 / 63 |
+|---|---|---|---|---|
+| tt | 63.6 / 68.5 ps | -13.37 / +12.80 ps | 83.5 ps | 88.1 / 74.0 / 60.0 ps |
+| ss | 88.3 / 94.8 ps | -19.59 ps / stopped | 87.4 ps | 101.0 / 77.7 / - |
+| ss_cold | 80.4 / 88.2 ps | -17.88 / +18.65 ps | 92.1 ps | 96.3 / 76.1 / 51.7 ps |
+| ff | 48.8 / 52.4 ps | -9.74 / +9.19 ps | 79.7 ps | 82.3 / 72.0 / 62.4 ps |
+| ff_hot | 54.5 / 57.5 ps | -10.23 / +9.77 ps | 77.6 ps | 82.9 / 72.0 / 61.6 ps |
+
+The sweep's delays run from strb_buf's input, not from the spine tap, so they are not the bench's
+buf_e_ps. The trim costs latency: the trimmed node at code 32 carries half the range and the off
+switches' drains.
+
+### 3. The table for the model
+
+`ambl.strobe.cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None)` makes two
+short runs. The first is the deck of strb_buf_delays (the bench DQS through chan_dqs, dqs_rx, one
+dly_cell at code 127, spine_drv and the spine with its 15 other taps into strb_buf with its whole
+load). Code 32 is held from the start and read from the fourth strobe period, then codes 0, 16, 48
+and 63 are held two periods each, and each is read from the first edge that meets its load
+settled. The other codes come from a monotone cubic (PCHIP) through the five, which is honest
+because the trim switches one node's capacitance in binary steps and its delay is close to linear
+in the code. The second run is the whole path at delay code 64 behind the pins source, strb_buf on
+its wires, for the path's share of the skew (ambl.strobe.path_tap_delays). skew_ps is the dly
+bench's skew at delay code 64: dqs_rx's and strb_buf's own delays from the first run and the path
+from ry to the spine tap from the second. With seed both runs carry that dly seed's draws, by
+instance name on the same devices as in the bench.
+
+The table below gives the calls at ss (`ambl.strobe.cko_trim_table("ss", wd)` and with
+seed=2102, each timed alone as the ngspice children's CPU time, with seven other runs on the
+machine's eight cores).
+
+| corner | seed | skew_ps | trim at codes 0 / 16 / 48 / 63 | ck_o high at codes 0 / 16 / 32 / 48 / 63 | CPU s |
 |---|---|---|---|---|---|
-| 5 | 32 | 8 | 8 | 8 | 8 |
-| 4 | 16 | 4 | 4 | 4 | 4 |
-| 3 | 8 | 2 | 2 | 2 | 2 |
-| 2 | 4 | 1 | 1 | 1 | 1 |
-| 1 | 2 | 0 | 0 | 1 | 1 |
-| 0 | 1 | 1 | 0 | 0 | 0 |
+| ss | none | +0.90 ps | -20.00 / -10.13 / +10.14 / +19.90 ps | 109.9 / 99.0 / 88.9 / 75.8 / 63.6 ps | 109.3 |
+| ss | 2102 | -15.65 ps | -19.99 / -10.29 / +10.17 / +19.89 ps | 120.2 / 109.5 / 99.5 / 86.4 / 75.0 ps | 109.0 |
 
-The unit is set by the range. The worst skew over the dly bench's seeds before the trim was 16.7 ps
-at ss, and a unit of 0.3 fF on a 6:4 node gives about 0.85 ps a code at ss, so the range is about
--27 to +25 ps there and each node carries at most 16 units (about 14 ps at ss), which keeps its edge
-well inside half a period. Four nodes rather than two keep every node's edge short. Smaller units
-than 0.3 fF lose their effect to the private net's own capacitance (the unit wire and the switch's
-drain): off, a load still shows the capacitor in series with that net.
+A call costs about 1.8 CPU minutes at ss on that machine, above the 1.5 minutes aimed at. The
+skew at delay code 64 under seed 2102 (-15.65 ps) is smaller than the dly bench's worst (-18.00 ps
+at delay code 127), because the skew moves by up to 6.7 ps over the delay codes at ss (cko_skew_spread_ps, seed
+2102).
 
-The reach toward a later ck_o is not that of the early direction under every seed. The load
-slows both edges of a trim node, and the phase that ends at ck_o's rising edge is the strobe's
-high phase at strb_buf. At ss, seed 2102, that phase is about 64 ps (the seed's skew before the
-trim is -15.25 ps), and above code 47 the trim nodes no longer reach their rails within it. ck_o's
-delay then peaks at +8.1 ps (code 49), falls, and ck_o stops at code 62, so the best code leaves
-about 7 ps (design notes, "Strobe path: the ck_o trim"). The bench reads such a code as a stop
-(cko_dead_code) and takes the reach from the codes below it.
+The every-code sweep at tt (`python3 benches/blocks/dly.py --trim-sweep --corner tt`, 64 codes held
+two periods each in the table's deck) gave -13.38 / +12.82 ps at codes 0 and 63 and steps of 0.383
+to 0.559 ps. The five codes of the table follow it within 0.133 ps, about a third of the smallest
+step. tests/test_strobe.py keeps that sweep. ck_o's high phase there is 93.9, 86.8, 79.9, 72.9 and
+66.3 ps at codes 0, 16, 32, 48 and 63.
 
-Once a bit turns off, its private net floats. Its level follows the node through the capacitor and
-settles within one strobe period. A deck of strb_buf alone with its whole load, run by hand at tt
-and ss (not kept), stepped the code 0, 63, 32, 0, 32, 63, 0 for six periods each, and every period
-after the first read its final value within 0.05 ps.
-
-The trim costs latency. strb_buf with its whole load takes 82.9 ps (ck_e) and 84.8 ps (ck_o) at
-tt, seed 2102 (`python3 benches/blocks/dly.py --corner tt --seed 2102`), against 29.3 and 30.2 ps
-before, and up to about 130 ps at ss, more than half a strobe period. Every reading of strb_buf's
-delay therefore follows the edge through its inner nodes (ambl.strobe.BufChain), not to the first
-output edge within half a period. The input capacitance is unchanged (cin_ff 1.041 fF at tt).
-
-The trip levels (hysteresis_mv) are now read at e1 and o1 of a view of strb_buf cut after its first
-inverter a side (ambl.strobe.dc_view). A DC sweep of the whole cell found no solution at the trip
-level, at tt with the trim's capacitors in and at ss_cold, seed 2102, even without them, seven
-stages of gain after q. A latch between p and q would show at e1 and o1 as well.
-
-### 2. The table for the model
-
-`ambl.strobe.cko_trim_table(corner, workdir, netlist_text=None, wlf=None, seed=None)` runs the
-whole strobe path behind chan_dqs at delay code 64 with strb_buf's whole load, as in the slice.
-Code 32 is held from the start and read from the fourth strobe period. Codes 0, 16, 48 and 63
-follow, each held two periods, and each is read from the first edge that reaches strb_buf after
-its switch has settled, so the run needs no estimate of the path's delay. The other codes come
-from a monotone cubic (PCHIP) through the five. With seed, the deck carries the dly bench's draws
-of that seed, by instance name. At tt the call took 203 CPU s.
-
-The table below compares it with every code measured in one run (`python3 benches/blocks/dly.py
---trim-sweep --corner tt`: 64 codes, two periods each, the same deck).
-
-| corner | skew at code 32 | code 0 | code 63 | one-code step | table function against every code |
-|---|---|---|---|---|---|
-| tt | +1.10 ps | -17.17 ps | +17.43 ps | 0.482 to 0.611 ps | +1.10 ps at code 32, within 0.086 ps at every code |
-
-tests/test_strobe.py keeps that run's table and checks that the five codes rebuild it within a
-fifth of the smallest step.
-
-### 3. In the dly bench
+### 4. In the dly bench
 
 The scan steps the trim through its 64 codes while it steps the delay code, one trim code every
-two strobe periods from a switch at a fixed time. Each trim code is read from the first falling
-edge that reaches q at least 20 ps after its switch's ramp and leaves ot4 before the next switch
-(cko_switch_margin_ps is the smallest of those distances). strb_buf carries only its wires in the
-scan, so its table there is that of the unloaded buffer. At tt it gave -16.93 / +17.51 ps at codes
-0 and 63 (seed 2102) against -17.17 / +17.43 ps with the whole load behind the whole path. The
-scan's 2 ps largest step reads single steps less exactly, so its cko_step_max_ps reads up to
-about 0.3 ps above the loaded sweep (0.885 against 0.611 ps at tt).
+two strobe periods, as in the first build. Each code is read from a falling edge that
+reaches q at least 30 ps after its switch's ramp and leaves o4p before the next switch, the last such edge of its two periods. The first edge after
+a switch read code 63 up to 3.2 ps early at ss, while the loads' private nets settled. strb_buf
+carries only its wires in the scan, and the trim sits at the output stage, so the delays run now
+goes on after its code 32 through codes 0 and 63 with the whole load (ambl.strobe.strb_buf_delays,
+trim_codes). Each side of the scan's table is scaled to the loaded run at its end code
+(cko_scale_early, cko_scale_late), and the skew left is taken with the scaled table. The scales
+were 0.995 to 1.149 in the runs below (the largest at ss), so the unloaded scan reads the reach up
+to 15 % short. The delays run also gives ck_o's high phase at codes 0, 32 and 63 with the whole load
+(cko_high_min_ps).
 
-For every seed the bench takes skew(c) = t_ck_o(c) - t_ck_e(c) at code 32, its value at the delay
-code where it is largest (cko_skew_ps, so |cko_skew_ps| = dcd_ps), and the trim code k that brings
-it nearest zero with the scan's table. cko_skew_left_ps is what that code leaves, and
-cko_skew_spread_ps the spread of the skew over the delay codes, which one trim code cannot take
-out. Over the seeds the bench prints cko_step_max_ps, cko_range_early_ps (-trim(0)),
-cko_range_late_ps (trim(63)), cko_skew_max_ps, cko_skew_left_max_ps and cko_left_within_step.
+The first pulse from rest can be a runt that strb_buf does not pass in full (seen at ss, seed
+2101, in the delays run). Only the read period must come through, so the earlier periods read nan.
 
-### 4. Figures at every corner
+### 5. Figures at every corner
 
-`signoff sim signoff/ambl.toml dly --corner C` ran each corner once, three at a time with two to
-four other runs on the machine. The table below gives every seed. The skew before the trim is at
-the delay code where it is largest, and the skew left is what the best trim code leaves of it.
-The trim's step and reach are from the scan's table of that seed.
+`python3 benches/blocks/dly.py --corner C` ran each corner once, four at a time on a machine with
+other runs. The table below gives every seed. The skew before the trim is at the delay code where
+it is largest, and the skew left is what the best trim code leaves of it. The trim's step is the
+scan's largest one-code step after scaling, its reach is at codes 0 and 63 with the whole load,
+and the high phase is ck_o's shortest at codes 0, 32 and 63 with the whole load.
 
-| corner | seed | step_max_ps | range_ps | monotonic | dcd_ps | skew before (ps) | at delay code | spread over codes (ps) | trim code | skew left (ps) | trim step max (ps) | reach early / late (ps) | CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2101 | 1.70 | 174.50 | 1 | 4.77 | +4.77 | 126 | 1.79 | 23 | +0.15 | 0.72 | 16.78 / 17.30 | 296 |
-| tt | 2102 | 1.77 | 174.37 | 1 | 4.54 | -4.54 | 105 | 2.14 | 40 | +0.18 | 0.89 | 16.93 / 17.51 | 319 |
-| tt | 2103 | 1.76 | 174.98 | 1 | 2.52 | -2.52 | 79 | 2.19 | 36 | +0.03 | 0.97 | 16.83 / 17.37 | 271 |
-| tt | 2104 | 1.75 | 176.10 | 1 | 4.21 | +4.21 | 78 | 2.16 | 24 | +0.11 | 0.79 | 16.88 / 17.53 | 271 |
-| ss | 2101 | 2.63 | 291.16 | 1 | 3.14 | +3.14 | 126 | 2.31 | 28 | -0.08 | 0.99 | 27.00 / 24.17 | 259 |
-| ss | 2102 | 2.73 | 288.15 | 1 | 15.25 | -15.25 | 127 | 6.73 | 49 | -7.16 | 1.05 | 25.72 / 8.09 | 278 |
-| ss | 2103 | 2.67 | 290.92 | 1 | 10.01 | -10.01 | 77 | 4.37 | 47 | +0.20 | 1.03 | 25.95 / 14.82 | 283 |
-| ss | 2104 | 2.61 | 293.42 | 1 | 4.61 | +4.61 | 79 | 3.64 | 27 | +0.42 | 1.03 | 27.34 / 22.89 | 283 |
-| ss_cold | 2101 | 2.67 | 276.31 | 1 | 7.00 | +7.00 | 126 | 2.83 | 24 | +0.39 | 1.01 | 26.15 / 25.29 | 280 |
-| ss_cold | 2102 | 2.69 | 275.55 | 1 | 8.37 | -8.37 | 115 | 4.32 | 42 | -0.42 | 1.02 | 26.15 / 21.57 | 273 |
-| ss_cold | 2103 | 2.83 | 277.06 | 1 | 5.47 | -5.47 | 79 | 3.69 | 39 | +0.09 | 1.01 | 25.94 / 22.39 | 289 |
-| ss_cold | 2104 | 2.64 | 279.25 | 1 | 6.99 | +6.99 | 78 | 3.74 | 24 | +0.42 | 1.01 | 26.34 / 24.75 | 303 |
-| ff | 2101 | 1.24 | 104.24 | 1 | 3.23 | +3.23 | 126 | 1.35 | 22 | -0.20 | 0.50 | 10.37 / 10.56 | 286 |
-| ff | 2102 | 1.17 | 104.58 | 1 | 2.96 | -2.96 | 105 | 1.31 | 41 | +0.11 | 0.48 | 10.47 / 10.81 | 284 |
-| ff | 2103 | 1.17 | 104.81 | 1 | 1.47 | -1.47 | 71 | 1.27 | 36 | -0.10 | 0.42 | 10.28 / 10.60 | 302 |
-| ff | 2104 | 1.18 | 105.33 | 1 | 2.97 | +2.97 | 76 | 1.58 | 23 | +0.06 | 0.47 | 10.42 / 10.63 | 325 |
-| ff_hot | 2101 | 1.15 | 112.57 | 1 | 2.48 | +2.48 | 126 | 1.09 | 25 | +0.01 | 0.48 | 10.99 / 11.37 | 283 |
-| ff_hot | 2102 | 1.17 | 112.47 | 1 | 3.98 | -3.98 | 105 | 1.29 | 43 | +0.14 | 0.52 | 11.14 / 11.55 | 264 |
-| ff_hot | 2103 | 1.21 | 112.85 | 1 | 2.35 | -2.35 | 77 | 1.32 | 38 | -0.03 | 0.49 | 11.03 / 11.60 | 302 |
-| ff_hot | 2104 | 1.12 | 113.38 | 1 | 2.30 | +2.30 | 76 | 1.39 | 25 | -0.14 | 0.48 | 11.05 / 11.47 | 309 |
+| corner | seed | step_max_ps | range_ps | monotonic | dcd_ps | skew before (ps) | at delay code | trim code | skew left (ps) | trim step max (ps) | reach early / late (ps) | trim monotonic | scale early / late | ck_o high min (ps) | buf_e / buf_o (ps) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2101 | 1.70 | 174.49 | 1 | 5.37 | +5.37 | 126 | 19 | +0.03 | 0.66 | 13.54 / 13.30 | 1 | 1.001 / 1.002 | 65.6 | 63.5 / 67.9 | 353 |
+| tt | 2102 | 1.77 | 174.36 | 1 | 2.63 | -2.63 | 105 | 39 | +0.10 | 0.65 | 13.31 / 12.55 | 1 | 0.998 / 1.014 | 69.6 | 63.8 / 67.7 | 294 |
+| tt | 2103 | 1.75 | 174.97 | 1 | 1.94 | +1.94 | 110 | 28 | -0.11 | 0.89 | 13.41 / 12.46 | 1 | 0.995 / 1.012 | 68.9 | 64.4 / 67.8 | 352 |
+| tt | 2104 | 1.74 | 176.10 | 1 | 6.01 | +6.01 | 78 | 17 | -0.07 | 0.64 | 13.38 / 12.99 | 1 | 1.001 / 1.014 | 66.6 | 62.9 / 65.8 | 338 |
+| ss | 2101 | 2.66 | 291.15 | 1 | 1.46 | +1.46 | 126 | 29 | -0.15 | 1.65 | 20.51 / 21.36 | 1 | 1.054 / 1.025 | 62.3 | 88.6 / 90.8 | 327 |
+| ss | 2102 | 2.72 | 288.14 | 1 | 18.00 | -18.00 | 127 | 60 | -0.01 | 0.99 | 19.98 / 19.74 | 1 | 1.089 / 1.149 | 75.1 | 89.2 / 86.8 | 290 |
+| ss | 2103 | 2.68 | 290.91 | 1 | 10.14 | -10.14 | 77 | 48 | -0.01 | 1.19 | 20.20 / 19.31 | 1 | 1.087 / 1.111 | 72.4 | 89.7 / 88.4 | 319 |
+| ss | 2104 | 2.61 | 293.42 | 1 | 5.36 | +5.36 | 79 | 23 | -0.15 | 0.97 | 20.12 / 20.30 | 1 | 1.056 / 1.073 | 62.9 | 87.2 / 88.2 | 312 |
+| ss_cold | 2101 | 2.68 | 276.31 | 1 | 6.76 | +6.76 | 126 | 19 | -0.20 | 0.92 | 18.13 / 18.38 | 1 | 1.002 / 0.997 | 64.8 | 80.6 / 86.2 | 347 |
+| ss_cold | 2102 | 2.69 | 275.54 | 1 | 7.24 | -7.24 | 115 | 45 | -0.03 | 1.00 | 17.99 / 17.30 | 1 | 1.020 / 1.033 | 72.4 | 81.2 / 85.2 | 297 |
+| ss_cold | 2103 | 2.83 | 277.05 | 1 | 3.05 | -3.05 | 79 | 38 | +0.17 | 1.31 | 18.31 / 17.12 | 1 | 1.019 / 1.022 | 70.8 | 82.1 / 85.9 | 350 |
+| ss_cold | 2104 | 2.69 | 279.26 | 1 | 8.85 | +8.85 | 78 | 16 | +0.14 | 0.87 | 18.00 / 17.84 | 1 | 1.005 / 1.013 | 65.5 | 79.7 / 83.4 | 326 |
+| ff | 2101 | 1.23 | 104.24 | 1 | 3.92 | +3.92 | 126 | 19 | -0.08 | 0.49 | 9.86 / 9.48 | 1 | 1.003 / 1.003 | 66.4 | 49.0 / 52.3 | 285 |
+| ff | 2102 | 1.18 | 104.58 | 1 | 1.28 | -1.28 | 105 | 36 | -0.01 | 0.55 | 9.71 / 9.03 | 1 | 0.998 / 1.000 | 69.1 | 49.1 / 52.2 | 359 |
+| ff | 2103 | 1.16 | 104.81 | 1 | 1.68 | +1.68 | 14 | 27 | -0.06 | 0.58 | 9.76 / 8.99 | 1 | 1.001 / 0.997 | 68.6 | 49.5 / 52.3 | 376 |
+| ff | 2104 | 1.18 | 105.31 | 1 | 4.42 | +4.42 | 76 | 17 | +0.11 | 0.52 | 9.74 / 9.31 | 1 | 0.985 / 1.024 | 67.3 | 48.6 / 50.8 | 327 |
+| ff_hot | 2101 | 1.16 | 112.57 | 1 | 3.20 | +3.20 | 126 | 22 | +0.02 | 0.48 | 10.45 / 10.04 | 1 | 1.013 / 1.006 | 65.1 | 54.4 / 57.2 | 362 |
+| ff_hot | 2102 | 1.18 | 112.47 | 1 | 2.27 | -2.27 | 105 | 39 | -0.01 | 0.46 | 10.16 / 9.61 | 1 | 1.015 / 1.007 | 67.9 | 54.5 / 56.9 | 290 |
+| ff_hot | 2103 | 1.20 | 112.86 | 1 | 0.87 | +0.87 | 110 | 29 | -0.13 | 0.53 | 10.08 / 9.48 | 1 | 1.014 / 1.007 | 67.5 | 54.8 / 56.9 | 350 |
+| ff_hot | 2104 | 1.13 | 113.39 | 1 | 3.71 | +3.71 | 76 | 20 | -0.05 | 0.51 | 10.20 / 9.80 | 1 | 1.007 / 1.010 | 66.1 | 53.9 / 55.5 | 336 |
 
-The table below sums each corner. CPU is the ngspice children's time of the four seeds and cin,
-against 12.1 to 13.3 minutes for the bench before the trim (section "A cheaper scan") and the 25
-minutes that signoff allows.
+The table below sums each corner. CPU is the ngspice children's time of the four seeds and cin.
 
-| corner | trim step max (ps) | reach early / late (ps) | largest skew before (ps) | largest skew left (ps) | left within a step | CPU min, with cin |
-|---|---|---|---|---|---|---|
-| tt | 0.97 | 16.78 / 17.30 | 4.77 | 0.18 | 1 | 19.7 |
-| ss | 1.05 | 25.72 / 8.09 | 15.25 | 7.16 | 0 | 18.7 |
-| ss_cold | 1.02 | 25.94 / 21.57 | 8.37 | 0.42 | 1 | 19.4 |
-| ff | 0.50 | 10.28 / 10.56 | 3.23 | 0.20 | 1 | 20.3 |
-| ff_hot | 0.52 | 10.99 / 11.37 | 3.98 | 0.14 | 1 | 19.7 |
-
-Every seed but ss 2102 is left within one step, at most 0.42 ps. Against the largest skew of each
-sign the reach leaves a margin of 1.6 to 3.7 times at tt, ss_cold, ff and ff_hot (ss_cold: 25.94 ps
-early against +7.00, 21.57 late against -8.37). At ss the early reach is 25.72 ps against +4.61,
-but the late reach of seed 2102 is 8.09 ps against -15.25 (section 1), so the trim misses there.
-The rows met before stay met at every seed (dly_step, dly_range, dly_monotonic), and strobe_dcd,
-the untrimmed figure, stays a stretch row (1.47 to 15.25 ps over the 20 runs).
-
-The table below gives the runs without mismatch (`python3 benches/blocks/dly.py --corner C
---nominal`), which hold the strobe rows and dcd without mismatch against the cell before the trim
-(section "Without mismatch, before and after").
-
-| corner | step_max_ps | step_min_ps | range_ps | monotonic | dcd_ps | hysteresis_mv | buf_e / buf_o (ps) | trim reach early / late (ps) | trim step max (ps) |
+| corner | worst skew before (ps) | worst skew left (ps) | largest trim step (ps) | reach early / late (ps) | left within a step | trim monotonic | ck_o stopped at | ck_o high min (ps) | CPU min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.72 | 1.08 | 174.5 | 1 | 1.40 | 0.000 | 82.9 / 83.8 | 16.95 / 17.41 | 0.97 |
-| ss | 2.61 | 2.04 | 290.9 | 1 | 2.37 | 0.000 | 123.7 / 123.0 | 27.31 / 22.84 | 1.03 |
-| ss_cold | 2.59 | 1.75 | 276.3 | 1 | 1.62 | 0.000 | 115.3 / 116.5 | 26.43 / 24.96 | 1.02 |
-| ff | 1.16 | 0.46 | 104.4 | 1 | 1.17 | 0.000 | 58.5 / 59.2 | 10.46 / 10.64 | 0.50 |
-| ff_hot | 1.09 | 0.67 | 112.5 | 1 | 0.26 | 0.000 | 63.8 / 63.8 | 11.06 / 11.47 | 0.48 |
+| tt | 6.01 | 0.11 | 0.89 | 13.31 / 12.46 | 1 | 1 | -1 | 65.6 | 22.7 |
+| ss | 18.00 | 0.15 | 1.65 | 19.98 / 19.31 | 1 | 1 | -1 | 62.3 | 21.2 |
+| ss_cold | 8.85 | 0.20 | 1.31 | 17.99 / 17.12 | 1 | 1 | -1 | 64.8 | 22.4 |
+| ff | 4.42 | 0.11 | 0.58 | 9.71 / 8.99 | 1 | 1 | -1 | 66.4 | 22.8 |
+| ff_hot | 3.71 | 0.13 | 0.53 | 10.08 / 9.48 | 1 | 1 | -1 | 65.1 | 22.7 |
+
+ck_o ran at every trim code at every corner and seed, and every skew was left within one step
+(0.20 ps at most). The reach covers the worst skew of either sign at every corner. At ss the worst
+skew is -18.00 ps (seed 2102, delay code 127) against a late reach of 19.31 ps, so the margin there
+is 1.31 ps, short of the 2 ps aimed at. At the other corners the smaller reach exceeds the worst
+skew by 4.6 ps (ff) to 8.3 ps (ss_cold). The early reach at ss is 19.98 ps against +5.36 ps.
+The largest step is 1.65 ps (ss, seed 2101, after scaling), and the trim is monotonic at every
+seed. ck_o's high phase with the whole
+load is at least 62.3 ps at codes 0, 32 and 63.
+
+The trim costs latency. strb_buf's own delay from the spine tap with its whole load (buf_e_ps,
+buf_o_ps) is 62.9 to 64.4 ps and 65.8 to 67.9 ps at tt, and 87.2 to 89.7 ps and 86.8 to 90.8 ps at
+ss, against 29.3 / 30.2 ps and 40.7 / 40.8 ps before the trim and 82.9 / 84.8 ps and 123.7 /
+123.0 ps in the first build. ck_o also comes out of strb_buf about 4 ps after ck_e at tt without
+mismatch (the table's skew_ps of +4.23 ps at tt, +0.90 ps at ss), because the 4:3 first inverters
+load the transmission gate more than the inverter that makes p. The trim takes that up, but the
+untrimmed dcd_ps (stretch row strobe_dcd) reads it at every seed.
+
+The corner took 21.2 to 22.8 CPU minutes, above the 18 aimed at and within the 25 that signoff
+allows. The runs shared the machine's eight cores with four to five other runs. The delays run's
+codes 0 and 63 add about 30 s a seed; the rest is the cell's larger simulation and the load. The
+figures of the delay line (step_max_ps, range_ps, monotonic) are those of the first build's runs
+within 0.01 ps. dcd_ps, cin_ff (1.156 fF at tt against 1.04) and strb_buf's delays changed with
+the cell. The tap default of strobe_path (STRB_BUF_CIN_FF) is now 1.16 fF, and
+spice/parents/strobe_path.sp was written again from it.
