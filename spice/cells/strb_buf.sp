@@ -12,11 +12,11 @@ Ntp a vss q vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={
 * ---- ck_e side, loads fixed at code 32 ----
 Ne1p e1 p vdd vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}               ; 4:3, into the two predrivers' 54 fins: fo 8; 3:2 left seed 2102 at ss 19.0 ps early against 18.8 ps of late reach
 Ne1n e1 p vss vss nmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}               ; pull-down
-Ne2pp e2p e1 vdd vdd pmos_lvt nfin=40 asej={40*afin} adej={40*afin} psej={40*pfin} pdej={40*pfin}       ; about five times the pull-down in current: the rise must end within the strobe's high phase, about 64 ps at ss under seed 2102; 28 fins left 16.5 ps of late reach there, 40 fins 18.6 ps
-Ne2pn e2p e1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; sets the trim: 63 units of about 0.23 fF, -19.3 / +18.6 ps at ss under seed 2102 (ambl.strobe.cko_trim_table); 0.05 fF stopped ck_o at code 63 under seed 2101
+Ne2pp e2p e1 vdd vdd pmos_lvt nfin=40 asej={40*afin} adej={40*afin} psej={40*pfin} pdej={40*pfin}       ; about five times the pull-down's current: the rise must end within the strobe's high phase, about 64 ps at ss under seed 2102, where 28 fins left the late reach short of the seed's skew (dly bench)
+Ne2pn e2p e1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; sets the trim: 63 units of about 0.23 fF, -19.99 / +19.89 ps at ss under seed 2102 (ambl.strobe.cko_trim_table); 0.05 fF stopped ck_o at code 63 at ss under seed 2101
 Ne2np e2n e1 vdd vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}            ; slow rise of the nmos gate: ck_e and ck_o fall about as late as they rise at code 32
 Ne2nn e2n e1 vss vss nmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}            ; fast fall: the output nmos is off before its pmos turns on, at code 0 too
-Cf_e2n e2n vss {3.0f*cfac}                                                                          ; with Ne2np: ck_e high 83.9 ps at tt, 88.4 at ss (sizing/cko_trim_sweep.py)
+Cf_e2n e2n vss {3.0f*cfac}                                                                          ; with Ne2np: ck_e high 83.5 ps at tt, 87.4 at ss (sizing/cko_trim_sweep.py)
 Ne3pp e3p e2p vdd vdd pmos_lvt nfin=3 asej={3*afin} adej={3*afin} psej={3*pfin} pdej={3*pfin}           ; restores the trimmed node's slow edge: that node need only cross this gate's trip level within its phase
 Ne3pn e3p e2p vss vss nmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}           ; pull-down
 Ne4pp e4p e3p vdd vdd pmos_lvt nfin=6 asej={6*afin} adej={6*afin} psej={6*pfin} pdej={6*pfin}           ; 10 fins into the output pmos's 20: fo 2

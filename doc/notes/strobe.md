@@ -361,7 +361,8 @@ far enough for ck_o to rise. With the output pmos on o2p, ck_o stopped at code 6
 seed 2101 (the failures in the design notes, "ck_o trim, attempt 2").
 
 Once a bit turns off, its private net floats at the level it had. The bench switches the code
-while the strobe runs, and each code is read from an edge that meets its load settled for 30 ps.
+while the strobe runs, and each code is read from the last edge of its two periods that meets its
+load settled.
 
 ### 2. Sizing
 
