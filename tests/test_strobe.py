@@ -406,7 +406,8 @@ def test_strb_buf_ports_carry_the_trim_after_its_input():
 
 def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
     """Bit k is 2^k unit loads (a one-fin pmos switch from the trimmed gate node, 0.035 fF and one
-    unit wire); ck_e's side carries the same loads with bit 5 on and the rest off."""
+    unit wire: the net's wire load and the route of the other units); ck_e's side carries the same
+    loads with bit 5 on and the rest off."""
     cards = _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
     units = {"o": {}, "e": {}}
     for c in cards:
@@ -422,7 +423,12 @@ def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
             cap = [x for x in cards if x[0] == f"Cl_{node}_{bit}"][0]
             assert cap[1:3] == [f"{node}_m{bit}", "vss"] and cap[3] == f"{{{n}*0.035f*cfac}}"
             wire = [x for x in cards if x[0] == f"Cw_{node}_m{bit}"][0]
-            assert wire[1:] == [f"{node}_m{bit}", "vss", f"{{{n}*0.15f*cfac*wlf}}"]
+            assert wire[1:] == [f"{node}_m{bit}", "vss", "{0.15f*cfac*wlf}"]
+            route = [x for x in cards if x[0] == f"Cr_{node}_m{bit}"]
+            if n > 1:
+                assert route[0][1:4] == [f"{node}_m{bit}", "vss", f"{{{n - 1}*0.15f*cfac*wlf}}"]
+            else:
+                assert not route
     assert units["o"] == {k: f"tb_{k}" for k in range(6)}
     assert units["e"] == {k: ("vss" if k == 5 else "vdd") for k in range(6)}
     inverters = {c[0]: c[1:3] for c in cards if c[0].startswith("Ntb")}

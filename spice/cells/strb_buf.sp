@@ -56,42 +56,52 @@ Ntb5n tb_5 trim_5 vss vss nmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pf
 * ---- ck_e's loads: bit 5 on, bits 0 to 4 off ----
 Ns_e2p_5 e2p vss e2p_m5 vdd pmos_lvt nfin=32 asej={32*afin} adej={32*afin} psej={32*pfin} pdej={32*pfin}
 Cl_e2p_5 e2p_m5 vss {32*0.035f*cfac}
-Cw_e2p_m5 e2p_m5 vss {32*0.15f*cfac*wlf}
+Cw_e2p_m5 e2p_m5 vss {0.15f*cfac*wlf}
+Cr_e2p_m5 e2p_m5 vss {31*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_e2p_4 e2p vdd e2p_m4 vdd pmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}
 Cl_e2p_4 e2p_m4 vss {16*0.035f*cfac}
-Cw_e2p_m4 e2p_m4 vss {16*0.15f*cfac*wlf}
+Cw_e2p_m4 e2p_m4 vss {0.15f*cfac*wlf}
+Cr_e2p_m4 e2p_m4 vss {15*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_e2p_3 e2p vdd e2p_m3 vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}
 Cl_e2p_3 e2p_m3 vss {8*0.035f*cfac}
-Cw_e2p_m3 e2p_m3 vss {8*0.15f*cfac*wlf}
+Cw_e2p_m3 e2p_m3 vss {0.15f*cfac*wlf}
+Cr_e2p_m3 e2p_m3 vss {7*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_e2p_2 e2p vdd e2p_m2 vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}
 Cl_e2p_2 e2p_m2 vss {4*0.035f*cfac}
-Cw_e2p_m2 e2p_m2 vss {4*0.15f*cfac*wlf}
+Cw_e2p_m2 e2p_m2 vss {0.15f*cfac*wlf}
+Cr_e2p_m2 e2p_m2 vss {3*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_e2p_1 e2p vdd e2p_m1 vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}
 Cl_e2p_1 e2p_m1 vss {2*0.035f*cfac}
-Cw_e2p_m1 e2p_m1 vss {2*0.15f*cfac*wlf}
+Cw_e2p_m1 e2p_m1 vss {0.15f*cfac*wlf}
+Cr_e2p_m1 e2p_m1 vss {1*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_e2p_0 e2p vdd e2p_m0 vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
 Cl_e2p_0 e2p_m0 vss {1*0.035f*cfac}
-Cw_e2p_m0 e2p_m0 vss {1*0.15f*cfac*wlf}
+Cw_e2p_m0 e2p_m0 vss {0.15f*cfac*wlf}
 
 * ---- ck_o's switched loads ----
 Ns_o2p_5 o2p tb_5 o2p_m5 vdd pmos_lvt nfin=32 asej={32*afin} adej={32*afin} psej={32*pfin} pdej={32*pfin}
 Cl_o2p_5 o2p_m5 vss {32*0.035f*cfac}
-Cw_o2p_m5 o2p_m5 vss {32*0.15f*cfac*wlf}
+Cw_o2p_m5 o2p_m5 vss {0.15f*cfac*wlf}
+Cr_o2p_m5 o2p_m5 vss {31*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_o2p_4 o2p tb_4 o2p_m4 vdd pmos_lvt nfin=16 asej={16*afin} adej={16*afin} psej={16*pfin} pdej={16*pfin}
 Cl_o2p_4 o2p_m4 vss {16*0.035f*cfac}
-Cw_o2p_m4 o2p_m4 vss {16*0.15f*cfac*wlf}
+Cw_o2p_m4 o2p_m4 vss {0.15f*cfac*wlf}
+Cr_o2p_m4 o2p_m4 vss {15*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_o2p_3 o2p tb_3 o2p_m3 vdd pmos_lvt nfin=8 asej={8*afin} adej={8*afin} psej={8*pfin} pdej={8*pfin}
 Cl_o2p_3 o2p_m3 vss {8*0.035f*cfac}
-Cw_o2p_m3 o2p_m3 vss {8*0.15f*cfac*wlf}
+Cw_o2p_m3 o2p_m3 vss {0.15f*cfac*wlf}
+Cr_o2p_m3 o2p_m3 vss {7*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_o2p_2 o2p tb_2 o2p_m2 vdd pmos_lvt nfin=4 asej={4*afin} adej={4*afin} psej={4*pfin} pdej={4*pfin}
 Cl_o2p_2 o2p_m2 vss {4*0.035f*cfac}
-Cw_o2p_m2 o2p_m2 vss {4*0.15f*cfac*wlf}
+Cw_o2p_m2 o2p_m2 vss {0.15f*cfac*wlf}
+Cr_o2p_m2 o2p_m2 vss {3*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_o2p_1 o2p tb_1 o2p_m1 vdd pmos_lvt nfin=2 asej={2*afin} adej={2*afin} psej={2*pfin} pdej={2*pfin}
 Cl_o2p_1 o2p_m1 vss {2*0.035f*cfac}
-Cw_o2p_m1 o2p_m1 vss {2*0.15f*cfac*wlf}
+Cw_o2p_m1 o2p_m1 vss {0.15f*cfac*wlf}
+Cr_o2p_m1 o2p_m1 vss {1*0.15f*cfac*wlf}                                                      ; the route of the bit's other units
 Ns_o2p_0 o2p tb_0 o2p_m0 vdd pmos_lvt nfin=1 asej={1*afin} adej={1*afin} psej={1*pfin} pdej={1*pfin}
 Cl_o2p_0 o2p_m0 vss {1*0.035f*cfac}
-Cw_o2p_m0 o2p_m0 vss {1*0.15f*cfac*wlf}
+Cw_o2p_m0 o2p_m0 vss {0.15f*cfac*wlf}
 
 * ---- wire loads, one a net ----
 Cw_a a vss {0.15f*cfac*wlf}
