@@ -36,7 +36,8 @@ PERIOD_PS = 1250
 REG = {
     "CTRL": 0x00, "STATUS": 0x01, "ERR_CODE": 0x02, "PU_CODE": 0x03, "PD_CODE": 0x04,
     "VREF_NULL": 0x05, "VREF_CODE": 0x06, "DLY_CODE": 0x07, "SHIFT": 0x08,
-    "DLY_WINDOW": 0x0A, "VREF_WINDOW": 0x0B, "ERR_WORDS": 0x0C,
+    "DLY_WINDOW": 0x0A, "VREF_WINDOW": 0x0B, "ERR_WORDS": 0x0C, "CKO_TRIM": 0x0E,
+    "CKO_EDGES": 0x0F, "DLY_COARSE": 0x10, "GUARD": 0x11,
 }
 REG_OK = 0
 STATUS_LOCK = 0x20
@@ -47,23 +48,30 @@ CTRL = {"all": CTRL_CAL | CTRL_DLY | CTRL_VREF | CTRL_ALIGN, "cal": CTRL_CAL}
 ERR_NAMES = [
     "NONE", "ZQ_NULL", "ZQ_PULL_UP", "ZQ_PULL_DOWN", "DLY_WINDOW", "VREF_WINDOW",
     "ALIGN_MARKER", "RCK_TIMEOUT", "CAL_TIMEOUT", "DLY_TIMEOUT", "VREF_TIMEOUT",
-    "ALIGN_TIMEOUT", "MISSION_TIMEOUT", "ABORT_TIMEOUT",
+    "ALIGN_TIMEOUT", "MISSION_TIMEOUT", "ABORT_TIMEOUT", "CKO_RANGE", "GUARD_WINDOW",
 ]
 # errors that a link can cause by its own figures; the time-outs mean the bring-up broke down
 LINK_ERRORS = {"ZQ_NULL", "ZQ_PULL_UP", "ZQ_PULL_DOWN", "DLY_WINDOW", "VREF_WINDOW",
-               "ALIGN_MARKER"}
+               "ALIGN_MARKER", "CKO_RANGE", "GUARD_WINDOW"}
 
 STATES = ["IDLE", "RESET", "RCK_WAIT", "CAL", "DLY_TRAIN", "VREF_TRAIN", "ALIGN", "MISSION",
           "ABORT", "ERROR"]
 
-# Bounds in clk800 cycles, above the sum of seq's own time-outs (40 656 for a whole bring-up,
+# eye_train's phases and the trace's name for each; ck_e's checker is pass bit 1, ck_o's bit 0
+PHASES = ["dly", "height", "guard", "guard", "cko", "cko", "vref"]
+LEVEL_PHASES = {"guard", "cko"}
+CK_E, CK_O = 1, 0
+
+# Bounds in clk800 cycles, above the sum of seq's own time-outs (114 848 for a whole bring-up,
 # 8256 for calibration), so that seq reports a stall before the harness does.
-LIMIT_CYCLES = {"all": 44000, "cal": 9000}
+LIMIT_CYCLES = {"all": 118000, "cal": 9000}
 MISSION_COUNTS = 3
 MISSION_LIMIT_CYCLES = 3 * 256
 
 CODE_MAX = {"vref_null": 63, "pu_code": 63, "pd_code": 63, "dly_code": 127, "vref_code": 63,
-            "shift": 15, "dly_first": 127, "dly_last": 127, "vref_first": 63, "vref_last": 63}
+            "shift": 15, "dly_first": 127, "dly_last": 127, "dly_first_coarse": 127,
+            "dly_last_coarse": 127, "vref_first": 63, "vref_last": 63, "vref_coarse": 63,
+            "guard": 15, "cko_trim": 63, "cko_first": 63, "cko_last": 63}
 TIMES = ("cal_us", "train_us", "align_us")
 
 
@@ -156,7 +164,7 @@ class Link:
                 await RisingEdge(dut.rck_i)
                 dut.rx_word_i.value = _word(self.link.word(
                     int(dut.tx_word_o.value), int(dut.dly_code_o.value),
-                    int(dut.vref_code_o.value)))
+                    int(dut.vref_code_o.value), int(dut.cko_trim_o.value)))
         except Exception as exc:
             self._fail(exc)
 
@@ -186,19 +194,33 @@ class Link:
             await dut.u_seq.state_q.value_change
             self.states.append((get_sim_time(unit="ps"), int(dut.u_seq.state_q.value)))
 
+    # One entry a measurement of training: the coarse delay sweep on ck_e's checker, the height
+    # sweep on both, the guarded sweep's delay code on ck_e's and a ck_o trim code on ck_o's,
+    # each paired with the vref code of its guard level, and the last vref sweep on both.
     async def _watch_measure(self):
         dut = self.dut
         while True:
             await RisingEdge(dut.u_meas_req.done_o)
-            state = int(dut.u_seq.state_q.value)
-            if state == STATES.index("DLY_TRAIN"):
-                phase, code = "dly", int(dut.dly_code_o.value)
-            elif state == STATES.index("VREF_TRAIN"):
-                phase, code = "vref", int(dut.vref_code_o.value)
-            else:
+            if int(dut.u_seq.state_q.value) not in (STATES.index("DLY_TRAIN"),
+                                                    STATES.index("VREF_TRAIN")):
                 continue
-            self.trace.append((phase, code, bool(int(dut.u_meas_req.pass_o.value)),
-                               get_sim_time(unit="ps") / 1e6))
+            index = int(dut.u_eye_train.phase_q.value)
+            if index >= len(PHASES):
+                continue
+            phase = PHASES[index]
+            passed = [bool(int(dut.u_meas_req.pass_o.value) >> k & 1) for k in (0, 1)]
+            vref = int(dut.vref_code_o.value)
+            if phase == "dly":
+                code, ok = int(dut.dly_code_o.value), passed[CK_E]
+            elif phase == "height":
+                code, ok = vref, passed[CK_E] and passed[CK_O]
+            elif phase == "guard":
+                code, ok = [int(dut.dly_code_o.value), vref], passed[CK_E]
+            elif phase == "cko":
+                code, ok = [int(dut.cko_trim_o.value), vref], passed[CK_O]
+            else:
+                code, ok = vref, passed[CK_E] and passed[CK_O]
+            self.trace.append((phase, code, ok, get_sim_time(unit="ps") / 1e6))
 
     # register port
     async def write(self, name, value):
@@ -295,9 +317,16 @@ async def bring_up(dut, request):
         result["state"] = STATES[link.state()]
         for name in ("VREF_NULL", "PU_CODE", "PD_CODE", "DLY_CODE", "VREF_CODE", "SHIFT"):
             result[name.lower()] = await link.value(name)
-        for name, key in (("DLY_WINDOW", "dly"), ("VREF_WINDOW", "vref")):
+        for name, first, last in (("DLY_WINDOW", "dly_first", "dly_last"),
+                                  ("DLY_COARSE", "dly_first_coarse", "dly_last_coarse"),
+                                  ("VREF_WINDOW", "vref_first", "vref_last")):
             window = await link.value(name)
-            result[f"{key}_first"], result[f"{key}_last"] = window & 0x7F, (window >> 8) & 0x7F
+            result[first], result[last] = window & 0x7F, (window >> 8) & 0x7F
+        guard = await link.value("GUARD")
+        result["guard"], result["vref_coarse"] = guard & 0x3F, (guard >> 8) & 0x3F
+        result["cko_trim"] = await link.value("CKO_TRIM")
+        edges = await link.value("CKO_EDGES")
+        result["cko_first"], result["cko_last"] = edges & 0x3F, (edges >> 8) & 0x3F
 
         # times and trace
         result["cal_us"] = link.stage_us("CAL")
@@ -322,6 +351,19 @@ async def bring_up(dut, request):
 # ---------------------------------------------------------------------------------------------
 def _is_int(value):
     return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _trace_entry_ok(entry):
+    if not (isinstance(entry, list) and len(entry) == 4 and entry[0] in set(PHASES)
+            and isinstance(entry[3], (int, float)) and not isinstance(entry[3], bool)
+            and math.isfinite(entry[3])):
+        return False
+    code, passed = entry[1], entry[2]
+    if not isinstance(passed, bool):
+        return False
+    if entry[0] in LEVEL_PHASES:
+        return isinstance(code, list) and len(code) == 2 and all(_is_int(c) for c in code)
+    return _is_int(code)
 
 
 def read_results(path):
@@ -368,9 +410,7 @@ def read_results(path):
     if not isinstance(trace, list):
         raise bad("trace", "is not a list")
     for k, entry in enumerate(trace):
-        if not (isinstance(entry, list) and len(entry) == 4 and entry[0] in ("dly", "vref")
-                and _is_int(entry[1]) and isinstance(entry[2], bool)
-                and isinstance(entry[3], (int, float)) and math.isfinite(entry[3])):
+        if not _trace_entry_ok(entry):
             raise bad(f"trace entry {k}", f"is {entry!r}")
         result["trace"][k] = tuple(entry)
     return result
@@ -488,8 +528,9 @@ def run(factory, factory_arg, workdir, ctrl="all", allow_error=False, corner=Non
 # ---------------------------------------------------------------------------------------------
 PRINTED = {
     "all": ("err_code", "state", "vref_null", "pu_code", "pd_code", "dly_code", "vref_code",
-            "shift", "dly_first", "dly_last", "vref_first", "vref_last", "cal_us", "train_us",
-            "align_us", "lock", "err_words"),
+            "shift", "dly_first_coarse", "dly_last_coarse", "vref_coarse", "guard", "dly_first",
+            "dly_last", "vref_first", "vref_last", "cko_trim", "cko_first", "cko_last", "cal_us",
+            "train_us", "align_us", "lock", "err_words"),
     "cal": ("err_code", "state", "vref_null", "pu_code", "pd_code", "cal_us"),
 }
 

@@ -10,6 +10,7 @@ package ambl_pkg;
   localparam int unsigned ZQ_CODE_W   = 6;
   localparam int unsigned VREF_CODE_W = 6;
   localparam int unsigned DLY_CODE_W  = 7;
+  localparam int unsigned TRIM_CODE_W = 6;
   localparam int unsigned BST_W       = 5;
   localparam int unsigned BDLY_W      = 2;
   localparam int unsigned SHIFT_W     = 4;
@@ -19,9 +20,13 @@ package ambl_pkg;
   localparam logic [ZQ_CODE_W-1:0]   ZQ_CODE_MAX   = 6'd63;
   localparam logic [VREF_CODE_W-1:0] VREF_CODE_MAX = 6'd63;
   localparam logic [DLY_CODE_W-1:0]  DLY_CODE_MAX  = 7'd127;
+  localparam logic [TRIM_CODE_W-1:0] TRIM_CODE_MAX = 6'd63;
 
   // vref code 32 is vdd/2
   localparam logic [VREF_CODE_W-1:0] VREF_CODE_MID = 6'd32;
+
+  // trim code 32 is the nominal ck_o delay
+  localparam logic [TRIM_CODE_W-1:0] TRIM_CODE_MID = 6'd32;
 
   // -------------------------------------------------------------------------------------------
   // Wait counts (clk800 cycles unless named otherwise)
@@ -44,12 +49,16 @@ package ambl_pkg;
   localparam int unsigned DIV_RESET_CYCLES  = 8;
   localparam int unsigned RCK_ALIVE_EDGES   = 4;
 
-  // seq: time-outs, each above its stage's longest normal run
-  localparam int unsigned TIMEOUT_W              = 15;
+  // Seq's time-outs, each above its stage's longest normal run. A measurement costs 88 cycles
+  // (settle, 64 words, crossing) and a code step 4. The delay stage measures at most 644 times
+  // (128 coarse codes, 64 vref codes, 129 guarded codes and 97 ck_o trim codes, the last two
+  // at both guard levels) and walks at most about 8400 steps, about 90 000 cycles; the vref
+  // stage measures 64 codes and walks at most 158 steps, about 6300.
+  localparam int unsigned TIMEOUT_W              = 17;
   localparam int unsigned RCK_TIMEOUT_CYCLES     = 64;
   localparam int unsigned CAL_TIMEOUT_CYCLES     = 8192;
-  localparam int unsigned DLY_TIMEOUT_CYCLES     = 20000;
-  localparam int unsigned VREF_TIMEOUT_CYCLES    = 10000;
+  localparam int unsigned DLY_TIMEOUT_CYCLES     = 96000;
+  localparam int unsigned VREF_TIMEOUT_CYCLES    = 8192;
   localparam int unsigned ALIGN_TIMEOUT_CYCLES   = 2400;
   localparam int unsigned MISSION_TIMEOUT_CYCLES = 256;
   localparam int unsigned ABORT_TIMEOUT_CYCLES   = 1024;
@@ -60,8 +69,14 @@ package ambl_pkg;
   localparam logic [6:0]        PRBS_SEED = 7'h7f;
   localparam logic [WORD_W-1:0] MARKER    = 16'h1e6b;
 
-  // a word with more bit errors than this drops the checker's lock
-  localparam int unsigned LOCK_LOSS_BITS = 4;
+  // One checker a sampler, each on its own 8 bits of a word: ck_e's sampler gives the odd word
+  // bits, ck_o's the even ones. A phase of PRBS7 is PRBS7 of the same polynomial (127 is odd).
+  localparam int unsigned PHASE_W = WORD_W / 2;
+  localparam int unsigned CK_O    = 0;
+  localparam int unsigned CK_E    = 1;
+
+  // a phase word with more bit errors than this drops its checker's lock
+  localparam int unsigned LOCK_LOSS_BITS = 2;
 
   // Next 16 bits of x^7 + x^6 + 1, bit 0 first in time. hist[i] is b[n-7+i], so hist[6] is the
   // latest bit; the state after the word is its bits 15:9.
@@ -75,6 +90,13 @@ package ambl_pkg;
       h    = {w[i], h[6:1]};
     end
     return w;
+  endfunction
+
+  // next 8 bits of the same polynomial, for one sampler's phase
+  function automatic logic [PHASE_W-1:0] prbs7_phase_word(logic [6:0] hist);
+    logic [WORD_W-1:0] w;
+    w = prbs7_word(hist);
+    return w[PHASE_W-1:0];
   endfunction
 
   // -------------------------------------------------------------------------------------------
@@ -94,7 +116,9 @@ package ambl_pkg;
     ERR_VREF_TIMEOUT    = 4'd10,
     ERR_ALIGN_TIMEOUT   = 4'd11,
     ERR_MISSION_TIMEOUT = 4'd12,
-    ERR_ABORT_TIMEOUT   = 4'd13
+    ERR_ABORT_TIMEOUT   = 4'd13,
+    ERR_CKO_RANGE       = 4'd14,
+    ERR_GUARD_WINDOW    = 4'd15
   } err_e;
 
   // -------------------------------------------------------------------------------------------
@@ -117,8 +141,17 @@ package ambl_pkg;
     REG_DLY_WINDOW  = 8'h0a,
     REG_VREF_WINDOW = 8'h0b,
     REG_ERR_WORDS   = 8'h0c,
-    REG_ERR_BITS    = 8'h0d
+    REG_ERR_BITS    = 8'h0d,
+    REG_CKO_TRIM    = 8'h0e,
+    REG_CKO_EDGES   = 8'h0f,
+    REG_DLY_COARSE  = 8'h10,
+    REG_GUARD       = 8'h11
   } reg_addr_e;
+
+  // DLY_WINDOW holds the guarded window and DLY_COARSE the window at one vref level. CKO_EDGES
+  // holds the trim code found at the guarded window's first edge in bits 5:0 and at its last
+  // in bits 13:8, or the end code where a search stopped. GUARD holds the guard in bits 5:0
+  // and the vref code midway between the two guard levels in bits 13:8.
 
   // CTRL fields; start and clear read as 0
   localparam int unsigned CTRL_START     = 0;

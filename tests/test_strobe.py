@@ -4,6 +4,7 @@ The full figures (every code, every corner) come from benches/blocks/dly.py; the
 quick checks that run with make test.
 """
 import pathlib
+import re
 import shutil
 
 import numpy as np
@@ -235,7 +236,7 @@ def test_a_seeded_run_carries_a_draw_on_every_device(tmp_path, monkeypatch):
     from ambl import mismatch
     d = mismatch.draws_of(seen["text"])
     assert len(d) > 900 and all(v is not None for v in d.values())
-    assert "xstb.xdl.x31.ns3" in d and "xsb.ne3p" in {p.lower() for p in d}
+    assert "xstb.xdl.x31.ns3" in d and "xsb.ne5p" in {p.lower() for p in d}
     seen.clear()
     strobe.run_deck(text, tmp_path)
     assert "delvtrand" not in seen["text"]
@@ -360,7 +361,9 @@ def test_strb_buf_delays_at_tt(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     b = strobe.strb_buf_delays("tt", tmp_path)
     assert 25.0 < b["rx_r_ps"] < 36.0 and 25.0 < b["rx_f_ps"] < 36.0
-    assert 25.0 < b["buf_e_ps"] < 34.0 and 25.0 < b["buf_o_ps"] < 34.0
+    # 62.9 to 64.4 ps (ck_e) and 65.8 to 67.9 ps (ck_o) over the seeds of
+    # python3 benches/blocks/dly.py --corner tt
+    assert 55.0 < b["buf_e_ps"] < 75.0 and 55.0 < b["buf_o_ps"] < 75.0
 
 
 def test_tap_delays_take_dqs_rx_from_the_delays_run():
@@ -372,3 +375,196 @@ def test_tap_delays_take_dqs_rx_from_the_delays_run():
     r, f = strobe.tap_delays(walks, tin_r, tin_f, reads, {"rx_r_ps": 31.0, "rx_f_ps": 29.0})
     assert r == pytest.approx([321.0, 322.5])       # 31 + (spine - ry)
     assert f == pytest.approx([324.0, 322.5])       # 29 + (spine - ry)
+
+
+# ---------------------------------------------------------------------------------------------
+# ck_o trim
+
+def _cards(text, name):
+    """The cards of one subcircuit, continuation lines joined."""
+    joined = " ".join(ln[1:] if ln.startswith("+") else "\n" + ln for ln in text.splitlines())
+    lines = joined.splitlines()
+    start = [i for i, ln in enumerate(lines) if ln.split()[:2] == [".subckt", name]][0]
+    end = [i for i, ln in enumerate(lines) if i > start and ln.startswith(".ends")][0]
+    return [ln.split(";")[0].split() for ln in lines[start:end] if ln.strip()]
+
+
+def test_trim_code_32_is_bit_5_alone():
+    assert strobe.trim_bits(32) == [0, 0, 0, 0, 0, 1]
+    assert strobe.trim_bits(1) == [1, 0, 0, 0, 0, 0]
+    assert strobe.trim_bits(63) == [1] * 6
+    with pytest.raises(ValueError):
+        strobe.trim_bits(64)
+
+
+def test_strb_buf_ports_carry_the_trim_after_its_input():
+    cards = _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
+    assert cards[0][2:] == ["a"] + [f"trim_{k}" for k in range(6)] + ["ck_e", "ck_o", "vdd", "vss"]
+    beh = _cards((ROOT / "spice/beh/strb_buf.sp").read_text(), "strb_buf")
+    assert beh[0][2:] == cards[0][2:]
+
+
+def test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32():
+    """Bit k is 2^k unit loads (a one-fin pmos switch from the trimmed gate node, 0.035 fF and one
+    unit wire: the net's wire load and the route of the other units); ck_e's side carries the same
+    loads with bit 5 on and the rest off."""
+    cards = _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
+    units = {"o": {}, "e": {}}
+    for c in cards:
+        if c[0].startswith("Ns_"):
+            node, bit = c[0][3:].rsplit("_", 1)
+            bit = int(bit)
+            n = int(c[6].split("=")[1])
+            assert n == 2 ** bit and c[5] == "pmos_lvt"
+            assert c[7:] == [f"asej={{{n}*afin}}", f"adej={{{n}*afin}}", f"psej={{{n}*pfin}}",
+                             f"pdej={{{n}*pfin}}"]
+            assert c[1] == node and c[3] == f"{node}_m{bit}" and c[4] == "vdd"
+            units[node[0]][bit] = c[2]
+            cap = [x for x in cards if x[0] == f"Cl_{node}_{bit}"][0]
+            assert cap[1:3] == [f"{node}_m{bit}", "vss"] and cap[3] == f"{{{n}*0.035f*cfac}}"
+            wire = [x for x in cards if x[0] == f"Cw_{node}_m{bit}"][0]
+            assert wire[1:] == [f"{node}_m{bit}", "vss", "{0.15f*cfac*wlf}"]
+            route = [x for x in cards if x[0] == f"Cr_{node}_m{bit}"]
+            if n > 1:
+                assert route[0][1:4] == [f"{node}_m{bit}", "vss", f"{{{n - 1}*0.15f*cfac*wlf}}"]
+            else:
+                assert not route
+    assert units["o"] == {k: f"tb_{k}" for k in range(6)}
+    assert units["e"] == {k: ("vss" if k == 5 else "vdd") for k in range(6)}
+    inverters = {c[0]: c[1:3] for c in cards if c[0].startswith("Ntb")}
+    for k in range(6):
+        assert inverters[f"Ntb{k}p"] == inverters[f"Ntb{k}n"] == [f"tb_{k}", f"trim_{k}"]
+    # both sides are the same circuit but for the switches' gates
+    def side(x, first):
+        out = []
+        for c in cards:
+            if c[0].startswith(("Ns_", "Ntb")) or not (c[0].startswith((f"N{x}", f"Cf_{x}"))):
+                continue
+            words = [re.sub(rf"^{x}(\d)", r"n\1", w.replace(f"ck_{x}", "ck")) for w in c]
+            words[0] = re.sub(rf"^(N|Cf_){x}", r"\1", c[0])
+            out.append(" ".join("in" if w == first else w for w in words))
+        return sorted(out)
+    assert side("e", "p") == side("o", "q") and len(side("e", "p")) == 13
+
+
+def test_slice_takes_the_trim_right_after_the_vref_code():
+    from ambl import sims
+    text = (ROOT / "spice/parents/slice.sp").read_text()
+    for name in ("slice_rx", "slice"):
+        ports = _cards(text, name)[0][2:]
+        k = ports.index("vref_code_5")
+        assert ports[k + 1:k + 7] == [f"cko_trim_{j}" for j in range(6)], name
+    k = sims.RX_PORTS.index("vref_code_5")
+    assert sims.RX_PORTS[k + 1:k + 7] == [f"cko_trim_{j}" for j in range(6)]
+    lines = sims.receive_codes({"vref": 20}, 1000.0)
+    assert "Vck5 cko_trim_5 0 {vdd}" in lines and "Vck0 cko_trim_0 0 0" in lines
+
+
+def test_trim_sources_hold_a_code_and_step_with_a_ramp():
+    held = strobe.trim_lines()
+    assert held[5] == "Vtr5 cko_trim_5 0 {vdd}" and held[0] == "Vtr0 cko_trim_0 0 0"
+    lines = strobe.trim_lines(0, [(1000.0, 1), (1312.0, 32)])
+    assert lines[0] == "Vtr0 cko_trim_0 0 PWL(0 0 1000.000p 0 1010.000p {vdd} 1312.000p {vdd} 1322.000p 0)"
+    assert lines[5] == "Vtr5 cko_trim_5 0 PWL(0 0 1312.000p 0 1322.000p {vdd})"
+    assert lines[3] == "Vtr3 cko_trim_3 0 PWL(0 0)"
+
+
+def test_dc_view_keeps_the_split_and_the_first_inverters():
+    cards = _cards(strobe.dc_view((ROOT / "spice/cells/strb_buf.sp").read_text()), "strb_buf")
+    names = sorted(c[0].lower() for c in cards[1:] if not c[0].startswith("*"))
+    assert names == sorted(strobe.DC_KEEP)
+
+
+def _chain_waves(t, vdd, tap_r, tap_f, stage):
+    """ck_e's and ck_o's chains of strb_buf, each node a stage after the one before."""
+    T = strobe.T_PS
+    cols = []
+    for side, tap in (("e", tap_r), ("o", tap_f)):
+        for j, _ in enumerate(strobe.BUF_CHAIN[side]):
+            up = tap + stage * (j + 1)
+            wave = _square(t, up, up + T / 2, vdd)
+            cols.append(vdd - wave if j % 2 == 0 else wave)
+    return cols
+
+
+def test_buf_reading_follows_a_buffer_slower_than_half_a_period(monkeypatch):
+    """strb_buf taking 110 ps (over half a period) is read through its inner nodes."""
+    vdd, T = 0.7, strobe.T_PS
+    t = np.arange(0.0, 1700.0, 0.25)
+    stage = 110.0 / 8
+    cols = _buf_waves(t, vdd, rx=(30.0, 33.5), tap=(90.0, 86.0), buf=(110.0, 110.0))
+    rises = strobe.QUIET_PS + T / 4 + T * np.arange(6)
+    sp_r, sp_f = rises + 30.0 + 90.0, rises + T / 2 + 33.5 + 86.0
+    cols += _chain_waves(t, vdd, sp_r, sp_f, stage)
+    monkeypatch.setattr(strobe.spice, "read_wrdata", lambda p: (t * 1e-12, cols))
+    b = strobe.read_buf("buf.dat", vdd)
+    assert b["buf_e_ps"] == pytest.approx(110.0, abs=0.05)
+    assert b["buf_o_ps"] == pytest.approx(110.0, abs=0.05)
+
+
+def test_trim_figures_take_the_worst_delay_code_and_the_nearest_trim_code():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("dly", ROOT / "benches/blocks/dly.py")
+    dly = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(dly)
+    e = np.linspace(500.0, 700.0, 128)
+    o = e + np.linspace(2.0, -9.0, 128)
+    trim = 0.8 * (np.arange(64) - 32)
+    f = dly.trim_figures({"ck_e_ps": e, "ck_o_ps": o, "trim_ps": trim,
+                          "trim_switch_margin_ps": 30.0, "trim_buf_e_spread_ps": 0.1})
+    assert f["cko_skew_ps"] == pytest.approx(-9.0) and f["cko_skew_dly_code"] == 127
+    assert f["cko_code"] == 43 and f["cko_skew_left_ps"] == pytest.approx(-9.0 + 8.8)
+    assert f["cko_step_max_ps"] == pytest.approx(0.8)
+    assert f["cko_range_early_ps"] == pytest.approx(25.6)
+    assert f["cko_range_late_ps"] == pytest.approx(24.8)
+    assert f["cko_monotonic"] == 1 and f["cko_dead_code"] == -1
+    late = dly.trim_figures({"ck_e_ps": e, "ck_o_ps": o, "trim_ps": np.append(trim[:60], [np.nan] * 4),
+                             "trim_dead_code": 60, "trim_switch_margin_ps": 30.0,
+                             "trim_buf_e_spread_ps": 0.1})
+    assert late["cko_dead_code"] == 60 and late["cko_range_late_ps"] == pytest.approx(0.8 * 27)
+
+
+# every code at tt, whole load, delay code 64: python3 benches/blocks/dly.py --trim-sweep --corner tt
+TRIM_TT_PS = [
+    -13.38, -12.99, -12.60, -12.19, -11.76, -11.36, -10.95, -10.57, -10.01, -9.62, -9.21, -8.81,
+    -8.38, -7.98, -7.58, -7.17, -6.66, -6.25, -5.85, -5.46, -5.02, -4.63, -4.22, -3.82, -3.32,
+    -2.92, -2.52, -2.11, -1.70, -1.29, -0.88, -0.48, 0.00, 0.39, 0.81, 1.21, 1.63, 2.04, 2.43, 2.85,
+    3.31, 3.72, 4.12, 4.53, 4.95, 5.35, 5.77, 6.17, 6.63, 7.03, 7.44, 7.85, 8.26, 8.68, 9.08, 9.49,
+    9.95, 10.34, 10.76, 11.17, 11.59, 12.00, 12.40, 12.82]
+
+
+def test_the_table_codes_interpolate_the_full_sweep_within_two_fifths_of_a_step():
+    """The five codes follow the sweep within 0.14 ps; the binary bits' own spread (steps of 0.38
+    to 0.56 ps) is what the interpolation cannot follow."""
+    from scipy.interpolate import PchipInterpolator
+    codes = list(strobe.TABLE_CODES)
+    fit = PchipInterpolator(codes, [TRIM_TT_PS[c] for c in codes])
+    err = np.abs(fit(np.arange(strobe.NTRIM)) - np.array(TRIM_TT_PS))
+    steps = np.diff(TRIM_TT_PS)
+    assert err.max() < 0.4 * steps.min()
+    assert steps.min() > 0 and steps.max() < 2.0
+
+
+def test_the_table_decks_carry_a_seeds_draws_on_the_same_devices(tmp_path, monkeypatch):
+    from ambl import mismatch
+    seen = []
+
+    def stop(text, wd, **kw):
+        seen.append(text)
+        raise strobe.StrobeError("stop before ngspice")
+
+    monkeypatch.setattr(strobe.spice, "run", stop)
+    with pytest.raises(strobe.StrobeError):
+        strobe.cko_trim_table("ss", tmp_path, seed=2102)
+    with pytest.raises(strobe.StrobeError):
+        strobe.path_tap_delays("ss", tmp_path, seed=2102)
+    short, path = ({k.lower(): v for k, v in mismatch.draws_of(t).items()} for t in seen)
+    devices = [c for c in _cards((ROOT / "spice/cells/strb_buf.sp").read_text(), "strb_buf")
+               if c[0].startswith("N")]
+    assert sum(1 for k in short if k.startswith("xsb.")) == len(devices) == 52
+    assert "xsb.ns_o2p_0" in short and "xstb.xsd.nd4p" in short
+    assert "xstb.xdl.x31.ns3" in path
+    for k in set(short) & set(path):
+        assert short[k] == path[k]
+    assert {k for k in short if k.startswith("xstb.xrx.")} <= set(path)
+    assert "Vtr5 cko_trim_5 0 PWL(0 {vdd}" in seen[0]

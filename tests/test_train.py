@@ -27,14 +27,36 @@ ZQ_SETTLE = 32
 # Around the 64 words of a measurement: the request flop, two rck synchroniser flops and the
 # start edge, then two clk800 synchroniser flops, done, and the cycle that reads it.
 HANDSHAKE = 7
-CODE_CYCLES = WALK_STEP + 1 + TRAIN_SETTLE + MEAS_WORDS + HANDSHAKE
+MEASURE_CYCLES = 1 + TRAIN_SETTLE + MEAS_WORDS + HANDSHAKE
+CODE_CYCLES = WALK_STEP + MEASURE_CYCLES
+
+# a stage's own hand-over: seq's start, the sweep's end and its done
+STAGE_CYCLES = 4
 
 TOLERANCE_CYCLES = 4
 
 
-def sweep_cycles(start_code, codes, centre):
-    """One sweep: walk from start_code to 0, measure every code, walk back to the centre."""
-    return WALK_STEP * start_code + CODE_CYCLES * codes + WALK_STEP * (codes - 1 - centre)
+def stage_cycles(measures, steps):
+    """A training stage: every measurement, and every single code step walked."""
+    return STAGE_CYCLES + MEASURE_CYCLES * measures + WALK_STEP * steps
+
+
+def train_cycles(dly, vref, vref_start=32):
+    """The delay stage and the vref stage on a link whose eye has straight sides, with no skew
+    and no offset. The delay stage sweeps 128 delay codes and 64 vref codes, measures each end
+    of the guarded window at both levels, and at each edge measures the nominal trim and one
+    step out at one level and the nominal trim again at the other; the vref stage sweeps 64
+    codes."""
+    (dly_lo, dly_hi), (vref_lo, vref_hi) = dly, vref
+    coarse_centre = dly_lo + (dly_hi - dly_lo) // 2
+    level = vref_lo + (vref_hi - vref_lo) // 2
+    guard = (vref_hi - vref_lo) // 4
+    dly_steps = (127 + (127 - coarse_centre) + (coarse_centre - dly_lo) + 3 * (dly_hi - dly_lo)
+                 + (dly_hi - coarse_centre))
+    vref_steps = vref_start + 63 + (63 - level - guard) + 4 * 2 * guard + guard
+    delay = stage_cycles(128 + 64 + 2 * 2 + 2 * 3, dly_steps + vref_steps + 4)
+    vref = stage_cycles(64, level + 63 + (63 - level))
+    return delay + vref
 
 
 def cal_cycles(null, pu, pd):
@@ -60,10 +82,10 @@ class WindowLink:
             return self.bad_decision
         return self.replica.decision(sel_mid, sel_pd, pu_code, pd_code, vref_code)
 
-    def word(self, tx_word, dly_code, vref_code):
+    def word(self, tx_word, dly_code, vref_code, cko_code):
         if self.bad_word is not None:
             return self.bad_word
-        return self.receiver.word(tx_word, dly_code, vref_code)
+        return self.receiver.word(tx_word, dly_code, vref_code, cko_code)
 
 
 def window_link(path):
@@ -101,37 +123,58 @@ def check_bring_up(result, spec):
     vref_lo, vref_hi = spec["receiver"]["vref_window"]
     dly = dly_lo + (dly_hi - dly_lo) // 2
     vref = vref_lo + (vref_hi - vref_lo) // 2
+    guard = (vref_hi - vref_lo) // 4
     shift = (16 - (spec["receiver"]["offset"] + dly // 40)) % 16
 
     assert (result["err_code"], result["state"]) == ("NONE", "MISSION")
     assert (result["vref_null"], result["pu_code"], result["pd_code"]) == codes
     assert (result["dly_code"], result["vref_code"], result["shift"]) == (dly, vref, shift)
+    assert (result["dly_first_coarse"], result["dly_last_coarse"]) == (dly_lo, dly_hi)
+    assert (result["vref_coarse"], result["guard"]) == (vref, guard)
     assert (result["dly_first"], result["dly_last"]) == (dly_lo, dly_hi)
     assert (result["vref_first"], result["vref_last"]) == (vref_lo, vref_hi)
     assert result["lock"] is True and result["err_words"] == 0
+    assert (result["cko_trim"], result["cko_first"], result["cko_last"]) == (32, 32, 32)
 
-    train_cycles = sweep_cycles(0, 128, dly) + sweep_cycles(32, 64, vref)
-    assert result["train_us"] == pytest.approx(train_cycles * PERIOD_US,
+    cycles = train_cycles((dly_lo, dly_hi), (vref_lo, vref_hi))
+    assert result["train_us"] == pytest.approx(cycles * PERIOD_US,
                                                abs=TOLERANCE_CYCLES * PERIOD_US)
     assert result["cal_us"] == pytest.approx(cal_cycles(*codes) * PERIOD_US,
                                              abs=TOLERANCE_CYCLES * PERIOD_US)
     assert result["train_us"] < 40.0
 
+    # The guarded window's ends pass at both levels. At each edge the nominal trim passes and
+    # one step out fails at the level vref stands at, and the nominal trim passes at the other.
+    high, low = vref + guard, vref - guard
     trace = result["trace"]
     assert [(phase, code) for phase, code, _, _ in trace] == (
-        [("dly", c) for c in range(128)] + [("vref", c) for c in range(64)])
+        [("dly", c) for c in range(128)] + [("height", c) for c in range(64)]
+        + [("guard", [dly_lo, high]), ("guard", [dly_lo, low]), ("guard", [dly_hi, low]),
+           ("guard", [dly_hi, high])]
+        + [("cko", [32, high]), ("cko", [31, high]), ("cko", [32, low]), ("cko", [32, low]),
+           ("cko", [33, low]), ("cko", [32, high])]
+        + [("vref", c) for c in range(64)])
     for phase, code, passed, _ in trace:
-        lo, hi = (dly_lo, dly_hi) if phase == "dly" else (vref_lo, vref_hi)
-        assert passed == (lo <= code <= hi), f"{phase} code {code}"
+        if phase in ("dly", "height", "vref"):
+            lo, hi = (dly_lo, dly_hi) if phase == "dly" else (vref_lo, vref_hi)
+            assert passed == (lo <= code <= hi), f"{phase} code {code}"
+        elif phase == "guard":
+            assert passed, f"guard codes {code}"
+        else:
+            assert passed == (code[0] == 32), f"cko codes {code}"
     dly_times = [t for phase, _, _, t in trace if phase == "dly"]
     steps = {round((b - a) / PERIOD_US) for a, b in zip(dly_times, dly_times[1:])}
     assert steps == {CODE_CYCLES}
 
 
 def test_cycle_counts_solved_by_hand():
-    # the logic bench's full bring-up: both sweeps 18 244 cycles, calibration 3330
+    # The logic bench's full bring-up windows: the delay stage 202 measurements and 571 steps
+    # (delay 127 up, 82 to the coarse centre, 25 to 20, three times 50 between the guarded
+    # window's ends, 25 to the centre; vref 32 to 0, 63 up, 27 to 36, four level changes of
+    # 8, 4 to 32; the trim 4), the vref stage 64 and 126 (32 to 0, 63 up, 31 to 32),
+    # calibration 3330.
     assert CODE_CYCLES == 92
-    assert sweep_cycles(0, 128, 45) + sweep_cycles(32, 64, 32) == 18244
+    assert train_cycles((20, 70), (24, 41)) == 2 * 4 + 88 * 266 + 4 * 697 == 26204
     assert cal_cycles(35, 42, 45) == 3330
 
 
@@ -141,7 +184,7 @@ def test_bring_up_on_a_known_window(tmp_path):
     check_bring_up(result, BRING_UP)
     assert (result["vref_null"], result["pu_code"], result["pd_code"]) == (35, 42, 45)
     assert (result["dly_code"], result["vref_code"], result["shift"]) == (45, 32, 8)
-    assert result["train_us"] == pytest.approx(22.805, abs=0.005)
+    assert result["train_us"] == pytest.approx(32.755, abs=0.005)
     assert result["rck_phase_ps"] == 430
 
     # the results file holds what run() returned
@@ -155,6 +198,51 @@ def test_bring_up_on_another_window_and_rck_phase(tmp_path):
     check_bring_up(result, OTHER)
     assert (result["vref_null"], result["dly_code"], result["shift"]) == (31, 58, 10)
     assert result["rck_phase_ps"] == 1000 and result["corner"] == "tt"
+
+
+def test_bring_up_with_skew_and_offsets(tmp_path):
+    spec = copy.deepcopy(BRING_UP)
+    spec["receiver"].update(skew_ps=16.7, offset_e_mv=12.0, offset_o_mv=-9.0)
+    arg = link_file(tmp_path, **spec)
+    result = train.run(FACTORY, arg, tmp_path / "run")
+    assert (result["err_code"], result["state"], result["dly_code"]) == ("NONE", "MISSION", 45)
+    assert (result["dly_first"], result["dly_last"]) == (20, 70)
+
+    # at the coarse centre ck_e passes at vref codes 22 to 38 (its offset is 2.19 codes) and
+    # ck_o at 26 to 42, so the guard is 3 around 32; both samplers' window at the trained
+    # codes is 26 to 38
+    assert (result["vref_coarse"], result["guard"]) == (32, 3)
+    assert (result["vref_first"], result["vref_last"], result["vref_code"]) == (26, 38, 32)
+
+    # ck_o within one step of ck_e: 32 - 16.7 / 1.5 = 20.87 between the two edges
+    receiver = Receiver(**spec["receiver"])
+    assert (result["cko_first"], result["cko_last"], result["cko_trim"]) == (21, 20, 21)
+    assert abs(receiver.skew_left_ps(result["cko_trim"])) < receiver.cko_step_ps
+    assert result["lock"] is True and result["err_words"] == 0
+    assert result["train_us"] < 40.0
+
+    phases = [entry[0] for entry in result["trace"]]
+    assert phases == sorted(phases, key=["dly", "height", "guard", "cko", "vref"].index)
+
+    # each edge searched at the level vref stands at, and the code found checked once at the
+    # other level
+    cko = [(code, passed) for phase, code, passed, _ in result["trace"] if phase == "cko"]
+    want = [([code, 35], True) for code in range(32, 20, -1)]
+    want += [([20, 35], False), ([21, 29], True), ([21, 29], False), ([20, 29], True),
+             ([20, 35], True)]
+    assert cko == want
+
+
+def test_ck_o_past_the_trim_range(tmp_path):
+    spec = copy.deepcopy(BRING_UP)
+    spec["receiver"]["skew_ps"] = 50.0
+    arg = link_file(tmp_path, **spec)
+    with pytest.raises(train.TrainError, match="CKO_RANGE"):
+        train.run(FACTORY, arg, tmp_path / "strict")
+    result = train.run(FACTORY, arg, tmp_path / "run", allow_error=True)
+    assert (result["err_code"], result["state"]) == ("CKO_RANGE", "ERROR")
+    assert (result["cko_first"], result["cko_trim"], result["dly_code"]) == (0, 32, 45)
+    assert result["train_us"] is None
 
 
 # ---------------------------------------------------------------------------------------------
@@ -206,9 +294,13 @@ def test_unknown_ctrl(tmp_path):
 GOOD = {
     "failure": None, "ctrl": "all", "corner": None, "err_code": "NONE", "state": "MISSION",
     "vref_null": 35, "pu_code": 42, "pd_code": 45, "dly_code": 45, "vref_code": 32, "shift": 8,
-    "dly_first": 20, "dly_last": 70, "vref_first": 24, "vref_last": 41, "cal_us": 4.1625,
-    "train_us": 22.805, "align_us": 0.97875, "sim_us": 28.3, "lock": True, "err_words": 0,
-    "trace": [["dly", 0, False, 4.31], ["dly", 1, True, 4.425]],
+    "dly_first_coarse": 20, "dly_last_coarse": 70, "vref_coarse": 30, "guard": 4,
+    "dly_first": 20, "dly_last": 70, "vref_first": 26, "vref_last": 38, "cko_trim": 21,
+    "cko_first": 21, "cko_last": 20, "cal_us": 4.1625, "train_us": 36.06, "align_us": 0.97875,
+    "sim_us": 41.3, "lock": True, "err_words": 0,
+    "trace": [["dly", 0, False, 4.31], ["dly", 1, True, 4.425], ["height", 30, True, 20.1],
+              ["guard", [20, 34], True, 27.0], ["cko", [32, 26], True, 28.0],
+              ["vref", 0, False, 33.3]],
 }
 
 
@@ -220,8 +312,9 @@ def write(tmp_path, data):
 
 def test_good_results_file_reads(tmp_path):
     result = train.read_results(write(tmp_path, GOOD))
-    assert result["trace"] == [("dly", 0, False, 4.31), ("dly", 1, True, 4.425)]
-    assert result["train_us"] == 22.805
+    assert result["trace"][:2] == [("dly", 0, False, 4.31), ("dly", 1, True, 4.425)]
+    assert result["trace"][3:5] == [("guard", [20, 34], True, 27.0), ("cko", [32, 26], True, 28.0)]
+    assert (result["train_us"], result["cko_trim"], result["guard"]) == (36.06, 21, 4)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -236,6 +329,14 @@ def test_good_results_file_reads(tmp_path):
     ({"cal_us": float("nan")}, "cal_us"),
     ({"trace": [["dly", 0, 1, 4.31]]}, "trace entry 0"),
     ({"trace": [["dqs", 0, True, 4.31]]}, "trace entry 0"),
+    ({"trace": [["ofs", [32, 32], [True, False], 4.31]]}, "trace entry 0"),
+    ({"trace": [["guard", 32, True, 4.31]]}, "trace entry 0"),
+    ({"trace": [["guard", [32, 31, 30], True, 4.31]]}, "trace entry 0"),
+    ({"trace": [["cko", [32, 31], [True, True], 4.31]]}, "trace entry 0"),
+    ({"trace": [["height", [32, 31], True, 4.31]]}, "trace entry 0"),
+    ({"cko_trim": 64}, "cko_trim"),
+    ({"guard": 16}, "guard"),
+    ({"dly_last_coarse": -1}, "dly_last_coarse"),
 ])
 def test_garbled_results_file_fails(tmp_path, change, message):
     if change is None:
@@ -251,7 +352,8 @@ def test_garbled_results_file_fails(tmp_path, change, message):
         train.read_results(path)
 
 
-@pytest.mark.parametrize("key", ["failure", "state", "sim_us", "trace", "lock", "shift"])
+@pytest.mark.parametrize("key", ["failure", "state", "sim_us", "trace", "lock", "shift",
+                                 "cko_trim", "dly_first_coarse", "vref_coarse", "guard"])
 def test_results_file_without_a_field_fails(tmp_path, key):
     data = dict(GOOD)
     del data[key]
@@ -267,6 +369,10 @@ def test_judge():
         with pytest.raises(train.TrainError):
             train.judge({**GOOD, **change}, "all")
     train.judge({**GOOD, "err_code": "DLY_WINDOW", "state": "ERROR"}, "all", allow_error=True)
+    for err in ("CKO_RANGE", "GUARD_WINDOW"):
+        with pytest.raises(train.TrainError, match=err):
+            train.judge({**GOOD, "err_code": err, "state": "ERROR"}, "all")
+        train.judge({**GOOD, "err_code": err, "state": "ERROR"}, "all", allow_error=True)
     with pytest.raises(train.TrainError, match="DLY_TIMEOUT"):
         train.judge({**GOOD, "err_code": "DLY_TIMEOUT", "state": "ERROR"}, "all",
                     allow_error=True)

@@ -1224,94 +1224,191 @@ ten times in the rows and five more times in the fault. Then ck_o's trim moves t
 at its output stage, and the offset trim gets a bit 0 branch of its own and weights set from a
 code-by-code run. A sampler cell that costs no more to simulate than the present one is required.
 
-## Receiver trims, second build (recorded, not applied)
+## ck_o trim, attempt 2
 
-The second build of the receiver's trims stands on branch trims2 and is recorded in the history
-as the second parent of the merge commit "Receiver trims, second build, recorded without applying
-it". The tree on main does not hold it: its pytest run failed three tests of strb_buf (below) and
-the ck_o trim's circuit was still changing when the session's CI had to start. The figures below
-come from the runs named, made on that branch.
+The second build moves ck_o's trim to the rising edge at the output stage (doc/notes/strobe.md,
+"The ck_o trim"). Each side of strb_buf has two predrivers, one for each device of the output
+stage. The gate of the output pmos comes from a trimmed node (o2p) with pmos node-side switched
+loads, and two restoring inverters follow it. The attempts below failed on the way. Every figure
+is from `python3 sizing/cko_trim_sweep.py` (strb_buf with its whole load behind two inverters, no
+mismatch), from ambl.strobe.cko_trim_table, or from the dly bench as named.
+
+### A shared predriver with pmos switches never reached vdd
+- Seen: the sweep at tt, code 63, with the loads on the one predriver node (8:4 fins, 0.2 fF
+  units): the node rose only to 0.45 V and ck_e's predriver to 0.57 V.
+- Cause: a pmos switch passes the rising edge too once the node is above its threshold, and the
+  4-fin pull-up could not charge the loads within a half period.
+- Fix: two predrivers, the trimmed one with a pull-up of about five times its pull-down.
+
+### vss-end switches on the output pmos's gate cost delay and late reach
+- Seen: with 12:6 fins and 0.3 fF units the sweep gave -13.16 / +10.47 ps at ss and ck_e
+  80.4 ps from strb_buf's input; 0.45 fF gave -18.97 / +15.43 ps and a 39.7 ps high phase of ck_o
+  at code 63.
+- Cause: an off load leaves its capacitor in series with the private net on the node, about
+  half the on load, so the node is slow at code 0 and the top codes run out of the half period.
+- Fix: pmos switches on the node side, which leave only a drain when off.
+
+### The trimmed gate did not return to vdd within a short high phase
+- Seen: ambl.strobe.cko_trim_table at ss, seed 2102, with a 16:6 predriver and 0.1 fF units:
+  -19.53, -10.11, 0, +2.18 and +9.74 ps at codes 0, 16, 32, 48 and 63.
+- Cause: the strobe's high phase at strb_buf is about 64 ps under that seed, and the pull-up could
+  not recharge the loads within it, so each fall started lower.
+- Fix: 24 fins of pull-up against 5 of pull-down gave -22.86 / +19.34 ps in the same run.
+
+### ck_o stopped at code 63 with the output pmos on the trimmed node
+- Seen: the dly bench's delays run at ss, seed 2101 (`python3 benches/blocks/dly.py --corner ss`):
+  at code 63 ck_o rose only to 0.39 V before the trimmed gate was pulled back up.
+- Cause: the trimmed node had to swing the output pmos's gate far enough for ck_o to rise within
+  o1's phase, and at code 63 its slow edge ran out of it.
+- Fix: two restoring inverters (3:2 and 6:4) between the trimmed node and the output pmos, so the
+  node need only cross their trip level, and 28:6 fins with 0.035 fF units (sweep at ss: -19.29 /
+  +19.88 ps, ck_o high 54.7 ps at code 63).
+
+### The late reach at ss under seed 2102 stayed short of the skew
+- Seen: with 28:6 fins the dly bench at ss (`python3 benches/blocks/dly.py --corner ss`) read
+  -17.24 ps of skew at seed 2102 against 16.46 ps of late reach, so the best code was 63 and left
+  0.78 ps. ck_o ran at every code and seed of the four corners run (tt, ss, ss_cold, ff).
+- Cause: the strobe's high phase under that seed is short, so the trimmed node starts each fall
+  from below vdd at the top codes, and strb_buf's own draws add to the path's skew (the first
+  build read -15.25 ps there).
+- Fix, attempt 1: 44 fins of pull-up and 0.05 fF units gave +20.05 ps in ambl.strobe.cko_trim_table
+  under seed 2102, but the bench's scan at ss stopped ck_o at code 63 under seed 2101, where the
+  trimmed node reached only 0.25 V before o1 turned. A restoring inverter of 4:1 with 0.06 fF units,
+  for a trip level above that tail, gave +18.88 ps and stopped ck_o in the sweep with a 70 ps low
+  phase, as the 28:6 cell did there.
+- Fix, attempt 2: 40 fins of pull-up with the 0.035 fF units of the 28:6 cell (+18.63 ps in
+  ambl.strobe.cko_trim_table under seed 2102), the cell as it stands.
+
+### The bench read a code early and lost an edge
+- Seen: the first bench runs read code 32 0.36 ps earlier than code 31 at tt (seed 2101), and at
+  ss stopped with "the trim scan lost a ck_e edge".
+- Cause: most likely the trim bit's one-fin inverter, which drives bit 5's 32 switch fins, had not
+  finished when the read edge passed 20 ps after the bit's ramp. The unloaded output stage crossed
+  vdd/2 about 2 ps before its slow gate did, so the walk found no output edge after the gate's.
+- Fix: the inverters take about a fin for eight switch fins, the reading waits 30 ps after a
+  switch, and an output is sought from the node before its gate.
+
+### Figures
+`python3 benches/blocks/dly.py --corner C` gave the figures below over the four seeds of each
+corner (doc/notes/strobe.md, "The ck_o trim", section 5).
+
+| corner | worst skew before | worst skew left | largest step | reach early / late | CPU min |
+|---|---|---|---|---|---|
+| tt | 6.01 ps | 0.11 ps | 0.89 ps | 13.31 / 12.46 ps | 22.7 |
+| ss | 18.00 ps | 0.15 ps | 1.65 ps | 19.98 / 19.31 ps | 21.2 |
+| ss_cold | 8.85 ps | 0.20 ps | 1.31 ps | 17.99 / 17.12 ps | 22.4 |
+| ff | 4.42 ps | 0.11 ps | 0.58 ps | 9.71 / 8.99 ps | 22.8 |
+| ff_hot | 3.71 ps | 0.13 ps | 0.53 ps | 10.08 / 9.48 ps | 22.7 |
+
+ck_o ran at every code, corner and seed, every skew was left within one step, and ck_o's high
+phase with the whole load was at least 62.3 ps. Three aims are missed. At ss the late reach
+exceeds the worst skew (seed 2102) by 1.31 ps, not 2 ps. strb_buf takes about 64 / 67 ps at tt
+and 89 ps at ss from the spine tap, against 29 / 30 and 41 ps before the trim. The bench takes 21
+to 23 CPU minutes a corner on a shared machine, against about 18, and one call of
+ambl.strobe.cko_trim_table took 109 CPU s at ss, against about 90. The harsher source of the
+sizing sweep stops ck_o at code 63 at ss, which the whole path did not. ck_o also leaves strb_buf
+about 4 ps after ck_e at tt without mismatch, which the trim takes up.
+
+## Receiver trims, second build
+
+The second build takes back the first build's two checkers, ck_o's trim and the model's two
+trainings, with ck_o's trim rebuilt at its output stage (above, "ck_o trim, attempt 2"), the
+training's delay window centred at the middle half of the eye's height, and the sampler's offset
+trim left out. The sampler keeps its cell, so the offset is still left to the shared vref and the
+band takes 3 sigma / sqrt(2) of it. The build was made on branch trims2 and lands from its
+commit 6cf4472 with the changes of "Landing" below.
 
 ### What was built
-- Logic: one PRBS7 checker a sampler (the first build's); a coarse delay sweep on ck_e's
-  checker; a height sweep at the coarse centre on both checkers, whose window gives the level c
-  and the guard G, a quarter of its width; a guarded delay window, searched inward from each end
-  of the coarse window, where ck_e's bits pass at c + G and at c - G; ck_o's trim searched at that
-  window's two edges (at one level, then checked at the other) and set midway; the final vref
-  sweep on both checkers. The sampler offset trims of the first build were taken out. `python3
-  benches/logic.py` passed 36 of 36 cases and the mission time-out patch failed one; train_us read
-  33.4 to 36.8 us on CI's saved models of d90638a with a 0.6 ps linear trim table, and 35.3 us at
-  ss with ck_o 15.25 ps late.
-- ck_o trim, attempt 2 (the branch's design note of that name): the trim moved to the gate of
-  ck_o's output pmos, driven by its own predriver (40:6 fins) with six binary pmos-switched loads
-  on that node (a unit is a one-fin switch, 0.035 fF and one wire load) and two restoring
-  inverters after it, and the same loads tied at code 32 on ck_e's side. The dly bench on branch
-  commit b8da13a gave the table below (`python3 benches/blocks/dly.py --corner C`, by hand, not
-  through signoff): every seed's skew is left within one step, ck_o toggled at every code and
-  seed, and its shortest high phase with the whole load at codes 0, 32 and 63 was 62.3 ps.
-  strb_buf's own delay grew to about 64 ps at tt and 89 ps at ss (29 and 41 on main), and the
-  model's table (ambl.strobe.cko_trim_table, codes 0, 16, 32, 48 and 63 with monotone
-  interpolation) cost 109 CPU s a call at ss on a shared machine.
-
-  | corner | worst skew before | worst skew left | largest step | reach early / late | CPU min |
-  |---|---|---|---|---|---|
-  | tt | 6.01 ps | 0.11 ps | 0.89 ps | 13.31 / 12.46 ps | 22.7 |
-  | ss | 18.00 ps | 0.15 ps | 1.65 ps | 19.98 / 19.31 ps | 21.2 |
-  | ss_cold | 8.85 ps | 0.20 ps | 1.31 ps | 17.99 / 17.12 ps | 22.4 |
-  | ff | 4.42 ps | 0.11 ps | 0.58 ps | 9.71 / 8.99 ps | 22.8 |
-  | ff_hot | 3.71 ps | 0.13 ps | 0.53 ps | 10.08 / 9.48 ps | 22.7 |
-
-- Model: ck_o's trim table at every corner; the first training (no mismatch) gives the lane's
-  codes and the printed margin; the second training (dly seed 2102's skew of either sign from the
-  model's own strobe run under that seed's draws, and the corner's largest and smallest offset
-  draw on ck_e's and ck_o's samplers) runs with --second-training; a training that stops on a
-  window or range error prints the margin at its codes with the error's name.
+- Logic: one PRBS7 checker a sampler; the coarse delay sweep on ck_e's checker; a height sweep at
+  the coarse centre on both checkers, whose window gives the level c and the guard G, a quarter
+  of its width; the guarded delay window, searched inward from each end of the coarse one, where
+  ck_e's bits pass at c + G and at c - G; ck_o's trim searched at that window's two edges and set
+  midway; the final vref sweep on both checkers. Errors CKO_RANGE and GUARD_WINDOW. The logic
+  bench passed 36 of 36 cases (`python3 benches/logic.py`), and the mission time-out patch failed
+  one of them (doc/notes/logic.md).
+- Model: ck_o's trim table from ambl.strobe.cko_trim_table at every corner; the first training as
+  the lane runs it (no mismatch) gives the lane's codes and the printed margin. The second
+  training (dly seed 2102's skew from the block runs' own strobe run under that seed's draws, of
+  either sign, and the corner's largest and smallest offset draw on ck_e's and ck_o's samplers) is
+  built and runs on request (`python3 benches/lane.py --corner C --stop-before-deck
+  --second-training`, or `python3 -m ambl.budgets --corner C --second-training`). A training that
+  stops on a window or range error prints the margin at its codes with the error's name and exits
+  0.
 
 ### Budget at ss and ss_cold
-From `python3 benches/lane.py --corner C --stop-before-deck --second-training --jobs 2` on the
-branch's commit 93f8c36 (strb_buf of 3ab731e), beside main's figures (CI of d90638a).
+The first training's figures below come from `python3 benches/lane.py --corner C
+--stop-before-deck --second-training --jobs 2` on commit 93f8c36 (strb_buf of 3ab731e), the
+second training's from the same runs. The figures before the build (CI of commit d90638a) are
+beside them. The landed tree gave the same first training at both corners (below, "Landing").
 
-| corner | margin_ui on main | first training | delay code, trim | train_us | second training, late / early |
+| corner | margin_ui before | first training | delay code, trim | train_us | second training, late / early |
 |---|---|---|---|---|---|
 | ss | 0.128 | 0.241 | 32, 27 | 36.09 | CKO_RANGE, -0.127 / CKO_RANGE, 0.027 |
 | ss_cold | 0.189 | 0.187 | 18, 26 | 34.23 | CKO_RANGE, -0.169 / 0.265 |
 
-### timing_margin, attempt 7: the receiver's trims with the eye centred at half its height
-- Seen: on CI's saved model of d90638a at ss the trained instant sat 4 to 5 ps early of each
-  sampler's inner centre (0.129 UI at delay code 17 and 0.246 at code 19, with 16 aggressor
-  phases). The eye at one vref level is wide on its slow side and closes fast there as the level
-  moves, so the window's middle at one level lies early of its middle at the decision band.
-- Tried: the guarded delay window and ck_o's trim (above). At ss the margin rose from 0.128 to
-  0.241 UI; at ss_cold it stayed at 0.187 UI, since the trim lands on ck_o's own guarded centre,
-  which is not where the aggressors' worst phase leaves it the most room.
+### timing_margin, attempt 7: the receiver's trims with the eye centred at half height
+- Seen: at ss the trained instant sat 4 to 5 ps early of each sampler's inner centre on CI's
+  saved model of d90638a (margin 0.128 UI at delay code 17, 0.246 at code 19). The eye at one
+  vref level is wide on its slow side and closes fast there as the level moves, so the window's
+  middle at one level is early of the middle at the decision band.
+- Fix tried: the guarded delay window (above) and ck_o's trim. At ss the margin rose from 0.128
+  to 0.241 UI. At ss_cold it stayed at 0.187 UI, since the trim lands on ck_o's own guarded
+  centre, 3 to 4 ps from where the worst aggressor phase leaves it the most room.
 - What is left: the band at ss is 40.7 mV, of which 27.7 mV is 3 sigma / sqrt(2) of the
-  samplers' offset. With the delay code and ck_o's trim both free, a scan of delay codes and even
-  trim codes on CI's saved model of d90638a (strb_buf before the trim, a 0.6 ps linear table,
-  16 aggressor phases) reached 0.246 UI at ss and 0.238 UI at ss_cold, so no training rule
-  reaches 0.25 with that band. The sampler offset trim, which takes the band's offset term to
-  about one trim step, is the mend.
+  samplers' offset. The ceiling with the delay code and ck_o's trim both free is 0.246 UI at ss
+  and 0.238 UI at ss_cold (a scan of delay codes and even trim codes on CI's saved model of
+  d90638a, with the strb_buf before the trim, and a 0.6 ps trim), so no training rule reaches
+  0.25 with that band. The sampler offset trim, which takes the band's offset term to about one
+  trim step, is the mend.
 
-### What failed
-- pytest on the branch at commit 93f8c36 failed three tests of strb_buf. The cell
-  checker (tests/test_cells.py) read no wire load on the twelve nets between the trim's switches
-  and its capacitors, because each bit's wire stood as one capacitor of 2^k x 0.15 fF and the
-  checker reads the value 0.15f*cfac*wlf alone; splitting each into the net's wire load and the
-  route of the bit's other units, the same capacitance, mends it (branch commit 6cf4472, the
-  checker's test and the cell's structure test passing). Two tests of tests/test_strobe.py
-  failed on the cell of 3ab731e (strb_buf's delay, 63.0 ps at tt against 70 to 95, and a seeded
-  run's device names); the branch's commit 721f09b sets them to the new cell's figures. The
-  whole of pytest was not run again on the branch.
-- The second training ended on CKO_RANGE for both signs at ss and for the late sign at ss_cold.
-  The trim is found at the guarded window's edges, so each search must reach the skew plus half
-  the difference between the two samplers' guarded windows, and offsets of opposite sign at a
-  shared vref narrow one sampler's window past the trim's 19 ps.
-- Cost: one model run with the second training took 1086 CPU s at ss and 1201 at ss_cold on a
-  shared machine, against 585 s in CI of d90638a; without the second training the estimate is
-  about 900 s, and the dly bench took 21.2 to 22.8 CPU minutes a corner against 12.8 to 16.9,
-  which would take CI from about 90 to about 105 minutes.
+### The second training stops on the trim's range
+- Seen: with dly seed 2102's skew (16.53 ps at ss, 11.33 ps at ss_cold from the model's own
+  strobe runs) and the largest and smallest of the 32 offset draws (about +-24 mV), the second
+  training ended on CKO_RANGE for both signs at ss and for the late sign at ss_cold.
+- Cause: the trim is found at the guarded window's edges, so each search must reach the skew plus
+  half the difference between the two samplers' guarded windows. Offsets of opposite sign at a
+  shared vref narrow one sampler's window, and the search ran past the trim's 19 ps.
+- Fix: none in this build. The printed margin comes from the first training, and the second runs
+  only on request, until the offset trim takes the drawn offsets out of the windows.
 
-### Next steps
-The branch is close to landing as it stands: its pytest must pass whole, the lane must run
-clean at the trained codes at every corner, and CI must stay within its time, which asks for a
-cheaper model run and dly bench. The sampler offset trim must land before the second training can
-converge and before timing_margin can reach 0.25 UI at ss and ss_cold.
+### The cell checker read no wire load on the trim's nets
+- Seen: pytest on branch commit 93f8c36 failed three tests of strb_buf. tests/test_cells.py read
+  no wire load on the twelve nets between the trim's switches and its capacitors.
+- Cause: each bit's wire stood as one capacitor of 2^k x 0.15 fF, and the checker reads the value
+  0.15f*cfac*wlf alone.
+- Fix: each is split into the net's wire load and the route of the bit's other units, the same
+  capacitance (branch commit 6cf4472). Two tests of tests/test_strobe.py were set to the new
+  cell's delay and device names (branch commit 721f09b). `python3 -m pytest -n 4` then passed
+  whole on 6cf4472 (525 tests).
+
+### The patched model bench stops in the trim table
+- Seen: with the fault patch strb_buf_ck_o_stage (ck_o's output pull-up at 2 fins instead of 20)
+  on a copy of the landed tree, `python3 benches/lane.py --corner tt --stop-before-deck` stopped
+  with "trim code 48: no crossing within half a period" and exit 1.
+- Cause: ck_o rises so slowly that the table's read of code 48 finds no edge, so the model is
+  never built and training never runs. A crash is not a failed row, so signoff would count no
+  catch even where timing_margin passes.
+- Fix: none yet. The fault stays pending, as its row is missed at ss and ss_cold anyway.
+
+### Landing
+- The model reads ck_o's trim table at a 2 ps largest step instead of 1 ps
+  (ambl.sims.CKO_TMAX_PS). At ss without draws the table moved by at most 0.008 ps and the skew
+  by 0.04 ps, and the call took 69.9 CPU s against 101.5 (ambl.strobe.cko_trim_table, by hand on
+  a shared machine). The dly bench keeps 1 ps for its loaded run, since there seed 2102's own
+  skew moved by 0.15 ps at 2 ps.
+- rtl/ambl_pkg.sv's phase word is the first half of the whole word's function, so the PRBS7 loop
+  stands once. The logic bench passed 36 of 36 cases after it (435.5 CPU s with every core busy,
+  so its time-out in signoff/ambl.toml goes from 10 to 20 minutes).
+- The figures below come from the landed tree or the branch's commit 6cf4472 (the same circuits
+  and logic, the trim table at 1 ps), each by hand on a shared machine.
+
+| corner | run | margin_ui | delay code, trim | train_us | lane |
+|---|---|---|---|---|---|
+| tt | lane, 6cf4472 | 0.370 | 94, 24 | 35.50 | 272 bits, 0 errors, eye 393.3 mV and 0.764 UI, 0.201 pJ/bit, model 3.2 % off, 62.8 CPU min |
+| ss | lane, 6cf4472 | 0.241 | 32, 27 | 36.09 | 272 bits, 0 errors, eye 291.3 mV and 0.645 UI, 0.188 pJ/bit, model 5.6 % off, 57.4 CPU min |
+| ss_cold | model, 6cf4472 | 0.187 | 18, 26 | 34.23 | not run by hand |
+| ff | model, landed | 0.466 | 29, 15 | 38.12 | not run by hand |
+| ff_hot | model, landed | 0.473 | 82, 21 | 37.87 | not run by hand |
+
+`python3 benches/lane.py --corner C` gave the lane rows and `--stop-before-deck` the model rows.
+At ff and ff_hot training takes 38 us of its 40, because the wide eyes make every sweep long.
