@@ -510,5 +510,6 @@ own trims, built with the second build of the trims; the sampler offset trim of 
      - ``tests/test_train_twice.py::test_a_ck_o_fifty_ps_late_ends_with_a_margin_and_the_error_name``,
        ``tests/test_train.py::test_garbled_results_file_fails``. The fault stays pending while its
        row fails without it (pending ``ambl:faults:strb_buf_ck_o_stage``). With the patch on the
-       trimmed strb_buf the model bench at tt still stops before training, in ck_o's trim table
-       (design notes, "The patched model bench stops in the trim table").
+       trimmed strb_buf the model bench prints -1.0 UI at ff and ff_hot and stops before training,
+       in ck_o's trim table, at tt, ss and ss_cold (CI, commit 3dc577b; design notes, "The
+       patched model bench stops in the trim table").

@@ -13,8 +13,9 @@ source and drain junction geometry for its fins (spice/junction.sp).
 
 The transistor lane runs PRBS7 through the slice and the interposer at all five corners in CI. The
 impedance is calibrated by a replica of the driver's own segments and a sampler used as comparator,
-searched by the synthesisable SystemVerilog logic (rtl/), which also trains the strobe delay and
-the reference voltage and aligns the received word. The link model (ambl/) is built at each corner
+searched by the synthesisable SystemVerilog logic (rtl/), which also trains the strobe delay, the
+ck_o trim in strb_buf and the reference voltage, with one checker a sampler, and aligns the
+received word. The link model (ambl/) is built at each corner
 from block runs made at that corner, the logic trains against it in cocotb, and the lane runs at
 the codes that training found. The wire-load sweep and the logic's layout flow come next. What is
 not met or not built yet stands in signoff/pending, which CI prints.
@@ -51,66 +52,67 @@ Mismatch (10 mV threshold sigma a transistor, ambl/mismatch.py) is applied in th
 sampler-offset runs only, over named fixed seeds; the lane runs without it.
 
 The transistor lane at each corner is given first, from the schematic. The figures come from CI's
-run of commit 51dd67f, whose sign-off bench lane makes the same run as `make lane CORNER=C` (equal
+run of commit 3dc577b, whose sign-off bench lane makes the same run as `make lane CORNER=C` (equal
 to `python3 benches/lane.py --corner C`). A short run proves no low error rate: the bit counts
 below are all that was simulated. Each run is made with the collapsed driver, a 2 ps largest
-step and 17 words sent. The driver, delay and vref codes and the word's bit shift are those that
-the logic found on the model in the same run. div8's reset is released half a strobe period after
-a ck_e edge, as the model assumes, and the words are compared at seq's shift. The eye height is
-read at each sampler's sampling instant, its clock's crossing plus the sampler's instant measured
-in the same run, and the height weighted over the sampler's window is given in brackets. The last
-column alone comes from the link model: its eye at the same instants and the model's difference
-from the lane (row model_agreement).
+step and 17 words sent. The driver, delay, ck_o trim and vref codes and the word's bit shift are
+those that the logic found on the model in the same run. div8's reset is released half a strobe
+period after a ck_e edge, as the model assumes, and the words are compared at seq's shift. The eye
+height is read at each sampler's sampling instant, its clock's crossing plus the sampler's instant
+measured in the same run, and the height weighted over the sampler's window is given in brackets.
+The last column alone comes from the link model: its eye at the same instants and the model's
+difference from the lane (row model_agreement).
 
-| corner | bits sent / compared | errors | eye height at the sampling instant (weighted over the window) | eye width | energy | CPU s a bit (deck) | CPU min (whole bench) | codes from the logic: pu/pd, delay, vref, shift | model's difference |
+| corner | bits sent / compared | errors | eye height at the sampling instant (weighted over the window) | eye width | energy | CPU s a bit (deck) | CPU min (whole bench) | codes from the logic: pu/pd, delay, ck_o trim, vref, shift | model's difference |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 272 / 272 | 0 | 373.2 mV (375.2) | 0.764 UI | 0.193 pJ/bit | 9.88 | 57.5 | 42/42, 60, 31, 3 | 2.6 % |
-| ss | 272 / 272 | 0 | 271.2 mV (271.1) | 0.661 UI | 0.181 pJ/bit | 9.29 | 54.2 | 52/52, 17, 32, 3 | 6.2 % |
-| ss_cold | 272 / 272 | 0 | 279.4 mV (274.6) | 0.645 UI | 0.175 pJ/bit | 10.35 | 60.6 | 51/50, 37, 32, 3 | 5.2 % |
-| ff | 272 / 272 | 0 | 483.4 mV (481.2) | 0.834 UI | 0.213 pJ/bit | 10.45 | 61.4 | 34/34, 55, 31, 3 | 2.7 % |
-| ff_hot | 272 / 272 | 0 | 520.8 mV (517.9) | 0.824 UI | 0.219 pJ/bit | 9.93 | 57.0 | 34/34, 30, 31, 3 | 1.5 % |
+| tt | 272 / 272 | 0 | 393.3 mV (394.2) | 0.764 UI | 0.201 pJ/bit | 9.01 | 57.8 | 42/42, 94, 24, 31, 2 | 3.2 % |
+| ss | 272 / 272 | 0 | 291.3 mV (288.0) | 0.645 UI | 0.188 pJ/bit | 8.39 | 54.5 | 52/52, 32, 27, 31, 4 | 5.6 % |
+| ss_cold | 272 / 272 | 0 | 283.6 mV (277.7) | 0.613 UI | 0.181 pJ/bit | 9.43 | 60.6 | 51/50, 18, 26, 30, 3 | 6.3 % |
+| ff | 272 / 272 | 0 | 509.9 mV (506.4) | 0.834 UI | 0.221 pJ/bit | 9.24 | 60.4 | 34/34, 29, 15, 31, 3 | 2.3 % |
+| ff_hot | 272 / 272 | 0 | 492.0 mV (490.2) | 0.824 UI | 0.229 pJ/bit | 9.16 | 58.0 | 34/34, 82, 21, 31, 2 | 1.9 % |
 
 The limits are 0 errors in at least 254 bits at every corner, an eye of at least 180 mV and
 0.5 UI at ss and ss_cold, at most 0.8 pJ/bit at tt (0.5 stretch) and the model's eye within 20 %
 of the lane's at every corner. The budget is 10 CPU s a bit at tt and 60 CPU minutes for the
-whole bench at any corner: in this run, with every core of the machine busy, ss_cold and ff took
-60.6 and 61.4 CPU minutes. CI's run of commit d90638a, whose circuits and benches are those of
-51dd67f (only make crossed and documents changed), gave the same errors, eyes, energies and
-codes, and the lanes took 8.58 to 9.52 CPU s a bit in the deck (9.05 at tt) and 51.0 to 56.6 CPU
-minutes a bench, within the budget. Both aggressors switch (PRBS9) in every run. The boost is 3 segments at one unit of delay (ambl/sims.py). The serializer's final mux,
-boost_dly's last stages and predrv were changed in this landing for the transmit chain's
-intersymbol interference (doc/notes/tx.md), which widened the eye at ss from 0.604 to 0.661 UI.
+whole bench at any corner. In this run, with every core of the machine busy, ss_cold and ff
+took 60.6 and 60.4 CPU minutes. Both aggressors switch (PRBS9) in every run. The boost is 3
+segments at one unit of delay (ambl/sims.py). Against the run of commit 51dd67f, before the
+receiver's trims, the eye at ss grew from 271.2 to 291.3 mV and its width went from 0.661 to
+0.645 UI, ss_cold's from 0.645 to 0.613 UI, and strb_buf's trim raised the energy at tt from
+0.193 to 0.201 pJ/bit.
 
-The link model and training at each corner follow, from the lane runs of CI's run of commit
-51dd67f (the model part that the sign-off bench model repeats). The margins come from the model,
-and the codes and training time from the logic's RTL trained against it. Each row is `python3
-benches/lane.py --corner C --stop-before-deck`, the sign-off bench model: the block runs of the
-corner, the model built from them, and calibration and eye training of the real logic in cocotb
-against it. The margin is an estimate at 1e-12 that assumes 1 ps rms random jitter and 1 mV rms
-input noise (doc/notes/model.md). It is the worst over the aggressors' phase across one UI, with
-the sampler offset that the shared vref leaves (3 sigma / sqrt(2), sigma from 32 mismatch draws
-at the corner), and the margin at the lane's own aggressor phase is given beside it.
+The link model and training at each corner follow, from the sign-off bench model in CI's run of
+commit 3dc577b. The margins come from the model, and the codes and training time from the
+logic's RTL trained against it. Each row is `python3 benches/lane.py --corner C
+--stop-before-deck`: the block runs of the corner, the model built from them, and calibration and
+eye training of the real logic in cocotb against it, without mismatch, as the lane runs. The
+margin is an estimate at 1e-12 that assumes 1 ps rms random jitter and 1 mV rms input noise
+(doc/notes/model.md). It is the worst over the aggressors' phase across one UI, with the sampler
+offset that the shared vref leaves (3 sigma / sqrt(2), sigma from 32 mismatch draws at the
+corner), and the margin at the lane's own aggressor phase is given beside it.
 
-| corner | codes from the logic: pu / pd, delay, vref, shift | training time | offset sigma (32 draws) | timing margin at 1e-12, worst phase | worst phase | at the lane's phase | at wlf = 2 (stretch) |
+| corner | codes from the logic: pu / pd, delay, ck_o trim, vref, shift | training time | offset sigma (32 draws) | timing margin at 1e-12, worst phase | worst phase | at the lane's phase | at wlf = 2 (stretch) |
 |---|---|---|---|---|---|---|---|
-| tt | 42 / 42, 60, 31, 3 | 22.74 us | 12.86 mV | 0.312 UI | 31.7 ps | 0.394 UI | 0.291 UI |
-| ss | 52 / 52, 17, 32, 3 | 22.95 us | 13.04 mV | 0.128 UI | 70.8 ps | 0.194 UI | 0.065 UI |
-| ss_cold | 51 / 50, 37, 32, 3 | 22.85 us | 12.71 mV | 0.189 UI | 61.0 ps | 0.255 UI | 0.017 UI |
-| ff | 34 / 34, 55, 31, 3 | 22.76 us | 12.88 mV | 0.408 UI | 9.8 ps | 0.497 UI | 0.310 UI |
-| ff_hot | 34 / 34, 30, 31, 3 | 22.89 us | 13.52 mV | 0.401 UI | 68.4 ps | 0.429 UI | 0.365 UI |
+| tt | 42 / 42, 94, 24, 31, 2 | 35.50 us | 12.86 mV | 0.370 UI | 31.7 ps | 0.419 UI | 0.348 UI |
+| ss | 52 / 52, 32, 27, 31, 4 | 36.09 us | 13.04 mV | 0.241 UI | 70.8 ps | 0.275 UI | none: stops in the trim table |
+| ss_cold | 51 / 50, 18, 26, 30, 3 | 34.23 us | 12.71 mV | 0.187 UI | 61.0 ps | 0.223 UI | none: stops in the trim table |
+| ff | 34 / 34, 29, 15, 31, 3 | 38.12 us | 12.88 mV | 0.466 UI | 9.8 ps | 0.512 UI | 0.336 UI |
+| ff_hot | 34 / 34, 82, 21, 31, 2 | 37.87 us | 13.52 mV | 0.473 UI | 17.1 ps | 0.502 UI | 0.454 UI |
 
 The limits are 40 us and 0.25 UI at every corner. The margin is missed at ss and ss_cold. The
-transmit repairs of this landing took the edge spread at dq at ss from 24.6 to 18.8 ps (`make tx
-CORNER=ss`, against 7.6 ps behind an ideal 50 ohm source) and the model's intersymbol interference
-from 27.1 to 19.7 ps, but training centres the window of delay codes where the whole word passes,
-the overlap of both samplers' windows, and its centre lands 5 to 12 ps from the middle of either
-sampler's eye at the worst phase. Per-sampler checkers and the ck_o trim are the mend and stand on
-the pending list. A first build of them, with the sampler offset trims and the model's two
-trainings, is kept in the history but not applied, because its model runs did not finish at ss
-and ss_cold and its CI would have run past 120 minutes (doc/design-notes.md, "Receiver trims,
-first build"). Six design attempts are recorded in doc/design-notes.md ("timing_margin is
-missed at ss and ss_cold"). `make budget CORNER=ss` prints the timing and voltage budgets behind
-the margin.
+logic now trains each sampler on its own checker: the delay window is searched at the middle half
+of the eye's height on ck_e's bits, and ck_o's trim in strb_buf is set from that window's edges
+on ck_o's bits. That took the margin at ss from 0.128 to 0.241 UI, while ss_cold stays at 0.187
+(0.189 before). Of the band's 40.7 mV at ss, 27.7 mV is the samplers' offset that the shared
+vref leaves, so even with the delay code and ck_o's trim both free the model reaches only 0.246
+and 0.238 UI. A sampler offset trim is the mend. Three attempts at it are recorded and none
+lands, so timing_margin stays pending with seven recorded attempts (doc/design-notes.md,
+"timing_margin is missed at ss and ss_cold", "Receiver trims, second build" and "Sampler offset
+trim, attempt 3"). A second training, with the worst dly seed's skew and drawn offsets, runs on
+request (`--second-training`) and is not yet counted. At wlf = 2 the model bench stops in ck_o's
+trim table at ss and ss_cold, because strb_buf's trim loads are mostly wire (doc/design-notes.md,
+"strb_buf's trim stops the strobe at doubled wire loads"), which the wire-load work must mend.
+`make budget CORNER=ss` prints the timing and voltage budgets behind the margin.
 
 The block figures follow. They come from the schematic unless the column "from" says
 otherwise, and "calculated" marks a closed form.
@@ -126,11 +128,12 @@ otherwise, and "calculated" marks a closed form.
 | calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | schematic | `python3 benches/blocks/zq.py --corner C` (CI) |
 | codes found by zq_cal (pull-up, pull-down, offset null) | 41 to 42, 41 to 42, 28 to 36 at tt; 52 to 53, 52, 28 to 37 at ss; 33 to 34, 33 to 34, 29 to 37 at ff | a code 0 or 63 is an error | schematic, searched by the RTL | as above |
 | return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | schematic | as above, at ss and ss_cold |
-| logic bench (cocotb on Icarus) | 0 failed of 27 | 0 failed of at least 5 | RTL | `python3 benches/logic.py` (CI) |
-| strobe delay step (largest over 4 mismatch seeds) | 1.75 ps tt, 2.71 ss, 2.81 ss_cold, 1.23 ff, 1.17 ff_hot | at most 4 ps | schematic | `python3 benches/blocks/dly.py --corner C` (CI) |
-| strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.2 ss, 275.6 ss_cold, 104.3 ff, 112.5 ff_hot | at least 94 ps | schematic | as above |
+| logic bench (cocotb on Icarus) | 0 failed of 36 | 0 failed of at least 5 | RTL | `python3 benches/logic.py` (CI) |
+| strobe delay step (largest over 4 mismatch seeds) | 1.77 ps tt, 2.72 ss, 2.83 ss_cold, 1.23 ff, 1.20 ff_hot | at most 4 ps | schematic | `python3 benches/blocks/dly.py --corner C` (CI) |
+| strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.1 ss, 275.5 ss_cold, 104.2 ff, 112.5 ff_hot | at least 94 ps | schematic | as above |
 | strobe delay monotonic | 1 at every corner and seed | 1 | schematic | as above |
-| strobe duty-cycle distortion (largest over 4 seeds; without mismatch) | 6.00 ps tt, 16.06 ss, 10.31 ss_cold, 3.93 ff, 4.89 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | schematic | as above, and `--nominal` |
+| strobe duty-cycle distortion at trim code 32 (largest over 4 seeds; without mismatch, before the trim) | 6.01 ps tt, 18.00 ss, 8.85 ss_cold, 4.42 ff, 3.71 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | schematic | as above, and `--nominal` (run before the trim) |
+| ck_o trim: largest skew before it, largest left at the best code, largest step, reach early / late | 6.01 / 0.11 / 0.89 ps, 13.31 / 12.46 ps tt; 18.00 / 0.15 / 1.65 ps, 19.98 / 19.31 ps ss; 8.85 / 0.20 / 1.31 ps, 17.99 / 17.12 ps ss_cold; 4.42 / 0.11 / 0.58 ps, 9.71 / 8.99 ps ff; 3.71 / 0.13 / 0.53 ps, 10.08 / 9.48 ps ff_hot; ck_o's high phase at least 62.3 ps | skew left within one step, step at most 2 ps (architecture) | schematic | as above |
 | strb_buf hysteresis | 0.0 mV at every corner | none (R4) | schematic | as above |
 | driver, segments on for 50 ohm (pull-up / pull-down) | 43/43 tt, 53/53 ss, 52/52 ss_cold, 34/34 ff, 35/36 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration | schematic | `python3 benches/blocks/drv.py --corner C` |
 | driver and route at the pad, high / low, ss | 135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2 (ss_cold 160.6 / 136.8 fF) | at most 170 fF at wlf = 2 (DR6, P5) | schematic | `python3 benches/blocks/drv.py --corner ss` (and ss_cold) |
@@ -156,16 +159,16 @@ crossing, and return_loss met at both ss crossings. channel_loss, specified at t
 missed as at the locked corners. doc/notes/crossed.md gives every run with its command and
 commit, and doc/notes/crossed-BENCH.txt keeps what signoff printed.
 
-The sign-off run of commit 51dd67f (`bash .ci/run` on a clean clone, 104.0 minutes; 93.7 minutes
-for commit d90638a, whose circuits and benches are the same, with the same rows met and missed) met 18 of the
-22 rows: the lane rows at the trained codes (lane_tt, lane_errors, lane_bits, eye_height,
+The sign-off run of commit 3dc577b (`bash .ci/run` on a clean clone, 108.4 minutes) met 18 of
+the 22 rows: the lane rows at the trained codes (lane_tt, lane_errors, lane_bits, eye_height,
 eye_width, energy), model_agreement and train_time at every corner, channel_loss,
 sampler_resolve, dly_step, dly_range, dly_monotonic, zq_pull_up and zq_pull_down (every seed),
 return_loss, logic_failures and logic_tests. Its rebuilt check passed. timing_margin is missed at
-ss and ss_cold, and the flow rows are not built. The model's fault (strb_buf_ck_o_stage) acts on
-timing_margin, which fails without it at ss and ss_cold, so signoff counts no catch and the fault
-stands on the pending list. It ended SIGNOFF OPEN, exit 0. Every other row, bench, cell and fault not met
-or not built stands in signoff/pending with its reason.
+ss and ss_cold, and the flow rows are not built. Two of the three faults were caught. The model's
+fault (strb_buf_ck_o_stage) acts on timing_margin, which fails without it at ss and ss_cold, so
+signoff counts no catch and the fault stands on the pending list. It ended SIGNOFF OPEN, exit 0.
+Every other row, bench, cell and fault not met or not built stands in signoff/pending with its
+reason.
 
 ## 3 Set-up and use
 

@@ -1384,11 +1384,28 @@ beside them. The landed tree gave the same first training at both corners (below
 ### The patched model bench stops in the trim table
 - Seen: with the fault patch strb_buf_ck_o_stage (ck_o's output pull-up at 2 fins instead of 20)
   on a copy of the landed tree, `python3 benches/lane.py --corner tt --stop-before-deck` stopped
-  with "trim code 48: no crossing within half a period" and exit 1.
-- Cause: ck_o rises so slowly that the table's read of code 48 finds no edge, so the model is
-  never built and training never runs. A crash is not a failed row, so signoff would count no
-  catch even where timing_margin passes.
-- Fix: none yet. The fault stays pending, as its row is missed at ss and ss_cold anyway.
+  with "trim code 48: no crossing within half a period" and exit 1. In CI's run of commit 3dc577b
+  the patched model bench stopped the same way at tt, and at ss and ss_cold on strb_buf's output
+  at code 32, while at ff and ff_hot it ran through and printed a margin of -1.0 UI.
+- Cause: at the three slower corners ck_o rises so slowly that the table's read finds no edge,
+  so the model is never built and training never runs.
+- Fix: none yet. At ff and ff_hot the slip is a failed margin, so the fault can be caught there
+  once timing_margin passes at every corner. It stays pending while its row is missed at ss and
+  ss_cold.
+
+### strb_buf's trim stops the strobe at doubled wire loads
+- Seen: in CI's run of commit 3dc577b the model bench at wlf = 2 stopped at ss ("strb_buf output
+  of input edge 3: no crossing within half a period") and at ss_cold ("trim code 63: no crossing
+  within half a period"), both in ck_o's trim table, so timing_margin_wl2 has no figure there.
+  Before the trim it read 0.065 and 0.017 UI (CI, commit 51dd67f).
+- Cause: a trim unit is 0.035 fF of its own and one wire load of 0.15 fF x wlf, and the route
+  of the bit's other units counts a wire load a unit as well. The load on each trimmed node is
+  about four fifths wire, so doubling the wire loads nearly doubles it. ck_e's side, tied at code
+  32, carries the same loads, and at ss the trimmed gates can no longer swing within the strobe's
+  high phase.
+- Fix: none in this landing. The wire-load issue must give each bit one route rather than one a
+  unit, so that the trim's own capacitance dominates and its reach moves little with wlf, and
+  check ck_o at every code at wlf = 2.
 
 ### Landing
 - The model reads ck_o's trim table at a 2 ps largest step instead of 1 ps
@@ -1412,3 +1429,63 @@ beside them. The landed tree gave the same first training at both corners (below
 
 `python3 benches/lane.py --corner C` gave the lane rows and `--stop-before-deck` the model rows.
 At ff and ff_hot training takes 38 us of its 40, because the wide eyes make every sweep long.
+CI's run of commit 3dc577b (`bash .ci/run` on a clean clone, 108.4 minutes, exit 0, SIGNOFF
+OPEN) gave the same codes, margins and training times at every corner and the same lanes at tt
+and ss, and met the same 18 of 22 rows as before the build. Its pytest passed 525 tests. The run
+took 15 minutes more than that of commit d90638a (doc/ci-budget.md), over the 100 aimed at.
+
+## Sampler offset trim, attempt 3 (recorded, not applied)
+
+The third attempt stands on branch ofs3 (head 638042c) and is not in this tree. Each side of the
+StrongARM holds five binary pull-up branches onto its integrating node (a pmos of 2^k fins from
+vdd in series with unit/2^k, 150 kohm on xp and 110 kohm on xn) and the upper half one base
+unit. The eleven ports are active low and static, and code 32 leaves every branch off. The
+figures below come from `python3 benches/blocks/sampler.py` at the corner named, on that branch,
+beside the cell of this tree.
+
+| figure | cell of this tree | attempt 3 |
+|---|---|---|
+| range about code 32, tt | none | +57.2 mV (code 1) and -27.7 mV (code 48) |
+| largest and smallest step read, tt | none | 6.99 and 1.20 mV |
+| offset over 30 seeds, sigma and largest, tt | 16.47 and 40.07 mV | 0.71 and 2.08 mV left after trimming |
+| resolve at code 32, tt, ss and ss_cold | 28.94, 36.95, 38.52 ps | 38.83, 47.06, 53.17 ps |
+| resolve at code 0, ss and ss_cold | none | 67.11 and 74.07 ps |
+| aperture, tt (`python3 -m ambl.samplerfig --corner tt --draws 2`) | 9.75 ps | 16.25 ps |
+| sampler bench CPU, tt and ss | 11.4 and 2.9 min | about 33 and 5.0 min |
+
+- Seen: the lower half ends near -28 mV, and above code 50 the trip after a 1 lies below -170 mV
+  at tt, so the sampler holds its last decision. At code 63 no trip was found at ss or ss_cold.
+  The steps at the carry into bit 4 are 7 mV, code 32 reads +5 mV, resolve at code 0 exceeds
+  60 ps at ss and ss_cold, and the bench takes about 33 CPU minutes at tt against its 20.
+- Cause: inn stays at vref, so a current added to one integrating node moves the trip by about
+  k ln(1 + dI/I). A constant current into xn at tt gave -2.6, -11.2 and -54.8 mV for 2, 8 and
+  32 uA and no trip within 170 mV for 64 uA, which puts k near 91 mV and I near 70 uA. Equal
+  current steps therefore cannot give equal voltage steps, and no binary current trim reaches
+  +-66 mV with steps of 3 mV. Each branch also brings a node that xn or xp sees through its
+  resistor in one switch state and not in the other. That capacitance does not scale with the
+  bit's weight, so the first unit and the carries step by about 7 mV, and the same nodes slow the
+  cell by about 10 ps.
+- Fix, for a fourth attempt: a trim that acts on the pair as a threshold shift does, so the trip
+  moves linearly in the code. Two candidates are steering a binary share of each input device's
+  drain current between xn and xp, and an auxiliary pair on the main pair's source with static
+  gate levels about vref. Every switched element must load its node equally in both states, with
+  sign and magnitude and a unit of its own on each side.
+
+With this attempt the offset trim has three recorded attempts (the two of "Receiver trims, first
+build" and this one), and it stays pending until the rest of the specification is built. Without
+it the band keeps 3 sigma / sqrt(2) of the offset, and timing_margin at ss and ss_cold stays
+below the ceiling of 0.246 and 0.238 UI found in attempt 7.
+
+### The logic's offset trims (recorded, not applied)
+The logic for the trims was built on branch trims2-ofs (head 5fc7ea0) against a linear stand-in
+table of 2.1 mV a code, and is not in this tree, since no cell gives it a table. After the final
+vref sweep both trims are searched at once, each on its own checker: at the vref window's first
+passing code f, and at the mirror code 2v - f about its centre v rather than at its last passing
+code, which left each trip half a vref step off (32 against an ideal 33.30 on a window of 19 to 46
+in a Python model of the search). Each trim goes midway between its two edges, and a search past
+code 0 or 63 ends on OFS_RANGE (16). `python3 benches/logic.py` on that branch passed 40 of 40
+cases, the longest training 39.29 us against 34.47 us before. On the model's narrow eye with
+offsets of +20 and -20 mV training took 41.68 to 42.83 us (`python3 -m pytest
+tests/test_train_twice.py tests/test_offsets.py` on that branch), past the 40 us of train_time,
+and the wide eyes at ff and ff_hot already take 38 us without the trims, so the sweeps must
+become shorter before the trims can land.
