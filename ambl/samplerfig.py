@@ -169,7 +169,7 @@ def deck(header_text, cells_text, programs, title, method="trap", tmax_ps=5.0, s
                       f"Cpad{i} inp{i} 0 {{{BENCH.C_PAD}*cfac}}",
                       f"Rn{i} vref inn{i} {source['r_ohm']:.6g}",
                       f"Cn{i} inn{i} 0 {source['c_f']:.6g}"]
-        lines += [f"X{i} inp{i} inn{i} ck{i} q{i} qb{i} vdd 0 sampler",
+        lines += [f"X{i} inp{i} inn{i} ck{i} vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd q{i} qb{i} vdd 0 sampler",
                   BENCH.next_stage(f"q{i}", f"qb{i}", f"ck{i}", str(i))]
         meas += [f".meas tran q{i}_{k} FIND v(q{i}) AT={edge_ps(k) + T_PS - READ_PS:.3f}p"
                  for k in range(n_cycles)]

@@ -451,8 +451,8 @@ def transmit_run(wd, header, cells_path, parents, codes, vdd, step):
     L += ["Vcke ck_e_s 0 0", "Vcko ck_o_s 0 {vdd}",
           f"Rcke ck_e_s ck_e {RSRC_OHM:g}", f"Rcko ck_o_s ck_o {RSRC_OHM:g}",
           "Vvref vref_s 0 {vdd/2}", f"Rvref vref_s vref {RSRC_OHM:g}",
-          "Xse dq vref ck_e se seb vdd_rx 0 sampler",
-          "Xso dq vref ck_o so sob vdd_rx 0 sampler"]
+          "Xse dq vref ck_e vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx se seb vdd_rx 0 sampler",
+          "Xso dq vref ck_o vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx so sob vdd_rx 0 sampler"]
     L += tran_lines(tstop, saves, "tx.dat", TX_TMAX_PS, step["solver"])
     t, (dq, pad, agga, aggb) = run_deck("\n".join(L) + "\n", wd, "txrun", "tx.dat", saves, tstop)
     return read_transmit(t, dq, pad, agga, aggb, vdd, t_agg_a, t_agg_b)

@@ -300,8 +300,8 @@ def load_lines(ck_e="ck_e", ck_o="ck_o", supply="vdd_rx", tag=""):
         f"Vdq{tag} dq{tag} 0 {{vdd/2+0.05}}",
         f"Vref{tag} vref{tag} 0 {{vdd/2}}",
         f"Vrn{tag} rn{tag} 0 PWL(0 0 {QUIET_PS / 2:g}p 0 {QUIET_PS / 2 + EDGE_PS:g}p {{vdd}})",
-        f"Xse{tag} dq{tag} vref{tag} {ck_e} se{tag} seb{tag} {supply} 0 sampler",
-        f"Xso{tag} dq{tag} vref{tag} {ck_o} so{tag} sob{tag} {supply} 0 sampler",
+        f"Xse{tag} dq{tag} vref{tag} {ck_e} {supply} {supply} {supply} {supply} {supply} {supply} {supply} {supply} {supply} {supply} {supply} se{tag} seb{tag} {supply} 0 sampler",
+        f"Xso{tag} dq{tag} vref{tag} {ck_o} {supply} {supply} {supply} {supply} {supply} {supply} {supply} {supply} {supply} {supply} {supply} so{tag} sob{tag} {supply} 0 sampler",
         f"Xdiv{tag} {ck_e} rn{tag} rck{tag} {supply} 0 div8",
         f"Xde{tag} se{tag} {ck_e} rck{tag} " + " ".join(f"rxe{tag}_{k}" for k in range(8))
         + f" {supply} 0 demux8",

@@ -18,7 +18,8 @@ PARENTS = ROOT / "spice" / "parents"
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 PORTS = {
-    "sampler": ["inp", "inn", "ck", "q", "qb", "vdd", "vss"],
+    "sampler": ["inp", "inn", "ck"] + [f"trd_{k}" for k in range(5)] + [f"tru_{k}" for k in range(5)]
+               + ["trus", "q", "qb", "vdd", "vss"],
     "vref_dac": [f"code_{b}" for b in range(6)] + ["vref", "vdd", "vss"],
     "dff": ["d", "ck", "q", "qb", "vdd", "vss"],
     "dffr": ["d", "ck", "rn", "q", "qb", "vdd", "vss"],
@@ -136,6 +137,39 @@ def test_sampler_decides_plus_and_minus_20mv_at_tt(tmp_path):
     # resolve() raises SimError when q does not cross vdd/2 the right way after any flip
     assert 22 < pos < 34 and 24 < neg < 36
     assert glitch < 30, "a held q moved"
+
+
+def test_trim_code_maps_to_sign_and_magnitude():
+    """Code 32 is all off (every port high), 32 + m pulls xp up by m units, 31 - m pulls xn up
+    by m units and the base unit."""
+    import sampler
+    assert sampler.trim_bits(32) == (0, 0, 0)
+    assert sampler.trim_bits(63) == (31, 0, 0)
+    assert sampler.trim_bits(31) == (0, 0, 1)
+    assert sampler.trim_bits(0) == (0, 31, 1)
+    assert sampler.trim_ports(32).split() == ["vdd"] * 11
+    assert sampler.trim_ports(33).split()[0] == "0" and sampler.trim_ports(31).split()[-1] == "0"
+    units = [-d + u + s for d, u, s in map(sampler.trim_bits, range(64))]
+    assert units == list(range(32, -32, -1))
+    with pytest.raises(ValueError):
+        sampler.trim_ports(64)
+
+
+def test_trimmed_search_walks_to_the_nearest_code(monkeypatch):
+    """A seed 5 mV off a table of -2 mV a code is predicted at a neighbour of code 34 and left
+    within half a step."""
+    import sampler
+    table = {c: (-2.0 * (c - 32), 6.0) for c in sampler.TABLE_CODES}
+
+    def trips(hdr, cells, wd, code, seed, name, offset_mv, hyst, window, steps):
+        left = 5.0 - 2.0 * (code - 32)
+        return left + hyst / 2, left - hyst / 2, 1.0
+    monkeypatch.setattr(sampler, "trip_near", trips)
+    f = sampler.trimmed("", "", None, table, [(1, 5.0, 6.0), (2, -5.0, 6.0)])
+    assert f["offset_trimmed_max_mv"] == pytest.approx(1.0)
+    figures = sampler.table_figures(table)
+    assert figures["trim_steps_backwards"] == 0
+    assert figures["trim_step_max_mv"] == pytest.approx(2.0)
 
 
 def test_sampler_runs_never_share_a_folder(tmp_path, monkeypatch):

@@ -294,8 +294,8 @@ Cpad dq 0 {{200f*cfac}}
 vref vref_src 0 {VREF}
 Rref vref_src vref {{3.2k*rfac}}
 Cref vref 0 {{0.2p*cfac}} IC={VREF}
-Xse dq vref ck_e qe qbe vdd 0 sampler
-Xso dq vref ck_o qo qbo vdd 0 sampler
+Xse dq vref ck_e vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd qe qbe vdd 0 sampler
+Xso dq vref ck_o vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd qo qbo vdd 0 sampler
 Xdiv {div_clock} rn rck vdd 0 div8
 Xde qe ck_e rck {qe} vdd 0 demux8
 Xdo qo ck_o rck {qo} vdd 0 demux8

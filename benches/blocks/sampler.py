@@ -58,6 +58,7 @@ DV = 0.020
 R_CLOCK = 100          # ohm, clock source impedance
 R_DATA = 50            # ohm, dq source impedance (the line's Z0)
 C_PAD = "200f"
+NOMINAL_CODE = 32        # trim code of no trim current
 
 
 def cells_text(names):
@@ -113,9 +114,32 @@ def next_stage(q, qb, ck, tag):
 SIGNS = (+1, -1, +1, +1, -1, -1, +1, -1, -1, +1)   # sign of inp - inn at each edge
 
 
-def stimulus_lines(pw, subckt):
+def trim_bits(code=NOMINAL_CODE):
+    """(down, up, base) units of a logic code: code 32 + m pulls xp up by m units (trip lower),
+    code 31 - m pulls xn up by m units and the base unit (trip higher)."""
+    if not 0 <= code <= 63:
+        raise ValueError(f"trim code {code} outside 0..63")
+    if code >= NOMINAL_CODE:
+        return code - NOMINAL_CODE, 0, 0
+    return 0, NOMINAL_CODE - 1 - code, 1
+
+
+def trim_ports(code=NOMINAL_CODE):
+    """The eleven trim port nodes at a logic code (trd_0..4, tru_0..4, trus), active low."""
+    down, up, base = trim_bits(code)
+    bits = [down >> b & 1 for b in range(5)] + [up >> b & 1 for b in range(5)] + [base]
+    return " ".join("0" if b else "vdd" for b in bits)
+
+
+def instance(inp, inn, ck, q, qb, subckt="sampler", code=NOMINAL_CODE, name="X1"):
+    """A sampler call; the p-input sweep cell has no trim."""
+    ports = "" if subckt == "sampler_pin" else trim_ports(code) + " "
+    return f"{name} {inp} {inn} {ck} {ports}{q} {qb} vdd 0 {subckt}"
+
+
+def stimulus_lines(pw, subckt, code=NOMINAL_CODE):
     """Supply, clock, vref_dac, inp from PWL points pw behind 50 ohm into the pad, and the sampler
-    with its next stage."""
+    at a trim code with its next stage."""
     return f"""\
 .option rshunt=1e12
 vdd vdd 0 {{vdd}}
@@ -124,18 +148,20 @@ vdd vdd 0 {{vdd}}
 vp src 0 PWL({' '.join(pw)})
 Rp src inp {{{R_DATA}*rfac}}
 Cpad inp 0 {{{C_PAD}*cfac}}
-X1 inp vref ck q qb vdd 0 {subckt}
+{instance("inp", "vref", "ck", "q", "qb", subckt, code)}
 {next_stage("q", "qb", "ck", "")}"""
 
 
-def resolve_deck(hdr, cells, subckt="sampler"):
-    """inp = VCM + sign DV at each edge (SIGNS); d<k>: edge k to q crossing vdd/2 where the sign
-    flips; gl<k>: q's extreme over cycle k where the sign repeats (q must hold its rail)."""
-    pw = [f"0 {{{DAC_LEVEL}{SIGNS[0] * DV:+g}}}"]
+def resolve_deck(hdr, cells, subckt="sampler", code=NOMINAL_CODE, center_mv=0.0):
+    """inp = VCM + center + sign DV at each edge (SIGNS); d<k>: edge k to q crossing vdd/2 where
+    the sign flips; gl<k>: q's extreme over cycle k where the sign repeats (q must hold its
+    rail). center_mv puts the steps about the trip of a trimmed code."""
+    c = center_mv * 1e-3
+    pw = [f"0 {{{DAC_LEVEL}{c + SIGNS[0] * DV:+g}}}"]
     for k in range(1, len(SIGNS)):
         t = T0_PS + k * T_PS - 60
-        pw.append(f"{t:g}p {{{DAC_LEVEL}{SIGNS[k - 1] * DV:+g}}} "
-                  f"{t + 5:g}p {{{DAC_LEVEL}{SIGNS[k] * DV:+g}}}")
+        pw.append(f"{t:g}p {{{DAC_LEVEL}{c + SIGNS[k - 1] * DV:+g}}} "
+                  f"{t + 5:g}p {{{DAC_LEVEL}{c + SIGNS[k] * DV:+g}}}")
     meas = []
     for k in range(2, len(SIGNS)):
         edge = T0_PS + k * T_PS + EDGE_PS / 2
@@ -149,7 +175,7 @@ def resolve_deck(hdr, cells, subckt="sampler"):
     return f"""* sampler: resolve time and hold, +-20 mV against vref_dac
 {hdr}
 {cells}
-{stimulus_lines(pw, subckt)}
+{stimulus_lines(pw, subckt, code)}
 .tran 0.25p {T0_PS + (len(SIGNS) + 0.5) * T_PS:g}p
 .meas tran vddm AVG v(vdd) FROM=0 TO=10p
 {chr(10).join(meas)}
@@ -157,19 +183,19 @@ def resolve_deck(hdr, cells, subckt="sampler"):
 """
 
 
-def resolve(hdr, cells, workdir, subckt="sampler"):
+def resolve(hdr, cells, workdir, subckt="sampler", code=NOMINAL_CODE, name="resolve", center_mv=0.0):
     """(resolve for +DV, resolve for -DV, largest glitch of a held q in mV)."""
     flips = [k for k in range(2, len(SIGNS)) if SIGNS[k] != SIGNS[k - 1]]
     holds = [k for k in range(2, len(SIGNS)) if SIGNS[k] == SIGNS[k - 1]]
     names = [f"d{k}" for k in flips] + [f"gl{k}" for k in holds] + ["vddm"]
-    m = spice.run(resolve_deck(hdr, cells, subckt), workdir, expect=names, name="resolve")
+    m = spice.run(resolve_deck(hdr, cells, subckt, code, center_mv), workdir, expect=names, name=name)
     pos = max(m[f"d{k}"] for k in flips if SIGNS[k] > 0) * 1e12
     neg = max(m[f"d{k}"] for k in flips if SIGNS[k] < 0) * 1e12
     glitch = max((m["vddm"] - m[f"gl{k}"]) if SIGNS[k] > 0 else m[f"gl{k}"] for k in holds) * 1e3
     return pos, neg, glitch
 
 
-def kickback_deck(hdr, cells):
+def kickback_deck(hdr, cells, code=NOMINAL_CODE):
     ncyc = 20
     td = 1000.0
     tstop = td + ncyc * T_PS
@@ -185,8 +211,8 @@ Rs src dq {{{R_DATA}*rfac}}
 Cpad dq 0 {{{C_PAD}*cfac}}
 {clock_source("ck_e", "ck_e", td)}
 {clock_source("ck_o", "ck_o", td, inverted=True)}
-Xse dq vref ck_e qe qbe vdd 0 sampler
-Xso dq vref ck_o qo qbo vdd 0 sampler
+{instance("dq", "vref", "ck_e", "qe", "qbe", code=code, name="Xse")}
+{instance("dq", "vref", "ck_o", "qo", "qbo", code=code, name="Xso")}
 {next_stage("qe", "qbe", "ck_e", "e")}
 {next_stage("qo", "qbo", "ck_o", "o")}
 .tran 0.25p {tstop:g}p
@@ -201,15 +227,15 @@ Xso dq vref ck_o qo qbo vdd 0 sampler
 """
 
 
-def kickback(hdr, cells, workdir):
-    m = spice.run(kickback_deck(hdr, cells), workdir, name="kickback",
+def kickback(hdr, cells, workdir, code=NOMINAL_CODE, name="kickback"):
+    m = spice.run(kickback_deck(hdr, cells, code), workdir, name=name,
                   expect=["vref0", "dq0", "vref_max", "vref_min", "dq_max", "dq_min", "qe_avg"])
     kv = max(m["vref_max"] - m["vref0"], m["vref0"] - m["vref_min"]) * 1e3
     kd = max(m["dq_max"] - m["dq0"], m["dq0"] - m["dq_min"]) * 1e3
     return kv, kd, m
 
 
-def cin_deck(hdr, cells, ck_level):
+def cin_deck(hdr, cells, ck_level, code=NOMINAL_CODE):
     return f"""* sampler: input capacitance of inp at 1 GHz, ck held {ck_level}
 {hdr}
 {cells}
@@ -218,7 +244,7 @@ vdd vdd 0 {{vdd}}
 vck ck 0 {{vdd*{1 if ck_level == 'high' else 0}}}
 vp inp 0 DC {VCM + DV:g} AC 1
 vn inn 0 {VCM}
-X1 inp inn ck q qb vdd 0 sampler
+{instance("inp", "inn", "ck", "q", "qb", code=code)}
 Cq q 0 {{1f*cfac}}
 Cqb qb 0 {{1f*cfac}}
 .ac lin 1 1e9 1e9
@@ -231,11 +257,12 @@ print cin_ff
 """
 
 
-def input_capacitance(hdr, cells, workdir):
+def input_capacitance(hdr, cells, workdir, code=NOMINAL_CODE):
     """inp's small-signal capacitance (fF) with ck low (reset) and ck high (decided, inp > inn)."""
     out = {}
     for level in ("low", "high"):
-        m = spice.run(cin_deck(hdr, cells, level), workdir, expect=["cin_ff"], name=f"cin_{level}")
+        m = spice.run(cin_deck(hdr, cells, level, code), workdir, expect=["cin_ff"],
+                      name=f"cin_{level}_{code}")
         out[f"cin_ck_{level}_ff"] = m["cin_ff"]
     return out
 
@@ -251,7 +278,7 @@ FORCE_MV = 80.0                                    # beyond the bracket: sets th
 OFFSET_TMAX_PS = 5.0                               # 0.5 ps moved no trip by more than 0.02 mV
 
 
-def offset_deck(hdr, cells, levels_mv):
+def offset_deck(hdr, cells, levels_mv, code=NOMINAL_CODE):
     """One decision a clock cycle, inp stepping through levels_mv about the DAC's ideal level;
     vi<k>, vr<k>: inp and vref at edge k, q<k>: q late in its cycle."""
     pw = [f"0 {{{DAC_LEVEL}{levels_mv[0] * 1e-3:+g}}}"]
@@ -268,7 +295,7 @@ def offset_deck(hdr, cells, levels_mv):
     return f"""* sampler: decisions on a staircase about vref, for its input-referred offset
 {hdr}
 {cells}
-{stimulus_lines(pw, "sampler")}
+{stimulus_lines(pw, "sampler", code)}
 .tran 1p {T0_PS + len(levels_mv) * T_PS:g}p 0 {OFFSET_TMAX_PS:g}p
 .meas tran vddm AVG v(vdd) FROM=0 TO=10p
 {chr(10).join(meas)}
@@ -276,11 +303,13 @@ def offset_deck(hdr, cells, levels_mv):
 """
 
 
-def decisions(hdr, cells, workdir, levels_mv, seed, name):
+def decisions(hdr, cells, workdir, levels_mv, seed, name, code=NOMINAL_CODE):
     """(inp - vref in mV, decision 0 or 1) at each level, with the draws of a seed."""
     n = len(levels_mv)
     names = [f"{x}{k}" for k in range(n) for x in ("vi", "vr", "q")] + ["vddm"]
-    text = mismatch.apply(offset_deck(hdr, cells, levels_mv), seed)
+    text = offset_deck(hdr, cells, levels_mv, code)
+    if seed is not None:
+        text = mismatch.apply(text, seed)
     m = spice.run(text, workdir, expect=names, name=name)
     return [((m[f"vi{k}"] - m[f"vr{k}"]) * 1e3, int(m[f"q{k}"] > m["vddm"] / 2)) for k in range(n)]
 
@@ -332,12 +361,85 @@ def offset_mv(hdr, cells, workdir, seed):
     return (t_up + t_down) / 2, t_up - t_down, max(w_up, w_down)
 
 
-def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"]):
+def split_mv(points):
+    """The trip of decisions that may not turn cleanly: the cut between two neighbouring levels
+    that leaves the fewest 0s above it and 1s below it (midway, and the interval's width). All
+    decisions alike raise ValueError."""
+    pts = sorted(points)
+    if len({q for _, q in pts}) < 2:
+        raise ValueError("no trip among the levels")
+    best = None
+    for i in range(1, len(pts)):
+        wrong = sum(q for _, q in pts[:i]) + sum(1 - q for _, q in pts[i:])
+        if best is None or wrong < best[0]:
+            best = (wrong, i)
+    lo, hi = pts[best[1] - 1][0], pts[best[1]][0]
+    return (lo + hi) / 2, hi - lo
+
+
+def trip_pair(hdr, cells, workdir, code, seed, name, up, down, steps_mv, widen=3):
+    """(trip after a 0, trip after a 1, widest interval) in mV at a trim code, from brackets up
+    and down (lo, hi).
+
+    Each pass is one deck: a forced 0, rising levels across the up bracket, a forced 1 and
+    falling levels across the down bracket, at the pass's step (the first pass includes the
+    bracket's ends). A bracket that holds no trip is moved by its width, at most widen times.
+    Each level is read as its programmed value plus the run's mean shift of the measured inputs
+    from their levels (the reading at one edge moves by up to 0.5 mV with the kickback of the
+    last decision), and later passes are programmed less that shift.
+    """
+    found_up, found_down, shift = [], [], 0.0
+    p, moves = 0, 0
+    while p < len(steps_mv):
+        step = steps_mv[p]
+        first = 0.0 if p == 0 else step
+        ups = list(np.arange(up[0] + first, up[1] - first + step / 2, step))
+        downs = list(np.arange(down[1] - first, down[0] + first - step / 2, -step))
+        levels = [up[0] - FORCE_MV] + ups + [down[1] + FORCE_MV] + downs
+        points = decisions(hdr, cells, workdir, [v - shift for v in levels], seed,
+                           f"{name}_{p}_{moves}", code)
+        n = len(ups)
+        if points[0][1] != 0 or points[n + 1][1] != 1:
+            raise ValueError(f"{name}: the forcing levels did not set the held decision")
+        programmed = [v - shift for v in levels]
+        steps_only = [k for k in range(len(levels)) if k not in (0, n + 1)]
+        shift = float(np.mean([points[k][0] - programmed[k] for k in steps_only]))
+        points = [(v + shift, q) for v, (_, q) in zip(programmed, points)]
+        rise, fall = points[1:n + 1], points[n + 2:]
+        if p == 0:
+            moved = False
+            for trial, (lo, hi), which in ((rise, up, "up"), (fall, down, "down")):
+                states = {q for _, q in trial}
+                if len(states) == 1:
+                    if moves >= widen:
+                        raise ValueError(f"{name}: no {which} trip found near {lo:.1f} to {hi:.1f} mV")
+                    width = hi - lo
+                    sign = 1 if states == {0} else -1
+                    new = (lo + sign * width, hi + sign * width)
+                    up, down = (new, down) if which == "up" else (up, new)
+                    moved = True
+            if moved:
+                moves += 1
+                found_up, found_down = [], []
+                continue
+        found_up = [(up[0], 0), (up[1], 1)] + rise
+        found_down = [(down[0], 0), (down[1], 1)] + fall
+        t_up, w_up = split_mv(found_up)
+        t_down, w_down = split_mv(found_down)
+        up = (t_up - w_up / 2, t_up + w_up / 2)
+        down = (t_down - w_down / 2, t_down + w_down / 2)
+        p += 1
+    return t_up, t_down, max(w_up, w_down)
+
+
+def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"], found=None):
     """offset_sigma_mv (about the mean), offset_max_mv (largest |offset|) and the hysteresis
-    over the seeds."""
+    over the seeds; found, if given, collects (seed, offset, hysteresis)."""
     values, hyst = [], []
     for seed in seeds:
         value, h, width = offset_mv(hdr, cells, workdir, seed)
+        if found is not None:
+            found.append((seed, value, h))
         print(f"# seed {seed}: offset {value:+.2f} mV, hysteresis {h:.2f} mV, trips within"
               f" {width:.2f} mV", flush=True)
         values.append(value)
@@ -346,6 +448,133 @@ def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"]):
     return {"offset_sigma_mv": float(v.std(ddof=1)), "offset_max_mv": float(np.abs(v).max()),
             "offset_mean_mv": float(v.mean()), "offset_hysteresis_mean_mv": float(np.mean(hyst)),
             "offset_hysteresis_max_mv": float(np.max(hyst)), "offset_seeds": len(v)}
+
+
+# ------------------------------------------------------------------------------------------------
+# offset trim: its table at the nominal draw, and the offset left at each seed
+
+TABLE_CODES = (0, 1, 15, 16, 31, 32, 33, 47, 48, 62, 63)   # the ends and every carry of bit 4
+TABLE_STEPS_MV = (1.0, 0.25)
+TABLE_WINDOW_MV = 4.0          # first pass, either side of the predicted trip
+TRIM_STEPS_MV = (1.0,)
+TRIM_WINDOW_MV = 3.0
+SEARCH_WIDEN = 4
+
+
+def trip_near(hdr, cells, workdir, code, seed, name, offset_mv, hysteresis_mv, window_mv, steps_mv):
+    """(trip after a 0, trip after a 1, widest interval) near a predicted offset and hysteresis."""
+    up = offset_mv + hysteresis_mv / 2
+    down = offset_mv - hysteresis_mv / 2
+    return trip_pair(hdr, cells, workdir, code, seed, name, (up - window_mv, up + window_mv),
+                     (down - window_mv, down + window_mv), steps_mv, widen=SEARCH_WIDEN)
+
+
+def trim_table(hdr, cells, workdir, codes=TABLE_CODES):
+    """Offset (mV) and hysteresis at each code at the nominal draw. Codes are read outward from
+    the nominal one, each predicted from the two read before it."""
+    order = sorted(codes, key=lambda c: (abs(c - NOMINAL_CODE + 0.5), c))
+    table = {}
+    for code in order:
+        known = sorted(table, key=lambda c: abs(c - code))[:2]
+        if not known:
+            guess, hyst = 0.0, 6.0
+        elif len(known) == 1:
+            guess, hyst = table[known[0]][0] - 2.0 * (code - known[0]), table[known[0]][1]
+        else:
+            (c1, (o1, h1)), (c2, (o2, _)) = [(c, table[c]) for c in known]
+            slope = (o1 - o2) / (c1 - c2) if c1 != c2 else -2.0
+            guess, hyst = o1 + slope * (code - c1), h1
+        up, down, _ = trip_near(hdr, cells, workdir / f"code{code}", code, None, f"table{code}",
+                                guess, hyst, TABLE_WINDOW_MV, TABLE_STEPS_MV)
+        table[code] = ((up + down) / 2, up - down)
+        print(f"# trim code {code}: offset {table[code][0]:+.2f} mV, hysteresis "
+              f"{table[code][1]:.2f} mV", flush=True)
+    return table
+
+
+def table_figures(table):
+    """Range either sign about the nominal code, steps between neighbouring codes read, and
+    the steps that go the wrong way (a higher code lowers the trip)."""
+    zero = table[NOMINAL_CODE][0]
+    codes = sorted(table)
+    steps = [table[b][0] - table[a][0] for a, b in zip(codes, codes[1:]) if b == a + 1]
+    values = [table[c][0] - zero for c in codes]
+    return {"trim_range_pos_mv": max(values), "trim_range_neg_mv": min(values),
+            "trim_step_mean_mv": (table[codes[0]][0] - table[codes[-1]][0]) / (codes[-1] - codes[0]),
+            "trim_step_max_mv": -min(steps), "trim_step_min_mv": -max(steps),
+            "trim_steps_backwards": sum(1 for s in steps if s > 0),
+            "trim_hysteresis_max_mv": max(h for _, h in table.values()),
+            "trim_codes_read": len(codes)}
+
+
+END_CODES = (0, 63)
+END_GUESS_MV = {0: 60.0, 63: -60.0}
+
+
+def trip_search(hdr, cells, workdir, code, name):
+    """Nominal offset and hysteresis at a code with no table at hand: 8 mV then 2 mV passes."""
+    up, down, _ = trip_near(hdr, cells, workdir, code, None, name, END_GUESS_MV.get(code, 0.0),
+                            6.0, 32.0, (8.0, 2.0))
+    return (up + down) / 2, up - down
+
+
+def trim_ends(hdr, cells, workdir, codes=END_CODES, kick=True):
+    """Resolve about the trip, kickback and input capacitance at the ends of the trim."""
+    out = {}
+    for code in codes:
+        centre, hyst = trip_search(hdr, cells, workdir / f"trip{code}", code, f"end{code}")
+        pos, neg, glitch = resolve(hdr, cells, workdir / f"resolve{code}", code=code,
+                                   name=f"resolve{code}", center_mv=centre)
+        out.update({f"code{code}_trip_mv": centre, f"code{code}_hysteresis_mv": hyst,
+                    f"code{code}_resolve_pos_ps": pos, f"code{code}_resolve_neg_ps": neg,
+                    f"code{code}_resolve_ps": max(pos, neg), f"code{code}_hold_glitch_mv": glitch})
+        if kick:
+            kv, kd, _ = kickback(hdr, cells, workdir / f"kick{code}", code, f"kickback{code}")
+            out.update({f"code{code}_kickback_vref_mv": kv, f"code{code}_kickback_dq_mv": kd})
+            cin = input_capacitance(hdr, cells_text(["sampler"]), workdir / f"cin{code}", code)
+            out.update({f"code{code}_{k}": v for k, v in cin.items()})
+    return out
+
+
+def predicted(table, offset_mv):
+    """The code whose table offset best cancels an offset of the nominal code (linear between
+    the codes read)."""
+    codes = sorted(table)
+    shift = np.interp(range(64), codes, [table[c][0] - table[NOMINAL_CODE][0] for c in codes])
+    return int(np.argmin(np.abs(offset_mv + shift)))
+
+
+def trimmed(hdr, cells, workdir, table, found):
+    """The code that brings each seed's offset nearest zero and the offset left there.
+
+    The search starts at the code the table predicts and moves one code towards zero while the
+    offset left exceeds half the table's local step, as training does."""
+    codes = sorted(table)
+    shift = np.interp(range(64), codes, [table[c][0] - table[NOMINAL_CODE][0] for c in codes])
+    left = []
+    for seed, value, h in found:
+        code = predicted(table, value)
+        tried = {}
+        while code not in tried:
+            guess = value + shift[code]
+            up, down, _ = trip_near(hdr, cells, workdir, code, seed, f"trim_{seed}_{code}",
+                                    guess, h, TRIM_WINDOW_MV, TRIM_STEPS_MV)
+            tried[code] = (up + down) / 2
+            nxt = code + (1 if tried[code] > 0 else -1)
+            if not 0 <= nxt <= 63:
+                break
+            local = abs(shift[nxt] - shift[code])
+            if abs(tried[code]) <= local / 2 or nxt in tried:
+                break
+            code = nxt
+        best = min(tried, key=lambda c: abs(tried[c]))
+        left.append(tried[best])
+        print(f"# seed {seed}: code {best}, offset left {tried[best]:+.2f} mV"
+              f" ({len(tried)} codes tried)", flush=True)
+    v = np.array(left)
+    return {"offset_trimmed_sigma_mv": float(v.std(ddof=1)),
+            "offset_trimmed_max_mv": float(np.abs(v).max()),
+            "offset_trimmed_mean_mv": float(v.mean()), "offset_trimmed_seeds": len(v)}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -413,6 +642,9 @@ def main():
     ap.add_argument("--pair-sweep", action="store_true", help="the input-pair and fin sweep (ss unless --corner)")
     ap.add_argument("--no-kickback", action="store_true", help="resolve only")
     ap.add_argument("--offset-only", action="store_true", help="the offset over the mismatch seeds alone (tt)")
+    ap.add_argument("--no-trim", action="store_true", help="without the trim's table and the trimmed offsets")
+    ap.add_argument("--trim-ends", action="store_true", help="resolve, kickback and input capacitance"
+                    " also at trim codes 0 and 63")
     ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR, else a new one under /tmp/ambl/rx/sampler)")
     a = ap.parse_args()
     try:
@@ -435,11 +667,21 @@ def main():
                 out.update(input_capacitance(hdr, cells_text(["sampler"]), base / "cin"))
             for k, val in out.items():
                 print(f"{k} = {val:.6g}", flush=True)
+            if a.trim_ends:
+                for k, val in trim_ends(hdr, cells, base / "ends", kick=not a.no_kickback).items():
+                    print(f"{k} = {val:.6g}", flush=True)
 
-        # offset over the mismatch seeds, at tt only (row sampler_offset)
+        # offset over the mismatch seeds, at tt only (row sampler_offset), then the trim
         if corner == "tt" and not a.no_kickback:
-            for k, val in offsets(hdr, cells, base / "offset").items():
+            found = []
+            for k, val in offsets(hdr, cells, base / "offset", found=found).items():
                 print(f"{k} = {val:.6g}", flush=True)
+            if not a.no_trim:
+                table = trim_table(hdr, cells, base / "table")
+                for k, val in table_figures(table).items():
+                    print(f"{k} = {val:.6g}", flush=True)
+                for k, val in trimmed(hdr, cells, base / "trimmed", table, found).items():
+                    print(f"{k} = {val:.6g}", flush=True)
     except (spice.SimError, OSError, ValueError) as exc:
         print(f"sampler: simulation failed: {exc}", file=sys.stderr)
         return 1

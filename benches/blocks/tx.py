@@ -72,8 +72,8 @@ def far_end():
           "Vcke ck_e_s 0 0", "Vcko ck_o_s 0 {vdd}",
           f"Rcke ck_e_s ck_e {RSRC_OHM:g}", f"Rcko ck_o_s ck_o {RSRC_OHM:g}",
           "Vvref vref_s 0 {vdd/2}", f"Rvref vref_s vref {RSRC_OHM:g}",
-          "Xse dq vref ck_e se seb vdd_rx 0 sampler",
-          "Xso dq vref ck_o so sob vdd_rx 0 sampler"]
+          "Xse dq vref ck_e vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx se seb vdd_rx 0 sampler",
+          "Xso dq vref ck_o vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx so sob vdd_rx 0 sampler"]
     return L
 
 

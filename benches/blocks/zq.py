@@ -392,7 +392,7 @@ def offset_deck(hdr, cells, method="trap", tmax_ps=DRV_TMAX_PS):
              "Xck clk800 cal_en ck_cal vdd_rx 0 zq_ckgate",
              "Xr cal_en sel_pd sel_mid zq zq_int vmid cmp_in vdd_tx 0 zq_sel_at_replica",
              "Rzi zq_int 0 50", "Rmid vmid 0 10k",
-             "Xcmp cmp_in vref ck_cal cmp cmpb vdd_rx 0 sampler",
+             "Xcmp cmp_in vref ck_cal vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx cmp cmpb vdd_rx 0 sampler",
              "* the logic's first synchroniser flop",
              "Xsy cmp clk800 cmp_s cmp_sb vdd_rx 0 dff",
              "* inn from vref_dac at code 32",

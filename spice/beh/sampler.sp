@@ -8,9 +8,9 @@
 * slave s tracks m while ck is high and holds while ck is low (both B-source currents into a
 * capacitor); an RC of 28 ps/0.69 sets clock-to-q; outputs are switched conductances (330 ohm).
 * Loads: 0.7 fF gate load on inp and inn (16-fin pair at 0.043 fF a fin), 0.7 fF on ck.
-* Ports: inp (in, data), inn (in, vref), ck (in, rail strobe ck_e or ck_o); q, qb (out, rail CMOS);
-* vdd, vss (supply, vdd_rx).
-.subckt sampler inp inn ck q qb vdd vss
+* Ports: inp (in, data), inn (in, vref), ck (in, rail strobe ck_e or ck_o); trd_0..4, tru_0..4, trus
+* (in, the offset trim's static bits, unused here); q, qb (out, rail CMOS); vdd, vss (supply, vdd_rx).
+.subckt sampler inp inn ck trd_0 trd_1 trd_2 trd_3 trd_4 tru_0 tru_1 tru_2 tru_3 tru_4 trus q qb vdd vss
 .param tcq=28p gon=3m cin=0.7f
 Bm  vss m I=1m*((0.5+0.5*tanh(500*v(inp,inn)))-v(m,vss))*(0.5-0.5*tanh(50*(v(ck,vss)-0.5*v(vdd,vss)))) ; master: tracks the comparison while ck low (1 kohm into 1 fF)
 Cm  m vss 1f                                                   ; master storage (normalised node, not a wire)
@@ -35,4 +35,15 @@ Cw_m   m   vss {0.15f*cfac*wlf}
 Cw_s   s   vss {0.15f*cfac*wlf}
 Cw_sb  sb  vss {0.15f*cfac*wlf}
 Cw_sd  sd  vss {0.15f*cfac*wlf}
+Cw_trd_0 trd_0 vss {0.15f*cfac*wlf}
+Cw_trd_1 trd_1 vss {0.15f*cfac*wlf}
+Cw_trd_2 trd_2 vss {0.15f*cfac*wlf}
+Cw_trd_3 trd_3 vss {0.15f*cfac*wlf}
+Cw_trd_4 trd_4 vss {0.15f*cfac*wlf}
+Cw_tru_0 tru_0 vss {0.15f*cfac*wlf}
+Cw_tru_1 tru_1 vss {0.15f*cfac*wlf}
+Cw_tru_2 tru_2 vss {0.15f*cfac*wlf}
+Cw_tru_3 tru_3 vss {0.15f*cfac*wlf}
+Cw_tru_4 tru_4 vss {0.15f*cfac*wlf}
+Cw_trus trus vss {0.15f*cfac*wlf}
 .ends sampler

@@ -116,8 +116,8 @@ Cw_ser ser vss {cw}
 .param cw={0.15f*cfac*wlf}
 Xsb strb cko_trim_0 cko_trim_1 cko_trim_2 cko_trim_3 cko_trim_4 cko_trim_5 ck_e ck_o vdd_rx vss
 + strb_buf
-Xse dq vref ck_e se seb vdd_rx vss sampler
-Xso dq vref ck_o so sob vdd_rx vss sampler
+Xse dq vref ck_e vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx se seb vdd_rx vss sampler
+Xso dq vref ck_o vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx so sob vdd_rx vss sampler
 Xvr vref_code_0 vref_code_1 vref_code_2 vref_code_3 vref_code_4 vref_code_5 vref vdd_rx vss vref_dac
 Xdiv ck_e rn rck vdd_rx vss div8
 Xde se ck_e rck rx_1 rx_3 rx_5 rx_7 rx_9 rx_11 rx_13 rx_15 vdd_rx vss demux8
@@ -205,7 +205,7 @@ Xzq pu_en_0 pu_en_1 pu_en_2 pu_en_3 pu_en_4 pu_en_5 pu_en_6 pu_en_7 pu_en_8 pu_e
 + vdd_tx vss zq_replica
 * comparator on clk800, clock held low unless cal_en
 Xckc clk800 cal_en ck_cal vdd_rx vss zq_ckgate
-Xcmp cmp_in vref ck_cal cmp cmpb vdd_rx vss sampler
+Xcmp cmp_in vref ck_cal vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx cmp cmpb vdd_rx vss sampler
 * wire loads of the nets the calibration adds
 Cw_cmp_in cmp_in vss {0.15f*cfac*wlf}
 Cw_ck_cal ck_cal vss {0.15f*cfac*wlf}
