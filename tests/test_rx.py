@@ -129,13 +129,13 @@ def test_demux8_flops_are_lean():
 
 
 def test_sampler_decides_plus_and_minus_20mv_at_tt(tmp_path):
-    """+-20 mV about the DAC's level at tt, into a dff: 26.9 and 28.9 ps measured
-    (python3 benches/blocks/sampler.py --corner tt); the band fails at half and at twice that."""
+    """+-20 mV about the DAC's level at tt, into a dff, trim at code 32: 36.9 and 38.8 ps measured
+    (python3 benches/blocks/sampler.py --corner tt); the band fails well before half and twice that."""
     import sampler
     cells = "\n".join((CELLS / f"{n}.sp").read_text() for n in ("sampler", "vref_dac", "dff"))
     pos, neg, glitch = sampler.resolve(corners.header("tt"), cells, tmp_path)
     # resolve() raises SimError when q does not cross vdd/2 the right way after any flip
-    assert 22 < pos < 34 and 24 < neg < 36
+    assert 30 < pos < 44 and 32 < neg < 46
     assert glitch < 30, "a held q moved"
 
 

@@ -6,6 +6,7 @@
     python3 benches/blocks/sampler.py --pair-sweep     the input-pair sweep that sized the cell
                                                        (ss): n-input against p-input, and fins
     python3 benches/blocks/sampler.py --offset-only    the offset over the mismatch seeds (tt)
+    python3 benches/blocks/sampler.py --corner ss --trim-ends   also at trim codes 0 and 63
 
 Figures:
     resolve_pos_ps = clock edge (ck rising through vdd/2) to q rising through vdd/2, inp - inn =
@@ -27,6 +28,14 @@ Figures:
                      the mean of its two trips, inp - vref at which the decision turns on a staircase
                      rising after a 0 and on one falling after a 1, each found to 4 mV; their difference
                      is printed as the hysteresis (offset_hysteresis_mean_mv, offset_hysteresis_max_mv)
+    trim_range_pos_mv, trim_range_neg_mv, trim_step_max_mv, trim_step_min_mv, trim_steps_backwards =
+                     at tt, the trim at the nominal draw read at TABLE_CODES (its ends and the
+                     carries of bit 4): offset against code 32, and the steps between neighbouring
+                     codes read (a higher code lowers the trip; a step the other way is backwards)
+    offset_trimmed_sigma_mv, offset_trimmed_max_mv = at tt, over the same seeds: the offset left at
+                     the code nearest zero. The search starts at the code the table predicts for the
+                     seed's offset and moves one code at a time towards zero, trips to 1 mV
+    code<c>_* = with --trim-ends, resolve about the trip of code c, kickback and input capacitance
 Each decision drives its next stage: q into a dff on the same clock (the first shift stage of
 demux8) behind 5 um of route at 0.2 fF/um, qb into its local wire. inn is vref from the vref_dac
 cell at the code nearest 0.35 V; inp is that code's ideal level +- 20 mV from a 50 ohm source
@@ -455,10 +464,10 @@ def offsets(hdr, cells, workdir, seeds=mismatch.SEEDS["sampler"], found=None):
 
 TABLE_CODES = (0, 1, 15, 16, 31, 32, 33, 47, 48, 62, 63)   # the ends and every carry of bit 4
 TABLE_STEPS_MV = (1.0, 0.25)
-TABLE_WINDOW_MV = 4.0          # first pass, either side of the predicted trip
+TABLE_WINDOW_MV = 6.0          # first pass, either side of the predicted trip
 TRIM_STEPS_MV = (1.0,)
 TRIM_WINDOW_MV = 3.0
-SEARCH_WIDEN = 4
+SEARCH_WIDEN = 8
 
 
 def trip_near(hdr, cells, workdir, code, seed, name, offset_mv, hysteresis_mv, window_mv, steps_mv):
@@ -482,7 +491,7 @@ def trim_table(hdr, cells, workdir, codes=TABLE_CODES):
             guess, hyst = table[known[0]][0] - 2.0 * (code - known[0]), table[known[0]][1]
         else:
             (c1, (o1, h1)), (c2, (o2, _)) = [(c, table[c]) for c in known]
-            slope = (o1 - o2) / (c1 - c2) if c1 != c2 else -2.0
+            slope = min(max((o1 - o2) / (c1 - c2), -3.0), -1.0)
             guess, hyst = o1 + slope * (code - c1), h1
         up, down, _ = trip_near(hdr, cells, workdir / f"code{code}", code, None, f"table{code}",
                                 guess, hyst, TABLE_WINDOW_MV, TABLE_STEPS_MV)

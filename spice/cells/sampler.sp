@@ -3,6 +3,7 @@
 * the reset phase (ck low), until the next rising edge. Also the calibration comparator.
 * Ports: inp (in, data dq, about 0.17 to 0.52 V, common mode about 0.35 V = vref),
 *        inn (in, reference vref from vref_dac), ck (in, rail-to-rail strobe phase ck_e or ck_o),
+*        trd_0..4, tru_0..4, trus (in, static, active low: the offset trim, all high at code 32),
 *        q qb (out, rail-to-rail CMOS, 3-fin drivers; q drives the first demux8 stage), vdd vss (supply vdd_rx).
 * Input pair: nmos_lvt, chosen by the named sweep `python3 benches/blocks/sampler.py --pair-sweep`
 * (n-input against p-input StrongARM at equal fins, ss: worst resolve 31.3 ps n-input, 55.4 ps

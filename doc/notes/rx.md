@@ -146,6 +146,47 @@ The hysteresis of 4 to 12 mV is a property of the cell (mismatch design notes, s
 of one sign makes the next decision of that sign easier by half the hysteresis, which the eye budget of
 the model has to take as data-dependent offset.
 
+## Offset trim
+
+The offset trim pulls one integrating node of the StrongARM up towards vdd during evaluation.
+Pulling xp up lowers the trip and pulling xn up raises it. Each side holds five binary branches,
+a pmos switch of 2^k fins from vdd in series with unit/2^k to the node, so the switch is the
+same share of every branch. The upper half also holds a base branch of one unit, so code 31 is
+one unit from code 32. Every port is active low and static, and every branch is off at code 32,
+so the parents tie all eleven ports to vdd_rx. The units are 150 kohm on xp and 110 kohm on xn
+(python3 sizing/ofs_trim_sweep.py at tt).
+
+The ports are listed below.
+
+| port | set by training | effect |
+|---|---|---|
+| trd_0..trd_4 | magnitude m of codes 32 + m | m units on xp, trip lower |
+| tru_0..tru_4 | magnitude m of codes 31 - m | m units on xn, trip higher |
+| trus | low for codes 0 to 31 | one more unit on xn |
+
+The logic's code c maps to the ports as follows (a port is low when its bit is 1).
+
+| code | trd | tru | trus |
+|---|---|---|---|
+| 32 to 63 | c - 32 | 0 | 0 |
+| 0 to 31 | 0 | 31 - c | 1 |
+
+The table below holds the trim at the nominal draw, `python3 benches/blocks/sampler.py --corner
+tt` (codes 1, 15, 16, 31, 32, 33, 47 and 48; the bench stopped at code 62). Offsets are trips
+in inp - vref.
+
+| code | 1 | 15 | 16 | 31 | 32 | 33 | 47 | 48 |
+|---|---|---|---|---|---|---|---|---|
+| offset, mV | +62.16 | +37.66 | +30.72 | +6.52 | +4.98 | +3.78 | -15.77 | -22.76 |
+
+The trim fails its requirements. The range about code 32 is +57.2 mV at code 1 and -27.7 mV at
+code 48, and at code 62 the trip after a 1 lies below -170 mV, so the lower half holds its last
+decision. The step at the carry into bit 4 is 6.94 mV (codes 15 and 16) and 6.99 mV (47 and
+48) against 1.2 to 1.5 mV elsewhere. Code 32 reads +4.98 mV, since the upper half loads xn more
+than the lower half loads xp. The resolve time grew by about 10 ps at every corner, and at code
+0 it is 67.1 ps at ss and 74.1 ps at ss_cold. The causes and the next attempt are in the design
+notes, section "Sampler offset trim, attempt 3".
+
 ## For the lane
 
 - Clocks: ck_e and ck_o rail to rail at 6.4 GHz, ck_o = not ck_e. sampler_e, demux8_e on ck_e;
