@@ -179,6 +179,11 @@ in inp - vref.
 |---|---|---|---|---|---|---|---|---|
 | offset, mV | +62.16 | +37.66 | +30.72 | +6.52 | +4.98 | +3.78 | -15.77 | -22.76 |
 
+Over the 30 seeds at tt the offset left at the nearest code is 0.71 mV sigma and 2.08 mV at
+most (seed 3118, code 47), against 16.74 mV untrimmed. The codes found lie between 14 and 54,
+inside the part of the table that works. The aperture at tt is 16.25 ps against 9.75 ps before
+(`python3 -m ambl.samplerfig --corner tt --draws 2`).
+
 The trim fails its requirements. The range about code 32 is +57.2 mV at code 1 and -27.7 mV at
 code 48, and at code 62 the trip after a 1 lies below -170 mV, so the lower half holds its last
 decision. The step at the carry into bit 4 is 6.94 mV (codes 15 and 16) and 6.99 mV (47 and
