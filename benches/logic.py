@@ -54,6 +54,21 @@ def parse_results(path):
     return cases
 
 
+def train_times(log_path):
+    """Every training's time in us by case, from the lines that tests/logic/link.py logs; the
+    trainings that a time-out of seq stopped are left out."""
+    times, case = {}, None
+    for line in Path(log_path).read_text(errors="replace").splitlines():
+        started = re.search(rf"running {TEST_MODULE}\.(\w+) \(", line)
+        if started:
+            case = started.group(1)
+            continue
+        found = re.search(r"train_us = ([0-9.]+) error (\w+)", line)
+        if found and case and not found.group(2).endswith("_TIMEOUT"):
+            times.setdefault(case, []).append(float(found.group(1)))
+    return times
+
+
 def declared_tests(module_path):
     """Names of the cocotb tests that the module declares."""
     text = Path(module_path).read_text()
@@ -130,11 +145,15 @@ def main():
         print(f"logic bench: results do not cover the tests (absent: {absent})", file=sys.stderr)
         return 1
 
+    times = train_times(folder / "sim.log")
     for name, passed in cases:
-        print(f"{'pass' if passed else 'FAIL'}  {name}")
+        longest = f"  train_us {max(times[name]):.3f}" if name in times else ""
+        print(f"{'pass' if passed else 'FAIL'}  {name}{longest}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"run folder {folder}; {time.time() - start:.1f} s wall, "
           f"{cpu.ru_utime + cpu.ru_stime:.1f} CPU s in the simulator")
+    if times:
+        print(f"train_us = {max(max(t) for t in times.values()):.3f}")
     print(f"failures = {sum(1 for _, passed in cases if not passed)}")
     print(f"tests = {len(cases)}")
     return 0

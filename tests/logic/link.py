@@ -36,9 +36,11 @@ ERR = {
     "DLY_TIMEOUT": 9, "VREF_TIMEOUT": 10, "ALIGN_TIMEOUT": 11, "MISSION_TIMEOUT": 12,
     "ABORT_TIMEOUT": 13, "CKO_RANGE": 14, "GUARD_WINDOW": 15,
 }
+NAMES = {code: name for name, code in ERR.items()}
 SEQ_MISSION, SEQ_ERROR, SEQ_IDLE = 7, 9, 0
 STATUS_BUSY, STATUS_LOCK, STATUS_ERROR = 0x10, 0x20, 0x40
 SEQ_RCK_WAIT, SEQ_CAL, SEQ_DLY_TRAIN, SEQ_VREF_TRAIN, SEQ_ALIGN, SEQ_ABORT = 2, 3, 4, 5, 6, 8
+SEQ_TRAINING = (SEQ_DLY_TRAIN, SEQ_VREF_TRAIN)
 
 # time-outs of seq, clk800 cycles
 TIMEOUT = {
@@ -277,6 +279,7 @@ class Link:
         if rck:
             await self.start_rck()
         cocotb.start_soon(self._receive())
+        cocotb.start_soon(self._watch_training())
         if cal:
             cocotb.start_soon(self._compare())
         for _ in range(4):
@@ -314,6 +317,22 @@ class Link:
                     int(dut.pd_code_o.value), int(dut.vref_code_o.value))
             else:
                 dut.cmp_i.value = 0
+
+    # The bench reads these lines from the simulator's log. A training aborted by a new start
+    # is not reported, and one stopped by a time-out of seq is reported with its error.
+    async def _watch_training(self):
+        dut = self.dut
+        state, began = int(dut.u_seq.state_q.value), None
+        while True:
+            await dut.u_seq.state_q.value_change
+            now = int(dut.u_seq.state_q.value)
+            if now in SEQ_TRAINING and state not in SEQ_TRAINING:
+                began = get_sim_time(unit="ps")
+            elif state in SEQ_TRAINING and now not in SEQ_TRAINING and now != SEQ_ABORT:
+                error = NAMES.get(int(dut.err_o.value), "?") if now == SEQ_ERROR else "NONE"
+                dut._log.info(f"train_us = {(get_sim_time(unit='ps') - began) / 1e6:.3f} "
+                              f"error {error}")
+            state = now
 
     async def watch_dly(self):
         """Record every change of the delay code (the DR1 check reads self.steps)."""
