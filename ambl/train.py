@@ -4,6 +4,7 @@
 import argparse
 import importlib
 import importlib.util
+import inspect
 import json
 import math
 import numbers
@@ -37,7 +38,8 @@ REG = {
     "CTRL": 0x00, "STATUS": 0x01, "ERR_CODE": 0x02, "PU_CODE": 0x03, "PD_CODE": 0x04,
     "VREF_NULL": 0x05, "VREF_CODE": 0x06, "DLY_CODE": 0x07, "SHIFT": 0x08,
     "DLY_WINDOW": 0x0A, "VREF_WINDOW": 0x0B, "ERR_WORDS": 0x0C, "CKO_TRIM": 0x0E,
-    "CKO_EDGES": 0x0F, "DLY_COARSE": 0x10, "GUARD": 0x11,
+    "CKO_EDGES": 0x0F, "DLY_COARSE": 0x10, "GUARD": 0x11, "OFS_E_TRIM": 0x12, "OFS_O_TRIM": 0x13,
+    "OFS_E_EDGES": 0x14, "OFS_O_EDGES": 0x15,
 }
 REG_OK = 0
 STATUS_LOCK = 0x20
@@ -49,30 +51,40 @@ ERR_NAMES = [
     "NONE", "ZQ_NULL", "ZQ_PULL_UP", "ZQ_PULL_DOWN", "DLY_WINDOW", "VREF_WINDOW",
     "ALIGN_MARKER", "RCK_TIMEOUT", "CAL_TIMEOUT", "DLY_TIMEOUT", "VREF_TIMEOUT",
     "ALIGN_TIMEOUT", "MISSION_TIMEOUT", "ABORT_TIMEOUT", "CKO_RANGE", "GUARD_WINDOW",
+    "OFS_RANGE",
 ]
 # errors that a link can cause by its own figures; the time-outs mean the bring-up broke down
 LINK_ERRORS = {"ZQ_NULL", "ZQ_PULL_UP", "ZQ_PULL_DOWN", "DLY_WINDOW", "VREF_WINDOW",
-               "ALIGN_MARKER", "CKO_RANGE", "GUARD_WINDOW"}
+               "ALIGN_MARKER", "CKO_RANGE", "GUARD_WINDOW", "OFS_RANGE"}
 
 STATES = ["IDLE", "RESET", "RCK_WAIT", "CAL", "DLY_TRAIN", "VREF_TRAIN", "ALIGN", "MISSION",
           "ABORT", "ERROR"]
 
 # eye_train's phases and the trace's name for each; ck_e's checker is pass bit 1, ck_o's bit 0
-PHASES = ["dly", "height", "guard", "guard", "cko", "cko", "vref"]
+PHASES = ["dly", "height", "guard", "guard", "cko", "cko", "vref", "ofs", "ofs"]
 LEVEL_PHASES = {"guard", "cko"}
 CK_E, CK_O = 1, 0
 
-# Bounds in clk800 cycles, above the sum of seq's own time-outs (114 848 for a whole bring-up,
+# Bounds in clk800 cycles, above the sum of seq's own time-outs (125 656 for a whole bring-up,
 # 8256 for calibration), so that seq reports a stall before the harness does.
-LIMIT_CYCLES = {"all": 118000, "cal": 9000}
+LIMIT_CYCLES = {"all": 130000, "cal": 9000}
 MISSION_COUNTS = 3
 MISSION_LIMIT_CYCLES = 3 * 256
 
 CODE_MAX = {"vref_null": 63, "pu_code": 63, "pd_code": 63, "dly_code": 127, "vref_code": 63,
             "shift": 15, "dly_first": 127, "dly_last": 127, "dly_first_coarse": 127,
             "dly_last_coarse": 127, "vref_first": 63, "vref_last": 63, "vref_coarse": 63,
-            "guard": 15, "cko_trim": 63, "cko_first": 63, "cko_last": 63}
+            "guard": 15, "cko_trim": 63, "cko_first": 63, "cko_last": 63, "ofs_e": 63,
+            "ofs_o": 63, "ofs_e_first": 63, "ofs_e_last": 63, "ofs_o_first": 63,
+            "ofs_o_last": 63}
 TIMES = ("cal_us", "train_us", "align_us")
+
+# A stand-in offset trim table, linear at 2.1 mV a code, for a link object that holds no offset
+# trim of its own (the model's link). The real table comes from the sampler circuit.
+TRIM_CODES = 64
+TRIM_MID = 32
+STANDIN_OFS_TRIM_MV_PER_CODE = 2.1
+OFS_TABLES = ("link", "given", "standin")
 
 
 class TrainError(Exception):
@@ -107,6 +119,31 @@ def _bit(value):
     raise TrainError(f"decision() returned {value!r}, not 0 or 1")
 
 
+def ofs_trim_table(values):
+    """An offset trim table (mV against code, 0 at code 32, rising), or the stand-in if None."""
+    if values is None:
+        return [STANDIN_OFS_TRIM_MV_PER_CODE * (code - TRIM_MID) for code in range(TRIM_CODES)]
+    try:
+        table = [float(v) for v in values]
+    except (TypeError, ValueError) as exc:
+        raise TrainError(f"offset trim table is not a list of numbers ({exc})") from exc
+    if len(table) != TRIM_CODES or not all(math.isfinite(v) for v in table):
+        raise TrainError(f"offset trim table holds {len(table)} values, not {TRIM_CODES} "
+                         "finite ones")
+    if table[TRIM_MID] != 0.0 or any(b <= a for a, b in zip(table, table[1:])):
+        raise TrainError("offset trim table is not 0 at code 32 and rising")
+    return table
+
+
+def takes_ofs_codes(link):
+    """Whether the link object's word() takes the two offset trim codes after ck_o's."""
+    try:
+        inspect.signature(link.word).bind(0, 0, 0, TRIM_MID, TRIM_MID, TRIM_MID)
+    except (TypeError, ValueError):
+        return False
+    return True
+
+
 def _word(value):
     if isinstance(value, numbers.Integral) and not isinstance(value, bool) \
             and 0 <= value <= 0xFFFF:
@@ -121,7 +158,7 @@ class Link:
     """ambl_core between its clocks and a link object: the comparator decision on each clk800
     falling edge while the replica is on, the received word on each rck rising edge."""
 
-    def __init__(self, dut, link):
+    def __init__(self, dut, link, ofs_trim_mv=None):
         self.dut = dut
         self.link = link
         phase = getattr(link, "rck_phase_ps", None)
@@ -132,6 +169,30 @@ class Link:
         self.trace = []
         self.fault = None
         self.faulted = Event()
+        self.ofs_codes = {"e": TRIM_MID, "o": TRIM_MID}
+        if takes_ofs_codes(link):
+            if ofs_trim_mv is not None:
+                raise TrainError("the link object holds its own offset trim; no table is taken")
+            self.ofs_table = "link"
+        else:
+            self._move_trip_points(ofs_trim_table(ofs_trim_mv))
+            self.ofs_table = "standin" if ofs_trim_mv is None else "given"
+
+    # The model's link takes no offset trim codes yet, so the harness moves its samplers' trip
+    # points by the table itself, through the threshold of the model link that it holds. This
+    # goes once ambl.model takes the codes.
+    def _move_trip_points(self, table):
+        model_link = getattr(self.link, "link", None)
+        threshold = getattr(model_link, "threshold", None)
+        if not callable(threshold):
+            raise TrainError("the link object takes no offset trim codes and has no trip point "
+                             "the harness can move")
+        codes = self.ofs_codes
+
+        def moved(sampler, vref, *args, **kwargs):
+            return threshold(sampler, vref, *args, **kwargs) + 1e-3 * table[codes[sampler]]
+
+        model_link.threshold = moved
 
     def _fail(self, exc):
         if self.fault is None:
@@ -162,9 +223,13 @@ class Link:
         try:
             while True:
                 await RisingEdge(dut.rck_i)
-                dut.rx_word_i.value = _word(self.link.word(
-                    int(dut.tx_word_o.value), int(dut.dly_code_o.value),
-                    int(dut.vref_code_o.value), int(dut.cko_trim_o.value)))
+                codes = [int(dut.tx_word_o.value), int(dut.dly_code_o.value),
+                         int(dut.vref_code_o.value), int(dut.cko_trim_o.value)]
+                self.ofs_codes["e"] = int(dut.ofs_e_o.value)
+                self.ofs_codes["o"] = int(dut.ofs_o_o.value)
+                if self.ofs_table == "link":
+                    codes += [self.ofs_codes["e"], self.ofs_codes["o"]]
+                dut.rx_word_i.value = _word(self.link.word(*codes))
         except Exception as exc:
             self._fail(exc)
 
@@ -196,7 +261,8 @@ class Link:
 
     # One entry a measurement of training: the coarse delay sweep on ck_e's checker, the height
     # sweep on both, the guarded sweep's delay code on ck_e's and a ck_o trim code on ck_o's,
-    # each paired with the vref code of its guard level, and the last vref sweep on both.
+    # each paired with the vref code of its guard level, the last vref sweep on both, and the
+    # two offset trim codes with the vref code, each trim on its own checker.
     async def _watch_measure(self):
         dut = self.dut
         while True:
@@ -218,6 +284,9 @@ class Link:
                 code, ok = [int(dut.dly_code_o.value), vref], passed[CK_E]
             elif phase == "cko":
                 code, ok = [int(dut.cko_trim_o.value), vref], passed[CK_O]
+            elif phase == "ofs":
+                code = [int(dut.ofs_e_o.value), int(dut.ofs_o_o.value), vref]
+                ok = [passed[CK_E], passed[CK_O]]
             else:
                 code, ok = vref, passed[CK_E] and passed[CK_O]
             self.trace.append((phase, code, ok, get_sim_time(unit="ps") / 1e6))
@@ -283,8 +352,9 @@ async def bring_up(dut, request):
               "factory": request["factory"], "factory_arg": request["factory_arg"]}
     try:
         link_object = resolve_factory(request["factory"])(request["factory_arg"])
-        link = Link(dut, link_object)
+        link = Link(dut, link_object, request.get("ofs_trim_mv"))
         result["rck_phase_ps"] = link.rck_phase_ps
+        result["ofs_table"] = link.ofs_table
         await link.start()
 
         # bring-up
@@ -313,7 +383,10 @@ async def bring_up(dut, request):
             result["err_words"] = await link.value("ERR_WORDS")
 
         # registers
-        result["err_code"] = ERR_NAMES[await link.value("ERR_CODE") & 0xF]
+        err_code = await link.value("ERR_CODE") & 0x1F
+        if err_code >= len(ERR_NAMES):
+            raise TrainError(f"ERR_CODE reads {err_code}, no known error")
+        result["err_code"] = ERR_NAMES[err_code]
         result["state"] = STATES[link.state()]
         for name in ("VREF_NULL", "PU_CODE", "PD_CODE", "DLY_CODE", "VREF_CODE", "SHIFT"):
             result[name.lower()] = await link.value(name)
@@ -327,6 +400,12 @@ async def bring_up(dut, request):
         result["cko_trim"] = await link.value("CKO_TRIM")
         edges = await link.value("CKO_EDGES")
         result["cko_first"], result["cko_last"] = edges & 0x3F, (edges >> 8) & 0x3F
+        for sampler in ("e", "o"):
+            name = f"OFS_{sampler.upper()}"
+            result[f"ofs_{sampler}"] = await link.value(f"{name}_TRIM")
+            edges = await link.value(f"{name}_EDGES")
+            result[f"ofs_{sampler}_first"] = edges & 0x3F
+            result[f"ofs_{sampler}_last"] = (edges >> 8) & 0x3F
 
         # times and trace
         result["cal_us"] = link.stage_us("CAL")
@@ -359,6 +438,10 @@ def _trace_entry_ok(entry):
             and math.isfinite(entry[3])):
         return False
     code, passed = entry[1], entry[2]
+    if entry[0] == "ofs":
+        return (isinstance(code, list) and len(code) == 3 and all(_is_int(c) for c in code)
+                and isinstance(passed, list) and len(passed) == 2
+                and all(isinstance(p, bool) for p in passed))
     if not isinstance(passed, bool):
         return False
     if entry[0] in LEVEL_PHASES:
@@ -391,6 +474,8 @@ def read_results(path):
         raise bad("err_code", f"is {result.get('err_code')!r}")
     if result.get("state") not in STATES:
         raise bad("state", f"is {result.get('state')!r}")
+    if result.get("ofs_table") not in OFS_TABLES:
+        raise bad("ofs_table", f"is {result.get('ofs_table')!r}")
     for key, top in CODE_MAX.items():
         if not _is_int(result.get(key)) or not 0 <= result[key] <= top:
             raise bad(key, f"is {result.get(key)!r}, not a code 0 to {top}")
@@ -461,11 +546,15 @@ def _xml_passed(path):
                                        for child in cases[0])
 
 
-def run(factory, factory_arg, workdir, ctrl="all", allow_error=False, corner=None):
+def run(factory, factory_arg, workdir, ctrl="all", allow_error=False, corner=None,
+        ofs_trim_mv=None):
     """Build rtl/ on Icarus, run one bring-up against the link object that
-    factory(factory_arg) makes, and return its results."""
+    factory(factory_arg) makes, and return its results. ofs_trim_mv is the offset trim table
+    for a link object that holds none (the stand-in if None)."""
     if ctrl not in CTRL:
         raise TrainError(f"ctrl '{ctrl}' is not one of {', '.join(CTRL)}")
+    if ofs_trim_mv is not None:
+        ofs_trim_mv = ofs_trim_table(ofs_trim_mv)
     resolve_factory(factory)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -485,7 +574,8 @@ def run(factory, factory_arg, workdir, ctrl="all", allow_error=False, corner=Non
     request = workdir / "request.json"
     request.write_text(json.dumps({
         "factory": factory, "factory_arg": None if factory_arg is None else str(factory_arg),
-        "ctrl": ctrl, "corner": corner, "results": str(results)}, indent=1))
+        "ctrl": ctrl, "corner": corner, "results": str(results), "ofs_trim_mv": ofs_trim_mv},
+        indent=1))
 
     # the runner hands its own sys.path to the simulator as PYTHONPATH
     if str(ROOT) not in sys.path:
@@ -529,8 +619,9 @@ def run(factory, factory_arg, workdir, ctrl="all", allow_error=False, corner=Non
 PRINTED = {
     "all": ("err_code", "state", "vref_null", "pu_code", "pd_code", "dly_code", "vref_code",
             "shift", "dly_first_coarse", "dly_last_coarse", "vref_coarse", "guard", "dly_first",
-            "dly_last", "vref_first", "vref_last", "cko_trim", "cko_first", "cko_last", "cal_us",
-            "train_us", "align_us", "lock", "err_words"),
+            "dly_last", "vref_first", "vref_last", "cko_trim", "cko_first", "cko_last", "ofs_e",
+            "ofs_e_first", "ofs_e_last", "ofs_o", "ofs_o_first", "ofs_o_last", "ofs_table",
+            "cal_us", "train_us", "align_us", "lock", "err_words"),
     "cal": ("err_code", "state", "vref_null", "pu_code", "pd_code", "cal_us"),
 }
 
@@ -551,6 +642,9 @@ def main(argv=None):
     parser.add_argument("--ctrl", choices=sorted(CTRL), default="all")
     parser.add_argument("--workdir", default=None, help="run folder (a new one by default)")
     parser.add_argument("--corner", default=None, help="corner recorded with the results")
+    parser.add_argument("--ofs-trim", default=None,
+                        help="JSON file of the offset trim table, 64 values in mV (a stand-in "
+                             "of 2.1 mV a code by default)")
     args = parser.parse_args(argv)
 
     if args.corner is not None:
@@ -567,7 +661,14 @@ def main(argv=None):
         workdir = Path(tempfile.mkdtemp(prefix="train_", dir=RUNS))
 
     try:
-        result = run(args.factory, args.arg, workdir, ctrl=args.ctrl, corner=args.corner)
+        table = None
+        if args.ofs_trim:
+            try:
+                table = json.loads(Path(args.ofs_trim).read_text())
+            except (OSError, ValueError) as exc:
+                raise TrainError(f"offset trim table {args.ofs_trim} does not read ({exc})")
+        result = run(args.factory, args.arg, workdir, ctrl=args.ctrl, corner=args.corner,
+                     ofs_trim_mv=table)
     except TrainError as exc:
         if exc.result:
             print_result(exc.result, args.ctrl)

@@ -31,6 +31,8 @@ module ambl_core
   output logic [VREF_CODE_W-1:0] vref_code_o,
   output logic [DLY_CODE_W-1:0]  dly_code_o,
   output logic [TRIM_CODE_W-1:0] cko_trim_o,
+  output logic [TRIM_CODE_W-1:0] ofs_e_o,
+  output logic [TRIM_CODE_W-1:0] ofs_o_o,
   output logic [BST_W-1:0]       bst_o,
   output logic [BDLY_W-1:0]      bdly_o,
   output logic                   div_rst_no,
@@ -62,6 +64,7 @@ module ambl_core
   logic [DLY_CODE_W-1:0]  dly_first, dly_last, coarse_first, coarse_last;
   logic [VREF_CODE_W-1:0] vref_first, vref_last, level, guard;
   logic [TRIM_CODE_W-1:0] cko_first, cko_last;
+  logic [TRIM_CODE_W-1:0] ofs_e_first, ofs_e_last, ofs_o_first, ofs_o_last;
 
   // measurement crossing
   logic                    seq_req, meas_keep, meas_done, meas_marker;
@@ -110,6 +113,8 @@ module ambl_core
     .vref_code_i    (train_vref),
     .dly_code_i     (dly_code_o),
     .cko_trim_i     (cko_trim_o),
+    .ofs_e_i        (ofs_e_o),
+    .ofs_o_i        (ofs_o_o),
     .shift_i        (shift),
     .dly_first_i    (dly_first),
     .dly_last_i     (dly_last),
@@ -121,6 +126,10 @@ module ambl_core
     .guard_i        (guard),
     .cko_first_i    (cko_first),
     .cko_last_i     (cko_last),
+    .ofs_e_first_i  (ofs_e_first),
+    .ofs_e_last_i   (ofs_e_last),
+    .ofs_o_first_i  (ofs_o_first),
+    .ofs_o_last_i   (ofs_o_last),
     .err_words_i    (err_words),
     .err_bits_i     (err_bits)
   );
@@ -167,6 +176,8 @@ module ambl_core
     .dly_code_o     (dly_code_o),
     .vref_code_o    (train_vref),
     .cko_trim_o     (cko_trim_o),
+    .ofs_e_o        (ofs_e_o),
+    .ofs_o_o        (ofs_o_o),
     .dly_first_o    (dly_first),
     .dly_last_o     (dly_last),
     .coarse_first_o (coarse_first),
@@ -177,6 +188,10 @@ module ambl_core
     .guard_o        (guard),
     .cko_first_o    (cko_first),
     .cko_last_o     (cko_last),
+    .ofs_e_first_o  (ofs_e_first),
+    .ofs_e_last_o   (ofs_e_last),
+    .ofs_o_first_o  (ofs_o_first),
+    .ofs_o_last_o   (ofs_o_last),
     .busy_o         (train_busy),
     .done_o         (train_done),
     .err_o          (train_err)

@@ -15,7 +15,7 @@ package ambl_pkg;
   localparam int unsigned BDLY_W      = 2;
   localparam int unsigned SHIFT_W     = 4;
   localparam int unsigned WORD_W      = 16;
-  localparam int unsigned ERR_W       = 4;
+  localparam int unsigned ERR_W       = 5;
 
   localparam logic [ZQ_CODE_W-1:0]   ZQ_CODE_MAX   = 6'd63;
   localparam logic [VREF_CODE_W-1:0] VREF_CODE_MAX = 6'd63;
@@ -25,7 +25,7 @@ package ambl_pkg;
   // vref code 32 is vdd/2
   localparam logic [VREF_CODE_W-1:0] VREF_CODE_MID = 6'd32;
 
-  // trim code 32 is the nominal ck_o delay
+  // trim code 32 is the nominal ck_o delay and no added sampler offset
   localparam logic [TRIM_CODE_W-1:0] TRIM_CODE_MID = 6'd32;
 
   // -------------------------------------------------------------------------------------------
@@ -52,13 +52,14 @@ package ambl_pkg;
   // Seq's time-outs, each above its stage's longest normal run. A measurement costs 88 cycles
   // (settle, 64 words, crossing) and a code step 4. The delay stage measures at most 644 times
   // (128 coarse codes, 64 vref codes, 129 guarded codes and 97 ck_o trim codes, the last two
-  // at both guard levels) and walks at most about 8400 steps, about 90 000 cycles; the vref
-  // stage measures 64 codes and walks at most 158 steps, about 6300.
+  // at both guard levels) and walks at most about 8400 steps, about 90 000 cycles. The vref
+  // stage measures at most 161 times (64 vref codes, both offset trims searched at once at
+  // two edges, 33 and 64 codes) and walks at most 569 steps, about 16 500 cycles.
   localparam int unsigned TIMEOUT_W              = 17;
   localparam int unsigned RCK_TIMEOUT_CYCLES     = 64;
   localparam int unsigned CAL_TIMEOUT_CYCLES     = 8192;
   localparam int unsigned DLY_TIMEOUT_CYCLES     = 96000;
-  localparam int unsigned VREF_TIMEOUT_CYCLES    = 8192;
+  localparam int unsigned VREF_TIMEOUT_CYCLES    = 19000;
   localparam int unsigned ALIGN_TIMEOUT_CYCLES   = 2400;
   localparam int unsigned MISSION_TIMEOUT_CYCLES = 256;
   localparam int unsigned ABORT_TIMEOUT_CYCLES   = 1024;
@@ -109,22 +110,23 @@ package ambl_pkg;
   // Error codes
   // -------------------------------------------------------------------------------------------
   typedef enum logic [ERR_W-1:0] {
-    ERR_NONE            = 4'd0,
-    ERR_ZQ_NULL         = 4'd1,
-    ERR_ZQ_PULL_UP      = 4'd2,
-    ERR_ZQ_PULL_DOWN    = 4'd3,
-    ERR_DLY_WINDOW      = 4'd4,
-    ERR_VREF_WINDOW     = 4'd5,
-    ERR_ALIGN_MARKER    = 4'd6,
-    ERR_RCK_TIMEOUT     = 4'd7,
-    ERR_CAL_TIMEOUT     = 4'd8,
-    ERR_DLY_TIMEOUT     = 4'd9,
-    ERR_VREF_TIMEOUT    = 4'd10,
-    ERR_ALIGN_TIMEOUT   = 4'd11,
-    ERR_MISSION_TIMEOUT = 4'd12,
-    ERR_ABORT_TIMEOUT   = 4'd13,
-    ERR_CKO_RANGE       = 4'd14,
-    ERR_GUARD_WINDOW    = 4'd15
+    ERR_NONE            = 5'd0,
+    ERR_ZQ_NULL         = 5'd1,
+    ERR_ZQ_PULL_UP      = 5'd2,
+    ERR_ZQ_PULL_DOWN    = 5'd3,
+    ERR_DLY_WINDOW      = 5'd4,
+    ERR_VREF_WINDOW     = 5'd5,
+    ERR_ALIGN_MARKER    = 5'd6,
+    ERR_RCK_TIMEOUT     = 5'd7,
+    ERR_CAL_TIMEOUT     = 5'd8,
+    ERR_DLY_TIMEOUT     = 5'd9,
+    ERR_VREF_TIMEOUT    = 5'd10,
+    ERR_ALIGN_TIMEOUT   = 5'd11,
+    ERR_MISSION_TIMEOUT = 5'd12,
+    ERR_ABORT_TIMEOUT   = 5'd13,
+    ERR_CKO_RANGE       = 5'd14,
+    ERR_GUARD_WINDOW    = 5'd15,
+    ERR_OFS_RANGE       = 5'd16
   } err_e;
 
   // -------------------------------------------------------------------------------------------
@@ -151,13 +153,19 @@ package ambl_pkg;
     REG_CKO_TRIM    = 8'h0e,
     REG_CKO_EDGES   = 8'h0f,
     REG_DLY_COARSE  = 8'h10,
-    REG_GUARD       = 8'h11
+    REG_GUARD       = 8'h11,
+    REG_OFS_E_TRIM  = 8'h12,
+    REG_OFS_O_TRIM  = 8'h13,
+    REG_OFS_E_EDGES = 8'h14,
+    REG_OFS_O_EDGES = 8'h15
   } reg_addr_e;
 
   // DLY_WINDOW holds the guarded window and DLY_COARSE the window at one vref level. CKO_EDGES
   // holds the trim code found at the guarded window's first edge in bits 5:0 and at its last
   // in bits 13:8, or the end code where a search stopped. GUARD holds the guard in bits 5:0
-  // and the vref code midway between the two guard levels in bits 13:8.
+  // and the vref code midway between the two guard levels in bits 13:8. OFS_E_EDGES and
+  // OFS_O_EDGES hold each sampler's offset trim code found at the vref window's first code in
+  // bits 5:0 and at its last in bits 13:8, or the end code where a search stopped.
 
   // CTRL fields; start and clear read as 0
   localparam int unsigned CTRL_START     = 0;

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------------------------
-// eye_train.sv    Delay and vref sweeps, guarded window, ck_o trim search
+// eye_train.sv    Delay and vref sweeps, guarded window, trim searches
 // ---------------------------------------------------------------------------------------------
 
 module eye_train
@@ -16,6 +16,8 @@ module eye_train
   output logic [DLY_CODE_W-1:0]  dly_code_o,
   output logic [VREF_CODE_W-1:0] vref_code_o,
   output logic [TRIM_CODE_W-1:0] cko_trim_o,
+  output logic [TRIM_CODE_W-1:0] ofs_e_o,
+  output logic [TRIM_CODE_W-1:0] ofs_o_o,
   output logic [DLY_CODE_W-1:0]  dly_first_o,
   output logic [DLY_CODE_W-1:0]  dly_last_o,
   output logic [DLY_CODE_W-1:0]  coarse_first_o,
@@ -26,6 +28,10 @@ module eye_train
   output logic [VREF_CODE_W-1:0] guard_o,
   output logic [TRIM_CODE_W-1:0] cko_first_o,
   output logic [TRIM_CODE_W-1:0] cko_last_o,
+  output logic [TRIM_CODE_W-1:0] ofs_e_first_o,
+  output logic [TRIM_CODE_W-1:0] ofs_e_last_o,
+  output logic [TRIM_CODE_W-1:0] ofs_o_first_o,
+  output logic [TRIM_CODE_W-1:0] ofs_o_last_o,
   output logic                   busy_o,
   output logic                   done_o,
   output logic [ERR_W-1:0]       err_o
@@ -39,7 +45,7 @@ module eye_train
     FINISH
   } state_e;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     PH_DLY,
     PH_HEIGHT,
     PH_GUARD_FIRST,
@@ -47,8 +53,13 @@ module eye_train
     PH_CKO_FIRST,
     PH_CKO_LAST,
     PH_VREF,
+    PH_OFS_FIRST,
+    PH_OFS_LAST,
     PH_END
   } phase_e;
+
+  // one offset trim a sampler, indexed as its checker's pass bit (CK_E, CK_O)
+  typedef logic [1:0][TRIM_CODE_W-1:0] ofs_t;
 
   state_e                    state_q, state_d;
   phase_e                    phase_q, phase_d;
@@ -61,6 +72,13 @@ module eye_train
   logic [TRIM_CODE_W-1:0]    cko_tgt_q, cko_tgt_d;
   logic [TRIM_CODE_W-1:0]    cko_first_q, cko_first_d;
   logic [TRIM_CODE_W-1:0]    cko_last_q, cko_last_d;
+  ofs_t                      ofs_q, ofs_d;
+  ofs_t                      ofs_tgt_q, ofs_tgt_d;
+  ofs_t                      ofs_first_q, ofs_first_d;
+  ofs_t                      ofs_last_q, ofs_last_d;
+  logic [1:0]                ofs_started_q, ofs_started_d;
+  logic [1:0]                ofs_pass0_q, ofs_pass0_d;
+  logic [1:0]                ofs_found_q, ofs_found_d;
   logic                      started_q, started_d;
   logic                      pass0_q, pass0_d;
   logic                      second_q, second_d;
@@ -104,10 +122,20 @@ module eye_train
   logic                      ref_pass;
   logic                      up;
   logic [TRIM_CODE_W-1:0]    cko_next;
+  logic                      on_ofs;
+  logic [1:0]                ofs_ref;
+  logic [1:0]                ofs_up;
+  logic [VREF_CODE_W-1:0]    vref_centre;
+  logic [VREF_CODE_W-1:0]    vref_mirror;
 
   function automatic logic [DLY_CODE_W-1:0] centre_of(logic [DLY_CODE_W-1:0] first,
                                                       logic [DLY_CODE_W-1:0] last);
     return first + ((last - first) >> 1);
+  endfunction
+
+  function automatic logic [TRIM_CODE_W-1:0] step_to(logic [TRIM_CODE_W-1:0] now,
+                                                     logic [TRIM_CODE_W-1:0] target);
+    return (now < target) ? now + 1'b1 : now - 1'b1;
   endfunction
 
   function automatic logic [TRIM_CODE_W-1:0] midway(logic [TRIM_CODE_W-1:0] a,
@@ -149,13 +177,28 @@ module eye_train
   assign on_trim    = (phase_q == PH_CKO_FIRST || phase_q == PH_CKO_LAST);
   assign level_pass = on_trim ? meas_pass_i[CK_O] : meas_pass_i[CK_E];
 
-  assign at_target = (dly_q == dly_tgt_q) && (vref_q == vref_tgt_q) && (cko_q == cko_tgt_q);
+  assign at_target = (dly_q == dly_tgt_q) && (vref_q == vref_tgt_q) && (cko_q == cko_tgt_q)
+                     && (ofs_q == ofs_tgt_q);
   assign step_now  = (step_q == WALK_STEP_W'(WALK_STEP_CYCLES - 1));
-  assign last_edge = (phase_q == PH_GUARD_LAST || phase_q == PH_CKO_LAST);
+  assign last_edge = (phase_q == PH_GUARD_LAST || phase_q == PH_CKO_LAST
+                      || phase_q == PH_OFS_LAST);
 
   // the first result of a trim search sets its direction: toward the edge from either side
   assign ref_pass = started_q ? pass0_q : level_pass;
   assign up       = ~(ref_pass ^ last_edge);
+
+  // Each offset trim is searched on its own checker, both at once. A higher code raises the
+  // sampler's trip point, so the trims step like the ck_o trim, toward the edge from either
+  // side.
+  assign on_ofs  = (phase_q == PH_OFS_FIRST || phase_q == PH_OFS_LAST);
+  assign ofs_ref = (ofs_started_q & ofs_pass0_q) | (~ofs_started_q & meas_pass_i);
+  assign ofs_up  = ~(ofs_ref ^ {2{last_edge}});
+
+  // The last edge is searched as far above the window's centre as the first lies below it,
+  // one code inside the window's last code when its width is even. The midway code then
+  // centres each trip point on the code vref returns to and not half a vref step off it.
+  assign vref_centre = vref_first_q + ((vref_last_q - vref_first_q) >> 1);
+  assign vref_mirror = vref_centre + (vref_centre - vref_first_q);
 
   always_comb begin
     state_d        = state_q;
@@ -169,6 +212,13 @@ module eye_train
     cko_tgt_d      = cko_tgt_q;
     cko_first_d    = cko_first_q;
     cko_last_d     = cko_last_q;
+    ofs_d          = ofs_q;
+    ofs_tgt_d      = ofs_tgt_q;
+    ofs_first_d    = ofs_first_q;
+    ofs_last_d     = ofs_last_q;
+    ofs_started_d  = ofs_started_q;
+    ofs_pass0_d    = ofs_pass0_q;
+    ofs_found_d    = ofs_found_q;
     started_d      = started_q;
     pass0_d        = pass0_q;
     second_d       = second_q;
@@ -205,7 +255,11 @@ module eye_train
         end else if (step_now) begin
           step_d = '0;
           if (cko_q != cko_tgt_q) begin
-            cko_d = (cko_q < cko_tgt_q) ? cko_q + 1'b1 : cko_q - 1'b1;
+            cko_d = step_to(cko_q, cko_tgt_q);
+          end else if (ofs_q[CK_E] != ofs_tgt_q[CK_E]) begin
+            ofs_d[CK_E] = step_to(ofs_q[CK_E], ofs_tgt_q[CK_E]);
+          end else if (ofs_q[CK_O] != ofs_tgt_q[CK_O]) begin
+            ofs_d[CK_O] = step_to(ofs_q[CK_O], ofs_tgt_q[CK_O]);
           end else if (vref_q != vref_tgt_q) begin
             vref_d = (vref_q < vref_tgt_q) ? vref_q + 1'b1 : vref_q - 1'b1;
           end else begin
@@ -248,6 +302,57 @@ module eye_train
               vref_tgt_d = vref_q + 1'b1;
             end else begin
               dly_tgt_d = dly_q + 1'b1;
+            end
+
+          // Offset trims at the vref window's first code, then at its mirror code. At the first a
+          // passing code steps down until it fails and a failing one up until it passes, at the
+          // last the other way, and the edge is the passing code of the two where it turned.
+          // A trim whose edge is found waits there for the other.
+          end else if (on_ofs) begin
+            for (int s = 0; s < 2; s++) begin
+              if (!ofs_found_q[s]) begin
+                if (!ofs_started_q[s]) begin
+                  ofs_started_d[s] = 1'b1;
+                  ofs_pass0_d[s]   = meas_pass_i[s];
+                end
+
+                if (ofs_started_q[s] && meas_pass_i[s] != ofs_pass0_q[s]) begin
+                  ofs_found_d[s] = 1'b1;
+                  if (!meas_pass_i[s]) ofs_tgt_d[s] = ofs_up[s] ? ofs_q[s] - 1'b1
+                                                                : ofs_q[s] + 1'b1;
+                end else if (ofs_up[s] ? (ofs_q[s] == TRIM_CODE_MAX) : (ofs_q[s] == '0)) begin
+                  err_d = ERR_OFS_RANGE;
+                end else begin
+                  ofs_tgt_d[s] = ofs_up[s] ? ofs_q[s] + 1'b1 : ofs_q[s] - 1'b1;
+                end
+
+                if (last_edge) ofs_last_d[s]  = ofs_tgt_d[s];
+                else           ofs_first_d[s] = ofs_tgt_d[s];
+              end
+            end
+
+            // A trim at an end of its range stops training. Both trims go back to nominal
+            // and vref to the window's centre, so the link still runs on the shared vref.
+            if (err_d == ERR_OFS_RANGE) begin
+              phase_d    = PH_END;
+              measure_d  = 1'b0;
+              done_d     = 1'b1;
+              ofs_tgt_d  = {2{TRIM_CODE_MID}};
+              vref_tgt_d = vref_centre;
+            end else if (&ofs_found_d) begin
+              ofs_started_d = '0;
+              ofs_found_d   = '0;
+              if (last_edge) begin
+                phase_d         = PH_END;
+                measure_d       = 1'b0;
+                done_d          = 1'b1;
+                vref_tgt_d      = vref_centre;
+                ofs_tgt_d[CK_E] = midway(ofs_first_q[CK_E], ofs_last_d[CK_E]);
+                ofs_tgt_d[CK_O] = midway(ofs_first_q[CK_O], ofs_last_d[CK_O]);
+              end else begin
+                phase_d    = PH_OFS_LAST;
+                vref_tgt_d = vref_mirror;
+              end
             end
 
           // A delay code passes at both guard levels. The level vref stands at is measured
@@ -395,13 +500,14 @@ module eye_train
               dly_tgt_d  = coarse_first_q;
             end
 
+            // the offset trims are searched at the vref window's edges
             default: begin
-              vref_first_d = VREF_CODE_W'(sweep_first);
-              vref_last_d  = VREF_CODE_W'(sweep_last);
-              phase_d      = PH_END;
-              measure_d    = 1'b0;
-              done_d       = 1'b1;
-              vref_tgt_d   = VREF_CODE_W'(sweep_centre);
+              vref_first_d  = VREF_CODE_W'(sweep_first);
+              vref_last_d   = VREF_CODE_W'(sweep_last);
+              phase_d       = PH_OFS_FIRST;
+              ofs_started_d = '0;
+              ofs_found_d   = '0;
+              vref_tgt_d    = VREF_CODE_W'(sweep_first);
             end
           endcase
         end
@@ -410,8 +516,9 @@ module eye_train
       default: state_d = IDLE;
     endcase
 
-    // A delay stage starts from delay code 0 with the trim nominal and the vref code in use, a
-    // vref stage from vref code 0 at the trained delay code and trim.
+    // A delay stage starts from delay code 0 with every trim nominal and the vref code in use,
+    // a vref stage from vref code 0 at the trained delay code and ck_o trim with the offset
+    // trims nominal.
     if (start_i) begin
       state_d      = WALK;
       measure_d    = 1'b1;
@@ -422,8 +529,13 @@ module eye_train
       started_d    = 1'b0;
       second_d     = 1'b0;
       both_seen_d  = 1'b0;
-      done_d       = 1'b0;
-      err_d        = ERR_NONE;
+      done_d        = 1'b0;
+      err_d         = ERR_NONE;
+      ofs_tgt_d     = {2{TRIM_CODE_MID}};
+      ofs_first_d   = '0;
+      ofs_last_d    = '0;
+      ofs_started_d = '0;
+      ofs_found_d   = '0;
       if (vref_mode_i) begin
         phase_d      = PH_VREF;
         vref_tgt_d   = '0;
@@ -451,6 +563,7 @@ module eye_train
       dly_tgt_d  = '0;
       vref_tgt_d = vref_q;
       cko_tgt_d  = TRIM_CODE_MID;
+      ofs_tgt_d  = {2{TRIM_CODE_MID}};
     end
   end
 
@@ -467,6 +580,13 @@ module eye_train
       cko_tgt_q      <= TRIM_CODE_MID;
       cko_first_q    <= '0;
       cko_last_q     <= '0;
+      ofs_q          <= {2{TRIM_CODE_MID}};
+      ofs_tgt_q      <= {2{TRIM_CODE_MID}};
+      ofs_first_q    <= '0;
+      ofs_last_q     <= '0;
+      ofs_started_q  <= '0;
+      ofs_pass0_q    <= '0;
+      ofs_found_q    <= '0;
       started_q      <= 1'b0;
       pass0_q        <= 1'b0;
       second_q       <= 1'b0;
@@ -499,6 +619,13 @@ module eye_train
       cko_tgt_q      <= cko_tgt_d;
       cko_first_q    <= cko_first_d;
       cko_last_q     <= cko_last_d;
+      ofs_q          <= ofs_d;
+      ofs_tgt_q      <= ofs_tgt_d;
+      ofs_first_q    <= ofs_first_d;
+      ofs_last_q     <= ofs_last_d;
+      ofs_started_q  <= ofs_started_d;
+      ofs_pass0_q    <= ofs_pass0_d;
+      ofs_found_q    <= ofs_found_d;
       started_q      <= started_d;
       pass0_q        <= pass0_d;
       second_q       <= second_d;
@@ -536,6 +663,12 @@ module eye_train
   assign guard_o        = guard_q;
   assign cko_first_o    = cko_first_q;
   assign cko_last_o     = cko_last_q;
+  assign ofs_e_o        = ofs_q[CK_E];
+  assign ofs_o_o        = ofs_q[CK_O];
+  assign ofs_e_first_o  = ofs_first_q[CK_E];
+  assign ofs_e_last_o   = ofs_last_q[CK_E];
+  assign ofs_o_first_o  = ofs_first_q[CK_O];
+  assign ofs_o_last_o   = ofs_last_q[CK_O];
   assign busy_o         = (state_q != IDLE);
   assign done_o         = done_q && (state_q == IDLE);
   assign err_o          = err_q;

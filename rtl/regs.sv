@@ -37,6 +37,8 @@ module regs
   input  logic [VREF_CODE_W-1:0] vref_code_i,
   input  logic [DLY_CODE_W-1:0]  dly_code_i,
   input  logic [TRIM_CODE_W-1:0] cko_trim_i,
+  input  logic [TRIM_CODE_W-1:0] ofs_e_i,
+  input  logic [TRIM_CODE_W-1:0] ofs_o_i,
   input  logic [SHIFT_W-1:0]     shift_i,
   input  logic [DLY_CODE_W-1:0]  dly_first_i,
   input  logic [DLY_CODE_W-1:0]  dly_last_i,
@@ -48,6 +50,10 @@ module regs
   input  logic [VREF_CODE_W-1:0] guard_i,
   input  logic [TRIM_CODE_W-1:0] cko_first_i,
   input  logic [TRIM_CODE_W-1:0] cko_last_i,
+  input  logic [TRIM_CODE_W-1:0] ofs_e_first_i,
+  input  logic [TRIM_CODE_W-1:0] ofs_e_last_i,
+  input  logic [TRIM_CODE_W-1:0] ofs_o_first_i,
+  input  logic [TRIM_CODE_W-1:0] ofs_o_last_i,
   input  logic [WORD_W-1:0]      err_words_i,
   input  logic [WORD_W-1:0]      err_bits_i
 );
@@ -94,6 +100,10 @@ module regs
       REG_CKO_EDGES:   value = {2'b0, cko_last_i, 2'b0, cko_first_i};
       REG_DLY_COARSE:  value = {1'b0, coarse_last_i, 1'b0, coarse_first_i};
       REG_GUARD:       value = {2'b0, level_i, 2'b0, guard_i};
+      REG_OFS_E_TRIM:  value = REG_DATA_W'(ofs_e_i);
+      REG_OFS_O_TRIM:  value = REG_DATA_W'(ofs_o_i);
+      REG_OFS_E_EDGES: value = {2'b0, ofs_e_last_i, 2'b0, ofs_e_first_i};
+      REG_OFS_O_EDGES: value = {2'b0, ofs_o_last_i, 2'b0, ofs_o_first_i};
       default:         found = 1'b0;
     endcase
   end

@@ -9,13 +9,15 @@ from cocotb.triggers import RisingEdge, Timer
 
 from link import (CTRL_ALIGN, CTRL_ALL, CTRL_CAL, CTRL_CLEAR, CTRL_DLY, CTRL_VREF, ERR,
                   MARKER, PERIOD_PS, PH_CKO_FIRST, PH_CKO_LAST, PH_DLY, PH_GUARD_FIRST,
-                  PH_GUARD_LAST, PRBS_SEED_WORDS, REG_NO_ADDR, REG_OK, REG_READ_ONLY, SEQ_ALIGN,
-                  SEQ_CAL, SEQ_DLY_TRAIN, SEQ_ERROR, SEQ_MISSION, STATUS_ERROR, STATUS_LOCK,
-                  TIMEOUT, TRIM_MID, Link, Receiver, Replica)
+                  PH_GUARD_LAST, PH_OFS_FIRST, PH_OFS_LAST, PRBS_SEED_WORDS, REG_NO_ADDR, REG_OK,
+                  REG_READ_ONLY, SEQ_ALIGN, SEQ_CAL, SEQ_DLY_TRAIN, SEQ_ERROR, SEQ_MISSION,
+                  STATUS_ERROR, STATUS_LOCK, TIMEOUT, TRIM_MID, VREF_STEP_MV, Link, Receiver,
+                  Replica, expected_ofs, linear_ofs_trim)
 
 OUTPUTS = [
     "reg_rdata_o", "reg_error_o", "tx_word_o", "cal_en_o", "sel_mid_o", "sel_pd_o",
-    "pu_code_o", "pd_code_o", "vref_code_o", "dly_code_o", "cko_trim_o", "bst_o", "bdly_o", "div_rst_no", "mission_o", "lock_o", "err_o",
+    "pu_code_o", "pd_code_o", "vref_code_o", "dly_code_o", "cko_trim_o", "ofs_e_o", "ofs_o_o",
+    "bst_o", "bdly_o", "div_rst_no", "mission_o", "lock_o", "err_o",
 ]
 
 # bounds of the stages in clk800 cycles (training within 40 us is 32 000)
@@ -82,6 +84,7 @@ async def reset_outputs_known(dut):
     assert int(dut.vref_code_o.value) == 32
     assert int(dut.dly_code_o.value) == 0
     assert int(dut.cko_trim_o.value) == TRIM_MID
+    assert (int(dut.ofs_e_o.value), int(dut.ofs_o_o.value)) == (TRIM_MID, TRIM_MID)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -113,13 +116,17 @@ async def register_access(dut):
     assert await link.value("CKO_TRIM") == TRIM_MID
     assert await link.write("CKO_TRIM", 0x0011) == REG_READ_ONLY
     assert await link.value("CKO_TRIM") == TRIM_MID
-    for name in ("CKO_EDGES", "DLY_COARSE", "GUARD"):
+    for name in ("OFS_E_TRIM", "OFS_O_TRIM"):
+        assert await link.value(name) == TRIM_MID
+        assert await link.write(name, 0x0011) == REG_READ_ONLY
+        assert await link.value(name) == TRIM_MID
+    for name in ("CKO_EDGES", "DLY_COARSE", "GUARD", "OFS_E_EDGES", "OFS_O_EDGES"):
         assert await link.value(name) == 0
         assert await link.write(name, 0x0101) == REG_READ_ONLY
         assert await link.value(name) == 0
 
     assert await link.write(0x40, 0x1234) == REG_NO_ADDR
-    assert await link.write(0x12, 0x1234) == REG_NO_ADDR
+    assert await link.write(0x16, 0x1234) == REG_NO_ADDR
     data, error = await link.read(0x40)
     assert error == REG_NO_ADDR
     data, error = await link.read("DLY_CODE")
@@ -442,6 +449,7 @@ async def full_bring_up(dut):
     assert await link.value("VREF_WINDOW") == (38 << 8) | 26
     assert await link.value("VREF_CODE") == 32
     await check_cko_trim(link)
+    await check_ofs_trims(link)
     assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
     assert await link.value("SHIFT") == (16 - (7 + 45 // rx.codes_per_bit)) % 16
     await measurements(link, 3)
@@ -610,7 +618,8 @@ async def cko_trim_past_its_range(dut):
 @cocotb.test()
 async def opposite_offsets_on_a_narrow_eye(dut):
     """Offsets of +20 and -20 mV on an eye 18 vref codes high: the guard levels come from the
-    codes where both samplers pass, so both lie inside ck_o's eye and its trim is found."""
+    codes where both samplers pass, so both lie inside ck_o's eye and its trim is found, and
+    each offset trim takes its own sampler's offset out."""
     rx = Receiver(offset=5, dly_window=(37, 80), vref_window=(23, 41), skew_ps=8.0,
                   offset_e_mv=20.0, offset_o_mv=-20.0)
     link = Link(dut, receiver=rx)
@@ -634,10 +643,91 @@ async def opposite_offsets_on_a_narrow_eye(dut):
     await check_cko_trim(link)
     assert await link.value("VREF_WINDOW") == (37 << 8) | 27
     assert await link.value("VREF_CODE") == 32
+    await check_ofs_trims(link)
     assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
     await measurements(link, 3)
     assert await link.value("STATUS") & STATUS_LOCK
     assert await link.value("ERR_WORDS") == 0
+
+
+# ---------------------------------------------------------------------------------------------
+# Offset trims
+# ---------------------------------------------------------------------------------------------
+async def check_ofs_trims(link, exact_edges=True):
+    """Each offset trim within one code of the code that puts its sampler's trip point on the
+    eye's middle level at the trained vref and, on a window with straight sides, its edges
+    where the searches turn."""
+    rx, dut = link.rx, link.dut
+    dly, cko = await link.value("DLY_CODE"), await link.value("CKO_TRIM")
+    vref, window = await link.value("VREF_CODE"), await link.value("VREF_WINDOW")
+    expected = expected_ofs(rx, dly, cko, window & 0x3F, window >> 8)
+    for sampler in "eo":
+        code = await link.value(f"OFS_{sampler.upper()}_TRIM")
+        edges = await link.value(f"OFS_{sampler.upper()}_EDGES")
+        ideal = rx.ideal_ofs(sampler, vref)
+        left = ((vref - sum(rx.vref_window) / 2) * VREF_STEP_MV
+                + rx.offset_left_mv(sampler, code))
+        dut._log.info(f"ck_{sampler} offset {rx.offset_mv[sampler]:+.1f} mV: trim {code} "
+                      f"(ideal {ideal:.2f}), edges {edges & 0x3F} and {edges >> 8}, trip "
+                      f"{left:+.2f} mV off the middle")
+        assert int(getattr(dut, f"ofs_{sampler}_o").value) == code
+        assert abs(code - ideal) <= 1, f"ck_{sampler} trim {code}, ideal {ideal:.2f}"
+        if exact_edges:
+            assert (edges & 0x3F, edges >> 8, code) == expected[sampler], \
+                f"ck_{sampler}: edges and code {(edges & 0x3F, edges >> 8, code)}, " \
+                f"expected {expected[sampler]}"
+
+
+@cocotb.test()
+async def offset_trims_known_offsets(dut):
+    """Offsets of either sign on each sampler, on the linear trim and on a table of unequal
+    steps, are trimmed to within one code of the code that puts each trip point on the eye's
+    middle level; each new training walks the trims back to 32 one step at a time."""
+    rx = Receiver(offset=5, dly_window=(37, 80), vref_window=(19, 46))
+    link = Link(dut, receiver=rx)
+    await link.start()
+    cocotb.start_soon(link.watch_state())
+    await link.watch_codes()
+    uneven = [(1.8 if code < TRIM_MID else 2.6) * (code - TRIM_MID) for code in range(64)]
+    for (offset_e, offset_o), table in (((20.0, -20.0), None), ((-15.0, 10.0), None),
+                                        ((20.0, -20.0), uneven)):
+        rx.offset_mv = {"e": offset_e, "o": offset_o}
+        rx.ofs_trim_mv = table or linear_ofs_trim()
+        assert await link.run(CTRL_DLY | CTRL_VREF | CTRL_ALIGN, TRAIN_LIMIT) == SEQ_MISSION
+        train = link.cycles_in(SEQ_DLY_TRAIN, SEQ_ALIGN)
+        assert train * PERIOD_PS / 1e6 < 40.0
+        assert await link.value("ERR_CODE") == ERR["NONE"]
+        assert await link.value("DLY_CODE") == 58
+        await check_ofs_trims(link)
+        await measurements(link, 3)
+        assert await link.value("STATUS") & STATUS_LOCK
+        assert await link.value("ERR_WORDS") == 0
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
+
+
+@cocotb.test()
+async def offset_trim_past_its_range(dut):
+    """An offset of 80 mV on either sampler, past the trim's reach of 67 mV: the search at the
+    vref window's first code runs to code 0 and training stops with OFS_RANGE, both trims back
+    at 32 and vref at the window's centre."""
+    rx = Receiver(offset=2, dly_window=(30, 90), vref_window=(10, 50))
+    link = Link(dut, receiver=rx)
+    await link.start()
+    await link.watch_codes()
+    for sampler in "eo":
+        rx.offset_mv = {"e": 0.0, "o": 0.0, sampler: 80.0}
+        assert await link.run(CTRL_DLY | CTRL_VREF, TRAIN_LIMIT) == SEQ_ERROR
+        assert await link.value("ERR_CODE") == ERR["OFS_RANGE"]
+        assert int(dut.err_o.value) == ERR["OFS_RANGE"]
+        assert await link.value(f"OFS_{sampler.upper()}_EDGES") & 0x3F == 0
+
+        # both samplers pass at vref codes 10 to 35, whose centre is 22
+        assert await link.value("VREF_WINDOW") == (35 << 8) | 10
+        assert await link.value("VREF_CODE") == 22
+        assert await link.value("OFS_E_TRIM") == TRIM_MID
+        assert await link.value("OFS_O_TRIM") == TRIM_MID
+        assert await link.value("DLY_CODE") == 60
+    assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -665,9 +755,11 @@ async def restart_in_phase(dut, rx, phase, code, away_from):
         await link.cycles(1)
         if int(dut.u_eye_train.phase_q.value) == PH_DLY and int(dut.dly_code_o.value) == 0:
             break
-    assert (int(dut.cko_trim_o.value), int(dut.dly_code_o.value)) == (TRIM_MID, 0), \
-        "trim or delay code not home when the new sweep starts"
-    home = TRIM_MID if code == "cko_trim_o" else 0
+    homes = [int(getattr(dut, name).value)
+             for name in ("cko_trim_o", "ofs_e_o", "ofs_o_o", "dly_code_o")]
+    assert homes == [TRIM_MID, TRIM_MID, TRIM_MID, 0], \
+        f"trims or delay code not home when the new sweep starts: {homes}"
+    home = 0 if code == "dly_code_o" else TRIM_MID
     trace = link.code_trace[code]
     back = trace[len(trace) - 1 - trace[::-1].index(away):]
     walk = list(range(away, home, 1 if away < home else -1)) + [home]
@@ -704,6 +796,27 @@ async def restart_during_cko_last_edge(dut):
     link = await restart_in_phase(dut, rx, PH_CKO_LAST, "cko_trim_o", TRIM_MID)
     assert await link.value("DLY_CODE") == 58
     await check_cko_trim(link)
+
+
+@cocotb.test()
+async def restart_during_ofs_first_edge(dut):
+    """A new start while the offset trims are searched at the vref window's first code walks
+    every trim and the delay code back cleanly, and the new training finds the same codes."""
+    rx = Receiver(offset=9, dly_window=(37, 80), vref_window=(19, 46), offset_e_mv=20.0,
+                  offset_o_mv=-20.0)
+    link = await restart_in_phase(dut, rx, PH_OFS_FIRST, "ofs_e_o", TRIM_MID)
+    assert await link.value("DLY_CODE") == 58
+    await check_ofs_trims(link)
+
+
+@cocotb.test()
+async def restart_during_ofs_last_edge(dut):
+    """The same during the search at the window's other edge."""
+    rx = Receiver(offset=9, dly_window=(37, 80), vref_window=(19, 46), offset_e_mv=20.0,
+                  offset_o_mv=-20.0)
+    link = await restart_in_phase(dut, rx, PH_OFS_LAST, "ofs_o_o", TRIM_MID)
+    assert await link.value("DLY_CODE") == 58
+    await check_ofs_trims(link)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -24,6 +24,7 @@ REG = {
     "VREF_NULL": 0x05, "VREF_CODE": 0x06, "DLY_CODE": 0x07, "SHIFT": 0x08, "BOOST": 0x09,
     "DLY_WINDOW": 0x0A, "VREF_WINDOW": 0x0B, "ERR_WORDS": 0x0C, "ERR_BITS": 0x0D,
     "CKO_TRIM": 0x0E, "CKO_EDGES": 0x0F, "DLY_COARSE": 0x10, "GUARD": 0x11,
+    "OFS_E_TRIM": 0x12, "OFS_O_TRIM": 0x13, "OFS_E_EDGES": 0x14, "OFS_O_EDGES": 0x15,
 }
 REG_OK, REG_READ_ONLY, REG_NO_ADDR = 0, 1, 2
 
@@ -34,7 +35,7 @@ ERR = {
     "NONE": 0, "ZQ_NULL": 1, "ZQ_PULL_UP": 2, "ZQ_PULL_DOWN": 3, "DLY_WINDOW": 4,
     "VREF_WINDOW": 5, "ALIGN_MARKER": 6, "RCK_TIMEOUT": 7, "CAL_TIMEOUT": 8,
     "DLY_TIMEOUT": 9, "VREF_TIMEOUT": 10, "ALIGN_TIMEOUT": 11, "MISSION_TIMEOUT": 12,
-    "ABORT_TIMEOUT": 13, "CKO_RANGE": 14, "GUARD_WINDOW": 15,
+    "ABORT_TIMEOUT": 13, "CKO_RANGE": 14, "GUARD_WINDOW": 15, "OFS_RANGE": 16,
 }
 NAMES = {code: name for name, code in ERR.items()}
 SEQ_MISSION, SEQ_ERROR, SEQ_IDLE = 7, 9, 0
@@ -45,7 +46,7 @@ SEQ_TRAINING = (SEQ_DLY_TRAIN, SEQ_VREF_TRAIN)
 # time-outs of seq, clk800 cycles
 TIMEOUT = {
     "RCK_TIMEOUT": (SEQ_RCK_WAIT, 64), "CAL_TIMEOUT": (SEQ_CAL, 8192),
-    "DLY_TIMEOUT": (SEQ_DLY_TRAIN, 96000), "VREF_TIMEOUT": (SEQ_VREF_TRAIN, 8192),
+    "DLY_TIMEOUT": (SEQ_DLY_TRAIN, 96000), "VREF_TIMEOUT": (SEQ_VREF_TRAIN, 19000),
     "ALIGN_TIMEOUT": (SEQ_ALIGN, 2400), "MISSION_TIMEOUT": (SEQ_MISSION, 256),
     "ABORT_TIMEOUT": (SEQ_ABORT, 1024),
 }
@@ -55,7 +56,7 @@ TRIM_MID = 32
 
 # eye_train's phases (phase_q)
 (PH_DLY, PH_HEIGHT, PH_GUARD_FIRST, PH_GUARD_LAST, PH_CKO_FIRST, PH_CKO_LAST, PH_VREF,
- PH_END) = range(8)
+ PH_OFS_FIRST, PH_OFS_LAST, PH_END) = range(10)
 PRBS_SEED_WORDS = prbs.prbs7_words  # the generator resets to all ones, as the lane's default
 
 # ---------------------------------------------------------------------------------------------
@@ -154,10 +155,17 @@ VREF_STEP_MV = 1000.0 * VDD / 128
 UI_PS = 78.125
 DLY_STEP_PS = UI_PS / 40
 CKO_STEP_PS = 1.5
+OFS_STEP_MV = 2.1
+TRIM_CODES = 64
 
 
 def inside(x, window):
     return window[0] - 1e-9 <= x <= window[1] + 1e-9
+
+
+def linear_ofs_trim(step_mv=OFS_STEP_MV):
+    """An offset trim table of equal steps: the trip point's change (mV) at each code."""
+    return [step_mv * (code - TRIM_MID) for code in range(TRIM_CODES)]
 
 
 class Receiver:
@@ -170,14 +178,15 @@ class Receiver:
     (edge_slopes, delay codes a vref code) as the level leaves the middle. Outside its own eye
     each of a sampler's bits is flipped with probability p_flip. ck_o's sampler samples skew_ps
     late, cko_step_ps later a ck_o trim code (dly_step_ps a delay code). Each sampler's trip
-    lies its own offset above vref (a vref code is vdd/128). flip_mask and flip_words set one
-    bit in each of the next flip_words words where it is 0.
+    lies its own offset above vref (a vref code is vdd/128), moved by ofs_trim_mv[code] of its
+    offset trim code (a rising table, 0 at code 32; linear at OFS_STEP_MV a code if None).
+    flip_mask and flip_words set one bit in each of the next flip_words words where it is 0.
     """
 
     def __init__(self, offset=0, latency=3, dly_window=(0, 127), vref_window=(0, 63),
                  codes_per_bit=40, p_flip=0.25, seed=1, skew_ps=0.0, offset_e_mv=0.0,
                  offset_o_mv=0.0, edge_slopes=(0.0, 0.0), dly_step_ps=DLY_STEP_PS,
-                 cko_step_ps=CKO_STEP_PS):
+                 cko_step_ps=CKO_STEP_PS, ofs_trim_mv=None):
         self.offset = offset
         self.latency = latency
         self.dly_window = dly_window
@@ -190,6 +199,9 @@ class Receiver:
         self.edge_slopes = edge_slopes
         self.dly_step_ps = dly_step_ps
         self.cko_step_ps = cko_step_ps
+        self.ofs_trim_mv = list(ofs_trim_mv) if ofs_trim_mv is not None else linear_ofs_trim()
+        if len(self.ofs_trim_mv) != TRIM_CODES or self.ofs_trim_mv[TRIM_MID] != 0.0:
+            raise ValueError("an offset trim table holds 64 values and 0 at code 32")
         self.stuck = None
         self.flip_mask = 0
         self.flip_words = 0
@@ -198,6 +210,22 @@ class Receiver:
     def skew_left_ps(self, cko):
         """ck_o's sampling instant minus ck_e's at a trim code."""
         return self.skew_ps + (cko - TRIM_MID) * self.cko_step_ps
+
+    def offset_left_mv(self, sampler, ofs):
+        """A sampler's trip above vref at an offset trim code."""
+        return self.offset_mv[sampler] + self.ofs_trim_mv[ofs]
+
+    def ideal_ofs(self, sampler, vref):
+        """The real-valued offset trim code that puts a sampler's trip on the eye's middle level
+        at a vref code, read between the table's codes."""
+        want = (sum(self.vref_window) / 2 - vref) * VREF_STEP_MV - self.offset_mv[sampler]
+        table = self.ofs_trim_mv
+        if not table[0] <= want <= table[-1]:
+            return None
+        for code in range(TRIM_CODES - 1):
+            if table[code] <= want <= table[code + 1]:
+                return code + (want - table[code]) / (table[code + 1] - table[code])
+        return None
 
     def delay_edges(self, level):
         """The eye's first and last delay edges (real codes) at a real vref level."""
@@ -209,14 +237,14 @@ class Receiver:
         first, last = self.delay_edges(level)
         return inside(level, self.vref_window) and inside(dly, (first, last))
 
-    def open_at(self, dly, vref, cko=TRIM_MID):
+    def open_at(self, dly, vref, cko=TRIM_MID, ofs_e=TRIM_MID, ofs_o=TRIM_MID):
         """Whether ck_e's and ck_o's samplers read clean bits."""
-        open_e = self.eye_open(dly, vref + self.offset_mv["e"] / VREF_STEP_MV)
+        open_e = self.eye_open(dly, vref + self.offset_left_mv("e", ofs_e) / VREF_STEP_MV)
         open_o = self.eye_open(dly + self.skew_left_ps(cko) / self.dly_step_ps,
-                               vref + self.offset_mv["o"] / VREF_STEP_MV)
+                               vref + self.offset_left_mv("o", ofs_o) / VREF_STEP_MV)
         return open_e, open_o
 
-    def word(self, tx_word, dly, vref, cko=TRIM_MID):
+    def word(self, tx_word, dly, vref, cko=TRIM_MID, ofs_e=TRIM_MID, ofs_o=TRIM_MID):
         self.bits.extend((tx_word >> k) & 1 for k in range(16))
         start = 16 * (len(self.bits) // 16 - 1 - self.latency) + self.offset
         if self.codes_per_bit:
@@ -229,7 +257,7 @@ class Receiver:
         if self.stuck is not None:
             return self.stuck
         # odd word bits are ck_e's sampler's, even ones ck_o's
-        open_e, open_o = self.open_at(dly, vref, cko)
+        open_e, open_o = self.open_at(dly, vref, cko, ofs_e, ofs_o)
         for k in range(16):
             if not (open_e if k % 2 else open_o) and self.rng.random() < self.p_flip:
                 word ^= 1 << k
@@ -243,11 +271,43 @@ class Receiver:
         return word
 
 
+def ofs_search(passes, start, last):
+    """The edge code where an offset trim search from start turns. At the first edge a passing
+    code steps down until a code fails and a failing one up until a code passes, at the last
+    edge the other way; the edge is the passing code of the two. None past an end of the range."""
+    step = 1 if last else -1
+    code = start
+    if passes(code):
+        while 0 <= code + step < TRIM_CODES and passes(code + step):
+            code += step
+        return code if 0 <= code + step < TRIM_CODES else None
+    while 0 <= code - step < TRIM_CODES and not passes(code - step):
+        code -= step
+    return code - step if 0 <= code - step < TRIM_CODES else None
+
+
+def expected_ofs(rx, dly, cko, vref_first, vref_last):
+    """Each sampler's offset trim edges and code as eye_train finds them at the trained delay
+    and ck_o trim codes: the first edge at vref_first, the last at the code as far above the
+    window's centre, and the code midway, rounded half up."""
+    centre = vref_first + (vref_last - vref_first) // 2
+    mirror = 2 * centre - vref_first
+    found = {}
+    for index, sampler in enumerate("eo"):
+        def passes(level):
+            return lambda code: rx.open_at(dly, level, cko, **{f"ofs_{sampler}": code})[index]
+        first = ofs_search(passes(vref_first), TRIM_MID, False)
+        last = ofs_search(passes(mirror), first, True) if first is not None else None
+        middle = (first + last + 1) // 2 if last is not None else None
+        found[sampler] = (first, last, middle)
+    return found
+
+
 # ---------------------------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------------------------
 # the training's vref code, ahead of the calibration's mux
-CODES = ("dly_code_o", "train_vref", "cko_trim_o")
+CODES = ("dly_code_o", "train_vref", "cko_trim_o", "ofs_e_o", "ofs_o_o")
 
 
 class Link:
@@ -305,7 +365,7 @@ class Link:
             await RisingEdge(dut.rck_i)
             dut.rx_word_i.value = self.rx.word(
                 int(dut.tx_word_o.value), int(dut.dly_code_o.value), int(dut.vref_code_o.value),
-                int(dut.cko_trim_o.value))
+                int(dut.cko_trim_o.value), int(dut.ofs_e_o.value), int(dut.ofs_o_o.value))
 
     async def _compare(self):
         dut = self.dut
@@ -329,6 +389,7 @@ class Link:
             if now in SEQ_TRAINING and state not in SEQ_TRAINING:
                 began = get_sim_time(unit="ps")
             elif state in SEQ_TRAINING and now not in SEQ_TRAINING and now != SEQ_ABORT:
+                await Timer(1, unit="ps")
                 error = NAMES.get(int(dut.err_o.value), "?") if now == SEQ_ERROR else "NONE"
                 dut._log.info(f"train_us = {(get_sim_time(unit='ps') - began) / 1e6:.3f} "
                               f"error {error}")
