@@ -304,10 +304,10 @@ module eye_train
               dly_tgt_d = dly_q + 1'b1;
             end
 
-          // Offset trims at the vref window's first code, then at its mirror code. At the first a
-          // passing code steps down until it fails and a failing one up until it passes, at the
-          // last the other way, and the edge is the passing code of the two where it turned.
-          // A trim whose edge is found waits there for the other.
+          // Offset trims at the vref window's first code, then at its mirror code. At the
+          // first a passing code steps down until it fails and a failing one up until it
+          // passes, at the mirror the other way, and the edge is the passing code of the two
+          // where it turned. A trim whose edge is found waits there for the other.
           end else if (on_ofs) begin
             for (int s = 0; s < 2; s++) begin
               if (!ofs_found_q[s]) begin

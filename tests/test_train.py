@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from ambl import train
-from tests.logic.link import Receiver, Replica
+from tests.logic.link import Receiver, Replica, expected_ofs
 
 ROOT = Path(__file__).resolve().parents[1]
 FACTORY = "tests.test_train:window_link"
@@ -41,12 +41,21 @@ def stage_cycles(measures, steps):
     return STAGE_CYCLES + MEASURE_CYCLES * measures + WALK_STEP * steps
 
 
+def ofs_last_edge(vref):
+    """The offset trim's edge at the vref stage's second level on a link with no offset: code
+    32 when that level is the window's last code, and where the trip point leaves the eye when
+    it lies a code inside (a window of an even number of codes)."""
+    return expected_ofs(Receiver(vref_window=vref), 64, 32, *vref)["e"][1]
+
+
 def train_cycles(dly, vref, vref_start=32):
     """The delay stage and the vref stage on a link whose eye has straight sides, with no skew
     and no offset. The delay stage sweeps 128 delay codes and 64 vref codes, measures each end
     of the guarded window at both levels, and at each edge measures the nominal trim and one
     step out at one level and the nominal trim again at the other; the vref stage sweeps 64
-    codes."""
+    codes and searches both offset trims at once at its window's first code (32 passes, 31
+    fails) and at the code as far above the centre (from 32 up to the first code that fails),
+    each code one step of each trim."""
     (dly_lo, dly_hi), (vref_lo, vref_hi) = dly, vref
     coarse_centre = dly_lo + (dly_hi - dly_lo) // 2
     level = vref_lo + (vref_hi - vref_lo) // 2
@@ -55,7 +64,12 @@ def train_cycles(dly, vref, vref_start=32):
                  + (dly_hi - coarse_centre))
     vref_steps = vref_start + 63 + (63 - level - guard) + 4 * 2 * guard + guard
     delay = stage_cycles(128 + 64 + 2 * 2 + 2 * 3, dly_steps + vref_steps + 4)
-    vref = stage_cycles(64, level + 63 + (63 - level))
+    mirror = 2 * level - vref_lo
+    last = ofs_last_edge(vref)
+    first_codes, last_codes = 2, last - 32 + 2
+    vref_walk = level + 63 + (63 - vref_lo) + (mirror - vref_lo) + (mirror - level)
+    trim_walk = 2 * first_codes + 2 * last_codes + 2 * (last - (32 + last + 1) // 2)
+    vref = stage_cycles(64 + first_codes + last_codes, vref_walk + trim_walk)
     return delay + vref
 
 
@@ -82,9 +96,32 @@ class WindowLink:
             return self.bad_decision
         return self.replica.decision(sel_mid, sel_pd, pu_code, pd_code, vref_code)
 
-    def word(self, tx_word, dly_code, vref_code, cko_code):
+    def word(self, tx_word, dly_code, vref_code, cko_code, ofs_e_code, ofs_o_code):
         if self.bad_word is not None:
             return self.bad_word
+        return self.receiver.word(tx_word, dly_code, vref_code, cko_code, ofs_e_code, ofs_o_code)
+
+
+class TripPoints:
+    """The samplers' trip points as the model's link reads them (here vref alone)."""
+
+    def threshold(self, sampler, vref, trims=None):
+        return vref
+
+
+class FourCodeLink(WindowLink):
+    """A link object shaped as the model's: word() takes no offset trim codes, and the trip
+    points move only through link.threshold, which the harness takes over."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.link = TripPoints()
+        self.offsets_mv = dict(self.receiver.offset_mv)
+
+    def word(self, tx_word, dly_code, vref_code, cko_code):
+        for sampler in ("e", "o"):
+            self.receiver.offset_mv[sampler] = (self.offsets_mv[sampler]
+                                                + 1e3 * self.link.threshold(sampler, 0.0))
         return self.receiver.word(tx_word, dly_code, vref_code, cko_code)
 
 
@@ -93,6 +130,11 @@ def window_link(path):
     return WindowLink(Replica(**spec["replica"]), Receiver(**spec["receiver"]),
                       spec.get("rck_phase_ps", 430), spec.get("bad_word"),
                       spec.get("bad_decision"))
+
+
+def four_code_link(path):
+    spec = json.loads(Path(path).read_text())
+    return FourCodeLink(Replica(**spec["replica"]), Receiver(**spec["receiver"]))
 
 
 def link_file(folder, replica, receiver, **extra):
@@ -135,6 +177,11 @@ def check_bring_up(result, spec):
     assert (result["vref_first"], result["vref_last"]) == (vref_lo, vref_hi)
     assert result["lock"] is True and result["err_words"] == 0
     assert (result["cko_trim"], result["cko_first"], result["cko_last"]) == (32, 32, 32)
+    ofs = expected_ofs(Receiver(**spec["receiver"]), dly, 32, vref_lo, vref_hi)
+    for sampler in ("e", "o"):
+        found = tuple(result[f"ofs_{sampler}{part}"] for part in ("_first", "_last", ""))
+        assert found == ofs[sampler], sampler
+    assert result["ofs_table"] == "link"
 
     cycles = train_cycles((dly_lo, dly_hi), (vref_lo, vref_hi))
     assert result["train_us"] == pytest.approx(cycles * PERIOD_US,
@@ -153,13 +200,19 @@ def check_bring_up(result, spec):
            ("guard", [dly_hi, high])]
         + [("cko", [32, high]), ("cko", [31, high]), ("cko", [32, low]), ("cko", [32, low]),
            ("cko", [33, low]), ("cko", [32, high])]
-        + [("vref", c) for c in range(64)])
+        + [("vref", c) for c in range(64)]
+        + [("ofs", [32, 32, vref_lo]), ("ofs", [31, 31, vref_lo])]
+        + [("ofs", [c, c, 2 * vref - vref_lo]) for c in range(32, ofs["e"][1] + 2)])
     for phase, code, passed, _ in trace:
         if phase in ("dly", "height", "vref"):
             lo, hi = (dly_lo, dly_hi) if phase == "dly" else (vref_lo, vref_hi)
             assert passed == (lo <= code <= hi), f"{phase} code {code}"
         elif phase == "guard":
             assert passed, f"guard codes {code}"
+        elif phase == "ofs":
+            edge = ofs["e"][0] if code[2] == vref_lo else ofs["e"][1]
+            want = code[0] >= edge if code[2] == vref_lo else code[0] <= edge
+            assert passed == [want, want], f"ofs codes {code}"
         else:
             assert passed == (code[0] == 32), f"cko codes {code}"
     dly_times = [t for phase, _, _, t in trace if phase == "dly"]
@@ -171,10 +224,12 @@ def test_cycle_counts_solved_by_hand():
     # The logic bench's full bring-up windows: the delay stage 202 measurements and 571 steps
     # (delay 127 up, 82 to the coarse centre, 25 to 20, three times 50 between the guarded
     # window's ends, 25 to the centre; vref 32 to 0, 63 up, 27 to 36, four level changes of
-    # 8, 4 to 32; the trim 4), the vref stage 64 and 126 (32 to 0, 63 up, 31 to 32),
-    # calibration 3330.
+    # 8, 4 to 32; the trim 4), the vref stage 70 and 172 (vref 32 to 0, 63 up, 39 to 24, 16
+    # to 40, 8 to 32; the offset trims 2 measurements at 24 and 4 at 40, 14 steps, ending on
+    # 33), calibration 3330.
     assert CODE_CYCLES == 92
-    assert train_cycles((20, 70), (24, 41)) == 2 * 4 + 88 * 266 + 4 * 697 == 26204
+    assert ofs_last_edge((24, 41)) == 34
+    assert train_cycles((20, 70), (24, 41)) == 2 * 4 + 88 * 272 + 4 * 743 == 26916
     assert cal_cycles(35, 42, 45) == 3330
 
 
@@ -184,7 +239,7 @@ def test_bring_up_on_a_known_window(tmp_path):
     check_bring_up(result, BRING_UP)
     assert (result["vref_null"], result["pu_code"], result["pd_code"]) == (35, 42, 45)
     assert (result["dly_code"], result["vref_code"], result["shift"]) == (45, 32, 8)
-    assert result["train_us"] == pytest.approx(32.755, abs=0.005)
+    assert result["train_us"] == pytest.approx(33.645, abs=0.005)
     assert result["rck_phase_ps"] == 430
 
     # the results file holds what run() returned
@@ -231,6 +286,74 @@ def test_bring_up_with_skew_and_offsets(tmp_path):
     want += [([20, 35], False), ([21, 29], True), ([21, 29], False), ([20, 29], True),
              ([20, 35], True)]
     assert cko == want
+
+
+def test_offsets_trimmed_with_the_link_table(tmp_path):
+    spec = copy.deepcopy(OTHER)
+    spec["receiver"].update(offset_e_mv=-15.0, offset_o_mv=10.0)
+    arg = link_file(tmp_path, **spec)
+    result = train.run(FACTORY, arg, tmp_path / "run")
+    assert (result["err_code"], result["state"], result["dly_code"]) == ("NONE", "MISSION", 58)
+    assert (result["vref_first"], result["vref_last"], result["vref_code"]) == (22, 44, 33)
+    receiver = Receiver(**spec["receiver"])
+    ofs = expected_ofs(receiver, 58, 32, 22, 44)
+    for sampler in ("e", "o"):
+        found = tuple(result[f"ofs_{sampler}{part}"] for part in ("_first", "_last", ""))
+        assert found == ofs[sampler], sampler
+        assert abs(result[f"ofs_{sampler}"] - receiver.ideal_ofs(sampler, 33)) <= 1
+    assert result["lock"] is True and result["err_words"] == 0
+    assert result["train_us"] < 40.0
+    entries = [entry for entry in result["trace"] if entry[0] == "ofs"]
+    assert {entry[1][2] for entry in entries} == {22, 44}
+
+
+def test_model_shaped_link_takes_the_stand_in_table(tmp_path):
+    spec = copy.deepcopy(BRING_UP)
+    spec["receiver"].update(offset_e_mv=12.0, offset_o_mv=-9.0)
+    arg = link_file(tmp_path, **spec)
+    result = train.run("tests.test_train:four_code_link", arg, tmp_path / "run")
+    assert result["ofs_table"] == "standin"
+    assert (result["err_code"], result["state"], result["vref_code"]) == ("NONE", "MISSION", 32)
+
+    # the stand-in steps as the logic bench's linear table, so the codes are the same
+    ofs = expected_ofs(Receiver(**spec["receiver"]), 45, 32, result["vref_first"],
+                       result["vref_last"])
+    for sampler in ("e", "o"):
+        found = tuple(result[f"ofs_{sampler}{part}"] for part in ("_first", "_last", ""))
+        assert found == ofs[sampler], sampler
+    assert result["lock"] is True and result["err_words"] == 0
+
+
+def test_model_shaped_link_takes_a_given_table(tmp_path):
+    spec = copy.deepcopy(BRING_UP)
+    spec["receiver"].update(offset_e_mv=12.0, offset_o_mv=-9.0)
+    arg = link_file(tmp_path, **spec)
+    uneven = [(1.8 if code < 32 else 2.6) * (code - 32) for code in range(64)]
+    result = train.run("tests.test_train:four_code_link", arg, tmp_path / "run",
+                       ofs_trim_mv=uneven)
+    assert result["ofs_table"] == "given"
+    receiver = Receiver(**spec["receiver"], ofs_trim_mv=uneven)
+    ofs = expected_ofs(receiver, 45, 32, result["vref_first"], result["vref_last"])
+    for sampler in ("e", "o"):
+        found = tuple(result[f"ofs_{sampler}{part}"] for part in ("_first", "_last", ""))
+        assert found == ofs[sampler], sampler
+        assert abs(result[f"ofs_{sampler}"] - receiver.ideal_ofs(sampler, 32)) <= 1
+
+
+@pytest.mark.parametrize("table, message", [
+    ([2.1 * (code - 32) for code in range(63)], "63 values"),
+    ([2.1 * (code - 31) for code in range(64)], "0 at code 32"),
+    ([-2.1 * (code - 32) for code in range(64)], "rising"),
+])
+def test_bad_offset_trim_table(tmp_path, table, message):
+    with pytest.raises(train.TrainError, match=message):
+        train.run(FACTORY, None, tmp_path / "run", ofs_trim_mv=table)
+
+
+def test_a_table_for_a_link_with_its_own_trim_fails(tmp_path):
+    arg = link_file(tmp_path, **BRING_UP)
+    with pytest.raises(train.TrainError, match="its own offset trim"):
+        train.run(FACTORY, arg, tmp_path / "run", ofs_trim_mv=train.ofs_trim_table(None))
 
 
 def test_ck_o_past_the_trim_range(tmp_path):
@@ -296,11 +419,13 @@ GOOD = {
     "vref_null": 35, "pu_code": 42, "pd_code": 45, "dly_code": 45, "vref_code": 32, "shift": 8,
     "dly_first_coarse": 20, "dly_last_coarse": 70, "vref_coarse": 30, "guard": 4,
     "dly_first": 20, "dly_last": 70, "vref_first": 26, "vref_last": 38, "cko_trim": 21,
-    "cko_first": 21, "cko_last": 20, "cal_us": 4.1625, "train_us": 36.06, "align_us": 0.97875,
+    "cko_first": 21, "cko_last": 20, "ofs_e": 28, "ofs_o": 38, "ofs_e_first": 22,
+    "ofs_e_last": 34, "ofs_o_first": 32, "ofs_o_last": 44, "ofs_table": "link",
+    "cal_us": 4.1625, "train_us": 36.06, "align_us": 0.97875,
     "sim_us": 41.3, "lock": True, "err_words": 0,
     "trace": [["dly", 0, False, 4.31], ["dly", 1, True, 4.425], ["height", 30, True, 20.1],
               ["guard", [20, 34], True, 27.0], ["cko", [32, 26], True, 28.0],
-              ["vref", 0, False, 33.3]],
+              ["vref", 0, False, 33.3], ["ofs", [32, 32, 26], [True, False], 35.0]],
 }
 
 
@@ -330,6 +455,10 @@ def test_good_results_file_reads(tmp_path):
     ({"trace": [["dly", 0, 1, 4.31]]}, "trace entry 0"),
     ({"trace": [["dqs", 0, True, 4.31]]}, "trace entry 0"),
     ({"trace": [["ofs", [32, 32], [True, False], 4.31]]}, "trace entry 0"),
+    ({"trace": [["ofs", [32, 32, 26], True, 4.31]]}, "trace entry 0"),
+    ({"ofs_e": 64}, "ofs_e"),
+    ({"ofs_o_last": -1}, "ofs_o_last"),
+    ({"ofs_table": "none"}, "ofs_table"),
     ({"trace": [["guard", 32, True, 4.31]]}, "trace entry 0"),
     ({"trace": [["guard", [32, 31, 30], True, 4.31]]}, "trace entry 0"),
     ({"trace": [["cko", [32, 31], [True, True], 4.31]]}, "trace entry 0"),
@@ -353,7 +482,8 @@ def test_garbled_results_file_fails(tmp_path, change, message):
 
 
 @pytest.mark.parametrize("key", ["failure", "state", "sim_us", "trace", "lock", "shift",
-                                 "cko_trim", "dly_first_coarse", "vref_coarse", "guard"])
+                                 "cko_trim", "dly_first_coarse", "vref_coarse", "guard",
+                                 "ofs_e", "ofs_o_first", "ofs_table"])
 def test_results_file_without_a_field_fails(tmp_path, key):
     data = dict(GOOD)
     del data[key]
@@ -369,7 +499,7 @@ def test_judge():
         with pytest.raises(train.TrainError):
             train.judge({**GOOD, **change}, "all")
     train.judge({**GOOD, "err_code": "DLY_WINDOW", "state": "ERROR"}, "all", allow_error=True)
-    for err in ("CKO_RANGE", "GUARD_WINDOW"):
+    for err in ("CKO_RANGE", "GUARD_WINDOW", "OFS_RANGE"):
         with pytest.raises(train.TrainError, match=err):
             train.judge({**GOOD, "err_code": err, "state": "ERROR"}, "all")
         train.judge({**GOOD, "err_code": err, "state": "ERROR"}, "all", allow_error=True)
@@ -403,6 +533,16 @@ def test_command_line_calibration(tmp_path):
                    "--workdir", str(tmp_path / "stuck"))
     assert done.returncode == 1
     assert "ZQ_NULL" in done.stderr
+
+
+def test_command_line_prints_the_offset_trims(tmp_path):
+    arg = link_file(tmp_path, **BRING_UP)
+    done = run_cli("--factory", "tests.test_train:four_code_link", "--arg", str(arg),
+                   "--workdir", str(tmp_path / "run"))
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ", 1) for line in done.stdout.splitlines() if " = " in line)
+    assert (lines["ofs_e"], lines["ofs_o"], lines["ofs_table"]) == ("33", "33", "standin")
+    assert (lines["ofs_e_first"], lines["ofs_e_last"]) == ("32", "34")
 
 
 def test_command_line_unknown_corner():
