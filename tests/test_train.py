@@ -277,7 +277,7 @@ def test_bring_up_with_skew_and_offsets(tmp_path):
     assert result["train_us"] < 40.0
 
     phases = [entry[0] for entry in result["trace"]]
-    assert phases == sorted(phases, key=["dly", "height", "guard", "cko", "vref"].index)
+    assert phases == sorted(phases, key=["dly", "height", "guard", "cko", "vref", "ofs"].index)
 
     # each edge searched at the level vref stands at, and the code found checked once at the
     # other level

@@ -17,7 +17,7 @@ The modules are listed below, one a file.
 |---|---|---|
 | ambl_pkg | none | code widths, wait counts, marker word, PRBS7 word function, register map, error codes |
 | zq_cal | clk800 | offset null, pull-up search, pull-down search (the shared definitions' interface) |
-| eye_train | clk800 | delay and vref sweeps one code at a time (longest passing run), the guarded delay window at two vref levels, the ck_o trim searched at its two edges, walk to the centre |
+| eye_train | clk800 | delay and vref sweeps one code at a time (longest passing run), the guarded delay window at two vref levels, the ck_o trim searched at its two edges, both offset trims searched at the vref window's edges, walk to the centre |
 | seq | clk800 | bring-up: divider reset, rck check, calibration, delay and vref training, alignment, mission |
 | regs | clk800 | register port and map |
 | prbs7_gen | clk800 | PRBS7 x^7 + x^6 + 1, 16 bits a cycle, bit 0 first, all-ones seed; marker mode |
@@ -30,7 +30,8 @@ The modules are listed below, one a file.
 The comparator decision (cmp_i) enters through a two-flop synchroniser in ambl_core, so zq_cal's
 cmp_i is already synchronous. While zq_cal runs, vref_code_o carries its code; otherwise it
 carries the trained code. cko_trim_o is the trained ck_o trim code, static between training
-steps and 32 (nominal) after reset. The samplers have no offset trim in this build.
+steps and 32 (nominal) after reset. ofs_e_o and ofs_o_o are the offset trim codes of ck_e's and
+ck_o's samplers, static in the same way and 32 after reset.
 
 ## 2 Clock crossing
 
@@ -69,7 +70,8 @@ counts every word, and a stuck-high input never locks and counts every other wor
 A write of CTRL with the start bit set runs the stages whose enable bits are set, in this order:
 divider reset, rck check, calibration, delay stage, vref stage, word alignment, mission. A start
 while anything runs aborts it: a running sweep or trim search walks the delay code back to 0 and
-the ck_o trim to 32, one step of one code at a time, and the sequence starts again from the
+the ck_o trim and both offset trims to 32, one step of one code at a time (the ck_o trim first,
+then ck_e's and ck_o's offset trims, then the delay code), and the sequence starts again from the
 divider reset. vref is left where it is, since the next vref sweep walks it down from there. Each
 wait is bounded by its own count, set above the stage's longest normal run, and ends with its own
 error code (section 6).
@@ -81,10 +83,10 @@ The time-outs and the longest normal run of each stage are given below, in clk80
 | rck toggles after the divider reset (4 edges of rck/4) | 64 | about 10 | ERR_RCK_TIMEOUT |
 | calibration done | 8192 | 3 x 64 x 32 = 6144 | ERR_CAL_TIMEOUT |
 | delay stage done | 96000 | about 82 000 (at most 676 measurements of 88 and about 5700 steps of 4: 128 delay and 64 vref codes swept, 129 guarded codes at both guard levels, ck_o trim searches of at most 97 and 129 measurements, and the walks) | ERR_DLY_TIMEOUT |
-| vref stage done | 8192 | about 6300 (64 measurements and at most 158 steps) | ERR_VREF_TIMEOUT |
+| vref stage done | 19 000 | about 16 500 (at most 161 measurements, 64 vref codes and offset trim searches of at most 33 and 64, and 569 steps) | ERR_VREF_TIMEOUT |
 | alignment done | 2400 | about 1500 (16 shifts) | ERR_ALIGN_TIMEOUT |
 | each mission count | 256 | about 80 | ERR_MISSION_TIMEOUT |
-| aborted training walked back | 1024 | (127 + 32) x 4 = 636 | ERR_ABORT_TIMEOUT |
+| aborted training walked back | 1024 | (127 + 3 x 32) x 4 = 892 | ERR_ABORT_TIMEOUT |
 
 ## 5 Calibration, training and alignment
 
@@ -135,10 +137,26 @@ the centre across the middle half of the eye's height.
    guarded edge on ck_e's, and the midway code centres it. vref crosses between the levels once
    at each edge, so a trim code takes one measurement.
 
-The vref stage then sweeps vref at the trained delay code and trim, judged on both checkers, and
-walks vref to the centre of that window (VREF_WINDOW). Every step is measured like a delay code
-(16 cycles to settle, 64 words), and one code moves a step at a time (the trim, then vref, then
-the delay code).
+The vref stage then sweeps vref at the trained delay code and ck_o trim with both offset trims at
+32, judged on both checkers. Its window is VREF_WINDOW, from first code f to last code l, and its
+centre v = f + (l - f) / 2, rounded down. Each sampler's offset trim is then set from its own
+checker, both trims searched at once, in the steps below. A higher offset trim code raises the
+sampler's trip point.
+
+5. First edge. vref walks to f. From code 32 a trim whose bits pass steps down until a code
+   fails, and one whose bits fail steps up until a code passes. The passing code of the two
+   where it turned is the first edge. A trim whose edge is found stands there until the other
+   has found its own.
+6. Last edge. vref walks to the mirror code 2v - f, which is l when l - f is even and l - 1
+   otherwise. From its first edge each trim searches the other way, so the last edge is the
+   highest code that passes there.
+7. Centre. Each trim walks to the midway code of its two edges, rounded half up, and vref to v.
+
+The mirror code is used instead of l because the midway code centres the trip point on the middle
+of the two levels searched at. With l on a window of an even number of codes that middle lies half
+a vref code above v, which leaves about 1.3 trim codes (2.7 mV) on every sampler. Every step is
+measured like a delay code (16 cycles to settle, 64 words), and one code moves a step at a time
+(the ck_o trim, then ck_e's offset trim, then ck_o's, then vref, then the delay code).
 
 A height sweep keeps ck_e's own window until a code passes on both checkers and from then on
 keeps only codes where both pass. ck_e's window therefore stands when ck_o is so far off at the
@@ -154,7 +172,12 @@ delay code then walks back to 0, vref to c and DLY_WINDOW reads 0. Since the coa
 passes on a link that holds still, this error means that the eye lost height between the height
 sweep and the guarded sweep. A trim search that would step past code 0 or 63 stops training with
 ERR_CKO_RANGE. The trim then walks back to 32, the delay code to the guarded centre and vref to
-c, and CKO_EDGES keeps the end code. With the delay stage alone enabled, vref is left at c.
+c, and CKO_EDGES keeps the end code. With the delay stage alone enabled, vref is left at c. An
+offset trim search that would step past code 0 or 63 stops training with ERR_OFS_RANGE. Both
+offset trims then walk back to 32 and vref to v, and the EDGES register of that trim keeps the end
+code. The range end is met at the first edge by the sampler whose trip lies highest, once the two
+samplers' offsets differ by more than the trim's reach below code 32 (67 mV on the linear
+table).
 
 For alignment the generator sends the marker word 16'h1e6b on every word. Its 16 rotations are all
 different and it holds no run of seven zeros. seq steps the shift from 0 and, at each shift, waits
@@ -164,14 +187,21 @@ of the sent word needs the shift (16 - o) mod 16.
 
 In the full bring-up case of the bench (`python3 benches/logic.py`, case full_bring_up, delay
 window 20 to 70, vref window 24 to 41, ck_o 16.7 ps late, sampler offsets +12 and -9 mV)
-calibration took 3330 cycles, training 27 185 cycles (33.98 us) and alignment 783 cycles, against
-28 537 cycles (35.67 us) when each trim code was measured at both levels. The same windows
-without skew or offsets train in 26 204 cycles (32.76 us, tests/test_train.py), against 19 532
-with the first build's offset trims and 18 244 before any trim. The coarse sweep takes 14.7 us
-and each vref sweep 7.4 us (128 and 64 measurements of 92 cycles), so the guarded sweep and the
-trim searches add 3.3 us on these windows and 4.6 us with the skew. The case
-opposite_offsets_on_a_narrow_eye trained in 26 437 cycles (33.05 us). The row train_time is
-judged on the model ("Training on a link: design notes", section "Time taken").
+calibration took 3330 cycles, training 29 785 cycles (37.23 us) and alignment 783 cycles, against
+27 185 cycles (33.98 us) before the offset trims. The offset trims came to 28 and 38, the trip
+points 0.87 mV above the eye's middle. The same windows without skew or offsets train in 26 916
+cycles (33.65 us, tests/test_train.py), against 26 204 before the offset trims, 19 532 with the
+first build's offset trims and 18 244 before any trim. The coarse sweep takes 14.7 us and each
+vref sweep 7.4 us (128 and 64 measurements of 92 cycles), so the guarded sweep and the trim
+searches add 4.2 us on these windows and 7.7 us with the skew and offsets.
+
+Each offset trim code between a sampler's two edges costs one measurement and two steps, so the
+offset searches grow with the difference of the two samplers' offsets, about 0.11 us a mV. The
+longest training of the bench is offset_trims_known_offsets at +20 and -20 mV on a trim table of
+1.8 mV steps below code 32 (39.29 us), and opposite_offsets_on_a_narrow_eye trained in 30 545
+cycles (38.18 us, 33.05 us before the offset trims). By that rate a difference past about 55 mV
+would train for more than 40 us on these windows. The row train_time is judged on the model ("Training on a
+link: design notes", section "Time taken").
 
 ## 6 Registers and error codes
 
@@ -183,7 +213,7 @@ and data 16 bits. The map is given below.
 |---|---|---|---|---|
 | 0x00 | CTRL | read-write | 0 start (pulse, reads 0), 1 calibration, 2 delay sweep, 3 vref sweep, 4 alignment, 5 clear counts (pulse, reads 0) | 0x001e |
 | 0x01 | STATUS | read-only | 3:0 seq state, 4 busy, 5 lock, 6 error | 0 |
-| 0x02 | ERR_CODE | read-only | 3:0 error code | 0 |
+| 0x02 | ERR_CODE | read-only | 4:0 error code | 0 |
 | 0x03 | PU_CODE | read-only | 5:0 pull-up code | 0 |
 | 0x04 | PD_CODE | read-only | 5:0 pull-down code | 0 |
 | 0x05 | VREF_NULL | read-only | 5:0 null code of the comparator | 0 |
@@ -199,6 +229,10 @@ and data 16 bits. The map is given below.
 | 0x0f | CKO_EDGES | read-only | 5:0 trim code found at the guarded window's first edge, 13:8 at its last (the end code where a search stopped) | 0 |
 | 0x10 | DLY_COARSE | read-only | 6:0 first, 14:8 last passing delay code of the coarse sweep | 0 |
 | 0x11 | GUARD | read-only | 5:0 guard G, 13:8 level c (the vref code midway between the guard levels) | 0 |
+| 0x12 | OFS_E_TRIM | read-only | 5:0 ck_e's sampler offset trim code | 32 |
+| 0x13 | OFS_O_TRIM | read-only | 5:0 ck_o's sampler offset trim code | 32 |
+| 0x14 | OFS_E_EDGES | read-only | 5:0 ck_e's trim code found at the vref window's first code, 13:8 at its mirror code (the end code where a search stopped) | 0 |
+| 0x15 | OFS_O_EDGES | read-only | 5:0 and 13:8 as OFS_E_EDGES, for ck_o's trim | 0 |
 
 A write to a read-only address leaves it unchanged and returns error 1; a read or write of any
 other address returns error 2. The seq states are 0 idle, 1 divider reset, 2 rck check,
@@ -224,6 +258,7 @@ The error codes of ERR_CODE and err_o are these.
 | 13 | ERR_ABORT_TIMEOUT | an aborted sweep did not walk back |
 | 14 | ERR_CKO_RANGE | a ck_o trim search reached code 0 or 63 without its edge |
 | 15 | ERR_GUARD_WINDOW | no delay code of the coarse window passed at both guard levels |
+| 16 | ERR_OFS_RANGE | an offset trim search reached code 0 or 63 without its edge |
 
 ## 7 Bench
 
@@ -239,9 +274,14 @@ them, between two delay codes, and each delay edge can move inward by its own sl
 leaves the middle, which gives an eye wide on one side at one level that closes faster there.
 ck_o's sampler (even bits) samples a skew later, 1.5 ps later a ck_o trim code (a delay code is
 78.125 / 40 ps), and each sampler's trip lies its own offset above vref (a vref code is
-vdd/128); each sampler's bits are flipped outside its own eye. The PRBS7 reference is
-ambl/prbs.py. It prints `failures = N` and `tests = M`, works in $SIGNOFF_DIR under signoff, and
-exits non-zero when a tool is missing, the build fails or the results are missing, garbled or
+vdd/128), moved by its offset trim table at its trim code (linear at 2.1 mV a code unless a table
+is passed in); each sampler's bits are flipped outside its own eye. The code that puts a
+sampler's trip on the eye's middle level at the trained vref is its ideal code, read between the
+table's codes. The PRBS7 reference is ambl/prbs.py. The bench prints each case's result with the
+longest training time of the case (train_us, from the entry into the delay or vref stage to the
+exit from training, read from lines that link.py logs; a training stopped by a time-out of seq is
+left out), then `train_us = T` over all cases, `failures = N` and `tests = M`. It works in
+$SIGNOFF_DIR under signoff, and exits non-zero when a tool is missing, the build fails or the results are missing, garbled or
 short of the declared tests (each case was run: iverilog off PATH, cocotb not importable, a
 broken rtl/regs.sv in a copy).
 
@@ -252,8 +292,8 @@ first build with the offset trims 34 tests in 312. The cases are listed below.
 
 | case | checks |
 |---|---|
-| reset_outputs_known | every output 0 or 1 in reset before any clock, after it without rck, and with rck |
-| register_access | reset values, read-write, masked bits, write to read-only (unchanged) and missing addresses, read of a missing address |
+| reset_outputs_known | every output 0 or 1 in reset before any clock, after it without rck, and with rck; the three trims at 32 |
+| register_access | reset values (OFS_E_TRIM and OFS_O_TRIM 32, both EDGES 0), read-write, masked bits, write to read-only (unchanged) and missing addresses (0x16 the first), read of a missing address |
 | prbs_generator_sequence | words equal ambl/prbs.py's PRBS7 from the all-ones seed, period 127 words |
 | prbs_lock_and_bit_flags | lock on a clean link; one flipped bit at 3, then 12, gives exactly that flag and one word; bit 7 flipped in 150 words running counts exactly 150 |
 | prbs_stuck_low_loses_lock | lock drops, at least 64 words and all 16 flags counted, and counting goes on |
@@ -269,15 +309,18 @@ first build with the offset trims 34 tests in 312. The cases are listed below.
 | training_empty_window | ERR_VREF_WINDOW, then ERR_DLY_WINDOW, code back at 0 |
 | delay_walk_relocks_every_code | DR1: codes 0 to 127 each measured with both checkers locked and clean across five bit slips, the walks to the coarse centre, to the guarded sweep's ends and to the trim searches' edges, walk back to 63, a new start walks to 0, every change one step |
 | restart_during_training | start again at delay code 50 or above in the coarse sweep: walk back to 0 one step at a time, then the same centres |
-| full_bring_up | ck_o 16.7 ps late, offsets +12 and -9 mV: calibration, coarse window 20 to 70, guard 3 around 32 (the codes where both samplers pass), guarded window 20 to 70, trim within one step, vref window 26 to 38, alignment, mission clean, every code change one step; training under 40 us (33.98 us) |
+| full_bring_up | ck_o 16.7 ps late, offsets +12 and -9 mV: calibration, coarse window 20 to 70, guard 3 around 32 (the codes where both samplers pass), guarded window 20 to 70, trim within one step, vref window 26 to 38, offset trims 28 and 38 (edges 22 and 34, 32 and 44) within one code of their ideal codes 27.59 and 37.59, alignment, mission clean, every code change one step; training under 40 us (37.23 us) |
 | guard_centres_an_asymmetric_eye | eye 30 to 90 at its middle level, edges moving in 1.0 and 0.2 codes a vref code, ck_o 7 ps late: coarse window 31 to 89 (centre 60), guard 6 around 32, guarded window 37 to 88, delay code 62 within one code of the inner centre 62.70 and nearer to it than the coarse centre, trim within one step (1.00 ps left), mission clean |
 | guard_closes_the_window | the vref window narrowed from 10 to 50 to 21 to 39 once the guarded sweep starts (levels 20 and 40): ERR_GUARD_WINDOW, DLY_WINDOW 0, delay code walked back from 90 to 0 one step at a time, vref at 30 |
 | ck_o_late_delay_on_ck_e_centre | ck_o 20 ps late: coarse and guarded windows 37 to 80 are ck_e's, delay code within one code of its centre, ck_o trim within one step (0.50 ps left) |
 | cko_trim_known_skews | skews +13.7, -9.2 and +4.5 ps in turn: trim within one step (at most 1.30 ps left), edges where the searches turn, each new training walks the trim back to 32 one step at a time |
 | cko_trim_past_its_range | skews of +60 and -60 ps: ERR_CKO_RANGE at end codes 0 and 63, trim back at 32, delay code at the guarded centre |
-| opposite_offsets_on_a_narrow_eye | vref window 23 to 41, offsets +20 and -20 mV (3.66 codes), ck_o 8 ps late: guard 2 around 32 (ck_e passes at 20 to 37 and ck_o at 27 to 44, and ck_e's window alone would give levels 24 and 32, outside ck_o's eye), both levels inside both eyes, coarse and guarded windows 37 to 80, delay code 58, trim within one step, no error, vref window 27 to 37, mission clean, training under 40 us. With the levels from ck_e's window alone (the previous rtl/eye_train.sv) the case ends in seq's error state (`COCOTB_TEST_FILTER=opposite_offsets python3 benches/logic.py` on a copy of the tree at that rtl/) |
+| opposite_offsets_on_a_narrow_eye | vref window 23 to 41, offsets +20 and -20 mV (3.66 codes), ck_o 8 ps late: guard 2 around 32 (ck_e passes at 20 to 37 and ck_o at 27 to 44, and ck_e's window alone would give levels 24 and 32, outside ck_o's eye), both levels inside both eyes, coarse and guarded windows 37 to 80, delay code 58, trim within one step, no error, vref window 27 to 37, offset trims 23 and 42 (ideal 22.48 and 41.52, trip points 1.1 and 1.0 mV off the eye's middle), mission clean, training under 40 us (38.18 us). With the levels from ck_e's window alone (the previous rtl/eye_train.sv) the case ends in seq's error state (`COCOTB_TEST_FILTER=opposite_offsets python3 benches/logic.py` on a copy of the tree at that rtl/) |
 | restart_during_guarded_sweep | a new start while the guarded sweep measures at the coarse window's last code (the asymmetric eye): the delay code walks back to 0 one step at a time, the trim is at 32 before the new sweep, and the new training finds the guarded window 37 to 88 again |
 | restart_during_cko_first_edge, restart_during_cko_last_edge | a new start while the trim search at the first (skew -14 ps) or the last (skew +11 ps) edge measures a code 3 or more from 32: the trim walks back to 32 one step at a time with the delay code to 0 before the new sweep, and the new training gives the same codes |
+| offset_trims_known_offsets | delay window 37 to 80, vref window 19 to 46, offsets +20 and -20 mV, then -15 and +10 mV on the linear table, then +20 and -20 mV on a table of 1.8 mV steps below code 32 and 2.6 mV above: each trim within one code of its ideal code, edges and codes equal the search worked in Python, trip points at most 0.73 mV off the eye's middle, mission clean, every code change one step, each training under 40 us (39.29 us the longest) |
+| offset_trim_past_its_range | offset +80 mV on ck_e's sampler, then on ck_o's, past the linear trim's 67 mV: ERR_OFS_RANGE, that trim's first edge at end code 0, both trims back at 32, vref at 22 (the centre of the window 10 to 35), delay code 60 |
+| restart_during_ofs_first_edge, restart_during_ofs_last_edge | offsets +20 and -20 mV: a new start while ck_e's trim (first edge) or ck_o's trim (mirror code) is searched 3 or more codes from 32: that trim walks back to 32 one step at a time, all three trims at 32 and the delay code at 0 before the new sweep, and the new training gives the same codes |
 | word_alignment_every_offset | offsets 0 to 15: shift (16 - o) mod 16, aligned words equal the words sent |
 | word_alignment_no_marker | ERR_ALIGN_MARKER at shift 15 |
 | timeout_rck, timeout_calibration, timeout_delay_training, timeout_vref_training, timeout_alignment, timeout_mission, timeout_abort | each wait of seq: its own error code, raised within 3 cycles after its count; calibration held by forcing zq_cal's done low, the abort by forcing eye_train busy, the others by stopping rck |
@@ -286,9 +329,9 @@ first build with the offset trims 34 tests in 312. The cases are listed below.
 
 `yosys -p "read_slang <the 13 files of rtl/ but ser2.sv> --top ambl_core; synth -top ambl_core;
 check -assert; stat"` (yosys 0.69, read_slang built in): no error, no latch, no problem found,
-3853 generic cells with 490 flip-flops (3780 and 489 before the height sweep judged both
-checkers, 3684 and 537 with the first build's offset trims, 2396 and 418 before the second
-checker and the trims). `yosys -p "read_slang rtl/ambl_pkg.sv rtl/*.sv
+4546 generic cells with 548 flip-flops (3853 and 490 before this build's offset trims, 3780 and
+489 before the height sweep judged both checkers, 3684 and 537 with the first build's offset
+trims, 2396 and 418 before the second checker and the trims). `yosys -p "read_slang rtl/ambl_pkg.sv rtl/*.sv
 --top ambl_core; synth -top ambl_core"` also runs without error. Every file compiles with
 `iverilog -g2012` (with the package and its children), and `verilator --lint-only -Wall
 -Wno-DECLFILENAME` over the same files, top ambl_core, reports nothing. Icarus prints a note that
@@ -304,6 +347,16 @@ benches/logic.py` gave 1 failure of 36 tests (timeout_mission), and on the clean
 
 ## 10 Failures met
 
+- **A trip point half a vref step off after the offset trims.** Not seen in a run: with the last
+  edge searched at the vref window's last code, the search worked in Python before the RTL was
+  written gave trim 32 against an ideal 33.30 on the window 19 to 46 without offsets, and 21
+  against 22.41 at +20 and -20 mV on the uneven table, because vref returns to the centre
+  rounded down. Fix: the mirror code (section 5). Over five windows, seven offset pairs and both
+  tables the code is then at most 0.76 codes from the ideal one.
+- **A training stopped by a time-out was counted in train_us.** Seen: the first run of the bench
+  with the train_us lines printed 120.001 us for timeout_delay_training. Cause: link.py read
+  err_o in the same time step as seq's state change, before the error register's new value was
+  visible, so the line named no error. Fix: err_o is read 1 ps later.
 - **Icarus rejected enum assignments from a conditional.** Seen: `iverilog -g2012` on the first
   regs.sv, eye_train.sv and seq.sv ("This assignment requires an explicit cast" on
   `state_d = cond ? A : B`). Cause: Icarus types the conditional of two enum constants as a plain

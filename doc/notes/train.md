@@ -25,8 +25,17 @@ table below.
 | call | when | returns |
 |---|---|---|
 | `decision(sel_mid, sel_pd, pu_code, pd_code, vref_code)` | every clk800 falling edge while cal_en_o is high | the comparator's decision, 0 or 1, driven onto cmp_i |
-| `word(tx_word, dly_code, vref_code, cko_code)` | every rck rising edge, with tx_word_o and the codes at that edge | the raw 16-bit received word, driven onto rx_word_i; its odd bits are ck_e's sampler's, its even bits ck_o's |
+| `word(tx_word, dly_code, vref_code, cko_code, ofs_e_code, ofs_o_code)` | every rck rising edge, with tx_word_o and the codes at that edge | the raw 16-bit received word, driven onto rx_word_i; its odd bits are ck_e's sampler's, its even bits ck_o's |
 | `rck_phase_ps` (attribute) | once | rck's rising edge after clk800's, 0 to 1250 ps |
+
+A link object whose word() takes only the first four arguments holds no offset trim of its own,
+as the model's link (ambl.model.TrainingLink) does not yet. The harness then moves each sampler's
+trip point by an offset trim table itself, through the `threshold(sampler, vref, ...)` method of
+the object's `link` attribute, and a link object without one fails the run. The table is
+`run(..., ofs_trim_mv=TABLE)` (64 values in mV, 0 at code 32 and rising) or, when none is given,
+a stand-in linear at STANDIN_OFS_TRIM_MV_PER_CODE (2.1 mV a code). The real table must come from
+the sampler circuit. A table given for a link object that takes the offset codes itself fails the
+run, and results field ofs_table tells which table was used.
 
 After the bring-up reaches mission (or error) the test waits for three mission counts, reads the
 registers, and writes the results. Every seq state change and every measurement of the sweeps is
@@ -47,17 +56,20 @@ run() returns the results as a dict, and train.json holds the same fields. They 
 | vref_first, vref_last | the vref stage's window, both checkers (VREF_WINDOW) |
 | cko_trim | trained ck_o trim code (CKO_TRIM) |
 | cko_first, cko_last | the trim codes found at the guarded window's first and last edge, or the end code where a search stopped (CKO_EDGES) |
+| ofs_e, ofs_o | trained offset trim codes of ck_e's and ck_o's samplers (OFS_E_TRIM, OFS_O_TRIM) |
+| ofs_e_first, ofs_e_last, ofs_o_first, ofs_o_last | each offset trim's codes found at the vref window's first code and at its mirror code, or the end code where a search stopped (OFS_E_EDGES, OFS_O_EDGES) |
+| ofs_table | the offset trim table used: "link" (the link object's own), "given" (run()'s ofs_trim_mv) or "standin" |
 | cal_us | simulated time in calibration (seq state CAL) |
 | train_us | simulated time from the entry into the delay stage to the exit from the vref stage |
 | align_us | simulated time in alignment |
 | lock, err_words | STATUS lock and ERR_WORDS after three mission counts (ctrl "all" only) |
-| trace | every training measurement in order as (phase, code, pass, time in us): "dly" (the coarse sweep's delay code) on ck_e's checker, "height" (the vref code) on both, "guard" ([delay code, vref code]) on ck_e's, "cko" ([trim code, vref code]) on ck_o's, and "vref" (the vref stage) on both |
+| trace | every training measurement in order as (phase, code, pass, time in us): "dly" (the coarse sweep's delay code) on ck_e's checker, "height" (the vref code) on both, "guard" ([delay code, vref code]) on ck_e's, "cko" ([trim code, vref code]) on ck_o's, "vref" (the vref stage) on both, and "ofs" ([ck_e's trim code, ck_o's trim code, vref code]) with a pair of results, ck_e's checker first |
 | states | every seq state change as (time in us, state) |
 | corner, rck_phase_ps, sim_us | the corner named by the caller, rck's phase, the simulated time |
 | cpu_s, wall_s, workdir | simulator CPU seconds, wall seconds and run folder (returned only) |
 
 The command `python3 -m ambl.train --factory M:F [--arg PATH] [--ctrl all|cal] [--workdir D]
-[--corner C]` prints these fields as `name = value` lines (for ctrl "cal" only the calibration
+[--corner C] [--ofs-trim TABLE.json]` prints these fields as `name = value` lines (for ctrl "cal" only the calibration
 lines). Without --workdir it makes a new run folder. `python3 benches/plot_train.py
 RUN_FOLDER/train.json --out FILE.png` draws the coarse delay sweep and the vref stage's sweep,
 pass or fail against the code, with the trained codes marked (the delay code is the guarded
@@ -66,11 +78,11 @@ window's centre) and the corner and training time in the title.
 A run raises TrainError, and the command exits with 1, when the build fails, the results file is
 missing or garbled or reports a failure, the cocotb test did not pass, the link object returns
 anything but 0 or 1 from decision() or a 16-bit word from word() or raises, its rck phase lies
-outside 0 to 1250 ps, or seq reaches neither mission nor error within 118 000 cycles (9000 for
+outside 0 to 1250 ps, or seq reaches neither mission nor error within 130 000 cycles (9000 for
 calibration). These bounds lie above the sum of seq's own time-outs, so a stall in the logic is
 reported by seq first. An error code also raises: a calibration, window, trim range or marker
 error (ZQ_NULL, ZQ_PULL_UP, ZQ_PULL_DOWN, DLY_WINDOW, VREF_WINDOW, GUARD_WINDOW, CKO_RANGE,
-ALIGN_MARKER) is returned instead with `allow_error=True`, and a time-out error of seq always
+OFS_RANGE, ALIGN_MARKER) is returned instead with `allow_error=True`, and a time-out error of seq always
 raises. The partial results ride on the
 exception (TrainError.result), and the command prints them before the error.
 
@@ -88,11 +100,15 @@ offset), run by `python3 -m pytest tests/test_train.py`.
 |---|---|---|---|
 | calibration (codes 35, 42, 45) | | 3330 | 4.1625 us |
 | delay stage: coarse sweep, height sweep at code 45 (guard 4 around 32), guarded window 20 to 70, ck_o trim searches at codes 20 and 70, centre 45 | 202, 571 | 20 064 | 25.08 us |
-| vref stage: sweep from 32, centre 32 | 64, 126 | 6140 | 7.675 us |
+| vref stage: sweep from 32, offset trims at codes 24 and 40 (edges 32 and 34, trims 33), centre 32 | 70, 172 | 6852 | 8.565 us |
 | alignment (shift 8) | | 783 | 0.97875 us |
 
-Training (train_us) took 26 204 cycles, 32.755 us, against 24.415 us with the first build's
-offset trims and 22.805 us before the trims. The coarse sweep (128 codes) and the two vref sweeps
+Training (train_us) took 26 916 cycles, 33.645 us, against 32.755 us before the offset trims of
+this build, 24.415 us with the first build's offset trims and 22.805 us before any trim. On this
+window each trim's first edge is code 32 (code 31 fails at vref code 24) and its last is 34 at
+the mirror code 40, so the two searches take 2 and 4 measurements. Each offset trim code between a sampler's two
+edges costs one measurement and two steps, so an offset difference d between the samplers adds
+about 2 d / 2.1 mV codes of 92 to 96 cycles (0.11 us a mV). The coarse sweep (128 codes) and the two vref sweeps
 (64 codes each) take 29.4 us of it on any link. Each code of the guarded sweep that passes at the
 first level is measured again at the second, and vref walks 2G steps between them, so such a code
 takes 2 x 88 + 8 G + 4 cycles (0.37 us at G = 15). A trim search measures at one level and crosses
@@ -120,7 +136,9 @@ took 59 to 66 CPU s in the simulator.
 | ff | 18 to 96 (57) | 31, 15 | 27 to 90 (58) | 31, 30 / 31 | 0 to 63 | 36.75 us | 0.4715 |
 | ff_hot | 0 to 60 (30) | 31, 15 | 0 to 55 (27) | 32, 31 / 32 | 0 to 63 | 35.37 us | 0.4697 |
 
-Every run reached mission with lock and no word in error. At ff_hot the coarse window begins at
+Every run reached mission with lock and no word in error. These runs predate the offset trims and
+were not repeated. The model's link now runs the offset searches on the stand-in table, which its
+margin does not yet count (the model's training takes only cko_trim from the results). At ff_hot the coarse window begins at
 code 0, so its first edge is the delay line's and not the eye's.
 
 At ss with ck_o 15.25 ps late (the first build's worst seed there, saved in the model as its
