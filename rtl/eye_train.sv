@@ -195,8 +195,9 @@ module eye_train
   assign ofs_up  = ~(ofs_ref ^ {2{last_edge}});
 
   // The last edge is searched as far above the window's centre as the first lies below it,
-  // one code inside the window's last code when its width is even. The midway code then
-  // centres each trip point on the code vref returns to and not half a vref step off it.
+  // one code inside the window's last code when the window holds an even number of codes. The
+  // midway code then centres each trip point on the code vref returns to, not half a vref step
+  // off it.
   assign vref_centre = vref_first_q + ((vref_last_q - vref_first_q) >> 1);
   assign vref_mirror = vref_centre + (vref_centre - vref_first_q);
 
