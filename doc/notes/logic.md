@@ -193,15 +193,15 @@ points 0.87 mV above the eye's middle. The same windows without skew or offsets 
 cycles (33.65 us, tests/test_train.py), against 26 204 before the offset trims, 19 532 with the
 first build's offset trims and 18 244 before any trim. The coarse sweep takes 14.7 us and each
 vref sweep 7.4 us (128 and 64 measurements of 92 cycles), so the guarded sweep and the trim
-searches add 4.2 us on these windows and 7.7 us with the skew and offsets.
+searches add 4.2 us on these windows and 7.8 us with the skew and offsets.
 
 Each offset trim code between a sampler's two edges costs one measurement and two steps, so the
 offset searches grow with the difference of the two samplers' offsets, about 0.11 us a mV. The
 longest training of the bench is offset_trims_known_offsets at +20 and -20 mV on a trim table of
 1.8 mV steps below code 32 (39.29 us), and opposite_offsets_on_a_narrow_eye trained in 30 545
 cycles (38.18 us, 33.05 us before the offset trims). By that rate a difference past about 55 mV
-would train for more than 40 us on these windows. The row train_time is judged on the model ("Training on a
-link: design notes", section "Time taken").
+would train for more than 40 us on these windows. The row train_time is judged on the model
+("Training on a link: design notes", section "Time taken").
 
 ## 6 Registers and error codes
 
@@ -262,28 +262,28 @@ The error codes of ERR_CODE and err_o are these.
 
 ## 7 Bench
 
-`python3 benches/logic.py` builds rtl/ with Icarus (cocotb 2.1.0 from PyPI, Icarus Verilog 13.0) and
-runs tests/logic/core_tests.py on ambl_core, with tests/logic/link.py as the behavioural slice
+`python3 benches/logic.py` builds rtl/ with Icarus (cocotb 2.1.0 from PyPI, Icarus Verilog 13.0)
+and runs tests/logic/core_tests.py on ambl_core, with tests/logic/link.py as the behavioural slice
 around it: a replica of two nodes from the codes (64 segments of 2150 ohm pull-up and 2300 ohm
 pull-down, RZQ 50 ohm, vdd 0.7 V) with a comparator offset and hysteresis (the trip lies half the
 hysteresis above vref after a 0 and as far below it after a 1), and a line from tx_word_o to
 rx_word_i with a latency, a bit offset, a slip of one bit every so many delay codes, an eye of
-delay and vref codes outside which bits are flipped at random (fixed seed), and stuck data.
-The eye is ck_e's sampler's (odd bits). It is open between two vref codes and, at the middle of
-them, between two delay codes, and each delay edge can move inward by its own slope as the level
-leaves the middle, which gives an eye wide on one side at one level that closes faster there.
-ck_o's sampler (even bits) samples a skew later, 1.5 ps later a ck_o trim code (a delay code is
-78.125 / 40 ps), and each sampler's trip lies its own offset above vref (a vref code is
-vdd/128), moved by its offset trim table at its trim code (linear at 2.1 mV a code unless a table
-is passed in); each sampler's bits are flipped outside its own eye. The code that puts a
-sampler's trip on the eye's middle level at the trained vref is its ideal code, read between the
-table's codes. The PRBS7 reference is ambl/prbs.py. The bench prints each case's result with the
-longest training time of the case (train_us, from the entry into the delay or vref stage to the
-exit from training, read from lines that link.py logs; a training stopped by a time-out of seq is
-left out), then `train_us = T` over all cases, `failures = N` and `tests = M`. It works in
-$SIGNOFF_DIR under signoff, and exits non-zero when a tool is missing, the build fails or the results are missing, garbled or
-short of the declared tests (each case was run: iverilog off PATH, cocotb not importable, a
-broken rtl/regs.sv in a copy).
+delay and vref codes outside which bits are flipped at random (fixed seed), and stuck data. The eye
+is ck_e's sampler's (odd bits). It is open between two vref codes and, at the middle of them,
+between two delay codes, and each delay edge can move inward by its own slope as the level leaves
+the middle, which gives an eye wide on one side at one level that closes faster there. ck_o's
+sampler (even bits) samples a skew later, 1.5 ps later a ck_o trim code (a delay code is 78.125 /
+40 ps), and each sampler's trip lies its own offset above vref (a vref code is vdd/128), moved by
+its offset trim table at its trim code (linear at 2.1 mV a code unless a table is passed in); each
+sampler's bits are flipped outside its own eye. The code that puts a sampler's trip on the eye's
+middle level at the trained vref is its ideal code, read between the table's codes. The PRBS7
+reference is ambl/prbs.py. The bench prints each case's result with the longest training time of
+the case (train_us, from the entry into the delay or vref stage to the exit from training, read
+from lines that link.py logs; a training stopped by a time-out of seq is left out), then `train_us
+= T` over all cases, `failures = N` and `tests = M`. It works in $SIGNOFF_DIR under signoff, and
+exits non-zero when a tool is missing, the build fails or the results are missing, garbled or short
+of the declared tests (each case was run: iverilog off PATH, cocotb not importable, a broken
+rtl/regs.sv in a copy).
 
 The last run gave 0 failures in 36 tests, in 460 CPU seconds (`python3 benches/logic.py`, the
 bench's own count of the simulator's CPU time 459.9 s, 468.2 s wall, with a pytest run on the
@@ -328,11 +328,11 @@ first build with the offset trims 34 tests in 312. The cases are listed below.
 ## 8 Synthesis and lint
 
 `yosys -p "read_slang <the 13 files of rtl/ but ser2.sv> --top ambl_core; synth -top ambl_core;
-check -assert; stat"` (yosys 0.69, read_slang built in): no error, no latch, no problem found,
-4546 generic cells with 548 flip-flops (3853 and 490 before this build's offset trims, 3780 and
-489 before the height sweep judged both checkers, 3684 and 537 with the first build's offset
-trims, 2396 and 418 before the second checker and the trims). `yosys -p "read_slang rtl/ambl_pkg.sv rtl/*.sv
---top ambl_core; synth -top ambl_core"` also runs without error. Every file compiles with
+check -assert; stat"` (yosys 0.69, read_slang built in): no error, no latch, no problem found, 4546
+generic cells with 548 flip-flops (3853 and 490 before this build's offset trims, 3780 and 489
+before the height sweep judged both checkers, 3684 and 537 with the first build's offset trims,
+2396 and 418 before the second checker and the trims). `yosys -p "read_slang rtl/ambl_pkg.sv
+rtl/*.sv --top ambl_core; synth -top ambl_core"` also runs without error. Every file compiles with
 `iverilog -g2012` (with the package and its children), and `verilator --lint-only -Wall
 -Wno-DECLFILENAME` over the same files, top ambl_core, reports nothing. Icarus prints a note that
 unique case qualities are ignored, and one for each constant part-select in an always_comb.

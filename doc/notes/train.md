@@ -69,22 +69,20 @@ run() returns the results as a dict, and train.json holds the same fields. They 
 | cpu_s, wall_s, workdir | simulator CPU seconds, wall seconds and run folder (returned only) |
 
 The command `python3 -m ambl.train --factory M:F [--arg PATH] [--ctrl all|cal] [--workdir D]
-[--corner C] [--ofs-trim TABLE.json]` prints these fields as `name = value` lines (for ctrl "cal" only the calibration
-lines). Without --workdir it makes a new run folder. `python3 benches/plot_train.py
-RUN_FOLDER/train.json --out FILE.png` draws the coarse delay sweep and the vref stage's sweep,
-pass or fail against the code, with the trained codes marked (the delay code is the guarded
-window's centre) and the corner and training time in the title.
-
-A run raises TrainError, and the command exits with 1, when the build fails, the results file is
-missing or garbled or reports a failure, the cocotb test did not pass, the link object returns
-anything but 0 or 1 from decision() or a 16-bit word from word() or raises, its rck phase lies
-outside 0 to 1250 ps, or seq reaches neither mission nor error within 130 000 cycles (9000 for
-calibration). These bounds lie above the sum of seq's own time-outs, so a stall in the logic is
-reported by seq first. An error code also raises: a calibration, window, trim range or marker
-error (ZQ_NULL, ZQ_PULL_UP, ZQ_PULL_DOWN, DLY_WINDOW, VREF_WINDOW, GUARD_WINDOW, CKO_RANGE,
-OFS_RANGE, ALIGN_MARKER) is returned instead with `allow_error=True`, and a time-out error of seq always
-raises. The partial results ride on the
-exception (TrainError.result), and the command prints them before the error.
+[--corner C] [--ofs-trim TABLE.json]` prints these fields as `name = value` lines (for ctrl "cal"
+only the calibration lines). Without --workdir it makes a new run folder. `python3
+benches/plot_train.py RUN_FOLDER/train.json --out FILE.png` draws the coarse delay sweep and the
+vref stage's sweep, pass or fail against the code, with the trained codes marked (the delay code is
+the guarded window's centre) and the corner and training time in the title. A run raises
+TrainError, and the command exits with 1, when the build fails, the results file is missing or
+garbled or reports a failure, the cocotb test did not pass, the link object returns anything but 0
+or 1 from decision() or a 16-bit word from word() or raises, its rck phase lies outside 0 to 1250
+ps, or seq reaches neither mission nor error within 130 000 cycles (9000 for calibration). These
+bounds lie above the sum of seq's own time-outs, so a stall in the logic is reported by seq first.
+An error code also raises: a calibration, window, trim range or marker error (ZQ_NULL, ZQ_PULL_UP,
+ZQ_PULL_DOWN, DLY_WINDOW, VREF_WINDOW, GUARD_WINDOW, CKO_RANGE, OFS_RANGE, ALIGN_MARKER) is
+returned instead with `allow_error=True`, and a time-out error of seq always raises. The partial
+results ride on the exception (TrainError.result), and the command prints them before the error.
 
 ## 3. Time taken
 
@@ -105,19 +103,19 @@ offset), run by `python3 -m pytest tests/test_train.py`.
 
 Training (train_us) took 26 916 cycles, 33.645 us, against 32.755 us before the offset trims of
 this build, 24.415 us with the first build's offset trims and 22.805 us before any trim. On this
-window each trim's first edge is code 32 (code 31 fails at vref code 24) and its last is 34 at
-the mirror code 40, so the two searches take 2 and 4 measurements. Each offset trim code between a sampler's two
-edges costs one measurement and two steps, so an offset difference d between the samplers adds
-about 2 d / 2.1 mV codes of 92 to 96 cycles (0.11 us a mV). The coarse sweep (128 codes) and the two vref sweeps
-(64 codes each) take 29.4 us of it on any link. Each code of the guarded sweep that passes at the
-first level is measured again at the second, and vref walks 2G steps between them, so such a code
-takes 2 x 88 + 8 G + 4 cycles (0.37 us at G = 15). A trim search measures at one level and crosses
-to the other once, at the code where it turned, so a skew adds one code of 92 cycles (0.115 us)
-for each trim code between 32 and its edge, and each edge one crossing of 8 G cycles and one
-measurement. The logic bench's full_bring_up case (ck_o 16.7 ps late, offsets +12 and -9 mV,
-11 trim codes) trained in 33.98 us, against 35.67 us when every passing trim code was measured
-at both levels. These counts hold for any rck phase strictly between 0 and 1250 ps. At a phase
-of 0 (both clocks rising together) each handshake takes one cycle more.
+window each trim's first edge is code 32 (code 31 fails at vref code 24) and its last is 34 at the
+mirror code 40, so the two searches take 2 and 4 measurements. The coarse sweep (128 codes) and the
+two vref sweeps (64 codes each) take 29.4 us of it on any link. Each code of the guarded sweep that
+passes at the first level is measured again at the second, and vref walks 2G steps between them, so
+such a code takes 2 x 88 + 8 G + 4 cycles (0.37 us at G = 15). A trim search measures at one level
+and crosses to the other once, at the code where it turned, so a skew adds one code of 92 cycles
+(0.115 us) for each trim code between 32 and its edge, and each edge one crossing of 8 G cycles and
+one measurement. Each offset trim code between a sampler's two edges costs one measurement and two
+steps, so a difference d between the two samplers' offsets adds about 2 d / 2.1 mV codes of 92 to
+96 cycles (0.11 us a mV). The logic bench's full_bring_up case (ck_o 16.7 ps late, offsets +12 and
+-9 mV, 11 ck_o trim codes, offset trims 28 and 38) trained in 37.23 us, against 33.98 us before the
+offset trims. These counts hold for any rck phase strictly between 0 and 1250 ps. At a phase of 0
+(both clocks rising together) each handshake takes one cycle more.
 
 On the link model, training was run through ambl.train.run as `python3 -m ambl.train --factory
 ambl.model:training_link --arg MODEL --corner C` runs it, where MODEL is the model.json that CI's
@@ -136,10 +134,18 @@ took 59 to 66 CPU s in the simulator.
 | ff | 18 to 96 (57) | 31, 15 | 27 to 90 (58) | 31, 30 / 31 | 0 to 63 | 36.75 us | 0.4715 |
 | ff_hot | 0 to 60 (30) | 31, 15 | 0 to 55 (27) | 32, 31 / 32 | 0 to 63 | 35.37 us | 0.4697 |
 
-Every run reached mission with lock and no word in error. These runs predate the offset trims and
-were not repeated. The model's link now runs the offset searches on the stand-in table, which its
-margin does not yet count (the model's training takes only cko_trim from the results). At ff_hot the coarse window begins at
-code 0, so its first edge is the delay line's and not the eye's.
+Every run reached mission with lock and no word in error. At ff_hot the coarse window begins at
+code 0, so its first edge is the delay line's and not the eye's. These runs predate the offset
+trims and were not repeated.
+
+The model's link now runs the offset searches on the stand-in table, and its margin does not yet
+count the trims, because the model's training takes only cko_trim from the results. On the narrow
+eye of tests/test_offsets.py and tests/test_train_twice.py (`python3 -m pytest -q -p no:xdist
+tests/test_train_twice.py tests/test_offsets.py`, all passing) the first training, without offsets,
+took 35.34 us with both trims at 32. With offsets of +20 and -20 mV it set the trims to 23 and 42
+and took 41.68 us, and 42.48 and 42.83 us with ck_o 10 ps early and late (each run's train.json).
+The row train_time is read from the first training, without offsets, but a slice whose samplers'
+offsets lie this far apart will train for more than 40 us.
 
 At ss with ck_o 15.25 ps late (the first build's worst seed there, saved in the model as its
 cko_skew_ps) and the table of 0.80 ps a code used before, training took 35.30 us, against
