@@ -285,9 +285,10 @@ exits non-zero when a tool is missing, the build fails or the results are missin
 of the declared tests (each case was run: iverilog off PATH, cocotb not importable, a broken
 rtl/regs.sv in a copy).
 
-The last run gave 0 failures in 36 tests, in 460 CPU seconds (`python3 benches/logic.py`, the
-bench's own count of the simulator's CPU time 459.9 s, 468.2 s wall, with a pytest run on the
-other core). The run before the last case was added gave 35 tests in 378 CPU seconds, and the
+The last run gave 0 failures in 40 tests, in 609 CPU seconds (`python3 benches/logic.py`, the
+bench's own count of the simulator's CPU time 608.7 s, 614.9 s wall, with pytest runs of the
+training harness alongside), and `train_us = 39.291`. The run before the offset trims gave 36 tests
+in 378 CPU seconds with a longest training of 34.47 us (guard_centres_an_asymmetric_eye), and the
 first build with the offset trims 34 tests in 312. The cases are listed below.
 
 | case | checks |
