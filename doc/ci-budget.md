@@ -34,7 +34,9 @@ under the 120 that a landing allows. The receiver's trims added about 70 CPU min
 bench grew by 3 to 4 CPU minutes a run (ck_o's trim table, already read at a 2 ps step, and the
 longer training), the dly bench by about 2 a corner, the logic bench by 4, and pytest by 4
 minutes of wall time. pytest keeps half the machine idle with four workers, and its new tests of
-training run the RTL in cocotb; eight workers are the first saving to try. The sampler and
+training run the RTL in cocotb. With eight workers it took 6.6 minutes (525 passed, `python3 -m
+pytest -n 8` by hand on a clone of commit 33a3cd2, nothing else running), 3.3 minutes less; the
+Makefile still runs four. The sampler and
 channel rows are those of an earlier run; their logs print no CPU total.
 
 The run before the trims, of commit d90638a (`bash .ci/run` on a clean clone), took 93.7
