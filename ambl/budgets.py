@@ -174,7 +174,7 @@ def sampler_budget(link, code, vref_code, sampler, phase_ps=None, trims=model.NO
     """Timing (ps) and voltage (mV) rows of one sampler ("e" or "o") at the trained codes, the
     aggressors' edges phase_ps after the victim's launches (the lane's phase when None)."""
     tau_s, parity = link.sampling_points(code, trims.cko)[sampler]
-    vref = link.threshold(sampler, model.vref_volts(vref_code, link.vdd), trims)
+    vref = link.threshold(sampler, model.vref_volts(vref_code, link.vdd))
     dv, terms = link.voltage_band()
     rj = 2 * model.Q_BER * model.RJ_PS_RMS
 

@@ -297,7 +297,7 @@ class Link:
             base = self.t_cko0 + self.cko_skew + self.cko_trim[check_trim(cko)]
         return float((base + self.dly[int(code)]) % T6_PS)
 
-    def threshold(self, sampler, vref, trims=NOMINAL):
+    def threshold(self, sampler, vref):
         """A sampler's trip point (V): vref and its drawn offset."""
         return vref + self.offsets[sampler]
 
@@ -452,7 +452,7 @@ class Link:
         dv, _ = self.voltage_band()
         out = {}
         for name, (tau_s, parity) in self.sampling_points(code, trims.cko).items():
-            edges = self.open_interval(tau_s, parity, self.threshold(name, vref, trims), dv,
+            edges = self.open_interval(tau_s, parity, self.threshold(name, vref), dv,
                                        phase_ps=phase_ps)
             out[name] = sides_ps(tau_s, edges)
         return out
@@ -483,7 +483,7 @@ class Link:
                 for aggressor in self.crosstalk:
                     a, b = self.pd_crosstalk(aggressor, tau, True, phase)
                     lo, hi = lo + a, hi + b
-                th = self.threshold(name, vref, trims)
+                th = self.threshold(name, vref)
                 edges = eye_edges(tau, one + lo, zero + hi, tau_s, th - dv, th + dv)
                 sides[name] = sides_ps(tau_s, edges)
             out.append((float(phase), sides))
@@ -636,7 +636,7 @@ class TrainingLink:
             a_before = stream[(m - 1) % len(stream)].astype(np.int8)
             v = v + np.sum((a - a_before) * tables[name], axis=1)
         vref = vref_volts(int(vref_code), lk.vdd)
-        th = {name: lk.threshold(name, vref, trims) for name in ("e", "o")}
+        th = {name: lk.threshold(name, vref) for name in ("e", "o")}
         word = 0
         for j in range(WORD_BITS):
             name = "e" if j % 2 else "o"

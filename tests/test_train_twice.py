@@ -58,11 +58,11 @@ def test_opposite_offsets_leave_vref_in_the_middle_and_each_trip_point_off_it(sk
     # trip point stays its own offset off the middle, within a vref step
     for name in ("late", "early"):
         run = skewed[name]
-        res, link, trims = run["result"], run["link"], run["trims"]
+        res, link = run["result"], run["link"]
         assert abs(int(res["vref_code"]) - 32) <= 1
         vref = model.vref_volts(int(res["vref_code"]), link.vdd)
         for sampler in ("e", "o"):
-            left = link.threshold(sampler, vref, trims) - 0.35
+            left = link.threshold(sampler, vref) - 0.35
             assert abs(left - 1e-3 * PAIR_MV[sampler]) <= link.vdd / model.VREF_DIV, (name, sampler)
 
 

@@ -37,6 +37,12 @@ async def measurements(link, n):
     await link.cycles(2)
 
 
+async def locked_without_errors(link):
+    await measurements(link, 3)
+    assert await link.value("STATUS") & STATUS_LOCK
+    assert await link.value("ERR_WORDS") == 0
+
+
 def check_timeout(link, error):
     """The error came exactly when its own count ran out (within the crossing's few cycles)."""
     state, count = TIMEOUT[error]
@@ -322,9 +328,7 @@ async def training_known_window(dut):
     assert int(dut.dly_code_o.value) == 58 and int(dut.vref_code_o.value) == 32
     assert dr1_ok(link), "delay code jumped"
     assert max(link.dly_trace) == 127
-    await measurements(link, 3)
-    assert await link.value("STATUS") & STATUS_LOCK
-    assert await link.value("ERR_WORDS") == 0
+    await locked_without_errors(link)
 
 
 @cocotb.test()
@@ -444,9 +448,7 @@ async def full_bring_up(dut):
     await check_cko_trim(link)
     assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
     assert await link.value("SHIFT") == (16 - (7 + 45 // rx.codes_per_bit)) % 16
-    await measurements(link, 3)
-    assert await link.value("STATUS") & STATUS_LOCK
-    assert await link.value("ERR_WORDS") == 0
+    await locked_without_errors(link)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -492,9 +494,7 @@ async def guard_centres_an_asymmetric_eye(dut):
     await check_cko_trim(link, exact_edges=False)
     assert await link.value("VREF_CODE") == 32
     assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
-    await measurements(link, 3)
-    assert await link.value("STATUS") & STATUS_LOCK
-    assert await link.value("ERR_WORDS") == 0
+    await locked_without_errors(link)
 
 
 @cocotb.test()
@@ -565,9 +565,7 @@ async def ck_o_late_delay_on_ck_e_centre(dut):
     await check_cko_trim(link)
     assert await link.value("VREF_WINDOW") == (46 << 8) | 19
     assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
-    await measurements(link, 3)
-    assert await link.value("STATUS") & STATUS_LOCK
-    assert await link.value("ERR_WORDS") == 0
+    await locked_without_errors(link)
 
 
 @cocotb.test()
@@ -635,9 +633,7 @@ async def opposite_offsets_on_a_narrow_eye(dut):
     assert await link.value("VREF_WINDOW") == (37 << 8) | 27
     assert await link.value("VREF_CODE") == 32
     assert not link.codes_stepped(), f"codes that jumped: {link.codes_stepped()}"
-    await measurements(link, 3)
-    assert await link.value("STATUS") & STATUS_LOCK
-    assert await link.value("ERR_WORDS") == 0
+    await locked_without_errors(link)
 
 
 # ---------------------------------------------------------------------------------------------
