@@ -86,7 +86,7 @@ sizing: deps
 	$(PYTHON) sizing/sweep.py
 
 pytest: deps
-	$(PYTHON) -m pytest -n 4
+	$(PYTHON) -m pytest -n 8
 
 signoff:
 	signoff run signoff/ambl.toml
