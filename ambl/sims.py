@@ -49,6 +49,12 @@ CHANNEL_FILES = ("spice/chan/interposer.sp", "spice/chan/channel.sp")
 #   ff_hot    1.32    4.89    2.21    1.75
 WORST_DLY_SEED = {"tt": 2102, "ss": 2102, "ss_cold": 2102, "ff": 2102, "ff_hot": 2102}
 
+# The dly bench's seeds of the most negative and the most positive ck_o skew at each corner
+# (negative: ck_o early of its half period). Until the skew run of at least 16 seeds is recorded,
+# the pair of ss stands at every corner: 2102 at -18.00 ps and 2104 at +5.36 ps before the trim
+# (python3 benches/blocks/dly.py --corner ss, commit 3dc577b).
+DLY_SKEW_SEEDS = {c: (2102, 2104) for c in ("tt", "ss", "ss_cold", "ff", "ff_hot")}
+
 # Driver boost: three segments, one unit of delay (the BOOST register's reset value)
 BOOST_SEGMENTS = 3
 BOOST_DELAY = (0, 0)
