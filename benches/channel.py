@@ -3,7 +3,8 @@
 
 Command bench. The corner's lines come from $SIGNOFF_HEADER (ambl.spice.header_text());
 run by hand it takes --corner (default tt). Raw data goes only to the run folder:
-$SIGNOFF_DIR under signoff, else /tmp/ambl/chan/<corner>.
+$SIGNOFF_DIR under signoff, else a new folder for each run under the system's temporary folder
+(ambl/chan/<corner>_*), which the bench prints on stderr.
 
 Four ngspice decks, run one after another:
   ac    trace_alone in 50 ohm (S21, 50 MHz to 100 GHz in 50 MHz steps, DC by .op), and the
@@ -33,6 +34,7 @@ import os
 import pathlib
 import re
 import sys
+import tempfile
 
 import numpy as np
 
@@ -166,9 +168,16 @@ meas ac xt_db_6g4 find vdb(rx1) at=6.4e9
 """
 
 
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "chan"
+
+
 def run_dir(corner):
+    """$SIGNOFF_DIR under signoff; by hand a new folder for every run, so two never share one."""
     env = os.environ.get("SIGNOFF_DIR")
-    return pathlib.Path(env) if env else pathlib.Path("/tmp/ambl/chan") / corner
+    if env:
+        return pathlib.Path(env)
+    RUNS.mkdir(parents=True, exist_ok=True)
+    return pathlib.Path(tempfile.mkdtemp(prefix=f"{corner}_", dir=RUNS))
 
 
 def header_param(header, name):
@@ -260,6 +269,7 @@ def main(argv=None):
     header = header_for(args.corner)
     wd = run_dir(args.corner)
     wd.mkdir(parents=True, exist_ok=True)
+    print(f"channel bench: run folder {wd}", file=sys.stderr)
     try:
         cfac = header_param(header, "cfac")
         f, s21, s21_dc, z0, ac_meas = run_ac(header, wd)

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Draw doc/plots/channel_loss.png from what the channel bench wrote (its ac.dat).
 
-Usage: python3 benches/plot_channel.py [run folder, default /tmp/ambl/chan/tt]
-The run folder is the one `python3 benches/channel.py --corner tt` wrote; |S21| of the trace
-alone in 50 ohm, 0 to 20 GHz, with a marker at 6.4 GHz. No simulation is run here.
+Usage: python3 benches/plot_channel.py [run folder]
+The run folder is the one `python3 benches/channel.py --corner tt` wrote and printed; by default
+the newest tt folder of the channel bench under the system's temporary folder (ambl/chan/tt_*).
+|S21| of the trace alone in 50 ohm, 0 to 20 GHz, with a marker at 6.4 GHz. No simulation is run
+here.
 """
 import pathlib
 import sys
+import tempfile
 
 import matplotlib
 matplotlib.use("Agg")
@@ -15,10 +18,16 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "docs" / "plots" / "channel_loss.png"
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "chan"
+
+
+def newest_run():
+    runs = sorted(RUNS.glob("tt_*"), key=lambda p: p.stat().st_mtime)
+    return runs[-1] if runs else RUNS / "tt_*"
 
 
 def main(argv):
-    wd = pathlib.Path(argv[1]) if len(argv) > 1 else pathlib.Path("/tmp/ambl/chan/tt")
+    wd = pathlib.Path(argv[1]) if len(argv) > 1 else newest_run()
     dat = wd / "ac.dat"
     if not dat.exists():
         print(f"plot_channel: {dat} is missing; run benches/channel.py first", file=sys.stderr)

@@ -5,11 +5,15 @@
 """Lone bits through boost_dly into its own load, the 64 predrv and the drv spine.
 
     python3 benches/blocks/boost.py [--corner ss] [--workdir DIR] [--n-pu 53 --n-pd 53]
+
+The run folder is --workdir, else $SIGNOFF_DIR, else a new folder for each run under the system's
+temporary folder (ambl/boost/).
 """
 import argparse
 import os
 import pathlib
 import sys
+import tempfile
 
 import numpy as np
 
@@ -23,6 +27,7 @@ from ambl import corners, drvcodes, sims, spice  # noqa: E402
 
 UI_PS = 78.125
 EDGE_PS = 15.0
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "boost"
 T0_PS = 60.0
 
 # A lone one in a run of zeros, then a lone zero in a run of ones, each run five bits long.
@@ -121,7 +126,10 @@ def main(argv=None):
     parser.add_argument("--n-pu", type=int, default=53)
     parser.add_argument("--n-pd", type=int, default=53)
     args = parser.parse_args(argv)
-    workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or f"/tmp/ambl/boost/{args.corner}"
+    workdir = args.workdir or os.environ.get("SIGNOFF_DIR")
+    if not workdir:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        workdir = tempfile.mkdtemp(prefix=f"{args.corner}_", dir=RUNS)
     try:
         figures = run(args.corner, workdir, args.n_pu, args.n_pd, sims.BOOST_SEGMENTS,
                       sims.BOOST_DELAY)

@@ -33,8 +33,8 @@ cell at the code nearest 0.35 V; inp is that code's ideal level +- 20 mV from a 
 (x rfac) into a 200 fF pad (x cfac), changed 60 ps before the edge. Clocks are 15 ps edges behind
 100 ohm (x rfac). Under signoff the corner comes from $SIGNOFF_HEADER, the cells (sampler, vref_dac,
 dff) from $SIGNOFF_NETLIST, and the runs go to $SIGNOFF_DIR; by hand each run takes a new folder
-under /tmp/ambl/rx/sampler/ (or --workdir). The script exits non-zero when a simulation fails or a
-figure is missing.
+under ambl/rx/sampler/ in the system's temporary folder (or --workdir). The script exits non-zero
+when a simulation fails or a figure is missing.
 """
 import argparse
 import os
@@ -49,7 +49,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from ambl import mismatch, spice  # noqa: E402
 
-RUNS = pathlib.Path("/tmp/ambl/rx/sampler")
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "rx" / "sampler"
 T_PS = 156.25          # 6.4 GHz strobe period
 T0_PS = 40.0           # first rising edge (50 % point at T0 + 7.5 ps)
 EDGE_PS = 15.0
@@ -413,7 +413,8 @@ def main():
     ap.add_argument("--pair-sweep", action="store_true", help="the input-pair and fin sweep (ss unless --corner)")
     ap.add_argument("--no-kickback", action="store_true", help="resolve only")
     ap.add_argument("--offset-only", action="store_true", help="the offset over the mismatch seeds alone (tt)")
-    ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR, else a new one under /tmp/ambl/rx/sampler)")
+    ap.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR, else a new one under "
+                                      f"{RUNS})")
     a = ap.parse_args()
     try:
         if a.pair_sweep:

@@ -6,7 +6,8 @@
 
     python3 benches/blocks/ser.py [--corner C] [--words N] [--mux-sweep] [--clkbuf-sweep]
 
-Run folders are /tmp/ambl/ser/<corner>/, or $SIGNOFF_DIR when it is set. Figures are printed as
+Each run takes a new folder under the system's temporary folder (ambl/ser/ in it), or works in
+$SIGNOFF_DIR when it is set. Figures are printed as
 `name = value` and doc/notes/ser.md explains them.
 """
 import argparse
@@ -14,6 +15,7 @@ import os
 import pathlib
 import re
 import sys
+import tempfile
 
 import numpy as np
 
@@ -35,9 +37,16 @@ T0_PS = 1250.0               # clk800 edge that captures word 0
 TSTEP = "0.5p"
 
 
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "ser"
+
+
 def run_dir(corner, name):
+    """$SIGNOFF_DIR/name under signoff; by hand a new folder for every run, so two never share one."""
     base = os.environ.get("SIGNOFF_DIR")
-    return pathlib.Path(base) / name if base else pathlib.Path("/tmp/ambl/ser") / corner / name
+    if base:
+        return pathlib.Path(base) / name
+    RUNS.mkdir(parents=True, exist_ok=True)
+    return pathlib.Path(tempfile.mkdtemp(prefix=f"{corner}_{name}_", dir=RUNS))
 
 
 def header(corner):

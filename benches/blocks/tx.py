@@ -11,6 +11,7 @@ import os
 import pathlib
 import re
 import sys
+import tempfile
 
 import numpy as np
 
@@ -24,6 +25,8 @@ from ambl.sims import (  # noqa: E402
     build_netlist, child_cpu_s, collapsed_driver, driver_codes, level_source, line_bit_time_ps,
     own_cpu_s, parent_lines, ports, pwl_bits, run_deck, tran_lines, transmit_sources)
 import drv  # noqa: E402
+
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "tx"
 
 # ---------------------------------------------------------------------------------------------
 # pattern
@@ -145,7 +148,8 @@ def figures(t_ps, dq, vdd, bits, spans):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="ss", help="one of the locked corners (default ss)")
-    ap.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR or /tmp/ambl/tx/<corner>)")
+    ap.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR, else a new one under "
+                                      f"{RUNS})")
     ap.add_argument("--n-pu", type=int, help="pull-up segments instead of the 50 ohm count")
     ap.add_argument("--n-pd", type=int, help="pull-down segments instead of the 50 ohm count")
     ap.add_argument("--tmax-ps", type=float, default=TX_TMAX_PS,
@@ -153,8 +157,11 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if args.corner not in corners.corners():
         ap.error(f"unknown corner '{args.corner}': the corners are {', '.join(corners.corners())}")
-    wd = pathlib.Path(args.workdir or os.environ.get("SIGNOFF_DIR")
-                      or f"/tmp/ambl/tx/{args.corner}")
+    wd = args.workdir or os.environ.get("SIGNOFF_DIR")
+    if not wd:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        wd = tempfile.mkdtemp(prefix=f"{args.corner}_", dir=RUNS)
+    wd = pathlib.Path(wd)
     wd.mkdir(parents=True, exist_ok=True)
 
     try:

@@ -15,8 +15,8 @@ root), with a decap on vref. Figures:
                   value, over the jumps 0 -> 63, 63 -> 0 (full scale) and 31 -> 32 (every bit moves)
     settle_step_ns = the same for the single-code moves 31 -> 32 and 32 -> 31 that training makes
 Under signoff the corner comes from $SIGNOFF_HEADER, the cells from $SIGNOFF_NETLIST and the runs go
-to $SIGNOFF_DIR; by hand each run takes a new folder under /tmp/ambl/rx/vref/. The script exits
-non-zero when a simulation fails or a figure is missing.
+to $SIGNOFF_DIR; by hand each run takes a new folder under ambl/rx/vref/ in the system's temporary
+folder. The script exits non-zero when a simulation fails or a figure is missing.
 """
 import argparse
 import os
@@ -30,7 +30,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from ambl import spice  # noqa: E402
 
-RUNS = pathlib.Path("/tmp/ambl/rx/vref")
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "rx" / "vref"
 CELL = ROOT / "spice" / "cells" / "vref_dac.sp"
 NBITS = 6
 R_UNIT = 100          # ohm, one string element: string 12.8 kohm, 55 uA at 0.7 V (38 uW)

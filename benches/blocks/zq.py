@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 from ambl import corners, drvcodes, mismatch, spice  # noqa: E402
 import drv  # noqa: E402
 
-RUNS = pathlib.Path("/tmp/ambl/zq")
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "zq"
 NSEG = 64
 NCODE = 64
 REPLICA = ROOT / "spice" / "parents" / "zq_replica.sp"
