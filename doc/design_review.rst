@@ -307,18 +307,26 @@ own trims, built with the second build of the trims; the sampler offset trim of 
        41 % at 0.8 vdd, so an edge after a long run launches slowly. The transmit chain spread
        its edges at dq over 24.6 ps on PRBS7 against 7.6 ps behind an ideal 50 ohm source.
      - high
-     - None within the unit cell. The middle device saturates whenever the pad is below its
-       threshold, at any resistor share, and halving the excess takes about twenty times the
-       fins. The widest middle pair inside 170 fF at wlf = 1 gained one point at ss, none at
-       ss_cold, and made the lone bits narrower, so it was withdrawn (design notes, "Driver
-       linearity and lone bits"). Pending: ``r10_segment_linearity``. The spread at dq is taken
-       down by R11 and R12 instead.
+     - Not mended. The middle device saturates whenever the pad is below its threshold, at any
+       resistor share. A sweep of one segment at ss over five points of resistor and middle fins
+       (1 ohm with 8/5 fins, 1400 ohm with 21/14 as built, 1600 ohm with 26/17, 2000 ohm with
+       56/38 and with 400/280), each near the same vdd/2 impedance, read +33.6 to +14.3 % at 0.2
+       vdd and +44.1 to +20.7 % at 0.8 vdd, so halving the excess takes about twenty times the
+       fins. One attempt was built: R 1600 ohm, middle 26/17 and outer 10/7 fins, the widest
+       middle pair inside 170 fF at wlf = 1. It read +33.1 / +39.7 % at ss and +40.8 / +44.7 %
+       at ss_cold, 181.8 fF at the pad at wlf = 2 (past P5's 170 fF), lone bits 0.5 to 0.9 ps
+       narrower, and the model's margin at ss fell from 0.1815 to 0.1559 UI, so it was
+       withdrawn (design notes, "Driver linearity and lone bits"). R10 stays unmet with one
+       recorded attempt. Pending: ``r10_segment_linearity``. The spread at dq is taken down by
+       R11 and R12 instead.
      - ``python3 benches/blocks/drv.py --corner C lin`` at all five corners and ``segsweep`` at
-       ss (doc/notes/drv.md, section 2). ``tests/test_drv.py::test_linearity_against_the_middle_value``.
+       ss (doc/notes/drv.md, section 2), by hand, recorded in commits ec317a7 (ss) and b86ca73
+       (the other corners, the sweep and the attempt, ``--seg R,P,N segsweep`` and
+       ``units lin cpad``). ``tests/test_drv.py::test_linearity_against_the_middle_value``.
        The transmit jitter bench, ``make tx CORNER=ss`` and ``make tx CORNER=ss_cold``: with the
        repairs of R11 and R12 the spread at dq reads 18.76 ps at ss and 18.58 ps at ss_cold
-       against 7.61 and 7.66 ps for the ideal-source bound (doc/notes/tx.md).
-       ``tests/test_txjitter.py``.
+       against 7.61 and 7.66 ps for the ideal-source bound (doc/notes/tx.md), by hand, recorded
+       in commit 51dd67f. ``tests/test_txjitter.py``.
    * - R11
      - At ss the clock to ser8's y took 23.5 to 25.0 ps after a run and 19.5 to 20.3 ps after a
        lone bit, so every lone bit's trailing edge left 4 to 5 ps early.

@@ -1072,7 +1072,7 @@ before), and its table of terms was not printed.
 
 ## Driver linearity and lone bits
 
-### The segment's impedance rises near the far rail, and the cell cannot hold it
+### The segment's impedance rises near the far rail
 - Seen: at ss one segment's pull-up reads +34.0 % over its vdd/2 value with the pad at 0.2 vdd
   and the pull-down +40.8 % at 0.8 vdd (`python3 benches/blocks/drv.py --corner ss segsweep`,
   the same figures as the whole driver's `lin` run). At ss_cold they are +40.8 % and +45.2 %.
@@ -1108,8 +1108,8 @@ before), and its table of terms was not printed.
   0.1559 UI, intersymbol interference from 27.1 / 27.6 to 28.6 / 28.1 ps
   (`python3 -m ambl.budgets --corner ss`). The likely cause: the 25 fF more at the pad slows every edge by
   about as much as one point of linearity speeds the launch from a rail.
-- Outcome: the segment stays at R 1400 and 21/14 fins, with P5's 170 fF at wlf = 2 kept. R10 is
-  out of reach within the unit cell and its pad budget.
+- Outcome: the segment stays at R 1400 and 21/14 fins, with P5's 170 fF at wlf = 2 kept. R10
+  stays unmet after the sweep and this one attempt (r10_segment_linearity).
 
 ### predrv narrowed a lone one at the middle gates
 - Seen: at ss, with the driver at 53/53 segments, boost 3 at setting 1 and the pad on the
@@ -1403,9 +1403,9 @@ beside them. The landed tree gave the same first training at both corners (below
   about four fifths wire, so doubling the wire loads nearly doubles it. ck_e's side, tied at code
   32, carries the same loads, and at ss the trimmed gates can no longer swing within the strobe's
   high phase.
-- Fix: none in this landing. The wire-load issue must give each bit one route rather than one a
-  unit, so that the trim's own capacitance dominates and its reach moves little with wlf, and
-  check ck_o at every code at wlf = 2.
+- Fix: none in this landing. The mend at doubled wire loads must give each bit one route rather
+  than one a unit, so that the trim's own capacitance dominates and its reach moves little with
+  wlf, and must check ck_o at every code at wlf = 2.
 
 ### Landing
 - The model reads ck_o's trim table at a 2 ps largest step instead of 1 ps
