@@ -44,8 +44,12 @@ demux8_e.
 
 ## 2 Results
 
-The tables below give every figure with the command that made it. "CI" is `signoff run
-signoff/ambl.toml` in `make test`. Each table states where its figures come from: the schematic
+The tables below give every figure with the command that made it and the run behind it. "CI of
+commit X" marks a figure that CI's sign-off run (`signoff run signoff/ambl.toml` in `make test`)
+printed for that commit. CI's logs are not kept, and what they printed is quoted here, in
+doc/ci-budget.md and in the design notes. "By hand, recorded in commit X" marks a run made by
+hand whose figures first entered the project's files in commit X, and "run not recorded" a figure
+whose run is not known. Each table states where its figures come from: the schematic
 (ngspice on the transistor netlists, pre-layout, wlf = 1 unless stated), the link model (built
 from block runs of the schematic at the same corner) or the logic's RTL in simulation.
 Mismatch (10 mV threshold sigma a transistor, ambl/mismatch.py) is applied in the zq, dly and
@@ -105,7 +109,9 @@ of the eye's height on ck_e's bits, and ck_o's trim in strb_buf is set from that
 on ck_o's bits. That took the margin at ss from 0.128 to 0.241 UI, while ss_cold stays at 0.187
 (0.189 before). Of the band's 40.7 mV at ss, 27.7 mV is the samplers' offset that the shared
 vref leaves, so even with the delay code and ck_o's trim both free the model reaches only 0.246
-and 0.238 UI. A sampler offset trim is the mend. Three attempts at it are recorded and none
+and 0.238 UI. That ceiling comes from a scan of delay codes and even trim codes on the model that
+CI's run of commit d90638a saved, before strb_buf's trim, with a linear trim table of 0.6 ps a
+code and 16 aggressor phases (doc/design-notes.md, "timing_margin, attempt 7"). A sampler offset trim is the mend. Three attempts at it are recorded and none
 lands, so timing_margin stays pending with seven recorded attempts (doc/design-notes.md,
 "timing_margin is missed at ss and ss_cold", "Receiver trims, second build" and "Sampler offset
 trim, attempt 3"). A second training, with the worst dly seed's skew and drawn offsets, runs on
@@ -117,37 +123,37 @@ trim table at ss and ss_cold, because strb_buf's trim loads are mostly wire (doc
 The block figures follow. They come from the schematic unless the column "from" says
 otherwise, and "calculated" marks a closed form.
 
-| what | figure | limit | from | command |
-|---|---|---|---|---|
-| channel loss, trace alone in 50 ohm, 6.4 GHz, tt | 2.55 dB | 2.5 to 2.6 dB | schematic (interposer ladder) | `python3 benches/channel.py --corner tt` (CI) |
-| crosstalk a neighbour at the open far end | 33.9 mV at tt, 30.9 mV at ss (calculated Cm/C 0.130, k 0.132) | none (DR8 estimate 50 mV) | schematic; Cm/C and k calculated | `python3 benches/channel.py --corner tt` and `--corner ss` |
-| sampler, 20 mV resolved (rising / falling) | 35.8 / 37.0 ps at ss, 35.1 / 38.5 ps at ss_cold, 26.9 / 28.9 ps at tt | at most 60 ps | schematic | `python3 benches/blocks/sampler.py --corner C` (CI at ss and ss_cold) |
-| sampler kickback (vref, dq) at ss | 0.23 mV, 0.19 mV | 5 mV, 10 mV (architecture) | schematic | as above |
-| sampler window (10 to 90 %), sampling instant after the clock's crossing | 9.75 / 6.32 ps tt, 11.75 / 8.25 ss, 14.75 / 10.76 ss_cold, 7.50 / 4.86 ff, 6.75 / 4.10 ff_hot | none (the model's input) | schematic (the model's input) | `python3 -m ambl.samplerfig --corner C` (in the model bench) |
-| sampler offset, 30 mismatch seeds at tt (sigma, worst) | 16.47 mV, 40.07 mV; hysteresis 4 to 12 mV | 15 mV (stretch, missed) | schematic | `python3 benches/blocks/sampler.py --corner tt` (CI) |
-| calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | schematic | `python3 benches/blocks/zq.py --corner C` (CI) |
-| codes found by zq_cal (pull-up, pull-down, offset null) | 41 to 42, 41 to 42, 28 to 36 at tt; 52 to 53, 52, 28 to 37 at ss; 33 to 34, 33 to 34, 29 to 37 at ff | a code 0 or 63 is an error | schematic, searched by the RTL | as above |
-| return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | schematic | as above, at ss and ss_cold |
-| logic bench (cocotb on Icarus) | 0 failed of 36 | 0 failed of at least 5 | RTL | `python3 benches/logic.py` (CI) |
-| strobe delay step (largest over 4 mismatch seeds) | 1.77 ps tt, 2.72 ss, 2.83 ss_cold, 1.23 ff, 1.20 ff_hot | at most 4 ps | schematic | `python3 benches/blocks/dly.py --corner C` (CI) |
-| strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.1 ss, 275.5 ss_cold, 104.2 ff, 112.5 ff_hot | at least 94 ps | schematic | as above |
-| strobe delay monotonic | 1 at every corner and seed | 1 | schematic | as above |
-| strobe duty-cycle distortion at trim code 32 (largest over 4 seeds; without mismatch, before the trim) | 6.01 ps tt, 18.00 ss, 8.85 ss_cold, 4.42 ff, 3.71 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | schematic | as above, and `--nominal` (run before the trim) |
-| ck_o trim: largest skew before it, largest left at the best code, largest step, reach early / late | 6.01 / 0.11 / 0.89 ps, 13.31 / 12.46 ps tt; 18.00 / 0.15 / 1.65 ps, 19.98 / 19.31 ps ss; 8.85 / 0.20 / 1.31 ps, 17.99 / 17.12 ps ss_cold; 4.42 / 0.11 / 0.58 ps, 9.71 / 8.99 ps ff; 3.71 / 0.13 / 0.53 ps, 10.08 / 9.48 ps ff_hot; ck_o's high phase at least 62.3 ps | skew left within one step, step at most 2 ps (architecture) | schematic | as above |
-| strb_buf hysteresis | 0.0 mV at every corner | none (R4) | schematic | as above |
-| driver, segments on for 50 ohm (pull-up / pull-down) | 43/43 tt, 53/53 ss, 52/52 ss_cold, 34/34 ff, 35/36 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration | schematic | `python3 benches/blocks/drv.py --corner C` |
-| driver and route at the pad, high / low, ss | 135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2 (ss_cold 160.6 / 136.8 fF) | at most 170 fF at wlf = 2 (DR6, P5) | schematic | `python3 benches/blocks/drv.py --corner ss` (and ss_cold) |
-| junction capacitance, off device, drain, a fin | 0.0239 fF at tt | inside the kit's extracted inverters, 0.016 to 0.032 fF | schematic | `python3 -m pytest tests/test_junction.py` |
-| collapsed driver against the 64-segment driver, pad, two words at tt | 0.011 mV at most | 1 mV | schematic | `python3 -m pytest tests/test_collapse.py` |
-| vref DAC step | 5.47 mV at tt, 5.20 mV at ss and ss_cold, INL under 0.001 LSB, settles in 15.7 ns full scale at ss | about 5.5 mV, 20 ns | schematic | `python3 benches/blocks/vref.py --corner C` |
-| receive chain from initial conditions, word check | 0 errors in 96 bits at every corner | 0 | schematic | `python3 benches/blocks/demux.py --corner C` |
-| sampler-to-demux setup / hold slack (DR9), 330 mV overdrive | 93.0 / 24.6 ps at ss, 118.0 / 14.9 ps at ff, 117.5 / 15.9 ps at ff_hot | at least 0 | schematic | as above |
-| serializer alone (ser2 + ser8), bits in order | 0 errors in 64 bits at every corner; 0.0052 and 0.0051 pJ/bit for ser2 and ser8 at tt | none | schematic | `python3 benches/blocks/ser.py --corner C` |
-| final mux, 6.4 GHz clock to y after a run and after a lone bit (R11) | 45.74 / 45.76 ps at ss, at most 0.23 ps apart at every corner, rise and fall within 0.33 ps | 0.5 ps (R11) | schematic | `python3 benches/blocks/ser.py --corner C` |
-| lone one against lone zero at boost_dly's y and at the middle gates, ss (R12) | 0.38 ps at y, 1.79 ps at gp_mid, 1.41 ps at gn_mid | 1 ps (R12; missed at the middle gates) | schematic | `python3 benches/blocks/boost.py --corner ss` |
-| driver segment at 0.2 / 0.8 vdd against vdd/2, pull-up and pull-down (R10) | +34.0 / -15.7 % and -15.9 / +40.8 % at ss, +40.8 / -17.8 % and -17.4 / +45.2 % at ss_cold | as near as the pad budget allows (out of reach within the unit cell) | schematic | `python3 benches/blocks/drv.py --corner C lin` |
-| transmit chain alone, edge spread at dq over PRBS7 (ideal 50 ohm source behind the same channel) | 18.8 ps at ss (7.6), 18.6 ps at ss_cold (7.7); lone one / zero 63.1 / 60.8 ps at ss (70.6 / 70.6) | none (the timing budget's target 15 ps at ss) | schematic | `make tx CORNER=ss` and `CORNER=ss_cold` |
-| sampler offset and hysteresis for the model, 32 draws behind the lane's source and load | 12.71 to 13.52 mV sigma, hysteresis 5.14 to 15.52 mV mean over the corners | none (the model's input) | schematic | `python3 -m ambl.samplerfig --corner C` (in the model bench) |
+| what | figure | limit | from | command | run |
+|---|---|---|---|---|---|
+| channel loss, trace alone in 50 ohm, 6.4 GHz, tt | 2.55 dB | 2.5 to 2.6 dB | schematic (interposer ladder) | `python3 benches/channel.py --corner tt` | by hand, recorded in commit c2009f6 (doc/notes/channel.md); CI of commit 3dc577b met channel_loss |
+| crosstalk a neighbour at the open far end | 33.9 mV at tt, 30.9 mV at ss (calculated Cm/C 0.130, k 0.132) | none (DR8 estimate 50 mV) | schematic; Cm/C and k calculated | `python3 benches/channel.py --corner tt` and `--corner ss` | by hand, recorded in commit c2009f6 (doc/notes/channel.md) |
+| sampler, 20 mV resolved (rising / falling) | 35.8 / 37.0 ps at ss, 35.1 / 38.5 ps at ss_cold, 26.9 / 28.9 ps at tt | at most 60 ps | schematic | `python3 benches/blocks/sampler.py --corner C` | by hand, recorded in commit 35bbe2e; CI of commit 3dc577b met sampler_resolve |
+| sampler kickback (vref, dq) at ss | 0.23 mV, 0.19 mV | 5 mV, 10 mV (architecture) | schematic | as above | by hand, recorded in commit 35bbe2e |
+| sampler window (10 to 90 %), sampling instant after the clock's crossing | 9.75 / 6.32 ps tt, 11.75 / 8.25 ss, 14.75 / 10.76 ss_cold, 7.50 / 4.86 ff, 6.75 / 4.10 ff_hot | none (the model's input) | schematic (the model's input) | `python3 -m ambl.samplerfig --corner C` (in the model bench) | by hand, recorded in commit 1ab6335 (doc/notes/samplerfig.md) |
+| sampler offset, 30 mismatch seeds at tt (sigma, worst) | 16.47 mV, 40.07 mV; hysteresis 4 to 12 mV | 15 mV (stretch, missed) | schematic | `python3 benches/blocks/sampler.py --corner tt` | by hand, recorded in commit 8a4d6ff (doc/notes/rx.md) |
+| calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | schematic | `python3 benches/blocks/zq.py --corner C` | by hand, recorded in commit 8a4d6ff (doc/notes/zq.md); CI of commit 3dc577b met zq_pull_up and zq_pull_down |
+| codes found by zq_cal (pull-up, pull-down, offset null) | 41 to 42, 41 to 42, 28 to 36 at tt; 52 to 53, 52, 28 to 37 at ss; 33 to 34, 33 to 34, 29 to 37 at ff | a code 0 or 63 is an error | schematic, searched by the RTL | as above | by hand, recorded in commit 8a4d6ff (doc/notes/zq.md) |
+| return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | schematic | as above, at ss and ss_cold | CI of commit a8dc595 (9.69 and 9.60 dB); pad capacitance by hand, recorded in commit 8a4d6ff; CI of commit 3dc577b met return_loss |
+| logic bench (cocotb on Icarus) | 0 failed of 36 | 0 failed of at least 5 | RTL | `python3 benches/logic.py` | CI of commit 3dc577b |
+| strobe delay step (largest over 4 mismatch seeds) | 1.77 ps tt, 2.72 ss, 2.83 ss_cold, 1.23 ff, 1.20 ff_hot | at most 4 ps | schematic | `python3 benches/blocks/dly.py --corner C` | by hand, four runs at a time on a shared machine, recorded in commit d862b59 (doc/notes/strobe.md, section 5); CI of commit 3dc577b met dly_step |
+| strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.1 ss, 275.5 ss_cold, 104.2 ff, 112.5 ff_hot | at least 94 ps | schematic | as above | as above; CI of commit 3dc577b met dly_range |
+| strobe delay monotonic | 1 at every corner and seed | 1 | schematic | as above | as above; CI of commit 3dc577b met dly_monotonic |
+| strobe duty-cycle distortion at trim code 32 (largest over 4 seeds; without mismatch, before the trim) | 6.01 ps tt, 18.00 ss, 8.85 ss_cold, 4.42 ff, 3.71 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | schematic | as above, and `--nominal` (run before the trim) | as above; without mismatch by hand, recorded in commit 8a4d6ff |
+| ck_o trim: largest skew before it, largest left at the best code, largest step, reach early / late | 6.01 / 0.11 / 0.89 ps, 13.31 / 12.46 ps tt; 18.00 / 0.15 / 1.65 ps, 19.98 / 19.31 ps ss; 8.85 / 0.20 / 1.31 ps, 17.99 / 17.12 ps ss_cold; 4.42 / 0.11 / 0.58 ps, 9.71 / 8.99 ps ff; 3.71 / 0.13 / 0.53 ps, 10.08 / 9.48 ps ff_hot; ck_o's high phase at least 62.3 ps | skew left within one step, step at most 2 ps (architecture) | schematic | as above | as above |
+| strb_buf hysteresis | 0.0 mV at every corner | none (R4) | schematic | as above | by hand, recorded in commit 35bbe2e, before the ck_o trim |
+| driver, segments on for 50 ohm (pull-up / pull-down) | 43/43 tt, 53/53 ss, 52/52 ss_cold, 34/34 ff, 35/36 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration | schematic | `python3 benches/blocks/drv.py --corner C` | by hand, recorded in commit ec317a7 (doc/notes/drv.md, section 1) |
+| driver and route at the pad, high / low, ss | 135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2 (ss_cold 160.6 / 136.8 fF) | at most 170 fF at wlf = 2 (DR6, P5) | schematic | `python3 benches/blocks/drv.py --corner ss` (and ss_cold) | by hand, recorded in commit ec317a7 (doc/notes/drv.md, section 1) |
+| junction capacitance, off device, drain, a fin | 0.0239 fF at tt | inside the kit's extracted inverters, 0.016 to 0.032 fF | schematic | `python3 -m pytest tests/test_junction.py` | by hand, recorded in commit 35bbe2e; the test passed in CI's pytest of commit 3dc577b |
+| collapsed driver against the 64-segment driver, pad, two words at tt | 0.011 mV at most | 1 mV | schematic | `python3 -m pytest tests/test_collapse.py` | by hand, recorded in commit ec317a7; the test passed in CI's pytest of commit 3dc577b |
+| vref DAC step | 5.47 mV at tt, 5.20 mV at ss and ss_cold, INL under 0.001 LSB, settles in 15.7 ns full scale at ss | about 5.5 mV, 20 ns | schematic | `python3 benches/blocks/vref.py --corner C` | by hand, recorded in commits c2009f6 (tt) and 35bbe2e (ss, ss_cold, settling) |
+| receive chain from initial conditions, word check | 0 errors in 96 bits at every corner | 0 | schematic | `python3 benches/blocks/demux.py --corner C` | by hand, recorded in commit 35bbe2e, before the ck_o trim |
+| sampler-to-demux setup / hold slack (DR9), 330 mV overdrive | 93.0 / 24.6 ps at ss, 118.0 / 14.9 ps at ff, 117.5 / 15.9 ps at ff_hot | at least 0 | schematic | as above | by hand, recorded in commit ec317a7, before the ck_o trim |
+| serializer alone (ser2 + ser8), bits in order | 0 errors in 64 bits at every corner; 0.0052 and 0.0051 pJ/bit for ser2 and ser8 at tt | none | schematic | `python3 benches/blocks/ser.py --corner C` | by hand, recorded in commits 35bbe2e (energy) and 2588df2 (doc/notes/ser.md, section 3) |
+| final mux, 6.4 GHz clock to y after a run and after a lone bit (R11) | 45.74 / 45.76 ps at ss, at most 0.23 ps apart at every corner, rise and fall within 0.33 ps | 0.5 ps (R11) | schematic | `python3 benches/blocks/ser.py --corner C` | by hand, recorded in commits cb98e44 (ss) and 2588df2 (doc/notes/ser.md) |
+| lone one against lone zero at boost_dly's y and at the middle gates, ss (R12) | 0.38 ps at y, 1.79 ps at gp_mid, 1.41 ps at gn_mid | 1 ps (R12; missed at the middle gates) | schematic | `python3 benches/blocks/boost.py --corner ss` | by hand, recorded in commit 51dd67f (doc/notes/ser.md) |
+| driver segment at 0.2 / 0.8 vdd against vdd/2, pull-up and pull-down (R10) | +34.0 / -15.7 % and -15.9 / +40.8 % at ss, +40.8 / -17.8 % and -17.4 / +45.2 % at ss_cold | as near as the pad budget allows (missed after one recorded attempt) | schematic | `python3 benches/blocks/drv.py --corner C lin` | by hand, recorded in commits ec317a7 (ss) and b86ca73 (ss_cold, doc/notes/drv.md, section 2) |
+| transmit chain alone, edge spread at dq over PRBS7 (ideal 50 ohm source behind the same channel) | 18.8 ps at ss (7.6), 18.6 ps at ss_cold (7.7); lone one / zero 63.1 / 60.8 ps at ss (70.6 / 70.6) | none (the timing budget's target 15 ps at ss) | schematic | `make tx CORNER=ss` and `CORNER=ss_cold` | by hand, recorded in commit 51dd67f (doc/notes/tx.md, section 1) |
+| sampler offset and hysteresis for the model, 32 draws behind the lane's source and load | 12.71 to 13.52 mV sigma, hysteresis 5.14 to 15.52 mV mean over the corners | none (the model's input) | schematic | `python3 -m ambl.samplerfig --corner C` (in the model bench) | by hand, recorded in commit c71a907 (doc/notes/samplerfig.md) |
 
 The shortest sign-off bench of each block (channel, sampler, dly, zq) was also run outside CI at
 five crossings that the locked corners do not pair, slow process at the high supply and fast at
@@ -179,7 +185,7 @@ item stands on the pending list (signoff/pending), which is not a sign-off.
     make lane CORNER=ss     # PRBS7 through the transistor slice and interposer: bits sent, compared, errors
     make budget CORNER=ss   # the model's eye, its timing and voltage budgets and margin at 1e-12
     make train CORNER=tt    # calibration and eye training in cocotb against the model: codes, time
-    make test               # the test command: pytest, ser2 built from source, signoff run signoff/ambl.toml, the pending list
+    make test               # the test command: pytest in eight processes, ser2 built from source, signoff run signoff/ambl.toml, the pending list
     make crossed            # the block benches at the crossed corners through signoff sim (outside CI, hours)
 
 The corners are tt, ss, ss_cold, ff and ff_hot, read from signoff/ambl.limits.toml. An unknown
@@ -199,7 +205,8 @@ spice/gen/ser2.sp differs from it. After a change to rtl/ser2.sv, rtl/ser2.ys or
 crossings that the locked corners do not pair, through `signoff sim signoff/ambl.toml BENCH
 --corner C --at vdd=... --at temp=... --at rfac=... --at cfac=...`. The crossings are listed in
 the Makefile (CROSSINGS), and `CROSSED_BENCHES` and `CROSSED_DIR` select the benches and the run
-folder. Everything signoff prints, its verdict lines and "Not a sign-off" included, is kept in
+folder, by default a new folder under the system's temporary folder for each `make crossed`.
+Everything signoff prints, its verdict lines and "Not a sign-off" included, is kept in
 doc/notes/crossed-BENCH.txt with the commit of each run. signoff judges the rows there, and the
 project adds no judge of its own.
 
