@@ -12,8 +12,10 @@ Design review
 The plan was reviewed before any circuit existed. Each finding below gives the failing case, its
 severity, the fix (or the reason for none) and the test or run that covers it. Severity is *high*
 where the case fails a binding row, *medium* where it erodes a margin or a figure's truth, and
-*low* where it affects cost or reporting only. A run is named by its command. "Pending" names the
-row of ``signoff/pending`` that holds what is not yet built.
+*low* where it affects cost or reporting only. A run is named by its command, and a figure by the
+run that made it: "CI's run of commit X" where CI printed it, "by hand, recorded in commit X"
+where a run by hand made it and commit X first wrote its figures into the project's files.
+"Pending" names the row of ``signoff/pending`` that holds what is not yet built.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +99,7 @@ row of ``signoff/pending`` that holds what is not yet built.
      - ``python3 benches/channel.py --corner tt`` prints the crosstalk a neighbour. The model
        takes both aggressors' crosstalk steps from its transmit run and prints their cost in
        the budgets (``make budget CORNER=ss``, run before the lone-bit correction of the model: 9.0 ps
-       and 103 mV at ss; not run again since).
+       and 103 mV at ss, by hand, recorded in commit 1ab6335; not run again since).
    * - DR9
      - The demux had half a strobe period to capture the decision.
      - high
@@ -179,7 +181,8 @@ table of results.
        wlf = 2.
      - ``tests/test_junction.py`` (0.0239 fF a drain fin against the kit's extracted inverters,
        and geometry on every device line). ``python3 benches/blocks/drv.py --corner ss``: pad
-       135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2.
+       135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2 (by hand, recorded in commit
+       35bbe2e).
    * - R3
      - Bench clocks, word bits and reset were ideal sources on slice ports, and clk800 and
        clk1600 reached ser2 unbuffered.
@@ -194,20 +197,22 @@ table of results.
      - high
      - The keepers are removed. One-fin keepers still showed 35.5 mV.
      - ``python3 benches/blocks/dly.py --corner C`` prints hysteresis_mv, 0.0 at all five
-       corners. ``tests/test_strobe.py::test_strb_buf_has_no_hysteresis_at_ss_cold``.
+       corners (by hand, recorded in commit 35bbe2e, before the ck_o trim). ``tests/test_strobe.py::test_strb_buf_has_no_hysteresis_at_ss_cold``.
    * - R5
      - Blocks were loaded by capacitors at 3.5 times the real load.
      - medium
      - strb_buf drives two samplers, two demux8 and div8 in the strobe bench. The sampler drives
        a dff. The demux outputs drive a one-fin inverter as the checker's input.
      - ``python3 benches/blocks/dly.py --corner C``: dcd_ps 1.28 (tt), 1.43 (ss), 1.90
-       (ss_cold), 1.05 (ff), 0.28 (ff_hot).
+       (ss_cold), 1.05 (ff), 0.28 (ff_hot), without mismatch, by hand, recorded in commit
+       35bbe2e, before the ck_o trim.
    * - R6
      - The receive chain never ran at ss_cold, and its hold at ff was measured at 150 mV.
      - high
      - The chain bench starts from initial conditions and drives dq with 330 mV of overdrive.
      - ``python3 benches/blocks/demux.py --corner C``: 0 errors in 96 bits at all five corners.
-       Sampler-to-demux hold slack 14.9 ps at ff, 15.9 ps at ff_hot, 24.6 ps at ss.
+       Sampler-to-demux hold slack 14.9 ps at ff, 15.9 ps at ff_hot, 24.6 ps at ss. Both by
+       hand, recorded in commit 35bbe2e, before the ck_o trim.
    * - R7
      - Sign-off runs could overwrite or under-report each other, a truncated transient passed,
        four pending reasons were untrue, closed-form figures stood unlabelled, and strb_buf's
@@ -283,7 +288,7 @@ table of results.
      - high
      - The segment is sized for 170 fF at wlf = 2.
      - ``python3 benches/blocks/drv.py --corner ss`` and ``--corner ss_cold``: 155.7 / 134.0 fF
-       and 160.6 / 136.8 fF at wlf = 2.
+       and 160.6 / 136.8 fF at wlf = 2 (by hand, recorded in commit ec317a7).
 
 5 Review of the model and training
 ==================================
@@ -334,10 +339,12 @@ own trims, built with the second build of the trims; the sampler offset trim of 
      - The clock devices of each ser_mux2 stack sit on the rails and the data devices next to m.
        Branch p fins 4 against 3 n and an output of 5 p against 4 n fins rebalance rise and fall.
      - ``python3 benches/blocks/ser.py --corner ss``: ser_tck_run_ps 45.74 and ser_tck_lone_ps
-       45.76, rise and fall 0.16 ps apart, 0 errors in 64 bits. The same bench at the other four
+       45.76, rise and fall 0.16 ps apart, 0 errors in 64 bits (by hand, recorded in commit
+       cb98e44). The same bench at the other four
        corners. ``tests/test_ser.py::test_history_delays_known_answer`` and its neighbours.
        ``make tx CORNER=ss`` with R11 and R12 mended: a lone one 63.08 ps and a lone zero
-       60.78 ps wide at dq, against 53.58 and 60.47 ps before.
+       60.78 ps wide at dq, against 53.58 and 60.47 ps before (by hand, recorded in commit
+       51dd67f).
    * - R12
      - At ss a lone one at boost_dly's y was 5.3 ps narrower than a lone zero (75.42 against
        80.73 ps), y rose in 21.4 ps against a 14.1 ps fall, and predrv added 3.4 ps (gp_mid)
@@ -349,7 +356,8 @@ own trims, built with the second build of the trims; the sampler offset trim of 
        gates are left 1.79 and 1.41 ps apart, over the 1 ps asked: pending
        ``r12_middle_gates``.
      - ``python3 benches/blocks/boost.py --corner ss``: 0.38 ps between a lone one and a lone
-       zero at y, 1.79 ps at gp_mid and 1.41 ps at gn_mid. ``python3 benches/blocks/drv.py
+       zero at y, 1.79 ps at gp_mid and 1.41 ps at gn_mid (by hand, recorded in commit
+       51dd67f). ``python3 benches/blocks/drv.py
        --corner ss --n-pu 53 --n-pd 53 lone`` and ``boost`` (boost_sign_ok 1).
        ``tests/test_ser.py::test_lone_figures_both_orders``,
        ``tests/test_drv.py::test_pulse_width_of_a_known_wave``.
@@ -361,7 +369,8 @@ own trims, built with the second build of the trims; the sampler offset trim of 
        behind the line's 50 ohm and the far-end pad on inp and vref_dac's output impedance at
        the corner on inn, with the trips read in inp - vref at the edge. offset_draws and
        hysteresis_draws are printed beside the figures: 12.86 mV and 8.57 mV at tt, 13.04 mV
-       and 6.99 mV at ss.
+       and 6.99 mV at ss (``python3 -m ambl.samplerfig --corner C``, by hand, recorded in
+       commit 5160fc4).
      - ``tests/test_samplerfig.py::test_input_pair_spread_of_the_draws_is_that_of_10_mv_a_device``
        and ``test_draws_come_from_named_seeds_sixteen_a_deck``;
        ``python3 -m ambl.samplerfig --corner C`` at tt and ss (doc/notes/samplerfig.md).
@@ -386,7 +395,8 @@ own trims, built with the second build of the trims; the sampler offset trim of 
      - ``tests/test_model.py::test_phase_sweep_finds_crosstalk_that_reaches_the_edge_at_another_phase``,
        ``tests/test_sims.py::test_read_transmit_refuses_crosstalk_still_moving_at_its_end``.
        ``python3 benches/lane.py --corner ss --stop-before-deck``: margin_ui 0.1529 at 70.80 ps,
-       0.2250 at the lane's 24.18 ps, records moving 0.044 and 0.056 mV in their last UI.
+       0.2250 at the lane's 24.18 ps, records moving 0.044 and 0.056 mV in their last UI (by
+       hand, recorded in commit ecd0870).
    * - R17
      - The crossed-corner sweep judged the specification's limits with its own script, parser and
        second corner file, and its records disagreed (37 runs in the README, 36 in the notes, no
@@ -449,7 +459,8 @@ own trims, built with the second build of the trims; the sampler offset trim of 
        ``test_eye_read_with_missing_or_garbled_input_fails``. The lane at ss reads 268.9 mV at
        the sampling instant, 265.3 mV weighted over the window and 195.0 mV at the crossing,
        with 0 errors in 272 bits and the model's eye 4.6 % off (``python3 benches/lane.py
-       --corner ss --jobs 1``).
+       --corner ss --jobs 1``; 268.9 and 195.0 mV read from the lane data of CI's run of commit
+       a8dc595, 265.3 mV by hand, recorded in commit b7456a6).
    * - Q5
      - The timing budget's target missed ss_cold by its own figures, and halving R10's excess by
        width alone needs about 80 fF more at the pad, past the return-loss row.
@@ -471,7 +482,8 @@ own trims, built with the second build of the trims; the sampler offset trim of 
        best code. The model takes the trim's table at every corner, and its second training
        carries the worst seed's skew (pending ``model_second_training``).
      - ``python3 benches/blocks/dly.py --corner C`` at the five corners (doc/notes/strobe.md, "The
-       ck_o trim"). ``tests/test_strobe.py::test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32``,
+       ck_o trim"), by hand, four runs at a time on a shared machine, recorded in commit
+       d862b59. ``tests/test_strobe.py::test_every_trim_bit_weighs_its_binary_share_and_ck_e_is_loaded_as_at_32``,
        ``test_trim_figures_take_the_worst_delay_code_and_the_nearest_trim_code``,
        ``tests/test_trims.py::test_cko_trim_and_skew_move_ck_o_alone``.
    * - Q1
@@ -482,7 +494,8 @@ own trims, built with the second build of the trims; the sampler offset trim of 
        delay sweeps judge ck_e's, the trim searches ck_o's, the vref sweeps both. The delay
        window is taken at the middle half of the eye's height (the guard), searched inward from
        the coarse window's ends.
-     - The logic bench, ``python3 benches/logic.py``: 36 of 36 cases, among them
+     - The logic bench, ``python3 benches/logic.py``: 36 of 36 cases in CI's run of commit
+       3dc577b, among them
        ``ck_o_late_delay_on_ck_e_centre`` (ck_o 20 ps off, the delay code on ck_e's centre within
        one code), ``guard_centres_an_asymmetric_eye`` and ``guard_closes_the_window``.
        ``tests/test_train.py``.
