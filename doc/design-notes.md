@@ -2,8 +2,11 @@
 
 One entry a design failure met while building the slice: what was seen (with the run that
 showed it), its cause, its fix. Grouped by area; each area's choices and figures are on its
-area page in doc/notes/. Every run named here is a command of the repository that anyone can run again; its run folder
-is not kept.
+area page in doc/notes/. Every run named here is a command of the repository that can be run
+again, and its run folder is not kept. A run named "by hand, recorded in commit X" was made
+outside CI, and commit X first wrote its figures into the project's files. CPU times are the
+ngspice and simulator children's user and system time. They rise when other runs share the
+machine, and where an entry does not state the load on the machine, it was not recorded.
 
 ## Sizing tables
 
@@ -340,7 +343,7 @@ showed it, its cause, its fix.
 
 Every run: `python3 benches/lane.py --corner tt --beh <the other leaves> --jobs 1 --workdir <dir>`
 (each in a run folder of its own), 20 PRBS7 words (320 bits), both aggressors
-switching, 0.5 ps largest step.
+switching, 0.5 ps largest step, by hand, recorded in commit c2009f6.
 
 | transistor leaves | run folder | errors / compared | eye height, width | cpu_s (lane deck) | result |
 |---|---|---|---|---|---|
@@ -351,8 +354,9 @@ switching, 0.5 ps largest step.
 | all 14 leaves (0.5 ps step) | sw_alltr | - | - | - | block runs done (strobe scan 21 min, transmit run 43 min); the lane deck was stopped by the run's own 90-minute limit after 36 min |
 | all 14 leaves (1 ps step, 18 words) | sw_alltr/lane_tmax1 | - | - | - | the same run folder's block results, lane deck alone: stopped by ambl.spice.run's 3600 s limit (01:25 UTC); no transistor lane figure yet |
 
-Group swaps (runs made while designing, 1 ps largest step, 20 words, both aggressors switching; command
-`python3 benches/lane.py --corner tt --beh <every other leaf>`):
+Group swaps (runs made by hand while designing, 1 ps largest step, 20 words, both aggressors
+switching; command `python3 benches/lane.py --corner tt --beh <every other leaf>`, recorded in
+commit 53ce270):
 
 | transistor leaves | run folder | errors / compared | eye height, width | cpu_s (lane deck) | result |
 |---|---|---|---|---|---|
@@ -440,7 +444,7 @@ The full and the collapsed driver were run in the same deck: two PRBS7 words (32
 n_pd 42, bst 3 and one boost delay unit (bdly 0 0), into chan_dq with both aggressors behind 50 ohm
 and the far pad open, with a 1 ps largest step as in the lane (drv_seg at R 1400, Pmid 21,
 Nmid 14). The table gives the figures of
-`python3 -m ambl.drvgroups`. CPU seconds are the ngspice child's user and system time.
+`python3 -m ambl.drvgroups`, by hand, recorded in commit ec317a7. CPU seconds are the ngspice child's user and system time.
 
 | figure | full (64 segments) | collapsed (4 groups) |
 |---|---|---|
@@ -550,7 +554,8 @@ Runs of this pass carry the junction geometry of spice/junction.sp on every devi
    625 ps in the load flops on rck, so every chain run prints the largest move of a held output
    (load_q_droop_mv): 39 mV at ss, 43 mV at ss_cold, 64 mV at ff_hot, all of it feedthrough at
    rck's edges, not leakage. Figures before (24 devices, no junctions) and after (16 devices,
-   junctions), from `python3 benches/blocks/demux.py --corner C`:
+   junctions), from `python3 benches/blocks/demux.py --corner C`, by hand, recorded in commit
+   ec317a7:
 
    | corner | clk-q rise / fall, ps | setup / hold, ps |
    |---|---|---|
@@ -620,7 +625,7 @@ Runs of this pass carry the junction geometry of spice/junction.sp on every devi
   the collapsed driver (ambl.drvgroups) puts the 64 segments at n_pu 43, n_pd 42 and three
   boost segments into four groups;
   the solver trial `python3 benches/lane.py --corner tt --solver-trial` ran the first 2000 ps
-  of the deck (collapsed driver, fixed codes) four ways:
+  of the deck (collapsed driver, fixed codes) four ways, by hand, recorded in commit ec317a7:
 
   | case | CPU s | time points | dq against default, 1 ps | sampler decisions differing |
   |---|---|---|---|---|
@@ -693,7 +698,8 @@ Runs of this pass carry the junction geometry of spice/junction.sp on every devi
 
 ### The serializer's clock-to-output delay was stale away from tt
 - Seen: ambl/txclk.py held ser_tck at ss, ss_cold, ff and ff_hot from before ser2's clock buffers
-  and the junction geometry. `python3 benches/blocks/ser.py --corner C` now reads:
+  and the junction geometry. `python3 benches/blocks/ser.py --corner C`, by hand, recorded in
+  commit 3e5a251, reads:
 
   | corner | ser_tck_ps | ser_t_cq_ps | ser_t_cb_ps | ser_t_m_ps | errors in 64 bits | CPU s |
   |---|---|---|---|---|---|---|
@@ -981,7 +987,7 @@ eye_train and seq train against it in cocotb (ambl/train.py, doc/notes/train.md)
 
 The fins tried in the turned stacks are listed below, from `python3 benches/blocks/ser.py
 --mux-sweep --corner ss` (one ser_mux2 behind its clk_buf and the route, bench clock at clk_buf's
-input to y, 2 fF load). The worst difference is taken over rising and falling edges.
+input to y, 2 fF load), by hand, recorded in commit 3b8f601. The worst difference is taken over rising and falling edges.
 
 | variant: branch p / n, output p / n fins | after a run, ps | after a lone bit, ps | worst difference, ps | rise less fall, ps | y 20-80 % rise / fall, ps |
 |---|---|---|---|---|---|
@@ -1045,7 +1051,8 @@ before), and its table of terms was not printed.
   (`make tx CORNER=ss_cold`). `python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53
   lone` reads 0.40 ps between a lone one and a lone zero at y, 1.68 ps at gp_mid and 1.52 ps at
   gn_mid (1.79 and 1.41 ps from `python3 benches/blocks/boost.py --corner ss`).
-- Model's budget (`python3 -m ambl.budgets --corner C --jobs 1`). The last two rows carry every
+- Model's budget (`python3 -m ambl.budgets --corner C --jobs 1`, by hand, recorded in commit
+  51dd67f). The last two rows carry every
   change of the model made with them (32 offset draws, the band's sigma / sqrt(2), the
   aggressors' worst phase):
 
@@ -1084,7 +1091,8 @@ before), and its table of terms was not printed.
 - Analysis: the segment sweep at ss over the resistor and the middle fins, each point set near
   the same vdd/2 impedance, gave the excess at 0.2 vdd (pull-up) and 0.8 vdd (pull-down) below
   (`python3 benches/blocks/drv.py --corner ss --seg R,P,N segsweep`, pad capacitance of one
-  segment from `segcap`, the driver's estimated from the segments that make 50 ohm).
+  segment from `segcap`, the driver's estimated from the segments that make 50 ohm), by hand,
+  recorded in commit b86ca73.
 
   | R (ohm) | Pmid / Nmid fins | pull-up at 0.2 vdd | pull-down at 0.8 vdd | driver pad, high (est.) |
   |---|---|---|---|---|
@@ -1130,7 +1138,7 @@ before), and its table of terms was not printed.
   boost_dly's last stages. With boost_dly as it stands the middle gates are 5 ps apart, not
   within 1 ps.
 - Model's budget: `python3 -m ambl.budgets --corner C` with boost 3 at setting 1 (block runs one
-  at a time), before and after, gave the figures below. The two predrv sizings move intersymbol interference by about
+  at a time), before and after, by hand, recorded in commit 6e8d9e7, gave the figures below. The two predrv sizings move intersymbol interference by about
   1 to 2 ps, but training then places the strobe differently (delay code 83 against 50 at ss),
   and the centring of the trained instant decides the margin.
 
@@ -1177,7 +1185,8 @@ come from the runs named, made on that branch.
   with ck_o 16.7 ps late and offsets of +12 and -9 mV on the bench's link.
 - ck_o trim: four 6:4 trim inverters on each side of strb_buf, with six binary switched loads of
   0.3 fF units on ck_o's side and the same loads tied at code 32 on ck_e's. `signoff sim
-  signoff/ambl.toml dly --corner C` gave the figures below.
+  signoff/ambl.toml dly --corner C`, by hand on that build, recorded in commit a080514, gave the
+  figures below.
 
   | corner | worst skew before | worst skew left | largest step | reach early / late | CPU min |
   |---|---|---|---|---|---|
@@ -1290,7 +1299,8 @@ mismatch), from ambl.strobe.cko_trim_table, or from the dly bench as named.
 
 ### Figures
 `python3 benches/blocks/dly.py --corner C` gave the figures below over the four seeds of each
-corner (doc/notes/strobe.md, "The ck_o trim", section 5).
+corner (doc/notes/strobe.md, "The ck_o trim", section 5), by hand, four runs at a time on a shared
+machine, recorded in commit d862b59.
 
 | corner | worst skew before | worst skew left | largest step | reach early / late | CPU min |
 |---|---|---|---|---|---|
@@ -1440,8 +1450,9 @@ The third attempt stands on branch ofs3 (head 638042c) and is not in this tree. 
 StrongARM holds five binary pull-up branches onto its integrating node (a pmos of 2^k fins from
 vdd in series with unit/2^k, 150 kohm on xp and 110 kohm on xn) and the upper half one base
 unit. The eleven ports are active low and static, and code 32 leaves every branch off. The
-figures below come from `python3 benches/blocks/sampler.py` at the corner named, on that branch,
-beside the cell of this tree.
+figures below come from `python3 benches/blocks/sampler.py` at the corner named, by hand on that
+branch (its commits 21c4ef4 and 638042c), beside the cell of this tree, recorded in commit
+6b6fa4e.
 
 | figure | cell of this tree | attempt 3 |
 |---|---|---|
