@@ -81,8 +81,8 @@ path, roughness and everything else the 2.5 dB of the specification holds.
 
 ## Results (command bench)
 
-`python3 benches/channel.py --corner tt` (and `--corner ss`, `--corner ff`). The raw data stay in
-the run folder. The figures come from ngspice runs of the ladder netlists, except z0_hf_ohm,
+`python3 benches/channel.py --corner tt` (and `--corner ss`, `--corner ff`), by hand, recorded in
+commit c2009f6. The raw data stay in the run folder. The figures come from ngspice runs of the ladder netlists, except z0_hf_ohm,
 tof_ps, cm_over_c and k_l, which are closed forms of the cross-section (printed as calc_*). ss_cold and ff_hot were not run: the channel has no temperature
 term, and their vdd, rfac and cfac equal those of ss and ff, so they are the same.
 

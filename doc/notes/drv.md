@@ -12,7 +12,8 @@ ideal DC levels. The table below gives the figures per corner.
 Commands: `python3 benches/blocks/drv.py --corner C` (zsweep lin cpad steady boost) at ss and ff;
 `zsweep cpad` at tt, ss_cold and ff_hot; the boost runs at ss and ff and the steady run at ss
 were repeated at the chosen counts (`--n-pu N --n-pd N boost`, `steady`) after the last change,
-and the boost run was made at tt too.
+and the boost run was made at tt too. Every run was made by hand, and commit ec317a7 recorded the
+figures.
 
 | figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -42,7 +43,8 @@ pull-down), and the sign is right at every setting.
 
 The eye at the far pad was estimated again by the superposition scan only
 (`python3 benches/blocks/drv.py --corner C --n-pu N --n-pd N --prbs none eye`); the transistor
-PRBS7 runs and the energy were not rerun. The table below gives the scan's eyes.
+PRBS7 runs and the energy were not rerun. The table below gives the scan's eyes, by hand,
+recorded in commit ec317a7.
 
 | corner | setting | scan eye |
 |---|---|---|
@@ -56,7 +58,7 @@ PRBS7 runs and the energy were not rerun. The table below gives the scan's eyes.
 Each half's impedance is read with the pad held at 0.2, 0.5 and 0.8 vdd, the driver at its
 segment count for 50 ohm (unit table) and bst = 0. The table below gives the excess at 0.2 and
 0.8 vdd against the vdd/2 value, from `python3 benches/blocks/drv.py --corner C lin` at each
-corner. One segment alone gives the same figures to 0.2 points
+corner, by hand, recorded in commits ec317a7 (ss) and b86ca73 (the other corners). One segment alone gives the same figures to 0.2 points
 (`python3 benches/blocks/drv.py --corner C segsweep`).
 
 | corner | segments pu / pd | pull-up at vdd/2 | pull-up at 0.2 / 0.8 vdd | pull-down at vdd/2 | pull-down at 0.2 / 0.8 vdd |
@@ -82,7 +84,8 @@ and the segments into the channel, with the driver at 53/53 segments and the lan
 3 segments at setting 1. Each node's width is read at the middle of its own settled levels. The
 run uses the collapsed parent, which keeps segment 0 whole. The table below gives the widths
 from `python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 lone` before and after the
-predrv resize (NAND2 pmos 6 to 5 fins, NOR2 nmos 5 to 6 fins, outer gates alike).
+predrv resize (NAND2 pmos 6 to 5 fins, NOR2 nmos 5 to 6 fins, outer gates alike), by hand,
+recorded in commit b86ca73.
 
 | node | lone one / lone zero, before | difference | lone one / lone zero, after | difference |
 |---|---|---|---|---|
@@ -108,7 +111,8 @@ Gear (`drv.py --n-pu 43 --n-pd 42 steady`); at tt the trapezoidal run had read 1
 Commands: `python3 benches/blocks/drv.py --corner C` (zsweep lin cpad steady boost);
 `python3 benches/blocks/drv.py --corner C --n-pu N --n-pd M eye` (edge runs, superposition scan,
 transistor PRBS7); ss_cold: `zsweep cpad steady`; ff_hot: `zsweep`. Channel: spice/chan/channel.sp
-(chan_dq, aggressors' near ends to 0 through 50 ohm, far end open), not the ideal line.
+(chan_dq, aggressors' near ends to 0 through 50 ohm, far end open), not the ideal line. Every
+run of this section was made by hand, and commit c2009f6 recorded its figures.
 
 | figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -88,7 +88,8 @@ the junction geometry of every cell.
 | CPU s: block runs, deck, a bit; whole bench | 674, 2477, 9.11; 3154 | 648, 2213, 8.13; 2864 | 688, 2333, 8.58; 3024 | 686, 2566, 9.43; 3255 | 645, 2474, 9.10; 3122 |
 
 The block runs below come from an earlier `python3 benches/lane.py --corner tt --jobs 2`, with
-17 strobe codes scanned and the driver counts from the whole driver's staircase.
+17 strobe codes scanned and the driver counts from the whole driver's staircase, by hand,
+recorded in commit 3e5a251.
 
 | figure | tt |
 |---|---|
@@ -103,7 +104,8 @@ The block runs below come from an earlier `python3 benches/lane.py --corner tt -
 | vref code, delay code, its miss | 32, 69, 0.52 ps |
 
 The block runs alone at ss come from `python3 benches/lane.py --corner ss --blocks-only
---jobs 1`, with the same solver and step, five strobe codes and the one-segment driver counts.
+--jobs 1`, with the same solver and step, five strobe codes and the one-segment driver counts,
+by hand, recorded in commit 3e5a251.
 With one run at a time each run's CPU time is its own.
 
 | figure | ss |
@@ -121,7 +123,8 @@ With one run at a time each run's CPU time is its own.
 | CPU s of the block runs together | 606.0 |
 
 The solver and step were chosen by `python3 benches/lane.py --corner tt --solver-trial`, which
-runs the first 2000 ps of the deck at fixed codes in each case.
+runs the first 2000 ps of the deck at fixed codes in each case, by hand, recorded in commit
+3e5a251.
 
 | case | CPU s | dq against default solver at 1 ps | sampler decisions that differ |
 |---|---|---|---|

@@ -245,9 +245,10 @@ exits non-zero when a tool is missing, the build fails or the results are missin
 short of the declared tests (each case was run: iverilog off PATH, cocotb not importable, a
 broken rtl/regs.sv in a copy).
 
-The last run gave 0 failures in 36 tests, in 460 CPU seconds (`python3 benches/logic.py`, the
-bench's own count of the simulator's CPU time 459.9 s, 468.2 s wall, with a pytest run on the
-other core). The run before the last case was added gave 35 tests in 378 CPU seconds, and the
+The last run by hand gave 0 failures in 36 tests, in 460 CPU seconds (`python3 benches/logic.py`,
+the bench's own count of the simulator's CPU time 459.9 s, 468.2 s wall, with a pytest run on the
+other core), recorded in commit 21e9854. CI's run of commit 3dc577b ran the same 36 cases with
+no failure. The run before the last case was added gave 35 tests in 378 CPU seconds, and the
 first build with the offset trims 34 tests in 312. The cases are listed below.
 
 | case | checks |

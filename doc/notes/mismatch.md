@@ -63,7 +63,8 @@ tt`) runs the 30 seeds of SEEDS["sampler"] at tt and prints offset_sigma_mv and 
 figures are in the receiver's notes, section "Offset under mismatch". The zq bench takes the eight
 seeds of SEEDS["zq"].
 
-The results of the seeds against the rows are summarized below.
+The results of the seeds against the rows are summarized below, from the runs by hand that
+commit 8a4d6ff recorded.
 
 | row | limit | result over the seeds |
 |---|---|---|

@@ -60,8 +60,8 @@ uses, capacitance only (`txclk.kit_include`).
 
 Each corner is `python3 benches/blocks/ser.py --corner C`: 5 PRBS7 words (seed 0b1011001), the
 last 4 compared (64 bits), ser2 and ser8 into 2 fF with the clocks of ambl/txclk.py. Each run
-took about 15 minutes on a machine shared with other runs. The table below gives the
-figures with the turned mux. Clock to y is measured from ck6g4 at the bench source.
+took about 15 minutes on a machine shared with other runs, by hand, and commit 2588df2 recorded
+the figures. The table below gives the figures with the turned mux. Clock to y is measured from ck6g4 at the bench source.
 
 | figure | tt | ss | ss_cold | ff | ff_hot |
 |---|---|---|---|---|---|
@@ -86,7 +86,8 @@ The budget for ser8 and its clocks is 0.08 pJ/bit and for ser2 0.03 pJ/bit.
 
 The ser bench groups every edge of y by the two bits before it. An edge after a run follows two
 equal bits, and an edge after a lone bit follows two different ones. The table below gives the
-clock to y of both groups at ss (`python3 benches/blocks/ser.py --corner ss`).
+clock to y of both groups at ss (`python3 benches/blocks/ser.py --corner ss`, by hand, recorded in
+commit cb98e44).
 
 | figure | old mux (R11) | turned mux |
 |---|---|---|
@@ -104,7 +105,8 @@ final mux's delay followed the data's history".
 
 The offsets below are measured from the middle of the low phase in which a level's inputs may
 change, at ss, with the clk_buf delays of the clkbuf sweep (13.4 ps into four muxes, about 14 ps
-into two) and the bench's t_cq 80.1 ps, t_cb 16.7 ps and t_m 29.1 ps.
+into two) and the bench's t_cq 80.1 ps, t_cb 16.7 ps and t_m 29.1 ps, by hand, recorded in
+commit cb98e44.
 
 | level | input change against the middle of the low phase | half period |
 |---|---|---|
@@ -121,7 +123,7 @@ flip-flop of ser2 sees a changing input (an estimate from the ss delays, not sim
 `python3 benches/blocks/boost.py --corner ss` sends a lone one and a lone zero, each inside
 five-bit runs, through boost_dly into the whole drv of benches/blocks/drv.py (53/53 segments,
 boost 3 at one unit, pad into 50 ohm to vdd/2). The data reaches d through drv.py's feed. The
-table below gives the widths at vdd/2.
+table below gives the widths at vdd/2, by hand, recorded in commit cb98e44.
 
 | node | lone one, ps | lone zero, ps | before the rebalance (one / zero), ps |
 |---|---|---|---|
@@ -139,8 +141,9 @@ at the fall at setting 1.
 
 ## 8 Named sweeps
 
-The sweeps below sized the cells. The clk_buf figures were taken with the mux as it was before
-the stacks were turned.
+The sweeps below sized the cells, each run by hand (`python3 benches/blocks/ser.py` with the
+option given) and recorded in commit c2009f6 (clk_buf) or cb98e44 (ser_mux2). The clk_buf figures
+were taken with the mux as it was before the stacks were turned.
 
 | sweep | tt | ss | ff | command |
 |---|---|---|---|---|

@@ -11,7 +11,7 @@ cells do. The gm/ID tables did not move (the junctions add drain capacitance and
 leakage, which shows only in the last digit of a few weak-inversion rows at ss). The inverter
 delays moved by 3 to 13 %, the small fanouts the most, because each inverter now drives its own
 drain junctions as well as its load. The table below gives a few rows before and after
-(`python3 sizing/sweep.py`, or `make sizing`).
+(`python3 sizing/sweep.py`, or `make sizing`, by hand, recorded in commit ec317a7).
 
 | table, row | tpd before | tpd after |
 |---|---|---|

@@ -30,7 +30,8 @@ below comes from the schematic at the transmit run's largest step of 3 ps.
 
 The design as it stands has the turned final mux (ser_mux2), boost_dly's balanced last stages and
 the resized predrv. The table below gives its figures at dq at the slow corners, from `make tx
-CORNER=ss` and `make tx CORNER=ss_cold` on the tree of this landing, each beside the ideal source.
+CORNER=ss` and `make tx CORNER=ss_cold` on the tree of this landing, each beside the ideal source,
+by hand, recorded in commit 51dd67f.
 The spreads by direction are given in brackets (rising, falling).
 
 | corner | source | edge spread, PRBS7 | edge spread, lone-bit pattern | lone one | lone zero | delay to dq | CPU, whole bench |
@@ -47,7 +48,8 @@ bound is mostly the segment's rise in impedance near the far rail (R10, doc/note
 
 ## 3 Results before the repairs
 
-The runs below were made on the design of commit 7bcfb25, before the transmit repairs. The first
+The runs below were made by hand on the design of commit 7bcfb25, before the transmit repairs,
+and commit 6204163 recorded them. The first
 table gives the figures at dq. Each corner has one row for the transmit chain and one
 for the ideal source behind it. The spreads by direction are given in brackets (rising, falling).
 
@@ -83,7 +85,8 @@ and a lone one is 52.8 ps and a lone zero 59.6 ps wide. The ideal source behind 
 ## 4 Time step
 
 The transmit run's largest step of 3 ps moves no figure by more than 0.2 ps. The table compares
-the runs at ss with `python3 benches/blocks/tx.py --corner ss` and with `--tmax-ps 1.5` added.
+the runs at ss with `python3 benches/blocks/tx.py --corner ss` and with `--tmax-ps 1.5` added, by
+hand, recorded in commit 95b5bb6.
 
 | figure at ss | step 3 ps | step 1.5 ps |
 |---|---|---|

@@ -74,7 +74,7 @@ currents 105.715 mV.
 ## 3. Figures
 
 The table below gives the figures per corner, from `python3 benches/blocks/zq.py --corner C`
-(8 seeds each). Codes are zq_cal's (code n enables n + 1 segments), with the pull-up search
+(8 seeds each), by hand, recorded in commit 8a4d6ff. Codes are zq_cal's (code n enables n + 1 segments), with the pull-up search
 counted down from code 63. rtl_agrees was 1 and zq_err 0 for every seed. The rows zq_pull_up and
 zq_pull_down allow 44 to 56 ohm, return_loss at least 8 dB at ss and ss_cold (12 dB stretch).
 
@@ -92,7 +92,8 @@ corners, which the null takes out. vmid stays within 0.4 mV of vdd/2 at every se
 The codes lie within one code of those that the lane takes from the driver's own impedance runs
 (42 at tt, 52 at ss, 51 at ss_cold, 33 at ff, 34 and 35 at ff_hot).
 
-The table below gives the first seed's impedance at 0.2 and 0.8 vdd against that at vdd/2.
+The table below gives the first seed's impedance at 0.2 and 0.8 vdd against that at vdd/2, from
+the same runs.
 
 | corner | pull-up at 0.2 / 0.8 vdd | pull-down at 0.2 / 0.8 vdd |
 |---|---|---|
