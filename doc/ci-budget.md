@@ -16,8 +16,8 @@ limit set in signoff/ambl.toml and the run that measured it.
 |---|---|---|---|---|---|
 | pytest | 1 (8 processes) | not measured in CPU; 6.6 minutes of wall time (525 passed) | none | not measured | `python3 -m pytest -n 8`, by hand on a clone of commit 33a3cd2, nothing else running |
 | ser2 build | 1 | 0.1 | none | 0.1 | `make ser2-build`, run not recorded |
-| channel | 1 (tt) | 1.9 | 10 | 1.9 | CI of commit 51dd67f |
-| sampler | 3 (tt, ss, ss_cold) | 4.0 at ss; 10.2 at tt with the 30 offset seeds | 20 | 18 | CI of commit 51dd67f |
+| channel | 1 (tt) | 1.9 | 10 | 1.9 | `python3 benches/channel.py --corner tt`, by hand, recorded in commit 35bbe2e, other runs sharing the machine |
+| sampler | 3 (tt, ss, ss_cold) | 4.0 at ss; 10.2 at tt with the 30 offset seeds | 20 | 18 | `python3 benches/blocks/sampler.py --corner C`, by hand, recorded in commits 35bbe2e (ss, other runs sharing the machine) and 8a4d6ff (tt, load not recorded) |
 | dly | 5 (every corner, 4 mismatch seeds each) | 15.5 to 18.5 with the ck_o trim's scan and loaded codes | 35 | 86 | CI of commit 3dc577b |
 | zq | 5 (every corner, 8 mismatch seeds each) | 7.5 to 10.7 | 20 | 44 | CI of commit 3dc577b |
 | model | 5 (every corner at wlf = 1) | 12.0 to 14.6 | 30 | 67 | CI of commit 3dc577b |
@@ -50,14 +50,10 @@ pytest in eight processes took 6.6 minutes of wall time (525 passed), 3.3 minute
 four, by hand on a clone of commit 33a3cd2 with nothing else running on the machine. The Makefile
 runs it in eight since commit 2db89d0, and no CI run has been made with eight yet.
 
-The channel and sampler rows come from CI's run of commit 51dd67f, since the later runs' logs of
-those benches print no CPU total. That run took 104.0 minutes (exit 0, SIGNOFF OPEN): pytest 6.2
-minutes in four processes, the specification's rows 73.4 minutes and the faults 24.1 minutes. A
-lane at ss run by hand shared the machine for the first 27 minutes of it. Its lanes took 54.2 to
-61.4 CPU minutes a run, the model part included, and the deck read 9.3 to 10.5 CPU s a bit
-against 7.0 to 7.8 in the run of commit a8dc595. The 32 offset draws and the longer crosstalk
-records add about 2 CPU minutes of block runs. The model bench took 9.6 to 11.5 CPU minutes a
-run.
+The channel and sampler rows come from runs by hand, since CI's logs of those benches print no
+CPU total. On the cell of this tree the sampler bench took 11.4 CPU minutes at tt and 2.9 at ss
+in the runs of the offset trim's attempt 3, by hand on branch ofs3 (doc/design-notes.md,
+"Sampler offset trim, attempt 3").
 
 ## 3 Earlier CI runs
 
@@ -74,7 +70,9 @@ the load on the machine during it, as recorded.
 | 35bbe2e | 58 | 4.9 | 48.5 (the whole sign-off run) | not recorded | not recorded |
 
 The run of commit 70d75dd had the circuits and benches of d90638a, with a design note and pending
-rows changed, and met the same items. In the run of d90638a the lanes took 51.0 to 56.6 CPU
+rows changed, and met the same items. In the run of 51dd67f the lanes took 54.2 to 61.4 CPU
+minutes a run, the model part included, and the deck read 9.3 to 10.5 CPU s a bit against 7.0
+to 7.8 in the run of commit a8dc595, and the model bench took 9.6 to 11.5 CPU minutes a run. In the run of d90638a the lanes took 51.0 to 56.6 CPU
 minutes a run and the model bench 8.2 to 10.5. In the run of 8a4d6ff, before the model, the dly
 bench took 26.6 to 28.9 CPU minutes a corner; its scan now runs without the interposer pair at a
 2 ps step and takes 12.1 to 13.3. The run of 35bbe2e came before the logic, the calibration and
