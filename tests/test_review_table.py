@@ -30,7 +30,7 @@ PLAIN_PATH = re.compile(r"(?<![\w/$.-])((?:ambl|benches|doc|rtl|scripts|signoff|
 MODULE_NAME = re.compile(r"^ambl(?:\.\w+)+$")
 PLAIN_TOKEN = re.compile(r"(?<![\w/.:$-])[a-z][a-z0-9]*(?:_[a-z0-9]+)+\b(?![/.:]\w)")
 ROWS = re.compile(r"\brows?\s+((?:\w+(?:,\s*|\s+and\s+))*\w+)")
-PENDING_BEFORE = re.compile(r"[Pp]ending\W{0,3}$")
+PENDING_BEFORE = re.compile(r"\b[Pp]ending\W{0,3}$")
 LIST_BETWEEN = re.compile(r"^(?:,\s*|\s+and\s+|,\s+and\s+)$")
 SENTENCE_END = re.compile(r"\.\s+(?=[A-Z`(])")
 OTHER_TOOLS = {"git", "signoff", "bash"}
@@ -428,10 +428,10 @@ def check_unit(unit, check):
             elif literal not in known_names():
                 check.miss("name", literal, "names nothing in the sources, rows or cases")
         elif WORD.match(literal):
-            if last_command is None or last_command == "make" or last_command in OTHER_TOOLS:
-                check.miss("bench subcommand", literal, "no bench script named before it")
-            else:
+            if last_command not in (None, "make") and last_command not in OTHER_TOOLS:
                 check.arguments(last_command, [literal])
+            elif literal not in known_names():
+                check.miss("name", literal, "names nothing in the sources, rows or cases")
         pending_next = False
 
 
