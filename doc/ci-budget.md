@@ -48,7 +48,7 @@ minutes of wall time.
 
 pytest in eight processes took 6.6 minutes of wall time (525 passed), 3.3 minutes less than in
 four, by hand on a clone of commit 33a3cd2 with nothing else running on the machine. The Makefile
-runs it in eight since commit 2db89d0, and no CI run has been made with eight yet.
+runs it in eight since commit 2db89d0, and no CI run with eight has been recorded yet.
 
 The channel and sampler rows come from runs by hand, since CI's logs of those benches print no
 CPU total. On the cell of this tree the sampler bench took 11.4 CPU minutes at tt and 2.9 at ss
