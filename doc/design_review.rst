@@ -197,7 +197,8 @@ table of results.
      - high
      - The keepers are removed. One-fin keepers still showed 35.5 mV.
      - ``python3 benches/blocks/dly.py --corner C`` prints hysteresis_mv, 0.0 at all five
-       corners (by hand, recorded in commit 35bbe2e, before the ck_o trim). ``tests/test_strobe.py::test_strb_buf_has_no_hysteresis_at_ss_cold``.
+       corners (by hand, recorded in commit 35bbe2e, before the ck_o trim).
+       ``tests/test_strobe.py::test_strb_buf_has_no_hysteresis_at_ss_cold``.
    * - R5
      - Blocks were loaded by capacitors at 3.5 times the real load.
      - medium
@@ -340,8 +341,8 @@ own trims, built with the second build of the trims; the sampler offset trim of 
        Branch p fins 4 against 3 n and an output of 5 p against 4 n fins rebalance rise and fall.
      - ``python3 benches/blocks/ser.py --corner ss``: ser_tck_run_ps 45.74 and ser_tck_lone_ps
        45.76, rise and fall 0.16 ps apart, 0 errors in 64 bits (by hand, recorded in commit
-       cb98e44). The same bench at the other four
-       corners. ``tests/test_ser.py::test_history_delays_known_answer`` and its neighbours.
+       cb98e44). The same bench at the other four corners.
+       ``tests/test_ser.py::test_history_delays_known_answer`` and its neighbours.
        ``make tx CORNER=ss`` with R11 and R12 mended: a lone one 63.08 ps and a lone zero
        60.78 ps wide at dq, against 53.58 and 60.47 ps before (by hand, recorded in commit
        51dd67f).
@@ -357,8 +358,8 @@ own trims, built with the second build of the trims; the sampler offset trim of 
        ``r12_middle_gates``.
      - ``python3 benches/blocks/boost.py --corner ss``: 0.38 ps between a lone one and a lone
        zero at y, 1.79 ps at gp_mid and 1.41 ps at gn_mid (by hand, recorded in commit
-       51dd67f). ``python3 benches/blocks/drv.py
-       --corner ss --n-pu 53 --n-pd 53 lone`` and ``boost`` (boost_sign_ok 1).
+       51dd67f). ``python3 benches/blocks/drv.py --corner ss --n-pu 53 --n-pd 53 lone`` and
+       ``boost`` (boost_sign_ok 1).
        ``tests/test_ser.py::test_lone_figures_both_orders``,
        ``tests/test_drv.py::test_pulse_width_of_a_known_wave``.
    * - R13
