@@ -16,6 +16,7 @@ import os
 import pathlib
 import resource
 import sys
+import tempfile
 
 import numpy as np
 
@@ -264,7 +265,7 @@ def main(argv=None):
     ap.add_argument("--workdir", default=None)
     args = ap.parse_args(argv)
     corners.corner(args.corner)
-    wd = pathlib.Path(args.workdir or f"/tmp/ambl/drvcodes/{args.corner}")
+    wd = pathlib.Path(args.workdir or tempfile.mkdtemp(prefix=f"drvcodes_{args.corner}_"))
 
     start = child_cpu_s()
     _, zpu, zpd = unit_table(args.corner, wd)

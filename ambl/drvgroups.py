@@ -8,6 +8,7 @@ import pathlib
 import re
 import resource
 import sys
+import tempfile
 
 import numpy as np
 
@@ -301,7 +302,7 @@ def main(argv=None):
     ap.add_argument("--workdir", default=None)
     args = ap.parse_args(argv)
     corners.corner(args.corner)
-    wd = pathlib.Path(args.workdir or f"/tmp/ambl/drvgroups/{args.corner}")
+    wd = pathlib.Path(args.workdir or tempfile.mkdtemp(prefix=f"drvgroups_{args.corner}_"))
     res = compare(wd, args.corner, *args.codes, tuple(args.bdly), args.words)
     for key in ("bits", "groups", "max_diff_pad_mv", "max_diff_far_mv", "cpu_full_s",
                 "cpu_collapsed_s"):

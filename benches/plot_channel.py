@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-OUT = ROOT / "docs" / "plots" / "channel_loss.png"
+OUT = ROOT / "doc" / "plots" / "channel_loss.png"
 RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "chan"
 
 

@@ -1,7 +1,7 @@
 """Sizing tables of the slice: gm/ID tables of nmos_lvt and pmos_lvt, and inverter delays.
 
 Every block is sized from these tables, which are cited beside its devices. Regenerate with
-`python3 sizing/sweep.py` from the repository root; run folders go to /tmp/ambl/sizing/.
+`python3 sizing/sweep.py` from the repository root; run folders go to a new folder under the system's temporary folder.
 
 gm/ID table (sizing/gmid_<dev>_<p>.csv), one device of nfin=1, source and bulk at 0, |vds| = vdd/2:
     id      = drain current of a DC sweep of vgs in 1 mV steps
@@ -26,6 +26,7 @@ import concurrent.futures
 import math
 import pathlib
 import sys
+import tempfile
 
 import numpy as np
 
@@ -34,7 +35,7 @@ sys.path.insert(0, str(ROOT))
 from ambl import corners, spice  # noqa: E402
 
 OUT = ROOT / "sizing"
-RUNS = pathlib.Path("/tmp/ambl/sizing")
+RUNS = pathlib.Path(tempfile.mkdtemp(prefix="sizing_"))
 CORNERS = ("tt", "ss", "ff")
 DEVICES = ("nmos_lvt", "pmos_lvt")
 NFIN = (1, 2, 3, 4, 6, 8, 12, 16)

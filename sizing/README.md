@@ -4,7 +4,7 @@ The tables every block of the slice is sized from. A device's comment cites the 
 used, e.g. `; delay_inv_ss.csv nfin=4 fo=4: 7.92 ps`. All CSVs are generated; do not edit them.
 
 Regenerate (from the repository root, about 15 s, at most two ngspice runs at once, run folders
-in /tmp/ambl/sizing/):
+in a new folder under the system's temporary folder):
 
     python3 sizing/sweep.py
 
