@@ -38,15 +38,20 @@ Margin. At the trained codes the eye at each sampler is open between its determi
 t_L and t_R where the lowest one clears vref + o + dv and the highest zero stays under
 vref + o - dv, o being that sampler's drawn offset (0 unless drawn), with
 
-    dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + 7 sigma_noise + half a vref step.
+    dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + half a vref step.
 
 The shared vref is trained on both samplers, so it absorbs the mean of their offsets and leaves
-(o_e - o_o) / 2 to each, a sigma of sigma_offset / sqrt(2). A drawn pair replaces that term. Random
-jitter of sigma_rj moves each edge inward by Q sigma_rj, Q(1e-12) = 7.034, so the dual-Dirac
-bathtub reaches 1e-12 at t_L + Q sigma_rj and t_R - Q sigma_rj. margin_ui is twice the smaller of
-the left and right margins from the trained sampling instant, over both samplers, in UI, at the
-aggressors' worst phase over one UI (both aggressors moved together). It is an estimate at 1 ps
-rms random jitter and NOISE_MV_RMS of input noise, both assumed.
+(o_e - o_o) / 2 to each, a sigma of sigma_offset / sqrt(2). A drawn pair replaces that term.
+Random jitter and input noise are one Gaussian term at each edge: with k the slope (V/ps) of the
+eye's boundary where it crosses the band there,
+
+    sigma_edge = sqrt(sigma_rj^2 + (sigma_noise / k)^2),
+
+and the edge moves inward by Q sigma_edge, Q(1e-12) = 7.034. ck_o carries the skew that its trim
+leaves after training (cko_step_ps: one step of a trim table either way), taken at the sign that
+leaves ck_o less room. margin_ui is twice the smaller of the left and right margins from the
+trained sampling instant, over both samplers, in UI. It is an estimate at 1 ps rms random jitter
+and NOISE_MV_RMS of input noise, both assumed.
 """
 import json
 import math
@@ -64,7 +69,7 @@ Q_BER = 7.034                     # one-sided Gaussian tail of 1e-12
 RJ_PS_RMS = 1.0                   # random jitter, assumed (specification)
 NOISE_MV_RMS = 1.0                # sampler input noise, assumed: ngspice's transient is noiseless
 OFFSET_SIGMAS = 3
-NOISE_SIGMAS = 7
+NOISE_SIGMAS = 7                  # the voltage budget's noise rows at the trained instant
 VREF_DIV = lanecheck.VREF_DIV
 VREF_BASE = lanecheck.VREF_BASE
 N_POST = 12                       # bits before the sampled one that the responses reach
@@ -92,14 +97,32 @@ class ModelError(RuntimeError):
 # margin
 # ---------------------------------------------------------------------------------------------
 
-def sides_ps(tau_ps, edges):
+def edge_sigma_ps(slope_v_per_ps):
+    """Random jitter and input noise as one sigma (ps) at an eye edge of the given slope."""
+    slope = abs(float(slope_v_per_ps))
+    if slope <= 0.0:
+        return math.inf
+    return math.hypot(RJ_PS_RMS, 1e-3 * NOISE_MV_RMS / slope)
+
+
+def sides_ps(tau_ps, edges, slopes):
     """Left and right margins (ps) at 1e-12 of an instant tau inside deterministic edges
-    (t_L, t_R): tau - (t_L + Q sigma_rj) and (t_R - Q sigma_rj) - tau. A closed eye (edges None)
-    gives half a UI short on both sides."""
+    (t_L, t_R) whose boundaries cross the band at slopes (k_L, k_R) in V/ps: tau - (t_L + Q
+    sigma_L) and (t_R - Q sigma_R) - tau. A closed eye (edges None) gives half a UI short on both
+    sides."""
     if edges is None:
         return -UI_PS / 2, -UI_PS / 2
-    jitter = Q_BER * RJ_PS_RMS
-    return float(tau_ps - (edges[0] + jitter)), float((edges[1] - jitter) - tau_ps)
+    left = Q_BER * edge_sigma_ps(slopes[0])
+    right = Q_BER * edge_sigma_ps(slopes[1])
+    return float(tau_ps - (edges[0] + left)), float((edges[1] - right) - tau_ps)
+
+
+def skewed_sides(tau_ps, edges, slopes, step_ps):
+    """sides_ps with the instant moved one step early and one step late, step_ps = (early,
+    late): the sign that leaves the smaller side."""
+    early = sides_ps(tau_ps - step_ps[0], edges, slopes)
+    late = sides_ps(tau_ps + step_ps[1], edges, slopes)
+    return min(early, late, key=min)
 
 
 def margin_ui(sides):
@@ -107,14 +130,15 @@ def margin_ui(sides):
     return 2 * min(min(pair) for pair in sides.values()) / UI_PS
 
 
-def eye_edges(tau, one, zero, tau_s, low, high):
+def eye_edges(tau, one, zero, tau_s, low, high, slopes=False):
     """Deterministic edges (t_L, t_R) around tau_s where one >= high and zero <= low, each
-    interpolated between the grid points around it, or None when the eye is closed at tau_s."""
+    interpolated between the grid points around it, or None when the eye is closed at tau_s.
+    With slopes, ((t_L, t_R), (k_L, k_R)): the boundary's slope (V/ps) at each edge."""
     slack = np.minimum(one - high, low - zero)
     ok = slack >= 0
     i = int(np.argmin(np.abs(tau - tau_s)))
     if not ok[i]:
-        return None
+        return (None, None) if slopes else None
     lo, hi = i, i
     while lo > 0 and ok[lo - 1]:
         lo -= 1
@@ -125,7 +149,13 @@ def eye_edges(tau, one, zero, tau_s, low, high):
 
     def cross(a, b):
         return tau[a] + (tau[b] - tau[a]) * slack[a] / (slack[a] - slack[b])
-    return float(cross(lo, lo - 1)), float(cross(hi, hi + 1))
+
+    def slope(a, b):
+        return float(abs((slack[a] - slack[b]) / (tau[a] - tau[b])))
+    edges = (float(cross(lo, lo - 1)), float(cross(hi, hi + 1)))
+    if not slopes:
+        return edges
+    return edges, (slope(lo, lo - 1), slope(hi, hi + 1))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -187,7 +217,8 @@ def check_trim(code):
 class Link:
     """The link at one corner. blocks: the dict of ambl.sims.run_blocks (or its saved form)."""
 
-    def __init__(self, blocks, aperture=True, offsets_mv=None, cko_skew_ps=None):
+    def __init__(self, blocks, aperture=True, offsets_mv=None, cko_skew_ps=None,
+                 cko_step_ps=(0.0, 0.0)):
         tx, stb, smp = blocks["tx"], blocks["strobe"], blocks["sampler"]
         self.corner = blocks["corner"]
         self.vdd = float(blocks["vdd"])
@@ -221,6 +252,9 @@ class Link:
         self.cko_trim = trim_table(stb.get("cko_trim_ps"), "cko_trim_ps")
         skew = cko_skew_ps if cko_skew_ps is not None else blocks.get("cko_skew_ps", 0.0)
         self.cko_skew = float(skew)
+        self.cko_step = tuple(float(x) for x in cko_step_ps)
+        if len(self.cko_step) != 2 or min(self.cko_step) < 0:
+            raise ModelError(f"ck_o's step left after the trim is {cko_step_ps}, not (early, late)")
         self.z_pu = np.asarray(blocks["z_pu"], float)
         self.z_pd = np.asarray(blocks["z_pd"], float)
         self.t_bit0 = sims.line_bit_time_ps(0)
@@ -424,11 +458,11 @@ class Link:
         return OFFSET_SIGMAS * self.offset_sigma / math.sqrt(2)
 
     def voltage_band(self):
-        """dv (V): offset left after training, hysteresis, noise and half a vref step, added."""
+        """dv (V): offset left after training, hysteresis and half a vref step, added. Noise is
+        counted with the random jitter at each edge."""
         terms = {
             "offset": self.offset_left(),
             "hysteresis": self.hysteresis / 2,
-            "noise": NOISE_SIGMAS * 1e-3 * NOISE_MV_RMS,
             "vref_step": 0.5 * self.vdd / VREF_DIV,
         }
         return sum(terms.values()), terms
@@ -440,11 +474,18 @@ class Link:
                 for name, j in (("e", 1), ("o", 0))}
 
     def open_interval(self, tau_s, parity, vref, dv, crosstalk=True, aperture=True, step=0.5,
-                      phase_ps=None):
-        """Deterministic edges (t_L, t_R) of the eye around tau_s, or None when closed there."""
+                      phase_ps=None, slopes=False):
+        """Deterministic edges (t_L, t_R) of the eye around tau_s, or None when closed there
+        (with slopes, the boundary's slope at each edge as well, as eye_edges gives them)."""
         tau = np.arange(tau_s - UI_PS, tau_s + UI_PS + step / 2, step)
         one, zero = self.pd_levels(tau, parity, crosstalk, aperture, phase_ps)
-        return eye_edges(tau, one, zero, tau_s, vref - dv, vref + dv)
+        return eye_edges(tau, one, zero, tau_s, vref - dv, vref + dv, slopes)
+
+    def sampler_sides(self, name, tau_s, edges, slopes, skew=True):
+        """A sampler's margins; ck_o's take the step its trim leaves, at the worse sign."""
+        if name == "o" and skew:
+            return skewed_sides(tau_s, edges, slopes, self.cko_step)
+        return sides_ps(tau_s, edges, slopes)
 
     def margins(self, code, vref_code, phase_ps=None, trims=NOMINAL):
         """Left and right margins (ps) at 1e-12 of each sampler at the trained codes."""
@@ -452,9 +493,9 @@ class Link:
         dv, _ = self.voltage_band()
         out = {}
         for name, (tau_s, parity) in self.sampling_points(code, trims.cko).items():
-            edges = self.open_interval(tau_s, parity, self.threshold(name, vref), dv,
-                                       phase_ps=phase_ps)
-            out[name] = sides_ps(tau_s, edges)
+            edges, slopes = self.open_interval(tau_s, parity, self.threshold(name, vref), dv,
+                                               phase_ps=phase_ps, slopes=True)
+            out[name] = self.sampler_sides(name, tau_s, edges, slopes)
         return out
 
     def margin_ui(self, code, vref_code, phase_ps=None, trims=NOMINAL):
@@ -484,8 +525,9 @@ class Link:
                     a, b = self.pd_crosstalk(aggressor, tau, True, phase)
                     lo, hi = lo + a, hi + b
                 th = self.threshold(name, vref)
-                edges = eye_edges(tau, one + lo, zero + hi, tau_s, th - dv, th + dv)
-                sides[name] = sides_ps(tau_s, edges)
+                edges, slopes = eye_edges(tau, one + lo, zero + hi, tau_s, th - dv, th + dv,
+                                          slopes=True)
+                sides[name] = self.sampler_sides(name, tau_s, edges, slopes)
             out.append((float(phase), sides))
         return out
 
@@ -530,9 +572,10 @@ def eye_height_at_clocks(t, v, vref, sent_bits, cke_phase, cko_phase, t_lo, t_hi
 # saved form, and the object that cocotb's training sees
 # ---------------------------------------------------------------------------------------------
 
-def save(blocks, path, offsets_mv=None, cko_skew_ps=None):
+def save(blocks, path, offsets_mv=None, cko_skew_ps=None, agg_phase_ps=None):
     """The block figures the model needs, as JSON, with the samplers' drawn offsets
-    ({"e": mV, "o": mV}) and ck_o's drawn skew (ps) if given."""
+    ({"e": mV, "o": mV}), ck_o's drawn skew (ps) and the aggressors' phase after the victim's
+    launches (ps, the lane's when not given) if given."""
     def plain(x):
         if isinstance(x, dict):
             return {str(k): plain(v) for k, v in x.items()}
@@ -551,6 +594,8 @@ def save(blocks, path, offsets_mv=None, cko_skew_ps=None):
         keep["offsets_mv"] = {name: float(offsets_mv[name]) for name in ("e", "o")}
     if cko_skew_ps is not None:
         keep["cko_skew_ps"] = float(cko_skew_ps)
+    if agg_phase_ps is not None:
+        keep["agg_phase_ps"] = float(agg_phase_ps)
     pathlib.Path(path).write_text(json.dumps(plain(keep)))
 
 
@@ -565,7 +610,8 @@ def load(path):
 class TrainingLink:
     """The slice as the logic sees it in training: the calibration comparator on the replica,
     and the received words at the delay, vref and trim codes (no noise; each sampler's drawn
-    offset and ck_o's drawn skew, 0 unless the saved model holds them)."""
+    offset and ck_o's drawn skew, 0 unless the saved model holds them). The aggressors' edges
+    fall at the saved phase after the victim's launches, or at the lane's."""
 
     rck_phase_ps = 430
 
@@ -577,7 +623,8 @@ class TrainingLink:
         self.agg = [prbs.prbs9_bits(511, seed) for seed in agg_seeds]
         self.last = {"e": 0, "o": 0}
         self.plans = {}
-        self.delta = self.link.aggressor_offset_ps()
+        phase = blocks.get("agg_phase_ps")
+        self.delta = self.link.aggressor_offset_ps() if phase is None else float(phase) % UI_PS
         self.replica = Replica(self.link.vdd, self.link.hysteresis, self.link.z_pu, self.link.z_pd)
 
     def decision(self, sel_mid, sel_pd, pu, pd, vref_code):

@@ -5,17 +5,23 @@
 """lane and model: the link model and its training at a corner, then PRBS7 through the slice.
 
 One script, two command benches (architecture, "Benches"). Both make the corner's block runs
-(ambl.sims), build the link model (ambl.model), and run calibration and eye training of the
-logic in cocotb against it (ambl.train) as the lane runs, without mismatch. The model bench
-(--stop-before-deck) prints the codes, margin_ui and train_us of that training; with
---second-training it trains again with the worst dly seed's ck_o skew and a drawn pair of sampler
-offsets (ambl.budgets) and prints margin_ui from there. A training stopped by a window or
-trim-range error prints its margin at the codes where it stopped and train_error. The lane bench
-goes on to the corner's whole transistor deck at the first training's codes: PRBS7 words are
-sent, div8's reset is released at the strobe phase the model assumes, and the words read on rck are compared at seq's bit shift (DR4, second review case 1),
-with the correlation's own shift printed beside it. Under signoff the corner comes from
+(ambl.sims, with the strobe run of the dly bench's worst seed), build the link model
+(ambl.model), and run calibration and eye training of the logic in cocotb against it
+(ambl.train) without mismatch, twice: with the aggressors at the lane's phase, which gives the
+lane its codes, and at the worst phase that the sweep at those codes finds, where margin_ui is
+read (ambl.budgets). The margin counts ck_o's skew left after the trim, one step of the worst
+seed's trim table at the worse sign. The model bench (--stop-before-deck) prints both trainings'
+codes and centring, margin_ui and train_us, the offset sigma with its count of draws, and the
+worst seed's trim reach against what that seed needs; the fraction of parts past the reach is
+the dly bench's figure. With --second-training the logic also trains with the worst seed's ck_o
+skew of each sign and the corner's extreme pair of sampler offsets, and the worse margin counts.
+A training stopped by a window or trim-range error prints its margin at the codes where it
+stopped and its error's name. The lane bench goes on to the corner's whole transistor deck at
+the first training's codes: PRBS7 words are sent, div8's reset is released at the strobe phase
+the model assumes, and the words read on rck are compared at seq's bit shift (DR4, second review
+case 1), with the correlation's own shift printed beside it. Under signoff the corner comes from
 $SIGNOFF_HEADER, the cells from $SIGNOFF_NETLIST, and the runs go to $SIGNOFF_DIR; by hand it
-takes --corner and --beh and works in /tmp/ambl/lane/<corner>.
+takes --corner and --beh and works in a new folder under the system's temporary folder.
 
     python3 benches/lane.py --corner tt
     python3 benches/lane.py --corner ss --stop-before-deck
@@ -27,6 +33,7 @@ import os
 import pathlib
 import re
 import sys
+import tempfile
 
 import numpy as np
 
@@ -243,14 +250,15 @@ def parse_args(argv):
     ap.add_argument("--solver-trial", action="store_true",
                     help=f"run the first {TRIAL_PS:g} ps of the deck with each solver and step, "
                          "at fixed codes, and compare them (no block run, no whole deck)")
-    ap.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR or /tmp/ambl/lane/<corner>)")
+    ap.add_argument("--workdir", help="run folder (default $SIGNOFF_DIR, or a new one under the "
+                                      "system's temporary folder)")
     ap.add_argument("--jobs", type=int, default=3, choices=(1, 2, 3),
                     help="ngspice runs at once for the block runs (default 3)")
     ap.add_argument("--stop-before-deck", action="store_true",
                     help="the model bench: block runs, model and training, no whole deck")
     ap.add_argument("--second-training", action="store_true",
                     help="with --stop-before-deck: train again with the worst dly seed's ck_o "
-                         "skew and a drawn offset pair, and print the margin from there")
+                         "skew and the extreme offset pair, and count the worse margin")
     ap.add_argument("--parent", action="append", default=[], metavar="NAME=PATH",
                     help="take a parent from PATH (integration before it lands in spice/parents)")
     ap.add_argument("--leaf", action="append", default=[], metavar="NAME=PATH",
@@ -294,7 +302,7 @@ def run_folder(args):
     suffix = ""
     if args.beh_set:
         suffix = "-beh-" + ("all" if args.beh_set == set(LEAVES) else "-".join(sorted(args.beh_set)))
-    return pathlib.Path("/tmp/ambl/lane") / f"{args.corner}{suffix}"
+    return pathlib.Path(tempfile.mkdtemp(prefix=f"lane-{args.corner}{suffix}-"))
 
 
 def print_figures(blocks, runs):
@@ -316,23 +324,29 @@ def print_figures(blocks, runs):
               "skew_ps"):
         print(f"strobe_{k} = {stb[k]:.4f}")
     print(f"strobe_rn_edges = {stb['rn_edges']}")
-    seed = blocks["strobe_seed"]
-    tables = [("cko_trim", stb["cko_trim_ps"])]
-    if seed:
-        print(f"strobe_seed = {seed['seed']}")
-        print(f"strobe_seed_skew_ps = {seed['skew_ps']:.4f}")
-        tables.append(("cko_trim_seed", seed["cko_trim_ps"]))
-    for name, table in tables:
+    seed = budgets.worst_seed(blocks)
+    print(f"strobe_seed = {seed['seed']}")
+    print(f"strobe_seed_skew_ps = {seed['skew_ps']:.4f}")
+    for name, table in (("cko_trim", stb["cko_trim_ps"]), ("cko_trim_seed", seed["cko_trim_ps"])):
         print(f"{name}_step_max_ps = {np.max(np.abs(np.diff(table))):.4f}")
         print(f"{name}_code0_ps = {table[0]:.4f}")
         print(f"{name}_code63_ps = {table[-1]:.4f}")
+    for line in budgets.reach_lines(budgets.reach(blocks, runs["first"])):
+        print(line)
     for k in ("aperture_ps", "instant_ps", "offset_sigma_mv", "hysteresis_mean_mv"):
         print(f"sampler_{k} = {float(smp[k]):.4f}")
     for k in ("offset_draws", "hysteresis_draws"):
         print(f"sampler_{k} = {int(smp[k])}")
-    for k in ("cal_us", "train_us", "align_us"):
+    print(f"offset_sigma_mv = {float(smp['offset_sigma_mv']):.4f}")
+    print(f"offset_draws = {int(smp['offset_draws'])}")
+    for k in ("cal_us", "align_us"):
         if first.get(k) is not None:
             print(f"{k} = {float(first[k]):.4f}")
+    # a link trains wherever its neighbours sit, so the longer of the two trainings counts
+    times = [float(runs[name]["result"]["train_us"]) for name in ("first", "phase")
+             if runs[name]["result"].get("train_us") is not None]
+    if times:
+        print(f"train_us = {max(times):.4f}")
     for line in budgets.margin_lines(runs):
         print(line)
     worse = budgets.counted(runs)["tables"]
@@ -340,14 +354,16 @@ def print_figures(blocks, runs):
                               ("Voltage budget at the trained instant", "voltage", "mV")):
         text = budgets.format_table(title, worse["e"][rows], worse["o"][rows], unit)
         print("\n".join(f"* {line}" for line in text.splitlines()))
-    if "margin" in runs:
+    if runs["margin"] == "phase":
+        print(f"* margin_ui from the training with the aggressors at their worst phase "
+              f"({runs['phase_ps']:.2f} ps), without mismatch, with ck_o one step of seed "
+              f"{seed['seed']}'s trim table off at the worse sign")
+    else:
         print(f"* margin_ui from the second training ({runs['margin']}): ck_o "
               f"{runs['skew_ps']:.2f} ps {runs['margin']}, sampler offsets "
               f"{runs['offsets_mv']['e']:.2f} (ck_e) and {runs['offsets_mv']['o']:.2f} mV (ck_o)")
-    else:
-        print("* margin_ui from the first training, without mismatch")
     print(f"* estimate at {model.BER:g} with {model.RJ_PS_RMS:g} ps rms random jitter and "
-          f"{model.NOISE_MV_RMS:g} mV rms input noise, both assumed")
+          f"{model.NOISE_MV_RMS:g} mV rms input noise, both assumed, as one term at each edge")
 
 
 def main(argv=None):
@@ -355,6 +371,7 @@ def main(argv=None):
     corner = args.corner
     wd = run_folder(args)
     wd.mkdir(parents=True, exist_ok=True)
+    print(f"* run folder {wd}")
     header = spice.header_text() if args.signoff else spice.header_text(corner)
     vdd = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M).group(1))
     cells_path, cells_text, sources = build_netlist(wd, args.beh_set, args.signoff, args.leaves)
@@ -378,7 +395,7 @@ def main(argv=None):
         print(f"cpu_s = {own_cpu_s() + child_cpu_s():.1f}")
         return 0
 
-    # Block runs, the model, calibration and training on it
+    # Block runs, the model, calibration and both trainings on it
     start = child_cpu_s()
     blocks, runs = budgets.prepare(corner, wd, header, cells_path, cells_text, args.parents,
                                    args.beh_set, step, jobs=args.jobs,

@@ -6,12 +6,13 @@
 
 Usage: python3 benches/plot_model.py RUN_FOLDER CORNER [OUT_DIR]
 
-RUN_FOLDER is the folder a lane run worked in (by hand /tmp/ambl/lane/<corner>; under signoff
-build/signoff/ambl/spec/lane/<corner>). It holds model.json (the block figures), train/train.json
+RUN_FOLDER is the folder a lane run worked in (by hand the one it prints or was given with
+--workdir; under signoff build/signoff/ambl/spec/lane/<corner>). It holds model.json (the block figures), train/train.json
 (the logic's codes) and lane/lane.dat (the whole deck). The eye plot draws the transistor lane's
 sampler input and the model's waveform over the same bit streams, each folded at two UI, with
 vref and the even and odd samplers' sampling instants. The bathtub is the model's estimate at
-the trained codes, with the aggressors at their worst phase.
+the first training's codes, with the aggressors at their worst phase and random jitter and noise
+as one Gaussian at each edge.
 No simulation is run here.
 """
 import importlib.util
@@ -125,14 +126,14 @@ def main(argv):
     phase, _ = link.worst_phase(code, vref_code, trims=trims)
     fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     for s, (tau_s, parity) in link.sampling_points(code, trims.cko).items():
-        edges = link.open_interval(tau_s, parity, link.threshold(s, vth, trims), dv,
-                                   phase_ps=phase)
+        edges, slopes = link.open_interval(tau_s, parity, link.threshold(s, vth), dv,
+                                           phase_ps=phase, slopes=True)
         if edges is None:
             continue
         x = np.arange(edges[0] - 5, edges[1] + 5, 0.25)
-        sig = model.RJ_PS_RMS
-        ber = 0.5 * erfc((x - edges[0]) / (sig * np.sqrt(2))) + \
-            0.5 * erfc((edges[1] - x) / (sig * np.sqrt(2)))
+        left, right = (model.edge_sigma_ps(k) for k in slopes)
+        ber = 0.5 * erfc((x - edges[0]) / (left * np.sqrt(2))) + \
+            0.5 * erfc((edges[1] - x) / (right * np.sqrt(2)))
         ax.semilogy(x - tau_s, np.clip(ber, 1e-18, 1), label=f"ck_{s}")
     ax.axhline(model.BER, color="tab:red", lw=0.8, ls="--", label="1e-12")
     ax.axvline(0, color="k", lw=0.7, label="trained instant")

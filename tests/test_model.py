@@ -13,6 +13,8 @@ UI = sims.UI_PS
 T6 = sims.T6_PS
 GRID = 0.25
 TAU0 = -0.5 * UI
+SLOPE_V_PS = 0.6 / 20.0            # the ramp eye's edges
+RANDOM_PS = 7.034 * math.hypot(1.0, 1e-3 / SLOPE_V_PS)
 
 
 def ramp(t_cross, width, amplitude, length_ui=13):
@@ -154,33 +156,40 @@ def test_pd_crosstalk_takes_both_signs():
     assert hi[0] - lo[0] <= 2 * 0.02 + 1e-12
 
 
-def test_margins_subtract_seven_ps_of_random_jitter_on_each_side():
-    # ideal eye: open from the edge's end (110 ps) to the next edge's start (90 + UI);
-    # half a step of 20 ps edges moves each deterministic edge by 10 ps around the 0.35 V threshold
+def test_margins_take_random_jitter_and_noise_at_each_edge():
+    # ideal eye: open from the edge's end (110 ps) to the next edge's start (90 + UI); the
+    # 20 ps edges of 0.6 V cross the band at 30 mV/ps, so 1 mV of noise adds 1/30 ps to 1 ps of
+    # jitter in quadrature and each edge moves 7.034 x 1.000555 ps inward
     link = model.Link(blocks(), aperture=False)
     code = 0
     shift, taus = link.word_shift(code)
     m = link.margins(code, 32)
     dv = link.voltage_band()[0]
-    # the eye at 0.35 V +- dv on 20 ps linear edges of 0.6 V
     edge = 20.0 * (0.3 + dv) / 0.6
     t_left = 90.0 + edge - link.instant
     t_right = 90.0 + UI + (20.0 - edge) - link.instant
     for name, j in (("e", 1), ("o", 0)):
         left, right = m[name]
-        assert left == pytest.approx(taus[j] - t_left - 7.034, abs=0.6)
-        assert right == pytest.approx(t_right - 7.034 - taus[j], abs=0.6)
+        assert left == pytest.approx(taus[j] - t_left - RANDOM_PS, abs=0.01)
+        assert right == pytest.approx(t_right - RANDOM_PS - taus[j], abs=0.01)
 
 
 def test_voltage_band_adds_its_terms():
-    # the shared vref takes the mean of the two offsets: 3 x 10 mV / sqrt(2) is left
+    # the shared vref takes the mean of the two offsets: 3 x 10 mV / sqrt(2) is left; noise is
+    # counted at the edges with the jitter, not in the band
     link = model.Link(blocks(offset_mv=10.0, hysteresis_mv=8.0), aperture=False)
     dv, terms = link.voltage_band()
     assert terms["offset"] == pytest.approx(0.0212132, abs=1e-6)
     assert terms["hysteresis"] == pytest.approx(0.004)
-    assert terms["noise"] == pytest.approx(7e-3 * model.NOISE_MV_RMS)
     assert terms["vref_step"] == pytest.approx(0.7 / 256)
+    assert set(terms) == {"offset", "hysteresis", "vref_step"}
     assert dv == pytest.approx(sum(terms.values()))
+
+
+def test_edge_sigma_adds_noise_through_the_slope_in_quadrature():
+    assert model.edge_sigma_ps(0.002) == pytest.approx(math.hypot(1.0, 0.5))
+    assert model.edge_sigma_ps(-0.002) == pytest.approx(math.hypot(1.0, 0.5))
+    assert model.edge_sigma_ps(0.0) == math.inf
 
 
 # ---- what training sees -------------------------------------------------------------------
@@ -308,13 +317,13 @@ def test_saved_offsets_reach_training():
 def hand_sides(link, vref_code=32):
     """Left and right margins of the ramp eye at 1e-12, solved by hand: the 20 ps edges of 0.6 V
     cross vref + dv 20 (0.3 + dv) / 0.6 ps after their start at 90 ps, and the eye closes again
-    as far before the next bit's edges end."""
+    as far before the next bit's edges end; jitter and noise take RANDOM_PS off each edge."""
     dv = link.voltage_band()[0]
     edge = 20.0 * (0.3 + dv) / 0.6
     t_left, t_right = 90.0 + edge, 90.0 + UI + 20.0 - edge
     out = {}
     for name, (tau, _) in link.sampling_points(0).items():
-        out[name] = (tau - t_left - 7.034, t_right - 7.034 - tau)
+        out[name] = (tau - t_left - RANDOM_PS, t_right - RANDOM_PS - tau)
     return out
 
 
@@ -364,3 +373,138 @@ def test_phase_sweep_finds_crosstalk_that_reaches_the_edge_at_another_phase():
     assert got["phase_ps"] == pytest.approx(phase)
     assert got["margin_ui"] == pytest.approx(model.margin_ui(worst), abs=0.002)
     assert got["lane_phase_margin_ui"] == pytest.approx(model.margin_ui(at_lane), abs=1e-9)
+
+
+# ---- ck_o alone, a known offset and hysteresis ------------------------------------------------
+
+def ramp_sides(link, tau, offset_v=0.0):
+    """The ramp eye's sides at a clock time tau after the bit's launch, solved by hand, for a
+    sampler whose threshold lies offset_v off 0.35 V: each deterministic edge moves inward by
+    20 (|offset| + dv) / 0.6 ps, and jitter and noise take RANDOM_PS more."""
+    dv = link.voltage_band()[0]
+    inward = 20.0 * (abs(offset_v) + dv) / 0.6
+    t_left = 100.0 + inward - link.instant
+    t_right = 100.0 + UI - inward - link.instant
+    return tau - t_left - RANDOM_PS, t_right - RANDOM_PS - tau
+
+
+def test_ck_o_alone_skewed_moves_its_own_margins_by_exactly_the_skew():
+    # both clocks sample the same phase of their bits; ck_o 5 ps early takes 5 ps from its left
+    # side and gives them to its right, ck_e keeps its sides, and ck_o's left binds
+    plain = model.Link(blocks(), aperture=False)
+    link = model.Link(blocks(), aperture=False, cko_skew_ps=-5.0)
+    _, taus = plain.word_plan(0)
+    assert taus[0] == pytest.approx(taus[1])
+    m = link.margins(0, 32)
+    want_e = ramp_sides(link, taus[1])
+    want_o = ramp_sides(link, taus[0] - 5.0)
+    assert m["e"] == pytest.approx(want_e, abs=0.01)
+    assert m["o"] == pytest.approx(want_o, abs=0.01)
+    assert m["o"][0] == pytest.approx(plain.margins(0, 32)["o"][0] - 5.0, abs=0.01)
+    assert want_o[0] < min(want_e)
+    assert link.margin_ui(0, 32) == pytest.approx(2 * want_o[0] / UI, abs=0.0003)
+    _, worst = link.worst_phase(0, 32)
+    assert model.margin_ui(worst) == pytest.approx(2 * want_o[0] / UI, abs=0.0003)
+
+
+def test_the_step_left_after_the_trim_counts_at_the_sign_that_costs_ck_o_most():
+    # ck_o's left side is the smaller, so the early step (2 ps) counts and the late one (3 ps)
+    # does not; the budget's skew row is twice the step on ck_o and nothing on ck_e
+    link = model.Link(blocks(), aperture=False, cko_step_ps=(2.0, 3.0))
+    _, taus = link.word_plan(0)
+    want_e = ramp_sides(link, taus[1])
+    want_o = ramp_sides(link, taus[0] - 2.0)
+    m = link.margins(0, 32)
+    assert m["e"] == pytest.approx(want_e, abs=0.01)
+    assert m["o"] == pytest.approx(want_o, abs=0.01)
+    assert link.margin_ui(0, 32) == pytest.approx(2 * want_o[0] / UI, abs=0.0003)
+    got = budgets.tables(link, 0, 32)
+    rows = {name: dict(got[name]["timing"]) for name in ("e", "o")}
+    assert rows["o"]["ck_o skew left after the trim"] == pytest.approx(-4.0, abs=0.01)
+    assert rows["e"]["ck_o skew left after the trim"] == 0.0
+    for name, want in (("e", want_e), ("o", want_o)):
+        assert rows[name]["random jitter and noise, 7.03 x rss an edge"] == pytest.approx(
+            -2 * RANDOM_PS, abs=0.01)
+        total = sum(v for k, v in got[name]["timing"] if not k.startswith("margin"))
+        assert total == pytest.approx(2 * min(want), abs=0.02)
+    assert got["margin_ui"] == pytest.approx(2 * want_o[0] / UI, abs=0.0003)
+    # with both clocks 40 ps later the right side is the smaller, and the late step counts
+    data = blocks()
+    data["strobe"]["t_cke_ref_ps"] += 40.0
+    data["strobe"]["t_cko_ref_ps"] += 40.0
+    late = model.Link(data, aperture=False, cko_step_ps=(2.0, 3.0))
+    _, taus = late.word_plan(0)
+    want = ramp_sides(late, taus[0] + 3.0)
+    assert want[1] < want[0]
+    assert late.margins(0, 32)["o"] == pytest.approx(want, abs=0.01)
+
+
+def test_a_known_offset_pair_and_hysteresis_narrow_each_eye_by_hand():
+    # 12 mV of hysteresis: the band is 6 mV and half a vref step (1.367 mV). ck_e decides 30 mV
+    # above vref and ck_o 12 mV below: each edge of ck_e's eye moves 20 (30 + 7.367) / 600 ps
+    # inward (1.246 ps), ck_o's 20 (12 + 7.367) / 600 ps (0.646 ps). ck_o also samples 3 ps
+    # early, so its left side binds
+    link = model.Link(blocks(hysteresis_mv=12.0), aperture=False,
+                      offsets_mv={"e": 30.0, "o": -12.0}, cko_skew_ps=-3.0)
+    dv, terms = link.voltage_band()
+    assert dv == pytest.approx(0.006 + 0.7 / 256)
+    _, taus = model.Link(blocks(), aperture=False).word_plan(0)
+    m = link.margins(0, 32)
+    want_e = ramp_sides(link, taus[1], 0.030)
+    want_o = ramp_sides(link, taus[0] - 3.0, -0.012)
+    assert m["e"] == pytest.approx(want_e, abs=0.01)
+    assert m["o"] == pytest.approx(want_o, abs=0.01)
+    plain = model.Link(blocks(), aperture=False).margins(0, 32)
+    assert plain["e"][0] - m["e"][0] == pytest.approx(20.0 * (0.030 + 0.006) / 0.6, abs=0.01)
+    assert plain["o"][1] - m["o"][1] == pytest.approx(20.0 * (0.012 + 0.006) / 0.6 - 3.0,
+                                                      abs=0.01)
+    assert want_o[0] < min(want_e)
+    assert link.margin_ui(0, 32) == pytest.approx(2 * want_o[0] / UI, abs=0.0003)
+
+
+def test_the_offset_sigma_and_hysteresis_in_the_band_by_hand():
+    # undrawn: 3 x 10 mV / sqrt(2) of offset, half of 8 mV of hysteresis, half a vref step,
+    # 26.58 mV in all, move each edge 0.886 ps inward; ck_o samples 2 ps late, so its right
+    # side binds
+    link = model.Link(blocks(offset_mv=10.0, hysteresis_mv=8.0), aperture=False, cko_skew_ps=2.0)
+    dv = link.voltage_band()[0]
+    assert dv == pytest.approx(0.03 / math.sqrt(2) + 0.004 + 0.7 / 256)
+    data = blocks()
+    data["strobe"]["t_cke_ref_ps"] += 40.0
+    data["strobe"]["t_cko_ref_ps"] += 40.0
+    link = model.Link(dict(data, sampler=dict(data["sampler"], offset_sigma_mv=10.0,
+                                              hysteresis_mean_mv=8.0)),
+                      aperture=False, cko_skew_ps=2.0)
+    _, taus = model.Link(data, aperture=False).word_plan(0)
+    m = link.margins(0, 32)
+    plain = model.Link(data, aperture=False).margins(0, 32)
+    want = {"e": ramp_sides(link, taus[1]), "o": ramp_sides(link, taus[0] + 2.0)}
+    for name in ("e", "o"):
+        assert m[name] == pytest.approx(want[name], abs=0.01)
+    assert plain["e"][1] - m["e"][1] == pytest.approx(
+        20.0 * (0.03 / math.sqrt(2) + 0.004) / 0.6, abs=0.01)
+    assert want["o"][1] < min(want["e"])
+    assert link.margin_ui(0, 32) == pytest.approx(2 * want["o"][1] / UI, abs=0.0003)
+
+
+def test_noise_on_a_shallow_edge_widens_the_random_term_by_hand():
+    # 120 mV edges over 60 ps cross the band at 2 mV/ps: 1 mV of noise is 0.5 ps, and with 1 ps
+    # of jitter each edge moves 7.034 x 1.118 = 7.864 ps inward; ck_o samples 4 ps early
+    data = blocks(rise_even=0.12, fall_even=0.12, rise_odd=0.12, fall_odd=0.12, width=60.0)
+    data["tx"]["v_low"], data["tx"]["v_high"] = 0.29, 0.41
+    link = model.Link(data, aperture=False, cko_skew_ps=-4.0)
+    dv = link.voltage_band()[0]
+    _, taus = model.Link(data, aperture=False).word_plan(0)
+    inward = 60.0 * dv / 0.12
+    random = 7.034 * math.hypot(1.0, 0.5)
+    t_left = 100.0 + inward - link.instant
+    t_right = 100.0 + UI - inward - link.instant
+    m = link.margins(0, 32)
+    want = {"e": (taus[1] - t_left - random, t_right - random - taus[1]),
+            "o": (taus[0] - 4.0 - t_left - random, t_right - random - taus[0] + 4.0)}
+    for name in ("e", "o"):
+        assert m[name] == pytest.approx(want[name], abs=0.01)
+    assert link.margin_ui(0, 32) == pytest.approx(2 * want["o"][0] / UI, abs=0.0003)
+    got = budgets.tables(link, 0, 32)
+    assert got["e"]["sigma_ps"] == pytest.approx((math.hypot(1.0, 0.5),) * 2, abs=1e-3)
+    assert got["e"]["slopes_mv_ps"] == pytest.approx((2.0, 2.0), abs=1e-3)

@@ -126,3 +126,76 @@ def test_trim_tables_of_the_block_runs_are_checked():
         sims.trim_table({"cko_trim_ps": table[:-1], "skew_ps": 0.0}, "cko_trim_ps")
     with pytest.raises(sims.LaneError):
         sims.trim_table({"cko_trim_ps": [1.0] * 64, "skew_ps": 0.0}, "cko_trim_ps")
+
+
+# ---- the step left after the trim, and the reach ---------------------------------------------
+
+def growing_table(first_step=1.0, growth=0.02):
+    """A trim table whose step from code k to k + 1 is first_step + growth k, 0 at code 32."""
+    steps = first_step + growth * np.arange(model.TRIM_CODES - 1)
+    table = np.concatenate([[0.0], np.cumsum(steps)])
+    return list(table - table[32])
+
+
+def with_seed(data, skew_ps, table, nominal_skew_ps=1.0):
+    data = with_trims(data)
+    data["strobe"] = dict(data["strobe"], skew_ps=nominal_skew_ps)
+    data["strobe_seed"] = {"seed": 2102, "skew_ps": skew_ps, "cko_trim_ps": table}
+    return data
+
+
+def test_the_seed_step_is_taken_either_side_of_the_code_that_seed_trains_to():
+    # the nominal part trains to code 30 (-2 ps); the seed is 10 ps later than it, so it needs
+    # -12 ps of its own table: code k with T[k] nearest -12, steps T[k] - T[k-1] and T[k+1] - T[k]
+    table = growing_table()
+    data = with_seed(blocks(), 11.0, table)
+    step = budgets.seed_step(data, 30)
+    k = int(np.argmin(np.abs(np.asarray(table) + 12.0)))
+    # T[24] = -(8 + 0.02 (24 + ... + 31)) = -12.4 ps, T[25] = -10.92 ps
+    assert step["code"] == k == 24
+    assert step["early_ps"] == pytest.approx(1.0 + 0.02 * 23)
+    assert step["late_ps"] == pytest.approx(1.0 + 0.02 * 24)
+    assert step["target_ps"] == pytest.approx(-12.0)
+    assert step["short_ps"] == 0.0
+
+
+def test_a_seed_past_the_table_keeps_the_end_step_and_states_how_far():
+    table = growing_table()
+    data = with_seed(blocks(), 60.0, table)
+    step = budgets.seed_step(data, 32)
+    assert step["code"] == 0
+    assert step["early_ps"] == step["late_ps"] == pytest.approx(1.0)
+    assert step["short_ps"] == pytest.approx(table[0] - (1.0 - 60.0))
+
+
+def test_the_seed_step_needs_the_seed_table():
+    with pytest.raises(budgets.BudgetError):
+        budgets.seed_step(with_trims(blocks()), 32)
+
+
+def test_the_window_half_difference_of_an_offset_pair_by_hand():
+    # with 12 mV of hysteresis each sampler's window at vref closes 20 (|o| + 6 mV) / 0.6 ps a
+    # side: +30 mV against -12 mV leaves them 2 x 20 x 18 / 600 = 1.2 ps apart, half of it 0.6
+    link = model.Link(with_trims(blocks(hysteresis_mv=12.0)), aperture=False)
+    half = budgets.window_half_difference(link, 0, 32, {"e": 30.0, "o": -12.0})
+    assert half == pytest.approx(0.6, abs=0.01)
+    assert budgets.window_half_difference(link, 0, 32, {"e": -12.0, "o": 30.0}) == \
+        pytest.approx(0.6, abs=0.01)
+
+
+def test_the_reach_needed_is_the_seed_skew_and_the_half_difference():
+    table = growing_table()
+    data = with_seed(blocks(hysteresis_mv=12.0), 11.0, table)
+    data["sampler"] = dict(data["sampler"], offsets_mv=[30.0, 3.0, -12.0, 0.5])
+    link = model.Link(data, aperture=False)
+    first = {"result": {"dly_code": 0, "vref_code": 32}, "link": link, "trims": model.NOMINAL}
+    r = budgets.reach(data, first)
+    assert r["seed"] == 2102 and r["skew_ps"] == 11.0
+    assert r["available_ps"] == pytest.approx(-table[0])
+    assert r["window_half_diff_ps"] == pytest.approx(0.6, abs=0.01)
+    assert r["needed_ps"] == pytest.approx(11.6, abs=0.01)
+    assert r["short_ps"] == 0.0
+    late = with_seed(data, -70.0, table)
+    r = budgets.reach(late, dict(first, link=model.Link(late, aperture=False)))
+    assert r["available_ps"] == pytest.approx(table[-1])
+    assert r["short_ps"] == pytest.approx(70.6 - table[-1], abs=0.01)
