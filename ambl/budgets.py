@@ -292,7 +292,7 @@ def sampler_budget(link, code, vref_code, sampler, phase_ps=None, trims=model.NO
         ("offset, hysteresis, vref step", -(w_ap - w_dv)),
         ("random jitter and noise, 7.03 x rss an edge", -random),
         ("centring of the trained instant", -(w_dv - random - 2 * centred)),
-        ("ck_o skew left after the trim", -2 * (centred - min(left, right))),
+        ("ck_o skew left after the trim", 2 * (min(left, right) - centred)),
         ("margin, twice the smaller side", 2 * min(left, right)),
     ]
 
