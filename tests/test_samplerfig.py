@@ -6,6 +6,7 @@ import resource
 
 import numpy as np
 import pytest
+from scipy import stats
 
 from ambl import corners, mismatch, samplerfig, spice
 
@@ -146,7 +147,7 @@ def test_trips_read_in_measured_inputs_follow_a_shifted_source():
 
 
 def test_draws_come_from_named_seeds_sixteen_a_deck():
-    assert samplerfig.OFFSET_DRAWS >= 32
+    assert samplerfig.OFFSET_DRAWS >= 64
     plan = samplerfig.draw_plan()
     assert sum(n for _, n in plan) == samplerfig.OFFSET_DRAWS
     assert [seed for seed, _ in plan] == list(mismatch.SEEDS["sampler"][:len(plan)])
@@ -189,6 +190,39 @@ def test_input_pair_spread_of_the_draws_is_that_of_10_mv_a_device():
     assert pair_spread_holds(diff)
     assert not pair_spread_holds(pair_differences_mv(2 * mismatch.SIGMA_V))
     assert not pair_spread_holds(pair_differences_mv(mismatch.SIGMA_V / 2))
+
+
+# ---------------------------------------------------------------------------------------------
+# the sampler bench's seeds against the model's draws at tt
+
+# (sigma mV, count): the sampler bench's 30 seeds, `python3 benches/blocks/sampler.py --corner
+# tt` (the receiver notes, "Offset under mismatch"), and the model's draws behind the lane's
+# source, `python3 -m ambl.samplerfig --corner tt` by hand on commit f0c5539 (seeds 3101 to 3104)
+BENCH_TT = (16.47, 30)
+DRAWS_TT = (12.61, 64)
+DRAWS_TT_BEFORE = (12.86, 32)          # the same command with 32 draws (seeds 3101 and 3102)
+
+
+def variance_ratio(a, b, level=0.05):
+    """F of two (sigma, count) figures, the larger variance over the smaller, and the F at which
+    the larger would be significantly larger at the given level."""
+    (s1, n1), (s2, n2) = sorted((a, b), reverse=True)
+    return (s1 / s2) ** 2, float(stats.f.ppf(1 - level, n1 - 1, n2 - 1))
+
+
+def test_variance_ratio_of_the_thirty_two_draws():
+    f, limit = variance_ratio(BENCH_TT, DRAWS_TT_BEFORE)
+    assert f == pytest.approx(1.64, abs=0.005)
+    assert limit == pytest.approx(1.83, abs=0.005)
+    assert variance_ratio(DRAWS_TT_BEFORE, BENCH_TT) == (f, limit)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: F = 1.71 against 1.65 at 5 %, the model's "
+                   "64 draws at tt read 12.61 mV against the sampler bench's 16.47 mV")
+def test_the_sampler_bench_and_the_model_draws_agree_at_tt():
+    f, limit = variance_ratio(BENCH_TT, DRAWS_TT)
+    assert DRAWS_TT[1] == samplerfig.OFFSET_DRAWS
+    assert f < limit
 
 
 @pytest.mark.parametrize("trips", [[(5.0, 1.0), (3.0, -4.0)], [(3.0, -4.0), (5.0, 1.0)]])

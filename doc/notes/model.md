@@ -16,9 +16,10 @@ and the driver's chain run side by side, then the strobe run.
 |---|---|---|
 | unit conductances | one driver segment on and one off, pad held at vdd/2 (ambl.drvcodes) | impedance of n segments, pull-up and pull-down |
 | calibration | zq_cal in cocotb against the replica of those impedances and the comparator's hysteresis | pull-up and pull-down codes (n + 1 segments) |
-| sampler | ambl.samplerfig: flip times of small steps, 16 mismatch draws | aperture, sampling instant, W(tau), offset sigma, hysteresis |
+| sampler | ambl.samplerfig: flip times of small steps, then 64 mismatch draws behind the lane's source and load | aperture, sampling instant, W(tau), offset sigma with its count of draws, hysteresis, each draw's offset |
 | strobe shape | the strobe path at codes 0, 64 and 127, strb_buf unloaded (ambl.strobe) | d(c) - d(0), interpolated between the codes |
 | transmit run | slice_tx at the calibrated codes and 3 boost segments into chan_dq, both samplers' inputs at dq with their clocks held | rise and fall step responses of an even and an odd bit, the responses of a lone one and a lone zero, levels, flight, launch, crosstalk of each aggressor's step over 700 ps (A before the victim's first bit, B after its last) |
+| ck_o's trim tables | ambl.strobe.cko_trim_table on the nominal netlist and under the draws of the dly bench's worst seed at the corner (ambl.sims.WORST_DLY_SEED) | ck_o's edge at each trim code less at code 32, and ck_o's skew at code 32, of each |
 | strobe run | bench DQS, chan_dqs, strobe_path and slice_rx at code 0, div8's reset released half a strobe period after a ck_e edge | ck_e and ck_o phases, the release phase met, ck_e edges to the first rck, rck's delay |
 
 ## 2 Equations
@@ -46,26 +47,45 @@ of the 12 bits before the sampled one and the 3 after it, by a search over the l
 every aggressor pattern.
 
 The timing margin at 1e-12 is measured from the trained instant of each sampler to the eye's
-edges where the lowest one clears vref + o + dv and the highest zero stays under vref + o - dv,
-each moved inward by 7.034 x 1 ps of random jitter. The edges are interpolated between the points
-of a 0.5 ps grid. The band is
+edges where the lowest one clears vref + o + dv and the highest zero stays under vref + o - dv.
+The edges are interpolated between the points of a 0.5 ps grid. The band is
 
-    dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + 7 x 1 mV of noise + half a vref step.
+    dv = 3 sigma_offset / sqrt(2) + hysteresis / 2 + half a vref step.
 
 Training sets one vref for both samplers, so it absorbs the mean of their offsets o_e and o_o and
 leaves (o_e - o_o) / 2 to each, whose sigma is sigma_offset / sqrt(2). The offset o of each
 sampler is 0 unless a pair is drawn. A drawn pair moves each sampler's threshold in training and
-in the margin, and then takes the place of the offset term in dv. margin_ui is twice the smallest
-of the four margins (left and right of ck_e and ck_o), in UI, and is computed by one function
-(`ambl.model.margin_ui`) that the model bench, `make budget` and the tests share. The random
-jitter and the noise are assumed, so the margin is an estimate.
+in the margin, and then takes the place of the offset term in dv. sigma_offset comes from the 64
+draws of the sampler run at the same corner, and the bench prints it with its count
+(offset_sigma_mv, offset_draws).
 
-The margin is taken at the aggressors' worst phase. Their source edges are placed 0 to 75.7 ps
-after the victim's launches in 32 steps of 2.44 ps, both aggressors together, and the phase with
-the smallest margin_ui gives the printed margin and the budgets. The codes stay those that
-training found at the lane's phase. A and B are not swept apart, because they stand for
-neighbouring lanes launched from the same clock. The margin at the lane's own phase is printed
-beside it (margin_ui_lane_phase, xt_phase_lane_ps). Only the crosstalk moves with the phase, so
+Random jitter and input noise are one Gaussian term at each edge. The noise is turned into time
+through the slope k of the eye's boundary where it crosses the band at that edge, and each edge
+moves inward by
+
+    Q sigma_edge,  sigma_edge = sqrt(sigma_rj^2 + (sigma_noise / k)^2),  Q(1e-12) = 7.034,
+
+with sigma_rj = 1 ps and sigma_noise = 1 mV, both assumed. At ss the slopes lie between about 6
+and 13 mV/ps, so the noise adds 0.003 to 0.013 ps to each edge's sigma. Counting the noise in the
+band at 7 sigma as well as the jitter at 7 sigma described an event far below 1e-12.
+
+ck_o keeps up to one step of its trim table after training. The step is read from the table of
+the dly bench's worst seed at the corner, made by the model's own strobe run under that seed's
+draws: that seed's part trains to the code k whose table value puts its ck_o where the nominal
+part's sits at the trained code (its skew less the nominal skew taken off), and ck_o is moved
+T[k + 1] - T[k] late or T[k] - T[k - 1] early, whichever leaves the smaller side. ck_e carries no
+such term. margin_ui is twice the smallest of the four margins (left and right of ck_e and ck_o),
+in UI, and is computed by one function (`ambl.model.margin_ui`) that the model bench, `make
+budget` and the tests share. The random jitter and the noise are assumed, so the margin is an
+estimate.
+
+The aggressors' phase is swept over one UI in 32 steps of 2.44 ps, both aggressors together, at
+the first training's codes. A and B are not swept apart, because they stand for neighbouring
+lanes launched from the same clock. The logic then trains again with the aggressors at the
+phase with the smallest margin_ui, and the printed margin is read at that phase from that
+training, because a link trains with its neighbours wherever they sit. The first training's
+margin at the worst phase and at the lane's own phase are printed beside it
+(margin_ui_first_training, margin_ui_lane_phase). Only the crosstalk moves with the phase, so
 the intersymbol part of the eye is found once a sampler.
 
 Each crosstalk record runs 700 ps from its aggressor's step and must move less than 0.2 mV in its
@@ -79,18 +99,45 @@ model bench's transmit deck at ss, with A's step at 1500 ps, B's at 8500 ps and 
 
 `ambl.model.training_link` gives the cocotb harness a comparator on the replica (impedances of
 the unit run, the sampler's hysteresis) and, at each rck edge, the word the samplers would decide
-at the current delay and vref codes from the bits the logic sent and two PRBS9 aggressors at the
-lane's phase. There is no noise in training, and each sampler keeps its last decision over its
-hysteresis. A model saved with a pair of drawn offsets (`ambl.model.save(blocks, path,
-offsets_mv={"e": ..., "o": ...})`) moves each sampler's threshold by its own offset. The model
-bench trains without offsets, as the lane runs, and the lane takes those codes.
+at the current delay, vref and trim codes from the bits the logic sent and two PRBS9 aggressors.
+The aggressors' edges fall at the lane's phase unless the saved model names another
+(`ambl.model.save(blocks, path, agg_phase_ps=...)`). There is no noise in training, and each
+sampler keeps its last decision over its hysteresis. A model saved with a pair of drawn offsets
+(`offsets_mv={"e": ..., "o": ...}`) moves each sampler's threshold by its own offset, and one
+saved with a skew (`cko_skew_ps`) moves ck_o.
+
+The model bench trains twice, both times without mismatch. The table below lists the trainings.
+
+| training | aggressors | printed as | used for |
+|---|---|---|---|
+| first | the lane's phase | first_* | the lane's codes, margin_ui_first_training, margin_ui_lane_phase |
+| at the worst phase | the worst phase at the first one's codes | phase_* | margin_ui |
+| second, late and early (on request, `--second-training`) | the same worst phase | second_late_*, second_early_* | margin_ui becomes the worst of the three |
+
+Each training prints its codes, its error, its time, the centring row of each sampler
+(first_centring_e_ps and so on), the worst seed's code and steps, and its margin. train_us is the
+longer of the first two trainings. The second training takes the worst seed's skew less the
+nominal part's, once late and once early, with that seed's trim table, and the corner's largest
+and smallest offset draws on ck_e's and ck_o's samplers. It carries no skew row, because its skew
+is drawn.
+
+The worst seed's reach is printed against what that seed needs (cko_reach_*): the reach is the
+seed's table at code 0 or code 63, on the side that takes its skew out, and the need is its skew
+at code 32 plus half the difference of the two samplers' windows (the eye open at one vref with
+half the hysteresis either side) at the corner's extreme offset pair, which the trim's search at
+the window's edges must also cover. The fraction of parts whose skew lies past the reach cannot
+come from one seed; the dly bench prints it from its own run of many seeds.
 
 `python3 -m pytest -q tests/test_offsets.py` trains the logic on a synthetic eye 120 mV high on
 60 ps linear edges, where 1 mV off the middle (vref code 32) moves each edge 0.5 ps. Offsets of
 +20 mV on both samplers must move vref down by 3 or 4 codes (20 mV is 3.66 steps) and leave the
 margin within 0.035 UI of the offset-free one, which is what half a vref step can cost. Offsets of
 +20 and -20 mV must leave vref within a code of the middle and cost 20 ps (0.256 UI) within
-0.02 UI.
+0.02 UI. `tests/test_train_twice.py` trains on the same eye with 12 mV of crosstalk from each aggressor
+that falls on the eye's rising edge at the worst phase (68.36 ps): the first training sets delay
+code 65 and the one at the worst phase code 68, 4.5 ps later, which takes the centring row from
+14.62 to 5.62 ps and the margin from 0.2706 to 0.3858 UI. The test asserts those codes and
+figures.
 
 ## 4 Figures
 

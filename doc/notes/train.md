@@ -143,6 +143,13 @@ tests/test_train_twice.py tests/test_trims.py` passed its 67 tests in 632 s wall
 cocotb's own work at each rck edge, and a link object adds its own cost over about 35 000
 word() calls a bring-up.
 
+The model bench trains twice: with the aggressors at the lane's phase, and again at the worst
+phase that the sweep at the first training's codes finds (doc/notes/model.md, "What training
+sees"). tests/test_train_twice.py runs both on a 120 mV eye with 60 ps edges and 12 mV of
+crosstalk from each aggressor, and then the second training's two signs with a seed 50 ps off;
+`python3 -m pytest -q -n 2 tests/test_train_twice.py` passed its 5 tests in 364 s wall on a
+shared machine.
+
 ## 4. Failures met
 
 No design failure was met: every run of the logic on a window link gave the codes and cycle
