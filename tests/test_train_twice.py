@@ -38,19 +38,29 @@ def crosstalk_eye(seed_skew_ps=11.0):
     return with_seed(data, seed_skew_ps, seed_table(), nominal_skew_ps=1.0)
 
 
+PAIR_MV = [20.0, -20.0, 3.0]        # the corner's draws: +20 mV on ck_e's sampler, -20 on ck_o's
+
+
 @pytest.fixture(scope="module")
 def trained(tmp_path_factory):
+    """Both trainings, and the second with the seed 10 ps off either way and the pair drawn."""
     folder = tmp_path_factory.mktemp("phase")
-    return budgets.trainings(folder, calibrated(folder, crosstalk_eye()))
+    data = crosstalk_eye()
+    data["sampler"] = dict(data["sampler"], offsets_mv=PAIR_MV)
+    return budgets.trainings(folder, calibrated(folder, data), second=True)
 
 
-# Figures of the two trainings on crosstalk_eye(), from `python3 -m pytest
+# Figures of the trainings on crosstalk_eye(), from `python3 -m pytest
 # tests/test_train_twice.py` (they are the logic's codes on this eye, so any change to rtl/ or to
 # the model's words shows here).
 FIRST = {"dly_code": 65, "vref_code": 32, "cko_trim": 32, "dly_first": 48, "dly_last": 83,
          "centring_ps": 14.617, "margin_ui": 0.2706}
 AT_PHASE = {"dly_code": 68, "vref_code": 32, "cko_trim": 32, "dly_first": 56, "dly_last": 81,
             "centring_ps": 5.617, "margin_ui": 0.3858}
+SECOND = {"late": {"dly_code": 15, "vref_code": 32, "cko_trim": 24, "cko_first": 19,
+                   "cko_last": 28, "centring_ps": (2.587, 1.413), "margin_ui": 0.2681},
+          "early": {"dly_code": 15, "vref_code": 32, "cko_trim": 42, "cko_first": 42,
+                    "cko_last": 42, "centring_ps": (2.587, 2.587), "margin_ui": 0.2681}}
 WORST_PHASE_PS = 68.36
 
 
@@ -58,7 +68,7 @@ def centring(run, sampler):
     return -dict(run["tables"][sampler]["timing"])["centring of the trained instant"]
 
 
-def test_the_first_training_runs_at_the_lane_phase_with_its_figures(trained):
+def test_the_first_training_runs_as_the_lane_without_mismatch(trained):
     first = trained["first"]
     assert first["error"] == "NONE"
     assert first["link"].cko_skew == 0.0 and first["link"].offsets == {"e": 0.0, "o": 0.0}
@@ -77,6 +87,7 @@ def test_the_training_at_the_worst_phase_moves_the_instant_by_its_codes(trained)
     # twice that, and the margin is read at the phase that training saw
     run = trained["phase"]
     assert run["error"] == "NONE"
+    assert run["link"].cko_skew == 0.0 and run["link"].offsets == {"e": 0.0, "o": 0.0}
     for key in ("dly_code", "vref_code", "cko_trim", "dly_first", "dly_last"):
         assert int(run["result"][key]) == AT_PHASE[key], key
     moved = DLY_STEP_PS * (AT_PHASE["dly_code"] - FIRST["dly_code"])
@@ -86,8 +97,6 @@ def test_the_training_at_the_worst_phase_moves_the_instant_by_its_codes(trained)
             pytest.approx(2 * moved, abs=0.01)
     assert run["tables"]["phase_ps"] == trained["phase_ps"]
     assert run["tables"]["margin_ui"] == pytest.approx(AT_PHASE["margin_ui"], abs=1e-4)
-    assert trained["margin"] == "phase"
-    assert budgets.counted(trained) is run
 
 
 def test_the_seed_step_on_ck_o_is_one_table_step_at_the_trained_code(trained):
@@ -96,15 +105,36 @@ def test_the_seed_step_on_ck_o_is_one_table_step_at_the_trained_code(trained):
         step = trained[name]["step"]
         assert step["code"] == int(trained[name]["result"]["cko_trim"]) - 10
         assert (step["early_ps"], step["late_ps"]) == pytest.approx((1.0, 1.0))
-        rows = dict(trained[name]["tables"]["o"]["timing"])
-        left, right = trained[name]["tables"]["o"]["left_ps"], trained[name]["tables"]["o"]["right_ps"]
+        tables = trained[name]["tables"]
+        rows = dict(tables["o"]["timing"])
         assert rows["ck_o skew left after the trim"] == pytest.approx(-2.0, abs=0.01)
-        assert min(left, right) == pytest.approx(
-            min(trained[name]["tables"]["e"]["left_ps"], trained[name]["tables"]["e"]["right_ps"])
-            - 1.0, abs=0.01)
+        assert min(tables["o"]["left_ps"], tables["o"]["right_ps"]) == pytest.approx(
+            min(tables["e"]["left_ps"], tables["e"]["right_ps"]) - 1.0, abs=0.01)
 
 
-def test_the_printed_lines_name_both_trainings(trained):
+def test_the_second_training_moves_the_ck_o_trim_by_the_skew_over_the_step(trained):
+    # ck_o 10 ps late needs the trim 10 codes early and 10 ps early 10 codes late; the opposite
+    # offsets narrow ck_o's window at one vref, so its late search stops 2 codes short
+    for name, sign in (("late", 1), ("early", -1)):
+        run, want = trained[name], SECOND[name]
+        assert run["error"] == "NONE"
+        assert run["link"].cko_skew == pytest.approx(sign * 10.0)
+        assert run["link"].offsets == {"e": pytest.approx(0.020), "o": pytest.approx(-0.020)}
+        assert run["step"] is None
+        for key in ("dly_code", "vref_code", "cko_trim", "cko_first", "cko_last"):
+            assert int(run["result"][key]) == want[key], (name, key)
+        moved = want["cko_trim"] - AT_PHASE["cko_trim"]
+        assert abs(moved + sign * 10.0 / CKO_STEP_PS) <= 2
+        assert (centring(run, "e"), centring(run, "o")) == pytest.approx(want["centring_ps"],
+                                                                        abs=0.01)
+        assert run["tables"]["phase_ps"] == trained["phase_ps"]
+        assert run["tables"]["margin_ui"] == pytest.approx(want["margin_ui"], abs=1e-4)
+
+
+def test_the_margin_counts_the_worse_sign_and_lines_name_both(trained):
+    worse = trained[trained["margin"]]["tables"]["margin_ui"]
+    assert worse == min(trained[k]["tables"]["margin_ui"] for k in ("phase", "late", "early"))
+    assert trained["margin"] == "late" and budgets.counted(trained) is trained["late"]
     lines = budgets.training_lines(trained) + budgets.margin_lines(trained)
     for prefix, want in (("first", FIRST), ("phase", AT_PHASE)):
         for key in ("dly_code", "vref_code", "cko_trim"):
@@ -112,33 +142,38 @@ def test_the_printed_lines_name_both_trainings(trained):
         for sampler in ("e", "o"):
             assert f"{prefix}_centring_{sampler}_ps = {want['centring_ps']:.3f}" in lines
         assert f"{prefix}_margin_ui = {want['margin_ui']:.4f}" in lines
+    for name, want in SECOND.items():
+        for key in ("dly_code", "vref_code", "cko_trim"):
+            assert f"second_{name}_{key} = {want[key]}" in lines
+        assert f"second_{name}_margin_ui = {want['margin_ui']:.4f}" in lines
+    for prefix in ("first", "phase", "second_late", "second_early"):
         assert sum(line.startswith(f"{prefix}_train_us = ") for line in lines) == 1
         assert f"{prefix}_train_error = NONE" in lines
-    assert f"margin_ui = {AT_PHASE['margin_ui']:.4f}" in lines
+    assert f"margin_ui = {SECOND['late']['margin_ui']:.4f}" in lines
     assert f"margin_ui_first_training = {FIRST['margin_ui']:.4f}" in lines
-    assert "margin_training = phase" in lines
+    assert "margin_training = late" in lines
+    assert "second_skew_ps = 10.000" in lines
     assert f"xt_phase_worst_ps = {WORST_PHASE_PS:.2f}" in lines
 
 
-def test_a_seed_fifty_ps_off_ends_the_second_training_with_a_margin_and_the_error_name(tmp_path):
+def test_a_ck_o_fifty_ps_late_ends_with_a_margin_and_the_error_name(tmp_path):
     # the seed's ck_o 50 ps off the nominal part against a trim of -32 to +31 ps: the second
-    # training stops on its own error at either sign, which is a result with its margin, and
-    # the worse margin is printed
+    # training stops on CKO_RANGE at either sign, which is a result with its margin, and the
+    # worse margin is printed; the first two trainings are those of the eye alone
     data = calibrated(tmp_path, crosstalk_eye(seed_skew_ps=51.0))
     data["sampler"] = dict(data["sampler"], offsets_mv=[4.0, -3.0, 0.5])
     runs = budgets.trainings(tmp_path, data, second=True)
     assert runs["skew_ps"] == pytest.approx(50.0)
     assert runs["offsets_mv"] == {"e": 4.0, "o": -3.0}
-    assert runs["first"]["error"] == "NONE"
+    assert runs["first"]["error"] == runs["phase"]["error"] == "NONE"
+    assert runs["phase"]["tables"]["margin_ui"] == pytest.approx(AT_PHASE["margin_ui"], abs=1e-4)
     lines = budgets.training_lines(runs) + budgets.margin_lines(runs)
     for name in ("late", "early"):
-        assert runs[name]["error"] in WINDOW_ERRORS
-        assert f"second_{name}_train_error = {runs[name]['error']}" in lines
-        assert runs[name]["step"] is None
-    worse = runs[runs["margin"]]
-    assert worse["tables"]["margin_ui"] == min(runs[k]["tables"]["margin_ui"]
-                                               for k in ("phase", "late", "early"))
-    assert f"train_error = {worse['error']}" in lines
+        assert runs[name]["error"] == "CKO_RANGE"
+        assert f"second_{name}_train_error = CKO_RANGE" in lines
+        assert int(runs[name]["result"]["dly_code"]) == 69
+        assert runs[name]["tables"]["margin_ui"] == pytest.approx(-1.0)
+    assert runs["margin"] == "late"
+    assert "train_error = CKO_RANGE" in lines
     margin = [line for line in lines if line.startswith("margin_ui = ")]
-    assert len(margin) == 1 and math.isfinite(float(margin[0].split("=")[1]))
-    assert float(margin[0].split("=")[1]) == pytest.approx(worse["tables"]["margin_ui"], abs=1e-4)
+    assert margin == ["margin_ui = -1.0000"] and math.isfinite(float(margin[0].split("=")[1]))

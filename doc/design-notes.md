@@ -1489,3 +1489,96 @@ offsets of +20 and -20 mV training took 41.68 to 42.83 us (`python3 -m pytest
 tests/test_train_twice.py tests/test_offsets.py` on that branch), past the 40 us of train_time,
 and the wide eyes at ff and ff_hot already take 38 us without the trims, so the sweeps must
 become shorter before the trims can land.
+
+## The timing margin as it stands
+
+The model's margin now counts what the receiver leaves as built: ck_o's skew after its trim, the
+offset sigma from 64 draws at the lane's corner, random jitter and noise as one term at each edge,
+and a training at the aggressors' worst phase, where the margin is read. The figures below come
+from the model bench by hand on commit f0c5539 (today's strb_buf, wlf = 1), against `python3 -m
+ambl.budgets --corner C --jobs 1` by hand on commit 273ca5f, which reproduced CI's 0.2412 and
+0.1869 UI of commit 9525d41.
+
+### What was built
+- Skew row (R27): ck_o moves by one step of the worst dly seed's trim table (ambl.sims
+  .WORST_DLY_SEED, read, not copied), made by the model bench's own strobe run under that seed's
+  draws, at the code that seed's part trains to, early and late; the sign that leaves ck_o less
+  room counts. The model bench now always makes that strobe run.
+- Offset sigma (R29, S5): 64 draws (seeds 3101 to 3104) behind the lane's source at the bench's
+  corner, printed as offset_sigma_mv with offset_draws. The sampler bench's 30 seeds at tt are
+  checked against the model's 64 at tt by an F test (below).
+- Random term (R30): the band holds the offset, half the hysteresis and half a vref step; jitter
+  and noise are one sigma at each edge, sqrt(1 ps^2 + (1 mV / k)^2) with k the eye's slope there,
+  taken once at Q = 7.034.
+- Trainings (R35): the first at the lane's phase gives the lane its codes; a second at the worst
+  phase of the sweep at those codes gives margin_ui, read at that phase. Both print their codes,
+  centring, error and margin; train_us is the longer of the two. The second training of Q3
+  (`--second-training`) runs at the same phase, and the worse margin counts when it runs.
+- Reach (R28, S3): the worst seed's reach against its skew plus half the difference of the two
+  samplers' windows at the extreme offset pair, printed as cko_reach_*. The fraction of parts past
+  the reach is the dly bench's, named in the output.
+- Tests (R31): hand-solved cases with ck_o alone skewed, with the step at its worse sign, with a
+  known offset pair and hysteresis, with the offset sigma and hysteresis in the band, and with
+  noise on a shallow edge; both trainings' codes, centring and margins asserted.
+- Run folders: the lane's script and ambl.budgets make a new folder under the system's temporary
+  folder unless given one, and the lane's script prints it.
+
+### Figures before and after
+The table below gives margin_ui before and after, with the margin of the first training at the
+worst phase and at the lane's phase, from the runs named above.
+
+| corner | before | after | first training at the worst phase | first training at the lane's phase | worst phase, ps | CPU s before / after |
+|---|---|---|---|---|---|---|
+| ss | 0.2412 | 0.2525 | 0.2662 | 0.2916 | 68.36 | 697 / 958 |
+| ss_cold | 0.1869 | 0.2865 | 0.2277 | 0.2913 | 58.59 | 763 / 1120 |
+
+Each change was taken in turn on the saved models of the runs after (ambl.budgets.tables at the
+same codes and phase, the terms switched back by hand in a script), as the next table shows.
+
+| step | ss | ss_cold |
+|---|---|---|
+| before (commit 273ca5f) | 0.2412 | 0.1869 |
+| the 64 draws' sampler figures, counted as before, first training | 0.2446 | 0.2142 |
+| jitter and noise as one term at each edge | 0.2721 | 0.2419 |
+| ck_o's skew row | 0.2663 | 0.2277 |
+| training at the worst phase | 0.2525 | 0.2865 |
+
+At ss the training at the worst phase lands a UI later (delay code 67 and shift 3 against 32 and
+4) and leaves ck_o's left side the smaller, where the skew row costs its whole step (1.29 ps).
+At ss_cold the first training left ck_e 7 ps off centre at the worst phase, and the training there
+centres both samplers within 1.2 ps. The 64 draws' hysteresis at ss_cold (5.03 mV against 5.14)
+moved the calibration from 51 / 50 to 52 / 51, which changed the eye and the first training's
+codes. The step of the worst seed's table is 0.65 ps at ss and 0.56 ps at ss_cold on today's
+strb_buf, so the skew row is smaller than the 1.65 ps step that the review took.
+
+### The model's offset draws and the sampler bench disagree at tt
+- Seen: the 64 draws at tt read 12.61 mV (`python3 -m ambl.samplerfig --corner tt`, by hand on
+  commit f0c5539, 263 CPU s) against 16.47 mV over the sampler bench's 30 seeds. The ratio of
+  the variances is F = 1.71, over the 1.65 at which the larger is significant at 5 % with 29 and
+  63 degrees of freedom.
+- Cause: not found. The draws take vref_dac as its nominal output and the bench draws its
+  devices as well, and a chance difference is not ruled out at this level.
+- Fix: none. The margin takes the model's own draws at its corner, as planned, and the test that
+  the two agree (tests/test_samplerfig.py) stands as a listed miss. With the offset term scaled by
+  16.47 / 12.61 the margin would read 0.2150 UI at ss and 0.2530 UI at ss_cold.
+
+### The margin's tests could not see ck_o
+- Seen: swapping the even and odd bits in sampling_points, or reading ck_e alone in margin_ui,
+  left every test of the model passing (the review's R31).
+- Fix: the hand-solved cases of tests/test_model.py and tests/test_trims.py above. Each mutation
+  below was applied to ambl/model.py on a copy of the tree, and `python3 -m pytest
+  tests/test_model.py tests/test_trims.py` failed on every one.
+
+| mutation on the copy | tests failed of 49 |
+|---|---|
+| even and odd bits swapped in sampling_points | 4 |
+| margin_ui reads ck_e alone | 5 |
+| ck_o's drawn skew doubled | 5 |
+| the skew step doubled at the early sign | 1 |
+| the late step taken early | 1 |
+| the hysteresis counted whole, not half | 3 |
+| the offset term doubled | 2 |
+| a drawn offset doubled | 3 |
+| the vref step counted whole | 3 |
+| the noise doubled | 7 |
+| the random jitter doubled | 9 |

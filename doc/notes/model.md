@@ -136,60 +136,70 @@ margin within 0.035 UI of the offset-free one, which is what half a vref step ca
 0.02 UI. `tests/test_train_twice.py` trains on the same eye with 12 mV of crosstalk from each aggressor
 that falls on the eye's rising edge at the worst phase (68.36 ps): the first training sets delay
 code 65 and the one at the worst phase code 68, 4.5 ps later, which takes the centring row from
-14.62 to 5.62 ps and the margin from 0.2706 to 0.3858 UI. The test asserts those codes and
+14.62 to 5.62 ps and the margin from 0.2706 to 0.3858 UI. With the seed 10 ps off either way
+and offsets of +20 and -20 mV the second training sets ck_o's trim to 24 (late) and 42 (early),
+8 and 10 codes from 32, since the opposite offsets narrow ck_o's window at one vref; with the
+seed 50 ps off both signs stop on CKO_RANGE and print -1.0 UI. The tests assert those codes and
 figures.
 
 ## 4 Figures
 
-The model bench at each corner, `python3 benches/lane.py --corner C --stop-before-deck --jobs 1`
-(wlf = 1), gave the figures below. margin_ui is at the aggressors' worst phase, and the margin at
-the lane's own phase is given beside it. Both phases are in ps after the victim's launches.
+The model bench, `python3 benches/lane.py --corner C --stop-before-deck --jobs 1` (wlf = 1), was
+run by hand on commit f0c5539 at the corners below, on a shared machine. The phases are in ps
+after the victim's launches, and the codes are delay, vref and ck_o's trim.
 
-| corner | codes pu / pd, delay, vref | train_us | margin_ui at worst phase | margin at lane's phase | left / right, ck_e and ck_o, ps | CPU s |
-|---|---|---|---|---|---|---|
-| tt | 42 / 42, 58, 30 | 22.75 | 0.291 at 31.74 | 0.375 at 66.77 | 11.4 / 19.5, 12.8 / 18.4 | 681 |
-| ss | 52 / 52, 50, 30 | 22.79 | 0.153 at 70.80 | 0.225 at 24.18 | 6.0 / 12.1, 6.3 / 11.6 | 688 |
-| ss_cold | 51 / 50, 35, 32 | 22.86 | 0.090 at 63.48 | 0.158 at 14.35 | 3.5 / 12.3, 4.9 / 11.2 | 768 |
-| ff | 34 / 34, 53, 31 | 22.77 | 0.392 at 12.21 | 0.481 at 46.40 | 15.3 / 22.5, 16.6 / 20.7 | 696 |
-| ff_hot | 34 / 34, 27, 31 | 22.90 | 0.383 at 68.36 | 0.403 at 52.68 | 23.8 / 15.9, 24.4 / 15.0 | 612 |
+| corner | first training's codes | margin at the lane's phase | worst phase | first training there | codes at the worst phase | margin_ui | train_us, first / at worst phase | offset sigma, 64 draws | CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 94, 31, 24 | 0.4200 at 63.95 | 31.74 | 0.3928 | 40, 31, 17 | 0.3913 | 35.50 / 36.84 | 12.61 mV | 1011 |
+| ss | 32, 31, 27 | 0.2916 at 20.52 | 68.36 | 0.2662 | 67, 32, 26 | 0.2525 | 36.09 / 34.89 | 12.76 mV | 958 |
+| ss_cold | 18, 32, 22 | 0.2913 at 10.92 | 58.59 | 0.2277 | 19, 31, 21 | 0.2865 | 35.55 / 35.32 | 12.44 mV | 1120 |
 
-The crosstalk records moved 0.022 to 0.056 mV in their last UI at the five corners (limit 0.2).
-Before the phase sweep, the offset credit and the longer records, the same bench read 0.1815 UI
-at ss with 668 CPU s and 0.1175 UI at ss_cold with 700 CPU s (commit 7bcfb25), and the training's
-codes and train_us were the same as above. The longer transmit run adds about 20 CPU s a run at
-ss. The CPU time of these runs varies with the machine's load by more than that.
+The budgets at the counted training's codes and the worst phase are given below, from the same
+runs, beside those of `python3 -m ambl.budgets --corner C --jobs 1` (the command behind `make
+budget CORNER=C`) on commit 273ca5f, before the changes. Before them the noise stood in the band
+at 7 sigma and the random row held the jitter alone, and no skew row was counted.
 
-The timing budget at ss below was printed by `python3 -m ambl.budgets --corner ss --jobs 1` (the
-command behind `make budget CORNER=ss`), with the aggressors at their worst phase of 70.80 ps. The
-trained instant is set by training at the lane's phase, so the centring row grows at the worst one.
+| term, ps | ss before, ck_e / ck_o | ss, ck_e / ck_o | ss_cold before, ck_e / ck_o | ss_cold, ck_e / ck_o |
+|---|---|---|---|---|
+| unit interval | 78.12 / 78.12 | 78.12 / 78.12 | 78.12 / 78.12 | 78.12 / 78.12 |
+| intersymbol interference | -21.70 / -19.81 | -19.74 / -21.27 | -22.07 / -23.75 | -20.47 / -21.83 |
+| crosstalk | -10.42 / -10.02 | -10.75 / -11.24 | -10.64 / -10.70 | -10.23 / -10.58 |
+| sampler aperture | -0.03 / -0.04 | -0.03 / 0.01 | -0.03 / 0.01 | 0.05 / 0.04 |
+| offset, hysteresis, vref step (before: and noise) | -9.86 / -9.77 | -8.08 / -8.21 | -9.45 / -9.61 | -7.26 / -7.29 |
+| random jitter and noise (before: jitter alone) | -14.07 / -14.07 | -14.20 / -14.20 | -14.07 / -14.07 | -14.18 / -14.18 |
+| centring of the trained instant | -3.19 / -4.60 | -1.06 / -2.20 | -7.26 / -1.23 | -1.19 / -0.80 |
+| ck_o skew left after the trim | not counted | 0.00 / -1.29 | not counted | 0.00 / -1.11 |
+| margin, twice the smaller side | 18.85 / 19.82 | 24.26 / 19.72 | 14.60 / 18.78 | 24.85 / 22.38 |
+| margin_ui | 0.2412 | 0.2525 | 0.1869 | 0.2865 |
 
-| term, ps | ck_e | ck_o |
-|---|---|---|
-| unit interval | 78.12 | 78.12 |
-| intersymbol interference | -26.81 | -26.81 |
-| crosstalk | -10.18 | -10.12 |
-| sampler aperture | -0.03 | -0.07 |
-| offset, hysteresis, noise, vref step | -8.96 | -9.10 |
-| random jitter, 2 x 7.03 x 1 ps | -14.07 | -14.07 |
-| centring of the trained instant | -6.14 | -5.28 |
-| margin, twice the smaller side | 11.94 | 12.68 |
+The worst seed (2102 at both corners, ambl.sims.WORST_DLY_SEED) read a skew of -15.80 ps at ss
+and -6.11 ps at ss_cold from the model's own strobe run. Its table's steps at the code it trains
+to were 0.645 ps at ss and 0.555 ps at ss_cold, and its reach on the late side 19.89 and 17.34 ps
+against 16.69 and 7.85 ps needed, of which 0.90 and 1.73 ps are half the difference of the two
+samplers' windows at the extreme offset pair. The calibration codes at ss_cold moved from 51 / 50
+to 52 / 51 with the 64 draws' hysteresis (5.03 mV against 5.14), which changed the transmit eye
+and the first training's codes (18, 30, 26 before).
 
 At ss the model's waveform over the lane's own bit streams lies 12 mV rms from the transistor
 lane's dq, and its eye there is 269.9 mV against the lane's 259.5 mV (a script kept in a run
-folder, on a by-hand lane at ss, eyes read at the clocks' crossings). In CI's run of commit
-a8dc595 the lane prints model_error_pct of 1.0 to 4.6 % at the five corners. The lane has not
-been run since the crosstalk records were lengthened.
+folder, on a by-hand lane at ss, eyes read at the clocks' crossings). The lane has not been run
+on this commit.
 
 ## 5 Known limits
 
-- The offset sigma comes from 16 draws of one seed, 10.4 to 10.9 mV over the corners, while the
-  sampler bench's 30 seeds give 16.47 mV at tt (doc/notes/samplerfig.md). The margin takes the
-  16-draw figure.
+- The offset sigma comes from 64 draws behind the lane's source at the same corner. At tt those
+  draws read 12.61 mV against the sampler bench's 16.47 mV over 30 seeds, which an F test at 5 %
+  finds to differ (doc/notes/samplerfig.md). Scaled by that ratio the offset term would take the
+  margin at ss from 0.2525 to 0.2150 UI and at ss_cold from 0.2865 to 0.2530 UI (the saved models
+  of the runs above, with the tables of ambl.budgets at the same codes and phase).
 - Step responses are held at their value 8 UI after launch; at tt they are within 0.7 mV of the
   swing there.
 - The band's offset term of 3 sigma / sqrt(2) assumes that both samplers share one trained vref
-  and have no offset trim. The model bench trains once, without offsets. A second training with
-  a drawn pair and the skew of the dly bench's worst seed is not built yet.
+  and have no offset trim.
+- Training runs at the lane's phase and at the worst phase that the sweep at the first one's
+  codes finds. The other phases are read at the first one's codes.
+- The skew row takes one seed's table and skew. How many parts lie past the trim's reach is the
+  dly bench's figure.
 - The strobe shape is interpolated between three codes, off by at most 1.09 ps (ss_cold) against
   the dly bench's scan of every code at seed 2101, where the mean step is 2.18 ps.
 

@@ -26,8 +26,8 @@ staircases rising after a 0 and falling after a 1, first in 16 mV steps from -80
 in 4 mV and 1 mV steps, and in 0.25 mV steps for the nominal trips that centre the steps. A trip
 is the midpoint of its closest 0 and 1, read by the sampler bench's own trip_mv.
 
-The offset and the hysteresis come from 32 mismatch draws. Each draw is one sampler instance,
-16 instances a deck, under the sampler seeds 3101 and 3102 in turn, so every device of every
+The offset and the hysteresis come from 64 mismatch draws. Each draw is one sampler instance,
+16 instances a deck, under the sampler seeds 3101 to 3104 in turn, so every device of every
 instance (its next stage included) has its own delvtrand draw of 10 mV sigma. The same draws are
 taken at every corner, so the corners differ by the corner alone. The offset of a draw is the
 mean of its two trips and its hysteresis is their difference.
@@ -114,6 +114,12 @@ draws at tt, in mV, are given below in instance order (seed 3101, then seed 3102
 | draws 17 to 24 | -11.63 | 22.85 | 14.91 | -5.52 | -24.53 | 9.42 | -2.12 | -15.49 |
 | draws 25 to 32 | 9.42 | 15.43 | 12.87 | 8.43 | 11.88 | -12.52 | -16.50 | -22.00 |
 
+With 64 draws (seeds 3101 to 3104) the same command at tt read an offset sigma of 12.61 mV and a
+mean of 1.27 mV, and a hysteresis of 8.48 mV mean, 7.02 smallest and 10.00 largest, in 263 CPU s
+(237 of them the draws), by hand on commit f0c5539. The model bench at ss and ss_cold read
+12.76 and 12.44 mV over the same 64 draws (doc/notes/model.md). The table above is of the
+32 draws made before.
+
 ## 4 Accuracy
 
 Every flip time is bracketed to 0.5 ps, each nominal trip to 0.25 mV and each draw's trip to
@@ -132,6 +138,13 @@ Every flip time is bracketed to 0.5 ps, each nominal trip to 0.25 mV and each dr
   at 20 mV a device. Seed 3101's 16 instances alone spread 10.55 mV and seed 3102's 14.10 mV,
   and the offsets follow them (10.45 and 15.19 mV at tt). The sampler bench reads 16.47 mV over
   its 30 seeds at tt, 1.3 combined standard errors above 12.86 mV.
+- Agreement with the sampler bench: the variance ratio of the bench's 30 seeds (16.47 mV) to the
+  64 draws at tt (12.61 mV) is F = 1.71, against 1.65 for the larger at 5 % with 29 and 63
+  degrees of freedom, so the two disagree at that level. With 32 draws it was 1.64 against 1.83.
+  tests/test_samplerfig.py holds the test as a listed miss. The draws see the lane's source and
+  vref_dac's nominal output, while the bench draws vref_dac's devices as well and drives inp
+  from the resolve run's source; which of these, if any, makes the difference has not been
+  found, and a chance difference is not ruled out at this level.
 - Source and load: at tt the first two draws behind ideal 50 ohm sources read offsets of 3.5 and
   -0.5 mV and hysteresis of 8 and 8 mV, and behind the lane's source and load 3.03 and -0.53 mV
   and 8.94 and 7.91 mV. vref drifts by less than 0.4 mV over a staircase, and reading the trips

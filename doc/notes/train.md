@@ -146,9 +146,9 @@ word() calls a bring-up.
 The model bench trains twice: with the aggressors at the lane's phase, and again at the worst
 phase that the sweep at the first training's codes finds (doc/notes/model.md, "What training
 sees"). tests/test_train_twice.py runs both on a 120 mV eye with 60 ps edges and 12 mV of
-crosstalk from each aggressor, and then the second training's two signs with a seed 50 ps off;
-`python3 -m pytest -q -n 2 tests/test_train_twice.py` passed its 5 tests in 364 s wall on a
-shared machine.
+crosstalk from each aggressor, with the second training's two signs once with a seed 10 ps off
+and once 50 ps off; `python3 -m pytest -q -n 2 tests/test_train_twice.py` passed its 6 tests in
+528 s wall on a shared machine (eight trainings).
 
 ## 4. Failures met
 
