@@ -1529,6 +1529,7 @@ worst phase and at the lane's phase, from the runs named above.
 
 | corner | before | after | first training at the worst phase | first training at the lane's phase | worst phase, ps | CPU s before / after |
 |---|---|---|---|---|---|---|
+| tt | not run | 0.3913 | 0.3928 | 0.4200 | 31.74 | not run / 1011 |
 | ss | 0.2412 | 0.2525 | 0.2662 | 0.2916 | 68.36 | 697 / 958 |
 | ss_cold | 0.1869 | 0.2865 | 0.2277 | 0.2913 | 58.59 | 763 / 1120 |
 
@@ -1582,3 +1583,14 @@ strb_buf, so the skew row is smaller than the 1.65 ps step that the review took.
 | the vref step counted whole | 3 |
 | the noise doubled | 7 |
 | the random jitter doubled | 9 |
+
+### The second training at the worst phase
+`python3 benches/lane.py --corner ss --stop-before-deck --second-training --jobs 1`, by hand on
+commit f0c5539 (1083 CPU s), trained with seed 2102's skew less the nominal part's (16.66 ps) of
+each sign and the extreme pair of the 64 draws (+32.12 mV on ck_e's sampler, -24.77 mV on
+ck_o's), at the worst phase of 68.36 ps. The early sign trained to delay code 33 and trim code 50
+with 0.2621 UI. The late sign stopped on CKO_RANGE and reads -1.0 UI at the codes where it
+stopped. That sign is the seed's skew mirrored: it needs the skew, the nominal part's own trim of
+about 3.6 ps early (code 27) and half the windows' difference, past the table's 19.99 ps at
+code 0. The seed's own sign needs 16.69 ps of a 19.89 ps reach (cko_reach_*). The second
+training stays on request (pending row model_second_training).
