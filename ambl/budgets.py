@@ -201,15 +201,19 @@ def second_blocks(blocks, cko_trim_ps):
     return dict(blocks, strobe=dict(blocks["strobe"], cko_trim_ps=list(cko_trim_ps)))
 
 
-def trainings(wd, blocks, second=False):
+def trainings(wd, blocks, second=False, at_phase=True):
     """The first training at the lane's phase, which gives the lane its codes, and the training
     at the worst phase that the sweep at the first one's codes finds, whose margin there is
     printed. With second, the worst seed's skew of each sign and the extreme offset pair train
-    at that phase too.
+    at that phase too. Without at_phase (the lane bench, which takes the first one's codes
+    alone) the first training runs alone, without the skew row.
 
     Returns {"first": outcome, "phase": outcome, "phase_ps": the worst phase, "margin": the
     name of the counted outcome}, and with second "late", "early", "skew_ps", "offsets_mv".
     """
+    if not at_phase:
+        first = outcome(blocks, training(wd, blocks), skew_step=False)
+        return {"first": first, "phase_ps": first["tables"]["phase_ps"], "margin": "first"}
     first = outcome(blocks, training(wd, blocks))
     phase = first["tables"]["phase_ps"]
     out = {"first": first, "phase_ps": phase,
@@ -232,9 +236,11 @@ def trainings(wd, blocks, second=False):
 
 
 def prepare(corner, wd, header, cells_path, cells_text, overrides=None, beh=(), step=None,
-            boost=sims.BOOST_SEGMENTS, jobs=3, bdly=sims.BOOST_DELAY, second=False):
+            boost=sims.BOOST_SEGMENTS, jobs=3, bdly=sims.BOOST_DELAY, second=False,
+            at_phase=True):
     """Block runs (with the worst dly seed's strobe run), the model and its trainings at the
-    corner: (blocks, trainings())."""
+    corner: (blocks, trainings()). Without at_phase the worst seed's run and the training at
+    the worst phase are left out."""
     from . import samplerfig
     wd = pathlib.Path(wd)
     step = step or {"tmax_ps": sims.TMAX_PS, "solver": sims.SOLVER}
@@ -251,9 +257,10 @@ def prepare(corner, wd, header, cells_path, cells_text, overrides=None, beh=(), 
 
     blocks = sims.run_blocks(corner, wd, header, cells_path, cells_text, overrides or {}, beh,
                              step, cal, sampler_figures, boost=boost, jobs=jobs, bdly=bdly,
-                             seeded=True)
-    worst_seed(blocks)
-    return blocks, trainings(wd, blocks, second)
+                             seeded=at_phase)
+    if at_phase:
+        worst_seed(blocks)
+    return blocks, trainings(wd, blocks, second, at_phase)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -365,8 +372,16 @@ def budget(corner="ss", boost=sims.BOOST_SEGMENTS, workdir=None, bdly=sims.BOOST
                            bdly=bdly, second=second)
     worse = counted(runs)
     return dict(worse["tables"], corner=corner, boost=boost, codes=worse["result"],
-                trainings=runs, train_us=runs["first"]["result"]["train_us"], blocks=blocks,
+                trainings=runs, train_us=train_us(runs), blocks=blocks,
                 reach=reach(blocks, runs["first"]))
+
+
+def train_us(runs):
+    """The longer of the first two trainings' times (us): a link trains wherever its neighbours
+    sit. None when neither gives one."""
+    times = [float(runs[name]["result"]["train_us"]) for name in ("first", "phase")
+             if name in runs and runs[name]["result"].get("train_us") is not None]
+    return max(times) if times else None
 
 
 TRAINING_NAMES = (("first", "first"), ("phase", "phase"), ("second_late", "late"),

@@ -5,15 +5,15 @@
 """lane and model: the link model and its training at a corner, then PRBS7 through the slice.
 
 One script, two command benches (architecture, "Benches"). Both make the corner's block runs
-(ambl.sims, with the strobe run of the dly bench's worst seed), build the link model
-(ambl.model), and run calibration and eye training of the logic in cocotb against it
-(ambl.train) without mismatch, twice: with the aggressors at the lane's phase, which gives the
-lane its codes, and at the worst phase that the sweep at those codes finds, where margin_ui is
-read (ambl.budgets). The margin counts ck_o's skew left after the trim, one step of the worst
-seed's trim table at the worse sign. The model bench (--stop-before-deck) prints both trainings'
-codes and centring, margin_ui and train_us, the offset sigma with its count of draws, and the
-worst seed's trim reach against what that seed needs; the fraction of parts past the reach is
-the dly bench's figure. With --second-training the logic also trains with the worst seed's ck_o
+(ambl.sims), build the link model (ambl.model), and run calibration and eye training of the logic
+in cocotb against it (ambl.train) without mismatch, with the aggressors at the lane's phase; that
+training gives the lane its codes. The model bench (--stop-before-deck) also makes the strobe run
+of the dly bench's worst seed and trains again at the worst aggressor phase that the sweep at the
+first training's codes finds, where margin_ui is read (ambl.budgets), with ck_o's skew left after
+the trim counted as one step of the worst seed's trim table at the worse sign. It prints both
+trainings' codes and centring, margin_ui and train_us (the longer training), the offset sigma with
+its count of draws, and the worst seed's trim reach against what that seed needs; the fraction of
+parts past the reach is the dly bench's figure. With --second-training the logic also trains with the worst seed's ck_o
 skew of each sign and the corner's extreme pair of sampler offsets, and the worse margin counts.
 A training stopped by a window or trim-range error prints its margin at the codes where it
 stopped and its error's name. The lane bench goes on to the corner's whole transistor deck at
@@ -324,15 +324,19 @@ def print_figures(blocks, runs):
               "skew_ps"):
         print(f"strobe_{k} = {stb[k]:.4f}")
     print(f"strobe_rn_edges = {stb['rn_edges']}")
-    seed = budgets.worst_seed(blocks)
-    print(f"strobe_seed = {seed['seed']}")
-    print(f"strobe_seed_skew_ps = {seed['skew_ps']:.4f}")
-    for name, table in (("cko_trim", stb["cko_trim_ps"]), ("cko_trim_seed", seed["cko_trim_ps"])):
+    seed = blocks["strobe_seed"]
+    tables = [("cko_trim", stb["cko_trim_ps"])]
+    if seed:
+        print(f"strobe_seed = {seed['seed']}")
+        print(f"strobe_seed_skew_ps = {seed['skew_ps']:.4f}")
+        tables.append(("cko_trim_seed", seed["cko_trim_ps"]))
+    for name, table in tables:
         print(f"{name}_step_max_ps = {np.max(np.abs(np.diff(table))):.4f}")
         print(f"{name}_code0_ps = {table[0]:.4f}")
         print(f"{name}_code63_ps = {table[-1]:.4f}")
-    for line in budgets.reach_lines(budgets.reach(blocks, runs["first"])):
-        print(line)
+    if seed:
+        for line in budgets.reach_lines(budgets.reach(blocks, runs["first"])):
+            print(line)
     for k in ("aperture_ps", "instant_ps", "offset_sigma_mv", "hysteresis_mean_mv"):
         print(f"sampler_{k} = {float(smp[k]):.4f}")
     for k in ("offset_draws", "hysteresis_draws"):
@@ -342,11 +346,8 @@ def print_figures(blocks, runs):
     for k in ("cal_us", "align_us"):
         if first.get(k) is not None:
             print(f"{k} = {float(first[k]):.4f}")
-    # a link trains wherever its neighbours sit, so the longer of the two trainings counts
-    times = [float(runs[name]["result"]["train_us"]) for name in ("first", "phase")
-             if runs[name]["result"].get("train_us") is not None]
-    if times:
-        print(f"train_us = {max(times):.4f}")
+    if budgets.train_us(runs) is not None:
+        print(f"train_us = {budgets.train_us(runs):.4f}")
     for line in budgets.margin_lines(runs):
         print(line)
     worse = budgets.counted(runs)["tables"]
@@ -354,7 +355,10 @@ def print_figures(blocks, runs):
                               ("Voltage budget at the trained instant", "voltage", "mV")):
         text = budgets.format_table(title, worse["e"][rows], worse["o"][rows], unit)
         print("\n".join(f"* {line}" for line in text.splitlines()))
-    if runs["margin"] == "phase":
+    if runs["margin"] == "first":
+        print("* margin_ui from the first training alone, without the skew row: the lane bench "
+              "takes its codes, and the model bench's margin is the counted one")
+    elif runs["margin"] == "phase":
         print(f"* margin_ui from the training with the aggressors at their worst phase "
               f"({runs['phase_ps']:.2f} ps), without mismatch, with ck_o one step of seed "
               f"{seed['seed']}'s trim table off at the worse sign")
@@ -399,7 +403,8 @@ def main(argv=None):
     start = child_cpu_s()
     blocks, runs = budgets.prepare(corner, wd, header, cells_path, cells_text, args.parents,
                                    args.beh_set, step, jobs=args.jobs,
-                                   second=args.stop_before_deck and args.second_training)
+                                   second=args.stop_before_deck and args.second_training,
+                                   at_phase=args.stop_before_deck)
     print(f"cpu_s_blocks = {child_cpu_s() - start:.1f}")
     print_figures(blocks, runs)
     if args.stop_before_deck:
