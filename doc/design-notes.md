@@ -1522,6 +1522,11 @@ ambl.budgets --corner C --jobs 1` by hand on commit 273ca5f, which reproduced CI
   noise on a shallow edge; both trainings' codes, centring and margins asserted.
 - Run folders: the lane's script and ambl.budgets make a new folder under the system's temporary
   folder unless given one, and the lane's script prints it.
+- Cost: the model bench's run rose from 11.6 to 16.0 CPU minutes at ss and from 12.7 to 18.7 at
+  ss_cold (the runs named below, on a machine shared with other runs at a load of 5 to 7). About
+  70 CPU s of it is the worst seed's strobe run (the landing's figure for the trim table at ss),
+  about 120 CPU s the 32 draws more (237 CPU s for 64 at tt) and the rest the second training.
+  The lane bench keeps one training and no worst-seed run, so it gains only the 32 draws.
 
 ### Figures before and after
 The table below gives margin_ui before and after, with the margin of the first training at the

@@ -106,7 +106,9 @@ sampler keeps its last decision over its hysteresis. A model saved with a pair o
 (`offsets_mv={"e": ..., "o": ...}`) moves each sampler's threshold by its own offset, and one
 saved with a skew (`cko_skew_ps`) moves ck_o.
 
-The model bench trains twice, both times without mismatch. The table below lists the trainings.
+The model bench trains twice, both times without mismatch; the lane bench trains once, as the
+first below, and makes no run of the worst seed, since it takes the first training's codes
+alone. The table below lists the trainings.
 
 | training | aggressors | printed as | used for |
 |---|---|---|---|
