@@ -1537,6 +1537,8 @@ worst phase and at the lane's phase, from the runs named above.
 | tt | not run | 0.3913 | 0.3928 | 0.4200 | 31.74 | not run / 1011 |
 | ss | 0.2412 | 0.2525 | 0.2662 | 0.2916 | 68.36 | 697 / 958 |
 | ss_cold | 0.1869 | 0.2865 | 0.2277 | 0.2913 | 58.59 | 763 / 1120 |
+| ff | not run | 0.4984 | 0.4755 | 0.5215 | 9.77 | not run / 1146 |
+| ff_hot | not run | 0.5191 | 0.4827 | 0.5114 | 68.36 | not run / 946 |
 
 Each change was taken in turn on the saved models of the runs after (ambl.budgets.tables at the
 same codes and phase, the terms switched back by hand in a script), as the next table shows.
@@ -1556,6 +1558,11 @@ centres both samplers within 1.2 ps. The 64 draws' hysteresis at ss_cold (5.03 m
 moved the calibration from 51 / 50 to 52 / 51, which changed the eye and the first training's
 codes. The step of the worst seed's table is 0.65 ps at ss and 0.56 ps at ss_cold on today's
 strb_buf, so the skew row is smaller than the 1.65 ps step that the review took.
+
+train_us, the longer of the two trainings, read 36.84, 36.09, 35.55, 38.12 and 37.87 us at tt,
+ss, ss_cold, ff and ff_hot (limit 40). timing_margin is met at every corner by these runs, so
+its pending row is removed. The lane bench, and with it model_agreement, was not run on this
+commit; its codes at ss_cold move with the calibration (below).
 
 ### The model's offset draws and the sampler bench disagree at tt
 - Seen: the 64 draws at tt read 12.61 mV (`python3 -m ambl.samplerfig --corner tt`, by hand on

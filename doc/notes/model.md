@@ -155,6 +155,8 @@ after the victim's launches, and the codes are delay, vref and ck_o's trim.
 | tt | 94, 31, 24 | 0.4200 at 63.95 | 31.74 | 0.3928 | 40, 31, 17 | 0.3913 | 35.50 / 36.84 | 12.61 mV | 1011 |
 | ss | 32, 31, 27 | 0.2916 at 20.52 | 68.36 | 0.2662 | 67, 32, 26 | 0.2525 | 36.09 / 34.89 | 12.76 mV | 958 |
 | ss_cold | 18, 32, 22 | 0.2913 at 10.92 | 58.59 | 0.2277 | 19, 31, 21 | 0.2865 | 35.55 / 35.32 | 12.44 mV | 1120 |
+| ff | 29, 31, 15 | 0.5215 at 43.72 | 9.77 | 0.4755 | 29, 31, 20 | 0.4984 | 38.12 / 35.32 | 12.61 mV | 1146 |
+| ff_hot | 82, 31, 21 | 0.5114 at 50.24 | 68.36 | 0.4827 | 80, 31, 24 | 0.5191 | 37.87 / 37.86 | 13.13 mV | 946 |
 
 The budgets at the counted training's codes and the worst phase are given below, from the same
 runs, beside those of `python3 -m ambl.budgets --corner C --jobs 1` (the command behind `make
