@@ -199,3 +199,18 @@ def test_the_reach_needed_is_the_seed_skew_and_the_half_difference():
     r = budgets.reach(late, dict(first, link=model.Link(late, aperture=False)))
     assert r["available_ps"] == pytest.approx(table[-1])
     assert r["short_ps"] == pytest.approx(70.6 - table[-1], abs=0.01)
+
+
+def test_training_link_puts_the_aggressors_at_the_saved_phase(tmp_path):
+    path = tmp_path / "lane.json"
+    model.save(blocks(xt=0.02, xt_width=40.0), path)
+    assert model.training_link(str(path)).delta == pytest.approx(15.0)
+    path = tmp_path / "phase.json"
+    model.save(blocks(xt=0.02, xt_width=40.0), path, agg_phase_ps=40.0 + sims.UI_PS)
+    moved = model.training_link(str(path))
+    assert moved.delta == pytest.approx(40.0)
+    # the crosstalk seen at the sampling instants moves with the phase
+    plain = model.training_link(str(tmp_path / "lane.json"))
+    _, q, at_lane = plain._plan(0, 32)
+    _, _, at_phase = moved._plan(0, 32)
+    assert not np.allclose(at_lane["a"], at_phase["a"])
