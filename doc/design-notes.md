@@ -1559,6 +1559,10 @@ moved the calibration from 51 / 50 to 52 / 51, which changed the eye and the fir
 codes. The step of the worst seed's table is 0.65 ps at ss and 0.56 ps at ss_cold on today's
 strb_buf, so the skew row is smaller than the 1.65 ps step that the review took.
 
+On commit f5eb24e, where the lane bench's path and the tests changed and the model bench's did
+not, the model bench at ss gave the same codes and 0.2525 UI (930 CPU s), and `python3 -m
+ambl.budgets --corner ss_cold --jobs 1` gave the same budget table and 0.2865 UI (1027 CPU s).
+
 train_us, the longer of the two trainings, read 36.84, 36.09, 35.55, 38.12 and 37.87 us at tt,
 ss, ss_cold, ff and ff_hot (limit 40). timing_margin is met at every corner by these runs, so
 its pending row is removed. The lane bench, and with it model_agreement, was not run on this

@@ -158,6 +158,9 @@ after the victim's launches, and the codes are delay, vref and ck_o's trim.
 | ff | 29, 31, 15 | 0.5215 at 43.72 | 9.77 | 0.4755 | 29, 31, 20 | 0.4984 | 38.12 / 35.32 | 12.61 mV | 1146 |
 | ff_hot | 82, 31, 21 | 0.5114 at 50.24 | 68.36 | 0.4827 | 80, 31, 24 | 0.5191 | 37.87 / 37.86 | 13.13 mV | 946 |
 
+On commit f5eb24e the model bench at ss and `python3 -m ambl.budgets --corner ss_cold --jobs 1`
+gave the same codes, tables and margins.
+
 The budgets at the counted training's codes and the worst phase are given below, from the same
 runs, beside those of `python3 -m ambl.budgets --corner C --jobs 1` (the command behind `make
 budget CORNER=C`) on commit 273ca5f, before the changes. Before them the noise stood in the band
