@@ -535,3 +535,146 @@ own trims, built with the second build of the trims; the sampler offset trim of 
        trimmed strb_buf the model bench prints -1.0 UI at ff and ff_hot and stops before training,
        in ck_o's trim table, at tt, ss and ss_cold (CI, commit 3dc577b; design notes, "The
        patched model bench stops in the trim table").
+
+6 Review of the receiver trims
+==============================
+
+The review held on the landing of ck_o's trim and the model's two trainings found a strobe that
+stops under mismatch, a receive chain that no longer ran and a printed margin that left terms
+out. The margin's findings are mended in this tree. The trim stage and the receive chain were
+built and run at ss and ss_cold but are not in this tree yet, so their findings stay open under
+the pending rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - At ss under dly seed 2102 ck_o's low level stays at 0.24 to 0.26 V and the odd sampler
+       starts each decision unreset.
+     - high
+     - A trim stage of its own ahead of the output taper moving both edges, ck_e through an
+       identical stage at code 32, the output stage driven from one gate. Built, not in this
+       tree (pending ``strb_buf_trim_stage``).
+     - Design notes, "ck_o trim, attempt 3, and the receive chain on the strobe path": both
+       clocks within 0.012 V of both rails at codes 0, 32 and 63 under every seed at ss and
+       ss_cold. Pending ``dly_clock_levels``.
+   * - R23
+     - At wlf = 2 the strobe stops at the nominal code, and a 20 mV drop on vdd_rx moves ck_o by
+       2.5 to 3.6 ps.
+     - high
+     - As R22, every trimmed node settling within a quarter period at wlf = 2. The dly bench at
+       wlf = 2 at ss stopped at the spine tap, cause not found (pending ``strb_buf_trim_stage``).
+     - Design notes, "ck_o trim, attempt 3, and the receive chain on the strobe path".
+   * - R24
+     - No bench runs the samplers and demuxes on the clocks of the trimmed strb_buf.
+     - high
+     - The receive chain on the strobe path at three trim codes, the nominal netlist and two
+       seeds. Built, not in this tree: it found R22's stopped ck_o at ss and a hold race of the
+       odd demux's load at trim code 0 at ss and ss_cold (pending ``rxchain``).
+     - Design notes, "ck_o trim, attempt 3, and the receive chain on the strobe path".
+   * - R25
+     - The offset is trimmed inside the StrongARM, where three attempts failed.
+     - high
+     - A vref a sampler, planned after the rest of the specification is built (pending
+       ``sampler_offset_trim``).
+     - Pending ``sampler_offset_trim``.
+   * - R26
+     - The model's fault stops in the trim table at three corners, which counts as no catch.
+     - medium
+     - The fault stays pending with what its patched bench did, to be rebuilt as a slip that
+       keeps every clock crossing (pending ``ambl:faults:strb_buf_ck_o_stage``).
+     - Pending ``ambl:faults:strb_buf_ck_o_stage``.
+   * - R27
+     - The printed margin carries no strobe skew.
+     - high
+     - A budget row of one step of the worst seed's trim table at the worse sign, the table from
+       the model bench's own strobe run under that seed's draws.
+     - ``tests/test_model.py::test_the_step_left_after_the_trim_counts_at_the_sign_that_costs_ck_o_most``,
+       ``tests/test_trims.py::test_the_seed_step_is_taken_either_side_of_the_code_that_seed_trains_to``,
+       ``tests/test_train_twice.py::test_the_seed_step_on_ck_o_is_one_table_step_at_the_trained_code``.
+   * - R28
+     - The trim's reach is the worst of four seeds, about 1.8 sigma.
+     - high
+     - Sigma of the skew from 16 seeds in a short strobe-path run, the reach sized for 3 sigma,
+       the fraction past the reach printed. Built with the trim stage, not in this tree (pending
+       ``dly_clock_levels``). The model bench prints the worst seed's reach against its skew and
+       half the windows' difference.
+     - ``tests/test_trims.py::test_the_reach_needed_is_the_seed_skew_and_the_half_difference``.
+   * - R29
+     - The offset sigma is the lower of two measured figures.
+     - high
+     - 64 draws behind the lane's source at the lane's corner. They disagree with the sampler
+       bench at tt (pending ``offset_sigma_agreement``).
+     - ``tests/test_samplerfig.py::test_the_sampler_bench_and_the_model_draws_agree_at_tt``, a
+       listed miss.
+   * - R30
+     - Noise and random jitter are each taken at their own tail.
+     - low
+     - One Q on the root sum of squares of jitter and of noise over the eye's slope at each edge.
+     - ``tests/test_model.py::test_edge_sigma_adds_noise_through_the_slope_in_quadrature``,
+       ``test_noise_on_a_shallow_edge_widens_the_random_term_by_hand``.
+   * - R31
+     - The margin's tests cannot see ck_o.
+     - high
+     - Hand-solved cases with ck_o alone skewed and with a known offset and hysteresis; eleven
+       mutations on a copy each failed them.
+     - ``tests/test_model.py::test_ck_o_alone_skewed_moves_its_own_margins_by_exactly_the_skew``,
+       ``test_a_known_offset_pair_and_hysteresis_narrow_each_eye_by_hand``. Design notes, "The
+       timing margin as it stands".
+   * - R32
+     - The review table's own test cannot fail on most names.
+     - medium
+     - Every cited name checked where it lives, with one wrong name of each kind on a copy.
+     - ``tests/test_review_table.py::test_a_wrong_name_is_reported``,
+       ``test_every_cited_name_lives_where_the_table_says``.
+   * - R33
+     - CI's budget is one figure from a busy machine, with no room for the flow.
+     - medium
+     - The wire-load work: CI within 75 minutes on a quiet machine. pytest runs in eight
+       processes and the model bench at the specified wire load only.
+     - doc/ci-budget.md.
+   * - R34
+     - Records claim more than was done.
+     - medium
+     - A run named for every figure, run folders under the system's temporary folder, R10's row
+       as what was tried.
+     - ``tests/test_review_table.py::test_table_is_read_whole``. README.md, doc/ci-budget.md.
+   * - R35
+     - Training and the margin see different aggressors.
+     - high
+     - A second training at the worst phase the sweep finds, and the margin read there.
+     - ``tests/test_train_twice.py::test_the_training_at_the_worst_phase_moves_the_instant_by_its_codes``,
+       ``tests/test_trims.py::test_training_link_puts_the_aggressors_at_the_saved_phase``.
+   * - S1
+     - The receive chain and the skew seeds as first written do not fit CI.
+     - medium
+     - One transient a netlist stepping three codes, the 16-seed skew a short run in the dly
+       bench. Both measured on their branches (pending ``rxchain``).
+     - Design notes, "ck_o trim, attempt 3, and the receive chain on the strobe path".
+   * - S2
+     - The budget table did not add up, and the release came before the mend.
+     - medium
+     - The budget is printed by one function of the model.
+     - ``python3 -m ambl.budgets --corner ss``.
+   * - S3
+     - The trim is searched at one reference, so a reach sized on the skew alone is short.
+     - high
+     - The reach covers 3 sigma of the skew and half the windows' difference at the extreme
+       offset pair.
+     - ``tests/test_trims.py::test_the_window_half_difference_of_an_offset_pair_by_hand``.
+   * - S4
+     - A model fault aimed at train_time cannot come from strb_buf.
+     - medium
+     - As R26.
+     - Pending ``ambl:faults:strb_buf_ck_o_stage``.
+   * - S5
+     - A pooled offset sigma mixes corners.
+     - medium
+     - Draws at the lane's own corner, the sampler bench's tt seeds a test of agreement.
+     - ``tests/test_samplerfig.py::test_the_sampler_bench_and_the_model_draws_agree_at_tt``.

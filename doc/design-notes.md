@@ -1621,3 +1621,46 @@ stopped. That sign is the seed's skew mirrored: it needs the skew, the nominal p
 about 3.6 ps early (code 27) and half the windows' difference, past the table's 19.99 ps at
 code 0. The seed's own sign needs 16.69 ps of a 19.89 ps reach (cko_reach_*). The second
 training stays on request (pending row model_second_training).
+
+## ck_o trim, attempt 3, and the receive chain on the strobe path (recorded, not applied)
+Both were built on branches and are not in this tree, because neither had run at every corner
+when this tree's CI run was started. Their figures are from runs by hand on a shared machine
+(load 5 to 8).
+
+### strb_buf with a trim stage of its own (branch rx-strb, commit d7a7e10)
+- Built: each clock has its own trim stage of 14 inverters (6:4 fins), every output a trimmed
+  node carrying 0.42 fF units switched by a one-fin nmos at the vss end, bit k as 2^k units spread
+  over rising and falling nodes alike. A 6:4 and a 9:6 inverter then drive the 20:16 output stage
+  from one gate. ck_e passes the same stage with its switches tied at code 32. The cell holds 158
+  transistors against 52, its input 1.34 fF against 1.16 at tt, and its latency is about 180 ps at
+  ss against 89.
+- Met at ss and ss_cold (`python3 benches/blocks/dly.py --corner C --jobs 3`, commit 88ea539): the
+  trim step 1.88 and 1.78 ps, the reach -37.29 / +42.69 and -35.37 / +40.91 ps against the
+  27.85 / 34.28 and 25.97 / 24.65 ps needed (3 sigma of 16 seeds and the architecture's 4.4 ps
+  estimate of S3's half difference), the slowest trimmed node settled in 33.1 and 29.8 ps, both
+  clocks within 0.012 V of both rails at codes 0, 32 and 63 under every seed, the shortest phase
+  65.4 ps. Skew over 16 seeds: mean -3.21 and +0.66 ps, sigma 8.89 and 6.97 ps, none past the
+  reach (normal estimate 6.4e-5 and 6.9e-6). The dly rows held (step 2.72 and 2.83 ps, range
+  above 275 ps, monotonic).
+- Not met: at wlf = 2 at ss the bench stopped in a seed's delays run, "node 3 of input edge 3:
+  no crossing within half a period" at the spine tap, before strb_buf (22.7 CPU minutes, cause
+  not found); ss_cold at wlf = 2 and the whole bench at tt, ff and ff_hot were not run. The bench
+  took 41.6 CPU minutes at ss against 15.5 to 18.5 before, 22.6 CPU s a skew seed.
+
+### The receive chain on the strobe path (branch rx-chain, commit 5cf5b21)
+- Built: benches/blocks/rxchain.py, the strobe path, strb_buf, both samplers, div8 and both
+  demux8 on PRBS7, one transient a netlist stepping trim codes 0, 32 and 63 through 1 kohm with
+  10 ps edges, each dq bit boundary midway between the sampling edges that a clock-only run of
+  the same deck gives, on the nominal netlist and the corner's two skew seeds.
+- On the strb_buf of this tree (`python3 benches/blocks/rxchain.py --corner C`, commits c34540f
+  to 829da3f): tt, ff and ff_hot 0 errors of 108 with setup slack 25.4 to 29.3 ps and hold slack
+  12.2 to 16.2 ps. At ss ck_o never switches under seed 2102 (its low level 337 to 387 mV, above
+  vdd/2), 5 of 108 bits wrong; this is R22's fault, which the trim stage above mends. At ss and
+  ss_cold the odd demux's load on rck fails hold at trim code 0 (-6.94 ps nominal, -7.91 ps
+  under seed 2104 at ss, -9.17 ps under 2102 at ss_cold): code 0 moves ck_o about 20 ps early and
+  rck rises after the odd shift's output has begun to move. The full loop at ss (`--all-seeds`,
+  seeds 2101 to 2104) found seed 2103 worse still, -20.31 ps and 3 errors, and 2103 is not one of
+  the pair CI would run.
+- Cost: 13.5 to 16.3 CPU minutes a corner on the shared machine.
+- Next: rck's timing in div8 and demux8 against the trim's reach, the chain rerun on the trim
+  stage, and the seed pair taken from the 16-seed skew run.
