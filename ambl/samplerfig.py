@@ -37,7 +37,7 @@ import numpy as np
 from . import corners, mismatch, spice
 
 ROOT = corners.ROOT
-RUNS = pathlib.Path("/tmp/ambl/samplerfig")
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "samplerfig"
 
 
 def _bench():

@@ -17,6 +17,7 @@ import pathlib
 import re
 import resource
 import sys
+import tempfile
 
 import numpy as np
 
@@ -24,7 +25,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from ambl import spice, strobe  # noqa: E402
 
-RUNS = pathlib.Path("/tmp/ambl/cko_trim_sweep")
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "cko_trim_sweep"
 T = strobe.T_PS
 EDGE_PS = 20.0
 PERIODS = 6

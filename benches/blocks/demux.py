@@ -47,7 +47,7 @@
      rck_delay_{min,max}_ps = rising edge of div8's clock to rck rising (div8's ripple)
 Under signoff the corner comes from $SIGNOFF_HEADER, the cells (sampler, vref_dac, dff, dffr,
 strb_buf) from $SIGNOFF_NETLIST and the runs go to $SIGNOFF_DIR; by hand each run takes a new folder
-under /tmp/ambl/rx/demux/. The parents div8 and demux8 are .included from spice/parents/. Exits
+under ambl/rx/demux/ in the system's temporary folder. The parents div8 and demux8 are .included from spice/parents/. Exits
 non-zero when a simulation fails, a figure is missing or a received word is wrong.
 """
 import argparse
@@ -64,7 +64,7 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 from ambl import spice  # noqa: E402
 import sampler as sampler_bench  # noqa: E402
 
-RUNS = pathlib.Path("/tmp/ambl/rx/demux")
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "rx" / "demux"
 PARENTS = ROOT / "spice" / "parents"
 T_PS = 156.25
 UI_PS = T_PS / 2

@@ -78,6 +78,7 @@ import pathlib
 import re
 import resource
 import sys
+import tempfile
 
 import numpy as np
 
@@ -85,7 +86,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from ambl import corners, mismatch, spice, strobe  # noqa: E402
 
-RUNS = pathlib.Path("/tmp/ambl/strobe")
+RUNS = pathlib.Path(tempfile.gettempdir()) / "ambl" / "strobe"
 T = strobe.T_PS
 # Largest time step of calibrate and the scan. At 2 ps instead of 1 ps the scan takes about half
 # the CPU time, and the figures move by the amounts in the strobe notes (section "A cheaper
