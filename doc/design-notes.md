@@ -1625,7 +1625,8 @@ training stays on request (pending row model_second_training).
 ## ck_o trim, attempt 3, and the receive chain on the strobe path (recorded, not applied)
 Both were built on branches and are not in this tree, because neither had run at every corner
 when this tree's CI run was started. Their figures are from runs by hand on a shared machine
-(load 5 to 8).
+(load 5 to 8). Both branches were lost with the session that made them: neither they nor the
+commits named below are in the repository, so both are to be rebuilt from this record.
 
 ### strb_buf with a trim stage of its own (branch rx-strb, commit d7a7e10)
 - Built: each clock has its own trim stage of 14 inverters (6:4 fins), every output a trimmed
