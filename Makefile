@@ -12,6 +12,7 @@ help:
 	@echo "make budget CORNER=ss    the model's eye with its timing and voltage budgets at 1e-12"
 	@echo "make train CORNER=tt     calibration and eye training in cocotb against the model: codes, time"
 	@echo "make tx CORNER=ss        transmit chain jitter at dq: edge spread, lone bits, ideal-source bound"
+	@echo "make wireload CORNER=ss  every margin at the specified and the doubled wire load (outside CI, hours)"
 	@echo "make crossed             every block's shortest bench at the crossed corners (outside CI, hours)"
 	@echo "make test                pytest, ser2 built from source, signoff run signoff/ambl.toml, the pending list"
 	@echo "make ser2                synthesise rtl/ser2.sv to kit cells (spice/gen/ser2.sp)"
@@ -72,8 +73,12 @@ crossed:
 	  done; \
 	done; exit $$status
 
-wireload:
-	@echo "make $@: not built yet; it stands on the pending list (signoff/pending)" >&2; exit 2
+# Every margin at wlf = 1 and 2 (a long sweep outside CI); ss unless CORNER is given
+WIRELOAD_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+
+wireload: deps
+	@$(MAKE) -s check-corner CORNER=$(WIRELOAD_CORNER)
+	$(PYTHON) benches/wireload.py --corner $(WIRELOAD_CORNER)
 
 # ser2 from source into build/ser2; signoff's rebuilt check compares it with spice/gen/ser2.sp
 ser2-build:
