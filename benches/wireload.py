@@ -8,7 +8,6 @@
 """
 import argparse
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -50,23 +49,25 @@ NOT_BUILT = (
 )
 
 LINE = re.compile(r"^(\w+) (\S+) wlf=([0-9.]+): (.*)$")
-PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 
 
-def parse_sim(text):
-    """signoff sim's summary lines: {(bench, wlf): {name: value}}."""
+def read_runs(folder, corner):
+    """Each bench's printed figures from its run's command log: {(bench, wlf): {name: value}}."""
+    out = {}
+    for bench in BENCHES:
+        for wlf in LOADS:
+            log = pathlib.Path(folder) / "spec" / bench / f"{corner}_wlf_{wlf:.1f}" / "command.log"
+            out[(bench, wlf)] = parse_printed(log.read_text()) if log.is_file() else {}
+    return out
+
+
+def failures(text):
+    """signoff sim's summary lines of runs that stopped: {(bench, wlf): reason}."""
     out = {}
     for line in text.splitlines():
         m = LINE.match(line.strip())
-        if not m or m.group(1) not in BENCHES:
-            continue
-        figures = {}
-        for name, value in PAIR.findall(m.group(4)):
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                continue
-        out[(m.group(1), float(m.group(3)))] = figures
+        if m and m.group(1) in BENCHES and "exited with" in m.group(4):
+            out[(m.group(1), float(m.group(3)))] = m.group(4).split("; see ")[0]
     return out
 
 
@@ -138,8 +139,9 @@ def main(argv=None):
            "--at", f"wlf={loads}", "-j", str(a.jobs), "--out", str(out / "signoff")]
     sim = subprocess.run(cmd, cwd=ROOT, text=True, capture_output=True)
     (out / "signoff.log").write_text(sim.stdout + sim.stderr)
-    figures = parse_sim(sim.stdout)
-    sim_run = f"`{' '.join(cmd[:-2])}` on commit {rev}"
+    figures = read_runs(out / "signoff", a.corner)
+    stopped = failures(sim.stdout)
+    print(f"* {' '.join(cmd[:-2])}: exit {sim.returncode}", flush=True)
 
     # the driver's pad capacitance, both loads in one run
     dcmd = [sys.executable, "benches/blocks/drv.py", "--corner", a.corner, "--workdir",
@@ -147,14 +149,16 @@ def main(argv=None):
     drv = subprocess.run(dcmd, cwd=ROOT, text=True, capture_output=True)
     (out / "drv.log").write_text(drv.stdout + drv.stderr)
     figures.update(drv_figures(parse_printed(drv.stdout)))
-    runs = {b: sim_run for b in BENCHES}
-    runs["drv"] = f"`python3 benches/blocks/drv.py --corner {a.corner} cpad` on commit {rev}"
+    print(f"* python3 benches/blocks/drv.py --corner {a.corner} cpad: exit {drv.returncode}")
+    runs = {b: f"signoff sim, {rev}" for b in BENCHES}
+    runs["drv"] = f"drv bench, {rev}"
 
     lines, missing = table(figures, a.corner, runs)
     print("\n".join(lines))
     for (bench, wlf), got in sorted(figures.items()):
-        if not got:
-            print(f"* {bench} at wlf = {wlf:g} printed no figure (log in {out})")
+        if not got or (bench, wlf) in stopped:
+            why = stopped.get((bench, wlf), "no command log")
+            print(f"* {bench} at wlf = {wlf:g}: {why}")
     if sim.returncode or drv.returncode or missing:
         print(f"* wireload: {missing} figures missing; signoff sim exit {sim.returncode}, drv "
               f"exit {drv.returncode}", file=sys.stderr)

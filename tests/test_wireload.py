@@ -9,21 +9,39 @@ spec = importlib.util.spec_from_file_location("wireload", ROOT / "benches" / "wi
 wireload = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(wireload)
 
+LOGS = {
+    ("lane", "1.0"): "* run folder x\nerrors = 0\nbits_compared = 272\neye_height_mv = 291.3\n"
+                     "eye_width_ui = 0.645\nenergy_pj_bit = 0.188\ncpu_s_bit = 4.5\n",
+    ("lane", "2.0"): "errors = 0\nbits_compared = 272\neye_height_mv = 280.0\neye_width_ui = 0.62\n"
+                     "energy_pj_bit = 0.195\ncpu_s_bit = 4.6\n",
+    ("model", "1.0"): "margin_ui = 0.2525\ntrain_us = 36.09\nfirst_train_error = NONE\n",
+    ("model", "2.0"): "strobe_range_ps = 226.064\nlane: no crossing within half a period\n",
+}
 SIM = """\
-lane ss wlf=1.0: errors=0, bits_compared=272, eye_height_mv=291.3, eye_width_ui=0.645, energy_pj_bit=0.188, cpu_s_bit=4.5
-lane ss wlf=2.0: errors=0, bits_compared=272, eye_height_mv=280.0, eye_width_ui=0.62, energy_pj_bit=0.195, cpu_s_bit=4.6
-model ss wlf=1.0: margin_ui=0.2525, train_us=36.09
-channel ss wlf=1.0: loss_db=2.9
-row timing_margin, met: 0.2525 UI (at least 0.25) at ss wlf=1.0
+model ss wlf=2.0: the command of bench model exited with 1: lane: no crossing; see /x/command.log
+lane ss wlf=1.0: errors=0, bits_compared=272 and 4 more
 """
 
 
-def test_summary_lines_are_read_by_bench_and_load():
-    got = wireload.parse_sim(SIM)
+def saved_runs(tmp_path):
+    for (bench, wlf), text in LOGS.items():
+        folder = tmp_path / "spec" / bench / f"ss_wlf_{wlf}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return wireload.read_runs(tmp_path, "ss")
+
+
+def test_figures_come_from_each_run_log_by_bench_and_load(tmp_path):
+    got = saved_runs(tmp_path)
     assert got[("lane", 2.0)]["eye_height_mv"] == 280.0
     assert got[("model", 1.0)]["margin_ui"] == 0.2525
-    assert ("channel", 1.0) not in got
-    assert ("model", 2.0) not in got
+    assert "first_train_error" not in got[("model", 1.0)]
+    assert got[("zq", 1.0)] == {}
+
+
+def test_a_stopped_run_is_named_with_its_reason():
+    assert wireload.failures(SIM) == {("model", 2.0): "the command of bench model exited with 1: "
+                                                      "lane: no crossing"}
 
 
 def test_pad_capacitance_takes_both_loads_from_one_run():
@@ -34,8 +52,8 @@ def test_pad_capacitance_takes_both_loads_from_one_run():
     assert got[("drv", 2.0)] == {"cpad_high_ff": 155.7, "cpad_low_ff": 134.0}
 
 
-def test_a_figure_not_printed_is_none_and_counted():
-    figures = wireload.parse_sim(SIM)
+def test_a_figure_not_printed_is_none_and_counted(tmp_path):
+    figures = saved_runs(tmp_path)
     runs = {b: "run" for b in wireload.BENCHES + ("drv",)}
     lines, missing = wireload.table(figures, "ss", runs)
     row = next(line for line in lines if line.startswith("| timing margin"))
