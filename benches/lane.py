@@ -445,8 +445,8 @@ def decisions(t, q, ck, vdd, t_from):
 def solver_trial(wd, header, cells_path, parents, codes, tx, vdd):
     """The first TRIAL_PS of the lane deck with each solver and largest step, with .option acct.
 
-    Prints the CPU seconds of each case, the largest difference of dq from the first case and
-    the samplers' decisions that differ from it.
+    Prints the CPU seconds of each case, the largest difference of dq from the first case, the
+    samplers' decisions that differ from it and the largest move of a strobe edge.
     """
     saves = ["v(dq)", "v(xs.ck_e)", "v(xs.ck_o)", "v(xs.xrx.se)", "v(xs.xrx.so)"]
     words = prbs.prbs7_words(3)
@@ -472,8 +472,9 @@ def solver_trial(wd, header, cells_path, parents, codes, tx, vdd):
         for key, m in acct.items():
             if m:
                 print(f"trial_{name}_{key} = {m.group(1)}")
+        edges = [rising(t, cols[k], vdd / 2) for k in (1, 2)]
         if base is None:
-            base = (t, cols[0], dec)
+            base = (t, cols[0], dec, edges)
             print(f"trial_{name}_decisions = {len(dec)}")
             continue
         dv = np.max(np.abs(np.interp(base[0], t, cols[0]) - base[1]))
@@ -481,6 +482,21 @@ def solver_trial(wd, header, cells_path, parents, codes, tx, vdd):
         print(f"trial_{name}_dq_max_diff_mv = {1e3 * dv:.3f}")
         print(f"trial_{name}_decisions_differ = {int(np.sum(dec[:n] != base[2][:n]))}"
               f" of {n} (counts {len(dec)} / {len(base[2])})")
+        print(f"trial_{name}_clock_shift_ps = {clock_shift_ps(edges, base[3]):.3f}")
+
+
+def clock_shift_ps(edges, reference):
+    """The largest move of a ck_e or ck_o rising edge against the same edge of another run.
+
+    The strobe path's long chain of stages keeps a step's error as timing rather than in dq: at
+    a 3 ps step ck_e came 2.9 ps later than at 2 ps while dq moved under 8 mV (lane_parts, tt).
+    """
+    shift = 0.0
+    for own, ref in zip(edges, reference):
+        if len(own) != len(ref):
+            return float("inf")
+        shift = max(shift, float(np.max(np.abs(own - ref))))
+    return shift
 
 
 if __name__ == "__main__":

@@ -562,3 +562,46 @@ def test_strobe_shape_refuses_a_scan_that_does_not_rise(tmp_path, monkeypatch, d
     monkeypatch.setattr(strobe, "scan_unloaded", _fake_scan(delays))
     with pytest.raises(lane.LaneError):
         lane.strobe_delays("tt", tmp_path, "* cells")
+
+
+# ---------------------------------------------------------------------------------------------
+# the lane deck's cost by part
+# ---------------------------------------------------------------------------------------------
+
+def _parts_module():
+    import importlib.util
+    root = pathlib.Path(__file__).resolve().parents[1]
+    spec = importlib.util.spec_from_file_location("lane_parts", root / "benches" / "lane_parts.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_parts_drop_an_instance_with_its_continuations():
+    parts = _parts_module()
+    text = "Xa n1 n2\n+ n3 cell\nXb n4\n+ n5 cell\n* Xa in a comment\n"
+    assert parts.drop_instances(text, {"Xa"}) == "Xb n4\n+ n5 cell\n* Xa in a comment\n"
+
+
+@pytest.mark.parametrize("case, gone, kept", [("no_tx", "Xtx", "Xrx"),
+                                              ("no_rx_logic", "Xde", "Xse"),
+                                              ("no_calibration", "Xzq", "Xtx")])
+def test_parts_take_out_exactly_their_part_of_the_slice(tmp_path, case, gone, kept):
+    parts = _parts_module()
+    over, drop, add = parts.case_deck(case, tmp_path, dict(CODES), prbs.prbs7_words(3), {})
+    names = [ln.split()[0] for ln in pathlib.Path(over["slice"]).read_text().splitlines()
+             if ln[:1] == "X"]
+    assert gone not in names and kept in names
+    full = (parts.PARENTS_DIR / "slice.sp").read_text()
+    assert len(names) == sum(ln[:1] == "X" for ln in full.splitlines()) - len(
+        {"no_tx": ["Xtx"], "no_rx_logic": ["Xdiv", "Xde", "Xdo"],
+         "no_calibration": ["Xzq", "Xckc", "Xcmp"]}[case])
+
+
+def test_clock_shift_is_the_largest_move_of_either_clock():
+    lane = _lane_module()
+    ref = [np.array([100.0, 256.0, 412.0]), np.array([178.0, 334.0])]
+    moved = [np.array([100.5, 257.0, 411.0]), np.array([180.5, 334.0])]
+    assert lane.clock_shift_ps(moved, ref) == pytest.approx(2.5)
+    assert lane.clock_shift_ps(ref, ref) == 0.0
+    assert lane.clock_shift_ps([ref[0][:2], ref[1]], ref) == float("inf")
