@@ -81,8 +81,9 @@ STEP_FROM_UI = -0.5                # a step response starts half a UI before its
 STEP_GRID_PS = 0.25
 
 # Solver and step of the lane's runs. The strobe path's edges move with the step where dq hardly
-# does: against 1 ps, ck_e and ck_o land 2.3 ps late at 2 ps and 5.5 ps late at 3 ps, dq within
-# 5.4 and 12.8 mV (benches/lane_parts.py, tt). The step stays at 2 ps, that of the block runs.
+# does: against 1 ps, ck_e and ck_o land 2.3 ps late at 2 ps and 5.5 ps late at 3 ps at tt (1.4
+# and 3.4 ps at ss), dq within 5.4 and 12.8 mV (benches/lane_parts.py). The step stays at 2 ps,
+# that of the block runs.
 TMAX_PS = 2.0                      # solver trial at tt: decisions equal, dq within 5.5 mV of 1 ps
 SOLVER = "default"                 # KLU took 1.7 times the CPU time in the trial
 DECK_LIMIT_S = 3 * 3600

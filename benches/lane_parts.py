@@ -102,6 +102,20 @@ def case_deck(case, wd, codes, words, over):
     return over, drop, add
 
 
+# CPU seconds and timepoints of each case on commit c0b0ec0's deck (two runs at once beside
+# other runs, load average 3 to 9). The same deck read 98 and 127 CPU s in two such runs, so
+# a part is resolved only where it moves the figure by more than about 10 s. In pairs run
+# side by side at tt, vref_dac read 9 s (108.7 against 99.7) and the calibration 2 s.
+#
+#   case              tt cpu_s   tt timepoints   ss cpu_s   ss timepoints
+#   full                  98.3            1461       97.8            1441
+#   no_channel            96.7            1423       99.7            1420
+#   no_channel_dqs        99.8            1457       91.6            1447
+#   no_strobe             93.6            1660       98.6            1653
+#   no_tx                 59.9            1478       49.5            1473
+#   no_rx_logic           85.5            1459       75.2            1444
+#   no_vref_dac          106.8            1468       84.7            1441
+#   no_calibration       109.9            1460       90.9            1442
 CASES = ("full", "no_channel", "no_channel_dqs", "no_strobe", "no_tx", "no_rx_logic",
          "no_vref_dac", "no_calibration")
 
