@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------------------------
 # logic.py    cocotb bench of ambl_core on Icarus
 # ---------------------------------------------------------------------------------------------
+import copy
 import os
 import re
 import resource
@@ -10,6 +11,7 @@ import sys
 import tempfile
 import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +19,9 @@ TESTS = ROOT / "tests" / "logic"
 TEST_MODULE = "core_tests"
 TOPLEVEL = "ambl_core"
 RUNS = Path(tempfile.gettempdir()) / "ambl" / "logic"
+# Cases run in two simulator processes at once, so that a 3.5-minute bench takes half the wall time.
+# signoff gives the bench one core in the rows and two in a fault, and never more.
+JOBS = 2
 
 # package first, leaves before their parents
 SOURCES = [
@@ -72,7 +77,14 @@ def run_folder():
     return Path(tempfile.mkdtemp(prefix="logic_", dir=RUNS))
 
 
-def run(folder):
+def shares(names, jobs=JOBS):
+    """The cases dealt in turn to each simulator process, which balances the long training cases."""
+    return [names[k::jobs] for k in range(jobs) if names[k::jobs]]
+
+
+def run(folder, names):
+    """Build once, then run each share of the cases in its own simulator process; the results
+    files, one a share."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -97,18 +109,29 @@ def run(folder):
     except Exception as exc:  # the runner raises on any compiler failure
         raise BenchError(f"build failed ({exc}); see {folder / 'build.log'}") from exc
 
-    results = folder / "results.xml"
-    if results.exists():
-        results.unlink()
-    try:
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=build,
-                    test_dir=folder, results_xml=str(results), seed=1,
-                    log_file=folder / "sim.log")
-    except Exception as exc:
-        # cocotb raises when a test fails too; the results file tells the two apart
-        if not results.is_file():
-            raise BenchError(f"simulation produced no results ({exc}); see {folder / 'sim.log'}")
-    return results
+    def one(k, cases):
+        # a copy of the built runner a share: the runner keeps each run's settings on itself
+        share = folder / f"share{k}"
+        results = share / "results.xml"
+        if results.exists():
+            results.unlink()
+        try:
+            copy.copy(runner).test(
+                test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=share,
+                results_xml=str(results), seed=1, log_file=folder / f"sim{k}.log",
+                test_filter=r"\.(" + "|".join(cases) + ")$")
+        except Exception as exc:
+            # cocotb raises when a test fails too; the results file tells the two apart
+            if not results.is_file():
+                raise BenchError(f"simulation produced no results ({exc}); "
+                                 f"see {folder / f'sim{k}.log'}")
+        return results
+
+    parts = shares(names)
+    if not parts:
+        raise BenchError(f"no cocotb test declared in {TEST_MODULE}.py")
+    with ThreadPoolExecutor(len(parts)) as pool:
+        return list(pool.map(one, range(len(parts)), parts))
 
 
 # A missing tool, a failed build, or results that are missing, garbled or short of the declared
@@ -116,20 +139,20 @@ def run(folder):
 def main():
     folder = run_folder()
     start = time.time()
+    declared = declared_tests(TESTS / f"{TEST_MODULE}.py")
     try:
-        results = run(folder)
-        cases = parse_results(results)
+        cases = [case for results in run(folder, declared) for case in parse_results(results)]
     except BenchError as exc:
         print(f"logic bench: {exc}", file=sys.stderr)
         return 1
 
-    declared = declared_tests(TESTS / f"{TEST_MODULE}.py")
     names = [name for name, _ in cases]
     if sorted(names) != sorted(declared):
         absent = sorted(set(declared) - set(names))
         print(f"logic bench: results do not cover the tests (absent: {absent})", file=sys.stderr)
         return 1
 
+    cases.sort(key=lambda case: declared.index(case[0]))
     for name, passed in cases:
         print(f"{'pass' if passed else 'FAIL'}  {name}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

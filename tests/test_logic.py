@@ -75,3 +75,11 @@ def test_declared_tests_are_read_from_the_module():
     assert len(names) == len(set(names)) >= 20
     assert {"reset_outputs_known", "calibration_comparator_never_flips",
             "delay_walk_relocks_every_code", "timeout_mission"} <= set(names)
+
+
+def test_every_case_runs_once_in_at_most_two_processes():
+    names = logic.declared_tests(ROOT / "tests" / "logic" / "core_tests.py")
+    parts = logic.shares(names)
+    assert 1 <= len(parts) <= 2
+    assert sorted(name for part in parts for name in part) == sorted(names)
+    assert logic.shares(["only"]) == [["only"]]
