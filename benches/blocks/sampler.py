@@ -130,7 +130,8 @@ X1 inp vref ck q qb vdd 0 {subckt}
 
 def resolve_deck(hdr, cells, subckt="sampler"):
     """inp = VCM + sign DV at each edge (SIGNS); d<k>: edge k to q crossing vdd/2 where the sign
-    flips; gl<k>: q's extreme over cycle k where the sign repeats (q must hold its rail)."""
+    flips; gl<k>: q's extreme over cycle k where the sign repeats (q must hold its rail). The run
+    ends where the last cycle's reading would end."""
     pw = [f"0 {{{DAC_LEVEL}{SIGNS[0] * DV:+g}}}"]
     for k in range(1, len(SIGNS)):
         t = T0_PS + k * T_PS - 60
@@ -150,7 +151,7 @@ def resolve_deck(hdr, cells, subckt="sampler"):
 {hdr}
 {cells}
 {stimulus_lines(pw, subckt)}
-.tran 0.25p {T0_PS + (len(SIGNS) + 0.5) * T_PS:g}p
+.tran 0.25p {T0_PS + len(SIGNS) * T_PS:g}p
 .meas tran vddm AVG v(vdd) FROM=0 TO=10p
 {chr(10).join(meas)}
 .end

@@ -360,7 +360,8 @@ def offset_deck(hdr, cells, method="trap", tmax_ps=DRV_TMAX_PS):
     t0, T = SEARCH_T0_PS, T800_PS
     w0, w1 = SEARCH_WINDOW_PS
     edges = search_edges()
-    tend = t0 + (len(edges) + 1) * T
+    # the run stops 10 ps after the last decision is read, half a period after its edge
+    tend = t0 + len(edges) * T + T / 2 + 10
     select, force = [(0.0, 1)], [(0.0, 0)]
     for p, role in edges:
         t = t0 + (p - 1) * T + SEARCH_SETTLE_PS
