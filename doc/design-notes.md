@@ -1665,3 +1665,38 @@ commits named below are in the repository, so both are to be rebuilt from this r
 - Cost: 13.5 to 16.3 CPU minutes a corner on the shared machine.
 - Next: rck's timing in div8 and demux8 against the trim's reach, the chain rerun on the trim
   stage, and the seed pair taken from the 16-seed skew run.
+
+## The lane deck's cost by part
+The lane deck costs 4.27 CPU s a bit at ss (`signoff sim signoff/ambl.toml lane --corner ss`
+inside make wireload on commit bb1a7e3, load 3 to 8) and 5.32 at tt (`python3 benches/lane.py
+--corner tt --jobs 1` on commit c0b0ec0, beside other runs), against the aim of 2.
+`python3 benches/lane_parts.py --corner C` runs the first 2000 ps of the deck at the solver
+trial's fixed codes with one part taken out or replaced by an ideal source (commit 0346315, two
+runs at a time, load 3 to 9). The same deck read 98 and 127 CPU s in two runs, so differences
+under about 10 s are noise; the timepoint counts are exact.
+
+| case | CPU s at tt | timepoints at tt | CPU s at ss | timepoints at ss |
+|---|---|---|---|---|
+| whole deck | 98.3 | 1461 | 97.8 | 1441 |
+| no interposer on dq | 96.7 | 1423 | 99.7 | 1420 |
+| no interposer on the strobe | 99.8 | 1457 | 91.6 | 1447 |
+| ideal spine in place of the strobe path | 93.6 | 1660 | 98.6 | 1653 |
+| ideal pad in place of the transmitter | 59.9 | 1478 | 49.5 | 1473 |
+| no div8 or demux8 | 85.5 | 1459 | 75.2 | 1444 |
+| no vref_dac | 106.8 | 1468 | 84.7 | 1441 |
+
+- Seen: device evaluation takes 83 % of the deck's time and the matrix 12 %. The transmitter
+  holds 40 to 50 % of it (ser2 alone is 704 devices of kit flops clocked every cycle), the
+  receiver's flops 13 to 23 %, and the interposer ladders, 45 % of the equations, cost nothing
+  measurable. Idle blocks still cost their devices: vref_dac's 276 took about 9 s of 100.
+- Tried: a 3 ps largest step (21 % fewer timepoints) kept every decision and dq within 7.7 mV,
+  but moved ck_e and ck_o 2.9 ps later at tt and 2.0 ps at ss; 4 ps moved them 7.8 ps; gear
+  integration gave no fewer timepoints and moved them 5.7 ps; KLU took 2.6 times the CPU. None
+  is equal, so the deck is unchanged. Fewer interposer sections were not tried, since taking
+  the whole ladder out saves nothing.
+- Found: the 2 ps step itself leaves the strobe edges 2.3 ps late at tt and 1.4 ps at ss against
+  a 1 ps run. The block runs take the same step, so the model and the deck agree with each other
+  (instant_error_ps 0.82) and share that error. The solver trial now prints each case's strobe
+  edge shift (clock_shift_ps).
+- Next: the deck's cost is in leaf devices, so halving it needs fewer devices in ser2, the
+  receiver's flops or vref_dac, a design change outside this measurement.
