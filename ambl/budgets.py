@@ -36,6 +36,7 @@ up the same way from the pulse's main cursor. Both are estimates of the model at
 random jitter and noise that ambl.model assumes.
 """
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -260,7 +261,29 @@ def prepare(corner, wd, header, cells_path, cells_text, overrides=None, beh=(), 
                              seeded=at_phase)
     if at_phase:
         worst_seed(blocks)
-    return blocks, trainings(wd, blocks, second, at_phase)
+    runs = trainings(wd, blocks, second, at_phase)
+    for line in cpu_lines(blocks, runs):
+        print(line)
+    detail = {"sampler": blocks["sampler"].get("cpu_by_run_s", {})}
+    (wd / "cpu.json").write_text(json.dumps(dict(cpu_rows(blocks, runs), runs=detail), indent=1))
+    return blocks, runs
+
+
+def cpu_rows(blocks, runs):
+    """The CPU seconds of each block run and each training, by name."""
+    rows = dict(blocks.get("cpu_s", {}))
+    rows.update((f"training {name}", runs[name]["result"].get("cpu_s"))
+                for _, name in TRAINING_NAMES if name in runs)
+    return {name: float(seconds) for name, seconds in rows.items() if seconds is not None}
+
+
+def cpu_lines(blocks, runs):
+    """cpu_rows as comment lines. Runs made at once (--jobs above 1) are counted in each
+    other's figures."""
+    lines = ["* CPU seconds of each run (apart only with --jobs 1)"]
+    for name, seconds in cpu_rows(blocks, runs).items():
+        lines.append(f"*   {name:40s} {seconds:8.1f}")
+    return lines
 
 
 # ---------------------------------------------------------------------------------------------

@@ -79,6 +79,10 @@ PHASE_STEPS = 32                  # aggressor phases over one UI, 2.44 ps apart
 WORD_BITS = 16
 RZQ_OHM = 50.0
 TRIM_CODES = 64
+HISTORY_BITS = 8192               # training's line history, dropped from the front in steps
+HISTORY_DROP = 4096
+WORD_SHIFTS = np.arange(WORD_BITS)
+AGG_PERIOD = 511                  # PRBS9 on the aggressors
 
 
 class Trims(NamedTuple):
@@ -618,9 +622,15 @@ class TrainingLink:
     def __init__(self, blocks, agg_seeds=(0x1FF, 0x0A5), latency_words=3):
         self.link = Link(blocks)
         self.latency = latency_words
-        self.bits = []
+        # The line's history is a fixed array: made anew from a list on every word, it took most
+        # of a training's CPU time.
+        self.bits = np.zeros(HISTORY_BITS + HISTORY_DROP, dtype=np.int8)
+        self.count = 0                      # bits held
         self.base = 0                       # line index of self.bits[0]
-        self.agg = [prbs.prbs9_bits(511, seed) for seed in agg_seeds]
+        self.agg = [prbs.prbs9_bits(AGG_PERIOD, seed) for seed in agg_seeds]
+        # each aggressor's edges: bit k less bit k - 1, over the stream's period
+        self.agg_edges = [(a.astype(np.int8) - np.roll(a, 1).astype(np.int8)) for a in self.agg]
+        self.thresholds = {}
         self.last = {"e": 0, "o": 0}
         self.plans = {}
         phase = blocks.get("agg_phase_ps")
@@ -657,20 +667,20 @@ class TrainingLink:
 
     def word(self, tx_word, dly_code, vref_code, cko_code=NOMINAL.cko):
         trims = Trims(check_trim(cko_code))
-        for k in range(WORD_BITS):
-            self.bits.append((int(tx_word) >> k) & 1)
+        self.bits[self.count:self.count + WORD_BITS] = (int(tx_word) >> WORD_SHIFTS) & 1
+        self.count += WORD_BITS
         shifts, q, tables = self._plan(int(dly_code), trims.cko)
-        r = (self.base + len(self.bits)) // WORD_BITS - 1
+        r = (self.base + self.count) // WORD_BITS - 1
         start = WORD_BITS * (r - self.latency)
         if start - int(shifts.max()) - N_POST - 1 < self.base:
             return 0
         lk = self.link
         line = start + np.arange(WORD_BITS) - shifts                # sampled line bit of each
         m = line[:, None] - q[None, :]                               # bit m at column q
-        hist = np.asarray(self.bits, dtype=np.int8)
-        b = hist[m - self.base]
-        before = hist[m - 1 - self.base]
-        v = lk.v_low + (lk.v_high - lk.v_low) * hist[m[:, -1] - 1 - self.base]
+        held = m - self.base
+        b = self.bits[held]
+        before = self.bits[held - 1]
+        v = lk.v_low + (lk.v_high - lk.v_low) * self.bits[held[:, -1] - 1]
         v = v + np.sum(np.where(b > before, tables["rise"], 0.0)
                        - np.where(b < before, tables["fall"], 0.0), axis=1)
         # pairs of edges a UI apart: an edge at bit m (column q) and at m + 1 (column q - 1)
@@ -678,22 +688,29 @@ class TrainingLink:
         pair = np.zeros_like(edge)
         pair[:, 1:] = edge[:, 1:] & edge[:, :-1]
         v = v + np.sum(np.where(pair, np.where(b == 1, tables["one"], tables["zero"]), 0.0), axis=1)
-        for name, stream in zip(sorted(lk.crosstalk), self.agg):
-            a = stream[m % len(stream)].astype(np.int8)
-            a_before = stream[(m - 1) % len(stream)].astype(np.int8)
-            v = v + np.sum((a - a_before) * tables[name], axis=1)
-        vref = vref_volts(int(vref_code), lk.vdd)
-        th = {name: lk.threshold(name, vref) for name in ("e", "o")}
+        period = m % AGG_PERIOD
+        for name, edges in zip(sorted(lk.crosstalk), self.agg_edges):
+            v = v + np.sum(edges[period] * tables[name], axis=1)
+        th = self._thresholds(int(vref_code))
         word = 0
-        for j in range(WORD_BITS):
+        for j, level in enumerate(v.tolist()):
             name = "e" if j % 2 else "o"
             trip = th[name] + (-0.5 if self.last[name] else 0.5) * lk.hysteresis
-            self.last[name] = int(v[j] > trip)
+            self.last[name] = int(level > trip)
             word |= self.last[name] << j
-        if len(self.bits) > 8192:
-            del self.bits[:4096]
-            self.base += 4096
+        if self.count > HISTORY_BITS:
+            kept = self.count - HISTORY_DROP
+            self.bits[:kept] = self.bits[HISTORY_DROP:self.count]
+            self.count = kept
+            self.base += HISTORY_DROP
         return word
+
+    def _thresholds(self, vref_code):
+        if vref_code not in self.thresholds:
+            vref = vref_volts(vref_code, self.link.vdd)
+            self.thresholds[vref_code] = {name: self.link.threshold(name, vref)
+                                          for name in ("e", "o")}
+        return self.thresholds[vref_code]
 
 
 def save_replica(path, vdd, hysteresis_mv, z_pu, z_pd):

@@ -645,21 +645,28 @@ def read_strobe(t, cke, cko, rck, vdd, t_rn):
 
 def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step, calibrate,
                sampler_figures, boost=BOOST_SEGMENTS, jobs=3, bdly=BOOST_DELAY, seeded=True):
-    """Every block run of the corner: the sampler, the strobe shape and ck_o's trim tables beside
-    the driver's chain (unit conductances, calibration on them, the transmit run at the
+    """Every block run of the corner: ck_o's trim tables, then the sampler and the strobe shape
+    beside the driver's chain (unit conductances, calibration on them, the transmit run at the
     calibrated counts), then the strobe run. calibrate(z_pu, z_pd, sampler) returns the logic's
     codes; sampler_figures(wd) the sampler's. ck_o's trim table is taken as drawn and, when
     seeded, under the draws of the dly bench's worst seed. Returns a dict of everything the link
-    model and the lane take.
+    model and the lane take, with the CPU seconds of each block run in cpu_s.
     """
     from . import strobe
     wd = pathlib.Path(wd)
     vdd = float(re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M).group(1))
     cpu, out = {}, {}
 
+    def timed(name, run, *args, **kwargs):
+        start = child_cpu_s()
+        try:
+            return run(*args, **kwargs)
+        finally:
+            cpu[name] = child_cpu_s() - start
+
     def tx_chain(f_smp):
-        _, z_pu, z_pd = drvcodes.unit_table(corner, wd / "drvcodes")
-        cal = calibrate(z_pu, z_pd, f_smp.result())
+        _, z_pu, z_pd = timed("driver units", drvcodes.unit_table, corner, wd / "drvcodes")
+        cal = timed("calibration", calibrate, z_pu, z_pd, f_smp.result())
         codes = {"n_pu": int(cal["pu_code"]) + 1, "n_pd": int(cal["pd_code"]) + 1,
                  "bst": int(boost), "bdly": tuple(bdly), "vdd": vdd}
         for half in ("n_pu", "n_pd"):
@@ -667,34 +674,37 @@ def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step,
                 raise LaneError(f"calibrated count {half} = {codes[half]} is outside 4..60 (DR7)")
         over, n_groups = collapsed_driver(wd, codes, overrides)
         parents = parent_lines(over)
-        tx = transmit_run(wd / "txrun", header, cells_path, parents, codes, vdd, step)
+        tx = timed("transmit run", transmit_run, wd / "txrun", header, cells_path, parents, codes,
+                   vdd, step)
         out.update(z_pu=z_pu, z_pd=z_pd, cal=cal, codes=codes, n_groups=n_groups,
                    parents=parents, tx=tx)
 
-    start = child_cpu_s()
+    # ck_o's trim tables stand first and alone. A strb_buf whose ck_o cannot follow the trim
+    # stops the bench here, before the long runs are spent.
+    seed_name = f"ck_o trim table, seed {WORST_DLY_SEED[corner]}"
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        f_smp = pool.submit(sampler_figures, wd / "sampler")
-        f_shape = pool.submit(strobe_shape, corner, wd / "strobe", cells_text, beh)
-        f_tx = pool.submit(tx_chain, f_smp)
-        f_cko = pool.submit(strobe.cko_trim_table, corner, wd / "cko", netlist_text=cells_text,
-                            tmax_ps=CKO_TMAX_PS)
-        f_seed = seeded and pool.submit(strobe.cko_trim_table, corner, wd / "cko_seed",
-                                        netlist_text=cells_text, seed=WORST_DLY_SEED[corner],
-                                        tmax_ps=CKO_TMAX_PS)
-        d_shape, d0 = f_shape.result()
-        f_tx.result()
-        smp = f_smp.result()
+        f_cko = pool.submit(timed, "ck_o trim table", strobe.cko_trim_table, corner, wd / "cko",
+                            netlist_text=cells_text, tmax_ps=CKO_TMAX_PS)
+        f_seed = seeded and pool.submit(timed, seed_name, strobe.cko_trim_table, corner,
+                                        wd / "cko_seed", netlist_text=cells_text,
+                                        seed=WORST_DLY_SEED[corner], tmax_ps=CKO_TMAX_PS)
         cko = trim_table(f_cko.result(), "cko_trim_ps")
         seed = f_seed and dict(trim_table(f_seed.result(), "cko_trim_ps"),
                                seed=WORST_DLY_SEED[corner])
-    cpu["parallel"] = child_cpu_s() - start
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        f_smp = pool.submit(timed, "sampler", sampler_figures, wd / "sampler")
+        f_shape = pool.submit(timed, "strobe shape", strobe_shape, corner, wd / "strobe",
+                              cells_text, beh)
+        f_tx = pool.submit(tx_chain, f_smp)
+        d_shape, d0 = f_shape.result()
+        f_tx.result()
+        smp = f_smp.result()
 
     # ck_e at code 0 predicted from the unloaded shape run (DQS pins to ck_e) and the source
-    start = child_cpu_s()
     guess = (txclk.t6_ps(0, T0_PS) + d0 + CHAN_DQS_GUESS_PS) % T6_PS
-    ck = strobe_run(wd / "stbrun", header, cells_path, out["parents"], out["codes"], vdd, step,
-                    guess)
-    cpu["stbrun"] = child_cpu_s() - start
+    ck = timed("strobe run", strobe_run, wd / "stbrun", header, cells_path, out["parents"],
+               out["codes"], vdd, step, guess)
     out.update(corner=corner, vdd=vdd, strobe=dict(ck, **cko), strobe_seed=seed or None,
                dly_ps=d_shape, dly0_unloaded_ps=d0, sampler=smp, cpu_s=cpu)
     return out

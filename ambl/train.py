@@ -159,12 +159,12 @@ class Link:
     # link object calls
     async def _receive(self):
         dut = self.dut
+        rck, rx_word = dut.rck_i, dut.rx_word_i
+        codes = (dut.tx_word_o, dut.dly_code_o, dut.vref_code_o, dut.cko_trim_o)
         try:
             while True:
-                await RisingEdge(dut.rck_i)
-                dut.rx_word_i.value = _word(self.link.word(
-                    int(dut.tx_word_o.value), int(dut.dly_code_o.value),
-                    int(dut.vref_code_o.value), int(dut.cko_trim_o.value)))
+                await RisingEdge(rck)
+                rx_word.value = _word(self.link.word(*(int(h.value) for h in codes)))
         except Exception as exc:
             self._fail(exc)
 
