@@ -130,3 +130,32 @@ def test_subckts_takes_the_named_cells_only():
     assert "R2" in got and "R3" in got and "R1" not in got
     with pytest.raises(sims.LaneError):
         sims.subckts(text, ("c",))
+
+
+# ---- order of the block runs ----------------------------------------------------------------
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_a_failed_trim_table_stops_the_block_runs_before_the_long_ones(tmp_path, monkeypatch,
+                                                                         jobs):
+    from ambl import strobe
+    started = []
+
+    def trim_table(corner, workdir, seed=None, **kw):
+        started.append(("trim", seed))
+        raise strobe.StrobeError("trim code 48: no crossing within half a period")
+
+    def long_run(name):
+        def run(*args, **kwargs):
+            started.append(name)
+            raise AssertionError(f"{name} ran after the trim table failed")
+        return run
+
+    monkeypatch.setattr(strobe, "cko_trim_table", trim_table)
+    monkeypatch.setattr(sims, "strobe_shape", long_run("shape"))
+    monkeypatch.setattr(sims.drvcodes, "unit_table", long_run("units"))
+    header = ".param vdd=0.665\n"
+    with pytest.raises(strobe.StrobeError):
+        sims.run_blocks("ss", tmp_path, header, tmp_path / "cells.sp", "", {}, (), {},
+                        long_run("calibration"), long_run("sampler"), jobs=jobs)
+    assert len(started) == 2
+    assert set(started) == {("trim", None), ("trim", sims.WORST_DLY_SEED["ss"])}
