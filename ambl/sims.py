@@ -645,9 +645,9 @@ def read_strobe(t, cke, cko, rck, vdd, t_rn):
 
 def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step, calibrate,
                sampler_figures, boost=BOOST_SEGMENTS, jobs=3, bdly=BOOST_DELAY, seeded=True):
-    """Every block run of the corner: ck_o's trim tables, then the sampler and the strobe shape
-    beside the driver's chain (unit conductances, calibration on them, the transmit run at the
-    calibrated counts), then the strobe run. calibrate(z_pu, z_pd, sampler) returns the logic's
+    """Every block run of the corner: ck_o's trim tables, then the sampler, the strobe shape and
+    the strobe run beside the driver's chain (unit conductances, calibration on them, the
+    transmit run at the calibrated counts). calibrate(z_pu, z_pd, sampler) returns the logic's
     codes; sampler_figures(wd) the sampler's. ck_o's trim table is taken as drawn and, when
     seeded, under the draws of the dly bench's worst seed. Returns a dict of everything the link
     model and the lane take, with the CPU seconds of each block run in cpu_s.
@@ -692,19 +692,26 @@ def run_blocks(corner, wd, header, cells_path, cells_text, overrides, beh, step,
         seed = f_seed and dict(trim_table(f_seed.result(), "cko_trim_ps"),
                                seed=WORST_DLY_SEED[corner])
 
+    def strobe_chain(f_shape):
+        _, d0 = f_shape.result()
+        # ck_e at code 0 predicted from the unloaded shape run (DQS pins to ck_e) and the source
+        guess = (txclk.t6_ps(0, T0_PS) + d0 + CHAN_DQS_GUESS_PS) % T6_PS
+        # slice_rx holds neither drv nor zq_replica, so the strobe run takes the plain parents
+        # and need not wait for the calibrated driver
+        return timed("strobe run", strobe_run, wd / "stbrun", header, cells_path,
+                     parent_lines(overrides), {"vdd": vdd}, vdd, step, guess)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         f_smp = pool.submit(timed, "sampler", sampler_figures, wd / "sampler")
         f_shape = pool.submit(timed, "strobe shape", strobe_shape, corner, wd / "strobe",
                               cells_text, beh)
         f_tx = pool.submit(tx_chain, f_smp)
+        f_ck = pool.submit(strobe_chain, f_shape)
         d_shape, d0 = f_shape.result()
         f_tx.result()
         smp = f_smp.result()
+        ck = f_ck.result()
 
-    # ck_e at code 0 predicted from the unloaded shape run (DQS pins to ck_e) and the source
-    guess = (txclk.t6_ps(0, T0_PS) + d0 + CHAN_DQS_GUESS_PS) % T6_PS
-    ck = timed("strobe run", strobe_run, wd / "stbrun", header, cells_path, out["parents"],
-               out["codes"], vdd, step, guess)
     out.update(corner=corner, vdd=vdd, strobe=dict(ck, **cko), strobe_seed=seed or None,
                dly_ps=d_shape, dly0_unloaded_ps=d0, sampler=smp, cpu_s=cpu)
     return out
