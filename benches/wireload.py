@@ -22,24 +22,24 @@ from ambl import corners  # noqa: E402
 BENCHES = ("lane", "model", "zq", "dly", "sampler")
 LOADS = (1.0, 2.0)
 
-# label, bench, printed name, unit, where the figure comes from
+# label, bench, printed name, unit, where the figure comes from, the worse of several values
 FIGURES = (
-    ("lane errors", "lane", "errors", "bits", "schematic"),
-    ("lane bits compared", "lane", "bits_compared", "bits", "schematic"),
-    ("eye height at the sampling instant", "lane", "eye_height_mv", "mV", "schematic"),
-    ("eye width", "lane", "eye_width_ui", "UI", "schematic"),
-    ("energy", "lane", "energy_pj_bit", "pJ/bit", "schematic"),
-    ("lane deck cost", "lane", "cpu_s_bit", "CPU s/bit", "schematic"),
-    ("timing margin at 1e-12", "model", "margin_ui", "UI", "model"),
-    ("training time", "model", "train_us", "us", "model and the logic's RTL"),
-    ("driver at the pad, high", "drv", "cpad_high_ff", "fF", "schematic"),
-    ("driver at the pad, low", "drv", "cpad_low_ff", "fF", "schematic"),
-    ("return loss", "zq", "rl_db", "dB", "schematic"),
-    ("strobe delay range", "dly", "range_ps", "ps", "schematic"),
-    ("strobe largest step", "dly", "step_max_ps", "ps", "schematic"),
-    ("ck_o trim, largest step", "dly", "cko_step_max_ps", "ps", "schematic"),
-    ("ck_o high phase, shortest", "dly", "cko_high_min_ps", "ps", "schematic"),
-    ("sampler resolve, 20 mV", "sampler", "resolve_ps", "ps", "schematic"),
+    ("lane errors", "lane", "errors", "bits", "schematic", max),
+    ("lane bits compared", "lane", "bits_compared", "bits", "schematic", min),
+    ("eye height at the sampling instant", "lane", "eye_height_mv", "mV", "schematic", min),
+    ("eye width", "lane", "eye_width_ui", "UI", "schematic", min),
+    ("energy", "lane", "energy_pj_bit", "pJ/bit", "schematic", max),
+    ("lane deck cost", "lane", "cpu_s_bit", "CPU s/bit", "schematic", max),
+    ("timing margin at 1e-12", "model", "margin_ui", "UI", "model", min),
+    ("training time", "model", "train_us", "us", "model and the logic's RTL", max),
+    ("driver at the pad, high", "drv", "cpad_high_ff", "fF", "schematic", max),
+    ("driver at the pad, low", "drv", "cpad_low_ff", "fF", "schematic", max),
+    ("return loss", "zq", "rl_db", "dB", "schematic", min),
+    ("strobe delay range, every seed", "dly", "range_ps", "ps", "schematic", min),
+    ("strobe largest step, every seed", "dly", "step_max_ps", "ps", "schematic", max),
+    ("ck_o trim, largest step", "dly", "cko_step_max_ps", "ps", "schematic", max),
+    ("ck_o high phase, shortest", "dly", "cko_high_min_ps", "ps", "schematic", min),
+    ("sampler resolve, 20 mV", "sampler", "resolve_ps", "ps", "schematic", max),
 )
 
 # figures the table asks for whose bench is not in this tree: label, pending key
@@ -72,13 +72,14 @@ def failures(text):
 
 
 def parse_printed(text):
-    """A bench's own 'name = value' lines."""
+    """A bench's own 'name = value' lines: {name: [values in the order printed]}."""
     out = {}
     for m in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.M):
         try:
-            out[m.group(1)] = float(m.group(2))
+            value = float(m.group(2))
         except ValueError:
-            pass
+            continue
+        out.setdefault(m.group(1), []).append(value)
     return out
 
 
@@ -96,8 +97,9 @@ def table(figures, corner, runs):
     lines = [f"| figure at {corner} | wlf = 1 | wlf = 2 | change | unit | from | run |",
              "|---|---|---|---|---|---|---|"]
     missing = 0
-    for label, bench, name, unit, source in FIGURES:
+    for label, bench, name, unit, source, worse in FIGURES:
         vals = [figures.get((bench, w), {}).get(name) for w in LOADS]
+        vals = [worse(v) if v else None for v in vals]
         cells = []
         for v in vals:
             if v is None or not math.isfinite(v):

@@ -33,8 +33,8 @@ def saved_runs(tmp_path):
 
 def test_figures_come_from_each_run_log_by_bench_and_load(tmp_path):
     got = saved_runs(tmp_path)
-    assert got[("lane", 2.0)]["eye_height_mv"] == 280.0
-    assert got[("model", 1.0)]["margin_ui"] == 0.2525
+    assert got[("lane", 2.0)]["eye_height_mv"] == [280.0]
+    assert got[("model", 1.0)]["margin_ui"] == [0.2525]
     assert "first_train_error" not in got[("model", 1.0)]
     assert got[("zq", 1.0)] == {}
 
@@ -48,8 +48,8 @@ def test_pad_capacitance_takes_both_loads_from_one_run():
     printed = wireload.parse_printed("cpad_high_ff = 135.0\ncpad_low_ff = 113.3\n"
                                      "cpad_high_ff_wlf2 = 155.7\ncpad_low_ff_wlf2 = 134.0\n")
     got = wireload.drv_figures(printed)
-    assert got[("drv", 1.0)] == {"cpad_high_ff": 135.0, "cpad_low_ff": 113.3}
-    assert got[("drv", 2.0)] == {"cpad_high_ff": 155.7, "cpad_low_ff": 134.0}
+    assert got[("drv", 1.0)] == {"cpad_high_ff": [135.0], "cpad_low_ff": [113.3]}
+    assert got[("drv", 2.0)] == {"cpad_high_ff": [155.7], "cpad_low_ff": [134.0]}
 
 
 def test_a_figure_not_printed_is_none_and_counted(tmp_path):
@@ -63,3 +63,11 @@ def test_a_figure_not_printed_is_none_and_counted(tmp_path):
     # every figure of the table but the lane's six and the model's two at wlf = 1
     assert missing == 2 * len(wireload.FIGURES) - 6 * 2 - 2
     assert any("pending row rxchain" in line for line in lines)
+
+
+def test_a_figure_printed_for_each_seed_takes_its_worse_value():
+    figures = {("dly", 1.0): wireload.parse_printed("range_ps = 293.4\nstep_max_ps = 2.6\n"
+                                                    "range_ps = 288.1\nstep_max_ps = 2.7\n")}
+    lines, _ = wireload.table(figures, "ss", {b: "run" for b in wireload.BENCHES + ("drv",)})
+    assert any(line.startswith("| strobe delay range, every seed | 288.1 |") for line in lines)
+    assert any(line.startswith("| strobe largest step, every seed | 2.7 |") for line in lines)

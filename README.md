@@ -114,10 +114,62 @@ margin at ss would read 0.2150 UI. The calibration codes at ss_cold moved from 5
 with the 64 draws' hysteresis, and the lane table above was made before that. A second training
 with the worst dly seed's skew and the extreme offset pair runs on request (`--second-training`)
 and is not counted (pending row model_second_training). The margin at doubled wire load is make
-wireload's, not built yet; in CI of commit 3dc577b the model bench stopped in ck_o's trim table
-at ss and ss_cold at wlf = 2 (doc/design-notes.md, "strb_buf's trim stops the strobe at doubled
-wire loads").
+wireload's, given below.
 `make budget CORNER=ss` prints the timing and voltage budgets behind the margin.
+
+Every wire load doubled (wlf = 2) is this kit's layout step, since nothing analog is drawn.
+`make wireload CORNER=C` (benches/wireload.py) runs the sign-off benches lane, model, zq, dly and
+sampler through `signoff sim signoff/ambl.toml ... --corner C --at wlf=1,2` and the driver's pad
+capacitance through `python3 benches/blocks/drv.py --corner C cpad`, and prints each figure at
+both loads. The tables below come from runs by hand at ss (commit bb1a7e3) and ss_cold (commit
+e1d9a0b), three cores each beside other runs. A figure given as none was not printed, because its
+bench stopped at wlf = 2: at ss the dly bench stopped at the spine tap ("node 3 of input edge 3:
+no crossing within half a period") and the lane and model benches at strb_buf's output, and at
+ss_cold all three stopped in ck_o's trim at code 63. So the strobe does not yet survive doubled
+wire loads, and the lane rows, timing_margin and the dly rows are unmet there (doc/design-notes.md,
+"The strobe at doubled wire load"). The margin at wlf = 2 is a stretch figure and gates nothing.
+
+| figure at ss | wlf = 1 | wlf = 2 | change | unit | from | run |
+|---|---|---|---|---|---|---|
+| lane errors | 0 | none | none | bits | schematic | signoff sim, bb1a7e3 |
+| lane bits compared | 272 | none | none | bits | schematic | signoff sim, bb1a7e3 |
+| eye height at the sampling instant | 291.3 | none | none | mV | schematic | signoff sim, bb1a7e3 |
+| eye width | 0.6454 | none | none | UI | schematic | signoff sim, bb1a7e3 |
+| energy | 0.1879 | none | none | pJ/bit | schematic | signoff sim, bb1a7e3 |
+| lane deck cost | 4.274 | none | none | CPU s/bit | schematic | signoff sim, bb1a7e3 |
+| timing margin at 1e-12 | 0.2525 | none | none | UI | model | signoff sim, bb1a7e3 |
+| training time | 36.09 | none | none | us | model and the logic's RTL | signoff sim, bb1a7e3 |
+| driver at the pad, high | 135 | 155.7 | +20.66 | fF | schematic | drv bench, bb1a7e3 |
+| driver at the pad, low | 113.3 | 134 | +20.73 | fF | schematic | drv bench, bb1a7e3 |
+| return loss | 9.691 | 9.313 | -0.3788 | dB | schematic | signoff sim, bb1a7e3 |
+| strobe delay range, every seed | 288.1 | none | none | ps | schematic | signoff sim, bb1a7e3 |
+| strobe largest step, every seed | 2.723 | none | none | ps | schematic | signoff sim, bb1a7e3 |
+| ck_o trim, largest step | 1.651 | none | none | ps | schematic | signoff sim, bb1a7e3 |
+| ck_o high phase, shortest | 62.33 | none | none | ps | schematic | signoff sim, bb1a7e3 |
+| sampler resolve, 20 mV | 36.95 | 46.95 | +9.993 | ps | schematic | signoff sim, bb1a7e3 |
+| each clock's low and high levels | not built | not built | none | | | pending row dly_clock_levels |
+| receive chain setup and hold slack | not built | not built | none | | | pending row rxchain |
+
+| figure at ss_cold | wlf = 1 | wlf = 2 | change | unit | from | run |
+|---|---|---|---|---|---|---|
+| lane errors | 0 | none | none | bits | schematic | signoff sim, e1d9a0b |
+| lane bits compared | 272 | none | none | bits | schematic | signoff sim, e1d9a0b |
+| eye height at the sampling instant | 295.6 | none | none | mV | schematic | signoff sim, e1d9a0b |
+| eye width | 0.6613 | none | none | UI | schematic | signoff sim, e1d9a0b |
+| energy | 0.1823 | none | none | pJ/bit | schematic | signoff sim, e1d9a0b |
+| lane deck cost | 4.504 | none | none | CPU s/bit | schematic | signoff sim, e1d9a0b |
+| timing margin at 1e-12 | 0.2865 | none | none | UI | model | signoff sim, e1d9a0b |
+| training time | 35.55 | none | none | us | model and the logic's RTL | signoff sim, e1d9a0b |
+| driver at the pad, high | 139.5 | 160.6 | +21.09 | fF | schematic | drv bench, e1d9a0b |
+| driver at the pad, low | 115.8 | 136.8 | +21.03 | fF | schematic | drv bench, e1d9a0b |
+| return loss | 9.596 | 9.223 | -0.3727 | dB | schematic | signoff sim, e1d9a0b |
+| strobe delay range, every seed | 275.5 | none | none | ps | schematic | signoff sim, e1d9a0b |
+| strobe largest step, every seed | 2.828 | none | none | ps | schematic | signoff sim, e1d9a0b |
+| ck_o trim, largest step | 1.308 | none | none | ps | schematic | signoff sim, e1d9a0b |
+| ck_o high phase, shortest | 64.78 | none | none | ps | schematic | signoff sim, e1d9a0b |
+| sampler resolve, 20 mV | 38.52 | 48.9 | +10.37 | ps | schematic | signoff sim, e1d9a0b |
+| each clock's low and high levels | not built | not built | none | | | pending row dly_clock_levels |
+| receive chain setup and hold slack | not built | not built | none | | | pending row rxchain |
 
 The block figures follow. They come from the schematic unless the column "from" says
 otherwise, and "calculated" marks a closed form.
@@ -191,7 +243,7 @@ The corners are tt, ss, ss_cold, ff and ff_hot, read from signoff/ambl.limits.to
 corner is an error that lists them. Other targets are `make channel CORNER=tt` (the interposer
 bench), `make tx CORNER=ss` (the transmit chain's edge spread and lone-bit widths at dq, beside an
 ideal 50 ohm source), `make ser2` (resynthesise rtl/ser2.sv and regenerate spice/gen/ser2.sp) and `make sizing`
-(regenerate the tables). `make wireload` is not built yet and says so. `make lane`, `make budget`,
+(regenerate the tables). `make wireload CORNER=ss` (ss when no corner is given) prints every margin at wlf = 1 and 2, a sweep of about an hour on three cores outside CI. `make lane`, `make budget`,
 `make train` and `make test` install the Python packages of requirements.txt first where one is
 missing. `ambl.budget(corner="ss", boost=3)` returns what `make budget` prints, as tables.
 

@@ -1700,3 +1700,18 @@ under about 10 s are noise; the timepoint counts are exact.
   edge shift (clock_shift_ps).
 - Next: the deck's cost is in leaf devices, so halving it needs fewer devices in ser2, the
   receiver's flops or vref_dac, a design change outside this measurement.
+
+## The strobe at doubled wire load
+- Seen: `python3 benches/wireload.py --corner ss` (commit bb1a7e3) and `--corner ss_cold`
+  (commit e1d9a0b), by hand on three cores beside other runs. At ss the dly bench at wlf = 2
+  stopped under seed 2101 with "node 3 of input edge 3: no crossing within half a period after
+  901.7 ps", the spine tap, before strb_buf; the lane and model benches stopped at "strb_buf
+  output of input edge 3". At ss_cold all three stopped in ck_o's trim with "trim code 63: no
+  crossing within half a period". The zq bench held (49.07 to 50.43 ohm, return loss 9.31 and
+  9.22 dB), the pad grew by 20.7 and 21.1 fF (155.7 and 160.6 fF high, inside 170), and the
+  sampler resolved in 46.95 and 48.90 ps against 60.
+- Cause: not isolated. The spine carries 400 um of route at 0.2 fF/um to 16 slices, 160 fF at
+  wlf = 2 before the strb_buf inputs, and strb_buf's trim loads are mostly wire, as the earlier
+  note "strb_buf's trim stops the strobe at doubled wire loads" found.
+- Fix: not made. The trim stage of its own (section "ck_o trim, attempt 3") stopped at the same
+  spine tap at wlf = 2, so spine_drv must be sized against the doubled spine as well.
