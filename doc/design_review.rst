@@ -569,8 +569,11 @@ the pending rows named.
        2.5 to 3.6 ps.
      - high
      - As R22, every trimmed node settling within a quarter period at wlf = 2. The dly bench at
-       wlf = 2 at ss stopped at the spine tap, cause not found (pending ``strb_buf_trim_stage``).
-     - Design notes, "ck_o trim, attempt 3, and the receive chain on the strobe path".
+       wlf = 2 at ss stopped at the spine tap, cause not found (pending ``strb_buf_trim_stage``),
+       and make wireload found the same stop on this tree's strb_buf (pending
+       ``wireload_strobe``).
+     - Design notes, "ck_o trim, attempt 3, and the receive chain on the strobe path" and "The
+       strobe at doubled wire load".
    * - R24
      - No bench runs the samplers and demuxes on the clocks of the trimmed strb_buf.
      - high
@@ -637,8 +640,12 @@ the pending rows named.
      - CI's budget is one figure from a busy machine, with no room for the flow.
      - medium
      - The wire-load work: CI within 75 minutes on a quiet machine. pytest runs in eight
-       processes and the model bench at the specified wire load only.
-     - doc/ci-budget.md.
+       processes, tests that share a module fixture on one worker, the logic bench's cases in two
+       processes, ck_o's trim tables first in the block runs, and the model bench at the
+       specified wire load only. CI of commit ddc7824 took 41.3 minutes and about 260 CPU
+       minutes on a quiet machine; the lane deck's cost was measured part by part and not cut.
+     - doc/ci-budget.md, sections 1 and 2; design notes, "The lane deck's cost by part";
+       ``tests/test_logic.py::test_every_case_runs_once_in_at_most_two_processes``.
    * - R34
      - Records claim more than was done.
      - medium

@@ -56,7 +56,7 @@ Mismatch (10 mV threshold sigma a transistor, ambl/mismatch.py) is applied in th
 sampler-offset runs only, over named fixed seeds; the lane runs without it.
 
 The transistor lane at each corner is given first, from the schematic. The figures come from CI's
-run of commit 3dc577b, whose sign-off bench lane makes the same run as `make lane CORNER=C` (equal
+run of commit ddc7824, whose sign-off bench lane makes the same run as `make lane CORNER=C` (equal
 to `python3 benches/lane.py --corner C`). A short run proves no low error rate: the bit counts
 below are all that was simulated. Each run is made with the collapsed driver, a 2 ps largest
 step and 17 words sent. The driver, delay, ck_o trim and vref codes and the word's bit shift are
@@ -69,25 +69,26 @@ difference from the lane (row model_agreement).
 
 | corner | bits sent / compared | errors | eye height at the sampling instant (weighted over the window) | eye width | energy | CPU s a bit (deck) | CPU min (whole bench) | codes from the logic: pu/pd, delay, ck_o trim, vref, shift | model's difference |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 272 / 272 | 0 | 393.3 mV (394.2) | 0.764 UI | 0.201 pJ/bit | 9.01 | 57.8 | 42/42, 94, 24, 31, 2 | 3.2 % |
-| ss | 272 / 272 | 0 | 291.3 mV (288.0) | 0.645 UI | 0.188 pJ/bit | 8.39 | 54.5 | 52/52, 32, 27, 31, 4 | 5.6 % |
-| ss_cold | 272 / 272 | 0 | 283.6 mV (277.7) | 0.613 UI | 0.181 pJ/bit | 9.43 | 60.6 | 51/50, 18, 26, 30, 3 | 6.3 % |
-| ff | 272 / 272 | 0 | 509.9 mV (506.4) | 0.834 UI | 0.221 pJ/bit | 9.24 | 60.4 | 34/34, 29, 15, 31, 3 | 2.3 % |
-| ff_hot | 272 / 272 | 0 | 492.0 mV (490.2) | 0.824 UI | 0.229 pJ/bit | 9.16 | 58.0 | 34/34, 82, 21, 31, 2 | 1.9 % |
+| tt | 272 / 272 | 0 | 393.3 mV (394.2) | 0.764 UI | 0.201 pJ/bit | 4.36 | 25.4 | 42/42, 94, 24, 31, 2 | 3.2 % |
+| ss | 272 / 272 | 0 | 291.3 mV (288.0) | 0.645 UI | 0.188 pJ/bit | 4.05 | 23.9 | 52/52, 32, 27, 31, 4 | 5.6 % |
+| ss_cold | 272 / 272 | 0 | 295.6 mV (290.0) | 0.661 UI | 0.182 pJ/bit | 4.26 | 25.3 | 52/51, 18, 22, 32, 3 | 6.0 % |
+| ff | 272 / 272 | 0 | 509.9 mV (506.4) | 0.834 UI | 0.221 pJ/bit | 4.56 | 27.3 | 34/34, 29, 15, 31, 3 | 2.3 % |
+| ff_hot | 272 / 272 | 0 | 492.0 mV (490.2) | 0.824 UI | 0.229 pJ/bit | 4.37 | 25.3 | 34/34, 82, 21, 31, 2 | 1.9 % |
 
 The limits are 0 errors in at least 254 bits at every corner, an eye of at least 180 mV and
 0.5 UI at ss and ss_cold, at most 0.8 pJ/bit at tt (0.5 stretch) and the model's eye within 20 %
 of the lane's at every corner. The budget is 10 CPU s a bit at tt and 60 CPU minutes for the
-whole bench at any corner. In this run, with every core of the machine busy, ss_cold and ff
-took 60.6 and 60.4 CPU minutes. Both aggressors switch (PRBS9) in every run. The boost is 3
-segments at one unit of delay (ambl/sims.py). Against the run of commit 51dd67f, before the
-receiver's trims, the eye at ss grew from 271.2 to 291.3 mV and its width went from 0.661 to
-0.645 UI, ss_cold's from 0.645 to 0.613 UI, and strb_buf's trim raised the energy at tt from
-0.193 to 0.201 pJ/bit.
+whole bench at any corner. In this run the deck took 4.05 to 4.56 CPU s a bit and the whole
+bench 23.9 to 27.3 CPU minutes, against the aim of 2 CPU s a bit; doc/ci-budget.md gives the
+machine's load. Both aggressors switch (PRBS9) in every run. The boost is 3 segments at one unit
+of delay (ambl/sims.py). Against CI's run of commit 3dc577b only ss_cold moved, because its
+calibration codes went from 51 / 50 to 52 / 51 with the 64 offset draws' hysteresis: its eye grew
+from 283.6 to 295.6 mV and its width from 0.613 to 0.661 UI.
 
-The link model and training at each corner follow, from the model bench run by hand on commit
-f0c5539 (`python3 benches/lane.py --corner C --stop-before-deck --jobs 1`, wlf = 1, on a shared
-machine; doc/notes/model.md, section 4). The margins come from the model, and the codes and
+The link model and training at each corner follow, from the sign-off bench model in CI's run of
+commit ddc7824 (`python3 benches/lane.py --corner C --stop-before-deck`, wlf = 1), which printed
+the same codes, phases, margins, training times and offset sigmas as the runs by hand on commit
+f0c5539 (doc/notes/model.md, section 4). The margins come from the model, and the codes and
 training time from the logic's RTL trained against it. The bench makes the block runs of the
 corner, builds the model from them, and runs calibration and eye training of the real logic in
 cocotb against it, without mismatch, first with the aggressors at the lane's phase. It then finds
@@ -106,7 +107,7 @@ worse sign. The codes are delay, vref and ck_o's trim.
 | ff | 29, 31, 15 | 0.5215 UI at 43.72 ps | 9.77 ps | 29, 31, 20 | 0.4984 UI | 38.12 / 35.32 us | 12.61 mV |
 | ff_hot | 82, 31, 21 | 0.5114 UI at 50.24 ps | 68.36 ps | 80, 31, 24 | 0.5191 UI | 37.87 / 37.86 us | 13.13 mV |
 
-The limits are 40 us and 0.25 UI at every corner, and both are met at every corner in these runs.
+The limits are 40 us and 0.25 UI at every corner, and both are met at every corner in this run.
 The ss margin stands 0.0025 UI over its limit and rests on the model's offset sigma: at tt the 64
 draws read 12.61 mV against the sampler bench's 16.47 mV over 30 seeds, a difference an F test
 at 5 % finds (a listed miss, pending row offset_sigma_agreement), and with the bench's sigma the
@@ -176,26 +177,26 @@ otherwise, and "calculated" marks a closed form.
 
 | what | figure | limit | from | command | run |
 |---|---|---|---|---|---|
-| channel loss, trace alone in 50 ohm, 6.4 GHz, tt | 2.55 dB | 2.5 to 2.6 dB | schematic (interposer ladder) | `python3 benches/channel.py --corner tt` | by hand, recorded in commit c2009f6 (doc/notes/channel.md); CI of commit 3dc577b met channel_loss |
+| channel loss, trace alone in 50 ohm, 6.4 GHz, tt | 2.55 dB | 2.5 to 2.6 dB | schematic (interposer ladder) | `python3 benches/channel.py --corner tt` | by hand, recorded in commit c2009f6 (doc/notes/channel.md); CI of commit ddc7824 met channel_loss |
 | crosstalk a neighbour at the open far end | 33.9 mV at tt, 30.9 mV at ss (calculated Cm/C 0.130, k 0.132) | none (DR8 estimate 50 mV) | schematic; Cm/C and k calculated | `python3 benches/channel.py --corner tt` and `--corner ss` | by hand, recorded in commit c2009f6 (doc/notes/channel.md) |
-| sampler, 20 mV resolved (rising / falling) | 35.8 / 37.0 ps at ss, 35.1 / 38.5 ps at ss_cold, 26.9 / 28.9 ps at tt | at most 60 ps | schematic | `python3 benches/blocks/sampler.py --corner C` | by hand, recorded in commit 35bbe2e; CI of commit 3dc577b met sampler_resolve |
+| sampler, 20 mV resolved (rising / falling) | 35.8 / 37.0 ps at ss, 35.1 / 38.5 ps at ss_cold, 26.9 / 28.9 ps at tt | at most 60 ps | schematic | `python3 benches/blocks/sampler.py --corner C` | by hand, recorded in commit 35bbe2e; CI of commit ddc7824 met sampler_resolve |
 | sampler kickback (vref, dq) at ss | 0.23 mV, 0.19 mV | 5 mV, 10 mV (architecture) | schematic | as above | by hand, recorded in commit 35bbe2e |
 | sampler window (10 to 90 %), sampling instant after the clock's crossing | 9.75 / 6.32 ps tt, 11.75 / 8.25 ss, 14.75 / 10.76 ss_cold, 7.50 / 4.86 ff, 6.75 / 4.10 ff_hot | none (the model's input) | schematic (the model's input) | `python3 -m ambl.samplerfig --corner C` (in the model bench) | by hand, recorded in commit 1ab6335 (doc/notes/samplerfig.md) |
 | sampler offset, 30 mismatch seeds at tt (sigma, worst) | 16.47 mV, 40.07 mV; hysteresis 4 to 12 mV | 15 mV (stretch, missed) | schematic | `python3 benches/blocks/sampler.py --corner tt` | by hand, recorded in commit 8a4d6ff (doc/notes/rx.md) |
-| calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | schematic | `python3 benches/blocks/zq.py --corner C` | by hand, recorded in commit 8a4d6ff (doc/notes/zq.md); CI of commit 3dc577b met zq_pull_up and zq_pull_down |
+| calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | schematic | `python3 benches/blocks/zq.py --corner C` | by hand, recorded in commit 8a4d6ff (doc/notes/zq.md); CI of commit ddc7824 met zq_pull_up and zq_pull_down |
 | codes found by zq_cal (pull-up, pull-down, offset null) | 41 to 42, 41 to 42, 28 to 36 at tt; 52 to 53, 52, 28 to 37 at ss; 33 to 34, 33 to 34, 29 to 37 at ff | a code 0 or 63 is an error | schematic, searched by the RTL | as above | by hand, recorded in commit 8a4d6ff (doc/notes/zq.md) |
-| return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | schematic | as above, at ss and ss_cold | CI of commit a8dc595 (9.69 and 9.60 dB); pad capacitance by hand, recorded in commit 8a4d6ff; CI of commit 3dc577b met return_loss |
-| logic bench (cocotb on Icarus) | 0 failed of 36 | 0 failed of at least 5 | RTL | `python3 benches/logic.py` | CI of commit 3dc577b |
-| strobe delay step (largest over 4 mismatch seeds) | 1.77 ps tt, 2.72 ss, 2.83 ss_cold, 1.23 ff, 1.20 ff_hot | at most 4 ps | schematic | `python3 benches/blocks/dly.py --corner C` | by hand, four runs at a time on a shared machine, recorded in commit d862b59 (doc/notes/strobe.md, section 5); CI of commit 3dc577b met dly_step |
-| strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.1 ss, 275.5 ss_cold, 104.2 ff, 112.5 ff_hot | at least 94 ps | schematic | as above | as above; CI of commit 3dc577b met dly_range |
-| strobe delay monotonic | 1 at every corner and seed | 1 | schematic | as above | as above; CI of commit 3dc577b met dly_monotonic |
+| return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | schematic | as above, at ss and ss_cold | CI of commit a8dc595 (9.69 and 9.60 dB); pad capacitance by hand, recorded in commit 8a4d6ff; CI of commit ddc7824 met return_loss |
+| logic bench (cocotb on Icarus) | 0 failed of 36 | 0 failed of at least 5 | RTL | `python3 benches/logic.py` | CI of commit ddc7824 |
+| strobe delay step (largest over 4 mismatch seeds) | 1.77 ps tt, 2.72 ss, 2.83 ss_cold, 1.23 ff, 1.20 ff_hot | at most 4 ps | schematic | `python3 benches/blocks/dly.py --corner C` | by hand, four runs at a time on a shared machine, recorded in commit d862b59 (doc/notes/strobe.md, section 5); CI of commit ddc7824 met dly_step |
+| strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.1 ss, 275.5 ss_cold, 104.2 ff, 112.5 ff_hot | at least 94 ps | schematic | as above | as above; CI of commit ddc7824 met dly_range |
+| strobe delay monotonic | 1 at every corner and seed | 1 | schematic | as above | as above; CI of commit ddc7824 met dly_monotonic |
 | strobe duty-cycle distortion at trim code 32 (largest over 4 seeds; without mismatch, before the trim) | 6.01 ps tt, 18.00 ss, 8.85 ss_cold, 4.42 ff, 3.71 ff_hot; 0.19 to 1.57 ps | 3 ps (stretch, missed) | schematic | as above, and `--nominal` (run before the trim) | as above; without mismatch by hand, recorded in commit 8a4d6ff |
 | ck_o trim: largest skew before it, largest left at the best code, largest step, reach early / late | 6.01 / 0.11 / 0.89 ps, 13.31 / 12.46 ps tt; 18.00 / 0.15 / 1.65 ps, 19.98 / 19.31 ps ss; 8.85 / 0.20 / 1.31 ps, 17.99 / 17.12 ps ss_cold; 4.42 / 0.11 / 0.58 ps, 9.71 / 8.99 ps ff; 3.71 / 0.13 / 0.53 ps, 10.08 / 9.48 ps ff_hot; ck_o's high phase at least 62.3 ps | skew left within one step, step at most 2 ps (architecture) | schematic | as above | as above |
 | strb_buf hysteresis | 0.0 mV at every corner | none (R4) | schematic | as above | by hand, recorded in commit 35bbe2e, before the ck_o trim |
 | driver, segments on for 50 ohm (pull-up / pull-down) | 43/43 tt, 53/53 ss, 52/52 ss_cold, 34/34 ff, 35/36 ff_hot; one code at most 3.03 % (ff) | 44 to 56 ohm after calibration | schematic | `python3 benches/blocks/drv.py --corner C` | by hand, recorded in commit ec317a7 (doc/notes/drv.md, section 1) |
 | driver and route at the pad, high / low, ss | 135.0 / 113.3 fF at wlf = 1, 155.7 / 134.0 fF at wlf = 2 (ss_cold 160.6 / 136.8 fF) | at most 170 fF at wlf = 2 (DR6, P5) | schematic | `python3 benches/blocks/drv.py --corner ss` (and ss_cold) | by hand, recorded in commit ec317a7 (doc/notes/drv.md, section 1) |
-| junction capacitance, off device, drain, a fin | 0.0239 fF at tt | inside the kit's extracted inverters, 0.016 to 0.032 fF | schematic | `python3 -m pytest tests/test_junction.py` | by hand, recorded in commit 35bbe2e; the test passed in CI's pytest of commit 3dc577b |
-| collapsed driver against the 64-segment driver, pad, two words at tt | 0.011 mV at most | 1 mV | schematic | `python3 -m pytest tests/test_collapse.py` | by hand, recorded in commit ec317a7; the test passed in CI's pytest of commit 3dc577b |
+| junction capacitance, off device, drain, a fin | 0.0239 fF at tt | inside the kit's extracted inverters, 0.016 to 0.032 fF | schematic | `python3 -m pytest tests/test_junction.py` | by hand, recorded in commit 35bbe2e; the test passed in CI's pytest of commit ddc7824 |
+| collapsed driver against the 64-segment driver, pad, two words at tt | 0.011 mV at most | 1 mV | schematic | `python3 -m pytest tests/test_collapse.py` | by hand, recorded in commit ec317a7; the test passed in CI's pytest of commit ddc7824 |
 | vref DAC step | 5.47 mV at tt, 5.20 mV at ss and ss_cold, INL under 0.001 LSB, settles in 15.7 ns full scale at ss | about 5.5 mV, 20 ns | schematic | `python3 benches/blocks/vref.py --corner C` | by hand, recorded in commits c2009f6 (tt) and 35bbe2e (ss, ss_cold, settling) |
 | receive chain from initial conditions, word check | 0 errors in 96 bits at every corner | 0 | schematic | `python3 benches/blocks/demux.py --corner C` | by hand, recorded in commit 35bbe2e, before the ck_o trim |
 | sampler-to-demux setup / hold slack (DR9), 330 mV overdrive | 93.0 / 24.6 ps at ss, 118.0 / 14.9 ps at ff, 117.5 / 15.9 ps at ff_hot | at least 0 | schematic | as above | by hand, recorded in commit ec317a7, before the ck_o trim |
@@ -216,16 +217,30 @@ crossing, and return_loss met at both ss crossings. channel_loss, specified at t
 missed as at the locked corners. doc/notes/crossed.md gives every run with its command and
 commit, and doc/notes/crossed-BENCH.txt keeps what signoff printed.
 
-The sign-off run of commit 56d6349 (`bash .ci/run` on a clean clone, 106.8 minutes, with two
-short test runs beside it) met 19 of the 22 rows: the lane rows at the trained codes (lane_tt,
-lane_errors, lane_bits, eye_height, eye_width, energy), model_agreement, timing_margin and
-train_time at every corner, channel_loss, sampler_resolve, dly_step, dly_range, dly_monotonic,
-zq_pull_up and zq_pull_down (every seed), return_loss, logic_failures and logic_tests. Its rebuilt
-check passed, and the flow rows are not built. Two of the three faults were caught. The model's
-fault (strb_buf_ck_o_stage) stops the patched bench at three corners and stands on the pending
-list. It ended SIGNOFF OPEN, exit 0. CI of commit c0b0ec0, on the machine that lands the work,
-did not finish within its 120 minutes, which doc/ci-budget.md takes up. Every other row, bench,
-cell and fault not met or not built stands in signoff/pending with its reason.
+The sign-off run of commit ddc7824 (`bash .ci/run` on a clean clone, 41.3 minutes, nothing else
+on the machine) met 19 of the 22 rows: the lane rows at the trained codes (lane_tt, lane_errors,
+lane_bits, eye_height, eye_width, energy), model_agreement, timing_margin and train_time at every
+corner, channel_loss, sampler_resolve, dly_step, dly_range, dly_monotonic, zq_pull_up and
+zq_pull_down (every seed), return_loss, logic_failures and logic_tests. Its rebuilt check passed,
+and the flow rows are not built. Two of the three faults were caught. Under the model's fault
+(strb_buf_ck_o_stage) the patched bench stopped in ck_o's trim tables at tt, ss and ss_cold and
+printed -1.0 UI at ff and ff_hot, so signoff counts no catch and the fault stands on the pending
+list. It ended SIGNOFF OPEN, exit 0. Every other row, bench, cell and fault not met or not built
+stands in signoff/pending with its reason.
+
+The CI budget of that run is given below by bench, from CI's own logs unless the row says
+otherwise (doc/ci-budget.md has every run). The aim before the flow is 250 CPU minutes and 75
+minutes of wall time on a quiet machine, and a landing fails past 120 minutes.
+
+| bench | runs | CPU minutes in all | target |
+|---|---|---|---|
+| lane | 5 | 127.2 (4.05 to 4.56 CPU s a bit) | 2 CPU s a bit (aim), 10 at tt (the bench's budget) |
+| dly | 5 | 38.2 | none of its own |
+| model | 5 | 32.9 | none of its own |
+| zq | 5 | 14.5 | none of its own |
+| sampler, logic, channel | 5 | about 12 (sampler by hand on commit c0b0ec0) | none of its own |
+| faults | 3 | about 34 (estimated in part, doc/ci-budget.md) | none of its own |
+| in all, besides pytest | | about 260 | 250 |
 
 ## 3 Set-up and use
 

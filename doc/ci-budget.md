@@ -1,67 +1,77 @@
 # CI budget
 
-CI runs `make test` on a machine of 8 cores: pytest in eight processes (`python3 -m pytest -n 8`),
-the ser2 build, then `signoff run signoff/ambl.toml`, which gives every command-bench run one core
-and runs the faults last on two cores each. CPU minutes are the ngspice and simulator children's
-user and system time, read from each run's cpu_s or cpu_min in its command log. They rise when
-other runs share the machine's cores, so each figure below names its run and the load on the
-machine during it.
+CI runs `make test` on a machine of 8 cores: pytest in eight processes (`python3 -m pytest -n 8`,
+tests that share a module fixture kept on one worker), the ser2 build, then `signoff run
+signoff/ambl.toml`, which gives every command-bench run one core and runs the faults last on two
+cores each. The lane and model benches start up to three ngspice runs at once for their block
+runs, and the logic bench two simulator processes. CPU minutes are the ngspice and simulator
+children's user and system time, read from each run's cpu_s or cpu_min in its command log. They
+rise when other runs share the machine, so each figure names its run and the load on the machine.
 
 ## 1 Runs and their cost
 
-The table gives every run that CI makes, the CPU minutes measured for one run, the `minutes`
-limit set in signoff/ambl.toml and the run that measured it.
+CI's run of commit ddc7824 (`bash .ci/run` on a clean clone, nothing else on the machine) took
+41.3 minutes from the start of .ci/run to its end, exit 0, SIGNOFF OPEN: pytest 2.3 minutes of
+wall time (529 passed, 1 xfailed), the specification's rows 30.0 minutes and the faults 8.9
+minutes. The table gives every run that CI makes, the CPU minutes that run measured, and the
+`minutes` limit set in signoff/ambl.toml.
 
-| bench or step | runs in CI | CPU minutes a run (measured) | limit a run | CPU minutes in all | run that measured it |
+| bench or step | runs in CI | CPU minutes a run | limit a run | CPU minutes in all | run that measured it |
 |---|---|---|---|---|---|
-| pytest | 1 (8 processes) | not measured in CPU; 6.6 minutes of wall time (525 passed) | none | not measured | `python3 -m pytest -n 8`, by hand on a clone of commit 33a3cd2, nothing else running |
+| pytest | 1 (8 processes) | not measured in CPU; 2.3 minutes of wall time | none | not measured | CI of commit ddc7824 |
 | ser2 build | 1 | 0.1 | none | 0.1 | `make ser2-build`, run not recorded |
-| channel | 1 (tt) | 1.9 | 10 | 1.9 | `python3 benches/channel.py --corner tt`, by hand, recorded in commit 35bbe2e, other runs sharing the machine |
-| sampler | 3 (tt, ss, ss_cold) | 4.0 at ss; 10.2 at tt with the 30 offset seeds | 20 | 18 | `python3 benches/blocks/sampler.py --corner C`, by hand, recorded in commits 35bbe2e (ss, other runs sharing the machine) and 8a4d6ff (tt, load not recorded) |
-| dly | 5 (every corner, 4 mismatch seeds each) | 15.5 to 18.5 with the ck_o trim's scan and loaded codes | 35 | 86 | CI of commit 3dc577b |
-| zq | 5 (every corner, 8 mismatch seeds each) | 7.5 to 10.7 | 20 | 44 | CI of commit 3dc577b |
-| model | 5 (every corner at wlf = 1) | 12.0 to 14.6 | 30 | 67 | CI of commit 3dc577b |
-| logic | 1 (no corner) | 6.2 (36 cases) | 20 | 6.2 | CI of commit 3dc577b |
-| lane | 5 (every corner) | 54.5 to 60.6 | 80 | 291 | CI of commit 3dc577b |
-| fault strb_buf_ck_o_stage | the model bench at 5 corners | 10.6 to 11.1 at ff and ff_hot; stops in ck_o's trim table at tt, ss and ss_cold | 30 | about 40 (estimated from ff and ff_hot) | CI of commit 3dc577b |
-| fault zq_vmid_divider | the zq bench at 5 corners | 7.5 to 10.7 (taken as the zq bench's) | 20 | 44 | CI of commit 3dc577b, the zq bench's figures |
-| fault logic_mission_timeout | the logic bench once | about 6 (taken as the logic bench's) | 20 | 6 | CI of commit 3dc577b, the logic bench's figure |
+| lane | 5 (every corner) | 23.9 to 27.3 (deck 4.05 to 4.56 CPU s a bit) | 80 | 127.2 | CI of commit ddc7824 |
+| model | 5 (every corner at wlf = 1) | 6.0 to 7.3 | 30 | 32.9 | CI of commit ddc7824 |
+| dly | 5 (every corner, 4 mismatch seeds each) | 7.2 to 8.2 | 35 | 38.2 | CI of commit ddc7824 |
+| zq | 5 (every corner, 8 mismatch seeds each) | 2.5 to 3.4 | 20 | 14.5 | CI of commit ddc7824 |
+| sampler | 3 (tt, ss, ss_cold) | 1.7 at ss_cold, 5.1 at tt with the 30 offset seeds | 20 | about 9 | by hand on commit c0b0ec0 (load 2.5 to 8); CI's log prints no CPU |
+| logic | 1 (no corner) | 2.7 (36 cases, two processes, 1.5 minutes of wall time) | 20 | 2.7 | CI of commit ddc7824 |
+| channel | 1 (tt) | about 0.6 | 10 | 0.6 | `signoff sim signoff/ambl.toml channel --corner tt --at wlf=1,2 -j 2` by hand on commit 4607499, half of its 1.3 |
+| fault strb_buf_ck_o_stage | the model bench at 5 corners | 7.6 at ff and 6.2 at ff_hot; tt, ss and ss_cold stop in ck_o's trim tables, about 0.9 at ss | 30 | about 16 | CI of commit ddc7824 (ff, ff_hot); ss by hand on branch commit c9b5a42 (51.3 CPU s) |
+| fault zq_vmid_divider | the zq bench at 5 corners | about 3 (taken as the zq bench's) | 20 | about 15 | CI of commit ddc7824, the zq bench's figures |
+| fault logic_mission_timeout | the logic bench once | about 2.7 (taken as the logic bench's) | 20 | 2.7 | CI of commit ddc7824, the logic bench's figure |
 
-In all CI needs about 605 CPU minutes besides pytest, whose CPU time has not been measured. The
-sign-off run starts the lane runs first and the other benches in the order of the specification's
-rows (zq, sampler, dly, model, channel, logic), and the model's five runs fill the cores as the
-lanes end. The three faults follow on the free cores.
+In all CI needs about 260 CPU minutes besides pytest, against the wire-load work's aim of 250
+before the flow. The lane bench is about half of it.
 
-## 2 Load during the measured runs
+## 2 What changed against the run of commit 56d6349
 
-CI's run of commit 3dc577b (`bash .ci/run` on a clean clone) took 108.4 minutes from the start of
-.ci/run to its end, exit 0, SIGNOFF OPEN: pytest 9.9 minutes in four processes (525 passed), the
-specification's rows 77.8 minutes and the faults 20.5 minutes. The sampler bench runs of the
-offset trim's attempt 3 (branch ofs3, recorded in its commits of 00:05 and 00:19 UTC) were made
-between commit 3dc577b (23:37 UTC) and the commit that recorded CI's run (01:58 UTC), so the
-machine was not quiet during all of it and its CPU minutes may read high. The model bench then
-ran ten times, each corner at wlf = 1 and 2, where CI now runs five at wlf = 1; its range of 12.0
-to 14.6 CPU minutes is over all ten. Against the run of commit d90638a the receiver's trims added
-about 70 CPU minutes: the model bench 3 to 4 CPU minutes a run (ck_o's trim table, read at a 2 ps
-step, and the longer training), the dly bench about 2 a corner, the logic bench 4 and pytest 4
-minutes of wall time.
+The run of commit 56d6349 took 106.8 minutes: pytest 8.3, the rows 68.0 and the faults 30.3. The
+changes between the two runs, and what each was measured to save, are below. The rest of the
+difference is the machine's load, which was not recorded for the earlier runs beyond what
+section 4 says: the lane bench took 54.5 to 60.6 CPU minutes a run in CI of commit 3dc577b, with
+other runs sharing the machine, against 23.9 to 27.3 here with the same deck.
 
-pytest in eight processes took 6.6 minutes of wall time (525 passed), 3.3 minutes less than in
-four, by hand on a clone of commit 33a3cd2 with nothing else running on the machine. The Makefile
-runs it in eight since commit 2db89d0, and no CI run with eight has been recorded yet.
+| change | commit | measured saving | how it was measured |
+|---|---|---|---|
+| tests that share a module fixture run on one worker (`--dist loadgroup`) | 3dae5e7 | the two trainings of tests/test_train_twice.py run once: 206.4 against 134.4 CPU s on that file with two workers | by hand, main against the branch side by side |
+| the logic bench's cases in two simulator processes | 7b0acc2 | 208.5 to 96.6 s of wall time, CPU unchanged | by hand, load 2.5 to 8 |
+| ck_o's trim tables run first and alone in the block runs | c9b5a42 | the model's fault at ss: 365.8 to 51.3 CPU s, the same error and exit 1 | by hand at ss, main against the branch side by side |
+| training's received words from a fixed history array | c9b5a42 | each training about 6 CPU s of 19 | by hand at ss, same model files side by side, identical result files |
+| the sampler's resolve run and zq's offset search end after their last reading | 93b3b9e | 4.6 % and 1.2 % fewer timepoints, within the load's noise | by hand at ss_cold and tt, every printed figure equal |
 
-The channel and sampler rows come from runs by hand, since CI's logs of those benches print no
-CPU total. On the cell of this tree the sampler bench took 11.4 CPU minutes at tt and 2.9 at ss
-in the runs of the offset trim's attempt 3, by hand on branch ofs3 (doc/design-notes.md,
-"Sampler offset trim, attempt 3").
+The lane deck's own cost was measured part by part and not cut (doc/design-notes.md, "The lane
+deck's cost by part"): no step, method or solver change left the strobe edges where the present
+deck puts them, and the remaining cost lies in the leaf devices of ser2, the receiver's flops
+and vref_dac.
 
-## 3 Earlier CI runs
+## 3 Room for the flow
+
+A trial of the kit's stock flow on ambl_core took 4.5 minutes and 16 CPU minutes on a quiet
+machine (design review, R33), so with the flow and a fourth fault CI would stand near 50
+minutes on a quiet machine, inside the 75 minutes that the wire-load work sets. A busy machine
+doubles a run's CPU seconds, which would take such a CI near 100 minutes, under the 120 at which
+a landing fails.
+
+## 4 Earlier CI runs
 
 The table below gives the wall time of each earlier CI run (`bash .ci/run` on a clean clone) and
 the load on the machine during it, as recorded.
 
 | commit | minutes in all | pytest | specification's rows | faults | load on the machine |
 |---|---|---|---|---|---|
+| 56d6349 | 106.8 | 8.3 (516 passed, 1 xfailed) | 68.0 | 30.3 | two short test runs by hand |
+| 3dc577b | 108.4 | 9.9 (525 passed, four processes) | 77.8 | 20.5 | sampler bench runs of the offset trim's attempt 3 for part of it |
 | 70d75dd | 114.0 | 5.9 (472 passed) | 76.1 | 31.8 | dly bench runs by hand, two to four ngspice processes, for about its first 30 minutes |
 | d90638a | 93.7 | 6.1 (472 passed) | 65.7 | 21.3 | not recorded |
 | 51dd67f | 104.0 | 6.2 | 73.4 | 24.1 | a lane at ss by hand for its first 27 minutes |
