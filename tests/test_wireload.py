@@ -71,3 +71,32 @@ def test_a_figure_printed_for_each_seed_takes_its_worse_value():
     lines, _ = wireload.table(figures, "ss", {b: "run" for b in wireload.BENCHES + ("drv",)})
     assert any(line.startswith("| strobe delay range, every seed | 288.1 |") for line in lines)
     assert any(line.startswith("| strobe largest step, every seed | 2.7 |") for line in lines)
+
+
+# ---------------------------------------------------------------------------------------------
+# every wire load and planned route scales with wlf
+# ---------------------------------------------------------------------------------------------
+
+NETLISTS = sorted((ROOT / "spice" / "cells").glob("*.sp")) + sorted((ROOT / "spice" / "parents").glob("*.sp"))
+WIRE_PREFIXES = ("Cw_", "Cr_", "Cs", "Cb")
+
+
+def wire_lines(path):
+    text = path.read_text()
+    cw_scales = ".param cw={0.15f*cfac*wlf}" in text
+    for line in text.splitlines():
+        if line.startswith(WIRE_PREFIXES):
+            value = line.split()[3]
+            yield line, "wlf" in value or (value == "{cw}" and cw_scales)
+
+
+def test_every_wire_load_and_route_scales_with_wlf():
+    bad = [f"{path.name}: {line}" for path in NETLISTS for line, ok in wire_lines(path) if not ok]
+    assert not bad, bad
+    assert sum(1 for path in NETLISTS for _ in wire_lines(path)) > 150
+
+
+def test_a_route_without_wlf_is_found(tmp_path):
+    path = tmp_path / "slice.sp"
+    path.write_text(".subckt x a vss\nCr_strb a vss {0.2f*20*cfac}\n.ends x\n")
+    assert [ok for _, ok in wire_lines(path)] == [False]

@@ -1715,3 +1715,16 @@ under about 10 s are noise; the timepoint counts are exact.
   note "strb_buf's trim stops the strobe at doubled wire loads" found.
 - Fix: not made. The trim stage of its own (section "ck_o trim, attempt 3") stopped at the same
   spine tap at wlf = 2, so spine_drv must be sized against the doubled spine as well.
+
+## The route check at doubled wire load
+- Seen: every wire load and planned route in spice/cells and spice/parents carries wlf
+  (tests/test_wireload.py::test_every_wire_load_and_route_scales_with_wlf). The one load on a
+  route that does not follow the corner or wlf is strobe_path's cin_tap, the 15 other slices'
+  strb_buf inputs on the spine: the lane and model decks take 1.16 fF everywhere, while the dly
+  bench measures strb_buf's input at its corner and wire load (1.09 to 1.27 fF at wlf = 1 in CI
+  of commit ddc7824, 1.43 and 1.44 fF at wlf = 2 at ss_cold and ss in make wireload's runs).
+- Tried: the model bench with the measured value at wlf = 1 (`python3 benches/lane.py --corner C
+  --stop-before-deck`, STRB_BUF_CIN_FF set to 1.103 at ss and 1.087 at ss_cold on a copy of
+  commit d215f2e) read 0.2525 and 0.2863 UI against 0.2525 and 0.2865, the same codes at ss.
+- Fix: not made. Each strobe deck of the block runs and the lane deck must take strb_buf_cin at
+  its corner and wlf, as the dly bench does (pending row wireload_cin_tap).
