@@ -226,7 +226,8 @@ and the flow rows are not built. Two of the three faults were caught. Under the 
 (strb_buf_ck_o_stage) the patched bench stopped in ck_o's trim tables at tt, ss and ss_cold and
 printed -1.0 UI at ff and ff_hot, so signoff counts no catch and the fault stands on the pending
 list. It ended SIGNOFF OPEN, exit 0. Every other row, bench, cell and fault not met or not built
-stands in signoff/pending with its reason.
+stands in signoff/pending with its reason. CI's run of commit 77d00d2, which adds the route
+check, records and comments, took 42.1 minutes with the same rows, faults and verdict.
 
 The CI budget of that run is given below by bench, from CI's own logs unless the row says
 otherwise (doc/ci-budget.md has every run). The aim before the flow is 250 CPU minutes and 75

@@ -70,6 +70,7 @@ the load on the machine during it, as recorded.
 
 | commit | minutes in all | pytest | specification's rows | faults | load on the machine |
 |---|---|---|---|---|---|
+| 77d00d2 | 42.1 | 2.5 (531 passed, 1 xfailed) | 30.5 | 9.0 | nothing else on the machine; the commits after ddc7824 changed records, comments and tests only |
 | 56d6349 | 106.8 | 8.3 (516 passed, 1 xfailed) | 68.0 | 30.3 | two short test runs by hand |
 | 3dc577b | 108.4 | 9.9 (525 passed, four processes) | 77.8 | 20.5 | sampler bench runs of the offset trim's attempt 3 for part of it |
 | 70d75dd | 114.0 | 5.9 (472 passed) | 76.1 | 31.8 | dly bench runs by hand, two to four ngspice processes, for about its first 30 minutes |
