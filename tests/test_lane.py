@@ -355,13 +355,17 @@ def test_energy_total_counts_the_strobe_path_at_a_sixteenth():
 # the lane's decks
 # ---------------------------------------------------------------------------------------------
 
-def _lane_module():
+def _bench_module(name):
     import importlib.util
     root = pathlib.Path(__file__).resolve().parents[1]
-    spec = importlib.util.spec_from_file_location("lane_bench", root / "benches" / "lane.py")
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", root / "benches" / f"{name}.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+def _lane_module():
+    return _bench_module("lane")
 
 
 CODES = {"n_pu": 43, "n_pd": 42, "bst": 3, "bdly": (0, 1), "vdd": 0.7, "vref": 33, "dly": 5,
@@ -569,12 +573,7 @@ def test_strobe_shape_refuses_a_scan_that_does_not_rise(tmp_path, monkeypatch, d
 # ---------------------------------------------------------------------------------------------
 
 def _parts_module():
-    import importlib.util
-    root = pathlib.Path(__file__).resolve().parents[1]
-    spec = importlib.util.spec_from_file_location("lane_parts", root / "benches" / "lane_parts.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return _bench_module("lane_parts")
 
 
 def test_parts_drop_an_instance_with_its_continuations():
