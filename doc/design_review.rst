@@ -658,6 +658,12 @@ the pending rows named.
      - A second training at the worst phase the sweep finds, and the margin read there.
      - ``tests/test_train_twice.py::test_the_training_at_the_worst_phase_moves_the_instant_by_its_codes``,
        ``tests/test_trims.py::test_training_link_puts_the_aggressors_at_the_saved_phase``.
+   * - R36
+     - The return loss names no pad bias, and nothing says that trained codes hold only at the
+       temperature of training.
+     - medium
+     - Both stated where a user reads them.
+     - README.md, sections 2 and 3; doc/notes/zq.md, section 2.
    * - S1
      - The receive chain and the skew seeds as first written do not fit CI.
      - medium
