@@ -663,7 +663,8 @@ the pending rows named.
        temperature of training.
      - medium
      - Both stated where a user reads them.
-     - README.md, sections 2 and 3; doc/notes/zq.md, section 2.
+     - README.md, sections 2 and 3; doc/notes/zq.md, section 2. Pending
+       ``return_loss_mid_swing``.
    * - S1
      - The receive chain and the skew seeds as first written do not fit CI.
      - medium

@@ -185,7 +185,7 @@ otherwise, and "calculated" marks a closed form.
 | sampler offset, 30 mismatch seeds at tt (sigma, worst) | 16.47 mV, 40.07 mV; hysteresis 4 to 12 mV | 15 mV (stretch, missed) | schematic | `python3 benches/blocks/sampler.py --corner tt` | by hand, recorded in commit 8a4d6ff (doc/notes/rx.md) |
 | calibrated impedance, pull-up / pull-down at vdd/2, 8 mismatch seeds | 49.58 to 50.90 / 49.51 to 50.81 ohm tt, 49.36 to 50.43 / 49.86 to 50.15 ss, 49.09 to 50.24 / 48.83 to 50.09 ss_cold, 48.92 to 50.71 / 49.28 to 50.78 ff, 50.13 to 50.50 / 49.27 to 50.87 ff_hot | 44 to 56 ohm | schematic | `python3 benches/blocks/zq.py --corner C` | by hand, recorded in commit 8a4d6ff (doc/notes/zq.md); CI of commit ddc7824 met zq_pull_up and zq_pull_down |
 | codes found by zq_cal (pull-up, pull-down, offset null) | 41 to 42, 41 to 42, 28 to 36 at tt; 52 to 53, 52, 28 to 37 at ss; 33 to 34, 33 to 34, 29 to 37 at ff | a code 0 or 63 is an error | schematic, searched by the RTL | as above | by hand, recorded in commit 8a4d6ff (doc/notes/zq.md) |
-| return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states, each level held with no DC current at the pad (the pad at its rail, as the open far end leaves it). With the pad near vdd/2 and the line current flowing (50 ohm to the opposite rail) the return loss misses 8 dB at ss and ss_cold. | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | schematic | as above, at ss and ss_cold | CI of commit a8dc595 (9.69 and 9.60 dB); pad capacitance by hand, recorded in commit 8a4d6ff; CI of commit ddc7824 met return_loss |
+| return loss at the pad, 0.1 to 6.4 GHz, calibrated, worst of both states, each level held with no DC current at the pad (the pad at its rail, as the open far end leaves it). With the pad near vdd/2 and the line current flowing (50 ohm to the opposite rail) the return loss misses 8 dB at ss and ss_cold. | 9.69 dB ss, 9.60 dB ss_cold (driver 135.0 / 113.3 fF and 139.5 / 115.8 fF high / low) | at least 8 dB (12 stretch, missed) | schematic | as above, at ss and ss_cold | CI of commit a8dc595 (9.69 and 9.60 dB); pad capacitance by hand, recorded in commit 8a4d6ff; CI of commit ddc7824 met return_loss; the miss near vdd/2 by hand outside the bench, recorded in commit 9a01c64 (pending row return_loss_mid_swing) |
 | logic bench (cocotb on Icarus) | 0 failed of 36 | 0 failed of at least 5 | RTL | `python3 benches/logic.py` | CI of commit ddc7824 |
 | strobe delay step (largest over 4 mismatch seeds) | 1.77 ps tt, 2.72 ss, 2.83 ss_cold, 1.23 ff, 1.20 ff_hot | at most 4 ps | schematic | `python3 benches/blocks/dly.py --corner C` | by hand, four runs at a time on a shared machine, recorded in commit d862b59 (doc/notes/strobe.md, section 5); CI of commit ddc7824 met dly_step |
 | strobe delay range (smallest over 4 seeds) | 174.4 ps tt, 288.1 ss, 275.5 ss_cold, 104.2 ff, 112.5 ff_hot | at least 94 ps | schematic | as above | as above; CI of commit ddc7824 met dly_range |

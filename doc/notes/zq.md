@@ -63,12 +63,13 @@ each deck with the seed applied to the whole netlist.
    seed, pad held at vdd/2, d high then low (200 ps holds), gives pu_ohm and pd_ohm. The first
    seed adds holds at 0.2 and 0.8 vdd for the linearity.
 6. Return loss (ss and ss_cold). An ac run of the driver at the first seed's codes with that
-   seed's draws, 64 points from 0.1 to 6.4 GHz, held high and held low, each level held with no
-   DC current at the pad (the pad at its rail, as the open far end leaves it), the pad's own
-   200 fF (chan_pad) on the pad, seen from 50 ohm. rl_db is the worst of both states, and the
-   driver's own pad capacitance at 6.4 GHz is printed as cpad_high_ff and cpad_low_ff. With the
-   pad near vdd/2 and the line current flowing (50 ohm to the opposite rail) the return loss
-   misses 8 dB at ss and ss_cold.
+   seed's draws, 64 points from 0.1 to 6.4 GHz, held high and held low, each level with no DC
+   current at the pad (the pad at its rail, as the open far end leaves it), the pad's own 200 fF
+   (chan_pad) on the pad, seen from 50 ohm. rl_db is the worst of both states, and the driver's
+   own pad capacitance at 6.4 GHz is printed as cpad_high_ff and cpad_low_ff. With the pad near
+   vdd/2 and the line current flowing (50 ohm to the opposite rail) the return loss misses 8 dB
+   at ss and ss_cold (ac runs by hand outside the bench, recorded in commit 9a01c64; pending row
+   return_loss_mid_swing).
 
 The node from the leg currents was checked against a direct operating point of the replica at
 tt with no mismatch. At pull-up code 10 the operating point gave zq = 105.709 mV and the leg
